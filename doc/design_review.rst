@@ -1,0 +1,102 @@
+==========================
+Design review of the plan
+==========================
+
+The plan was read for ordinary operation, for limits, errors and mode changes, and for the budgets. Each finding below gives the failing case, its severity, the fix in the plan, and the test or run that covers it in this tree. A finding whose part is not built yet names its row in ``signoff/pending``.
+
+1. Findings of the first review
+===============================
+
+The table below holds findings R1 to R12.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - OpenSTA prints the first library's name but times a cell with the last library read that holds it, so a path can be timed from the kit's table.
+     - high
+     - Kit Liberty read first, own Liberty last; each stage's value compared with the own table; libraries named ``abceff_CELL_CORNER``.
+     - Library names: every file written by ``abceff lib``, read together by signoff's liberty check with no complaint. Read-order test not built (``own:check:read-order``).
+   * - R2
+     - OpenSTA's arrival holds the launch and its own input slew, so it cannot be compared with a whole-path ngspice run.
+     - high
+     - Three-stage segment delay, ngspice's first ramp at OpenSTA's slew; gated paths on near-lumped and moderate nets only.
+     - Not built (``own:usecase:timed-paths``).
+   * - R3
+     - The budget counted one side state a group and no refinement.
+     - high
+     - Sample of nand3_1 and a221oi_2, fa_1 fault at tt only, cache key without path or time, budget recounted.
+     - ``tests/check.sh`` prints the time of each CI step and ``abceff lib`` the run count and CPU; ``doc/benchmarks.md`` compares them with the budget. The sample holds nand3_1 only until a221oi_2 exists (``own:sample:a221oi_2``).
+   * - R4
+     - Classing by largest path resistance calls a lumped fanout-8 star strongly shielded.
+     - medium
+     - rho = R_pi / R_drv, path ratio as a second column, li1 for moderate and above.
+     - Not built (``own:usecase:net-verdict``).
+   * - R5
+     - ngspice keeps every transient of a batch in memory.
+     - medium
+     - ``destroy all`` after every point, batches capped by nodes times points.
+     - ``bench-memory-1`` in ``tests/bench.test``: 50 fa_1 points in one batch below 200 MB peak resident size.
+   * - R6
+     - A broken characteriser leaves old committed tables standing while the rebuilt sample passes.
+     - medium
+     - A stamp of sources, templates, netlist text and model section in every committed Liberty.
+     - ``stamp-1`` and ``stamp-2`` in ``tests/stamp.test``.
+   * - R7
+     - Taking every input slew of the ss grid pulls max_capacitance far below the loads the kit uses.
+     - low
+     - Only input slews at or below default_max_transition set max_capacitance.
+     - ``hand-maxcap-1`` and ``hand-maxcap-2`` in ``tests/hand.test``, and the maxcap cases of ``tests/arc.test``.
+   * - R8
+     - ``dfflibmap`` with the own library leaves the accumulator's registers unmapped.
+     - high
+     - abc maps to the own library, ``dfflibmap`` to the kit Liberty of the corner.
+     - Not built (``own:design:mac``, ``own:check:mac-map``).
+   * - R9
+     - A cell or arc left out at ss breaks the path gate there.
+     - high
+     - Paths chosen for each corner from that corner's written library.
+     - Not built (``own:check:three-paths``).
+   * - R10
+     - Shielding classes filled at tt are nearly empty at ss.
+     - medium
+     - Classes taken for each corner and edge, set extended to four nets a class.
+     - Not built (``own:check:net-classes``).
+   * - R11
+     - Pin capacitance counted twice between SPEF and OpenSTA.
+     - medium
+     - SPEF holds wire capacitance only, no ``-pin_cap_included``.
+     - Not built (``own:check:pin-cap-once``).
+   * - R12
+     - A cache key that misses nested model files serves stale results.
+     - low
+     - The key hashes the content of every file the deck reads, through ``.lib`` sections and nested ``.include`` lines.
+     - ``bench-key-1`` and ``bench-files-1`` in ``tests/bench.test``: a nested ss parameter file changed without a change in size misses the cache, and a copy of the model tree gives the same key.
+
+2. Cases of the second review
+=============================
+
+The second review read the plan and the specification without simulating. Both cases below hold for the plan, and both concern parts that are not built yet, so their rules stand in the pending list until those parts land.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 27 27
+
+   * - case
+     - what holds
+     - rule for the part
+     - covered by
+   * - 1
+     - A strong driver such as clkbuf_8 reaches the upper shielding classes in li1 with a few femtofarads of wire, where any Ceff passes the 2 ps floor, so its trust ratio would rest on stubs while its metal nets are never tried.
+     - Draw nets in metal wherever metal reaches the class within max_capacitance, in li1 otherwise, and put two of each class's four nets near the largest total capacitance that class allows.
+     - Not built (``own:case:strong-driver-layers``).
+   * - 2
+     - "The largest rho below which every net passes" returns the rho of the first failing net, a ratio at which a failure was just measured, and a value even when the lowest net fails.
+     - Report the largest passing rho below the lowest failing rho, print that failing rho beside it, and report "none" when the lowest net fails.
+     - Not built (``own:case:trust-ratio``).

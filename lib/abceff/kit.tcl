@@ -1,0 +1,359 @@
+# ------------------------------------------------------------------------------
+# kit.tcl    kit paths, corners, Liberty header and grids
+# ------------------------------------------------------------------------------
+
+namespace eval ab {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+}
+namespace eval ab::kit {
+    namespace export open header cell corners stamp stamped netlist
+    namespace ensemble create
+
+    # corner   kit Liberty                          section  vdd   temp
+    variable corners {
+        tt      sky130_fd_sc_hd__tt_025C_1v80.lib    tt       1.80  25
+        ss      sky130_fd_sc_hd__ss_100C_1v60.lib    ss       1.60  100
+    }
+    variable library sky130_fd_sc_hd
+    variable known   {sky130A}
+    variable texts   [dict create]
+}
+
+# ==============================================================================
+# Kit and corner
+# ==============================================================================
+
+proc ab::kit::corners {} {
+    variable corners
+    set names {}
+    foreach {name file section vdd temp} $corners {
+        lappend names $name
+    }
+    return $names
+}
+
+proc ab::kit::open {args} {
+    variable corners
+    variable library
+    variable known
+
+    set options [dict create -corner tt -kit "" -root ""]
+    foreach {option value} $args {
+        if {![dict exists $options $option]} {
+            error "ab::kit open: unknown option $option"
+        }
+        dict set options $option $value
+    }
+    set pdkRoot [dict get $options -root]
+    if {$pdkRoot eq ""} {
+        if {![info exists ::env(PDK_ROOT)]} {
+            error "ab::kit open: PDK_ROOT is not set"
+        }
+        set pdkRoot $::env(PDK_ROOT)
+    }
+    set kitName [dict get $options -kit]
+    if {$kitName eq ""} {
+        set kitName [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
+    }
+    if {$kitName ni $known} {
+        error "ab::kit open: kit $kitName is not supported (known: [join $known ", "])"
+    }
+
+    set corner [dict get $options -corner]
+    set row {}
+    foreach {name file section vdd temp} $corners {
+        if {$name eq $corner} {
+            set row [list $file $section $vdd $temp]
+        }
+    }
+    if {$row eq {}} {
+        error "ab::kit open: unknown corner $corner (known: [join [ab::kit::corners] ", "])"
+    }
+    lassign $row file section vdd temp
+
+    set kitRoot [file join $pdkRoot $kitName]
+    set reference [file join $kitRoot libs.ref $library]
+    set kit [dict create \
+        name     $kitName \
+        corner   $corner \
+        section  $section \
+        vdd      $vdd \
+        temp     $temp \
+        lib      [file join $reference lib $file] \
+        netlist  [file join $reference spice $library.spice] \
+        lef      [file join $reference lef $library.lef] \
+        models   [file join $kitRoot libs.tech combined sky130.lib.spice]]
+    foreach key {lib netlist lef models} {
+        if {![file readable [dict get $kit $key]]} {
+            error "ab::kit open: $key file [dict get $kit $key] of kit $kitName is missing"
+        }
+    }
+    return $kit
+}
+
+proc ab::kit::Text {path} {
+    variable texts
+    if {![dict exists $texts $path]} {
+        if {![file readable $path]} {
+            error "ab::kit: cannot read $path"
+        }
+        set channel [::open $path r]
+        fconfigure $channel -translation auto
+        dict set texts $path [read $channel]
+        close $channel
+    }
+    return [dict get $texts $path]
+}
+
+# ==============================================================================
+# Liberty header
+# ==============================================================================
+
+proc ab::kit::header {kit} {
+    set path [dict get $kit lib]
+    set text [Text $path]
+    set end [string first "\n    cell (" $text]
+    if {$end < 0} {
+        set end [regexp -inline -indices {\n\s*cell\s*\(} $text]
+        if {$end eq ""} {
+            error "$path: no cell group found after the header"
+        }
+        set end [lindex $end 0 0]
+    }
+    set tree [ab::liberty parse "[string range $text 0 $end]\}" $path]
+    set library [lindex [ab::liberty groups $tree library] 0]
+    if {$library eq ""} {
+        error "$path: no library group"
+    }
+
+    set header [dict create library [lindex [dict get $library args] 0]]
+    foreach key {time_unit voltage_unit current_unit pulling_resistance_unit leakage_power_unit} {
+        dict set header $key [ab::liberty attr $library $key]
+    }
+    set capacitance [ab::liberty attr $library capacitive_load_unit]
+    if {[llength $capacitance] != 2 || ![string is double -strict [lindex $capacitance 0]]} {
+        error "$path: capacitive_load_unit '$capacitance' is not a scale and a unit"
+    }
+    dict set header capacitive_load_unit $capacitance
+
+    foreach key {
+        input_threshold_pct_rise input_threshold_pct_fall
+        output_threshold_pct_rise output_threshold_pct_fall
+        slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+        slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+        slew_derate_from_library
+        nom_process nom_temperature nom_voltage
+        default_max_transition
+    } {
+        set value [ab::liberty attr $library $key]
+        if {![string is double -strict $value]} {
+            error "$path: $key '$value' is not a number"
+        }
+        dict set header $key [expr {double($value)}]
+    }
+
+    set voltages {}
+    foreach pair [ab::liberty attrs $library voltage_map] {
+        lassign $pair name voltage
+        if {$name in {VPWR VGND VPB VNB}} {
+            lappend voltages $name $voltage
+        }
+    }
+    dict set header voltage_map $voltages
+
+    set conditionsName [ab::liberty attr $library default_operating_conditions]
+    set conditions [ab::liberty group $library operating_conditions $conditionsName]
+    dict set header operating_conditions [dict create \
+        name        $conditionsName \
+        process     [ab::liberty attr $conditions process] \
+        temperature [ab::liberty attr $conditions temperature] \
+        voltage     [ab::liberty attr $conditions voltage]]
+
+    # the corner table and the header must agree
+    if {abs([dict get $header nom_voltage] - [dict get $kit vdd]) > 1e-9} {
+        error "$path: nom_voltage [dict get $header nom_voltage] differs from corner [dict get $kit corner] vdd [dict get $kit vdd]"
+    }
+    if {abs([dict get $header nom_temperature] - [dict get $kit temp]) > 1e-9} {
+        error "$path: nom_temperature [dict get $header nom_temperature] differs from corner [dict get $kit corner] temp [dict get $kit temp]"
+    }
+
+    dict set header time_scale [UnitScale [dict get $header time_unit] s $path]
+    dict set header capacitance_scale [expr {[lindex $capacitance 0] * [UnitScale 1[lindex $capacitance 1] f $path]}]
+    return $header
+}
+
+# seconds in one time unit ("1ns"), farads in one capacitance unit ("1pf")
+proc ab::kit::UnitScale {unit base path} {
+    set prefixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 "" 1}
+    if {![regexp -nocase "^(\[0-9.eE+-\]+)(\[fpnum\]?)${base}\$" $unit -> number prefix]
+            || ![string is double -strict $number]} {
+        error "$path: unit '$unit' is not understood"
+    }
+    return [expr {$number * [dict get $prefixes [string tolower $prefix]]}]
+}
+
+# ==============================================================================
+# Cell
+# ==============================================================================
+
+proc ab::kit::CellText {kit cellName} {
+    set path [dict get $kit lib]
+    set text [Text $path]
+    set start [string first "cell (\"$cellName\")" $text]
+    if {$start < 0} {
+        error "$path: no cell $cellName"
+    }
+    set open [string first "\{" $text $start]
+    set depth 0
+    set position $open
+    while {1} {
+        set nextOpen [string first "\{" $text [expr {$position + 1}]]
+        set nextClose [string first "\}" $text [expr {$position + 1}]]
+        if {$nextClose < 0} {
+            error "$path: cell $cellName is not closed"
+        }
+        if {$nextOpen >= 0 && $nextOpen < $nextClose} {
+            incr depth
+            set position $nextOpen
+        } elseif {$depth == 0} {
+            return [string range $text $start $nextClose]
+        } else {
+            incr depth -1
+            set position $nextClose
+        }
+    }
+}
+
+proc ab::kit::cell {kit cellName} {
+    variable library
+    set fullName [expr {[string match ${library}__* $cellName] ? $cellName : "${library}__$cellName"}]
+    set tree [ab::liberty parse [CellText $kit $fullName] "[dict get $kit lib] cell $fullName"]
+    set group [ab::liberty group $tree cell $fullName]
+
+    set pgPins {}
+    foreach pg [ab::liberty groups $group pg_pin] {
+        lappend pgPins [lindex [dict get $pg args] 0] [ab::liberty attr $pg pg_type]
+    }
+
+    # pins in the order of the subcircuit ports
+    set subckt [netlist $kit $fullName]
+    set ports [lrange [regexp -all -inline {\S+} [lindex [split $subckt \n] 0]] 2 end]
+    set pins {}
+    set grids {}
+    foreach port $ports {
+        if {[dict exists $pgPins $port]} continue
+        set pinGroup [ab::liberty group $group pin $port]
+        set pin [dict create name $port direction [ab::liberty attr $pinGroup direction]]
+        if {[dict get $pin direction] eq "output"} {
+            dict set pin function [ab::liberty attr $pinGroup function]
+            foreach timing [ab::liberty groups $pinGroup timing] {
+                set entry [dict create \
+                    related_pin  [ab::liberty attr $timing related_pin] \
+                    timing_sense [ab::liberty attr $timing timing_sense] \
+                    timing_type  [ab::liberty attr $timing timing_type combinational]]
+                foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+                    set tables [ab::liberty groups $timing $kind]
+                    if {![llength $tables]} {
+                        error "[dict get $kit lib]: $fullName pin $port arc from [dict get $entry related_pin] has no $kind table"
+                    }
+                    set table [ab::liberty table [lindex $tables 0]]
+                    dict set entry grid $kind [dict create \
+                        index_1 [dict get $table index_1] \
+                        index_2 [dict get $table index_2]]
+                }
+                dict lappend grids $port $entry
+            }
+        }
+        lappend pins $pin
+    }
+    foreach port [dict keys $pgPins] {
+        if {$port ni $ports} {
+            error "$fullName: pg_pin $port is not a port of the subcircuit"
+        }
+    }
+    return [dict create \
+        name    $fullName \
+        area    [Area $kit $fullName] \
+        pg_pins $pgPins \
+        pins    $pins \
+        ports   $ports \
+        grids   $grids \
+        subckt  $subckt]
+}
+
+# a cell's subcircuit, cut from the kit netlist
+proc ab::kit::netlist {kit fullName} {
+    set path [dict get $kit netlist]
+    set text [Text $path]
+    if {![regexp -indices -line "^\\.subckt $fullName\\s.*\$" $text range]} {
+        error "$path: no subcircuit $fullName"
+    }
+    set start [lindex $range 0]
+    set end [string first "\n.ends" $text $start]
+    if {$end < 0} {
+        error "$path: subcircuit $fullName has no .ends"
+    }
+    return [Prepare [string range $text $start [expr {$end + 5}]]]
+}
+
+# netlist preparation: the kit text is used as it is
+proc ab::kit::Prepare {subckt} {
+    return $subckt
+}
+
+# area from the kit LEF, SIZE width BY height
+proc ab::kit::Area {kit fullName} {
+    set path [dict get $kit lef]
+    set text [Text $path]
+    set start [string first "MACRO $fullName\n" $text]
+    if {$start < 0} {
+        error "$path: no MACRO $fullName"
+    }
+    set end [string first "END $fullName" $text $start]
+    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} [string range $text $start $end] -> width height]} {
+        error "$path: MACRO $fullName has no SIZE"
+    }
+    return [expr {$width * $height}]
+}
+
+# ==============================================================================
+# Stamp
+# ==============================================================================
+# The stamp of a written library ties it to the characteriser sources, the
+# deck templates, the cell's netlist text and the model section it used.
+
+proc ab::kit::stamp {kit cellName {root ""}} {
+    if {$root eq ""} {
+        set root $::ab::root
+    }
+    set parts {}
+    foreach file {kit liberty bench arc} {
+        set path [file join $root lib abceff $file.tcl]
+        lappend parts "$file.tcl [ab::bench digest file $path]"
+    }
+    foreach path [lsort [glob -nocomplain -directory [file join $root decks] *.sp]] {
+        lappend parts "[file tail $path] [ab::bench digest file $path]"
+    }
+    set full [dict get [cell $kit $cellName] name]
+    lappend parts "netlist [ab::bench digest text [netlist $kit $full]]"
+    set deck ".lib [dict get $kit models] [dict get $kit section]\n"
+    foreach path [ab::bench files $deck] {
+        lappend parts "model [ab::bench digest file $path]"
+    }
+    return [ab::bench digest text [join $parts \n]]
+}
+
+# the stamp written in a Liberty file; error when it differs from the tree
+proc ab::kit::stamped {kit cellName path {root ""}} {
+    set channel [::open $path r]
+    set head [read $channel 4096]
+    close $channel
+    if {![regexp {/\* stamp ([0-9a-f]{64}) \*/} $head -> written]} {
+        error "$path: no stamp in its first lines"
+    }
+    set present [stamp $kit $cellName $root]
+    if {$written ne $present} {
+        error "$path: stamp $written differs from the tree's $present; rebuild it with abceff lib"
+    }
+    return $written
+}

@@ -1,0 +1,10 @@
+# ------------------------------------------------------------------------------
+# pkgIndex.tcl    abceff package index
+# ------------------------------------------------------------------------------
+
+package ifneeded abceff 0.1 [list apply {{dir} {
+    foreach file {bench liberty kit arc report} {
+        source [file join $dir $file.tcl]
+    }
+    package provide abceff 0.1
+}} $dir]

@@ -1,0 +1,167 @@
+# ------------------------------------------------------------------------------
+# report.tcl    summaries of signoff's Liberty judgement
+# ------------------------------------------------------------------------------
+
+package require json
+
+namespace eval ab::report {
+    namespace export signoff median markdown pending
+    namespace ensemble create
+}
+
+# ==============================================================================
+# Kit median and arc errors
+# ==============================================================================
+# signoff --> FOLDER/report.json and FOLDER/models/reference.CORNER.csv
+# Returns a dict: corners -> corner -> {median, cells -> cell -> {median
+# entries grid between}}, where grid and between are the worst arc errors
+# on and between grid points, each {percent picoseconds item}.
+
+proc ab::report::signoff {folder} {
+    set path [file join $folder report.json]
+    if {![file readable $path]} {
+        error "no signoff report at $path; run signoff run signoff/abceff.toml first"
+    }
+    set channel [open $path r]
+    set report [json::json2dict [read $channel]]
+    close $channel
+    foreach key {verdict figures checks} {
+        if {![dict exists $report $key]} {
+            error "$path: no $key section"
+        }
+    }
+    if {![dict exists $report checks reference] || ![dict exists $report checks arcs]} {
+        error "$path: the reference or arcs check is missing"
+    }
+
+    set summary [dict create verdict [dict get $report verdict] corners [dict create]]
+    dict for {figure value} [dict get $report figures] {
+        if {[regexp {^kit_median_error_(\w+)_plain_pct$} $figure -> corner]} {
+            dict set summary corners $corner median $value
+            dict set summary corners $corner cells [dict create]
+        }
+    }
+    if {![dict size [dict get $summary corners]]} {
+        error "$path: no kit median figure"
+    }
+
+    # kit median of each cell
+    dict for {corner data} [dict get $summary corners] {
+        set csv [file join $folder models reference.$corner.csv]
+        if {![file readable $csv]} {
+            error "missing $csv"
+        }
+        set errors [dict create]
+        set channel [open $csv r]
+        set lines [split [string trim [read $channel]] \n]
+        close $channel
+        if {[lindex $lines 0] ne "cell,arc,timing_type,table,index,own_ps,kit_ps"} {
+            error "$csv: unexpected header [lindex $lines 0]"
+        }
+        foreach line [lrange $lines 1 end] {
+            set fields [split $line ,]
+            if {[llength $fields] != 7} {
+                error "$csv: unparsed line '$line'"
+            }
+            lassign $fields cell arc type table index own kit
+            if {![string is double -strict $own] || ![string is double -strict $kit] || $kit == 0} {
+                error "$csv: unparsed values in '$line'"
+            }
+            dict lappend errors $cell [expr {100.0 * abs($own - $kit) / abs($kit)}]
+        }
+        dict for {cell values} $errors {
+            dict set summary corners $corner cells $cell median [median $values]
+            dict set summary corners $corner cells $cell entries [llength $values]
+        }
+    }
+
+    # worst delay and slew error on and between grid points
+    foreach item [dict get $report checks arcs items] {
+        if {![dict exists $item table_ps]} continue
+        set parts [split [dict get $item name] /]
+        lassign $parts cell corner kind
+        if {$kind ni {delay slew}} continue
+        set place [expr {[lindex $parts end] eq "between" ? "between" : "grid"}]
+        set table [dict get $item table_ps]
+        set reference [lindex [dict get $item ngspice_ps] 0]
+        set picoseconds [expr {abs($table - $reference)}]
+        set percent [expr {$reference != 0 ? 100.0 * $picoseconds / abs($reference) : 0.0}]
+        set key [list corners $corner cells $cell $place]
+        if {![dict exists $summary {*}$key] || $percent > [lindex [dict get $summary {*}$key] 0]} {
+            dict set summary {*}$key [list $percent $picoseconds [dict get $item name]]
+        }
+    }
+    return $summary
+}
+
+proc ab::report::median {values} {
+    if {![llength $values]} {
+        error "median of no values"
+    }
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
+}
+
+# the summary as a Markdown table
+proc ab::report::markdown {summary} {
+    set lines {}
+    lappend lines "| corner | cell | kit median (%) | entries | worst on grid (%, ps) | worst between points (%, ps) |"
+    lappend lines "|---|---|---|---|---|---|"
+    dict for {corner data} [dict get $summary corners] {
+        lappend lines [format "| %s | all cells | %.1f | | | |" $corner [dict get $data median]]
+        dict for {cell figures} [dict get $data cells] {
+            set row [format "| %s | %s | %.1f | %d |" $corner [string map {sky130_fd_sc_hd__ ""} $cell] \
+                [dict get $figures median] [dict get $figures entries]]
+            foreach place {grid between} {
+                if {[dict exists $figures $place]} {
+                    lassign [dict get $figures $place] percent picoseconds
+                    append row [format " %.2f, %.2f |" $percent $picoseconds]
+                } else {
+                    append row " not judged |"
+                }
+            }
+            lappend lines $row
+        }
+    }
+    return [join $lines \n]
+}
+
+# ==============================================================================
+# The list of unmet figures
+# ==============================================================================
+# Each row is a key and its reason. An accuracy gate (kit median, delays and
+# slews against ngspice, timed paths) may never stand on the list, so such a
+# row is an error, as is a row without a reason.
+
+proc ab::report::pending {path} {
+    if {![file readable $path]} {
+        error "no pending list at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [string match "#*" [string trim $line]]} continue
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
+            error "$path:$number: a row needs a key and a reason: '$line'"
+        }
+        set parts [split $key :]
+        if {[llength $parts] < 2 || [lsearch -exact $parts ""] >= 0} {
+            error "$path:$number: key '$key' is not NAME:CHECK or NAME:CHECK:ITEM"
+        }
+        set check [string tolower [lindex $parts 1]]
+        if {$check in {reference arcs path paths timed-paths}} {
+            error "$path:$number: '$key' is an accuracy gate, which never stands on the pending list"
+        }
+        lappend rows [list $key $reason]
+    }
+    return $rows
+}

@@ -1,0 +1,39 @@
+#!/bin/sh
+# ------------------------------------------------------------------------------
+# check.sh    test suites, CI sample and signoff run
+# ------------------------------------------------------------------------------
+
+jobs=${1:-$(nproc)}
+status=0
+counts="0 passed, 1 failed"
+step() {
+    printf '\n== %s (%s)\n' "$1" "$(date -u +%H:%M:%S)"
+}
+
+mkdir -p build
+step "test suites"
+start=$(date +%s)
+if tclsh8.6 tests/all.tcl > build/tests.log 2>&1; then :; else status=1; fi
+cat build/tests.log
+line=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' build/tests.log | tail -n 1)
+[ -n "$line" ] && counts=$line || status=1
+rm -f build/tests.log
+echo "test suites took $(( $(date +%s) - start )) s"
+
+step "CI sample: nand3_1 at tt and ss into build/liberty"
+start=$(date +%s)
+bin/abceff lib -cells nand3_1 -out build/liberty -jobs "$jobs" || status=1
+echo "CI sample took $(( $(date +%s) - start )) s"
+
+step "signoff run signoff/abceff.toml"
+start=$(date +%s)
+signoff run signoff/abceff.toml || status=1
+bin/abceff report signoff || status=1
+echo "signoff took $(( $(date +%s) - start )) s"
+
+step "signoff/pending"
+cat signoff/pending
+
+echo
+echo "$counts"
+exit $status

@@ -1,0 +1,208 @@
+# ------------------------------------------------------------------------------
+# hand.test    figures against hand calculations
+# ------------------------------------------------------------------------------
+
+package require tcltest 2
+namespace import tcltest::*
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname $here] lib]
+package require abceff
+
+set scratch [file join [temporaryDirectory] hand-[pid]]
+file mkdir $scratch
+
+# ==============================================================================
+# Pin capacitance of a 2 fF capacitor
+# ==============================================================================
+# The cell is replaced by a 2 fF capacitor on A and an ideal inverting
+# follower on Y, so the charge the source delivers over a full swing is
+# exactly 2 fF times vdd.
+
+proc capacitorJob {corner} {
+    set kit [ab::kit open -corner $corner]
+    set header [ab::kit header $kit]
+    set grid [dict create index_1 {0.01 0.03 0.1} index_2 {0.0005 0.002}]
+    set cell [dict create \
+        name    capacitor_2f \
+        area    1.0 \
+        pg_pins {VGND primary_ground VNB pwell VPB nwell VPWR primary_power} \
+        pins    [list {name A direction input} {name Y direction output function "!A"}] \
+        ports   {A VGND VNB VPB VPWR Y} \
+        grids   [dict create Y [list [dict create related_pin A timing_sense negative_unate \
+                    timing_type combinational grid [dict create cell_rise $grid cell_fall $grid]]]] \
+        subckt  ".subckt capacitor_2f A VGND VNB VPB VPWR Y\nc1 A VGND 2f\ne1 Y VGND VPWR A 1\n.ends"]
+    return [ab::arc::JobFor $kit $header $cell]
+}
+
+proc capacitance {corner} {
+    global scratch
+    set job [capacitorJob $corner]
+    set points [ab::arc::CapPoints $job A]
+    set batches [ab::arc::Batches $job $points hand]
+    set results [ab::bench run [lmap batch $batches {dict remove $batch source}] \
+        -build [file join $scratch build] -jobs 2]
+    set figures {}
+    foreach batch $batches result $results {
+        foreach point [dict get $batch source] {
+            set derived [ab::arc::Derive $job $point [dict get $result [dict get $point key]]]
+            set farads [expr {[dict get $derived charge] / [dict get $job header nom_voltage]}]
+            lappend figures [dict get $point input_edge] [expr {$farads * 1e15}]
+        }
+    }
+    return $figures
+}
+
+test hand-capacitance-1 {a 2 fF capacitor measures 2 fF on both edges at tt} -body {
+    set result {}
+    foreach {edge femtofarads} [capacitance tt] {
+        lappend result $edge [expr {abs($femtofarads - 2.0) < 0.002}]
+    }
+    set result
+} -result {rise 1 fall 1}
+
+test hand-capacitance-2 {the same at ss, where vdd is 1.6 V} -body {
+    set result {}
+    foreach {edge femtofarads} [capacitance ss] {
+        lappend result $edge [expr {abs($femtofarads - 2.0) < 0.002}]
+    }
+    set result
+} -result {rise 1 fall 1}
+
+# ==============================================================================
+# Delay and transition from the raw waveform
+# ==============================================================================
+# One nand3_1 point is run twice from the same deck: once through the bench
+# and its .meas lines, once with the fine run's waveform written out. The
+# crossings are then found here by linear interpolation of the raw samples.
+
+proc rawPoint {} {
+    global scratch
+    set kit [ab::kit open -corner tt]
+    set job [ab::arc::Job $kit nand3_1]
+    set arc [lindex [dict get $job arcs] 0]
+    set point [ab::arc::Point $arc [lindex [dict get $arc states] 0] fall 0.122474 0.0085584600]
+    set batch [lindex [ab::arc::Batches $job [list $point] raw] 0]
+    set benchPoint [lindex [dict get $batch points] 0]
+
+    set result [lindex [ab::bench run [list [dict remove $batch source]] \
+        -build [file join $scratch build] -jobs 1] 0]
+    set measured [ab::arc::Derive $job $point [dict get $result [dict get $point key]]]
+
+    # the same deck, with the fine waveform written after the measures
+    set folder [file join $scratch raw]
+    file mkdir $folder
+    set text [ab::bench render [dict get $batch template] [dict get $batch map] [list $benchPoint]]
+    set wave [file join $folder wave.txt]
+    set text [string map [list "print t50 t20 t80 vend qin" \
+        "print t50 t20 t80 vend qin\nwrdata $wave v([dict get $benchPoint map @OUT@])"] $text]
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel $text
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts -nonewline $channel [ab::bench spiceinit]
+    close $channel
+    exec env -C $folder ngspice -b deck.sp >& [file join $folder deck.log]
+
+    set samples {}
+    set channel [open $wave r]
+    foreach line [split [read $channel] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 2} {
+            lappend samples {*}$fields
+        }
+    }
+    close $channel
+    return [list $job $point $benchPoint $measured $samples]
+}
+
+proc crossing {samples level} {
+    set previousTime ""
+    foreach {time value} $samples {
+        if {$previousTime ne "" && ($previousValue - $level) * ($value - $level) <= 0 && $value != $previousValue} {
+            return [expr {$previousTime + ($level - $previousValue) * ($time - $previousTime) / ($value - $previousValue)}]
+        }
+        set previousTime $time
+        set previousValue $value
+    }
+    error "the waveform never crosses $level"
+}
+
+test hand-raw-1 {delay and transition of one point match the raw waveform} -body {
+    lassign [rawPoint] job point benchPoint measured samples
+    set map [dict get $benchPoint map]
+
+    # input A rises from 0 to 1.8 V over slew / 0.6, starting at 10 ps
+    set ramp [expr {0.122474e-9 / 0.6}]
+    set inputCrossing [expr {10e-12 + 0.5 * $ramp}]
+    set t50 [crossing $samples 0.9]
+    set t80 [crossing $samples 1.44]
+    set t20 [crossing $samples 0.36]
+    set delay [expr {($t50 - $inputCrossing) * 1e9}]
+    set transition [expr {($t20 - $t80) * 1e9}]
+    list \
+        [expr {abs($delay / [dict get $measured delay] - 1.0) < 0.001}] \
+        [expr {abs($transition / [dict get $measured transition] - 1.0) < 0.001}] \
+        [expr {$t80 < $t50 && $t50 < $t20}]
+} -result {1 1 1}
+
+# ==============================================================================
+# max_capacitance against the committed tables
+# ==============================================================================
+# max_capacitance must be the load at which the worst transition row, among
+# input slews at or below default_max_transition, reaches that limit. Each row
+# is interpolated linearly in load at the written value, here by hand.
+
+proc maxcapCheck {corner cell} {
+    global here
+    set path [file join [file dirname $here] liberty $corner sky130_fd_sc_hd__$cell.lib]
+    set channel [open $path r]
+    set tree [ab::liberty parse [read $channel] $path]
+    close $channel
+    set library [ab::liberty group $tree library]
+    set limit [ab::liberty attr $library default_max_transition]
+    set pin [ab::liberty group [ab::liberty group $library cell] pin Y]
+    set written [ab::liberty attr $pin max_capacitance]
+
+    set reached 0
+    set lastLoad 1
+    foreach timing [ab::liberty groups $pin timing] {
+        foreach kind {rise_transition fall_transition} {
+            set table [ab::liberty table [ab::liberty group $timing $kind]]
+            set loads [dict get $table index_2]
+            foreach slew [dict get $table index_1] row [dict get $table values] {
+                if {$slew > $limit} continue
+                for {set j 1} {$j < [llength $loads]} {incr j} {
+                    if {[lindex $loads $j] >= $written} break
+                }
+                set x0 [lindex $loads $j-1]
+                set x1 [lindex $loads $j]
+                set value [expr {[lindex $row $j-1] + ([lindex $row $j] - [lindex $row $j-1])
+                                 * ($written - $x0) / ($x1 - $x0)}]
+                if {$value > $limit * 1.001} {
+                    return "row at slew $slew reaches $value ns at $written pF"
+                }
+                if {abs($value - $limit) <= $limit * 0.001} {
+                    set reached 1
+                }
+            }
+            if {$written < [lindex $loads end]} {
+                set lastLoad 0
+            }
+        }
+    }
+    if {!$reached && !$lastLoad} {
+        return "no row reaches $limit ns at $written pF, and it is not the last load"
+    }
+    return ok
+}
+
+test hand-maxcap-1 {nand3_1 Y max_capacitance at tt} -body {
+    maxcapCheck tt nand3_1
+} -result ok
+
+test hand-maxcap-2 {nand3_1 Y max_capacitance at ss} -body {
+    maxcapCheck ss nand3_1
+} -result ok
+
+file delete -force $scratch
+cleanupTests

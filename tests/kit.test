@@ -1,0 +1,398 @@
+# ------------------------------------------------------------------------------
+# kit.test    kit reader tests
+# ------------------------------------------------------------------------------
+
+package require tcltest 2
+namespace import tcltest::*
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# ==============================================================================
+# Fixtures
+# ==============================================================================
+
+set kitLibrary sky130_fd_sc_hd__tt_025C_1v80.lib
+set reference  [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd]
+set scratch    [Scratch kit]
+
+# kit Liberty header, cut before the first cell
+set channel [open [file join $reference lib $kitLibrary] r]
+set kitHeader ""
+while {[gets $channel line] >= 0 && ![string match "    cell (*" $line]} {
+    append kitHeader $line \n
+}
+close $channel
+
+set fakeCell [join {
+    {    cell ("sky130_fd_sc_hd__fake_1") {}
+    {        area : 1.0;}
+    {    }}
+    {}
+} \n]
+
+# A copy of the tt kit tree under ROOT: the header with EDITS applied, a
+# small cell, links to the kit netlist and LEF and a stand-in model file.
+proc FakeKit {name {edits {}} {tail ""}} {
+    set root [file join $::scratch $name]
+    set copy [file join $root sky130A libs.ref sky130_fd_sc_hd]
+    set models [file join $root sky130A libs.tech combined]
+    file mkdir [file join $copy lib] [file join $copy spice] [file join $copy lef] $models
+
+    # garble the header
+    set header [string map $edits $::kitHeader]
+    if {[llength $edits] && $header eq $::kitHeader} {
+        error "FakeKit $name: the edits {$edits} change nothing"
+    }
+    if {$tail eq ""} {
+        set tail "$::fakeCell\}\n"
+    }
+    Spit [file join $copy lib $::kitLibrary] $header$tail
+
+    # netlist, LEF and models
+    file link -symbolic [file join $copy spice sky130_fd_sc_hd.spice] \
+        [file join $::reference spice sky130_fd_sc_hd.spice]
+    file link -symbolic [file join $copy lef sky130_fd_sc_hd.lef] \
+        [file join $::reference lef sky130_fd_sc_hd.lef]
+    Spit [file join $models sky130.lib.spice] "* stand-in for the combined models\n"
+    return $root
+}
+
+proc FakeHeader {name {edits {}} {tail ""}} {
+    ab::kit header [ab::kit open -corner tt -root [FakeKit $name $edits $tail]]
+}
+
+proc Pick {dictionary keys} {
+    set picked {}
+    foreach key $keys {
+        lappend picked $key [dict get $dictionary $key]
+    }
+    return $picked
+}
+
+set tt [ab::kit open -corner tt]
+set ss [ab::kit open -corner ss]
+
+# ==============================================================================
+# Corners and opening
+# ==============================================================================
+
+test kit-corners-1 {the corners are tt and ss} -body {
+    ab::kit corners
+} -result {tt ss}
+
+test kit-open-1 {tt corner} -body {
+    list [Pick $tt {name corner section vdd temp}] \
+        [file tail [dict get $tt lib]] [file tail [dict get $tt netlist]] \
+        [file tail [dict get $tt lef]] [file tail [dict get $tt models]]
+} -result {{name sky130A corner tt section tt vdd 1.80 temp 25}\
+    sky130_fd_sc_hd__tt_025C_1v80.lib sky130_fd_sc_hd.spice sky130_fd_sc_hd.lef sky130.lib.spice}
+
+test kit-open-2 {ss corner} -body {
+    list [Pick $ss {corner section vdd temp}] [file tail [dict get $ss lib]]
+} -result {{corner ss section ss vdd 1.60 temp 100} sky130_fd_sc_hd__ss_100C_1v60.lib}
+
+test kit-open-3 {paths lie in the kit tree of PDK_ROOT} -body {
+    list [dict get $tt lib] [dict get $tt models]
+} -result [list [file join $reference lib $kitLibrary] \
+    [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]]
+
+test kit-open-4 {an unknown corner fails} -body {
+    ab::kit open -corner ff
+} -returnCodes error -match glob -result {*unknown corner ff*}
+
+test kit-open-5 {an unknown kit fails and names it} -body {
+    ab::kit open -corner tt -kit nokit
+} -returnCodes error -match glob -result {*kit nokit is not supported*}
+
+test kit-open-6 {the kit named by PDK is checked as well} -setup {
+    set savedKit [array get env PDK]
+    set env(PDK) nokit
+} -body {
+    ab::kit open -corner tt
+} -cleanup {
+    unset env(PDK)
+    array set env $savedKit
+} -returnCodes error -match glob -result {*nokit*}
+
+test kit-open-7 {a root without a kit fails on a missing file} -body {
+    ab::kit open -corner tt -root /nonexistent
+} -returnCodes error -match glob -result {*/nonexistent/sky130A/*missing*}
+
+test kit-open-8 {an unknown option fails} -body {
+    ab::kit open -corners tt
+} -returnCodes error -match glob -result {*unknown option -corners*}
+
+test kit-open-9 {PDK_ROOT unset and no root given fails} -setup {
+    set savedRoot $env(PDK_ROOT)
+    unset env(PDK_ROOT)
+} -body {
+    ab::kit open -corner tt
+} -cleanup {
+    set env(PDK_ROOT) $savedRoot
+} -returnCodes error -match glob -result {*PDK_ROOT is not set*}
+
+test kit-open-10 {a copy of the kit tree opens from its root} -body {
+    set root [FakeKit open-copy]
+    string equal [dict get [ab::kit open -corner tt -root $root] lib] \
+        [file join $root sky130A libs.ref sky130_fd_sc_hd lib $kitLibrary]
+} -result 1
+
+test kit-open-11 {a missing kit Liberty fails} -body {
+    set root [FakeKit open-liberty]
+    file delete [file join $root sky130A libs.ref sky130_fd_sc_hd lib $kitLibrary]
+    ab::kit open -corner tt -root $root
+} -returnCodes error -match glob -result "*lib file *$kitLibrary* is missing*"
+
+test kit-open-12 {a missing kit netlist fails} -body {
+    set root [FakeKit open-netlist]
+    file delete [file join $root sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    ab::kit open -corner tt -root $root
+} -returnCodes error -match glob -result {*netlist file *sky130_fd_sc_hd.spice* is missing*}
+
+test kit-open-13 {missing device models fail} -body {
+    set root [FakeKit open-models]
+    file delete [file join $root sky130A libs.tech combined sky130.lib.spice]
+    ab::kit open -corner tt -root $root
+} -returnCodes error -match glob -result {*models file *sky130.lib.spice* is missing*}
+
+# ==============================================================================
+# Liberty header
+# ==============================================================================
+
+set ttHeader [ab::kit header $tt]
+set ssHeader [ab::kit header $ss]
+
+test kit-header-1 {tt units} -body {
+    Pick $ttHeader {time_unit voltage_unit current_unit pulling_resistance_unit
+        leakage_power_unit capacitive_load_unit}
+} -result {time_unit 1ns voltage_unit 1V current_unit 1mA pulling_resistance_unit 1kohm\
+    leakage_power_unit 1nW capacitive_load_unit {1.0000000000 pf}}
+
+test kit-header-2 {tt capacitance unit is a scale of one and pf} -body {
+    lassign [dict get $ttHeader capacitive_load_unit] scale unit
+    list [expr {$scale == 1.0}] $unit
+} -result {1 pf}
+
+test kit-header-3 {tt time and capacitance scales} -body {
+    Pick $ttHeader {time_scale capacitance_scale}
+} -match near -result {time_scale 1e-9 capacitance_scale 1e-12}
+
+test kit-header-4 {tt thresholds and derate} -body {
+    Pick $ttHeader {
+        input_threshold_pct_rise input_threshold_pct_fall
+        output_threshold_pct_rise output_threshold_pct_fall
+        slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+        slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+        slew_derate_from_library
+    }
+} -match near -result {
+    input_threshold_pct_rise 50 input_threshold_pct_fall 50
+    output_threshold_pct_rise 50 output_threshold_pct_fall 50
+    slew_lower_threshold_pct_rise 20 slew_lower_threshold_pct_fall 20
+    slew_upper_threshold_pct_rise 80 slew_upper_threshold_pct_fall 80
+    slew_derate_from_library 1.0
+}
+
+test kit-header-5 {tt nominal values and transition limit} -body {
+    Pick $ttHeader {nom_process nom_voltage nom_temperature default_max_transition}
+} -match near -result {nom_process 1 nom_voltage 1.8 nom_temperature 25 default_max_transition 1.5}
+
+test kit-header-6 {tt operating conditions} -body {
+    set conditions [dict get $ttHeader operating_conditions]
+    list [dict get $conditions name] [Pick $conditions {process temperature voltage}]
+} -match near -result {tt_025C_1v80 {process 1 temperature 25 voltage 1.8}}
+
+test kit-header-7 {tt library name} -body {
+    dict get $ttHeader library
+} -result sky130_fd_sc_hd__tt_025C_1v80
+
+test kit-header-8 {tt voltage map holds the four supplies only} -body {
+    lsort -stride 2 [dict get $ttHeader voltage_map]
+} -match near -result {VGND 0 VNB 0 VPB 1.8 VPWR 1.8}
+
+test kit-header-9 {ss nominal values} -body {
+    list [dict get $ssHeader operating_conditions name] \
+        [Pick $ssHeader {nom_voltage nom_temperature default_max_transition time_scale}]
+} -match near -result {ss_100C_1v60 {nom_voltage 1.6 nom_temperature 100 default_max_transition 1.5\
+    time_scale 1e-9}}
+
+test kit-header-10 {ss library name} -body {
+    dict get $ssHeader library
+} -result sky130_fd_sc_hd__ss_100C_1v60
+
+# ==============================================================================
+# Garbled headers
+# ==============================================================================
+
+test kit-garble-1 {an unedited copy reads like the kit} -body {
+    set header [FakeHeader garble-copy]
+    expr {$header eq $ttHeader}
+} -result 1
+
+test kit-garble-2 {a derate that is not a number fails and names it} -body {
+    FakeHeader garble-derate {
+        "slew_derate_from_library : 1.0000000000;" "slew_derate_from_library : abc;"
+    }
+} -returnCodes error -match glob -result "*$kitLibrary: slew_derate_from_library 'abc' is not a number"
+
+test kit-garble-3 {a line that runs on without ';' fails and names it} -body {
+    FakeHeader garble-runon {
+        "slew_derate_from_library : 1.0000000000;" "slew_derate_from_library : 1.0000000000"
+    }
+} -returnCodes error -match glob -result {*attribute slew_derate_from_library is not closed by ';'*}
+
+test kit-garble-4 {an unknown time unit fails} -body {
+    FakeHeader garble-parsec {{time_unit : "1ns";} {time_unit : "1parsec";}}
+} -returnCodes error -match glob -result "*$kitLibrary: unit '1parsec' is not understood"
+
+test kit-garble-5 {a time unit in ps scales by 1e-12} -body {
+    dict get [FakeHeader garble-ps {{time_unit : "1ns";} {time_unit : "1ps";}}] time_scale
+} -match near -result 1e-12
+
+test kit-garble-6 {a capacitance unit in ff scales by 1e-15} -body {
+    dict get [FakeHeader garble-ff {{"pf");} {"ff");}}] capacitance_scale
+} -match near -result 1e-15
+
+test kit-garble-7 {a capacitance unit without its unit fails} -body {
+    FakeHeader garble-capacitance {{(1.0000000000, "pf");} {(1.0000000000);}}
+} -returnCodes error -match glob -result {*capacitive_load_unit '1.0000000000' is not a scale and a unit}
+
+test kit-garble-8 {a capacitance scale that is not a number fails} -body {
+    FakeHeader garble-scale {{(1.0000000000, "pf");} {(one, "pf");}}
+} -returnCodes error -match glob -result {*capacitive_load_unit 'one pf' is not a scale and a unit}
+
+test kit-garble-9 {a nom_voltage that differs from the corner fails} -body {
+    FakeHeader garble-voltage {{nom_voltage : 1.8000000000;} {nom_voltage : 1.7000000000;}}
+} -returnCodes error -match glob -result {*nom_voltage 1.7 differs from corner tt vdd 1.80}
+
+test kit-garble-10 {a nom_voltage 2 nV above the corner fails} -body {
+    FakeHeader garble-voltage-above {{nom_voltage : 1.8000000000;} {nom_voltage : 1.800000002;}}
+} -returnCodes error -match glob -result {*nom_voltage * differs from corner tt*}
+
+test kit-garble-11 {a nom_voltage 2 nV below the corner fails} -body {
+    FakeHeader garble-voltage-below {{nom_voltage : 1.8000000000;} {nom_voltage : 1.799999998;}}
+} -returnCodes error -match glob -result {*nom_voltage * differs from corner tt*}
+
+test kit-garble-12 {a nom_voltage 0.5 nV off the corner is accepted} -body {
+    dict get [FakeHeader garble-voltage-near {
+        {nom_voltage : 1.8000000000;} {nom_voltage : 1.8000000005;}
+    }] nom_voltage
+} -match near -result 1.8000000005
+
+test kit-garble-13 {a nom_temperature 2e-9 above the corner fails} -body {
+    FakeHeader garble-temperature {{nom_temperature : 25.000000000;} {nom_temperature : 25.000000002;}}
+} -returnCodes error -match glob -result {*nom_temperature * differs from corner tt temp 25}
+
+test kit-garble-14 {a nom_temperature of 100 in a tt copy fails} -body {
+    FakeHeader garble-hot {{nom_temperature : 25.000000000;} {nom_temperature : 100.00000000;}}
+} -returnCodes error -match glob -result {*nom_temperature 100.0 differs from corner tt temp 25}
+
+test kit-garble-15 {a missing nom_process fails} -body {
+    FakeHeader garble-process {{nom_process : 1.0000000000;} {}}
+} -returnCodes error -match glob -result {*attribute nom_process missing*}
+
+test kit-garble-16 {default operating conditions without their group fail} -body {
+    FakeHeader garble-conditions {
+        {default_operating_conditions : "tt_025C_1v80";}
+        {default_operating_conditions : "tt_026C_1v80";}
+    }
+} -returnCodes error -match glob -result {*no operating_conditions group (tt_026C_1v80)*}
+
+test kit-garble-17 {a group left open fails} -body {
+    FakeHeader garble-open [list "tree_type : \"balanced_tree\";\n    \}" \
+        "tree_type : \"balanced_tree\";"]
+} -returnCodes error -match glob -result {*group library (sky130_fd_sc_hd__tt_025C_1v80) is not closed*}
+
+test kit-garble-18 {a header without any cell fails} -body {
+    FakeHeader garble-nocell {} "\}\n"
+} -returnCodes error -match glob -result "*$kitLibrary: no cell group found after the header"
+
+test kit-garble-19 {a cell at another indent still ends the header} -body {
+    set header [FakeHeader garble-indent {} "cell (\"sky130_fd_sc_hd__fake_1\") \{\n\}\n\}\n"]
+    expr {$header eq $ttHeader}
+} -result 1
+
+# ==============================================================================
+# Cells
+# ==============================================================================
+
+set nand3 [ab::kit cell $tt nand3_1]
+
+test kit-cell-1 {nand3_1 pins, directions and function} -body {
+    dict get $nand3 pins
+} -result {{name A direction input} {name B direction input} {name C direction input}\
+    {name Y direction output function {(!A) | (!B) | (!C)}}}
+
+test kit-cell-2 {the full cell name gives the same cell} -body {
+    expr {[ab::kit cell $tt sky130_fd_sc_hd__nand3_1] eq $nand3}
+} -result 1
+
+test kit-cell-3 {nand3_1 name and power pins} -body {
+    list [dict get $nand3 name] [lsort -stride 2 [dict get $nand3 pg_pins]]
+} -result {sky130_fd_sc_hd__nand3_1 {VGND primary_ground VNB pwell VPB nwell VPWR primary_power}}
+
+test kit-cell-4 {nand3_1 ports in subcircuit order} -body {
+    dict get $nand3 ports
+} -result {A B C VGND VNB VPB VPWR Y}
+
+test kit-cell-5 {nand3_1 area from the LEF size 1.84 by 2.72} -body {
+    dict get $nand3 area
+} -match near -result 5.0048
+
+test kit-cell-6 {nand3_1 grids, one entry for each input} -body {
+    lmap entry [dict get $nand3 grids Y] {
+        Pick $entry {related_pin timing_sense timing_type}
+    }
+} -result {{related_pin A timing_sense negative_unate timing_type combinational}\
+    {related_pin B timing_sense negative_unate timing_type combinational}\
+    {related_pin C timing_sense negative_unate timing_type combinational}}
+
+test kit-cell-7 {nand3_1 tables are 7 by 7} -body {
+    set sizes {}
+    foreach entry [dict get $nand3 grids Y] {
+        dict for {kind grid} [dict get $entry grid] {
+            lappend sizes $kind [llength [dict get $grid index_1]]x[llength [dict get $grid index_2]]
+        }
+    }
+    lsort -unique $sizes
+} -result {7x7 cell_fall cell_rise fall_transition rise_transition}
+
+test kit-cell-8 {nand3_1 tt grid ends} -body {
+    set grid [dict get [lindex [dict get $nand3 grids Y] 0] grid cell_rise]
+    list [lindex [dict get $grid index_1] 0] [lindex [dict get $grid index_1] end] \
+        [lindex [dict get $grid index_2] 0] [lindex [dict get $grid index_2] end]
+} -match near -result {0.01 1.5 0.0005 0.146494}
+
+test kit-cell-9 {nand3_1 ss grid runs to a slew of 5.0} -body {
+    set grid [dict get [lindex [dict get [ab::kit cell $ss nand3_1] grids Y] 0] grid rise_transition]
+    list [lindex [dict get $grid index_1] 0] [lindex [dict get $grid index_1] end]
+} -match near -result {0.01 5.0}
+
+test kit-cell-10 {nand3_1 subcircuit from .subckt to .ends} -body {
+    set lines [split [dict get $nand3 subckt] \n]
+    list [lindex $lines 0] [lindex $lines end]
+} -result {{.subckt sky130_fd_sc_hd__nand3_1 A B C VGND VNB VPB VPWR Y} .ends}
+
+test kit-cell-11 {fa_1 keeps both outputs in port order} -body {
+    set cell [ab::kit cell $tt fa_1]
+    list [lmap pin [dict get $cell pins] {dict get $pin name}] [dict keys [dict get $cell grids]]
+} -result {{A B CIN COUT SUM} {COUT SUM}}
+
+test kit-cell-12 {an unknown cell fails} -body {
+    ab::kit cell $tt nand9_1
+} -returnCodes error -match glob -result {*no cell sky130_fd_sc_hd__nand9_1}
+
+test kit-cell-13 {a name without its drive strength fails} -body {
+    ab::kit cell $tt nand3
+} -returnCodes error -match glob -result {*no cell sky130_fd_sc_hd__nand3}
+
+test kit-cell-14 {an unknown subcircuit fails} -body {
+    ab::kit netlist $tt sky130_fd_sc_hd__nand9_1
+} -returnCodes error -match glob -result {*no subcircuit sky130_fd_sc_hd__nand9_1}
+
+# ==============================================================================
+# Cleanup
+# ==============================================================================
+
+file delete -force $scratch
+cleanupTests

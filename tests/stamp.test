@@ -1,0 +1,68 @@
+# ------------------------------------------------------------------------------
+# stamp.test    committed Liberty against the present tree
+# ------------------------------------------------------------------------------
+
+package require tcltest 2
+namespace import tcltest::*
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+lappend auto_path [file join $root lib]
+package require abceff
+
+proc committed {} {
+    global root
+    set files {}
+    foreach corner [ab::kit corners] {
+        foreach path [lsort [glob -nocomplain -directory [file join $root liberty $corner] *.lib]] {
+            lappend files $corner $path
+        }
+    }
+    return $files
+}
+
+# ==============================================================================
+# Every committed file
+# ==============================================================================
+
+test stamp-1 {every committed Liberty file carries the stamp of the tree} -body {
+    set stale {}
+    set count 0
+    foreach {corner path} [committed] {
+        set kit [ab::kit open -corner $corner]
+        set cell [string map {sky130_fd_sc_hd__ ""} [file rootname [file tail $path]]]
+        if {[catch {ab::kit stamped $kit $cell $path} message]} {
+            lappend stale $message
+        }
+        incr count
+    }
+    list [expr {$count > 0}] $stale
+} -result {1 {}}
+
+# ==============================================================================
+# A changed template
+# ==============================================================================
+# The characteriser and its decks are copied, one template line is changed,
+# and the stamp of the copy no longer matches the committed file.
+
+test stamp-2 {a copy with one template changed fails the stamp} -setup {
+    set copy [file join [temporaryDirectory] stamp-[pid]]
+    file mkdir $copy
+    file copy [file join $root lib] [file join $root decks] $copy
+    set template [file join $copy decks arc.sp]
+    set channel [open $template r]
+    set text [read $channel]
+    close $channel
+    set channel [open $template w]
+    puts -nonewline $channel [string map {"cross=1" "cross=2"} $text]
+    close $channel
+} -body {
+    set kit [ab::kit open -corner tt]
+    set path [file join $root liberty tt sky130_fd_sc_hd__nand3_1.lib]
+    list [catch {ab::kit stamped $kit nand3_1 $path $copy} message] \
+        [string match "*differs from the tree*" $message] \
+        [catch {ab::kit stamped $kit nand3_1 $path $root}]
+} -cleanup {
+    file delete -force $copy
+} -result {1 1 0}
+
+cleanupTests
