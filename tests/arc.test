@@ -390,6 +390,10 @@ test arc-refine-15 {an unknown option fails} -body {
     ab::arc refine [dict create delay $delay] $exact -percnt 5
 } -returnCodes error -match glob -result {*-percnt*}
 
+test arc-refine-16 {an option value that is not a number fails} -body {
+    ab::arc refine [dict create delay $delay] $exact -percent five
+} -returnCodes error -match glob -result {*-percent*five*}
+
 test arc-split-1 {intervals split at their midpoints} -body {
     list [ab::arc::Split {0.01 0.1 1.5} 0] [ab::arc::Split {0.01 0.1 1.5} 1] \
         [ab::arc::Split {0.01 0.1 1.5} {0 1}] [ab::arc::Split {0.01 0.1 1.5} {}]
@@ -398,6 +402,10 @@ test arc-split-1 {intervals split at their midpoints} -body {
 test arc-split-2 {an interval past the end fails} -body {
     ab::arc::Split {0.01 0.1 1.5} 2
 } -returnCodes error -match glob -result {*}
+
+test arc-split-3 {an interval before the start fails} -body {
+    ab::arc::Split {0.01 0.1 1.5} -1
+} -returnCodes error -match glob -result {*outside an axis*}
 
 # ==============================================================================
 # max_capacitance

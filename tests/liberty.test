@@ -156,7 +156,7 @@ test liberty-garble-8 {a complex attribute followed by a name fails} -body {
 
 test liberty-garble-9 {an unbalanced quote fails} -body {
     ab::liberty parse {library (x) { time_unit : "1ns; area : 1; }}
-} -returnCodes error -match glob -result {*}
+} -returnCodes error -match glob -result {*quote*}
 
 test liberty-garble-10 {the origin names the text in the message} -body {
     ab::liberty parse {library (x) {} extra} demo.lib

@@ -308,6 +308,11 @@ proc ab::arc::refine {tables centres args} {
 
 # an axis with the given intervals split at their midpoints
 proc ab::arc::Split {axis intervals} {
+    foreach interval $intervals {
+        if {![string is integer -strict $interval] || $interval < 0 || $interval >= [llength $axis] - 1} {
+            error "split: interval $interval lies outside an axis of [llength $axis] points"
+        }
+    }
     set result {}
     for {set i 0} {$i < [llength $axis]} {incr i} {
         lappend result [lindex $axis $i]

@@ -185,11 +185,20 @@ proc ab::kit::header {kit} {
 # seconds in one time unit ("1ns"), farads in one capacitance unit ("1pf")
 proc ab::kit::UnitScale {unit base path} {
     set prefixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 "" 1}
-    if {![regexp -nocase "^(\[0-9.eE+-\]+)(\[fpnum\]?)${base}\$" $unit -> number prefix]
+    # the prefix is case sensitive (m is milli, M is no Liberty prefix)
+    if {![regexp {^([0-9.eE+-]+)([A-Za-z]+)$} $unit -> number name]
             || ![string is double -strict $number]} {
         error "$path: unit '$unit' is not understood"
     }
-    return [expr {$number * [dict get $prefixes [string tolower $prefix]]}]
+    if {[string equal -nocase $name $base]} {
+        set prefix ""
+    } elseif {[string equal -nocase [string range $name 1 end] $base]
+              && [dict exists $prefixes [string index $name 0]]} {
+        set prefix [string index $name 0]
+    } else {
+        error "$path: unit '$unit' is not understood"
+    }
+    return [expr {$number * [dict get $prefixes $prefix]}]
 }
 
 # ==============================================================================

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells clkbuf_8 */
-/* stamp 64a8ebd5c1a3304202889a810f420265aff57bda39bb7925334aa825c5118a97 */
+/* stamp 7c7d180de5024763a6b2777b465d01337887a781fed96159fed289128a88f265 */
 library ("abceff_clkbuf_8_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells nand3_1 */
-/* stamp 435bc82bb00b9be00f42580b8d76443aab4382834d507e81ed8a7c1915f5ba97 */
+/* stamp f590b2f708ce247f867f94b8692ac9a199a21ba8c2def8c332d37373226e7152 */
 library ("abceff_nand3_1_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

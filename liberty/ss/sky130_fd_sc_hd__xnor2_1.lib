@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells xnor2_1 */
-/* stamp 3bb6f24d345b0e76b089a0e2b484b39aac4a273dbe16f7862c353d0acb4d2573 */
+/* stamp c2d1e780351d97daaa87e77bbd84a004b524530034739bea222a5b0c92df03f9 */
 library ("abceff_xnor2_1_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

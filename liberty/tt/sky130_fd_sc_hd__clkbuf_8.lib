@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells clkbuf_8 */
-/* stamp f611196433714659367fc3e0e905e1ee1e9375490c0a5ca7ba1e89ccc782bf7d */
+/* stamp d81470ad3846b717adfff924d2fdad19074f06cfb744dd02c2a799e91d601daf */
 library ("abceff_clkbuf_8_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells nand3_1 */
-/* stamp 8710ebd2529665925d753a6528ddd3a69f0c1b78ada96d494bdf8689927856d5 */
+/* stamp 18ed9e72ae2ec6ee9511ac228071747a7fd15e2882448096d7b56e4264003944 */
 library ("abceff_nand3_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

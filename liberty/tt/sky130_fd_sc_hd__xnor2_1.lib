@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells xnor2_1 */
-/* stamp d55a55a06b3161f2e4eb967e6314bbeba47ad22b17df6e740c958f12587f49f6 */
+/* stamp 4282395ac2e1f09d0b4007018b5c3220cc56df13d81048a1431880baa6573b84 */
 library ("abceff_xnor2_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";
