@@ -127,7 +127,7 @@ proc ab::kit::header {kit} {
     }
 
     set header [dict create library [lindex [dict get $library args] 0]]
-    foreach key {time_unit voltage_unit current_unit pulling_resistance_unit leakage_power_unit} {
+    foreach key $::ab::liberty::units {
         dict set header $key [ab::liberty attr $library $key]
     }
     set capacitance [ab::liberty attr $library capacitive_load_unit]
@@ -136,15 +136,7 @@ proc ab::kit::header {kit} {
     }
     dict set header capacitive_load_unit $capacitance
 
-    foreach key {
-        input_threshold_pct_rise input_threshold_pct_fall
-        output_threshold_pct_rise output_threshold_pct_fall
-        slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
-        slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
-        slew_derate_from_library
-        nom_process nom_temperature nom_voltage
-        default_max_transition
-    } {
+    foreach key $::ab::liberty::conventions {
         set value [ab::liberty attr $library $key]
         if {![string is double -strict $value]} {
             error "$path: $key '$value' is not a number"

@@ -6,6 +6,20 @@ namespace eval ab {}
 namespace eval ab::liberty {
     namespace export parse groups group attr attrs table lookup write format_table
     namespace ensemble create
+
+    # header attributes that an own library repeats from the kit
+    variable units {
+        time_unit voltage_unit current_unit pulling_resistance_unit leakage_power_unit
+    }
+    variable conventions {
+        input_threshold_pct_rise      input_threshold_pct_fall
+        output_threshold_pct_rise     output_threshold_pct_fall
+        slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+        slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+        slew_derate_from_library
+        nom_process nom_temperature nom_voltage
+        default_max_transition
+    }
 }
 
 # ==============================================================================
@@ -275,20 +289,12 @@ proc ab::liberty::write {lib} {
     # units and conventions, as the kit header gives them
     lappend out "    technology (\"cmos\");"
     lappend out "    delay_model : \"table_lookup\";"
-    foreach unit {time_unit voltage_unit current_unit pulling_resistance_unit leakage_power_unit} {
+    foreach unit $::ab::liberty::units {
         lappend out [format "    %-34s : \"%s\";" $unit [dict get $header $unit]]
     }
     lassign [dict get $header capacitive_load_unit] scale unit
     lappend out "    capacitive_load_unit ($scale, \"$unit\");"
-    foreach key {
-        input_threshold_pct_rise input_threshold_pct_fall
-        output_threshold_pct_rise output_threshold_pct_fall
-        slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
-        slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
-        slew_derate_from_library
-        nom_process nom_temperature nom_voltage
-        default_max_transition
-    } {
+    foreach key $::ab::liberty::conventions {
         lappend out [format "    %-34s : %s;" $key [Number [dict get $header $key]]]
     }
     foreach {name voltage} [dict get $header voltage_map] {

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells clkbuf_8 */
-/* stamp 7c7d180de5024763a6b2777b465d01337887a781fed96159fed289128a88f265 */
+/* stamp d12a4fb0435b9288513366ed301cd4da109b9795cc30e2c2bdfd8df646c4c3fa */
 library ("abceff_clkbuf_8_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells nand3_1 */
-/* stamp f590b2f708ce247f867f94b8692ac9a199a21ba8c2def8c332d37373226e7152 */
+/* stamp dec2bac0a1675dd4f08c751077405a7e3b448eb8b6ae1fb8c7b0e3908f371626 */
 library ("abceff_nand3_1_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

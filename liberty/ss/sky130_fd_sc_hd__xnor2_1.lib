@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells xnor2_1 */
-/* stamp c2d1e780351d97daaa87e77bbd84a004b524530034739bea222a5b0c92df03f9 */
+/* stamp 23dc04a6e9dc5d06cf560f642ef8ef003abfb19fea6584cd567f56fb05134a21 */
 library ("abceff_xnor2_1_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

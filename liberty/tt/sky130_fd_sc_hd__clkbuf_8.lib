@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells clkbuf_8 */
-/* stamp d81470ad3846b717adfff924d2fdad19074f06cfb744dd02c2a799e91d601daf */
+/* stamp 36c9cab7af7bbeab5f89d678d44f681a944ae22890f540f05e2b104c9d1589cb */
 library ("abceff_clkbuf_8_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

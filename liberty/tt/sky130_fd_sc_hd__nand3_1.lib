@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells nand3_1 */
-/* stamp 18ed9e72ae2ec6ee9511ac228071747a7fd15e2882448096d7b56e4264003944 */
+/* stamp 0bdd54dd6560a369f1b61aa609205b486b693c0a78ee06f421ba0b0858764470 */
 library ("abceff_nand3_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells xnor2_1 */
-/* stamp 4282395ac2e1f09d0b4007018b5c3220cc56df13d81048a1431880baa6573b84 */
+/* stamp 2a7d60f900b4ddd4dd50ce859a496a4c412dacff1c68c67afb775a74c467a507 */
 library ("abceff_xnor2_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";
