@@ -2,7 +2,7 @@
 
 ## 1. Arc tables against the kit and against ngspice
 
-The tables below come from one run on this machine on 2026-12-22, at the tree of the landing that added this file: `bin/abceff lib -jobs 8` from an empty cache, `bin/abceff lib -cells nand3_1 -out build/liberty`, then `signoff run signoff/abceff.toml`, which ended in SIGNOFF PASS. The rows were printed by `bin/abceff report signoff -markdown 1` from that run's `build/signoff/abceff/report.json` and `models/reference.CORNER.csv`.
+The tables below come from one run on this machine on 2026-12-22, with the deck template of commit 85bab2a and a characteriser that differed from it only in changes that left every table as it was (only the stamps changed when the files were rewritten from the cache): `bin/abceff lib -jobs 8` from an empty cache, `bin/abceff lib -cells nand3_1 -out build/liberty`, then `signoff run signoff/abceff.toml`, which ended in SIGNOFF PASS. The rows were printed by `bin/abceff report signoff -markdown 1` from that run's `build/signoff/abceff/report.json` and `models/reference.CORNER.csv`. The CI run of commit 85bab2a on a clean clone printed the same kit medians and worst errors.
 
 The kit median is the median of |own - kit| / kit over every delay and transition entry on the kit's grid, the figure that signoff's reference check bounds at 25% for the plain netlist. The worst errors are signoff's own ngspice runs against the written tables, at its chosen grid point and at its point between grid points, for delay and transition together. The arc bound is 5% or 2 ps, whichever is larger.
 
@@ -25,4 +25,4 @@ Every table starts on the kit grid of its arc. The centre of every grid cell is 
 
 ## 3. max_capacitance
 
-max_capacitance of each output is the load at which the first transition row, over input slews at or below default_max_transition (1.5 ns at both corners), reaches 1.5 ns. The run gave 0.1387 pF at tt and 0.0844 pF at ss for nand3_1 Y. The test `hand-maxcap-1` and `hand-maxcap-2` in `tests/hand.test` interpolate the committed transition rows at the written value.
+max_capacitance of each output is the load at which the first transition row, over input slews at or below default_max_transition (1.5 ns at both corners), reaches 1.5 ns. The run gave 0.1387 pF at tt and 0.0844 pF at ss for nand3_1 Y. The tests `hand-maxcap-1` and `hand-maxcap-2` in `tests/hand.test` interpolate the committed transition rows at the written value.
