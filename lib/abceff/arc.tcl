@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 namespace eval ab::arc {
-    namespace export function arcs keep slowest refine maxcap characterise build
+    namespace export function arcs keep slowest refine maxcap characterise build library
     namespace ensemble create -map {
         list         ::ab::arc::arcs
         function     ::ab::arc::function
@@ -13,6 +13,7 @@ namespace eval ab::arc {
         maxcap       ::ab::arc::maxcap
         characterise ::ab::arc::characterise
         build        ::ab::arc::build
+        library      ::ab::arc::library
     }
 
     # bounds and counts
@@ -1024,4 +1025,22 @@ proc ab::arc::Assemble {job tables} {
         misses  $misses \
         tables  $tables \
         points  [dict size [dict get $job results]]]
+}
+
+# The Liberty text of one cell at one corner. Each library is named
+# abceff_CELL_CORNER, because OpenSTA warns when two libraries share a name.
+proc ab::arc::library {kit cellName outcome} {
+    if {[dict get $outcome cell] eq ""} {
+        error "$cellName at [dict get $kit corner] missed and has no library"
+    }
+    set cellName [string map {sky130_fd_sc_hd__ ""} $cellName]
+    set corner [dict get $kit corner]
+    set comments [list \
+        "Written by abceff lib -corner $corner -cells $cellName" \
+        "stamp [ab::kit stamp $kit $cellName]"]
+    return [ab::liberty write [dict create \
+        name     abceff_${cellName}_$corner \
+        comments $comments \
+        header   [ab::kit header $kit] \
+        cells    [list [dict get $outcome cell]]]]
 }

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells clkbuf_8 */
-/* stamp d12a4fb0435b9288513366ed301cd4da109b9795cc30e2c2bdfd8df646c4c3fa */
+/* stamp 02e3b559df64c941fd4ca5671d677255ee602f680b022892d13232b0708520a2 */
 library ("abceff_clkbuf_8_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells nand3_1 */
-/* stamp dec2bac0a1675dd4f08c751077405a7e3b448eb8b6ae1fb8c7b0e3908f371626 */
+/* stamp a479f44b3616a3c012a44a27bf021e24316b0595d55fb884a6ed38340aab9456 */
 library ("abceff_nand3_1_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

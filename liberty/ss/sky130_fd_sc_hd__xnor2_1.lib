@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells xnor2_1 */
-/* stamp 23dc04a6e9dc5d06cf560f642ef8ef003abfb19fea6584cd567f56fb05134a21 */
+/* stamp 50665a8adcac8d494b44d5504a40fc738f96540c1957f45b4e4af8a6e24aa0fc */
 library ("abceff_xnor2_1_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

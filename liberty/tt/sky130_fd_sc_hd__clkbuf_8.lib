@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells clkbuf_8 */
-/* stamp 36c9cab7af7bbeab5f89d678d44f681a944ae22890f540f05e2b104c9d1589cb */
+/* stamp a0c9e309e79474604323daeaae1d083cee9d44dcebe1822fadeb6b5199575ae2 */
 library ("abceff_clkbuf_8_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells nand3_1 */
-/* stamp 0bdd54dd6560a369f1b61aa609205b486b693c0a78ee06f421ba0b0858764470 */
+/* stamp e915ec671aa7e50d1d4bc14de4bd3cbd1a236bc0060f3ba7fe5b29b22496727c */
 library ("abceff_nand3_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

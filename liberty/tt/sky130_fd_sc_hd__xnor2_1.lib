@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells xnor2_1 */
-/* stamp 2a7d60f900b4ddd4dd50ce859a496a4c412dacff1c68c67afb775a74c467a507 */
+/* stamp c38413693a10ddd86634163e7be351aab693e6954ff4769cdc4ebdf0a793b714 */
 library ("abceff_xnor2_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";
