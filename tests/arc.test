@@ -401,7 +401,7 @@ test arc-split-1 {intervals split at their midpoints} -body {
 
 test arc-split-2 {an interval past the end fails} -body {
     ab::arc::Split {0.01 0.1 1.5} 2
-} -returnCodes error -match glob -result {*}
+} -returnCodes error -match glob -result {*outside an axis*}
 
 test arc-split-3 {an interval before the start fails} -body {
     ab::arc::Split {0.01 0.1 1.5} -1
@@ -494,5 +494,34 @@ test arc-maxcap-11 {no table fails} -body {
 test arc-maxcap-12 {a table with every slew above the limit fails} -body {
     ab::arc maxcap [list {index_1 {2.0 5.0} index_2 {0.001 0.1} values {{1.0 2.0} {1.0 2.0}}}] 1.5
 } -returnCodes error -match glob -result {*no input slew at or below 1.5}
+
+# ==============================================================================
+# Library text
+# ==============================================================================
+
+proc libraryOutcome {} {
+    set grid {index_1 {0.01 0.1} index_2 {0.001 0.01} values {{0.02 0.05} {0.04 0.08}}}
+    set timing [dict create related_pin A timing_sense negative_unate timing_type combinational \
+        tables [dict create cell_rise $grid cell_fall $grid rise_transition $grid fall_transition $grid]]
+    set cell [dict create name sky130_fd_sc_hd__nand3_1 area 5.0048 \
+        pg_pins {VGND primary_ground VNB pwell VPB nwell VPWR primary_power} \
+        pins [list \
+            {name A direction input capacitance 0.002 rise_capacitance 0.0021 fall_capacitance 0.0019} \
+            [dict create name Y direction output function "!A" max_capacitance 0.01 timing [list $timing]]]]
+    return [dict create cell $cell]
+}
+
+test arc-library-1 {the library is named after cell and corner, with the command and stamp first} -body {
+    set kit [ab::kit open -corner ss]
+    set text [ab::arc library $kit nand3_1 [libraryOutcome]]
+    set lines [split $text \n]
+    list [lindex $lines 0] [regexp {^/\* stamp [0-9a-f]{64} \*/$} [lindex $lines 1]] \
+        [string match {library ("abceff_nand3_1_ss")*} [lindex $lines 2]] \
+        [lindex [ab::liberty parse $text] 0]
+} -match glob -result {{/\* Written by abceff lib -corner ss -cells nand3_1 \*/} 1 1 *}
+
+test arc-library-2 {a cell that missed has no library} -body {
+    ab::arc library [ab::kit open -corner tt] nand3_1 [dict create cell ""]
+} -returnCodes error -match glob -result {*missed*}
 
 cleanupTests

@@ -391,11 +391,6 @@ test kit-cell-14 {an unknown subcircuit fails} -body {
 } -returnCodes error -match glob -result {*no subcircuit sky130_fd_sc_hd__nand9_1}
 
 # ==============================================================================
-# Cleanup
-# ==============================================================================
-
-file delete -force $scratch
-# ==============================================================================
 # Unit prefixes
 # ==============================================================================
 
@@ -411,5 +406,11 @@ test kit-unit-2 {a capital M is no Liberty prefix} -body {
 test kit-unit-3 {a unit of another quantity fails} -body {
     ab::kit::UnitScale 1pf s test
 } -returnCodes error -match glob -result {*not understood*}
+
+# ==============================================================================
+# Cleanup
+# ==============================================================================
+
+file delete -force $scratch
 
 cleanupTests
