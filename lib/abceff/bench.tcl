@@ -2,12 +2,6 @@
 # bench.tcl    deck rendering, ngspice pool and result cache
 # ------------------------------------------------------------------------------
 
-namespace eval ab {
-    if {![info exists ::ab::root]} {
-        variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    }
-}
-
 namespace eval ab::bench {
     namespace ensemble create -subcommands {
         run stats reset digest files render spiceinit

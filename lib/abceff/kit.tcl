@@ -2,18 +2,37 @@
 # kit.tcl    kit paths, corners, Liberty header and grids
 # ------------------------------------------------------------------------------
 
-namespace eval ab {
-    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-}
 namespace eval ab::kit {
-    namespace export open header cell corners stamp stamped netlist
-    namespace ensemble create
+    namespace ensemble create -map {
+        open     ::ab::kit::Open
+        header   ::ab::kit::header
+        cell     ::ab::kit::cell
+        tables   ::ab::kit::tables
+        corners  ::ab::kit::corners
+        cells    ::ab::kit::cells
+        full     ::ab::kit::full
+        short    ::ab::kit::short
+        supplies ::ab::kit::supplies
+        stamp    ::ab::kit::stamp
+        stamped  ::ab::kit::stamped
+        netlist  ::ab::kit::netlist
+    }
 
     # corner   kit Liberty                          section  vdd   temp
     variable corners {
         tt      sky130_fd_sc_hd__tt_025C_1v80.lib    tt       1.80  25
         ss      sky130_fd_sc_hd__ss_100C_1v60.lib    ss       1.60  100
     }
+
+    # cells of the specification built so far
+    variable cells {nand3_1 clkbuf_8 xnor2_1}
+
+    # supply pins and their bench nets
+    variable supplies {VPWR vpwr VPB vpwr VGND 0 VNB 0}
+
+    # characteriser sources, whose digests go into the stamp
+    variable sources {common function kit liberty bench grid deck arc}
+
     variable library sky130_fd_sc_hd
     variable known   {sky130A}
     variable texts   [dict create]
@@ -32,31 +51,51 @@ proc ab::kit::corners {} {
     return $names
 }
 
-proc ab::kit::open {args} {
+proc ab::kit::cells {} {
+    variable cells
+    return $cells
+}
+
+proc ab::kit::supplies {} {
+    variable supplies
+    return $supplies
+}
+
+# full kit name of a cell of the specification, from its short or full name
+proc ab::kit::full {name} {
+    variable cells
+    variable library
+    set short [short $name]
+    if {$short ni $cells} {
+        ab::refuse "unknown cell $name (accepted: [join $cells ", "])"
+    }
+    return ${library}__$short
+}
+
+proc ab::kit::short {name} {
+    variable library
+    return [string map [list ${library}__ ""] $name]
+}
+
+proc ab::kit::Open {args} {
     variable corners
     variable library
     variable known
 
-    set options [dict create -corner tt -kit "" -root ""]
-    foreach {option value} $args {
-        if {![dict exists $options $option]} {
-            error "ab::kit open: unknown option $option"
-        }
-        dict set options $option $value
-    }
+    set options [ab::options "ab::kit open" $args [dict create -corner tt -kit "" -root ""]]
     set pdkRoot [dict get $options -root]
     if {$pdkRoot eq ""} {
-        if {![info exists ::env(PDK_ROOT)]} {
-            error "ab::kit open: PDK_ROOT is not set"
+        if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+            ab::refuse "PDK_ROOT is not set (it must name the folder that holds [join $known ", "])"
         }
         set pdkRoot $::env(PDK_ROOT)
     }
     set kitName [dict get $options -kit]
     if {$kitName eq ""} {
-        set kitName [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
+        set kitName [expr {[info exists ::env(PDK)] && $::env(PDK) ne "" ? $::env(PDK) : "sky130A"}]
     }
     if {$kitName ni $known} {
-        error "ab::kit open: kit $kitName is not supported (known: [join $known ", "])"
+        ab::refuse "kit $kitName is not supported (accepted: [join $known ", "])"
     }
 
     set corner [dict get $options -corner]
@@ -67,7 +106,7 @@ proc ab::kit::open {args} {
         }
     }
     if {$row eq {}} {
-        error "ab::kit open: unknown corner $corner (known: [join [ab::kit::corners] ", "])"
+        ab::refuse "unknown corner $corner (accepted: [join [corners] ", "])"
     }
     lassign $row file section vdd temp
 
@@ -83,9 +122,12 @@ proc ab::kit::open {args} {
         netlist  [file join $reference spice $library.spice] \
         lef      [file join $reference lef $library.lef] \
         models   [file join $kitRoot libs.tech combined sky130.lib.spice]]
+    if {![file isdirectory $kitRoot]} {
+        ab::refuse "PDK_ROOT $pdkRoot holds no kit $kitName (accepted: a folder that holds [join $known ", "])"
+    }
     foreach key {lib netlist lef models} {
         if {![file readable [dict get $kit $key]]} {
-            error "ab::kit open: $key file [dict get $kit $key] of kit $kitName is missing"
+            ab::refuse "kit $kitName under $pdkRoot lacks its $key file [dict get $kit $key]"
         }
     }
     return $kit
@@ -94,13 +136,7 @@ proc ab::kit::open {args} {
 proc ab::kit::Text {path} {
     variable texts
     if {![dict exists $texts $path]} {
-        if {![file readable $path]} {
-            error "ab::kit: cannot read $path"
-        }
-        set channel [::open $path r]
-        fconfigure $channel -translation auto
-        dict set texts $path [read $channel]
-        close $channel
+        dict set texts $path [ab::read $path]
     }
     return [dict get $texts $path]
 }
@@ -147,7 +183,7 @@ proc ab::kit::header {kit} {
     set voltages {}
     foreach pair [ab::liberty attrs $library voltage_map] {
         lassign $pair name voltage
-        if {$name in {VPWR VGND VPB VNB}} {
+        if {[dict exists [supplies] $name]} {
             lappend voltages $name $voltage
         }
     }
@@ -226,8 +262,7 @@ proc ab::kit::CellText {kit cellName} {
 }
 
 proc ab::kit::cell {kit cellName} {
-    variable library
-    set fullName [expr {[string match ${library}__* $cellName] ? $cellName : "${library}__$cellName"}]
+    set fullName [full $cellName]
     set tree [ab::liberty parse [CellText $kit $fullName] "[dict get $kit lib] cell $fullName"]
     set group [ab::liberty group $tree cell $fullName]
 
@@ -247,22 +282,11 @@ proc ab::kit::cell {kit cellName} {
         set pin [dict create name $port direction [ab::liberty attr $pinGroup direction]]
         if {[dict get $pin direction] eq "output"} {
             dict set pin function [ab::liberty attr $pinGroup function]
-            foreach timing [ab::liberty groups $pinGroup timing] {
-                set entry [dict create \
-                    related_pin  [ab::liberty attr $timing related_pin] \
-                    timing_sense [ab::liberty attr $timing timing_sense] \
-                    timing_type  [ab::liberty attr $timing timing_type combinational]]
-                foreach kind {cell_rise cell_fall rise_transition fall_transition} {
-                    set tables [ab::liberty groups $timing $kind]
-                    if {![llength $tables]} {
-                        error "[dict get $kit lib]: $fullName pin $port arc from [dict get $entry related_pin] has no $kind table"
-                    }
-                    set table [ab::liberty table [lindex $tables 0]]
-                    dict set entry grid $kind [dict create \
-                        index_1 [dict get $table index_1] \
-                        index_2 [dict get $table index_2]]
+            foreach entry [Timings $kit $fullName $pinGroup] {
+                dict for {kind table} [dict get $entry tables] {
+                    dict set entry grid $kind [dict remove $table values]
                 }
-                dict lappend grids $port $entry
+                dict lappend grids $port [dict remove $entry tables]
             }
         }
         lappend pins $pin
@@ -280,6 +304,45 @@ proc ab::kit::cell {kit cellName} {
         ports   $ports \
         grids   $grids \
         subckt  $subckt]
+}
+
+# Kit table values of a cell, read only where the kit tables themselves are
+# judged: a list of dicts output, related_pin, timing_sense, timing_type and
+# tables (kind -> table).
+proc ab::kit::tables {kit cellName} {
+    set fullName [full $cellName]
+    set tree [ab::liberty parse [CellText $kit $fullName] "[dict get $kit lib] cell $fullName"]
+    set group [ab::liberty group $tree cell $fullName]
+    set entries {}
+    foreach pinGroup [ab::liberty groups $group pin] {
+        if {[ab::liberty attr $pinGroup direction] ne "output"} continue
+        foreach entry [Timings $kit $fullName $pinGroup] {
+            lappend entries [dict merge [dict create output [lindex [dict get $pinGroup args] 0]] $entry]
+        }
+    }
+    return $entries
+}
+
+# timing groups of one output pin group, each with its four tables
+proc ab::kit::Timings {kit fullName pinGroup} {
+    set port [lindex [dict get $pinGroup args] 0]
+    set entries {}
+    foreach timing [ab::liberty groups $pinGroup timing] {
+        set entry [dict create \
+            related_pin  [ab::liberty attr $timing related_pin] \
+            timing_sense [ab::liberty attr $timing timing_sense] \
+            timing_type  [ab::liberty attr $timing timing_type combinational] \
+            tables       {}]
+        foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+            set found [ab::liberty groups $timing $kind]
+            if {![llength $found]} {
+                error "[dict get $kit lib]: $fullName pin $port arc from [dict get $entry related_pin] has no $kind table"
+            }
+            dict set entry tables $kind [ab::liberty table [lindex $found 0]]
+        }
+        lappend entries $entry
+    }
+    return $entries
 }
 
 # a cell's subcircuit, cut from the kit netlist
@@ -327,8 +390,9 @@ proc ab::kit::stamp {kit cellName {root ""}} {
     if {$root eq ""} {
         set root $::ab::root
     }
+    variable sources
     set parts {}
-    foreach file {kit liberty bench arc} {
+    foreach file $sources {
         set path [file join $root lib abceff $file.tcl]
         lappend parts "$file.tcl [ab::bench digest file $path]"
     }
@@ -346,9 +410,7 @@ proc ab::kit::stamp {kit cellName {root ""}} {
 
 # the stamp written in a Liberty file; error when it differs from the tree
 proc ab::kit::stamped {kit cellName path {root ""}} {
-    set channel [::open $path r]
-    set head [read $channel 4096]
-    close $channel
+    set head [string range [ab::read $path] 0 4095]
     if {![regexp {/\* stamp ([0-9a-f]{64}) \*/} $head -> written]} {
         error "$path: no stamp in its first lines"
     }
