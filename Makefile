@@ -11,11 +11,14 @@ JOBS   ?= $(shell nproc)
 deps:
 	@sh tests/deps.sh
 
-# main job: the three cells at both corners, judged by signoff
+# Main job: the whole library, the CI sample from the cache, then signoff.
+# The report is printed after a failed signoff run too, and the job fails
+# unless both signoff and the report pass.
 run: deps
 	$(ABCEFF) lib -jobs $(JOBS)
-	signoff run signoff/abceff.toml
-	$(ABCEFF) report signoff
+	$(ABCEFF) sample -jobs $(JOBS)
+	signoff run signoff/abceff.toml; status=$$?; \
+	$(ABCEFF) report signoff && exit $$status
 
 # tests, the CI sample and the whole signoff run
 test: deps
@@ -23,7 +26,7 @@ test: deps
 
 # the CI sample alone, rebuilt into build/liberty
 sample:
-	$(ABCEFF) lib -cells nand3_1 -out build/liberty -jobs $(JOBS)
+	$(ABCEFF) sample -jobs $(JOBS)
 
 signoff:
 	signoff run signoff/abceff.toml

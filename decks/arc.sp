@@ -60,7 +60,7 @@ meas tran t20 when v(@OUT@)=@V20@ cross=1
 meas tran t80 when v(@OUT@)=@V80@ cross=1
 let vend = v(@OUT@)[length(v(@OUT@)) - 1]
 meas tran qin integ i(@SOURCE@) from=0 to=$finish
-print t50 t20 t80 vend qin
+print @MEASURES@
 destroy all
 *@end point
 .endc

@@ -32,7 +32,7 @@ The table below holds findings R1 to R12.
      - The budget counted one side state a group and no refinement.
      - high
      - Sample of nand3_1 and a221oi_2, fa_1 fault at tt only, cache key without path or time, budget recounted.
-     - ``tests/check.sh`` prints the time of each CI step and ``abceff lib`` the run count and CPU; ``doc/benchmarks.md`` compares them with the budget. The sample holds nand3_1 only until a221oi_2 exists (``own:sample:a221oi_2``).
+     - ``tests/check.sh`` prints the time of each CI step and ``abceff lib`` the run count and CPU; ``doc/benchmarks.md`` compares them with the budget. Refinement splits only the axis that a missed tile's edge midpoints show (``grid-refine-6`` to ``-10`` in ``tests/grid.test``, ``arc-plan-5`` and ``-6`` in ``tests/arc.test``). nand3_1 still takes about twice the planned runs (``own:budget:refinement-runs``). The sample holds nand3_1 only until a221oi_2 exists (``own:sample:a221oi_2``).
    * - R4
      - Classing by largest path resistance calls a lumped fanout-8 star strongly shielded.
      - medium
@@ -52,7 +52,7 @@ The table below holds findings R1 to R12.
      - Taking every input slew of the ss grid pulls max_capacitance far below the loads the kit uses.
      - low
      - Only input slews at or below default_max_transition set max_capacitance.
-     - ``hand-maxcap-1`` and ``hand-maxcap-2`` in ``tests/hand.test``, and the maxcap cases of ``tests/arc.test``.
+     - ``hand-maxcap-1`` and ``hand-maxcap-2`` in ``tests/hand.test``, and the maxcap cases of ``tests/grid.test``.
    * - R8
      - ``dfflibmap`` with the own library leaves the accumulator's registers unmapped.
      - high
@@ -77,7 +77,64 @@ The table below holds findings R1 to R12.
      - A cache key that misses nested model files serves stale results.
      - low
      - The key hashes the content of every file the deck reads, through ``.lib`` sections and nested ``.include`` lines.
-     - ``bench-key-1`` and ``bench-files-1`` in ``tests/bench.test``: a nested ss parameter file changed without a change in size misses the cache, and a copy of the model tree gives the same key.
+     - ``cache-key-1`` and ``cache-files-1`` in ``tests/cache.test``: a nested ss parameter file changed without a change in size misses the cache, and a copy of the model tree gives the same key.
+
+The table below holds findings R13 to R21, from the reviews of the verdict change and of the kit-median rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R13
+     - The held state of a receiver's other inputs moves d_real by about 64 ps on a fanout-8 nand3_1 net at ss.
+     - high
+     - Every transistor receiver holds the state that sensitizes the driven pin.
+     - Not built (``own:usecase:net-verdict``).
+   * - R14
+     - Kit pin capacitances in the pi and own ones in d_tree make a near-lumped net fail by bookkeeping.
+     - high
+     - The pi, d_tree and Ceff take the same measured pin capacitances for both table sources.
+     - Not built (``own:design:case-nets``).
+   * - R15
+     - The open top class sends clkbuf_8 to 6 mm of li1.
+     - high
+     - Strongly shielded nets drawn at rho 2 to 4, sections of 10 um.
+     - Not built (``own:design:case-nets``).
+   * - R16
+     - Nets drawn at tt exceed the ss max_capacitance.
+     - medium
+     - A net counts at a corner only within that corner's max_capacitance.
+     - Not built (``own:design:case-nets``).
+   * - R17
+     - Transistor receivers grow the verdict budget.
+     - low
+     - The budget carries the new row.
+     - Not built (``own:check:budget-steps``).
+   * - R18
+     - A cell above the kit median bound ships whenever its corner passes.
+     - high
+     - ``abceff lib`` judges every file by its own median and leaves out a cell above the bound.
+     - ``kitdiff-judge-1`` and ``-2`` in ``tests/kitdiff.test`` (25.0% written, just above left out, two cells above in both orders), ``cli-left-1`` in ``tests/cli.test`` (the left-out file is removed and named with its pending row), and ``kitdiff-signoff-1`` with the per-file agreement printed by ``abceff report signoff`` in every CI run (the median equals the one from signoff's reference rows).
+   * - R19
+     - A corner dropped for a difference of convention would cut cells within the bound.
+     - medium
+     - The run fails with the figures instead.
+     - ``kitdiff-judge-5`` in ``tests/kitdiff.test`` and ``cli-left-2`` in ``tests/cli.test`` (no file changes).
+   * - R20
+     - A left-out cell still feeds the verdict and the class counts.
+     - high
+     - A left-out cell leaves its own-table figures; CI rebuilds only the sample cells and corners that the committed library holds.
+     - The sample part: ``cli-sample-3`` in ``tests/cli.test``. The verdict part is not built (``own:usecase:net-verdict``).
+   * - R21
+     - One own-library MAC map for two libraries, and paths swapped away.
+     - medium
+     - One own-library netlist for each corner; path lists only grow.
+     - Not built (``own:design:mac``).
 
 2. Cases of the second review
 =============================

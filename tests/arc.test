@@ -11,27 +11,6 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 # Helpers
 # ==============================================================================
 
-# The parsed function is compared with a Tcl expression over every
-# assignment of INPUTS, the first input being the high bit.
-proc Truth {text inputs reference} {
-    set function [ab::arc function $text]
-    set count [llength $inputs]
-    set mismatches {}
-    for {set code 0} {$code < (1 << $count)} {incr code} {
-        set levels {}
-        set index $count
-        foreach input $inputs {
-            incr index -1
-            dict set levels $input [expr {($code >> $index) & 1}]
-        }
-        set expected [expr {[apply [list $inputs [list expr $reference]] {*}[dict values $levels]] ? 1 : 0}]
-        if {[ab::arc::Evaluate $function $levels] != $expected} {
-            lappend mismatches $levels
-        }
-    }
-    return [list rows [expr {1 << $count}] mismatches $mismatches]
-}
-
 proc Cell {name inputs outputs} {
     set pins {}
     foreach input $inputs {
@@ -49,95 +28,6 @@ proc Arcs {cell} {
             [dict get $arc states]
     }
 }
-
-# ==============================================================================
-# Functions
-# ==============================================================================
-
-test arc-function-1 {nand3 function} -body {
-    list [dict get [ab::arc function "(!A) | (!B) | (!C)"] inputs] \
-        [Truth "(!A) | (!B) | (!C)" {A B C} {!($A && $B && $C)}]
-} -result {{A B C} {rows 8 mismatches {}}}
-
-test arc-function-2 {xnor2 function} -body {
-    Truth "(!A&!B) | (A&B)" {A B} {$A == $B}
-} -result {rows 4 mismatches {}}
-
-test arc-function-3 {postfix inversion, plus and xor} -body {
-    list [dict get [ab::arc function "A'B + C^D"] inputs] \
-        [Truth "A'B + C^D" {A B C D} {(!$A && $B) || ($C != $D)}]
-} -result {{A B C D} {rows 16 mismatches {}}}
-
-test arc-function-4 {juxtaposition is an AND} -body {
-    Truth "A B" {A B} {$A && $B}
-} -result {rows 4 mismatches {}}
-
-test arc-function-5 {star and plus} -body {
-    Truth "A*B+C" {A B C} {($A && $B) || $C}
-} -result {rows 8 mismatches {}}
-
-test arc-function-6 {AND binds tighter than OR} -body {
-    list [Truth "A | B & C" {A B C} {$A || ($B && $C)}] \
-        [Truth "A B + C" {A B C} {($A && $B) || $C}]
-} -result {{rows 8 mismatches {}} {rows 8 mismatches {}}}
-
-test arc-function-7 {XOR binds tighter than AND, as Liberty orders them} -body {
-    list [Truth "A & B ^ C" {A B C} {$A && ($B != $C)}] \
-        [Truth "A ^ B & C" {A B C} {($A != $B) && $C}]
-} -result {{rows 8 mismatches {}} {rows 8 mismatches {}}}
-
-test arc-function-8 {double inversions} -body {
-    list [Truth "!!A" A {$A}] [Truth "A''" A {$A}] [Truth "!A'" A {$A}]
-} -result {{rows 2 mismatches {}} {rows 2 mismatches {}} {rows 2 mismatches {}}}
-
-test arc-function-9 {constants} -body {
-    list [ab::arc::Evaluate [ab::arc function 1] {}] [ab::arc::Evaluate [ab::arc function 0] {}] \
-        [Truth "A | 1" A 1] [Truth "A & 0" A 0] [Truth "!0 & A" A {$A}]
-} -result {1 0 {rows 2 mismatches {}} {rows 2 mismatches {}} {rows 2 mismatches {}}}
-
-test arc-function-10 {mux2i function} -body {
-    Truth "(!A0&!S) | (!A1&S)" {A0 A1 S} {$S ? !$A1 : !$A0}
-} -result {rows 8 mismatches {}}
-
-test arc-function-11 {inputs are listed once, sorted} -body {
-    dict get [ab::arc function "(B&A) | (A&C) | !B"] inputs
-} -result {A B C}
-
-test arc-function-12 {a missing level fails} -body {
-    ab::arc::Evaluate [ab::arc function "A&B"] {A 1}
-} -returnCodes error -result {no level for input B}
-
-test arc-function-13 {a dangling operator fails} -body {
-    ab::arc function "A &"
-} -returnCodes error -match glob -result {*ends where an operand is expected}
-
-test arc-function-14 {an unclosed parenthesis fails} -body {
-    ab::arc function "(A | B"
-} -returnCodes error -match glob -result {*missing ')'}
-
-test arc-function-15 {an unknown operator fails} -body {
-    ab::arc function "A \$ B"
-} -returnCodes error -match glob -result {*unexpected '$'}
-
-test arc-function-16 {an empty function fails} -body {
-    list [catch {ab::arc function ""} empty] $empty [catch {ab::arc function "   "}]
-} -result {1 {function "" is empty} 1}
-
-test arc-function-17 {a stray closing parenthesis fails} -body {
-    ab::arc function "A B)"
-} -returnCodes error -match glob -result {*unexpected ')'}
-
-test arc-function-18 {a leading operator fails} -body {
-    ab::arc function "& A"
-} -returnCodes error -match glob -result {*unexpected '&'}
-
-test arc-function-19 {a doubled operator fails} -body {
-    ab::arc function "A | | B"
-} -returnCodes error -match glob -result {*unexpected '|'}
-
-test arc-function-20 {a digit other than 0 and 1 fails} -body {
-    ab::arc function "A & 2"
-} -returnCodes error -match glob -result {*unexpected '2'}
 
 # ==============================================================================
 # Arcs
@@ -276,224 +166,179 @@ test arc-keep-8 {no state fails} -body {
 } -returnCodes error -result {no side state to screen}
 
 # ==============================================================================
-# Refinement
+# Plan and assembly
 # ==============================================================================
-# The grid is the lookup grid of liberty.test. The bilinear centres of its
-# four cells are (1+2+3+5)/4 = 2.75, (2+4+5+9)/4 = 5.0, (3+5+6+11)/4 = 6.25
-# and (5+9+11+20)/4 = 11.25.
+# A made-up cell on a 4 by 4 grid whose results come from a model procedure
+# instead of ngspice, so Plan and Assemble run without simulating.
 
-set delay {
-    index_1 {0.1 0.5 1.5}
-    index_2 {0.01 0.03 0.07}
-    values  {{1.0  2.0  4.0}
-             {3.0  5.0  9.0}
-             {6.0 11.0 20.0}}
-}
-set exact {{0 0} {delay 2.75} {0 1} {delay 5.0} {1 0} {delay 6.25} {1 1} {delay 11.25}}
+set slews {0.01 0.1 0.5 1.5}
+set loads {0.001 0.01 0.05 0.1}
 
-proc Centres {args} {
-    set centres $::exact
-    foreach {cell run} $args {
-        dict set centres $cell delay $run
+proc ModelJob {name inputs function} {
+    set kit [ab::kit open -corner tt]
+    set grid [dict create index_1 $::slews index_2 $::loads]
+    set pins {}
+    set grids {}
+    foreach input $inputs {
+        lappend pins [dict create name $input direction input]
+        foreach sense {negative_unate positive_unate} {
+            lappend grids [dict create related_pin $input timing_sense $sense \
+                timing_type combinational grid [dict create cell_rise $grid cell_fall $grid]]
+        }
     }
-    return $centres
+    lappend pins [dict create name Y direction output function $function]
+    set cell [dict create name $name area 1.0 pg_pins {VGND primary_ground VPWR primary_power} \
+        pins $pins grids [dict create Y $grids]]
+    return [ab::arc::JobFor $kit [ab::kit header $kit] $cell]
 }
 
-proc Splits {decision} {
-    list [dict get $decision split_1] [dict get $decision split_2]
+# Plans and fills the job until nothing is missing. MODEL is called with a
+# point and returns its delay and transition (ns).
+proc Settle {job model} {
+    set count 0
+    while {1} {
+        set plan [ab::arc::Plan $job]
+        if {![llength [dict get $plan need]]} break
+        foreach point [dict get $plan need] {
+            lassign [{*}$model $point] delay transition
+            dict set job results [dict get $point key] \
+                [dict create delay $delay transition $transition charge 2e-15]
+        }
+        if {[incr count] > 10} {
+            error "the plan does not settle"
+        }
+    }
+    return [list $job $plan $count]
 }
 
-test arc-refine-1 {exact centres split nothing} -body {
-    Splits [ab::arc refine [dict create delay $delay] $exact]
-} -result {{} {}}
-
-test arc-refine-2 {a run just past 2.5% above splits its cell} -body {
-    # error 6.411 - 6.25 = 0.161, bound 0.025 * 6.411 = 0.160275
-    Splits [ab::arc refine [dict create delay $delay] [Centres {1 0} 6.411]]
-} -result {1 0}
-
-test arc-refine-3 {a run just under 2.5% above does not split} -body {
-    # error 6.4095 - 6.25 = 0.1595, bound 0.025 * 6.4095 = 0.1602375
-    Splits [ab::arc refine [dict create delay $delay] [Centres {1 0} 6.4095]]
-} -result {{} {}}
-
-test arc-refine-4 {a run just past 2.5% below splits its cell} -body {
-    # error 5.0 - 4.8775 = 0.1225, bound 0.025 * 4.8775 = 0.1219375
-    Splits [ab::arc refine [dict create delay $delay] [Centres {0 1} 4.8775]]
-} -result {0 1}
-
-test arc-refine-5 {a run just under 2.5% below does not split} -body {
-    # error 5.0 - 4.8785 = 0.1215, bound 0.025 * 4.8785 = 0.1219625
-    Splits [ab::arc refine [dict create delay $delay] [Centres {0 1} 4.8785]]
-} -result {{} {}}
-
-test arc-refine-6 {two cells split the intervals of both} -body {
-    Splits [ab::arc refine [dict create delay $delay] [Centres {0 1} 4.8 {1 0} 6.5 {1 1} 12.0]]
-} -result {{0 1} {0 1}}
-
-test arc-refine-7 {the worst cell and its share of the bound} -body {
-    # ratio 0.161 / 0.160275, percent 100 * 0.161 / 6.411
-    set worst [dict get [ab::arc refine [dict create delay $delay] [Centres {1 0} 6.411]] worst]
-    list [dict get $worst cell] [dict get $worst kind] [dict get $worst ratio] \
-        [dict get $worst percent] [dict get $worst absolute]
-} -match near -result {{1 0} delay 1.004523475 2.511308688 0.161}
-
-test arc-refine-8 {errors hold the bilinear value and the run} -body {
-    dict get [ab::arc refine [dict create delay $delay] [Centres {1 1} 11.5]] errors {1 1} delay
-} -match near -result {11.25 11.5}
-
-test arc-refine-9 {a wider bound keeps a 3% miss} -body {
-    # error 6.45 - 6.25 = 0.2, 3.1% of the run
-    list [Splits [ab::arc refine [dict create delay $delay] [Centres {1 0} 6.45]]] \
-        [Splits [ab::arc refine [dict create delay $delay] [Centres {1 0} 6.45] -percent 5]]
-} -result {{1 0} {{} {}}}
-
-test arc-refine-10 {each kind is judged on its own table} -body {
-    set transition [dict merge $delay {values {{0.5 0.7 1.0} {0.9 1.2 1.6} {1.7 2.1 2.8}}}]
-    # transition cell 0 1 centre (0.7+1.0+1.2+1.6)/4 = 1.125, run 1.2 is 6.25% above
-    set centres [Centres {1 1} 11.25]
-    dict set centres {0 1} transition 1.2
-    dict set centres {1 0} transition 1.475
-    Splits [ab::arc refine [dict create delay $delay transition $transition] $centres]
-} -result {0 1}
-
-# floor table, cell 0 0 centre (0.008+0.010+0.010+0.012)/4 = 0.010
-set small {
-    index_1 {0.1 0.5 1.5}
-    index_2 {0.01 0.03 0.07}
-    values  {{0.008 0.010 0.015}
-             {0.010 0.012 0.018}
-             {0.013 0.016 0.024}}
+proc Linear {point} {
+    set x [dict get $point slew]
+    set y [dict get $point load]
+    list [expr {0.05 + 0.2 * $x + 3.0 * $y}] [expr {0.02 + 0.1 * $x + 4.0 * $y}]
 }
 
-test arc-refine-11 {the 1 ps floor keeps an error of 0.9 ps} -body {
-    list [Splits [ab::arc refine [dict create delay $small] {{0 0} {delay 0.0109}} -floor 0.001]] \
-        [Splits [ab::arc refine [dict create delay $small] {{0 0} {delay 0.0091}} -floor 0.001]]
-} -result {{{} {}} {{} {}}}
-
-test arc-refine-12 {an error of 1.1 ps splits past the floor} -body {
-    list [Splits [ab::arc refine [dict create delay $small] {{0 0} {delay 0.0111}} -floor 0.001]] \
-        [Splits [ab::arc refine [dict create delay $small] {{0 0} {delay 0.0089}} -floor 0.001]]
-} -result {{0 0} {0 0}}
-
-test arc-refine-13 {without the floor 0.9 ps on 10 ps splits} -body {
-    Splits [ab::arc refine [dict create delay $small] {{0 0} {delay 0.0109}} -floor 0]
-} -result {0 0}
-
-test arc-refine-14 {a cell past the last interval fails} -body {
-    list [catch {ab::arc refine [dict create delay $delay] {{2 0} {delay 1.0}}} first] $first \
-        [catch {ab::arc refine [dict create delay $delay] {{0 2} {delay 1.0}}}] \
-        [catch {ab::arc refine [dict create delay $delay] {{-1 0} {delay 1.0}}}]
-} -result {1 {refine: cell 2 0 lies outside the grid} 1 1}
-
-test arc-refine-15 {an unknown option fails} -body {
-    ab::arc refine [dict create delay $delay] $exact -percnt 5
-} -returnCodes error -match glob -result {*-percnt*}
-
-test arc-refine-16 {an option value that is not a number fails} -body {
-    ab::arc refine [dict create delay $delay] $exact -percent five
-} -returnCodes error -match glob -result {*-percent*five*}
-
-test arc-split-1 {intervals split at their midpoints} -body {
-    list [ab::arc::Split {0.01 0.1 1.5} 0] [ab::arc::Split {0.01 0.1 1.5} 1] \
-        [ab::arc::Split {0.01 0.1 1.5} {0 1}] [ab::arc::Split {0.01 0.1 1.5} {}]
-} -match near -result {{0.01 0.055 0.1 1.5} {0.01 0.1 0.8 1.5} {0.01 0.055 0.1 0.8 1.5} {0.01 0.1 1.5}}
-
-test arc-split-2 {an interval past the end fails} -body {
-    ab::arc::Split {0.01 0.1 1.5} 2
-} -returnCodes error -match glob -result {*outside an axis*}
-
-test arc-split-3 {an interval before the start fails} -body {
-    ab::arc::Split {0.01 0.1 1.5} -1
-} -returnCodes error -match glob -result {*outside an axis*}
-
-# ==============================================================================
-# max_capacitance
-# ==============================================================================
-# Loads 0.001 0.01 0.05 0.1 and a limit of 1.5. The slew of 5.0 lies above
-# the limit, so its row is ignored although it starts above the limit.
-
-set transition {
-    index_1 {0.01 0.5 1.5 5.0}
-    index_2 {0.001 0.01 0.05 0.1}
-    values  {{0.02 0.2 0.9 1.8}
-             {0.3  0.5 1.2 2.4}
-             {1.0  1.2 1.6 3.0}
-             {3.0  3.2 3.6 5.0}}
+# linear, times a factor for the named state
+proc Stated {factors point} {
+    set name [ab::arc::StateName [dict get $point state]]
+    set factor [expr {[dict exists $factors $name] ? [dict get $factors $name] : 1.0}]
+    lmap value [Linear $point] {expr {$value * $factor}}
 }
 
-test arc-maxcap-1 {the least crossing over the rows} -body {
-    # rows cross at 0.05 + 0.6*0.05/0.9 = 0.0833, 0.05 + 0.3*0.05/1.2 = 0.0625
-    # and 0.01 + 0.3*0.04/0.4 = 0.04
-    ab::arc maxcap [list $transition] 1.5
-} -match near -result 0.04
+proc Kept {plan arc} {
+    lmap state [dict get $plan tables $arc kept] {ab::arc::StateName $state}
+}
 
-test arc-maxcap-2 {the least crossing when it lies in the first row} -body {
-    set reversed [dict merge $transition {
-        index_1 {0.01 0.5 1.5}
-        values  {{1.0 1.2 1.6 3.0} {0.3 0.5 1.2 2.4} {0.02 0.2 0.9 1.8}}
+set a221oiFunction "(!A1&!B1&!C1) | (!A1&!B2&!C1) | (!A2&!B1&!C1) | (!A2&!B2&!C1)"
+
+test arc-plan-1 {a221oi_2 A1 keeps only a state 10% slower, listed first or last} -body {
+    set job [ModelJob a221oi {A1 A2 B1 B2 C1} $a221oiFunction]
+    lassign [Settle $job {Stated {A21B10B20C10 1.1}}] -> first
+    lassign [Settle $job {Stated {A21B11B20C10 1.1}}] -> last
+    list [Kept $first Y/A1/negative_unate/fall] [Kept $last Y/A1/negative_unate/rise]
+} -result {A21B10B20C10 A21B11B20C10}
+
+test arc-plan-2 {a221oi_2 A1 keeps states 4.9% below the slowest and drops one 5.1% below} -body {
+    set job [ModelJob a221oi {A1 A2 B1 B2 C1} $a221oiFunction]
+    lassign [Settle $job {Stated {A21B10B20C10 0.951 A21B10B21C10 0.949}}] -> plan
+    Kept $plan Y/A1/negative_unate/fall
+} -result {A21B10B20C10 A21B11B20C10}
+
+test arc-plan-3 {mux2i A0 has two states, and the slower is kept alone in both orders} -body {
+    set job [ModelJob mux2i {A0 A1 S} "(!A0&!S) | (!A1&S)"]
+    lassign [Settle $job {Stated {A10S0 1.1}}] -> first
+    lassign [Settle $job {Stated {A11S0 1.1}}] -> last
+    list [Kept $first Y/A0/negative_unate/fall] [Kept $last Y/A0/negative_unate/fall]
+} -result {A10S0 A11S0}
+
+test arc-plan-4 {table entries come from the slowest state} -body {
+    set job [ModelJob a221oi {A1 A2 B1 B2 C1} $a221oiFunction]
+    lassign [Settle $job {Stated {A21B11B20C10 1.1}}] -> plan
+    set table [dict get $plan tables Y/A1/negative_unate/fall tables delay]
+    # slew 0.5, load 0.05: 1.1 * (0.05 + 0.1 + 0.15)
+    lindex [dict get $table values] 2 2
+} -match near -result 0.33
+
+test arc-plan-5 {a delay bent in slew splits only the slew axis} -setup {
+    proc Bent {point} {
+        set x [dict get $point slew]
+        set y [dict get $point load]
+        list [expr {0.05 + 0.5 * $x * $x + 3.0 * $y}] [expr {0.02 + 0.1 * $x + 4.0 * $y}]
+    }
+} -body {
+    lassign [Settle [ModelJob inverter A "!A"] Bent] -> plan
+    set table [dict get $plan tables Y/A/negative_unate/fall tables delay]
+    list [expr {[llength [dict get $table index_1]] > 4}] [dict get $table index_2]
+} -result [list 1 $loads]
+
+test arc-plan-6 {a delay bent in load splits only the load axis} -setup {
+    proc Bent {point} {
+        set x [dict get $point slew]
+        set y [dict get $point load]
+        list [expr {0.05 + 0.2 * $x + 30.0 * $y * $y}] [expr {0.02 + 0.1 * $x + 4.0 * $y}]
+    }
+} -body {
+    lassign [Settle [ModelJob inverter A "!A"] Bent] -> plan
+    set table [dict get $plan tables Y/A/negative_unate/fall tables delay]
+    list [dict get $table index_1] [expr {[llength [dict get $table index_2]] > 4}]
+} -result [list $slews 1]
+
+test arc-plan-7 {a linear table is finished in one round} -body {
+    lassign [Settle [ModelJob inverter A "!A"] Linear] -> plan count
+    list $count [dict get $plan tables Y/A/negative_unate/rise tables delay index_1]
+} -result [list 1 $slews]
+
+# Rounds are set to 0, so the kit grid is final and its tile centres are
+# judged against the arc bound at once. The centre of tile 0 0 lies at slew
+# 0.055 and load 0.0055, where the linear model gives a delay of 0.0775 and a
+# transition of 0.0475. A run of v / (1 - p) misses v by p of the run.
+proc Perturbed {kind share point} {
+    set values [Linear $point]
+    if {[dict get $point edge] eq "fall" && [Near 0.055 [dict get $point slew]]
+            && [Near 0.0055 [dict get $point load]]} {
+        set index [expr {$kind eq "delay" ? 0 : 1}]
+        lset values $index [expr {[lindex $values $index] / (1.0 - $share)}]
+    }
+    return $values
+}
+
+proc Assembled {kind share} {
+    set saved $::ab::arc::rounds
+    set ::ab::arc::rounds 0
+    try {
+        lassign [Settle [ModelJob inverter A "!A"] [list Perturbed $kind $share]] job plan
+        set outcome [ab::arc::Assemble $job [dict get $plan tables]]
+    } finally {
+        set ::ab::arc::rounds $saved
+    }
+    set misses [lmap miss [dict get $outcome misses] {
+        list [dict get $miss arc] [dict get $miss edge] [dict get $miss worst kind] \
+            [format %.2f [dict get $miss worst percent]]
     }]
-    ab::arc maxcap [list $reversed] 1.5
-} -match near -result 0.04
+    list [expr {[dict get $outcome cell] ne ""}] $misses
+}
 
-test arc-maxcap-3 {the least over two tables, in both orders} -body {
-    set other [dict merge $transition {index_1 {0.01} values {{0.3 0.5 1.2 2.4}}}]
-    list [ab::arc maxcap [list $transition $other] 1.5] [ab::arc maxcap [list $other $transition] 1.5]
-} -match near -result {0.04 0.04}
+test arc-assemble-1 {a delay 4.98% off between grid points is written} -body {
+    Assembled delay 0.0498
+} -result {1 {}}
 
-test arc-maxcap-4 {the other table can set the limit, in both orders} -body {
-    # 0.01 + 0.2*0.04/0.8 = 0.02
-    set other [dict merge $transition {index_1 {0.01} values {{1.1 1.3 2.1 3.0}}}]
-    list [ab::arc maxcap [list $transition $other] 1.5] [ab::arc maxcap [list $other $transition] 1.5]
-} -match near -result {0.02 0.02}
+test arc-assemble-2 {a delay 5.02% off is left out and reported with its error} -body {
+    Assembled delay 0.0502
+} -result {0 {{Y/A/negative_unate fall delay 5.02}}}
 
-test arc-maxcap-5 {ss grid, slews above the limit ignored} -body {
-    set ss {
-        index_1 {0.01 0.629961 1.77477 5.0}
-        index_2 {0.0005 0.0288349 0.0794611 0.218974}
-        values  {{0.03 0.35 0.95 2.6}
-                 {0.4  0.6  1.1  2.8}
-                 {1.6  1.9  2.4  3.9}
-                 {4.2  4.5  5.0  6.6}}
-    }
-    # row 1: 0.0794611 + 0.55*0.1395129/1.65 = 0.1259654
-    # row 2: 0.0794611 + 0.4*0.1395129/1.7  = 0.1122876647
-    ab::arc maxcap [list $ss] 1.5
-} -match near -result 0.1122876647
+test arc-assemble-3 {a transition 4.98% off between grid points is written} -body {
+    Assembled transition 0.0498
+} -result {1 {}}
 
-test arc-maxcap-6 {a row that never reaches the limit gives the last load} -body {
-    ab::arc maxcap [list {index_1 {0.01} index_2 {0.001 0.01 0.1} values {{0.1 0.2 0.4}}}] 1.5
-} -match near -result 0.1
+test arc-assemble-4 {a transition 5.02% off is left out and reported with its error} -body {
+    Assembled transition 0.0502
+} -result {0 {{Y/A/negative_unate fall transition 5.02}}}
 
-test arc-maxcap-7 {a row at the limit on a grid load stops there} -body {
-    ab::arc maxcap [list {index_1 {0.01} index_2 {0.001 0.01 0.1} values {{0.1 1.5 2.0}}}] 1.5
-} -match near -result 0.01
-
-test arc-maxcap-8 {a row starting at the limit gives the smallest load} -body {
-    ab::arc maxcap [list {index_1 {0.01} index_2 {0.001 0.01 0.1} values {{1.5 1.8 2.0}}}] 1.5
-} -match near -result 0.001
-
-test arc-maxcap-9 {a row starting just above the limit fails} -body {
-    ab::arc maxcap [list {index_1 {0.01} index_2 {0.001 0.01 0.1} values {{1.5001 1.8 2.0}}}] 1.5
-} -returnCodes error -match glob -result {*transition 1.5001 at the smallest load already exceeds 1.5*}
-
-test arc-maxcap-10 {a slew at the limit counts, one just past it does not} -body {
-    # row at 1.5 crosses at 0.001 + 0.3*0.009/0.6 = 0.0055
-    set table {
-        index_2 {0.001 0.01 0.1}
-        values  {{0.2 0.4 1.0} {1.2 1.8 2.5}}
-    }
-    list [ab::arc maxcap [list [dict merge $table {index_1 {0.01 1.5}}]] 1.5] \
-        [ab::arc maxcap [list [dict merge $table {index_1 {0.01 1.5000001}}]] 1.5]
-} -match near -result {0.0055 0.1}
-
-test arc-maxcap-11 {no table fails} -body {
-    ab::arc maxcap {} 1.5
-} -returnCodes error -result {max_capacitance: no transition table}
-
-test arc-maxcap-12 {a table with every slew above the limit fails} -body {
-    ab::arc maxcap [list {index_1 {2.0 5.0} index_2 {0.001 0.1} values {{1.0 2.0} {1.0 2.0}}}] 1.5
-} -returnCodes error -match glob -result {*no input slew at or below 1.5}
+test arc-assemble-5 {pin capacitance is the charge over the swing} -body {
+    lassign [Settle [ModelJob inverter A "!A"] Linear] job plan
+    set pin [lindex [dict get [ab::arc::Assemble $job [dict get $plan tables]] cell pins] 0]
+    # 2e-15 C over 1.8 V in pF
+    list [dict get $pin rise_capacitance] [dict get $pin fall_capacitance]
+} -match near -result {0.001111111111 0.001111111111}
 
 # ==============================================================================
 # Library text

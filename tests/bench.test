@@ -1,72 +1,20 @@
 # ------------------------------------------------------------------------------
-# bench.test    ngspice bench runner, cache and log parser
+# bench.test    ngspice bench runner, renderer and log parser
 # ------------------------------------------------------------------------------
 
-package require tcltest
+package require tcltest 2
 namespace import tcltest::*
 
-source [file join [file dirname [file normalize [info script]]] .. lib abceff bench.tcl]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # ==============================================================================
 # Fixtures
 # ==============================================================================
 
 set template [file join $ab::root decks arc.sp]
-set scratch  [file join /tmp abceff-bench-[pid]]
-file delete -force $scratch
-file mkdir $scratch
+set scratch  [Scratch bench]
 
-proc Scratch {name} {
-    set folder [file join $::scratch $name]
-    file delete -force $folder
-    file mkdir $folder
-    return $folder
-}
-
-proc Slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc Spit {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# The kit may sit in PDK_ROOT itself or in PDK_ROOT/sky130A.
-proc KitRoot {} {
-    set candidates {}
-    if {[info exists ::env(PDK_ROOT)]} {
-        lappend candidates [file join $::env(PDK_ROOT) sky130A] $::env(PDK_ROOT)
-    }
-    lappend candidates /opt/pdk/sky130A
-    foreach root $candidates {
-        if {[file isfile [file join $root libs.tech combined sky130.lib.spice]]} {
-            return $root
-        }
-    }
-    error "no sky130A kit in [join $candidates {, }]"
-}
-
-proc Models {{root ""}} {
-    if {$root eq ""} {
-        set root [file join [KitRoot] libs.tech combined]
-    }
-    return [file join $root sky130.lib.spice]
-}
-
-proc Subckt {cell} {
-    set netlist [Slurp [file join [KitRoot] libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]]
-    set begin [string first "\n.subckt $cell " $netlist]
-    set end [string first "\n.ends" $netlist $begin+1]
-    if {$begin < 0 || $end < 0} {
-        error "no subcircuit $cell in the kit netlist"
-    }
-    return [string range $netlist $begin+1 $end+5]
-}
+source [file join [file dirname [file normalize [info script]]] decks.tcl]
 
 proc Manifest {build} {
     set path [file join $build run manifest.tsv]
@@ -78,55 +26,6 @@ proc Manifest {build} {
 
 proc Entries {build} {
     return [glob -nocomplain -directory [file join $build cache] *.txt]
-}
-
-# nand3_1, input A rising, B and C high unless a point holds one low
-proc Nand3Batch {name points args} {
-    set options [dict merge {-section tt -models ""} $args]
-    set models [dict get $options -models]
-    if {$models eq ""} {
-        set models [Models]
-    }
-    set sources {}
-    foreach pin {a b c} {
-        lappend sources "v$pin $pin 0 pwl(0 {${pin}_0} {t0} {${pin}_0} {t0+ramp} {${pin}_1})"
-    }
-    set map [list \
-        @MODELS@   $models \
-        @SECTION@  [dict get $options -section] \
-        @TEMP@     25 \
-        @VDD@      1.8 \
-        @SUBCKT@   [Subckt sky130_fd_sc_hd__nand3_1] \
-        @CELLNAME@ sky130_fd_sc_hd__nand3_1 \
-        @PORTS@    {a b c 0 0 vpwr vpwr y} \
-        @PARAMS@   {.param a_0=0 a_1=1.8 b_0=1.8 b_1=1.8 c_0=1.8 c_1=1.8 cl_y=5f} \
-        @SOURCES@  [join $sources \n] \
-        @LOADS@    {cy y 0 {cl_y}} \
-        @CELL@     sky130_fd_sc_hd__nand3_1 \
-        @CORNER@   [dict get $options -section]]
-    return [dict create name $name template $::template map $map points $points]
-}
-
-proc Nand3Point {key args} {
-    set options [dict merge {-ramp 100e-12 -load 5e-15 -b 1.8 -stop 2e-9} $args]
-    set ramp [dict get $options -ramp]
-    set load [dict get $options -load]
-    set side [dict get $options -b]
-    set alter [list "alterparam ramp=$ramp" "alterparam cl_y=$load" \
-        "alterparam b_0=$side" "alterparam b_1=$side"]
-    return [dict create \
-        key      $key \
-        stop     [dict get $options -stop] \
-        measures {t50 t20 t80 vend qin} \
-        context  "sky130_fd_sc_hd__nand3_1 tt A rise, ramp $ramp load $load b $side" \
-        map      [list \
-            @ALTER@  [join $alter \n] \
-            @TEND@   [expr {10e-12 + $ramp}] \
-            @OUT@    y \
-            @V50@    0.9 \
-            @V20@    0.36 \
-            @V80@    1.44 \
-            @SOURCE@ va]]
 }
 
 # fa_1, input A rising with B high and CIN low, SUM falling
@@ -147,18 +46,23 @@ proc FullAdderBatch {name points} {
         @SOURCES@  [join $sources \n] \
         @LOADS@    "ccout cout 0 {cl_cout}\ncsum sum 0 {cl_sum}" \
         @CELL@     sky130_fd_sc_hd__fa_1 \
-        @CORNER@   tt]
+        @CORNER@   tt \
+        @MEASURES@ {t50 t20 t80 vend qin}]
     return [dict create name $name template $::template map $map points $points]
 }
 
 proc FullAdderPoint {key ramp load} {
     set alter [list "alterparam ramp=$ramp" "alterparam cl_sum=$load" "alterparam cl_cout=$load"]
+    set settle [expr {10e-12 + 3e-9}]
     return [dict create \
-        key      $key \
-        stop     [expr {10e-12 + $ramp + 3e-9}] \
-        measures {t50 t20 t80 vend qin} \
-        context  "sky130_fd_sc_hd__fa_1 tt A rise to SUM, ramp $ramp load $load" \
-        map      [list \
+        key        $key \
+        stop       [expr {$ramp + $settle}] \
+        ramp       $ramp \
+        settle     $settle \
+        resolution 1e-12 \
+        measures   {t50 t20 t80 vend qin} \
+        context    "sky130_fd_sc_hd__fa_1 tt A rise to SUM, ramp $ramp load $load" \
+        map        [list \
             @ALTER@  [join $alter \n] \
             @TEND@   [expr {10e-12 + $ramp}] \
             @OUT@    sum \
@@ -189,31 +93,8 @@ proc Collect {variable record} {
 }
 
 # ==============================================================================
-# Digests and totals
+# Totals
 # ==============================================================================
-
-test bench-digest-1 {SHA-256 of a text} -body {
-    ab::bench digest text abc
-} -result ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad
-
-test bench-digest-2 {a file digest matches the digest of its text} -setup {
-    set folder [Scratch digest]
-    Spit [file join $folder three.txt] abc
-} -body {
-    ab::bench digest file [file join $folder three.txt]
-} -result ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad
-
-test bench-digest-3 {a missing file fails} -body {
-    ab::bench digest file [file join $scratch no-such-file.spice]
-} -returnCodes error -match glob -result {*cannot read*no-such-file.spice*}
-
-test bench-digest-4 {an unknown digest kind fails} -body {
-    ab::bench digest path abc
-} -returnCodes error -match glob -result {*text or file*}
-
-test bench-spiceinit-1 {one thread, hsa compatibility, no model check} -body {
-    ab::bench spiceinit
-} -result "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 test bench-stats-1 {peak resident size is the larger, smaller one second} -setup {
     ab::bench reset
@@ -287,7 +168,7 @@ test bench-render-4 {a stop time that is not a positive number fails} -body {
 } -returnCodes error -match glob -result {*not a positive number*}
 
 test bench-render-5 {a template without point markers fails} -setup {
-    set bare [file join [Scratch bare] bare.sp]
+    set bare [file join [Folder bare] bare.sp]
     Spit $bare "bare\nr1 a 0 1k\n.end\n"
 } -body {
     ab::bench render $bare {} {{key p1 map {} stop 1e-9}}
@@ -402,81 +283,18 @@ test bench-parse-7 {the quoted lines stop at twenty} -body {
     llength [dict get [ab::bench::parse $log $parsePoints] p1 lines]
 } -result 20
 
-# ==============================================================================
-# Files read and the cache key (R12)
-# ==============================================================================
-
-test bench-files-1 {the ss section reads at least 13 files} -body {
-    set files [ab::bench files ".lib [Models] ss\n"]
-    list [expr {[llength $files] >= 13}] \
-        [expr {[lsearch -glob $files */continuous/parameters_fet_ss.spice] >= 0}] \
-        [expr {[lsearch -glob $files */corners/ss.spice] >= 0}] \
-        [expr {[lsearch -glob $files */continuous/parameters_fet_tt.spice] >= 0}]
-} -result {1 1 1 0}
-
-test bench-files-2 {relative includes follow the including file's folder} -setup {
-    set folder [Scratch include]
-    file mkdir [file join $folder sub]
-    Spit [file join $folder top.spice] ".include sub/one.spice\n.lib lib.spice fast\n"
-    Spit [file join $folder sub one.spice] ".include \"two.spice\"\n"
-    Spit [file join $folder sub two.spice] "* two\n"
-    Spit [file join $folder lib.spice] ".lib slow\n.include slow.spice\n.endl\n.lib fast\n.include fast.spice\n.endl fast\n"
-    Spit [file join $folder fast.spice] "* fast\n"
-} -body {
-    lmap path [ab::bench files ".include top.spice\n" $folder] {
-        string range $path [string length $folder]+1 end
-    }
-} -result {top.spice sub/one.spice sub/two.spice lib.spice fast.spice}
-
-test bench-files-3 {a missing nested file fails} -setup {
-    set folder [Scratch missing]
-    Spit [file join $folder top.spice] ".include gone.spice\n"
-} -body {
-    ab::bench files ".include top.spice\n" $folder
-} -returnCodes error -match glob -result {*top.spice reads*gone.spice*}
-
-test bench-files-4 {a missing section fails} -setup {
-    set folder [Scratch section]
-    Spit [file join $folder lib.spice] ".lib slow\n.endl\n"
-} -body {
-    ab::bench files ".lib lib.spice nokit\n" $folder
-} -returnCodes error -match glob -result {*section nokit*}
-
-test bench-key-1 {a same-size edit of a nested ss parameter file changes the key} -setup {
-    set copy [Scratch tree]
-    file mkdir [file join $copy plain libs.tech] [file join $copy edited libs.tech]
-    foreach tree {plain edited} {
-        file copy [file join [KitRoot] libs.tech combined] [file join $copy $tree libs.tech combined]
-        file link -symbolic [file join $copy $tree libs.ref] [file join [KitRoot] libs.ref]
-    }
-    set parameters [file join $copy edited libs.tech combined continuous parameters_fet_ss.spice]
-    set before [file size $parameters]
-    set text [Slurp $parameters]
-    set at [string first "sw_tox_lv_corner = \{4.148e-09" $text]
-    Spit $parameters [string replace $text $at+24 $at+24 9]
-    proc KeyFor {root} {
-        set models [Models $root]
-        set batch [Nand3Batch key [list [Nand3Point p1]] -section ss -models $models]
-        set deck [ab::bench render $::template [dict get $batch map] [dict get $batch points]]
-        return [ab::bench::Key $deck $::scratch]
-    }
-} -body {
-    set original [KeyFor [file join [KitRoot] libs.tech combined]]
-    set plain    [KeyFor [file join $copy plain libs.tech combined]]
-    set edited   [KeyFor [file join $copy edited libs.tech combined]]
-    list [expr {$at > 0}] [expr {[file size $parameters] == $before}] \
-        [expr {$plain eq $original}] [expr {$edited ne $plain}]
-} -result {1 1 1 1}
-
-test bench-key-2 {the section is part of the key} -body {
-    set keys {}
-    foreach section {tt ss} {
-        set batch [Nand3Batch key [list [Nand3Point p1]] -section $section]
-        set deck [ab::bench render $template [dict get $batch map] [dict get $batch points]]
-        lappend keys [ab::bench::Key $deck $scratch]
-    }
-    expr {[lindex $keys 0] ne [lindex $keys 1]}
-} -result 1
+test bench-parse-8 {a printed value with a leading zero is decimal, not octal} -body {
+    ab::bench::parse [join {
+        {@begin p1}
+        {t50 = 010}
+        {qin = 08}
+        {@end p1}
+        {@begin p2}
+        {t50 = 2.5e-10}
+        {qin = 4e-15}
+        {@end p2}
+    } \n] $parsePoints
+} -result {p1 {ok 1 values {t50 10.0 qin 8.0}} p2 {ok 1 values {t50 2.5e-10 qin 4e-15}}}
 
 # ==============================================================================
 # Runs
@@ -484,7 +302,7 @@ test bench-key-2 {the section is part of the key} -body {
 
 test bench-run-1 {two batches of three nand3_1 points run side by side and return every value} -setup {
     ab::bench reset
-    set build [Scratch run]
+    set build [Folder run]
     set progress {}
     set first  [list [Nand3Point fast] [Nand3Point slow -ramp 600e-12] [Nand3Point heavy -load 20e-15]]
     set second [list [Nand3Point fast] [Nand3Point slow -ramp 300e-12] [Nand3Point heavy -load 40e-15]]
@@ -522,7 +340,7 @@ test bench-run-3 {a garbled cache entry is simulated again, not read} -setup {
     set lines [llength [Manifest $build]]
     set batch [Nand3Batch first $first]
     set deck [ab::bench render $template [dict get $batch map] $first]
-    set entry [file join $build cache [ab::bench::Key $deck $scratch].txt]
+    set entry [file join $build cache [ab::cache key $deck $scratch].txt]
     set text [Slurp $entry]
     Spit $entry [string map [list "fast t50 " "fast t50 x"] $text]
 } -body {
@@ -531,9 +349,23 @@ test bench-run-3 {a garbled cache entry is simulated again, not read} -setup {
         [dict get [ab::bench stats] runs] [expr {[Slurp $entry] eq $text}]
 } -result {ok 1 3 1}
 
+test bench-run-4 {a cached value with a leading zero is simulated again, not read} -setup {
+    ab::bench reset
+    set build [file join $scratch run]
+    set lines [llength [Manifest $build]]
+    set text [Slurp $entry]
+    regexp {fast t50 (\S+)} $text -> t50
+    Spit $entry [string map [list "fast t50 $t50" "fast t50 08"] $text]
+} -body {
+    set rerun [ab::bench run [list $batch] -jobs 1 -build $build]
+    list [Complete [lindex $rerun 0] $first] [expr {[llength [Manifest $build]] - $lines}] \
+        [dict get [ab::bench stats] runs] [expr {[dict get [lindex $rerun 0] fast t50] eq $t50}] \
+        [expr {[Slurp $entry] eq $text}]
+} -result {ok 1 3 1 1}
+
 test bench-retry-1 {a point that never switches is retried once and fails the run} -setup {
     ab::bench reset
-    set build [Scratch retry]
+    set build [Folder retry]
     set points [list [Nand3Point good] [Nand3Point held -b 0 -stop 1e-9]]
 } -body {
     set code [catch {ab::bench run [list [Nand3Batch held $points]] -jobs 2 -build $build} message]
@@ -549,7 +381,7 @@ test bench-retry-1 {a point that never switches is retried once and fails the ru
 
 test bench-retry-2 {a point past its first stop time gets its values from the retry} -setup {
     ab::bench reset
-    set build [Scratch late]
+    set build [Folder late]
     set points [list [Nand3Point good] [Nand3Point late -ramp 1e-9 -load 20e-15 -stop 0.4e-9]]
 } -body {
     set results [ab::bench run [list [Nand3Batch late $points]] -jobs 1 -build $build]
@@ -563,7 +395,7 @@ test bench-retry-2 {a point past its first stop time gets its values from the re
 
 test bench-kill-1 {a killed batch fails the run and leaves no cache entry} -setup {
     ab::bench reset
-    set build [Scratch kill]
+    set build [Folder kill]
     set killed {}
     proc Killer {} {
         foreach pid [ab::bench::Processes] {
@@ -584,12 +416,122 @@ test bench-kill-1 {a killed batch fails the run and leaves no cache entry} -setu
 } -result {1 1 1 0 0}
 
 test bench-jobs-1 {a pool of no workers is refused} -body {
-    ab::bench run [list [Nand3Batch none [list [Nand3Point p1]]]] -jobs 0 -build [Scratch jobs]
-} -returnCodes error -match glob -result {*-jobs must be a positive integer*}
+    ab::bench run [list [Nand3Batch none [list [Nand3Point p1]]]] -jobs 0 -build [Folder jobs]
+} -returnCodes error -match glob -result {*-jobs must be a whole number of at least 1*}
+
+# ==============================================================================
+# Point limits
+# ==============================================================================
+
+# the error of a one-batch run, or ran when the run returns
+proc Refusal {name points} {
+    if {[catch {ab::bench run [list [Nand3Batch $name $points]] -jobs 1 -build [Folder $name]} message]} {
+        return $message
+    }
+    return ran
+}
+
+# a nand3_1 point p1 with FIELD set to VALUE, or without FIELD when VALUE is -
+proc Garbled {field value} {
+    set point [Nand3Point p1]
+    if {$value eq "-"} {
+        return [dict remove $point $field]
+    }
+    return [dict set point $field $value]
+}
+
+set where "ab::bench run: batch limit, sky130_fd_sc_hd__nand3_1 tt A rise, ramp 100e-12 load 5e-15 b 1.8, point"
+
+test bench-limit-1 {a stop time just under four times ramp and settle runs} -setup {
+    ab::bench reset
+    set build [Folder under]
+    set points [list [Nand3Point under -settle 401e-12]]
+} -body {
+    set results [ab::bench run [list [Nand3Batch limit $points]] -jobs 1 -build $build]
+    list [Complete [lindex $results 0] $points] [dict get [ab::bench stats] runs]
+} -result {ok 1}
+
+test bench-limit-2 {a stop time just past four times ramp and settle is refused} -body {
+    Refusal limit [list [Nand3Point over -settle 399e-12]]
+} -result "$where over stops at 2e-09 s, more than 4 times its ramp of 1e-10 s plus settle of 3.99e-10 s"
+
+test bench-limit-3 {a point of exactly a million retry steps runs} -setup {
+    ab::bench reset
+    set build [Folder steps]
+    set points [list [Nand3Point edge -resolution 8e-15]]
+} -body {
+    set results [ab::bench run [list [Nand3Batch limit $points]] -jobs 1 -build $build]
+    list [expr {2e-9 * $ab::bench::retry / 8e-15 == $ab::bench::maxSteps}] \
+        [Complete [lindex $results 0] $points] [dict get [ab::bench stats] runs]
+} -result {1 ok 1}
+
+test bench-limit-4 {a point just past a million retry steps is refused} -body {
+    Refusal limit [list [Nand3Point past -resolution 7.99999e-15]]
+} -result "$where past may take 1000001.25 time steps (stop 2e-09 s times 4.0 over resolution 7.99999e-15 s), more than 1000000"
+
+test bench-limit-5 {a point without ramp, settle or resolution is refused} -body {
+    lmap field {ramp settle resolution} {
+        Refusal limit [list [Nand3Point p0] [Garbled $field -]]
+    }
+} -result [list "$where p1 has no ramp" "$where p1 has no settle" "$where p1 has no resolution"]
+
+test bench-limit-6 {a figure that is not a number is refused} -body {
+    lmap {field value} {ramp 1O0e-12 settle {} resolution nan stop inf stop 1e999} {
+        Refusal limit [list [Garbled $field $value]]
+    }
+} -result [list \
+    "$where p1 has ramp \"1O0e-12\", not a number" \
+    "$where p1 has settle \"\", not a number" \
+    "$where p1 has resolution \"nan\", not a number" \
+    "$where p1 has stop \"inf\", not a number" \
+    "$where p1 has stop \"1e999\", not a number"]
+
+test bench-limit-7 {a stop or resolution not above zero, or a negative ramp or settle, is refused} -body {
+    set zero [Nand3Point p1]
+    dict set zero ramp 0
+    dict set zero settle 0
+    list \
+        [Refusal limit [list [Garbled resolution 0]]] \
+        [Refusal limit [list [Garbled resolution -1e-12]]] \
+        [Refusal limit [list [Garbled stop 0]]] \
+        [Refusal limit [list [Garbled ramp -1e-12]]] \
+        [Refusal limit [list [Garbled settle -1e-12]]] \
+        [Refusal limit [list $zero]]
+} -result [list \
+    "$where p1 has stop 2e-09 s and resolution 0 s, and both must be above zero" \
+    "$where p1 has stop 2e-09 s and resolution -1e-12 s, and both must be above zero" \
+    "$where p1 has stop 0 s and resolution 1e-12 s, and both must be above zero" \
+    "$where p1 has ramp -1e-12 s and settle 1.9e-09 s, and neither may be negative nor both zero" \
+    "$where p1 has ramp 1e-10 s and settle -1e-12 s, and neither may be negative nor both zero" \
+    "$where p1 has ramp 0 s and settle 0 s, and neither may be negative nor both zero"]
+
+test bench-limit-8 {a ramp divided instead of multiplied (1.67e8 s) fails at once} -setup {
+    ab::bench reset
+    set points [list [Nand3Point p1] \
+        [Nand3Point divided -ramp 1.67e8 -stop [expr {1.67e8 + 3.01e-9}] -settle 3.01e-9]]
+} -body {
+    set start [clock milliseconds]
+    set message [Refusal divided $points]
+    list [expr {[clock milliseconds] - $start < 1000}] [dict get [ab::bench stats] runs] \
+        [string match "ab::bench run: batch divided, sky130_fd_sc_hd__nand3_1 tt A rise, ramp 1.67e8 load 5e-15 b 1.8, point divided may take 6.68e+20 time steps (stop 1.67e+08 s *), more than 1000000" $message]
+} -result {1 0 1}
+
+test bench-limit-9 {a refused point in a later batch leaves the build folder empty} -setup {
+    set build [Folder empty]
+    set good [Nand3Batch good [list [Nand3Point p1]]]
+    set bad  [Nand3Batch bad [list [Nand3Point p1] [Nand3Point over -settle 100e-12]]]
+} -body {
+    set code [catch {ab::bench run [list $good $bad] -jobs 1 -build $build} message]
+    list $code [string match "*batch bad*point over stops at*" $message] \
+        [lmap entry [glob -nocomplain -tails -directory $build * .*] {
+            if {$entry in {. ..}} continue
+            set entry
+        }]
+} -result {1 1 {}}
 
 test bench-memory-1 {fifty fa_1 points in one batch stay below 200 MB (R5)} -setup {
     ab::bench reset
-    set build [Scratch memory]
+    set build [Folder memory]
     set points {}
     foreach ramp {50e-12 100e-12 200e-12 400e-12 800e-12} {
         foreach load {1e-15 2e-15 4e-15 6e-15 8e-15 10e-15 15e-15 20e-15 30e-15 40e-15} {

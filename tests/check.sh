@@ -20,9 +20,9 @@ line=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' build/tests.log | tail -n 1)
 rm -f build/tests.log
 echo "test suites took $(( $(date +%s) - start )) s"
 
-step "CI sample: nand3_1 at tt and ss into build/liberty"
+step "CI sample: sample cells of kit.tcl at the corners liberty/ holds, into build/liberty"
 start=$(date +%s)
-bin/abceff lib -cells nand3_1 -out build/liberty -jobs "$jobs" || status=1
+bin/abceff sample -jobs "$jobs" || status=1
 echo "CI sample took $(( $(date +%s) - start )) s"
 
 step "signoff run signoff/abceff.toml"

@@ -4,6 +4,8 @@
 
 package require tcltest 2
 namespace import tcltest::*
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 

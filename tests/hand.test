@@ -5,8 +5,7 @@
 package require tcltest 2
 namespace import tcltest::*
 set here [file dirname [file normalize [info script]]]
-lappend auto_path [file join [file dirname $here] lib]
-package require abceff
+source [file join $here common.tcl]
 
 set scratch [file join [temporaryDirectory] hand-[pid]]
 file mkdir $scratch
@@ -38,13 +37,13 @@ proc capacitance {corner} {
     global scratch
     set job [capacitorJob $corner]
     set points [ab::arc::CapPoints $job A]
-    set batches [ab::arc::Batches $job $points hand]
+    set batches [ab::deck batches $job $points hand]
     set results [ab::bench run [lmap batch $batches {dict remove $batch source}] \
         -build [file join $scratch build] -jobs 2]
     set figures {}
     foreach batch $batches result $results {
         foreach point [dict get $batch source] {
-            set derived [ab::arc::Derive $job $point [dict get $result [dict get $point key]]]
+            set derived [ab::deck derive $job $point [dict get $result [dict get $point key]]]
             set farads [expr {[dict get $derived charge] / [dict get $job header nom_voltage]}]
             lappend figures [dict get $point input_edge] [expr {$farads * 1e15}]
         }
@@ -81,25 +80,25 @@ proc rawPoint {} {
     set job [ab::arc::Job $kit nand3_1]
     set arc [lindex [dict get $job arcs] 0]
     set point [ab::arc::Point $arc [lindex [dict get $arc states] 0] fall 0.122474 0.0085584600]
-    set batch [lindex [ab::arc::Batches $job [list $point] raw] 0]
+    set batch [lindex [ab::deck batches $job [list $point] raw] 0]
     set benchPoint [lindex [dict get $batch points] 0]
 
     set result [lindex [ab::bench run [list [dict remove $batch source]] \
         -build [file join $scratch build] -jobs 1] 0]
-    set measured [ab::arc::Derive $job $point [dict get $result [dict get $point key]]]
+    set measured [ab::deck derive $job $point [dict get $result [dict get $point key]]]
 
     # the same deck, with the fine waveform written after the measures
     set folder [file join $scratch raw]
     file mkdir $folder
     set text [ab::bench render [dict get $batch template] [dict get $batch map] [list $benchPoint]]
     set wave [file join $folder wave.txt]
-    set text [string map [list "print t50 t20 t80 vend qin" \
-        "print t50 t20 t80 vend qin\nwrdata $wave v([dict get $benchPoint map @OUT@])"] $text]
+    set print "print [join $ab::deck::measures " "]"
+    set text [string map [list $print "$print\nwrdata $wave v([dict get $benchPoint map @OUT@])"] $text]
     set channel [open [file join $folder deck.sp] w]
     puts $channel $text
     close $channel
     set channel [open [file join $folder .spiceinit] w]
-    puts -nonewline $channel [ab::bench spiceinit]
+    puts -nonewline $channel [ab::cache spiceinit]
     close $channel
     exec env -C $folder ngspice -b deck.sp >& [file join $folder deck.log]
 
@@ -203,6 +202,141 @@ test hand-maxcap-1 {nand3_1 Y max_capacitance at tt} -body {
 test hand-maxcap-2 {nand3_1 Y max_capacitance at ss} -body {
     maxcapCheck ss nand3_1
 } -result ok
+
+# ==============================================================================
+# Pin capacitance of nand3_1 A from a second deck
+# ==============================================================================
+# A is driven through a 0 V ammeter with B and C high. It rises at 50 ps and
+# falls at 1 ns, and the ammeter current is integrated here by the trapezoid
+# rule over 0 to 1 ns for the rise and 1 to 2 ns for the fall. At ss the ramp
+# ends 182 ps into its window and Y is within 10% of the rail by 210 ps, and
+# the current left at the window end carries less than 1e-5 of the charge.
+
+set pinCorners {
+    tt  {section tt  temperature 25   vdd 1.8  library sky130_fd_sc_hd__tt_025C_1v80.lib}
+    ss  {section ss  temperature 100  vdd 1.6  library sky130_fd_sc_hd__ss_100C_1v60.lib}
+}
+
+# third input slew (ns) and the loads (pF) of the kit grid of A to Y
+proc kitGrid {corner} {
+    global pinCorners
+    set path [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib \
+        [dict get $pinCorners $corner library]]
+    set text [Slurp $path]
+    set start [string first {cell ("sky130_fd_sc_hd__nand3_1")} $text]
+    regexp -indices -start [expr {$start + 1}] {\n\s*cell\s*\(} $text next
+    set tree [ab::liberty parse [string range $text $start [lindex $next 0]] "$path nand3_1"]
+
+    set pin [ab::liberty group [ab::liberty group $tree cell] pin Y]
+    foreach timing [ab::liberty groups $pin timing] {
+        if {[ab::liberty attr $timing related_pin] eq "A"} {
+            set table [ab::liberty table [ab::liberty group $timing cell_rise]]
+            return [list [lindex [dict get $table index_1] 2] [dict get $table index_2]]
+        }
+    }
+    error "$path: no timing of nand3_1 Y from A"
+}
+
+# charge over the rise and the fall of A, divided by vdd, in fF
+proc pinCharge {corner slew load} {
+    global pinCorners scratch
+    set setting [dict get $pinCorners $corner]
+    set vdd [dict get $setting vdd]
+    set reference [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    regexp {\.subckt sky130_fd_sc_hd__nand3_1 .*?\.ends} [Slurp $reference] subckt
+
+    set ramp [expr {$slew * 1e-9 / 0.6}]
+    set riseEnd [format %.6g [expr {50e-12 + $ramp}]]
+    set fallEnd [format %.6g [expr {1e-9 + $ramp}]]
+
+    # Tolerances are tightened because at the defaults the integrated charge
+    # moves by about 0.03% with the time step.
+    set deck [join [list \
+        "nand3_1 pin A charge through an ammeter" \
+        ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] [dict get $setting section]" \
+        ".option scale=1e-6" \
+        ".option reltol=1e-5 abstol=1e-15 chgtol=1e-18" \
+        ".temp [dict get $setting temperature]" \
+        "" \
+        $subckt \
+        "" \
+        "vpwr     vpwr  0  $vdd" \
+        "vdrive   drive 0  pwl(0 0 50p 0 $riseEnd $vdd 1n $vdd $fallEnd 0)" \
+        "vammeter drive a  0" \
+        "cload    y     0  ${load}p" \
+        "xdut a vpwr vpwr 0 0 vpwr vpwr y sky130_fd_sc_hd__nand3_1" \
+        "" \
+        ".control" \
+        "tran 1p 2n" \
+        "wrdata current.txt i(vammeter)" \
+        ".endc" \
+        ".end"] \n]
+
+    # run
+    set folder [file join $scratch pincap-$corner]
+    file delete -force $folder
+    file mkdir $folder
+    Spit [file join $folder deck.sp] $deck\n
+    Spit [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    exec env -C $folder ngspice -b deck.sp >& [file join $folder deck.log]
+
+    # trapezoid, split at the start of the fall
+    set charge [dict create rise 0.0 fall 0.0]
+    set previousTime ""
+    foreach line [split [Slurp [file join $folder current.txt]] \n] {
+        if {[llength $line] != 2} continue
+        lassign $line time current
+        if {$previousTime ne ""} {
+            set edge [expr {$previousTime + $time < 2e-9 ? "rise" : "fall"}]
+            dict set charge $edge [expr {[dict get $charge $edge]
+                + 0.5 * ($current + $previousCurrent) * ($time - $previousTime)}]
+        }
+        set previousTime $time
+        set previousCurrent $current
+    }
+    return [list [expr {[dict get $charge rise] / $vdd * 1e15}] \
+                 [expr {-[dict get $charge fall] / $vdd * 1e15}]]
+}
+
+# Each committed figure must lie within 0.1% of the measured one, which is
+# four times the largest difference seen (0.023% at ss). Rise and fall both
+# measure the charge on A between the same two settled states, so they agree
+# to 1e-6 here and a swap of the two cannot be caught. Their agreement within
+# 0.01% is checked instead, to show that each window reaches a settled output.
+proc pinCheck {corner} {
+    global here
+    lassign [kitGrid $corner] slew loads
+    lassign [pinCharge $corner $slew [lindex $loads 0]] rise fall
+
+    set path [file join [file dirname $here] liberty $corner sky130_fd_sc_hd__nand3_1.lib]
+    set tree [ab::liberty parse [Slurp $path] $path]
+    set cell [ab::liberty group [ab::liberty group $tree library] cell]
+    set pin [ab::liberty group $cell pin A]
+
+    set result {}
+    foreach edge {rise fall} measured [list $rise $fall] {
+        set committed [expr {[ab::liberty attr $pin ${edge}_capacitance] * 1e3}]
+        if {abs($committed / $measured - 1.0) <= 1e-3} {
+            lappend result $edge ok
+        } else {
+            lappend result $edge "$committed fF committed, $measured fF measured"
+        }
+    }
+    if {abs($rise - $fall) <= 1e-4 * $rise} {
+        lappend result settled ok
+    } else {
+        lappend result settled "rise $rise fF, fall $fall fF"
+    }
+    return $result
+}
+
+test hand-pincap-1 {nand3_1 A rise and fall capacitance against a second deck at tt} -body {
+    pinCheck tt
+} -result {rise ok fall ok settled ok}
+
+test hand-pincap-2 {the same at ss} -body {
+    pinCheck ss
+} -result {rise ok fall ok settled ok}
 
 file delete -force $scratch
 cleanupTests

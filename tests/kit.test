@@ -114,9 +114,10 @@ test kit-open-6 {the kit named by PDK is checked as well} -setup {
     array set env $savedKit
 } -returnCodes error -match glob -result {*nokit*}
 
-test kit-open-7 {a root without a kit fails on a missing file} -body {
-    ab::kit open -corner tt -root /nonexistent
-} -returnCodes error -match glob -result {*/nonexistent/sky130A/*missing*}
+test kit-open-7 {a root without a kit fails as a user error} -body {
+    list [catch {ab::kit open -corner tt -root /nonexistent} message options] $message \
+        [dict get $options -errorcode]
+} -result {1 {PDK_ROOT /nonexistent holds no sky130A (accepted: a folder that holds sky130A)} {ABCEFF USAGE}}
 
 test kit-open-8 {an unknown option fails} -body {
     ab::kit open -corners tt

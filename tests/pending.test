@@ -4,10 +4,10 @@
 
 package require tcltest 2
 namespace import tcltest::*
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-lappend auto_path [file join $root lib]
-package require abceff
 
 proc pendingOf {text} {
     set path [makeFile $text pending-[pid]]

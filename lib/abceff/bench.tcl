@@ -1,34 +1,29 @@
 # ------------------------------------------------------------------------------
-# bench.tcl    deck rendering, ngspice pool and result cache
+# bench.tcl    deck rendering, log parsing and the ngspice pool
 # ------------------------------------------------------------------------------
 
 namespace eval ab::bench {
     namespace ensemble create -subcommands {
-        run stats reset digest files render spiceinit
+        run stats reset render
     }
 
-    variable totals  [dict create batches 0 runs 0 hits 0 cpu 0.0 load 0.0 peak_rss_kb 0]
-    variable digests [dict create]
-    variable scans   [dict create]
-    variable version ""
+    variable totals [dict create batches 0 runs 0 hits 0 cpu 0.0 load 0.0 peak_rss_kb 0]
 
     # retry       stop-time factor of the one retry of a failed point
     # reasons     ngspice lines quoted when a point fails for good
     # killers     signals that stop a run instead of counting as a crash
-    variable retry   4.0
-    variable reasons 20
-    variable killers {1 2 9 15}
-
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    # stopFactor  stop-time limit over ramp plus settle
+    # maxSteps    time-step limit of a retried point
+    variable retry      4.0
+    variable reasons    20
+    variable killers    {1 2 9 15}
+    variable stopFactor 4
+    variable maxSteps   1000000
 }
 
 # ==============================================================================
-# Settings and totals
+# Totals
 # ==============================================================================
-
-proc ab::bench::spiceinit {} {
-    return "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-}
 
 proc ab::bench::stats {} {
     variable totals
@@ -52,175 +47,6 @@ proc ab::bench::Account {runs cpu load rss} {
 }
 
 # ==============================================================================
-# Digests
-# ==============================================================================
-
-proc ab::bench::digest {kind value} {
-    switch -- $kind {
-        text    { return [DigestText $value] }
-        file    { return [lindex [DigestFiles [list $value]] 0] }
-        default { error "ab::bench digest: kind must be text or file, not \"$kind\"" }
-    }
-}
-
-proc ab::bench::DigestText {text} {
-    set output [exec sha256sum << $text]
-    if {![regexp {^([0-9a-f]{64}) } $output -> hex]} {
-        error "ab::bench: sha256sum gave no digest: $output"
-    }
-    return $hex
-}
-
-# Digests are kept for the life of the process only, and each is checked
-# against the file's size, mtime and inode before it is reused.
-proc ab::bench::Stamp {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "ab::bench: cannot read $path"
-    }
-    file stat $path info
-    return [list $info(size) $info(mtime) $info(ctime) $info(ino) $info(dev)]
-}
-
-proc ab::bench::DigestFiles {paths} {
-    variable digests
-
-    set paths [lmap path $paths {file normalize $path}]
-    set wanted [dict create]
-    foreach path $paths {
-        set stamp [Stamp $path]
-        if {![dict exists $digests $path] || [lindex [dict get $digests $path] 0] ne $stamp} {
-            dict set wanted $path $stamp
-        }
-    }
-
-    if {[dict size $wanted] > 0} {
-        set lines [split [exec sha256sum -- {*}[dict keys $wanted]] \n]
-        if {[llength $lines] != [dict size $wanted]} {
-            error "ab::bench: sha256sum gave [llength $lines] digests for [dict size $wanted] files"
-        }
-        foreach path [dict keys $wanted] line $lines {
-            if {![regexp {^\\?([0-9a-f]{64}) } $line -> hex]} {
-                error "ab::bench: sha256sum gave no digest for $path: $line"
-            }
-            dict set digests $path [list [dict get $wanted $path] $hex]
-        }
-    }
-    return [lmap path $paths {lindex [dict get $digests $path] 1}]
-}
-
-# ==============================================================================
-# Files read by a deck
-# ==============================================================================
-
-# One netlist line as {kind path section}, kind being include, call (.lib FILE
-# SECTION), section (.lib SECTION), endl, or empty for any other line.
-proc ab::bench::Directive {line} {
-    if {[regexp -nocase {^\s*\.endl\M} $line]} {
-        return {endl {} {}}
-    }
-    if {![regexp -nocase {^\s*\.(lib|inc[a-z]*)\s+(.*?)\s*$} $line -> kind rest]} {
-        return {{} {} {}}
-    }
-    if {![regexp {^(?:"([^"]*)"|'([^']*)'|(\S+))\s*(\S*)} $rest -> double single bare name]} {
-        return {{} {} {}}
-    }
-    set target $double$single$bare
-    if {[string tolower $kind] ne "lib"} {
-        return [list include $target {}]
-    }
-    if {$name eq ""} {
-        return [list section $target {}]
-    }
-    return [list call $target $name]
-}
-
-proc ab::bench::Resolve {folder target} {
-    return [file normalize [file join $folder $target]]
-}
-
-proc ab::bench::Directives {path} {
-    variable scans
-    set stamp [Stamp $path]
-    if {![dict exists $scans $path] || [lindex [dict get $scans $path] 0] ne $stamp} {
-        set channel [open $path r]
-        fconfigure $channel -translation auto
-        set text [read $channel]
-        close $channel
-        set lines [regexp -all -inline -line -nocase {^\s*\.(?:lib|endl|inc).*$} $text]
-        dict set scans $path [list $stamp $lines]
-    }
-    return [lindex [dict get $scans $path] 1]
-}
-
-# Walks the directive lines of one file (or of the deck), following .include
-# files whole and .lib calls through their named section only.
-proc ab::bench::Walk {lines folder section source visitedName filesName} {
-    upvar 1 $visitedName visited $filesName files
-
-    set wanted [string tolower $section]
-    set active [expr {$section eq ""}]
-    set found 0
-    set defining 0
-    foreach line $lines {
-        lassign [Directive $line] kind target name
-        if {$wanted ne ""} {
-            if {!$active} {
-                if {$kind eq "section" && [string tolower $target] eq $wanted} {
-                    set active 1
-                    set found 1
-                }
-                continue
-            }
-            if {$kind eq "endl"} {
-                break
-            }
-        } else {
-            switch -- $kind {
-                section { set defining 1; continue }
-                endl    { set defining 0; continue }
-            }
-            if {$defining} {
-                continue
-            }
-        }
-        switch -- $kind {
-            include { Follow [Resolve $folder $target] {} $source visited files }
-            call    { Follow [Resolve $folder $target] $name $source visited files }
-        }
-    }
-    if {$wanted ne "" && !$found} {
-        error "ab::bench: $source reads section $section, which is not in the file"
-    }
-}
-
-proc ab::bench::Follow {path section source visitedName filesName} {
-    upvar 1 $visitedName visited $filesName files
-
-    set id [list $path [string tolower $section]]
-    if {[dict exists $visited $id]} {
-        return
-    }
-    dict set visited $id 1
-    if {![file isfile $path] || ![file readable $path]} {
-        error "ab::bench: $source reads $path, which cannot be read"
-    }
-    if {$path ni $files} {
-        lappend files $path
-    }
-    Walk [Directives $path] [file dirname $path] $section $path visited files
-}
-
-proc ab::bench::files {deck {folder ""}} {
-    if {$folder eq ""} {
-        set folder [pwd]
-    }
-    set visited [dict create]
-    set files {}
-    Walk [split $deck \n] [file normalize $folder] {} deck visited files
-    return $files
-}
-
-# ==============================================================================
 # Rendering
 # ==============================================================================
 
@@ -232,11 +58,7 @@ proc ab::bench::Template {path} {
     if {![file isfile $path] || ![file readable $path]} {
         error "ab::bench: cannot read deck template $path"
     }
-    set channel [open $path r]
-    fconfigure $channel -translation auto
-    set text [read $channel]
-    close $channel
-    return $text
+    return [ab::read $path]
 }
 
 proc ab::bench::Render {text map points folder} {
@@ -253,9 +75,9 @@ proc ab::bench::Render {text map points folder} {
     # Relative model paths are made absolute here, because ngspice runs the
     # deck from a worker folder and not from the template's folder.
     set lines [lmap line $lines {
-        lassign [Directive $line] kind target name
+        lassign [ab::cache directive $line] kind target name
         if {$kind in {include call} && [file pathtype $target] eq "relative"} {
-            set line [string trimright ".[expr {$kind eq {call} ? {lib} : {include}}] \"[Resolve $folder $target]\" $name"]
+            set line [string trimright ".[expr {$kind eq {call} ? {lib} : {include}}] \"[ab::cache resolve $folder $target]\" $name"]
         }
         set line
     }]
@@ -300,50 +122,6 @@ proc ab::bench::Render {text map points folder} {
 }
 
 # ==============================================================================
-# Cache key
-# ==============================================================================
-
-proc ab::bench::Version {} {
-    variable version
-    if {$version eq ""} {
-        if {[catch {exec ngspice -v 2>@1} output]} {
-            error "ab::bench: ngspice -v failed: $output"
-        }
-        foreach line [split $output \n] {
-            if {[string match *ngspice-* $line]} {
-                set version [string trim $line]
-                break
-            }
-        }
-        if {$version eq ""} {
-            error "ab::bench: ngspice -v printed no version line"
-        }
-    }
-    return $version
-}
-
-# Paths are swapped for content digests, so the key is the same in any
-# folder or clone and changes with any file the deck reads.
-proc ab::bench::Key {deck folder} {
-    set folder [file normalize $folder]
-    set lines [lmap line [split $deck \n] {
-        lassign [Directive $line] kind target name
-        switch -- $kind {
-            include { set line ".include [digest file [Resolve $folder $target]]" }
-            call    { set line ".lib [digest file [Resolve $folder $target]] $name" }
-        }
-        set line
-    }]
-    set read [DigestFiles [files $deck $folder]]
-
-    set text "[Version]\n"
-    append text "-- spiceinit\n" [spiceinit]
-    append text "-- deck\n" [join $lines \n] \n
-    append text "-- files\n" [join $read \n] \n
-    return [DigestText $text]
-}
-
-# ==============================================================================
 # Log parsing
 # ==============================================================================
 
@@ -360,7 +138,6 @@ proc ab::bench::Why {lines} {
 # Returns, for each point key, a dict with ok 1 and values, or ok 0 with a
 # reason and the ngspice lines that explain it.
 proc ab::bench::parse {log points {check ""}} {
-    variable number
     variable reasons
 
     set blocks   [dict create]
@@ -418,10 +195,13 @@ proc ab::bench::parse {log points {check ""}} {
             set name [string tolower $measure]
             if {![dict exists $printed $name]} {
                 lappend problems "$measure missing"
-            } elseif {![regexp $number [dict get $printed $name]]} {
+                continue
+            }
+            set value [ab::cache number [dict get $printed $name]]
+            if {$value eq ""} {
                 lappend problems "$measure garbled ([dict get $printed $name])"
             } else {
-                dict set values $measure [expr {double([dict get $printed $name])}]
+                dict set values $measure $value
             }
         }
         if {[llength $problems] == 0 && [llength $check] > 0} {
@@ -443,64 +223,6 @@ proc ab::bench::parse {log points {check ""}} {
 }
 
 # ==============================================================================
-# Cache entries
-# ==============================================================================
-
-proc ab::bench::Lookup {path key points check} {
-    variable number
-    if {![file isfile $path]} {
-        return ""
-    }
-    set channel [open $path r]
-    set lines [split [string trimright [read $channel] \n] \n]
-    close $channel
-
-    if {[lindex $lines 0] ne "# abceff bench cache $key"} {
-        return ""
-    }
-    set stored [dict create]
-    foreach line [lrange $lines 1 end] {
-        if {![regexp {^(\S+) (\S+) (\S+)$} $line -> point measure value]
-                || ![regexp $number $value]} {
-            return ""
-        }
-        dict set stored $point $measure $value
-    }
-
-    # An entry that lacks a value, or whose values fail today's check, is
-    # treated as a miss and simulated again.
-    set values [dict create]
-    foreach point $points {
-        set key [dict get $point key]
-        set pointValues [dict create]
-        foreach measure [dict get $point measures] {
-            if {![dict exists $stored $key $measure]} {
-                return ""
-            }
-            dict set pointValues $measure [expr {double([dict get $stored $key $measure])}]
-        }
-        if {[llength $check] > 0 && [{*}$check $point $pointValues] ne ""} {
-            return ""
-        }
-        dict set values $key $pointValues
-    }
-    return $values
-}
-
-proc ab::bench::Store {path key values} {
-    set temporary $path.[pid].tmp
-    set channel [open $temporary w]
-    puts $channel "# abceff bench cache $key"
-    dict for {point pointValues} $values {
-        dict for {measure value} $pointValues {
-            puts $channel "$point $measure $value"
-        }
-    }
-    close $channel
-    file rename -force $temporary $path
-}
-
-# ==============================================================================
 # Pool
 # ==============================================================================
 
@@ -511,29 +233,17 @@ proc ab::bench::run {batches args} {
     if {[array exists pool]} {
         error "ab::bench run: a run is already in progress"
     }
-    if {[llength $args] % 2} {
-        error "ab::bench run: options must come in pairs"
-    }
-    set options [dict create -jobs "" -build "" -progress ""]
-    foreach {option value} $args {
-        if {![dict exists $options $option]} {
-            error "ab::bench run: unknown option $option"
-        }
-        dict set options $option $value
-    }
+    set options [ab::options "ab::bench run" $args {-jobs "" -build "" -progress ""}]
     set jobs [dict get $options -jobs]
     if {$jobs eq ""} {
         set jobs [exec nproc]
     }
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        error "ab::bench run: -jobs must be a positive integer, not \"$jobs\""
-    }
+    ab::count "ab::bench run" -jobs $jobs
     set build [dict get $options -build]
     if {$build eq ""} {
         set build [file join $::ab::root build]
     }
     set build [file normalize $build]
-    file mkdir [file join $build cache] [file join $build run]
 
     array set pool [list \
         build    $build \
@@ -556,6 +266,10 @@ proc ab::bench::run {batches args} {
 
     try {
         Prepare $batches
+
+        # The build folders are made only once every point has been checked,
+        # so a refused point leaves nothing behind.
+        file mkdir [file join $build cache] [file join $build run]
 
         # event loop
         while {$pool(fatal) eq ""} {
@@ -582,6 +296,7 @@ proc ab::bench::Prepare {batches} {
     variable pool
     variable totals
 
+    # every point checked first
     foreach batch $batches {
         foreach field {name template map points} {
             if {![dict exists $batch $field]} {
@@ -589,11 +304,7 @@ proc ab::bench::Prepare {batches} {
             }
         }
         foreach point [dict get $batch points] {
-            foreach field {key map stop measures context} {
-                if {![dict exists $point $field]} {
-                    error "ab::bench run: batch [dict get $batch name] has a point without $field"
-                }
-            }
+            Check [dict get $batch name] $point
         }
         incr pool(total) [llength [dict get $batch points]]
     }
@@ -607,7 +318,7 @@ proc ab::bench::Prepare {batches} {
         set text     [Template $template]
         set folder   [file dirname [file normalize $template]]
         set deck     [Render $text [dict get $batch map] $points $folder]
-        set key      [Key $deck $folder]
+        set key      [ab::cache key $deck $folder]
         set entry    [file join $pool(build) cache $key.txt]
 
         # The template text is kept, so a retry renders the same deck.
@@ -616,7 +327,7 @@ proc ab::bench::Prepare {batches} {
             key $key entry $entry values [dict create]]
         lappend pool(results) {}
 
-        set values [Lookup $entry $key $points $check]
+        set values [ab::cache lookup $entry $key $points $check]
         if {$values ne ""} {
             lset pool(results) $index $values
             incr pool(hits) [llength $points]
@@ -630,6 +341,74 @@ proc ab::bench::Prepare {batches} {
     }
 }
 
+# ==============================================================================
+# Point limits
+# ==============================================================================
+# A point is refused by its figures before ngspice starts. A ramp once scaled
+# by division instead of multiplication came to 1.67e8 s, and ngspice spent
+# 16 CPU minutes on it.
+
+proc ab::bench::Check {name point} {
+    variable retry
+    variable stopFactor
+    variable maxSteps
+
+    foreach field {key context} {
+        if {![dict exists $point $field]} {
+            error "ab::bench run: batch $name has a point without $field"
+        }
+    }
+    set where "ab::bench run: batch $name, [dict get $point context], point [dict get $point key]"
+    foreach field {map measures} {
+        if {![dict exists $point $field]} {
+            error "$where has no $field"
+        }
+    }
+
+    # figures
+    set stop       [Figure $where $point stop]
+    set ramp       [Figure $where $point ramp]
+    set settle     [Figure $where $point settle]
+    set resolution [Figure $where $point resolution]
+    if {$stop <= 0.0 || $resolution <= 0.0} {
+        error "$where has stop [format %.6g $stop] s and resolution\
+            [format %.6g $resolution] s, and both must be above zero"
+    }
+    if {$ramp < 0.0 || $settle < 0.0 || $ramp + $settle <= 0.0} {
+        error "$where has ramp [format %.6g $ramp] s and settle [format %.6g $settle] s,\
+            and neither may be negative nor both zero"
+    }
+
+    # stop time
+    if {$stop > $stopFactor * ($ramp + $settle)} {
+        error "$where stops at [format %.6g $stop] s, more than $stopFactor times\
+            its ramp of [format %.6g $ramp] s plus settle of [format %.6g $settle] s"
+    }
+
+    # time steps of the retry
+    set steps [expr {$stop * $retry / $resolution}]
+    if {$steps > $maxSteps} {
+        error "$where may take [format %.10g $steps] time steps (stop [format %.6g $stop] s\
+            times $retry over resolution [format %.6g $resolution] s), more than $maxSteps"
+    }
+}
+
+proc ab::bench::Figure {where point field} {
+    if {![dict exists $point $field]} {
+        error "$where has no $field"
+    }
+    set text [dict get $point $field]
+    set value [ab::cache number $text]
+    if {$value eq ""} {
+        error "$where has $field \"$text\", not a number"
+    }
+    return $value
+}
+
+# ==============================================================================
+# Workers
+# ==============================================================================
+
 proc ab::bench::Launch {job} {
     variable pool
     variable logs
@@ -639,8 +418,8 @@ proc ab::bench::Launch {job} {
     set folder [file join $pool(build) run w$slot]
     file mkdir $folder
     set init [file join $folder .spiceinit]
-    if {![file exists $init] || [Read $init] ne [spiceinit]} {
-        Write $init [spiceinit]
+    if {![file exists $init] || [ab::read $init] ne [ab::cache spiceinit]} {
+        ab::write $init [ab::cache spiceinit]
     }
 
     set base [string range [dict get $batch key] 0 15]
@@ -649,7 +428,7 @@ proc ab::bench::Launch {job} {
     }
     set deckFile [file join $folder $base.sp]
     set timeFile [file join $folder $base.time]
-    Write $deckFile [dict get $job deck]
+    ab::write $deckFile [dict get $job deck]
     file delete $timeFile
 
     # stdbuf keeps ngspice line-buffered, so the @loaded line arrives when
@@ -693,9 +472,40 @@ proc ab::bench::Readable {channel} {
 
 proc ab::bench::Finish {channel} {
     variable pool
-    variable logs
     variable killers
-    variable retry
+
+    lassign [Reap $channel] job log code
+    set index    [dict get $job batch]
+    set name     [dict get [lindex $pool(batches) $index] name]
+    set deckFile [dict get $job deckFile]
+    ab::write [file rootname $deckFile].log $log
+
+    lassign [Usage $job $name $code] signal cpu rss
+    Account [llength [dict get $job points]] $cpu [Load $job] $rss
+    set pool(cpu) [expr {$pool(cpu) + $cpu}]
+
+    set parsed [Harvest $index [dict get $job points] $log]
+    set failed [dict keys [dict filter $parsed script {key outcome} {
+        expr {![dict get $outcome ok]}
+    }]]
+    Record $job $signal $code $failed $cpu $rss
+
+    if {$signal in $killers} {
+        Fail "ab::bench run: batch $name: ngspice was killed by signal $signal ($deckFile)"
+    } elseif {[llength $failed] > 0 && [dict get $job attempt] == 0} {
+        Retry $index [dict get $job points] $failed
+    } elseif {[llength $failed] > 0} {
+        Fail [Report $name $job [dict get $parsed [lindex $failed 0]] [lindex $failed 0]]
+    } else {
+        Assemble $index
+    }
+    set pool(wake) 1
+}
+
+# the job, its log and its exit code
+proc ab::bench::Reap {channel} {
+    variable pool
+    variable logs
 
     set job [dict get $pool(jobs) $channel]
     set log $logs($channel)
@@ -711,19 +521,16 @@ proc ab::bench::Finish {channel} {
     }
     lappend pool(free) [dict get $job slot]
     set pool(free) [lsort -integer $pool(free)]
+    return [list $job $log $code]
+}
 
-    set index    [dict get $job batch]
-    set batch    [lindex $pool(batches) $index]
-    set name     [dict get $batch name]
-    set points   [dict get $job points]
-    set deckFile [dict get $job deckFile]
-    Write [file rootname $deckFile].log $log
-
-    # cpu and peak resident size from /usr/bin/time
+# signal, cpu (s) and peak resident size (kB) from /usr/bin/time
+proc ab::bench::Usage {job name code} {
     set signal ""
     set figures ""
-    if {[file isfile [dict get $job timeFile]]} {
-        foreach line [split [Read [dict get $job timeFile]] \n] {
+    set timeFile [dict get $job timeFile]
+    if {[file isfile $timeFile]} {
+        foreach line [split [ab::read $timeFile] \n] {
             regexp {terminated by signal (\d+)} $line -> signal
             if {[regexp {^([0-9.]+) ([0-9.]+) ([0-9.]+) ([0-9]+)$} $line -> wall user system rss]} {
                 set figures [list [expr {$user + $system}] $rss]
@@ -731,28 +538,42 @@ proc ab::bench::Finish {channel} {
         }
     }
     if {$figures eq ""} {
-        error "batch $name: /usr/bin/time left no figures for $deckFile (exit $code)"
+        error "batch $name: /usr/bin/time left no figures for [dict get $job deckFile] (exit $code)"
     }
-    lassign $figures cpu rss
-    set load 0.0
-    if {[dict get $job loaded] ne ""} {
-        set load [expr {([dict get $job loaded] - [dict get $job started]) / 1000.0}]
-    }
-    Account [llength $points] $cpu $load $rss
-    set pool(cpu) [expr {$pool(cpu) + $cpu}]
+    return [list $signal {*}$figures]
+}
 
-    # values and failures
+# seconds from start to the @loaded line
+proc ab::bench::Load {job} {
+    if {[dict get $job loaded] eq ""} {
+        return 0.0
+    }
+    return [expr {([dict get $job loaded] - [dict get $job started]) / 1000.0}]
+}
+
+# Values of the points that passed are kept in the batch, and the parsed
+# outcome of every point is returned.
+proc ab::bench::Harvest {index points log} {
+    variable pool
+
+    set batch [lindex $pool(batches) $index]
     set parsed [parse $log $points [dict get $batch check]]
-    set failed {}
     dict for {key outcome} $parsed {
         if {[dict get $outcome ok]} {
-            lset pool(batches) $index [dict set batch values $key [dict get $outcome values]]
-        } else {
-            lappend failed $key
+            dict set batch values $key [dict get $outcome values]
         }
     }
+    lset pool(batches) $index $batch
+    return $parsed
+}
 
-    # manifest: batch, worker, deck, points, key, status, cpu (s), peak RSS (kB)
+# Columns are batch, worker, deck, points, key, status, cpu (s) and peak
+# RSS (kB).
+proc ab::bench::Record {job signal code failed cpu rss} {
+    variable pool
+
+    set batch  [lindex $pool(batches) [dict get $job batch]]
+    set points [dict get $job points]
     set status {}
     if {$signal ne ""} {
         lappend status "signal $signal"
@@ -763,59 +584,62 @@ proc ab::bench::Finish {channel} {
         lappend status "[llength $failed] of [llength $points] failed"
     }
     set status [expr {[llength $status] ? [join $status ", "] : "ok"}]
-    set row [list [string map {\t " " \n " "} $name] w[dict get $job slot] $deckFile \
-        [llength $points] [dict get $batch key] $status [format %.2f $cpu] $rss]
+    set row [list [string map {\t " " \n " "} [dict get $batch name]] w[dict get $job slot] \
+        [dict get $job deckFile] [llength $points] [dict get $batch key] $status \
+        [format %.2f $cpu] $rss]
+
     set manifest [open [file join $pool(build) run manifest.tsv] a]
     puts $manifest [join $row \t]
     close $manifest
+}
 
-    if {$signal in $killers} {
-        Fail "ab::bench run: batch $name: ngspice was killed by signal $signal ($deckFile)"
+# one retry at a longer stop time
+proc ab::bench::Retry {index points failed} {
+    variable pool
+    variable retry
+
+    set batch [lindex $pool(batches) $index]
+    set again [lmap point $points {
+        if {[dict get $point key] ni $failed} continue
+        dict set point stop [expr {[dict get $point stop] * $retry}]
+    }]
+    set deck [Render [dict get $batch text] [dict get $batch map] $again [dict get $batch folder]]
+    lappend pool(queue) [dict create batch $index attempt 1 points $again deck $deck]
+}
+
+# message for a point that failed twice
+proc ab::bench::Report {name job outcome key} {
+    foreach point [dict get $job points] {
+        if {[dict get $point key] eq $key} {
+            break
+        }
+    }
+    set message "ab::bench run: batch $name, [dict get $point context], point $key\
+        failed again at stop time [format %.6g [dict get $point stop]] s:\
+        [dict get $outcome reason]"
+    foreach line [dict get $outcome lines] {
+        append message "\n    $line"
+    }
+    append message "\n    (log [file rootname [dict get $job deckFile]].log)"
+    return $message
+}
+
+# cache entry and result once every point has values
+proc ab::bench::Assemble {index} {
+    variable pool
+
+    set batch [lindex $pool(batches) $index]
+    if {[dict size [dict get $batch values]] != [llength [dict get $batch points]]} {
         return
     }
-    # one retry, then give up
-    if {[llength $failed] > 0} {
-        if {[dict get $job attempt] == 0} {
-            set again [lmap point $points {
-                if {[dict get $point key] ni $failed} continue
-                dict set point stop [expr {[dict get $point stop] * $retry}]
-            }]
-            set deck [Render [dict get $batch text] [dict get $batch map] $again \
-                [dict get $batch folder]]
-            lappend pool(queue) [dict create batch $index attempt 1 points $again deck $deck]
-            set pool(wake) 1
-            return
-        }
-        set key [lindex $failed 0]
-        foreach point $points {
-            if {[dict get $point key] eq $key} {
-                break
-            }
-        }
-        set outcome [dict get $parsed $key]
-        set message "ab::bench run: batch $name, [dict get $point context], point $key\
-            failed again at stop time [format %.6g [dict get $point stop]] s:\
-            [dict get $outcome reason]"
-        foreach line [dict get $outcome lines] {
-            append message "\n    $line"
-        }
-        append message "\n    (log [file rootname $deckFile].log)"
-        Fail $message
-        return
+    set values [dict create]
+    foreach point [dict get $batch points] {
+        set key [dict get $point key]
+        dict set values $key [dict get $batch values $key]
     }
-
-    # batch complete
-    if {[dict size [dict get $batch values]] == [llength [dict get $batch points]]} {
-        set values [dict create]
-        foreach point [dict get $batch points] {
-            set key [dict get $point key]
-            dict set values $key [dict get $batch values $key]
-        }
-        Store [dict get $batch entry] [dict get $batch key] $values
-        lset pool(results) $index $values
-        Ended $index
-    }
-    set pool(wake) 1
+    ab::cache store [dict get $batch entry] [dict get $batch key] $values
+    lset pool(results) $index $values
+    Ended $index
 }
 
 proc ab::bench::Ended {index} {
@@ -851,9 +675,9 @@ proc ab::bench::Processes {} {
     return $pids
 }
 
+# A process that has ended has no children file, and ab::read refuses it.
 proc ab::bench::Children {pid} {
-    set path /proc/$pid/task/$pid/children
-    if {[catch {Read $path} text]} {
+    if {[catch {ab::read /proc/$pid/task/$pid/children} text]} {
         return {}
     }
     return [string trim $text]
@@ -875,21 +699,4 @@ proc ab::bench::Abandon {} {
         unset -nocomplain logs($channel)
     }
     set pool(jobs) {}
-}
-
-# ==============================================================================
-# Files
-# ==============================================================================
-
-proc ab::bench::Read {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc ab::bench::Write {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }

@@ -59,11 +59,12 @@ proc ab::usage {options} {
 # ==============================================================================
 # Options
 # ==============================================================================
-# options COMMAND ARGUMENTS DEFAULTS
+# options COMMAND ARGUMENTS DEFAULTS ?VALUES?
 #   DEFAULTS  dict -name default; every option takes a value
+#   VALUES    dict -name description of the value, for the messages
 # Returns the defaults with the given values set. Parsed by tcllib cmdline.
 
-proc ab::options {command arguments defaults} {
+proc ab::options {command arguments defaults {values {}}} {
     set accepted [join [dict keys $defaults] ", "]
     set spec [lmap name [dict keys $defaults] {string cat [string range $name 1 end] .arg}]
     set options $defaults
@@ -75,7 +76,8 @@ proc ab::options {command arguments defaults} {
             refuse "$command: unknown option $bad (accepted: $accepted)"
         }
         if {[regexp {^Option "(.*)" requires an argument$} $value -> bad]} {
-            refuse "$command: option -$bad needs a value"
+            set hint [expr {[dict exists $values -$bad] ? " ([dict get $values -$bad])" : ""}]
+            refuse "$command: option -$bad needs a value$hint"
         }
         refuse "$command: $value"
     }

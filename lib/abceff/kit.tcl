@@ -10,6 +10,7 @@ namespace eval ab::kit {
         tables   ::ab::kit::tables
         corners  ::ab::kit::corners
         cells    ::ab::kit::cells
+        sample   ::ab::kit::sample
         full     ::ab::kit::full
         short    ::ab::kit::short
         supplies ::ab::kit::supplies
@@ -24,14 +25,15 @@ namespace eval ab::kit {
         ss      sky130_fd_sc_hd__ss_100C_1v60.lib    ss       1.60  100
     }
 
-    # cells of the specification built so far
-    variable cells {nand3_1 clkbuf_8 xnor2_1}
+    # cells of the specification built so far, and the CI sample
+    variable cells  {nand3_1 clkbuf_8 xnor2_1}
+    variable sample {nand3_1}
 
     # supply pins and their bench nets
     variable supplies {VPWR vpwr VPB vpwr VGND 0 VNB 0}
 
     # characteriser sources, whose digests go into the stamp
-    variable sources {common function kit liberty bench grid deck arc}
+    variable sources {common function kit liberty cache bench grid deck arc}
 
     variable library sky130_fd_sc_hd
     variable known   {sky130A}
@@ -56,6 +58,11 @@ proc ab::kit::cells {} {
     return $cells
 }
 
+proc ab::kit::sample {} {
+    variable sample
+    return $sample
+}
+
 proc ab::kit::supplies {} {
     variable supplies
     return $supplies
@@ -64,12 +71,16 @@ proc ab::kit::supplies {} {
 # full kit name of a cell of the specification, from its short or full name
 proc ab::kit::full {name} {
     variable cells
-    variable library
-    set short [short $name]
-    if {$short ni $cells} {
+    if {[short $name] ni $cells} {
         ab::refuse "unknown cell $name (accepted: [join $cells ", "])"
     }
-    return ${library}__$short
+    return [Name $name]
+}
+
+# full kit name of any cell, which the reader may read for its tests
+proc ab::kit::Name {name} {
+    variable library
+    return ${library}__[short $name]
 }
 
 proc ab::kit::short {name} {
@@ -123,11 +134,11 @@ proc ab::kit::Open {args} {
         lef      [file join $reference lef $library.lef] \
         models   [file join $kitRoot libs.tech combined sky130.lib.spice]]
     if {![file isdirectory $kitRoot]} {
-        ab::refuse "PDK_ROOT $pdkRoot holds no kit $kitName (accepted: a folder that holds [join $known ", "])"
+        ab::refuse "PDK_ROOT $pdkRoot holds no $kitName (accepted: a folder that holds [join $known ", "])"
     }
     foreach key {lib netlist lef models} {
         if {![file readable [dict get $kit $key]]} {
-            ab::refuse "kit $kitName under $pdkRoot lacks its $key file [dict get $kit $key]"
+            ab::refuse "kit $kitName under $pdkRoot: $key file [dict get $kit $key] is missing"
         }
     }
     return $kit
@@ -261,10 +272,15 @@ proc ab::kit::CellText {kit cellName} {
     }
 }
 
-proc ab::kit::cell {kit cellName} {
-    set fullName [full $cellName]
+# the parsed cell group of the kit Liberty
+proc ab::kit::CellGroup {kit fullName} {
     set tree [ab::liberty parse [CellText $kit $fullName] "[dict get $kit lib] cell $fullName"]
-    set group [ab::liberty group $tree cell $fullName]
+    return [ab::liberty group $tree cell $fullName]
+}
+
+proc ab::kit::cell {kit cellName} {
+    set fullName [Name $cellName]
+    set group [CellGroup $kit $fullName]
 
     set pgPins {}
     foreach pg [ab::liberty groups $group pg_pin] {
@@ -310,9 +326,8 @@ proc ab::kit::cell {kit cellName} {
 # judged: a list of dicts output, related_pin, timing_sense, timing_type and
 # tables (kind -> table).
 proc ab::kit::tables {kit cellName} {
-    set fullName [full $cellName]
-    set tree [ab::liberty parse [CellText $kit $fullName] "[dict get $kit lib] cell $fullName"]
-    set group [ab::liberty group $tree cell $fullName]
+    set fullName [Name $cellName]
+    set group [CellGroup $kit $fullName]
     set entries {}
     foreach pinGroup [ab::liberty groups $group pin] {
         if {[ab::liberty attr $pinGroup direction] ne "output"} continue
@@ -394,18 +409,18 @@ proc ab::kit::stamp {kit cellName {root ""}} {
     set parts {}
     foreach file $sources {
         set path [file join $root lib abceff $file.tcl]
-        lappend parts "$file.tcl [ab::bench digest file $path]"
+        lappend parts "$file.tcl [ab::cache digest file $path]"
     }
     foreach path [lsort [glob -nocomplain -directory [file join $root decks] *.sp]] {
-        lappend parts "[file tail $path] [ab::bench digest file $path]"
+        lappend parts "[file tail $path] [ab::cache digest file $path]"
     }
     set full [dict get [cell $kit $cellName] name]
-    lappend parts "netlist [ab::bench digest text [netlist $kit $full]]"
+    lappend parts "netlist [ab::cache digest text [netlist $kit $full]]"
     set deck ".lib [dict get $kit models] [dict get $kit section]\n"
-    foreach path [ab::bench files $deck] {
-        lappend parts "model [ab::bench digest file $path]"
+    foreach path [ab::cache files $deck] {
+        lappend parts "model [ab::cache digest file $path]"
     }
-    return [ab::bench digest text [join $parts \n]]
+    return [ab::cache digest text [join $parts \n]]
 }
 
 # the stamp written in a Liberty file; error when it differs from the tree

@@ -342,6 +342,15 @@ proc ab::liberty::write {lib} {
 }
 
 proc ab::liberty::Cell {cell} {
+    set related [dict create]
+    foreach {name type} [dict get $cell pg_pins] {
+        dict set related $type $name
+    }
+    foreach type {primary_power primary_ground} {
+        if {![dict exists $related $type]} {
+            error "[dict get $cell name] has no $type pg_pin"
+        }
+    }
     set out {}
     lappend out "    cell (\"[dict get $cell name]\") \{"
     lappend out "        area : [Number [dict get $cell area]];"
@@ -355,8 +364,8 @@ proc ab::liberty::Cell {cell} {
         set name [dict get $pin name]
         lappend out "        pin (\"$name\") \{"
         lappend out "            direction          : \"[dict get $pin direction]\";"
-        lappend out "            related_power_pin  : \"VPWR\";"
-        lappend out "            related_ground_pin : \"VGND\";"
+        lappend out "            related_power_pin  : \"[dict get $related primary_power]\";"
+        lappend out "            related_ground_pin : \"[dict get $related primary_ground]\";"
         if {[dict get $pin direction] eq "input"} {
             foreach key {capacitance rise_capacitance fall_capacitance} {
                 lappend out [format "            %-18s : %s;" $key [Number [dict get $pin $key]]]

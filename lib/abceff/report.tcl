@@ -18,13 +18,21 @@ namespace eval ab::report {
 # on and between grid points, each {percent picoseconds item}.
 
 proc ab::report::signoff {folder} {
-    set path [file join $folder report.json]
-    if {![file readable $path]} {
-        error "no signoff report at $path; run signoff run signoff/abceff.toml first"
+    if {![file isdirectory $folder]} {
+        ab::refuse "no signoff report folder $folder (signoff run signoff/abceff.toml writes build/signoff/abceff)"
     }
-    set channel [open $path r]
-    set report [json::json2dict [read $channel]]
-    close $channel
+    set path [file join $folder report.json]
+    if {![file isfile $path] || ![file readable $path]} {
+        ab::refuse "no signoff report at $path (signoff run signoff/abceff.toml writes it)"
+    }
+
+    # The JSON parser gives a token position, not a line, so the file is named alone.
+    if {[catch {json::json2dict [ab::read $path]} report]} {
+        error "$path: not JSON: $report"
+    }
+    if {[catch {dict size $report}]} {
+        error "$path: not a JSON object"
+    }
     foreach key {verdict figures checks} {
         if {![dict exists $report $key]} {
             error "$path: no $key section"
@@ -48,24 +56,24 @@ proc ab::report::signoff {folder} {
     # kit median of each cell
     dict for {corner data} [dict get $summary corners] {
         set csv [file join $folder models reference.$corner.csv]
-        if {![file readable $csv]} {
-            error "missing $csv"
+        if {![file isfile $csv] || ![file readable $csv]} {
+            ab::refuse "no reference table $csv for corner $corner in the signoff report"
         }
         set errors [dict create]
-        set channel [open $csv r]
-        set lines [split [string trim [read $channel]] \n]
-        close $channel
+        set lines [split [string trimright [ab::read $csv]] \n]
         if {[lindex $lines 0] ne "cell,arc,timing_type,table,index,own_ps,kit_ps"} {
-            error "$csv: unexpected header [lindex $lines 0]"
+            error "$csv:1: unexpected header '[lindex $lines 0]'"
         }
+        set number 1
         foreach line [lrange $lines 1 end] {
+            incr number
             set fields [split $line ,]
             if {[llength $fields] != 7} {
-                error "$csv: unparsed line '$line'"
+                error "$csv:$number: unparsed line '$line'"
             }
             lassign $fields cell arc type table index own kit
             if {![string is double -strict $own] || ![string is double -strict $kit] || $kit == 0} {
-                error "$csv: unparsed values in '$line'"
+                error "$csv:$number: unparsed values in '$line'"
             }
             dict lappend errors $cell [expr {100.0 * abs($own - $kit) / abs($kit)}]
         }
@@ -115,7 +123,7 @@ proc ab::report::markdown {summary} {
     dict for {corner data} [dict get $summary corners] {
         lappend lines [format "| %s | all cells | %.1f | | | |" $corner [dict get $data median]]
         dict for {cell figures} [dict get $data cells] {
-            set row [format "| %s | %s | %.1f | %d |" $corner [string map {sky130_fd_sc_hd__ ""} $cell] \
+            set row [format "| %s | %s | %.1f | %d |" $corner [ab::kit short $cell] \
                 [dict get $figures median] [dict get $figures entries]]
             foreach place {grid between} {
                 if {[dict exists $figures $place]} {

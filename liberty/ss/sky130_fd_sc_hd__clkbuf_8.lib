@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells clkbuf_8 */
-/* stamp 02e3b559df64c941fd4ca5671d677255ee602f680b022892d13232b0708520a2 */
+/* stamp 43853436137fd592ac496acb130dcb2866eb49e5d50697b907d93c471f5495c0 */
 library ("abceff_clkbuf_8_ss") {
     technology ("cmos");
     delay_model : "table_lookup";
@@ -33,17 +33,17 @@ library ("abceff_clkbuf_8_ss") {
         tree_type    : "balanced_tree";
     }
     default_operating_conditions : "ss_100C_1v60";
-    lu_table_template ("grid_10x12_3c723330") {
+    lu_table_template ("grid_10x7_c0b92bd6") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
         index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.426784, 0.629961, 1.2023655, 1.77477, 3.387385, 5");
-        index_2 ("0.0005, 0.00124533, 0.00199066, 0.00495806, 0.00792546, 0.01973963, 0.0315538, 0.0785899, 0.125626, 0.312891, 0.500156, 1.99128");
+        index_2 ("0.0005, 0.00199066, 0.00792546, 0.0315538, 0.125626, 0.500156, 1.99128");
     }
-    lu_table_template ("grid_11x13_71d0351a") {
+    lu_table_template ("grid_10x9_61e4fa9c") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.3251955, 0.426784, 0.629961, 1.2023655, 1.77477, 3.387385, 5");
-        index_2 ("0.0005, 0.00124533, 0.00199066, 0.00495806, 0.00644176, 0.00792546, 0.01973963, 0.0315538, 0.0785899, 0.125626, 0.312891, 0.500156, 1.99128");
+        index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.426784, 0.629961, 1.2023655, 1.77477, 3.387385, 5");
+        index_2 ("0.0005, 0.00199066, 0.00792546, 0.01973963, 0.0315538, 0.125626, 0.312891, 0.500156, 1.99128");
     }
     cell ("sky130_fd_sc_hd__clkbuf_8") {
         area : 13.7632;
@@ -81,63 +81,61 @@ library ("abceff_clkbuf_8_ss") {
                 related_pin  : "A";
                 timing_sense : "positive_unate";
                 timing_type  : "combinational";
-                cell_rise ("grid_10x12_3c723330") {
+                cell_rise ("grid_10x7_c0b92bd6") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.426784, 0.629961, 1.2023655, 1.77477, 3.387385, 5");
-                    index_2 ("0.0005, 0.00124533, 0.00199066, 0.00495806, 0.00792546, 0.01973963, 0.0315538, 0.0785899, 0.125626, 0.312891, 0.500156, 1.99128");
-                    values ("0.1032822667, 0.1058065667, 0.1081202667, 0.1160017667, 0.1226252667, 0.1438770667, 0.1617916667, 0.2250063667, 0.2854762667, 0.5244254667, 0.7629446667, 2.661313667", \
-                            "0.11074135, 0.11326635, 0.11557875, 0.12345915, 0.13008515, 0.15133895, 0.16926875, 0.23259945, 0.29313585, 0.53143475, 0.76915315, 2.66757475", \
-                            "0.13233255, 0.13485675, 0.13716915, 0.14504735, 0.15166795, 0.17286965, 0.19076875, 0.25413175, 0.31475625, 0.55362565, 0.79194135, 2.68886625", \
-                            "0.1945890333, 0.1971331333, 0.1994553333, 0.2073319333, 0.2139490333, 0.2351049333, 0.2529774333, 0.3163721333, 0.3770922333, 0.6162524333, 0.8546578333, 2.748983833", \
-                            "0.2645303667, 0.2676842667, 0.2705243667, 0.2798899667, 0.2874484667, 0.3105293667, 0.3292321667, 0.3934565667, 0.4541788667, 0.6934576667, 0.9321676667, 2.829736667", \
-                            "0.3183616, 0.3220601, 0.3253721, 0.3362031, 0.3447833, 0.370054, 0.3898121, 0.4554205, 0.5164835, 0.7557045, 0.9943455, 2.8940635", \
-                            "0.43040675, 0.43528875, 0.43967275, 0.45390975, 0.46506175, 0.49657675, 0.51950175, 0.58940375, 0.65119075, 0.89064775, 1.12927475, 3.02828375", \
-                            "0.512434, 0.518225, 0.523432, 0.540378, 0.553642, 0.59077, 0.617045, 0.691989, 0.754908, 0.994365, 1.232897, 3.13159", \
-                            "0.6706951667, 0.6782521667, 0.6850961667, 0.7077571667, 0.7255511667, 0.7753351667, 0.8100121667, 0.9013471667, 0.9691861667, 1.210121167, 1.448044167, 3.345687167", \
-                            "0.7748443333, 0.7836003333, 0.7915723333, 0.8182223333, 0.8394293333, 0.8990793333, 0.9405863333, 1.047966333, 1.122775333, 1.367638333, 1.605127333, 3.501507333");
+                    index_2 ("0.0005, 0.00199066, 0.00792546, 0.0315538, 0.125626, 0.500156, 1.99128");
+                    values ("0.1032822667, 0.1081202667, 0.1226252667, 0.1617916667, 0.2854762667, 0.7629446667, 2.661313667", \
+                            "0.11074135, 0.11557875, 0.13008515, 0.16926875, 0.29313585, 0.76915315, 2.66757475", \
+                            "0.13233255, 0.13716915, 0.15166795, 0.19076875, 0.31475625, 0.79194135, 2.68886625", \
+                            "0.1945890333, 0.1994553333, 0.2139490333, 0.2529774333, 0.3770922333, 0.8546578333, 2.748983833", \
+                            "0.2645303667, 0.2705243667, 0.2874484667, 0.3292321667, 0.4541788667, 0.9321676667, 2.829736667", \
+                            "0.3183616, 0.3253721, 0.3447833, 0.3898121, 0.5164835, 0.9943455, 2.8940635", \
+                            "0.43040675, 0.43967275, 0.46506175, 0.51950175, 0.65119075, 1.12927475, 3.02828375", \
+                            "0.512434, 0.523432, 0.553642, 0.617045, 0.754908, 1.232897, 3.13159", \
+                            "0.6706951667, 0.6850961667, 0.7255511667, 0.8100121667, 0.9691861667, 1.448044167, 3.345687167", \
+                            "0.7748443333, 0.7915723333, 0.8394293333, 0.9405863333, 1.122775333, 1.605127333, 3.501507333");
                 }
-                rise_transition ("grid_10x12_3c723330") {
+                rise_transition ("grid_10x7_c0b92bd6") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.426784, 0.629961, 1.2023655, 1.77477, 3.387385, 5");
-                    index_2 ("0.0005, 0.00124533, 0.00199066, 0.00495806, 0.00792546, 0.01973963, 0.0315538, 0.0785899, 0.125626, 0.312891, 0.500156, 1.99128");
-                    values ("0.0212872, 0.0228966, 0.0244366, 0.0301506, 0.0354833, 0.0554575, 0.0751297, 0.1556198, 0.2384568, 0.5729935, 0.9083313, 3.578515", \
-                            "0.0212887, 0.0228955, 0.0244339, 0.0301476, 0.0354799, 0.0554671, 0.0751284, 0.1556284, 0.2384526, 0.5729937, 0.9083472, 3.578475", \
-                            "0.021288, 0.0228972, 0.024438, 0.0301514, 0.0354849, 0.0554917, 0.075152, 0.1556278, 0.2384897, 0.5729753, 0.9083302, 3.578484", \
-                            "0.0224419, 0.0239586, 0.0254325, 0.0309617, 0.0361904, 0.0559775, 0.0755081, 0.1557323, 0.2385177, 0.573001, 0.9083941, 3.578536", \
-                            "0.0297298, 0.0312602, 0.0326911, 0.037925, 0.0427791, 0.0612267, 0.0797266, 0.1574403, 0.2392283, 0.5730548, 0.9083814, 3.578795", \
-                            "0.0361327, 0.0378041, 0.039337, 0.0447072, 0.0494627, 0.0671327, 0.0848458, 0.1604992, 0.2410394, 0.573292, 0.908416, 3.578741", \
-                            "0.051064, 0.053147, 0.055034, 0.061351, 0.066561, 0.083622, 0.09968, 0.169472, 0.246743, 0.575093, 0.909444, 3.578795", \
-                            "0.063436, 0.065873, 0.068087, 0.075359, 0.08123, 0.099201, 0.114617, 0.179513, 0.253307, 0.577122, 0.910546, 3.578775", \
-                            "0.091657, 0.094855, 0.097797, 0.107449, 0.11507, 0.136926, 0.153507, 0.211525, 0.276236, 0.583986, 0.914008, 3.580032", \
-                            "0.114805, 0.118473, 0.121925, 0.133504, 0.142653, 0.168285, 0.186973, 0.244855, 0.30344, 0.593648, 0.918404, 3.581378");
+                    index_2 ("0.0005, 0.00199066, 0.00792546, 0.0315538, 0.125626, 0.500156, 1.99128");
+                    values ("0.0212872, 0.0244366, 0.0354833, 0.0751297, 0.2384568, 0.9083313, 3.578515", \
+                            "0.0212887, 0.0244339, 0.0354799, 0.0751284, 0.2384526, 0.9083472, 3.578475", \
+                            "0.021288, 0.024438, 0.0354849, 0.075152, 0.2384897, 0.9083302, 3.578484", \
+                            "0.0224419, 0.0254325, 0.0361904, 0.0755081, 0.2385177, 0.9083941, 3.578536", \
+                            "0.0297298, 0.0326911, 0.0427791, 0.0797266, 0.2392283, 0.9083814, 3.578795", \
+                            "0.0361327, 0.039337, 0.0494627, 0.0848458, 0.2410394, 0.908416, 3.578741", \
+                            "0.051064, 0.055034, 0.066561, 0.09968, 0.246743, 0.909444, 3.578795", \
+                            "0.063436, 0.068087, 0.08123, 0.114617, 0.253307, 0.910546, 3.578775", \
+                            "0.091657, 0.097797, 0.11507, 0.153507, 0.276236, 0.914008, 3.580032", \
+                            "0.114805, 0.121925, 0.142653, 0.186973, 0.30344, 0.918404, 3.581378");
                 }
-                cell_fall ("grid_11x13_71d0351a") {
-                    index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.3251955, 0.426784, 0.629961, 1.2023655, 1.77477, 3.387385, 5");
-                    index_2 ("0.0005, 0.00124533, 0.00199066, 0.00495806, 0.00644176, 0.00792546, 0.01973963, 0.0315538, 0.0785899, 0.125626, 0.312891, 0.500156, 1.99128");
-                    values ("0.1228581667, 0.1252332667, 0.1274214667, 0.1349224667, 0.1381943667, 0.1412545667, 0.1614005667, 0.1779607667, 0.2337550667, 0.2851297667, 0.4856530667, 0.6856765667, 2.277514667", \
-                            "0.13158985, 0.13396535, 0.13615255, 0.14365405, 0.14692685, 0.14998655, 0.17014365, 0.18672565, 0.24260195, 0.29412855, 0.49437105, 0.69339715, 2.28543675", \
-                            "0.15661795, 0.15899145, 0.16117765, 0.16867295, 0.17194305, 0.17499765, 0.19511515, 0.21168195, 0.26759625, 0.31918425, 0.51982095, 0.71952105, 2.30952925", \
-                            "0.2283701333, 0.2307325333, 0.2329080333, 0.2403557333, 0.2436000333, 0.2466300333, 0.2665964333, 0.2830931333, 0.3390164333, 0.3907011333, 0.5916754333, 0.7917880333, 2.382010833", \
-                            "0.27834945, 0.28073575, 0.28292705, 0.29038965, 0.29364355, 0.29667785, 0.31665875, 0.33316585, 0.38914935, 0.44087275, 0.64191465, 0.84195875, 2.43135775", \
-                            "0.3238138667, 0.3264153667, 0.3287908667, 0.3367741667, 0.3402091667, 0.3433945667, 0.3640335667, 0.3807675667, 0.4369616667, 0.4887184667, 0.6898306667, 0.8899666667, 2.480844667", \
-                            "0.4029992, 0.4059889, 0.4087084, 0.4177552, 0.421583, 0.4251135, 0.4474076, 0.4650885, 0.5229145, 0.5750345, 0.7760685, 0.9762235, 2.5678105", \
-                            "0.57980975, 0.58369375, 0.58721175, 0.59888075, 0.60377375, 0.60822675, 0.63535875, 0.65559375, 0.71756175, 0.77108375, 0.97326875, 1.17333075, 2.76498075", \
-                            "0.720428, 0.725014, 0.729175, 0.74293, 0.748671, 0.75391, 0.785499, 0.808473, 0.874881, 0.929839, 1.132572, 1.33285, 2.924094", \
-                            "1.026431167, 1.032441167, 1.037907167, 1.056059167, 1.063652167, 1.070567167, 1.112118167, 1.141828167, 1.222044167, 1.281902167, 1.487704167, 1.687358167, 3.278186167", \
-                            "1.264728333, 1.271708333, 1.278081333, 1.299403333, 1.308376333, 1.316551333, 1.365684333, 1.400728333, 1.493915333, 1.559901333, 1.770671333, 1.970003333, 3.559467333");
+                cell_fall ("grid_10x9_61e4fa9c") {
+                    index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.426784, 0.629961, 1.2023655, 1.77477, 3.387385, 5");
+                    index_2 ("0.0005, 0.00199066, 0.00792546, 0.01973963, 0.0315538, 0.125626, 0.312891, 0.500156, 1.99128");
+                    values ("0.1228581667, 0.1274214667, 0.1412545667, 0.1614005667, 0.1779607667, 0.2851297667, 0.4856530667, 0.6856765667, 2.277514667", \
+                            "0.13158985, 0.13615255, 0.14998655, 0.17014365, 0.18672565, 0.29412855, 0.49437105, 0.69339715, 2.28543675", \
+                            "0.15661795, 0.16117765, 0.17499765, 0.19511515, 0.21168195, 0.31918425, 0.51982095, 0.71952105, 2.30952925", \
+                            "0.2283701333, 0.2329080333, 0.2466300333, 0.2665964333, 0.2830931333, 0.3907011333, 0.5916754333, 0.7917880333, 2.382010833", \
+                            "0.3238138667, 0.3287908667, 0.3433945667, 0.3640335667, 0.3807675667, 0.4887184667, 0.6898306667, 0.8899666667, 2.480844667", \
+                            "0.4029992, 0.4087084, 0.4251135, 0.4474076, 0.4650885, 0.5750345, 0.7760685, 0.9762235, 2.5678105", \
+                            "0.57980975, 0.58721175, 0.60822675, 0.63535875, 0.65559375, 0.77108375, 0.97326875, 1.17333075, 2.76498075", \
+                            "0.720428, 0.729175, 0.75391, 0.785499, 0.808473, 0.929839, 1.132572, 1.33285, 2.924094", \
+                            "1.026431167, 1.037907167, 1.070567167, 1.112118167, 1.141828167, 1.281902167, 1.487704167, 1.687358167, 3.278186167", \
+                            "1.264728333, 1.278081333, 1.316551333, 1.365684333, 1.400728333, 1.559901333, 1.770671333, 1.970003333, 3.559467333");
                 }
-                fall_transition ("grid_11x13_71d0351a") {
-                    index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.3251955, 0.426784, 0.629961, 1.2023655, 1.77477, 3.387385, 5");
-                    index_2 ("0.0005, 0.00124533, 0.00199066, 0.00495806, 0.00644176, 0.00792546, 0.01973963, 0.0315538, 0.0785899, 0.125626, 0.312891, 0.500156, 1.99128");
-                    values ("0.0211314, 0.0226118, 0.0239945, 0.0289474, 0.0312295, 0.0334396, 0.0498021, 0.0654621, 0.1281504, 0.1926931, 0.4567826, 0.7231911, 2.8459374", \
-                            "0.0211297, 0.0226121, 0.0239951, 0.0289481, 0.0312316, 0.0334365, 0.0498042, 0.0654634, 0.128148, 0.1926844, 0.4568105, 0.7231627, 2.846218", \
-                            "0.0211316, 0.0226135, 0.0239957, 0.0289451, 0.0312292, 0.0334426, 0.0498263, 0.0654913, 0.1281552, 0.1926977, 0.4568139, 0.7231866, 2.84627", \
-                            "0.0211594, 0.0226499, 0.024041, 0.0290264, 0.0313284, 0.0335523, 0.0499945, 0.0656659, 0.128227, 0.1927246, 0.4568233, 0.7232229, 2.846065", \
-                            "0.0222692, 0.0236905, 0.0250198, 0.029824, 0.0320666, 0.0342424, 0.0504751, 0.0660316, 0.1283882, 0.1927924, 0.456829, 0.7232218, 2.846285", \
-                            "0.0252265, 0.0266705, 0.0280072, 0.0327245, 0.0348852, 0.0369836, 0.0525288, 0.0675998, 0.1290086, 0.193092, 0.4568393, 0.723225, 2.846136", \
-                            "0.0307815, 0.032348, 0.0337666, 0.0386117, 0.0407629, 0.0428161, 0.0579651, 0.07263, 0.1323644, 0.195111, 0.457007, 0.723176, 2.846242", \
-                            "0.044367, 0.046289, 0.048019, 0.053677, 0.056063, 0.05827, 0.073, 0.086502, 0.142468, 0.202729, 0.460095, 0.724666, 2.846277", \
-                            "0.056007, 0.058217, 0.060204, 0.066665, 0.069352, 0.071815, 0.087375, 0.100414, 0.152901, 0.21043, 0.46328, 0.726705, 2.846263", \
-                            "0.083288, 0.086073, 0.088584, 0.096833, 0.100249, 0.103345, 0.122108, 0.136314, 0.184074, 0.234864, 0.472835, 0.731792, 2.848543", \
-                            "0.105903, 0.109058, 0.11194, 0.121537, 0.125519, 0.129123, 0.150754, 0.166661, 0.214996, 0.26147, 0.48464, 0.737767, 2.850648");
+                fall_transition ("grid_10x9_61e4fa9c") {
+                    index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.426784, 0.629961, 1.2023655, 1.77477, 3.387385, 5");
+                    index_2 ("0.0005, 0.00199066, 0.00792546, 0.01973963, 0.0315538, 0.125626, 0.312891, 0.500156, 1.99128");
+                    values ("0.0211314, 0.0239945, 0.0334396, 0.0498021, 0.0654621, 0.1926931, 0.4567826, 0.7231911, 2.8459374", \
+                            "0.0211297, 0.0239951, 0.0334365, 0.0498042, 0.0654634, 0.1926844, 0.4568105, 0.7231627, 2.846218", \
+                            "0.0211316, 0.0239957, 0.0334426, 0.0498263, 0.0654913, 0.1926977, 0.4568139, 0.7231866, 2.84627", \
+                            "0.0211594, 0.024041, 0.0335523, 0.0499945, 0.0656659, 0.1927246, 0.4568233, 0.7232229, 2.846065", \
+                            "0.0252265, 0.0280072, 0.0369836, 0.0525288, 0.0675998, 0.193092, 0.4568393, 0.723225, 2.846136", \
+                            "0.0307815, 0.0337666, 0.0428161, 0.0579651, 0.07263, 0.195111, 0.457007, 0.723176, 2.846242", \
+                            "0.044367, 0.048019, 0.05827, 0.073, 0.086502, 0.202729, 0.460095, 0.724666, 2.846277", \
+                            "0.056007, 0.060204, 0.071815, 0.087375, 0.100414, 0.21043, 0.46328, 0.726705, 2.846263", \
+                            "0.083288, 0.088584, 0.103345, 0.122108, 0.136314, 0.234864, 0.472835, 0.731792, 2.848543", \
+                            "0.105903, 0.11194, 0.129123, 0.150754, 0.166661, 0.26147, 0.48464, 0.737767, 2.850648");
                 }
             }
         }

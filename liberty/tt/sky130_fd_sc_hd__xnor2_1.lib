@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells xnor2_1 */
-/* stamp c38413693a10ddd86634163e7be351aab693e6954ff4769cdc4ebdf0a793b714 */
+/* stamp 462ca4122dc2412233e72fe14d2564be000889e5e1545658a4d238a70fe486ad */
 library ("abceff_xnor2_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";
@@ -33,23 +33,23 @@ library ("abceff_xnor2_1_tt") {
         tree_type    : "balanced_tree";
     }
     default_operating_conditions : "tt_025C_1v80";
-    lu_table_template ("grid_10x13_f66d463e") {
+    lu_table_template ("grid_11x12_23916f48") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
-        index_2 ("0.0005, 0.00081912, 0.00113824, 0.001864705, 0.00259117, 0.00424495, 0.00589873, 0.009663515, 0.0134283, 0.02199875, 0.0305692, 0.05007965, 0.0695901");
+        index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.5");
+        index_2 ("0.0005, 0.00081912, 0.00113824, 0.001864705, 0.00259117, 0.00424495, 0.00589873, 0.009663515, 0.0134283, 0.02199875, 0.0305692, 0.0695901");
     }
-    lu_table_template ("grid_11x11_51c920be") {
+    lu_table_template ("grid_11x7_95f6d997") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
         index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
-        index_2 ("0.0005, 0.00081912, 0.00113824, 0.001864705, 0.00259117, 0.00424495, 0.00589873, 0.009663515, 0.0134283, 0.0305692, 0.0695901");
+        index_2 ("0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901");
     }
-    lu_table_template ("grid_12x16_1ccdca47") {
+    lu_table_template ("grid_11x9_6f2f4bb8") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.28768575, 1.5");
-        index_2 ("0.0005, 0.00065956, 0.00081912, 0.00097868, 0.00113824, 0.0015014725, 0.001864705, 0.00259117, 0.00424495, 0.00589873, 0.009663515, 0.0134283, 0.02199875, 0.0305692, 0.05007965, 0.0695901");
+        index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.5");
+        index_2 ("0.0005, 0.00113824, 0.00259117, 0.00589873, 0.009663515, 0.0134283, 0.02199875, 0.0305692, 0.0695901");
     }
     lu_table_template ("grid_7x7_31613f58") {
         variable_1 : "input_net_transition";
@@ -57,11 +57,11 @@ library ("abceff_xnor2_1_tt") {
         index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
         index_2 ("0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901");
     }
-    lu_table_template ("grid_9x10_74a13b5d") {
+    lu_table_template ("grid_9x7_aabbe583") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
         index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
-        index_2 ("0.0005, 0.00081912, 0.00113824, 0.001864705, 0.00259117, 0.00424495, 0.00589873, 0.0134283, 0.0305692, 0.0695901");
+        index_2 ("0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901");
     }
     cell ("sky130_fd_sc_hd__xnor2_1") {
         area : 8.7584;
@@ -129,64 +129,66 @@ library ("abceff_xnor2_1_tt") {
                             "0.1091224, 0.1234273, 0.1531238, 0.2140863, 0.3466377, 0.679689, 1.486011", \
                             "0.182199, 0.202213, 0.24193, 0.316663, 0.458222, 0.753316, 1.500111");
                 }
-                cell_fall ("grid_10x13_f66d463e") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
-                    index_2 ("0.0005, 0.00081912, 0.00113824, 0.001864705, 0.00259117, 0.00424495, 0.00589873, 0.009663515, 0.0134283, 0.02199875, 0.0305692, 0.05007965, 0.0695901");
-                    values ("0.02766268667, 0.02972730667, 0.03172548667, 0.03611538667, 0.04036480667, 0.04975578667, 0.05894345667, 0.07951485667, 0.09988076667, 0.1459284667, 0.1918555667, 0.2962423667, 0.4007440667", \
-                            "0.03200640667, 0.03409451667, 0.03611421667, 0.04054189667, 0.04481833667, 0.05425086667, 0.06346204667, 0.08408596667, 0.1044930667, 0.1506799667, 0.1967360667, 0.3013947667, 0.4053029667", \
-                            "0.04034760333, 0.04257450333, 0.04469893333, 0.04920758333, 0.05351838333, 0.06302578333, 0.07229388333, 0.09298778333, 0.1134369833, 0.1596628833, 0.2057129833, 0.3103235833, 0.4147972833", \
-                            "0.05399553333, 0.05687893333, 0.05959793333, 0.06534053333, 0.07064043333, 0.08168413333, 0.09185373333, 0.1132323333, 0.1338495333, 0.1802684333, 0.2264131333, 0.3311311333, 0.4356764333", \
-                            "0.06406908333, 0.06774808333, 0.07120588333, 0.07844078333, 0.08502568333, 0.09840848333, 0.1103719833, 0.1347285833, 0.1569020833, 0.2039757833, 0.2502897833, 0.3551911833, 0.4598245833", \
-                            "0.07066103333, 0.07505713333, 0.07917913333, 0.08780453333, 0.09562553333, 0.1113918333, 0.1252748333, 0.1528184333, 0.1772374333, 0.2273146333, 0.2740133333, 0.3791624333, 0.4839130333", \
-                            "0.0785435, 0.0843604, 0.08982, 0.1012262, 0.1115492, 0.1322694, 0.1503234, 0.1854058, 0.2153967, 0.2740324, 0.3260159, 0.4340118, 0.5391488", \
-                            "0.08050106667, 0.08754526667, 0.09415666667, 0.1079710667, 0.1204624667, 0.1454828667, 0.1672268667, 0.2092153667, 0.2447224667, 0.3124656667, 0.3705373667, 0.4871261667, 0.5939411667", \
-                            "0.07329718333, 0.08272548333, 0.09158528333, 0.1100930833, 0.1268200833, 0.1602690833, 0.1892610833, 0.2449720833, 0.2917150833, 0.3794660833, 0.4523250833, 0.5910540833, 0.7117680833", \
-                            "0.05724, 0.068648, 0.079378, 0.101807, 0.122075, 0.162614, 0.197742, 0.265122, 0.321533, 0.426926, 0.513675, 0.675426, 0.811372");
+                cell_fall ("grid_11x9_6f2f4bb8") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.5");
+                    index_2 ("0.0005, 0.00113824, 0.00259117, 0.00589873, 0.009663515, 0.0134283, 0.02199875, 0.0305692, 0.0695901");
+                    values ("0.02766268667, 0.03172548667, 0.04036480667, 0.05894345667, 0.07951485667, 0.09988076667, 0.1459284667, 0.1918555667, 0.4007440667", \
+                            "0.03200640667, 0.03611421667, 0.04481833667, 0.06346204667, 0.08408596667, 0.1044930667, 0.1506799667, 0.1967360667, 0.4053029667", \
+                            "0.04034760333, 0.04469893333, 0.05351838333, 0.07229388333, 0.09298778333, 0.1134369833, 0.1596628833, 0.2057129833, 0.4147972833", \
+                            "0.05399553333, 0.05959793333, 0.07064043333, 0.09185373333, 0.1132323333, 0.1338495333, 0.1802684333, 0.2264131333, 0.4356764333", \
+                            "0.06406908333, 0.07120588333, 0.08502568333, 0.1103719833, 0.1347285833, 0.1569020833, 0.2039757833, 0.2502897833, 0.4598245833", \
+                            "0.07066103333, 0.07917913333, 0.09562553333, 0.1252748333, 0.1528184333, 0.1772374333, 0.2273146333, 0.2740133333, 0.4839130333", \
+                            "0.0785435, 0.08982, 0.1115492, 0.1503234, 0.1854058, 0.2153967, 0.2740324, 0.3260159, 0.5391488", \
+                            "0.08050106667, 0.09415666667, 0.1204624667, 0.1672268667, 0.2092153667, 0.2447224667, 0.3124656667, 0.3705373667, 0.5939411667", \
+                            "0.078423325, 0.094515925, 0.125521925, 0.180504425, 0.229674125, 0.271040625, 0.349096625, 0.414566625, 0.655436625", \
+                            "0.07329718333, 0.09158528333, 0.1268200833, 0.1892610833, 0.2449720833, 0.2917150833, 0.3794660833, 0.4523250833, 0.7117680833", \
+                            "0.05724, 0.079378, 0.122075, 0.197742, 0.265122, 0.321533, 0.426926, 0.513675, 0.811372");
                 }
-                fall_transition ("grid_10x13_f66d463e") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
-                    index_2 ("0.0005, 0.00081912, 0.00113824, 0.001864705, 0.00259117, 0.00424495, 0.00589873, 0.009663515, 0.0134283, 0.02199875, 0.0305692, 0.05007965, 0.0695901");
-                    values ("0.01679832, 0.01921282, 0.02159825, 0.02694768, 0.03223777, 0.04417128, 0.05604802, 0.08302971, 0.10999367, 0.17138047, 0.2327763, 0.3724298, 0.5120668", \
-                            "0.01681101, 0.01924308, 0.02163669, 0.02699724, 0.03228855, 0.04421462, 0.05608062, 0.08304425, 0.11001327, 0.17139961, 0.2327768, 0.3724602, 0.5121029", \
-                            "0.0182729, 0.02048879, 0.02271932, 0.02779228, 0.0328681, 0.04445544, 0.05612961, 0.0830515, 0.1100154, 0.1713951, 0.232774, 0.3724627, 0.5120647", \
-                            "0.0252234, 0.0276188, 0.029933, 0.0349806, 0.039839, 0.0504222, 0.0608859, 0.085758, 0.1114434, 0.1715233, 0.2327826, 0.3724619, 0.5120883", \
-                            "0.0335144, 0.0362459, 0.0388377, 0.0444072, 0.0496227, 0.0607432, 0.0712941, 0.0943687, 0.1180262, 0.1749283, 0.2340584, 0.3724383, 0.512095", \
-                            "0.0413185, 0.0444065, 0.0473307, 0.0535134, 0.0592191, 0.0711153, 0.0821235, 0.1056858, 0.1283767, 0.1817886, 0.2385205, 0.3734386, 0.5121261", \
-                            "0.0577039, 0.0615671, 0.0651933, 0.0727897, 0.0796813, 0.0936592, 0.1061756, 0.1317644, 0.1553682, 0.2065785, 0.2577508, 0.3836832, 0.5166249", \
-                            "0.0726, 0.0771311, 0.0813783, 0.0902441, 0.0982175, 0.1142447, 0.1283666, 0.1565025, 0.1816977, 0.2345077, 0.2850212, 0.4023434, 0.5289549", \
-                            "0.1035728, 0.1094015, 0.1148667, 0.1262078, 0.1363845, 0.156625, 0.1741472, 0.208244, 0.237698, 0.296396, 0.349748, 0.464571, 0.578316", \
-                            "0.131464, 0.138414, 0.1449, 0.158383, 0.170429, 0.194344, 0.214932, 0.25452, 0.288202, 0.353686, 0.411214, 0.530575, 0.644255");
+                fall_transition ("grid_11x9_6f2f4bb8") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.5");
+                    index_2 ("0.0005, 0.00113824, 0.00259117, 0.00589873, 0.009663515, 0.0134283, 0.02199875, 0.0305692, 0.0695901");
+                    values ("0.01679832, 0.02159825, 0.03223777, 0.05604802, 0.08302971, 0.10999367, 0.17138047, 0.2327763, 0.5120668", \
+                            "0.01681101, 0.02163669, 0.03228855, 0.05608062, 0.08304425, 0.11001327, 0.17139961, 0.2327768, 0.5121029", \
+                            "0.0182729, 0.02271932, 0.0328681, 0.05612961, 0.0830515, 0.1100154, 0.1713951, 0.232774, 0.5120647", \
+                            "0.0252234, 0.029933, 0.039839, 0.0608859, 0.085758, 0.1114434, 0.1715233, 0.2327826, 0.5120883", \
+                            "0.0335144, 0.0388377, 0.0496227, 0.0712941, 0.0943687, 0.1180262, 0.1749283, 0.2340584, 0.512095", \
+                            "0.0413185, 0.0473307, 0.0592191, 0.0821235, 0.1056858, 0.1283767, 0.1817886, 0.2385205, 0.5121261", \
+                            "0.0577039, 0.0651933, 0.0796813, 0.1061756, 0.1317644, 0.1553682, 0.2065785, 0.2577508, 0.5166249", \
+                            "0.0726, 0.0813783, 0.0982175, 0.1283666, 0.1565025, 0.1816977, 0.2345077, 0.2850212, 0.5289549", \
+                            "0.0885589, 0.0986604, 0.1179654, 0.1520268, 0.1832, 0.2104781, 0.266008, 0.3176506, 0.550532", \
+                            "0.1035728, 0.1148667, 0.1363845, 0.1741472, 0.208244, 0.237698, 0.296396, 0.349748, 0.578316", \
+                            "0.131464, 0.1449, 0.170429, 0.214932, 0.25452, 0.288202, 0.353686, 0.411214, 0.644255");
                 }
             }
             timing () {
                 related_pin  : "A";
                 timing_sense : "positive_unate";
                 timing_type  : "combinational";
-                cell_rise ("grid_9x10_74a13b5d") {
+                cell_rise ("grid_9x7_aabbe583") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
-                    index_2 ("0.0005, 0.00081912, 0.00113824, 0.001864705, 0.00259117, 0.00424495, 0.00589873, 0.0134283, 0.0305692, 0.0695901");
-                    values ("0.05236787667, 0.05549712667, 0.05846123667, 0.06480302667, 0.07078975667, 0.08372916667, 0.09621276667, 0.1517343667, 0.2773976667, 0.5648740667", \
-                            "0.05637275667, 0.05949989667, 0.06245979667, 0.06879753667, 0.07478886667, 0.08776396667, 0.1003075667, 0.1560538667, 0.2820139667, 0.5690253667", \
-                            "0.06484608333, 0.06793408333, 0.07086068333, 0.07714888333, 0.08312248333, 0.09613158333, 0.1087496833, 0.1647865833, 0.2909637833, 0.5777059833", \
-                            "0.08050853333, 0.08369753333, 0.08669953333, 0.09310963333, 0.09917733333, 0.1123605333, 0.1250698333, 0.1814291333, 0.3079869333, 0.5954959333", \
-                            "0.1014389333, 0.1048869333, 0.1080813333, 0.1147761333, 0.1210001333, 0.1343502333, 0.1471916333, 0.2040733333, 0.3311559333, 0.6187489333", \
-                            "0.1136278, 0.1174542, 0.1209317, 0.1280596, 0.1345469, 0.1481838, 0.1611215, 0.2180041, 0.3454513, 0.6332865", \
-                            "0.1193050667, 0.1235577667, 0.1273649667, 0.1350115667, 0.1418210667, 0.1558394667, 0.1689280667, 0.2258652667, 0.3532833667, 0.6414831667", \
-                            "0.1195270833, 0.1246610833, 0.1292240833, 0.1381980833, 0.1459210833, 0.1611160833, 0.1747430833, 0.2320580833, 0.3594150833, 0.6477510833", \
-                            "0.110187, 0.116045, 0.121241, 0.131423, 0.140106, 0.156744, 0.171139, 0.229248, 0.356598, 0.644899");
+                    index_2 ("0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901");
+                    values ("0.05236787667, 0.05846123667, 0.07078975667, 0.09621276667, 0.1517343667, 0.2773976667, 0.5648740667", \
+                            "0.05637275667, 0.06245979667, 0.07478886667, 0.1003075667, 0.1560538667, 0.2820139667, 0.5690253667", \
+                            "0.06484608333, 0.07086068333, 0.08312248333, 0.1087496833, 0.1647865833, 0.2909637833, 0.5777059833", \
+                            "0.08050853333, 0.08669953333, 0.09917733333, 0.1250698333, 0.1814291333, 0.3079869333, 0.5954959333", \
+                            "0.1014389333, 0.1080813333, 0.1210001333, 0.1471916333, 0.2040733333, 0.3311559333, 0.6187489333", \
+                            "0.1136278, 0.1209317, 0.1345469, 0.1611215, 0.2180041, 0.3454513, 0.6332865", \
+                            "0.1193050667, 0.1273649667, 0.1418210667, 0.1689280667, 0.2258652667, 0.3532833667, 0.6414831667", \
+                            "0.1195270833, 0.1292240833, 0.1459210833, 0.1747430833, 0.2320580833, 0.3594150833, 0.6477510833", \
+                            "0.110187, 0.121241, 0.140106, 0.171139, 0.229248, 0.356598, 0.644899");
                 }
-                rise_transition ("grid_9x10_74a13b5d") {
+                rise_transition ("grid_9x7_aabbe583") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
-                    index_2 ("0.0005, 0.00081912, 0.00113824, 0.001864705, 0.00259117, 0.00424495, 0.00589873, 0.0134283, 0.0305692, 0.0695901");
-                    values ("0.01704813, 0.02017365, 0.02330735, 0.03050518, 0.03780434, 0.05469463, 0.07178409, 0.1504465, 0.3302026, 0.7394517", \
-                            "0.01707132, 0.02020381, 0.0233413, 0.03055266, 0.03786199, 0.05475557, 0.07186111, 0.1505371, 0.3302635, 0.7395814", \
-                            "0.017156, 0.02029, 0.0234272, 0.0306354, 0.0379338, 0.0548138, 0.0719127, 0.1506084, 0.3303575, 0.739627", \
-                            "0.0183771, 0.0214696, 0.0245638, 0.0316805, 0.0388405, 0.0554399, 0.0723467, 0.1506688, 0.3303812, 0.7396993", \
-                            "0.0211093, 0.0240626, 0.0270059, 0.0337631, 0.0406494, 0.0568123, 0.0734596, 0.1514431, 0.3307548, 0.7397094", \
-                            "0.0245181, 0.0273434, 0.030125, 0.0365084, 0.0430368, 0.0585254, 0.0746845, 0.1518025, 0.3311824, 0.7400223", \
-                            "0.0278508, 0.030667, 0.0333904, 0.0395002, 0.0457153, 0.0605346, 0.0761959, 0.1522462, 0.3314256, 0.7403395", \
-                            "0.034618, 0.037704, 0.040548, 0.046547, 0.052366, 0.065987, 0.080497, 0.153767, 0.33165, 0.740815", \
-                            "0.040289, 0.043721, 0.046818, 0.05314, 0.058965, 0.071959, 0.085589, 0.155926, 0.332175, 0.741017");
+                    index_2 ("0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901");
+                    values ("0.01704813, 0.02330735, 0.03780434, 0.07178409, 0.1504465, 0.3302026, 0.7394517", \
+                            "0.01707132, 0.0233413, 0.03786199, 0.07186111, 0.1505371, 0.3302635, 0.7395814", \
+                            "0.017156, 0.0234272, 0.0379338, 0.0719127, 0.1506084, 0.3303575, 0.739627", \
+                            "0.0183771, 0.0245638, 0.0388405, 0.0723467, 0.1506688, 0.3303812, 0.7396993", \
+                            "0.0211093, 0.0270059, 0.0406494, 0.0734596, 0.1514431, 0.3307548, 0.7397094", \
+                            "0.0245181, 0.030125, 0.0430368, 0.0746845, 0.1518025, 0.3311824, 0.7400223", \
+                            "0.0278508, 0.0333904, 0.0457153, 0.0761959, 0.1522462, 0.3314256, 0.7403395", \
+                            "0.034618, 0.040548, 0.052366, 0.080497, 0.153767, 0.33165, 0.740815", \
+                            "0.040289, 0.046818, 0.058965, 0.085589, 0.155926, 0.332175, 0.741017");
                 }
                 cell_fall ("grid_7x7_31613f58") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -215,98 +217,96 @@ library ("abceff_xnor2_1_tt") {
                 related_pin  : "B";
                 timing_sense : "negative_unate";
                 timing_type  : "combinational";
-                cell_rise ("grid_11x11_51c920be") {
+                cell_rise ("grid_11x7_95f6d997") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
-                    index_2 ("0.0005, 0.00081912, 0.00113824, 0.001864705, 0.00259117, 0.00424495, 0.00589873, 0.009663515, 0.0134283, 0.0305692, 0.0695901");
-                    values ("0.05566793667, 0.06098577667, 0.06620292667, 0.07785142667, 0.08930096667, 0.1149508667, 0.1403383667, 0.1974527667, 0.2540752667, 0.5145145667, 1.104968667", \
-                            "0.05917671667, 0.06453026667, 0.06980273667, 0.08158556667, 0.09316766667, 0.1190803667, 0.1446525667, 0.2022579667, 0.2595384667, 0.5184732667, 1.108953167", \
-                            "0.07057618333, 0.07583838333, 0.08104678333, 0.09274958333, 0.1043197833, 0.1302906833, 0.1559847833, 0.2138898833, 0.2713836833, 0.5313462833, 1.119712583", \
-                            "0.08502695833, 0.09020205833, 0.09533805833, 0.1069217583, 0.1183992583, 0.1442610583, 0.1699084583, 0.2278425583, 0.2854156583, 0.5457900583, 1.135553458", \
-                            "0.1000220333, 0.1051078333, 0.1101185333, 0.1215648333, 0.1329540333, 0.1586871333, 0.1842557333, 0.2421114333, 0.2996824333, 0.5602458333, 1.150451333", \
-                            "0.1291672833, 0.1358070833, 0.1420765833, 0.1552839833, 0.1673441833, 0.1927231833, 0.2180947833, 0.2756867833, 0.3331399833, 0.5937103833, 1.184526583", \
-                            "0.1536275333, 0.1614486333, 0.1688368333, 0.1843293333, 0.1984512333, 0.2270407333, 0.2524868333, 0.3098026333, 0.3670706333, 0.6274102333, 1.218381833", \
-                            "0.2006373, 0.2106754, 0.220134, 0.2400539, 0.25818, 0.2947541, 0.3268126, 0.3894685, 0.4463027, 0.7057865, 1.2965795", \
-                            "0.2404527667, 0.2522522667, 0.2634166667, 0.2869049667, 0.3083163667, 0.3515379667, 0.3893864667, 0.4630761667, 0.5259181667, 0.7848401667, 1.375057167", \
-                            "0.3193140833, 0.3341210833, 0.3482000833, 0.3780190833, 0.4053620833, 0.4607950833, 0.5095230833, 0.6043120833, 0.6847950833, 0.9687030833, 1.557009083", \
-                            "0.388956, 0.406033, 0.422278, 0.456847, 0.488638, 0.55356, 0.610911, 0.722883, 0.818051, 1.149227, 1.740088");
+                    index_2 ("0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901");
+                    values ("0.05566793667, 0.06620292667, 0.08930096667, 0.1403383667, 0.2540752667, 0.5145145667, 1.104968667", \
+                            "0.05917671667, 0.06980273667, 0.09316766667, 0.1446525667, 0.2595384667, 0.5184732667, 1.108953167", \
+                            "0.07057618333, 0.08104678333, 0.1043197833, 0.1559847833, 0.2713836833, 0.5313462833, 1.119712583", \
+                            "0.08502695833, 0.09533805833, 0.1183992583, 0.1699084583, 0.2854156583, 0.5457900583, 1.135553458", \
+                            "0.1000220333, 0.1101185333, 0.1329540333, 0.1842557333, 0.2996824333, 0.5602458333, 1.150451333", \
+                            "0.1291672833, 0.1420765833, 0.1673441833, 0.2180947833, 0.3331399833, 0.5937103833, 1.184526583", \
+                            "0.1536275333, 0.1688368333, 0.1984512333, 0.2524868333, 0.3670706333, 0.6274102333, 1.218381833", \
+                            "0.2006373, 0.220134, 0.25818, 0.3268126, 0.4463027, 0.7057865, 1.2965795", \
+                            "0.2404527667, 0.2634166667, 0.3083163667, 0.3893864667, 0.5259181667, 0.7848401667, 1.375057167", \
+                            "0.3193140833, 0.3482000833, 0.4053620833, 0.5095230833, 0.6847950833, 0.9687030833, 1.557009083", \
+                            "0.388956, 0.422278, 0.488638, 0.610911, 0.818051, 1.149227, 1.740088");
                 }
-                rise_transition ("grid_11x11_51c920be") {
+                rise_transition ("grid_11x7_95f6d997") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
-                    index_2 ("0.0005, 0.00081912, 0.00113824, 0.001864705, 0.00259117, 0.00424495, 0.00589873, 0.009663515, 0.0134283, 0.0305692, 0.0695901");
-                    values ("0.04962637, 0.05630397, 0.06297769, 0.07815249, 0.09330758, 0.1277792, 0.1622424, 0.240618, 0.3189181, 0.6752535, 1.48602", \
-                            "0.04955689, 0.05625527, 0.06294355, 0.07813478, 0.09330244, 0.12777489, 0.16223504, 0.2406099, 0.3189337, 0.6752208, 1.4860637", \
-                            "0.0490096, 0.0558789, 0.0626822, 0.0780174, 0.0932574, 0.1277746, 0.162237, 0.2406063, 0.3189337, 0.6752774, 1.4860367", \
-                            "0.0510046, 0.0570919, 0.0633041, 0.0778055, 0.0928107, 0.12769, 0.1622197, 0.2405976, 0.3189187, 0.6752892, 1.4859481", \
-                            "0.0558038, 0.0613659, 0.067087, 0.0805324, 0.0944836, 0.1275565, 0.1620941, 0.2406033, 0.3188994, 0.6752895, 1.4859969", \
-                            "0.0694127, 0.0757718, 0.0807635, 0.0923908, 0.1045478, 0.1339919, 0.1652415, 0.2404744, 0.3189089, 0.6752869, 1.485947", \
-                            "0.0800922, 0.0871252, 0.093707, 0.1075425, 0.1190769, 0.1457169, 0.1743573, 0.2446552, 0.3194712, 0.6752828, 1.4858831", \
-                            "0.1027398, 0.1113444, 0.1192859, 0.1357872, 0.1506397, 0.1806767, 0.2065338, 0.2676298, 0.3345394, 0.6752582, 1.4859", \
-                            "0.1222937, 0.1323452, 0.1416692, 0.1608323, 0.1778998, 0.2118912, 0.2417135, 0.3008843, 0.3614588, 0.680133, 1.485912", \
-                            "0.15915, 0.172262, 0.184354, 0.209122, 0.231029, 0.273963, 0.310846, 0.382215, 0.443878, 0.723128, 1.486069", \
-                            "0.189505, 0.205032, 0.21937, 0.248842, 0.274947, 0.326105, 0.36955, 0.452615, 0.522745, 0.79179, 1.502492");
+                    index_2 ("0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901");
+                    values ("0.04962637, 0.06297769, 0.09330758, 0.1622424, 0.3189181, 0.6752535, 1.48602", \
+                            "0.04955689, 0.06294355, 0.09330244, 0.16223504, 0.3189337, 0.6752208, 1.4860637", \
+                            "0.0490096, 0.0626822, 0.0932574, 0.162237, 0.3189337, 0.6752774, 1.4860367", \
+                            "0.0510046, 0.0633041, 0.0928107, 0.1622197, 0.3189187, 0.6752892, 1.4859481", \
+                            "0.0558038, 0.067087, 0.0944836, 0.1620941, 0.3188994, 0.6752895, 1.4859969", \
+                            "0.0694127, 0.0807635, 0.1045478, 0.1652415, 0.3189089, 0.6752869, 1.485947", \
+                            "0.0800922, 0.093707, 0.1190769, 0.1743573, 0.3194712, 0.6752828, 1.4858831", \
+                            "0.1027398, 0.1192859, 0.1506397, 0.2065338, 0.3345394, 0.6752582, 1.4859", \
+                            "0.1222937, 0.1416692, 0.1778998, 0.2417135, 0.3614588, 0.680133, 1.485912", \
+                            "0.15915, 0.184354, 0.231029, 0.310846, 0.443878, 0.723128, 1.486069", \
+                            "0.189505, 0.21937, 0.274947, 0.36955, 0.522745, 0.79179, 1.502492");
                 }
-                cell_fall ("grid_12x16_1ccdca47") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.28768575, 1.5");
-                    index_2 ("0.0005, 0.00065956, 0.00081912, 0.00097868, 0.00113824, 0.0015014725, 0.001864705, 0.00259117, 0.00424495, 0.00589873, 0.009663515, 0.0134283, 0.02199875, 0.0305692, 0.05007965, 0.0695901");
-                    values ("0.02166941667, 0.02273981667, 0.02377790667, 0.02479080667, 0.02578365667, 0.02798785667, 0.03013701667, 0.03433437667, 0.04361653667, 0.05270659667, 0.07311852667, 0.09336856667, 0.1392471667, 0.1851697667, 0.2894476667, 0.3937715667", \
-                            "0.02572530667, 0.02683197667, 0.02791101667, 0.02896635667, 0.03000116667, 0.03229428667, 0.03451960667, 0.03883279667, 0.04827133667, 0.05745606667, 0.07799316667, 0.09832986667, 0.1443830667, 0.1903577667, 0.2948755667, 0.3988310667", \
-                            "0.03254952333, 0.03385679333, 0.03511459333, 0.03633032333, 0.03750950333, 0.04008099333, 0.04252655333, 0.04708708333, 0.05675428333, 0.06610318333, 0.08685228333, 0.1072944833, 0.1534656833, 0.1994735833, 0.3040127833, 0.4084326833", \
-                            "0.04163883333, 0.04350413333, 0.04528323333, 0.04698703333, 0.04862523333, 0.05214813333, 0.05543563333, 0.06148543333, 0.07359623333, 0.08438913333, 0.1065085333, 0.1272761333, 0.1738233333, 0.2199938333, 0.3247062333, 0.4292329333", \
-                            "0.04678128333, 0.04923518333, 0.05157148333, 0.05380588333, 0.05595058333, 0.06054878333, 0.06481958333, 0.07260838333, 0.08782948333, 0.1009121833, 0.1266403833, 0.1495192833, 0.1971664833, 0.2436127833, 0.3485937833, 0.4532440833", \
-                            "0.04900993333, 0.05198433333, 0.05481443333, 0.05751823333, 0.06011143333, 0.06566383333, 0.07080973333, 0.08017243333, 0.09834943333, 0.1137776333, 0.1433340333, 0.1687825333, 0.2200040333, 0.2670624333, 0.3724086333, 0.4772154333", \
-                            "0.0481741, 0.0522005, 0.056024, 0.0596713, 0.0631641, 0.0706268, 0.0775279, 0.0900376, 0.1141674, 0.1344748, 0.172671, 0.2044334, 0.2650976, 0.3180271, 0.4268759, 0.5321826", \
-                            "0.04258786667, 0.04753096667, 0.05221816667, 0.05668996667, 0.06096496667, 0.07008956667, 0.07851136667, 0.09374666667, 0.1230342667, 0.1475780667, 0.1934863667, 0.2313021667, 0.3018891667, 0.3613500667, 0.4793551667, 0.5866931667", \
-                            "0.032748025, 0.038641725, 0.044225825, 0.049541525, 0.054625225, 0.065456125, 0.075441425, 0.093477325, 0.128060825, 0.156967225, 0.210839125, 0.255010525, 0.336626625, 0.403965625, 0.533322625, 0.647661625", \
-                            "0.02058328333, 0.02732758333, 0.03372708333, 0.03980828333, 0.04561948333, 0.05799508333, 0.06939368333, 0.08996338333, 0.1293410833, 0.1621990833, 0.2233120833, 0.2732840833, 0.3651860833, 0.4402990833, 0.5815220833, 0.7033450833", \
-                            "0.006861541667, 0.01438654167, 0.02151554167, 0.02829754167, 0.03477454167, 0.04856054167, 0.06125254167, 0.08414354167, 0.1279295417, 0.1644325417, 0.2322275417, 0.2875735417, 0.3890875417, 0.4716275417, 0.6248965417, 0.7544545417", \
-                            "-0.007957, 0.000283, 0.008073, 0.015506, 0.022595, 0.037675, 0.051567, 0.076605, 0.12448, 0.164369, 0.238412, 0.298792, 0.409338, 0.498941, 0.664095, 0.801664");
+                cell_fall ("grid_11x12_23916f48") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.5");
+                    index_2 ("0.0005, 0.00081912, 0.00113824, 0.001864705, 0.00259117, 0.00424495, 0.00589873, 0.009663515, 0.0134283, 0.02199875, 0.0305692, 0.0695901");
+                    values ("0.02166941667, 0.02377790667, 0.02578365667, 0.03013701667, 0.03433437667, 0.04361653667, 0.05270659667, 0.07311852667, 0.09336856667, 0.1392471667, 0.1851697667, 0.3937715667", \
+                            "0.02572530667, 0.02791101667, 0.03000116667, 0.03451960667, 0.03883279667, 0.04827133667, 0.05745606667, 0.07799316667, 0.09832986667, 0.1443830667, 0.1903577667, 0.3988310667", \
+                            "0.03254952333, 0.03511459333, 0.03750950333, 0.04252655333, 0.04708708333, 0.05675428333, 0.06610318333, 0.08685228333, 0.1072944833, 0.1534656833, 0.1994735833, 0.4084326833", \
+                            "0.04163883333, 0.04528323333, 0.04862523333, 0.05543563333, 0.06148543333, 0.07359623333, 0.08438913333, 0.1065085333, 0.1272761333, 0.1738233333, 0.2199938333, 0.4292329333", \
+                            "0.04678128333, 0.05157148333, 0.05595058333, 0.06481958333, 0.07260838333, 0.08782948333, 0.1009121833, 0.1266403833, 0.1495192833, 0.1971664833, 0.2436127833, 0.4532440833", \
+                            "0.04900993333, 0.05481443333, 0.06011143333, 0.07080973333, 0.08017243333, 0.09834943333, 0.1137776333, 0.1433340333, 0.1687825333, 0.2200040333, 0.2670624333, 0.4772154333", \
+                            "0.0481741, 0.056024, 0.0631641, 0.0775279, 0.0900376, 0.1141674, 0.1344748, 0.172671, 0.2044334, 0.2650976, 0.3180271, 0.5321826", \
+                            "0.04258786667, 0.05221816667, 0.06096496667, 0.07851136667, 0.09374666667, 0.1230342667, 0.1475780667, 0.1934863667, 0.2313021667, 0.3018891667, 0.3613500667, 0.5866931667", \
+                            "0.032748025, 0.044225825, 0.054625225, 0.075441425, 0.093477325, 0.128060825, 0.156967225, 0.210839125, 0.255010525, 0.336626625, 0.403965625, 0.647661625", \
+                            "0.02058328333, 0.03372708333, 0.04561948333, 0.06939368333, 0.08996338333, 0.1293410833, 0.1621990833, 0.2233120833, 0.2732840833, 0.3651860833, 0.4402990833, 0.7033450833", \
+                            "-0.007957, 0.008073, 0.022595, 0.051567, 0.076605, 0.12448, 0.164369, 0.238412, 0.298792, 0.409338, 0.498941, 0.801664");
                 }
-                fall_transition ("grid_12x16_1ccdca47") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.28768575, 1.5");
-                    index_2 ("0.0005, 0.00065956, 0.00081912, 0.00097868, 0.00113824, 0.0015014725, 0.001864705, 0.00259117, 0.00424495, 0.00589873, 0.009663515, 0.0134283, 0.02199875, 0.0305692, 0.05007965, 0.0695901");
-                    values ("0.0110816, 0.01231025, 0.01353198, 0.01474504, 0.0159507, 0.01867201, 0.02137177, 0.02671261, 0.03870639, 0.05060391, 0.0775594, 0.10447848, 0.16576976, 0.2270905, 0.3666368, 0.5061849", \
-                            "0.0111971, 0.01242006, 0.01363894, 0.01485174, 0.01605935, 0.01878809, 0.02149013, 0.02683418, 0.03882684, 0.05070425, 0.07762735, 0.10452882, 0.16580122, 0.2271006, 0.3666683, 0.5062334", \
-                            "0.013826, 0.01493734, 0.0160359, 0.01706992, 0.01807045, 0.02041861, 0.02284721, 0.02780788, 0.03929102, 0.05090452, 0.0777336, 0.1046262, 0.1658551, 0.2271316, 0.3666846, 0.5062046", \
-                            "0.0213436, 0.0225659, 0.0237566, 0.0249223, 0.0260652, 0.0286078, 0.0310767, 0.0358649, 0.0463799, 0.0565074, 0.0809315, 0.1063947, 0.1661815, 0.2272492, 0.3667379, 0.5062477", \
-                            "0.0298615, 0.0313041, 0.0327007, 0.0340511, 0.0353702, 0.0382442, 0.040993, 0.0462, 0.0571911, 0.0675998, 0.0904159, 0.1135115, 0.1699018, 0.228766, 0.3668321, 0.5063248", \
-                            "0.0377662, 0.0394177, 0.041009, 0.0425501, 0.0440455, 0.0472954, 0.0503623, 0.0561214, 0.0679593, 0.0788362, 0.1020822, 0.1245541, 0.1771622, 0.2335081, 0.3679461, 0.5064303", \
-                            "0.0545214, 0.0565656, 0.058534, 0.0604381, 0.062277, 0.0662831, 0.0700424, 0.0770124, 0.0910171, 0.1034384, 0.1287532, 0.1520903, 0.2028528, 0.2534389, 0.3786545, 0.5111835", \
-                            "0.0700787, 0.0724214, 0.0746769, 0.0768644, 0.078985, 0.083591, 0.0879293, 0.0959629, 0.1119885, 0.1260094, 0.1538881, 0.1788223, 0.2311298, 0.2813003, 0.3977516, 0.5238197", \
-                            "0.0871438, 0.0897359, 0.0922516, 0.0946917, 0.097069, 0.102243, 0.1071338, 0.1161973, 0.1342875, 0.1500205, 0.1808942, 0.2079465, 0.262994, 0.3142674, 0.427355, 0.545846", \
-                            "0.1035258, 0.1063129, 0.1090383, 0.1116875, 0.1142745, 0.1199238, 0.1252746, 0.1352335, 0.1551652, 0.1724911, 0.206229, 0.235401, 0.293635, 0.346625, 0.46087, 0.574003", \
-                            "0.119333, 0.122295, 0.125181, 0.128013, 0.130782, 0.136838, 0.142602, 0.153375, 0.174974, 0.193753, 0.230189, 0.261454, 0.323063, 0.378068, 0.494263, 0.606784", \
-                            "0.134625, 0.137726, 0.140774, 0.143759, 0.14669, 0.153135, 0.159274, 0.170767, 0.193911, 0.214057, 0.253062, 0.286364, 0.351327, 0.408453, 0.527191, 0.640414");
+                fall_transition ("grid_11x12_23916f48") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.5");
+                    index_2 ("0.0005, 0.00081912, 0.00113824, 0.001864705, 0.00259117, 0.00424495, 0.00589873, 0.009663515, 0.0134283, 0.02199875, 0.0305692, 0.0695901");
+                    values ("0.0110816, 0.01353198, 0.0159507, 0.02137177, 0.02671261, 0.03870639, 0.05060391, 0.0775594, 0.10447848, 0.16576976, 0.2270905, 0.5061849", \
+                            "0.0111971, 0.01363894, 0.01605935, 0.02149013, 0.02683418, 0.03882684, 0.05070425, 0.07762735, 0.10452882, 0.16580122, 0.2271006, 0.5062334", \
+                            "0.013826, 0.0160359, 0.01807045, 0.02284721, 0.02780788, 0.03929102, 0.05090452, 0.0777336, 0.1046262, 0.1658551, 0.2271316, 0.5062046", \
+                            "0.0213436, 0.0237566, 0.0260652, 0.0310767, 0.0358649, 0.0463799, 0.0565074, 0.0809315, 0.1063947, 0.1661815, 0.2272492, 0.5062477", \
+                            "0.0298615, 0.0327007, 0.0353702, 0.040993, 0.0462, 0.0571911, 0.0675998, 0.0904159, 0.1135115, 0.1699018, 0.228766, 0.5063248", \
+                            "0.0377662, 0.041009, 0.0440455, 0.0503623, 0.0561214, 0.0679593, 0.0788362, 0.1020822, 0.1245541, 0.1771622, 0.2335081, 0.5064303", \
+                            "0.0545214, 0.058534, 0.062277, 0.0700424, 0.0770124, 0.0910171, 0.1034384, 0.1287532, 0.1520903, 0.2028528, 0.2534389, 0.5111835", \
+                            "0.0700787, 0.0746769, 0.078985, 0.0879293, 0.0959629, 0.1119885, 0.1260094, 0.1538881, 0.1788223, 0.2311298, 0.2813003, 0.5238197", \
+                            "0.0871438, 0.0922516, 0.097069, 0.1071338, 0.1161973, 0.1342875, 0.1500205, 0.1808942, 0.2079465, 0.262994, 0.3142674, 0.545846", \
+                            "0.1035258, 0.1090383, 0.1142745, 0.1252746, 0.1352335, 0.1551652, 0.1724911, 0.206229, 0.235401, 0.293635, 0.346625, 0.574003", \
+                            "0.134625, 0.140774, 0.14669, 0.159274, 0.170767, 0.193911, 0.214057, 0.253062, 0.286364, 0.351327, 0.408453, 0.640414");
                 }
             }
             timing () {
                 related_pin  : "B";
                 timing_sense : "positive_unate";
                 timing_type  : "combinational";
-                cell_rise ("grid_9x10_74a13b5d") {
+                cell_rise ("grid_9x7_aabbe583") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
-                    index_2 ("0.0005, 0.00081912, 0.00113824, 0.001864705, 0.00259117, 0.00424495, 0.00589873, 0.0134283, 0.0305692, 0.0695901");
-                    values ("0.04907734667, 0.05221125667, 0.05517136667, 0.06148139667, 0.06741657667, 0.08022441667, 0.09260576667, 0.1479054667, 0.2735004667, 0.5612551667", \
-                            "0.05304420667, 0.05615156667, 0.05908715667, 0.06535945667, 0.07128286667, 0.08412766667, 0.09656886667, 0.1520695667, 0.2778756667, 0.5648419667", \
-                            "0.06277318333, 0.06581708333, 0.06870288333, 0.07491038333, 0.08082028333, 0.09373978333, 0.1062999833, 0.1622383833, 0.2882849833, 0.5747439833", \
-                            "0.07867393333, 0.08181523333, 0.08478273333, 0.09114803333, 0.09720183333, 0.1104767333, 0.1232042333, 0.1795267333, 0.3060598333, 0.5932862333", \
-                            "0.09804843333, 0.1013773333, 0.1044675333, 0.1109813333, 0.1170804333, 0.1302684333, 0.1430535333, 0.2000390333, 0.3273906333, 0.6150149333", \
-                            "0.1084232, 0.1121303, 0.1154792, 0.122339, 0.1286168, 0.1419425, 0.1547175, 0.211479, 0.3392064, 0.6273005", \
-                            "0.1125513667, 0.1166943667, 0.1203801667, 0.1277290667, 0.1342692667, 0.1478503667, 0.1606829667, 0.2173099667, 0.3448581667, 0.6335351667", \
-                            "0.1101070833, 0.1150990833, 0.1195150833, 0.1281550833, 0.1355550833, 0.1501000833, 0.1632740833, 0.2198900833, 0.3471590833, 0.6357550833", \
-                            "0.098706, 0.10439, 0.109409, 0.119204, 0.127519, 0.143402, 0.157187, 0.214178, 0.341302, 0.629752");
+                    index_2 ("0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901");
+                    values ("0.04907734667, 0.05517136667, 0.06741657667, 0.09260576667, 0.1479054667, 0.2735004667, 0.5612551667", \
+                            "0.05304420667, 0.05908715667, 0.07128286667, 0.09656886667, 0.1520695667, 0.2778756667, 0.5648419667", \
+                            "0.06277318333, 0.06870288333, 0.08082028333, 0.1062999833, 0.1622383833, 0.2882849833, 0.5747439833", \
+                            "0.07867393333, 0.08478273333, 0.09720183333, 0.1232042333, 0.1795267333, 0.3060598333, 0.5932862333", \
+                            "0.09804843333, 0.1044675333, 0.1170804333, 0.1430535333, 0.2000390333, 0.3273906333, 0.6150149333", \
+                            "0.1084232, 0.1154792, 0.1286168, 0.1547175, 0.211479, 0.3392064, 0.6273005", \
+                            "0.1125513667, 0.1203801667, 0.1342692667, 0.1606829667, 0.2173099667, 0.3448581667, 0.6335351667", \
+                            "0.1101070833, 0.1195150833, 0.1355550833, 0.1632740833, 0.2198900833, 0.3471590833, 0.6357550833", \
+                            "0.098706, 0.109409, 0.127519, 0.157187, 0.214178, 0.341302, 0.629752");
                 }
-                rise_transition ("grid_9x10_74a13b5d") {
+                rise_transition ("grid_9x7_aabbe583") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
-                    index_2 ("0.0005, 0.00081912, 0.00113824, 0.001864705, 0.00259117, 0.00424495, 0.00589873, 0.0134283, 0.0305692, 0.0695901");
-                    values ("0.01708852, 0.0202265, 0.02336992, 0.03059421, 0.03791525, 0.05483489, 0.07194257, 0.1506327, 0.3304192, 0.7397409", \
-                            "0.01709991, 0.02024062, 0.02338499, 0.03061086, 0.03793115, 0.05484066, 0.07194723, 0.1506461, 0.3304301, 0.7397174", \
-                            "0.0172679, 0.0204009, 0.0235377, 0.0307328, 0.0380211, 0.0548796, 0.0719712, 0.1506337, 0.3304296, 0.7397016", \
-                            "0.0184795, 0.0216014, 0.0247223, 0.0320125, 0.0392574, 0.0558473, 0.0727082, 0.1507507, 0.3304145, 0.7397436", \
-                            "0.021275, 0.0241135, 0.0269866, 0.0336782, 0.0405725, 0.0568088, 0.0735791, 0.1519764, 0.3311017, 0.7397404", \
-                            "0.0250056, 0.0276105, 0.0302311, 0.0363607, 0.0427801, 0.0582618, 0.0745177, 0.1520456, 0.331769, 0.740299", \
-                            "0.0285417, 0.0311168, 0.0336247, 0.0393835, 0.045382, 0.0600635, 0.0757792, 0.1523111, 0.331966, 0.7408233", \
-                            "0.035453, 0.0383, 0.040927, 0.046476, 0.051951, 0.065174, 0.079602, 0.153441, 0.332002, 0.741424", \
-                            "0.041265, 0.044422, 0.047278, 0.053126, 0.058532, 0.07092, 0.084333, 0.155225, 0.332393, 0.741518");
+                    index_2 ("0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901");
+                    values ("0.01708852, 0.02336992, 0.03791525, 0.07194257, 0.1506327, 0.3304192, 0.7397409", \
+                            "0.01709991, 0.02338499, 0.03793115, 0.07194723, 0.1506461, 0.3304301, 0.7397174", \
+                            "0.0172679, 0.0235377, 0.0380211, 0.0719712, 0.1506337, 0.3304296, 0.7397016", \
+                            "0.0184795, 0.0247223, 0.0392574, 0.0727082, 0.1507507, 0.3304145, 0.7397436", \
+                            "0.021275, 0.0269866, 0.0405725, 0.0735791, 0.1519764, 0.3311017, 0.7397404", \
+                            "0.0250056, 0.0302311, 0.0427801, 0.0745177, 0.1520456, 0.331769, 0.740299", \
+                            "0.0285417, 0.0336247, 0.045382, 0.0757792, 0.1523111, 0.331966, 0.7408233", \
+                            "0.035453, 0.040927, 0.051951, 0.079602, 0.153441, 0.332002, 0.741424", \
+                            "0.041265, 0.047278, 0.058532, 0.084333, 0.155225, 0.332393, 0.741518");
                 }
                 cell_fall ("grid_7x7_31613f58") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");

@@ -1,0 +1,396 @@
+# ------------------------------------------------------------------------------
+# cli.test    bin/abceff run as a user would
+# ------------------------------------------------------------------------------
+
+package require tcltest 2
+namespace import tcltest::*
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# ==============================================================================
+# Fixtures
+# ==============================================================================
+
+set root    [file dirname [file dirname [file normalize [info script]]]]
+set scratch [Scratch cli]
+set copy    [file join $scratch tree]
+
+# The command runs from a copy of the tree, so that a refusal can be shown
+# to write nothing by listing the copy before and after.
+file mkdir $copy
+foreach folder {bin lib decks signoff liberty} {
+    file copy [file join $root $folder] [file join $copy $folder]
+}
+
+set cellList   [join [ab::kit cells] ", "]
+set cornerList [join [ab::kit corners] ", "]
+
+# every path under FOLDER with its size and modification time
+proc Listing {{folder ""}} {
+    if {$folder eq ""} {
+        set folder $::copy
+    }
+    set rows {}
+    foreach path [lsort [glob -nocomplain -directory $folder * .*]] {
+        if {[file tail $path] in {. ..}} continue
+        file stat $path stat
+        lappend rows [list [file tail $path] $stat(size) $stat(mtime)]
+        if {$stat(type) eq "directory"} {
+            lappend rows [Listing $path]
+        }
+    }
+    return $rows
+}
+
+# Runs COMMAND from the copy's root with ENVIRONMENT applied (a name and
+# value each, "-" unsets) and returns the exit status, stdout and stderr.
+proc Run {environment command} {
+    set out [file join $::scratch stdout]
+    set err [file join $::scratch stderr]
+    set saved [dict create]
+    foreach {name value} $environment {
+        dict set saved $name [expr {[info exists ::env($name)] ? [list $::env($name)] : {}}]
+        if {$value eq "-"} {
+            unset -nocomplain ::env($name)
+        } else {
+            set ::env($name) $value
+        }
+    }
+    set here [pwd]
+    cd $::copy
+    set status 0
+    try {
+        exec {*}$command > $out 2> $err
+    } trap CHILDSTATUS {message options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    } finally {
+        cd $here
+        dict for {name value} $saved {
+            if {[llength $value]} {
+                set ::env($name) [lindex $value 0]
+            } else {
+                unset -nocomplain ::env($name)
+            }
+        }
+    }
+    return [list $status [Slurp $out] [Slurp $err]]
+}
+
+proc Abceff {environment args} {
+    return [Run [concat {PDK -} $environment] [list tclsh8.6 [file join $::copy bin abceff] {*}$args]]
+}
+
+# A refusal as a list: exit status, stderr lines, 1 when stdout is empty,
+# 1 when the copy is unchanged, 1 when no Tcl stack was printed, and the
+# first stderr line.
+proc Refused {environment args} {
+    set before [Listing]
+    lassign [Abceff $environment {*}$args] status out err
+    set lines [split [string trimright $err \n] \n]
+    return [list $status [llength $lines] [expr {$out eq ""}] [expr {[Listing] eq $before}] \
+        [expr {![string match "*while executing*" $out$err]}] [lindex $lines 0]]
+}
+
+# A script run by tclsh after sourcing the copy's bin/abceff, which leaves
+# its commands unrun when sourced.
+proc Driver {script} {
+    set text "source [list [file join $::copy bin abceff]]\n$script\n"
+    return [Run {PDK -} [list tclsh8.6 << $text]]
+}
+
+# A signoff report folder of one corner (tt) with the given verdict and
+# reference table. The table is signoff's clkbuf_8 rows of the Liberty file
+# in tests/fixtures/kitdiff, which -lib points at.
+set fixtures [file join [file dirname [file normalize [info script]]] fixtures kitdiff]
+set referenceTable [Slurp [file join $fixtures reference.tt.clkbuf_8.csv]]
+set judged [file join $scratch judged]
+file mkdir [file join $judged tt]
+file copy [file join $fixtures sky130_fd_sc_hd__clkbuf_8.lib] [file join $judged tt]
+
+proc ReportFolder {name verdict {table ""}} {
+    if {$table eq ""} {
+        set table $::referenceTable
+    }
+    set folder [file join $::scratch $name]
+    file mkdir [file join $folder models]
+    Spit [file join $folder report.json] [string map [list VERDICT $verdict] {{
+        "verdict": "VERDICT",
+        "figures": {"kit_median_error_tt_plain_pct": 18.6},
+        "checks": {
+            "reference": {"items": []},
+            "arcs": {"items": [
+                {"name": "sky130_fd_sc_hd__clkbuf_8/tt/delay/A-X/fall", "table_ps": 103.0, "ngspice_ps": [100.0]}
+            ]}
+        }
+    }}]
+    Spit [file join $folder models reference.tt.csv] $table
+    return $folder
+}
+
+# ==============================================================================
+# Usage
+# ==============================================================================
+
+test cli-usage-1 {no arguments print the usage and exit 2} -body {
+    lassign [Abceff {}] status out err
+    list $status [regexp {abceff lib .*abceff sample .*abceff report signoff} $err]
+} -result {2 1}
+
+test cli-usage-2 {help prints the usage and exits 2} -body {
+    lassign [Abceff {} help] status out err
+    list $status [string match "*-jobs*-markdown*" $err]
+} -result {2 1}
+
+test cli-usage-3 {an unknown subcommand names the subcommands} -body {
+    Refused {} frob
+} -result {1 1 1 1 1 {abceff: unknown subcommand frob (accepted: lib, sample, report, help)}}
+
+# ==============================================================================
+# lib and sample refusals
+# ==============================================================================
+# Each refusal is one line on stderr naming the problem and what is
+# accepted, with exit status 1, nothing on stdout, no Tcl stack and the copy
+# of the tree unchanged.
+
+test cli-lib-1 {an unknown cell is refused with the accepted cells} -body {
+    Refused {} lib -cells nosuchcell
+} -result [list 1 1 1 1 1 "abceff lib: unknown cell nosuchcell (accepted: $cellList)"]
+
+test cli-lib-2 {an unknown cell after a good one is refused before any run} -body {
+    Refused {} lib -cells {nand3_1 nosuchcell}
+} -result [list 1 1 1 1 1 "abceff lib: unknown cell nosuchcell (accepted: $cellList)"]
+
+test cli-lib-3 {an unknown corner is refused with the accepted corners} -body {
+    Refused {} lib -corner ff
+} -result [list 1 1 1 1 1 "abceff lib: unknown corner ff (accepted: $cornerList)"]
+
+test cli-lib-4 {an empty PDK_ROOT is refused} -body {
+    Refused {PDK_ROOT {}} lib -cells nand3_1
+} -result {1 1 1 1 1 {abceff lib: PDK_ROOT is not set (it must name the folder that holds sky130A)}}
+
+test cli-lib-5 {a PDK_ROOT without the kit is refused} -body {
+    Refused [list PDK_ROOT $scratch] lib -cells nand3_1
+} -result [list 1 1 1 1 1 "abceff lib: PDK_ROOT $scratch holds no sky130A (accepted: a folder that holds sky130A)"]
+
+test cli-lib-6 {an unknown option is refused with the accepted options} -body {
+    Refused {} lib -cell nand3_1
+} -result {1 1 1 1 1 {abceff lib: unknown option -cell (accepted: -corner, -cells, -out, -jobs)}}
+
+test cli-lib-7 {an option without a value is refused with what it takes} -body {
+    Refused {} lib -jobs
+} -result {1 1 1 1 1 {abceff lib: option -jobs needs a value (a whole number of at least 1)}}
+
+test cli-lib-8 {a pool of no workers is refused} -body {
+    Refused {} lib -cells nand3_1 -jobs 0
+} -result {1 1 1 1 1 {abceff lib: -jobs must be a whole number of at least 1, not '0'}}
+
+test cli-lib-9 {an output folder that is a file is refused} -setup {
+    Spit [file join $scratch plain] "file\n"
+} -body {
+    Refused {} lib -cells nand3_1 -out [file join $scratch plain]
+} -result [list 1 1 1 1 1 "abceff lib: -out [file join $scratch plain] is a file, not a folder"]
+
+test cli-sample-1 {the sample refuses an unknown option} -body {
+    Refused {} sample -cells nand3_1
+} -result {1 1 1 1 1 {abceff sample: unknown option -cells (accepted: -out, -jobs)}}
+
+test cli-sample-2 {the sample refuses an empty PDK_ROOT} -body {
+    Refused {PDK_ROOT {}} sample
+} -result {1 1 1 1 1 {abceff sample: PDK_ROOT is not set (it must name the folder that holds sky130A)}}
+
+# ==============================================================================
+# report signoff
+# ==============================================================================
+
+test cli-report-1 {a missing report folder is refused} -body {
+    Refused {} report signoff -from [file join $scratch nosuchrun]
+} -match glob -result {1 1 1 1 1 {abceff report signoff: no signoff report folder */nosuchrun *}}
+
+test cli-report-2 {a folder without report.json is refused} -setup {
+    file mkdir [file join $scratch emptyrun]
+} -body {
+    Refused {} report signoff -from [file join $scratch emptyrun]
+} -match glob -result {1 1 1 1 1 {abceff report signoff: no signoff report at */emptyrun/report.json *}}
+
+test cli-report-3 {a missing reference table is refused} -setup {
+    set folder [ReportFolder notable FAIL]
+    file delete [file join $folder models reference.tt.csv]
+} -body {
+    Refused {} report signoff -from $folder
+} -match glob -result {1 1 1 1 1 {abceff report signoff: no reference table */reference.tt.csv for corner tt*}}
+
+test cli-report-4 {a failed signoff prints its figures and exits 1} -body {
+    Abceff {} report signoff -from [ReportFolder failed FAIL] -lib $judged
+} -result [list 1 [join {
+    {per-file kit median agrees with signoff's reference rows within 0.01 points (1 files)}
+    {tt: kit median 18.6%, worst arc error 3.00% (3.00 ps, sky130_fd_sc_hd__clkbuf_8/tt/delay/A-X/fall)}
+    {signoff verdict: FAIL}
+} \n]\n {}]
+
+test cli-report-5 {a passed signoff exits 0} -body {
+    lassign [Abceff {} report signoff -from [ReportFolder passed PASS] -lib $judged] status out err
+    list $status [lindex [split [string trim $out] \n] end] $err
+} -result {0 {signoff verdict: PASS} {}}
+
+test cli-report-6 {an open signoff exits 1} -body {
+    lassign [Abceff {} report signoff -from [ReportFolder open OPEN] -lib $judged] status out err
+    list $status [lindex [split [string trim $out] \n] end]
+} -result {1 {signoff verdict: OPEN}}
+
+test cli-report-7 {a failed signoff exits 1 with -markdown 1 too} -body {
+    lassign [Abceff {} report signoff -from [ReportFolder markdown FAIL] -markdown 1 -lib $judged] status out err
+    list $status [string match "| corner | cell |*" $out] [lindex [split $err \n] end-1]
+} -result [list 1 1 "signoff verdict: FAIL"]
+
+test cli-report-8 {a garbled reference table names its file and line} -body {
+    set table [string map {83.6132 fast} $referenceTable]
+    lassign [Abceff {} report signoff -from [ReportFolder garbled PASS $table] -lib $judged] status out err
+    list $status [string match "*reference.tt.csv:2: unparsed values*while executing*" $err]
+} -result {1 1}
+
+test cli-report-9 {a file median that differs from signoff's fails a passed signoff} -body {
+    set table [join [lrange [split $referenceTable \n] 0 2] \n]
+    lassign [Abceff {} report signoff -from [ReportFolder differing PASS $table] -lib $judged] status out err
+    list $status [lindex [split $out \n] 0]
+} -result {1 {per-file kit median differs from signoff's: sky130_fd_sc_hd__clkbuf_8 tt 18.6181% against signoff's 18.7141%}}
+
+# ==============================================================================
+# Progress line
+# ==============================================================================
+
+test cli-progress-1 {the progress line reads as a sentence in columns} -body {
+    lassign [Driver {
+        progress {cell nand3_1 corner ss round 2 rounds 6 done 240 total 1100 hits 40 cpu 35.14}
+        progress {cell clkbuf_8 corner tt round 6 rounds 6 done 12 total 96 hits 0 cpu 1234.5}
+    }] status out err
+    set lines [split [string trimright $out \n] \n]
+    list $status $err [lindex $lines 0] \
+        [lsort -unique [lmap line $lines {string first " points " $line}]] \
+        [lsort -unique [lmap line $lines {string first " s CPU" $line}]]
+} -result [list 0 {} \
+    {round 2 of at most 6   nand3_1  ss   240 of  1100 points      40 from cache      35.1 s CPU} \
+    49 85]
+
+# ==============================================================================
+# Cells left out
+# ==============================================================================
+# The characteriser and the kit comparison are stood in for. nand3_1 passes,
+# clkbuf_8 misses the kit median bound and xnor2_1 misses an arc bound.
+
+set standIns {
+    proc ab::arc::build {specs args} {
+        set progress [dict get $args -progress]
+        {*}$progress {cell nand3_1 corner tt round 1 rounds 4 done 3 total 9 hits 1 cpu 0.5}
+        set outcomes {}
+        foreach spec $specs {
+            lassign $spec kit cell
+            puts "built: $cell [dict get $kit corner]"
+            set full [ab::kit full $cell]
+            if {$cell eq "xnor2_1"} {
+                set worst {kind delay percent 7.5 absolute 0.01 slew 0.1 load 0.005}
+                lappend outcomes [dict create name $full cell "" points 12 \
+                    misses [list [dict create arc A-Y edge rise worst $worst]]]
+            } else {
+                lappend outcomes [dict create name $full cell [list name $full] points 10 misses {}]
+            }
+        }
+        return $outcomes
+    }
+    proc ab::arc::library {kit cell outcome} {
+        return "library $cell [dict get $kit corner]\n"
+    }
+
+    catch {namespace delete ::ab::kitdiff}
+    namespace eval ab::kitdiff {
+        variable bound 25.0
+        namespace export errors judge parse
+        namespace ensemble create
+    }
+    proc ab::kitdiff::parse {text origin} {
+        return [dict create name $origin]
+    }
+    proc ab::kitdiff::errors {kit cell} {
+        return [dict get {sky130_fd_sc_hd__nand3_1 {1 2 3} sky130_fd_sc_hd__clkbuf_8 {30 40 50}} \
+            [dict get $cell name]]
+    }
+    proc ab::kitdiff::judge {errorsByCell} {
+        if {[info exists ::failJudge]} {
+            error "corner median 26% above the 25% bound"
+        }
+        return [dict map {cell errors} $errorsByCell {
+            set median [ab::report median $errors]
+            dict create median $median written [expr {$median <= 25}]
+        }]
+    }
+}
+
+# old files of every cell at tt in OUT
+proc OldFiles {out} {
+    file delete -force $out
+    file mkdir [file join $out tt]
+    foreach cell [ab::kit cells] {
+        Spit [file join $out tt [ab::kit full $cell].lib] "old\n"
+    }
+}
+
+test cli-left-1 {cells left out lose their old file and the run exits 0} -setup {
+    set out [file join $scratch left]
+    OldFiles $out
+} -body {
+    lassign [Driver "$standIns\nputs \"status \[command_lib {-corner tt -out $out -jobs 1}\]\""] \
+        status text err
+    set lines [split [string trimright $text \n] \n]
+    list $status $err \
+        [lsearch -inline -all $lines "left out:*"] \
+        [lsearch -inline -all $lines "miss:*"] \
+        [lsearch -inline -all $lines "wrote *"] \
+        [lindex $lines end] \
+        [lmap path [lsort [glob -directory [file join $out tt] *]] {list [file tail $path] [Slurp $path]}]
+} -result [list 0 {} \
+    [list \
+        "left out: clkbuf_8 at tt, kit median 40.0% above the 25% bound; list it in signoff/pending as abceff:liberty:sky130_fd_sc_hd__clkbuf_8/tt/present" \
+        "left out: xnor2_1 at tt, an arc misses its bound between grid points; list it in signoff/pending as abceff:liberty:sky130_fd_sc_hd__xnor2_1/tt/present"] \
+    {{miss: xnor2_1 tt A-Y rise: delay 7.50% (10.00 ps) at slew 0.1, load 0.005}} \
+    [list "wrote [file join $scratch left tt sky130_fd_sc_hd__nand3_1.lib] (10 points, kit median 2.0%)"] \
+    {status 0} \
+    [list [list sky130_fd_sc_hd__nand3_1.lib "library nand3_1 tt\n"]]]
+
+test cli-left-2 {a corner that misses its bound together changes no file} -setup {
+    set out [file join $scratch together]
+    OldFiles $out
+    set before [Listing $out]
+} -body {
+    lassign [Driver "$standIns\nset ::failJudge 1
+        catch {command_lib {-corner tt -out $out -jobs 1}} message options
+        puts \"\$message \[ab::usage \$options\]\""] status text err
+    list $status [lindex [split [string trimright $text \n] \n] end] [expr {[Listing $out] eq $before}]
+} -result {0 {corner median 26% above the 25% bound 0} 1}
+
+set sample [ab::kit full [lindex [ab::kit sample] 0]]
+
+test cli-sample-3 {the sample skips a corner the committed library lacks} -setup {
+    set tree [file join $scratch sampletree]
+    file delete -force $tree
+    file mkdir [file join $tree liberty tt] [file join $tree build liberty ss]
+    foreach folder {bin lib decks} {
+        file copy [file join $root $folder] [file join $tree $folder]
+    }
+    file copy [file join $root liberty tt $sample.lib] [file join $tree liberty tt]
+    Spit [file join $tree build liberty ss $sample.lib] "old\n"
+} -body {
+    set script "source [list [file join $tree bin abceff]]\n$standIns\nputs \"status \[command_sample {}\]\""
+    lassign [Run {PDK -} [list tclsh8.6 << $script]] status text err
+    set lines [split [string trimright $text \n] \n]
+    list $status $err \
+        [lsearch -inline -all $lines "built:*"] \
+        [lsearch -inline -all $lines "skipped:*"] \
+        [file exists [file join $tree build liberty ss $sample.lib]] \
+        [file exists [file join $tree build liberty tt $sample.lib]] \
+        [lindex $lines end]
+} -result [list 0 {} \
+    [list "built: [ab::kit short $sample] tt"] \
+    [list "skipped: [ab::kit short $sample] at ss, the committed library has no liberty/ss/$sample.lib to compare with"] \
+    0 1 {status 0}]
+
+file delete -force $scratch
+cleanupTests
