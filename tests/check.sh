@@ -20,7 +20,7 @@ line=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' build/tests.log | tail -n 1)
 rm -f build/tests.log
 echo "test suites took $(( $(date +%s) - start )) s"
 
-step "CI sample: sample cells of kit.tcl at the corners liberty/ holds, into build/liberty"
+step "CI sample: bin/abceff sample into build/liberty"
 start=$(date +%s)
 bin/abceff sample -jobs "$jobs" || status=1
 echo "CI sample took $(( $(date +%s) - start )) s"

@@ -58,7 +58,7 @@ proc ab::bench::Template {path} {
     if {![file isfile $path] || ![file readable $path]} {
         error "ab::bench: cannot read deck template $path"
     }
-    return [ab::read $path]
+    return [ab::slurp $path]
 }
 
 proc ab::bench::Render {text map points folder} {
@@ -418,8 +418,8 @@ proc ab::bench::Launch {job} {
     set folder [file join $pool(build) run w$slot]
     file mkdir $folder
     set init [file join $folder .spiceinit]
-    if {![file exists $init] || [ab::read $init] ne [ab::cache spiceinit]} {
-        ab::write $init [ab::cache spiceinit]
+    if {![file exists $init] || [ab::slurp $init] ne [ab::cache spiceinit]} {
+        ab::spit $init [ab::cache spiceinit]
     }
 
     set base [string range [dict get $batch key] 0 15]
@@ -428,7 +428,7 @@ proc ab::bench::Launch {job} {
     }
     set deckFile [file join $folder $base.sp]
     set timeFile [file join $folder $base.time]
-    ab::write $deckFile [dict get $job deck]
+    ab::spit $deckFile [dict get $job deck]
     file delete $timeFile
 
     # stdbuf keeps ngspice line-buffered, so the @loaded line arrives when
@@ -478,7 +478,7 @@ proc ab::bench::Finish {channel} {
     set index    [dict get $job batch]
     set name     [dict get [lindex $pool(batches) $index] name]
     set deckFile [dict get $job deckFile]
-    ab::write [file rootname $deckFile].log $log
+    ab::spit [file rootname $deckFile].log $log
 
     lassign [Usage $job $name $code] signal cpu rss
     Account [llength [dict get $job points]] $cpu [Load $job] $rss
@@ -530,7 +530,7 @@ proc ab::bench::Usage {job name code} {
     set figures ""
     set timeFile [dict get $job timeFile]
     if {[file isfile $timeFile]} {
-        foreach line [split [ab::read $timeFile] \n] {
+        foreach line [split [ab::slurp $timeFile] \n] {
             regexp {terminated by signal (\d+)} $line -> signal
             if {[regexp {^([0-9.]+) ([0-9.]+) ([0-9.]+) ([0-9]+)$} $line -> wall user system rss]} {
                 set figures [list [expr {$user + $system}] $rss]
@@ -588,9 +588,7 @@ proc ab::bench::Record {job signal code failed cpu rss} {
         [dict get $job deckFile] [llength $points] [dict get $batch key] $status \
         [format %.2f $cpu] $rss]
 
-    set manifest [open [file join $pool(build) run manifest.tsv] a]
-    puts $manifest [join $row \t]
-    close $manifest
+    ab::extend [file join $pool(build) run manifest.tsv] [join $row \t]\n
 }
 
 # one retry at a longer stop time
@@ -675,9 +673,9 @@ proc ab::bench::Processes {} {
     return $pids
 }
 
-# A process that has ended has no children file, and ab::read refuses it.
+# A process that has ended has no children file, and ab::slurp refuses it.
 proc ab::bench::Children {pid} {
-    if {[catch {ab::read /proc/$pid/task/$pid/children} text]} {
+    if {[catch {ab::slurp /proc/$pid/task/$pid/children} text]} {
         return {}
     }
     return [string trim $text]

@@ -113,7 +113,7 @@ proc ab::cache::Directives {path} {
     variable scans
     set stamp [Stamp $path]
     if {![dict exists $scans $path] || [lindex [dict get $scans $path] 0] ne $stamp} {
-        set text [ab::read $path]
+        set text [ab::slurp $path]
         set lines [regexp -all -inline -line -nocase {^\s*\.(?:lib|endl|inc).*$} $text]
         dict set scans $path [list $stamp $lines]
     }
@@ -245,7 +245,7 @@ proc ab::cache::Lookup {path key points check} {
     if {![file isfile $path]} {
         return ""
     }
-    set lines [split [string trimright [ab::read $path] \n] \n]
+    set lines [split [string trimright [ab::slurp $path] \n] \n]
 
     if {[lindex $lines 0] ne "# abceff bench cache $key"} {
         return ""

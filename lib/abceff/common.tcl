@@ -12,21 +12,30 @@ namespace eval ab {
 # Files
 # ==============================================================================
 
-proc ab::read {path} {
+proc ab::slurp {path} {
     if {![file isfile $path] || ![file readable $path]} {
         refuse "cannot read $path"
     }
     set channel [open $path r]
     fconfigure $channel -translation auto
     try {
-        return [::read $channel]
+        return [read $channel]
     } finally {
         close $channel
     }
 }
 
-proc ab::write {path text} {
+proc ab::spit {path text} {
     set channel [open $path w]
+    try {
+        puts -nonewline $channel $text
+    } finally {
+        close $channel
+    }
+}
+
+proc ab::extend {path text} {
+    set channel [open $path a]
     try {
         puts -nonewline $channel $text
     } finally {
@@ -37,7 +46,7 @@ proc ab::write {path text} {
 # Written to a temporary file and renamed, so a reader never sees half a file.
 proc ab::replace {path text} {
     set temporary $path.[pid].tmp
-    write $temporary $text
+    spit $temporary $text
     file rename -force $temporary $path
 }
 

@@ -147,7 +147,7 @@ proc ab::kit::Open {args} {
 proc ab::kit::Text {path} {
     variable texts
     if {![dict exists $texts $path]} {
-        dict set texts $path [ab::read $path]
+        dict set texts $path [ab::slurp $path]
     }
     return [dict get $texts $path]
 }
@@ -425,7 +425,7 @@ proc ab::kit::stamp {kit cellName {root ""}} {
 
 # the stamp written in a Liberty file; error when it differs from the tree
 proc ab::kit::stamped {kit cellName path {root ""}} {
-    set head [string range [ab::read $path] 0 4095]
+    set head [string range [ab::slurp $path] 0 4095]
     if {![regexp {/\* stamp ([0-9a-f]{64}) \*/} $head -> written]} {
         error "$path: no stamp in its first lines"
     }

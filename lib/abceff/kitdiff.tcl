@@ -74,7 +74,7 @@ proc ab::kitdiff::errors {kit cell} {
 
 # the cell of a written Liberty file, in the form that entries takes
 proc ab::kitdiff::read {path} {
-    return [parse [ab::read $path] $path]
+    return [parse [ab::slurp $path] $path]
 }
 
 proc ab::kitdiff::parse {text {origin "Liberty text"}} {

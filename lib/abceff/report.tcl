@@ -27,7 +27,7 @@ proc ab::report::signoff {folder} {
     }
 
     # The JSON parser gives a token position, not a line, so the file is named alone.
-    if {[catch {json::json2dict [ab::read $path]} report]} {
+    if {[catch {json::json2dict [ab::slurp $path]} report]} {
         error "$path: not JSON: $report"
     }
     if {[catch {dict size $report}]} {
@@ -60,7 +60,7 @@ proc ab::report::signoff {folder} {
             ab::refuse "no reference table $csv for corner $corner in the signoff report"
         }
         set errors [dict create]
-        set lines [split [string trimright [ab::read $csv]] \n]
+        set lines [split [string trimright [ab::slurp $csv]] \n]
         if {[lindex $lines 0] ne "cell,arc,timing_type,table,index,own_ps,kit_ps"} {
             error "$csv:1: unexpected header '[lindex $lines 0]'"
         }
@@ -150,9 +150,7 @@ proc ab::report::pending {path} {
     if {![file readable $path]} {
         error "no pending list at $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [ab::slurp $path]
     set rows {}
     set number 0
     foreach line [split $text \n] {

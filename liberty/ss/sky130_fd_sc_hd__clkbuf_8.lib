@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells clkbuf_8 */
-/* stamp 43853436137fd592ac496acb130dcb2866eb49e5d50697b907d93c471f5495c0 */
+/* stamp 7d07939d7072f5ace2c12a7332baa555a4d9d43f3ac1ae1345eb3aaa779f8b04 */
 library ("abceff_clkbuf_8_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells nand3_1 */
-/* stamp 0b222fa580555670166bf6f51a589cee9d1f7fefd476b49e9701830864b262cf */
+/* stamp 06c32885a2537c609eac7f50d570db55d7528869d83264b23048c81b0e89f323 */
 library ("abceff_nand3_1_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells xnor2_1 */
-/* stamp 5a51c24ce8dd89cbf67013e2ef374d5e572ba3d31acb6763e710f20a5eb7fde3 */
+/* stamp 4019d38d767ce71d430d7ebb55d59756ed84d916b3e9aad1b9c10013601d5883 */
 library ("abceff_xnor2_1_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

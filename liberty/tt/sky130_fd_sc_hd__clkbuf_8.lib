@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells clkbuf_8 */
-/* stamp e2e3f23ecfb2ec052c959bfb6fa245e1984989ffeee15f6c4d8c0735300ca1e9 */
+/* stamp 67049c9ca8adfc630844abf41adbfb251fd721339946c00f769ce5f01c2b73eb */
 library ("abceff_clkbuf_8_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

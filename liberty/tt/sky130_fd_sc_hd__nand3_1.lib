@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells nand3_1 */
-/* stamp 5f8f0b2053cd8d16e6d1e031ccb89f057e7fda105f18bd650b91b8d52acbdf0f */
+/* stamp 461fcaf9595bfe626776b16bcc53b7952c8663915464a88711bb40db27a706d2 */
 library ("abceff_nand3_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

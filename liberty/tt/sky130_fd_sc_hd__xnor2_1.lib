@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells xnor2_1 */
-/* stamp 462ca4122dc2412233e72fe14d2564be000889e5e1545658a4d238a70fe486ad */
+/* stamp caf590bcc327191a44badeca348d9c1f784ab4ecfc9bd2c27a04b75d63e667ae */
 library ("abceff_xnor2_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -2,7 +2,7 @@
 
 abceff asks whether the shipped sky130_fd_sc_hd timing tables still give the right delay when a cell drives a resistive net instead of a lumped load. It characterises its own Liberty for the cells it studies with ngspice, on the kit's grids refined where bilinear interpolation misses, and has every file it writes judged by the `signoff` command. The net verdict and the timed paths, which use these tables, are later parts of the design and are listed in `signoff/pending` until they exist.
 
-This landing builds the arc tables of sky130_fd_sc_hd__nand3_1, __clkbuf_8 and __xnor2_1 at the corners tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
+The library holds sky130_fd_sc_hd__nand3_1, __clkbuf_8 and __xnor2_1 at the corners tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
 
 ## 1. Set-up on a fresh machine
 
@@ -10,10 +10,22 @@ Two commands are needed. Each installs the Debian packages it uses (tcl8.6, tcll
 
 | command | what it does |
 |---|---|
-| `make run` | characterises the three cells at both corners into `liberty/`, runs `signoff run signoff/abceff.toml` and prints each corner's kit median and worst arc error from signoff's report |
-| `make test` | runs the tcltest suites, rebuilds the CI sample (nand3_1 at both corners) into `build/liberty/`, runs `signoff run signoff/abceff.toml` whole, prints `signoff/pending` and ends with a line `N passed, N failed` |
+| `make run` | characterises the cells at both corners into `liberty/`, rebuilds the CI sample into `build/liberty/` from the cache, runs `signoff run signoff/abceff.toml` and prints each corner's kit median and worst arc error |
+| `make test` | runs the tcltest suites, rebuilds the CI sample (nand3_1 at each corner the committed library holds) into `build/liberty/`, runs `signoff run signoff/abceff.toml` whole, prints `signoff/pending` and ends with a line `N passed, N failed` |
 
 `.ci/run` calls `make test`. Both take `JOBS=N` to set the number of ngspice processes, which defaults to `nproc`.
+
+`make run` on a fresh clone ends with the lines below. In the run of commit 752aa2d given in `doc/benchmarks.md` it took 6,927 ngspice runs and 201 s of wall time on six cores. The lock check is not applicable in a clone that has no `../shared` beside it. Only a last signoff line of SIGNOFF PASS is signed off, and the job fails on any other verdict.
+
+```
+SIGNOFF PASS abceff: 6 passed; not applicable: lock, spec, goals
+per-file kit median agrees with signoff's reference rows within 0.01 points (6 files)
+tt: kit median 9.2%, worst arc error 2.79% (1.34 ps, sky130_fd_sc_hd__clkbuf_8/tt/slew/A-X/fall/between)
+ss: kit median 21.1%, worst arc error 2.55% (2.52 ps, sky130_fd_sc_hd__clkbuf_8/ss/slew/A-X/fall/between)
+signoff verdict: PASS
+```
+
+The kit median is the median, over every delay and transition entry of the own tables, of |own - kit| / kit, with the kit table looked up at the same input slew and load. signoff bounds it at 25% for the kit's plain netlist, for each corner, and `abceff lib` applies the same bound to each file, leaving out a cell whose own median lies above it.
 
 ## 2. Tools
 
@@ -22,34 +34,39 @@ The tools below must be on PATH. `tests/deps.sh` checks them and stops with a pl
 | tool | used for |
 |---|---|
 | ngspice 45 | every simulation, in batch mode, one thread a run |
-| OpenSTA (`sta`) | reading every Liberty file written |
-| Yosys | reading the Liberty files, and later the MAC maps |
-| Tcl 8.6 with tcllib | the package and its command line (`json`, `tcltest`) |
+| OpenSTA (`sta`) | reading every Liberty file written, through signoff |
+| Yosys | reading the Liberty files, through signoff, and later the MAC maps |
+| Tcl 8.6 with tcllib | the package and its command line (`cmdline`, `json`, `tcltest`) |
 | `signoff` | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 
 The kit is sky130A under `$PDK_ROOT`. Device models come from `libs.tech/combined/sky130.lib.spice` and cell netlists from `libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`, the plain netlist without parasitics.
 
 ## 3. Command line
 
+The subcommands are listed below. A mistake in a command (an unknown cell, corner, option or folder, or a `PDK_ROOT` without the kit) prints one line that names it and what is accepted, exits with status 1 and writes nothing.
+
 | command | what it does |
 |---|---|
-| `bin/abceff lib ?-corner C? ?-cells LIST? ?-out DIR? ?-jobs N?` | writes `DIR/CORNER/sky130_fd_sc_hd__CELL.lib`, one library `abceff_CELL_CORNER` per cell and corner, and prints a progress line per batch |
-| `bin/abceff report signoff ?-from DIR? ?-markdown 1?` | kit median and worst arc errors of the last signoff run, per corner or as a Markdown table |
+| `bin/abceff lib ?-corner LIST? ?-cells LIST? ?-out DIR? ?-jobs N?` | writes `DIR/CORNER/sky130_fd_sc_hd__CELL.lib`, one library `abceff_CELL_CORNER` per cell and corner, and prints a progress line per batch |
+| `bin/abceff sample ?-out DIR? ?-jobs N?` | rebuilds the CI sample into `DIR` (default `build/liberty`) at the corners where `liberty/` holds it |
+| `bin/abceff report signoff ?-from DIR? ?-lib DIR? ?-markdown 1?` | kit median and worst arc errors of the last signoff run, and whether each file's kit median equals the one from signoff's reference rows; exits 1 unless both hold and the verdict is PASS |
 
-A cell whose tables miss the arc bound between grid points is not written, and `abceff lib` names the arc and its error. Such a cell stands in `signoff/pending` as `abceff:liberty:CELL/CORNER/present` with that error.
+A cell is left out of the written library when one of its arcs misses the arc bound (5% or 2 ps) between grid points, or when its own kit median lies above 25%. `abceff lib` prints the cell with its error and the row `abceff:liberty:CELL/CORNER/present` that must then stand in `signoff/pending`, removes any old file of the cell from the output folder and exits 0.
 
 ## 4. Layout
 
+The folders of the repository are given below.
+
 | path | contents |
 |---|---|
-| `lib/abceff/` | the Tcl package: `kit.tcl`, `liberty.tcl`, `bench.tcl`, `arc.tcl`, `report.tcl` |
+| `lib/abceff/` | the Tcl package, one namespace a file: `common`, `function`, `kit`, `liberty`, `cache`, `bench`, `grid`, `deck`, `arc`, `kitdiff`, `report` |
 | `decks/arc.sp` | the ngspice deck template of an arc run |
 | `liberty/CORNER/` | committed Liberty, written by `abceff lib` |
 | `signoff/` | the signoff configuration, the locked limits and the list of unmet figures |
-| `tests/` | tcltest suites, the test and dependency scripts, deliberate test bugs in `tests/faults/` |
+| `tests/` | tcltest suites, the test and dependency scripts, fixtures, deliberate test bugs in `tests/faults/` |
 | `doc/` | results, benchmarks and the design review table |
 | `build/` | everything generated and never committed: cache, run folders, logs, signoff's output |
 
 ## 5. Results
 
-The kit median and the worst arc errors of each cell and corner are in `doc/results.md`, and the run counts and times in `doc/benchmarks.md`. Each names the run that made it.
+The kit median, the worst arc errors, pin capacitance and max_capacitance of each cell and corner are in `doc/results.md`, and the run counts and times in `doc/benchmarks.md`. Each names the run that made it.
