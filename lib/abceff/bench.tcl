@@ -588,7 +588,7 @@ proc ab::bench::Record {job signal code failed cpu rss} {
         [dict get $job deckFile] [llength $points] [dict get $batch key] $status \
         [format %.2f $cpu] $rss]
 
-    ab::extend [file join $pool(build) run manifest.tsv] [join $row \t]\n
+    ab::spit [file join $pool(build) run manifest.tsv] [join $row \t]\n a
 }
 
 # one retry at a longer stop time

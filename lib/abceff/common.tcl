@@ -25,17 +25,9 @@ proc ab::slurp {path} {
     }
 }
 
-proc ab::spit {path text} {
-    set channel [open $path w]
-    try {
-        puts -nonewline $channel $text
-    } finally {
-        close $channel
-    }
-}
-
-proc ab::extend {path text} {
-    set channel [open $path a]
+# MODE is w to write the file afresh or a to append to it
+proc ab::spit {path text {mode w}} {
+    set channel [open $path $mode]
     try {
         puts -nonewline $channel $text
     } finally {

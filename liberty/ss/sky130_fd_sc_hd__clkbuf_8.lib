@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells clkbuf_8 */
-/* stamp 7d07939d7072f5ace2c12a7332baa555a4d9d43f3ac1ae1345eb3aaa779f8b04 */
+/* stamp 18db89e7b6d87552bd38152a30edf1e4926809ce418d315fd52a839380fb43f8 */
 library ("abceff_clkbuf_8_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells nand3_1 */
-/* stamp 06c32885a2537c609eac7f50d570db55d7528869d83264b23048c81b0e89f323 */
+/* stamp 69f502b88c512dff9a8d85d57ef58cc815d55113226cae5ab3783ce33fadd687 */
 library ("abceff_nand3_1_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

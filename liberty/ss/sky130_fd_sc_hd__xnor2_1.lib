@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells xnor2_1 */
-/* stamp 4019d38d767ce71d430d7ebb55d59756ed84d916b3e9aad1b9c10013601d5883 */
+/* stamp 79fc43e73e1d822ef18b7b28bb3ef49b21181531d054d6800f926d1511aa4337 */
 library ("abceff_xnor2_1_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells clkbuf_8 */
-/* stamp 67049c9ca8adfc630844abf41adbfb251fd721339946c00f769ce5f01c2b73eb */
+/* stamp 2440b6b538d889cb280f28c7e4f67563a06c3e16a15385aaceb00d5153da9a5f */
 library ("abceff_clkbuf_8_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

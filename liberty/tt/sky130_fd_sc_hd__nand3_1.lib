@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells nand3_1 */
-/* stamp 461fcaf9595bfe626776b16bcc53b7952c8663915464a88711bb40db27a706d2 */
+/* stamp 5f0001d6b021df214d916e43c24cd7c1087a72ec8642634936432cab7037ea3d */
 library ("abceff_nand3_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

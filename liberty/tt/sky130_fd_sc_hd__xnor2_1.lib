@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells xnor2_1 */
-/* stamp caf590bcc327191a44badeca348d9c1f784ab4ecfc9bd2c27a04b75d63e667ae */
+/* stamp fae9ab6e72ff49c9d47380be3aeafc9ce56025b96a9e10246724052c133d0de5 */
 library ("abceff_xnor2_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";
