@@ -244,8 +244,8 @@ proc ab::arc::CapPoints {job pin} {
     foreach arc [dict get $job arcs] {
         if {[dict get $arc related_pin] ne $pin} continue
         foreach inputEdge {rise fall} {
-            set edge [expr {[dict get $arc timing_sense] eq "positive_unate" ? $inputEdge
-                            : ($inputEdge eq "rise" ? "fall" : "rise")}]
+            # the sense maps an edge either way alike
+            set edge [InputEdge $arc $inputEdge]
             set grid [dict get $job grid [ArcName $arc]/$edge]
             set slew [lindex [dict get $grid index_1] [expr {min(2, [llength [dict get $grid index_1]] - 1)}]]
             set load [lindex [dict get $grid index_2] 0]

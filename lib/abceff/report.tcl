@@ -5,8 +5,11 @@
 package require json
 
 namespace eval ab::report {
-    namespace export signoff median markdown pending
+    namespace export signoff median markdown pending agree
     namespace ensemble create
+
+    # per-file kit median against signoff's six-digit rows (points)
+    variable tolerance 0.01
 }
 
 # ==============================================================================
@@ -113,6 +116,33 @@ proc ab::report::median {values} {
         return [lindex $sorted $middle]
     }
     return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
+}
+
+# Each file's kit median is computed again from the judged file by
+# ab::kitdiff, the rule that decides which cells are written, and must equal
+# the one from signoff's reference rows. The rows carry six digits, so the
+# two may differ by a few thousandths of a point.
+proc ab::report::agree {summary folder} {
+    variable tolerance
+    set agreed 0
+    set differing {}
+    dict for {corner data} [dict get $summary corners] {
+        set kit [ab::kit open -corner $corner]
+        dict for {cell figures} [dict get $data cells] {
+            set path [file join $folder $corner $cell.lib]
+            set ours [median [ab::kitdiff errors $kit [ab::kitdiff read $path]]]
+            set theirs [dict get $figures median]
+            if {abs($ours - $theirs) > $tolerance} {
+                lappend differing [format "%s %s %.4f%% against signoff's %.4f%%" $cell $corner $ours $theirs]
+            } else {
+                incr agreed
+            }
+        }
+    }
+    if {[llength $differing]} {
+        return [list 0 "per-file kit median differs from signoff's: [join $differing "; "]"]
+    }
+    return [list 1 "per-file kit median agrees with signoff's reference rows within $tolerance points ($agreed files)"]
 }
 
 # the summary as a Markdown table

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells clkbuf_8 */
-/* stamp 18db89e7b6d87552bd38152a30edf1e4926809ce418d315fd52a839380fb43f8 */
+/* stamp fbaa56077d1c804dacd4e16c7fbe1ee76a8d931b305b1b4ba068af8d25e73d7e */
 library ("abceff_clkbuf_8_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells nand3_1 */
-/* stamp 69f502b88c512dff9a8d85d57ef58cc815d55113226cae5ab3783ce33fadd687 */
+/* stamp b4eef9e145cb85764903bef90fa1fd44512778bd0fa08fe8d8cc642950364c30 */
 library ("abceff_nand3_1_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

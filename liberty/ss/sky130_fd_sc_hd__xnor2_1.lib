@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells xnor2_1 */
-/* stamp 79fc43e73e1d822ef18b7b28bb3ef49b21181531d054d6800f926d1511aa4337 */
+/* stamp 89089b76c9d3e5d8e7d5714c0409409a694af7b92b69a82e6c388ba0ea9214f0 */
 library ("abceff_xnor2_1_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

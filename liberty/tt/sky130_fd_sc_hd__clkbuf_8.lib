@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells clkbuf_8 */
-/* stamp 2440b6b538d889cb280f28c7e4f67563a06c3e16a15385aaceb00d5153da9a5f */
+/* stamp 09181f065df3df08931fb45bd3bf553222da8226c63e4aff9b3c8d9c050cf019 */
 library ("abceff_clkbuf_8_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

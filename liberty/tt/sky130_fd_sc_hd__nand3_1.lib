@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells nand3_1 */
-/* stamp 5f0001d6b021df214d916e43c24cd7c1087a72ec8642634936432cab7037ea3d */
+/* stamp 98abfa4fc0155b06d908994a13d1cdbc0269b23a0c5330c77bd854574e326361 */
 library ("abceff_nand3_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells xnor2_1 */
-/* stamp fae9ab6e72ff49c9d47380be3aeafc9ce56025b96a9e10246724052c133d0de5 */
+/* stamp 33364f9ab280e6aceed8f7f7cb022d4a6928977a3e480665a19393aca84aff5e */
 library ("abceff_xnor2_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";
