@@ -5,7 +5,7 @@
 ABCEFF := bin/abceff
 JOBS   ?= $(shell nproc)
 
-.PHONY: deps run test sample signoff clean
+.PHONY: deps run test sample check fixtures signoff clean
 
 # tools and packages
 deps:
@@ -27,6 +27,14 @@ test: deps
 # the CI sample alone, rebuilt into build/liberty
 sample:
 	$(ABCEFF) sample -jobs $(JOBS)
+
+# OpenSTA's pi of every SPEF fixture against ab::pi, both corners
+check:
+	$(ABCEFF) check spef
+
+# the SPEF fixtures, written afresh by their generator
+fixtures:
+	tclsh8.6 tests/cases/spef/generate.tcl
 
 signoff:
 	signoff run signoff/abceff.toml

@@ -72,7 +72,7 @@ The table below holds findings R1 to R12.
      - Pin capacitance counted twice between SPEF and OpenSTA.
      - medium
      - SPEF holds wire capacitance only, no ``-pin_cap_included``.
-     - Not built (``own:check:pin-cap-once``).
+     - ``abceff check spef`` in every CI run: OpenSTA's C2 + C1 of each SPEF fixture at both corners and edges equals y1 of ab::pi within 0.1%, and C2, Rpi and C1 each within 1% (``spefcheck-sta-1`` in ``tests/spefcheck.test``, limits in ``spefcheck-judge-2`` to ``-8``). ab::pi adds each receiver once (``pi-ladder-4`` in ``tests/pi.test``) with the edge's rise_capacitance or fall_capacitance, which is what OpenSTA adds (``pi-loads-1``). The R_NET pi of a falling output is a listed miss of OpenSTA itself (``own:spefcheck:*/*/rnet/fall``).
    * - R12
      - A cache key that misses nested model files serves stale results.
      - low

@@ -1,6 +1,6 @@
 #!/bin/sh
 # ------------------------------------------------------------------------------
-# check.sh    test suites, CI sample and signoff run
+# check.sh    test suites, CI sample, SPEF check and signoff run
 # ------------------------------------------------------------------------------
 
 jobs=${1:-$(nproc)}
@@ -24,6 +24,11 @@ step "CI sample: bin/abceff sample into build/liberty"
 start=$(date +%s)
 bin/abceff sample -jobs "$jobs" || status=1
 echo "CI sample took $(( $(date +%s) - start )) s"
+
+step "OpenSTA pi of the SPEF fixtures: bin/abceff check spef"
+start=$(date +%s)
+bin/abceff check spef || status=1
+echo "SPEF check took $(( $(date +%s) - start )) s"
 
 step "signoff run signoff/abceff.toml"
 start=$(date +%s)

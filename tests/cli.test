@@ -143,7 +143,7 @@ test cli-usage-2 {help prints the usage and exits 2} -body {
 
 test cli-usage-3 {an unknown subcommand names the subcommands} -body {
     Refused {} frob
-} -result {1 1 1 1 1 {abceff: unknown subcommand frob (accepted: lib, sample, report, help)}}
+} -result {1 1 1 1 1 {abceff: unknown subcommand frob (accepted: lib, sample, report, pi, reduce, check, help)}}
 
 # ==============================================================================
 # lib and sample refusals
@@ -391,6 +391,74 @@ test cli-sample-3 {the sample skips a corner the committed library lacks} -setup
     [list "built: [ab::kit short $sample] tt"] \
     [list "skipped: [ab::kit short $sample] at ss, the committed library has no liberty/ss/$sample.lib to compare with"] \
     0 1 {status 0}]
+
+# ==============================================================================
+# pi, reduce and check
+# ==============================================================================
+
+set ladder [file join $root tests cases spef ladder.spef]
+set garbled [file join $scratch garbled.spef]
+Spit $garbled [string map {"*R_UNIT 1 OHM" "*R_UNIT 1 MOHM"} [Slurp $ladder]]
+
+test cli-pi-1 {pi without a file is refused} -body {
+    Refused {} pi -corner tt
+} -result {1 1 1 1 1 {abceff pi: no SPEF file named}}
+
+test cli-pi-2 {a missing SPEF file is refused with its name} -body {
+    Refused {} pi /nonexistent/none.spef
+} -result {1 1 1 1 1 {abceff pi: /nonexistent/none.spef: cannot read the file (missing or not readable)}}
+
+test cli-pi-3 {an unknown library, edge or corner is refused with what is accepted} -body {
+    list [lindex [Refused {} pi $ladder -lib other] end] \
+        [lindex [Refused {} pi $ladder -edge up] end] \
+        [lindex [Refused {} pi $ladder -corner ff] end] \
+        [lindex [Refused {} pi $ladder -corner {tt ss}] end]
+} -result [list "abceff pi: -lib must be own or kit, not 'other'" \
+    "abceff pi: -edge must be rise or fall, not 'up'" \
+    "abceff pi: unknown corner ff (accepted: $cornerList)" \
+    "abceff pi: -corner takes one corner (accepted: $cornerList)"]
+
+test cli-pi-4 {a garbled SPEF is refused with its file and line} -body {
+    Refused {} pi $garbled
+} -result [list 1 1 1 1 1 "abceff pi: $garbled:15: unit MOHM of *R_UNIT is not known (accepted: OHM, KOHM)"]
+
+test cli-pi-5 {pi prints a header and one line a net} -body {
+    lassign [Abceff {} pi $ladder [file join $root tests cases spef star.spef] -corner tt] status out err
+    set lines [split [string trimright $out \n] \n]
+    list $status $err [llength $lines] [lrange [lindex $lines 1] 0 4] [lrange [lindex $lines 2] 0 3]
+} -result {0 {} 3 {ladder nand3_1 u0:Y 1 22.0563} {star xnor2_1 u0:Y 3}}
+
+test cli-reduce-1 {an -out that names a folder is refused before anything is written} -body {
+    Refused {} reduce $ladder -out [file join $copy bin]
+} -result [list 1 1 1 1 1 "abceff reduce: -out [file join $copy bin] is a folder, not a file"]
+
+test cli-reduce-2 {one file at a time} -body {
+    Refused {} reduce $ladder $ladder
+} -result {1 1 1 1 1 {abceff reduce: one SPEF file at a time, not 2}}
+
+# The file holds nine digits, so the values are compared at nine digits.
+test cli-reduce-3 {reduce writes the R_NET of ab::pi with the rise pin capacitance} -body {
+    set out [file join $scratch reduced ladder.spef]
+    lassign [Abceff {} reduce $ladder -out $out] status text err
+    set written [lindex [dict get [ab::spef read $out] reduced] 0]
+    set kit [ab::kit open -corner tt]
+    set net [lindex [dict get [ab::spef read $ladder] nets] 0]
+    set reduction [ab::pi reduce $net [ab::pi loads $kit $net rise]]
+    set nine {apply {values {lmap value $values {format %.9g $value}}}}
+    list $status $err $text \
+        [expr {[{*}$nine [lmap key {cnear rpi cfar} {dict get $reduction $key}]]
+            eq [{*}$nine [lmap key {cnear rpi cfar} {dict get $written $key}]]}] \
+        [expr {[{*}$nine [dict values [dict get $reduction elmore]]] eq [{*}$nine [dict values [dict get $written loads]]]}]
+} -result [list 0 {} "wrote [file join $scratch reduced ladder.spef] (1 nets)\n" 1 1]
+
+test cli-check-1 {an unknown check, corner or -markdown value is refused} -body {
+    list [lindex [Refused {} check frob] end] [lindex [Refused {} check] end] \
+        [lindex [Refused {} check spef -corner ff] end] \
+        [lindex [Refused {} check spef -markdown maybe] end]
+} -result [list "abceff check: unknown check frob (accepted: spef)" \
+    "abceff check: no check named (accepted: spef)" \
+    "abceff check spef: unknown corner ff (accepted: $cornerList)" \
+    "abceff check spef: -markdown must be 0 or 1, not 'maybe'"]
 
 file delete -force $scratch
 cleanupTests

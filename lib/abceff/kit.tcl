@@ -7,6 +7,7 @@ namespace eval ab::kit {
         open     ::ab::kit::Open
         header   ::ab::kit::header
         cell     ::ab::kit::cell
+        group    ::ab::kit::group
         tables   ::ab::kit::tables
         corners  ::ab::kit::corners
         cells    ::ab::kit::cells
@@ -276,6 +277,11 @@ proc ab::kit::CellText {kit cellName} {
 proc ab::kit::CellGroup {kit fullName} {
     set tree [ab::liberty parse [CellText $kit $fullName] "[dict get $kit lib] cell $fullName"]
     return [ab::liberty group $tree cell $fullName]
+}
+
+# the parsed cell group of any kit cell, for its pin attributes
+proc ab::kit::group {kit cellName} {
+    return [CellGroup $kit [Name $cellName]]
 }
 
 proc ab::kit::cell {kit cellName} {

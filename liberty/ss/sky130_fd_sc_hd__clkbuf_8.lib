@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells clkbuf_8 */
-/* stamp fbaa56077d1c804dacd4e16c7fbe1ee76a8d931b305b1b4ba068af8d25e73d7e */
+/* stamp ff2724e4d9eba1e9790c893ca03a46efaa7502fcc14e0da82cdaef5d0723ed6f */
 library ("abceff_clkbuf_8_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

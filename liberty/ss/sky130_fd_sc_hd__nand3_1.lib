@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells nand3_1 */
-/* stamp b4eef9e145cb85764903bef90fa1fd44512778bd0fa08fe8d8cc642950364c30 */
+/* stamp 30580ac3c0882647fbff377cd5978b6e84ee613980822f61354a593d46a481ff */
 library ("abceff_nand3_1_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

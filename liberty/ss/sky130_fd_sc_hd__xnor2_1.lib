@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells xnor2_1 */
-/* stamp 89089b76c9d3e5d8e7d5714c0409409a694af7b92b69a82e6c388ba0ea9214f0 */
+/* stamp 6ad685e1e12a2b66a897d84b453335542ff01f1879a79709cf9c54ac6652429e */
 library ("abceff_xnor2_1_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells clkbuf_8 */
-/* stamp 09181f065df3df08931fb45bd3bf553222da8226c63e4aff9b3c8d9c050cf019 */
+/* stamp c927ab241724f718c078657253390c093f97fe21884b1c118d989b3759939d22 */
 library ("abceff_clkbuf_8_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

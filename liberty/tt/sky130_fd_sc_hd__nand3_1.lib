@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells nand3_1 */
-/* stamp 98abfa4fc0155b06d908994a13d1cdbc0269b23a0c5330c77bd854574e326361 */
+/* stamp 04b02f07ac9c914eb9b467f1a1e88ac872a6c637438bc4f0d6d15e4d992f25a0 */
 library ("abceff_nand3_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

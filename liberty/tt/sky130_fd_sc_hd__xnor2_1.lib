@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells xnor2_1 */
-/* stamp 33364f9ab280e6aceed8f7f7cb022d4a6928977a3e480665a19393aca84aff5e */
+/* stamp 7c3185e3ad4f8c196fc4b58ecc1857e2a39c0c194267549cfd1dbaf3f862db63 */
 library ("abceff_xnor2_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

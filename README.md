@@ -1,6 +1,6 @@
 # abceff
 
-abceff asks whether the shipped sky130_fd_sc_hd timing tables still give the right delay when a cell drives a resistive net instead of a lumped load. It characterises its own Liberty for the cells it studies with ngspice, on the kit's grids refined where bilinear interpolation misses, and has every file it writes judged by the `signoff` command. The net verdict and the timed paths, which use these tables, are later parts of the design and are listed in `signoff/pending` until they exist.
+abceff asks whether the shipped sky130_fd_sc_hd timing tables still give the right delay when a cell drives a resistive net instead of a lumped load. It characterises its own Liberty for the cells it studies with ngspice, on the kit's grids refined where bilinear interpolation misses, and has every file it writes judged by the `signoff` command. It reads and writes nets as SPEF and reduces them to the pi of their first three moments, which OpenSTA must reproduce. The Ceff verdict and the timed paths, which use these tables and nets, are later parts of the design and are listed in `signoff/pending` until they exist.
 
 The library holds sky130_fd_sc_hd__nand3_1, __clkbuf_8 and __xnor2_1 at the corners tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
 
@@ -11,7 +11,7 @@ Two commands are needed. Each installs the Debian packages it uses (tcl8.6, tcll
 | command | what it does |
 |---|---|
 | `make run` | characterises the cells at both corners into `liberty/`, rebuilds the CI sample into `build/liberty/` from the cache, runs `signoff run signoff/abceff.toml` and prints each corner's kit median and worst arc error |
-| `make test` | runs the tcltest suites, rebuilds the CI sample (nand3_1 at each corner the committed library holds) into `build/liberty/`, runs `signoff run signoff/abceff.toml` whole, prints `signoff/pending` and ends with a line `N passed, N failed` |
+| `make test` | runs the tcltest suites, rebuilds the CI sample (nand3_1 at each corner the committed library holds) into `build/liberty/`, runs the OpenSTA pi check of the SPEF fixtures at both corners, runs `signoff run signoff/abceff.toml` whole, prints `signoff/pending` and ends with a line `N passed, N failed` |
 
 `.ci/run` calls `make test`. Both take `JOBS=N` to set the number of ngspice processes, which defaults to `nproc`.
 
@@ -34,7 +34,7 @@ The tools below must be on PATH. `tests/deps.sh` checks them and stops with a pl
 | tool | used for |
 |---|---|
 | ngspice 45 | every simulation, in batch mode, one thread a run |
-| OpenSTA (`sta`) | reading every Liberty file written, through signoff |
+| OpenSTA (`sta`) | reading every Liberty file written, through signoff, and the pi of every SPEF fixture (`abceff check spef`) |
 | Yosys | reading the Liberty files, through signoff, and later the MAC maps |
 | Tcl 8.6 with tcllib | the package and its command line (`cmdline`, `json`, `tcltest`) |
 | `signoff` | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
@@ -50,6 +50,11 @@ The subcommands are listed below. A mistake in a command (an unknown cell, corne
 | `bin/abceff lib ?-corner LIST? ?-cells LIST? ?-out DIR? ?-jobs N?` | writes `DIR/CORNER/sky130_fd_sc_hd__CELL.lib`, one library `abceff_CELL_CORNER` per cell and corner, and prints a progress line per batch |
 | `bin/abceff sample ?-out DIR? ?-jobs N?` | rebuilds the CI sample into `DIR` (default `build/liberty`) at the corners where `liberty/` holds it |
 | `bin/abceff report signoff ?-from DIR? ?-lib DIR? ?-markdown 1?` | kit median and worst arc errors of the last signoff run, and whether each file's kit median equals the one from signoff's reference rows; exits 1 unless both hold and the verdict is PASS |
+| `bin/abceff pi FILE... ?-corner C? ?-lib own\|kit? ?-edge rise\|fall?` | one line for each D_NET of the SPEF files: net, driver cell and pin, fanout, y1 (fF), y2 (fF ohm), y3 (fF ohm^2), C_near (fF), R_pi (ohm) and C_far (fF) |
+| `bin/abceff reduce FILE ?-corner C? ?-lib own\|kit? ?-edge rise\|fall? ?-out FILE?` | writes the R_NET form of every D_NET of FILE (default `build/reduced/NAME.rnet.spef`) |
+| `bin/abceff check spef ?-corner LIST? ?-out DIR? ?-markdown 1?` | OpenSTA's pi of every SPEF fixture in `tests/cases/spef` against ab::pi, with each net's worst difference; exits 1 on a failure that `signoff/pending` does not list |
+
+The SPEF reader takes any unit that IEEE 1481 allows, a name map, ports and the files that OpenRCX writes, and refuses, with file and line, anything it cannot read exactly: a coupling capacitor, a resistor loop, a node that no resistor joins to the driver, a net with no driver or two, a negative value or a garbled line. A SPEF holds wire capacitance only. `pi` and `reduce` add each receiver's pin capacitance once, from the corner's own library where it holds the cell and from the kit Liberty otherwise (`-lib kit` takes the kit's for every cell), with rise_capacitance for a rising edge at the receivers and fall_capacitance for a falling one, as OpenSTA does. An R_NET holds one pi, and OpenSTA 3.1.0 keeps it for the rising output only, so `reduce` writes the rise pi by default.
 
 A cell is left out of the written library when one of its arcs misses the arc bound (5% or 2 ps) between grid points, or when its own kit median lies above 25%. `abceff lib` prints the cell with its error and the row `abceff:liberty:CELL/CORNER/present` that must then stand in `signoff/pending`, removes any old file of the cell from the output folder and exits 0.
 
@@ -59,8 +64,10 @@ The folders of the repository are given below.
 
 | path | contents |
 |---|---|
-| `lib/abceff/` | the Tcl package, one namespace a file: `common`, `function`, `kit`, `liberty`, `cache`, `bench`, `grid`, `deck`, `arc`, `kitdiff`, `report` |
+| `lib/abceff/` | the Tcl package, one namespace a file: `common`, `function`, `kit`, `liberty`, `cache`, `bench`, `grid`, `deck`, `arc`, `kitdiff`, `report`, and for nets `tree`, `spef`, `spefnet`, `spefwrite`, `net`, `pi`, `sta`, `spefcheck` |
 | `decks/arc.sp` | the ngspice deck template of an arc run |
+| `sta/pi.tcl` | the OpenSTA script of the pi check |
+| `tests/cases/spef/` | the SPEF fixtures and their Verilog, written by `generate.tcl` in the same folder (`make fixtures`) |
 | `liberty/CORNER/` | committed Liberty, written by `abceff lib` |
 | `signoff/` | the signoff configuration, the locked limits and the list of unmet figures |
 | `tests/` | tcltest suites, the test and dependency scripts, fixtures, deliberate test bugs in `tests/faults/` |
