@@ -451,6 +451,12 @@ test cli-reduce-3 {reduce writes the R_NET of ab::pi with the rise pin capacitan
         [expr {[{*}$nine [dict values [dict get $reduction elmore]]] eq [{*}$nine [dict values [dict get $written loads]]]}]
 } -result [list 0 {} "wrote [file join $scratch reduced ladder.spef] (1 nets)\n" 1 1]
 
+test cli-reduce-4 {a net driven by a port is left out and named} -body {
+    set ported [file join $scratch ported.spef]
+    Spit $ported [string map {"*I u0:Y O *D sky130_fd_sc_hd__nand3_1" "*P u0:Y I"} [Slurp $ladder]]
+    list [Refused {} reduce $ported] [file exists [file join $copy build]]
+} -result [list [list 1 1 1 1 1 "abceff reduce: [file join $scratch ported.spef] holds no D_NET driven by a cell to reduce"] 0]
+
 test cli-check-1 {an unknown check, corner or -markdown value is refused} -body {
     list [lindex [Refused {} check frob] end] [lindex [Refused {} check] end] \
         [lindex [Refused {} check spef -corner ff] end] \
