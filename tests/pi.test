@@ -169,6 +169,33 @@ test pi-loads-5 {a cell the kit does not hold is refused with its name} -body {
     ab::pi loads $kit $net rise
 } -returnCodes error -result {cell sky130_fd_sc_hd__nokit_1 is in neither the own library nor the kit Liberty sky130_fd_sc_hd__tt_025C_1v80.lib}
 
+# An own library of its own root: pin A has capacitance alone, in fF, and
+# pin B nothing at all.
+proc OwnRoot {} {
+    set folder [file join [Scratch pi] liberty tt]
+    file mkdir $folder
+    Spit [file join $folder sky130_fd_sc_hd__nand3_1.lib] {library ("demo") {
+    capacitive_load_unit (1, ff);
+    cell ("sky130_fd_sc_hd__nand3_1") {
+        pin ("A") { direction : input; capacitance : 3.5; }
+        pin ("B") { direction : input; }
+    }
+}
+}
+    return [file dirname [file dirname $folder]]
+}
+
+test pi-loads-6 {capacitance stands for both edges where rise and fall are missing, in the file's unit} -body {
+    set root [OwnRoot]
+    list [dict get [ab::pi loads $kit $fixture(ladder) rise -root $root] u1:A] \
+         [dict get [ab::pi loads $kit $fixture(ladder) fall -root $root] u1:A]
+} -match near -result {3.5 3.5}
+
+test pi-loads-7 {a pin with no capacitance at all is refused} -body {
+    set net [string map {u1:A u1:B} $fixture(ladder)]
+    ab::pi loads $kit $net rise -root [OwnRoot]
+} -returnCodes error -result {sky130_fd_sc_hd__nand3_1 pin B: no capacitance in the Liberty cell}
+
 # ==============================================================================
 # Bad trees
 # ==============================================================================

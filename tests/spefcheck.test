@@ -64,6 +64,12 @@ test spefcheck-judge-8 {a pure capacitance is judged by its sum and a zero Rpi} 
     }
 } -result {{1 {}} {0 {Rpi 1 ohm on a pure capacitance}} {0 {C2 + C1 off y1 by 2.000%}}}
 
+test spefcheck-judge-10 {the worst difference of a row is the largest in size, in either order} -body {
+    lmap pi {{c2 0.00204 rpi 0.097 c1 0.00796 ceff 0} {c2 0.00206 rpi 0.098 c1 0.00794 ceff 0}} {
+        format %.2f [dict get [ab::spefcheck judge $reduction $pi $units] worst]
+    }
+} -result {-3.00 3.00}
+
 test spefcheck-judge-9 {no pi from OpenSTA fails} -body {
     set row [ab::spefcheck judge $reduction {} $units]
     list [dict get $row pass] [dict get $row why]
@@ -155,6 +161,30 @@ test spefcheck-sta-1 {OpenSTA's pi of the ladder D_NET equals ab::pi on both edg
     set rows [ab::spefcheck run $kit [file join $scratch run] -fixtures [lrange [ab::spefcheck fixtures $kit] 0 0]]
     lmap row $rows {list [dict get $row form] [dict get $row edge] [dict get $row pass]}
 } -result {{dnet fall 1} {dnet rise 1} {rnet fall 0} {rnet rise 1}}
+
+# The ladder's SPEF with a receiver that its netlist lacks
+proc StaVariables {folder spefText} {
+    set net [lindex [ab::spefcheck fixtures $::kit] 0]
+    file mkdir $folder
+    Spit [file join $folder ladder.v] [ab::net verilog $::kit $net]
+    Spit [file join $folder ladder.spef] $spefText
+    return [dict create kit_lib [dict get $::kit lib] \
+        own_libs [glob -directory [file join $::root liberty tt] *.lib] \
+        verilog [file join $folder ladder.v] top ladder spef [file join $folder ladder.spef] \
+        from u0/A to u0/Y]
+}
+
+test spefcheck-sta-2 {an OpenSTA warning fails the run with the warning} -body {
+    set net [lindex [ab::spefcheck fixtures $kit] 0]
+    ab::net load net ladder:2 u9:A sky130_fd_sc_hd__inv_1
+    set folder [file join $scratch warned]
+    ab::sta run pi.tcl $folder [StaVariables $folder [ab::spef write ladder [list $net]]]
+} -returnCodes error -match glob -result {OpenSTA on *: Warning * u9 not found*}
+
+test spefcheck-sta-3 {an OpenSTA error stops the run} -body {
+    set folder [file join $scratch broken]
+    ab::sta run pi.tcl $folder [dict replace [StaVariables $folder ""] top nosuchtop]
+} -returnCodes error -match glob -result {OpenSTA on *: Error* nosuchtop is not a verilog module*}
 
 # ==============================================================================
 # Faults in a copy

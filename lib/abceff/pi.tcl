@@ -201,12 +201,12 @@ proc ab::pi::loads {kit net edge args} {
 
 # in the library's capacitive_load_unit
 proc ab::pi::Capacitance {group port attribute what} {
-    set pinGroup [ab::liberty group $group pin $port]
-    if {$pinGroup eq ""} {
-        error "$what: no such pin in the Liberty cell"
+    set pinGroups [ab::liberty groups $group pin $port]
+    if {![llength $pinGroups]} {
+        ab::refuse "$what: no such pin in the Liberty cell"
     }
     foreach name [list $attribute capacitance] {
-        set value [ab::liberty attr $pinGroup $name]
+        set value [ab::liberty attr [lindex $pinGroups 0] $name ""]
         if {$value ne ""} {
             if {![string is double -strict $value] || $value < 0} {
                 error "$what: $name '$value' is not a capacitance"

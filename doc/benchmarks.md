@@ -2,16 +2,17 @@
 
 ## 1. CI on two cores
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 752aa2d, pinned to two cores with `taskset -c 0,1` and with an empty HOME, on 2026-12-22. The cache started empty. `make run` of section 2 ran on the other six cores of the same machine at the same time. Model loading is the time from the start of each ngspice process to the end of its `.lib` and netlist parsing, summed over processes.
+The figures below come from one run of `.ci/run` on a clean clone of commit e74cb48, pinned to two cores with `taskset -c 0,1` and with an empty HOME, on 2026-12-22. The cache started empty. Model loading is the time from the start of each ngspice process to the end of its `.lib` and netlist parsing, summed over processes.
 
 | step | runs | batches | CPU (s) | model loading (s) | wall (s) |
 |---|---|---|---|---|---|
-| test suites (`tests/all.tcl`, 342 tests) | not counted | not counted | not counted | not counted | 93 |
-| CI sample, `bin/abceff sample` (nand3_1 at tt and ss) | 3,470 | 29 | 326 | 115 (35%) | 177 |
-| `signoff run signoff/abceff.toml`, with the rise and fall fault, and `bin/abceff report signoff` | signoff's own | | | | 8 |
-| whole of `.ci/run` | | | 417 (user) | | 279 |
+| test suites (`tests/all.tcl`, 456 tests) | not counted | not counted | not counted | not counted | 99 |
+| CI sample, `bin/abceff sample` (nand3_1 at tt and ss) | 3,470 | 29 | 323 | 115 (36%) | 173 |
+| OpenSTA pi check, `bin/abceff check spef` (4 fixtures, 2 forms, 2 corners: 16 OpenSTA runs) | none | | | | 7 |
+| `signoff run signoff/abceff.toml`, with the rise and fall fault and the SPEF resistance fault, and `bin/abceff report signoff` | signoff's own | | | | 19 |
+| whole of `.ci/run` | | | 439 (user) | | 298 |
 
-The suites that simulate are `tests/bench.test`, `tests/cache.test` and `tests/hand.test`. The fault copy rebuilds nand3_1 at tt from the copied cache, so it adds no ngspice run of the project's.
+The suites that simulate are `tests/bench.test`, `tests/cache.test` and `tests/hand.test`. The fault copy rebuilds nand3_1 at tt from the copied cache, so it adds no ngspice run of the project's. The SPEF resistance fault runs the OpenSTA pi check once more in its copy. The run of commit 752aa2d, before the SPEF check, took 279 s with the same steps otherwise, while `make run` used the other six cores.
 
 ## 2. The main job
 

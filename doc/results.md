@@ -59,3 +59,46 @@ At ss the own max_capacitance lies 20% to 42% above the kit's, because the own t
 A second deck written in `tests/hand.test` (`hand-pincap-1` and `-2`) measures pin A of nand3_1 with a 0 V ammeter in series and a trapezoid integral over windows in which input and output settle. It gives 2.0564 fF rise and fall at tt and 2.0051 fF at ss, within 0.025% of the committed figures.
 
 On pins B and C of nand3_1 rise and fall differ by 1.6% to 2.2%. The same kind of deck driving B up and then down in one run at tt gives 2.0216 fF rise and 1.9978 fF fall, so the difference lies in the cell and not in the bench's charge window. Its fall starts from the state that its rise left, not from the operating point that the bench starts from, which may explain the 0.4% between its fall and the committed 1.990 fF. No test compares pins B and C yet.
+
+## 5. Pi of the SPEF fixtures, ab::pi against OpenSTA
+
+The figures below come from `bin/abceff check spef -markdown 1` on commit e74cb48 on 2026-12-22, at both corners. Each fixture of `tests/cases/spef` (a two-section ladder, a pure capacitance, a fanout-3 star of met1 and met2 and a fanout-8 comb of li1) was written afresh from its tree, once as a D_NET and once as the R_NET of ab::pi's rise pi. OpenSTA 3.1.0 read the kit Liberty first and the corner's own Liberty last, linked the fixture's netlist, read the file with `read_spef` (without `-pin_cap_included`) and printed the pi of the driver's first input arc with `report_dcalc`. ab::pi was computed from the tree in memory, with the receivers' pin capacitance from the own library for nand3_1, xnor2_1 and clkbuf_8 and from the kit Liberty for inv_1, buf_1 and nand2_1, for the edge at the receivers. The bounds are 0.1% for C2 + C1 against y1 and 1% for C2, Rpi and C1 each.
+
+Every D_NET and every rising R_NET agrees within 1.5e-5%, which is the single precision that OpenSTA keeps. OpenSTA reduces a pure capacitance to C1 with Rpi 0, and ab::pi to C_near, so only the sum and a zero Rpi are judged for the lumped net. OpenSTA keeps the one pi of an R_NET under the rising output only, so on a falling output it times the net with the receivers' pin capacitance alone (2.06 fF against y1 22.06 fF on the ladder at tt). These rows are listed in `signoff/pending` as `own:spefcheck:*/*/rnet/fall`, and the timed paths cannot take a falling stage from an R_NET.
+
+The table gives ab::pi's value and then OpenSTA's for each element of the pi, and in its last column the largest difference of the row in percent.
+
+| net | corner | form | edge | y1 (fF) | C_near / C2 (fF) | R_pi / Rpi (ohm) | C_far / C1 (fF) | worst (%) |
+|---|---|---|---|---:|---:|---:|---:|---:|
+| ladder | tt | dnet | fall | 22.0565 | 2.2631 / 2.2631 | 900.16 / 900.16 | 19.7935 / 19.7935 | 1.2e-05 |
+| ladder | tt | dnet | rise | 22.0563 | 2.2631 / 2.2631 | 900.16 / 900.16 | 19.7932 / 19.7932 | -9.1e-06 |
+| ladder | tt | rnet | fall | 22.0565 | 2.2631 / none | 900.16 / none | 19.7935 / none | no pi |
+| ladder | tt | rnet | rise | 22.0563 | 2.2631 / 2.2631 | 900.16 / 900.16 | 19.7932 / 19.7932 | -9.1e-06 |
+| lumped | tt | dnet | rise | 38.0361 | 38.0361 / 0.0000 | 0.00 / 0.00 | 0.0000 / 38.0361 | -6.4e-06 |
+| lumped | tt | dnet | fall | 37.6775 | 37.6775 / 0.0000 | 0.00 / 0.00 | 0.0000 / 37.6775 | -4.4e-06 |
+| lumped | tt | rnet | rise | 38.0361 | 38.0361 / 38.0361 | 0.00 / 0.00 | 0.0000 / 0.0000 | -6.4e-06 |
+| lumped | tt | rnet | fall | 37.6775 | 37.6775 / none | 0.00 / none | 0.0000 / none | no pi |
+| star | tt | dnet | rise | 59.1241 | 10.5186 / 10.5186 | 138.97 / 138.97 | 48.6055 / 48.6055 | -6.7e-06 |
+| star | tt | dnet | fall | 58.7928 | 10.4438 / 10.4438 | 138.51 / 138.51 | 48.3490 / 48.3490 | -7.0e-06 |
+| star | tt | rnet | rise | 59.1241 | 10.5186 / 10.5186 | 138.97 / 138.97 | 48.6055 / 48.6055 | -6.7e-06 |
+| star | tt | rnet | fall | 58.7928 | 10.4438 / none | 138.51 / none | 48.3490 / none | no pi |
+| comb | tt | dnet | fall | 30.8867 | 3.6806 / 3.6806 | 3520.47 / 3520.47 | 27.2062 / 27.2062 | 4.7e-06 |
+| comb | tt | dnet | rise | 31.5544 | 3.7390 / 3.7390 | 3555.50 / 3555.50 | 27.8154 / 27.8154 | -5.5e-06 |
+| comb | tt | rnet | fall | 30.8867 | 3.6806 / none | 3520.47 / none | 27.2062 / none | no pi |
+| comb | tt | rnet | rise | 31.5544 | 3.7390 / 3.7390 | 3555.50 / 3555.50 | 27.8154 / 27.8154 | -5.5e-06 |
+| ladder | ss | dnet | fall | 22.0048 | 2.2593 / 2.2593 | 899.21 / 899.21 | 19.7455 / 19.7455 | -1.1e-05 |
+| ladder | ss | dnet | rise | 22.0046 | 2.2592 / 2.2592 | 899.21 / 899.21 | 19.7454 / 19.7454 | -1.4e-05 |
+| ladder | ss | rnet | fall | 22.0048 | 2.2593 / none | 899.21 / none | 19.7455 / none | no pi |
+| ladder | ss | rnet | rise | 22.0046 | 2.2592 / 2.2592 | 899.21 / 899.21 | 19.7454 / 19.7454 | -1.4e-05 |
+| lumped | ss | dnet | rise | 37.8299 | 37.8299 / 0.0000 | 0.00 / 0.00 | 0.0000 / 37.8299 | 6.6e-06 |
+| lumped | ss | dnet | fall | 37.5430 | 37.5430 / 0.0000 | 0.00 / 0.00 | 0.0000 / 37.5430 | 0.0e+00 |
+| lumped | ss | rnet | rise | 37.8299 | 37.8299 / 37.8299 | 0.00 / 0.00 | 0.0000 / 0.0000 | -4.0e-06 |
+| lumped | ss | rnet | fall | 37.5430 | 37.5430 / none | 0.00 / none | 0.0000 / none | no pi |
+| star | ss | dnet | rise | 58.9848 | 10.4725 / 10.4725 | 138.68 / 138.68 | 48.5124 / 48.5124 | 5.0e-06 |
+| star | ss | dnet | fall | 58.7094 | 10.4157 / 10.4157 | 138.40 / 138.40 | 48.2937 / 48.2937 | 1.1e-05 |
+| star | ss | rnet | rise | 58.9848 | 10.4725 / 10.4725 | 138.68 / 138.68 | 48.5124 / 48.5124 | -5.8e-06 |
+| star | ss | rnet | fall | 58.7094 | 10.4157 / none | 138.40 / none | 48.2937 / none | no pi |
+| comb | ss | dnet | fall | 30.5055 | 3.6438 / 3.6438 | 3529.27 / 3529.27 | 26.8617 / 26.8617 | 1.4e-05 |
+| comb | ss | dnet | rise | 31.0685 | 3.6966 / 3.6966 | 3559.12 / 3559.12 | 27.3719 / 27.3719 | 5.2e-06 |
+| comb | ss | rnet | fall | 30.5055 | 3.6438 / none | 3529.27 / none | 26.8617 / none | no pi |
+| comb | ss | rnet | rise | 31.0685 | 3.6966 / 3.6966 | 3559.12 / 3559.12 | 27.3719 / 27.3719 | 5.2e-06 |
