@@ -466,5 +466,9 @@ test cli-check-1 {an unknown check, corner or -markdown value is refused} -body 
     "abceff check spef: unknown corner ff (accepted: $cornerList)" \
     "abceff check spef: -markdown must be 0 or 1, not 'maybe'"]
 
+test cli-check-2 {the check without OpenSTA on PATH is refused in one line} -body {
+    Refused {PATH /usr/bin:/bin} check spef
+} -result {1 1 1 1 1 {abceff check spef: OpenSTA (sta) is not on PATH}}
+
 file delete -force $scratch
 cleanupTests

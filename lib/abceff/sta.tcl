@@ -4,6 +4,7 @@
 
 namespace eval ab::sta {
     namespace ensemble create -map {
+        need  ::ab::sta::need
         run   ::ab::sta::run
         dcalc ::ab::sta::dcalc
         units ::ab::sta::units
@@ -19,10 +20,14 @@ namespace eval ab::sta {
 # FOLDER. Any warning or error line fails the run, because a file that
 # OpenSTA reads with a warning is a file it may have read wrongly.
 
-proc ab::sta::run {script folder {variables {}}} {
+proc ab::sta::need {} {
     if {[auto_execok sta] eq ""} {
-        error "OpenSTA (sta) is not on PATH"
+        ab::refuse "OpenSTA (sta) is not on PATH"
     }
+}
+
+proc ab::sta::run {script folder {variables {}}} {
+    need
     set template [file join $ab::root sta $script]
     file mkdir $folder
     set lines {}
