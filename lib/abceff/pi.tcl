@@ -75,49 +75,9 @@ proc ab::pi::Order {net} {
 # wire and pins (fF) and elmore (dict load pin -> ns).
 
 proc ab::pi::reduce {net loads} {
-    set name [dict get $net name]
     lassign [Order $net] order parent
-
-    # node capacitance, receivers added once
-    set cap [dict create]
-    foreach node $order {
-        dict set cap $node 0.0
-    }
-    set wire 0.0
-    dict for {node value} [dict get $net caps] {
-        dict set cap $node [expr {[dict get $cap $node] + $value}]
-        set wire [expr {$wire + $value}]
-    }
-    set pins 0.0
-    foreach pin [ab::net loads $net] {
-        if {![dict exists $loads $pin]} {
-            error "net $name: no pin capacitance for load $pin"
-        }
-        set value [dict get $loads $pin]
-        dict set cap $pin [expr {[dict get $cap $pin] + $value}]
-        set pins [expr {$pins + $value}]
-    }
-    foreach pin [dict keys $loads] {
-        if {$pin ni [ab::net loads $net]} {
-            error "net $name: $pin is not a load of the net"
-        }
-    }
-
-    # moments, leaves first
-    set moments [dict create]
-    foreach node $order {
-        dict set moments $node [list [dict get $cap $node] 0.0 0.0]
-    }
-    foreach node [lreverse $order] {
-        lassign [dict get $parent $node] up ohm
-        if {$up eq ""} continue
-        lassign [dict get $moments $node] a1 a2 a3
-        lassign [dict get $moments $up] b1 b2 b3
-        dict set moments $up [list \
-            [expr {$b1 + $a1}] \
-            [expr {$b2 + $a2 - $ohm * $a1 * $a1}] \
-            [expr {$b3 + $a3 - 2.0 * $ohm * $a1 * $a2 + $ohm * $ohm * $a1 * $a1 * $a1}]]
-    }
+    lassign [NodeCaps $net $loads $order] cap wire pins
+    set moments [Moments $order $parent $cap]
     lassign [dict get $moments [dict get $net driver]] y1 y2 y3
 
     # pi of O'Brien and Savarino
@@ -144,6 +104,59 @@ proc ab::pi::reduce {net loads} {
 
     return [dict create y1 $y1 y2 $y2 y3 $y3 cnear $cnear rpi $rpi cfar $cfar \
         wire $wire pins $pins elmore $elmore]
+}
+
+# capacitance of each node with the receivers added once, and the wire and
+# pin totals
+proc ab::pi::NodeCaps {net loads order} {
+    set name [dict get $net name]
+    set cap [dict create]
+    foreach node $order {
+        dict set cap $node 0.0
+    }
+    set wire 0.0
+    dict for {node value} [dict get $net caps] {
+        dict set cap $node [expr {[dict get $cap $node] + $value}]
+        set wire [expr {$wire + $value}]
+    }
+
+    set receivers [ab::net loads $net]
+    set pins 0.0
+    foreach pin $receivers {
+        if {![dict exists $loads $pin]} {
+            error "net $name: no pin capacitance for load $pin"
+        }
+        set value [dict get $loads $pin]
+        dict set cap $pin [expr {[dict get $cap $pin] + $value}]
+        set pins [expr {$pins + $value}]
+    }
+    foreach pin [dict keys $loads] {
+        if {$pin ni $receivers} {
+            error "net $name: $pin is not a load of the net"
+        }
+    }
+    return [list $cap $wire $pins]
+}
+
+# Moments (y1, y2, y3) of the admittance into every node's subtree, leaves
+# first. A resistor R in front of a subtree (a1, a2, a3) gives
+# (a1, a2 - R a1^2, a3 - 2 R a1 a2 + R^2 a1^3).
+proc ab::pi::Moments {order parent cap} {
+    set moments [dict create]
+    foreach node $order {
+        dict set moments $node [list [dict get $cap $node] 0.0 0.0]
+    }
+    foreach node [lreverse $order] {
+        lassign [dict get $parent $node] up ohm
+        if {$up eq ""} continue
+        lassign [dict get $moments $node] a1 a2 a3
+        lassign [dict get $moments $up] b1 b2 b3
+        dict set moments $up [list \
+            [expr {$b1 + $a1}] \
+            [expr {$b2 + $a2 - $ohm * $a1 * $a1}] \
+            [expr {$b3 + $a3 - 2.0 * $ohm * $a1 * $a2 + $ohm * $ohm * $a1 * $a1 * $a1}]]
+    }
+    return $moments
 }
 
 # the R_NET form of a reduction, for ab::spef write

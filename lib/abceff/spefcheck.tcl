@@ -91,7 +91,6 @@ proc ab::spefcheck::run {kit folder args} {
         set nets [fixtures $kit]
     }
     set corner [dict get $kit corner]
-    set units [ab::sta units $kit]
     set own [lsort [glob -nocomplain -directory [file join $ab::root liberty $corner] *.lib]]
     if {![llength $own]} {
         error "no own Liberty of corner $corner under liberty/$corner"
@@ -99,52 +98,60 @@ proc ab::spefcheck::run {kit folder args} {
 
     set rows {}
     foreach net $nets {
-        set name [dict get $net name]
-        set here [file join $folder $corner $name]
+        set here [file join $folder $corner [dict get $net name]]
         file mkdir $here
+        lappend rows {*}[Net $kit $net $own $here]
+    }
+    return $rows
+}
 
-        # ab::pi for each edge at the receivers
-        set reductions [dict create]
-        foreach edge [ab::pi edges] {
-            dict set reductions $edge [ab::pi reduce $net [ab::pi loads $kit $net $edge]]
+# the rows of one net, with its files in HERE
+proc ab::spefcheck::Net {kit net own here} {
+    set name [dict get $net name]
+    set units [ab::sta units $kit]
+
+    # ab::pi for each edge at the receivers
+    set reductions [dict create]
+    foreach edge [ab::pi edges] {
+        dict set reductions $edge [ab::pi reduce $net [ab::pi loads $kit $net $edge]]
+    }
+
+    # OpenSTA keeps one R_NET pi, under the rise edge
+    set verilog [file join $here $name.v]
+    ab::spit $verilog [ab::net verilog $kit $net]
+    set files [dict create \
+        dnet [ab::spef write $name [list $net]] \
+        rnet [ab::spef write $name {} [list [ab::pi reduced $net [dict get $reductions rise]]]]]
+
+    set driver [dict get $net driver]
+    lassign [split $driver :] instance output
+    set input [FirstInput $kit [dict get $net pins $driver cell]]
+    set rows {}
+    dict for {form text} $files {
+        set spef [file join $here $name.$form.spef]
+        ab::spit $spef $text
+        set report [ab::sta run pi.tcl [file join $here $form] [dict create \
+            kit_lib  [dict get $kit lib] \
+            own_libs $own \
+            verilog  $verilog \
+            top      $name \
+            spef     $spef \
+            from     $instance/$input \
+            to       $instance/$output]]
+        set arcs [ab::sta dcalc $report]
+        if {![llength $arcs]} {
+            error "net $name $form: report_dcalc printed no arc from $instance/$input"
         }
-
-        # OpenSTA keeps one R_NET pi, under the rise edge
-        set verilog [file join $here $name.v]
-        ab::spit $verilog [ab::net verilog $kit $net]
-        set files [dict create \
-            dnet [ab::spef write $name [list $net]] \
-            rnet [ab::spef write $name {} [list [ab::pi reduced $net [dict get $reductions rise]]]]]
-
-        set driver [dict get $net driver]
-        lassign [split $driver :] instance output
-        set input [FirstInput $kit [dict get $net pins $driver cell]]
-        dict for {form text} $files {
-            set spef [file join $here $name.$form.spef]
-            ab::spit $spef $text
-            set report [ab::sta run pi.tcl [file join $here $form] [dict create \
-                kit_lib  [dict get $kit lib] \
-                own_libs $own \
-                verilog  $verilog \
-                top      $name \
-                spef     $spef \
-                from     $instance/$input \
-                to       $instance/$output]]
-            set arcs [ab::sta dcalc $report]
-            if {![llength $arcs]} {
-                error "net $name $form: report_dcalc printed no arc from $instance/$input"
+        foreach arc $arcs {
+            set edge [dict get $arc edge]
+            set row [judge [dict get $reductions $edge] [dict get $arc pi] $units]
+            dict set row load [expr {[dict get $arc load] * [dict get $units fF]}]
+            if {[dict get $arc pi] eq ""} {
+                dict set row why [format "OpenSTA used no pi but a load of %.4g fF against y1 %.4g fF" \
+                    [dict get $row load] [dict get $row y1]]
             }
-            foreach arc $arcs {
-                set edge [dict get $arc edge]
-                set row [judge [dict get $reductions $edge] [dict get $arc pi] $units]
-                dict set row load [expr {[dict get $arc load] * [dict get $units fF]}]
-                if {[dict get $arc pi] eq ""} {
-                    dict set row why [format "OpenSTA used no pi but a load of %.4g fF against y1 %.4g fF" \
-                        [dict get $row load] [dict get $row y1]]
-                }
-                lappend rows [dict merge [dict create net $name corner $corner form $form \
-                    arc "[dict get $arc from] -> [dict get $arc to]" edge $edge] $row]
-            }
+            lappend rows [dict merge [dict create net $name corner [dict get $kit corner] form $form \
+                arc "[dict get $arc from] -> [dict get $arc to]" edge $edge] $row]
         }
     }
     return $rows
