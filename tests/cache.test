@@ -158,7 +158,7 @@ test cache-entry-3 {a value that is not a finite number is a miss} -body {
 
 test cache-number-1 {leading zeros are decimal, and inf, nan and overflow are refused} -body {
     lmap text {010 08 -2.5e-3 1e999 -1e999 inf nan {} 1_0} {
-        ab::cache number $text
+        ab::number $text
     }
 } -result {10.0 8.0 -0.0025 {} {} {} {} {} {}}
 

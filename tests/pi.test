@@ -167,7 +167,7 @@ test pi-loads-5 {a cell the kit does not hold is refused with its name} -body {
     set net $fixture(ladder)
     dict set net pins u1:A cell sky130_fd_sc_hd__nokit_1
     ab::pi loads $kit $net rise
-} -returnCodes error -result {cell sky130_fd_sc_hd__nokit_1 is in neither the own library nor the kit Liberty sky130_fd_sc_hd__tt_025C_1v80.lib}
+} -returnCodes error -result {the kit Liberty sky130_fd_sc_hd__tt_025C_1v80.lib holds no cell sky130_fd_sc_hd__nokit_1}
 
 # An own library of its own root: pin A has capacitance alone, in fF, and
 # pin B nothing at all.

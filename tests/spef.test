@@ -533,6 +533,12 @@ test spef-limit-4 {a zero unit multiplier is refused} -body {
     Refused [Spef $ladder "1 NS" "1 FF" "0 OHM"]
 } -match glob -result {*demo.spef:13: \*R_UNIT multiplier is zero}
 
+test spef-number-1 {a value with leading zeros is decimal, not octal} -body {
+    set text [Slurp [file join [file dirname [file dirname [file normalize [info script]]]] tests cases spef ladder.spef]]
+    set text [string map {"1 ladder:1 8\n" "1 ladder:1 010\n" "2 ladder:2 12\n" "2 ladder:2 08\n"} $text]
+    dict get [lindex [dict get [ab::spef parse $text zeros.spef] nets] 0] caps
+} -result {ladder:1 10.0 ladder:2 8.0}
+
 # ==============================================================================
 # A file of another tool
 # ==============================================================================

@@ -101,6 +101,13 @@ test spefcheck-listed-1 {a pending key with wildcards covers the failing row, an
         [ab::spefcheck listed [dict replace $row form dnet] $pending]
 } -result {own:spefcheck:*/*/rnet/fall {} {}}
 
+test spefcheck-stale-1 {a pending row that covers no failing row is stale, one that does is not} -body {
+    set pending {{own:spefcheck:*/*/rnet/fall x} {own:spefcheck:*/*/dnet/rise y} {own:fault:z w}}
+    set rows [list [dict create net a corner tt form rnet edge fall pass 0] \
+        [dict create net a corner tt form dnet edge rise pass 1]]
+    ab::spefcheck stale $rows $pending
+} -result {own:spefcheck:*/*/dnet/rise}
+
 # ==============================================================================
 # report_dcalc
 # ==============================================================================

@@ -197,7 +197,7 @@ proc ab::bench::parse {log points {check ""}} {
                 lappend problems "$measure missing"
                 continue
             }
-            set value [ab::cache number [dict get $printed $name]]
+            set value [ab::number [dict get $printed $name]]
             if {$value eq ""} {
                 lappend problems "$measure garbled ([dict get $printed $name])"
             } else {
@@ -398,7 +398,7 @@ proc ab::bench::Figure {where point field} {
         error "$where has no $field"
     }
     set text [dict get $point $field]
-    set value [ab::cache number $text]
+    set value [ab::number $text]
     if {$value eq ""} {
         error "$where has $field \"$text\", not a number"
     }

@@ -12,14 +12,12 @@ namespace eval ab::cache {
         key       ::ab::cache::Key
         lookup    ::ab::cache::Lookup
         store     ::ab::cache::Store
-        number    ::ab::cache::Number
     }
 
     variable digests [dict create]
     variable scans   [dict create]
     variable version ""
 
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
 # ==============================================================================
@@ -258,7 +256,7 @@ proc ab::cache::Lookup {path key points check} {
 
         # Store writes each value as Tcl spells a double, so another spelling
         # (08 for 8.0) marks an entry edited or damaged since.
-        set value [Number $text]
+        set value [ab::number $text]
         if {$value eq "" || $value ne $text} {
             return ""
         }
@@ -293,23 +291,4 @@ proc ab::cache::Store {path key values} {
         }
     }
     ab::replace $path $text
-}
-
-# ==============================================================================
-# Values
-# ==============================================================================
-
-# Values are read by scan, because expr would take a leading zero for an
-# octal number. An exponent too large gives infinity, which is refused like
-# inf and nan themselves. Returns the value, or empty for any other text.
-proc ab::cache::Number {text} {
-    variable number
-    if {![regexp $number $text]} {
-        return ""
-    }
-    set value [scan $text %g]
-    if {$value in {Inf -Inf}} {
-        return ""
-    }
-    return $value
 }

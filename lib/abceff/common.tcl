@@ -88,6 +88,24 @@ proc ab::options {command arguments defaults {values {}}} {
     return $options
 }
 
+# ==============================================================================
+# Numbers
+# ==============================================================================
+# Values are read by scan, because expr would take a leading zero for an
+# octal number. An exponent too large gives infinity, which is refused like
+# inf and nan themselves. Returns the value, or empty for any other text.
+
+proc ab::number {text} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+        return ""
+    }
+    set value [scan $text %g]
+    if {$value in {Inf -Inf}} {
+        return ""
+    }
+    return $value
+}
+
 # a whole number of at least LEAST, or a user error naming the option
 proc ab::count {command option value {least 1}} {
     if {![string is integer -strict $value] || $value < $least} {

@@ -281,7 +281,11 @@ proc ab::kit::CellGroup {kit fullName} {
 
 # the parsed cell group of any kit cell, for its pin attributes
 proc ab::kit::group {kit cellName} {
-    return [CellGroup $kit [Name $cellName]]
+    set fullName [Name $cellName]
+    if {[string first "cell (\"$fullName\")" [Text [dict get $kit lib]]] < 0} {
+        ab::refuse "the kit Liberty [file tail [dict get $kit lib]] holds no cell $fullName"
+    }
+    return [CellGroup $kit $fullName]
 }
 
 proc ab::kit::cell {kit cellName} {

@@ -250,13 +250,7 @@ proc ab::pi::Group {kit cell source root} {
     set key [list [dict get $kit lib] $cell]
     if {![dict exists $groups $key]} {
         set header [ab::kit header $kit]
-        if {[catch {ab::kit group $kit $cell} group]} {
-            if {![string match "*: no cell *" $group]} {
-                error $group $::errorInfo
-            }
-            ab::refuse "cell $cell is in neither the own library nor the kit Liberty [file tail [dict get $kit lib]]"
-        }
-        dict set groups $key [list $group \
+        dict set groups $key [list [ab::kit group $kit $cell] \
             [Scale [dict get $header capacitive_load_unit] [dict get $kit lib]]]
     }
     return [dict get $groups $key]

@@ -258,15 +258,15 @@ proc ab::spef::Name {token map where} {
 
 # a single number of the file times SCALE; WHAT names it in messages
 proc ab::spef::Value {token what where {scale 1.0}} {
-    set number $::ab::tree::number
     set parts [split $token :]
-    if {[llength $parts] == 3 && [llength [lsearch -all -regexp -not $parts $number]] == 0} {
+    if {[llength $parts] == 3 && "" ni [lmap part $parts {ab::number $part}]} {
         ab::refuse "$where: $what $token is a min:typ:max triple; only single values are read"
     }
-    if {![regexp $number $token]} {
+    set value [ab::number $token]
+    if {$value eq ""} {
         ab::refuse "$where: $what '$token' is not a number"
     }
-    return [expr {double($token) * $scale + 0.0}]
+    return [expr {$value * $scale + 0.0}]
 }
 
 # the running number of a *CAP or *RES line

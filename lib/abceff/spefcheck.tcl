@@ -8,6 +8,7 @@ namespace eval ab::spefcheck {
         judge    ::ab::spefcheck::judge
         worst    ::ab::spefcheck::worst
         listed   ::ab::spefcheck::listed
+        stale    ::ab::spefcheck::stale
         csv      ::ab::spefcheck::csv
         markdown ::ab::spefcheck::markdown
         fixtures  ::ab::spefcheck::fixtures
@@ -47,17 +48,11 @@ proc ab::spefcheck::fixtures {kit} {
 proc ab::spefcheck::committed {kit nets} {
     variable generator
     set folder [file dirname [file join $ab::root $generator]]
-    set comments [::fixtures::comments]
-    set header [join [lmap line $comments {string cat "// " $line}] \n]
-
     set problems {}
     set names {}
     foreach net $nets {
-        set name [dict get $net name]
-        lappend names $name
-        foreach {file text} [list \
-                $name.spef [ab::spef write $name [list $net] {} $comments] \
-                $name.v "$header\n[ab::net verilog $kit $net]"] {
+        lappend names [dict get $net name]
+        dict for {file text} [::fixtures::files $kit $net] {
             set path [file join $folder $file]
             if {![file isfile $path]} {
                 lappend problems "fixture $file is not committed (run $::fixtures::command)"
@@ -261,6 +256,26 @@ proc ab::spefcheck::listed {row pending} {
         }
     }
     return ""
+}
+
+# stale ROWS PENDING: the own:spefcheck rows of the pending list that cover
+# no failing row, which must then be removed from the list
+proc ab::spefcheck::stale {rows pending} {
+    set stale {}
+    foreach entry $pending {
+        if {![string match own:spefcheck:* [lindex $entry 0]]} continue
+        set used 0
+        foreach row $rows {
+            if {![dict get $row pass] && [listed $row [list $entry]] ne ""} {
+                set used 1
+                break
+            }
+        }
+        if {!$used} {
+            lappend stale [lindex $entry 0]
+        }
+    }
+    return $stale
 }
 
 # ==============================================================================

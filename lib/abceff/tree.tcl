@@ -6,8 +6,6 @@ namespace eval ab::tree {
     namespace ensemble create -map {
         check ::ab::tree::check
     }
-
-    variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 }
 
 # ==============================================================================
@@ -184,11 +182,11 @@ proc ab::tree::Driver {pins} {
 }
 
 proc ab::tree::Negative {value what} {
-    variable number
-    if {![regexp $number $value]} {
+    set number [ab::number $value]
+    if {$number eq ""} {
         return "$what '$value' is not a number"
     }
-    if {$value < 0.0} {
+    if {$number < 0.0} {
         return "$what is negative ($value)"
     }
     return ""

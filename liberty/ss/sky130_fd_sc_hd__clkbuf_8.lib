@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells clkbuf_8 */
-/* stamp ff2724e4d9eba1e9790c893ca03a46efaa7502fcc14e0da82cdaef5d0723ed6f */
+/* stamp b1cd9d497a00642a22eedd9170334092c135bd180211e7bae2466767197a4de5 */
 library ("abceff_clkbuf_8_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

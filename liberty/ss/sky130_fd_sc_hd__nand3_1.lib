@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells nand3_1 */
-/* stamp 30580ac3c0882647fbff377cd5978b6e84ee613980822f61354a593d46a481ff */
+/* stamp 0c4162ac74bf634e7c37ec174568df67792873f44c7b61f9bb33503b32b6bfbf */
 library ("abceff_nand3_1_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

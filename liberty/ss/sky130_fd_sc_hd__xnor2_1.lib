@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells xnor2_1 */
-/* stamp 6ad685e1e12a2b66a897d84b453335542ff01f1879a79709cf9c54ac6652429e */
+/* stamp 8c9f2b43d70dfac8af7b71a6982490036fa7067d4fd96a3f9d204326fd7f25eb */
 library ("abceff_xnor2_1_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells clkbuf_8 */
-/* stamp c927ab241724f718c078657253390c093f97fe21884b1c118d989b3759939d22 */
+/* stamp cd9800298769888fcc51c46b4fcd95b121663f80443f7613d1bf0205d8627939 */
 library ("abceff_clkbuf_8_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells nand3_1 */
-/* stamp 04b02f07ac9c914eb9b467f1a1e88ac872a6c637438bc4f0d6d15e4d992f25a0 */
+/* stamp a86dfb7e3c5651cf38678c9e8fa212a77ad97d1a5854cea9840c5a1d45e8902f */
 library ("abceff_nand3_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

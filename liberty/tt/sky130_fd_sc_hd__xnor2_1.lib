@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells xnor2_1 */
-/* stamp 7c3185e3ad4f8c196fc4b58ecc1857e2a39c0c194267549cfd1dbaf3f862db63 */
+/* stamp 508cd3807cafed21719d393700aa742df598f00664c14bb6ded48d9488ad30ed */
 library ("abceff_xnor2_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

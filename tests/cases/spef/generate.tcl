@@ -83,15 +83,23 @@ proc fixtures::comments {} {
 # Files
 # ==============================================================================
 
+# the SPEF and Verilog of one tree: file name -> text
+proc fixtures::files {kit net} {
+    set name [dict get $net name]
+    set header [join [lmap line [comments] {string cat "// " $line}] \n]
+    return [dict create \
+        $name.spef [ab::spef write $name [list $net] {} [comments]] \
+        $name.v    "$header\n[ab::net verilog $kit $net]"]
+}
+
 proc fixtures::write {} {
     variable folder
     set kit [ab::kit open -corner tt]
     foreach net [nets $kit] {
-        set name [dict get $net name]
-        ab::replace [file join $folder $name.spef] [ab::spef write $name [list $net] {} [comments]]
-        set header [join [lmap line [comments] {string cat "// " $line}] \n]
-        ab::replace [file join $folder $name.v] "$header\n[ab::net verilog $kit $net]"
-        puts "wrote tests/cases/spef/$name.spef and $name.v"
+        dict for {file text} [files $kit $net] {
+            ab::replace [file join $folder $file] $text
+            puts "wrote tests/cases/spef/$file"
+        }
     }
 }
 
