@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 ABCEFF := bin/abceff
-JOBS   ?= $(shell nproc)
+JOBS   ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 .PHONY: deps run test sample check fixtures signoff clean
 

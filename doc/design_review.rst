@@ -32,7 +32,7 @@ The table below holds findings R1 to R12.
      - The budget counted one side state a group and no refinement.
      - high
      - Sample of nand3_1 and a221oi_2, fa_1 fault at tt only, cache key without path or time, budget recounted.
-     - ``tests/check.sh`` prints the time of each CI step and ``abceff lib`` the run count and CPU; ``doc/benchmarks.md`` compares them with the budget. Refinement splits only the axis that a missed tile's edge midpoints show (``grid-refine-6`` to ``-10`` in ``tests/grid.test``, ``arc-plan-5`` and ``-6`` in ``tests/arc.test``). nand3_1 still takes about twice the planned runs (``own:budget:refinement-runs``). The sample holds nand3_1 only until a221oi_2 exists (``own:sample:a221oi_2``).
+     - ``tests/check.sh`` prints the time of each CI step and ``abceff lib`` the run count and CPU; ``doc/benchmarks.md`` compares them with the budget. Refinement splits only the axis that a missed tile's edge midpoints show (``grid-refine-6`` to ``-10`` in ``tests/grid.test``, ``arc-plan-5`` and ``-6`` in ``tests/arc.test``). nand3_1 still takes about twice the planned runs, and a221oi_2 at ss five times (``own:budget:refinement-runs``). The sample is nand3_1 and a221oi_2 at the corners the committed library holds them, with a ``[[rebuilt]]`` entry for each; a221oi_2 is left out at tt, so CI rebuilds it at ss only (``cli-sample-3`` in ``tests/cli.test``). The fa_1 fault rebuilds fa_1 at tt only, and its build takes every processor, since ``ab::bench slots`` ignores the ``OMP_NUM_THREADS=1`` that signoff sets for it (``bench-slots-1`` in ``tests/bench.test``).
    * - R4
      - Classing by largest path resistance calls a lumped fanout-8 star strongly shielded.
      - medium
@@ -119,7 +119,7 @@ The table below holds findings R13 to R21, from the reviews of the verdict chang
      - A cell above the kit median bound ships whenever its corner passes.
      - high
      - ``abceff lib`` judges every file by its own median and leaves out a cell above the bound.
-     - ``kitdiff-judge-1`` and ``-2`` in ``tests/kitdiff.test`` (25.0% written, just above left out, two cells above in both orders), ``cli-left-1`` in ``tests/cli.test`` (the left-out file is removed and named with its pending row), and ``kitdiff-signoff-1`` with the per-file agreement printed by ``abceff report signoff`` in every CI run (the median equals the one from signoff's reference rows).
+     - ``kitdiff-judge-1`` and ``-2`` in ``tests/kitdiff.test`` (25.0% written, just above left out, two cells above in both orders), ``cli-left-1`` in ``tests/cli.test`` (the left-out file is removed and named with its pending row). The median is taken on the kit grid, each kit entry against the own value at its point (``kitdiff-grid-1`` to ``-6``), and ``kitdiff-signoff-2`` computes it again from signoff's reference rows at the kit points. ``kitdiff-signoff-1`` and the per-file agreement printed by ``abceff report signoff`` in every CI run check the median over every own entry, which is signoff's figure. In the run of this landing mux2i_4 at both corners and clkbuf_8 at ss lie above the bound on the kit grid and are left out (``doc/kit_differences.md``).
    * - R19
      - A corner dropped for a difference of convention would cut cells within the bound.
      - medium
@@ -129,7 +129,7 @@ The table below holds findings R13 to R21, from the reviews of the verdict chang
      - A left-out cell still feeds the verdict and the class counts.
      - high
      - A left-out cell leaves its own-table figures; CI rebuilds only the sample cells and corners that the committed library holds.
-     - The sample part: ``cli-sample-3`` in ``tests/cli.test``. The verdict part is not built (``own:usecase:net-verdict``).
+     - The sample part: ``cli-sample-3`` in ``tests/cli.test``, and the CI sample, which rebuilds a221oi_2 at ss only because it is left out at tt. The verdict part is not built (``own:usecase:net-verdict``).
    * - R21
      - One own-library MAC map for two libraries, and paths swapped away.
      - medium

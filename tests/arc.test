@@ -100,6 +100,77 @@ test arc-list-12 {a garbled function fails} -body {
 } -returnCodes error -match glob -result {*missing ')'}
 
 # ==============================================================================
+# Arcs of the kit's cells
+# ==============================================================================
+# The functions as the kit Liberty gives them.
+
+set tt [ab::kit open -corner tt]
+
+# The sensitizing states of a221oi_2, Y = !(A1&A2 | B1&B2 | C1), counted by
+# hand: an input of an AND pair needs its partner at 1, the other pair not
+# both 1 (3 of 4) and C1 at 0, so 3 states; C1 needs neither pair both 1,
+# so 3 times 3 states.
+test arc-kit-1 {a221oi_2 state counts from the kit function equal the hand count} -body {
+    lmap arc [ab::arc list [ab::kit cell $tt a221oi_2]] {
+        list [dict get $arc related_pin] [dict get $arc timing_sense] [llength [dict get $arc states]]
+    }
+} -result {{A1 negative_unate 3} {A2 negative_unate 3} {B1 negative_unate 3} {B2 negative_unate 3} {C1 negative_unate 9}}
+
+test arc-kit-2 {a221oi_2 A1 states are those with A2 at 1, C1 at 0 and B1 B2 not both 1} -body {
+    set arc [lindex [ab::arc list [ab::kit cell $tt a221oi_2]] 0]
+    set hand {}
+    foreach b1 {0 1} {
+        foreach b2 {0 1} {
+            if {!($b1 && $b2)} {
+                lappend hand [lsort -stride 2 [list A2 1 B1 $b1 B2 $b2 C1 0]]
+            }
+        }
+    }
+    expr {[lsort [lmap state [dict get $arc states] {lsort -stride 2 $state}]] eq [lsort $hand]}
+} -result 1
+
+test arc-kit-3 {fa_1 holds both senses for SUM from each input and one for COUT} -body {
+    set senses [dict create]
+    foreach arc [ab::arc list [ab::kit cell $tt fa_1]] {
+        dict lappend senses "[dict get $arc output] [dict get $arc related_pin]" [dict get $arc timing_sense]
+    }
+    set senses
+} -result {{COUT A} positive_unate {COUT B} positive_unate {COUT CIN} positive_unate {SUM A} {negative_unate positive_unate} {SUM B} {negative_unate positive_unate} {SUM CIN} {negative_unate positive_unate}}
+
+# Each output pin's groups, as related pin and sense, against the kit's
+# groups of that pin, for every cell of the specification.
+test arc-kit-4 {the groups of each output pin equal the kit's} -body {
+    set differ {}
+    foreach name [ab::kit cells] {
+        set cell [ab::kit cell $tt $name]
+        dict for {output entries} [dict get $cell grids] {
+            set theirs [lsort [lmap entry $entries {list [dict get $entry related_pin] [dict get $entry timing_sense]}]]
+            set ours {}
+            foreach arc [ab::arc list $cell] {
+                if {[dict get $arc output] eq $output} {
+                    lappend ours [list [dict get $arc related_pin] [dict get $arc timing_sense]]
+                }
+            }
+            if {[lsort $ours] ne $theirs} {
+                lappend differ "$name $output: ours [lsort $ours], the kit's $theirs"
+            }
+        }
+    }
+    list [llength [ab::kit cells]] $differ
+} -result {6 {}}
+
+test arc-kit-5 {a fa_1 SUM function that does not parse fails} -body {
+    set cell [ab::kit cell $tt fa_1]
+    set pins [lmap pin [dict get $cell pins] {
+        if {[dict get $pin name] eq "SUM"} {
+            dict set pin function "(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN) | (A&B&"
+        }
+        set pin
+    }]
+    ab::arc list [dict set cell pins $pins]
+} -returnCodes error -result {function "(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN) | (A&B&" ends where an operand is expected}
+
+# ==============================================================================
 # Side states
 # ==============================================================================
 

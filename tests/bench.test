@@ -415,6 +415,19 @@ test bench-kill-1 {a killed batch fails the run and leaves no cache entry} -setu
         [llength [Entries $build]] [llength [ab::bench::Processes]]
 } -result {1 1 1 0 0}
 
+test bench-slots-1 {the default pool takes every processor whatever OMP_NUM_THREADS says} -setup {
+    set saved [array get ::env OMP_*]
+    unset -nocomplain ::env(OMP_NUM_THREADS) ::env(OMP_THREAD_LIMIT)
+    set plain [exec nproc]
+} -body {
+    set ::env(OMP_NUM_THREADS) 1
+    set ::env(OMP_THREAD_LIMIT) 1
+    list [expr {[ab::bench slots] == $plain}] [exec nproc]
+} -cleanup {
+    unset -nocomplain ::env(OMP_NUM_THREADS) ::env(OMP_THREAD_LIMIT)
+    array set ::env $saved
+} -result [list 1 1]
+
 test bench-jobs-1 {a pool of no workers is refused} -body {
     ab::bench run [list [Nand3Batch none [list [Nand3Point p1]]]] -jobs 0 -build [Folder jobs]
 } -returnCodes error -match glob -result {*-jobs must be a whole number of at least 1*}

@@ -3,7 +3,7 @@
 # check.sh    test suites, CI sample, SPEF check and signoff run
 # ------------------------------------------------------------------------------
 
-jobs=${1:-$(nproc)}
+jobs=${1:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)}
 status=0
 counts="0 passed, 1 failed"
 step() {

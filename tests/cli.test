@@ -232,10 +232,21 @@ test cli-report-5 {a passed signoff exits 0} -body {
     list $status [lindex [split [string trim $out] \n] end] $err
 } -result {0 {signoff verdict: PASS} {}}
 
-test cli-report-6 {an open signoff exits 1} -body {
+test cli-report-6 {an open signoff exits 0 and says that it is not signed off} -body {
     lassign [Abceff {} report signoff -from [ReportFolder open OPEN] -lib $judged] status out err
     list $status [lindex [split [string trim $out] \n] end]
-} -result {1 {signoff verdict: OPEN}}
+} -result {0 {signoff verdict: OPEN (not signed off: every failure stands in signoff/pending)}}
+
+test cli-report-10 {an open signoff with an accuracy gate in signoff/pending exits 1} -setup {
+    set pendingFile [file join $copy signoff pending]
+    set savedPending [Slurp $pendingFile]
+    Spit $pendingFile "abceff:reference:tt/plain  26% median\n$savedPending"
+} -body {
+    lassign [Abceff {} report signoff -from [ReportFolder gated OPEN] -lib $judged] status out err
+    list $status [string match "*accuracy gate*" $err]
+} -cleanup {
+    Spit $pendingFile $savedPending
+} -result {1 1}
 
 test cli-report-7 {a failed signoff exits 1 with -markdown 1 too} -body {
     lassign [Abceff {} report signoff -from [ReportFolder markdown FAIL] -markdown 1 -lib $judged] status out err
@@ -253,6 +264,30 @@ test cli-report-9 {a file median that differs from signoff's fails a passed sign
     lassign [Abceff {} report signoff -from [ReportFolder differing PASS $table] -lib $judged] status out err
     list $status [lindex [split $out \n] 0]
 } -result {1 {per-file kit median differs from signoff's: sky130_fd_sc_hd__clkbuf_8 tt 18.6181% against signoff's 18.7141%}}
+
+# ==============================================================================
+# report kitdiff
+# ==============================================================================
+
+test cli-kitdiff-1 {an unknown report, cell or corner is refused before any run} -body {
+    list [lindex [Refused {} report frob] end] [lindex [Refused {} report] end] \
+        [lindex [Refused {} report kitdiff -cells nope] end] \
+        [lindex [Refused {} report kitdiff -corner ff] end] \
+        [lindex [Refused {} report kitdiff -jobs 0] end]
+} -result [list "abceff report: unknown report frob (accepted: signoff, kitdiff)" \
+    "abceff report: no report named (accepted: signoff, kitdiff)" \
+    "abceff report kitdiff: unknown cell nope (accepted: $cellList)" \
+    "abceff report kitdiff: unknown corner ff (accepted: $cornerList)" \
+    "abceff report kitdiff: -jobs must be a whole number of at least 1, not '0'"]
+
+test cli-kitdiff-2 {an -out or -csv that names a folder is refused} -body {
+    list [Refused {} report kitdiff -out $scratch] [lindex [Refused {} report kitdiff -csv $scratch] end]
+} -result [list [list 1 1 1 1 1 "abceff report kitdiff: -out $scratch is a folder, not a file"] \
+    "abceff report kitdiff: -csv $scratch is a folder, not a file"]
+
+test cli-kitdiff-3 {a PDK_ROOT without the kit is refused} -body {
+    lindex [Refused [list PDK_ROOT $scratch] report kitdiff] end
+} -result "abceff report kitdiff: PDK_ROOT $scratch holds no sky130A (accepted: a folder that holds sky130A)"
 
 # ==============================================================================
 # Progress line
@@ -300,18 +335,10 @@ set standIns {
         return "library $cell [dict get $kit corner]\n"
     }
 
-    catch {namespace delete ::ab::kitdiff}
-    namespace eval ab::kitdiff {
-        variable bound 25.0
-        namespace export errors judge parse
-        namespace ensemble create
-    }
-    proc ab::kitdiff::parse {text origin} {
-        return [dict create name $origin]
-    }
-    proc ab::kitdiff::errors {kit cell} {
-        return [dict get {sky130_fd_sc_hd__nand3_1 {1 2 3} sky130_fd_sc_hd__clkbuf_8 {30 40 50}} \
+    proc ab::kitdiff::grid {kit cell} {
+        set errors [dict get {sky130_fd_sc_hd__nand3_1 {1 2 3} sky130_fd_sc_hd__clkbuf_8 {30 40 50}} \
             [dict get $cell name]]
+        return [lmap error $errors {dict create error $error}]
     }
     proc ab::kitdiff::judge {errorsByCell} {
         if {[info exists ::failJudge]} {
@@ -324,11 +351,13 @@ set standIns {
     }
 }
 
-# old files of every cell at tt in OUT
+# the cells that the stand-ins build, and their old files at tt in OUT
+set standInCells {nand3_1 clkbuf_8 xnor2_1}
+
 proc OldFiles {out} {
     file delete -force $out
     file mkdir [file join $out tt]
-    foreach cell [ab::kit cells] {
+    foreach cell $::standInCells {
         Spit [file join $out tt [ab::kit full $cell].lib] "old\n"
     }
 }
@@ -337,7 +366,7 @@ test cli-left-1 {cells left out lose their old file and the run exits 0} -setup 
     set out [file join $scratch left]
     OldFiles $out
 } -body {
-    lassign [Driver "$standIns\nputs \"status \[command_lib {-corner tt -out $out -jobs 1}\]\""] \
+    lassign [Driver "$standIns\nputs \"status \[command_lib {-corner tt -cells {$standInCells} -out $out -jobs 1}\]\""] \
         status text err
     set lines [split [string trimright $text \n] \n]
     list $status $err \
@@ -361,12 +390,13 @@ test cli-left-2 {a corner that misses its bound together changes no file} -setup
     set before [Listing $out]
 } -body {
     lassign [Driver "$standIns\nset ::failJudge 1
-        catch {command_lib {-corner tt -out $out -jobs 1}} message options
+        catch {command_lib {-corner tt -cells {$standInCells} -out $out -jobs 1}} message options
         puts \"\$message \[ab::usage \$options\]\""] status text err
     list $status [lindex [split [string trimright $text \n] \n] end] [expr {[Listing $out] eq $before}]
 } -result {0 {corner median 26% above the 25% bound 0} 1}
 
 set sample [ab::kit full [lindex [ab::kit sample] 0]]
+set second [ab::kit full [lindex [ab::kit sample] 1]]
 
 test cli-sample-3 {the sample skips a corner the committed library lacks} -setup {
     set tree [file join $scratch sampletree]
@@ -389,7 +419,10 @@ test cli-sample-3 {the sample skips a corner the committed library lacks} -setup
         [lindex $lines end]
 } -result [list 0 {} \
     [list "built: [ab::kit short $sample] tt"] \
-    [list "skipped: [ab::kit short $sample] at ss, the committed library has no liberty/ss/$sample.lib to compare with"] \
+    [lmap {cell corner} [list $second tt $sample ss $second ss] {
+        format "skipped: %s at %s, the committed library has no liberty/%s/%s.lib to compare with" \
+            [ab::kit short $cell] $corner $corner $cell
+    }] \
     0 1 {status 0}]
 
 # ==============================================================================

@@ -4,7 +4,7 @@
 
 namespace eval ab::bench {
     namespace ensemble create -subcommands {
-        run stats reset render
+        run stats reset render slots
     }
 
     variable totals [dict create batches 0 runs 0 hits 0 cpu 0.0 load 0.0 peak_rss_kb 0]
@@ -226,6 +226,14 @@ proc ab::bench::parse {log points {check ""}} {
 # Pool
 # ==============================================================================
 
+# The processors this process may use. nproc alone honours OMP_NUM_THREADS,
+# which limits the threads of one program and is set to 1 by tools that
+# run this one (signoff's fault builds do), while every worker here is a
+# process of one thread.
+proc ab::bench::slots {} {
+    return [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]
+}
+
 proc ab::bench::run {batches args} {
     variable pool
     variable totals
@@ -236,7 +244,7 @@ proc ab::bench::run {batches args} {
     set options [ab::options "ab::bench run" $args {-jobs "" -build "" -progress ""}]
     set jobs [dict get $options -jobs]
     if {$jobs eq ""} {
-        set jobs [exec nproc]
+        set jobs [slots]
     }
     ab::count "ab::bench run" -jobs $jobs
     set build [dict get $options -build]

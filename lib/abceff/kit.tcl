@@ -27,8 +27,8 @@ namespace eval ab::kit {
     }
 
     # cells of the specification built so far, and the CI sample
-    variable cells  {nand3_1 clkbuf_8 xnor2_1}
-    variable sample {nand3_1}
+    variable cells  {nand3_1 a221oi_2 mux2i_4 xnor2_1 fa_1 clkbuf_8}
+    variable sample {nand3_1 a221oi_2}
 
     # supply pins and their bench nets
     variable supplies {VPWR vpwr VPB vpwr VGND 0 VNB 0}

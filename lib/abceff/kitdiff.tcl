@@ -3,10 +3,11 @@
 # ------------------------------------------------------------------------------
 
 namespace eval ab::kitdiff {
-    namespace export entries errors judge read parse
+    namespace export entries errors judge verdicts read parse cell grid findings medians
     namespace ensemble create
 
-    # kit median bound of the plain netlist (%)
+    # kit median bound of the plain netlist (%), and the error beyond which
+    # an entry on the kit grid is a finding
     variable bound 25.0
 }
 
@@ -20,20 +21,27 @@ namespace eval ab::kitdiff {
 # signoff's reference table.
 
 proc ab::kitdiff::entries {kit cell} {
+    return [Rows $kit $cell Compare]
+}
+
+# one call of HOW for each own table: the kit table of the same output,
+# related pin and sense is looked up, and HOW returns its rows
+proc ab::kitdiff::Rows {kit cell how} {
     set name [dict get $cell name]
     set kitTimings [ab::kit tables $kit $name]
-    set entries {}
+    set rows {}
     foreach pin [dict get $cell pins] {
         if {![dict exists $pin timing]} continue
         foreach timing [dict get $pin timing] {
             set arc "[dict get $timing related_pin]-[dict get $pin name]"
             set kitTables [KitTables $kitTimings $name [dict get $pin name] $timing]
             dict for {kind own} [dict get $timing tables] {
-                lappend entries {*}[Compare $name $arc $kind $own [dict get $kitTables $kind]]
+                lappend rows {*}[$how $name $arc [dict get $timing timing_sense] $kind \
+                    $own [dict get $kitTables $kind]]
             }
         }
     }
-    return $entries
+    return $rows
 }
 
 proc ab::kitdiff::KitTables {kitTimings name output timing} {
@@ -47,8 +55,9 @@ proc ab::kitdiff::KitTables {kitTimings name output timing} {
     error "$name: the kit has no [dict get $timing timing_sense] tables of $output from [dict get $timing related_pin]"
 }
 
-# one row a table entry: cell, arc, kind, index, slew, load, own, kit, error (%)
-proc ab::kitdiff::Compare {name arc kind own kit} {
+# one row an own table entry: cell, arc, sense, table, index, slew, load,
+# own, kit, error (%)
+proc ab::kitdiff::Compare {name arc sense kind own kit} {
     set rows {}
     set index1 [dict get $own index_1]
     set index2 [dict get $own index_2]
@@ -58,14 +67,22 @@ proc ab::kitdiff::Compare {name arc kind own kit} {
             set y [lindex $index2 $j]
             set value [lindex [dict get $own values] $i $j]
             set reference [ab::liberty lookup $kit $x $y]
-            if {!($reference > 0.0)} {
-                error "$name $arc $kind: kit value $reference at slew $x, load $y is not positive"
-            }
-            lappend rows [dict create cell $name arc $arc table $kind index "$i $j" slew $x load $y \
-                own $value kit $reference error [expr {100.0 * abs($value - $reference) / $reference}]]
+            lappend rows [dict create cell $name arc $arc sense $sense table $kind index "$i $j" \
+                slew $x load $y own $value kit $reference \
+                error [Percent "$name $arc $kind" $value $reference $x $y]]
         }
     }
     return $rows
+}
+
+# |own - kit| / |kit| in percent. A kit delay can be negative (a slow input
+# ramp into a small load: the output crosses its threshold first), and its
+# magnitude is the reference; a kit value of zero has no relative error.
+proc ab::kitdiff::Percent {what own kit x y} {
+    if {$kit == 0.0} {
+        error "$what: kit value $kit at slew $x, load $y is zero, so it has no relative error"
+    }
+    return [expr {100.0 * abs($own - $kit) / abs($kit)}]
 }
 
 proc ab::kitdiff::errors {kit cell} {
@@ -129,6 +146,31 @@ proc ab::kitdiff::judge {errorsByCell} {
     return $verdicts
 }
 
+# verdicts SPECS OUTCOMES
+#   SPECS and OUTCOMES as taken and returned by ab::arc build.
+# Returns a dict corner -> cell -> verdict (see judge) for every outcome
+# with a Liberty cell. A cell is judged by the entries of the kit grid
+# (architecture section 7), each kit entry against the own value at its
+# point, in the tables handed to the writer. signoff's reference check
+# judges the written file over every own entry, and ab::report agree
+# computes that median again.
+
+proc ab::kitdiff::verdicts {specs outcomes} {
+    set errors [dict create]
+    foreach spec $specs outcome $outcomes {
+        set cell [dict get $outcome cell]
+        if {$cell eq ""} continue
+        set kit [lindex $spec 0]
+        dict set errors [dict get $kit corner] [dict get $cell name] \
+            [lmap row [grid $kit $cell] {dict get $row error}]
+    }
+    set verdicts [dict create]
+    dict for {corner errorsByCell} $errors {
+        dict set verdicts $corner [judge $errorsByCell]
+    }
+    return $verdicts
+}
+
 # Cells within the bound cannot pool to a median above it, so a corner that
 # still misses points at an error in the median itself. No cell within the
 # bound is dropped for it.
@@ -145,4 +187,130 @@ proc ab::kitdiff::Corner {median verdicts} {
     }
     error [format "the cells within the %g%% bound pool to a kit median of %.3f%% (%s), so the per-cell median is in error" \
         $bound $median [join $figures ", "]]
+}
+
+# ==============================================================================
+# Kit grid
+# ==============================================================================
+# The list of entries that differ from the shipped library compares each kit
+# table entry with the own value at the same point. The own axes hold the
+# kit axes (refinement only adds points), so no value is interpolated.
+
+# The cell form of an outcome of ab::arc build with every group, those that
+# missed the arc bound too, so that a cell left out is judged as well.
+proc ab::kitdiff::cell {outcome} {
+    set groups [dict create]
+    dict for {key entry} [dict get $outcome tables] {
+        set arc [dict get $entry arc]
+        set edge [dict get $entry edge]
+        set group [list [dict get $arc output] [dict get $arc related_pin] [dict get $arc timing_sense]]
+        dict set groups $group cell_$edge [dict get $entry tables delay]
+        dict set groups $group ${edge}_transition [dict get $entry tables transition]
+    }
+    set pins [dict create]
+    dict for {group tables} $groups {
+        lassign $group output related sense
+        dict lappend pins $output [dict create related_pin $related timing_sense $sense tables $tables]
+    }
+    set list {}
+    dict for {output timings} $pins {
+        lappend list [dict create name $output timing $timings]
+    }
+    return [dict create name [dict get $outcome name] pins $list]
+}
+
+# grid KIT CELL
+#   One row for every entry of every kit table that the cell's groups match:
+#   cell, arc, sense, table, index (of the kit table), slew, load, own, kit,
+#   error (%). A kit point that the own table lacks fails.
+proc ab::kitdiff::grid {kit cell} {
+    return [Rows $kit $cell OnGrid]
+}
+
+proc ab::kitdiff::OnGrid {name arc sense kind own kit} {
+    set rows {}
+    set index1 [dict get $kit index_1]
+    set index2 [dict get $kit index_2]
+    for {set i 0} {$i < [llength $index1]} {incr i} {
+        set x [lindex $index1 $i]
+        set row [Position [dict get $own index_1] $x]
+        if {$row < 0} {
+            error "$name $arc $kind: the own table has no input slew $x of the kit grid"
+        }
+        for {set j 0} {$j < [llength $index2]} {incr j} {
+            set y [lindex $index2 $j]
+            set column [Position [dict get $own index_2] $y]
+            if {$column < 0} {
+                error "$name $arc $kind: the own table has no load $y of the kit grid"
+            }
+            set value [lindex [dict get $own values] $row $column]
+            set reference [lindex [dict get $kit values] $i $j]
+            if {![string is double -strict $value] || ![string is double -strict $reference]} {
+                error "$name $arc $kind: entry $i $j is not a number (own '$value', kit '$reference')"
+            }
+            lappend rows [dict create cell $name arc $arc sense $sense table $kind index "$i $j" \
+                slew $x load $y own $value kit $reference \
+                error [Percent "$name $arc $kind" $value $reference $x $y]]
+        }
+    }
+    return $rows
+}
+
+# the place of a value on an axis, within a millionth, or -1
+proc ab::kitdiff::Position {axis value} {
+    set place 0
+    foreach point $axis {
+        if {abs($point - $value) <= 1e-6 * max(abs($point), abs($value))} {
+            return $place
+        }
+        incr place
+    }
+    return -1
+}
+
+# the rows whose error lies beyond the bound, largest error first; rows of
+# equal error keep their order
+proc ab::kitdiff::findings {rows} {
+    variable bound
+    set beyond {}
+    foreach row $rows {
+        if {[dict get $row error] > $bound} {
+            lappend beyond $row
+        }
+    }
+    return [lsort -decreasing -command ::ab::kitdiff::ByError $beyond]
+}
+
+proc ab::kitdiff::ByError {a b} {
+    set x [dict get $a error]
+    set y [dict get $b error]
+    return [expr {$x < $y ? -1 : ($x > $y ? 1 : 0)}]
+}
+
+# medians ROWS
+#   Returns a dict cell -> entries, median, worst (the row of the largest
+#   error; the first wins a tie) and beyond (the count past the bound).
+proc ab::kitdiff::medians {rows} {
+    variable bound
+    set byCell [dict create]
+    foreach row $rows {
+        dict lappend byCell [dict get $row cell] $row
+    }
+    set result [dict create]
+    dict for {cell cellRows} $byCell {
+        set errors [lmap row $cellRows {dict get $row error}]
+        set worst [lindex $cellRows 0]
+        set beyond 0
+        foreach row $cellRows {
+            if {[dict get $row error] > [dict get $worst error]} {
+                set worst $row
+            }
+            if {[dict get $row error] > $bound} {
+                incr beyond
+            }
+        }
+        dict set result $cell [dict create entries [llength $errors] \
+            median [ab::report median $errors] worst $worst beyond $beyond]
+    }
+    return $result
 }

@@ -93,16 +93,55 @@ proc ab::report::signoff {folder} {
         lassign $parts cell corner kind
         if {$kind ni {delay slew}} continue
         set place [expr {[lindex $parts end] eq "between" ? "between" : "grid"}]
-        set table [dict get $item table_ps]
-        set reference [lindex [dict get $item ngspice_ps] 0]
-        set picoseconds [expr {abs($table - $reference)}]
-        set percent [expr {$reference != 0 ? 100.0 * $picoseconds / abs($reference) : 0.0}]
+        if {![dict exists $item ngspice_ps]} {
+            error "[dict get $item name]: no ngspice_ps in the arcs item"
+        }
+        lassign [ArcError $kind [dict get $item table_ps] [dict get $item ngspice_ps] [dict get $item name]] \
+            percent picoseconds
         set key [list corners $corner cells $cell $place]
         if {![dict exists $summary {*}$key] || $percent > [lindex [dict get $summary {*}$key] 0]} {
             dict set summary {*}$key [list $percent $picoseconds [dict get $item name]]
         }
     }
     return $summary
+}
+
+# ArcError KIND TABLE VALUES WHAT
+#   The error of one arcs item of signoff: TABLE is the table's value (ps),
+#   VALUES signoff's ngspice values, the least and the greatest over the
+#   side states of the group (one state gives the same value twice). A delay
+#   is that of the slowest state, so it is judged against the greatest. A
+#   slew is that of the state that gave the delay, which the item does not
+#   name, so it is judged by its distance from the range. Returns the error
+#   in percent of the reference and in ps.
+proc ab::report::ArcError {kind table values what} {
+    if {![string is double -strict $table]} {
+        error "$what: table_ps '$table' is not a number"
+    }
+    if {![llength $values]} {
+        error "$what: no ngspice value"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "$what: ngspice value '$value' is not a number"
+        }
+    }
+    set low [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
+    switch -- $kind {
+        delay {
+            set reference $high
+        }
+        slew {
+            set reference [expr {$table < $low ? $low : ($table > $high ? $high : $table)}]
+        }
+        default {
+            error "$what: unknown kind $kind"
+        }
+    }
+    set picoseconds [expr {abs($table - $reference)}]
+    set percent [expr {$reference != 0 ? 100.0 * $picoseconds / abs($reference) : 0.0}]
+    return [list $percent $picoseconds]
 }
 
 proc ab::report::median {values} {

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells nand3_1 */
-/* stamp 0c4162ac74bf634e7c37ec174568df67792873f44c7b61f9bb33503b32b6bfbf */
+/* stamp 71f79e43b533c7eb78adff69aec8f5ac88d716c277745bc1b4e8d7decca8aaab */
 library ("abceff_nand3_1_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

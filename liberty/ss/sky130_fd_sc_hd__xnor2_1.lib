@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells xnor2_1 */
-/* stamp 8c9f2b43d70dfac8af7b71a6982490036fa7067d4fd96a3f9d204326fd7f25eb */
+/* stamp f144e8349e02e70a5c5680ef9cf65f6f22127cfd7c3febf3bc82c206519313d0 */
 library ("abceff_xnor2_1_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

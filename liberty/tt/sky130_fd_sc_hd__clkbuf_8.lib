@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells clkbuf_8 */
-/* stamp cd9800298769888fcc51c46b4fcd95b121663f80443f7613d1bf0205d8627939 */
+/* stamp c4a42dad2d3e649834a12bcc39d3d9b99b043544aeeb09775e7819e6ab70e13b */
 library ("abceff_clkbuf_8_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells nand3_1 */
-/* stamp a86dfb7e3c5651cf38678c9e8fa212a77ad97d1a5854cea9840c5a1d45e8902f */
+/* stamp 95489e1f895bd09268caf21a627514f9fc49b9c7f0ae9020a4af4f4126a1c9e8 */
 library ("abceff_nand3_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

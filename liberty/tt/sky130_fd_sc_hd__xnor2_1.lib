@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells xnor2_1 */
-/* stamp 508cd3807cafed21719d393700aa742df598f00664c14bb6ded48d9488ad30ed */
+/* stamp 5a880d9f9f4ed84dedd34bd6969f3016d5790acc0a02f6f0bc47e5add40b4f27 */
 library ("abceff_xnor2_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,0 +1,132 @@
+# ------------------------------------------------------------------------------
+# library.tcl    abceff lib and abceff sample
+# ------------------------------------------------------------------------------
+# Sourced by bin/abceff, whose option checks it uses.
+
+# ==============================================================================
+# Characterisation
+# ==============================================================================
+
+# One line for each batch of simulations. The round number is padded to the
+# width of the most rounds and the names to the longest accepted name, so
+# the lines of a run stay in columns.
+proc progress {info} {
+    set rounds [dict get $info rounds]
+    set cellWidth [tcl::mathfunc::max {*}[lmap name [ab::kit cells] {string length $name}]]
+    set cornerWidth [tcl::mathfunc::max {*}[lmap name [ab::kit corners] {string length $name}]]
+    puts [format "round %*d of at most %d   %-*s %-*s %5d of %5d points   %5d from cache   %7.1f s CPU" \
+        [string length $rounds] [dict get $info round] $rounds \
+        $cellWidth [dict get $info cell] $cornerWidth [dict get $info corner] \
+        [dict get $info done] [dict get $info total] [dict get $info hits] [dict get $info cpu]]
+    flush stdout
+}
+
+# Shared by lib and sample. SPECS is a list of {kit cell} pairs. A cell that
+# misses its arc bound between grid points or the kit median bound is left
+# out, and its old file in OUT is deleted, so that no stale library stands in
+# for it.
+proc characterise {specs out jobs} {
+    ab::bench reset
+    set outcomes [ab::arc build $specs -jobs $jobs -progress progress]
+
+    # kit median of each cell, judged corner by corner
+    set verdicts [ab::kitdiff verdicts $specs $outcomes]
+
+    # write or leave out
+    set bound [format %g $::ab::kitdiff::bound]
+    foreach spec $specs outcome $outcomes {
+        lassign $spec kit cell
+        set corner [dict get $kit corner]
+        set full [ab::kit full $cell]
+        set folder [file join $out $corner]
+        set path [file join $folder $full.lib]
+        set pending "list it in signoff/pending as abceff:liberty:$full/$corner/present"
+
+        foreach miss [dict get $outcome misses] {
+            set timeScale [dict get [ab::kit header $kit] time_scale]
+            set worst [dict get $miss worst]
+            puts [format "miss: %s %s %s %s: %s %.2f%% (%.2f ps) at slew %.4g, load %.4g" \
+                $cell $corner [dict get $miss arc] [dict get $miss edge] [dict get $worst kind] \
+                [dict get $worst percent] [expr {[dict get $worst absolute] * $timeScale * 1e12}] \
+                [dict get $worst slew] [dict get $worst load]]
+        }
+        if {[dict get $outcome cell] eq ""} {
+            file delete $path
+            puts "left out: $cell at $corner, an arc misses its bound between grid points; $pending"
+            continue
+        }
+
+        set verdict [dict get $verdicts $corner $full]
+        set median [format %.1f [dict get $verdict median]]
+        if {![dict get $verdict written]} {
+            file delete $path
+            puts "left out: $cell at $corner, kit median $median% above the $bound% bound; $pending"
+            continue
+        }
+        file mkdir $folder
+        ab::replace $path [ab::arc library $kit $cell $outcome]
+        puts "wrote $path ([dict get $outcome points] points, kit median $median%)"
+    }
+
+    set stats [ab::bench stats]
+    puts [format "runs %d, from cache %d, batches %d, cpu %.1f s, model loading %.1f s" \
+        [dict get $stats runs] [dict get $stats hits] [dict get $stats batches] \
+        [dict get $stats cpu] [dict get $stats load]]
+}
+
+# ==============================================================================
+# lib
+# ==============================================================================
+
+proc command_lib {arguments} {
+    global root
+    set command "abceff lib"
+    set options [parse $command $arguments [dict create \
+        -corner [ab::kit corners] -cells [ab::kit cells] -out [file join $root liberty] -jobs ""]]
+    set jobs [jobs $command [dict get $options -jobs]]
+    set out [outFolder $command [dict get $options -out]]
+    set cells [cellNames $command [dict get $options -cells]]
+    set kits [kits $command [dict get $options -corner]]
+
+    set specs [specs $kits $cells]
+    characterise $specs $out $jobs
+    return 0
+}
+
+# ==============================================================================
+# sample
+# ==============================================================================
+# The sample is rebuilt only where the committed library holds the cell,
+# because signoff's rebuilt check compares each rebuilt file with its
+# committed twin.
+
+proc command_sample {arguments} {
+    global root
+    set command "abceff sample"
+    set options [parse $command $arguments [dict create \
+        -out [file join $root build liberty] -jobs ""]]
+    set jobs [jobs $command [dict get $options -jobs]]
+    set out [outFolder $command [dict get $options -out]]
+    set cells [lmap cell [ab::kit sample] {ab::kit short [ab::kit full $cell]}]
+    set kits [kits $command [ab::kit corners]]
+
+    set specs {}
+    dict for {corner kit} $kits {
+        foreach cell $cells {
+            set full [ab::kit full $cell]
+            set committed [file join $root liberty $corner $full.lib]
+            if {[file exists $committed]} {
+                lappend specs [list $kit $cell]
+                continue
+            }
+            file delete [file join $out $corner $full.lib]
+            puts "skipped: $cell at $corner, the committed library has no [file join liberty $corner $full.lib] to compare with"
+        }
+    }
+    if {![llength $specs]} {
+        puts "nothing to rebuild"
+        return 0
+    }
+    characterise $specs $out $jobs
+    return 0
+}

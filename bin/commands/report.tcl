@@ -1,0 +1,113 @@
+# ------------------------------------------------------------------------------
+# report.tcl    abceff report signoff and abceff report kitdiff
+# ------------------------------------------------------------------------------
+# Sourced by bin/abceff, whose option checks it uses.
+
+# ==============================================================================
+# report
+# ==============================================================================
+
+proc command_report {arguments} {
+    set reports {signoff kitdiff}
+    set arguments [lassign $arguments what]
+    if {$what ni $reports} {
+        set problem [expr {$what eq "" ? "no report named" : "unknown report $what"}]
+        ab::refuse "abceff report: $problem (accepted: [join $reports ", "])"
+    }
+    return [report_$what $arguments]
+}
+
+proc report_signoff {arguments} {
+    global root
+    set command "abceff report signoff"
+    set options [parse $command $arguments [dict create \
+        -from [file join $root build signoff abceff] -markdown 0 -lib [file join $root liberty]]]
+    set markdown [dict get $options -markdown]
+    if {![string is boolean -strict $markdown]} {
+        ab::refuse "$command: -markdown must be 0 or 1, not '$markdown'"
+    }
+
+    # Only PASS is signed off. OPEN means that everything that failed stands
+    # in signoff/pending, a listed miss, and the list is read again here,
+    # because it must hold no accuracy gate.
+    set summary [ab::report signoff [dict get $options -from]]
+    set verdict [dict get $summary verdict]
+    set status [expr {$verdict in {PASS OPEN} ? 0 : 1}]
+    if {$verdict eq "OPEN"} {
+        ab::report pending [file join $root signoff pending]
+        set verdict "OPEN (not signed off: every failure stands in signoff/pending)"
+    }
+    lassign [ab::report agree $summary [dict get $options -lib]] agreed line
+    if {!$agreed} {
+        set status 1
+    }
+    if {$markdown} {
+        puts stderr $line
+        puts [ab::report markdown $summary]
+        if {$status} {
+            puts stderr "signoff verdict: $verdict"
+        }
+        return $status
+    }
+
+    puts $line
+    dict for {corner data} [dict get $summary corners] {
+        set worst {0 0 none}
+        dict for {cell figures} [dict get $data cells] {
+            foreach place {grid between} {
+                if {[dict exists $figures $place] && [lindex [dict get $figures $place] 0] > [lindex $worst 0]} {
+                    set worst [dict get $figures $place]
+                }
+            }
+        }
+        puts [format "%s: kit median %.1f%%, worst arc error %.2f%% (%.2f ps, %s)" \
+            $corner [dict get $data median] {*}$worst]
+    }
+    puts "signoff verdict: $verdict"
+    return $status
+}
+
+# Every kit table entry against the own value, written as Markdown and CSV.
+# The cells are characterised as abceff lib does (from the cache when it is
+# warm), so a cell left out of the library is judged as well.
+proc report_kitdiff {arguments} {
+    global root
+    set command "abceff report kitdiff"
+    set options [parse $command $arguments [dict create \
+        -corner [ab::kit corners] -cells [ab::kit cells] -jobs "" \
+        -out [file join $root doc kit_differences.md] -csv [file join $root build kit_differences.csv]]]
+    set jobs [jobs $command [dict get $options -jobs]]
+    foreach key {-out -csv} {
+        if {[file isdirectory [dict get $options $key]]} {
+            ab::refuse "$command: $key [dict get $options $key] is a folder, not a file"
+        }
+    }
+    set cells [cellNames $command [dict get $options -cells]]
+    set kits [kits $command [dict get $options -corner]]
+
+    set specs [specs $kits $cells]
+    ab::bench reset
+    set outcomes [ab::arc build $specs -jobs $jobs -progress progress]
+    set verdicts [ab::kitdiff verdicts $specs $outcomes]
+    set rows [ab::kitreport rows $specs $outcomes]
+    set summary [ab::kitreport cells $specs $outcomes $verdicts $rows]
+    set findings [ab::kitdiff findings $rows]
+    set header [ab::kit header [lindex $specs 0 0]]
+    lassign [dict get $header capacitive_load_unit] scale unit
+    set units [dict create time [dict get $header time_unit] capacitance [format %g $scale]$unit]
+
+    foreach path [list [dict get $options -out] [dict get $options -csv]] {
+        file mkdir [file dirname $path]
+    }
+    ab::replace [dict get $options -csv] [ab::kitreport csv $rows]
+    ab::replace [dict get $options -out] \
+        [ab::kitreport markdown $summary [ab::kitreport tables $rows] [llength $findings] $units]
+    foreach cell $summary {
+        puts [format "%-9s %-3s median %5.1f%%, worst %6.1f%%, %4d of %4d entries beyond %g%%, %s" \
+            [ab::kit short [dict get $cell cell]] [dict get $cell corner] [dict get $cell median] \
+            [dict get $cell worst error] [dict get $cell beyond] [dict get $cell entries] \
+            $::ab::kitdiff::bound [dict get $cell status]]
+    }
+    puts "wrote [dict get $options -out] ([llength $findings] findings) and [dict get $options -csv] ([llength $rows] entries)"
+    return 0
+}

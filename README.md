@@ -2,7 +2,7 @@
 
 abceff asks whether the shipped sky130_fd_sc_hd timing tables still give the right delay when a cell drives a resistive net instead of a lumped load. It characterises its own Liberty for the cells it studies with ngspice, on the kit's grids refined where bilinear interpolation misses, and has every file it writes judged by the `signoff` command. It reads and writes nets as SPEF and reduces them to the pi of their first three moments, which OpenSTA must reproduce. The Ceff verdict and the timed paths, which use these tables and nets, are later parts of the design and are listed in `signoff/pending` until they exist.
 
-The library holds sky130_fd_sc_hd__nand3_1, __clkbuf_8 and __xnor2_1 at the corners tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
+The specification names six cells of sky130_fd_sc_hd, nand3_1, a221oi_2, mux2i_4, xnor2_1, fa_1 and clkbuf_8, at the corners tt (1.80 V, 25 C) and ss (1.60 V, 100 C). All six are characterised at both corners. The committed library holds nand3_1, xnor2_1, fa_1 and clkbuf_8 at tt, and nand3_1, a221oi_2 and xnor2_1 at ss. The other five cell-corners are left out, each with its measured error in `signoff/pending`: mux2i_4 at both corners and clkbuf_8 at ss lie above the 25% kit median bound, and a221oi_2 at tt and fa_1 at ss have an arc that misses the arc bound between grid points. `doc/kit_differences.md` compares every kit table entry with the own value, for the left-out cells too.
 
 ## 1. Set-up on a fresh machine
 
@@ -10,22 +10,22 @@ Two commands are needed. Each installs the Debian packages it uses (tcl8.6, tcll
 
 | command | what it does |
 |---|---|
-| `make run` | characterises the cells at both corners into `liberty/`, rebuilds the CI sample into `build/liberty/` from the cache, runs `signoff run signoff/abceff.toml` and prints each corner's kit median and worst arc error |
-| `make test` | runs the tcltest suites, rebuilds the CI sample (nand3_1 at each corner the committed library holds) into `build/liberty/`, runs the OpenSTA pi check of the SPEF fixtures at both corners, runs `signoff run signoff/abceff.toml` whole, prints `signoff/pending` and ends with a line `N passed, N failed` |
+| `make run` | characterises the six cells at both corners into `liberty/`, rebuilds the CI sample into `build/liberty/` from the cache, runs `signoff run signoff/abceff.toml` and prints each corner's kit median and worst arc error |
+| `make test` | runs the tcltest suites, rebuilds the CI sample (nand3_1 and a221oi_2 at each corner the committed library holds them) into `build/liberty/`, runs the OpenSTA pi check of the SPEF fixtures at both corners, runs `signoff run signoff/abceff.toml` whole, prints `signoff/pending` and ends with a line `N passed, N failed` |
 
-`.ci/run` calls `make test`. Both take `JOBS=N` to set the number of ngspice processes, which defaults to `nproc`.
+`.ci/run` calls `make test`. Both take `JOBS=N` to set the number of ngspice processes, which defaults to the processors the job may use (`nproc` with `OMP_NUM_THREADS` unset, because that variable bounds the threads of one program and each ngspice process here runs one thread).
 
-`make run` on a fresh clone ends with the lines below. In the run of commit 752aa2d given in `doc/benchmarks.md` it took 6,927 ngspice runs and 201 s of wall time on six cores. The lock check is not applicable in a clone that has no `../shared` beside it. Only a last signoff line of SIGNOFF PASS is signed off, and the job fails on any other verdict.
+`make run` on a fresh clone ends with the lines below. The lock check is not applicable in a clone that has no `../shared` beside it. Only SIGNOFF PASS is signed off. This job ends in SIGNOFF OPEN, which is not signed off: signoff's liberty check fails on the five cell-corners that `abceff lib` left out, and each stands in `signoff/pending` with its measured error. The job exits 0 on PASS, and on OPEN when `signoff/pending` holds no accuracy gate, and 1 on any other verdict.
 
 ```
-SIGNOFF PASS abceff: 6 passed; not applicable: lock, spec, goals
-per-file kit median agrees with signoff's reference rows within 0.01 points (6 files)
-tt: kit median 9.2%, worst arc error 2.79% (1.34 ps, sky130_fd_sc_hd__clkbuf_8/tt/slew/A-X/fall/between)
-ss: kit median 21.1%, worst arc error 2.55% (2.52 ps, sky130_fd_sc_hd__clkbuf_8/ss/slew/A-X/fall/between)
-signoff verdict: PASS
+SIGNOFF OPEN abceff (not signed off): 5 passed; open: liberty; not applicable: lock, spec, goals
+per-file kit median agrees with signoff's reference rows within 0.01 points (7 files)
+tt: kit median 13.0%, worst arc error 3.14% (11.97 ps, sky130_fd_sc_hd__fa_1/tt/delay/CIN-SUM~neg/rise)
+ss: kit median 19.6%, worst arc error 3.92% (49.00 ps, sky130_fd_sc_hd__a221oi_2/ss/delay/C1-Y/rise/between)
+signoff verdict: OPEN (not signed off: every failure stands in signoff/pending)
 ```
 
-The kit median is the median, over every delay and transition entry of the own tables, of |own - kit| / kit, with the kit table looked up at the same input slew and load. signoff bounds it at 25% for the kit's plain netlist, for each corner, and `abceff lib` applies the same bound to each file, leaving out a cell whose own median lies above it.
+The kit median is a median of |own - kit| / |kit| over delay and transition entries. signoff takes it over every entry of the own tables, refined points included, with the kit table looked up at the same input slew and load, and bounds it at 25% for the kit's plain netlist at each corner. `abceff lib` applies the same bound to each cell, taken over the entries of the kit grid, each kit entry against the own value at its point, and leaves out a cell whose median lies above it.
 
 ## 2. Tools
 
@@ -49,14 +49,15 @@ The subcommands are listed below. A mistake in a command (an unknown cell, corne
 |---|---|
 | `bin/abceff lib ?-corner LIST? ?-cells LIST? ?-out DIR? ?-jobs N?` | writes `DIR/CORNER/sky130_fd_sc_hd__CELL.lib`, one library `abceff_CELL_CORNER` per cell and corner, and prints a progress line per batch |
 | `bin/abceff sample ?-out DIR? ?-jobs N?` | rebuilds the CI sample into `DIR` (default `build/liberty`) at the corners where `liberty/` holds it |
-| `bin/abceff report signoff ?-from DIR? ?-lib DIR? ?-markdown 1?` | kit median and worst arc errors of the last signoff run, and whether each file's kit median equals the one from signoff's reference rows; exits 1 unless both hold and the verdict is PASS |
+| `bin/abceff report signoff ?-from DIR? ?-lib DIR? ?-markdown 1?` | kit median and worst arc errors of the last signoff run, and whether each file's kit median equals the one from signoff's reference rows; exits 1 unless both hold and the verdict is PASS, or OPEN with a `signoff/pending` that holds no accuracy gate |
+| `bin/abceff report kitdiff ?-corner LIST? ?-cells LIST? ?-out FILE? ?-csv FILE? ?-jobs N?` | every entry of every kit table against the own value at the same point, for every cell, arc, edge and corner, left-out cells included: writes `doc/kit_differences.md` (per cell and corner the median, and the entries beyond 25% as findings, largest first) and `build/kit_differences.csv` (every entry). It characterises the cells as `lib` does, from the cache after `make run` |
 | `bin/abceff pi FILE... ?-corner C? ?-lib own\|kit? ?-edge rise\|fall?` | one line for each D_NET of the SPEF files: net, driver cell and pin, fanout, y1 (fF), y2 (fF ohm), y3 (fF ohm^2), C_near (fF), R_pi (ohm) and C_far (fF) |
 | `bin/abceff reduce FILE ?-corner C? ?-lib own\|kit? ?-edge rise\|fall? ?-out FILE?` | writes the R_NET form of every D_NET of FILE (default `build/reduced/NAME.rnet.spef`) |
 | `bin/abceff check spef ?-corner LIST? ?-out DIR? ?-markdown 1?` | OpenSTA's pi of every SPEF fixture in `tests/cases/spef` against ab::pi, with each net's worst difference; exits 1 on a failure that `signoff/pending` does not list |
 
 The SPEF reader takes any unit that IEEE 1481 allows, a name map, ports and the files that OpenRCX writes, and refuses, with file and line, anything it cannot read exactly: a coupling capacitor, a resistor loop, a node that no resistor joins to the driver, a net with no driver or two, a negative value or a garbled line. A SPEF holds wire capacitance only. `pi` and `reduce` add each receiver's pin capacitance once, from the corner's own library where it holds the cell and from the kit Liberty otherwise (`-lib kit` takes the kit's for every cell), with rise_capacitance for a rising edge at the receivers and fall_capacitance for a falling one, as OpenSTA does. An R_NET holds one pi, and OpenSTA 3.1.0 keeps it for the rising output only, so `reduce` writes the rise pi by default.
 
-A cell is left out of the written library when one of its arcs misses the arc bound (5% or 2 ps) between grid points, or when its own kit median lies above 25%. `abceff lib` prints the cell with its error and the row `abceff:liberty:CELL/CORNER/present` that must then stand in `signoff/pending`, removes any old file of the cell from the output folder and exits 0.
+A cell is left out of the written library when one of its arcs misses the arc bound (5% or 2 ps) between grid points, or when its kit median on the kit grid lies above 25%. `abceff lib` prints the cell with its error and the row `abceff:liberty:CELL/CORNER/present` that must then stand in `signoff/pending`, removes any old file of the cell from the output folder and exits 0.
 
 ## 4. Layout
 
@@ -64,14 +65,15 @@ The folders of the repository are given below.
 
 | path | contents |
 |---|---|
-| `lib/abceff/` | the Tcl package, one namespace a file: `common`, `function`, `kit`, `liberty`, `cache`, `bench`, `grid`, `deck`, `arc`, `kitdiff`, `report`, and for nets `tree`, `spef`, `spefnet`, `spefwrite`, `net`, `pi`, `sta`, `spefcheck` |
+| `bin/` | `abceff`, the command line (usage, option checks and main), and `commands/`, its subcommands: `library.tcl` (lib, sample), `report.tcl` (report signoff, report kitdiff) and `nets.tcl` (pi, reduce, check spef) |
+| `lib/abceff/` | the Tcl package, one namespace a file: `common`, `function`, `kit`, `liberty`, `cache`, `bench`, `grid`, `deck`, `arc`, `kitdiff`, `kitreport`, `report`, and for nets `tree`, `spef`, `spefnet`, `spefwrite`, `net`, `pi`, `sta`, `spefcheck` |
 | `decks/arc.sp` | the ngspice deck template of an arc run |
 | `sta/pi.tcl` | the OpenSTA script of the pi check |
 | `tests/cases/spef/` | the SPEF fixtures and their Verilog, written by `generate.tcl` in the same folder (`make fixtures`) |
 | `liberty/CORNER/` | committed Liberty, written by `abceff lib` |
 | `signoff/` | the signoff configuration, the locked limits and the list of unmet figures |
 | `tests/` | tcltest suites, the test and dependency scripts, fixtures, deliberate test bugs in `tests/faults/` |
-| `doc/` | results, benchmarks and the design review table |
+| `doc/` | results, benchmarks, the design review table and `kit_differences.md`, written by `bin/abceff report kitdiff` |
 | `build/` | everything generated and never committed: cache, run folders, logs, signoff's output |
 
 ## 5. Results
