@@ -15,7 +15,7 @@ Two commands are needed. Each installs the Debian packages it uses (tcl8.6, tcll
 
 `.ci/run` calls `make test`. Both take `JOBS=N` to set the number of ngspice processes, which defaults to the processors the job may use (`nproc` with `OMP_NUM_THREADS` unset, because that variable bounds the threads of one program and each ngspice process here runs one thread).
 
-`make run` on a fresh clone ends with the lines below. The lock check is not applicable in a clone that has no `../shared` beside it. Only SIGNOFF PASS is signed off. This job ends in SIGNOFF OPEN, which is not signed off: signoff's liberty check fails on the five cell-corners that `abceff lib` left out, and each stands in `signoff/pending` with its measured error. The job exits 0 on PASS, and on OPEN when `signoff/pending` holds no accuracy gate, and 1 on any other verdict.
+`make run` on a fresh clone ends with the lines below. In the run of commit 9347679 given in `doc/benchmarks.md` it took 38,108 ngspice runs and 33 min 31 s of wall time on six cores. The lock check is not applicable in a clone that has no `../shared` beside it. Only SIGNOFF PASS is signed off. This job ends in SIGNOFF OPEN, which is not signed off: signoff's liberty check fails on the five cell-corners that `abceff lib` left out, and each stands in `signoff/pending` with its measured error. The job exits 0 on PASS, and on OPEN when `signoff/pending` holds no accuracy gate, and 1 on any other verdict.
 
 ```
 SIGNOFF OPEN abceff (not signed off): 5 passed; open: liberty; not applicable: lock, spec, goals

@@ -2,31 +2,39 @@
 
 ## 1. CI on two cores
 
-The figures below come from one run of `.ci/run` on a clean clone of commit e74cb48, pinned to two cores with `taskset -c 0,1` and with an empty HOME, on 2026-12-22. The cache started empty. Model loading is the time from the start of each ngspice process to the end of its `.lib` and netlist parsing, summed over processes.
+The figures below come from one run of `.ci/run` on a clean clone of commit 9347679, pinned to two cores with `taskset -c 0,1` and with an empty HOME, on 2026-12-23, while the `make run` of section 2 used the other six cores. The cache started empty. Model loading is the time from the start of each ngspice process to the end of its `.lib` and netlist parsing, summed over processes.
 
 | step | runs | batches | CPU (s) | model loading (s) | wall (s) |
 |---|---|---|---|---|---|
-| test suites (`tests/all.tcl`, 456 tests) | not counted | not counted | not counted | not counted | 99 |
-| CI sample, `bin/abceff sample` (nand3_1 at tt and ss) | 3,470 | 29 | 323 | 115 (36%) | 173 |
-| OpenSTA pi check, `bin/abceff check spef` (4 fixtures, 2 forms, 2 corners: 16 OpenSTA runs) | none | | | | 7 |
-| `signoff run signoff/abceff.toml`, with the rise and fall fault and the SPEF resistance fault, and `bin/abceff report signoff` | signoff's own | | | | 19 |
-| whole of `.ci/run` | | | 439 (user) | | 298 |
+| test suites (`tests/all.tcl`, 499 tests) | not counted | not counted | not counted | not counted | 95 |
+| CI sample, `bin/abceff sample` (nand3_1 at tt and ss, a221oi_2 at ss) | 13,040 | 122 | 2,572 | 586 (23%) | 1,335 |
+| OpenSTA pi check, `bin/abceff check spef` (4 fixtures, 2 forms, 2 corners) | none | | | | 12 |
+| `signoff run signoff/abceff.toml`, with its four faults, and `bin/abceff report signoff` | signoff's own, and 3,462 of the fa_1 fault build | 52 | 1,117 (the fault build) | 235 | 645 |
+| whole of `.ci/run` | | | | | 2,088 (34 min 48 s) |
 
-The suites that simulate are `tests/bench.test`, `tests/cache.test` and `tests/hand.test`. The fault copy rebuilds nand3_1 at tt from the copied cache, so it adds no ngspice run of the project's. The SPEF resistance fault runs the OpenSTA pi check once more in its copy. The run of commit 752aa2d, before the SPEF check, took 279 s with the same steps otherwise, while `make run` used the other six cores.
+a221oi_2 is left out at tt, so the sample rebuilds it at ss only (architecture section 7). The fa_1 fault rebuilds fa_1 at tt from its changed netlist, which no cache entry holds, and takes 633 s of the signoff step on two processes; the other fault copies rebuild from the copied cache and add no run. The a221oi_2 sample alone takes 9,570 runs and about 2,200 s of CPU. CI ends within the 60 minutes of architecture section 12 on two cores, and the sample and the fault build together take 3,689 s of CPU against the plan's 2,700 s.
 
 ## 2. The main job
 
-`make run` on a fresh clone of commit 752aa2d, pinned to six cores with `taskset -c 2-7` and run with `JOBS=6` and an empty HOME, characterised the three cells at both corners from an empty cache, rebuilt the sample from the cache and ended in SIGNOFF PASS in 201 s of wall time. The table below gives the runs and CPU of each cell and corner, summed from the manifest of that run.
+`make run` on a fresh clone of commit 9347679, pinned to six cores with `taskset -c 2-7` and run with `JOBS=6` and an empty HOME, characterised the six cells at both corners from an empty cache, rebuilt the sample from the cache and ended in SIGNOFF OPEN (section 1 of `doc/results.md`) in 33 min 31 s of wall time: 29 min for `abceff lib`, 11 s for the sample and 4 min 21 s for signoff, whose fa_1 fault build ran on the same six cores. The committed Liberty files were written again byte for byte. The table below gives the runs and CPU of each cell and corner, summed from the manifest of that run.
 
 | cell | corner | runs | batches | CPU (s) |
 |---|---|---|---|---|
-| nand3_1 | tt | 1,482 | 13 | 148 |
-| nand3_1 | ss | 1,988 | 16 | 202 |
-| clkbuf_8 | tt | 238 | 3 | 53 |
-| clkbuf_8 | ss | 356 | 5 | 92 |
-| xnor2_1 | tt | 1,194 | 11 | 150 |
-| xnor2_1 | ss | 1,669 | 15 | 237 |
-| all | | 6,927 | 63 | 882, of which 267 (30%) model loading |
+| nand3_1 | tt | 1,482 | 13 | 152 |
+| nand3_1 | ss | 1,988 | 16 | 191 |
+| a221oi_2 | tt | 7,730 | 75 | 1,793 |
+| a221oi_2 | ss | 9,570 | 93 | 2,200 |
+| mux2i_4 | tt | 2,302 | 22 | 750 |
+| mux2i_4 | ss | 3,342 | 33 | 1,117 |
+| xnor2_1 | tt | 1,194 | 11 | 153 |
+| xnor2_1 | ss | 1,669 | 15 | 239 |
+| fa_1 | tt | 3,542 | 53 | 1,194 |
+| fa_1 | ss | 4,695 | 69 | 1,824 |
+| clkbuf_8 | tt | 238 | 3 | 52 |
+| clkbuf_8 | ss | 356 | 5 | 88 |
+| all | | 38,108 | 408 | 9,753, of which 1,944 (20%) model loading |
+
+A cell left out of the library was characterised as fully as one that was written. fa_1 takes 0.34 s to 0.39 s of CPU a run and mux2i_4 0.33 s, against 0.23 s for a221oi_2 and 0.10 s for nand3_1.
 
 ## 3. Refinement by axis
 
@@ -46,4 +54,4 @@ The run of c34df2c took 67 batches and 1,149 s of CPU with six processes, agains
 
 ## 4. Against the budget
 
-Architecture section 12 plans about 760 runs for nand3_1 at one corner and 1,400 s of CPU for a sample of nand3_1 and a221oi_2 at two corners. nand3_1 takes 1,482 runs at tt and 1,988 at ss, about twice the plan, because most intervals of the kit grid miss the 2.5% split bound on one axis or both. The final nand3_1 tables at tt hold 10 to 12 input slews and 8 to 12 loads where the kit's hold 7 and 7, and each added slew or load adds a whole row or column of runs. The miss stands in `signoff/pending` as `own:budget:refinement-runs`. The CI sample of nand3_1 alone ends in three minutes on two cores. a221oi_2 joins the sample with the second three cells, and the budget is to be measured again then.
+Architecture section 12 plans about 760 runs for nand3_1 at one corner, 1,800 for a221oi_2 and 3,200 for fa_1, and 1,400 s of CPU for a sample of nand3_1 and a221oi_2 at two corners. nand3_1 takes 1,482 runs at tt and 1,988 at ss, a221oi_2 7,730 and 9,570, and fa_1 3,542 and 4,695. Refinement is the cause: most intervals of the kit grid miss the 2.5% split bound on one axis or both, and every added slew or load adds a whole row or column of runs for every side state kept after screening. After screening, a221oi_2 keeps 33 of its 42 states and edges at each corner, and fa_1 34 of 36 at tt, because their states lie within 5% of each other in delay at some screened point (counted from the cache of the same tree). The full library of six cells at two corners takes 38,108 runs and 9,753 s of CPU, against the plan's 19,000 runs and 4,600 s for nine cells. The miss stands in `signoff/pending` as `own:budget:refinement-runs`. CI still ends in 35 minutes on two cores, because the sample holds a221oi_2 at one corner only.

@@ -2,32 +2,52 @@
 
 ## 1. Arc tables against the kit and against ngspice
 
-The figures below come from `make run` on a fresh clone of commit 752aa2d on 2026-12-22, with an empty cache and six ngspice processes: `bin/abceff lib`, `bin/abceff sample` (served from the cache), `signoff run signoff/abceff.toml`, which ended in SIGNOFF PASS, and `bin/abceff report signoff`. The table was printed by `bin/abceff report signoff -markdown 1` from that run's `build/signoff/abceff/report.json` and `models/reference.CORNER.csv`. The files it wrote equal those committed at 752aa2d byte for byte, and later commits changed only their stamp lines, because the characteriser sources changed without a change of table.
+The figures below come from `make run` on a fresh clone of commit 9347679 on 2026-12-23, with an empty cache and six ngspice processes: `bin/abceff lib`, `bin/abceff sample` (served from the cache), `signoff run signoff/abceff.toml` and `bin/abceff report signoff`. The table was printed by `bin/abceff report signoff -markdown 1` from that run's `build/signoff/abceff/report.json` and `models/reference.CORNER.csv`. signoff ended in SIGNOFF OPEN: its liberty check fails only on the five cell-corners that `abceff lib` left out, each listed in `signoff/pending` (section 2), and every other check passed.
 
-The kit median is the median of |own - kit| / kit over every delay and transition entry of the own tables, with the kit table looked up bilinearly at the same input slew and load. This is the convention of signoff's reference check, which bounds the median at 25% for the plain netlist. The worst errors are signoff's own ngspice runs against the written tables, at its chosen grid point and at its point between grid points, for delay and transition together. The arc bound is 5% or 2 ps, whichever is larger.
+The kit median of this table is signoff's: the median of |own - kit| / |kit| over every delay and transition entry of the own tables, refined points included, with the kit table looked up bilinearly at the same input slew and load. signoff bounds it at 25% for each corner of the plain netlist. The worst errors are signoff's own ngspice runs against the written tables, at its chosen grid point and at its point between grid points, for delay and transition together. signoff gives for each item the least and the greatest value over the side states of the group. A delay is judged against the greatest, the slowest state, and a transition by its distance from that range, because the table takes the transition of the state that gave the delay and the item does not name it. The arc bound is 5% or 2 ps, whichever is larger.
 
 | corner | cell | kit median (%) | entries | worst on grid (%, ps) | worst between points (%, ps) |
 |---|---|---|---|---|---|
-| tt | all cells | 9.2 | | | |
+| tt | all cells | 13.0 | | | |
 | tt | clkbuf_8 | 18.7 | 238 | 0.57, 0.19 | 2.79, 1.34 |
+| tt | fa_1 | 18.4 | 1996 | 3.14, 11.97 | 2.59, 9.73 |
 | tt | nand3_1 | 7.3 | 1364 | 0.59, 0.95 | 1.33, 0.57 |
 | tt | xnor2_1 | 10.7 | 1162 | 0.76, 0.14 | 1.97, 1.90 |
-| ss | all cells | 21.1 | | | |
-| ss | clkbuf_8 | 23.1 | 320 | 0.45, 0.92 | 2.55, 2.52 |
+| ss | all cells | 19.6 | | | |
+| ss | a221oi_2 | 18.4 | 2166 | 0.15, 0.32 | 3.92, 49.00 |
 | ss | nand3_1 | 18.6 | 1818 | 0.66, 4.14 | 2.42, 3.93 |
 | ss | xnor2_1 | 22.2 | 1510 | 0.87, 0.77 | 1.21, 4.81 |
 
-The own tables are faster than the kit's, most at small loads and fast input slews, because the kit netlist used here carries no wiring parasitics. At ss clkbuf_8 lies within 2 points of the 25% bound.
+The own tables are faster than the kit's, most at small loads and fast input slews, because the kit netlist used here carries no wiring parasitics. The cells of this landing have groups of up to nine side states (a221oi_2 C1), and signoff's items show how far apart the states lie: at ss a221oi_2 C1 to Y rising spans 381 ps to 651 ps at one grid point, and the table gives 650.4 ps.
 
-Note that the median is taken over the entries of the own tables, so it depends on where refinement added points. The same cells on the grids of commit c34df2c, which split both intervals of a missed tile, gave 7.6%, 18.6% and 12.6% at tt and 22.1%, 23.7% and 23.0% at ss for nand3_1, clkbuf_8 and xnor2_1.
+## 2. Kit median of each cell, and the cells left out
 
-## 2. Kit median of each file
+Each file is one cell at one corner, so `abceff lib` applies the 25% bound to each cell before it writes the file, with the median taken over the entries of the kit grid (architecture section 7): each kit table entry against the own value at its point, which refinement keeps, so no value is interpolated. Until this landing the rule took every own entry, refined points included, which is signoff's figure; on the kit grid the medians of the earlier cells rise by 0.6 to 3.6 points, and clkbuf_8 at ss moves from 23.1% to 26.5%, above the bound. `bin/abceff report signoff` still computes signoff's figure for every judged file and compares it with the median of that file's rows in signoff's reference table; in the run above the seven files agreed within 0.01 points. `kitdiff-signoff-2` in `tests/kitdiff.test` computes the kit-grid median of one file again from signoff's reference rows at the kit points.
 
-Each file is one cell at one corner, so `abceff lib` applies the 25% bound to each cell's own median, with the convention above, before it writes the file. A cell above the bound is left out and named with its row for `signoff/pending`. No cell of this run was left out. `bin/abceff report signoff` computes the median of every judged file again with the same code and compares it with the median of that file's rows in signoff's reference table. In the run above the six files agreed within 0.01 points, the rounding of the six digits that the reference table carries.
+The table gives both medians of every cell and corner, from `bin/abceff report kitdiff` in the clone of that run after `make run` (its `doc/kit_differences.md` equalled the committed one), with the count of kit entries beyond 25%, the worst entry, the worst miss of the own tables between grid points against own runs, and the state of the cell in the library.
+
+| corner | cell | kit median on the kit grid | median over own entries | entries beyond 25% | worst entry | worst between grid points, own runs | library |
+|---|---|---:|---:|---:|---:|---:|---|
+| tt | nand3_1 | 8.2% | 7.3% | 54 of 588 | 91.4% | 2.48% | written |
+| tt | a221oi_2 | 9.9% | 7.7% | 90 of 980 | 1352.1% | 13.56% | left out: arc misses between grid points |
+| tt | mux2i_4 | 27.1% | 24.9% | 475 of 784 | 61.8% | 2.39% | left out: median above 25% |
+| tt | xnor2_1 | 12.9% | 10.7% | 138 of 784 | 114.6% | 2.61% | written |
+| tt | fa_1 | 18.9% | 18.4% | 533 of 1764 | 43.7% | 3.94% | written |
+| tt | clkbuf_8 | 19.3% | 18.7% | 32 of 196 | 37.7% | 2.45% | written |
+| ss | nand3_1 | 22.2% | 18.6% | 204 of 588 | 92.5% | 2.77% | written |
+| ss | a221oi_2 | 20.4% | 18.4% | 354 of 980 | 125.6% | 9.41% | written |
+| ss | mux2i_4 | 33.5% | 31.6% | 639 of 784 | 79.8% | 2.48% | left out: median above 25% |
+| ss | xnor2_1 | 23.9% | 22.2% | 335 of 784 | 97.0% | 3.84% | written |
+| ss | fa_1 | 29.7% | 29.0% | 1145 of 1764 | 56.5% | 9.99% | left out: arc misses between grid points |
+| ss | clkbuf_8 | 26.5% | 23.1% | 109 of 196 | 44.8% | 2.49% | left out: median above 25% |
+
+The largest differences lie at the slowest input slew and the smallest load, for every cell: nand3_1 at ss, A to Y falling at 5 ns and 0.5 fF, gives 47 ps where the kit gives 628 ps. There the delay is set by the moment at which the input ramp crosses the switching threshold of the gate, so it depends on the shape of the input waveform assumed in characterisation, a straight ramp here (architecture section 6). The waveform with which the kit was characterised is not known here. Near zero a kit delay can be negative: a221oi_2 C1 to Y falling at tt and slew 1.5 ns gives -13.3 ps and -2.0 ps at the two smallest loads, against -44.0 ps and -29.0 ps here, so the error of 1352% stands for a difference of 27 ps. The error takes the magnitude of the kit value for this reason, and a kit value of zero fails the comparison.
+
+A cell with an arc that misses the arc bound between grid points is left out too. a221oi_2 at tt misses on Y from A2 falling: at slew 0.0198 ns and load 0.00076 pF its transition table misses an own run by 13.56% (3.47 ps). Two side states, B1 and B2 both 0 and B1 1 with B2 0, lie within 0.2% of each other in delay, while their transitions are 25 ps and 32 ps. The table takes the transition of the slower state (architecture section 6), which changes from one grid point to the next, so no refinement of the grid can make it interpolable. fa_1 at ss misses in the same way on SUM from A (negative sense, rising, 9.99%, 3.95 ps at slew 0.206 ns, load 0.00062 pF) and on COUT from CIN rising (5.34%, 13.23 ps at slew 4.597 ns, load 0.0109 pF, in the last slew interval). The rule that a transition follows the state that gave the delay is therefore a weakness of the method for cells whose side states tie in delay, and it is named in the closing note of this landing.
 
 ## 3. Refinement
 
-Every table starts on the kit grid of its arc. The grid points and the centre of every tile are run. Where a tile's centre misses bilinear interpolation by more than 2.5% or 1 ps, the midpoint of its slew interval on its lower load line and the midpoint of its load interval on its lower slew line are run as well. The slew interval is split when the slew midpoint misses, the load interval when the load midpoint misses, and the axis of the larger miss when neither misses alone. After at most two rounds the centre of every tile of the final grid has been run, and an arc whose final table misses one of them by more than the arc bound is left out of the library. No arc of this run was left out.
+Every table starts on the kit grid of its arc. The grid points and the centre of every tile are run. Where a tile's centre misses bilinear interpolation by more than 2.5% or 1 ps, the midpoint of its slew interval on its lower load line and the midpoint of its load interval on its lower slew line are run as well. The slew interval is split when the slew midpoint misses, the load interval when the load midpoint misses, and the axis of the larger miss when neither misses alone. After at most two rounds the centre of every tile of the final grid has been run, and an arc whose final table misses one of them by more than the arc bound is left out of the library, with its cell (section 2).
 
 ## 4. Pin capacitance and max_capacitance
 
@@ -44,17 +64,26 @@ The table below gives the input capacitances and max_capacitance of every pin of
 | tt | xnor2_1 | A | 3.814 / 3.810 | 4.508 | | |
 | tt | xnor2_1 | B | 3.455 / 3.449 | 4.562 | | |
 | tt | xnor2_1 | Y | | | 0.06945 | 0.06959 |
+| tt | fa_1 | A | 3.916 / 3.890 | 6.729 | | |
+| tt | fa_1 | B | 3.833 / 3.682 | 6.026 | | |
+| tt | fa_1 | CIN | 2.831 / 2.760 | 4.523 | | |
+| tt | fa_1 | COUT | | | 0.1421 | 0.1566 |
+| tt | fa_1 | SUM | | | 0.1419 | 0.1557 |
 | ss | nand3_1 | A | 2.005 / 2.005 | 2.317 | | |
 | ss | nand3_1 | B | 1.974 / 1.936 | 2.401 | | |
 | ss | nand3_1 | C | 1.970 / 1.928 | 2.363 | | |
 | ss | nand3_1 | Y | | | 0.08439 | 0.06318 |
-| ss | clkbuf_8 | A | 3.324 / 3.300 | 3.935 | | |
-| ss | clkbuf_8 | X | | | 0.8300 | 0.5859 |
 | ss | xnor2_1 | A | 3.720 / 3.712 | 4.435 | | |
 | ss | xnor2_1 | B | 3.399 / 3.373 | 4.449 | | |
 | ss | xnor2_1 | Y | | | 0.04842 | 0.04029 |
+| ss | a221oi_2 | A1 | 3.917 / 3.972 | 4.336 | | |
+| ss | a221oi_2 | A2 | 3.861 / 3.846 | 4.793 | | |
+| ss | a221oi_2 | B1 | 3.933 / 3.976 | 4.307 | | |
+| ss | a221oi_2 | B2 | 3.872 / 3.849 | 4.785 | | |
+| ss | a221oi_2 | C1 | 4.010 / 4.008 | 4.320 | | |
+| ss | a221oi_2 | Y | | | 0.05993 | 0.05860 |
 
-At ss the own max_capacitance lies 20% to 42% above the kit's, because the own tables are faster there. The tests `hand-maxcap-1` and `hand-maxcap-2` in `tests/hand.test` interpolate the committed transition rows of nand3_1 Y by hand at the written value.
+At ss the own max_capacitance of nand3_1 and xnor2_1 lies 34% and 20% above the kit's, because the own tables are faster there, and that of a221oi_2 2% above it. The input capacitances of fa_1 lie 36% to 42% below the kit's, more than those of any other cell, which fits a cell whose inputs each drive several gates over internal wiring that the plain netlist leaves out. The rows of the cells that `abceff lib` left out (section 2) are not given, because no file holds them. The tests `hand-maxcap-1` and `hand-maxcap-2` in `tests/hand.test` interpolate the committed transition rows of nand3_1 Y by hand at the written value.
 
 A second deck written in `tests/hand.test` (`hand-pincap-1` and `-2`) measures pin A of nand3_1 with a 0 V ammeter in series and a trapezoid integral over windows in which input and output settle. It gives 2.0564 fF rise and fall at tt and 2.0051 fF at ss, within 0.025% of the committed figures.
 
@@ -62,7 +91,7 @@ On pins B and C of nand3_1 rise and fall differ by 1.6% to 2.2%. The same kind o
 
 ## 5. Pi of the SPEF fixtures, ab::pi against OpenSTA
 
-The figures below come from `bin/abceff check spef -markdown 1` on commit e74cb48 on 2026-12-22, at both corners. Each fixture of `tests/cases/spef` (a two-section ladder, a pure capacitance, a fanout-3 star of met1 and met2 and a fanout-8 comb of li1) was written afresh from its tree, once as a D_NET and once as the R_NET of ab::pi's rise pi. OpenSTA 3.1.0 read the kit Liberty first and the corner's own Liberty last, linked the fixture's netlist, read the file with `read_spef` (without `-pin_cap_included`) and printed the pi of the driver's first input arc with `report_dcalc`. ab::pi was computed from the tree in memory, with the receivers' pin capacitance from the own library for nand3_1, xnor2_1 and clkbuf_8 and from the kit Liberty for inv_1, buf_1 and nand2_1, for the edge at the receivers. The bounds are 0.1% for C2 + C1 against y1 and 1% for C2, Rpi and C1 each.
+The figures below come from `bin/abceff check spef -markdown 1` in the clone of commit 9347679 of section 1 on 2026-12-23, at both corners. Each fixture of `tests/cases/spef` (a two-section ladder, a pure capacitance, a fanout-3 star of met1 and met2 and a fanout-8 comb of li1) was written afresh from its tree, once as a D_NET and once as the R_NET of ab::pi's rise pi. OpenSTA 3.1.0 read the kit Liberty first and the corner's own Liberty last, linked the fixture's netlist, read the file with `read_spef` (without `-pin_cap_included`) and printed the pi of the driver's first input arc with `report_dcalc`. ab::pi was computed from the tree in memory, with the receivers' pin capacitance from the corner's own library where it holds the cell (nand3_1, xnor2_1 and clkbuf_8 at tt, nand3_1 and xnor2_1 at ss) and from the kit Liberty otherwise (clkbuf_8 at ss, inv_1, buf_1 and nand2_1), for the edge at the receivers. The comb at ss therefore differs from the run of commit e74cb48, when the ss library still held clkbuf_8 (y1 30.93 fF against 30.51 fF falling). The bounds are 0.1% for C2 + C1 against y1 and 1% for C2, Rpi and C1 each.
 
 Every D_NET and every rising R_NET agrees within 1.5e-5%, which is the single precision that OpenSTA keeps. OpenSTA reduces a pure capacitance to C1 with Rpi 0, and ab::pi to C_near, so only the sum and a zero Rpi are judged for the lumped net. OpenSTA keeps the one pi of an R_NET under the rising output only, so on a falling output it times the net with the receivers' pin capacitance alone (2.06 fF against y1 22.06 fF on the ladder at tt). These rows are listed in `signoff/pending` as `own:spefcheck:*/*/rnet/fall`, and the timed paths cannot take a falling stage from an R_NET.
 
@@ -98,7 +127,7 @@ The table gives ab::pi's value and then OpenSTA's for each element of the pi, an
 | star | ss | dnet | fall | 58.7094 | 10.4157 / 10.4157 | 138.40 / 138.40 | 48.2937 / 48.2937 | 1.1e-05 |
 | star | ss | rnet | rise | 58.9848 | 10.4725 / 10.4725 | 138.68 / 138.68 | 48.5124 / 48.5124 | -5.8e-06 |
 | star | ss | rnet | fall | 58.7094 | 10.4157 / none | 138.40 / none | 48.2937 / none | no pi |
-| comb | ss | dnet | fall | 30.5055 | 3.6438 / 3.6438 | 3529.27 / 3529.27 | 26.8617 / 26.8617 | 1.4e-05 |
-| comb | ss | dnet | rise | 31.0685 | 3.6966 / 3.6966 | 3559.12 / 3559.12 | 27.3719 / 27.3719 | 5.2e-06 |
-| comb | ss | rnet | fall | 30.5055 | 3.6438 / none | 3529.27 / none | 26.8617 / none | no pi |
-| comb | ss | rnet | rise | 31.0685 | 3.6966 / 3.6966 | 3559.12 / 3559.12 | 27.3719 / 27.3719 | 5.2e-06 |
+| comb | ss | dnet | fall | 30.9257 | 3.6357 / 3.6357 | 3521.29 / 3521.29 | 27.2900 / 27.2900 | 8.0e-06 |
+| comb | ss | dnet | rise | 31.8953 | 3.6802 / 3.6802 | 3542.92 / 3542.92 | 28.2152 / 28.2152 | -4.7e-06 |
+| comb | ss | rnet | fall | 30.9257 | 3.6357 / none | 3521.29 / none | 27.2900 / none | no pi |
+| comb | ss | rnet | rise | 31.8953 | 3.6802 / 3.6802 | 3542.92 / 3542.92 | 28.2152 / 28.2152 | -4.7e-06 |
