@@ -3,7 +3,8 @@
 # ------------------------------------------------------------------------------
 
 ABCEFF := bin/abceff
-JOBS   ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+JOBS   ?=
+POOL   := $(if $(JOBS),-jobs $(JOBS))
 
 .PHONY: deps run test sample check fixtures signoff clean
 
@@ -15,8 +16,8 @@ deps:
 # The report is printed after a failed signoff run too, and the job fails
 # unless both signoff and the report pass.
 run: deps
-	$(ABCEFF) lib -jobs $(JOBS)
-	$(ABCEFF) sample -jobs $(JOBS)
+	$(ABCEFF) lib $(POOL)
+	$(ABCEFF) sample $(POOL)
 	signoff run signoff/abceff.toml; status=$$?; \
 	$(ABCEFF) report signoff && exit $$status
 
@@ -26,7 +27,7 @@ test: deps
 
 # the CI sample alone, rebuilt into build/liberty
 sample:
-	$(ABCEFF) sample -jobs $(JOBS)
+	$(ABCEFF) sample $(POOL)
 
 # OpenSTA's pi of every SPEF fixture against ab::pi, both corners
 check:

@@ -3,7 +3,6 @@
 # check.sh    test suites, CI sample, SPEF check and signoff run
 # ------------------------------------------------------------------------------
 
-jobs=${1:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)}
 status=0
 counts="0 passed, 1 failed"
 step() {
@@ -22,7 +21,7 @@ echo "test suites took $(( $(date +%s) - start )) s"
 
 step "CI sample: bin/abceff sample into build/liberty"
 start=$(date +%s)
-bin/abceff sample -jobs "$jobs" || status=1
+bin/abceff sample ${1:+-jobs "$1"} || status=1
 echo "CI sample took $(( $(date +%s) - start )) s"
 
 step "OpenSTA pi of the SPEF fixtures: bin/abceff check spef"

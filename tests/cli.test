@@ -490,6 +490,20 @@ test cli-reduce-4 {a net driven by a port is left out and named} -body {
     list [Refused {} reduce $ported] [file exists [file join $copy build]]
 } -result [list [list 1 1 1 1 1 "abceff reduce: [file join $scratch ported.spef] holds no D_NET driven by a cell to reduce"] 0]
 
+test cli-reduce-5 {a driver without a cell type is refused in one line, nothing written} -body {
+    set bare [file join $scratch bare.spef]
+    Spit $bare [string map {"*I u0:Y O *D sky130_fd_sc_hd__nand3_1" "*I u0:Y O"} [Slurp $ladder]]
+    set out [file join $scratch bare.rnet.spef]
+    list [Refused {} reduce $bare -out $out] [file exists $out]
+} -result [list {1 1 1 1 1 {abceff reduce: net ladder: driver u0:Y has no cell, so its R_NET can name no *CELL}} 0]
+
+test cli-pi-6 {a SPEF without a D_NET is refused} -body {
+    set empty [file join $scratch empty.spef]
+    set text [Slurp $ladder]
+    Spit $empty [string range $text 0 [expr {[string first "*D_NET" $text] - 1}]]
+    Refused {} pi $empty
+} -result [list 1 1 1 1 1 "abceff pi: no D_NET in [file join $scratch empty.spef]"]
+
 test cli-check-1 {an unknown check, corner or -markdown value is refused} -body {
     list [lindex [Refused {} check frob] end] [lindex [Refused {} check] end] \
         [lindex [Refused {} check spef -corner ff] end] \

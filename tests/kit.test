@@ -396,16 +396,16 @@ test kit-cell-14 {an unknown subcircuit fails} -body {
 # ==============================================================================
 
 test kit-unit-1 {unit prefixes are case sensitive, the base is not} -body {
-    list [ab::kit::UnitScale 1ns s test] [ab::kit::UnitScale 1pF f test] \
-        [ab::kit::UnitScale 1ms s test] [ab::kit::UnitScale 1ff f test]
+    list [ab::liberty unit 1ns s test] [ab::liberty unit 1pF f test] \
+        [ab::liberty unit 1ms s test] [ab::liberty unit 1ff f test]
 } -match near -result {1e-9 1e-12 1e-3 1e-15}
 
 test kit-unit-2 {a capital M is no Liberty prefix} -body {
-    ab::kit::UnitScale 1Ms s test
+    ab::liberty unit 1Ms s test
 } -returnCodes error -match glob -result {*not understood*}
 
 test kit-unit-3 {a unit of another quantity fails} -body {
-    ab::kit::UnitScale 1pf s test
+    ab::liberty unit 1pf s test
 } -returnCodes error -match glob -result {*not understood*}
 
 # ==============================================================================

@@ -198,6 +198,22 @@ test liberty-table-4 {an index that is not a number fails} -body {
     }]
 } -returnCodes error -match glob -result {*'0.2q' is not a number}
 
+test liberty-table-6 {a leading zero is decimal, and inf is no number} -body {
+    list [dict get [ab::liberty table [TableGroup {
+        index_1 ("0.1, 010"); index_2 ("1, 2");
+        values ("1, 2", "3, 08");
+    }]] index_1] [catch {ab::liberty table [TableGroup {
+        index_1 ("0.1, 0.2"); index_2 ("1, 2");
+        values ("1, 2", "3, inf");
+    }]} message] $message
+} -result {{0.1 10.0} 1 {t (x): 'inf' is not a number}}
+
+test liberty-unit-1 {kohm, pf and ns in SI, and a unit of the wrong base fails} -body {
+    list [ab::liberty unit 1kohm ohm test] [ab::liberty farads {1.0 pf} test] \
+        [ab::liberty unit 1ns s test] [catch {ab::liberty unit 1kohm s test}] \
+        [catch {ab::liberty farads {08 pf} test} value] $value
+} -match near -result {1000.0 1e-12 1e-9 1 0 8e-12}
+
 test liberty-table-5 {a table without values fails} -body {
     ab::liberty table [TableGroup {index_1 ("0.1, 0.2"); index_2 ("1, 2");}]
 } -returnCodes error -match glob -result {attribute values missing*}

@@ -42,4 +42,9 @@ test report-arc-7 {a garbled value fails} -body {
     ab::report::ArcError slew 100.0 {99.0 x} item
 } -returnCodes error -result {item: ngspice value 'x' is not a number}
 
+test report-arc-8 {a reference of zero fails, whatever the table gives} -body {
+    list [catch {ab::report::ArcError delay 0.0 {0.0 0.0} item} message] $message \
+        [catch {ab::report::ArcError slew 0.0 {0.0 5.0} item}]
+} -result {1 {item: the reference of the delay is zero, so it has no relative error} 1}
+
 cleanupTests

@@ -507,6 +507,10 @@ test spef-refuse-34 {a comment that is not closed} -body {
     Refused [Ladder *RES "/* resistors\n*RES"]
 } -match glob -result {*demo.spef:23: comment /\* is not closed}
 
+test spef-refuse-36 {a file whose capacitance holds the pins} -body {
+    Refused [string map {{"PIN_CAP NONE"} {"PIN_CAP INCLUDED"}} [Spef $ladder]]
+} -match glob -result {*demo.spef:7: \*DESIGN_FLOW "PIN_CAP INCLUDED" is not read, only PIN_CAP NONE*}
+
 test spef-refuse-35 {a missing file} -body {
     list [catch {ab::spef read [file join $scratch none.spef]} message options] $message \
         [dict get $options -errorcode]

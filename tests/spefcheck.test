@@ -141,6 +141,14 @@ test spefcheck-dcalc-4 {an unknown line after an arc fails} -body {
     ab::sta dcalc "A ^ -> Y v\nsomething else\n"
 } -returnCodes error -result {report_dcalc: after 'A ^ -> Y v' came 'something else'}
 
+test spefcheck-dcalc-5 {both output edges are needed, in either order} -body {
+    set arcs [ab::sta dcalc $dcalcText]
+    list [llength [ab::spefcheck::Covered $arcs net]] \
+        [llength [ab::spefcheck::Covered [lreverse $arcs] net]] \
+        [catch {ab::spefcheck::Covered [lrange $arcs 0 0] net} message] $message \
+        [catch {ab::spefcheck::Covered [lrange $arcs 1 1] net}] [catch {ab::spefcheck::Covered {} net}]
+} -result {2 2 1 {net: report_dcalc printed no arc with a rise output} 1 1}
+
 test spefcheck-units-1 {OpenSTA reports pF and kohm for the kit Liberty} -body {
     ab::sta units $kit
 } -match near -result {fF 1000.0 ohm 1000.0}

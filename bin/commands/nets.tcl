@@ -51,11 +51,17 @@ proc command_pi {arguments} {
             set reduction [ab::pi reduce $net \
                 [ab::pi loads $kit $net [dict get $options -edge] -lib [dict get $options -lib]]]
             set driver [dict get $net driver]
-            set cell [ab::kit short [dict get $net pins $driver cell]]
-            lappend rows [list [dict get $net name] [expr {$cell eq "" ? "port" : $cell}] $driver \
+            set record [dict get $net pins $driver]
+            set cell [expr {[dict get $record type] eq "P" ? "port"
+                : ([dict get $record cell] eq "" ? "no *D" : [ab::kit short [dict get $record cell]])}]
+            lappend rows [list [dict get $net name] $cell $driver \
                 [llength [ab::net loads $net]] \
                 {*}[lmap key {y1 y2 y3 cnear rpi cfar} {dict get $reduction $key}]]
         }
+    }
+
+    if {![llength $rows]} {
+        ab::refuse "$command: no D_NET in [join $paths ", "]"
     }
 
     set header [list net "driver cell" pin fanout "y1 (fF)" "y2 (fF ohm)" "y3 (fF ohm^2)" \

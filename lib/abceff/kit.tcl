@@ -179,17 +179,16 @@ proc ab::kit::header {kit} {
         dict set header $key [ab::liberty attr $library $key]
     }
     set capacitance [ab::liberty attr $library capacitive_load_unit]
-    if {[llength $capacitance] != 2 || ![string is double -strict [lindex $capacitance 0]]} {
-        error "$path: capacitive_load_unit '$capacitance' is not a scale and a unit"
-    }
     dict set header capacitive_load_unit $capacitance
+    dict set header capacitance_scale [ab::liberty farads $capacitance $path]
 
     foreach key $::ab::liberty::conventions {
-        set value [ab::liberty attr $library $key]
-        if {![string is double -strict $value]} {
-            error "$path: $key '$value' is not a number"
+        set text [ab::liberty attr $library $key]
+        set value [ab::number $text]
+        if {$value eq ""} {
+            error "$path: $key '$text' is not a number"
         }
-        dict set header $key [expr {double($value)}]
+        dict set header $key $value
     }
 
     set voltages {}
@@ -217,28 +216,8 @@ proc ab::kit::header {kit} {
         error "$path: nom_temperature [dict get $header nom_temperature] differs from corner [dict get $kit corner] temp [dict get $kit temp]"
     }
 
-    dict set header time_scale [UnitScale [dict get $header time_unit] s $path]
-    dict set header capacitance_scale [expr {[lindex $capacitance 0] * [UnitScale 1[lindex $capacitance 1] f $path]}]
+    dict set header time_scale [ab::liberty unit [dict get $header time_unit] s $path]
     return $header
-}
-
-# seconds in one time unit ("1ns"), farads in one capacitance unit ("1pf")
-proc ab::kit::UnitScale {unit base path} {
-    set prefixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 "" 1}
-    # the prefix is case sensitive (m is milli, M is no Liberty prefix)
-    if {![regexp {^([0-9.eE+-]+)([A-Za-z]+)$} $unit -> number name]
-            || ![string is double -strict $number]} {
-        error "$path: unit '$unit' is not understood"
-    }
-    if {[string equal -nocase $name $base]} {
-        set prefix ""
-    } elseif {[string equal -nocase [string range $name 1 end] $base]
-              && [dict exists $prefixes [string index $name 0]]} {
-        set prefix [string index $name 0]
-    } else {
-        error "$path: unit '$unit' is not understood"
-    }
-    return [expr {$number * [dict get $prefixes $prefix]}]
 }
 
 # ==============================================================================
@@ -250,7 +229,7 @@ proc ab::kit::CellText {kit cellName} {
     set text [Text $path]
     set start [string first "cell (\"$cellName\")" $text]
     if {$start < 0} {
-        error "$path: no cell $cellName"
+        ab::refuse "the kit Liberty [file tail $path] holds no cell $cellName"
     }
     set open [string first "\{" $text $start]
     set depth 0
@@ -281,11 +260,7 @@ proc ab::kit::CellGroup {kit fullName} {
 
 # the parsed cell group of any kit cell, for its pin attributes
 proc ab::kit::group {kit cellName} {
-    set fullName [Name $cellName]
-    if {[string first "cell (\"$fullName\")" [Text [dict get $kit lib]]] < 0} {
-        ab::refuse "the kit Liberty [file tail [dict get $kit lib]] holds no cell $fullName"
-    }
-    return [CellGroup $kit $fullName]
+    return [CellGroup $kit [Name $cellName]]
 }
 
 proc ab::kit::cell {kit cellName} {

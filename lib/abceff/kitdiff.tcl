@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 namespace eval ab::kitdiff {
-    namespace export entries errors judge verdicts read parse cell grid findings medians
+    namespace export entries errors judge verdicts read parse cell grid finding findings medians
     namespace ensemble create
 
     # kit median bound of the plain netlist (%), and the error beyond which
@@ -271,14 +271,19 @@ proc ab::kitdiff::Position {axis value} {
 # the rows whose error lies beyond the bound, largest error first; rows of
 # equal error keep their order
 proc ab::kitdiff::findings {rows} {
-    variable bound
     set beyond {}
     foreach row $rows {
-        if {[dict get $row error] > $bound} {
+        if {[finding $row]} {
             lappend beyond $row
         }
     }
     return [lsort -decreasing -command ::ab::kitdiff::ByError $beyond]
+}
+
+# whether a row's error lies beyond the bound
+proc ab::kitdiff::finding {row} {
+    variable bound
+    return [expr {[dict get $row error] > $bound}]
 }
 
 proc ab::kitdiff::ByError {a b} {
@@ -291,7 +296,6 @@ proc ab::kitdiff::ByError {a b} {
 #   Returns a dict cell -> entries, median, worst (the row of the largest
 #   error; the first wins a tie) and beyond (the count past the bound).
 proc ab::kitdiff::medians {rows} {
-    variable bound
     set byCell [dict create]
     foreach row $rows {
         dict lappend byCell [dict get $row cell] $row
@@ -305,7 +309,7 @@ proc ab::kitdiff::medians {rows} {
             if {[dict get $row error] > [dict get $worst error]} {
                 set worst $row
             }
-            if {[dict get $row error] > $bound} {
+            if {[finding $row]} {
                 incr beyond
             }
         }

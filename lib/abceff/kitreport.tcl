@@ -103,10 +103,11 @@ proc ab::kitreport::tables {rows} {
     }
     set result {}
     dict for {key group} $groups {
-        set beyond [llength [ab::kitdiff findings $group]]
-        if {!$beyond} continue
-        set worst [lindex [ab::kitdiff findings $group] 0]
-        set entry [dict create entries [llength $group] beyond $beyond worst $worst error [dict get $worst error]]
+        set findings [ab::kitdiff findings $group]
+        if {![llength $findings]} continue
+        set worst [lindex $findings 0]
+        set entry [dict create entries [llength $group] beyond [llength $findings] \
+            worst $worst error [dict get $worst error]]
         foreach name {cell corner arc sense table} value $key {
             dict set entry $name $value
         }
@@ -124,7 +125,7 @@ proc ab::kitreport::csv {rows} {
     variable columns
     set lines [list [join $columns ,]]
     foreach row [lsort -decreasing -command ::ab::kitdiff::ByError $rows] {
-        set finding [expr {[dict get $row error] > $::ab::kitdiff::bound ? "yes" : "no"}]
+        set finding [expr {[ab::kitdiff finding $row] ? "yes" : "no"}]
         lappend lines [join [list [dict get $row cell] [dict get $row corner] [dict get $row arc] \
             [dict get $row sense] [dict get $row table] [join [dict get $row index] " "] \
             [dict get $row slew] [dict get $row load] \

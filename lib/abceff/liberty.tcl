@@ -4,7 +4,7 @@
 
 namespace eval ab {}
 namespace eval ab::liberty {
-    namespace export parse groups group attr attrs table lookup write format_table
+    namespace export parse groups group attr attrs table unit farads lookup write format_table
     namespace ensemble create
 
     # header attributes that an own library repeats from the kit
@@ -217,13 +217,47 @@ proc ab::liberty::Numbers {arguments what} {
     foreach argument $arguments {
         foreach item [split $argument ", "] {
             if {$item eq ""} continue
-            if {![string is double -strict $item]} {
+            set value [ab::number $item]
+            if {$value eq ""} {
                 error "$what: '$item' is not a number"
             }
-            lappend numbers [expr {double($item)}]
+            lappend numbers $value
         }
     }
     return $numbers
+}
+
+# ==============================================================================
+# Units
+# ==============================================================================
+
+# unit UNIT BASE ORIGIN
+#   The SI value of a unit attribute: seconds in "1ns" with base s, ohm in
+#   "1kohm" with base ohm. The prefix is case sensitive (m is milli, M is no
+#   Liberty prefix), the base is not.
+proc ab::liberty::unit {unit base origin} {
+    set prefixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 "" 1 k 1e3}
+    if {![regexp {^([0-9.eE+-]+)([A-Za-z]+)$} $unit -> text name]
+            || [set number [ab::number $text]] eq ""} {
+        error "$origin: unit '$unit' is not understood"
+    }
+    if {[string equal -nocase $name $base]} {
+        set prefix ""
+    } elseif {[string equal -nocase [string range $name 1 end] $base]
+              && [dict exists $prefixes [string index $name 0]]} {
+        set prefix [string index $name 0]
+    } else {
+        error "$origin: unit '$unit' is not understood"
+    }
+    return [expr {$number * [dict get $prefixes $prefix]}]
+}
+
+# farads in one capacitive_load_unit, the complex attribute {1.0 pf}
+proc ab::liberty::farads {value origin} {
+    if {[llength $value] != 2 || [set number [ab::number [lindex $value 0]]] eq ""} {
+        error "$origin: capacitive_load_unit '$value' is not a scale and a unit"
+    }
+    return [expr {$number * [unit 1[lindex $value 1] f $origin]}]
 }
 
 # ==============================================================================

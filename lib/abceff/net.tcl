@@ -48,7 +48,7 @@ proc ab::net::wire {kit layer} {
         cpersq    {\n\s*CAPACITANCE\s+CPERSQDIST\s+([0-9.eE+-]+)\s*;}
         edge      {\n\s*EDGECAPACITANCE\s+([0-9.eE+-]+)\s*;}
     } {
-        if {![regexp $pattern $body -> value] || ![string is double -strict $value] || $value <= 0} {
+        if {![regexp $pattern $body -> text] || [set value [ab::number $text]] eq "" || $value <= 0} {
             error "$path: LAYER $layer has no positive [string toupper $key]"
         }
         dict set values $key $value

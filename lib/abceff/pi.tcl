@@ -162,10 +162,14 @@ proc ab::pi::Moments {order parent cap} {
 # the R_NET form of a reduction, for ab::spef write
 proc ab::pi::reduced {net reduction} {
     set driver [dict get $net driver]
+    set cell [dict get $net pins $driver cell]
+    if {$cell eq ""} {
+        ab::refuse "net [dict get $net name]: driver $driver has no cell, so its R_NET can name no *CELL"
+    }
     return [dict create \
         name   [dict get $net name] \
         driver $driver \
-        cell   [dict get $net pins $driver cell] \
+        cell   $cell \
         cnear  [dict get $reduction cnear] \
         rpi    [dict get $reduction rpi] \
         cfar   [dict get $reduction cfar] \
@@ -219,12 +223,13 @@ proc ab::pi::Capacitance {group port attribute what} {
         ab::refuse "$what: no such pin in the Liberty cell"
     }
     foreach name [list $attribute capacitance] {
-        set value [ab::liberty attr [lindex $pinGroups 0] $name ""]
-        if {$value ne ""} {
-            if {![string is double -strict $value] || $value < 0} {
-                error "$what: $name '$value' is not a capacitance"
+        set text [ab::liberty attr [lindex $pinGroups 0] $name ""]
+        if {$text ne ""} {
+            set value [ab::number $text]
+            if {$value eq "" || $value < 0} {
+                error "$what: $name '$text' is not a capacitance"
             }
-            return [expr {double($value)}]
+            return $value
         }
     }
     error "$what: no capacitance in the Liberty cell"
@@ -238,7 +243,8 @@ proc ab::pi::Group {kit cell source root} {
     if {$source eq "own" && [file isfile $path]} {
         if {![dict exists $groups $path]} {
             set library [ab::liberty group [ab::liberty parse [ab::slurp $path] $path] library]
-            dict set groups $path [list $library [Scale [ab::liberty attr $library capacitive_load_unit] $path]]
+            set farads [ab::liberty farads [ab::liberty attr $library capacitive_load_unit] $path]
+            dict set groups $path [list $library [expr {$farads * 1e15}]]
         }
         lassign [dict get $groups $path] library scale
         set cells [ab::liberty groups $library cell $cell]
@@ -249,19 +255,8 @@ proc ab::pi::Group {kit cell source root} {
 
     set key [list [dict get $kit lib] $cell]
     if {![dict exists $groups $key]} {
-        set header [ab::kit header $kit]
-        dict set groups $key [list [ab::kit group $kit $cell] \
-            [Scale [dict get $header capacitive_load_unit] [dict get $kit lib]]]
+        set farads [dict get [ab::kit header $kit] capacitance_scale]
+        dict set groups $key [list [ab::kit group $kit $cell] [expr {$farads * 1e15}]]
     }
     return [dict get $groups $key]
-}
-
-proc ab::pi::Scale {unit path} {
-    set factors {ff 1.0 pf 1000.0}
-    lassign $unit number name
-    set name [string tolower $name]
-    if {![string is double -strict $number] || ![dict exists $factors $name]} {
-        error "$path: capacitive_load_unit '$unit' is not understood"
-    }
-    return [expr {$number * [dict get $factors $name]}]
 }

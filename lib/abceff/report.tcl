@@ -74,8 +74,10 @@ proc ab::report::signoff {folder} {
             if {[llength $fields] != 7} {
                 error "$csv:$number: unparsed line '$line'"
             }
-            lassign $fields cell arc type table index own kit
-            if {![string is double -strict $own] || ![string is double -strict $kit] || $kit == 0} {
+            lassign $fields cell arc type table index ownText kitText
+            set own [ab::number $ownText]
+            set kit [ab::number $kitText]
+            if {$own eq "" || $kit eq "" || $kit == 0} {
                 error "$csv:$number: unparsed values in '$line'"
             }
             dict lappend errors $cell [expr {100.0 * abs($own - $kit) / abs($kit)}]
@@ -113,18 +115,22 @@ proc ab::report::signoff {folder} {
 #   is that of the slowest state, so it is judged against the greatest. A
 #   slew is that of the state that gave the delay, which the item does not
 #   name, so it is judged by its distance from the range. Returns the error
-#   in percent of the reference and in ps.
-proc ab::report::ArcError {kind table values what} {
-    if {![string is double -strict $table]} {
-        error "$what: table_ps '$table' is not a number"
+#   in percent of the reference and in ps. A reference of zero fails.
+proc ab::report::ArcError {kind tableText texts what} {
+    set table [ab::number $tableText]
+    if {$table eq ""} {
+        error "$what: table_ps '$tableText' is not a number"
     }
-    if {![llength $values]} {
+    if {![llength $texts]} {
         error "$what: no ngspice value"
     }
-    foreach value $values {
-        if {![string is double -strict $value]} {
-            error "$what: ngspice value '$value' is not a number"
+    set values {}
+    foreach text $texts {
+        set value [ab::number $text]
+        if {$value eq ""} {
+            error "$what: ngspice value '$text' is not a number"
         }
+        lappend values $value
     }
     set low [tcl::mathfunc::min {*}$values]
     set high [tcl::mathfunc::max {*}$values]
@@ -139,8 +145,11 @@ proc ab::report::ArcError {kind table values what} {
             error "$what: unknown kind $kind"
         }
     }
+    if {$reference == 0.0} {
+        error "$what: the reference of the $kind is zero, so it has no relative error"
+    }
     set picoseconds [expr {abs($table - $reference)}]
-    set percent [expr {$reference != 0 ? 100.0 * $picoseconds / abs($reference) : 0.0}]
+    set percent [expr {100.0 * $picoseconds / abs($reference)}]
     return [list $percent $picoseconds]
 }
 

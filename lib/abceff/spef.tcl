@@ -306,8 +306,13 @@ proc ab::spef::HeaderLine {tokens where fileVar scalesVar} {
             if {[llength $tokens] < 2} {
                 ab::refuse "$where: *DESIGN_FLOW takes at least one quoted string"
             }
+            # The pin capacitance is added from Liberty, so a file that
+            # holds it already would count it twice.
             foreach token [lrange $tokens 1 end] {
-                Quoted $token $where
+                set flow [Quoted $token $where]
+                if {[string match "PIN_CAP *" $flow] && $flow ne "PIN_CAP NONE"} {
+                    ab::refuse "$where: *DESIGN_FLOW \"$flow\" is not read, only PIN_CAP NONE, because the pin capacitance is added from Liberty"
+                }
             }
         }
         *DIVIDER {

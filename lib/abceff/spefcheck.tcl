@@ -133,10 +133,7 @@ proc ab::spefcheck::Net {kit net own here} {
             spef     $spef \
             from     $instance/$input \
             to       $instance/$output]]
-        set arcs [ab::sta dcalc $report]
-        if {![llength $arcs]} {
-            error "net $name $form: report_dcalc printed no arc from $instance/$input"
-        }
+        set arcs [Covered [ab::sta dcalc $report] "net $name $form from $instance/$input"]
         foreach arc $arcs {
             set edge [dict get $arc edge]
             set row [judge [dict get $reductions $edge] [dict get $arc pi] $units]
@@ -150,6 +147,17 @@ proc ab::spefcheck::Net {kit net own here} {
         }
     }
     return $rows
+}
+
+# the arcs of report_dcalc, which must hold a rising and a falling output
+proc ab::spefcheck::Covered {arcs what} {
+    set edges [lmap arc $arcs {dict get $arc edge}]
+    foreach edge [ab::pi edges] {
+        if {$edge ni $edges} {
+            error "$what: report_dcalc printed no arc with a $edge output"
+        }
+    }
+    return $arcs
 }
 
 proc ab::spefcheck::FirstInput {kit cell} {

@@ -74,12 +74,14 @@ proc ab::sta::dcalc {text} {
             if {![regexp "^Pi model C2=$number Rpi=$number C1=$number, Ceff=$number\$" $next -> c2 rpi c1 ceff]} {
                 error "report_dcalc: pi line '$next' is not understood"
             }
-            foreach value [list $c2 $rpi $c1 $ceff] {
-                if {![string is double -strict $value]} {
+            set pi [dict create]
+            foreach key {c2 rpi c1 ceff} text [list $c2 $rpi $c1 $ceff] {
+                set value [ab::number $text]
+                if {$value eq ""} {
                     error "report_dcalc: pi line '$next' is not understood"
                 }
+                dict set pi $key $value
             }
-            set pi [dict create c2 $c2 rpi $rpi c1 $c1 ceff $ceff]
         } elseif {![string match "P = *" $next]} {
             error "report_dcalc: after '$line' came '$next'"
         }
@@ -91,7 +93,8 @@ proc ab::sta::dcalc {text} {
             if {[regexp {^\S+ [\^v] -> \S+ [\^v]$} $text]} break
             if {[regexp {total_output_net_capacitance = (\S+)$} $text -> load]} break
         }
-        if {![string is double -strict $load]} {
+        set load [ab::number $load]
+        if {$load eq ""} {
             error "report_dcalc: arc '$line' gives no total_output_net_capacitance"
         }
         lappend arcs [dict create from "$from $fromEdge" to "$to $toEdge" \
@@ -105,11 +108,6 @@ proc ab::sta::dcalc {text} {
 proc ab::sta::units {kit} {
     set header [ab::kit header $kit]
     set farads [dict get $header capacitance_scale]
-    set resistance [dict get $header pulling_resistance_unit]
-    if {![regexp -nocase {^([0-9.eE+-]+)(k?)ohm$} $resistance -> number prefix]
-            || ![string is double -strict $number]} {
-        error "[dict get $kit lib]: pulling_resistance_unit '$resistance' is not understood"
-    }
-    return [dict create fF [expr {$farads * 1e15}] \
-        ohm [expr {$number * ($prefix eq "" ? 1.0 : 1000.0)}]]
+    set ohm [ab::liberty unit [dict get $header pulling_resistance_unit] ohm [dict get $kit lib]]
+    return [dict create fF [expr {$farads * 1e15}] ohm $ohm]
 }

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells a221oi_2 */
-/* stamp f8c5ce5f2486be70436f6f0cf3d6cd3b68520747bf990594a3b8762292716a7d */
+/* stamp de13187ae17f8549270de86d91c35663f9a50e849f174404697cf3b98b3630ca */
 library ("abceff_a221oi_2_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells nand3_1 */
-/* stamp 71f79e43b533c7eb78adff69aec8f5ac88d716c277745bc1b4e8d7decca8aaab */
+/* stamp 3f910c2488862eb3d851ea05b5979bd8e4792af866d5386acc1e61380b00fa71 */
 library ("abceff_nand3_1_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells xnor2_1 */
-/* stamp f144e8349e02e70a5c5680ef9cf65f6f22127cfd7c3febf3bc82c206519313d0 */
+/* stamp 678d403a96b5f447b0f935c4957a7a355ab36955d3d0af0745b70f9e8d1e4700 */
 library ("abceff_xnor2_1_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells clkbuf_8 */
-/* stamp c4a42dad2d3e649834a12bcc39d3d9b99b043544aeeb09775e7819e6ab70e13b */
+/* stamp 799c702995a17418e6d1b692474bdcbcc7ed481e41c9b3d8ab4091cad63a095e */
 library ("abceff_clkbuf_8_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells nand3_1 */
-/* stamp 95489e1f895bd09268caf21a627514f9fc49b9c7f0ae9020a4af4f4126a1c9e8 */
+/* stamp a1df841c6d8f093e859d16203633c2b058b6bb013d65a5d6e103cdf08ff4accd */
 library ("abceff_nand3_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

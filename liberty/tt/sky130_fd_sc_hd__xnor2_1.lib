@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells xnor2_1 */
-/* stamp 5a880d9f9f4ed84dedd34bd6969f3016d5790acc0a02f6f0bc47e5add40b4f27 */
+/* stamp 5a628a546fc378031131b3abcbaa9b3752c418081fdbcfe7e3cbb1acc29f37e1 */
 library ("abceff_xnor2_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";
