@@ -14,6 +14,16 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 9347
 
 a221oi_2 is left out at tt, so the sample rebuilds it at ss only (architecture section 7). The fa_1 fault rebuilds fa_1 at tt from its changed netlist, which no cache entry holds, and takes 633 s of the signoff step on two processes; the other fault copies rebuild from the copied cache and add no run. The a221oi_2 sample alone takes 9,570 runs and about 2,200 s of CPU. CI ends within the 60 minutes of architecture section 12 on two cores, and the sample and the fault build together take 3,689 s of CPU against the plan's 2,700 s.
 
+Architecture section 12 also bounds CI at 20 minutes on eight cores. The table below gives the steps of `.ci/run` on clean clones of commit a026253 on 2026-12-23, each with an empty HOME and cache, once on two cores while a `make run` used the other six and once alone on all eight. That commit leaves the tables of 9347679 unchanged.
+
+| step | two cores, wall (s) | eight cores, wall (s) |
+|---|---|---|
+| test suites (506 tests) | 116 | 126 |
+| CI sample | 1,305 | 415 |
+| OpenSTA pi check | 11 | 8 |
+| signoff with its four faults, and `bin/abceff report signoff` | 711 | 221 |
+| whole of `.ci/run` | 2,143 (35 min 43 s) | 770 (12 min 50 s) |
+
 ## 2. The main job
 
 `make run` on a fresh clone of commit 9347679, pinned to six cores with `taskset -c 2-7` and run with `JOBS=6` and an empty HOME, characterised the six cells at both corners from an empty cache, rebuilt the sample from the cache and ended in SIGNOFF OPEN (section 1 of `doc/results.md`) in 33 min 31 s of wall time: 29 min for `abceff lib`, 11 s for the sample and 4 min 21 s for signoff, whose fa_1 fault build ran on the same six cores. The committed Liberty files were written again byte for byte. The table below gives the runs and CPU of each cell and corner, summed from the manifest of that run.
