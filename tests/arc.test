@@ -171,72 +171,6 @@ test arc-kit-5 {a fa_1 SUM function that does not parse fails} -body {
 } -returnCodes error -result {function "(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN) | (A&B&" ends where an operand is expected}
 
 # ==============================================================================
-# Side states
-# ==============================================================================
-
-test arc-slowest-1 {the larger delay, slower state last} -body {
-    ab::arc slowest {{B 0} 0.21 {B 1} 0.34}
-} -result {B 1}
-
-test arc-slowest-2 {the larger delay, slower state first} -body {
-    ab::arc slowest {{B 1} 0.34 {B 0} 0.21}
-} -result {B 1}
-
-test arc-slowest-3 {the first state wins a tie} -body {
-    list [ab::arc slowest {{B 0} 0.3 {B 1} 0.3}] [ab::arc slowest {{B 1} 0.3 {B 0} 0.3}]
-} -result {{B 0} {B 1}}
-
-test arc-slowest-4 {the empty state of a buffer} -body {
-    ab::arc slowest [dict create {} 0.1]
-} -result {}
-
-test arc-slowest-5 {negative delays, the larger one} -body {
-    list [ab::arc slowest {a -0.02 b -0.01}] [ab::arc slowest {b -0.01 a -0.02}]
-} -result {b b}
-
-test arc-slowest-6 {no state fails} -body {
-    ab::arc slowest {}
-} -returnCodes error -result {no side state to choose from}
-
-# slowest at 0.2, screen line 5% below at 0.19
-test arc-keep-1 {4.9% below the slowest at one point is kept} -body {
-    # 0.2 * (1 - 0.049) = 0.1902
-    list [ab::arc keep {{B 0} {0.2 0.2 0.2 0.2 0.2} {B 1} {0.1 0.1 0.1902 0.1 0.1}}] \
-        [ab::arc keep {{B 1} {0.1 0.1 0.1902 0.1 0.1} {B 0} {0.2 0.2 0.2 0.2 0.2}}]
-} -result {{{B 0} {B 1}} {{B 1} {B 0}}}
-
-test arc-keep-2 {5.1% below the slowest at every point is dropped} -body {
-    # 0.2 * (1 - 0.051) = 0.1898
-    list [ab::arc keep {{B 0} {0.2 0.2 0.2 0.2 0.2} {B 1} {0.1898 0.1898 0.1898 0.1898 0.1898}}] \
-        [ab::arc keep {{B 1} {0.1898 0.1898 0.1898 0.1898 0.1898} {B 0} {0.2 0.2 0.2 0.2 0.2}}]
-} -result {{{B 0}} {{B 0}}}
-
-test arc-keep-3 {equal delays keep both} -body {
-    ab::arc keep {{B 0} {0.2 0.5} {B 1} {0.2 0.5}}
-} -result {{B 0} {B 1}}
-
-test arc-keep-4 {each state slowest at one point keeps both} -body {
-    ab::arc keep {a {0.2 0.1} b {0.1 0.2}}
-} -result {a b}
-
-test arc-keep-5 {the slowest is taken at each point} -body {
-    # b is the slowest at point 0, a lies 2.5% below c at point 1
-    ab::arc keep {a {0.1 0.39} b {0.2 0.37} c {0.1 0.4}}
-} -result {a b c}
-
-test arc-keep-6 {a single state is kept} -body {
-    ab::arc keep [dict create {} {0.3 0.4}]
-} -result {{}}
-
-test arc-keep-7 {lists of unequal length fail} -body {
-    ab::arc keep {a {0.2 0.2 0.2} b {0.2 0.2}}
-} -returnCodes error -result {state b has 2 screened delays, expected 3}
-
-test arc-keep-8 {no state fails} -body {
-    ab::arc keep {}
-} -returnCodes error -result {no side state to screen}
-
-# ==============================================================================
 # Plan and assembly
 # ==============================================================================
 # A made-up cell on a 4 by 4 grid whose results come from a model procedure
@@ -353,10 +287,108 @@ test arc-plan-6 {a delay bent in load splits only the load axis} -setup {
     list [dict get $table index_1] [expr {[llength [dict get $table index_2]] > 4}]
 } -result [list $slews 1]
 
-test arc-plan-7 {a linear table is finished in one round} -body {
+# the grid first, then the tile centres, whose states are pruned on it
+test arc-plan-7 {a linear table is finished in two rounds, grid and centres} -body {
     lassign [Settle [ModelJob inverter A "!A"] Linear] -> plan count
     list $count [dict get $plan tables Y/A/negative_unate/rise tables delay index_1]
-} -result [list 1 $slews]
+} -result [list 2 $slews]
+
+# Two states of mux2i A0 whose delays cross at slew 0.3, between grid points,
+# while the second state has the larger transition everywhere.
+proc Crossing {slower point} {
+    lassign [Linear $point] delay transition
+    set x [dict get $point slew]
+    if {[ab::arc::StateName [dict get $point state]] eq $slower} {
+        return [list [expr {$delay + 0.02 * ($x - 0.3)}] [expr {0.8 * $transition}]]
+    }
+    return [list $delay $transition]
+}
+
+proc CrossingCheck {slower other} {
+    set job [ModelJob mux2i {A0 A1 S} "(!A0&!S) | (!A1&S)"]
+    lassign [Settle $job [list Crossing $slower]] job plan
+    set final [dict get $plan tables Y/A0/negative_unate/fall]
+    set delays [dict get $final tables delay]
+    set transitions [dict get $final tables transition]
+    set arc [dict get $final arc]
+    set wrong {}
+    set index 0
+    foreach x [dict get $delays index_1] delayRow [dict get $delays values] transitionRow [dict get $transitions values] {
+        foreach y [dict get $delays index_2] delay $delayRow transition $transitionRow {
+            set figures {}
+            foreach state [dict get $arc states] {
+                set point [ab::arc::Point $arc $state fall $x $y]
+                lappend figures [ab::arc::StateName $state] \
+                    [ab::arc::Value $job $point delay] [ab::arc::Value $job $point transition]
+            }
+            set byName [dict create]
+            foreach {name d t} $figures {
+                dict set byName $name [list $d $t]
+            }
+            lassign [dict get $byName $slower] slowerDelay slowerTransition
+            lassign [dict get $byName $other] otherDelay otherTransition
+            set delayState [expr {$slowerDelay > $otherDelay ? $slower : $other}]
+            set entry [lindex [dict get $final entries] $index]
+            if {$delay != max($slowerDelay, $otherDelay)
+                    || $transition != max($slowerTransition, $otherTransition)
+                    || [ab::arc::StateName [dict get $entry delay_state]] ne $delayState
+                    || [ab::arc::StateName [dict get $entry transition_state]] ne $other
+                    || [dict get $entry delay_transition] != [lindex [dict get $byName $delayState] 1]} {
+                lappend wrong "$x $y"
+            }
+            incr index
+        }
+    }
+    set states [lsort -unique [lmap entry [dict get $final entries] {ab::arc::StateName [dict get $entry delay_state]}]]
+    list $wrong $states [llength [dict get $final entries]]
+}
+
+test arc-plan-8 {delays that cross between grid points: each table takes its own largest, in both orders} -body {
+    lassign [CrossingCheck A10S0 A11S0] wrongFirst statesFirst
+    lassign [CrossingCheck A11S0 A10S0] wrongLast statesLast
+    list $wrongFirst $statesFirst $wrongLast $statesLast
+} -result {{} {A10S0 A11S0} {} {A10S0 A11S0}}
+
+# At slew 0.01 and load 0.001 the second state is slower (0.055 against
+# 0.0492 ns) with transition 0.025; at 1.5 and 0.1 the first (0.674 against
+# 0.65) with transition 0.8 * 0.57 = 0.456, while the second has the larger.
+test arc-plan-9 {the states file names the delay state, the transition state and its transition} -body {
+    set job [ModelJob mux2i {A0 A1 S} "(!A0&!S) | (!A1&S)"]
+    lassign [Settle $job [list Crossing A10S0]] job plan
+    set text [ab::states text [ab::kit open -corner tt] mux2i_4 [dict create tables [dict get $plan tables]]]
+    set lines [split [string trimright $text \n] \n]
+    set fall [lsearch -all -inline $lines {Y,A0,negative_unate,fall,*}]
+    list [lindex $lines 0] [regexp {^# stamp [0-9a-f]{64}$} [lindex $lines 1]] [lindex $lines 2] \
+        [lindex $fall 0] [lindex $fall end]
+} -result [list "# Written by abceff lib -corner tt -cells mux2i_4" 1 \
+    output,related_pin,timing_sense,edge,input_net_transition,total_output_net_capacitance,delay_state,transition_state,delay_state_transition \
+    "Y,A0,negative_unate,fall,0.01,0.001,A1=1 S=0,A1=1 S=0,0.025" \
+    "Y,A0,negative_unate,fall,1.5,0.1,A1=0 S=0,A1=1 S=0,0.456"]
+
+# The second state of mux2i A0 lies 5.1% below the first in delay and
+# transition everywhere but at the grid corner of slew 0.01 and load 0.001,
+# where it lies 4% below. Screening keeps it, since that corner is screened.
+proc Pruned {point} {
+    set values [Linear $point]
+    if {[ab::arc::StateName [dict get $point state]] ne "A11S0"} {
+        return $values
+    }
+    set factor [expr {[Near 0.01 [dict get $point slew]] && [Near 0.001 [dict get $point load]] ? 0.96 : 0.949}]
+    lmap value $values {expr {$value * $factor}}
+}
+
+test arc-plan-10 {a state near the slowest at one corner of a tile runs at its centre, one 5.1% below at all four does not} -body {
+    set job [ModelJob mux2i {A0 A1 S} "(!A0&!S) | (!A1&S)"]
+    lassign [Settle $job Pruned] job plan
+    set arc [dict get $plan tables Y/A0/negative_unate/rise arc]
+    set state [dict create A1 1 S 0]
+    set result {}
+    # centres of tiles {0 0}, {0 1} and {2 2}
+    foreach pair {{0.055 0.0055} {0.055 0.03} {1.0 0.075}} {
+        lappend result [ab::arc::Known $job [ab::arc::Point $arc $state rise {*}$pair]]
+    }
+    list [Kept $plan Y/A0/negative_unate/rise] $result
+} -result {{A10S0 A11S0} {1 0 0}}
 
 # Rounds are set to 0, so the kit grid is final and its tile centres are
 # judged against the arc bound at once. The centre of tile 0 0 lies at slew

@@ -42,6 +42,11 @@ proc characterise {specs out jobs} {
         set path [file join $folder $full.lib]
         set pending "list it in signoff/pending as abceff:liberty:$full/$corner/present"
 
+        # the states file is written for a cell that is left out too
+        file mkdir $folder
+        set states [file join $folder $full.states.csv]
+        ab::replace $states [ab::states text $kit $cell $outcome]
+
         foreach miss [dict get $outcome misses] {
             set timeScale [dict get [ab::kit header $kit] time_scale]
             set worst [dict get $miss worst]
@@ -63,9 +68,8 @@ proc characterise {specs out jobs} {
             puts "left out: $cell at $corner, kit median $median% above the $bound% bound; $pending"
             continue
         }
-        file mkdir $folder
         ab::replace $path [ab::arc library $kit $cell $outcome]
-        puts "wrote $path ([dict get $outcome points] points, kit median $median%)"
+        puts "wrote $path and [file tail $states] ([dict get $outcome points] points, kit median $median%)"
     }
 
     set stats [ab::bench stats]
@@ -98,7 +102,9 @@ proc command_lib {arguments} {
 # ==============================================================================
 # The sample is rebuilt only where the committed library holds the cell,
 # because signoff's rebuilt check compares each rebuilt file with its
-# committed twin.
+# committed twin. It must hold groups of every side-state count that
+# ab::kit groups names, or a fault in the handling of many states could
+# pass CI unseen.
 
 proc command_sample {arguments} {
     global root
@@ -107,26 +113,39 @@ proc command_sample {arguments} {
         -out [file join $root build liberty] -jobs ""]]
     set jobs [jobs $command [dict get $options -jobs]]
     set out [outFolder $command [dict get $options -out]]
-    set cells [lmap cell [ab::kit sample] {ab::kit short [ab::kit full $cell]}]
     set kits [kits $command [ab::kit corners]]
+    set pairs [ab::kit sample $root]
 
-    set specs {}
-    dict for {corner kit} $kits {
-        foreach cell $cells {
-            set full [ab::kit full $cell]
-            set committed [file join $root liberty $corner $full.lib]
-            if {[file exists $committed]} {
-                lappend specs [list $kit $cell]
-                continue
+    # files of cell-corners outside the sample are old
+    foreach corner [ab::kit corners] {
+        foreach cell [ab::kit cells] {
+            if {[list $cell $corner] in $pairs} continue
+            foreach suffix {.lib .states.csv} {
+                file delete [file join $out $corner [ab::kit full $cell]$suffix]
             }
-            file delete [file join $out $corner $full.lib]
-            puts "skipped: $cell at $corner, the committed library has no [file join liberty $corner $full.lib] to compare with"
         }
     }
-    if {![llength $specs]} {
-        puts "nothing to rebuild"
-        return 0
+
+    set specs {}
+    set sizes {}
+    foreach pair $pairs {
+        lassign $pair cell corner
+        set kit [dict get $kits $corner]
+        lappend specs [list $kit $cell]
+        foreach arc [ab::arc list [ab::kit cell $kit $cell]] {
+            lappend sizes [llength [dict get $arc states]]
+        }
     }
+    set lacking {}
+    foreach size [ab::kit groups] {
+        if {$size ni $sizes} {
+            lappend lacking $size
+        }
+    }
+    if {[llength $lacking]} {
+        ab::refuse "$command: the committed library leaves the sample ([join [lmap pair $pairs {join $pair " at "}] ", "]) without a group of [join $lacking " or "] side states; the sample must hold groups of [join [ab::kit groups] ", "]"
+    }
+    puts "sample: [join [lmap pair $pairs {join $pair " at "}] ", "]"
     characterise $specs $out $jobs
     return 0
 }

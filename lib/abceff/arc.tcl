@@ -1,19 +1,16 @@
 # ------------------------------------------------------------------------------
-# arc.tcl    timing arcs, side states and table characterisation
+# arc.tcl    timing arcs, jobs, builds and assembled cells
 # ------------------------------------------------------------------------------
 
 namespace eval ab::arc {
     namespace ensemble create -map {
         list         ::ab::arc::arcs
-        keep         ::ab::arc::keep
-        slowest      ::ab::arc::slowest
         characterise ::ab::arc::characterise
         build        ::ab::arc::build
         library      ::ab::arc::library
     }
 
     # bounds and counts
-    variable screenShare   0.05    ;# side states within 5% of the slowest are kept
     variable splitPercent  2.5     ;# half the arc bound splits an interval
     variable splitPs       1.0
     variable arcPercent    5.0     ;# the arc bound
@@ -73,65 +70,6 @@ proc ab::arc::arcs {cell} {
     }
     return $arcs
 }
-
-# ==============================================================================
-# Side states
-# ==============================================================================
-
-# the slowest state of a dict state -> delay; the first wins a tie
-proc ab::arc::slowest {delays} {
-    if {![dict size $delays]} {
-        error "no side state to choose from"
-    }
-    set best [lindex [dict keys $delays] 0]
-    dict for {state delay} $delays {
-        if {$delay > [dict get $delays $best]} {
-            set best $state
-        }
-    }
-    return $best
-}
-
-# States to run on the whole grid: screened is a dict state -> list of
-# delays at the screened points (same order for every state). A state stays
-# when it lies within the screen share of the slowest at any screened point.
-proc ab::arc::keep {screened} {
-    variable screenShare
-    set states [dict keys $screened]
-    if {![llength $states]} {
-        error "no side state to screen"
-    }
-    set count [llength [dict get $screened [lindex $states 0]]]
-    set kept {}
-    foreach state $states {
-        if {[llength [dict get $screened $state]] != $count} {
-            error "state $state has [llength [dict get $screened $state]] screened delays, expected $count"
-        }
-    }
-    for {set point 0} {$point < $count} {incr point} {
-        set worst [lindex [dict get $screened [lindex $states 0]] $point]
-        foreach state $states {
-            set delay [lindex [dict get $screened $state] $point]
-            if {$delay > $worst} {
-                set worst $delay
-            }
-        }
-        foreach state $states {
-            set delay [lindex [dict get $screened $state] $point]
-            if {$delay >= $worst - $screenShare * abs($worst) && $state ni $kept} {
-                lappend kept $state
-            }
-        }
-    }
-    set ordered {}
-    foreach state $states {
-        if {$state in $kept} {
-            lappend ordered $state
-        }
-    }
-    return $ordered
-}
-
 
 # ==============================================================================
 # Jobs
@@ -213,20 +151,6 @@ proc ab::arc::Value {job point {what delay}} {
     return [dict get $job results [dict get $point key] $what]
 }
 
-# points of every kept state at each (slew load) pair that are not yet known
-proc ab::arc::Missing {job arc edge states pairs} {
-    set need {}
-    foreach pair $pairs {
-        foreach state $states {
-            set point [Point $arc $state $edge {*}$pair]
-            if {![Known $job $point]} {
-                lappend need $point
-            }
-        }
-    }
-    return $need
-}
-
 proc ab::arc::Inputs {job} {
     set inputs {}
     foreach pin [dict get $job cell pins] {
@@ -261,7 +185,7 @@ proc ab::arc::CapPoints {job pin} {
 # Plan
 # ==============================================================================
 # The points still missing for the next decision and, once an arc and edge
-# misses nothing, its finished tables.
+# misses nothing, its finished tables (ab::plan).
 
 proc ab::arc::Plan {job} {
     set need {}
@@ -276,177 +200,15 @@ proc ab::arc::Plan {job} {
 
     foreach arc [dict get $job arcs] {
         foreach edge {rise fall} {
-            set step [Screen $job $arc $edge]
+            set step [ab::plan edge $job $arc $edge]
             if {[llength [dict get $step need]]} {
                 lappend need {*}[dict get $step need]
                 continue
             }
-            set kept [dict get $step kept]
-            set step [Refine $job $arc $edge $kept]
-            if {[llength [dict get $step need]]} {
-                lappend need {*}[dict get $step need]
-                continue
-            }
-            dict set tables [ArcName $arc]/$edge \
-                [Final $job $arc $edge $kept [dict get $step axis_1] [dict get $step axis_2]]
+            dict set tables [ArcName $arc]/$edge [dict get $step final]
         }
     }
     return [dict create need $need tables $tables]
-}
-
-# side states screened at the four corners and the centre of the grid
-proc ab::arc::Screen {job arc edge} {
-    set states [dict get $arc states]
-    if {[llength $states] < 2} {
-        return [dict create need {} kept $states]
-    }
-    set grid [dict get $job grid [ArcName $arc]/$edge]
-    set index1 [dict get $grid index_1]
-    set index2 [dict get $grid index_2]
-    set middle1 [lindex $index1 [expr {[llength $index1] / 2}]]
-    set middle2 [lindex $index2 [expr {[llength $index2] / 2}]]
-    set pairs [list \
-        [list [lindex $index1 0] [lindex $index2 0]] \
-        [list [lindex $index1 0] [lindex $index2 end]] \
-        [list [lindex $index1 end] [lindex $index2 0]] \
-        [list [lindex $index1 end] [lindex $index2 end]] \
-        [list $middle1 $middle2]]
-    set need [Missing $job $arc $edge $states $pairs]
-    if {[llength $need]} {
-        return [dict create need $need kept {}]
-    }
-
-    set screened [dict create]
-    foreach state $states {
-        foreach pair $pairs {
-            dict lappend screened $state [Value $job [Point $arc $state $edge {*}$pair]]
-        }
-    }
-    return [dict create need {} kept [keep $screened]]
-}
-
-# Refinement rounds from the kit grid. Each round runs the grid and the
-# centre of every new tile, then the edge midpoints of the tiles whose centre
-# missed, and splits the axes that those midpoints show.
-proc ab::arc::Refine {job arc edge kept} {
-    variable rounds
-    variable splitPercent
-    set floor [expr {$::ab::arc::splitPs * 1e-12 / [dict get $job header time_scale]}]
-    set grid [dict get $job grid [ArcName $arc]/$edge]
-    set axis1 [dict get $grid index_1]
-    set axis2 [dict get $grid index_2]
-    set tiles [ab::grid tiles $axis1 $axis2]
-
-    for {set round 0} {1} {incr round} {
-        set pairs [concat [GridPairs $axis1 $axis2] [Pairs $axis1 $axis2 $tiles centre]]
-        set need [Missing $job $arc $edge $kept $pairs]
-        if {[llength $need]} {
-            return [dict create need $need]
-        }
-        set table [Table $job $arc $edge $kept $axis1 $axis2]
-        set runs [Runs $job $arc $edge $kept $axis1 $axis2 $tiles centre]
-        set missed [dict get [ab::grid refine $table $runs -percent $splitPercent -floor $floor] missed]
-        if {$round == $rounds || ![llength $missed]} {
-            return [dict create need {} axis_1 $axis1 axis_2 $axis2]
-        }
-
-        set need [Missing $job $arc $edge $kept [Pairs $axis1 $axis2 $missed {slew load}]]
-        if {[llength $need]} {
-            return [dict create need $need]
-        }
-        set runs [Runs $job $arc $edge $kept $axis1 $axis2 $missed {centre slew load}]
-        set decision [ab::grid refine $table $runs -percent $splitPercent -floor $floor]
-        set old1 $axis1
-        set old2 $axis2
-        set axis1 [ab::grid divide $axis1 [dict get $decision split_1]]
-        set axis2 [ab::grid divide $axis2 [dict get $decision split_2]]
-        set tiles [ab::grid fresh $old1 $old2 $axis1 $axis2]
-    }
-}
-
-# The final table is judged at the centre of every tile against the arc
-# bound. Each centre was run in the round that made its tile.
-proc ab::arc::Final {job arc edge kept axis1 axis2} {
-    variable arcPercent
-    variable arcPs
-    set floor [expr {$arcPs * 1e-12 / [dict get $job header time_scale]}]
-    set tiles [ab::grid tiles $axis1 $axis2]
-    set pairs [concat [GridPairs $axis1 $axis2] [Pairs $axis1 $axis2 $tiles centre]]
-    set need [Missing $job $arc $edge $kept $pairs]
-    if {[llength $need]} {
-        error "[dict get $job cell name] [ArcName $arc] $edge: [llength $need] tile centres of the final grid were never run"
-    }
-    set table [Table $job $arc $edge $kept $axis1 $axis2]
-    set runs [Runs $job $arc $edge $kept $axis1 $axis2 $tiles centre]
-    set verdict [ab::grid refine $table $runs -percent $arcPercent -floor $floor]
-    return [dict create arc $arc edge $edge kept $kept tables $table worst [dict get $verdict worst]]
-}
-
-# every grid point of the axes
-proc ab::arc::GridPairs {axis1 axis2} {
-    set pairs {}
-    foreach x $axis1 {
-        foreach y $axis2 {
-            lappend pairs [list $x $y]
-        }
-    }
-    return $pairs
-}
-
-# the places of the given tiles
-proc ab::arc::Pairs {axis1 axis2 tiles places} {
-    set pairs {}
-    set table [dict create index_1 $axis1 index_2 $axis2]
-    foreach tile $tiles {
-        foreach place $places {
-            lappend pairs [ab::grid place $table $tile $place]
-        }
-    }
-    return $pairs
-}
-
-# delay and transition of the slowest kept state at the places of each tile
-proc ab::arc::Runs {job arc edge kept axis1 axis2 tiles places} {
-    set table [dict create index_1 $axis1 index_2 $axis2]
-    set runs [dict create]
-    foreach tile $tiles {
-        foreach place $places {
-            lassign [Slowest $job $arc $edge $kept {*}[ab::grid place $table $tile $place]] delay transition
-            dict set runs $tile $place [dict create delay $delay transition $transition]
-        }
-    }
-    return $runs
-}
-
-# delay, transition and state of the slowest kept state at one point
-proc ab::arc::Slowest {job arc edge kept x y} {
-    set delays [dict create]
-    foreach state $kept {
-        dict set delays $state [Value $job [Point $arc $state $edge $x $y]]
-    }
-    set state [slowest $delays]
-    set point [Point $arc $state $edge $x $y]
-    return [list [Value $job $point delay] [Value $job $point transition] $state]
-}
-
-# delay and transition tables on a grid, each entry from the slowest state
-proc ab::arc::Table {job arc edge kept axis1 axis2} {
-    set delays {}
-    set transitions {}
-    foreach x $axis1 {
-        set delayRow {}
-        set transitionRow {}
-        foreach y $axis2 {
-            lassign [Slowest $job $arc $edge $kept $x $y] delay transition
-            lappend delayRow $delay
-            lappend transitionRow $transition
-        }
-        lappend delays $delayRow
-        lappend transitions $transitionRow
-    }
-    return [dict create \
-        delay      [dict create index_1 $axis1 index_2 $axis2 values $delays] \
-        transition [dict create index_1 $axis1 index_2 $axis2 values $transitions]]
 }
 
 # ==============================================================================
@@ -465,8 +227,8 @@ proc ab::arc::build {specs args} {
     set benchOptions [list -jobs [dict get $options -jobs] -build [dict get $options -build]]
     set jobs [lmap spec $specs {Job {*}$spec}]
 
-    # screening, the grid round and two runs for each refinement round
-    set most [expr {2 + 2 * $rounds}]
+    # screening, then the grid, the centres and the edges of each round
+    set most [expr {3 + 3 * $rounds}]
     set round 0
     while {1} {
         set batches {}

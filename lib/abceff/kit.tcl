@@ -12,6 +12,8 @@ namespace eval ab::kit {
         corners  ::ab::kit::corners
         cells    ::ab::kit::cells
         sample   ::ab::kit::sample
+        rebuilt  ::ab::kit::rebuilt
+        groups   ::ab::kit::groups
         full     ::ab::kit::full
         short    ::ab::kit::short
         supplies ::ab::kit::supplies
@@ -26,15 +28,25 @@ namespace eval ab::kit {
         ss      sky130_fd_sc_hd__ss_100C_1v60.lib    ss       1.60  100
     }
 
-    # cells of the specification built so far, and the CI sample
+    # cells of the specification built so far
     variable cells  {nand3_1 a221oi_2 mux2i_4 xnor2_1 fa_1 clkbuf_8}
-    variable sample {nand3_1 a221oi_2}
+
+    # CI sample: cell, corner, and the corner that stands in where the
+    # committed library leaves the cell out (- for none)
+    variable sample {
+        nand3_1   tt  -
+        nand3_1   ss  -
+        a221oi_2  ss  tt
+    }
+
+    # side-state counts of the groups that the sample must hold
+    variable sampleGroups {1 3 9}
 
     # supply pins and their bench nets
     variable supplies {VPWR vpwr VPB vpwr VGND 0 VNB 0}
 
     # characteriser sources, whose digests go into the stamp
-    variable sources {common function kit liberty cache bench grid deck arc}
+    variable sources {common function kit liberty cache bench grid deck side plan states arc}
 
     variable library sky130_fd_sc_hd
     variable known   {sky130A}
@@ -59,9 +71,59 @@ proc ab::kit::cells {} {
     return $cells
 }
 
-proc ab::kit::sample {} {
+# ==============================================================================
+# CI sample
+# ==============================================================================
+# The cell-corners of the sample that the committed library under ROOT
+# holds, as {cell corner} pairs, each entry at its own corner or else at its
+# stand-in. An entry that neither holds is left out.
+
+proc ab::kit::sample {{root ""}} {
     variable sample
-    return $sample
+    variable cells
+    if {$root eq ""} {
+        set root $::ab::root
+    }
+    set pairs {}
+    foreach {cell corner standIn} $sample {
+        if {$cell ni $cells} {
+            error "CI sample: unknown cell $cell (accepted: [join $cells ", "])"
+        }
+        foreach name [list $corner $standIn] {
+            if {$name ne "-" && $name ni [corners]} {
+                error "CI sample: unknown corner $name of $cell (accepted: [join [corners] ", "])"
+            }
+        }
+        foreach name [list $corner $standIn] {
+            if {$name eq "-"} continue
+            if {[file exists [file join $root liberty $name [Name $cell].lib]]} {
+                if {[list $cell $name] ni $pairs} {
+                    lappend pairs [list $cell $name]
+                }
+                break
+            }
+        }
+    }
+    return $pairs
+}
+
+# The files that signoff's [[rebuilt]] entries must name, one pair of
+# committed and rebuilt paths (relative to the root) for each file.
+proc ab::kit::rebuilt {{root ""}} {
+    set files {}
+    foreach pair [sample $root] {
+        lassign $pair cell corner
+        foreach suffix {.lib .states.csv} {
+            set name [Name $cell]$suffix
+            lappend files [list [file join liberty $corner $name] [file join build liberty $corner $name]]
+        }
+    }
+    return $files
+}
+
+proc ab::kit::groups {} {
+    variable sampleGroups
+    return $sampleGroups
 }
 
 proc ab::kit::supplies {} {
@@ -408,10 +470,10 @@ proc ab::kit::stamp {kit cellName {root ""}} {
     return [ab::cache digest text [join $parts \n]]
 }
 
-# the stamp written in a Liberty file; error when it differs from the tree
+# the stamp written in a Liberty or states file; error when it differs from the tree
 proc ab::kit::stamped {kit cellName path {root ""}} {
     set head [string range [ab::slurp $path] 0 4095]
-    if {![regexp {/\* stamp ([0-9a-f]{64}) \*/} $head -> written]} {
+    if {![regexp -line {^(?:/\* |# )stamp ([0-9a-f]{64})(?: \*/)?$} $head -> written]} {
         error "$path: no stamp in its first lines"
     }
     set present [stamp $kit $cellName $root]
