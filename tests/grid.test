@@ -179,6 +179,49 @@ test grid-refine-15 {each kind is judged on its own table} -body {
     Decision [ab::grid refine [dict create delay $delay transition $transition] $tiles]
 } -result {{{0 1}} {} {}}
 
+# Edge runs just past and just within the bound: slew 4.616 misses 4.5 by
+# 0.116 against 0.1154 and 4.615 by 0.115 against 0.115375, load 4.103
+# misses 4.0 by 0.103 against 0.102575 and 4.102 by 0.102 against 0.10255.
+
+test grid-refine-23 {a missed tile with only its slew run splits slew when that edge misses} -body {
+    list [Refine [Tiles {1 0} centre 6.5 {1 0} slew 4.616]] \
+        [Refine [Tiles {1 0} centre 6.5 {1 0} slew 4.615]]
+} -result {{{{1 0}} 1 {}} {{{1 0}} {} {}}}
+
+test grid-refine-24 {a missed tile with only its load run splits load when that edge misses} -body {
+    list [Refine [Tiles {1 0} centre 6.5 {1 0} load 4.103]] \
+        [Refine [Tiles {1 0} centre 6.5 {1 0} load 4.102]]
+} -result {{{{1 0}} {} 0} {{{1 0}} {} {}}}
+
+test grid-refine-25 {the larger of two edges just within the bound, in both orders} -body {
+    # slew 0.9967 against load 0.9946, then slew 0.8696 against load 0.9946
+    list [Refine [Tiles {1 0} centre 6.5 {1 0} slew 4.615 {1 0} load 4.102]] \
+        [Refine [Tiles {1 0} centre 6.5 {1 0} slew 4.6 {1 0} load 4.102]]
+} -result {{{{1 0}} 1 {}} {{{1 0}} {} 0}}
+
+test grid-refine-26 {the larger of two edges just past the bound splits its axis only, in both orders} -body {
+    # slew 1.0052 against load 0.7843, then slew 0.4396 against load 1.0041
+    list [Refine [Tiles {1 0} centre 6.5 {1 0} slew 4.616 {1 0} load 4.08]] \
+        [Refine [Tiles {1 0} centre 6.5 {1 0} slew 4.55 {1 0} load 4.103]]
+} -result {{{{1 0}} 1 {}} {{{1 0}} {} 0}}
+
+test grid-refine-27 {two edges past the bound split both axes, in both orders} -body {
+    list [Refine [Tiles {1 0} centre 6.5 {1 0} slew 4.7 {1 0} load 4.103]] \
+        [Refine [Tiles {1 0} centre 6.5 {1 0} slew 4.616 {1 0} load 4.2]]
+} -result {{{{1 0}} 1 0} {{{1 0}} 1 0}}
+
+test grid-refine-28 {a garbled run fails at the centre, at an edge and on a tile that holds} -body {
+    list [catch {Refine [Tiles {1 0} centre 6.5x]} first] $first \
+        [catch {Refine [Tiles {1 0} centre 6.5 {1 0} slew {}]} second] $second \
+        [catch {Refine [Tiles {0 0} load NaN]} third] $third
+} -result {1 {ab::grid refine: delay run '6.5x' at the centre of tile 1 0 is not a number} 1 {ab::grid refine: delay run '' at the slew of tile 1 0 is not a number} 1 {ab::grid refine: delay run 'NaN' at the load of tile 0 0 is not a number}}
+
+test grid-refine-29 {a run of a kind without a table fails} -body {
+    set tiles $exact
+    dict set tiles {0 0} centre transition 1.0
+    ab::grid refine [dict create delay $delay] $tiles
+} -returnCodes error -result {ab::grid refine: tile 0 0 has a transition run but there is no transition table}
+
 # floor table, tile 0 0 centre (0.008+0.010+0.010+0.012)/4 = 0.010
 set small {
     index_1 {0.1 0.5 1.5}

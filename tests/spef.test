@@ -517,6 +517,52 @@ test spef-refuse-35 {a missing file} -body {
 } -match glob -result {1 {*none.spef: cannot read the file*} {ABCEFF USAGE}}
 
 # ==============================================================================
+# Sections and indices
+# ==============================================================================
+
+test spef-section-1 {a second *CONN in one net is refused at its line} -body {
+    Refused [Ladder "*I u1:A I" "*CONN\n*I u1:A I"]
+} -match glob -result {*demo.spef:19: section \*CONN is in the wrong place in net n1, after \*CONN}
+
+test spef-section-2 {a second *CAP in one net is refused at its line} -body {
+    Refused [Ladder "2 u1:A 7" "*CAP\n2 u1:A 7"]
+} -match glob -result {*demo.spef:22: section \*CAP is in the wrong place in net n1, after \*CAP}
+
+test spef-section-3 {a second *RES in one net is refused at its line} -body {
+    Refused [Ladder "2 n1:1 u1:A 200" "*RES\n2 n1:1 u1:A 200"]
+} -match glob -result {*demo.spef:25: section \*RES is in the wrong place in net n1, after \*RES}
+
+test spef-index-1 {a *CAP line repeated with its index is refused} -body {
+    Refused [Ladder "1 n1:1 5" "1 n1:1 5\n1 n1:1 5"]
+} -match glob -result {*demo.spef:22: capacitor index 1 used twice in net n1 (first on line 21)}
+
+test spef-index-2 {a capacitor index used again on another node is refused} -body {
+    Refused [Ladder "2 u1:A 7" "1 u1:A 7"]
+} -match glob -result {*demo.spef:22: capacitor index 1 used twice in net n1 (first on line 21)}
+
+test spef-index-3 {a resistor index used twice is refused} -body {
+    Refused [Ladder "2 n1:1 u1:A 200" "1 n1:1 u1:A 200"]
+} -match glob -result {*demo.spef:25: resistor index 1 used twice in net n1 (first on line 24)}
+
+test spef-index-4 {an index with a leading zero is the same index} -body {
+    Refused [Ladder "2 n1:1 u1:A 200" "01 n1:1 u1:A 200"]
+} -match glob -result {*demo.spef:25: resistor index 01 used twice in net n1 (first on line 24)}
+
+# IEEE 1481 numbers the *CAP and *RES lines of a net apart, and OpenRCX
+# starts both at 1, so one index in both sections is read.
+test spef-index-5 {one index in *CAP and in *RES of a net is read} -body {
+    set net [lindex [dict get [Read [Ladder "1 u0:Y n1:1 100" "2 u0:Y n1:1 100" "2 n1:1 u1:A 200" "1 n1:1 u1:A 200"]] nets] 0]
+    list [dict get $net caps] [dict get $net resistors]
+} -result {{n1:1 5.0 u1:A 7.0} {{u0:Y n1:1 100.0} {n1:1 u1:A 200.0}}}
+
+test spef-index-6 {one index in two nets is read} -body {
+    set second [string map {n1 n2 u0:Y u2:Y u1:A u3:A} $ladder]
+    lmap net [dict get [Read [Spef "$ladder\n$second"]] nets] {
+        list [dict get $net name] [dict get $net caps] [dict get $net resistors]
+    }
+} -result {{n1 {n1:1 5.0 u1:A 7.0} {{u0:Y n1:1 100.0} {n1:1 u1:A 200.0}}} {n2 {n2:1 5.0 u3:A 7.0} {{u2:Y n2:1 100.0} {n2:1 u3:A 200.0}}}}
+
+# ==============================================================================
 # Limits
 # ==============================================================================
 

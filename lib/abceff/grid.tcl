@@ -71,12 +71,14 @@ proc ab::grid::divide {axis intervals} {
 #           centre, slew (midpoint of the slew interval on load j) or load
 #           (midpoint of the load interval on slew i)
 #
-# A tile misses when its centre misses in any kind. Of a missed tile with
-# both edge runs, the slew interval is split when the slew midpoint misses,
-# the load interval when the load midpoint misses, and the axis of the larger
-# miss when neither edge misses alone, because a twist of the surface shows
-# only at the centre. A missed tile without its edge runs is returned in
-# missed and splits nothing yet.
+# A tile misses when its centre misses in any kind. Of a missed tile, the
+# slew interval is split when the slew midpoint misses and the load interval
+# when the load midpoint misses. When the tile has both edge runs and
+# neither misses, the axis of the larger miss is split (slew on a tie),
+# because a twist of the surface shows only at the centre. A missed tile
+# with one edge run that holds, or with no edge run, is returned in missed
+# and splits nothing yet, because the larger miss cannot be told from one
+# edge. Every run must be a number.
 #
 # Returns missed, split_1, split_2 and worst (largest centre miss as a share
 # of the bound, with its tile, kind, percent and absolute error).
@@ -103,6 +105,12 @@ proc ab::grid::refine {tables tiles args} {
         dict for {place runs} $places {
             dict set ratios $place 0.0
             dict for {kind run} $runs {
+                if {![dict exists $tables $kind]} {
+                    error "ab::grid refine: tile $tile has a $kind run but there is no $kind table"
+                }
+                if {[ab::number $run] eq ""} {
+                    error "ab::grid refine: $kind run '$run' at the $place of tile $tile is not a number"
+                }
                 set miss [Miss [dict get $tables $kind] $tile $place $run $percent $floor]
                 if {[dict get $miss ratio] > [dict get $ratios $place]} {
                     dict set ratios $place [dict get $miss ratio]
@@ -114,16 +122,23 @@ proc ab::grid::refine {tables tiles args} {
         }
         if {[dict get $ratios centre] <= 1.0} continue
         lappend missed $tile
-        if {![dict exists $ratios slew] || ![dict exists $ratios load]} continue
 
+        # edges that miss, else the larger of two edges
         lassign $tile i j
-        set slew [dict get $ratios slew]
-        set load [dict get $ratios load]
-        if {$slew > 1.0 || ($load <= 1.0 && $slew >= $load)} {
+        set slew [expr {[dict exists $ratios slew] ? [dict get $ratios slew] : ""}]
+        set load [expr {[dict exists $ratios load] ? [dict get $ratios load] : ""}]
+        if {$slew ne "" && $slew > 1.0} {
             lappend split1 $i
         }
-        if {$load > 1.0 || ($slew <= 1.0 && $load > $slew)} {
+        if {$load ne "" && $load > 1.0} {
             lappend split2 $j
+        }
+        if {$slew ne "" && $load ne "" && $slew <= 1.0 && $load <= 1.0} {
+            if {$slew >= $load} {
+                lappend split1 $i
+            } else {
+                lappend split2 $j
+            }
         }
     }
     return [dict create missed $missed \

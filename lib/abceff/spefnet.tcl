@@ -10,8 +10,8 @@ namespace eval ab::spefnet {
 # Distributed nets
 # ==============================================================================
 # An open net is a dict: kind (net or reduced), line, part (the section
-# reached), net (the dict being built) and lines (element -> line number,
-# for the tree check).
+# reached), net (the dict being built), lines (element -> line number,
+# for the tree check) and numbers ("*CAP N" or "*RES N" -> line number).
 
 proc ab::spefnet::OpenNet {tokens line where map} {
     Length $tokens 3 $where
@@ -20,7 +20,7 @@ proc ab::spefnet::OpenNet {tokens line where map} {
     Amount $total "total capacitance" $where
     if {$keyword eq "*D_NET"} {
         set net [dict create name $name driver "" pins {} caps {} resistors {}]
-        return [dict create kind net line $line part "" net $net lines [dict create net $line]]
+        return [dict create kind net line $line part "" net $net lines [dict create net $line] numbers {}]
     }
     set net [dict create name $name driver "" cell "" cnear "" rpi "" cfar "" loads {}]
     return [dict create kind reduced line $line part "" net $net lines [dict create net $line]]
@@ -98,7 +98,7 @@ proc ab::spefnet::CapLine {openVar tokens line where map scales} {
     }
     Length $tokens 3 $where
     lassign $tokens index node value
-    Index $index $where
+    Numbered open *CAP $index $line $where
     set node [Name $node $map $where]
     set value [Measure $value capacitance $where [dict get $scales *C_UNIT] "net [dict get $open net name]"]
     Seen open $node $line
@@ -112,7 +112,7 @@ proc ab::spefnet::ResistorLine {openVar tokens line where map scales} {
     upvar 1 $openVar open
     Length $tokens 4 $where
     lassign $tokens index first second value
-    Index $index $where
+    Numbered open *RES $index $line $where
     set first [Name $first $map $where]
     set second [Name $second $map $where]
     set value [Measure $value resistance $where [dict get $scales *R_UNIT] "net [dict get $open net name]"]
@@ -121,6 +121,23 @@ proc ab::spefnet::ResistorLine {openVar tokens line where map scales} {
     set resistors [dict get $open net resistors]
     dict set open lines "resistor [llength $resistors]" $line
     dict set open net resistors [linsert $resistors end [list $first $second $value]]
+}
+
+# An index may be used once in each section of a net. The capacitors and
+# the resistors are numbered apart, as in IEEE 1481, so 1 may stand in both.
+proc ab::spefnet::Numbered {openVar section token line where} {
+    upvar 1 $openVar open
+    Index $token $where
+    set number [string trimleft $token 0]
+    if {$number eq ""} {
+        set number 0
+    }
+    set key "$section $number"
+    if {[dict exists $open numbers $key]} {
+        set what [dict get {*CAP capacitor *RES resistor} $section]
+        ab::refuse "$where: $what index $token used twice in net [dict get $open net name] (first on line [dict get $open numbers $key])"
+    }
+    dict set open numbers $key $line
 }
 
 # a value that may not be negative, times SCALE; OWNER names the net

@@ -15,6 +15,7 @@ namespace eval ab::tree {
 # empty strings. LINES maps net, "pin P", "node N", "resistor I" (from 0),
 # driver, cell, pi and "load P" to line numbers; a missing entry gives an
 # empty line. A reduced net (one with cnear) is checked for its values only.
+# The checks below run in order, and each returns the same pair.
 
 proc ab::tree::check {net {origin "SPEF net"}} {
     lassign [Fault $net {}] line message
@@ -36,12 +37,20 @@ proc ab::tree::Fault {net lines} {
             return [list "" "net has no $key"]
         }
     }
-    set name [dict get $net name]
-    set pins [dict get $net pins]
+    foreach check {PinFault ValueFault LoopFault ReachFault} {
+        set fault [$check $net $at]
+        if {[lindex $fault 1] ne ""} {
+            return $fault
+        }
+    }
+    return {"" ""}
+}
 
-    # pins and driver
+# pins and driver
+proc ab::tree::PinFault {net at} {
+    set name [dict get $net name]
     set drivers {}
-    dict for {pin attributes} $pins {
+    dict for {pin attributes} [dict get $net pins] {
         foreach key {type direction cell} {
             if {![dict exists $attributes $key]} {
                 return [list [{*}$at "pin $pin"] "net $name: pin $pin has no $key"]
@@ -69,8 +78,13 @@ proc ab::tree::Fault {net lines} {
     if {[dict get $net driver] ne $driver} {
         return [list [{*}$at net] "net $name: driver '[dict get $net driver]' is not the driver $driver of its pins"]
     }
+    return {"" ""}
+}
 
-    # values and known nodes
+# values and known nodes
+proc ab::tree::ValueFault {net at} {
+    set name [dict get $net name]
+    set pins [dict get $net pins]
     dict for {node value} [dict get $net caps] {
         set line [{*}$at "node $node"]
         if {$line eq ""} {
@@ -84,6 +98,7 @@ proc ab::tree::Fault {net lines} {
             return [list $line "net $name: $fault"]
         }
     }
+
     set index 0
     foreach resistor [dict get $net resistors] {
         set line [{*}$at "resistor $index"]
@@ -102,30 +117,38 @@ proc ab::tree::Fault {net lines} {
             return [list $line "net $name: $fault"]
         }
     }
+    return {"" ""}
+}
 
-    # loops
+# a resistor between two nodes that are joined already
+proc ab::tree::LoopFault {net at} {
     set parent [dict create]
     set index 0
     foreach resistor [dict get $net resistors] {
         lassign $resistor first second
-        set firstRoot [Root parent $first]
-        set secondRoot [Root parent $second]
-        if {$firstRoot eq $secondRoot} {
+        if {![Join parent $first $second]} {
             return [list [{*}$at "resistor $index"] \
-                "net $name: resistor [expr {$index + 1}] between $first and $second closes a loop"]
+                "net [dict get $net name]: resistor [expr {$index + 1}] between $first and $second closes a loop"]
         }
-        dict set parent $firstRoot $secondRoot
         incr index
     }
+    return {"" ""}
+}
 
-    # Every node counts, in a net without resistors too: OpenSTA 3.1 drops
-    # the capacitance of an internal node that no resistor joins to the
-    # driver, even when the driver is the only pin.
-    set nodes [dict keys $pins]
+# Every node counts, in a net without resistors too: OpenSTA 3.1 drops
+# the capacitance of an internal node that no resistor joins to the
+# driver, even when the driver is the only pin.
+proc ab::tree::ReachFault {net at} {
+    set parent [dict create]
+    set nodes [dict keys [dict get $net pins]]
     lappend nodes {*}[dict keys [dict get $net caps]]
     foreach resistor [dict get $net resistors] {
-        lappend nodes {*}[lrange $resistor 0 1]
+        lassign $resistor first second
+        Join parent $first $second
+        lappend nodes $first $second
     }
+
+    set driver [dict get $net driver]
     set root [Root parent $driver]
     foreach node $nodes {
         if {[Root parent $node] ne $root} {
@@ -133,7 +156,7 @@ proc ab::tree::Fault {net lines} {
             if {$line eq ""} {
                 set line [{*}$at "node $node"]
             }
-            return [list $line "net $name: node $node is not joined to the driver $driver by any resistor path"]
+            return [list $line "net [dict get $net name]: node $node is not joined to the driver $driver by any resistor path"]
         }
     }
     return {"" ""}
@@ -205,6 +228,18 @@ proc ab::tree::Unknown {node name pins} {
         return "node $node belongs to net $other, not to net $name"
     }
     return "pin $node is not in the *CONN of net $name"
+}
+
+# joins the sets of two nodes, 0 when they were one set already
+proc ab::tree::Join {parentVar first second} {
+    upvar 1 $parentVar parent
+    set firstRoot [Root parent $first]
+    set secondRoot [Root parent $second]
+    if {$firstRoot eq $secondRoot} {
+        return 0
+    }
+    dict set parent $firstRoot $secondRoot
+    return 1
 }
 
 # union-find root, with the path halved on the way
