@@ -83,4 +83,46 @@ test deck-measures-1 {the template prints every measure of the list} -body {
     regexp "\nprint [join $ab::deck::measures { }]\n" $deck
 } -result 1
 
+# ==============================================================================
+# Driver waveform
+# ==============================================================================
+# A made-up header with slew thresholds at 10% and 90%, a derate of 0.5 and
+# times in ps, so the whole ramp lasts slew * 0.5 / 0.8.
+
+proc Ramp {derate values} {
+    set header [dict create time_unit 1ps time_scale 1e-12 slew_derate_from_library $derate]
+    foreach edge {rise fall} {
+        dict set header slew_lower_threshold_pct_$edge 10.0
+        dict set header slew_upper_threshold_pct_$edge 90.0
+    }
+    dict set header driver_waveform [dict create name ramp index_1 {10 100} index_2 {0 0.25 1} \
+        values $values]
+    return $header
+}
+
+test deck-waveform-1 {a waveform follows the thresholds and derate of its header} -body {
+    set values {{0 1.5625 6.25} {0 15.625 62.5}}
+    list [ab::deck waveform [Ramp 0.5 $values] made.lib] \
+        [catch {ab::deck waveform [Ramp 1.0 $values] made.lib} result] $result
+} -result {{} 1 {made.lib: driver waveform ramp is not the straight ramp of the bench (rising input, slew 10 ps, share 0.25 of the swing at 1.5625 ps where the ramp gives 3.125 ps)}}
+
+test deck-waveform-2 {a time one part in a thousand late fails, named with its slew} -body {
+    ab::deck waveform [Ramp 0.5 {{0 1.5625 6.25} {0 15.640625 62.5}}] made.lib
+} -returnCodes error -result {made.lib: driver waveform ramp is not the straight ramp of the bench (rising input, slew 100 ps, share 0.25 of the swing at 15.640625 ps where the ramp gives 15.625 ps)}
+
+test deck-waveform-3 {a header without a waveform fails} -body {
+    ab::deck waveform [dict remove [Ramp 0.5 {}] driver_waveform] made.lib
+} -returnCodes error -match glob -result {*driver_waveform*}
+
+test deck-waveform-4 {the deck map of a job refuses a kit waveform off the ramp} -body {
+    set moved $job
+    set values [dict get $job header driver_waveform values]
+    set row [lindex $values end]
+    lset row end [expr {[lindex $row end] * 1.001}]
+    dict set moved header driver_waveform values [lreplace $values end end $row]
+    list [dict get [ab::deck map $job] @CELL@] \
+        [catch {ab::deck map $moved} result options] [dict get $options -errorcode] \
+        [string match "[dict get $job kit lib]: driver waveform ramp is not the straight ramp*" $result]
+} -result {nand3_1 1 {ABCEFF USAGE} 1}
+
 cleanupTests

@@ -314,6 +314,133 @@ test kit-garble-19 {a cell at another indent still ends the header} -body {
 } -result 1
 
 # ==============================================================================
+# Driver waveform
+# ==============================================================================
+# Edits of the kit's normalized_driver_waveform group are made on its printed
+# text, so no kit time is written here.
+
+set waveformStart [string first "    normalized_driver_waveform (" $kitHeader]
+set waveformText [string range $kitHeader $waveformStart \
+    [expr {[string first "\n    \}" $kitHeader $waveformStart] + 5}]]
+set index2Line [lindex [regexp -inline {index_2\([^)]*\);} $waveformText] 0]
+
+# the quoted rows of the values attribute, as printed
+proc WaveformRows {} {
+    set values [string range $::waveformText [string first values( $::waveformText] end]
+    return [lmap row [regexp -all -inline {"[^"]*"} $values] {string trim $row \"}]
+}
+
+# Edits that scale the time at ROW and COLUMN by FACTOR, and the expected
+# refusal, which names the slew, share, moved time and ramp time.
+proc MoveTime {row column factor {edge rising}} {
+    set old [lindex [WaveformRows] $row]
+    set fields [regexp -all -inline {[^, ]+} $old]
+    set moved [format %.10f [expr {[lindex $fields $column] * $factor}]]
+    set new [join [lreplace $fields $column $column $moved] ", "]
+    set waveform [dict get $::ttHeader driver_waveform]
+    set slew [lindex [dict get $waveform index_1] $row]
+    set share [lindex [dict get $waveform index_2] $column]
+    set message "*$::kitLibrary: driver waveform ramp is not the straight ramp of the bench\
+        ($edge input, slew $slew ns, share $share of the swing at [ab::number $moved] ns\
+        where the ramp gives *)"
+    return [list [list "\"$old\"" "\"$new\""] $message]
+}
+
+proc WaveformCheck {name edits} {
+    set kit [ab::kit open -corner tt -root [FakeKit $name $edits]]
+    ab::deck waveform [ab::kit header $kit] [dict get $kit lib]
+}
+
+test kit-waveform-1 {tt header holds one waveform, ramp, over shares 0, 0.5 and 1} -body {
+    set waveform [dict get $ttHeader driver_waveform]
+    list [dict get $waveform name] [dict get $waveform index_2] \
+        [llength [dict get $waveform index_1]] [llength [dict get $waveform values]] \
+        [lsort -unique [lmap row [dict get $waveform values] {llength $row}]]
+} -match near -result {ramp {0 0.5 1} 8 8 3}
+
+test kit-waveform-2 {the tt and ss waveforms are the straight ramp of the bench} -body {
+    list [ab::deck waveform $ttHeader [dict get $tt lib]] \
+        [ab::deck waveform $ssHeader [dict get $ss lib]] \
+        [dict get $ssHeader driver_waveform name]
+} -result {{} {} ramp}
+
+test kit-waveform-3 {a half-swing time one part in a thousand late fails with its slew and value} -body {
+    lassign [MoveTime 6 1 1.001] edits message
+    list [catch {WaveformCheck waveform-late $edits} result options] \
+        [string match $message $result] [dict get $options -errorcode]
+} -result {1 1 {ABCEFF USAGE}}
+
+test kit-waveform-4 {a full-swing time one part in a thousand early fails with its slew and value} -body {
+    lassign [MoveTime 3 2 0.999] edits message
+    list [catch {WaveformCheck waveform-early $edits} result] [string match $message $result]
+} -result {1 1}
+
+test kit-waveform-5 {a time 1.1 tolerances off the ramp fails, 0.9 tolerances off passes} -body {
+    set tolerance $ab::deck::tolerance
+    lassign [MoveTime 7 2 [expr {1 + 1.1 * $tolerance}]] over message
+    lassign [MoveTime 7 2 [expr {1 + 0.9 * $tolerance}]] under
+    lassign [MoveTime 7 2 [expr {1 - 1.1 * $tolerance}]] below
+    list [catch {WaveformCheck waveform-over $over} result] [string match $message $result] \
+        [WaveformCheck waveform-under $under] [catch {WaveformCheck waveform-below $below}]
+} -result {1 1 {} 1}
+
+test kit-waveform-6 {of two moved times the one at the smaller slew is named} -body {
+    lassign [MoveTime 2 1 1.01] first message
+    lassign [MoveTime 5 2 1.01] second
+    list [catch {WaveformCheck waveform-two [concat $second $first]} result] \
+        [string match $message $result]
+} -result {1 1}
+
+test kit-waveform-7 {slew thresholds of the falling edge are checked too} -body {
+    catch {WaveformCheck waveform-fall {
+        "slew_lower_threshold_pct_fall : 20.000000000;" "slew_lower_threshold_pct_fall : 10.000000000;"
+    }} result
+    set result
+} -match glob -result "*$kitLibrary: driver waveform ramp is not the straight ramp of the bench (falling input, slew * ns, share 0.5 of the swing at *"
+
+test kit-waveform-8 {a waveform of another name is read and judged by its table} -body {
+    set edits {{driver_waveform_name : "ramp";} {driver_waveform_name : "linear";}}
+    list [dict get [FakeHeader waveform-name $edits] driver_waveform name] \
+        [WaveformCheck waveform-name-check $edits]
+} -result {linear {}}
+
+test kit-waveform-9 {a waveform without a name is read with an empty name} -body {
+    dict get [FakeHeader waveform-unnamed {{driver_waveform_name : "ramp";} {}}] driver_waveform name
+} -result {}
+
+test kit-waveform-10 {two waveform groups fail and name both} -body {
+    set other [string map {{driver_waveform_name : "ramp";} {driver_waveform_name : "other";}} $waveformText]
+    FakeHeader waveform-two-groups [list $waveformText $waveformText\n$other]
+} -returnCodes error -match glob \
+    -result "*$kitLibrary: 2 normalized_driver_waveform groups (ramp, other), where the bench reads one"
+
+test kit-waveform-11 {a header without the group fails and names the file} -body {
+    FakeHeader waveform-none [list $waveformText ""]
+} -returnCodes error -match glob -result "*$kitLibrary: no normalized_driver_waveform group in the header"
+
+test kit-waveform-12 {a waveform without index_2 fails} -body {
+    FakeHeader waveform-no-index [list $index2Line ""]
+} -returnCodes error -match glob \
+    -result "*$kitLibrary: normalized_driver_waveform (driver_waveform_template) has no index_2"
+
+test kit-waveform-13 {a garbled index_2 fails and names the item} -body {
+    FakeHeader waveform-garbled [list $index2Line [string map {0.5000000000 half} $index2Line]]
+} -returnCodes error -match glob \
+    -result "*$kitLibrary: normalized_driver_waveform (driver_waveform_template): 'half' is not a number"
+
+test kit-waveform-14 {an index_2 of two points for rows of three fails} -body {
+    FakeHeader waveform-short [list $index2Line [string map {"0.5000000000, " ""} $index2Line]]
+} -returnCodes error -match glob -result {*a row of 3 values for 2 index_2 points}
+
+test kit-waveform-15 {a share of the swing just above 1 or just below 0 fails} -body {
+    set above [list $index2Line [string map {1.0000000000 1.0000001000} $index2Line]]
+    set below [list $index2Line [string map {0.0000000000 -0.0000001000} $index2Line]]
+    list [catch {WaveformCheck waveform-share-above $above} aboveResult] $aboveResult \
+        [catch {WaveformCheck waveform-share-below $below} belowResult] $belowResult
+} -match glob -result [list 1 "*$kitLibrary: driver waveform ramp has a normalized voltage of 1.0000001, outside 0 to 1" \
+    1 "*$kitLibrary: driver waveform ramp has a normalized voltage of -1e-7, outside 0 to 1"]
+
+# ==============================================================================
 # Cells
 # ==============================================================================
 

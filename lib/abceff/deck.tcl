@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 namespace eval ab::deck {
-    namespace export map point check derive batches ramp
+    namespace export map point check derive batches ramp waveform
     namespace ensemble create
 
     # measures printed by decks/arc.sp for each point
@@ -14,6 +14,7 @@ namespace eval ab::deck {
     variable settleBase  0.5e-9  ;# coarse stop time: ramp end + base + slope * load
     variable settleSlope 1e5     ;# s/F, 100 ns/pF
     variable resolution  0.1     ;# finest time of a point, as a share of the smallest grid slew
+    variable tolerance   1e-5    ;# kit driver waveform against the ramp, as a share of the ramp
 
     # batches
     variable nodePoints  1500    ;# circuit nodes times points in one batch
@@ -36,6 +37,7 @@ proc ab::deck::map {job} {
     set header [dict get $job header]
     set cell [dict get $job cell]
     set supplies [ab::kit supplies]
+    waveform $header [dict get $kit lib]
 
     set ports {}
     foreach port [dict get $cell ports] {
@@ -85,6 +87,43 @@ proc ab::deck::ramp {header inputEdge slew} {
     set upper [dict get $header slew_upper_threshold_pct_$inputEdge]
     return [expr {$slew * [dict get $header time_scale] * [dict get $header slew_derate_from_library]
                   / (($upper - $lower) / 100.0)}]
+}
+
+# The kit's driver waveform must be the ramp above for both input edges. The
+# kit prints its index slews to seven decimal places, and its times match
+# slews of more digits than the index shows. A time can therefore differ from
+# the ramp of the printed slew by a share of up to 5e-8 ns divided by the slew
+# (8.2e-7 at the tt slew 0.0230506 ns), and the tolerance of 1e-5 covers that
+# for every slew from 5 ps up.
+proc ab::deck::waveform {header path} {
+    variable tolerance
+    set waveform [dict get $header driver_waveform]
+    set name [dict get $waveform name]
+    if {$name eq ""} {
+        set name unnamed
+    }
+    set scale [dict get $header time_scale]
+    set unit [regsub {^1(?=[A-Za-z])} [dict get $header time_unit] ""]
+    foreach share [dict get $waveform index_2] {
+        if {$share < 0.0 || $share > 1.0} {
+            ab::refuse "$path: driver waveform $name has a normalized voltage of $share, outside 0 to 1"
+        }
+    }
+
+    foreach inputEdge {rise fall} edgeName {rising falling} {
+        foreach slew [dict get $waveform index_1] row [dict get $waveform values] {
+            set whole [expr {[ramp $header $inputEdge $slew] / $scale}]
+            foreach share [dict get $waveform index_2] value $row {
+                set expected [expr {$share * $whole}]
+                if {abs($value - $expected) > $tolerance * $whole} {
+                    ab::refuse [format "%s: driver waveform %s is not the straight ramp of the bench\
+                        (%s input, slew %s %s, share %s of the swing at %s %s where the ramp gives %.10g %s)" \
+                        $path $name $edgeName $slew $unit $share $value $unit $expected $unit]
+                }
+            }
+        }
+    }
+    return ""
 }
 
 # ==============================================================================

@@ -217,7 +217,35 @@ proc ab::kit::header {kit} {
     }
 
     dict set header time_scale [ab::liberty unit [dict get $header time_unit] s $path]
+    dict set header driver_waveform [Waveform $library $path]
     return $header
+}
+
+# The one normalized_driver_waveform group of the header: name (empty when
+# the group has no driver_waveform_name), index_1, index_2 and values. A
+# header with two is not read, because the bench drives one ramp for every
+# cell and does not read which waveform each cell names.
+proc ab::kit::Waveform {library path} {
+    set found [ab::liberty groups $library normalized_driver_waveform]
+    if {[llength $found] == 0} {
+        error "$path: no normalized_driver_waveform group in the header"
+    }
+    set names [lmap group $found {ab::liberty attr $group driver_waveform_name ""}]
+    if {[llength $found] > 1} {
+        set shown [lmap name $names {expr {$name eq "" ? "unnamed" : $name}}]
+        error "$path: [llength $found] normalized_driver_waveform groups ([join $shown ", "]), where the bench reads one"
+    }
+
+    # index_2 is the normalized voltage, which a one-axis table would lack
+    set group [lindex $found 0]
+    set what "normalized_driver_waveform ([join [dict get $group args] ,])"
+    if {[ab::liberty attr $group index_2 ""] eq ""} {
+        error "$path: $what has no index_2"
+    }
+    if {[catch {ab::liberty table $group} table]} {
+        error "$path: $table"
+    }
+    return [dict merge [dict create name [lindex $names 0]] $table]
 }
 
 # ==============================================================================

@@ -41,7 +41,7 @@ The table gives both medians of every cell and corner, from `bin/abceff report k
 | ss | fa_1 | 29.7% | 29.0% | 1145 of 1764 | 56.5% | 9.99% | left out: arc misses between grid points |
 | ss | clkbuf_8 | 26.5% | 23.1% | 109 of 196 | 44.8% | 2.49% | left out: median above 25% |
 
-The largest differences lie at the slowest input slew and the smallest load, for every cell: nand3_1 at ss, A to Y falling at 5 ns and 0.5 fF, gives 47 ps where the kit gives 628 ps. There the delay is set by the moment at which the input ramp crosses the switching threshold of the gate, so it depends on the shape of the input waveform assumed in characterisation, a straight ramp here (architecture section 6). The waveform with which the kit was characterised is not known here. Near zero a kit delay can be negative: a221oi_2 C1 to Y falling at tt and slew 1.5 ns gives -13.3 ps and -2.0 ps at the two smallest loads, against -44.0 ps and -29.0 ps here, so the error of 1352% stands for a difference of 27 ps. The error takes the magnitude of the kit value for this reason, and a kit value of zero fails the comparison.
+The largest differences lie at the slowest input slew and the smallest load, for every cell: nand3_1 at ss, A to Y falling at 5 ns and 0.5 fF, gives 47 ps where the kit gives 628 ps. The kit header declares its input waveform as a normalized_driver_waveform named ramp, which each of the six cells names for both input edges, and which reaches half the swing at slew / 1.2 and the whole swing at slew / 0.6 at every index slew. That is the straight ramp from rail to rail that the bench drives (architecture section 6), and the bench refuses a kit whose waveform differs from that ramp by more than 1e-5 of the ramp time. Near zero a kit delay can be negative: a221oi_2 C1 to Y falling at tt and slew 1.5 ns gives -13.3 ps and -2.0 ps at the two smallest loads, against -44.0 ps and -29.0 ps here, so the error of 1352% stands for a difference of 27 ps. The error takes the magnitude of the kit value for this reason, and a kit value of zero fails the comparison.
 
 A cell with an arc that misses the arc bound between grid points is left out too. a221oi_2 at tt misses on Y from A2 falling: at slew 0.0198 ns and load 0.00076 pF its transition table misses an own run by 13.56% (3.47 ps). Two side states, B1 and B2 both 0 and B1 1 with B2 0, lie within 0.2% of each other in delay, while their transitions are 25 ps and 32 ps. The table takes the transition of the slower state (architecture section 6), which changes from one grid point to the next, so no refinement of the grid can make it interpolable. fa_1 at ss misses in the same way on SUM from A (negative sense, rising, 9.99%, 3.95 ps at slew 0.206 ns, load 0.00062 pF) and on COUT from CIN rising (5.34%, 13.23 ps at slew 4.597 ns, load 0.0109 pF, in the last slew interval). The rule that a transition follows the state that gave the delay is therefore a weakness of the method for cells whose side states tie in delay, and it is named in the closing note of this landing.
 
