@@ -204,21 +204,23 @@ test hand-maxcap-2 {nand3_1 Y max_capacitance at ss} -body {
 } -result ok
 
 # ==============================================================================
-# Pin capacitance of nand3_1 A from a second deck
+# Pin capacitance of nand3_1 from a second deck
 # ==============================================================================
-# A is driven through a 0 V ammeter with B and C high. It rises at 50 ps and
-# falls at 1 ns, and the ammeter current is integrated here by the trapezoid
-# rule over 0 to 1 ns for the rise and 1 to 2 ns for the fall. At ss the ramp
-# ends 182 ps into its window and Y is within 10% of the rail by 210 ps, and
-# the current left at the window end carries less than 1e-5 of the charge.
+# The pin is driven through a 0 V ammeter with the other two inputs high. It
+# rises at 50 ps and falls at 1 ns, Y and the ammeter current are written out,
+# and the current is integrated here by the trapezoid rule.
 
 set pinCorners {
     tt  {section tt  temperature 25   vdd 1.8  library sky130_fd_sc_hd__tt_025C_1v80.lib}
     ss  {section ss  temperature 100  vdd 1.6  library sky130_fd_sc_hd__ss_100C_1v60.lib}
 }
 
-# third input slew (ns) and the loads (pF) of the kit grid of A to Y
-proc kitGrid {corner} {
+# Each committed figure must lie within 0.1% of the measured one, which is
+# four times the largest difference seen (0.023% on A at ss).
+set pinTolerance 1e-3
+
+# third input slew (ns) and the loads (pF) of the kit grid of PIN to Y
+proc kitGrid {corner pin} {
     global pinCorners
     set path [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib \
         [dict get $pinCorners $corner library]]
@@ -227,24 +229,26 @@ proc kitGrid {corner} {
     regexp -indices -start [expr {$start + 1}] {\n\s*cell\s*\(} $text next
     set tree [ab::liberty parse [string range $text $start [lindex $next 0]] "$path nand3_1"]
 
-    set pin [ab::liberty group [ab::liberty group $tree cell] pin Y]
-    foreach timing [ab::liberty groups $pin timing] {
-        if {[ab::liberty attr $timing related_pin] eq "A"} {
+    set output [ab::liberty group [ab::liberty group $tree cell] pin Y]
+    foreach timing [ab::liberty groups $output timing] {
+        if {[ab::liberty attr $timing related_pin] eq $pin} {
             set table [ab::liberty table [ab::liberty group $timing cell_rise]]
             return [list [lindex [dict get $table index_1] 2] [dict get $table index_2]]
         }
     }
-    error "$path: no timing of nand3_1 Y from A"
+    error "$path: no timing of nand3_1 Y from $pin"
 }
 
-# charge over the rise and the fall of A, divided by vdd, in fF
-proc pinCharge {corner slew load} {
+# samples of one run as time, ammeter current and Y
+proc pinRun {corner pin slew load} {
     global pinCorners scratch
     set setting [dict get $pinCorners $corner]
     set vdd [dict get $setting vdd]
     set reference [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
     regexp {\.subckt sky130_fd_sc_hd__nand3_1 .*?\.ends} [Slurp $reference] subckt
 
+    set node [string tolower $pin]
+    set inputs [lmap input {A B C} {expr {$input eq $pin ? $node : "vpwr"}}]
     set ramp [expr {$slew * 1e-9 / 0.6}]
     set riseEnd [format %.6g [expr {50e-12 + $ramp}]]
     set fallEnd [format %.6g [expr {1e-9 + $ramp}]]
@@ -252,7 +256,7 @@ proc pinCharge {corner slew load} {
     # Tolerances are tightened because at the defaults the integrated charge
     # moves by about 0.03% with the time step.
     set deck [join [list \
-        "nand3_1 pin A charge through an ammeter" \
+        "nand3_1 pin $pin charge through an ammeter" \
         ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] [dict get $setting section]" \
         ".option scale=1e-6" \
         ".option reltol=1e-5 abstol=1e-15 chgtol=1e-18" \
@@ -260,66 +264,152 @@ proc pinCharge {corner slew load} {
         "" \
         $subckt \
         "" \
-        "vpwr     vpwr  0  $vdd" \
-        "vdrive   drive 0  pwl(0 0 50p 0 $riseEnd $vdd 1n $vdd $fallEnd 0)" \
-        "vammeter drive a  0" \
-        "cload    y     0  ${load}p" \
-        "xdut a vpwr vpwr 0 0 vpwr vpwr y sky130_fd_sc_hd__nand3_1" \
+        "vpwr     vpwr  0      $vdd" \
+        "vdrive   drive 0      pwl(0 0 50p 0 $riseEnd $vdd 1n $vdd $fallEnd 0)" \
+        "vammeter drive $node  0" \
+        "cload    y     0      ${load}p" \
+        "xdut [join $inputs] 0 0 vpwr vpwr y sky130_fd_sc_hd__nand3_1" \
         "" \
         ".control" \
         "tran 1p 2n" \
-        "wrdata current.txt i(vammeter)" \
+        "set wr_singlescale" \
+        "wrdata run.txt i(vammeter) v(y)" \
         ".endc" \
         ".end"] \n]
 
     # run
-    set folder [file join $scratch pincap-$corner]
+    set folder [file join $scratch pincap-$pin-$corner]
     file delete -force $folder
     file mkdir $folder
     Spit [file join $folder deck.sp] $deck\n
     Spit [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
     exec env -C $folder ngspice -b deck.sp >& [file join $folder deck.log]
 
-    # trapezoid, split at the start of the fall
-    set charge [dict create rise 0.0 fall 0.0]
+    set samples {}
+    foreach line [split [Slurp [file join $folder run.txt]] \n] {
+        if {[llength $line] == 3} {
+            lappend samples {*}$line
+        }
+    }
+    return $samples
+}
+
+# charge (C) of the current, linear between samples, from one time to another
+proc pinIntegral {samples from to} {
+    if {$to > [lindex $samples end-2]} {
+        error "the run ends at [lindex $samples end-2] s, before $to s"
+    }
+    set total 0.0
     set previousTime ""
-    foreach line [split [Slurp [file join $folder current.txt]] \n] {
-        if {[llength $line] != 2} continue
-        lassign $line time current
-        if {$previousTime ne ""} {
-            set edge [expr {$previousTime + $time < 2e-9 ? "rise" : "fall"}]
-            dict set charge $edge [expr {[dict get $charge $edge]
-                + 0.5 * ($current + $previousCurrent) * ($time - $previousTime)}]
+    foreach {time current voltage} $samples {
+        if {$previousTime ne "" && $time > $from && $previousTime < $to} {
+            set slope [expr {($current - $previousCurrent) / ($time - $previousTime)}]
+            set left [expr {max($previousTime, $from)}]
+            set right [expr {min($time, $to)}]
+            set total [expr {$total + 0.5 * ($right - $left)
+                * (2.0 * $previousCurrent + $slope * ($left + $right - 2.0 * $previousTime))}]
         }
         set previousTime $time
         set previousCurrent $current
     }
-    return [list [expr {[dict get $charge rise] / $vdd * 1e15}] \
-                 [expr {-[dict get $charge fall] / $vdd * 1e15}]]
+    return $total
 }
 
-# Each committed figure must lie within 0.1% of the measured one, which is
-# four times the largest difference seen (0.023% at ss). Rise and fall both
-# measure the charge on A between the same two settled states, so they agree
-# to 1e-6 here and a swap of the two cannot be caught. Their agreement within
-# 0.01% is checked instead, to show that each window reaches a settled output.
-proc pinCheck {corner} {
-    global here
-    lassign [kitGrid $corner] slew loads
-    lassign [pinCharge $corner $slew [lindex $loads 0]] rise fall
+# End of the charge window of an input edge that starts at START. It is the
+# arc bench's: the last of the ramp end and the 20% and 80% crossings of Y,
+# plus four 20-80% spans and 20 ps.
+proc pinWindowEnd {samples start ramp vdd} {
+    set output {}
+    foreach {time current voltage} $samples {
+        if {$time >= $start} {
+            lappend output $time $voltage
+        }
+    }
+    set low [crossing $output [expr {0.2 * $vdd}]]
+    set high [crossing $output [expr {0.8 * $vdd}]]
+    return [expr {max($start + $ramp, $low, $high) + 4.0 * abs($high - $low) + 20e-12}]
+}
 
+# Charge over each edge divided by vdd (fF): rise and fall end with the arc
+# bench's window, riseRun and fallRun run to the middle and the end of the run.
+proc pinCharge {corner pin} {
+    global pinCorners
+    set vdd [dict get $pinCorners $corner vdd]
+    lassign [kitGrid $corner $pin] slew loads
+    set samples [pinRun $corner $pin $slew [lindex $loads 0]]
+    set ramp [expr {$slew * 1e-9 / 0.6}]
+    set scale [expr {1e15 / $vdd}]
+    set riseEnd [pinWindowEnd $samples 50e-12 $ramp $vdd]
+    set fallEnd [pinWindowEnd $samples 1e-9 $ramp $vdd]
+    return [dict create \
+        rise     [expr { [pinIntegral $samples 0.0 $riseEnd] * $scale}] \
+        fall     [expr {-[pinIntegral $samples 1e-9 $fallEnd] * $scale}] \
+        riseRun  [expr { [pinIntegral $samples 0.0 1e-9] * $scale}] \
+        fallRun  [expr {-[pinIntegral $samples 1e-9 2e-9] * $scale}]]
+}
+
+# rise and fall capacitance (fF) of a pin in the committed library
+proc committedPin {corner pin} {
+    global here
     set path [file join [file dirname $here] liberty $corner sky130_fd_sc_hd__nand3_1.lib]
     set tree [ab::liberty parse [Slurp $path] $path]
     set cell [ab::liberty group [ab::liberty group $tree library] cell]
-    set pin [ab::liberty group $cell pin A]
+    set group [ab::liberty group $cell pin $pin]
+    return [dict create \
+        rise [expr {[ab::liberty attr $group rise_capacitance] * 1e3}] \
+        fall [expr {[ab::liberty attr $group fall_capacitance] * 1e3}]]
+}
 
+proc pinAgrees {committed measured} {
+    global pinTolerance
+    return [expr {abs($committed / $measured - 1.0) <= $pinTolerance}]
+}
+
+# Each edge against its measured figure, then the committed pair swapped,
+# which must miss on at least one edge.
+proc pinCompare {committed measured} {
     set result {}
-    foreach edge {rise fall} measured [list $rise $fall] {
-        set committed [expr {[ab::liberty attr $pin ${edge}_capacitance] * 1e3}]
-        if {abs($committed / $measured - 1.0) <= 1e-3} {
+    foreach edge {rise fall} {
+        set written [dict get $committed $edge]
+        set figure [dict get $measured $edge]
+        if {[pinAgrees $written $figure]} {
             lappend result $edge ok
         } else {
-            lappend result $edge "$committed fF committed, $measured fF measured"
+            lappend result $edge [format "%.5f fF committed, %.5f fF measured" $written $figure]
+        }
+    }
+    if {[pinAgrees [dict get $committed fall] [dict get $measured rise]]
+        && [pinAgrees [dict get $committed rise] [dict get $measured fall]]} {
+        lappend result swap passes
+    } else {
+        lappend result swap fails
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Pin A
+# ------------------------------------------------------------------------------
+# Rise and fall both measure the charge on A between the same two settled
+# states, so they agree to 1e-6 here and a swap of the two cannot be caught on
+# A. Their agreement within 0.01% is checked instead, to show that each half
+# of the run reaches a settled output. At ss the ramp ends 182 ps into its
+# half and Y is within 10% of the rail by 210 ps, and the current left at the
+# end of the half carries less than 1e-5 of the charge.
+
+proc pinCheck {corner} {
+    set measured [pinCharge $corner A]
+    set rise [dict get $measured riseRun]
+    set fall [dict get $measured fallRun]
+    set committed [committedPin $corner A]
+
+    set result {}
+    foreach edge {rise fall} figure [list $rise $fall] {
+        set written [dict get $committed $edge]
+        if {[pinAgrees $written $figure]} {
+            lappend result $edge ok
+        } else {
+            lappend result $edge "$written fF committed, $figure fF measured"
         }
     }
     if {abs($rise - $fall) <= 1e-4 * $rise} {
@@ -337,6 +427,39 @@ test hand-pincap-1 {nand3_1 A rise and fall capacitance against a second deck at
 test hand-pincap-2 {the same at ss} -body {
     pinCheck ss
 } -result {rise ok fall ok settled ok}
+
+# ------------------------------------------------------------------------------
+# Pin B
+# ------------------------------------------------------------------------------
+# The charge of a falling B never settles within a run. With B low, the node
+# between the A and B transistors charges through A below threshold towards
+# its DC level (1.41 V at tt) for microseconds, and draws charge through the
+# gate of B all the while. At tt the fall measures 1.9902 fF when integrated
+# to the window end (235 ps), 1.9978 fF to 1 ns and 2.0174 fF to 1 us, while
+# the rise is 2.0216 fF at every one of these times. Both decks therefore
+# stop at the window end of the arc bench, where rise and fall differ by 1.6%
+# at tt and 2.0% at ss, so a swap of the two misses the tolerance.
+
+test hand-pincap-3 {nand3_1 B rise and fall capacitance against a second deck at tt, swapped they fail} -body {
+    pinCompare [committedPin tt B] [pinCharge tt B]
+} -result {rise ok fall ok swap fails}
+
+test hand-pincap-4 {the same at ss} -body {
+    pinCompare [committedPin ss B] [pinCharge ss B]
+} -result {rise ok fall ok swap fails}
+
+test hand-pincap-5 {a committed figure just inside and just past the tolerance, above and below} -body {
+    set measured {rise 2.0 fall 1.96}
+    list \
+        [pinCompare {rise 2.0019 fall 1.95805} $measured] \
+        [pinCompare {rise 2.0021 fall 1.95803} $measured]
+} -result {{rise ok fall ok swap fails} {rise {2.00210 fF committed, 2.00000 fF measured} fall {1.95803 fF committed, 1.96000 fF measured} swap fails}}
+
+test hand-pincap-6 {a swapped pair misses both edges, and equal rise and fall cannot show a swap} -body {
+    list \
+        [pinCompare {rise 1.9903 fall 2.0217} {rise 2.0217 fall 1.9903}] \
+        [pinCompare {rise 2.0565 fall 2.0565} {rise 2.0565 fall 2.0566}]
+} -result {{rise {1.99030 fF committed, 2.02170 fF measured} fall {2.02170 fF committed, 1.99030 fF measured} swap passes} {rise ok fall ok swap passes}}
 
 file delete -force $scratch
 cleanupTests
