@@ -334,9 +334,19 @@ set standIns {
     proc ab::arc::library {kit cell outcome} {
         return "library $cell [dict get $kit corner]\n"
     }
+    proc ab::states::text {kit cell outcome} {
+        return "states $cell [dict get $kit corner]\n"
+    }
+    proc ab::arc::arcs {cell} {
+        set counts {nand3_1 {1 1 1} a221oi_2 {3 3 3 3 9}}
+        lmap count [dict get $counts [ab::kit short [dict get $cell name]]] {
+            dict create states [lrepeat $count {}]
+        }
+    }
 
     proc ab::kitdiff::grid {kit cell} {
-        set errors [dict get {sky130_fd_sc_hd__nand3_1 {1 2 3} sky130_fd_sc_hd__clkbuf_8 {30 40 50}} \
+        set errors [dict get {sky130_fd_sc_hd__nand3_1 {1 2 3} sky130_fd_sc_hd__clkbuf_8 {30 40 50}
+            sky130_fd_sc_hd__a221oi_2 {4 5 6}} \
             [dict get $cell name]]
         return [lmap error $errors {dict create error $error}]
     }
@@ -380,9 +390,13 @@ test cli-left-1 {cells left out lose their old file and the run exits 0} -setup 
         "left out: clkbuf_8 at tt, kit median 40.0% above the 25% bound; list it in signoff/pending as abceff:liberty:sky130_fd_sc_hd__clkbuf_8/tt/present" \
         "left out: xnor2_1 at tt, an arc misses its bound between grid points; list it in signoff/pending as abceff:liberty:sky130_fd_sc_hd__xnor2_1/tt/present"] \
     {{miss: xnor2_1 tt A-Y rise: delay 7.50% (10.00 ps) at slew 0.1, load 0.005}} \
-    [list "wrote [file join $scratch left tt sky130_fd_sc_hd__nand3_1.lib] (10 points, kit median 2.0%)"] \
+    [list "wrote [file join $scratch left tt sky130_fd_sc_hd__nand3_1.lib] and sky130_fd_sc_hd__nand3_1.states.csv (10 points, kit median 2.0%)"] \
     {status 0} \
-    [list [list sky130_fd_sc_hd__nand3_1.lib "library nand3_1 tt\n"]]]
+    [list \
+        [list sky130_fd_sc_hd__clkbuf_8.states.csv "states clkbuf_8 tt\n"] \
+        [list sky130_fd_sc_hd__nand3_1.lib "library nand3_1 tt\n"] \
+        [list sky130_fd_sc_hd__nand3_1.states.csv "states nand3_1 tt\n"] \
+        [list sky130_fd_sc_hd__xnor2_1.states.csv "states xnor2_1 tt\n"]]]
 
 test cli-left-2 {a corner that misses its bound together changes no file} -setup {
     set out [file join $scratch together]
@@ -395,35 +409,52 @@ test cli-left-2 {a corner that misses its bound together changes no file} -setup
     list $status [lindex [split [string trimright $text \n] \n] end] [expr {[Listing $out] eq $before}]
 } -result {0 {corner median 26% above the 25% bound 0} 1}
 
-set sample [ab::kit full [lindex [ab::kit sample] 0]]
-set second [ab::kit full [lindex [ab::kit sample] 1]]
-
-test cli-sample-3 {the sample skips a corner the committed library lacks} -setup {
-    set tree [file join $scratch sampletree]
+# A tree whose committed library holds the given cell-corners, and a stale
+# rebuilt file of a221oi_2 at ss.
+proc SampleTree {name pairs} {
+    global scratch root
+    set tree [file join $scratch $name]
     file delete -force $tree
-    file mkdir [file join $tree liberty tt] [file join $tree build liberty ss]
     foreach folder {bin lib decks} {
+        file mkdir $tree
         file copy [file join $root $folder] [file join $tree $folder]
     }
-    file copy [file join $root liberty tt $sample.lib] [file join $tree liberty tt]
-    Spit [file join $tree build liberty ss $sample.lib] "old\n"
-} -body {
-    set script "source [list [file join $tree bin abceff]]\n$standIns\nputs \"status \[command_sample {}\]\""
+    foreach {cell corner} $pairs {
+        file mkdir [file join $tree liberty $corner]
+        Spit [file join $tree liberty $corner [ab::kit full $cell].lib] "library\n"
+    }
+    file mkdir [file join $tree build liberty ss]
+    Spit [file join $tree build liberty ss sky130_fd_sc_hd__a221oi_2.lib] "old\n"
+    return $tree
+}
+
+proc SampleRun {tree} {
+    global standIns
+    set script "source [list [file join $tree bin abceff]]\n$standIns\n"
+    append script {
+        if {[catch {command_sample {}} message options]} {
+            puts "error [ab::usage $options] $message"
+        } else {
+            puts "status $message"
+        }
+    }
     lassign [Run {PDK -} [list tclsh8.6 << $script]] status text err
     set lines [split [string trimright $text \n] \n]
-    list $status $err \
-        [lsearch -inline -all $lines "built:*"] \
-        [lsearch -inline -all $lines "skipped:*"] \
-        [file exists [file join $tree build liberty ss $sample.lib]] \
-        [file exists [file join $tree build liberty tt $sample.lib]] \
-        [lindex $lines end]
-} -result [list 0 {} \
-    [list "built: [ab::kit short $sample] tt"] \
-    [lmap {cell corner} [list $second tt $sample ss $second ss] {
-        format "skipped: %s at %s, the committed library has no liberty/%s/%s.lib to compare with" \
-            [ab::kit short $cell] $corner $corner $cell
-    }] \
-    0 1 {status 0}]
+    list $status $err [lsearch -inline -all $lines "sample:*"] [lsearch -inline -all $lines "built:*"] \
+        [file exists [file join $tree build liberty ss sky130_fd_sc_hd__a221oi_2.lib]] [lindex $lines end]
+}
+
+test cli-sample-3 {a221oi_2 left out at ss: the sample takes it at tt and drops the old ss file} -body {
+    SampleRun [SampleTree stand-in {nand3_1 tt nand3_1 ss a221oi_2 tt}]
+} -result {0 {} {{sample: nand3_1 at tt, nand3_1 at ss, a221oi_2 at tt}} {{built: nand3_1 tt} {built: nand3_1 ss} {built: a221oi_2 tt}} 0 {status 0}}
+
+test cli-sample-4 {a221oi_2 at ss is taken before its stand-in} -body {
+    SampleRun [SampleTree own-corner {nand3_1 tt nand3_1 ss a221oi_2 tt a221oi_2 ss}]
+} -result {0 {} {{sample: nand3_1 at tt, nand3_1 at ss, a221oi_2 at ss}} {{built: nand3_1 tt} {built: nand3_1 ss} {built: a221oi_2 ss}} 1 {status 0}}
+
+test cli-sample-5 {a sample without groups of three and nine states fails in one line} -body {
+    SampleRun [SampleTree no-groups {nand3_1 tt nand3_1 ss}]
+} -result {0 {} {} {} 1 {error 1 abceff sample: the committed library leaves the sample (nand3_1 at tt, nand3_1 at ss) without a group of 3 or 9 side states; the sample must hold groups of 1, 3, 9}}
 
 # ==============================================================================
 # pi, reduce and check

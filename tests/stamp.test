@@ -38,6 +38,40 @@ test stamp-1 {every committed Liberty file carries the stamp of the tree} -body 
     list [expr {$count > 0}] $stale
 } -result {1 {}}
 
+# The states file is written for every cell and corner, left-out cells too,
+# under the stamp of its Liberty.
+test stamp-3 {every cell and corner has a states file that carries the stamp of the tree} -body {
+    set problems {}
+    set count 0
+    foreach corner [ab::kit corners] {
+        set kit [ab::kit open -corner $corner]
+        foreach cell [ab::kit cells] {
+            set path [file join $root liberty $corner [ab::kit full $cell].states.csv]
+            if {![file exists $path]} {
+                lappend problems "no [file join liberty $corner [file tail $path]]"
+                continue
+            }
+            if {[catch {ab::kit stamped $kit $cell $path} message]} {
+                lappend problems $message
+            }
+            if {[catch {ab::states read $path} message]} {
+                lappend problems $message
+            }
+            incr count
+        }
+    }
+    list $count $problems
+} -result [list [expr {[llength [ab::kit corners]] * [llength [ab::kit cells]]}] {}]
+
+test stamp-4 {a states file whose stamp line is gone fails} -setup {
+    set path [file join [temporaryDirectory] states-[pid].csv]
+    Spit $path "# Written by abceff lib -corner tt -cells nand3_1\noutput\n"
+} -body {
+    ab::kit stamped [ab::kit open -corner tt] nand3_1 $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {*: no stamp in its first lines}
+
 # ==============================================================================
 # A changed template
 # ==============================================================================

@@ -116,16 +116,6 @@ proc command_sample {arguments} {
     set kits [kits $command [ab::kit corners]]
     set pairs [ab::kit sample $root]
 
-    # files of cell-corners outside the sample are old
-    foreach corner [ab::kit corners] {
-        foreach cell [ab::kit cells] {
-            if {[list $cell $corner] in $pairs} continue
-            foreach suffix {.lib .states.csv} {
-                file delete [file join $out $corner [ab::kit full $cell]$suffix]
-            }
-        }
-    }
-
     set specs {}
     set sizes {}
     foreach pair $pairs {
@@ -145,6 +135,17 @@ proc command_sample {arguments} {
     if {[llength $lacking]} {
         ab::refuse "$command: the committed library leaves the sample ([join [lmap pair $pairs {join $pair " at "}] ", "]) without a group of [join $lacking " or "] side states; the sample must hold groups of [join [ab::kit groups] ", "]"
     }
+
+    # files of cell-corners outside the sample are old
+    foreach corner [ab::kit corners] {
+        foreach cell [ab::kit cells] {
+            if {[list $cell $corner] in $pairs} continue
+            foreach suffix {.lib .states.csv} {
+                file delete [file join $out $corner [ab::kit full $cell]$suffix]
+            }
+        }
+    }
+
     puts "sample: [join [lmap pair $pairs {join $pair " at "}] ", "]"
     characterise $specs $out $jobs
     return 0
