@@ -1,6 +1,6 @@
 #!/bin/sh
 # ------------------------------------------------------------------------------
-# check.sh    test suites, CI sample, SPEF check and signoff run
+# check.sh    test suites, CI sample, own checks and signoff run
 # ------------------------------------------------------------------------------
 
 status=0
@@ -23,6 +23,11 @@ step "CI sample: bin/abceff sample into build/liberty"
 start=$(date +%s)
 bin/abceff sample ${1:+-jobs "$1"} || status=1
 echo "CI sample took $(( $(date +%s) - start )) s"
+
+step "all-state check of the a221oi_2 sample: bin/abceff check states"
+start=$(date +%s)
+bin/abceff check states ${1:+-jobs "$1"} || status=1
+echo "all-state check took $(( $(date +%s) - start )) s"
 
 step "OpenSTA pi of the SPEF fixtures: bin/abceff check spef"
 start=$(date +%s)

@@ -508,14 +508,122 @@ test cli-check-1 {an unknown check, corner or -markdown value is refused} -body 
     list [lindex [Refused {} check frob] end] [lindex [Refused {} check] end] \
         [lindex [Refused {} check spef -corner ff] end] \
         [lindex [Refused {} check spef -markdown maybe] end]
-} -result [list "abceff check: unknown check frob (accepted: spef)" \
-    "abceff check: no check named (accepted: spef)" \
+} -result [list "abceff check: unknown check frob (accepted: spef, states)" \
+    "abceff check: no check named (accepted: spef, states)" \
     "abceff check spef: unknown corner ff (accepted: $cornerList)" \
     "abceff check spef: -markdown must be 0 or 1, not 'maybe'"]
 
 test cli-check-2 {the check without OpenSTA on PATH is refused in one line} -body {
     Refused {PATH /usr/bin:/bin} check spef
 } -result {1 1 1 1 1 {abceff check spef: OpenSTA (sta) is not on PATH}}
+
+# ==============================================================================
+# check states
+# ==============================================================================
+# The judged file and the runs are stood in for where the test is about the
+# command. The real runs are in statecheck.test.
+
+set stateCell [ab::kit full $::ab::statecheck::cell]
+
+test cli-states-1 {a bad corner, -lib, -out or -jobs is refused before anything is written} -setup {
+    Spit [file join $scratch plain] "file\n"
+} -body {
+    list [Refused {} check states -corner ff] \
+        [lindex [Refused {} check states -corner {tt ss}] end] \
+        [lindex [Refused {} check states -lib [file join $scratch nofolder]] end] \
+        [lindex [Refused {} check states -lib [file join $scratch plain]] end] \
+        [lindex [Refused {} check states -out [file join $scratch plain]] end] \
+        [lindex [Refused {} check states -jobs 0] end] \
+        [lindex [Refused {} check states -jobs two] end] \
+        [lindex [Refused {} check states -cells a221oi_2] end]
+} -result [list [list 1 1 1 1 1 "abceff check states: unknown corner ff (accepted: $cornerList)"] \
+    "abceff check states: -corner takes one corner (accepted: $cornerList)" \
+    "abceff check states: -lib [file join $scratch nofolder] is not a folder" \
+    "abceff check states: -lib [file join $scratch plain] is not a folder" \
+    "abceff check states: -out [file join $scratch plain] is a file, not a folder" \
+    "abceff check states: -jobs must be a whole number of at least 1, not '0'" \
+    "abceff check states: -jobs must be a whole number of at least 1, not 'two'" \
+    "abceff check states: unknown option -cells (accepted: -corner, -lib, -out, -jobs)"]
+
+test cli-states-2 {a missing Liberty file fails in one line and writes nothing} -setup {
+    file mkdir [file join $scratch nolib]
+} -body {
+    set before [Listing]
+    lassign [Abceff {} check states -lib [file join $scratch nolib] -out [file join $scratch nolibout]] status out err
+    list $status $out $err [expr {[Listing] eq $before}] [file exists [file join $scratch nolibout]]
+} -result [list 1 "FAIL: no Liberty file [file join $scratch nolib ss $stateCell.lib]\n" {} 1 0]
+
+test cli-states-3 {a group the file lacks fails in one line} -setup {
+    file mkdir [file join $scratch lacking ss]
+    Spit [file join $scratch lacking ss $stateCell.lib] \
+        [string map {{related_pin  : "C1";} {related_pin  : "D1";}} \
+            [Slurp [file join $root liberty ss $stateCell.lib]]]
+} -body {
+    Abceff {} check states -lib [file join $scratch lacking] -out [file join $scratch lackingout]
+} -result [list 1 "FAIL: [file join $scratch lacking ss $stateCell.lib] has no timing group of Y from C1 (negative_unate)\n" {}]
+
+test cli-states-4 {a run that fails fails in one line and removes the old CSV} -setup {
+    set out [file join $scratch failedrun]
+    file mkdir $out
+    Spit [file join $out ss.csv] "old\n"
+} -body {
+    lassign [Driver "
+        proc ab::bench::run {batches args} {
+            error \"ab::bench run: batch b1, point p failed again at stop time 1e-09 s: t50 missing\\n    t50 failed\\n    (log /run/w1/b1.log)\"
+        }
+        puts \"status \[command_check {states -out [list $out]}\]\"
+    "] status text err
+    list $status $err [split [string trimright $text \n] \n] [file exists [file join $out ss.csv]]
+} -result [list 0 {} [list \
+    "FAIL: ab::bench run: batch b1, point p failed again at stop time 1e-09 s: t50 missing (log /run/w1/b1.log)" \
+    "status 1"] 0]
+
+# Rows of two groups, made by the judge from chosen figures. The second row
+# of C1 falling takes its transition from a state that is not the largest.
+set rowsScript {
+    proc ab::statecheck::run {kit cell path pins args} {
+        set rows {}
+        foreach {pin edge transition} {A2 rise 0.1 A2 fall 0.1 C1 rise 0.1 C1 fall 0.1 C1 fall TRANSITION} {
+            set verdict [ab::statecheck judge [dict create delay 0.1 transition $transition] \
+                {S=0 {delay 0.1 transition 0.1} S=1 {delay 0.099 transition 0.09}} 1e-9]
+            lappend rows [dict merge [dict create output Y related_pin $pin timing_sense negative_unate \
+                arc Y/$pin/negative_unate edge $edge tile {0 0} slew 0.05 load 0.002] $verdict]
+        }
+        return $rows
+    }
+    puts "status [command_check {states -out OUT}]"
+}
+
+proc StatesRun {name transition} {
+    set out [file join $::scratch $name]
+    lassign [Driver [string map [list TRANSITION $transition OUT [list $out]] $::rowsScript]] status text err
+    set lines [split [string trimright $text \n] \n]
+    set csv [split [string trimright [Slurp [file join $out ss.csv]] \n] \n]
+    list $status $err $lines [lindex $csv 0] [llength $csv]
+}
+
+test cli-states-5 {a passing check prints each group and edge, the runs and exits 0} -body {
+    StatesRun passing 0.1
+} -result [list 0 {} [list \
+    "Y/A2/negative_unate rise     1 centres  2 states  worst 0.00 of the bound (delay at slew 0.05, load 0.002)" \
+    "Y/A2/negative_unate fall     1 centres  2 states  worst 0.00 of the bound (delay at slew 0.05, load 0.002)" \
+    "Y/C1/negative_unate rise     1 centres  2 states  worst 0.00 of the bound (delay at slew 0.05, load 0.002)" \
+    "Y/C1/negative_unate fall     2 centres  2 states  worst 0.00 of the bound (delay at slew 0.05, load 0.002)" \
+    "10 runs at 5 centres, 0 by ngspice and 0 from cache, written to [file join $scratch passing ss.csv]" \
+    "status 0"] \
+    "# Written by abceff check states -corner ss from [file join $copy liberty ss $stateCell.lib]" 7]
+
+test cli-states-6 {a transition miss is a FAIL line and exit 1} -body {
+    StatesRun missing 0.09
+} -result [list 0 {} [list \
+    "Y/A2/negative_unate rise     1 centres  2 states  worst 0.00 of the bound (delay at slew 0.05, load 0.002)" \
+    "Y/A2/negative_unate fall     1 centres  2 states  worst 0.00 of the bound (delay at slew 0.05, load 0.002)" \
+    "Y/C1/negative_unate rise     1 centres  2 states  worst 0.00 of the bound (delay at slew 0.05, load 0.002)" \
+    "Y/C1/negative_unate fall     2 centres  2 states  worst 2.00 of the bound (transition at slew 0.05, load 0.002)" \
+    "FAIL: Y/C1/negative_unate fall at slew 0.05, load 0.002: transition 90.00 ps is -10.00% (-10.00 ps) off the largest, 100.00 ps of state S=0" \
+    "10 runs at 5 centres, 0 by ngspice and 0 from cache, written to [file join $scratch missing ss.csv]" \
+    "status 1"] \
+    "# Written by abceff check states -corner ss from [file join $copy liberty ss $stateCell.lib]" 7]
 
 file delete -force $scratch
 cleanupTests

@@ -124,19 +124,13 @@ proc command_reduce {arguments} {
 }
 
 # ==============================================================================
-# check
+# check spef
 # ==============================================================================
 # A failing row fails the command unless signoff/pending lists it, because a
 # listed miss stays in the check and is printed, but does not fail CI.
 
-proc command_check {arguments} {
+proc check_spef {arguments} {
     global root
-    set checks {spef}
-    set arguments [lassign $arguments what]
-    if {$what ni $checks} {
-        set problem [expr {$what eq "" ? "no check named" : "unknown check $what"}]
-        ab::refuse "abceff check: $problem (accepted: [join $checks ", "])"
-    }
     set command "abceff check spef"
     set options [parse $command $arguments [dict create \
         -corner [ab::kit corners] -out [file join $root build spefcheck] -markdown 0]]

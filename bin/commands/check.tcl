@@ -1,0 +1,90 @@
+# ------------------------------------------------------------------------------
+# check.tcl    abceff check and abceff check states
+# ------------------------------------------------------------------------------
+# Sourced by bin/abceff, whose option checks it uses. check spef is in
+# nets.tcl.
+
+proc command_check {arguments} {
+    set checks {spef states}
+    set arguments [lassign $arguments what]
+    if {$what ni $checks} {
+        set problem [expr {$what eq "" ? "no check named" : "unknown check $what"}]
+        ab::refuse "abceff check: $problem (accepted: [join $checks ", "])"
+    }
+    return [check_$what $arguments]
+}
+
+# ==============================================================================
+# check states
+# ==============================================================================
+# A Liberty file, group or run that is missing fails the check in one line,
+# and the CSV of an earlier run is removed, so no old verdict stands for it.
+
+proc check_states {arguments} {
+    global root
+    set command "abceff check states"
+    set options [parse $command $arguments [dict create \
+        -corner ss -lib [file join $root liberty] -out [file join $root build statecheck] -jobs ""]]
+    set jobs [jobs $command [dict get $options -jobs]]
+    set out [outFolder $command [dict get $options -out]]
+    set lib [dict get $options -lib]
+    if {![file isdirectory $lib]} {
+        ab::refuse "$command: -lib $lib is not a folder"
+    }
+    set corner [dict get $options -corner]
+    if {[catch {llength $corner} count] || $count != 1} {
+        ab::refuse "$command: -corner takes one corner (accepted: [join [ab::kit corners] ", "])"
+    }
+    set kit [ab::kit open -corner $corner]
+    set cell $::ab::statecheck::cell
+    set path [file join $lib $corner [ab::kit full $cell].lib]
+    set csv [file join $out $corner.csv]
+
+    ab::bench reset
+    try {
+        set rows [ab::statecheck run $kit $cell $path $::ab::statecheck::pins -jobs $jobs]
+    } on error {message options} {
+        if {[ab::usage $options]} {
+            return -options $options $message
+        }
+        file delete $csv
+        puts "FAIL: [Headline $message]"
+        return 1
+    }
+    file mkdir $out
+    ab::replace $csv [ab::statecheck csv $rows "Written by abceff check states -corner $corner from $path"]
+
+    # one line a group and edge
+    set width [tcl::mathfunc::max {*}[lmap row $rows {string length [dict get $row arc]}]]
+    foreach summary [ab::statecheck worst $rows] {
+        set worst [dict get $summary row]
+        puts [format "%-*s %-4s  %4d centres  %d states  worst %.2f of the bound (%s at slew %.4g, load %.4g)" \
+            $width [dict get $summary arc] [dict get $summary edge] [dict get $summary centres] \
+            [dict get $summary states] [dict get $summary share] [dict get $summary kind] \
+            [dict get $worst slew] [dict get $worst load]]
+    }
+
+    set status 0
+    foreach row $rows {
+        if {[dict get $row pass]} continue
+        puts [format "FAIL: %s %s at slew %.4g, load %.4g: %s" [dict get $row arc] [dict get $row edge] \
+            [dict get $row slew] [dict get $row load] [dict get $row why]]
+        set status 1
+    }
+
+    set points [tcl::mathop::+ {*}[lmap row $rows {dict get $row states}]]
+    set stats [ab::bench stats]
+    puts [format "%d runs at %d centres, %d by ngspice and %d from cache, written to %s" \
+        $points [llength $rows] [dict get $stats runs] [dict get $stats hits] $csv]
+    return $status
+}
+
+# The first line of a failure, with the log that ab::bench names on its last.
+proc Headline {message} {
+    set lines [split $message \n]
+    set line [lindex $lines 0]
+    if {[regexp {^\s*\(log (.*)\)$} [lindex $lines end] -> log]} {
+        append line " (log $log)"
+    }
+    return $line
+}
