@@ -625,5 +625,30 @@ test cli-states-6 {a transition miss is a FAIL line and exit 1} -body {
     "status 1"] \
     "# Written by abceff check states -corner ss from [file join $copy liberty ss $stateCell.lib]" 7]
 
+# The check runs in a tree of its own, whose committed library holds the
+# sample cell at tt only, and then at no corner.
+test cli-states-7 {the default corner is the CI sample's, tt standing in, and none fails} -setup {
+    set tree [file join $scratch statestree]
+    file delete -force $tree
+    file mkdir [file join $tree liberty tt]
+    foreach folder {bin lib decks} {
+        file copy [file join $root $folder] [file join $tree $folder]
+    }
+    Spit [file join $tree liberty tt $stateCell.lib] "stand-in\n"
+} -body {
+    set script "source [list [file join $tree bin abceff]]
+        proc ab::statecheck::run {kit cell path pins args} {
+            puts \"judged \[dict get \$kit corner\] \[file tail \$path\]\"
+            return {}
+        }
+        catch {command_check {states -out [list [file join $scratch statesout]]}}
+        file delete [list [file join $tree liberty tt $stateCell.lib]]
+        puts \"status \[command_check {states}\]\""
+    lassign [Run {PDK -} [list tclsh8.6 << $script]] status text err
+    list $status $err [lrange [split [string trimright $text \n] \n] 0 0] \
+        [lrange [split [string trimright $text \n] \n] end-1 end]
+} -result [list 0 {} [list "judged tt $stateCell.lib"] [list \
+    "FAIL: the committed library holds a221oi_2 at no corner of the CI sample" "status 1"]]
+
 file delete -force $scratch
 cleanupTests

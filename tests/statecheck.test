@@ -10,9 +10,15 @@ set here    [file dirname [file normalize [info script]]]
 set root    [file dirname $here]
 set scratch [Scratch statecheck]
 
-# the sample's committed file and states file at ss
-set corner     ss
+# the sample's committed file and states file, at the corner of the CI
+# sample that holds the cell, as the CI step takes it
 set cell       $::ab::statecheck::cell
+set corner     ""
+foreach pair [ab::kit sample] {
+    if {[lindex $pair 0] eq $cell} {
+        set corner [lindex $pair 1]
+    }
+}
 set full       [ab::kit full $cell]
 set committed  [file join $root liberty $corner $full.lib]
 set statesFile [file join $root liberty $corner $full.states.csv]
@@ -487,7 +493,7 @@ test statecheck-run-6 {an unknown edge is refused} -body {
 # One group and edge keeps the suite short. The runs go to the default build
 # folder, where the CI step abceff check states finds them in the cache.
 
-test statecheck-real-1 {the committed a221oi_2 at ss passes every state of A2 falling} -body {
+test statecheck-real-1 {the committed a221oi_2 passes every state of A2 falling} -body {
     set ::real [ab::statecheck run $kit $cell $committed A2 -edges fall -jobs 2]
     list [expr {[llength $real] == [Centres $committed A2 fall]}] \
         [lsort -unique [lmap row $real {dict get $row states}]] \

@@ -17,26 +17,34 @@ proc command_check {arguments} {
 # ==============================================================================
 # check states
 # ==============================================================================
-# A Liberty file, group or run that is missing fails the check in one line,
-# and the CSV of an earlier run is removed, so no old verdict stands for it.
+# The corner defaults to the one at which the CI sample holds the cell, so
+# the check follows a221oi_2 to tt when ss leaves it out. A Liberty file,
+# group or run that is missing fails the check in one line, and the CSV of an
+# earlier run is removed, so no old verdict stands for it.
 
 proc check_states {arguments} {
     global root
     set command "abceff check states"
     set options [parse $command $arguments [dict create \
-        -corner ss -lib [file join $root liberty] -out [file join $root build statecheck] -jobs ""]]
+        -corner "" -lib [file join $root liberty] -out [file join $root build statecheck] -jobs ""]]
     set jobs [jobs $command [dict get $options -jobs]]
     set out [outFolder $command [dict get $options -out]]
     set lib [dict get $options -lib]
     if {![file isdirectory $lib]} {
         ab::refuse "$command: -lib $lib is not a folder"
     }
+    set cell $::ab::statecheck::cell
     set corner [dict get $options -corner]
-    if {[catch {llength $corner} count] || $count != 1} {
+    if {$corner eq ""} {
+        set corner [SampleCorner $cell]
+    } elseif {[catch {llength $corner} count] || $count != 1} {
         ab::refuse "$command: -corner takes one corner (accepted: [join [ab::kit corners] ", "])"
     }
+    if {$corner eq ""} {
+        puts "FAIL: the committed library holds $cell at no corner of the CI sample"
+        return 1
+    }
     set kit [ab::kit open -corner $corner]
-    set cell $::ab::statecheck::cell
     set path [file join $lib $corner [ab::kit full $cell].lib]
     set csv [file join $out $corner.csv]
 
@@ -77,6 +85,17 @@ proc check_states {arguments} {
     puts [format "%d runs at %d centres, %d by ngspice and %d from cache, written to %s" \
         $points [llength $rows] [dict get $stats runs] [dict get $stats hits] $csv]
     return $status
+}
+
+# the corner of the CI sample that holds CELL, or empty
+proc SampleCorner {cell} {
+    foreach pair [ab::kit sample] {
+        lassign $pair name corner
+        if {$name eq $cell} {
+            return $corner
+        }
+    }
+    return ""
 }
 
 # The first line of a failure, with the log that ab::bench names on its last.

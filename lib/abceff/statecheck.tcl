@@ -86,7 +86,7 @@ proc ab::statecheck::run {kit cellName path pins args} {
         foreach centre [dict get $plan centres] {
             set figures [dict create]
             foreach point [dict get $centre points] {
-                dict set figures [StateName [dict get $point state]] \
+                dict set figures [ab::states format [dict get $point state]] \
                     [dict get $derived [dict get $point key]]
             }
             set verdict [judge [dict get $centre tables] $figures $timeScale]
@@ -203,18 +203,6 @@ proc ab::statecheck::Plan {arc timing edge path} {
         error "$what $edge: a grid of [llength [dict get $delay index_1]] by [llength [dict get $delay index_2]] points has no tile"
     }
     return [dict create arc $arc edge $edge points $points centres $centres]
-}
-
-# a side state as PIN=LEVEL pairs in input order, - when there is none
-proc ab::statecheck::StateName {state} {
-    if {![dict size $state]} {
-        return "-"
-    }
-    set pairs {}
-    dict for {pin level} $state {
-        lappend pairs $pin=$level
-    }
-    return [join $pairs " "]
 }
 
 # ==============================================================================

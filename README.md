@@ -54,7 +54,7 @@ The subcommands are listed below. A mistake in a command (an unknown cell, corne
 | `bin/abceff pi FILE... ?-corner C? ?-lib own\|kit? ?-edge rise\|fall?` | one line for each D_NET of the SPEF files: net, driver cell and pin, fanout, y1 (fF), y2 (fF ohm), y3 (fF ohm^2), C_near (fF), R_pi (ohm) and C_far (fF) |
 | `bin/abceff reduce FILE ?-corner C? ?-lib own\|kit? ?-edge rise\|fall? ?-out FILE?` | writes the R_NET form of every D_NET of FILE (default `build/reduced/NAME.rnet.spef`) |
 | `bin/abceff check spef ?-corner LIST? ?-out DIR? ?-markdown 1?` | OpenSTA's pi of every SPEF fixture in `tests/cases/spef` against ab::pi, with each net's worst difference; exits 1 on a failure that `signoff/pending` does not list |
-| `bin/abceff check states ?-corner C? ?-lib DIR? ?-out DIR? ?-jobs N?` | every sensitizing state of the a221oi_2 groups from A2 and C1, both edges, run at each tile centre of the file in `DIR/CORNER` (default `liberty/ss`), with each delay table required within the arc bound of the slowest state's delay and each transition table within it of the largest transition. It writes `build/statecheck/CORNER.csv` and exits 1 on a miss, a missing file or group, or a failed run |
+| `bin/abceff check states ?-corner C? ?-lib DIR? ?-out DIR? ?-jobs N?` | every sensitizing state of the a221oi_2 groups from A2 and C1, both edges, run at each tile centre of the file in `DIR/CORNER` (by default `liberty` at the corner where the CI sample holds a221oi_2), with each delay table required within the arc bound of the slowest state's delay and each transition table within it of the largest transition. It writes `build/statecheck/CORNER.csv` and exits 1 on a miss, a missing file or group, or a failed run |
 
 The SPEF reader takes any unit that IEEE 1481 allows, a name map, ports and the files that OpenRCX writes, and refuses, with file and line, anything it cannot read exactly: a coupling capacitor, a resistor loop, a node that no resistor joins to the driver, a net with no driver or two, a negative value, a `*DESIGN_FLOW` of any `PIN_CAP` but `NONE` or a garbled line. A SPEF holds wire capacitance only. `pi` and `reduce` add each receiver's pin capacitance once, from the corner's own library where it holds the cell and from the kit Liberty otherwise (`-lib kit` takes the kit's for every cell), with rise_capacitance for a rising edge at the receivers and fall_capacitance for a falling one, as OpenSTA does. An R_NET holds one pi, and OpenSTA 3.1.0 keeps it for the rising output only, so `reduce` writes the rise pi by default.
 
