@@ -129,12 +129,49 @@ The table below holds findings R13 to R21, from the reviews of the verdict chang
      - A left-out cell still feeds the verdict and the class counts.
      - high
      - A left-out cell leaves its own-table figures; CI rebuilds only the sample cells and corners that the committed library holds.
-     - The sample part: ``cli-sample-3`` in ``tests/cli.test``, and the CI sample, which rebuilds a221oi_2 at ss only because it is left out at tt. The verdict part is not built (``own:usecase:net-verdict``).
+     - The sample part: ``cli-sample-3`` to ``-5`` in ``tests/cli.test`` and ``sample-list-*`` in ``tests/sample.test``; the CI sample rebuilds only cell-corners that the committed library holds. The verdict part is not built (``own:usecase:net-verdict``).
    * - R21
      - One own-library MAC map for two libraries, and paths swapped away.
      - medium
      - One own-library netlist for each corner; path lists only grow.
      - Not built (``own:design:mac``).
+
+The table below holds findings R22 to R26, from the review of the side-state rule, the falling pi and the budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R22
+     - The state behind each entry lived in build records, so a timed stage or a verdict point of a multi-state cell outside the CI sample had no state to hold.
+     - high
+     - ``liberty/CORNER/CELL.states.csv`` beside each Liberty, under the same stamp, written for a left-out cell too.
+     - ``arc-plan-8`` and ``-9`` in ``tests/arc.test`` (the state of each entry, and the file's rows by hand), ``states-format-*`` and ``states-read-*`` in ``tests/states.test``, ``stamp-3`` and ``-4`` in ``tests/stamp.test`` (a states file with the tree's stamp for every cell and corner), and signoff's rebuilt check, whose ``[[rebuilt]]`` entries name the sample's states files (``sample-signoff-1`` in ``tests/sample.test``). The stage and verdict that read the file are not built (``own:usecase:timed-paths``, ``own:usecase:net-verdict``).
+   * - R23
+     - The falling pi set in the wrong unit, or its Elmore delays lost.
+     - medium to high
+     - SI units, each falling pi before its Elmore delays, read back within 0.1%.
+     - Not built (``own:usecase:timed-paths``).
+   * - R24
+     - signoff passes a transition anywhere within the range of the states, so a table built from the delay state, or with its largest state pruned away, passes.
+     - high
+     - Each table takes its own largest over the states, and an own check runs every state of two a221oi_2 groups at each tile centre.
+     - ``abceff check states`` in every CI run (groups from A2 and C1, both edges); ``statecheck-judge-*`` for its limits and orders, ``statecheck-real-1`` on the committed file and ``statecheck-real-2`` on a copy whose A2 transition tables take the delay state's transition, which must fail, in ``tests/statecheck.test``; ``side-extremes-1`` in ``tests/side.test`` and ``arc-plan-8`` for the rule; ``maxcap-states-1`` in ``tests/maxcap.test`` for max_capacitance against the largest transition of every state.
+   * - R25
+     - A fixed ``[[rebuilt]]`` entry names a missing file once its cell is left out, and deleting it takes the groups of three and nine states out of CI.
+     - medium
+     - One sample list in ab::kit with a stand-in corner, entries named file by file, coverage of group sizes required.
+     - ``sample-list-1`` to ``-5`` and ``sample-signoff-1`` to ``-4`` in ``tests/sample.test`` (the sample moves to tt in a copy without a221oi_2 at ss, an unknown cell fails, the entries and the sense fault agree with the committed library, groups of one, three and nine held), ``cli-sample-3`` to ``-5`` in ``tests/cli.test``.
+   * - R26
+     - Delay and transition from two states mix in the verdict's Ceff error.
+     - medium
+     - The lumped replay takes the delay state's own transition, and the gap is booked as table error.
+     - The delay state's own transition is written in the states file (R22). The verdict is not built (``own:usecase:net-verdict``).
 
 2. Cases of the second review
 =============================

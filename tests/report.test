@@ -22,13 +22,13 @@ test report-arc-2 {the slowest state is found in both orders} -body {
     list [Error delay 110.0 {100.0 120.0}] [Error delay 110.0 {120.0 100.0}]
 } -result {{8.3333 10.0000} {8.3333 10.0000}}
 
-test report-arc-3 {a slew within the states' range has no error} -body {
-    Error slew 110.0 {100.0 120.0}
-} -result {0.0000 0.0000}
+test report-arc-3 {a slew is judged against the largest state, in both orders} -body {
+    list [Error slew 110.0 {100.0 120.0}] [Error slew 110.0 {120.0 100.0}]
+} -result {{8.3333 10.0000} {8.3333 10.0000}}
 
-test report-arc-4 {a slew outside the range is judged against its nearer end, in both orders} -body {
-    list [Error slew 90.0 {100.0 120.0}] [Error slew 130.0 {120.0 100.0}]
-} -result {{10.0000 10.0000} {8.3333 10.0000}}
+test report-arc-4 {a slew above every state is judged against the largest} -body {
+    Error slew 130.0 {120.0 100.0}
+} -result {8.3333 10.0000}
 
 test report-arc-5 {one state, given twice, is its own reference} -body {
     list [Error delay 104.0 {100.0 100.0}] [Error slew 104.0 {100.0 100.0}]
@@ -44,7 +44,11 @@ test report-arc-7 {a garbled value fails} -body {
 
 test report-arc-8 {a reference of zero fails, whatever the table gives} -body {
     list [catch {ab::report::ArcError delay 0.0 {0.0 0.0} item} message] $message \
-        [catch {ab::report::ArcError slew 0.0 {0.0 5.0} item}]
+        [catch {ab::report::ArcError slew 3.0 {0.0 0.0} item}]
 } -result {1 {item: the reference of the delay is zero, so it has no relative error} 1}
+
+test report-arc-9 {an unknown kind fails} -body {
+    ab::report::ArcError energy 1.0 {1.0} item
+} -returnCodes error -result {item: unknown kind energy}
 
 cleanupTests

@@ -5,13 +5,7 @@
 # nets.tcl.
 
 proc command_check {arguments} {
-    set checks {spef states}
-    set arguments [lassign $arguments what]
-    if {$what ni $checks} {
-        set problem [expr {$what eq "" ? "no check named" : "unknown check $what"}]
-        ab::refuse "abceff check: $problem (accepted: [join $checks ", "])"
-    }
-    return [check_$what $arguments]
+    return [dispatch check {spef states} $arguments]
 }
 
 # ==============================================================================

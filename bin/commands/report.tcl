@@ -8,13 +8,7 @@
 # ==============================================================================
 
 proc command_report {arguments} {
-    set reports {signoff kitdiff}
-    set arguments [lassign $arguments what]
-    if {$what ni $reports} {
-        set problem [expr {$what eq "" ? "no report named" : "unknown report $what"}]
-        ab::refuse "abceff report: $problem (accepted: [join $reports ", "])"
-    }
-    return [report_$what $arguments]
+    return [dispatch report {signoff kitdiff} $arguments]
 }
 
 proc report_signoff {arguments} {

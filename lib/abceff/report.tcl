@@ -111,11 +111,10 @@ proc ab::report::signoff {folder} {
 # ArcError KIND TABLE VALUES WHAT
 #   The error of one arcs item of signoff: TABLE is the table's value (ps),
 #   VALUES signoff's ngspice values, the least and the greatest over the
-#   side states of the group (one state gives the same value twice). A delay
-#   is that of the slowest state, so it is judged against the greatest. A
-#   slew is that of the state that gave the delay, which the item does not
-#   name, so it is judged by its distance from the range. Returns the error
-#   in percent of the reference and in ps. A reference of zero fails.
+#   side states of the group (one state gives the same value twice). Each
+#   table holds the largest of its own kind over the states, so a delay and
+#   a slew are both judged against the greatest. Returns the error in
+#   percent of the reference and in ps. A reference of zero fails.
 proc ab::report::ArcError {kind tableText texts what} {
     set table [ab::number $tableText]
     if {$table eq ""} {
@@ -132,19 +131,11 @@ proc ab::report::ArcError {kind tableText texts what} {
         }
         lappend values $value
     }
-    set low [tcl::mathfunc::min {*}$values]
     set high [tcl::mathfunc::max {*}$values]
-    switch -- $kind {
-        delay {
-            set reference $high
-        }
-        slew {
-            set reference [expr {$table < $low ? $low : ($table > $high ? $high : $table)}]
-        }
-        default {
-            error "$what: unknown kind $kind"
-        }
+    if {$kind ni {delay slew}} {
+        error "$what: unknown kind $kind"
     }
+    set reference $high
     if {$reference == 0.0} {
         error "$what: the reference of the $kind is zero, so it has no relative error"
     }

@@ -11,7 +11,7 @@ Two commands are needed. Each installs the Debian packages it uses (tcl8.6, tcll
 | command | what it does |
 |---|---|
 | `make run` | characterises the six cells at both corners into `liberty/`, rebuilds the CI sample into `build/liberty/` from the cache, runs `signoff run signoff/abceff.toml` and prints each corner's kit median and worst arc error |
-| `make test` | runs the tcltest suites, rebuilds the CI sample (nand3_1 and a221oi_2 at each corner the committed library holds them) into `build/liberty/`, runs the OpenSTA pi check of the SPEF fixtures at both corners, runs `signoff run signoff/abceff.toml` whole, prints `signoff/pending` and ends with a line `N passed, N failed` |
+| `make test` | runs the tcltest suites, rebuilds the CI sample (nand3_1 at tt and ss, a221oi_2 at ss, or at tt where the committed library leaves it out at ss) into `build/liberty/`, runs the all-state check of the a221oi_2 sample, runs the OpenSTA pi check of the SPEF fixtures at both corners, runs `signoff run signoff/abceff.toml` whole, prints `signoff/pending` and ends with a line `N passed, N failed` |
 
 `.ci/run` calls `make test`. Both take `JOBS=N` to set the number of ngspice processes. Without it `abceff` takes the processors the job may use (`nproc` with `OMP_NUM_THREADS` unset, because that variable bounds the threads of one program and each ngspice process here runs one thread).
 
@@ -47,8 +47,8 @@ The subcommands are listed below. A mistake in a command (an unknown cell, corne
 
 | command | what it does |
 |---|---|
-| `bin/abceff lib ?-corner LIST? ?-cells LIST? ?-out DIR? ?-jobs N?` | writes `DIR/CORNER/sky130_fd_sc_hd__CELL.lib`, one library `abceff_CELL_CORNER` per cell and corner, and prints a progress line per batch |
-| `bin/abceff sample ?-out DIR? ?-jobs N?` | rebuilds the CI sample into `DIR` (default `build/liberty`) at the corners where `liberty/` holds it |
+| `bin/abceff lib ?-corner LIST? ?-cells LIST? ?-out DIR? ?-jobs N?` | writes `DIR/CORNER/sky130_fd_sc_hd__CELL.lib`, one library `abceff_CELL_CORNER` per cell and corner, and beside it `sky130_fd_sc_hd__CELL.states.csv`, and prints a progress line per batch |
+| `bin/abceff sample ?-out DIR? ?-jobs N?` | rebuilds the CI sample into `DIR` (default `build/liberty`): nand3_1 at tt and ss and a221oi_2 at ss, with a221oi_2 at tt standing in where `liberty/` leaves it out at ss. A cell-corner that `liberty/` does not hold is skipped, and the command fails when what is left holds no group of one, three or nine side states |
 | `bin/abceff report signoff ?-from DIR? ?-lib DIR? ?-markdown 1?` | kit median and worst arc errors of the last signoff run, and whether each file's kit median equals the one from signoff's reference rows; exits 1 unless both hold and the verdict is PASS, or OPEN with a `signoff/pending` that holds no accuracy gate |
 | `bin/abceff report kitdiff ?-corner LIST? ?-cells LIST? ?-out FILE? ?-csv FILE? ?-jobs N?` | every entry of every kit table against the own value at the same point, for every cell, arc, edge and corner, left-out cells included: writes `doc/kit_differences.md` (per cell and corner the median, and the entries beyond 25% as findings, largest first) and `build/kit_differences.csv` (every entry). It characterises the cells as `lib` does, from the cache after `make run` |
 | `bin/abceff pi FILE... ?-corner C? ?-lib own\|kit? ?-edge rise\|fall?` | one line for each D_NET of the SPEF files: net, driver cell and pin, fanout, y1 (fF), y2 (fF ohm), y3 (fF ohm^2), C_near (fF), R_pi (ohm) and C_far (fF) |
@@ -60,18 +60,20 @@ The SPEF reader takes any unit that IEEE 1481 allows, a name map, ports and the 
 
 A cell is left out of the written library when one of its arcs misses the arc bound (5% or 2 ps) between grid points, or when its kit median on the kit grid lies above 25%. `abceff lib` prints the cell with its error and the row `abceff:liberty:CELL/CORNER/present` that must then stand in `signoff/pending`, removes any old file of the cell from the output folder and exits 0.
 
+Each table entry holds the slowest side state of its group, taken for each table on its own: a delay table the largest delay over the states run at that point, a transition table the largest transition. The states file names, for every group, output edge and entry (refined points included), the state that gave the delay, the state that gave the transition and the delay state's own transition, under the same stamp as the Liberty. It is written for a left-out cell too. Screening at the four corners and the centre of the kit grid keeps every state within 5% of the slowest in delay or in transition at one of them, and the kit grid runs those. A point added by refinement runs only the states within 5% of the slowest at one corner of its tile, and `abceff check states` runs every state of two a221oi_2 groups to judge that pruning.
+
 ## 4. Layout
 
 The folders of the repository are given below.
 
 | path | contents |
 |---|---|
-| `bin/` | `abceff`, the command line (usage, option checks and main), and `commands/`, its subcommands: `library.tcl` (lib, sample), `report.tcl` (report signoff, report kitdiff) and `nets.tcl` (pi, reduce, check spef) |
-| `lib/abceff/` | the Tcl package, one namespace a file: `common`, `function`, `kit`, `liberty`, `cache`, `bench`, `grid`, `deck`, `arc`, `kitdiff`, `kitreport`, `report`, and for nets `tree`, `spef`, `spefnet`, `spefwrite`, `net`, `pi`, `sta`, `spefcheck` |
+| `bin/` | `abceff`, the command line (usage, option checks and main), and `commands/`, its subcommands: `library.tcl` (lib, sample), `report.tcl` (report signoff, report kitdiff), `nets.tcl` (pi, reduce, check spef) and `check.tcl` (check, check states) |
+| `lib/abceff/` | the Tcl package, one namespace a file: `common`, `function`, `kit`, `liberty`, `cache`, `bench`, `grid`, `deck`, `side` (slowest state, screening, pruning), `states` (the states file), `arc`, `plan` (screening, refinement and final tables of an arc), `statecheck`, `kitdiff`, `kitreport`, `report`, and for nets `tree`, `spef`, `spefnet`, `spefwrite`, `net`, `pi`, `sta`, `spefcheck` |
 | `decks/arc.sp` | the ngspice deck template of an arc run |
 | `sta/pi.tcl` | the OpenSTA script of the pi check |
 | `tests/cases/spef/` | the SPEF fixtures and their Verilog, written by `generate.tcl` in the same folder (`make fixtures`) |
-| `liberty/CORNER/` | committed Liberty, written by `abceff lib` |
+| `liberty/CORNER/` | committed Liberty and states files, written by `abceff lib` |
 | `signoff/` | the signoff configuration, the locked limits and the list of unmet figures |
 | `tests/` | tcltest suites, the test and dependency scripts, fixtures, deliberate test bugs in `tests/faults/` |
 | `doc/` | results, benchmarks, the design review table and `kit_differences.md`, written by `bin/abceff report kitdiff` |
