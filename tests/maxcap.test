@@ -49,6 +49,7 @@ proc AllStates {corner cell} {
     set job [ab::arc::Job $kit $cell]
     set points {}
     set rows {}
+    set lastLoad 1
     foreach timing [ab::liberty groups $pin timing] {
         set related [ab::liberty attr $timing related_pin]
         set sense [ab::liberty attr $timing timing_sense]
@@ -64,6 +65,9 @@ proc AllStates {corner cell} {
         foreach edge {rise fall} {
             set table [ab::liberty table [ab::liberty group $timing ${edge}_transition]]
             set loads [dict get $table index_2]
+            if {$written < [lindex $loads end]} {
+                set lastLoad 0
+            }
             lassign [Around $loads $written] j0 j1
             foreach slew [dict get $table index_1] {
                 if {$slew > $limit} continue
@@ -110,7 +114,7 @@ proc AllStates {corner cell} {
             set worst [list $value [ab::arc::ArcName $arc] $edge $slew]
         }
     }
-    return [list $limit $written [llength $points] $worst]
+    return [list $limit $written [llength $points] $worst $lastLoad]
 }
 
 # The worst row must reach the limit within 0.1% at the written load, and no
@@ -156,11 +160,8 @@ test maxcap-states-1 {a221oi_2 Y max_capacitance against the largest transition 
     if {$corner eq ""} {
         error "the committed library holds a221oi_2 at no sample corner"
     }
-    lassign [AllStates $corner a221oi_2] limit written count worst
-    set loads [dict get [ab::liberty table [ab::liberty group [ab::liberty group [ab::liberty group \
-        [ab::liberty group [ab::liberty parse [Slurp [file join $root liberty $corner sky130_fd_sc_hd__a221oi_2.lib]]] \
-        library] cell] pin Y] timing] rise_transition]] index_2]
-    list [expr {$count > 0}] [Verdict $limit $written $worst [expr {$written >= [lindex $loads end]}]]
+    lassign [AllStates $corner a221oi_2] limit written count worst lastLoad
+    list [expr {$count > 0}] [Verdict $limit $written $worst $lastLoad]
 } -result {1 ok}
 
 file delete -force $scratch

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells a221oi_2 */
-/* stamp de13187ae17f8549270de86d91c35663f9a50e849f174404697cf3b98b3630ca */
+/* stamp b9be16ed834095b92f37574381334b6e9f0744fe6dc7260e58e3ad334d298e66 */
 library ("abceff_a221oi_2_ss") {
     technology ("cmos");
     delay_model : "table_lookup";
@@ -57,10 +57,10 @@ library ("abceff_a221oi_2_ss") {
         index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.426784, 0.629961, 0.91616325, 1.2023655, 1.77477, 2.5810775, 3.387385, 5");
         index_2 ("0.0005, 0.00136809, 0.00374336, 0.00699293, 0.0102425, 0.01913395, 0.0280254, 0.0523541, 0.0766828, 0.1432504, 0.209818");
     }
-    lu_table_template ("grid_14x10_65b542b3") {
+    lu_table_template ("grid_13x10_46ce3652") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1 ("0.01, 0.0281727, 0.0537714, 0.0793701, 0.15148855, 0.223607, 0.426784, 0.629961, 0.91616325, 1.2023655, 1.77477, 2.5810775, 3.387385, 5");
+        index_1 ("0.01, 0.0281727, 0.0793701, 0.15148855, 0.223607, 0.426784, 0.629961, 0.91616325, 1.2023655, 1.77477, 2.5810775, 3.387385, 5");
         index_2 ("0.0005, 0.00136809, 0.00374336, 0.0102425, 0.01913395, 0.0280254, 0.0523541, 0.0766828, 0.1432504, 0.209818");
     }
     lu_table_template ("grid_14x11_b56b318b") {
@@ -179,14 +179,13 @@ library ("abceff_a221oi_2_ss") {
                             "0.1331591, 0.1526087, 0.2028789, 0.3414963, 0.735119, 1.834217, 4.838762", \
                             "0.213122, 0.235563, 0.293973, 0.440935, 0.805128, 1.844241, 4.838834", \
                             "0.342497, 0.368467, 0.433946, 0.591516, 0.972912, 1.948167, 4.841465", \
-                            "0.472378, 0.501685, 0.575125, 0.745396, 1.138885, 2.114898, 4.89069");
+                            "0.47789, 0.501685, 0.575125, 0.745396, 1.138885, 2.114898, 4.89069");
                 }
-                cell_fall ("grid_14x10_65b542b3") {
-                    index_1 ("0.01, 0.0281727, 0.0537714, 0.0793701, 0.15148855, 0.223607, 0.426784, 0.629961, 0.91616325, 1.2023655, 1.77477, 2.5810775, 3.387385, 5");
+                cell_fall ("grid_13x10_46ce3652") {
+                    index_1 ("0.01, 0.0281727, 0.0793701, 0.15148855, 0.223607, 0.426784, 0.629961, 0.91616325, 1.2023655, 1.77477, 2.5810775, 3.387385, 5");
                     index_2 ("0.0005, 0.00136809, 0.00374336, 0.0102425, 0.01913395, 0.0280254, 0.0523541, 0.0766828, 0.1432504, 0.209818");
                     values ("0.03904752667, 0.04489131667, 0.05946628667, 0.09465376667, 0.1386191667, 0.1806896667, 0.2923889667, 0.4024449667, 0.7002240667, 0.9965766667", \
                             "0.04593673, 0.05170721, 0.06618517, 0.10131795, 0.14531245, 0.18744685, 0.29915475, 0.40877965, 0.70565875, 1.00201475", \
-                            "0.0565624, 0.062052, 0.07618, 0.1110966, 0.1550592, 0.1972085, 0.3090146, 0.4187853, 0.71599, 1.0115925", \
                             "0.06813975, 0.07311945, 0.08658965, 0.12107365, 0.16495635, 0.20710185, 0.31894255, 0.42877435, 0.72614485, 1.02179725", \
                             "0.09656994167, 0.1027052417, 0.1171759417, 0.1500111417, 0.1932717417, 0.2353033417, 0.3471498417, 0.4570375417, 0.7546355417, 1.050646542", \
                             "0.1184349333, 0.1257004333, 0.1429121333, 0.1798448333, 0.2221187333, 0.2638206333, 0.3755374333, 0.4854366333, 0.7831105333, 1.079246833", \
@@ -199,23 +198,22 @@ library ("abceff_a221oi_2_ss") {
                             "0.3371091667, 0.3648011667, 0.4323031667, 0.5819651667, 0.7435301667, 0.8779041667, 1.171675167, 1.405955167, 1.904273167, 2.296301167", \
                             "0.3374893333, 0.3714483333, 0.4544233333, 0.6394253333, 0.8400973333, 1.007126333, 1.372452333, 1.663306333, 2.279189333, 2.760806333");
                 }
-                fall_transition ("grid_14x10_65b542b3") {
-                    index_1 ("0.01, 0.0281727, 0.0537714, 0.0793701, 0.15148855, 0.223607, 0.426784, 0.629961, 0.91616325, 1.2023655, 1.77477, 2.5810775, 3.387385, 5");
+                fall_transition ("grid_13x10_46ce3652") {
+                    index_1 ("0.01, 0.0281727, 0.0793701, 0.15148855, 0.223607, 0.426784, 0.629961, 0.91616325, 1.2023655, 1.77477, 2.5810775, 3.387385, 5");
                     index_2 ("0.0005, 0.00136809, 0.00374336, 0.0102425, 0.01913395, 0.0280254, 0.0523541, 0.0766828, 0.1432504, 0.209818");
-                    values ("0.04305003, 0.04902599, 0.06476782, 0.10531435, 0.15870922, 0.2114954, 0.3555244, 0.4996687, 0.8945507, 1.2897693", \
-                            "0.04183159, 0.04804694, 0.06410341, 0.10495215, 0.1585032, 0.2113642, 0.3554856, 0.4996562, 0.8946198, 1.2898217", \
-                            "0.04028022, 0.04635933, 0.0627582, 0.1044092, 0.1582511, 0.2112175, 0.3554376, 0.4996424, 0.8945519, 1.2896964", \
-                            "0.0414768, 0.0470654, 0.0622994, 0.1036353, 0.1579438, 0.2110786, 0.3553865, 0.4996376, 0.8946198, 1.2898227", \
-                            "0.0518581, 0.0570476, 0.0692417, 0.1051781, 0.1569532, 0.2103433, 0.3552901, 0.4995802, 0.8945172, 1.2898163", \
-                            "0.0614661, 0.0675229, 0.0816929, 0.1138113, 0.1610749, 0.2111526, 0.3550108, 0.4995431, 0.8946173, 1.289811", \
-                            "0.0862324, 0.0941832, 0.1123728, 0.150727, 0.1926237, 0.2344856, 0.3619019, 0.4999714, 0.8945871, 1.2897196", \
-                            "0.1082268, 0.1177627, 0.1395506, 0.184613, 0.232645, 0.2737511, 0.3871939, 0.5140279, 0.894446, 1.28977", \
-                            "0.1361146, 0.147719, 0.1740459, 0.2276474, 0.283579, 0.330625, 0.440387, 0.553596, 0.905602, 1.289806", \
-                            "0.161559, 0.17501, 0.205457, 0.267011, 0.330219, 0.382624, 0.501643, 0.607423, 0.934215, 1.299297", \
-                            "0.20764, 0.224437, 0.262418, 0.338357, 0.414795, 0.477157, 0.615395, 0.730861, 1.024354, 1.355481", \
-                            "0.2655, 0.286458, 0.333842, 0.427976, 0.521351, 0.596238, 0.758908, 0.891733, 1.193015, 1.486845", \
-                            "0.31783, 0.342552, 0.398451, 0.509192, 0.618007, 0.70444, 0.889395, 1.038135, 1.369531, 1.653676", \
-                            "0.4117, 0.4431, 0.514305, 0.6551, 0.792049, 0.899545, 1.125567, 1.303326, 1.690011, 2.009129");
+                    values ("0.05440741, 0.05951441, 0.07358833, 0.11205813, 0.16448758, 0.21693935, 0.3607922, 0.5050005, 0.900112, 1.2952354", \
+                            "0.05328684, 0.05859895, 0.07295636, 0.11173247, 0.1643106, 0.2168605, 0.3607663, 0.5049953, 0.9000738, 1.295309", \
+                            "0.0537268, 0.0584161, 0.071862, 0.1107386, 0.1639561, 0.2166812, 0.360776, 0.5050157, 0.9000779, 1.2953754", \
+                            "0.0651678, 0.06888, 0.0799106, 0.1134172, 0.1635639, 0.216189, 0.3606921, 0.5049871, 0.9000952, 1.2953762", \
+                            "0.0773397, 0.0818656, 0.0934808, 0.1230154, 0.1686294, 0.2177363, 0.3605428, 0.5049726, 0.9001162, 1.295376", \
+                            "0.1078366, 0.1137112, 0.1283637, 0.1624878, 0.2021838, 0.2430736, 0.3687849, 0.5059426, 0.9001143, 1.2953288", \
+                            "0.1350001, 0.1419971, 0.1594489, 0.1991739, 0.2442363, 0.2838149, 0.3955092, 0.5211582, 0.900063, 1.295248", \
+                            "0.1694672, 0.1780022, 0.1989783, 0.2459336, 0.297928, 0.343003, 0.450175, 0.562125, 0.912247, 1.295494", \
+                            "0.200838, 0.210806, 0.235066, 0.288726, 0.347255, 0.397112, 0.5129, 0.617151, 0.941704, 1.305692", \
+                            "0.257636, 0.270127, 0.300415, 0.36631, 0.436679, 0.495723, 0.629385, 0.742598, 1.033492, 1.363297", \
+                            "0.328613, 0.344348, 0.382275, 0.463882, 0.549415, 0.619916, 0.776578, 0.906429, 1.203973, 1.496079", \
+                            "0.392626, 0.411245, 0.456215, 0.552266, 0.65175, 0.73287, 0.910507, 1.055576, 1.38221, 1.664241", \
+                            "0.506663, 0.530632, 0.588381, 0.710802, 0.835892, 0.936542, 1.152725, 1.325575, 1.705662, 2.022146");
                 }
             }
             timing () {
@@ -266,17 +264,17 @@ library ("abceff_a221oi_2_ss") {
                 fall_transition ("grid_11x10_aca6f334") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.426784, 0.629961, 1.2023655, 1.77477, 2.5810775, 3.387385, 5");
                     index_2 ("0.0005, 0.00136809, 0.00374336, 0.0102425, 0.01913395, 0.0280254, 0.0523541, 0.0766828, 0.1432504, 0.209818");
-                    values ("0.0422751, 0.04836799, 0.06429962, 0.10507089, 0.15857386, 0.2114215, 0.3554612, 0.4996247, 0.8945692, 1.2898172", \
-                            "0.04179498, 0.04793168, 0.06394132, 0.10481401, 0.1584104, 0.2113112, 0.3554426, 0.4996044, 0.894615, 1.2898346", \
-                            "0.0419082, 0.0476955, 0.0631608, 0.1040672, 0.1580906, 0.2111523, 0.3554223, 0.4995831, 0.8946199, 1.2897915", \
-                            "0.0554535, 0.0608494, 0.0747317, 0.1102049, 0.1604001, 0.2116464, 0.3551469, 0.4995676, 0.8946174, 1.2898314", \
-                            "0.0745735, 0.0807522, 0.0961949, 0.133321, 0.1795494, 0.2259271, 0.3605489, 0.5006365, 0.8945107, 1.2898335", \
-                            "0.0925987, 0.0996503, 0.116918, 0.156968, 0.205263, 0.2507343, 0.3763933, 0.5103614, 0.894917, 1.289822", \
-                            "0.13874, 0.148121, 0.170661, 0.220069, 0.275467, 0.325059, 0.450054, 0.569703, 0.922916, 1.299263", \
-                            "0.180373, 0.191889, 0.21931, 0.277961, 0.341227, 0.395959, 0.528346, 0.650836, 0.980369, 1.336308", \
-                            "0.234244, 0.248487, 0.282235, 0.353272, 0.427462, 0.489753, 0.634343, 0.763157, 1.0919, 1.420504", \
-                            "0.284018, 0.300756, 0.340396, 0.423059, 0.507877, 0.5776, 0.735171, 0.871502, 1.209302, 1.530803", \
-                            "0.374187, 0.395608, 0.446239, 0.550763, 0.655737, 0.739899, 0.923818, 1.076346, 1.437371, 1.76897");
+                    values ("0.05366853, 0.05888383, 0.07313876, 0.11183772, 0.16439155, 0.21687163, 0.3608179, 0.5050334, 0.9000556, 1.295304", \
+                            "0.05316509, 0.05842789, 0.07276564, 0.11160343, 0.1642564, 0.2168171, 0.3607947, 0.5050279, 0.9001202, 1.2953578", \
+                            "0.0536116, 0.0585526, 0.0723744, 0.1110589, 0.1640424, 0.2166963, 0.3607547, 0.5050212, 0.9001139, 1.295372", \
+                            "0.0685908, 0.0730418, 0.0851017, 0.1184071, 0.1672893, 0.2178707, 0.3605901, 0.5049467, 0.9000809, 1.2953702", \
+                            "0.0908811, 0.0958699, 0.109132, 0.1432799, 0.1877386, 0.2333265, 0.3668965, 0.5064598, 0.9001003, 1.2953555", \
+                            "0.1119915, 0.1176209, 0.1322823, 0.1688394, 0.214958, 0.2592826, 0.3835645, 0.5168699, 0.900622, 1.295332", \
+                            "0.166583, 0.173996, 0.192722, 0.236929, 0.289102, 0.336995, 0.459511, 0.57793, 0.929714, 1.305326", \
+                            "0.216126, 0.225138, 0.247775, 0.299634, 0.358584, 0.410891, 0.539976, 0.660896, 0.988217, 1.343248", \
+                            "0.28019, 0.291336, 0.318999, 0.381134, 0.449654, 0.50866, 0.648741, 0.775386, 1.101062, 1.428251", \
+                            "0.339116, 0.352366, 0.384856, 0.456809, 0.53452, 0.600294, 0.752238, 0.885741, 1.220154, 1.539693", \
+                            "0.445316, 0.462344, 0.504216, 0.59514, 0.690834, 0.769607, 0.945788, 1.094367, 1.450375, 1.779929");
                 }
             }
             timing () {

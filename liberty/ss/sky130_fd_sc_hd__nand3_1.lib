@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells nand3_1 */
-/* stamp 3f910c2488862eb3d851ea05b5979bd8e4792af866d5386acc1e61380b00fa71 */
+/* stamp 6587d1082dcf80cc9c13c5a8f8c7034e4a9f0c41997b7b98a3a952ef71b9fd1b */
 library ("abceff_nand3_1_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

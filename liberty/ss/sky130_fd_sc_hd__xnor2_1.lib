@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells xnor2_1 */
-/* stamp 678d403a96b5f447b0f935c4957a7a355ab36955d3d0af0745b70f9e8d1e4700 */
+/* stamp 6c4512b5cfad0394cfe69b65a8041008a813515283376d240ae24007e06e7c29 */
 library ("abceff_xnor2_1_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

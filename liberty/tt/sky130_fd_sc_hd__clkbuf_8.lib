@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells clkbuf_8 */
-/* stamp 799c702995a17418e6d1b692474bdcbcc7ed481e41c9b3d8ab4091cad63a095e */
+/* stamp bce1a9a07b30cab7a1c84aa4eadd1215f99f17b01ba244cd6370fd5748de244e */
 library ("abceff_clkbuf_8_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

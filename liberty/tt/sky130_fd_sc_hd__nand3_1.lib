@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells nand3_1 */
-/* stamp a1df841c6d8f093e859d16203633c2b058b6bb013d65a5d6e103cdf08ff4accd */
+/* stamp 812273826d6781e4e17ee9b2f2133a944512fdd7bd420b2df98f56ce59d12ba2 */
 library ("abceff_nand3_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells xnor2_1 */
-/* stamp 5a628a546fc378031131b3abcbaa9b3752c418081fdbcfe7e3cbb1acc29f37e1 */
+/* stamp 42ee6c46bc7c479e8709e3f7e4b2ee554884c55103edadc663ae1932714c6f5c */
 library ("abceff_xnor2_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";
