@@ -32,7 +32,7 @@ The table below holds findings R1 to R12.
      - The budget counted one side state a group and no refinement.
      - high
      - Sample of nand3_1 and a221oi_2, fa_1 fault at tt only, cache key without path or time, budget recounted.
-     - ``tests/check.sh`` prints the time of each CI step and ``abceff lib`` the run count and CPU; ``doc/benchmarks.md`` compares them with the budget. Refinement splits only the axis that a missed tile's edge midpoints show (``grid-refine-6`` to ``-10`` in ``tests/grid.test``, ``arc-plan-5`` and ``-6`` in ``tests/arc.test``). nand3_1 still takes about twice the planned runs, and a221oi_2 at ss five times (``own:budget:refinement-runs``). The sample is nand3_1 and a221oi_2 at the corners the committed library holds them, with a ``[[rebuilt]]`` entry for each; a221oi_2 is left out at tt, so CI rebuilds it at ss only (``cli-sample-3`` in ``tests/cli.test``). The fa_1 fault rebuilds fa_1 at tt only, and its build takes every processor, since ``ab::bench slots`` ignores the ``OMP_NUM_THREADS=1`` that signoff sets for it (``bench-slots-1`` in ``tests/bench.test``).
+     - ``tests/check.sh`` prints the time of each CI step and ``abceff lib`` the run count and CPU; ``doc/benchmarks.md`` compares them with the budget. Refinement splits only the axis that a missed tile's edge midpoints show (``grid-refine-6`` to ``-10`` in ``tests/grid.test``, ``arc-plan-5`` and ``-6`` in ``tests/arc.test``). nand3_1 still takes about twice the planned runs (``own:budget:refinement-runs``). The sample is nand3_1 at tt and ss and a221oi_2 at ss, with a221oi_2 at tt standing in where ss leaves it out, and a ``[[rebuilt]]`` entry for each file (R25). Side states are pruned per tile (``side-corners-*`` in ``tests/side.test``, ``arc-plan-10`` in ``tests/arc.test``), which cut the library from 38,108 to about 35,700 runs; a221oi_2 still takes several times the planned runs. The fa_1 fault rebuilds fa_1 at tt only, and its build takes every processor, since ``ab::bench slots`` ignores the ``OMP_NUM_THREADS=1`` that signoff sets for it (``bench-slots-1`` in ``tests/bench.test``).
    * - R4
      - Classing by largest path resistance calls a lumped fanout-8 star strongly shielded.
      - medium

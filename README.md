@@ -2,7 +2,7 @@
 
 abceff asks whether the shipped sky130_fd_sc_hd timing tables still give the right delay when a cell drives a resistive net instead of a lumped load. It characterises its own Liberty for the cells it studies with ngspice, on the kit's grids refined where bilinear interpolation misses, and has every file it writes judged by the `signoff` command. It reads and writes nets as SPEF and reduces them to the pi of their first three moments, which OpenSTA must reproduce. The Ceff verdict and the timed paths, which use these tables and nets, are later parts of the design and are listed in `signoff/pending` until they exist.
 
-The specification names six cells of sky130_fd_sc_hd, nand3_1, a221oi_2, mux2i_4, xnor2_1, fa_1 and clkbuf_8, at the corners tt (1.80 V, 25 C) and ss (1.60 V, 100 C). All six are characterised at both corners. The committed library holds nand3_1, xnor2_1, fa_1 and clkbuf_8 at tt, and nand3_1, a221oi_2 and xnor2_1 at ss. The other five cell-corners are left out, each with its measured error in `signoff/pending`: mux2i_4 at both corners and clkbuf_8 at ss lie above the 25% kit median bound, and a221oi_2 at tt and fa_1 at ss have an arc that misses the arc bound between grid points. `doc/kit_differences.md` compares every kit table entry with the own value, for the left-out cells too.
+The specification names six cells of sky130_fd_sc_hd, nand3_1, a221oi_2, mux2i_4, xnor2_1, fa_1 and clkbuf_8, at the corners tt (1.80 V, 25 C) and ss (1.60 V, 100 C). All six are characterised at both corners. The committed library holds nand3_1, a221oi_2, xnor2_1, fa_1 and clkbuf_8 at tt, and nand3_1, a221oi_2 and xnor2_1 at ss. The other four cell-corners, mux2i_4 at both corners and fa_1 and clkbuf_8 at ss, lie above the 25% kit median bound and are left out, each with its measured error in `signoff/pending`. `doc/kit_differences.md` compares every kit table entry with the own value, for the left-out cells too.
 
 ## 1. Set-up on a fresh machine
 
@@ -15,13 +15,13 @@ Two commands are needed. Each installs the Debian packages it uses (tcl8.6, tcll
 
 `.ci/run` calls `make test`. Both take `JOBS=N` to set the number of ngspice processes. Without it `abceff` takes the processors the job may use (`nproc` with `OMP_NUM_THREADS` unset, because that variable bounds the threads of one program and each ngspice process here runs one thread).
 
-`make run` on a fresh clone ends with the lines below. In the run of commit 9347679 given in `doc/benchmarks.md` it took 38,108 ngspice runs and 33 min 31 s of wall time on six cores. The lock check is not applicable in a clone that has no `../shared` beside it. Only SIGNOFF PASS is signed off. This job ends in SIGNOFF OPEN, which is not signed off: signoff's liberty check fails on the five cell-corners that `abceff lib` left out, and each stands in `signoff/pending` with its measured error. The job exits 0 on PASS, and on OPEN when `signoff/pending` holds no accuracy gate, and 1 on any other verdict.
+`make run` on a fresh clone ends with the lines below. In the run of commit 17f7478 given in `doc/benchmarks.md` it took 35,685 ngspice runs and 62 min 13 s of wall time on six cores of a 2.0 GHz machine, beside a CI run on the other two. The lock check is not applicable in a clone that has no `../shared` beside it. Only SIGNOFF PASS is signed off. This job ends in SIGNOFF OPEN, which is not signed off: signoff's liberty check fails on the four cell-corners that `abceff lib` left out, and each stands in `signoff/pending` with its measured error. The job exits 0 on PASS, and on OPEN when `signoff/pending` holds no accuracy gate, and 1 on any other verdict.
 
 ```
 SIGNOFF OPEN abceff (not signed off): 5 passed; open: liberty; not applicable: lock, spec, goals
-per-file kit median agrees with signoff's reference rows within 0.01 points (7 files)
-tt: kit median 13.0%, worst arc error 3.14% (11.97 ps, sky130_fd_sc_hd__fa_1/tt/delay/CIN-SUM~neg/rise)
-ss: kit median 19.6%, worst arc error 3.92% (49.00 ps, sky130_fd_sc_hd__a221oi_2/ss/delay/C1-Y/rise/between)
+per-file kit median agrees with signoff's reference rows within 0.01 points (8 files)
+tt: kit median 10.5%, worst arc error 3.14% (11.97 ps, sky130_fd_sc_hd__fa_1/tt/delay/CIN-SUM~neg/rise)
+ss: kit median 19.2%, worst arc error 3.92% (49.00 ps, sky130_fd_sc_hd__a221oi_2/ss/delay/C1-Y/rise/between)
 signoff verdict: OPEN (not signed off: every failure stands in signoff/pending)
 ```
 

@@ -2,19 +2,20 @@
 
 ## 1. CI on two cores
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 9347679, pinned to two cores with `taskset -c 0,1` and with an empty HOME, on 2026-12-23, while the `make run` of section 2 used the other six cores. The cache started empty. Model loading is the time from the start of each ngspice process to the end of its `.lib` and netlist parsing, summed over processes.
+The figures below come from one run of `.ci/run` on a clean clone of commit 17f7478, pinned to two cores with `taskset -c 0,1` and with an empty HOME, on 2026-12-23, while the `make run` of section 2 used the other six cores for its first 62 minutes. The cache started empty. Model loading is the time from the start of each ngspice process to the end of its `.lib` and netlist parsing, summed over processes. The processors of this machine (Xeon at 2.0 GHz) took about twice the CPU a run of the machine that ran the earlier figures: nand3_1 at tt took 290 s of CPU against 152 s for the same 1,482 runs.
 
 | step | runs | batches | CPU (s) | model loading (s) | wall (s) |
 |---|---|---|---|---|---|
-| test suites (`tests/all.tcl`, 499 tests) | not counted | not counted | not counted | not counted | 95 |
-| CI sample, `bin/abceff sample` (nand3_1 at tt and ss, a221oi_2 at ss) | 13,040 | 122 | 2,572 | 586 (23%) | 1,335 |
-| OpenSTA pi check, `bin/abceff check spef` (4 fixtures, 2 forms, 2 corners) | none | | | | 12 |
-| `signoff run signoff/abceff.toml`, with its four faults, and `bin/abceff report signoff` | signoff's own, and 3,462 of the fa_1 fault build | 52 | 1,117 (the fault build) | 235 | 645 |
-| whole of `.ci/run` | | | | | 2,088 (34 min 48 s) |
+| test suites (`tests/all.tcl`, 625 tests, with about 600 runs of `maxcap-states-1` and 270 of `statecheck-real-1`) | not counted | not counted | not counted | not counted | 414 |
+| CI sample, `bin/abceff sample` (nand3_1 at tt and ss, a221oi_2 at ss) | 12,666 | 122 | 4,528 | 1,041 (23%) | 2,393 |
+| all-state check, `bin/abceff check states` (a221oi_2 at ss, groups from A2 and C1) | 2,601, of which 270 from the cache of the test suites | | | | 512 |
+| OpenSTA pi check, `bin/abceff check spef` | none | | | | 16 |
+| `signoff run signoff/abceff.toml`, with its four faults, and `bin/abceff report signoff` | signoff's own, and 3,530 of the fa_1 fault build | | | | 1,139, of which 1,114 for the faults |
+| whole of `.ci/run` | | | | | 4,474 (74 min 34 s) |
 
-a221oi_2 is left out at tt, so the sample rebuilds it at ss only (architecture section 7). The fa_1 fault rebuilds fa_1 at tt from its changed netlist, which no cache entry holds, and takes 633 s of the signoff step on two processes; the other fault copies rebuild from the copied cache and add no run. The a221oi_2 sample alone takes 9,570 runs and about 2,200 s of CPU. CI ends within the 60 minutes of architecture section 12 on two cores, and the sample and the fault build together take 3,689 s of CPU against the plan's 2,700 s.
+This misses the 60 minutes of architecture section 12 on two cores, and the miss stands in `signoff/pending` as `own:budget:ci-two-cores`. The steps that grew are the sample, whose runs fell from 13,040 to 12,666 while its wall time grew from 1,305 s to 2,393 s on this slower and shared machine, the fa_1 fault build (633 s to 1,114 s), and the new all-state check and max_capacitance test, about 650 s together. The planned all-state check was about 950 runs, and the grids of the two a221oi_2 groups at ss give 2,601.
 
-Architecture section 12 also bounds CI at 20 minutes on eight cores. The table below gives the steps of `.ci/run` on clean clones of commit a026253 on 2026-12-23, each with an empty HOME and cache, once on two cores while a `make run` used the other six and once alone on all eight. That commit leaves the tables of 9347679 unchanged.
+The table below gives the steps of `.ci/run` on clean clones of commit a026253 from the earlier machine, once on two cores while a `make run` used the other six and once alone on all eight. That commit leaves the tables of 9347679 unchanged.
 
 | step | two cores, wall (s) | eight cores, wall (s) |
 |---|---|---|
@@ -24,27 +25,29 @@ Architecture section 12 also bounds CI at 20 minutes on eight cores. The table b
 | signoff with its four faults, and `bin/abceff report signoff` | 711 | 221 |
 | whole of `.ci/run` | 2,143 (35 min 43 s) | 770 (12 min 50 s) |
 
-## 2. The main job
+## 2. The main job, before and after pruning
 
-`make run` on a fresh clone of commit 9347679, pinned to six cores with `taskset -c 2-7` and run with `JOBS=6` and an empty HOME, characterised the six cells at both corners from an empty cache, rebuilt the sample from the cache and ended in SIGNOFF OPEN (section 1 of `doc/results.md`) in 33 min 31 s of wall time: 29 min for `abceff lib`, 11 s for the sample and 4 min 21 s for signoff, whose fa_1 fault build ran on the same six cores. The committed Liberty files were written again byte for byte. The table below gives the runs and CPU of each cell and corner, summed from the manifest of that run.
+`make run` on a fresh clone of commit 17f7478, pinned to six cores with `taskset -c 2-7` and an empty HOME, characterised the six cells at both corners from an empty cache, rebuilt the sample from the cache and ended in SIGNOFF OPEN (section 1 of `doc/results.md`) in 62 min 13 s of wall time, beside the CI run of section 1. The committed Liberty and states files were written again byte for byte.
 
-| cell | corner | runs | batches | CPU (s) |
-|---|---|---|---|---|
-| nand3_1 | tt | 1,482 | 13 | 152 |
-| nand3_1 | ss | 1,988 | 16 | 191 |
-| a221oi_2 | tt | 7,730 | 75 | 1,793 |
-| a221oi_2 | ss | 9,570 | 93 | 2,200 |
-| mux2i_4 | tt | 2,302 | 22 | 750 |
-| mux2i_4 | ss | 3,342 | 33 | 1,117 |
-| xnor2_1 | tt | 1,194 | 11 | 153 |
-| xnor2_1 | ss | 1,669 | 15 | 239 |
-| fa_1 | tt | 3,542 | 53 | 1,194 |
-| fa_1 | ss | 4,695 | 69 | 1,824 |
-| clkbuf_8 | tt | 238 | 3 | 52 |
-| clkbuf_8 | ss | 356 | 5 | 88 |
-| all | | 38,108 | 408 | 9,753, of which 1,944 (20%) model loading |
+The run before pruning is `bin/abceff lib -jobs 4` on a clean clone of commit 1b5b48a on the same machine on the same day, pinned to four cores with `taskset -c 4-7` while other tests used the rest. It wrote the committed files of that commit byte for byte in 80 min 49 s. The runs and CPU of each cell and corner below are summed from the manifests of both runs. The CPU figures of the two runs are comparable only roughly, because the load beside them differed, while the run counts are exact.
 
-A cell left out of the library was characterised as fully as one that was written. fa_1 takes 0.34 s to 0.39 s of CPU a run and mux2i_4 0.33 s, against 0.23 s for a221oi_2 and 0.10 s for nand3_1.
+| cell | corner | runs before | runs after | change | CPU before (s) | CPU after (s) |
+|---|---|---:|---:|---:|---:|---:|
+| nand3_1 | tt | 1,482 | 1,482 | 0% | 272 | 290 |
+| nand3_1 | ss | 1,988 | 1,988 | 0% | 377 | 406 |
+| a221oi_2 | tt | 7,730 | 6,403 | -17% | 2,878 | 2,724 |
+| a221oi_2 | ss | 9,570 | 9,196 | -4% | 4,061 | 3,926 |
+| mux2i_4 | tt | 2,302 | 2,218 | -4% | 1,394 | 1,397 |
+| mux2i_4 | ss | 3,342 | 3,174 | -5% | 2,142 | 1,990 |
+| xnor2_1 | tt | 1,194 | 1,194 | 0% | 309 | 328 |
+| xnor2_1 | ss | 1,669 | 1,669 | 0% | 446 | 474 |
+| fa_1 | tt | 3,542 | 3,530 | 0% | 2,251 | 2,169 |
+| fa_1 | ss | 4,695 | 4,237 | -10% | 3,097 | 2,901 |
+| clkbuf_8 | tt | 238 | 238 | 0% | 104 | 131 |
+| clkbuf_8 | ss | 356 | 356 | 0% | 161 | 192 |
+| all | | 38,108 | 35,685 | -6% | 17,492 | 16,926 |
+
+Cells whose groups hold one state each (nand3_1, xnor2_1, clkbuf_8) run the same points as before and give the same tables. Pruning saves little on the others, because their states lie within 5% of each other in delay or in transition at one corner of most tiles. The transition test keeps more states than the delay test alone would: a state far below the slowest in delay is often near the largest in transition. A round of refinement now takes three batches of runs instead of two, so the run has nine rounds of batches at most instead of six.
 
 ## 3. Refinement by axis
 
@@ -64,4 +67,4 @@ The run of c34df2c took 67 batches and 1,149 s of CPU with six processes, agains
 
 ## 4. Against the budget
 
-Architecture section 12 plans about 760 runs for nand3_1 at one corner, 1,800 for a221oi_2 and 3,200 for fa_1, and 1,400 s of CPU for a sample of nand3_1 and a221oi_2 at two corners. nand3_1 takes 1,482 runs at tt and 1,988 at ss, a221oi_2 7,730 and 9,570, and fa_1 3,542 and 4,695. Refinement is the cause: most intervals of the kit grid miss the 2.5% split bound on one axis or both, and every added slew or load adds a whole row or column of runs for every side state kept after screening. After screening, a221oi_2 keeps 33 of its 42 states and edges at each corner, and fa_1 34 of 36 at tt, because their states lie within 5% of each other in delay at some screened point (counted from the cache of the same tree). The full library of six cells at two corners takes 38,108 runs and 9,753 s of CPU, against the plan's 19,000 runs and 4,600 s for nine cells. The miss stands in `signoff/pending` as `own:budget:refinement-runs`. CI still ends in 35 minutes on two cores, because the sample holds a221oi_2 at one corner only.
+Architecture section 12 plans about 760 runs for nand3_1 at one corner, 1,800 for a221oi_2 and 3,200 for fa_1, and 19,000 runs for the library. nand3_1 takes 1,482 runs at tt and 1,988 at ss, a221oi_2 6,403 and 9,196, and fa_1 3,530 and 4,237, 35,685 in all (section 2). Refinement is the cause: most intervals of the kit grid miss the 2.5% split bound on one axis or both, and every added slew or load adds a whole row or column of runs for every state kept. The miss stands in `signoff/pending` as `own:budget:refinement-runs`, and CI on two cores as `own:budget:ci-two-cores`.

@@ -2,23 +2,24 @@
 
 ## 1. Arc tables against the kit and against ngspice
 
-The figures below come from `make run` on a fresh clone of commit 9347679 on 2026-12-23, with an empty cache and six ngspice processes: `bin/abceff lib`, `bin/abceff sample` (served from the cache), `signoff run signoff/abceff.toml` and `bin/abceff report signoff`. The table was printed by `bin/abceff report signoff -markdown 1` from that run's `build/signoff/abceff/report.json` and `models/reference.CORNER.csv`. signoff ended in SIGNOFF OPEN: its liberty check fails only on the five cell-corners that `abceff lib` left out, each listed in `signoff/pending` (section 2), and every other check passed.
+The figures below come from `make run` on a fresh clone of commit 17f7478 on 2026-12-23, with an empty cache: `bin/abceff lib`, `bin/abceff sample` (served from the cache), `signoff run signoff/abceff.toml` and `bin/abceff report signoff`. The table was printed by `bin/abceff report signoff -markdown 1` from that run's `build/signoff/abceff/report.json` and `models/reference.CORNER.csv`. signoff ended in SIGNOFF OPEN: its liberty check fails only on the four cell-corners that `abceff lib` left out, each listed in `signoff/pending` (section 2), and every other check passed, with its four faults caught.
 
-The kit median of this table is signoff's: the median of |own - kit| / |kit| over every delay and transition entry of the own tables, refined points included, with the kit table looked up bilinearly at the same input slew and load. signoff bounds it at 25% for each corner of the plain netlist. The worst errors are signoff's own ngspice runs against the written tables, at its chosen grid point and at its point between grid points, for delay and transition together. signoff gives for each item the least and the greatest value over the side states of the group. A delay is judged against the greatest, the slowest state, and a transition by its distance from that range, because the table takes the transition of the state that gave the delay and the item does not name it. The arc bound is 5% or 2 ps, whichever is larger.
+The kit median of this table is signoff's: the median of |own - kit| / |kit| over every delay and transition entry of the own tables, refined points included, with the kit table looked up bilinearly at the same input slew and load. signoff bounds it at 25% for each corner of the plain netlist. The worst errors are signoff's own ngspice runs against the written tables, at its chosen grid point and at its point between grid points, for delay and transition together. signoff gives for each item the least and the greatest value over the side states of the group. Each table holds the largest value of its own kind over the states (architecture section 6), so a delay and a slew are both judged against the greatest. The arc bound is 5% or 2 ps, whichever is larger.
 
 | corner | cell | kit median (%) | entries | worst on grid (%, ps) | worst between points (%, ps) |
 |---|---|---|---|---|---|
-| tt | all cells | 13.0 | | | |
+| tt | all cells | 10.5 | | | |
+| tt | a221oi_2 | 6.2 | 1592 | 0.32, 0.15 | 1.73, 2.92 |
 | tt | clkbuf_8 | 18.7 | 238 | 0.57, 0.19 | 2.79, 1.34 |
-| tt | fa_1 | 18.4 | 1996 | 3.14, 11.97 | 2.59, 9.73 |
+| tt | fa_1 | 17.5 | 1974 | 3.14, 11.97 | 2.59, 9.73 |
 | tt | nand3_1 | 7.3 | 1364 | 0.59, 0.95 | 1.33, 0.57 |
 | tt | xnor2_1 | 10.7 | 1162 | 0.76, 0.14 | 1.97, 1.90 |
-| ss | all cells | 19.6 | | | |
-| ss | a221oi_2 | 18.4 | 2166 | 0.15, 0.32 | 3.92, 49.00 |
+| ss | all cells | 19.2 | | | |
+| ss | a221oi_2 | 17.8 | 2146 | 0.36, 1.85 | 3.92, 49.00 |
 | ss | nand3_1 | 18.6 | 1818 | 0.66, 4.14 | 2.42, 3.93 |
 | ss | xnor2_1 | 22.2 | 1510 | 0.87, 0.77 | 1.21, 4.81 |
 
-The own tables are faster than the kit's, most at small loads and fast input slews, because the kit netlist used here carries no wiring parasitics. The cells of this landing have groups of up to nine side states (a221oi_2 C1), and signoff's items show how far apart the states lie: at ss a221oi_2 C1 to Y rising spans 381 ps to 651 ps at one grid point, and the table gives 650.4 ps.
+The own tables are faster than the kit's, most at small loads and fast input slews, because the kit netlist used here carries no wiring parasitics. The cells have groups of up to nine side states (a221oi_2 C1), and signoff's items show how far apart the states lie: at ss a221oi_2 C1 to Y rising spans 381 ps to 651 ps at one grid point, and the table gives 650.4 ps.
 
 ## 2. Kit median of each cell, and the cells left out
 
@@ -29,29 +30,33 @@ The table gives both medians of every cell and corner, from `bin/abceff report k
 | corner | cell | kit median on the kit grid | median over own entries | entries beyond 25% | worst entry | worst between grid points, own runs | library |
 |---|---|---:|---:|---:|---:|---:|---|
 | tt | nand3_1 | 8.2% | 7.3% | 54 of 588 | 91.4% | 2.48% | written |
-| tt | a221oi_2 | 9.9% | 7.7% | 90 of 980 | 1352.1% | 13.56% | left out: arc misses between grid points |
-| tt | mux2i_4 | 27.1% | 24.9% | 475 of 784 | 61.8% | 2.39% | left out: median above 25% |
+| tt | a221oi_2 | 9.0% | 6.2% | 88 of 980 | 1352.1% | 4.31% (1.3 ps) | written |
+| tt | mux2i_4 | 25.9% | 22.8% | 431 of 784 | 61.8% | 2.43% | left out: median above 25% |
 | tt | xnor2_1 | 12.9% | 10.7% | 138 of 784 | 114.6% | 2.61% | written |
-| tt | fa_1 | 18.9% | 18.4% | 533 of 1764 | 43.7% | 3.94% | written |
+| tt | fa_1 | 18.1% | 17.5% | 511 of 1764 | 40.1% | 2.48% | written |
 | tt | clkbuf_8 | 19.3% | 18.7% | 32 of 196 | 37.7% | 2.45% | written |
 | ss | nand3_1 | 22.2% | 18.6% | 204 of 588 | 92.5% | 2.77% | written |
-| ss | a221oi_2 | 20.4% | 18.4% | 354 of 980 | 125.6% | 9.41% | written |
-| ss | mux2i_4 | 33.5% | 31.6% | 639 of 784 | 79.8% | 2.48% | left out: median above 25% |
+| ss | a221oi_2 | 20.1% | 17.8% | 337 of 980 | 125.6% | 9.41% (1.5 ps) | written |
+| ss | mux2i_4 | 32.9% | 30.9% | 598 of 784 | 79.8% | 2.48% | left out: median above 25% |
 | ss | xnor2_1 | 23.9% | 22.2% | 335 of 784 | 97.0% | 3.84% | written |
-| ss | fa_1 | 29.7% | 29.0% | 1145 of 1764 | 56.5% | 9.99% | left out: arc misses between grid points |
+| ss | fa_1 | 29.2% | 27.6% | 1117 of 1764 | 54.9% | 2.37% | left out: median above 25% |
 | ss | clkbuf_8 | 26.5% | 23.1% | 109 of 196 | 44.8% | 2.49% | left out: median above 25% |
 
 The largest differences lie at the slowest input slew and the smallest load, for every cell: nand3_1 at ss, A to Y falling at 5 ns and 0.5 fF, gives 47 ps where the kit gives 628 ps. The kit header declares its input waveform as a normalized_driver_waveform named ramp, which each of the six cells names for both input edges, and which reaches half the swing at slew / 1.2 and the whole swing at slew / 0.6 at every index slew. That is the straight ramp from rail to rail that the bench drives (architecture section 6), and the bench refuses a kit whose waveform differs from that ramp by more than 1e-5 of the ramp time. Near zero a kit delay can be negative: a221oi_2 C1 to Y falling at tt and slew 1.5 ns gives -13.3 ps and -2.0 ps at the two smallest loads, against -44.0 ps and -29.0 ps here, so the error of 1352% stands for a difference of 27 ps. The error takes the magnitude of the kit value for this reason, and a kit value of zero fails the comparison.
 
-A cell with an arc that misses the arc bound between grid points is left out too. a221oi_2 at tt misses on Y from A2 falling: at slew 0.0198 ns and load 0.00076 pF its transition table misses an own run by 13.56% (3.47 ps). Two side states, B1 and B2 both 0 and B1 1 with B2 0, lie within 0.2% of each other in delay, while their transitions are 25 ps and 32 ps. The table takes the transition of the slower state (architecture section 6), which changes from one grid point to the next, so no refinement of the grid can make it interpolable. fa_1 at ss misses in the same way on SUM from A (negative sense, rising, 9.99%, 3.95 ps at slew 0.206 ns, load 0.00062 pF) and on COUT from CIN rising (5.34%, 13.23 ps at slew 4.597 ns, load 0.0109 pF, in the last slew interval). The rule that a transition follows the state that gave the delay is therefore a weakness of the method for cells whose side states tie in delay, and it is named in the closing note of this landing.
+A cell with an arc that misses the arc bound between grid points is left out too, and in this run no arc of any cell missed it. Until commit 17f7478 a transition table took the transition of the state that gave the delay. a221oi_2 at tt then missed on Y from A2 falling by 13.56% (3.47 ps) at slew 0.0198 ns and load 0.00076 pF, where two side states (B1 and B2 both 0, and B1 at 1 with B2 at 0) lie within 0.2% in delay and have transitions of 25 ps and 32 ps, so the table jumped between them from one grid point to the next. fa_1 at ss missed in the same way on SUM from A (9.99%) and COUT from CIN (5.34%). Each table now takes the largest value of its own kind over the states (architecture section 6), a221oi_2 is written at tt, and fa_1 at ss meets the arc bound but stays out on its kit median of 29.2%. The state behind every entry is written beside each Liberty in `CELL.states.csv`.
+
+`bin/abceff check states` runs every state of the a221oi_2 groups from A2 (three states) and C1 (nine states) at each tile centre of the committed ss file, with no pruning. In the CI run of commit 17f7478 (`doc/benchmarks.md` section 1) it took 2,601 runs at 381 centres, and the largest miss was 0.76 of the arc bound (C1 to Y falling, delay, at slew 4.597 ns and load 0.00196 pF). The same check of the file of commit 1b5b48a, whose transition tables took the delay state's transition, failed at 36 of the 90 centres of A2 falling, by up to 3.90 times the bound (45.09 ps in the table against 56.02 ps for the state with B1 at 1).
 
 ## 3. Refinement
 
 Every table starts on the kit grid of its arc. The grid points and the centre of every tile are run. Where a tile's centre misses bilinear interpolation by more than 2.5% or 1 ps, the midpoint of its slew interval on its lower load line and the midpoint of its load interval on its lower slew line are run as well. The slew interval is split when the slew midpoint misses, the load interval when the load midpoint misses, and the axis of the larger miss when neither misses alone. After at most two rounds the centre of every tile of the final grid has been run, and an arc whose final table misses one of them by more than the arc bound is left out of the library, with its cell (section 2).
 
+Side states are screened at the four corners and the centre of the kit grid, and every state within 5% of the slowest there in delay or in transition is run on the kit grid. Every point added by refinement runs only the states within 5% of the slowest at one corner of the tile that it was added in. Because a tile centre waits for its corners, a round of refinement takes three batches of runs instead of two. The runs before and after are compared in `doc/benchmarks.md` section 2.
+
 ## 4. Pin capacitance and max_capacitance
 
-The table below gives the input capacitances and max_capacitance of every pin of the committed files, with the kit's figures beside them. Pin capacitance is the charge that the input source delivers over a full swing divided by the swing, at the sensitizing state with the largest charge, at the grid's third input slew and smallest load. max_capacitance is the least load, over every transition table of the output and every row whose input slew is at or below default_max_transition (1.5 ns at both corners), at which the row reaches 1.5 ns, found by linear interpolation between loads. Where no row reaches the limit within the grid, the value is held at the largest characterised load, which is the case of clkbuf_8 at tt.
+The table below gives the input capacitances and max_capacitance of every pin of the committed files of commit 17f7478, with the kit's figures beside them. Pin capacitance is the charge that the input source delivers over a full swing divided by the swing, at the sensitizing state with the largest charge, at the grid's third input slew and smallest load. max_capacitance is the least load, over every transition table of the output and every row whose input slew is at or below default_max_transition (1.5 ns at both corners), at which the row reaches 1.5 ns, found by linear interpolation between loads. Where no row reaches the limit within the grid, the value is held at the largest characterised load, which is the case of clkbuf_8 at tt.
 
 | corner | cell | pin | rise / fall capacitance (fF) | kit capacitance (fF) | max_capacitance (pF) | kit max_capacitance (pF) |
 |---|---|---|---|---|---|---|
@@ -67,8 +72,14 @@ The table below gives the input capacitances and max_capacitance of every pin of
 | tt | fa_1 | A | 3.916 / 3.890 | 6.729 | | |
 | tt | fa_1 | B | 3.833 / 3.682 | 6.026 | | |
 | tt | fa_1 | CIN | 2.831 / 2.760 | 4.523 | | |
-| tt | fa_1 | COUT | | | 0.1421 | 0.1566 |
+| tt | fa_1 | COUT | | | 0.1420 | 0.1566 |
 | tt | fa_1 | SUM | | | 0.1419 | 0.1557 |
+| tt | a221oi_2 | A1 | 4.022 / 4.068 | 4.306 | | |
+| tt | a221oi_2 | A2 | 3.955 / 3.946 | 4.766 | | |
+| tt | a221oi_2 | B1 | 4.036 / 4.071 | 4.276 | | |
+| tt | a221oi_2 | B2 | 3.968 / 3.949 | 4.758 | | |
+| tt | a221oi_2 | C1 | 4.113 / 4.111 | 4.293 | | |
+| tt | a221oi_2 | Y | | | 0.08857 | 0.09614 |
 | ss | nand3_1 | A | 2.005 / 2.005 | 2.317 | | |
 | ss | nand3_1 | B | 1.974 / 1.936 | 2.401 | | |
 | ss | nand3_1 | C | 1.970 / 1.928 | 2.363 | | |
@@ -83,11 +94,11 @@ The table below gives the input capacitances and max_capacitance of every pin of
 | ss | a221oi_2 | C1 | 4.010 / 4.008 | 4.320 | | |
 | ss | a221oi_2 | Y | | | 0.05993 | 0.05860 |
 
-At ss the own max_capacitance of nand3_1 and xnor2_1 lies 34% and 20% above the kit's, because the own tables are faster there, and that of a221oi_2 2% above it. The input capacitances of fa_1 lie 36% to 42% below the kit's, more than those of any other cell, which fits a cell whose inputs each drive several gates over internal wiring that the plain netlist leaves out. The rows of the cells that `abceff lib` left out (section 2) are not given, because no file holds them. The tests `hand-maxcap-1` and `hand-maxcap-2` in `tests/hand.test` interpolate the committed transition rows of nand3_1 Y by hand at the written value.
+At ss the own max_capacitance of nand3_1 and xnor2_1 lies 34% and 20% above the kit's, because the own tables are faster there, and that of a221oi_2 2% above it. At tt that of a221oi_2 lies 8% below the kit's. The input capacitances of fa_1 lie 36% to 42% below the kit's, more than those of any other cell, which fits a cell whose inputs each drive several gates over internal wiring that the plain netlist leaves out. The rows of the cells that `abceff lib` left out (section 2) are not given, because no file holds them. The tests `hand-maxcap-1` and `hand-maxcap-2` in `tests/hand.test` interpolate the committed transition rows of nand3_1 Y by hand at the written value. `maxcap-states-1` in `tests/maxcap.test` runs every state of every a221oi_2 group at the sample corner, on each row at or below 1.5 ns, at the two loads around the written max_capacitance, and requires the largest transition interpolated by hand there to reach 1.5 ns within 0.1% and no row to pass it, so a state lost to pruning cannot leave max_capacitance too high.
 
-A second deck written in `tests/hand.test` (`hand-pincap-1` and `-2`) measures pin A of nand3_1 with a 0 V ammeter in series and a trapezoid integral over windows in which input and output settle. It gives 2.0564 fF rise and fall at tt and 2.0051 fF at ss, within 0.025% of the committed figures.
+A second deck in `tests/hand.test` measures pins A and B of nand3_1 with a 0 V ammeter in series and a trapezoid integral of its current (`hand-pincap-1` to `-6`). Pin A gives 2.0564 fF rise and fall at tt and 2.0051 fF at ss, within 0.025% of the committed figures. On pin B rise and fall differ by 1.6% at tt and 2.0% at ss, and the deck gives 2.0216 fF rise and 1.9902 fF fall at tt and 1.9745 and 1.9357 fF at ss, within 0.012% of the committed figures, while the same figures swapped miss by 1.6% and 2.0%, so a swap of rise_capacitance and fall_capacitance fails the test.
 
-On pins B and C of nand3_1 rise and fall differ by 1.6% to 2.2%. The same kind of deck driving B up and then down in one run at tt gives 2.0216 fF rise and 1.9978 fF fall, so the difference lies in the cell and not in the bench's charge window. Its fall starts from the state that its rise left, not from the operating point that the bench starts from, which may explain the 0.4% between its fall and the committed 1.990 fF. No test compares pins B and C yet.
+With B falling, the node between the A and B transistors goes on charging below threshold through A for microseconds and draws charge through the gate of B all that time. Integrated to 1 ns the fall of B gives 1.9978 fF at tt, to 100 ns 2.0115 fF and to 1 us 2.0174 fF, while the rise is 2.0216 fF at every one of these times. The figure therefore depends on where the integral ends. The arc bench ends it four 20% to 80% spans after the output's last threshold crossing, plus 20 ps, and the second deck ends each edge at the same point, found from its own waveform. An earlier probe that ended at 1 ns gave the 0.38% difference. The charge drawn after that window does not load the output edge that the tables describe.
 
 ## 5. Pi of the SPEF fixtures, ab::pi against OpenSTA
 
