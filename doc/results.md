@@ -44,7 +44,7 @@ The table gives both medians of every cell and corner, from `bin/abceff report k
 
 The largest differences lie at the slowest input slew and the smallest load, for every cell: nand3_1 at ss, A to Y falling at 5 ns and 0.5 fF, gives 47 ps where the kit gives 628 ps. The kit header declares its input waveform as a normalized_driver_waveform named ramp, which each of the six cells names for both input edges, and which reaches half the swing at slew / 1.2 and the whole swing at slew / 0.6 at every index slew. That is the straight ramp from rail to rail that the bench drives (architecture section 6), and the bench refuses a kit whose waveform differs from that ramp by more than 1e-5 of the ramp time. Near zero a kit delay can be negative: a221oi_2 C1 to Y falling at tt and slew 1.5 ns gives -13.3 ps and -2.0 ps at the two smallest loads, against -44.0 ps and -29.0 ps here, so the error of 1352% stands for a difference of 27 ps. The error takes the magnitude of the kit value for this reason, and a kit value of zero fails the comparison.
 
-A cell with an arc that misses the arc bound between grid points is left out too, and in this run no arc of any cell missed it. Until commit 17f7478 a transition table took the transition of the state that gave the delay. a221oi_2 at tt then missed on Y from A2 falling by 13.56% (3.47 ps) at slew 0.0198 ns and load 0.00076 pF, where two side states (B1 and B2 both 0, and B1 at 1 with B2 at 0) lie within 0.2% in delay and have transitions of 25 ps and 32 ps, so the table jumped between them from one grid point to the next. fa_1 at ss missed in the same way on SUM from A (9.99%) and COUT from CIN (5.34%). Each table now takes the largest value of its own kind over the states (architecture section 6), a221oi_2 is written at tt, and fa_1 at ss meets the arc bound but stays out on its kit median of 29.2%. The state behind every entry is written beside each Liberty in `CELL.states.csv`.
+A cell with an arc that misses the arc bound between grid points is left out too, and in this run no arc of any cell missed it. Until commit fc40506 a transition table took the transition of the state that gave the delay. a221oi_2 at tt then missed on Y from A2 falling by 13.56% (3.47 ps) at slew 0.0198 ns and load 0.00076 pF, where two side states (B1 and B2 both 0, and B1 at 1 with B2 at 0) lie within 0.2% in delay and have transitions of 25 ps and 32 ps, so the table jumped between them from one grid point to the next. fa_1 at ss missed in the same way on SUM from A (9.99%) and COUT from CIN (5.34%). Each table now takes the largest value of its own kind over the states (architecture section 6), a221oi_2 is written at tt, and fa_1 at ss meets the arc bound but stays out on its kit median of 29.2%. The state behind every entry is written beside each Liberty in `CELL.states.csv`.
 
 `bin/abceff check states` runs every state of the a221oi_2 groups from A2 (three states) and C1 (nine states) at each tile centre of the committed ss file, with no pruning. In the CI run of commit 17f7478 (`doc/benchmarks.md` section 1) it took 2,601 runs at 381 centres, and the largest miss was 0.76 of the arc bound (C1 to Y falling, delay, at slew 4.597 ns and load 0.00196 pF). The same check of the file of commit 1b5b48a, whose transition tables took the delay state's transition, failed at 36 of the 90 centres of A2 falling, by up to 3.90 times the bound (45.09 ps in the table against 56.02 ps for the state with B1 at 1).
 
@@ -98,7 +98,7 @@ At ss the own max_capacitance of nand3_1 and xnor2_1 lies 34% and 20% above the 
 
 A second deck in `tests/hand.test` measures pins A and B of nand3_1 with a 0 V ammeter in series and a trapezoid integral of its current (`hand-pincap-1` to `-6`). Pin A gives 2.0564 fF rise and fall at tt and 2.0051 fF at ss, within 0.025% of the committed figures. On pin B rise and fall differ by 1.6% at tt and 2.0% at ss, and the deck gives 2.0216 fF rise and 1.9902 fF fall at tt and 1.9745 and 1.9357 fF at ss, within 0.012% of the committed figures, while the same figures swapped miss by 1.6% and 2.0%, so a swap of rise_capacitance and fall_capacitance fails the test.
 
-With B falling, the node between the A and B transistors goes on charging below threshold through A for microseconds and draws charge through the gate of B all that time. Integrated to 1 ns the fall of B gives 1.9978 fF at tt, to 100 ns 2.0115 fF and to 1 us 2.0174 fF, while the rise is 2.0216 fF at every one of these times. The figure therefore depends on where the integral ends. The arc bench ends it four 20% to 80% spans after the output's last threshold crossing, plus 20 ps, and the second deck ends each edge at the same point, found from its own waveform. An earlier probe that ended at 1 ns gave the 0.38% difference. The charge drawn after that window does not load the output edge that the tables describe.
+With B falling, the node between the A and B transistors goes on charging below threshold through A for microseconds and draws charge through the gate of B all that time. Probe decks of the same kind at the grid's third input slew and 0.5 fF, run in a scratch folder and not committed, give the figures that follow. Integrated to 1 ns the fall of B gives 1.9978 fF at tt, to 100 ns 2.0115 fF and to 1 us 2.0174 fF, while the rise is 2.0216 fF at every one of these times. The figure therefore depends on where the integral ends. The arc bench ends it four 20% to 80% spans after the output's last threshold crossing, plus 20 ps, and the second deck ends each edge at the same point, found from its own waveform. An earlier probe that ended at 1 ns gave the 0.38% difference. The charge drawn after that window does not load the output edge that the tables describe.
 
 ## 5. Pi of the SPEF fixtures, ab::pi against OpenSTA
 
