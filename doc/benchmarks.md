@@ -13,7 +13,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 17f7
 | `signoff run signoff/abceff.toml`, with its four faults, and `bin/abceff report signoff` | signoff's own, and 3,530 of the fa_1 fault build | | | | 1,139, of which 1,114 for the faults |
 | whole of `.ci/run` | | | | | 4,474 (74 min 34 s) |
 
-`.ci/run` on a clean clone of commit cf718c2, which changes only documents, ran alone on the same two cores with nothing else on the machine and took 4,272 s (71 min 12 s): tests 357 s, sample 2,295 s, all-state check 463 s, pi check 15 s and signoff 1,142 s. Both runs miss the 60 minutes of architecture section 12 on two cores, and the miss stands in `signoff/pending` as `own:budget:ci-two-cores`. The steps that grew are the sample, whose runs fell from 13,040 to 12,666 while its wall time grew from 1,305 s to 2,393 s on this slower and shared machine, the fa_1 fault build (633 s to 1,114 s), and the new all-state check and max_capacitance test, about 650 s together. The planned all-state check was about 950 runs, and the grids of the two a221oi_2 groups at ss give 2,601.
+`.ci/run` on a clean clone of commit cf718c2, which changes only documents, ran alone on the same two cores with nothing else on the machine and took 4,272 s (71 min 12 s): tests 357 s, sample 2,295 s, all-state check 463 s, pi check 15 s and signoff 1,142 s. On all eight cores, alone, `.ci/run` on a clean clone of commit da154e5 took 1,614 s (26 min 54 s): tests 424 s, sample 670 s, all-state check 115 s, pi check 11 s and signoff 393 s, against the 20 minutes of the same section. The two-core runs miss the 60 minutes of architecture section 12, and the miss stands in `signoff/pending` as `own:budget:ci-two-cores`. The steps that grew are the sample, whose runs fell from 13,040 to 12,666 while its wall time grew from 1,305 s to 2,393 s on this slower and shared machine, the fa_1 fault build (633 s to 1,114 s), and the new all-state check and max_capacitance test, about 650 s together. The planned all-state check was about 950 runs, and the grids of the two a221oi_2 groups at ss give 2,601.
 
 The table below gives the steps of `.ci/run` on clean clones of commit a026253 from the earlier machine, once on two cores while a `make run` used the other six and once alone on all eight. That commit leaves the tables of 9347679 unchanged.
 
