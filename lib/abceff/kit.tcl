@@ -4,22 +4,24 @@
 
 namespace eval ab::kit {
     namespace ensemble create -map {
-        open     ::ab::kit::Open
-        header   ::ab::kit::header
-        cell     ::ab::kit::cell
-        group    ::ab::kit::group
-        tables   ::ab::kit::tables
-        corners  ::ab::kit::corners
-        cells    ::ab::kit::cells
-        sample   ::ab::kit::sample
-        rebuilt  ::ab::kit::rebuilt
-        groups   ::ab::kit::groups
-        full     ::ab::kit::full
-        short    ::ab::kit::short
-        supplies ::ab::kit::supplies
-        stamp    ::ab::kit::stamp
-        stamped  ::ab::kit::stamped
-        netlist  ::ab::kit::netlist
+        open       ::ab::kit::Open
+        header     ::ab::kit::header
+        cell       ::ab::kit::cell
+        group      ::ab::kit::group
+        tables     ::ab::kit::tables
+        corners    ::ab::kit::corners
+        cells      ::ab::kit::cells
+        studied    ::ab::kit::studied
+        supporting ::ab::kit::supporting
+        sample     ::ab::kit::sample
+        rebuilt    ::ab::kit::rebuilt
+        groups     ::ab::kit::groups
+        full       ::ab::kit::full
+        short      ::ab::kit::short
+        supplies   ::ab::kit::supplies
+        stamp      ::ab::kit::stamp
+        stamped    ::ab::kit::stamped
+        netlist    ::ab::kit::netlist
     }
 
     # corner   kit Liberty                          section  vdd   temp
@@ -28,8 +30,11 @@ namespace eval ab::kit {
         ss      sky130_fd_sc_hd__ss_100C_1v60.lib    ss       1.60  100
     }
 
-    # cells of the specification built so far
-    variable cells  {nand3_1 a221oi_2 mux2i_4 xnor2_1 fa_1 clkbuf_8}
+    # cells of the specification: the studied drivers, then the supporting
+    # cells that a mapped design needs
+    variable studied    {nand3_1 a221oi_2 mux2i_4 xnor2_1 fa_1 clkbuf_8}
+    variable supporting {inv_1 buf_1 nand2_1}
+    variable cells      [concat $studied $supporting]
 
     # CI sample: cell, corner, and the corner that stands in where the
     # committed library leaves the cell out (- for none)
@@ -69,6 +74,16 @@ proc ab::kit::corners {} {
 proc ab::kit::cells {} {
     variable cells
     return $cells
+}
+
+proc ab::kit::studied {} {
+    variable studied
+    return $studied
+}
+
+proc ab::kit::supporting {} {
+    variable supporting
+    return $supporting
 }
 
 # ==============================================================================
