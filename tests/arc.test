@@ -157,7 +157,7 @@ test arc-kit-4 {the groups of each output pin equal the kit's} -body {
         }
     }
     list [llength [ab::kit cells]] $differ
-} -result {6 {}}
+} -result {9 {}}
 
 test arc-kit-5 {a fa_1 SUM function that does not parse fails} -body {
     set cell [ab::kit cell $tt fa_1]

@@ -10,6 +10,7 @@ echo 'package require json; package require tcltest' | tclsh8.6 >/dev/null 2>&1 
 [ -x /usr/bin/time ] || missing="$missing time"
 command -v patch >/dev/null 2>&1 || missing="$missing patch"
 command -v sha256sum >/dev/null 2>&1 || missing="$missing coreutils"
+command -v iverilog >/dev/null 2>&1 || missing="$missing iverilog"
 if [ -n "$missing" ]; then
     echo "installing:$missing"
     if [ "$(id -u)" = 0 ]; then
@@ -21,9 +22,9 @@ fi
 
 # tools that no package here provides
 status=0
-for tool in ngspice sta yosys signoff; do
+for tool in ngspice sta yosys yosys-abc signoff; do
     if ! command -v $tool >/dev/null 2>&1; then
-        echo "missing tool: $tool (abceff needs ngspice 45, OpenSTA, Yosys and signoff on PATH)"
+        echo "missing tool: $tool (abceff needs ngspice 45, OpenSTA, Yosys with yosys-abc and signoff on PATH)"
         status=1
     fi
 done

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells a221oi_2 */
-/* stamp b9be16ed834095b92f37574381334b6e9f0744fe6dc7260e58e3ad334d298e66 */
+/* stamp d963006f3b4059c1b5ee833c13fb20dd8215a2ea4a8253a142e87e7c8268c797 */
 library ("abceff_a221oi_2_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells nand3_1 */
-/* stamp 6587d1082dcf80cc9c13c5a8f8c7034e4a9f0c41997b7b98a3a952ef71b9fd1b */
+/* stamp a6ab94c1be0263ed3dcef7417dd8c363aa9e487cd37c84500b4a55ade20c4304 */
 library ("abceff_nand3_1_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

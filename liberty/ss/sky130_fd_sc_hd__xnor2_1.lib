@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells xnor2_1 */
-/* stamp 6c4512b5cfad0394cfe69b65a8041008a813515283376d240ae24007e06e7c29 */
+/* stamp 8e3ba95eeb813b360ac457abf02e4f6eb4888293c9933bfd1492dd1fedab0f62 */
 library ("abceff_xnor2_1_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells a221oi_2 */
-/* stamp f2ac0988f58e51d365d3ccb988a7c79aa4e05ce419412d919fd1056a7690eac3 */
+/* stamp b4be9d12573bf17e5ea10fe1ad9a43d091fff0deb2eb8aa9fedfd194f6f3b39a */
 library ("abceff_a221oi_2_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

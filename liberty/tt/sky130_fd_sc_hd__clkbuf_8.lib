@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells clkbuf_8 */
-/* stamp bce1a9a07b30cab7a1c84aa4eadd1215f99f17b01ba244cd6370fd5748de244e */
+/* stamp 532ad0bb5ff01c6d176002082521dec49afafa700876a5d8297b75ca4f954051 */
 library ("abceff_clkbuf_8_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells nand3_1 */
-/* stamp 812273826d6781e4e17ee9b2f2133a944512fdd7bd420b2df98f56ce59d12ba2 */
+/* stamp 6c8c2cf5f91a72ac80318f4e1010c83559a94feb3cc210a8ffd790fdd6133bf1 */
 library ("abceff_nand3_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

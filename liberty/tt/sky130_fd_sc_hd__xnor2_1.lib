@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells xnor2_1 */
-/* stamp 42ee6c46bc7c479e8709e3f7e4b2ee554884c55103edadc663ae1932714c6f5c */
+/* stamp 305d784d4c39ee434174629bc009c3f22e7705510d760b890c91bee733abe44a */
 library ("abceff_xnor2_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

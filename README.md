@@ -6,7 +6,7 @@ The specification names six cells of sky130_fd_sc_hd, nand3_1, a221oi_2, mux2i_4
 
 ## 1. Set-up on a fresh machine
 
-Two commands are needed. Each installs the Debian packages it uses (tcl8.6, tcllib, time, patch) when they are missing.
+Two commands are needed. Each installs the Debian packages it uses (tcl8.6, tcllib, time, patch, iverilog) when they are missing.
 
 | command | what it does |
 |---|---|
