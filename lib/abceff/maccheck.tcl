@@ -1,0 +1,247 @@
+# ------------------------------------------------------------------------------
+# maccheck.tcl    mapping check of an own-map MAC netlist
+# ------------------------------------------------------------------------------
+
+namespace eval ab::maccheck {
+    namespace ensemble create -map {
+        check ::ab::maccheck::check
+        parse ::ab::maccheck::parse
+        kit   ::ab::maccheck::kit
+    }
+
+    # one clock at the clock port (ns), whose period only makes every path
+    # constrained, so no slack is judged
+    variable clock  clk
+    variable period 10.0
+
+    # kit cells and flip-flops by kit Liberty path
+    variable kits [dict create]
+}
+
+# ==============================================================================
+# Check
+# ==============================================================================
+# check NETLIST CORNER ?LIBDIR? ?-out FOLDER?
+# The netlist must hold no internal Yosys cell, no cell outside the own
+# library at CORNER and the kit's flip-flops, and link in OpenSTA with the
+# kit Liberty first and the own files last, with no warning and with every
+# flip-flop and output timed. The OpenSTA run stays in FOLDER (by default
+# build/mac/CORNER/check). Returns a dict of cells (count by type), kinds
+# (own or kit flip-flop by type), path (the longest: from, to, arrival in
+# ns), endpoints and seconds.
+
+proc ab::maccheck::check {netlist corner args} {
+    set kit [ab::kit open -corner $corner]
+    set libdir ""
+    if {[llength $args] % 2} {
+        set args [lassign $args libdir]
+    }
+    set options [ab::options "ab::mac check" $args \
+        [dict create -out [file join $ab::root build mac $corner check]]]
+    set where "mac check at $corner"
+    set start [clock milliseconds]
+
+    if {![file isfile $netlist]} {
+        error "$where: netlist [ab::mac shown $netlist] is missing"
+    }
+    set design [parse $netlist $where]
+    set own [ab::mac library $corner $libdir]
+    lassign [Kinds $design $own $kit $where] counts kinds
+
+    ab::sta need
+    try {
+        set output [ab::sta run link.tcl [dict get $options -out] [dict create \
+            kit_lib  [dict get $kit lib] \
+            own_libs [dict get $own files] \
+            verilog  [file normalize $netlist] \
+            top      [dict get $design module] \
+            clock    $::ab::maccheck::clock \
+            period   $::ab::maccheck::period]]
+    } on error message {
+        error "$where: $message"
+    }
+    lassign [Timed $output $design $kinds $where] path endpoints
+
+    return [dict create cells $counts kinds $kinds path $path endpoints $endpoints \
+        seconds [expr {([clock milliseconds] - $start) / 1000.0}]]
+}
+
+# The count and kind of each cell type of DESIGN. An internal Yosys cell
+# fails first, then a cell outside the own library and the kit's
+# flip-flops, each with its type and first instance.
+proc ab::maccheck::Kinds {design own kit where} {
+    set counts [dict create]
+    set first [dict create]
+    foreach cell [dict get $design cells] {
+        lassign $cell type instance
+        dict incr counts $type
+        if {![dict exists $first $type]} {
+            dict set first $type $instance
+        }
+    }
+    set named [lmap type [lsort [dict keys $counts]] {
+        format "%s (instance %s%s)" $type [dict get $first $type] \
+            [expr {[dict get $counts $type] > 1 ? ", [dict get $counts $type] in all" : ""}]
+    }]
+
+    set internal [lsearch -all -inline -glob $named {$*}]
+    if {[llength $internal]} {
+        error "$where: internal Yosys cell [join $internal ", "]"
+    }
+
+    lassign [kit $kit] cells flops
+    set kinds [dict create]
+    set problems {}
+    foreach type [lsort [dict keys $counts]] text $named {
+        if {$type in [dict get $own cells]} {
+            dict set kinds $type own
+        } elseif {[dict exists $flops $type]} {
+            dict set kinds $type "kit flip-flop"
+        } elseif {[dict exists $cells $type]} {
+            lappend problems "kit cell $text is no flip-flop and not in the own library"
+        } else {
+            lappend problems "cell $text is in no library"
+        }
+    }
+    if {[llength $problems] > 4} {
+        set problems [lreplace $problems 3 end "and [expr {[llength $problems] - 3}] more cell types"]
+    }
+    if {[llength $problems]} {
+        error "$where: [join $problems "; "] (own library: [join [dict get $own shorts] ", "])"
+    }
+    return [list $counts $kinds]
+}
+
+# The longest path and the endpoint count from the OpenSTA OUTPUT. Every
+# flip-flop and every output bit must be an endpoint.
+proc ab::maccheck::Timed {output design kinds where} {
+    set path [dict create]
+    foreach {key pattern} {from {^Startpoint: (\S+)} to {^Endpoint: (\S+)} arrival {^\s*(\S+)\s+data arrival time$}} {
+        if {![regexp -line $pattern $output -> value]} {
+            error "$where: OpenSTA reports no timed path"
+        }
+        dict set path $key $value
+    }
+
+    set registers [dict create]
+    set outputs 0
+    set endpoints 0
+    foreach {all pin type} [regexp -all -inline -line \
+            {^(\S+) \(([^)]+)\)\s+\S+\s+\S+\s+\S+ \((?:MET|VIOLATED)\)$} $output] {
+        incr endpoints
+        if {$type eq "output"} {
+            incr outputs
+        } elseif {[dict exists $kinds $type] && [dict get $kinds $type] eq "kit flip-flop"} {
+            dict set registers [file dirname $pin] 1
+        }
+    }
+    set flops 0
+    foreach cell [dict get $design cells] {
+        lassign $cell type
+        if {[dict get $kinds $type] eq "kit flip-flop"} {
+            incr flops
+        }
+    }
+    if {[dict size $registers] != $flops || $outputs != [dict get $design outputs]} {
+        error "$where: OpenSTA times [dict size $registers] of $flops flip-flops and $outputs of [dict get $design outputs] output bits"
+    }
+    return [list $path $endpoints]
+}
+
+# ==============================================================================
+# Kit cells
+# ==============================================================================
+# kit KIT
+# Two dicts of the cells of the kit Liberty, every cell and the flip-flops
+# (cells with an ff group), each cell name to 1.
+
+proc ab::maccheck::kit {kit} {
+    variable kits
+    set path [dict get $kit lib]
+    if {![dict exists $kits $path]} {
+        set text [ab::slurp $path]
+        set starts [regexp -all -indices -inline {\n\s*cell\s*\(\s*"([^"]+)"\s*\)} $text]
+        if {![llength $starts]} {
+            error "kit Liberty [file tail $path] holds no cell"
+        }
+        lappend starts [list [string length $text] 0] {}
+        set cells [dict create]
+        set flops [dict create]
+        foreach {match name} [lrange $starts 0 end-2] {next -} [lrange $starts 2 end] {
+            set cell [string range $text {*}$name]
+            dict set cells $cell 1
+            if {[regexp {\n\s*ff\s*\(} [string range $text [lindex $match 0] [lindex $next 0]]]} {
+                dict set flops $cell 1
+            }
+        }
+        dict set kits $path [list $cells $flops]
+    }
+    return [dict get $kits $path]
+}
+
+# ==============================================================================
+# Netlist
+# ==============================================================================
+# parse PATH ?WHERE?
+# One structural Verilog module as Yosys writes it: declarations and cell
+# instances with named connections. Returns a dict of module, outputs (the
+# output bit count) and cells ({type instance} in order, escaped names
+# without their backslash). An assign or any other statement fails with
+# its line.
+
+proc ab::maccheck::parse {path {where "netlist"}} {
+    set text [ab::slurp $path]
+
+    # comments out, line breaks kept
+    regsub -all -line {//.*$} $text {} text
+    while {[regexp -indices {/\*.*?\*/} $text range]} {
+        set comment [string range $text {*}$range]
+        set text [string replace $text {*}$range [regsub -all {[^\n]} $comment {}]]
+    }
+
+    set module ""
+    set outputs 0
+    set cells {}
+    set line 1
+    set name {\\\S+|[A-Za-z_][A-Za-z0-9_$]*}
+    foreach statement [split $text ";"] {
+        set here [expr {$line + [regexp -all {\n} [lindex [regexp -inline {^\s*} $statement] 0]]}]
+        incr line [regexp -all {\n} $statement]
+        set statement [string trim $statement]
+        while {[regexp {^endmodule\M\s*(.*)$} $statement -> statement]} {}
+        if {$statement eq ""} continue
+        set at "$where: [ab::mac shown $path] line $here"
+
+        if {[regexp {^module\s+([^\s(]+)} $statement -> top]} {
+            if {$module ne ""} {
+                error "$at: a second module $top"
+            }
+            set module $top
+        } elseif {[regexp {^(input|output|inout|wire)\M\s*(?:signed\s+)?(?:\[(\d+):(\d+)\])?\s*(.*)$} $statement -> kind msb lsb names]} {
+            if {$kind eq "output"} {
+                set width [expr {$msb eq "" ? 1 : abs($msb - $lsb) + 1}]
+                incr outputs [expr {$width * [llength [split $names ,]]}]
+            }
+        } elseif {[regexp {^assign\M} $statement]} {
+            error "$at: assign statement left: [Short $statement]"
+        } elseif {[regexp "^($name)\\s+($name)\\s*\\((.*)\\)\$" $statement -> type instance pins]
+                && [regexp {^\s*(\.[A-Za-z_]\w*\s*\([^()]*\)\s*(,\s*|$))*$} $pins]} {
+            lappend cells [list [Plain $type] [Plain $instance]]
+        } else {
+            error "$at: statement not understood: [Short $statement]"
+        }
+    }
+    if {$module eq ""} {
+        error "$where: [ab::mac shown $path] holds no module"
+    }
+    return [dict create module $module outputs $outputs cells $cells]
+}
+
+proc ab::maccheck::Plain {name} {
+    return [expr {[string index $name 0] eq "\\" ? [string range $name 1 end] : $name}]
+}
+
+proc ab::maccheck::Short {statement} {
+    set text [regsub -all {\s+} $statement " "]
+    return [expr {[string length $text] > 60 ? "[string range $text 0 56]..." : $text}]
+}

@@ -35,7 +35,7 @@ The tools below must be on PATH. `tests/deps.sh` checks them and stops with a pl
 |---|---|
 | ngspice 45 | every simulation, in batch mode, one thread a run |
 | OpenSTA (`sta`) | reading every Liberty file written, through signoff, and the pi of every SPEF fixture (`abceff check spef`) |
-| Yosys | reading the Liberty files, through signoff, and later the MAC maps |
+| Yosys | reading the Liberty files, through signoff, and the MAC maps (`abceff check mac`) |
 | Tcl 8.6 with tcllib | the package and its command line (`cmdline`, `json`, `tcltest`) |
 | `signoff` | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 
@@ -55,6 +55,7 @@ The subcommands are listed below. A mistake in a command (an unknown cell, corne
 | `bin/abceff reduce FILE ?-corner C? ?-lib own\|kit? ?-edge rise\|fall? ?-out FILE?` | writes the R_NET form of every D_NET of FILE (default `build/reduced/NAME.rnet.spef`) |
 | `bin/abceff check spef ?-corner LIST? ?-out DIR? ?-markdown 1?` | OpenSTA's pi of every SPEF fixture in `tests/cases/spef` against ab::pi, with each net's worst difference; exits 1 on a failure that `signoff/pending` does not list |
 | `bin/abceff check states ?-corner C? ?-lib DIR? ?-out DIR? ?-jobs N?` | every sensitizing state of the a221oi_2 groups from A2 and C1, both edges, run at each tile centre of the file in `DIR/CORNER` (by default `liberty` at the corner where the CI sample holds a221oi_2), with each delay table required within the arc bound of the slowest state's delay and each transition table within it of the largest transition. It writes `build/statecheck/CORNER.csv` and exits 1 on a miss, a missing file or group, or a failed run |
+| `bin/abceff check mac ?-corner LIST?` | at each corner, remakes the own-library map of the MAC into `build/mac/CORNER/` and requires it to equal the committed `tests/cases/mac/mac_q88_own_CORNER.v` below its header lines, then runs the mapping check on the committed netlist and proves it equal to `rtl/mac_q88.v`. It prints one line a corner with the cell counts, the OpenSTA link and the proof, and exits 1 on any failure |
 
 The SPEF reader takes any unit that IEEE 1481 allows, a name map, ports and the files that OpenRCX writes, and refuses, with file and line, anything it cannot read exactly: a coupling capacitor, a resistor loop, a node that no resistor joins to the driver, a net with no driver or two, a negative value, a `*DESIGN_FLOW` of any `PIN_CAP` but `NONE` or a garbled line. A SPEF holds wire capacitance only. `pi` and `reduce` add each receiver's pin capacitance once, from the corner's own library where it holds the cell and from the kit Liberty otherwise (`-lib kit` takes the kit's for every cell), with rise_capacitance for a rising edge at the receivers and fall_capacitance for a falling one, as OpenSTA does. An R_NET holds one pi, and OpenSTA 3.1.0 keeps it for the rising output only, so `reduce` writes the rise pi by default.
 
@@ -62,16 +63,19 @@ A cell is left out of the written library when one of its arcs misses the arc bo
 
 Each table entry holds the slowest side state of its group, taken for each table on its own: a delay table the largest delay over the states run at that point, a transition table the largest transition. The states file names, for every group, output edge and entry (refined points included), the state that gave the delay, the state that gave the transition and the delay state's own transition, under the same stamp as the Liberty. It is written for a left-out cell too. Screening at the four corners and the centre of the kit grid keeps every state within 5% of the slowest in delay or in transition at one of them, and the kit grid runs those. A point added by refinement runs only the states within 5% of the slowest at one corner of its tile, and `abceff check states` runs every state of two a221oi_2 groups to judge that pruning.
 
+The MAC is mapped twice by Yosys from the templates in `synth/`. The kit map takes the whole kit Liberty of the corner less the probe and lpflow cells that the sky130hd platform of the OpenROAD flow scripts keeps out of synthesis. The own map hands the logic to abc with the own library of the corner, which is every `liberty/CORNER/*.lib` found at run time, merged into one file in the map's folder because abc refuses a library of one cell. abc also needs an inverter, so the own map refuses a library without one. Full adders go to fa_1 through `synth/fa_map.v` only where the corner's library holds fa_1, and `dfflibmap` maps the registers with the kit Liberty of the same corner. The own library holds no tie cell, so a constant stays a literal on the cell pin, which OpenSTA links with no warning. Yosys keeps the `signed` keyword of the source's ports, which OpenSTA 3.1 cannot read, so it is dropped from the written netlist. The mapping check refuses an internal Yosys cell, a cell outside the own library of the corner and the kit's flip-flops, and any OpenSTA warning. OpenSTA reads the kit Liberty first and the own files last and must time every flip-flop and every output bit.
+
 ## 4. Layout
 
 The folders of the repository are given below.
 
 | path | contents |
 |---|---|
-| `bin/` | `abceff`, the command line (usage, option checks and main), and `commands/`, its subcommands: `library.tcl` (lib, sample), `report.tcl` (report signoff, report kitdiff), `nets.tcl` (pi, reduce, check spef) and `check.tcl` (check, check states) |
-| `lib/abceff/` | the Tcl package, one namespace a file: `common`, `function`, `kit`, `liberty`, `cache`, `bench`, `grid`, `deck`, `side` (slowest state, screening, pruning), `states` (the states file), `arc`, `plan` (screening, refinement and final tables of an arc), `statecheck`, `kitdiff`, `kitreport`, `report`, and for nets `tree`, `spef`, `spefnet`, `spefwrite`, `net`, `pi`, `sta`, `spefcheck` |
+| `bin/` | `abceff`, the command line (usage, option checks and main), and `commands/`, its subcommands: `library.tcl` (lib, sample), `report.tcl` (report signoff, report kitdiff), `nets.tcl` (pi, reduce, check spef) and `check.tcl` (check, check states, check mac) |
+| `lib/abceff/` | the Tcl package, one namespace a file: `common`, `function`, `kit`, `liberty`, `cache`, `bench`, `grid`, `deck`, `side` (slowest state, screening, pruning), `states` (the states file), `arc`, `plan` (screening, refinement and final tables of an arc), `statecheck`, `kitdiff`, `kitreport`, `report`, for nets `tree`, `spef`, `spefnet`, `spefwrite`, `net`, `pi`, `sta`, `spefcheck`, and for the MAC `mac` (Yosys maps) and `maccheck` (mapping check) |
 | `decks/arc.sp` | the ngspice deck template of an arc run |
-| `sta/pi.tcl` | the OpenSTA script of the pi check |
+| `sta/` | the OpenSTA scripts of the pi check (`pi.tcl`) and of the mapping check (`link.tcl`) |
+| `synth/` | the Yosys script templates of the kit map (`mac_kit.ys`) and the own map (`mac_own.ys`), and the full-adder map `fa_map.v` |
 | `tests/cases/spef/` | the SPEF fixtures and their Verilog, written by `generate.tcl` in the same folder (`make fixtures`) |
 | `liberty/CORNER/` | committed Liberty and states files, written by `abceff lib` |
 | `signoff/` | the signoff configuration, the locked limits and the list of unmet figures |
