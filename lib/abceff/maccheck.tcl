@@ -183,65 +183,34 @@ proc ab::maccheck::kit {kit} {
 # Netlist
 # ==============================================================================
 # parse PATH ?WHERE?
-# One structural Verilog module as Yosys writes it: declarations and cell
-# instances with named connections. Returns a dict of module, outputs (the
-# output bit count) and cells ({type instance} in order, escaped names
-# without their backslash). An assign or any other statement fails with
-# its line.
+# The netlist through the structural Verilog reader, as a dict of module,
+# outputs (the output bit count) and cells ({type instance} in the order of
+# the file, escaped names without their backslash). An assign fails with
+# its line, because the maps remove every one.
 
 proc ab::maccheck::parse {path {where "netlist"}} {
-    set text [ab::slurp $path]
-
-    # comments out, line breaks kept
-    regsub -all -line {//.*$} $text {} text
-    while {[regexp -indices {/\*.*?\*/} $text range]} {
-        set comment [string range $text {*}$range]
-        set text [string replace $text {*}$range [regsub -all {[^\n]} $comment {}]]
+    if {[catch {ab::netlist read $path} netlist]} {
+        error "$where: $netlist"
+    }
+    foreach assign [dict get $netlist assigns] {
+        lassign $assign left right line
+        error "$where: [ab::mac shown $path] line $line: assign statement left: assign $left = $right"
     }
 
-    set module ""
     set outputs 0
-    set cells {}
-    set line 1
-    set name {\\\S+|[A-Za-z_][A-Za-z0-9_$]*}
-    foreach statement [split $text ";"] {
-        set here [expr {$line + [regexp -all {\n} [lindex [regexp -inline {^\s*} $statement] 0]]}]
-        incr line [regexp -all {\n} $statement]
-        set statement [string trim $statement]
-        while {[regexp {^endmodule\M\s*(.*)$} $statement -> statement]} {}
-        if {$statement eq ""} continue
-        set at "$where: [ab::mac shown $path] line $here"
-
-        if {[regexp {^module\s+([^\s(]+)} $statement -> top]} {
-            if {$module ne ""} {
-                error "$at: a second module $top"
-            }
-            set module $top
-        } elseif {[regexp {^(input|output|inout|wire)\M\s*(?:signed\s+)?(?:\[(\d+):(\d+)\])?\s*(.*)$} $statement -> kind msb lsb names]} {
-            if {$kind eq "output"} {
-                set width [expr {$msb eq "" ? 1 : abs($msb - $lsb) + 1}]
-                incr outputs [expr {$width * [llength [split $names ,]]}]
-            }
-        } elseif {[regexp {^assign\M} $statement]} {
-            error "$at: assign statement left: [Short $statement]"
-        } elseif {[regexp "^($name)\\s+($name)\\s*\\((.*)\\)\$" $statement -> type instance pins]
-                && [regexp {^\s*(\.[A-Za-z_]\w*\s*\([^()]*\)\s*(,\s*|$))*$} $pins]} {
-            lappend cells [list [Plain $type] [Plain $instance]]
-        } else {
-            error "$at: statement not understood: [Short $statement]"
+    dict for {name port} [dict get $netlist ports] {
+        if {[dict get $port direction] eq "output"} {
+            incr outputs [dict get $port width]
         }
     }
-    if {$module eq ""} {
-        error "$where: [ab::mac shown $path] holds no module"
+    set cells {}
+    dict for {instance record} [dict get $netlist instances] {
+        lappend cells [list [dict get $record line] [Plain [dict get $record cell]] [Plain $instance]]
     }
-    return [dict create module $module outputs $outputs cells $cells]
+    set cells [lmap entry [lsort -integer -index 0 $cells] {lrange $entry 1 2}]
+    return [dict create module [dict get $netlist module] outputs $outputs cells $cells]
 }
 
 proc ab::maccheck::Plain {name} {
     return [expr {[string index $name 0] eq "\\" ? [string range $name 1 end] : $name}]
-}
-
-proc ab::maccheck::Short {statement} {
-    set text [regsub -all {\s+} $statement " "]
-    return [expr {[string length $text] > 60 ? "[string range $text 0 56]..." : $text}]
 }
