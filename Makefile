@@ -6,7 +6,7 @@ ABCEFF := bin/abceff
 JOBS   ?=
 POOL   := $(if $(JOBS),-jobs $(JOBS))
 
-.PHONY: deps run test sample check fixtures signoff clean
+.PHONY: deps run test sample check mac fixtures signoff clean
 
 # tools and packages
 deps:
@@ -32,6 +32,10 @@ sample:
 # OpenSTA's pi of every SPEF fixture against ab::pi, both corners
 check:
 	$(ABCEFF) check spef
+
+# the MAC maps of tests/cases/mac with their fanout histogram and receivers
+mac:
+	$(ABCEFF) nets mac
 
 # the SPEF fixtures, written afresh by their generator
 fixtures:
