@@ -36,10 +36,7 @@ proc nets_mac {arguments} {
     }
 
     # fanout and receivers of the kit map
-    set source [dict get $made [ab::mac netlist kit tt]]
-    set directions [ab::netlist directions [list [dict get [ab::kit open -corner tt] lib]]]
-    set fanouts [ab::netlist fanout [ab::netlist read $source] $directions]
-    set texts [ab::netlist csv $fanouts $command \
+    set texts [MacCounts [dict get $made [ab::mac netlist kit tt]] \
         [file join [ab::mac shown $out] [ab::mac netlist kit tt]]]
 
     file mkdir $out
@@ -53,6 +50,13 @@ proc nets_mac {arguments} {
         puts "wrote [ab::mac shown [file join $out $name]]"
     }
     return 0
+}
+
+# fanout.csv and receivers.csv of the kit map at NETLIST, named as SHOWN
+proc MacCounts {netlist shown} {
+    set directions [ab::netlist directions [list [dict get [ab::kit open -corner tt] lib]]]
+    set fanouts [ab::netlist fanout [ab::netlist read $netlist] $directions]
+    return [ab::netlist csv $fanouts "abceff nets mac" $shown]
 }
 
 # ==============================================================================
@@ -94,10 +98,46 @@ proc check_mac {arguments} {
             [dict get $fields cells] [dict get $fields link] [dict get $fields proof] [dict get $fields map]]
     }
 
+    # the kit map and its histogram, which the case nets draw on
+    try {
+        puts "kit [MacKit [file join $root tests cases mac] [file join $root build mac kit]]"
+    } on error {message options} {
+        if {[ab::usage $options]} {
+            return -options $options $message
+        }
+        puts "kit map failed"
+        lappend failures $message
+    }
+
     foreach failure $failures {
         puts "FAIL: $failure"
     }
     return [expr {[llength $failures] > 0}]
+}
+
+# The kit map remade into FOLDER against the committed one, and the fanout
+# histogram and receiver mix of the committed kit map against their files.
+proc MacKit {cases folder} {
+    set name [ab::mac netlist kit tt]
+    set committed [file join $cases $name]
+    set made [ab::mac map kit tt $folder -by "abceff check mac"]
+    set stale [MacStale $committed [dict get $made netlist]]
+    if {$stale ne ""} {
+        error "$stale at tt"
+    }
+
+    set texts [MacCounts $committed [ab::mac shown $committed]]
+    dict for {file text} $texts {
+        set path [file join $cases $file]
+        if {![file isfile $path]} {
+            error "no committed [ab::mac shown $path]; write it with abceff nets mac"
+        }
+        if {[ab::slurp $path] ne $text} {
+            error "[ab::mac shown $path] differs from the counts of [ab::mac shown $committed]; write it again with abceff nets mac"
+        }
+    }
+    return [format "map %.1f s, as committed; %s and %s as counted" \
+        [dict get $made seconds] {*}[dict keys $texts]]
 }
 
 # the own map remade into FOLDER against the committed one
