@@ -34,6 +34,11 @@ start=$(date +%s)
 bin/abceff check spef || status=1
 echo "SPEF check took $(( $(date +%s) - start )) s"
 
+step "MAC maps, mapping check and proof: bin/abceff check mac"
+start=$(date +%s)
+bin/abceff check mac || status=1
+echo "MAC check took $(( $(date +%s) - start )) s"
+
 step "signoff run signoff/abceff.toml"
 start=$(date +%s)
 signoff run signoff/abceff.toml || status=1
