@@ -21,9 +21,9 @@ fi
 
 # tools that no package here provides
 status=0
-for tool in ngspice sta yosys signoff; do
+for tool in ngspice sta yosys yosys-abc iverilog vvp signoff; do
     if ! command -v $tool >/dev/null 2>&1; then
-        echo "missing tool: $tool (abceff needs ngspice 45, OpenSTA, Yosys and signoff on PATH)"
+        echo "missing tool: $tool (abceff needs ngspice 45, OpenSTA, Yosys with yosys-abc, Icarus Verilog and signoff on PATH)"
         status=1
     fi
 done

@@ -35,7 +35,8 @@ The tools below must be on PATH. `tests/deps.sh` checks them and stops with a pl
 |---|---|
 | ngspice 45 | every simulation, in batch mode, one thread a run |
 | OpenSTA (`sta`) | reading every Liberty file written, through signoff, and the pi of every SPEF fixture (`abceff check spef`) |
-| Yosys | reading the Liberty files, through signoff, and later the MAC maps |
+| Yosys with `yosys-abc` | reading the Liberty files, through signoff, the equivalence proof of a MAC netlist, and later the MAC maps |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | the MAC testbench |
 | Tcl 8.6 with tcllib | the package and its command line (`cmdline`, `json`, `tcltest`) |
 | `signoff` | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 
