@@ -576,11 +576,32 @@ set macStandIns {
 
 set macProof {
     namespace eval ab::proof {
-        namespace ensemble create -map {equal ::ab::proof::equal}
+        namespace ensemble create -map {
+            equal ::ab::proof::equal testbench ::ab::proof::testbench models ::ab::proof::models
+        }
+    }
+    proc ab::proof::testbench {sources folder args} {
+        return [dict create checks [expr {[llength $sources] == 1 ? 7 : 9}] seconds 0.25]
+    }
+    proc ab::proof::models {kit} {
+        return {{primitives.v cells.v} {FUNCTIONAL}}
     }
     proc ab::proof::equal {rtl netlist libraries folder} {
         set kit [string match "*__[dict get {tt tt_025C_1v80 ss ss_100C_1v60} [file tail [file dirname $folder]]].lib" [lindex $libraries 0]]
         return [dict create method stand-in result "equal, kit first $kit" seconds 2.5]
+    }
+}
+
+# a proof and a gate-level testbench that find every netlist wrong
+set macWrong {
+    proc ab::proof::testbench {sources folder args} {
+        if {[llength $sources] == 1} {
+            return [dict create checks 7 seconds 0.25]
+        }
+        error "testbench: FAIL cycle 4: expected 1, got 0"
+    }
+    proc ab::proof::equal {rtl netlist libraries folder} {
+        error "netlist differs from the RTL: stand-in"
     }
 }
 
@@ -619,25 +640,28 @@ test cli-mac-2 {a netlist as committed passes with one line a corner} -setup {
 } -cleanup {
     file delete -force [file join $copy tests] [file join $copy build]
 } -result [list 0 [join [list \
-    "tt  cells 5 (own 3, kit flip-flops 2)  link no warning, 4 endpoints timed, longest path 1.2345 ns  proof equal, kit first 1 (stand-in, 2.5 s)  map 1.5 s, as committed" \
-    "ss  cells 5 (own 3, kit flip-flops 2)  link no warning, 4 endpoints timed, longest path 1.2345 ns  proof equal, kit first 1 (stand-in, 2.5 s)  map 1.5 s, as committed" \
+    "rtl testbench 7 checks passed, 0.2 s" \
+    "tt  cells 5 (own 3, kit flip-flops 2)  link no warning, 4 endpoints timed, longest path 1.2345 ns  testbench 9 checks passed  proof equal, kit first 1 (stand-in, 2.5 s)  map 1.5 s, as committed" \
+    "ss  cells 5 (own 3, kit flip-flops 2)  link no warning, 4 endpoints timed, longest path 1.2345 ns  testbench 9 checks passed  proof equal, kit first 1 (stand-in, 2.5 s)  map 1.5 s, as committed" \
     "kit map 1.5 s, as committed; fanout.csv and receivers.csv as counted" \
     "status 0" ""] \n] {}]
 
-test cli-mac-3 {a stale or missing netlist and a missing proof each fail with a line} -setup {
+test cli-mac-3 {a stale or missing netlist, a failed gate-level testbench and a failed proof each fail with a line} -setup {
     Committed tt "\nmodule mac_q88;\n  wire b;\nendmodule\n"
 } -body {
-    lassign [Driver "$macStandIns\nputs \"status \[check_mac {}\]\""] status out err
-    list $status $err [lrange [split [string trimright $out \n] \n] 2 end]
+    lassign [Driver "$macStandIns\n$macProof\n$macWrong\nputs \"status \[check_mac {}\]\""] status out err
+    list $status $err [lrange [split [string trimright $out \n] \n] 3 end]
 } -cleanup {
     file delete -force [file join $copy tests] [file join $copy build]
 } -result [list 0 {} [list \
     "kit map failed" \
     "FAIL: committed netlist tests/cases/mac/mac_q88_own_tt.v differs from the remade map at line 5: 'wire b;' against 'wire a;' at tt" \
-    {FAIL: proof at tt: invalid command name "ab::proof"} \
+    "FAIL: gate-level testbench at tt: testbench: FAIL cycle 4: expected 1, got 0" \
+    "FAIL: proof at tt: netlist differs from the RTL: stand-in" \
     "FAIL: no committed netlist tests/cases/mac/mac_q88_own_ss.v at ss" \
     "FAIL: mac check at ss: netlist [file join $copy tests cases mac mac_q88_own_ss.v] is missing" \
-    {FAIL: proof at ss: invalid command name "ab::proof"} \
+    "FAIL: gate-level testbench at ss: testbench: FAIL cycle 4: expected 1, got 0" \
+    "FAIL: proof at ss: netlist differs from the RTL: stand-in" \
     "FAIL: no committed netlist tests/cases/mac/mac_q88_kit_tt.v at tt" \
     "status 1"]]
 
@@ -646,7 +670,7 @@ test cli-mac-4 {a netlist that ends early is stale at its last line} -setup {
     Committed tt "\nmodule mac_q88;\n  wire a;\n"
 } -body {
     lassign [Driver "$macStandIns\n$macProof\nputs \"status \[check_mac {-corner tt}\]\""] status out err
-    lrange [split [string trimright $out \n] \n] 1 end
+    lrange [split [string trimright $out \n] \n] 2 end
 } -cleanup {
     file delete -force [file join $copy tests] [file join $copy build]
 } -result [list \
@@ -659,7 +683,7 @@ test cli-mac-5 {a fanout file that differs from the counts of the kit map fails}
     Committed tt "\nmodule mac_q88;\n  wire a;\nendmodule\n"
 } -body {
     lassign [Driver "$macStandIns\n$macProof\nputs \"status \[check_mac {-corner tt}\]\""] status out err
-    lrange [split [string trimright $out \n] \n] 1 end
+    lrange [split [string trimright $out \n] \n] 2 end
 } -cleanup {
     file delete -force [file join $copy tests] [file join $copy build]
 } -result [list "kit map failed" \

@@ -67,6 +67,20 @@ test proof-bench-2 {the testbench fails on the accumulator cut to 31 bits, namin
         -bench [file join $faulty tests bench mac_q88_tb.v]}
 } -result {{BENCH FAIL} {testbench: FAIL cycle 4: expected 1073741824, got -1073741824}}
 
+test proof-bench-8 {the kit map passes the testbench on the kit's cell models} -body {
+    lassign [ab::proof models $kit] models defines
+    set result [ab::proof testbench [concat $models [list $netlist]] [file join $scratch gates] -define $defines]
+    list [llength $models] [lsort $defines] [dict get $result checks]
+} -result {2 {FUNCTIONAL UNIT_DELAY=#1} 2031}
+
+test proof-bench-9 {the kit map with its first nand2_1 made a nor2_1 fails the testbench on the cell models} -body {
+    lassign [ab::proof models $kit] models defines
+    set text [ab::slurp $netlist]
+    set at [string first "sky130_fd_sc_hd__nand2_1 " $text]
+    set wrong [Edited nor [string replace $text $at [expr {$at + 23}] sky130_fd_sc_hd__nor2_1]]
+    lindex [Outcome {ab::proof testbench [concat $models [list $wrong]] [file join $scratch gates-nor] -define $defines}] 0
+} -result {BENCH FAIL}
+
 test proof-bench-3 {the fault patch says in its first lines that it is a deliberate test bug} -body {
     string match -nocase "*deliberate test bug*" [join [lrange [split [Slurp $fault] \n] 0 2] \n]
 } -result 1

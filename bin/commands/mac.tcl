@@ -75,12 +75,25 @@ proc check_mac {arguments} {
     ab::mac need
     ab::sta need
 
+    # the source against the testbench's model
     set failures {}
+    try {
+        set bench [ab::proof testbench [list [file join $root $::ab::mac::rtl]] \
+            [file join $root build mac bench]]
+        puts [format "rtl testbench %d checks passed, %.1f s" [dict get $bench checks] [dict get $bench seconds]]
+    } on error {message options} {
+        if {[ab::usage $options]} {
+            return -options $options $message
+        }
+        puts "rtl testbench failed"
+        lappend failures "testbench on [ab::mac shown [file join $root $::ab::mac::rtl]]: $message"
+    }
+
     dict for {corner kit} $kits {
         set folder [file join $root build mac $corner]
         set committed [file join $root tests cases mac [ab::mac netlist own $corner]]
-        set fields [dict create map failed cells - link failed proof failed]
-        foreach step {MacRemade MacMapping MacProof} {
+        set fields [dict create map failed cells - link failed gates failed proof failed]
+        foreach step {MacRemade MacMapping MacGates MacProof} {
             try {
                 set result [$step $corner $kit $committed $folder]
                 if {[dict exists $result failure]} {
@@ -94,8 +107,9 @@ proc check_mac {arguments} {
                 lappend failures $message
             }
         }
-        puts [format "%-3s cells %s  link %s  proof %s  map %s" $corner \
-            [dict get $fields cells] [dict get $fields link] [dict get $fields proof] [dict get $fields map]]
+        puts [format "%-3s cells %s  link %s  testbench %s  proof %s  map %s" $corner \
+            [dict get $fields cells] [dict get $fields link] [dict get $fields gates] \
+            [dict get $fields proof] [dict get $fields map]]
     }
 
     # the kit map and its histogram, which the case nets draw on
@@ -165,6 +179,20 @@ proc MacMapping {corner kit committed folder} {
             [dict get $kinds own] [dict get $kinds "kit flip-flop"]] \
         link [format "no warning, %d endpoints timed, longest path %s ns" \
             [dict get $result endpoints] [dict get $result path arrival]]]
+}
+
+# The committed netlist run through the testbench with the kit's cell
+# models, so a fault of the Yosys passes that the proof shares with the map
+# still shows.
+proc MacGates {corner kit committed folder} {
+    lassign [ab::proof models $kit] models defines
+    try {
+        set bench [ab::proof testbench [concat $models [list $committed]] \
+            [file join $folder bench] -define $defines]
+    } on error {message options} {
+        return -options $options "gate-level testbench at $corner: $message"
+    }
+    return [dict create gates [format "%d checks passed" [dict get $bench checks]]]
 }
 
 # the committed netlist proved equal to the source, kit Liberty first

@@ -9,6 +9,7 @@ namespace eval ab::proof {
         equal     ::ab::proof::equal
         verdict   ::ab::proof::verdict
         liberties ::ab::proof::liberties
+        models    ::ab::proof::models
     }
 
     # the design and its clock and reset ports
@@ -17,6 +18,10 @@ namespace eval ab::proof {
     variable reset rst
 
     variable testbench tests/bench/mac_q88_tb.v
+
+    # the kit's functional cell models for a gate-level run, and their defines
+    variable models  {primitives.v sky130_fd_sc_hd.v}
+    variable defines {FUNCTIONAL UNIT_DELAY=#1}
 
     # The RTL takes the coarse passes of synth, so its multiplier has the
     # structure that the map started from. Through techmap alone it needed
@@ -55,19 +60,24 @@ proc ab::proof::Seconds {start} {
 # ==============================================================================
 # Testbench
 # ==============================================================================
-# testbench RTL FOLDER ?-bench FILE?
-# Compiles RTL with the testbench in Icarus Verilog and runs it in FOLDER.
+# testbench SOURCES FOLDER ?-bench FILE? ?-define LIST?
+# Compiles SOURCES (the RTL, or a gate netlist with the cell models of
+# models) with the testbench in Icarus Verilog and runs it in FOLDER.
 # Returns checks and seconds. The compiled bench and both logs stay in FOLDER.
 
-proc ab::proof::testbench {rtl folder args} {
+proc ab::proof::testbench {sources folder args} {
     variable testbench
     set options [ab::options "ab::proof testbench" $args \
-        [dict create -bench [file join $ab::root $testbench]]]
+        [dict create -bench [file join $ab::root $testbench] -define {}]]
     set bench [dict get $options -bench]
     Need iverilog "Icarus Verilog"
     Need vvp "Icarus Verilog's vvp"
-    Readable RTL $rtl
+    foreach source $sources {
+        Readable source $source
+    }
     Readable testbench $bench
+    set rtl [lindex $sources end]
+    set defines [lmap define [dict get $options -define] {string cat -D $define}]
 
     file mkdir $folder
     set compiled [file join $folder [file rootname [file tail $bench]].vvp]
@@ -77,7 +87,7 @@ proc ab::proof::testbench {rtl folder args} {
     set start [clock milliseconds]
 
     # compile
-    if {[catch {exec iverilog -g2012 -o $compiled $rtl $bench > $compileLog 2>@1}]} {
+    if {[catch {exec iverilog -g2012 {*}$defines -o $compiled {*}$sources $bench > $compileLog 2>@1}]} {
         set lines [split [string trim [ab::slurp $compileLog]] \n]
         return -code error -errorcode {BENCH TOOL} \
             "iverilog on $rtl failed: [join [lrange $lines 0 2] "; "] (log $compileLog)"
@@ -94,6 +104,17 @@ proc ab::proof::testbench {rtl folder args} {
     }
     set checks [checks $output]
     return [dict create checks $checks seconds [Seconds $start]]
+}
+
+# models KIT
+# The kit's Verilog cell models and the defines of a zero-power functional
+# run, as a list of files and a list of defines.
+
+proc ab::proof::models {kit} {
+    variable models
+    variable defines
+    set folder [file join [file dirname [file dirname [dict get $kit lib]]] verilog]
+    return [list [lmap file $models {file join $folder $file}] $defines]
 }
 
 # checks TEXT
