@@ -57,7 +57,7 @@ The table below holds findings R1 to R12.
      - ``dfflibmap`` with the own library leaves the accumulator's registers unmapped.
      - high
      - abc maps to the own library, ``dfflibmap`` to the kit Liberty of the corner.
-     - Not built (``own:design:mac``, ``own:check:mac-map``).
+     - ``bin/abceff check mac`` in CI, at each corner: the committed own map holds no internal Yosys cell and no cell outside the own library and the kit's flip-flops, links in OpenSTA with no warning and every endpoint timed, passes the testbench on the kit's cell models and is proved equal to the source. ``mac-check-*`` in ``tests/mac.test`` (a ``$_DFF_P_`` cell left unmapped fails with its name) and ``proof-equal-*`` in ``tests/proof.test``.
    * - R9
      - A cell or arc left out at ss breaks the path gate there.
      - high

@@ -1,8 +1,8 @@
 # abceff
 
-abceff asks whether the shipped sky130_fd_sc_hd timing tables still give the right delay when a cell drives a resistive net instead of a lumped load. It characterises its own Liberty for the cells it studies with ngspice, on the kit's grids refined where bilinear interpolation misses, and has every file it writes judged by the `signoff` command. It reads and writes nets as SPEF and reduces them to the pi of their first three moments, which OpenSTA must reproduce. The Ceff verdict and the timed paths, which use these tables and nets, are later parts of the design and are listed in `signoff/pending` until they exist.
+abceff asks whether the shipped sky130_fd_sc_hd timing tables still give the right delay when a cell drives a resistive net instead of a lumped load. It characterises its own Liberty for the cells it studies with ngspice, on the kit's grids refined where bilinear interpolation misses, and has every file it writes judged by the `signoff` command. It reads and writes nets as SPEF and reduces them to the pi of their first three moments, which OpenSTA must reproduce. It maps a Q8.8 multiply-accumulate (`rtl/mac_q88.v`) with Yosys to the kit library and to its own library of each corner, proves each own map equal to the source, and counts the fanout and receivers of the kit map, from which the case nets will be drawn. The Ceff verdict and the timed paths, which use these tables and nets, are later parts of the design and are listed in `signoff/pending` until they exist.
 
-The specification names six cells of sky130_fd_sc_hd, nand3_1, a221oi_2, mux2i_4, xnor2_1, fa_1 and clkbuf_8, at the corners tt (1.80 V, 25 C) and ss (1.60 V, 100 C). All six are characterised at both corners. The committed library holds nand3_1, a221oi_2, xnor2_1, fa_1 and clkbuf_8 at tt, and nand3_1, a221oi_2 and xnor2_1 at ss. The other four cell-corners, mux2i_4 at both corners and fa_1 and clkbuf_8 at ss, lie above the 25% kit median bound and are left out, each with its measured error in `signoff/pending`. `doc/kit_differences.md` compares every kit table entry with the own value, for the left-out cells too.
+The specification names six cells of sky130_fd_sc_hd, nand3_1, a221oi_2, mux2i_4, xnor2_1, fa_1 and clkbuf_8, at the corners tt (1.80 V, 25 C) and ss (1.60 V, 100 C). All six, and the supporting cells inv_1, buf_1 and nand2_1 that a mapped design needs, are characterised at both corners. The committed library holds nand3_1, a221oi_2, xnor2_1, fa_1 and clkbuf_8 at tt, nand3_1, a221oi_2 and xnor2_1 at ss, and the three supporting cells at both. The other four cell-corners, mux2i_4 at both corners and fa_1 and clkbuf_8 at ss, lie above the 25% kit median bound and are left out, each with its measured error in `signoff/pending`. `doc/kit_differences.md` compares every kit table entry with the own value, for the left-out cells too.
 
 ## 1. Set-up on a fresh machine
 
@@ -10,8 +10,8 @@ Two commands are needed. Each installs the Debian packages it uses (tcl8.6, tcll
 
 | command | what it does |
 |---|---|
-| `make run` | characterises the six cells at both corners into `liberty/`, rebuilds the CI sample into `build/liberty/` from the cache, runs `signoff run signoff/abceff.toml` and prints each corner's kit median and worst arc error |
-| `make test` | runs the tcltest suites, rebuilds the CI sample (nand3_1 at tt and ss, a221oi_2 at ss, or at tt where the committed library leaves it out at ss) into `build/liberty/`, runs the all-state check of the a221oi_2 sample, runs the OpenSTA pi check of the SPEF fixtures at both corners, runs `signoff run signoff/abceff.toml` whole, prints `signoff/pending` and ends with a line `N passed, N failed` |
+| `make run` | characterises the six cells and the supporting cells at both corners into `liberty/`, rebuilds the CI sample into `build/liberty/` from the cache, runs `signoff run signoff/abceff.toml` and prints each corner's kit median and worst arc error |
+| `make test` | runs the tcltest suites, rebuilds the CI sample (nand3_1 at tt and ss, a221oi_2 at ss, or at tt where the committed library leaves it out at ss) into `build/liberty/`, runs the all-state check of the a221oi_2 sample, runs the OpenSTA pi check of the SPEF fixtures at both corners, runs `abceff check mac` (maps, mapping check, testbench and proof of the MAC), runs `signoff run signoff/abceff.toml` whole, prints `signoff/pending` and ends with a line `N passed, N failed` |
 
 `.ci/run` calls `make test`. Both take `JOBS=N` to set the number of ngspice processes. Without it `abceff` takes the processors the job may use (`nproc` with `OMP_NUM_THREADS` unset, because that variable bounds the threads of one program and each ngspice process here runs one thread).
 
@@ -56,7 +56,8 @@ The subcommands are listed below. A mistake in a command (an unknown cell, corne
 | `bin/abceff reduce FILE ?-corner C? ?-lib own\|kit? ?-edge rise\|fall? ?-out FILE?` | writes the R_NET form of every D_NET of FILE (default `build/reduced/NAME.rnet.spef`) |
 | `bin/abceff check spef ?-corner LIST? ?-out DIR? ?-markdown 1?` | OpenSTA's pi of every SPEF fixture in `tests/cases/spef` against ab::pi, with each net's worst difference; exits 1 on a failure that `signoff/pending` does not list |
 | `bin/abceff check states ?-corner C? ?-lib DIR? ?-out DIR? ?-jobs N?` | every sensitizing state of the a221oi_2 groups from A2 and C1, both edges, run at each tile centre of the file in `DIR/CORNER` (by default `liberty` at the corner where the CI sample holds a221oi_2), with each delay table required within the arc bound of the slowest state's delay and each transition table within it of the largest transition. It writes `build/statecheck/CORNER.csv` and exits 1 on a miss, a missing file or group, or a failed run |
-| `bin/abceff check mac ?-corner LIST?` | at each corner, remakes the own-library map of the MAC into `build/mac/CORNER/` and requires it to equal the committed `tests/cases/mac/mac_q88_own_CORNER.v` below its header lines, then runs the mapping check on the committed netlist and proves it equal to `rtl/mac_q88.v`. It prints one line a corner with the cell counts, the OpenSTA link and the proof, and exits 1 on any failure |
+| `bin/abceff nets mac ?-out DIR?` | maps the MAC with the kit library at tt and with the own library of each corner, and writes into `DIR` (default `tests/cases/mac`) the three netlists `mac_q88_kit_tt.v`, `mac_q88_own_tt.v` and `mac_q88_own_ss.v`, and from the kit map `fanout.csv` (the nets of each fanout from 1 to 40, the nets above 40 in comment lines) and `receivers.csv` (the count and share of each receiver cell and pin over the nets of fanout 1 to 40). `make mac` runs it |
+| `bin/abceff check mac ?-corner LIST?` | runs the testbench `tests/bench/mac_q88_tb.v` on `rtl/mac_q88.v`; at each corner remakes the own map into `build/mac/CORNER/` and requires it to equal the committed netlist below its header lines, runs the mapping check on the committed netlist, runs the testbench on it with the kit's Verilog cell models and proves it equal to the source; remakes the kit map and recounts `fanout.csv` and `receivers.csv` against the committed files. It prints one line a step and exits 1 on any failure |
 
 The SPEF reader takes any unit that IEEE 1481 allows, a name map, ports and the files that OpenRCX writes, and refuses, with file and line, anything it cannot read exactly: a coupling capacitor, a resistor loop, a node that no resistor joins to the driver, a net with no driver or two, a negative value, a `*DESIGN_FLOW` of any `PIN_CAP` but `NONE` or a garbled line. A SPEF holds wire capacitance only. `pi` and `reduce` add each receiver's pin capacitance once, from the corner's own library where it holds the cell and from the kit Liberty otherwise (`-lib kit` takes the kit's for every cell), with rise_capacitance for a rising edge at the receivers and fall_capacitance for a falling one, as OpenSTA does. An R_NET holds one pi, and OpenSTA 3.1.0 keeps it for the rising output only, so `reduce` writes the rise pi by default.
 
@@ -64,7 +65,7 @@ A cell is left out of the written library when one of its arcs misses the arc bo
 
 Each table entry holds the slowest side state of its group, taken for each table on its own: a delay table the largest delay over the states run at that point, a transition table the largest transition. The states file names, for every group, output edge and entry (refined points included), the state that gave the delay, the state that gave the transition and the delay state's own transition, under the same stamp as the Liberty. It is written for a left-out cell too. Screening at the four corners and the centre of the kit grid keeps every state within 5% of the slowest in delay or in transition at one of them, and the kit grid runs those. A point added by refinement runs only the states within 5% of the slowest at one corner of its tile, and `abceff check states` runs every state of two a221oi_2 groups to judge that pruning.
 
-The MAC is mapped twice by Yosys from the templates in `synth/`. The kit map takes the whole kit Liberty of the corner less the probe and lpflow cells that the sky130hd platform of the OpenROAD flow scripts keeps out of synthesis. The own map hands the logic to abc with the own library of the corner, which is every `liberty/CORNER/*.lib` found at run time, merged into one file in the map's folder because abc refuses a library of one cell. abc also needs an inverter, so the own map refuses a library without one. Full adders go to fa_1 through `synth/fa_map.v` only where the corner's library holds fa_1, and `dfflibmap` maps the registers with the kit Liberty of the same corner. The own library holds no tie cell, so a constant stays a literal on the cell pin, which OpenSTA links with no warning. Yosys keeps the `signed` keyword of the source's ports, which OpenSTA 3.1 cannot read, so it is dropped from the written netlist. The mapping check refuses an internal Yosys cell, a cell outside the own library of the corner and the kit's flip-flops, and any OpenSTA warning. OpenSTA reads the kit Liberty first and the own files last and must time every flip-flop and every output bit.
+The MAC is mapped twice by Yosys from the templates in `synth/`. The kit map takes the whole kit Liberty of the corner less the probe and lpflow cells that the sky130hd platform of the OpenROAD flow scripts keeps out of synthesis. The own map hands the logic to abc with the own library of the corner, which is every `liberty/CORNER/*.lib` found at run time, merged into one file in the map's folder because abc refuses a library of one cell. abc also needs an inverter, so the own map refuses a library without one. Full adders go to fa_1 through `synth/fa_map.v` only where the corner's library holds fa_1, and `dfflibmap` maps the registers with the kit Liberty of the same corner. The own library holds no tie cell, so a constant stays a literal on the cell pin, which OpenSTA links with no warning. Yosys keeps the `signed` keyword of the source's ports, which OpenSTA 3.1 cannot read, so it is dropped from the written netlist. The mapping check refuses an internal Yosys cell, a cell outside the own library of the corner and the kit's flip-flops, and any OpenSTA warning. OpenSTA reads the kit Liberty first and the own files last and must time every flip-flop and every output bit. The proof takes the source through the coarse passes of Yosys `synth`, builds a miter with the gate netlist, whose cells take their function from the kit Liberty, and runs abc `dprove` with every limit a count; an undecided proof fails. Both designs start from the state that one reset cycle leaves, which is all zeros. The proof shares Yosys's coarse passes with the map, so the testbench also runs each committed netlist on the kit's cell models.
 
 ## 4. Layout
 
@@ -72,18 +73,20 @@ The folders of the repository are given below.
 
 | path | contents |
 |---|---|
-| `bin/` | `abceff`, the command line (usage, option checks and main), and `commands/`, its subcommands: `library.tcl` (lib, sample), `report.tcl` (report signoff, report kitdiff), `nets.tcl` (pi, reduce, check spef) and `check.tcl` (check, check states, check mac) |
-| `lib/abceff/` | the Tcl package, one namespace a file: `common`, `function`, `kit`, `liberty`, `cache`, `bench`, `grid`, `deck`, `side` (slowest state, screening, pruning), `states` (the states file), `arc`, `plan` (screening, refinement and final tables of an arc), `statecheck`, `kitdiff`, `kitreport`, `report`, for nets `tree`, `spef`, `spefnet`, `spefwrite`, `net`, `pi`, `sta`, `spefcheck`, and for the MAC `mac` (Yosys maps) and `maccheck` (mapping check) |
+| `bin/` | `abceff`, the command line (usage, option checks and main), and `commands/`, its subcommands: `library.tcl` (lib, sample), `report.tcl` (report signoff, report kitdiff), `nets.tcl` (pi, reduce, check spef), `check.tcl` (check, check states) and `mac.tcl` (nets mac, check mac) |
+| `lib/abceff/` | the Tcl package, one namespace a file: `common`, `function`, `kit`, `liberty`, `cache`, `bench`, `grid`, `deck`, `side` (slowest state, screening, pruning), `states` (the states file), `arc`, `plan` (screening, refinement and final tables of an arc), `statecheck`, `kitdiff`, `kitreport`, `report`, for nets `tree`, `spef`, `spefnet`, `spefwrite`, `net`, `pi`, `sta`, `spefcheck`, and for the MAC `verilog` (structural Verilog reader), `netlist` (fanout and receivers), `mac` (Yosys maps), `maccheck` (mapping check) and `proof` (testbench and equivalence proof) |
 | `decks/arc.sp` | the ngspice deck template of an arc run |
 | `sta/` | the OpenSTA scripts of the pi check (`pi.tcl`) and of the mapping check (`link.tcl`) |
 | `synth/` | the Yosys script templates of the kit map (`mac_kit.ys`) and the own map (`mac_own.ys`), and the full-adder map `fa_map.v` |
 | `tests/cases/spef/` | the SPEF fixtures and their Verilog, written by `generate.tcl` in the same folder (`make fixtures`) |
+| `rtl/` | the MAC source `mac_q88.v` |
+| `tests/cases/mac/` | the kit map and the two own maps of the MAC, `fanout.csv` and `receivers.csv`, written by `abceff nets mac` (`make mac`) |
 | `liberty/CORNER/` | committed Liberty and states files, written by `abceff lib` |
 | `signoff/` | the signoff configuration, the locked limits and the list of unmet figures |
-| `tests/` | tcltest suites, the test and dependency scripts, fixtures, deliberate test bugs in `tests/faults/` |
+| `tests/` | tcltest suites, the test and dependency scripts, the MAC testbench in `tests/bench/`, fixtures, deliberate test bugs in `tests/faults/` |
 | `doc/` | results, benchmarks, the design review table and `kit_differences.md`, written by `bin/abceff report kitdiff` |
 | `build/` | everything generated and never committed: cache, run folders, logs, signoff's output |
 
 ## 5. Results
 
-The kit median, the worst arc errors, pin capacitance and max_capacitance of each cell and corner are in `doc/results.md`, and the run counts and times in `doc/benchmarks.md`. Each names the run that made it.
+The kit median, the worst arc errors, pin capacitance and max_capacitance of each cell and corner, and the MAC maps and proof, are in `doc/results.md`, and the run counts and times in `doc/benchmarks.md`. Each names the run that made it.

@@ -142,3 +142,21 @@ The table gives ab::pi's value and then OpenSTA's for each element of the pi, an
 | comb | ss | dnet | rise | 31.8953 | 3.6802 / 3.6802 | 3542.92 / 3542.92 | 28.2152 / 28.2152 | -4.7e-06 |
 | comb | ss | rnet | fall | 30.9257 | 3.6357 / none | 3521.29 / none | 27.2900 / none | no pi |
 | comb | ss | rnet | rise | 31.8953 | 3.6802 / 3.6802 | 3542.92 / 3542.92 | 28.2152 / 28.2152 | -4.7e-06 |
+
+## 6. The MAC
+
+`rtl/mac_q88.v` is a signed Q8.8 by Q8.8 multiply-accumulate with registered operands and enable and a 32-bit Q16.16 accumulator that wraps, with a synchronous reset. Its maps in `tests/cases/mac/` were written by `bin/abceff nets mac` on 2026-12-23 from the library of commit 627f5fc. The cell counts below are read from those netlists, and `bin/abceff check mac` in the CI run named in `doc/benchmarks.md` section 1 remade each map line for line.
+
+The table below gives the cells of each map by kind.
+
+| map | cells | flip-flops | combinational cells by type |
+|---|---:|---|---|
+| kit, tt | 1,776 | dfxtp_1 65 | 43 types: xnor2_1 388, nand2_1 268, nor2_1 163, xor2_1 161, maj3_1 151, a21oi_1 76, o21ai_0 68, nor2b_1 55, clkinv_1 50, nand3_1 36, and 33 others with 31 or fewer |
+| own, tt | 1,508 | dfxtp_1 65 | nand2_1 481, inv_1 459, fa_1 306, xnor2_1 116, nand3_1 81 |
+| own, ss | 2,808 | dfxtp_1 65 | nand2_1 1,235, xnor2_1 732, inv_1 553, nand3_1 222, a221oi_2 1 |
+
+Yosys merges the multiply and the accumulate into one `$macc` cell and builds its adders as gates, so the own map finds the full adders again with `extract_fa` and maps them to fa_1 only at tt, where the library holds fa_1. At ss the adders stay logic for abc. abc uses no a221oi_2, clkbuf_8 or buf_1 at tt and one a221oi_2 at ss, so the timed paths of architecture section 10 will find almost no a221oi_2 stage in these maps.
+
+The kit map holds 1,811 nets that a cell or input port drives. `tests/cases/mac/fanout.csv` counts 1,808 of them by fanout from 1 to 40: 579 nets of fanout 1, 1,028 of fanout 2, 88 of 3, 60 of 4 and 16 from 5 to 8, and 37 from 12 to 35, most of them the operand register bits that feed the partial products. The largest fanout within the range is 35. Three nets lie above 40 and are listed in comment lines: clk (65), rst (63) and en_q (59). An output port counts as one sink. `tests/cases/mac/receivers.csv` gives the share of each receiver pin over the 4,007 sinks of the nets of fanout 1 to 40. xnor2_1 A and B take 9.7% each and nand2_1 A and B 6.7% each. Of the own and supporting cells, only xnor2_1, nand2_1 and nand3_1 receive in the kit map.
+
+The mapping check passed at both corners: no internal Yosys cell, no cell outside the own library and the kit's flip-flops, and OpenSTA linked each own map, with the kit Liberty read first and the own files last, with no warning and timed all 97 endpoints (65 flip-flops and 32 output bits). The testbench passed 2,031 checks on the source and on each own map with the kit's Verilog cell models. abc `dprove` proved each own map equal to the source in about 2 s, of which abc took about 0.1 s. With the accumulator cut to 31 bits (`tests/faults/mac_acc31.patch`) the testbench fails at cycle 4, where -128.0 squared reads as -2^30, and the proof of each committed own map against the patched source fails on value.
