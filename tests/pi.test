@@ -137,16 +137,26 @@ proc PinAttribute {path cell pin attribute} {
 
 set ownNand [file join $root liberty tt sky130_fd_sc_hd__nand3_1.lib]
 
+# clkbuf_8 is left out of the committed library at ss, so its pin
+# capacitance there comes from the kit. The first figure is 0 while that
+# holds.
 test pi-loads-1 {own library for a cell it holds, kit for one it lacks, per edge} -body {
+    set ss [ab::kit open -corner ss]
+    set ownInverter [file join $root liberty tt sky130_fd_sc_hd__inv_1.lib]
     set rise [ab::pi loads $kit $fixture(comb) rise]
     set fall [ab::pi loads $kit $fixture(comb) fall]
+    set slowRise [ab::pi loads $ss $fixture(comb) rise]
+    set slowFall [ab::pi loads $ss $fixture(comb) fall]
     list \
+        [file exists [file join $root liberty ss sky130_fd_sc_hd__clkbuf_8.lib]] \
         [Near [dict get $rise u1:A] [PinAttribute $ownNand sky130_fd_sc_hd__nand3_1 A rise_capacitance]] \
         [Near [dict get $fall u1:A] [PinAttribute $ownNand sky130_fd_sc_hd__nand3_1 A fall_capacitance]] \
-        [Near [dict get $rise u5:A] [PinAttribute [dict get $kit lib] sky130_fd_sc_hd__inv_1 A rise_capacitance]] \
-        [Near [dict get $fall u5:A] [PinAttribute [dict get $kit lib] sky130_fd_sc_hd__inv_1 A fall_capacitance]] \
-        [expr {[dict get $rise u5:A] != [dict get $fall u5:A]}]
-} -result {1 1 1 1 1}
+        [Near [dict get $rise u5:A] [PinAttribute $ownInverter sky130_fd_sc_hd__inv_1 A rise_capacitance]] \
+        [Near [dict get $fall u5:A] [PinAttribute $ownInverter sky130_fd_sc_hd__inv_1 A fall_capacitance]] \
+        [Near [dict get $slowRise u4:A] [PinAttribute [dict get $ss lib] sky130_fd_sc_hd__clkbuf_8 A rise_capacitance]] \
+        [Near [dict get $slowFall u4:A] [PinAttribute [dict get $ss lib] sky130_fd_sc_hd__clkbuf_8 A fall_capacitance]] \
+        [expr {[dict get $slowRise u4:A] != [dict get $slowFall u4:A]}]
+} -result {0 1 1 1 1 1 1 1}
 
 test pi-loads-2 {-lib kit takes the kit Liberty for an own cell too} -body {
     set kitLoads [ab::pi loads $kit $fixture(comb) rise -lib kit]

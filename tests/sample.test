@@ -80,7 +80,7 @@ test sample-list-4 {an unknown cell in the list fails} -setup {
     ab::kit sample [LibraryRoot unknown {nand3_1 tt}]
 } -cleanup {
     set ::ab::kit::sample $saved
-} -returnCodes error -result {CI sample: unknown cell nope (accepted: nand3_1, a221oi_2, mux2i_4, xnor2_1, fa_1, clkbuf_8)}
+} -returnCodes error -result {CI sample: unknown cell nope (accepted: nand3_1, a221oi_2, mux2i_4, xnor2_1, fa_1, clkbuf_8, inv_1, buf_1, nand2_1)}
 
 test sample-list-5 {an unknown stand-in corner fails} -setup {
     set saved $::ab::kit::sample
