@@ -15,13 +15,13 @@ Two commands are needed. Each installs the Debian packages it uses (tcl8.6, tcll
 
 `.ci/run` calls `make test`. Both take `JOBS=N` to set the number of ngspice processes. Without it `abceff` takes the processors the job may use (`nproc` with `OMP_NUM_THREADS` unset, because that variable bounds the threads of one program and each ngspice process here runs one thread).
 
-`make run` on a fresh clone ends with the lines below. In the run of commit 17f7478 given in `doc/benchmarks.md` it took 35,685 ngspice runs and 62 min 13 s of wall time on six cores of a 2.0 GHz machine, beside a CI run on the other two. The lock check is not applicable in a clone that has no `../shared` beside it. Only SIGNOFF PASS is signed off. This job ends in SIGNOFF OPEN, which is not signed off: signoff's liberty check fails on the four cell-corners that `abceff lib` left out, and each stands in `signoff/pending` with its measured error. The job exits 0 on PASS, and on OPEN when `signoff/pending` holds no accuracy gate, and 1 on any other verdict.
+`make run` on a fresh clone ends with the lines below. In the run of commit 1dd07a2 given in `doc/benchmarks.md` it took 40,798 ngspice runs and 34 min 34 s of wall time on six cores of an AMD EPYC machine, beside a CI run on the other two. The lock check is not applicable in a clone that has no `../shared` beside it. Only SIGNOFF PASS is signed off. This job ends in SIGNOFF OPEN, which is not signed off: signoff's liberty check fails on the four cell-corners that `abceff lib` left out, and each stands in `signoff/pending` with its measured error. The job exits 0 on PASS, and on OPEN when `signoff/pending` holds no accuracy gate, and 1 on any other verdict.
 
 ```
-SIGNOFF OPEN abceff (not signed off): 5 passed; open: liberty; not applicable: lock, spec, goals
-per-file kit median agrees with signoff's reference rows within 0.01 points (8 files)
-tt: kit median 10.5%, worst arc error 3.14% (11.97 ps, sky130_fd_sc_hd__fa_1/tt/delay/CIN-SUM~neg/rise)
-ss: kit median 19.2%, worst arc error 3.92% (49.00 ps, sky130_fd_sc_hd__a221oi_2/ss/delay/C1-Y/rise/between)
+SIGNOFF OPEN abceff (not signed off): 6 passed; open: liberty; not applicable: spec, goals
+per-file kit median agrees with signoff's reference rows within 0.01 points (14 files)
+tt: kit median 9.9%, worst arc error 3.14% (11.97 ps, sky130_fd_sc_hd__fa_1/tt/delay/CIN-SUM~neg/rise)
+ss: kit median 19.1%, worst arc error 3.92% (49.00 ps, sky130_fd_sc_hd__a221oi_2/ss/delay/C1-Y/rise/between)
 signoff verdict: OPEN (not signed off: every failure stands in signoff/pending)
 ```
 

@@ -2,7 +2,32 @@
 
 ## 1. CI on two cores
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 17f7478, pinned to two cores with `taskset -c 0,1` and with an empty HOME, on 2026-12-23, while the `make run` of section 2 used the other six cores for its first 62 minutes. The cache started empty. Model loading is the time from the start of each ngspice process to the end of its `.lib` and netlist parsing, summed over processes. The processors of this machine (Xeon at 2.0 GHz) took about twice the CPU a run of the machine that ran the earlier figures: nand3_1 at tt took 290 s of CPU against 152 s for the same 1,482 runs.
+The machine changed on 2026-12-23 from a 2.0 GHz Xeon to an AMD EPYC, which takes about half the CPU a run. The figures below come from one run of `.ci/run` on a clean clone of commit 1dd07a2 on the EPYC, pinned to two cores with `taskset -c 0,1` and an empty HOME and cache, while the `make run` of section 2 used the other six cores for its first 35 minutes. It was green, with 731 tests passed and SIGNOFF OPEN on the four listed rows only.
+
+| step | runs | batches | CPU (s) | model loading (s) | wall (s) |
+|---|---|---|---|---|---|
+| test suites (`tests/all.tcl`, 731 tests) | not counted | not counted | not counted | not counted | 287 |
+| CI sample, `bin/abceff sample` (nand3_1 at tt and ss, a221oi_2 at ss) | 12,666 | 122 | 2,348 | 548 (23%) | 1,232 |
+| all-state check, `bin/abceff check states` | not counted | | | | 261 |
+| OpenSTA pi check, `bin/abceff check spef` | none | | | | 11 |
+| MAC check, `bin/abceff check mac` (testbench, three maps, mapping check, gate-level testbench and proof at both corners) | none | | | | 27 |
+| `signoff run signoff/abceff.toml` with its five faults, and `bin/abceff report signoff` | signoff's own, and 3,530 of the fa_1 fault build | | | | 744, of which 726 for the faults |
+| whole of `.ci/run` | | | | | 2,562 (42 min 42 s) |
+
+The MAC step holds the synthesis and proof times below, from the same run. Each map is one Yosys process, and each proof one Yosys process that builds the miter and one yosys-abc process that runs `dprove`, of which abc took about 0.1 s.
+
+| MAC step | wall (s) |
+|---|---|
+| testbench on the source (Icarus Verilog, 2,031 checks) | 0.1 |
+| kit map at tt | 2.4 |
+| own map at tt, remade | 2.6 |
+| own map at ss, remade | 3.1 |
+| proof of the own map at tt | 3.4 |
+| proof of the own map at ss | 3.7 |
+
+The earlier figures that follow were taken on the Xeon.
+
+The figures below come from one run of `.ci/run` on a clean clone of commit 17f7478, pinned to two cores with `taskset -c 0,1` and with an empty HOME, on 2026-12-23, while the `make run` of commit 17f7478 in section 2 used the other six cores for its first 62 minutes. The cache started empty. Model loading is the time from the start of each ngspice process to the end of its `.lib` and netlist parsing, summed over processes. The processors of this machine (Xeon at 2.0 GHz) took about twice the CPU a run of the machine that ran the earlier figures: nand3_1 at tt took 290 s of CPU against 152 s for the same 1,482 runs.
 
 | step | runs | batches | CPU (s) | model loading (s) | wall (s) |
 |---|---|---|---|---|---|
@@ -26,6 +51,8 @@ The table below gives the steps of `.ci/run` on clean clones of commit a026253 f
 | whole of `.ci/run` | 2,143 (35 min 43 s) | 770 (12 min 50 s) |
 
 ## 2. The main job, before and after pruning
+
+`make run` on a fresh clone of commit 1dd07a2, pinned to six cores with `taskset -c 2-7` and an empty HOME on the EPYC, characterised the six cells and the three supporting cells at both corners from an empty cache in 40,798 runs and 9,062 s of CPU, of which 2,032 s were model loading, rebuilt the sample from the cache and ended in SIGNOFF OPEN (`doc/results.md` section 1) in 34 min 34 s of wall time, beside the CI run of section 1. The committed Liberty and states files were written again byte for byte. The supporting cells took 5,113 of the runs: inv_1 763 at tt and 1,070 at ss, buf_1 233 and 367, nand2_1 1,130 and 1,550. The runs of the six cells equal those of commit 17f7478 below, which ran on the Xeon.
 
 `make run` on a fresh clone of commit 17f7478, pinned to six cores with `taskset -c 2-7` and an empty HOME, characterised the six cells at both corners from an empty cache, rebuilt the sample from the cache and ended in SIGNOFF OPEN (section 1 of `doc/results.md`) in 62 min 13 s of wall time, beside the CI run of section 1. The committed Liberty and states files were written again byte for byte.
 
@@ -67,4 +94,4 @@ The run of c34df2c took 67 batches and 1,149 s of CPU with six processes, agains
 
 ## 4. Against the budget
 
-Architecture section 12 plans about 760 runs for nand3_1 at one corner, 1,800 for a221oi_2 and 3,200 for fa_1, and 19,000 runs for the library. nand3_1 takes 1,482 runs at tt and 1,988 at ss, a221oi_2 6,403 and 9,196, and fa_1 3,530 and 4,237, 35,685 in all (section 2). Refinement is the cause: most intervals of the kit grid miss the 2.5% split bound on one axis or both, and every added slew or load adds a whole row or column of runs for every state kept. The miss stands in `signoff/pending` as `own:budget:refinement-runs`, and CI on two cores as `own:budget:ci-two-cores`.
+Architecture section 12 plans about 760 runs for nand3_1 at one corner, 1,800 for a221oi_2 and 3,200 for fa_1, and 19,000 runs for the library. nand3_1 takes 1,482 runs at tt and 1,988 at ss, a221oi_2 6,403 and 9,196, and fa_1 3,530 and 4,237, 35,685 in all for the six cells and 40,798 with the supporting cells (section 2). Refinement is the cause: most intervals of the kit grid miss the 2.5% split bound on one axis or both, and every added slew or load adds a whole row or column of runs for every state kept. The miss stands in `signoff/pending` as `own:budget:refinement-runs`, and CI on two cores as `own:budget:ci-two-cores`.

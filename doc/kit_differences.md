@@ -16,23 +16,36 @@ The median, worst error and findings are taken on the kit grid, and `abceff lib`
 | xnor2_1 | tt | written | 784 | 12.9% | 10.7% | 114.6% | B-Y negative cell_fall at 1.5, 0.0005 | 138 | 2.61% (0.0013 1ns, Y/B/negative_unate/fall delay) |
 | fa_1 | tt | written | 1764 | 18.1% | 17.5% | 40.1% | A-COUT positive cell_fall at 0.01, 0.0005 | 511 | 2.48% (0.0046 1ns, SUM/B/positive_unate/rise delay) |
 | clkbuf_8 | tt | written | 196 | 19.3% | 18.7% | 37.7% | A-X positive rise_transition at 0.0531329, 0.0005 | 32 | 2.45% (0.0037 1ns, X/A/positive_unate/rise delay) |
+| inv_1 | tt | written | 196 | 12.9% | 9.5% | 298.0% | A-Y negative cell_fall at 1.5, 0.0005 | 46 | 2.12% (0.0008 1ns, Y/A/negative_unate/fall delay) |
+| buf_1 | tt | written | 196 | 12.2% | 12.1% | 51.2% | A-X positive cell_rise at 1.5, 0.0005 | 23 | 2.30% (0.0017 1ns, X/A/positive_unate/rise delay) |
+| nand2_1 | tt | written | 392 | 8.0% | 6.5% | 182.6% | A-Y negative cell_fall at 1.5, 0.0005 | 15 | 2.84% (0.0016 1ns, Y/B/negative_unate/fall delay) |
 | nand3_1 | ss | written | 588 | 22.2% | 18.6% | 92.5% | A-Y negative cell_fall at 5.0, 0.0005 | 204 | 2.77% (0.0033 1ns, Y/A/negative_unate/fall delay) |
 | a221oi_2 | ss | written | 980 | 20.1% | 17.8% | 125.6% | C1-Y negative cell_fall at 5.0, 0.0005 | 337 | 9.41% (0.0015 1ns, Y/C1/negative_unate/fall delay) |
 | mux2i_4 | ss | left out: kit median 32.9% above 25% | 784 | 32.9% | 30.9% | 79.8% | A1-Y negative cell_fall at 5.0, 0.0005 | 598 | 2.48% (0.0016 1ns, Y/S/negative_unate/fall transition) |
 | xnor2_1 | ss | written | 784 | 23.9% | 22.2% | 97.0% | B-Y negative cell_fall at 5.0, 0.0005 | 335 | 3.84% (0.0033 1ns, Y/B/negative_unate/fall delay) |
 | fa_1 | ss | left out: kit median 29.2% above 25% | 1764 | 29.2% | 27.6% | 54.9% | A-COUT positive cell_fall at 0.01, 0.0005 | 1117 | 2.37% (0.0149 1ns, COUT/CIN/positive_unate/rise delay) |
 | clkbuf_8 | ss | left out: kit median 26.5% above 25% | 196 | 26.5% | 23.1% | 44.8% | A-X positive rise_transition at 0.01, 0.0005 | 109 | 2.49% (0.0030 1ns, X/A/positive_unate/rise transition) |
+| inv_1 | ss | written | 196 | 19.2% | 19.1% | 129.4% | A-Y negative cell_rise at 5.0, 0.0005 | 46 | 5.19% (0.0015 1ns, Y/A/negative_unate/fall delay) |
+| buf_1 | ss | written | 196 | 21.2% | 20.7% | 70.1% | A-X positive cell_rise at 5.0, 0.0005 | 74 | 2.30% (0.0018 1ns, X/A/positive_unate/fall transition) |
+| nand2_1 | ss | written | 392 | 18.3% | 16.7% | 107.7% | A-Y negative cell_fall at 5.0, 0.0005 | 94 | 11.54% (0.0016 1ns, Y/A/negative_unate/fall delay) |
 
 ## 2. Findings by table
 
-3954 entries lie beyond 25%, in the 192 tables below, largest error first. Each row gives the table's count of findings and its worst entry. Slew is in 1ns, load in 1pf, own, kit and own - kit in 1ns.
+4252 entries lie beyond 25%, in the 219 tables below, largest error first. Each row gives the table's count of findings and its worst entry. Slew is in 1ns, load in 1pf, own, kit and own - kit in 1ns.
 
 | worst | cell | corner | arc | sense | table | beyond 25% | slew | load | own | kit | own - kit |
 |---:|---|---|---|---|---|---:|---:|---:|---:|---:|---:|
 | 1352.1% | a221oi_2 | tt | C1-Y | negative | cell_fall | 6 of 49 | 1.5 | 0.00120123 | -0.0290 | -0.0020 | -0.0270 |
+| 298.0% | inv_1 | tt | A-Y | negative | cell_fall | 13 of 49 | 1.5 | 0.0005 | -0.0629 | 0.0317 | -0.0946 |
+| 182.6% | nand2_1 | tt | A-Y | negative | cell_fall | 6 of 49 | 1.5 | 0.0005 | -0.0274 | 0.0332 | -0.0606 |
+| 129.4% | inv_1 | ss | A-Y | negative | cell_rise | 7 of 49 | 5.0 | 0.0005 | 0.6230 | 0.2716 | +0.3514 |
 | 125.6% | a221oi_2 | ss | C1-Y | negative | cell_fall | 25 of 49 | 5.0 | 0.0005 | -0.0869 | 0.3398 | -0.4267 |
+| 123.6% | inv_1 | ss | A-Y | negative | cell_fall | 25 of 49 | 5.0 | 0.0005 | -0.1243 | 0.5264 | -0.6506 |
+| 119.3% | nand2_1 | tt | B-Y | negative | cell_fall | 6 of 49 | 1.5 | 0.0005 | -0.0100 | 0.0516 | -0.0616 |
 | 114.6% | xnor2_1 | tt | B-Y | negative | cell_fall | 11 of 49 | 1.5 | 0.0005 | -0.0080 | 0.0546 | -0.0626 |
+| 107.7% | nand2_1 | ss | A-Y | negative | cell_fall | 28 of 49 | 5.0 | 0.0005 | -0.0376 | 0.4906 | -0.5282 |
 | 97.0% | xnor2_1 | ss | B-Y | negative | cell_fall | 32 of 49 | 5.0 | 0.0005 | 0.0174 | 0.5799 | -0.5626 |
+| 96.3% | nand2_1 | ss | B-Y | negative | cell_fall | 30 of 49 | 5.0 | 0.0005 | 0.0210 | 0.5623 | -0.5413 |
 | 92.5% | nand3_1 | ss | A-Y | negative | cell_fall | 31 of 49 | 5.0 | 0.0005 | 0.0472 | 0.6277 | -0.5805 |
 | 91.4% | nand3_1 | tt | A-Y | negative | cell_fall | 9 of 49 | 1.5 | 0.0005 | 0.0070 | 0.0805 | -0.0735 |
 | 85.6% | nand3_1 | ss | C-Y | negative | cell_fall | 35 of 49 | 5.0 | 0.0005 | 0.1037 | 0.7177 | -0.6140 |
@@ -43,12 +56,14 @@ The median, worst error and findings are taken on the kit grid, and `abceff lib`
 | 73.1% | nand3_1 | tt | C-Y | negative | cell_fall | 8 of 49 | 1.5 | 0.0005 | 0.0268 | 0.0995 | -0.0727 |
 | 72.7% | a221oi_2 | ss | B1-Y | negative | cell_fall | 24 of 49 | 5.0 | 0.0005 | 0.1484 | 0.5426 | -0.3942 |
 | 72.1% | mux2i_4 | ss | S-Y | negative | cell_fall | 47 of 49 | 5.0 | 0.0005 | 0.1783 | 0.6402 | -0.4619 |
+| 70.1% | buf_1 | ss | A-X | positive | cell_rise | 25 of 49 | 5.0 | 0.0005 | 0.2211 | 0.7392 | -0.5181 |
 | 69.8% | xnor2_1 | ss | B-Y | positive | cell_rise | 34 of 49 | 5.0 | 0.0005 | 0.2635 | 0.8717 | -0.6082 |
 | 67.1% | a221oi_2 | ss | B2-Y | negative | cell_fall | 27 of 49 | 5.0 | 0.0005 | 0.2074 | 0.6301 | -0.4227 |
 | 67.0% | nand3_1 | tt | B-Y | negative | cell_fall | 6 of 49 | 1.5 | 0.0005 | 0.0265 | 0.0804 | -0.0539 |
 | 64.0% | xnor2_1 | ss | A-Y | positive | cell_rise | 31 of 49 | 5.0 | 0.0005 | 0.3080 | 0.8567 | -0.5486 |
 | 61.8% | mux2i_4 | tt | A1-Y | negative | cell_fall | 28 of 49 | 1.5 | 0.0005 | 0.0330 | 0.0863 | -0.0533 |
 | 58.7% | mux2i_4 | ss | S-Y | negative | fall_transition | 33 of 49 | 0.0281727 | 0.0005 | 0.0251 | 0.0608 | -0.0357 |
+| 58.0% | inv_1 | ss | A-Y | negative | fall_transition | 12 of 49 | 0.01 | 0.0005 | 0.0070 | 0.0167 | -0.0097 |
 | 58.0% | a221oi_2 | ss | A1-Y | negative | cell_fall | 26 of 49 | 5.0 | 0.0005 | 0.3375 | 0.8039 | -0.4664 |
 | 57.3% | a221oi_2 | ss | A2-Y | negative | cell_fall | 30 of 49 | 5.0 | 0.0005 | 0.3833 | 0.8970 | -0.5137 |
 | 56.9% | mux2i_4 | tt | A0-Y | negative | cell_fall | 16 of 49 | 1.5 | 0.0005 | 0.0330 | 0.0766 | -0.0436 |
@@ -62,6 +77,7 @@ The median, worst error and findings are taken on the kit grid, and `abceff lib`
 | 53.3% | mux2i_4 | tt | S-Y | negative | fall_transition | 32 of 49 | 0.0230506 | 0.0005 | 0.0152 | 0.0325 | -0.0173 |
 | 52.3% | mux2i_4 | tt | S-Y | negative | rise_transition | 41 of 49 | 0.01 | 0.0005 | 0.0435 | 0.0911 | -0.0476 |
 | 51.7% | mux2i_4 | ss | A0-Y | negative | fall_transition | 27 of 49 | 0.0281727 | 0.0005 | 0.0275 | 0.0570 | -0.0295 |
+| 51.2% | buf_1 | tt | A-X | positive | cell_rise | 9 of 49 | 1.5 | 0.0005 | 0.0631 | 0.1293 | -0.0662 |
 | 50.9% | fa_1 | ss | A-COUT | positive | fall_transition | 40 of 49 | 0.629961 | 0.0005 | 0.0513 | 0.1045 | -0.0531 |
 | 50.8% | mux2i_4 | ss | S-Y | positive | fall_transition | 47 of 49 | 0.0281727 | 0.0005 | 0.0331 | 0.0673 | -0.0342 |
 | 50.7% | fa_1 | ss | CIN-COUT | positive | fall_transition | 26 of 49 | 0.0793701 | 0.0005 | 0.0503 | 0.1021 | -0.0518 |
@@ -71,13 +87,16 @@ The median, worst error and findings are taken on the kit grid, and `abceff lib`
 | 50.4% | xnor2_1 | ss | B-Y | negative | fall_transition | 13 of 49 | 0.0281727 | 0.0005 | 0.0189 | 0.0382 | -0.0192 |
 | 50.3% | fa_1 | ss | CIN-COUT | positive | cell_fall | 47 of 49 | 0.01 | 0.0005 | 0.3563 | 0.7169 | -0.3606 |
 | 50.2% | fa_1 | ss | CIN-SUM | negative | fall_transition | 35 of 49 | 1.77477 | 0.0005 | 0.0432 | 0.0867 | -0.0436 |
+| 50.2% | buf_1 | ss | A-X | positive | fall_transition | 25 of 49 | 0.01 | 0.0005 | 0.0139 | 0.0279 | -0.0140 |
 | 49.9% | mux2i_4 | ss | A0-Y | negative | cell_rise | 33 of 49 | 0.01 | 0.0005 | 0.0780 | 0.1557 | -0.0777 |
 | 49.8% | xnor2_1 | ss | A-Y | positive | fall_transition | 28 of 49 | 0.0281727 | 0.0005 | 0.0223 | 0.0443 | -0.0221 |
 | 49.8% | mux2i_4 | ss | S-Y | negative | cell_rise | 33 of 49 | 0.01 | 0.0005 | 0.0909 | 0.1810 | -0.0901 |
 | 49.7% | mux2i_4 | tt | A1-Y | negative | fall_transition | 24 of 49 | 0.01 | 0.0005 | 0.0165 | 0.0327 | -0.0163 |
 | 49.6% | mux2i_4 | ss | A1-Y | negative | cell_rise | 32 of 49 | 0.01 | 0.0005 | 0.0772 | 0.1533 | -0.0761 |
+| 49.1% | nand2_1 | ss | A-Y | negative | fall_transition | 12 of 49 | 0.0281727 | 0.0005 | 0.0175 | 0.0344 | -0.0169 |
 | 49.1% | fa_1 | ss | B-SUM | negative | fall_transition | 35 of 49 | 1.77477 | 0.0005 | 0.0430 | 0.0845 | -0.0415 |
 | 49.0% | fa_1 | ss | A-SUM | negative | fall_transition | 35 of 49 | 0.629961 | 0.0005 | 0.0421 | 0.0826 | -0.0405 |
+| 49.0% | nand2_1 | ss | B-Y | negative | fall_transition | 14 of 49 | 0.01 | 0.0005 | 0.0175 | 0.0344 | -0.0168 |
 | 48.8% | xnor2_1 | ss | A-Y | negative | fall_transition | 21 of 49 | 0.0281727 | 0.0005 | 0.0276 | 0.0539 | -0.0263 |
 | 48.7% | fa_1 | ss | B-COUT | positive | cell_fall | 47 of 49 | 0.01 | 0.0005 | 0.3962 | 0.7722 | -0.3760 |
 | 48.5% | xnor2_1 | ss | B-Y | positive | fall_transition | 36 of 49 | 0.01 | 0.0005 | 0.0298 | 0.0579 | -0.0281 |
@@ -103,6 +122,7 @@ The median, worst error and findings are taken on the kit grid, and `abceff lib`
 | 45.0% | fa_1 | ss | A-SUM | negative | rise_transition | 21 of 49 | 0.223607 | 0.0005 | 0.0380 | 0.0691 | -0.0311 |
 | 45.0% | fa_1 | ss | CIN-SUM | negative | rise_transition | 14 of 49 | 0.629961 | 0.0005 | 0.0322 | 0.0587 | -0.0264 |
 | 45.0% | mux2i_4 | tt | S-Y | negative | cell_rise | 29 of 49 | 0.01 | 0.0005 | 0.0626 | 0.1139 | -0.0512 |
+| 44.9% | nand2_1 | ss | A-Y | negative | cell_rise | 4 of 49 | 5.0 | 0.0005 | 0.6547 | 0.4518 | +0.2029 |
 | 44.9% | fa_1 | ss | CIN-SUM | positive | cell_fall | 43 of 49 | 0.0281727 | 0.0005 | 0.5037 | 0.9137 | -0.4100 |
 | 44.8% | clkbuf_8 | ss | A-X | positive | rise_transition | 40 of 49 | 0.01 | 0.0005 | 0.0213 | 0.0385 | -0.0173 |
 | 44.7% | xnor2_1 | tt | B-Y | positive | cell_rise | 20 of 49 | 1.5 | 0.0005 | 0.0987 | 0.1784 | -0.0797 |
@@ -110,6 +130,7 @@ The median, worst error and findings are taken on the kit grid, and `abceff lib`
 | 44.2% | fa_1 | ss | CIN-SUM | negative | cell_rise | 28 of 49 | 0.01 | 0.0005 | 0.5337 | 0.9558 | -0.4221 |
 | 43.9% | a221oi_2 | ss | B1-Y | negative | rise_transition | 19 of 49 | 0.0281727 | 0.0005 | 0.1090 | 0.1942 | -0.0852 |
 | 43.7% | fa_1 | ss | B-COUT | positive | cell_rise | 28 of 49 | 5.0 | 0.0005 | 0.6888 | 1.2238 | -0.5350 |
+| 43.3% | buf_1 | ss | A-X | positive | rise_transition | 12 of 49 | 0.0281727 | 0.0005 | 0.0196 | 0.0346 | -0.0150 |
 | 43.3% | xnor2_1 | ss | B-Y | positive | rise_transition | 13 of 49 | 0.01 | 0.0005 | 0.0252 | 0.0445 | -0.0193 |
 | 43.3% | xnor2_1 | ss | A-Y | positive | rise_transition | 11 of 49 | 0.01 | 0.0005 | 0.0251 | 0.0443 | -0.0192 |
 | 43.0% | fa_1 | ss | B-SUM | negative | cell_rise | 28 of 49 | 0.0281727 | 0.0005 | 0.5712 | 1.0015 | -0.4304 |
@@ -119,6 +140,7 @@ The median, worst error and findings are taken on the kit grid, and `abceff lib`
 | 42.6% | fa_1 | ss | B-SUM | positive | rise_transition | 12 of 49 | 0.0793701 | 0.0005 | 0.0329 | 0.0573 | -0.0245 |
 | 42.6% | fa_1 | ss | CIN-COUT | positive | cell_rise | 29 of 49 | 0.01 | 0.0005 | 0.1252 | 0.2183 | -0.0931 |
 | 42.5% | mux2i_4 | ss | A1-Y | negative | rise_transition | 32 of 49 | 0.01 | 0.0005 | 0.0784 | 0.1364 | -0.0580 |
+| 42.5% | inv_1 | tt | A-Y | negative | fall_transition | 2 of 49 | 0.01 | 0.0005 | 0.0045 | 0.0078 | -0.0033 |
 | 42.4% | a221oi_2 | ss | A1-Y | negative | rise_transition | 19 of 49 | 0.0793701 | 0.0005 | 0.1091 | 0.1893 | -0.0802 |
 | 41.9% | mux2i_4 | tt | S-Y | negative | cell_fall | 20 of 49 | 1.5 | 0.0005 | 0.0482 | 0.0830 | -0.0348 |
 | 41.4% | a221oi_2 | ss | B1-Y | negative | fall_transition | 12 of 49 | 0.01 | 0.0005 | 0.0417 | 0.0711 | -0.0294 |
@@ -127,6 +149,7 @@ The median, worst error and findings are taken on the kit grid, and `abceff lib`
 | 40.5% | xnor2_1 | ss | B-Y | negative | rise_transition | 13 of 49 | 0.0793701 | 0.0005 | 0.0688 | 0.1155 | -0.0467 |
 | 40.3% | xnor2_1 | ss | B-Y | positive | cell_fall | 20 of 49 | 0.01 | 0.0005 | 0.0872 | 0.1462 | -0.0590 |
 | 40.2% | xnor2_1 | ss | A-Y | negative | rise_transition | 12 of 49 | 0.0281727 | 0.0005 | 0.0694 | 0.1160 | -0.0466 |
+| 40.2% | buf_1 | ss | A-X | positive | cell_fall | 12 of 49 | 0.01 | 0.0005 | 0.0655 | 0.1094 | -0.0439 |
 | 40.1% | mux2i_4 | tt | A0-Y | negative | rise_transition | 30 of 49 | 0.0230506 | 0.0005 | 0.0547 | 0.0913 | -0.0367 |
 | 40.1% | fa_1 | tt | A-COUT | positive | cell_fall | 28 of 49 | 0.01 | 0.0005 | 0.2214 | 0.3697 | -0.1483 |
 | 40.0% | mux2i_4 | tt | S-Y | positive | fall_transition | 30 of 49 | 0.01 | 0.0005 | 0.0223 | 0.0373 | -0.0149 |
@@ -145,6 +168,7 @@ The median, worst error and findings are taken on the kit grid, and `abceff lib`
 | 37.7% | a221oi_2 | tt | B1-Y | negative | rise_transition | 15 of 49 | 0.0531329 | 0.0005 | 0.0774 | 0.1241 | -0.0468 |
 | 37.6% | fa_1 | ss | A-SUM | positive | cell_rise | 25 of 49 | 0.01 | 0.0005 | 0.1588 | 0.2546 | -0.0959 |
 | 37.6% | fa_1 | tt | CIN-COUT | positive | rise_transition | 11 of 49 | 0.0531329 | 0.0005 | 0.0204 | 0.0327 | -0.0123 |
+| 37.6% | buf_1 | tt | A-X | positive | fall_transition | 9 of 49 | 0.0230506 | 0.0005 | 0.0093 | 0.0150 | -0.0056 |
 | 37.5% | xnor2_1 | tt | A-Y | positive | fall_transition | 12 of 49 | 0.0531329 | 0.0005 | 0.0141 | 0.0226 | -0.0085 |
 | 37.4% | fa_1 | tt | A-COUT | positive | cell_rise | 20 of 49 | 0.01 | 0.0005 | 0.0772 | 0.1234 | -0.0462 |
 | 37.1% | mux2i_4 | tt | S-Y | positive | cell_rise | 35 of 49 | 0.01 | 0.0005 | 0.1052 | 0.1671 | -0.0619 |
@@ -171,6 +195,8 @@ The median, worst error and findings are taken on the kit grid, and `abceff lib`
 | 35.4% | a221oi_2 | tt | A1-Y | negative | rise_transition | 14 of 49 | 0.0531329 | 0.0005 | 0.0774 | 0.1199 | -0.0425 |
 | 35.3% | fa_1 | tt | CIN-SUM | negative | rise_transition | 13 of 49 | 0.01 | 0.0005 | 0.0209 | 0.0323 | -0.0114 |
 | 35.2% | clkbuf_8 | ss | A-X | positive | cell_rise | 40 of 49 | 5.0 | 0.0005 | 0.7748 | 1.1964 | -0.4216 |
+| 34.9% | inv_1 | tt | A-Y | negative | cell_rise | 14 of 49 | 1.5 | 0.00133517 | 0.2922 | 0.2166 | +0.0756 |
+| 34.9% | inv_1 | ss | A-Y | negative | rise_transition | 2 of 49 | 0.01 | 0.0005 | 0.0158 | 0.0243 | -0.0085 |
 | 34.9% | fa_1 | tt | CIN-SUM | negative | fall_transition | 21 of 49 | 0.650743 | 0.0005 | 0.0273 | 0.0419 | -0.0146 |
 | 34.8% | fa_1 | tt | A-SUM | negative | fall_transition | 14 of 49 | 0.0230506 | 0.0005 | 0.0273 | 0.0419 | -0.0146 |
 | 34.8% | fa_1 | tt | CIN-COUT | positive | fall_transition | 11 of 49 | 0.282311 | 0.0005 | 0.0326 | 0.0500 | -0.0174 |
@@ -178,10 +204,12 @@ The median, worst error and findings are taken on the kit grid, and `abceff lib`
 | 34.8% | xnor2_1 | tt | B-Y | positive | cell_fall | 11 of 49 | 0.01 | 0.0005 | 0.0585 | 0.0897 | -0.0312 |
 | 34.7% | a221oi_2 | ss | B2-Y | negative | cell_rise | 12 of 49 | 0.01 | 0.0005 | 0.1993 | 0.3050 | -0.1057 |
 | 34.6% | fa_1 | tt | CIN-COUT | positive | cell_rise | 15 of 49 | 0.01 | 0.0005 | 0.0737 | 0.1127 | -0.0390 |
+| 34.5% | nand2_1 | ss | A-Y | negative | rise_transition | 2 of 49 | 0.01 | 0.0005 | 0.0197 | 0.0300 | -0.0103 |
 | 34.3% | fa_1 | tt | B-SUM | negative | fall_transition | 15 of 49 | 0.650743 | 0.0005 | 0.0280 | 0.0426 | -0.0146 |
 | 34.2% | fa_1 | tt | B-COUT | positive | cell_rise | 12 of 49 | 0.01 | 0.0005 | 0.0776 | 0.1180 | -0.0404 |
 | 34.2% | xnor2_1 | tt | A-Y | negative | fall_transition | 6 of 49 | 0.0230506 | 0.0005 | 0.0168 | 0.0256 | -0.0088 |
 | 34.1% | xnor2_1 | tt | B-Y | negative | fall_transition | 4 of 49 | 0.0230506 | 0.0005 | 0.0112 | 0.0170 | -0.0058 |
+| 34.1% | nand2_1 | ss | B-Y | negative | cell_rise | 2 of 49 | 5.0 | 0.0005 | 0.8178 | 0.6101 | +0.2078 |
 | 33.7% | clkbuf_8 | ss | A-X | positive | cell_fall | 12 of 49 | 0.01 | 0.0005 | 0.1229 | 0.1853 | -0.0624 |
 | 33.5% | fa_1 | tt | CIN-COUT | positive | cell_fall | 19 of 49 | 0.01 | 0.0005 | 0.2090 | 0.3143 | -0.1053 |
 | 33.2% | fa_1 | tt | B-SUM | negative | cell_fall | 31 of 49 | 1.5 | 0.0005 | 0.3873 | 0.5797 | -0.1924 |
@@ -190,6 +218,7 @@ The median, worst error and findings are taken on the kit grid, and `abceff lib`
 | 32.9% | a221oi_2 | ss | A1-Y | negative | fall_transition | 12 of 49 | 0.0281727 | 0.0005 | 0.0533 | 0.0794 | -0.0261 |
 | 32.8% | fa_1 | tt | A-SUM | positive | rise_transition | 6 of 49 | 0.01 | 0.0005 | 0.0208 | 0.0309 | -0.0101 |
 | 32.5% | fa_1 | tt | CIN-SUM | positive | rise_transition | 6 of 49 | 0.0531329 | 0.0005 | 0.0208 | 0.0308 | -0.0100 |
+| 32.2% | buf_1 | tt | A-X | positive | rise_transition | 5 of 49 | 0.0230506 | 0.0005 | 0.0136 | 0.0200 | -0.0065 |
 | 31.7% | fa_1 | tt | B-COUT | positive | cell_fall | 19 of 49 | 0.0230506 | 0.0005 | 0.2344 | 0.3433 | -0.1090 |
 | 31.7% | a221oi_2 | tt | A1-Y | negative | cell_rise | 11 of 49 | 0.01 | 0.0005 | 0.1252 | 0.1834 | -0.0582 |
 | 31.6% | a221oi_2 | ss | C1-Y | negative | fall_transition | 6 of 49 | 0.01 | 0.0005 | 0.0209 | 0.0305 | -0.0096 |
@@ -207,6 +236,7 @@ The median, worst error and findings are taken on the kit grid, and `abceff lib`
 | 30.3% | xnor2_1 | tt | A-Y | positive | cell_fall | 5 of 49 | 0.01 | 0.0005 | 0.0613 | 0.0880 | -0.0266 |
 | 30.0% | nand3_1 | ss | C-Y | negative | cell_rise | 3 of 49 | 0.01 | 0.0005 | 0.0485 | 0.0694 | -0.0208 |
 | 30.0% | xnor2_1 | tt | B-Y | negative | cell_rise | 3 of 49 | 0.01 | 0.0005 | 0.0557 | 0.0795 | -0.0238 |
+| 30.0% | inv_1 | tt | A-Y | negative | rise_transition | 17 of 49 | 0.122474 | 0.181284 | 1.9076 | 1.4679 | +0.4397 |
 | 29.6% | fa_1 | tt | CIN-SUM | negative | cell_rise | 14 of 49 | 0.01 | 0.0005 | 0.3115 | 0.4424 | -0.1309 |
 | 28.9% | a221oi_2 | tt | A2-Y | negative | rise_transition | 9 of 49 | 0.0230506 | 0.0005 | 0.0980 | 0.1378 | -0.0398 |
 | 28.8% | a221oi_2 | tt | B2-Y | negative | rise_transition | 8 of 49 | 0.0531329 | 0.0005 | 0.0979 | 0.1376 | -0.0397 |
@@ -214,6 +244,9 @@ The median, worst error and findings are taken on the kit grid, and `abceff lib`
 | 28.5% | xnor2_1 | tt | A-Y | negative | cell_rise | 3 of 49 | 0.01 | 0.0005 | 0.0673 | 0.0941 | -0.0268 |
 | 28.4% | a221oi_2 | tt | C1-Y | negative | rise_transition | 8 of 49 | 0.0230506 | 0.0005 | 0.0973 | 0.1359 | -0.0386 |
 | 28.3% | fa_1 | tt | B-SUM | negative | cell_rise | 12 of 49 | 0.0230506 | 0.0005 | 0.3341 | 0.4661 | -0.1320 |
+| 27.9% | nand2_1 | tt | A-Y | negative | fall_transition | 1 of 49 | 0.01 | 0.0005 | 0.0104 | 0.0144 | -0.0040 |
+| 27.9% | nand2_1 | tt | B-Y | negative | fall_transition | 2 of 49 | 0.01 | 0.0005 | 0.0104 | 0.0144 | -0.0040 |
+| 27.8% | nand2_1 | ss | B-Y | negative | rise_transition | 2 of 49 | 0.01 | 0.0005 | 0.0280 | 0.0387 | -0.0108 |
 | 27.5% | a221oi_2 | ss | C1-Y | negative | cell_rise | 4 of 49 | 0.01 | 0.0005 | 0.1491 | 0.2057 | -0.0567 |
 | 27.5% | a221oi_2 | tt | A2-Y | negative | cell_rise | 5 of 49 | 0.01 | 0.0005 | 0.1504 | 0.2075 | -0.0571 |
 | 27.3% | fa_1 | tt | B-SUM | positive | cell_fall | 7 of 49 | 0.01 | 0.0005 | 0.2937 | 0.4037 | -0.1100 |

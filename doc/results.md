@@ -2,28 +2,34 @@
 
 ## 1. Arc tables against the kit and against ngspice
 
-The figures below come from `make run` on a fresh clone of commit 17f7478 on 2026-12-23, with an empty cache: `bin/abceff lib`, `bin/abceff sample` (served from the cache), `signoff run signoff/abceff.toml` and `bin/abceff report signoff`. The table was printed by `bin/abceff report signoff -markdown 1` from that run's `build/signoff/abceff/report.json` and `models/reference.CORNER.csv`. signoff ended in SIGNOFF OPEN: its liberty check fails only on the four cell-corners that `abceff lib` left out, each listed in `signoff/pending` (section 2), and every other check passed, with its four faults caught.
+The figures below come from `make run` on a fresh clone of commit 1dd07a2 on 2026-12-23, with an empty cache, on six cores of an AMD EPYC machine: `bin/abceff lib`, `bin/abceff sample` (served from the cache), `signoff run signoff/abceff.toml` and `bin/abceff report signoff`. The table was printed by `bin/abceff report signoff -markdown 1` from that run's `build/signoff/abceff/report.json` and `models/reference.CORNER.csv`. signoff ended in SIGNOFF OPEN: its liberty check fails only on the four cell-corners that `abceff lib` left out, each listed in `signoff/pending` (section 2), and every other check passed, with its five faults caught.
 
 The kit median of this table is signoff's: the median of |own - kit| / |kit| over every delay and transition entry of the own tables, refined points included, with the kit table looked up bilinearly at the same input slew and load. signoff bounds it at 25% for each corner of the plain netlist. The worst errors are signoff's own ngspice runs against the written tables, at its chosen grid point and at its point between grid points, for delay and transition together. signoff gives for each item the least and the greatest value over the side states of the group. Each table holds the largest value of its own kind over the states (architecture section 6), so a delay and a slew are both judged against the greatest. The arc bound is 5% or 2 ps, whichever is larger.
 
 | corner | cell | kit median (%) | entries | worst on grid (%, ps) | worst between points (%, ps) |
 |---|---|---|---|---|---|
-| tt | all cells | 10.5 | | | |
+| tt | all cells | 9.9 | | | |
 | tt | a221oi_2 | 6.2 | 1592 | 0.32, 0.15 | 1.73, 2.92 |
+| tt | buf_1 | 12.1 | 238 | 0.83, 0.27 | 0.85, 2.34 |
 | tt | clkbuf_8 | 18.7 | 238 | 0.57, 0.19 | 2.79, 1.34 |
 | tt | fa_1 | 17.5 | 1974 | 3.14, 11.97 | 2.59, 9.73 |
+| tt | inv_1 | 9.5 | 722 | 0.75, 0.46 | 1.21, 0.21 |
+| tt | nand2_1 | 6.5 | 1068 | 0.55, 0.79 | 2.10, 1.49 |
 | tt | nand3_1 | 7.3 | 1364 | 0.59, 0.95 | 1.33, 0.57 |
 | tt | xnor2_1 | 10.7 | 1162 | 0.76, 0.14 | 1.97, 1.90 |
-| ss | all cells | 19.2 | | | |
+| ss | all cells | 19.1 | | | |
 | ss | a221oi_2 | 17.8 | 2146 | 0.36, 1.85 | 3.92, 49.00 |
+| ss | buf_1 | 20.7 | 332 | 0.96, 0.25 | 2.78, 1.71 |
+| ss | inv_1 | 19.1 | 1004 | 0.61, 0.71 | 1.55, 33.50 |
+| ss | nand2_1 | 16.7 | 1440 | 0.69, 1.65 | 1.01, 2.45 |
 | ss | nand3_1 | 18.6 | 1818 | 0.66, 4.14 | 2.42, 3.93 |
 | ss | xnor2_1 | 22.2 | 1510 | 0.87, 0.77 | 1.21, 4.81 |
 
-The own tables are faster than the kit's, most at small loads and fast input slews, because the kit netlist used here carries no wiring parasitics. The cells have groups of up to nine side states (a221oi_2 C1), and signoff's items show how far apart the states lie: at ss a221oi_2 C1 to Y rising spans 381 ps to 651 ps at one grid point, and the table gives 650.4 ps.
+The own tables are faster than the kit's, most at small loads and fast input slews, because the kit netlist used here carries no wiring parasitics. The supporting cells inv_1, buf_1 and nand2_1 are characterised by the same method and judged with the six. The cells have groups of up to nine side states (a221oi_2 C1), and signoff's items show how far apart the states lie: at ss a221oi_2 C1 to Y rising spans 381 ps to 651 ps at one grid point, and the table gives 650.4 ps.
 
 ## 2. Kit median of each cell, and the cells left out
 
-Each file is one cell at one corner, so `abceff lib` applies the 25% bound to each cell before it writes the file, with the median taken over the entries of the kit grid (architecture section 7): each kit table entry against the own value at its point, which refinement keeps, so no value is interpolated. Until this landing the rule took every own entry, refined points included, which is signoff's figure; on the kit grid the medians of the earlier cells rise by 0.6 to 3.6 points, and clkbuf_8 at ss moves from 23.1% to 26.5%, above the bound. `bin/abceff report signoff` still computes signoff's figure for every judged file and compares it with the median of that file's rows in signoff's reference table; in the run above the seven files agreed within 0.01 points. `kitdiff-signoff-2` in `tests/kitdiff.test` computes the kit-grid median of one file again from signoff's reference rows at the kit points.
+Each file is one cell at one corner, so `abceff lib` applies the 25% bound to each cell before it writes the file, with the median taken over the entries of the kit grid (architecture section 7): each kit table entry against the own value at its point, which refinement keeps, so no value is interpolated. Until this landing the rule took every own entry, refined points included, which is signoff's figure; on the kit grid the medians of the earlier cells rise by 0.6 to 3.6 points, and clkbuf_8 at ss moves from 23.1% to 26.5%, above the bound. `bin/abceff report signoff` still computes signoff's figure for every judged file and compares it with the median of that file's rows in signoff's reference table; in the run above the fourteen files agreed within 0.01 points. `kitdiff-signoff-2` in `tests/kitdiff.test` computes the kit-grid median of one file again from signoff's reference rows at the kit points.
 
 The table gives both medians of every cell and corner, from `bin/abceff report kitdiff` in the clone of that run after `make run` (its `doc/kit_differences.md` equalled the committed one), with the count of kit entries beyond 25%, the worst entry, the worst miss of the own tables between grid points against own runs, and the state of the cell in the library.
 
@@ -35,14 +41,20 @@ The table gives both medians of every cell and corner, from `bin/abceff report k
 | tt | xnor2_1 | 12.9% | 10.7% | 138 of 784 | 114.6% | 2.61% | written |
 | tt | fa_1 | 18.1% | 17.5% | 511 of 1764 | 40.1% | 2.48% | written |
 | tt | clkbuf_8 | 19.3% | 18.7% | 32 of 196 | 37.7% | 2.45% | written |
+| tt | inv_1 | 12.9% | 9.5% | 46 of 196 | 298.0% | 2.12% (0.8 ps) | written |
+| tt | buf_1 | 12.2% | 12.1% | 23 of 196 | 51.2% | 2.30% (1.7 ps) | written |
+| tt | nand2_1 | 8.0% | 6.5% | 15 of 392 | 182.6% | 2.84% (1.6 ps) | written |
 | ss | nand3_1 | 22.2% | 18.6% | 204 of 588 | 92.5% | 2.77% | written |
 | ss | a221oi_2 | 20.1% | 17.8% | 337 of 980 | 125.6% | 9.41% (1.5 ps) | written |
 | ss | mux2i_4 | 32.9% | 30.9% | 598 of 784 | 79.8% | 2.48% | left out: median above 25% |
 | ss | xnor2_1 | 23.9% | 22.2% | 335 of 784 | 97.0% | 3.84% | written |
 | ss | fa_1 | 29.2% | 27.6% | 1117 of 1764 | 54.9% | 2.37% | left out: median above 25% |
 | ss | clkbuf_8 | 26.5% | 23.1% | 109 of 196 | 44.8% | 2.49% | left out: median above 25% |
+| ss | inv_1 | 19.2% | 19.1% | 46 of 196 | 129.4% | 5.19% (1.5 ps) | written |
+| ss | buf_1 | 21.2% | 20.7% | 74 of 196 | 70.1% | 2.30% (1.8 ps) | written |
+| ss | nand2_1 | 18.3% | 16.7% | 94 of 392 | 107.7% | 11.54% (1.6 ps) | written |
 
-The largest differences lie at the slowest input slew and the smallest load, for every cell: nand3_1 at ss, A to Y falling at 5 ns and 0.5 fF, gives 47 ps where the kit gives 628 ps. The kit header declares its input waveform as a normalized_driver_waveform named ramp, which each of the six cells names for both input edges, and which reaches half the swing at slew / 1.2 and the whole swing at slew / 0.6 at every index slew. That is the straight ramp from rail to rail that the bench drives (architecture section 6), and the bench refuses a kit whose waveform differs from that ramp by more than 1e-5 of the ramp time. Near zero a kit delay can be negative: a221oi_2 C1 to Y falling at tt and slew 1.5 ns gives -13.3 ps and -2.0 ps at the two smallest loads, against -44.0 ps and -29.0 ps here, so the error of 1352% stands for a difference of 27 ps. The error takes the magnitude of the kit value for this reason, and a kit value of zero fails the comparison.
+The largest differences lie at the slowest input slew and the smallest load, for every cell: nand3_1 at ss, A to Y falling at 5 ns and 0.5 fF, gives 47 ps where the kit gives 628 ps. The kit header declares its input waveform as a normalized_driver_waveform named ramp, which each of the nine cells names for both input edges, and which reaches half the swing at slew / 1.2 and the whole swing at slew / 0.6 at every index slew. That is the straight ramp from rail to rail that the bench drives (architecture section 6), and the bench refuses a kit whose waveform differs from that ramp by more than 1e-5 of the ramp time. Near zero a kit delay can be negative: a221oi_2 C1 to Y falling at tt and slew 1.5 ns gives -13.3 ps and -2.0 ps at the two smallest loads, against -44.0 ps and -29.0 ps here, so the error of 1352% stands for a difference of 27 ps. The error takes the magnitude of the kit value for this reason, and a kit value of zero fails the comparison.
 
 A cell with an arc that misses the arc bound between grid points is left out too, and in this run no arc of any cell missed it. Until commit fc40506 a transition table took the transition of the state that gave the delay. a221oi_2 at tt then missed on Y from A2 falling by 13.56% (3.47 ps) at slew 0.0198 ns and load 0.00076 pF, where two side states (B1 and B2 both 0, and B1 at 1 with B2 at 0) lie within 0.2% in delay and have transitions of 25 ps and 32 ps, so the table jumped between them from one grid point to the next. fa_1 at ss missed in the same way on SUM from A (9.99%) and COUT from CIN (5.34%). Each table now takes the largest value of its own kind over the states (architecture section 6), a221oi_2 is written at tt, and fa_1 at ss meets the arc bound but stays out on its kit median of 29.2%. The state behind every entry is written beside each Liberty in `CELL.states.csv`.
 
@@ -56,7 +68,7 @@ Side states are screened at the four corners and the centre of the kit grid, and
 
 ## 4. Pin capacitance and max_capacitance
 
-The table below gives the input capacitances and max_capacitance of every pin of the committed files of commit 17f7478, with the kit's figures beside them. Pin capacitance is the charge that the input source delivers over a full swing divided by the swing, at the sensitizing state with the largest charge, at the grid's third input slew and smallest load. max_capacitance is the least load, over every transition table of the output and every row whose input slew is at or below default_max_transition (1.5 ns at both corners), at which the row reaches 1.5 ns, found by linear interpolation between loads. Where no row reaches the limit within the grid, the value is held at the largest characterised load, which is the case of clkbuf_8 at tt.
+The table below gives the input capacitances and max_capacitance of every pin of the committed files, whose tables were written by the `make run` of section 1, with the kit's figures beside them. Pin capacitance is the charge that the input source delivers over a full swing divided by the swing, at the sensitizing state with the largest charge, at the grid's third input slew and smallest load. max_capacitance is the least load, over every transition table of the output and every row whose input slew is at or below default_max_transition (1.5 ns at both corners), at which the row reaches 1.5 ns, found by linear interpolation between loads. Where no row reaches the limit within the grid, the value is held at the largest characterised load, which is the case of clkbuf_8 at tt.
 
 | corner | cell | pin | rise / fall capacitance (fF) | kit capacitance (fF) | max_capacitance (pF) | kit max_capacitance (pF) |
 |---|---|---|---|---|---|---|
@@ -80,6 +92,13 @@ The table below gives the input capacitances and max_capacitance of every pin of
 | tt | a221oi_2 | B2 | 3.968 / 3.949 | 4.758 | | |
 | tt | a221oi_2 | C1 | 4.113 / 4.111 | 4.293 | | |
 | tt | a221oi_2 | Y | | | 0.08857 | 0.09614 |
+| tt | inv_1 | A | 2.056 / 2.056 | 2.302 | | |
+| tt | inv_1 | Y | | | 0.1387 | 0.1813 |
+| tt | buf_1 | A | 1.641 / 1.639 | 2.103 | | |
+| tt | buf_1 | X | | | 0.113 | 0.13 |
+| tt | nand2_1 | A | 2.056 / 2.056 | 2.315 | | |
+| tt | nand2_1 | B | 2.022 / 1.990 | 2.324 | | |
+| tt | nand2_1 | Y | | | 0.1384 | 0.1666 |
 | ss | nand3_1 | A | 2.005 / 2.005 | 2.317 | | |
 | ss | nand3_1 | B | 1.974 / 1.936 | 2.401 | | |
 | ss | nand3_1 | C | 1.970 / 1.928 | 2.363 | | |
@@ -93,6 +112,13 @@ The table below gives the input capacitances and max_capacitance of every pin of
 | ss | a221oi_2 | B2 | 3.872 / 3.849 | 4.785 | | |
 | ss | a221oi_2 | C1 | 4.010 / 4.008 | 4.320 | | |
 | ss | a221oi_2 | Y | | | 0.05993 | 0.05860 |
+| ss | inv_1 | A | 2.005 / 2.005 | 2.240 | | |
+| ss | inv_1 | Y | | | 0.104 | 0.1154 |
+| ss | buf_1 | A | 1.594 / 1.593 | 2.061 | | |
+| ss | buf_1 | X | | | 0.08111 | 0.08149 |
+| ss | nand2_1 | A | 2.005 / 2.005 | 2.316 | | |
+| ss | nand2_1 | B | 1.974 / 1.935 | 2.327 | | |
+| ss | nand2_1 | Y | | | 0.1031 | 0.09339 |
 
 At ss the own max_capacitance of nand3_1 and xnor2_1 lies 34% and 20% above the kit's, because the own tables are faster there, and that of a221oi_2 2% above it. At tt that of a221oi_2 lies 8% below the kit's. The input capacitances of fa_1 lie 36% to 42% below the kit's, more than those of any other cell, which fits a cell whose inputs each drive several gates over internal wiring that the plain netlist leaves out. The rows of the cells that `abceff lib` left out (section 2) are not given, because no file holds them. The tests `hand-maxcap-1` and `hand-maxcap-2` in `tests/hand.test` interpolate the committed transition rows of nand3_1 Y by hand at the written value. `maxcap-states-1` in `tests/maxcap.test` runs every state of every a221oi_2 group at the sample corner, on each row at or below 1.5 ns, at the two loads around the written max_capacitance, and requires the largest transition interpolated by hand there to reach 1.5 ns within 0.1% and no row to pass it, so a state lost to pruning cannot leave max_capacitance too high.
 
@@ -102,7 +128,7 @@ With B falling, the node between the A and B transistors goes on charging below 
 
 ## 5. Pi of the SPEF fixtures, ab::pi against OpenSTA
 
-The figures below come from `bin/abceff check spef -markdown 1` in the clone of commit 9347679 of section 1 on 2026-12-23, at both corners. Each fixture of `tests/cases/spef` (a two-section ladder, a pure capacitance, a fanout-3 star of met1 and met2 and a fanout-8 comb of li1) was written afresh from its tree, once as a D_NET and once as the R_NET of ab::pi's rise pi. OpenSTA 3.1.0 read the kit Liberty first and the corner's own Liberty last, linked the fixture's netlist, read the file with `read_spef` (without `-pin_cap_included`) and printed the pi of the driver's first input arc with `report_dcalc`. ab::pi was computed from the tree in memory, with the receivers' pin capacitance from the corner's own library where it holds the cell (nand3_1, xnor2_1 and clkbuf_8 at tt, nand3_1 and xnor2_1 at ss) and from the kit Liberty otherwise (clkbuf_8 at ss, inv_1, buf_1 and nand2_1), for the edge at the receivers. The comb at ss therefore differs from the run of commit e74cb48, when the ss library still held clkbuf_8 (y1 30.93 fF against 30.51 fF falling). The bounds are 0.1% for C2 + C1 against y1 and 1% for C2, Rpi and C1 each.
+The figures below come from `bin/abceff check spef -markdown 1` in the clone of commit 1dd07a2 of section 1 on 2026-12-23, at both corners. Each fixture of `tests/cases/spef` (a two-section ladder, a pure capacitance, a fanout-3 star of met1 and met2 and a fanout-8 comb of li1) was written afresh from its tree, once as a D_NET and once as the R_NET of ab::pi's rise pi. OpenSTA 3.1.0 read the kit Liberty first and the corner's own Liberty last, linked the fixture's netlist, read the file with `read_spef` (without `-pin_cap_included`) and printed the pi of the driver's first input arc with `report_dcalc`. ab::pi was computed from the tree in memory, with the receivers' pin capacitance from the corner's own library where it holds the cell (every receiver at tt, and all but clkbuf_8 at ss) and from the kit Liberty otherwise (clkbuf_8 at ss), for the edge at the receivers. The comb and the star therefore differ from the runs before commit 627f5fc, when inv_1, buf_1 and nand2_1 took the kit's pin capacitance. The bounds are 0.1% for C2 + C1 against y1 and 1% for C2, Rpi and C1 each.
 
 Every D_NET and every rising R_NET agrees within 1.5e-5%, which is the single precision that OpenSTA keeps. OpenSTA reduces a pure capacitance to C1 with Rpi 0, and ab::pi to C_near, so only the sum and a zero Rpi are judged for the lumped net. OpenSTA keeps the one pi of an R_NET under the rising output only, so on a falling output it times the net with the receivers' pin capacitance alone (2.06 fF against y1 22.06 fF on the ladder at tt). These rows are listed in `signoff/pending` as `own:spefcheck:*/*/rnet/fall`, and the timed paths cannot take a falling stage from an R_NET.
 
@@ -114,34 +140,34 @@ The table gives ab::pi's value and then OpenSTA's for each element of the pi, an
 | ladder | tt | dnet | rise | 22.0563 | 2.2631 / 2.2631 | 900.16 / 900.16 | 19.7932 / 19.7932 | -9.1e-06 |
 | ladder | tt | rnet | fall | 22.0565 | 2.2631 / none | 900.16 / none | 19.7935 / none | no pi |
 | ladder | tt | rnet | rise | 22.0563 | 2.2631 / 2.2631 | 900.16 / 900.16 | 19.7932 / 19.7932 | -9.1e-06 |
-| lumped | tt | dnet | rise | 38.0361 | 38.0361 / 0.0000 | 0.00 / 0.00 | 0.0000 / 38.0361 | -6.4e-06 |
-| lumped | tt | dnet | fall | 37.6775 | 37.6775 / 0.0000 | 0.00 / 0.00 | 0.0000 / 37.6775 | -4.4e-06 |
-| lumped | tt | rnet | rise | 38.0361 | 38.0361 / 38.0361 | 0.00 / 0.00 | 0.0000 / 0.0000 | -6.4e-06 |
-| lumped | tt | rnet | fall | 37.6775 | 37.6775 / none | 0.00 / none | 0.0000 / none | no pi |
-| star | tt | dnet | rise | 59.1241 | 10.5186 / 10.5186 | 138.97 / 138.97 | 48.6055 / 48.6055 | -6.7e-06 |
-| star | tt | dnet | fall | 58.7928 | 10.4438 / 10.4438 | 138.51 / 138.51 | 48.3490 / 48.3490 | -7.0e-06 |
-| star | tt | rnet | rise | 59.1241 | 10.5186 / 10.5186 | 138.97 / 138.97 | 48.6055 / 48.6055 | -6.7e-06 |
-| star | tt | rnet | fall | 58.7928 | 10.4438 / none | 138.51 / none | 48.3490 / none | no pi |
-| comb | tt | dnet | fall | 30.8867 | 3.6806 / 3.6806 | 3520.47 / 3520.47 | 27.2062 / 27.2062 | 4.7e-06 |
-| comb | tt | dnet | rise | 31.5544 | 3.7390 / 3.7390 | 3555.50 / 3555.50 | 27.8154 / 27.8154 | -5.5e-06 |
-| comb | tt | rnet | fall | 30.8867 | 3.6806 / none | 3520.47 / none | 27.2062 / none | no pi |
-| comb | tt | rnet | rise | 31.5544 | 3.7390 / 3.7390 | 3555.50 / 3555.50 | 27.8154 / 27.8154 | -5.5e-06 |
+| lumped | tt | dnet | rise | 37.1521 | 37.1521 / 0.0000 | 0.00 / 0.00 | 0.0000 / 37.1521 | 1.2e-06 |
+| lumped | tt | dnet | fall | 37.1437 | 37.1437 / 0.0000 | 0.00 / 0.00 | 0.0000 / 37.1437 | 3.3e-06 |
+| lumped | tt | rnet | rise | 37.1521 | 37.1521 / 37.1521 | 0.00 / 0.00 | 0.0000 / 0.0000 | 1.2e-06 |
+| lumped | tt | rnet | fall | 37.1437 | 37.1437 / none | 0.00 / none | 0.0000 / none | no pi |
+| star | tt | dnet | rise | 58.4717 | 10.3965 / 10.3965 | 138.20 / 138.20 | 48.0752 / 48.0752 | -9.7e-06 |
+| star | tt | dnet | fall | 58.4374 | 10.3922 / 10.3922 | 138.28 / 138.28 | 48.0452 / 48.0452 | 2.2e-06 |
+| star | tt | rnet | rise | 58.4717 | 10.3965 / 10.3965 | 138.20 / 138.20 | 48.0752 / 48.0752 | 4.5e-06 |
+| star | tt | rnet | fall | 58.4374 | 10.3922 / none | 138.28 / none | 48.0452 / none | no pi |
+| comb | tt | dnet | fall | 30.1227 | 3.6080 / 3.6080 | 3468.99 / 3468.99 | 26.5148 / 26.5148 | 6.2e-06 |
+| comb | tt | dnet | rise | 30.2642 | 3.6217 / 3.6218 | 3472.56 / 3472.56 | 26.6424 / 26.6424 | 6.5e-06 |
+| comb | tt | rnet | fall | 30.1227 | 3.6080 / none | 3468.99 / none | 26.5148 / none | no pi |
+| comb | tt | rnet | rise | 30.2642 | 3.6217 / 3.6218 | 3472.56 / 3472.56 | 26.6424 / 26.6424 | 6.5e-06 |
 | ladder | ss | dnet | fall | 22.0048 | 2.2593 / 2.2593 | 899.21 / 899.21 | 19.7455 / 19.7455 | -1.1e-05 |
 | ladder | ss | dnet | rise | 22.0046 | 2.2592 / 2.2592 | 899.21 / 899.21 | 19.7454 / 19.7454 | -1.4e-05 |
 | ladder | ss | rnet | fall | 22.0048 | 2.2593 / none | 899.21 / none | 19.7455 / none | no pi |
 | ladder | ss | rnet | rise | 22.0046 | 2.2592 / 2.2592 | 899.21 / 899.21 | 19.7454 / 19.7454 | -1.4e-05 |
-| lumped | ss | dnet | rise | 37.8299 | 37.8299 / 0.0000 | 0.00 / 0.00 | 0.0000 / 37.8299 | 6.6e-06 |
-| lumped | ss | dnet | fall | 37.5430 | 37.5430 / 0.0000 | 0.00 / 0.00 | 0.0000 / 37.5430 | 0.0e+00 |
-| lumped | ss | rnet | rise | 37.8299 | 37.8299 / 37.8299 | 0.00 / 0.00 | 0.0000 / 0.0000 | -4.0e-06 |
-| lumped | ss | rnet | fall | 37.5430 | 37.5430 / none | 0.00 / none | 0.0000 / none | no pi |
-| star | ss | dnet | rise | 58.9848 | 10.4725 / 10.4725 | 138.68 / 138.68 | 48.5124 / 48.5124 | 5.0e-06 |
-| star | ss | dnet | fall | 58.7094 | 10.4157 / 10.4157 | 138.40 / 138.40 | 48.2937 / 48.2937 | 1.1e-05 |
-| star | ss | rnet | rise | 58.9848 | 10.4725 / 10.4725 | 138.68 / 138.68 | 48.5124 / 48.5124 | -5.8e-06 |
-| star | ss | rnet | fall | 58.7094 | 10.4157 / none | 138.40 / none | 48.2937 / none | no pi |
-| comb | ss | dnet | fall | 30.9257 | 3.6357 / 3.6357 | 3521.29 / 3521.29 | 27.2900 / 27.2900 | 8.0e-06 |
-| comb | ss | dnet | rise | 31.8953 | 3.6802 / 3.6802 | 3542.92 / 3542.92 | 28.2152 / 28.2152 | -4.7e-06 |
-| comb | ss | rnet | fall | 30.9257 | 3.6357 / none | 3521.29 / none | 27.2900 / none | no pi |
-| comb | ss | rnet | rise | 31.8953 | 3.6802 / 3.6802 | 3542.92 / 3542.92 | 28.2152 / 28.2152 | -4.7e-06 |
+| lumped | ss | dnet | rise | 36.9982 | 36.9982 / 0.0000 | 0.00 / 0.00 | 0.0000 / 36.9982 | -4.1e-06 |
+| lumped | ss | dnet | fall | 36.9709 | 36.9709 / 0.0000 | 0.00 / 0.00 | 0.0000 / 36.9709 | -7.1e-06 |
+| lumped | ss | rnet | rise | 36.9982 | 36.9982 / 36.9982 | 0.00 / 0.00 | 0.0000 / 0.0000 | 6.8e-06 |
+| lumped | ss | rnet | fall | 36.9709 | 36.9709 / none | 0.00 / none | 0.0000 / none | no pi |
+| star | ss | dnet | rise | 58.3218 | 10.3721 / 10.3721 | 138.20 / 138.20 | 47.9497 / 47.9497 | -5.0e-06 |
+| star | ss | dnet | fall | 58.2795 | 10.3667 / 10.3667 | 138.30 / 138.30 | 47.9128 / 47.9128 | -9.4e-06 |
+| star | ss | rnet | rise | 58.3218 | 10.3721 / 10.3721 | 138.20 / 138.20 | 47.9497 / 47.9497 | -4.1e-06 |
+| star | ss | rnet | fall | 58.2795 | 10.3667 / none | 138.30 / none | 47.9128 / none | no pi |
+| comb | ss | dnet | fall | 30.0567 | 3.5515 / 3.5515 | 3461.70 / 3461.70 | 26.5052 / 26.5052 | -1.2e-05 |
+| comb | ss | dnet | rise | 30.6171 | 3.5615 / 3.5615 | 3460.25 / 3460.25 | 27.0556 / 27.0556 | 1.2e-05 |
+| comb | ss | rnet | fall | 30.0567 | 3.5515 / none | 3461.70 / none | 26.5052 / none | no pi |
+| comb | ss | rnet | rise | 30.6171 | 3.5615 / 3.5615 | 3460.25 / 3460.25 | 27.0556 / 27.0556 | 1.2e-05 |
 
 ## 6. The MAC
 
