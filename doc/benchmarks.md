@@ -25,6 +25,8 @@ The MAC step holds the synthesis and proof times below, from the same run. Each 
 | proof of the own map at tt | 3.4 |
 | proof of the own map at ss | 3.7 |
 
+On all eight cores of the EPYC, alone, `.ci/run` on a clean clone of commit b921634, which changes only documents after 1dd07a2, took 1,227 s (20 min 27 s) and was green: tests 288 s, sample 472 s (2,676 s of CPU), all-state check 92 s, pi check 9 s, MAC check 25 s and signoff 341 s. That misses the 20 minutes of architecture section 12 by 27 s, and the miss stands in `signoff/pending` as `own:budget:ci-eight-cores`. The test suites run one after another in one process and take as long on eight cores as on two, so they are the step that more cores do not shorten.
+
 The earlier figures that follow were taken on the Xeon.
 
 The figures below come from one run of `.ci/run` on a clean clone of commit 17f7478, pinned to two cores with `taskset -c 0,1` and with an empty HOME, on 2026-12-23, while the `make run` of commit 17f7478 in section 2 used the other six cores for its first 62 minutes. The cache started empty. Model loading is the time from the start of each ngspice process to the end of its `.lib` and netlist parsing, summed over processes. The processors of this machine (Xeon at 2.0 GHz) took about twice the CPU a run of the machine that ran the earlier figures: nand3_1 at tt took 290 s of CPU against 152 s for the same 1,482 runs.
@@ -38,7 +40,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 17f7
 | `signoff run signoff/abceff.toml`, with its four faults, and `bin/abceff report signoff` | signoff's own, and 3,530 of the fa_1 fault build | | | | 1,139, of which 1,114 for the faults |
 | whole of `.ci/run` | | | | | 4,474 (74 min 34 s) |
 
-`.ci/run` on a clean clone of commit cf718c2, which changes only documents, ran alone on the same two cores with nothing else on the machine and took 4,272 s (71 min 12 s): tests 357 s, sample 2,295 s, all-state check 463 s, pi check 15 s and signoff 1,142 s. On all eight cores, alone, `.ci/run` on a clean clone of commit da154e5 took 1,614 s (26 min 54 s): tests 424 s, sample 670 s, all-state check 115 s, pi check 11 s and signoff 393 s, against the 20 minutes of the same section. The two-core runs miss the 60 minutes of architecture section 12, and the miss stands in `signoff/pending` as `own:budget:ci-two-cores`. The steps that grew are the sample, whose runs fell from 13,040 to 12,666 while its wall time grew from 1,305 s to 2,393 s on this slower and shared machine, the fa_1 fault build (633 s to 1,114 s), and the new all-state check and max_capacitance test, about 650 s together. The planned all-state check was about 950 runs, and the grids of the two a221oi_2 groups at ss give 2,601.
+`.ci/run` on a clean clone of commit cf718c2, which changes only documents, ran alone on the same two cores with nothing else on the machine and took 4,272 s (71 min 12 s): tests 357 s, sample 2,295 s, all-state check 463 s, pi check 15 s and signoff 1,142 s. On all eight cores, alone, `.ci/run` on a clean clone of commit da154e5 took 1,614 s (26 min 54 s): tests 424 s, sample 670 s, all-state check 115 s, pi check 11 s and signoff 393 s, against the 20 minutes of the same section. The two-core runs on the Xeon missed the 60 minutes of architecture section 12. The steps that grew are the sample, whose runs fell from 13,040 to 12,666 while its wall time grew from 1,305 s to 2,393 s on this slower and shared machine, the fa_1 fault build (633 s to 1,114 s), and the new all-state check and max_capacitance test, about 650 s together. The planned all-state check was about 950 runs, and the grids of the two a221oi_2 groups at ss give 2,601.
 
 The table below gives the steps of `.ci/run` on clean clones of commit a026253 from the earlier machine, once on two cores while a `make run` used the other six and once alone on all eight. That commit leaves the tables of 9347679 unchanged.
 
@@ -94,4 +96,4 @@ The run of c34df2c took 67 batches and 1,149 s of CPU with six processes, agains
 
 ## 4. Against the budget
 
-Architecture section 12 plans about 760 runs for nand3_1 at one corner, 1,800 for a221oi_2 and 3,200 for fa_1, and 19,000 runs for the library. nand3_1 takes 1,482 runs at tt and 1,988 at ss, a221oi_2 6,403 and 9,196, and fa_1 3,530 and 4,237, 35,685 in all for the six cells and 40,798 with the supporting cells (section 2). Refinement is the cause: most intervals of the kit grid miss the 2.5% split bound on one axis or both, and every added slew or load adds a whole row or column of runs for every state kept. The miss stands in `signoff/pending` as `own:budget:refinement-runs`, and CI on two cores as `own:budget:ci-two-cores`.
+Architecture section 12 plans about 760 runs for nand3_1 at one corner, 1,800 for a221oi_2 and 3,200 for fa_1, and 19,000 runs for the library. nand3_1 takes 1,482 runs at tt and 1,988 at ss, a221oi_2 6,403 and 9,196, and fa_1 3,530 and 4,237, 35,685 in all for the six cells and 40,798 with the supporting cells (section 2). Refinement is the cause: most intervals of the kit grid miss the 2.5% split bound on one axis or both, and every added slew or load adds a whole row or column of runs for every state kept. The miss stands in `signoff/pending` as `own:budget:refinement-runs`, and CI on eight cores as `own:budget:ci-eight-cores`.
