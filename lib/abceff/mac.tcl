@@ -14,8 +14,10 @@ namespace eval ab::mac {
         need    ::ab::mac::need
     }
 
-    # design and scripts
+    # design, its clock and reset ports, and scripts
     variable top     mac_q88
+    variable clock   clk
+    variable reset   rst
     variable rtl     rtl/mac_q88.v
     variable scripts {kit synth/mac_kit.ys own synth/mac_own.ys}
     variable faMap   synth/fa_map.v

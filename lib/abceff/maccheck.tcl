@@ -9,9 +9,8 @@ namespace eval ab::maccheck {
         kit   ::ab::maccheck::kit
     }
 
-    # one clock at the clock port (ns), whose period only makes every path
-    # constrained, so no slack is judged
-    variable clock  clk
+    # clock period (ns) at the design's clock port, which only makes every
+    # path constrained, so no slack is judged
     variable period 10.0
 
     # kit cells and flip-flops by kit Liberty path
@@ -55,7 +54,7 @@ proc ab::maccheck::check {netlist corner args} {
             own_libs [dict get $own files] \
             verilog  [file normalize $netlist] \
             top      [dict get $design module] \
-            clock    $::ab::maccheck::clock \
+            clock    $::ab::mac::clock \
             period   $::ab::maccheck::period]]
     } on error message {
         error "$where: $message"

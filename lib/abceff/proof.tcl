@@ -12,11 +12,6 @@ namespace eval ab::proof {
         models    ::ab::proof::models
     }
 
-    # the design and its clock and reset ports
-    variable top   mac_q88
-    variable clock clk
-    variable reset rst
-
     variable testbench tests/bench/mac_q88_tb.v
 
     # the kit's functional cell models for a gate-level run, and their defines
@@ -28,7 +23,7 @@ namespace eval ab::proof {
     # 508 s of dprove against an own-cell map, with 100 times the conflicts
     # a node given below, and against the RTL through these passes it had
     # no result after 15 minutes.
-    variable coarse "synth -top mac_q88 -run begin:fine"
+    variable coarse "synth -top $::ab::mac::top -run begin:fine"
 
     # abc dprove with its limits spelled out, all counts: BMC depth and
     # conflicts, induction depth, conflicts a node and in all, interpolation
@@ -240,10 +235,8 @@ proc ab::proof::Defined {netlist} {
 # reset leaves unknown keeps a free initial value in the AIG, so the proof
 # holds from every state the netlist can power up in once it has been reset.
 proc ab::proof::Script {rtl netlist liberties aiger map} {
-    variable top
-    variable clock
-    variable reset
     variable coarse
+    namespace upvar ::ab::mac top top clock clock reset reset
     set reseed "sim -clock $clock -reset $reset -rstlen 1 -n 1 -w $top"
 
     # gold
