@@ -3,8 +3,12 @@
 # ------------------------------------------------------------------------------
 # Sourced by bin/abceff, whose option checks it uses.
 
+# abceff nets mac writes the MAC maps, abceff nets the case nets
 proc command_nets {arguments} {
-    return [dispatch nets {mac} $arguments]
+    if {[lindex $arguments 0] eq "mac"} {
+        return [nets_mac [lrange $arguments 1 end]]
+    }
+    return [nets_cases $arguments]
 }
 
 # ==============================================================================

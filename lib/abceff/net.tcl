@@ -12,12 +12,19 @@ namespace eval ab::net {
         load    ::ab::net::load
         loads   ::ab::net::loads
         verilog ::ab::net::verilog
+        shapes  ::ab::net::shapes
+        shape   ::ab::net::shape
+        length  ::ab::net::length
     }
 
     # longest section of a routed wire (um)
     variable section 10.0
 
     variable layers {li1 met1 met2}
+    variable shapes {star chain comb htree}
+
+    # comb tooth length over spine length
+    variable tooth  0.25
 }
 
 # ==============================================================================
@@ -158,6 +165,82 @@ proc ab::net::segment {netVar from ohm fF} {
     dict lappend net resistors [list $from $node $ohm]
     dict set net caps $node [expr {double($fF)}]
     return $node
+}
+
+# ==============================================================================
+# Shapes
+# ==============================================================================
+# shape NAME DRIVER CELL SHAPE SCALE WIRE SINKS
+# A case net of one shape, SINKS a list of {pin cell} receivers. SCALE (um)
+# is the branch length of a star, the whole length of a chain, the spine of a
+# comb (each tooth a quarter of it) and the trunk of an H-tree, whose
+# branches halve every second level.
+
+proc ab::net::shapes {} {
+    variable shapes
+    return $shapes
+}
+
+proc ab::net::shape {name driver cell shape scale wire sinks} {
+    variable shapes
+    variable tooth
+    if {$shape ni $shapes} {
+        ab::refuse "unknown shape $shape (accepted: [join $shapes ", "])"
+    }
+    if {![llength $sinks]} {
+        error "net $name: a case net needs at least one receiver"
+    }
+    set net [create $name $driver $cell]
+    set root [start net]
+    set count [llength $sinks]
+    switch -- $shape {
+        star {
+            foreach sink $sinks {
+                load net [route net $root $scale $wire] {*}$sink
+            }
+        }
+        chain {
+            set node $root
+            foreach sink $sinks {
+                set node [route net $node [expr {double($scale) / $count}] $wire]
+                load net $node {*}$sink
+            }
+        }
+        comb {
+            set node $root
+            foreach sink $sinks {
+                set node [route net $node [expr {double($scale) / $count}] $wire]
+                load net [route net $node [expr {$tooth * $scale}] $wire] {*}$sink
+            }
+        }
+        htree {
+            HTree net [route net $root $scale $wire] $sinks $scale $wire 1
+        }
+    }
+    return $net
+}
+
+# the sinks split in two halves below NODE, level by level
+proc ab::net::HTree {netVar node sinks scale wire level} {
+    upvar 1 $netVar net
+    if {[llength $sinks] == 1} {
+        load net $node {*}[lindex $sinks 0]
+        return
+    }
+    set half [expr {([llength $sinks] + 1) / 2}]
+    set length [expr {$scale / double(1 << (($level + 1) / 2))}]
+    foreach part [list [lrange $sinks 0 $half-1] [lrange $sinks $half end]] {
+        HTree net [route net $node $length $wire] $part $scale $wire [expr {$level + 1}]
+    }
+}
+
+# total wire length (um) of a net built by route, from its resistance
+proc ab::net::length {net wire} {
+    set ohm 0.0
+    foreach resistor [dict get $net resistors] {
+        set ohm [expr {$ohm + [lindex $resistor 2]}]
+    }
+    return [expr {$ohm / [dict get $wire ohm]}]
 }
 
 # ==============================================================================
