@@ -1,0 +1,204 @@
+# ------------------------------------------------------------------------------
+# shield.test    driver resistance and shielding classes
+# ------------------------------------------------------------------------------
+
+package require tcltest 2
+namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set scratch [Scratch shield]
+
+# ==============================================================================
+# Helpers
+# ==============================================================================
+
+# A delay table in ns and fF whose every corner differs. Its slope against
+# load is SLOPE ns/fF at the first slew and twice that at the second.
+proc Table {slope} {
+    return [dict create index_1 {0.1 0.5} index_2 {1.0 5.0 25.0} values [list \
+        [list 0.02 [expr {0.02 + 4.0 * $slope}] [expr {0.02 + 24.0 * $slope}]] \
+        [list 0.05 [expr {0.05 + 8.0 * $slope}] [expr {0.05 + 48.0 * $slope}]]]]
+}
+
+proc Arc {related slope} {
+    return [dict create related_pin $related timing_sense negative_unate \
+        cell_rise [Table $slope] cell_fall [Table [expr {2.0 * $slope}]]]
+}
+
+proc Driver {arcs} {
+    return [dict create Y [dict create max_capacitance 30.0 arcs $arcs]]
+}
+
+set ln2 [expr {log(2.0)}]
+
+# ==============================================================================
+# Classes
+# ==============================================================================
+
+test shield-classes-1 {class names in order} -body {
+    ab::shield classes
+} -result {near-lumped moderate shielded strongly-shielded}
+
+test shield-class-1 {just below and just past each bound} -body {
+    lmap rho {0 0.0999 0.1 0.4999 0.5 1.9999 2.0 4.0 40.0} {ab::shield class $rho}
+} -result {near-lumped near-lumped moderate moderate shielded shielded strongly-shielded\
+    strongly-shielded strongly-shielded}
+
+test shield-band-1 {drawing bands, the top class 2 to 4} -body {
+    lmap class [ab::shield classes] {ab::shield band $class}
+} -result {{0.0 0.1} {0.1 0.5} {0.5 2.0} {2.0 4.0}}
+
+test shield-drawn-1 {a top-class net at 4 is drawn and one just past 4 is refused} -body {
+    lmap rho {1.9999 2.0 4.0 4.0001} {ab::shield drawn strongly-shielded $rho}
+} -result {0 1 1 0}
+
+test shield-drawn-2 {the lower bands end where the next class begins} -body {
+    list [ab::shield drawn moderate 0.0999] [ab::shield drawn moderate 0.1] \
+        [ab::shield drawn moderate 0.4999] [ab::shield drawn moderate 0.5]
+} -result {0 1 1 0}
+
+test shield-refuse-1 {a negative ratio} -body {
+    ab::shield class -0.01
+} -returnCodes error -result {shielding ratio '-0.01' is not a number of at least 0}
+
+test shield-refuse-2 {a ratio that is not a number} -body {
+    ab::shield drawn moderate 0.2x
+} -returnCodes error -result {shielding ratio '0.2x' is not a number of at least 0}
+
+test shield-refuse-3 {an unknown class} -body {
+    ab::shield band strong
+} -returnCodes error -result {unknown shielding class strong (accepted: near-lumped, moderate, shielded, strongly-shielded)}
+
+# ==============================================================================
+# Driver tables
+# ==============================================================================
+
+test shield-driver-1 {a cell left out at a corner gives nothing} -body {
+    ab::shield driver $ab::root ss clkbuf_8
+} -result {}
+
+test shield-driver-2 {nand3_1 at tt in ns and fF} -body {
+    set driver [ab::shield driver $ab::root tt sky130_fd_sc_hd__nand3_1]
+    set arc [lindex [dict get $driver Y arcs] 0]
+    list [dict keys $driver] [expr {[dict get $driver Y max_capacitance] > 1.0}] \
+        [llength [dict get $driver Y arcs]] [dict get $arc related_pin] [dict get $arc timing_sense] \
+        [lindex [dict get $arc cell_fall index_2] 6] [lindex [dict get $arc cell_fall values] 2 6]
+} -match near -result {Y 1 3 A negative_unate 8.55846 0.09824308333}
+
+test shield-driver-3 {a garbled Liberty file is refused with its path} -body {
+    set folder [file join $scratch garbled liberty tt]
+    file mkdir $folder
+    set text [Slurp [file join $ab::root liberty tt sky130_fd_sc_hd__nand3_1.lib]]
+    Spit [file join $folder sky130_fd_sc_hd__nand3_1.lib] [string range $text 0 end-200]
+    ab::shield driver [file join $scratch garbled] tt nand3_1
+} -returnCodes error -match regexp -result {^[^ ]*garbled/liberty/tt/sky130_fd_sc_hd__nand3_1.lib(:[0-9]+)?: [^/]*$}
+
+test shield-driver-4 {a table value that is not a number is refused} -body {
+    set folder [file join $scratch badvalue liberty tt]
+    file mkdir $folder
+    set text [Slurp [file join $ab::root liberty tt sky130_fd_sc_hd__nand3_1.lib]]
+    Spit [file join $folder sky130_fd_sc_hd__nand3_1.lib] [string map {0.09824308333 0.098x} $text]
+    ab::shield driver [file join $scratch badvalue] tt nand3_1
+} -returnCodes error -match glob -result {*badvalue/liberty/tt/sky130_fd_sc_hd__nand3_1.lib: *'0.098x' is not a number}
+
+test shield-driver-5 {an unknown corner is refused} -body {
+    ab::shield driver $ab::root ff nand3_1
+} -returnCodes error -result {unknown corner ff (accepted: tt, ss)}
+
+# ==============================================================================
+# Driver resistance
+# ==============================================================================
+
+# Hand slope from the committed liberty/tt/sky130_fd_sc_hd__nand3_1.lib, pin
+# Y, related_pin A, cell_fall: row 3 (index_1 0.0531329 ns), entries 7 and 8
+# (index_2 0.00855846 and 0.01530748 pF) hold 0.09824308333 and
+# 0.1498582833 ns. A load of 10 fF lies between them.
+test shield-rdrv-1 {nand3_1 at tt, Y falling from A, against a hand slope} -body {
+    set driver [ab::shield driver $ab::root tt nand3_1]
+    set arcs [dict get $driver Y arcs]
+    dict set driver Y arcs [list [lindex $arcs 0]]
+    set slope [expr {(0.1498582833 - 0.09824308333) / (15.30748 - 8.55846)}]
+    set result [ab::shield rdrv $driver Y fall 10.0 {0.0531329}]
+    list [expr {abs([dict get $result ohm] / ($slope * 1e6 / $ln2) - 1.0) < 1e-9}] \
+        [dict get $result arc] [dict get $result slew]
+} -result {1 A/negative_unate 0.0531329}
+
+test shield-rdrv-2 {the smaller of two arcs, smaller one second} -body {
+    dict remove [ab::shield rdrv [Driver [list [Arc A 0.004] [Arc B 0.003]]] Y rise 10.0 {0.1}] ohm
+} -result {arc B/negative_unate slew 0.1}
+
+test shield-rdrv-3 {the smaller of two arcs, smaller one first} -body {
+    dict remove [ab::shield rdrv [Driver [list [Arc B 0.003] [Arc A 0.004]]] Y rise 10.0 {0.1}] ohm
+} -result {arc B/negative_unate slew 0.1}
+
+test shield-rdrv-4 {the smaller of two slews in both orders} -body {
+    set driver [Driver [list [Arc A 0.004]]]
+    list [dict get [ab::shield rdrv $driver Y rise 10.0 {0.5 0.1}] slew] \
+        [dict get [ab::shield rdrv $driver Y rise 10.0 {0.1 0.5}] slew]
+} -result {0.1 0.1}
+
+test shield-rdrv-5 {the fall table for a falling output} -body {
+    set result [ab::shield rdrv [Driver [list [Arc A 0.004]]] Y fall 10.0 {0.1}]
+    expr {[dict get $result ohm] * $ln2 / 1e6}
+} -match near -result 0.008
+
+test shield-rdrv-6 {a slew between grid points is interpolated linearly} -body {
+    set result [ab::shield rdrv [Driver [list [Arc A 0.004]]] Y rise 10.0 {0.2}]
+    expr {[dict get $result ohm] * $ln2 / 1e6}
+} -match near -result 0.005
+
+test shield-rdrv-7 {an off-grid load past the end takes the last interval} -body {
+    set driver [Driver [list [Arc A 0.004]]]
+    set driver [dict replace $driver Y [dict create max_capacitance 30.0 arcs [list [dict create \
+        related_pin A timing_sense negative_unate \
+        cell_rise [dict create index_1 {0.1 0.5} index_2 {1.0 5.0 25.0} \
+            values {{0.02 0.036 0.136} {0.05 0.082 0.262}}] \
+        cell_fall [Table 0.004]]]]]
+    list [expr {[dict get [ab::shield rdrv $driver Y rise 40.0 {0.1}] ohm] * $ln2 / 1e6}] \
+        [expr {[dict get [ab::shield rdrv $driver Y rise 25.0 {0.1}] ohm] * $ln2 / 1e6}] \
+        [expr {[dict get [ab::shield rdrv $driver Y rise 0.5 {0.1}] ohm] * $ln2 / 1e6}] \
+        [expr {[dict get [ab::shield rdrv $driver Y rise 40.0 {0.5}] ohm] * $ln2 / 1e6}]
+} -match near -result {0.005 0.005 0.004 0.009}
+
+test shield-rdrv-8 {a table of one load point has no slope} -body {
+    set arc [dict create related_pin A timing_sense negative_unate \
+        cell_rise {index_1 {0.1 0.5} index_2 {1.0} values {{0.02} {0.05}}} cell_fall [Table 0.004]]
+    ab::shield rdrv [Driver [list $arc]] Y rise 1.0 {0.1}
+} -returnCodes error -result {Y A/negative_unate cell_rise: one load point, so the table has no slope against load}
+
+test shield-rdrv-9 {a delay that falls with load is refused} -body {
+    ab::shield rdrv [Driver [list [Arc A -0.001]]] Y rise 10.0 {0.1}
+} -returnCodes error -match glob -result {Y A/negative_unate cell_rise: delay does not grow with load*}
+
+test shield-rdrv-10 {an unknown output and an unknown edge are refused} -body {
+    set driver [Driver [list [Arc A 0.004]]]
+    list [catch {ab::shield rdrv $driver Z rise 10.0 {0.1}} one] $one \
+        [catch {ab::shield rdrv $driver Y up 10.0 {0.1}} two] $two \
+        [catch {ab::shield rdrv $driver Y rise 10.0 {}} three] $three
+} -result {1 {no output Z (accepted: Y)} 1 {unknown edge up (accepted: rise, fall)} 1 {ab::shield rdrv: no input slew given}}
+
+# ==============================================================================
+# Playback slews
+# ==============================================================================
+
+proc SlewArc {slews} {
+    set table [dict create index_1 $slews index_2 {1.0 2.0} values [lmap slew $slews {list 0.1 0.2}]]
+    return [dict create related_pin A timing_sense positive_unate cell_rise $table cell_fall $table]
+}
+
+test shield-slews-1 {second and second-to-last of seven slews} -body {
+    ab::shield slews [Driver [list [SlewArc {0.01 0.02 0.05 0.1 0.3 0.6 1.5}]]] Y
+} -result {A/positive_unate {rise {0.02 0.6} fall {0.02 0.6}}}
+
+test shield-slews-2 {three slews give their middle one, two and one give all} -body {
+    lmap slews {{0.01 0.05 1.5} {0.01 1.5} {0.05}} {
+        dict get [ab::shield slews [Driver [list [SlewArc $slews]]] Y] A/positive_unate rise
+    }
+} -result {0.05 {0.01 1.5} 0.05}
+
+test shield-slews-3 {nand3_1 at tt, A to Y} -body {
+    dict get [ab::shield slews [ab::shield driver $ab::root tt nand3_1] Y] A/negative_unate
+} -match near -result {rise {0.0230506 1.0753715} fall {0.0230506 1.0753715}}
+
+file delete -force $scratch
+cleanupTests
