@@ -326,7 +326,6 @@ proc ab::cases::Largest {setup cell output corner edge class choice} {
     variable margin
     lassign [ab::shield band $class] low high
     set probes {}
-    set best 0.0
     foreach layer [Layers $choice] {
         foreach shape [ab::net shapes] {
             foreach fanout [dict get $setup probes] {
@@ -341,11 +340,19 @@ proc ab::cases::Largest {setup cell output corner edge class choice} {
                 }
                 set total [dict get [Figure $setup $probe $scale $corner $edge] y1]
                 lappend probes [list $layer $shape $fanout $total]
-                set best [expr {max($best, $total)}]
             }
         }
     }
-    return [list $best $probes]
+    return [list [Best $probes] $probes]
+}
+
+# the largest total capacitance of {layer shape fanout total} probes, 0 for none
+proc ab::cases::Best {probes} {
+    set best 0.0
+    foreach probe $probes {
+        set best [expr {max($best, [lindex $probe 3])}]
+    }
+    return $best
 }
 
 # ==============================================================================

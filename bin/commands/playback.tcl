@@ -1,0 +1,293 @@
+# ------------------------------------------------------------------------------
+# playback.tcl    abceff playback
+# ------------------------------------------------------------------------------
+# Sourced by bin/abceff, whose option checks it uses.
+
+# ==============================================================================
+# Case nets
+# ==============================================================================
+
+# rows of tests/cases/nets/index.csv: name, cell, pin and, for each corner
+# and edge, the class or "not counted"
+proc caseIndex {path} {
+    set lines [split [string trimright [ab::slurp $path] \n] \n]
+    set header ""
+    set rows {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string match #* $line]} continue
+        set fields [split $line ,]
+        if {$header eq ""} {
+            set header $fields
+            foreach column {name cell pin} {
+                if {$column ni $header} {
+                    ab::refuse "$path:$number: the header has no column $column"
+                }
+            }
+            continue
+        }
+        if {[llength $fields] != [llength $header]} {
+            ab::refuse "$path:$number: [llength $fields] fields, expected [llength $header]"
+        }
+        set row [dict create]
+        foreach column $header field $fields {
+            dict set row $column $field
+        }
+        lappend rows $row
+    }
+    if {![llength $rows]} {
+        ab::refuse "$path: no case net"
+    }
+    return $rows
+}
+
+# the one D_NET of a case net's SPEF file
+proc caseNet {folder name} {
+    set spef [ab::spef read [file join $folder $name.spef]]
+    if {[llength [dict get $spef nets]] != 1} {
+        ab::refuse "[file join $folder $name.spef]: a case net file holds one D_NET, not [llength [dict get $spef nets]]"
+    }
+    return [lindex [dict get $spef nets] 0]
+}
+
+# ==============================================================================
+# Selection
+# ==============================================================================
+# A job is a net, its source name, a corner, an edge and the class. Case
+# nets play where index.csv counts them; a net from another SPEF file plays
+# at each corner and edge where its driver's written library holds it and
+# its total capacitance is within that library's max_capacitance.
+
+proc playJobs {command options folder pins} {
+    set cells [lmap cell [dict get $options -cells] {ab::kit full $cell}]
+    set corners [dict get $options -corner]
+    set named [dict get $options -nets]
+    set index [caseIndex [file join $folder index.csv]]
+    set known [lmap row $index {dict get $row name}]
+    set jobs {}
+
+    # case nets by name, all of them by default
+    set wanted [expr {[llength $named] ? {} : $known}]
+    set files {}
+    foreach item $named {
+        if {$item in $known} {
+            lappend wanted $item
+        } elseif {[file isfile $item]} {
+            lappend files $item
+        } else {
+            ab::refuse "$command: -nets $item is neither a case net of $folder nor a SPEF file"
+        }
+    }
+    foreach row $index {
+        if {[dict get $row name] ni $wanted || [dict get $row cell] ni $cells} continue
+        set net ""
+        foreach corner $corners {
+            foreach edge {rise fall} {
+                set column class_${corner}_$edge
+                if {![dict exists $row $column]} {
+                    ab::refuse "$command: [file join $folder index.csv] has no column $column"
+                }
+                set class [dict get $row $column]
+                if {$class ni [ab::shield classes]} continue
+                if {$net eq ""} {
+                    set net [caseNet $folder [dict get $row name]]
+                }
+                lappend jobs [dict create net $net source [dict get $row name] corner $corner edge $edge class $class]
+            }
+        }
+    }
+
+    # nets the user brings
+    foreach path $files {
+        foreach net [dict get [ab::spef read $path] nets] {
+            lappend jobs {*}[ForeignJobs $command $net $path $corners $pins]
+        }
+    }
+    if {![llength $jobs]} {
+        ab::refuse "$command: no net is counted for [join [lmap cell $cells {ab::kit short $cell}] ", "] at [join $corners ", "]"
+    }
+    return $jobs
+}
+
+proc ForeignJobs {command net path corners pins} {
+    global root
+    set driver [dict get $net driver]
+    set cell [dict get $net pins $driver cell]
+    if {$cell ni [lmap name [ab::kit cells] {ab::kit full $name}]} {
+        ab::refuse "$path: net [dict get $net name] is driven by '$cell', not by a cell of abceff (accepted: [join [ab::kit cells] ", "])"
+    }
+    set output [lindex [split $driver :] end]
+    set jobs {}
+    foreach corner $corners {
+        set library [ab::shield driver $root $corner $cell]
+        if {$library eq ""} {
+            puts "$path: net [dict get $net name] is not played at $corner, where [ab::kit short $cell] is left out of the written library"
+            continue
+        }
+        foreach edge {rise fall} {
+            set loads [dict create]
+            dict for {pin record} [ab::pins loads $pins $net $corner $edge] {
+                dict set loads $pin [dict get $record capacitance]
+            }
+            set reduction [ab::pi reduce $net $loads]
+            set total [dict get $reduction y1]
+            set limit [dict get $library $output max_capacitance]
+            if {$total > $limit} {
+                puts [format "%s: net %s is not played at %s %s: %.2f fF is above max_capacitance %.2f fF" \
+                    $path [dict get $net name] $corner $edge $total $limit]
+                continue
+            }
+            set slews {}
+            dict for {arc edges} [ab::shield slews $library $output] {
+                lappend slews {*}[dict get $edges $edge]
+            }
+            set rdrv [ab::shield rdrv $library $output $edge $total [lsort -real -unique $slews]]
+            set rho [expr {[dict get $reduction rpi] / [dict get $rdrv ohm]}]
+            lappend jobs [dict create net $net source $path corner $corner edge $edge class [ab::shield class $rho]]
+        }
+    }
+    return $jobs
+}
+
+# The CI sample keeps the first job of each cell, corner, edge and class, and
+# the first playback slew.
+proc sampleJobs {jobs} {
+    set seen [dict create]
+    set kept {}
+    foreach job $jobs {
+        set net [dict get $job net]
+        set key [list [dict get $net pins [dict get $net driver] cell] [dict get $net driver] \
+            [dict get $job corner] [dict get $job edge] [dict get $job class]]
+        if {[dict exists $seen $key]} continue
+        dict set seen $key 1
+        lappend kept $job
+    }
+    return $kept
+}
+
+# the points of each arc at its first playback slew
+proc FirstSlew {points} {
+    set first [dict create]
+    foreach point $points {
+        set arc [dict get $point arc]
+        set key [list [dict get $arc related_pin] [dict get $arc timing_sense]]
+        if {![dict exists $first $key] || [dict get $point slew] < [dict get $first $key]} {
+            dict set first $key [dict get $point slew]
+        }
+    }
+    return [lmap point $points {
+        set arc [dict get $point arc]
+        if {[dict get $point slew] != [dict get $first [list [dict get $arc related_pin] [dict get $arc timing_sense]]]} continue
+        set point
+    }]
+}
+
+# ==============================================================================
+# playback
+# ==============================================================================
+
+proc playProgress {corner info} {
+    puts [format "playback %-3s %-40s %5d of %5d points   %5d from cache   %7.1f s CPU" $corner \
+        [dict get $info name] [dict get $info done] [dict get $info total] [dict get $info hits] [dict get $info cpu]]
+    flush stdout
+}
+
+proc command_playback {arguments} {
+    global root
+    set command "abceff playback"
+    set options [parse $command $arguments [dict create \
+        -corner [ab::kit corners] -cells [ab::kit cells] -nets {} -jobs "" -sample 0 -out ""]]
+    set kits [kits $command [dict get $options -corner]]
+    dict set options -cells [cellNames $command [dict get $options -cells]]
+    set jobs [jobs $command [dict get $options -jobs]]
+    if {[dict get $options -sample] ni {0 1}} {
+        ab::refuse "$command: -sample must be 0 or 1, not '[dict get $options -sample]'"
+    }
+    set sample [dict get $options -sample]
+    if {$sample} {
+        dict set options -cells [ab::verdict sample]
+    }
+    set folder [file join $root tests cases nets]
+    set out [dict get $options -out]
+    if {$out eq ""} {
+        set out [file join $root build verdict]
+    }
+    outFolder $command $out
+    set pins [ab::pins read [file join $folder pins.csv]]
+    set selected [playJobs $command $options $folder $pins]
+    if {$sample} {
+        set selected [sampleJobs $selected]
+    }
+
+    # points of every corner before the first run, so a refusal comes first
+    set byCorner [dict create]
+    foreach job $selected {
+        set corner [dict get $job corner]
+        set kit [dict get $kits $corner]
+        set net [dict get $job net]
+        set cell [dict get $net pins [dict get $net driver] cell]
+        set library [ab::shield driver $root $corner $cell]
+        set states [ab::states read [file join $root liberty $corner $cell.states.csv]]
+        set points [ab::verdict points $kit $net $library $states $pins [dict get $job edge] \
+            -source [dict get $job source]]
+        if {$sample} {
+            set points [FirstSlew $points]
+        }
+        foreach point $points {
+            dict set point class [dict get $job class]
+            dict lappend byCorner $corner $point
+        }
+    }
+
+    set status 0
+    dict for {corner points} $byCorner {
+        set kit [dict get $kits $corner]
+        set figures [ab::play run $kit $points -jobs $jobs -progress [list playProgress $corner]]
+        set rows {}
+        foreach point $points figure $figures {
+            dict set point figures $figure
+            dict set point errors [ab::verdict errors $figure]
+            lappend rows $point
+        }
+        set path [file join $out $corner playback.csv]
+        file mkdir [file dirname $path]
+        ab::replace $path [ab::verdict csv $rows [list "Written by abceff playback [join $arguments]"]]
+        PlayReport $corner $rows
+        puts "wrote $path"
+    }
+    return $status
+}
+
+# the summary of each cell, corner and class, then every finding
+proc PlayReport {corner rows} {
+    puts ""
+    puts [format "%-9s %-3s %-18s %6s  %-21s  %-21s  %-21s  %-21s" cell corner class points \
+        "receiver % (med/max)" "sink ps (med/max)" "pi % (med/max)" "pi slew % (med/max)"]
+    foreach line [ab::verdict summary $rows] {
+        set fields {}
+        foreach {kind unit} {receiver pct sink ps pi pct pi_slew pct} {
+            lappend fields [format "%8.2f / %8.2f" [dict get $line $kind median_$unit] [dict get $line $kind worst_$unit]]
+        }
+        puts [format "%-9s %-3s %-18s %6d  %-21s  %-21s  %-21s  %-21s" [ab::kit short [dict get $line cell]] \
+            [dict get $line corner] [dict get $line class] [dict get $line points] {*}$fields]
+    }
+    set findings 0
+    foreach row $rows {
+        set beyond {}
+        foreach kind {receiver sink pi pi_slew} name {"receiver" "worst sink" "pi" "pi slew"} {
+            set error [dict get $row errors $kind]
+            if {[ab::verdict outside $error]} {
+                lappend beyond [format "%s %+.2f%% (%+.2f ps)" $name [dict get $error pct] [dict get $error ps]]
+            }
+        }
+        if {![llength $beyond]} continue
+        incr findings
+        set arc [dict get $row arc]
+        puts [format "finding: %s %s from %s (%s) %s at %s, net %s, slew %s, rho %.3g: %s" \
+            [ab::kit short [dict get $row cell]] [dict get $arc output] [dict get $arc related_pin] \
+            [dict get $arc timing_sense] [dict get $row edge] $corner [dict get $row source] \
+            [dict get $row slew] [dict get $row rho] [join $beyond ", "]]
+    }
+    puts "$corner: [llength $rows] points, $findings findings beyond 5% or 2 ps"
+}

@@ -1,0 +1,13 @@
+// Written by abceff nets -seed 1
+// Case net inv_1_Y_004: inv_1 Y driving a htree of fanout 3 in met2
+module inv_1_Y_004 (u0_A, u1_Y, u2_Y, u3_Y);
+  input u0_A;
+  output u1_Y;
+  output u2_Y;
+  output u3_Y;
+  wire inv_1_Y_004;
+  sky130_fd_sc_hd__inv_1 u0 (.A(u0_A), .Y(inv_1_Y_004));
+  sky130_fd_sc_hd__xnor2_1 u1 (.A(inv_1_Y_004), .Y(u1_Y));
+  sky130_fd_sc_hd__nand2_1 u2 (.B(inv_1_Y_004), .Y(u2_Y));
+  sky130_fd_sc_hd__xnor2_1 u3 (.A(inv_1_Y_004), .Y(u3_Y));
+endmodule

@@ -1,0 +1,10 @@
+// Written by abceff nets -seed 1
+// Case net xnor2_1_Y_021: xnor2_1 Y driving a chain of fanout 1 in met2
+module xnor2_1_Y_021 (u0_A, u0_B, u1_Y);
+  input u0_A;
+  input u0_B;
+  output u1_Y;
+  wire xnor2_1_Y_021;
+  sky130_fd_sc_hd__xnor2_1 u0 (.A(u0_A), .B(u0_B), .Y(xnor2_1_Y_021));
+  sky130_fd_sc_hd__xnor2_1 u1 (.A(xnor2_1_Y_021), .Y(u1_Y));
+endmodule
