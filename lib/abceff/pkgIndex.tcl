@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 package ifneeded abceff 0.1 [list apply {{dir} {
-    foreach file {common function kit liberty cache bench grid deck side states arc plan report kitdiff kitreport tree spef spefnet spefwrite net pi sta spefcheck statecheck verilog netlist mac maccheck proof} {
+    foreach file {common function kit liberty cache bench grid deck side states arc plan report kitdiff kitreport tree spef spefnet spefwrite net pi play sta spefcheck statecheck verilog netlist mac maccheck proof} {
         source [file join $dir $file.tcl]
     }
     package provide abceff 0.1
