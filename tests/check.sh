@@ -39,6 +39,17 @@ start=$(date +%s)
 bin/abceff check mac || status=1
 echo "MAC check took $(( $(date +%s) - start )) s"
 
+step "case nets drawn afresh against tests/cases/nets: bin/abceff check nets"
+start=$(date +%s)
+bin/abceff check nets ${1:+-jobs "$1"} || status=1
+echo "case-net check took $(( $(date +%s) - start )) s"
+
+step "playback sample and the pi of the fixture chain: bin/abceff playback -sample 1"
+start=$(date +%s)
+bin/abceff playback -sample 1 ${1:+-jobs "$1"} || status=1
+bin/abceff check playback ${1:+-jobs "$1"} || status=1
+echo "playback took $(( $(date +%s) - start )) s"
+
 step "signoff run signoff/abceff.toml"
 start=$(date +%s)
 signoff run signoff/abceff.toml || status=1

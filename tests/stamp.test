@@ -99,4 +99,22 @@ test stamp-2 {a copy with one template changed fails the stamp} -setup {
     file delete -force $copy
 } -result {1 1 0}
 
+# The tree bench of the playback feeds no table, so it is not stamped and an
+# edit to it leaves every committed file standing.
+test stamp-3 {a copy with the tree bench changed keeps the stamp} -setup {
+    set copy [file join [temporaryDirectory] stamp-tree-[pid]]
+    file mkdir $copy
+    file copy [file join $root lib] [file join $root decks] $copy
+    set template [file join $copy decks tree.sp]
+    set channel [open $template a]
+    puts $channel "* changed"
+    close $channel
+} -body {
+    set kit [ab::kit open -corner tt]
+    set path [file join $root liberty tt sky130_fd_sc_hd__nand3_1.lib]
+    catch {ab::kit stamped $kit nand3_1 $path $copy}
+} -cleanup {
+    file delete -force $copy
+} -result 0
+
 cleanupTests

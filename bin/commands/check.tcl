@@ -5,7 +5,7 @@
 # nets.tcl.
 
 proc command_check {arguments} {
-    return [dispatch check {spef states mac nets} $arguments]
+    return [dispatch check {spef states mac nets playback} $arguments]
 }
 
 # ==============================================================================

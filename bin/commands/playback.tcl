@@ -291,3 +291,56 @@ proc PlayReport {corner rows} {
     }
     puts "$corner: [llength $rows] points, $findings findings beyond 5% or 2 ps"
 }
+
+# ==============================================================================
+# check playback
+# ==============================================================================
+# The pi of a fanout-1 li1 chain whose rho is near 1 must give the tree's
+# delay and transition at the driver within the bound of a point, at every
+# arc and playback slew. Swapping C_near and C_far moves that delay by about
+# half.
+
+proc check_playback {arguments} {
+    global root
+    set command "abceff check playback"
+    set options [parse $command $arguments [dict create -jobs ""]]
+    set jobs [jobs $command [dict get $options -jobs]]
+    lassign [ab::verdict fixture] name corner edge
+    set folder [file join $root tests cases nets]
+    set pins [ab::pins read [file join $folder pins.csv]]
+    set net [caseNet $folder $name]
+    set kit [ab::kit open -corner $corner]
+    set cell [dict get $net pins [dict get $net driver] cell]
+    set library [ab::shield driver $root $corner $cell]
+    if {$library eq ""} {
+        ab::refuse "$command: [ab::kit short $cell] is left out at $corner, so the chain $name cannot be played"
+    }
+    set states [ab::states read [file join $root liberty $corner $cell.states.csv]]
+    set points [ab::verdict points $kit $net $library $states $pins $edge]
+    set figures [ab::play run $kit $points -jobs $jobs -progress [list playProgress $corner]]
+
+    set failed 0
+    foreach point $points figure $figures {
+        set errors [ab::verdict errors $figure]
+        set arc [dict get $point arc]
+        set where [format "%s %s from %s (%s) %s at %s, slew %s, rho %.3g" [ab::kit short $cell] \
+            [dict get $arc output] [dict get $arc related_pin] [dict get $arc timing_sense] $edge $corner \
+            [dict get $point slew] [dict get $point rho]]
+        foreach kind {pi pi_slew} what {delay transition} {
+            set error [dict get $errors $kind]
+            if {[ab::verdict outside $error]} {
+                puts [format "%s: pi %s off by %+.2f%% (%+.2f ps) on the chain %s" $where $what \
+                    [dict get $error pct] [dict get $error ps] $name]
+                set failed 1
+            } else {
+                puts [format "%s: pi %s %+.2f%% (%+.2f ps)" $where $what [dict get $error pct] [dict get $error ps]]
+            }
+        }
+    }
+    if {$failed} {
+        puts "pi playback of $name: a figure beyond 5% or 2 ps"
+        return 1
+    }
+    puts "pi playback of $name: [llength $points] points within 5% or 2 ps"
+    return 0
+}

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 namespace eval ab::deck {
-    namespace export map point check derive batches ramp waveform
+    namespace export map point check derive batches ramp waveform template
     namespace ensemble create
 
     # measures printed by decks/arc.sp for each point
@@ -278,12 +278,20 @@ proc ab::deck::NodeCount {subckt} {
     return [llength $nodes]
 }
 
+# the arc bench template, the one deck the characteriser renders
+proc ab::deck::template {{root ""}} {
+    if {$root eq ""} {
+        set root $::ab::root
+    }
+    return [file join $root decks arc.sp]
+}
+
 # batches of one job's points, named LABEL N; source keeps the points
 proc ab::deck::batches {job points label} {
     variable nodePoints
     set size [expr {max(1, $nodePoints / max(1, [NodeCount [dict get $job cell subckt]]))}]
     set deckMap [map $job]
-    set template [file join $::ab::root decks arc.sp]
+    set template [template]
     set unique [dict create]
     foreach point $points {
         dict set unique [dict get $point key] $point

@@ -489,7 +489,8 @@ proc ab::kit::Area {kit fullName} {
 # Stamp
 # ==============================================================================
 # The stamp of a written library ties it to the characteriser sources, the
-# deck templates, the cell's netlist text and the model section it used.
+# arc bench template, the cell's netlist text and the model section it used.
+# The tree bench of the playback is left out, because no table depends on it.
 
 proc ab::kit::stamp {kit cellName {root ""}} {
     if {$root eq ""} {
@@ -501,9 +502,8 @@ proc ab::kit::stamp {kit cellName {root ""}} {
         set path [file join $root lib abceff $file.tcl]
         lappend parts "$file.tcl [ab::cache digest file $path]"
     }
-    foreach path [lsort [glob -nocomplain -directory [file join $root decks] *.sp]] {
-        lappend parts "[file tail $path] [ab::cache digest file $path]"
-    }
+    set template [ab::deck template $root]
+    lappend parts "[file tail $template] [ab::cache digest file $template]"
     set full [dict get [cell $kit $cellName] name]
     lappend parts "netlist [ab::cache digest text [netlist $kit $full]]"
     set deck ".lib [dict get $kit models] [dict get $kit section]\n"

@@ -13,7 +13,12 @@ namespace eval ab::verdict {
         csv      ::ab::verdict::csv
         columns  ::ab::verdict::columns
         sample   ::ab::verdict::sample
+        fixture  ::ab::verdict::fixture
     }
+
+    # the fanout-1 li1 chain of rho near 1 whose pi playback guards the pi:
+    # case net, corner and edge
+    variable fixture {nand3_1_Y_012 ss fall}
 
     # cells of the playback sample of CI
     variable sample {nand3_1 clkbuf_8 xnor2_1}
@@ -30,6 +35,11 @@ namespace eval ab::verdict {
 proc ab::verdict::sample {} {
     variable sample
     return $sample
+}
+
+proc ab::verdict::fixture {} {
+    variable fixture
+    return $fixture
 }
 
 proc ab::verdict::columns {} {

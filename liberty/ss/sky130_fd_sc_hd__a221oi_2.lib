@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells a221oi_2 */
-/* stamp d963006f3b4059c1b5ee833c13fb20dd8215a2ea4a8253a142e87e7c8268c797 */
+/* stamp 3b30fa77f01b68963d278e5b24ba9272659fb4dd2dd162df1022da3772d0aa7e */
 library ("abceff_a221oi_2_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells buf_1 */
-/* stamp afcb2b160c4ed61e110a84bc6d79a21b6fa11ad4fcb39922fd353658d9755cda */
+/* stamp 4b81c03ff80fa6fc912229bf0000ef993d436f4b4fe87ea5bba2795f598070ff */
 library ("abceff_buf_1_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells inv_1 */
-/* stamp afcf50e5dca7cb534806b3c9a3a5e2ed6bbf155f0771d6ac2f8b999d5d857404 */
+/* stamp 74a7ca84a74f4f76e95fce8ccbf45faabe9bbf04c704ebc2d9be14618409e5cd */
 library ("abceff_inv_1_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells nand2_1 */
-/* stamp e1a66722e61c5c64c0a5d550ca8cf7d0708bec2db045a844b916e82ea7a45ddc */
+/* stamp 57d019bc89a84d3c6ffb43b7a82d1623ba113c97134bc7a8231f97463dfb5b3c */
 library ("abceff_nand2_1_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

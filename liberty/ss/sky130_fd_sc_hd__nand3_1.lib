@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells nand3_1 */
-/* stamp a6ab94c1be0263ed3dcef7417dd8c363aa9e487cd37c84500b4a55ade20c4304 */
+/* stamp 9dd73c2348eeadf0b4fe54a7e76f0ecb2b2ffaceb891c8e4502ca8eac054c9f2 */
 library ("abceff_nand3_1_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

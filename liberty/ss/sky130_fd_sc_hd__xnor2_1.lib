@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells xnor2_1 */
-/* stamp 8e3ba95eeb813b360ac457abf02e4f6eb4888293c9933bfd1492dd1fedab0f62 */
+/* stamp 74f10dcd01f1d5194675d278f173dad86a53112259f3f0e9fdf4738e884d532b */
 library ("abceff_xnor2_1_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

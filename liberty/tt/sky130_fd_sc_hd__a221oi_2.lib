@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells a221oi_2 */
-/* stamp b4be9d12573bf17e5ea10fe1ad9a43d091fff0deb2eb8aa9fedfd194f6f3b39a */
+/* stamp 0c34af026032f21216f8e67ed843dec536b7cf339db665f217b35956aa6d3b09 */
 library ("abceff_a221oi_2_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells buf_1 */
-/* stamp 66ad6465759123a71dca7f741441dac850b5436aa4c88460a746263cc9e0c71b */
+/* stamp ca177ed157b1fdea10e9207460ba1fd901499ac924b11f57e234d6f8b48cb032 */
 library ("abceff_buf_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

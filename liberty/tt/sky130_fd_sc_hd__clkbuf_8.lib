@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells clkbuf_8 */
-/* stamp 532ad0bb5ff01c6d176002082521dec49afafa700876a5d8297b75ca4f954051 */
+/* stamp 6ab27628fbda81cb0a14419b84395b052d174b8862d6d05d77cdfc651a5ffbc5 */
 library ("abceff_clkbuf_8_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells inv_1 */
-/* stamp bb62b4adcfed3167348a5dde0e2f383834482e9cde616d036d90618c2ce3c9d4 */
+/* stamp f871cfa3c2d57536a1b6134d2bdd8adaa177bd7093cb6d74ec3f9056ee9e33a2 */
 library ("abceff_inv_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

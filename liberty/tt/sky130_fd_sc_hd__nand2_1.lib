@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells nand2_1 */
-/* stamp 3a7b032c2e950a7c8832d5547c5527a84e237f59a990c76a64405bad3e9ed817 */
+/* stamp 5dafe3c550041dde924ac7919d6a44a74c18a134a602aa8b377e0d43a9e4d6e5 */
 library ("abceff_nand2_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells nand3_1 */
-/* stamp 6c8c2cf5f91a72ac80318f4e1010c83559a94feb3cc210a8ffd790fdd6133bf1 */
+/* stamp 8fc774dedf0962116fc030c007b485a95e0e09d3088d43cc8b7c0915415eaf2b */
 library ("abceff_nand3_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

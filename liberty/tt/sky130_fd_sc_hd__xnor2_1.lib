@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells xnor2_1 */
-/* stamp 305d784d4c39ee434174629bc009c3f22e7705510d760b890c91bee733abe44a */
+/* stamp 51c479de9458f7fc2024394e0fe70a172cefc014df3ab2284d505f1a943aefae */
 library ("abceff_xnor2_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";
