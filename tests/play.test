@@ -195,23 +195,24 @@ test play-deck-7 {a leading zero is read as decimal, not octal} -body {
 # ==============================================================================
 # Node and point cap
 # ==============================================================================
-# Four points of one circuit: at exactly nodes times four they share one
-# batch, one node-point less splits them three and one.
+# Four points of one circuit: with the cap one node-point above or at nodes
+# times four they share one batch, and one node-point below it they split
+# three and one.
 
-test play-cap-1 {a batch just past the cap is split, one at the cap is not} -setup {
+test play-cap-1 {a batch just past the cap is split, one just below or at it is not} -setup {
     set saved $ab::play::nodePoints
 } -body {
     set points [lmap slew {0.05 0.1 0.2 0.4} {LinePoint fall $slew}]
     set nodes [dict get [ab::play::Circuit $tt [lindex $points 0]] nodes]
     set counts {}
-    foreach cap [list [expr {4 * $nodes}] [expr {4 * $nodes - 1}]] {
+    foreach cap [list [expr {4 * $nodes + 1}] [expr {4 * $nodes}] [expr {4 * $nodes - 1}]] {
         set ab::play::nodePoints $cap
         lappend counts [lmap batch [ab::play batches $tt $points] {llength [dict get $batch points]}]
     }
     list [expr {$nodes > 40}] $counts
 } -cleanup {
     set ab::play::nodePoints $saved
-} -result {1 {4 {3 1}}}
+} -result {1 {4 4 {3 1}}}
 
 test play-cap-2 {a circuit bigger than the cap alone gets one point a batch} -setup {
     set saved $ab::play::nodePoints
@@ -273,6 +274,75 @@ test play-check-3 {a copy that ends just short of its far threshold fails} -body
         [ab::play check $checkPoint [Values fall pi_vend 0.36]] \
         [ab::play check [dict replace $checkPoint edge rise] [Values rise real_vend 1.4399]]
 } -result {{pi copy: falling output ends at 0.3601 V, above the lower slew threshold} {} {real copy: rising output ends at 1.4399 V, below the upper slew threshold}}
+
+# ==============================================================================
+# Stop time of the fine run
+# ==============================================================================
+# The span and latest-crossing lines of a point run in ngspice on crossing
+# times set by hand, in a deck of one resistor. The fine step comes from the shortest
+# driver-pin span, and the fine run ends past the latest crossing of every
+# driver pin and sink. The line holds u1:A as sink 1 and u2:B as sink 2.
+
+proc Latest {values} {
+    set batch [lindex [ab::play batches $::tt [list [LinePoint]]] 0]
+    set map [dict get [lindex [dict get $batch points] 0] map]
+    set lines [list "abceff span and latest" "rdummy dummy 0 1" "vdummy dummy 0 0" .control op]
+    dict for {name value} $values {
+        lappend lines "let $name = $value"
+    }
+    foreach line [split [dict get $map @COARSE@] \n] {
+        if {![string match meas* $line]} {
+            lappend lines $line
+        }
+    }
+    lappend lines "let last = [dict get $map @TEND@]" {*}[split [dict get $map @LATEST@] \n] \
+        "print span last" .endc .end
+    set folder [file join $::scratch latest]
+    file mkdir $folder
+    Spit [file join $folder latest.sp] [join $lines \n]\n
+    set log [exec env -C $folder HOME=$folder ngspice -b latest.sp 2>@1]
+    set found {}
+    foreach name {span last} {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> value]} {
+            error "no $name in the ngspice log:\n$log"
+        }
+        lappend found [format %.4g $value]
+    }
+    return $found
+}
+
+proc Crossings {args} {
+    set values [dict create]
+    foreach copy {real tree pi} {
+        dict set values ${copy}_c20 200e-12
+        dict set values ${copy}_c80 240e-12
+    }
+    foreach sink {1 2} {
+        dict set values real_f$sink 210e-12
+        dict set values tree_f$sink 210e-12
+    }
+    return [dict merge $values $args]
+}
+
+test play-latest-1 {the shortest driver span is taken in whichever copy it lies} -body {
+    list [Latest [Crossings real_c80 230e-12 pi_c80 220e-12]] \
+        [Latest [Crossings real_c80 220e-12 pi_c80 230e-12]] \
+        [Latest [Crossings tree_c20 225e-12]]
+} -result {{2e-11 2.4e-10} {2e-11 2.4e-10} {1.5e-11 2.4e-10}}
+
+test play-latest-2 {the latest crossing is taken from a driver pin or a sink, either order} -body {
+    list [Latest [Crossings tree_f2 300e-12 pi_c80 260e-12]] \
+        [Latest [Crossings tree_f2 260e-12 pi_c80 300e-12]] \
+        [Latest [Crossings real_f1 310e-12]]
+} -result {{4e-11 3e-10} {4e-11 3e-10} {4e-11 3.1e-10}}
+
+test play-latest-3 {crossings before the ramp ends leave the ramp end} -body {
+    set values [dict create]
+    dict for {name value} [Crossings] {
+        dict set values $name [expr {$value - 180e-12}]
+    }
+    lindex [Latest $values] 1
+} -result {1.767e-10}
 
 # ==============================================================================
 # Figures
