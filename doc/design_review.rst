@@ -94,7 +94,7 @@ The table below holds findings R13 to R21, from the reviews of the verdict chang
      - The held state of a receiver's other inputs moves d_real by about 64 ps on a fanout-8 nand3_1 net at ss.
      - high
      - Every transistor receiver holds the state that sensitizes the driven pin.
-     - Not built (``own:usecase:net-verdict``).
+     - The tree bench holds every other input of each receiver through its own source and writes the state into the deck (``play-deck-1`` and ``play-r13-1`` in ``tests/play.test``). In ``play-r13-1`` at ss a nand3_1 receiver draws 1.610 fF a volt up to its 50% point on a falling input (0.65 ns edge) with B = C = 1 and 1.147 with B at 0. On a rising input (0.53 ns edge) it draws 1.881 and 1.740, which misses the test's 10% and is listed (``own:check:r13-rise``). The verdict itself is not built (``own:usecase:net-verdict``).
    * - R14
      - Kit pin capacitances in the pi and own ones in d_tree make a near-lumped net fail by bookkeeping.
      - high
@@ -114,7 +114,7 @@ The table below holds findings R13 to R21, from the reviews of the verdict chang
      - Transistor receivers grow the verdict budget.
      - low
      - The budget carries the new row.
-     - Not built (``own:check:budget-steps``).
+     - Tree batches count the receivers' transistor nodes and the net nodes of all three copies against a cap of 60,000 node-points (``play-cap-1`` to ``-3`` in ``tests/play.test``). The verdict step's runs and CPU are not measured (``own:check:budget-steps``).
    * - R18
      - A cell above the kit median bound ships whenever its corner passes.
      - high
