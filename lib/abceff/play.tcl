@@ -272,7 +272,7 @@ proc ab::play::Circuit {kit point} {
     set nodes [expr {3 * [ab::deck::NodeCount [dict get $cell subckt]] + 2 * $count + 2}]
 
     # drivers
-    set params [list "ramp=100p"]
+    set params {}
     foreach pin [Pins $cell input] {
         lappend params "lv_[Node $pin]0=0" "lv_[Node $pin]1=0"
     }
