@@ -275,6 +275,36 @@ test play-check-3 {a copy that ends just short of its far threshold fails} -body
         [ab::play check [dict replace $checkPoint edge rise] [Values rise real_vend 1.4399]]
 } -result {{pi copy: falling output ends at 0.3601 V, above the lower slew threshold} {} {real copy: rising output ends at 1.4399 V, below the upper slew threshold}}
 
+# A log as ngspice prints it for the line's point, read by the bench's parser
+# with the tree check.
+proc Parsed {values} {
+    set batch [lindex [ab::play batches $::tt [list [LinePoint]]] 0]
+    set benchPoint [lindex [dict get $batch points] 0]
+    set key [dict get $benchPoint key]
+    set log "@begin $key\n"
+    dict for {name value} $values {
+        append log "$name = $value\n"
+    }
+    append log "@end $key\n"
+    set outcome [dict get [ab::bench::parse $log [list $benchPoint] ab::play::check] $key]
+    expr {[dict get $outcome ok] ? "ok" : [dict get $outcome reason]}
+}
+
+proc LineValues {args} {
+    set values [Values fall]
+    foreach sink {1 2} {
+        dict set values real_s$sink 1.3e-10
+        dict set values tree_s$sink 1.3e-10
+        dict set values real_q$sink -1e-15
+    }
+    return [dict merge $values $args]
+}
+
+test play-parse-1 {a full log passes, a garbled or missing sink value and a bad copy fail} -body {
+    list [Parsed [LineValues]] [Parsed [LineValues tree_s2 1.3e-10x]] \
+        [Parsed [dict remove [LineValues] real_q1]] [Parsed [LineValues pi_t80 1.5e-10]]
+} -result {ok {tree_s2 garbled (1.3e-10x)} {real_q1 missing} {pi copy: falling output crosses its thresholds out of order (1.5e-10 1.2e-10 1.4e-10)}}
+
 # ==============================================================================
 # Stop time of the fine run
 # ==============================================================================
