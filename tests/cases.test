@@ -280,8 +280,9 @@ test cases-committed-4 {removing a receiver cell's Liberty leaves another driver
     set mac [file join $root tests cases mac]
     set texts {}
     foreach folder [list $root $copy] {
-        set setup [ab::cases setup $kit $pins nand3_1 [file join $mac fanout.csv] \
+        set setup [ab::cases setup $kit nand3_1 [file join $mac fanout.csv] \
             [file join $mac receivers.csv] -root $folder]
+        dict set setup pins $pins
         set result [ab::cases generate $setup -seed [ab::cases seed]]
         lappend texts [ab::cases files $kit $result [ab::kit corners] {}]
     }

@@ -143,7 +143,7 @@ test cli-usage-2 {help prints the usage and exits 2} -body {
 
 test cli-usage-3 {an unknown subcommand names the subcommands} -body {
     Refused {} frob
-} -result {1 1 1 1 1 {abceff: unknown subcommand frob (accepted: lib, sample, report, pi, reduce, check, nets, help)}}
+} -result {1 1 1 1 1 {abceff: unknown subcommand frob (accepted: lib, sample, report, pi, reduce, check, nets, playback, help)}}
 
 # ==============================================================================
 # lib and sample refusals
@@ -539,8 +539,8 @@ test cli-check-1 {an unknown check, corner or -markdown value is refused} -body 
     list [lindex [Refused {} check frob] end] [lindex [Refused {} check] end] \
         [lindex [Refused {} check spef -corner ff] end] \
         [lindex [Refused {} check spef -markdown maybe] end]
-} -result [list "abceff check: unknown check frob (accepted: spef, states, mac)" \
-    "abceff check: no check named (accepted: spef, states, mac)" \
+} -result [list "abceff check: unknown check frob (accepted: spef, states, mac, nets, playback)" \
+    "abceff check: no check named (accepted: spef, states, mac, nets, playback)" \
     "abceff check spef: unknown corner ff (accepted: $cornerList)" \
     "abceff check spef: -markdown must be 0 or 1, not 'maybe'"]
 
@@ -694,7 +694,7 @@ test cli-mac-5 {a fanout file that differs from the counts of the kit map fails}
 # nets mac
 # ==============================================================================
 
-test cli-nets-1 {a missing or unknown part, a bad option or an -out that is a file is refused} -setup {
+test cli-nets-1 {a tree without the MAC counts, an unknown part, a bad option or an -out that is a file is refused} -setup {
     Spit [file join $scratch netsplain] "file\n"
 } -body {
     list [Refused {} nets] \
@@ -703,8 +703,8 @@ test cli-nets-1 {a missing or unknown part, a bad option or an -out that is a fi
         [lindex [Refused {} nets mac -out [file join $scratch netsplain]] end] \
         [lindex [Refused {PATH /usr/bin:/bin} nets mac -out [file join $scratch netsout]] end] \
         [file exists [file join $scratch netsout]]
-} -result [list [list 1 1 1 1 1 "abceff nets: no nets named (accepted: mac)"] \
-    "abceff nets: unknown nets frob (accepted: mac)" \
+} -result [list [list 1 1 1 1 1 "abceff nets: cannot read [file join $copy tests cases mac fanout.csv]"] \
+    "abceff nets: unknown part frob (accepted: mac, or the options -seed, -cells, -out and -jobs of the case nets)" \
     "abceff nets mac: unknown option -corner (accepted: -out)" \
     "abceff nets mac: -out [file join $scratch netsplain] is a file, not a folder" \
     "abceff nets mac: Yosys (yosys) is not on PATH" 0]
@@ -842,5 +842,54 @@ test cli-states-7 {the default corner is the CI sample's, tt standing in, and no
 } -result [list 0 {} [list "judged tt $stateCell.lib"] [list \
     "FAIL: the committed library holds a221oi_2 at no corner of the CI sample" "status 1"]]
 
-file delete -force $scratch
+# ==============================================================================
+# nets and playback
+# ==============================================================================
+# These need the MAC counts and the case nets, so tests/cases is copied into
+# the tree for them and taken out again.
+
+proc WithCases {script} {
+    file mkdir [file join $::copy tests]
+    file copy [file join $::root tests cases] [file join $::copy tests cases]
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        file delete -force [file join $::copy tests]
+    }
+}
+
+test cli-nets-2 {a seed that is not a whole number or an unknown cell is refused before any run} -body {
+    WithCases {
+        list [lindex [Refused {} nets -seed 1.5] end] [lindex [Refused {} nets -cells nand9_1] end]
+    }
+} -result [list "abceff nets: -seed must be a whole number, not '1.5'" \
+    "abceff nets: unknown cell nand9_1 (accepted: $cellList)"]
+
+test cli-playback-1 {an unknown net, a bad sample flag or corner is refused} -body {
+    WithCases {
+        list [Refused {} playback -nets nosuchnet] \
+            [lindex [Refused {} playback -sample 2] end] \
+            [lindex [Refused {} playback -corner ff] end]
+    }
+} -result [list [list 1 1 1 1 1 "abceff playback: -nets nosuchnet is neither a case net of [file join $copy tests cases nets] nor a SPEF file"] \
+    "abceff playback: -sample must be 0 or 1, not '2'" \
+    "abceff playback: unknown corner ff (accepted: $cornerList)"]
+
+test cli-playback-2 {a corrupted SPEF fails the playback with its file and line} -setup {
+    set bad [file join $scratch corrupt.spef]
+    set text [Slurp [file join $root tests cases nets nand3_1_Y_012.spef]]
+    Spit $bad [regsub {\n\*RES\n1 } $text "\n*RES\nx "]
+} -body {
+    WithCases {
+        Refused {} playback -nets $bad
+    }
+} -match glob -result [list 1 1 1 1 1 "*corrupt.spef:*"]
+
+test cli-playback-3 {the kit name nokit fails the playback} -body {
+    WithCases {
+        lindex [Refused {PDK nokit} playback -sample 1] end
+    }
+} -result {abceff playback: kit nokit is not supported (accepted: sky130A)}
+
 cleanupTests
+file delete -force $scratch

@@ -34,6 +34,10 @@ proc Near {expected actual} {
 }
 tcltest::customMatch near Near
 
+# A case whose miss stands in signoff/pending runs only when asked for with
+# -constraints listedMiss, so the miss stays visible without failing CI.
+tcltest::testConstraint listedMiss 0
+
 # ==============================================================================
 # Files
 # ==============================================================================

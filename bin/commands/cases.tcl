@@ -15,24 +15,25 @@ proc caseNets {command cells seed jobs} {
     set comments [list "Written by abceff nets -seed $seed[expr {$cells eq [ab::kit cells] ? "" : " -cells {$cells}"}]"]
     set receivers [lmap cell [ab::kit cells] {ab::kit full $cell}]
 
+    # every input read before the first simulation
+    set mac [file join $root tests cases mac]
+    set kit [dict get $kits [lindex [ab::kit corners] 0]]
+    set setup [ab::cases setup $kit $cells [file join $mac fanout.csv] [file join $mac receivers.csv]]
+    foreach pair [dict get $setup left] {
+        puts "[ab::kit short [lindex $pair 0]] is left out of the written library at [lindex $pair 1], so it drives no net there"
+    }
+
     set rows {}
-    dict for {corner kit} $kits {
+    dict for {corner cornerKit} $kits {
         puts "measuring the pin capacitance of [llength $receivers] cells at $corner"
-        lappend rows {*}[ab::pins measure $kit $receivers {*}[expr {$jobs eq "" ? {} : [list -jobs $jobs]}]]
+        lappend rows {*}[ab::pins measure $cornerKit $receivers {*}[expr {$jobs eq "" ? {} : [list -jobs $jobs]}]]
     }
     set pinsText [ab::pins text $rows $comments]
     set build [file join $root build nets]
     file mkdir $build
     ab::replace [file join $build pins.csv] $pinsText
-    set pins [ab::pins read [file join $build pins.csv]]
+    dict set setup pins [ab::pins read [file join $build pins.csv]]
 
-    set mac [file join $root tests cases mac]
-    set kit [dict get $kits [lindex [ab::kit corners] 0]]
-    set setup [ab::cases setup $kit $pins $cells \
-        [file join $mac fanout.csv] [file join $mac receivers.csv]]
-    foreach pair [dict get $setup left] {
-        puts "[ab::kit short [lindex $pair 0]] is left out of the written library at [lindex $pair 1], so it drives no net there"
-    }
     set result [ab::cases generate $setup -seed $seed]
     foreach bin [dict get $result bins] {
         dict with bin {
@@ -66,6 +67,10 @@ proc indexNames {path} {
 proc nets_cases {arguments} {
     global root
     set command "abceff nets"
+    set first [lindex $arguments 0]
+    if {$first ne "" && ![string match -* $first]} {
+        ab::refuse "$command: unknown part $first (accepted: mac, or the options -seed, -cells, -out and -jobs of the case nets)"
+    }
     set options [parse $command $arguments [dict create \
         -seed [ab::cases seed] -cells [ab::kit cells] -out [file join $root tests cases nets] -jobs ""]]
     set out [outFolder $command [dict get $options -out]]

@@ -145,15 +145,16 @@ proc ab::cases::receivers {path cells} {
 # ==============================================================================
 # Set-up
 # ==============================================================================
-# setup KIT PINS CELLS FANOUTS RECEIVERS ?-root DIR?
+# setup KIT CELLS FANOUTS RECEIVERS ?-root DIR?
 # The drivers are the outputs of CELLS at every corner whose written library
 # holds the cell; receivers are the pins of the own and supporting cells in
 # the MAC mix. The largest load of a class is searched at fanouts 1, 2, 4
-# and on up to the largest of the histogram, and at the largest itself.
+# and on up to the largest of the histogram, and at the largest itself. The
+# caller adds pins (ab::pins read) before drawing.
 
-proc ab::cases::setup {kit pins cells fanoutPath receiverPath args} {
+proc ab::cases::setup {kit cells fanoutPath receiverPath args} {
     set options [ab::options "ab::cases setup" $args [dict create -root $::ab::root]]
-    set setup [dict create pins $pins]
+    set setup [dict create pins {}]
     foreach layer {li1 met1 met2} {
         dict set setup wires $layer [ab::net wire $kit $layer]
     }
