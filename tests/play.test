@@ -443,6 +443,24 @@ test play-second-1 {pi of a pure capacitance and a 1 ohm tree equal the lumped a
     set verdicts
 } -result {1 1 1 1 1 1 1 1}
 
+# A net that is itself a pi (C_near at the driver, R_pi, C_far with the pin)
+# has an exact pi, so the pi copy must give the tree copy's figures. The
+# 20 kohm resistor shields most of the load, so a swapped or misplaced C_near
+# and C_far moves the delay by far more than the bound.
+test play-second-3 {the pi copy of a net that is a pi gives the tree copy's delay and transition} -body {
+    set net [ab::net create exact u0:Y $::nand3]
+    set near [ab::net segment net u0:Y 0.0 10.0]
+    ab::net load net [ab::net segment net $near 20000.0 40.0] u1:A $::nand3
+    set points [lmap edge {rise fall} {Point $::tt $net $edge 0.05 {u1:A {B 1 C 1}}}]
+    set verdicts {}
+    foreach point $points figure [ab::play run $::tt $points -jobs 2 -build [file join $scratch build]] {
+        lappend verdicts [Within [dict get $figure d_pi] [dict get $figure d_tree] 0.001] \
+            [Within [dict get $figure s_pi] [dict get $figure s_tree] 0.001] \
+            [Near [dict get $point pi cnear] 10.0] [Near [dict get $point pi cfar] 42.0]
+    }
+    set verdicts
+} -result {1 1 1 1 1 1 1 1}
+
 # Design review R13: three nand3_1 receivers on one node at ss, u1:A and
 # u3:A held at B = C = 1 and u2:A with B at 0. The charge each draws up to
 # its own 50% crossing must differ by more than a tenth between the two
