@@ -67,7 +67,7 @@ The table below holds findings R1 to R12.
      - Shielding classes filled at tt are nearly empty at ss.
      - medium
      - Classes taken for each corner and edge, set extended to four nets a class.
-     - Not built (``own:check:net-classes``).
+     - ``abceff nets`` draws for each driver output, corner, edge and class until the class holds four counted nets and fails the run on a reachable class that stays short (``cases-layer-4`` and ``-5`` in ``tests/cases.test``). ``cases-committed-3`` counts the committed set: every written driver, corner, edge and reachable class holds four nets. Five classes are unreachable, all strongly shielded at ss (``tests/cases/nets/index.csv``, for example nand3_1 falling with a largest rho of 1.85).
    * - R11
      - Pin capacitance counted twice between SPEF and OpenSTA.
      - medium
@@ -94,27 +94,27 @@ The table below holds findings R13 to R21, from the reviews of the verdict chang
      - The held state of a receiver's other inputs moves d_real by about 64 ps on a fanout-8 nand3_1 net at ss.
      - high
      - Every transistor receiver holds the state that sensitizes the driven pin.
-     - The tree bench holds every other input of each receiver through its own source and writes the state into the deck (``play-deck-1`` and ``play-r13-1`` in ``tests/play.test``). In ``play-r13-1`` at ss a nand3_1 receiver draws 1.610 fF a volt up to its 50% point on a falling input (0.65 ns edge) with B = C = 1 and 1.147 with B at 0. On a rising input (0.53 ns edge) it draws 1.881 and 1.740, which misses the test's 10% and is listed (``own:check:r13-rise``). The verdict itself is not built (``own:usecase:net-verdict``).
+     - The tree bench holds every other input of each receiver through its own source and writes the state into the deck (``play-deck-1`` and ``play-r13-1`` in ``tests/play.test``). In ``play-r13-1`` at ss a nand3_1 receiver draws 1.610 fF a volt up to its 50% point on a falling input (0.65 ns edge) with B = C = 1 and 1.147 with B at 0. On a rising input (0.53 ns edge) it draws 1.881 and 1.740, which misses the test's 10% and is listed (``own:check:r13-rise``, case ``play-r13-2`` under the listedMiss constraint). The playback holds each receiver in the state of ``pins.csv``, the one its capacitance was measured in. The Ceff part of the verdict is not built (``own:usecase:net-verdict``).
    * - R14
      - Kit pin capacitances in the pi and own ones in d_tree make a near-lumped net fail by bookkeeping.
      - high
      - The pi, d_tree and Ceff take the same measured pin capacitances for both table sources.
-     - Not built (``own:design:case-nets``).
+     - ``tests/cases/nets/pins.csv`` holds every input pin of the nine cells at both corners, measured by the arc bench whether or not the cell is written (``pins-measure-*`` in ``tests/pins.test``, nand2_1 against its written capacitances within 0.1%). The case nets, the tree copy and the pi of the playback read only that file, and ``cases-committed-4`` shows that removing nand2_1's Liberty leaves the nand3_1 nets unchanged. The kit-table source of the verdict is not built (``own:usecase:net-verdict``).
    * - R15
      - The open top class sends clkbuf_8 to 6 mm of li1.
      - high
      - Strongly shielded nets drawn at rho 2 to 4, sections of 10 um.
-     - Not built (``own:design:case-nets``).
+     - ``cases-committed-2`` in ``tests/cases.test``: every strongly shielded clkbuf_8 net of the committed set has rho at most 4 and fewer than 2,000 nodes. A net above 4 at another corner or edge is not counted there (``ab::shield drawn``, ``shield-*`` in ``tests/shield.test``).
    * - R16
      - Nets drawn at tt exceed the ss max_capacitance.
      - medium
      - A net counts at a corner only within that corner's max_capacitance.
-     - Not built (``own:design:case-nets``).
+     - ``cases-committed-1`` in ``tests/cases.test``: no committed net counted at a corner exceeds the max_capacitance of its driver in that corner's written library.
    * - R17
      - Transistor receivers grow the verdict budget.
      - low
      - The budget carries the new row.
-     - Tree batches count the receivers' transistor nodes and the net nodes of all three copies against a cap of 60,000 node-points (``play-cap-1`` to ``-3`` in ``tests/play.test``). The verdict step's runs and CPU are not measured (``own:check:budget-steps``).
+     - Tree batches count the receivers' transistor nodes and the net nodes of all three copies against a cap of 60,000 node-points (``play-cap-1`` to ``-3`` in ``tests/play.test``). CI prints the wall time of the playback sample; its runs and CPU are in ``doc/benchmarks.md`` section 5 and are not printed by CI (``own:check:budget-steps``).
    * - R18
      - A cell above the kit median bound ships whenever its corner passes.
      - high
@@ -176,7 +176,7 @@ The table below holds findings R22 to R26, from the review of the side-state rul
 2. Cases of the second review
 =============================
 
-The second review read the plan and the specification without simulating. Both cases below hold for the plan, and both concern parts that are not built yet, so their rules stand in the pending list until those parts land.
+The second review read the plan and the specification without simulating. Both cases below hold for the plan. The rule of case 1 is built with the case nets, and the rule of case 2 stands in the pending list until the trust ratio lands.
 
 .. list-table::
    :header-rows: 1
@@ -189,7 +189,7 @@ The second review read the plan and the specification without simulating. Both c
    * - 1
      - A strong driver such as clkbuf_8 reaches the upper shielding classes in li1 with a few femtofarads of wire, where any Ceff passes the 2 ps floor, so its trust ratio would rest on stubs while its metal nets are never tried.
      - Draw nets in metal wherever metal reaches the class within max_capacitance, in li1 otherwise, and put two of each class's four nets near the largest total capacitance that class allows.
-     - Not built (``own:case:strong-driver-layers``).
+     - ``abceff nets`` takes metal where a fanout-1 met1 chain at max_capacitance reaches the class's lower bound, li1 where an li1 chain does, and reports the class unreachable with that largest rho otherwise (``cases-layer-1`` to ``-3`` in ``tests/cases.test``). Two of each class's four nets lie within 20% of the largest total capacitance found over the four shapes at fanouts 1, 2, 4, 8, 16 and 35 (``cases-largest-*``, ``cases-layer-4``). clkbuf_8 at tt draws all four classes in metal, at up to its 909 fF max_capacitance.
    * - 2
      - "The largest rho below which every net passes" returns the rho of the first failing net, a ratio at which a failure was just measured, and a value even when the lowest net fails.
      - Report the largest passing rho below the lowest failing rho, print that failing rho beside it, and report "none" when the lowest net fails.

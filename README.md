@@ -11,7 +11,7 @@ Two commands are needed. Each installs the Debian packages it uses (tcl8.6, tcll
 | command | what it does |
 |---|---|
 | `make run` | characterises the six cells and the supporting cells at both corners into `liberty/`, rebuilds the CI sample into `build/liberty/` from the cache, runs `signoff run signoff/abceff.toml` and prints each corner's kit median and worst arc error |
-| `make test` | runs the tcltest suites, rebuilds the CI sample (nand3_1 at tt and ss, a221oi_2 at ss, or at tt where the committed library leaves it out at ss) into `build/liberty/`, runs the all-state check of the a221oi_2 sample, runs the OpenSTA pi check of the SPEF fixtures at both corners, runs `abceff check mac` (maps, mapping check, testbench and proof of the MAC), runs `signoff run signoff/abceff.toml` whole, prints `signoff/pending` and ends with a line `N passed, N failed` |
+| `make test` | runs the tcltest suites, rebuilds the CI sample (nand3_1 at tt and ss, a221oi_2 at ss, or at tt where the committed library leaves it out at ss) into `build/liberty/`, runs the all-state check of the a221oi_2 sample, runs the OpenSTA pi check of the SPEF fixtures at both corners, runs `abceff check mac` (maps, mapping check, testbench and proof of the MAC), draws the case nets afresh against the committed set (`abceff check nets`), plays the CI sample of the case nets and the fixture chain of the pi (`abceff playback -sample 1`, `abceff check playback`), runs `signoff run signoff/abceff.toml` whole, prints `signoff/pending` and ends with a line `N passed, N failed` |
 
 `.ci/run` calls `make test`. Both take `JOBS=N` to set the number of ngspice processes. Without it `abceff` takes the processors the job may use (`nproc` with `OMP_NUM_THREADS` unset, because that variable bounds the threads of one program and each ngspice process here runs one thread).
 
@@ -60,6 +60,10 @@ The subcommands are listed below. A mistake in a command (an unknown cell, corne
 | `bin/abceff check states ?-corner C? ?-lib DIR? ?-out DIR? ?-jobs N?` | every sensitizing state of the a221oi_2 groups from A2 and C1, both edges, run at each tile centre of the file in `DIR/CORNER` (by default `liberty` at the corner where the CI sample holds a221oi_2), with each delay table required within the arc bound of the slowest state's delay and each transition table within it of the largest transition. It writes `build/statecheck/CORNER.csv` and exits 1 on a miss, a missing file or group, or a failed run |
 | `bin/abceff nets mac ?-out DIR?` | maps the MAC with the kit library at tt and with the own library of each corner, and writes into `DIR` (default `tests/cases/mac`) the three netlists `mac_q88_kit_tt.v`, `mac_q88_own_tt.v` and `mac_q88_own_ss.v`, and from the kit map `fanout.csv` (the nets of each fanout from 1 to 40, the nets above 40 in comment lines) and `receivers.csv` (the count and share of each receiver cell and pin over the nets of fanout 1 to 40). `make mac` runs it |
 | `bin/abceff check mac ?-corner LIST?` | runs the testbench `tests/bench/mac_q88_tb.v` on `rtl/mac_q88.v`; at each corner remakes the own map into `build/mac/CORNER/` and requires it to equal the committed netlist below its header lines, runs the mapping check on the committed netlist, runs the testbench on it with the kit's Verilog cell models and proves it equal to the source; remakes the kit map and recounts `fanout.csv` and `receivers.csv` against the committed files. It prints one line a step and exits 1 on any failure |
+| `bin/abceff nets ?-seed N? ?-cells LIST? ?-out DIR? ?-jobs N?` | measures the pin capacitance of every input of the nine cells at both corners, draws the case nets of every output of CELLS (default all) at each corner whose written library holds the cell, and writes into `DIR` (default `tests/cases/nets`) `NAME.spef` and `NAME.v` of each net, `index.csv` and `pins.csv`. It prints one line for each driver, corner, edge and shielding class, and fails when a reachable class holds fewer than four nets |
+| `bin/abceff check nets ?-jobs N?` | draws the case nets afresh from the seed in `tests/cases/nets/index.csv` and exits 1 unless every file equals the committed one |
+| `bin/abceff playback ?-corner LIST? ?-cells LIST? ?-nets LIST? ?-sample 1? ?-out DIR? ?-jobs N?` | runs each counted case net (or the case nets and SPEF files of `-nets`) in ngspice three ways, for every arc of its driver, edge and playback slew: into the tree with transistor receivers (d_real), into the tree with the receivers as their measured capacitance (d_tree) and into its pi (d_pi). It writes `DIR/CORNER/playback.csv` (default `build/verdict`), prints the median and worst receiver and pi errors of each cell, corner and class, and a finding line for every point beyond 5% or 2 ps. Findings never fail the run; a failed simulation does. `-sample 1` plays the CI sample |
+| `bin/abceff check playback ?-jobs N?` | plays the fanout-1 li1 chain `nand3_1_Y_012` at ss, falling, whose rho is near 1, and exits 1 when its pi misses the tree's delay or transition at the driver by more than 5% or 2 ps |
 
 The SPEF reader takes any unit that IEEE 1481 allows, a name map, ports and the files that OpenRCX writes, and refuses, with file and line, anything it cannot read exactly: a coupling capacitor, a resistor loop, a node that no resistor joins to the driver, a net with no driver or two, a negative value, a `*DESIGN_FLOW` of any `PIN_CAP` but `NONE` or a garbled line. A SPEF holds wire capacitance only. `pi` and `reduce` add each receiver's pin capacitance once, from the corner's own library where it holds the cell and from the kit Liberty otherwise (`-lib kit` takes the kit's for every cell), with rise_capacitance for a rising edge at the receivers and fall_capacitance for a falling one, as OpenSTA does. An R_NET holds one pi, and OpenSTA 3.1.0 keeps it for the rising output only, so `reduce` writes the rise pi by default.
 
@@ -69,20 +73,23 @@ Each table entry holds the slowest side state of its group, taken for each table
 
 The MAC is mapped twice by Yosys from the templates in `synth/`. The kit map takes the whole kit Liberty of the corner less the probe and lpflow cells that the sky130hd platform of the OpenROAD flow scripts keeps out of synthesis. The own map hands the logic to abc with the own library of the corner, which is every `liberty/CORNER/*.lib` found at run time, merged into one file in the map's folder because abc refuses a library of one cell. abc also needs an inverter, so the own map refuses a library without one. Full adders go to fa_1 through `synth/fa_map.v` only where the corner's library holds fa_1, and `dfflibmap` maps the registers with the kit Liberty of the same corner. The own library holds no tie cell, so a constant stays a literal on the cell pin, which OpenSTA links with no warning. Yosys keeps the `signed` keyword of the source's ports, which OpenSTA 3.1 cannot read, so it is dropped from the written netlist. The mapping check refuses an internal Yosys cell, a cell outside the own library of the corner and the kit's flip-flops, and any OpenSTA warning. OpenSTA reads the kit Liberty first and the own files last and must time every flip-flop and every output bit. The proof takes the source through the coarse passes of Yosys `synth`, builds a miter with the gate netlist, whose cells take their function from the kit Liberty, and runs abc `dprove` with every limit a count; an undecided proof fails. Both designs start from the state that one reset cycle leaves, which is all zeros. The proof shares Yosys's coarse passes with the map, so the testbench also runs each committed netlist on the kit's cell models.
 
+A case net is an RC tree from the driver pin with one sink for each receiver pin, in one of four shapes (star, chain, comb, H-tree), of li1, met1 or met2 cut into sections of at most 10 um, with resistance and capacitance per micrometre from the kit's technology LEF. Fanouts come from the MAC histogram and receivers from its mix, among the own and supporting cells (xnor2_1, nand2_1 and nand3_1 receive in the kit map). The shielding ratio rho is R_pi of the net over R_drv, the slope of the own delay table against load at the net's total capacitance over ln 2, the smallest over the arcs of the output and their playback slews (the second and second-to-last index_1 of each table). The classes are near-lumped (below 0.1), moderate (to 0.5), shielded (to 2) and strongly shielded (2 and above, drawn at 2 to 4). A net counts at a corner and edge only within that corner's max_capacitance and, in the top class, at rho 4 or less. Each driver, corner and edge draws from a stream of its own, seeded from the seed, so a driver left out at one corner leaves every other driver's nets as they were. A class is drawn in metal where a fanout-1 met1 chain at max_capacitance reaches its lower bound, in li1 where an li1 chain does, and is unreachable otherwise; two of its four nets lie within 20% of the largest total capacitance the class allows. The receivers of a playback hold their other inputs in the state that `pins.csv` names, the one in which their capacitance was measured, and the driver's side inputs take the delay state of the nearest entry of its states file.
+
 ## 4. Layout
 
 The folders of the repository are given below.
 
 | path | contents |
 |---|---|
-| `bin/` | `abceff`, the command line (usage, option checks and main), and `commands/`, its subcommands: `library.tcl` (lib, sample), `report.tcl` (report signoff, report kitdiff), `nets.tcl` (pi, reduce, check spef), `check.tcl` (check, check states) and `mac.tcl` (nets mac, check mac) |
-| `lib/abceff/` | the Tcl package, one namespace a file: `common`, `function`, `kit`, `liberty`, `cache`, `bench`, `grid`, `deck`, `side` (slowest state, screening, pruning), `states` (the states file), `arc`, `plan` (screening, refinement and final tables of an arc), `statecheck`, `kitdiff`, `kitreport`, `report`, for nets `tree`, `spef`, `spefnet`, `spefwrite`, `net`, `pi`, `sta`, `spefcheck`, and for the MAC `verilog` (structural Verilog reader), `netlist` (fanout and receivers), `mac` (Yosys maps), `maccheck` (mapping check) and `proof` (testbench and equivalence proof) |
-| `decks/arc.sp` | the ngspice deck template of an arc run |
+| `bin/` | `abceff`, the command line (usage, option checks and main), and `commands/`, its subcommands: `library.tcl` (lib, sample), `report.tcl` (report signoff, report kitdiff), `nets.tcl` (pi, reduce, check spef), `check.tcl` (check, check states), `mac.tcl` (nets mac, check mac), `cases.tcl` (nets, check nets) and `playback.tcl` (playback, check playback) |
+| `lib/abceff/` | the Tcl package, one namespace a file: `common`, `function`, `kit`, `liberty`, `cache`, `bench`, `grid`, `deck`, `side` (slowest state, screening, pruning), `states` (the states file), `arc`, `plan` (screening, refinement and final tables of an arc), `statecheck`, `kitdiff`, `kitreport`, `report`, for nets `tree`, `spef`, `spefnet`, `spefwrite`, `net`, `pi`, `sta`, `spefcheck`, for the case nets and their playback `pins` (measured receiver capacitance), `shield` (R_drv and classes), `cases` (the generator), `play` (the tree bench) and `verdict` (points, errors, findings), and for the MAC `verilog` (structural Verilog reader), `netlist` (fanout and receivers), `mac` (Yosys maps), `maccheck` (mapping check) and `proof` (testbench and equivalence proof) |
+| `decks/` | the ngspice deck templates of an arc run (`arc.sp`) and of a playback (`tree.sp`) |
 | `sta/` | the OpenSTA scripts of the pi check (`pi.tcl`) and of the mapping check (`link.tcl`) |
 | `synth/` | the Yosys script templates of the kit map (`mac_kit.ys`) and the own map (`mac_own.ys`), and the full-adder map `fa_map.v` |
 | `tests/cases/spef/` | the SPEF fixtures and their Verilog, written by `generate.tcl` in the same folder (`make fixtures`) |
 | `rtl/` | the MAC source `mac_q88.v` |
 | `tests/cases/mac/` | the kit map and the two own maps of the MAC, `fanout.csv` and `receivers.csv`, written by `abceff nets mac` (`make mac`) |
+| `tests/cases/nets/` | the case nets, `index.csv` and `pins.csv`, written by `abceff nets` |
 | `liberty/CORNER/` | committed Liberty and states files, written by `abceff lib` |
 | `signoff/` | the signoff configuration, the locked limits and the list of unmet figures |
 | `tests/` | tcltest suites, the test and dependency scripts, the MAC testbench in `tests/bench/`, fixtures, deliberate test bugs in `tests/faults/` |
@@ -91,4 +98,4 @@ The folders of the repository are given below.
 
 ## 5. Results
 
-The kit median, the worst arc errors, pin capacitance and max_capacitance of each cell and corner, and the MAC maps and proof, are in `doc/results.md`, and the run counts and times in `doc/benchmarks.md`. Each names the run that made it.
+The kit median, the worst arc errors, pin capacitance and max_capacitance of each cell and corner, the MAC maps and proof, and the receiver and pi errors of the case nets, are in `doc/results.md`, and the run counts and times in `doc/benchmarks.md`. Each names the run that made it.
