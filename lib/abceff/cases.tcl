@@ -84,21 +84,32 @@ proc ab::cases::Pick {items} {
 # MAC counts
 # ==============================================================================
 
-# {fanout nets} pairs of fanout.csv with at least one net
-proc ab::cases::fanouts {path} {
-    set pairs {}
-    set header 0
+# {line fields} of the rows of a CSV file below its header, comment lines
+# left out
+proc ab::cases::Rows {path header} {
+    set rows {}
+    set seen 0
     set number 0
     foreach line [split [ab::slurp $path] \n] {
         incr number
         if {$line eq "" || [string match #* $line]} continue
-        if {!$header} {
-            if {$line ne "fanout,nets"} {
-                ab::refuse "$path:$number: the header must be fanout,nets"
+        if {!$seen} {
+            if {$line ne $header} {
+                ab::refuse "$path:$number: the header must be $header"
             }
-            set header 1
+            set seen 1
             continue
         }
+        lappend rows [list $number $line]
+    }
+    return $rows
+}
+
+# {fanout nets} pairs of fanout.csv with at least one net
+proc ab::cases::fanouts {path} {
+    set pairs {}
+    foreach row [Rows $path fanout,nets] {
+        lassign $row number line
         if {![regexp {^([0-9]+),([0-9]+)$} $line -> fanout count] || $fanout < 1} {
             ab::refuse "$path:$number: '$line' is not a fanout and a count of nets"
         }
@@ -115,18 +126,8 @@ proc ab::cases::fanouts {path} {
 # {cell pin} and sink count of receivers.csv, among the cells of CELLS
 proc ab::cases::receivers {path cells} {
     set pairs {}
-    set header 0
-    set number 0
-    foreach line [split [ab::slurp $path] \n] {
-        incr number
-        if {$line eq "" || [string match #* $line]} continue
-        if {!$header} {
-            if {$line ne "cell,pin,count,share"} {
-                ab::refuse "$path:$number: the header must be cell,pin,count,share"
-            }
-            set header 1
-            continue
-        }
+    foreach row [Rows $path cell,pin,count,share] {
+        lassign $row number line
         set fields [split $line ,]
         if {[llength $fields] != 4 || ![string is integer -strict [lindex $fields 2]]} {
             ab::refuse "$path:$number: '$line' is not a cell, pin, count and share"

@@ -8,7 +8,7 @@ namespace eval ab::verdict {
         state    ::ab::verdict::state
         errors   ::ab::verdict::errors
         outside  ::ab::verdict::outside
-        median   ::ab::verdict::median
+        median   ::ab::report::median
         summary  ::ab::verdict::summary
         csv      ::ab::verdict::csv
         columns  ::ab::verdict::columns
@@ -176,19 +176,6 @@ proc ab::verdict::outside {error} {
 # Tables
 # ==============================================================================
 
-proc ab::verdict::median {values} {
-    if {![llength $values]} {
-        error "median of no values"
-    }
-    set sorted [lsort -real $values]
-    set count [llength $sorted]
-    set middle [expr {$count / 2}]
-    if {$count % 2} {
-        return [lindex $sorted $middle]
-    }
-    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
-}
-
 # summary ROWS -> one dict for each cell, corner and class in order of first
 # appearance, with the count of points and the median and worst (largest in
 # magnitude) of each error in percent and ps. A row holds cell, corner,
@@ -205,7 +192,7 @@ proc ab::verdict::summary {rows} {
         foreach kind {receiver sink pi pi_slew} {
             foreach unit {pct ps} {
                 set values [lmap row $members {dict get $row errors $kind $unit}]
-                dict set line $kind median_$unit [median $values]
+                dict set line $kind median_$unit [ab::report::median $values]
                 dict set line $kind worst_$unit [Worst $values]
             }
         }
