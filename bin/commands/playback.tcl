@@ -144,7 +144,7 @@ proc ForeignJobs {command net path corners pins} {
             }
             set rdrv [ab::shield rdrv $library $output $edge $total [lsort -real -unique $slews]]
             set rho [expr {[dict get $reduction rpi] / [dict get $rdrv ohm]}]
-            lappend jobs [dict create net $net source $path corner $corner edge $edge class [ab::shield class $rho]]
+            lappend jobs [dict create net $net source $path:[dict get $net name] corner $corner edge $edge class [ab::shield class $rho]]
         }
     }
     return $jobs

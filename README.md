@@ -62,7 +62,7 @@ The subcommands are listed below. A mistake in a command (an unknown cell, corne
 | `bin/abceff check mac ?-corner LIST?` | runs the testbench `tests/bench/mac_q88_tb.v` on `rtl/mac_q88.v`; at each corner remakes the own map into `build/mac/CORNER/` and requires it to equal the committed netlist below its header lines, runs the mapping check on the committed netlist, runs the testbench on it with the kit's Verilog cell models and proves it equal to the source; remakes the kit map and recounts `fanout.csv` and `receivers.csv` against the committed files. It prints one line a step and exits 1 on any failure |
 | `bin/abceff nets ?-seed N? ?-cells LIST? ?-out DIR? ?-jobs N?` | measures the pin capacitance of every input of the nine cells at both corners, draws the case nets of every output of CELLS (default all) at each corner whose written library holds the cell, and writes into `DIR` (default `tests/cases/nets`) `NAME.spef` and `NAME.v` of each net, `index.csv` and `pins.csv`. It prints one line for each driver, corner, edge and shielding class, and fails when a reachable class holds fewer than four nets |
 | `bin/abceff check nets ?-jobs N?` | draws the case nets afresh from the seed in `tests/cases/nets/index.csv` and exits 1 unless every file equals the committed one |
-| `bin/abceff playback ?-corner LIST? ?-cells LIST? ?-nets LIST? ?-sample 1? ?-out DIR? ?-jobs N?` | runs each counted case net (or the case nets and SPEF files of `-nets`) in ngspice three ways, for every arc of its driver, edge and playback slew: into the tree with transistor receivers (d_real), into the tree with the receivers as their measured capacitance (d_tree) and into its pi (d_pi). It writes `DIR/CORNER/playback.csv` (default `build/verdict`), prints the median and worst receiver and pi errors of each cell, corner and class, and a finding line for every point beyond 5% or 2 ps. Findings never fail the run; a failed simulation does. `-sample 1` plays the CI sample |
+| `bin/abceff playback ?-corner LIST? ?-cells LIST? ?-nets LIST? ?-sample 1? ?-out DIR? ?-jobs N?` | runs each counted case net (or the case nets and SPEF files of `-nets`) in ngspice three ways, for every arc of its driver, edge and playback slew: into the tree with transistor receivers (d_real), into the tree with the receivers as their measured capacitance (d_tree) and into its pi (d_pi). A net of another SPEF file must have a `*D` cell type of the nine cells on its driver and receivers, and is named in the CSV as FILE:NET. It writes `DIR/CORNER/playback.csv` (default `build/verdict`), prints the median and worst receiver and pi errors of each cell, corner and class, and a finding line for every point beyond 5% or 2 ps. Findings never fail the run; a failed simulation does. `-sample 1` plays the CI sample |
 | `bin/abceff check playback ?-jobs N?` | plays the fanout-1 li1 chain `nand3_1_Y_012` at ss, falling, whose rho is near 1, and exits 1 when its pi misses the tree's delay or transition at the driver by more than 5% or 2 ps |
 
 The SPEF reader takes any unit that IEEE 1481 allows, a name map, ports and the files that OpenRCX writes, and refuses, with file and line, anything it cannot read exactly: a coupling capacitor, a resistor loop, a node that no resistor joins to the driver, a net with no driver or two, a negative value, a `*DESIGN_FLOW` of any `PIN_CAP` but `NONE` or a garbled line. A SPEF holds wire capacitance only. `pi` and `reduce` add each receiver's pin capacitance once, from the corner's own library where it holds the cell and from the kit Liberty otherwise (`-lib kit` takes the kit's for every cell), with rise_capacitance for a rising edge at the receivers and fall_capacitance for a falling one, as OpenSTA does. An R_NET holds one pi, and OpenSTA 3.1.0 keeps it for the rising output only, so `reduce` writes the rise pi by default.

@@ -97,3 +97,16 @@ The run of c34df2c took 67 batches and 1,149 s of CPU with six processes, agains
 ## 4. Against the budget
 
 Architecture section 12 plans about 760 runs for nand3_1 at one corner, 1,800 for a221oi_2 and 3,200 for fa_1, and 19,000 runs for the library. nand3_1 takes 1,482 runs at tt and 1,988 at ss, a221oi_2 6,403 and 9,196, and fa_1 3,530 and 4,237, 35,685 in all for the six cells and 40,798 with the supporting cells (section 2). Refinement is the cause: most intervals of the kit grid miss the 2.5% split bound on one axis or both, and every added slew or load adds a whole row or column of runs for every state kept. The miss stands in `signoff/pending` as `own:budget:refinement-runs`, and CI on eight cores as `own:budget:ci-eight-cores`.
+
+## 5. Playback of the case nets
+
+A playback point is one ngspice run of the driver into the real, tree and pi copies of one net, so every point counts as one run. The full playback below is `bin/abceff playback -jobs 5` in a clone of commit bbf6c54 with an empty playback cache, while the other three cores ran the test suites. The peak resident size is the largest of any ngspice process, from `build/run/manifest.tsv`.
+
+| run | points | batches | CPU (s) | CPU a point (s) | peak RSS (MB) | wall |
+|---|---:|---:|---:|---:|---:|---|
+| full playback, tt | 2,440 | | 4,134 | 1.69 | | |
+| full playback, ss | 1,074 | | 1,117 | 1.04 | | |
+| full playback, both corners | 3,514 | 342 | 5,252 | 1.49 | 255 | 19 min 11 s |
+
+Architecture section 12 plans about 430 runs and 9 minutes on two cores for the case nets and the playback sample of CI. The sample plays 109 points (three cells, the first net of each class, both edges and corners, the first playback slew), and the pins of `abceff check nets` take the arc bench's capacitance points of nine cells at two corners.
+

@@ -186,3 +186,86 @@ Yosys merges the multiply and the accumulate into one `$macc` cell and builds it
 The kit map holds 1,811 nets that a cell or input port drives. `tests/cases/mac/fanout.csv` counts 1,808 of them by fanout from 1 to 40: 579 nets of fanout 1, 1,028 of fanout 2, 88 of 3, 60 of 4 and 16 from 5 to 8, and 37 from 12 to 35, most of them the operand register bits that feed the partial products. The largest fanout within the range is 35. Three nets lie above 40 and are listed in comment lines: clk (65), rst (63) and en_q (59). An output port counts as one sink. `tests/cases/mac/receivers.csv` gives the share of each receiver pin over the 4,007 sinks of the nets of fanout 1 to 40. xnor2_1 A and B take 9.7% each and nand2_1 A and B 6.7% each. Of the own and supporting cells, only xnor2_1, nand2_1 and nand3_1 receive in the kit map.
 
 The mapping check passed at both corners: no internal Yosys cell, no cell outside the own library and the kit's flip-flops, and OpenSTA linked each own map, with the kit Liberty read first and the own files last, with no warning and timed all 97 endpoints (65 flip-flops and 32 output bits). The testbench passed 2,031 checks on the source and on each own map with the kit's Verilog cell models. abc `dprove` proved each own map equal to the source in about 2 s, of which abc took about 0.1 s. With the accumulator cut to 31 bits (`tests/faults/mac_acc31.patch`) the testbench fails at cycle 4, where -128.0 squared reads as -2^30, and the proof of each committed own map against the patched source fails on value.
+
+## 7. Case nets and their playback
+
+`tests/cases/nets/` holds 236 case nets of seed 1, written by `bin/abceff nets` from the library of this landing. The nets are drawn for the outputs of the cells that the written library holds at each corner, so mux2i_4 drives none, and fa_1 and clkbuf_8 drive nets at tt only. Every driver, corner, edge and reachable class holds at least four counted nets, two of them within 20% of the largest total capacitance the class allows. The near-lumped class is drawn in metal for every driver. clkbuf_8 at tt draws all four classes in metal. The falling moderate class of a221oi_2, fa_1 (both outputs) and inv_1 at tt is drawn in metal too, and every other class above near-lumped in li1. Five classes are unreachable, because an li1 chain of fanout 1 at max_capacitance stays below rho 2. They are given below with that largest rho.
+
+| driver | corner | edge | class | largest rho |
+|---|---|---|---|---:|
+| nand3_1 Y | ss | fall | strongly shielded | 1.85 |
+| a221oi_2 Y | ss | rise | strongly shielded | 1.00 |
+| xnor2_1 Y | ss | rise | strongly shielded | 1.36 |
+| xnor2_1 Y | ss | fall | strongly shielded | 1.57 |
+| buf_1 X | ss | rise | strongly shielded | 1.78 |
+
+`tests/cases/nets/pins.csv` holds the measured capacitance of every input pin of the nine cells at both corners, with the state of the other inputs that drew the largest charge. The receivers of the case nets are xnor2_1, nand2_1 and nand3_1, the own and supporting cells that receive in the MAC's kit map.
+
+The tables below come from `bin/abceff playback -jobs 5` in a clone of commit bbf6c54, which played every counted net, arc of its driver, edge and both playback slews: 3,514 points, each one ngspice run of the real, tree and pi copies. The receiver error is d_tree against d_real at the driver pin, and the pi errors are d_pi against d_tree and s_pi against s_tree. The worst sink is the largest difference in ps between the tree copy and the real copy at any one sink. A finding is a point with any of these beyond 5% or 2 ps, whichever is larger. Worst values are the largest in magnitude, with their sign.
+
+The table below gives the tt corner, 2,440 points and 1,056 findings.
+
+| cell | class | points | receiver % median / worst | pi delay % median / worst | pi transition % median / worst | worst sink ps | findings |
+|---|---|---:|---:|---:|---:|---:|---:|
+| nand3_1 | near-lumped | 72 | 0.17 / 12.15 | 0.00 / 0.00 | 0.00 / -0.00 | 110.4 | 12 |
+| nand3_1 | moderate | 84 | 1.32 / 18.51 | 0.00 / -0.16 | 0.00 / 0.19 | 133.4 | 44 |
+| nand3_1 | shielded | 48 | 0.00 / 16.24 | 0.12 / 16.29 | -2.80 / -16.93 | -217.8 | 21 |
+| nand3_1 | strongly-shielded | 108 | 0.00 / 0.75 | 24.50 / 111.07 | -11.37 / -27.31 | -194.0 | 108 |
+| a221oi_2 | near-lumped | 180 | -0.37 / 10.62 | 0.00 / 0.04 | 0.00 / 0.03 | -68.7 | 30 |
+| a221oi_2 | moderate | 120 | 0.73 / 19.32 | 0.00 / 0.11 | 0.00 / 0.20 | -82.3 | 19 |
+| a221oi_2 | shielded | 170 | 0.13 / 13.43 | -0.04 / 17.64 | -0.30 / -18.35 | -55.2 | 57 |
+| a221oi_2 | strongly-shielded | 100 | 0.00 / 4.82 | 2.97 / 21.45 | -5.62 / -19.20 | -77.8 | 67 |
+| xnor2_1 | near-lumped | 128 | 0.30 / 4.71 | 0.00 / 0.01 | 0.00 / -0.01 | -24.6 | 0 |
+| xnor2_1 | moderate | 96 | 1.22 / 16.55 | 0.00 / -0.20 | -0.00 / -0.17 | -85.1 | 44 |
+| xnor2_1 | shielded | 112 | 0.37 / 4.34 | -0.09 / 14.07 | -0.62 / -17.96 | -65.5 | 27 |
+| xnor2_1 | strongly-shielded | 80 | 0.00 / 0.15 | 10.99 / 64.63 | -11.97 / -25.43 | -39.1 | 68 |
+| fa_1 | near-lumped | 168 | -0.17 / 8.05 | 0.00 / 0.01 | 0.00 / 0.01 | -73.3 | 21 |
+| fa_1 | moderate | 162 | 0.45 / 7.67 | -0.00 / -0.09 | 0.01 / 0.46 | -106.2 | 39 |
+| fa_1 | shielded | 180 | 0.06 / 4.56 | 0.51 / 29.86 | -3.30 / -23.25 | -173.8 | 104 |
+| fa_1 | strongly-shielded | 144 | -0.00 / 0.15 | 9.12 / 56.37 | -12.86 / -26.99 | -185.6 | 144 |
+| clkbuf_8 | near-lumped | 16 | 0.41 / 1.88 | 0.00 / -0.00 | 0.00 / -0.00 | 11.5 | 0 |
+| clkbuf_8 | moderate | 16 | 0.09 / 1.58 | -0.01 / -0.80 | 0.00 / -0.65 | -15.9 | 0 |
+| clkbuf_8 | shielded | 18 | 0.00 / 0.10 | 0.00 / 34.70 | -1.65 / -31.22 | -15.8 | 7 |
+| clkbuf_8 | strongly-shielded | 18 | 0.00 / -0.04 | 18.96 / 46.27 | -19.74 / -25.91 | -33.7 | 18 |
+| inv_1 | near-lumped | 32 | -0.47 / 17.25 | 0.00 / 0.01 | 0.00 / -0.01 | -95.3 | 8 |
+| inv_1 | moderate | 26 | 0.80 / 22.85 | 0.00 / -0.47 | -0.00 / 0.53 | -123.1 | 10 |
+| inv_1 | shielded | 30 | 0.05 / 7.86 | -0.01 / 63.60 | -2.19 / -32.20 | -73.5 | 14 |
+| inv_1 | strongly-shielded | 24 | 0.00 / 1.03 | 16.09 / 154.36 | -10.38 / -27.98 | -192.5 | 20 |
+| buf_1 | near-lumped | 26 | 0.38 / 5.09 | 0.00 / 0.00 | 0.00 / 0.01 | -13.8 | 1 |
+| buf_1 | moderate | 26 | 0.45 / 9.29 | -0.01 / -0.78 | 0.03 / -0.73 | -204.2 | 10 |
+| buf_1 | shielded | 30 | 0.01 / 13.74 | -0.44 / 22.27 | -2.68 / -23.23 | -80.2 | 17 |
+| buf_1 | strongly-shielded | 22 | 0.00 / 0.02 | 26.35 / 76.09 | -19.47 / -26.45 | -104.4 | 22 |
+| nand2_1 | near-lumped | 48 | 0.38 / 14.37 | 0.00 / 0.00 | 0.00 / -0.00 | 88.2 | 17 |
+| nand2_1 | moderate | 40 | -0.06 / 18.90 | -0.00 / -0.36 | 0.00 / 0.42 | -97.9 | 20 |
+| nand2_1 | shielded | 64 | 0.10 / 15.98 | -0.00 / 46.61 | -0.96 / -23.14 | -323.3 | 36 |
+| nand2_1 | strongly-shielded | 52 | 0.00 / 12.90 | 22.15 / 112.96 | -10.24 / -28.25 | -192.9 | 51 |
+
+The table below gives the ss corner, 1,074 points and 247 findings.
+
+| cell | class | points | receiver % median / worst | pi delay % median / worst | pi transition % median / worst | worst sink ps | findings |
+|---|---|---:|---:|---:|---:|---:|---:|
+| nand3_1 | near-lumped | 48 | 0.32 / 8.61 | 0.00 / 0.00 | 0.00 / 0.00 | 76.7 | 9 |
+| nand3_1 | moderate | 48 | 1.41 / 11.42 | 0.00 / 0.04 | -0.00 / 0.35 | 127.1 | 9 |
+| nand3_1 | shielded | 72 | 0.00 / 1.39 | 0.29 / 26.84 | -2.94 / -22.52 | 36.1 | 27 |
+| nand3_1 | strongly-shielded | 24 | 0.00 / 0.02 | 11.61 / 38.21 | -13.38 / -25.67 | -29.9 | 12 |
+| a221oi_2 | near-lumped | 120 | -0.12 / 3.46 | 0.00 / 0.03 | 0.00 / -0.02 | -39.6 | 0 |
+| a221oi_2 | moderate | 120 | 0.52 / 17.80 | 0.00 / -0.38 | 0.00 / -0.25 | 74.1 | 24 |
+| a221oi_2 | shielded | 90 | 0.17 / 5.01 | -0.03 / 4.47 | -0.09 / -5.26 | 43.8 | 17 |
+| a221oi_2 | strongly-shielded | 40 | 0.45 / 1.60 | 2.27 / 36.58 | -3.23 / -13.88 | 25.8 | 20 |
+| xnor2_1 | near-lumped | 64 | 0.29 / 4.35 | 0.00 / -0.00 | 0.00 / 0.00 | 35.3 | 0 |
+| xnor2_1 | moderate | 88 | 1.22 / 9.94 | 0.00 / -0.36 | -0.00 / -0.55 | 69.3 | 14 |
+| xnor2_1 | shielded | 72 | 0.08 / 2.88 | -0.00 / 8.31 | -0.73 / -12.01 | 28.3 | 12 |
+| inv_1 | near-lumped | 20 | -0.43 / 16.10 | 0.00 / 0.01 | 0.00 / 0.01 | 140.3 | 5 |
+| inv_1 | moderate | 18 | 0.62 / 20.67 | 0.00 / -0.40 | 0.00 / 0.66 | 156.3 | 8 |
+| inv_1 | shielded | 24 | 0.04 / 8.05 | -0.00 / 27.31 | -1.27 / -22.91 | 70.5 | 8 |
+| inv_1 | strongly-shielded | 18 | 0.00 / 0.42 | 19.95 / 97.09 | -4.81 / -29.02 | -114.6 | 11 |
+| buf_1 | near-lumped | 18 | 0.57 / 6.41 | 0.00 / 0.01 | 0.00 / 0.01 | 13.2 | 2 |
+| buf_1 | moderate | 18 | 0.48 / 12.71 | -0.00 / -0.43 | 0.04 / 0.49 | -71.9 | 4 |
+| buf_1 | shielded | 20 | 0.01 / 0.18 | -0.23 / 14.01 | -2.13 / -20.22 | -23.3 | 9 |
+| buf_1 | strongly-shielded | 8 | 0.00 / 0.00 | 9.87 / 31.18 | -13.40 / -21.51 | 20.9 | 8 |
+| nand2_1 | near-lumped | 40 | 0.59 / 14.08 | 0.00 / 0.02 | 0.00 / 0.01 | 133.5 | 10 |
+| nand2_1 | moderate | 36 | 0.93 / 8.92 | 0.00 / -0.13 | 0.00 / 0.67 | 96.3 | 8 |
+| nand2_1 | shielded | 36 | 0.06 / 1.85 | 0.03 / 38.35 | -2.16 / -24.46 | -31.0 | 10 |
+| nand2_1 | strongly-shielded | 32 | 0.00 / 0.04 | 14.97 / 66.71 | -12.10 / -26.64 | -42.0 | 20 |
+
+A transistor receiver draws less charge before the driver's 50% point than its measured capacitance over a full swing, so d_tree lies above d_real. The median receiver error stays below 1.5% in every class, and the worst reaches 23% (inv_1 at tt, moderate), on high-fanout nets driven by a slow edge. It falls to nearly nothing in the shielded classes, where the wire hides the receivers from the driver. The pi of three moments holds the driver's delay within 1% in the near-lumped and moderate classes. From the shielded class up it gives the driver pin a slower delay (worst 154%, inv_1 at tt) and a faster transition (worst -32%) than the tree, most at the fast playback slew. The sinks move by up to 323 ps between the two receiver models on the long li1 nets.
