@@ -72,6 +72,11 @@ proc characterise {specs out jobs} {
         puts "wrote $path and [file tail $states] ([dict get $outcome points] points, kit median $median%)"
     }
 
+    runStats
+}
+
+# the bench totals of the run, one line
+proc runStats {} {
     set stats [ab::bench stats]
     puts [format "runs %d, from cache %d, batches %d, cpu %.1f s, model loading %.1f s" \
         [dict get $stats runs] [dict get $stats hits] [dict get $stats batches] \

@@ -241,6 +241,7 @@ proc command_playback {arguments} {
     }
 
     set status 0
+    ab::bench reset
     dict for {corner points} $byCorner {
         set kit [dict get $kits $corner]
         set figures [ab::play run $kit $points -jobs $jobs -progress [list playProgress $corner]]
@@ -256,6 +257,7 @@ proc command_playback {arguments} {
         PlayReport $corner $rows
         puts "wrote $path"
     }
+    runStats
     return $status
 }
 
