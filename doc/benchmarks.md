@@ -25,7 +25,23 @@ The MAC step holds the synthesis and proof times below, from the same run. Each 
 | proof of the own map at tt | 3.4 |
 | proof of the own map at ss | 3.7 |
 
-On all eight cores of the EPYC, alone, `.ci/run` on a clean clone of commit b921634, which changes only documents after 1dd07a2, took 1,227 s (20 min 27 s) and was green: tests 288 s, sample 472 s (2,676 s of CPU), all-state check 92 s, pi check 9 s, MAC check 25 s and signoff 341 s. That misses the 20 minutes of architecture section 12 by 27 s, and the miss stands in `signoff/pending` as `own:budget:ci-eight-cores`. The test suites run one after another in one process and take as long on eight cores as on two, so they are the step that more cores do not shorten.
+On all eight cores of the EPYC, alone, `.ci/run` on a clean clone of commit b921634, which changes only documents after 1dd07a2, took 1,227 s (20 min 27 s) and was green: tests 288 s, sample 472 s (2,676 s of CPU), all-state check 92 s, pi check 9 s, MAC check 25 s and signoff 341 s. That missed the 20 minutes of architecture section 12 by 27 s. The test suites then ran one after another in one process and took as long on eight cores as on two.
+
+On all eight cores, alone, `.ci/run` on a clean clone of commit cef429a, which adds the case nets, their playback sample, the pi fault and the parallel test suites, took 1,087 s (18 min 7 s) with an empty HOME and cache and was green, with 853 tests passed and SIGNOFF OPEN on the four listed cell-corners only. The steps are given below.
+
+| step | runs | CPU (s) | wall (s) |
+|---|---|---|---|
+| test suites (`tests/all.tcl`, 853 tests, eight suites at once) | not counted | not counted | 93 |
+| CI sample, `bin/abceff sample` | 12,666 | 2,594 | 457 |
+| all-state check, `bin/abceff check states` | not counted | | 76 |
+| OpenSTA pi check, `bin/abceff check spef` | none | | 8 |
+| MAC check, `bin/abceff check mac` | none | | 20 |
+| case nets drawn afresh, `bin/abceff check nets` (pins of nine cells at two corners, 236 nets) | not counted | | 118 |
+| playback sample (109 points) and the fixture chain (6 points) | not counted | | 46 |
+| `signoff run signoff/abceff.toml` with its six faults, and `bin/abceff report signoff` | signoff's own | | 269, of which 262 for the faults |
+| whole of `.ci/run` | | | 1,087 (18 min 7 s) |
+
+The parallel test suites took the step from 288 s to 93 s, which brings CI within the 20 minutes of architecture section 12 with the new steps.
 
 The earlier figures that follow were taken on the Xeon.
 
@@ -96,7 +112,7 @@ The run of c34df2c took 67 batches and 1,149 s of CPU with six processes, agains
 
 ## 4. Against the budget
 
-Architecture section 12 plans about 760 runs for nand3_1 at one corner, 1,800 for a221oi_2 and 3,200 for fa_1, and 19,000 runs for the library. nand3_1 takes 1,482 runs at tt and 1,988 at ss, a221oi_2 6,403 and 9,196, and fa_1 3,530 and 4,237, 35,685 in all for the six cells and 40,798 with the supporting cells (section 2). Refinement is the cause: most intervals of the kit grid miss the 2.5% split bound on one axis or both, and every added slew or load adds a whole row or column of runs for every state kept. The miss stands in `signoff/pending` as `own:budget:refinement-runs`, and CI on eight cores as `own:budget:ci-eight-cores`.
+Architecture section 12 plans about 760 runs for nand3_1 at one corner, 1,800 for a221oi_2 and 3,200 for fa_1, and 19,000 runs for the library. nand3_1 takes 1,482 runs at tt and 1,988 at ss, a221oi_2 6,403 and 9,196, and fa_1 3,530 and 4,237, 35,685 in all for the six cells and 40,798 with the supporting cells (section 2). Refinement is the cause: most intervals of the kit grid miss the 2.5% split bound on one axis or both, and every added slew or load adds a whole row or column of runs for every state kept. The miss stands in `signoff/pending` as `own:budget:refinement-runs`.
 
 ## 5. Playback of the case nets
 
