@@ -68,9 +68,6 @@ proc ab::play::Node {name} {
 # the point with its numbers as Tcl reads them, so 08 cannot be octal.
 
 proc ab::play::Validate {kit point where} {
-    variable piFields
-    variable pinFields
-
     foreach field {net cell arc edge slew state pins pi} {
         if {![dict exists $point $field]} {
             ab::refuse "$where has no $field (a point holds net, cell, arc, edge, slew, state, pins and pi)"
@@ -82,8 +79,16 @@ proc ab::play::Validate {kit point where} {
     }
     append where " (net [dict get $net name])"
 
-    # driver and arc
     set cell [Cell $kit [dict get $point cell]]
+    set point [ValidateArc $point $cell $where]
+    ValidateSides $point $cell $where
+    set point [ValidateReceivers $kit $point $where]
+    return [ValidatePi $point $where]
+}
+
+# driver and arc
+proc ab::play::ValidateArc {point cell where} {
+    set net [dict get $point net]
     set arc [dict get $point arc]
     foreach field {output related_pin timing_sense} {
         if {[catch {dict exists $arc $field} present] || !$present} {
@@ -114,24 +119,34 @@ proc ab::play::Validate {kit point where} {
         ab::refuse "$where: slew '[dict get $point slew]' is not a positive number of library time units"
     }
     dict set point slew $slew
+    return $point
+}
 
-    # side inputs of the driver
+# side inputs of the driver
+proc ab::play::ValidateSides {point cell where} {
+    set arc [dict get $point arc]
+    set output [dict get $arc output]
+    set related [dict get $arc related_pin]
     set others [lsearch -all -inline -exact -not [Pins $cell input] $related]
     State [dict get $point state] $others "$where: driver state"
-    if {[dict exists $arc states]} {
-        set wanted [Levels [dict get $point state] $others]
-        set found 0
-        foreach state [dict get $arc states] {
-            if {[Levels $state $others] eq $wanted} {
-                set found 1
-            }
-        }
-        if {!$found} {
-            ab::refuse "$where: driver state [dict get $point state] is not a sensitizing state of arc $related to $output"
+    if {![dict exists $arc states]} {
+        return
+    }
+    set wanted [Levels [dict get $point state] $others]
+    set found 0
+    foreach state [dict get $arc states] {
+        if {[Levels $state $others] eq $wanted} {
+            set found 1
         }
     }
+    if {!$found} {
+        ab::refuse "$where: driver state [dict get $point state] is not a sensitizing state of arc $related to $output"
+    }
+}
 
-    # receivers
+proc ab::play::ValidateReceivers {kit point where} {
+    variable pinFields
+    set net [dict get $point net]
     set pins [dict get $point pins]
     if {[catch {dict size $pins}]} {
         ab::refuse "$where: pins is not a dict of load pin to capacitance, state and load"
@@ -171,8 +186,11 @@ proc ab::play::Validate {kit point where} {
             ab::refuse "$where: pins names $pin, which is not a load of the net"
         }
     }
+    return $point
+}
 
-    # pi
+proc ab::play::ValidatePi {point where} {
+    variable piFields
     set pi [dict get $point pi]
     foreach field $piFields {
         if {[catch {dict exists $pi $field} present] || !$present} {
@@ -257,26 +275,62 @@ proc ab::play::Root {parent node} {
 # need: nodes (count), driver (copy -> deck node), sinks (list of pin, index,
 # real node, tree node), receivers and measures.
 proc ab::play::Circuit {kit point} {
-    variable copies
     set header [Header $kit]
     set cell [Cell $kit [dict get $point cell]]
     set net [dict get $point net]
-    set output [dict get $point arc output]
-    set supplies [ab::kit supplies]
     set groups [Groups $net]
     set count [llength [lsort -unique [dict values $groups]]]
     set driverIndex [dict get $groups [dict get $net driver]]
-
     set driver [dict create real real_n$driverIndex tree tree_n$driverIndex pi pi_n1]
-    set subckts [dict create [dict get $cell name] [string trim [dict get $cell subckt]]]
-    set nodes [expr {3 * [ab::deck::NodeCount [dict get $cell subckt]] + 2 * $count + 2}]
 
-    # drivers
+    set drivers [Drivers $kit $point $driver]
+    set receivers [Receivers $kit $net $groups]
+    set sections [dict get $drivers sections]
+    foreach copy {real tree} {
+        dict append sections $copy \n[Wires $net $groups $copy] \n[join [dict get $receivers $copy] \n]
+    }
+    dict append sections pi \n[join [list \
+        "cpi_near pi_n1 0 {cnear}" \
+        "rpi pi_n1 pi_n2 {rpi}" \
+        "cpi_far pi_n2 0 {cfar}"] \n]
+    set params [list {*}[dict get $drivers params] {*}[dict get $receivers params] "cnear=1f" "rpi=1" "cfar=0"]
+    set subckts [dict merge [dict create [dict get $cell name] [string trim [dict get $cell subckt]]] \
+        [dict get $receivers subckts]]
+    set nodes [expr {3 * [ab::deck::NodeCount [dict get $cell subckt]] + 2 * $count + 2
+                     + [dict get $receivers nodes]}]
+    set measures [MeasureNames [dict get $receivers sinks]]
+
+    set map [dict create \
+        @CELL@     [ab::kit short [dict get $cell name]] \
+        @CORNER@   [dict get $kit corner] \
+        @MODELS@   [dict get $kit models] \
+        @SECTION@  [dict get $kit section] \
+        @TEMP@     [format %g [dict get $header nom_temperature]] \
+        @VDD@      [format %g [dict get $header nom_voltage]] \
+        @SUPPLIES@ [join [dict get $drivers supplies] \n] \
+        @SUBCKTS@  [join [dict values $subckts] \n\n] \
+        @PARAMS@   [join [lmap line [Chunks $params 8] {string cat ".param " [join $line " "]}] \n] \
+        @REAL@     [dict get $sections real] \
+        @TREE@     [dict get $sections tree] \
+        @PI@       [dict get $sections pi] \
+        @MEASURES@ [join $measures " "]]
+    return [dict create map $map nodes $nodes driver $driver sinks [dict get $receivers sinks] \
+        receivers [dict get $receivers receivers] measures $measures]
+}
+
+# The three driver copies with their input sources, the other outputs at
+# their kit load. Returns params, supplies (lines) and sections (copy -> text).
+proc ab::play::Drivers {kit point driver} {
+    variable copies
+    set cell [Cell $kit [dict get $point cell]]
+    set output [dict get $point arc output]
+    set supplies [ab::kit supplies]
     set params {}
     foreach pin [Pins $cell input] {
         lappend params "lv_[Node $pin]0=0" "lv_[Node $pin]1=0"
     }
-    set job [dict create header $header cell $cell]
+
+    set job [dict create header [Header $kit] cell $cell]
     set supplyLines {}
     set sections [dict create real {} tree {} pi {}]
     foreach copy $copies {
@@ -303,44 +357,47 @@ proc ab::play::Circuit {kit point} {
         lappend lines "xdrv_$copy [join $ports " "] [dict get $cell name]"
         dict set sections $copy [join $lines \n]
     }
+    return [dict create params $params supplies $supplyLines sections $sections]
+}
 
-    # wires of the real and tree copies
-    foreach copy {real tree} {
-        set lines {}
-        set index 0
-        foreach resistor [dict get $net resistors] {
-            lassign $resistor first second ohm
-            incr index
-            if {$ohm == 0.0} continue
-            lappend lines "r${copy}_$index ${copy}_n[dict get $groups $first] ${copy}_n[dict get $groups $second] [format %.10g $ohm]"
-        }
-        set caps [dict create]
-        dict for {node value} [dict get $net caps] {
-            set group [dict get $groups $node]
-            set sum [expr {[dict exists $caps $group] ? [dict get $caps $group] : 0.0}]
-            dict set caps $group [expr {$sum + $value}]
-        }
-        dict for {group value} $caps {
-            if {$value == 0.0} continue
-            lappend lines "c${copy}_$group ${copy}_n$group 0 [format %.10g $value]f"
-        }
-        dict append sections $copy \n[join $lines \n]
+# wires of the real or tree copy
+proc ab::play::Wires {net groups copy} {
+    set lines {}
+    set index 0
+    foreach resistor [dict get $net resistors] {
+        lassign $resistor first second ohm
+        incr index
+        if {$ohm == 0.0} continue
+        lappend lines "r${copy}_$index ${copy}_n[dict get $groups $first] ${copy}_n[dict get $groups $second] [format %.10g $ohm]"
     }
+    set caps [dict create]
+    dict for {node value} [dict get $net caps] {
+        set group [dict get $groups $node]
+        set sum [expr {[dict exists $caps $group] ? [dict get $caps $group] : 0.0}]
+        dict set caps $group [expr {$sum + $value}]
+    }
+    dict for {group value} $caps {
+        if {$value == 0.0} continue
+        lappend lines "c${copy}_$group ${copy}_n$group 0 [format %.10g $value]f"
+    }
+    return [join $lines \n]
+}
 
-    # receivers
-    set sinks {}
-    set receivers {}
-    set realLines {}
-    set treeLines {}
+# Transistor receivers in the real copy and pin capacitors in the tree copy.
+# Returns real and tree (lines), params, sinks, receivers, subckts (name ->
+# text) and nodes (the count they add).
+proc ab::play::Receivers {kit net groups} {
+    set supplies [ab::kit supplies]
+    set result [dict create real {} tree {} params {} sinks {} receivers {} subckts {} nodes 0]
     set index 0
     foreach pin [ab::net loads $net] {
         incr index
         set group [dict get $groups $pin]
         set receiver [Cell $kit [dict get $net pins $pin cell]]
-        dict set subckts [dict get $receiver name] [string trim [dict get $receiver subckt]]
+        dict set result subckts [dict get $receiver name] [string trim [dict get $receiver subckt]]
         set port [lindex [split $pin :] end]
         set others [lsearch -all -inline -exact -not [Pins $receiver input] $port]
-        incr nodes [expr {[ab::deck::NodeCount [dict get $receiver subckt]] + 1}]
+        dict incr result nodes [expr {[ab::deck::NodeCount [dict get $receiver subckt]] + 1}]
 
         set ports {}
         foreach terminal [dict get $receiver ports] {
@@ -352,32 +409,26 @@ proc ab::play::Circuit {kit point} {
                 lappend ports real_p$index
             } elseif {$terminal in $others} {
                 lappend ports real_h${index}_$node
-                lappend realLines "vhold_${index}_$node real_h${index}_$node 0 {lh_${index}_$node}"
-                lappend params "lh_${index}_$node=0"
+                dict lappend result real "vhold_${index}_$node real_h${index}_$node 0 {lh_${index}_$node}"
+                dict lappend result params "lh_${index}_$node=0"
             } else {
                 lappend ports real_o${index}_$node
-                lappend realLines "cout_${index}_$node real_o${index}_$node 0 {cl_$index}"
+                dict lappend result real "cout_${index}_$node real_o${index}_$node 0 {cl_$index}"
             }
         }
-        lappend realLines \
+        dict lappend result real \
             "vsense_$index real_n$group real_p$index 0" \
             "xrcv_$index [join $ports " "] [dict get $receiver name]"
-        lappend treeLines "cpin_$index tree_n$group 0 {pc_$index}"
-        lappend params "cl_$index=1f" "pc_$index=1f"
-        lappend sinks [list $pin $index real_p$index tree_n$group]
-        lappend receivers [dict create pin $pin index $index cell [dict get $receiver name] others $others]
+        dict lappend result tree "cpin_$index tree_n$group 0 {pc_$index}"
+        dict lappend result params "cl_$index=1f" "pc_$index=1f"
+        dict lappend result sinks [list $pin $index real_p$index tree_n$group]
+        dict lappend result receivers [dict create pin $pin index $index cell [dict get $receiver name] others $others]
     }
-    dict append sections real \n[join $realLines \n]
-    dict append sections tree \n[join $treeLines \n]
+    return $result
+}
 
-    # pi
-    lappend params "cnear=1f" "rpi=1" "cfar=0"
-    dict append sections pi \n[join [list \
-        "cpi_near pi_n1 0 {cnear}" \
-        "rpi pi_n1 pi_n2 {rpi}" \
-        "cpi_far pi_n2 0 {cfar}"] \n]
-
-    # measures
+proc ab::play::MeasureNames {sinks} {
+    variable copies
     set measures {}
     foreach copy $copies {
         lappend measures ${copy}_t50 ${copy}_t20 ${copy}_t80 ${copy}_vend
@@ -386,23 +437,7 @@ proc ab::play::Circuit {kit point} {
         set index [lindex $sink 1]
         lappend measures real_s$index tree_s$index real_q$index
     }
-
-    set map [dict create \
-        @CELL@     [ab::kit short [dict get $cell name]] \
-        @CORNER@   [dict get $kit corner] \
-        @MODELS@   [dict get $kit models] \
-        @SECTION@  [dict get $kit section] \
-        @TEMP@     [format %g [dict get $header nom_temperature]] \
-        @VDD@      [format %g [dict get $header nom_voltage]] \
-        @SUPPLIES@ [join $supplyLines \n] \
-        @SUBCKTS@  [join [dict values $subckts] \n\n] \
-        @PARAMS@   [join [lmap line [Chunks $params 8] {string cat ".param " [join $line " "]}] \n] \
-        @REAL@     [dict get $sections real] \
-        @TREE@     [dict get $sections tree] \
-        @PI@       [dict get $sections pi] \
-        @MEASURES@ [join $measures " "]]
-    return [dict create map $map nodes $nodes driver $driver sinks $sinks \
-        receivers $receivers measures $measures]
+    return $measures
 }
 
 proc ab::play::Chunks {items size} {
@@ -430,19 +465,47 @@ proc ab::play::Key {point} {
 }
 
 proc ab::play::BenchPoint {kit circuit point key} {
-    variable copies
-    variable elmoreFactor
     set header [Header $kit]
     set cell [Cell $kit [dict get $point cell]]
     set net [dict get $point net]
     set vdd [dict get $header nom_voltage]
     set edge [dict get $point edge]
-    set inputEdge [InputEdge $point]
-    set related [dict get $point arc related_pin]
-    set ramp [ab::deck ramp $header $inputEdge [dict get $point slew]]
+    set ramp [ab::deck ramp $header [InputEdge $point] [dict get $point slew]]
     set start $::ab::deck::start
 
-    # driver levels
+    set alter [DriverLevels $cell $point $vdd $ramp]
+    set receivers [ReceiverLevels $circuit $point $vdd]
+    lappend alter {*}[dict get $receivers alter] {*}[PiLevels $point]
+    set levels [Thresholds $header $edge $vdd]
+    set coarse [CoarseMeasures $circuit $levels]
+    set settle [Settle $net [dict get $receivers capacitances]]
+
+    set label "net [dict get $net name] arc [ab::arc::ArcName [dict get $point arc]] [dict get $point edge],\
+        state [ab::arc::StateName [dict get $point state]], slew [dict get $point slew]"
+    return [dict create \
+        key        $key \
+        stop       [expr {$ramp + $settle}] \
+        ramp       $ramp \
+        settle     $settle \
+        resolution [Resolution $cell [dict get $point arc output] $header] \
+        measures   [dict get $circuit measures] \
+        context    "[dict get $cell name] [dict get $kit corner] $label" \
+        map        [dict create \
+            @ALTER@   [join $alter \n] \
+            @COARSE@  [join [dict get $coarse coarse] \n] \
+            @LATEST@  [join [dict get $coarse latest] \n] \
+            @MEASURE@ [join [FineMeasures $circuit $levels] \n] \
+            @TEND@    [format %.6g [expr {$start + $ramp}]] \
+            @V20@     [dict get $levels lower] \
+            @V50@     [dict get $levels middle] \
+            @V80@     [dict get $levels upper]] \
+        edge       $edge \
+        vdd        $vdd]
+}
+
+proc ab::play::DriverLevels {cell point vdd ramp} {
+    set inputEdge [InputEdge $point]
+    set related [dict get $point arc related_pin]
     set alter [list "alterparam ramp=[format %.6g $ramp]"]
     foreach pin [Pins $cell input] {
         set node [Node $pin]
@@ -455,8 +518,12 @@ proc ab::play::BenchPoint {kit circuit point key} {
         }
         lappend alter "alterparam lv_${node}0=[format %g $from]" "alterparam lv_${node}1=[format %g $to]"
     }
+    return $alter
+}
 
-    # receivers, their held inputs written out for the reader of the deck
+# receivers, their held inputs written out for the reader of the deck
+proc ab::play::ReceiverLevels {circuit point vdd} {
+    set alter {}
     set capacitances [dict create]
     foreach receiver [dict get $circuit receivers] {
         set pin [dict get $receiver pin]
@@ -473,9 +540,12 @@ proc ab::play::BenchPoint {kit circuit point key} {
             "alterparam pc_$index=[format %.6g [expr {[dict get $entry capacitance] * 1e-15}]]"
         dict set capacitances $pin [dict get $entry capacitance]
     }
+    return [dict create alter $alter capacitances $capacitances]
+}
 
-    # A zero R_pi folds C_far into C_near and leaves the far node unloaded,
-    # so the resistor value no longer matters and no zero resistor is written.
+# A zero R_pi folds C_far into C_near and leaves the far node unloaded,
+# so the resistor value no longer matters and no zero resistor is written.
+proc ab::play::PiLevels {point} {
     set cnear [expr {double([dict get $point pi cnear])}]
     set rpi [expr {double([dict get $point pi rpi])}]
     set cfar [expr {double([dict get $point pi cfar])}]
@@ -484,20 +554,28 @@ proc ab::play::BenchPoint {kit circuit point key} {
         set cfar 0.0
         set rpi 1.0
     }
-    lappend alter "alterparam cnear=[format %.10g [expr {$cnear * 1e-15}]]" \
+    return [list "alterparam cnear=[format %.10g [expr {$cnear * 1e-15}]]" \
         "alterparam rpi=[format %.10g $rpi]" \
-        "alterparam cfar=[format %.10g [expr {$cfar * 1e-15}]]"
+        "alterparam cfar=[format %.10g [expr {$cfar * 1e-15}]]"]
+}
 
-    # thresholds
+# thresholds (V) as written in the deck: lower, upper, middle and far
+proc ab::play::Thresholds {header edge vdd} {
     set lower [expr {[dict get $header slew_lower_threshold_pct_$edge] / 100.0 * $vdd}]
     set upper [expr {[dict get $header slew_upper_threshold_pct_$edge] / 100.0 * $vdd}]
     set middle [expr {[dict get $header output_threshold_pct_$edge] / 100.0 * $vdd}]
     set far [expr {$edge eq "rise" ? $upper : $lower}]
+    set levels [dict create]
     foreach name {lower upper middle far} {
-        set $name [format %.6g [set $name]]
+        dict set levels $name [format %.6g [set $name]]
     }
+    return $levels
+}
 
-    # coarse run
+# coarse run, and the latest crossing that sets the fine stop time
+proc ab::play::CoarseMeasures {circuit levels} {
+    variable copies
+    dict with levels {}
     set coarse {}
     set crossings {}
     foreach copy $copies {
@@ -520,8 +598,13 @@ proc ab::play::BenchPoint {kit circuit point key} {
     set latest [lmap crossing $crossings {
         string cat "if $crossing > last\n  let last = $crossing\nend"
     }]
+    return [dict create coarse $coarse latest $latest]
+}
 
-    # fine run
+# fine run
+proc ab::play::FineMeasures {circuit levels} {
+    variable copies
+    dict with levels {}
     set measure {}
     foreach copy $copies {
         set node [dict get $circuit driver $copy]
@@ -536,38 +619,20 @@ proc ab::play::BenchPoint {kit circuit point key} {
             "meas tran real_q$index integ i(vsense_$index) from=0 to=\$&real_s$index" \
             "meas tran tree_s$index when v($treeNode)=$middle cross=1"
     }
+    return $measure
+}
 
-    # stop time from the load, the wire and the slowest sink
+# stop time from the load, the wire and the slowest sink
+proc ab::play::Settle {net capacitances} {
+    variable elmoreFactor
     set reduction [ab::pi reduce $net $capacitances]
     set elmore 0.0
     dict for {pin delay} [dict get $reduction elmore] {
         set elmore [expr {max($elmore, $delay * 1e-9)}]
     }
-    set settle [expr {$start + $::ab::deck::settleBase
-                      + $::ab::deck::settleSlope * [dict get $reduction y1] * 1e-15
-                      + $elmoreFactor * $elmore}]
-
-    set label "net [dict get $net name] arc [ab::arc::ArcName [dict get $point arc]] [dict get $point edge],\
-        state [ab::arc::StateName [dict get $point state]], slew [dict get $point slew]"
-    return [dict create \
-        key        $key \
-        stop       [expr {$ramp + $settle}] \
-        ramp       $ramp \
-        settle     $settle \
-        resolution [Resolution $cell [dict get $point arc output] $header] \
-        measures   [dict get $circuit measures] \
-        context    "[dict get $cell name] [dict get $kit corner] $label" \
-        map        [dict create \
-            @ALTER@   [join $alter \n] \
-            @COARSE@  [join $coarse \n] \
-            @LATEST@  [join $latest \n] \
-            @MEASURE@ [join $measure \n] \
-            @TEND@    [format %.6g [expr {$start + $ramp}]] \
-            @V20@     $lower \
-            @V50@     $middle \
-            @V80@     $upper] \
-        edge       $edge \
-        vdd        $vdd]
+    return [expr {$::ab::deck::start + $::ab::deck::settleBase
+                  + $::ab::deck::settleSlope * [dict get $reduction y1] * 1e-15
+                  + $elmoreFactor * $elmore}]
 }
 
 # a tenth of the smallest kit slew of the output, as the arc bench takes it
