@@ -263,16 +263,20 @@ proc command_playback {arguments} {
 
 # the summary of each cell, corner and class, then every finding
 proc PlayReport {corner rows} {
+    set columns {receiver pct receiver ps pi pct pi ps pi_slew pct pi_slew ps sink ps}
     puts ""
-    puts [format "%-9s %-3s %-18s %6s  %-21s  %-21s  %-21s  %-21s" cell corner class points \
-        "receiver % (med/max)" "sink ps (med/max)" "pi % (med/max)" "pi slew % (med/max)"]
+    puts "median / worst of each cell and class: receiver is d_tree against d_real, pi d_pi against d_tree,"
+    puts "pi slew s_pi against s_tree, sink the sink of the largest difference between the tree and real copies"
+    puts [format "%-9s %-3s %-18s %6s  %-17s %-17s %-17s %-17s %-17s %-17s %-17s" cell corner class points \
+        "receiver %" "receiver ps" "pi %" "pi ps" "pi slew %" "pi slew ps" "sink ps"]
     foreach line [ab::verdict summary $rows] {
         set fields {}
-        foreach {kind unit} {receiver pct sink ps pi pct pi_slew pct} {
-            lappend fields [format "%8.2f / %8.2f" [dict get $line $kind median_$unit] [dict get $line $kind worst_$unit]]
+        foreach {kind unit} $columns {
+            lappend fields [format "%7.2f / %7.2f" [dict get $line $kind median_$unit] [dict get $line $kind worst_$unit]]
         }
-        puts [format "%-9s %-3s %-18s %6d  %-21s  %-21s  %-21s  %-21s" [ab::kit short [dict get $line cell]] \
-            [dict get $line corner] [dict get $line class] [dict get $line points] {*}$fields]
+        puts [format "%-9s %-3s %-18s %6d  %-17s %-17s %-17s %-17s %-17s %-17s %-17s" \
+            [ab::kit short [dict get $line cell]] [dict get $line corner] [dict get $line class] \
+            [dict get $line points] {*}$fields]
     }
     set findings 0
     foreach row $rows {
