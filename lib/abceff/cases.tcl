@@ -270,7 +270,9 @@ proc ab::cases::evaluate {setup candidate} {
             set figure [Figure $setup $candidate [dict get $candidate scale] $corner $edge]
             set rho [dict get $figure rho]
             set class [ab::shield class $rho]
-            set counted [expr {[dict get $figure y1] <= [dict get $drive maxcap] && [ab::shield drawn $class $rho]}]
+            set within [expr {[dict get $figure y1] <= [dict get $drive maxcap]}]
+            set counted [expr {$within && [ab::shield drawn $class $rho]}]
+            dict set figure within $within
             dict set figure class $class
             dict set figure counted $counted
             dict set figures $corner $edge $figure
@@ -564,9 +566,21 @@ proc ab::cases::Number {value} {
     return [format %.6g $value]
 }
 
+# the class of a counted net, or why it does not count
+proc ab::cases::Counted {figure} {
+    if {[dict get $figure counted]} {
+        return [dict get $figure class]
+    }
+    if {![dict get $figure within]} {
+        return "not counted"
+    }
+    return "not counted (rho above 4)"
+}
+
 proc ab::cases::index {result corners comments} {
     set lines [lmap line $comments {string cat "# " $line}]
-    lappend lines "# seed [dict get $result seed]"
+    lappend lines "# seed [dict get $result seed]" \
+        "# A class of \"not counted\" marks a net above the max_capacitance of its driver at that corner."
     foreach bin [dict get $result unreachable] {
         dict with bin {
             lappend lines "# unreachable: [ab::kit short $cell] $output $corner $edge $class,\
@@ -602,7 +616,7 @@ proc ab::cases::index {result corners comments} {
                 }
                 set figure [dict get $net figures $corner $edge]
                 lappend row [Number [dict get $figure y1]] [Number [dict get $figure rho]] \
-                    [expr {[dict get $figure counted] ? [dict get $figure class] : "not counted"}]
+                    [Counted $figure]
             }
         }
         lappend lines [join $row ,]
