@@ -43,6 +43,8 @@ On all eight cores, alone, `.ci/run` on a clean clone of commit cef429a, which a
 
 The parallel test suites took the step from 288 s to 93 s, which brings CI within the 20 minutes of architecture section 12 with the new steps.
 
+On two cores (`taskset -c 0,1`), `.ci/run` on a clean clone of commit 406fb89, which adds only the bench totals of the playback and documents to cef429a, took 2,897 s (48 min 17 s) with an empty HOME and cache, within the 60 minutes, and was green with 853 tests passed. A `make run` of the same commit used the other six cores for its first 37 minutes. The steps took: tests 233 s, sample 1,363 s (2,583 s of CPU), all-state check 280 s, SPEF check 9 s, MAC check 22 s, `check nets` 158 s, playback sample and chain 120 s, and signoff 712 s, of which 694 s for its six faults. The case nets and the playback sample together took 4 min 38 s against the 9 minutes that architecture section 12 plans for them.
+
 The earlier figures that follow were taken on the Xeon.
 
 The figures below come from one run of `.ci/run` on a clean clone of commit 17f7478, pinned to two cores with `taskset -c 0,1` and with an empty HOME, on 2026-12-23, while the `make run` of commit 17f7478 in section 2 used the other six cores for its first 62 minutes. The cache started empty. Model loading is the time from the start of each ngspice process to the end of its `.lib` and netlist parsing, summed over processes. The processors of this machine (Xeon at 2.0 GHz) took about twice the CPU a run of the machine that ran the earlier figures: nand3_1 at tt took 290 s of CPU against 152 s for the same 1,482 runs.
@@ -69,6 +71,8 @@ The table below gives the steps of `.ci/run` on clean clones of commit a026253 f
 | whole of `.ci/run` | 2,143 (35 min 43 s) | 770 (12 min 50 s) |
 
 ## 2. The main job, before and after pruning
+
+`make run` on a fresh clone of commit 406fb89, on six cores (`taskset -c 2-7`) beside the two-core CI of section 1 and with an empty HOME and cache, took 40,798 runs, 10,010 s of CPU (2,226 s of model loading) and 2,197 s (36 min 37 s) of wall time. It ended in SIGNOFF OPEN with the five lines that the README gives, and the clone held no changed file afterwards. The figures below are from earlier runs.
 
 `make run` on a fresh clone of commit 1dd07a2, pinned to six cores with `taskset -c 2-7` and an empty HOME on the EPYC, characterised the six cells and the three supporting cells at both corners from an empty cache in 40,798 runs and 9,062 s of CPU, of which 2,032 s were model loading, rebuilt the sample from the cache and ended in SIGNOFF OPEN (`doc/results.md` section 1) in 34 min 34 s of wall time, beside the CI run of section 1. The committed Liberty and states files were written again byte for byte. The supporting cells took 5,113 of the runs: inv_1 763 at tt and 1,070 at ss, buf_1 233 and 367, nand2_1 1,130 and 1,550. The runs of the six cells equal those of commit 17f7478 below, which ran on the Xeon.
 
@@ -124,5 +128,5 @@ A playback point is one ngspice run of the driver into the real, tree and pi cop
 | full playback, ss | 1,074 | | 1,117 | 1.04 | | |
 | full playback, both corners | 3,514 | 342 | 5,252 | 1.49 | 255 | 19 min 11 s |
 
-Architecture section 12 plans about 430 runs and 9 minutes on two cores for the case nets and the playback sample of CI. The sample plays 109 points (three cells, the first net of each class, both edges and corners, the first playback slew), and the pins of `abceff check nets` take the arc bench's capacitance points of nine cells at two corners.
+Architecture section 12 plans about 430 runs and 9 minutes on two cores for the case nets and the playback sample of CI. The sample plays 109 points (three cells, the first net of each class, both edges and corners, the first playback slew) in 21 batches. In the two-core CI of commit 406fb89 of section 1 it took 198.7 s of CPU, of which 94.3 s (47%) was model loading, because each batch holds one net. The pins of `abceff check nets` take the arc bench's capacitance points of nine cells at two corners, and the step took 158 s of wall time there.
 
