@@ -259,4 +259,8 @@ test pins-loads-6 {a port load adds nothing, as in ab::pi loads} -body {
 } -result {capacitance 0.0 state {} load 0.0}
 
 file delete -force $scratch
+test pins-capacitances-1 {the capacitance of each load, from the result of loads} -body {
+    ab::pins capacitances {u1:A {capacitance 2.5 state {B 1} load 0.5} u2:B {capacitance 1.25 state {A 1} load 0.5}}
+} -result {u1:A 2.5 u2:B 1.25}
+
 cleanupTests

@@ -201,4 +201,31 @@ test shield-slews-3 {nand3_1 at tt, A to Y} -body {
 } -match near -result {rise {0.0230506 1.0753715} fall {0.0230506 1.0753715}}
 
 file delete -force $scratch
+# ==============================================================================
+# Ratio of a net
+# ==============================================================================
+
+test shield-every-1 {the class slews are those of every arc and both edges, once each} -body {
+    set second [Arc B 0.003]
+    dict set second cell_fall index_1 {0.2 0.5}
+    ab::shield every [Driver [list [Arc A 0.004] $second]] Y
+} -result {0.1 0.2 0.5}
+
+# One 20 kohm resistor to a 10 fF pin is its own pi (R_pi 20 kohm, C_far
+# 10 fF), and the driver's rise slope at 0.1 ns is 0.004 ns/fF, so rho is
+# 20000 / (4000 / ln 2).
+test shield-ratio-1 {rho of a one-resistor net against a hand calculation, the smaller slope taken} -body {
+    set net [ab::net create one u0:Y sky130_fd_sc_hd__nand3_1]
+    ab::net load net [ab::net segment net u0:Y 20000.0 0.0] u1:A sky130_fd_sc_hd__nand2_1
+    set figure [ab::shield ratio [Driver [list [Arc A 0.004]]] Y rise $net {u1:A 10.0}]
+    list [format %.6f [dict get $figure y1]] [format %.3f [dict get $figure rpi]] \
+        [format %.6f [dict get $figure rho]] [format %.6f [expr {20000.0 / (4000.0 / $ln2)}]]
+} -result {10.000000 20000.000 3.465736 3.465736}
+
+test shield-ratio-2 {a net whose load has no capacitance given fails} -body {
+    set net [ab::net create one u0:Y sky130_fd_sc_hd__nand3_1]
+    ab::net load net [ab::net segment net u0:Y 20000.0 0.0] u1:A sky130_fd_sc_hd__nand2_1
+    ab::shield ratio [Driver [list [Arc A 0.004]]] Y rise $net {}
+} -returnCodes error -match glob -result *
+
 cleanupTests

@@ -126,25 +126,16 @@ proc ForeignJobs {command net path corners pins} {
             continue
         }
         foreach edge {rise fall} {
-            set loads [dict create]
-            dict for {pin record} [ab::pins loads $pins $net $corner $edge] {
-                dict set loads $pin [dict get $record capacitance]
-            }
-            set reduction [ab::pi reduce $net $loads]
-            set total [dict get $reduction y1]
+            set figure [ab::shield ratio $library $output $edge $net [ab::pins capacitances [ab::pins loads $pins $net $corner $edge]]]
+            set total [dict get $figure y1]
             set limit [dict get $library $output max_capacitance]
             if {$total > $limit} {
                 puts [format "%s: net %s is not played at %s %s: %.2f fF is above max_capacitance %.2f fF" \
                     $path [dict get $net name] $corner $edge $total $limit]
                 continue
             }
-            set slews {}
-            dict for {arc edges} [ab::shield slews $library $output] {
-                lappend slews {*}[dict get $edges $edge]
-            }
-            set rdrv [ab::shield rdrv $library $output $edge $total [lsort -real -unique $slews]]
-            set rho [expr {[dict get $reduction rpi] / [dict get $rdrv ohm]}]
-            lappend jobs [dict create net $net source $path:[dict get $net name] corner $corner edge $edge class [ab::shield class $rho]]
+            lappend jobs [dict create net $net source $path:[dict get $net name] corner $corner edge $edge \
+                class [ab::shield class [dict get $figure rho]]]
         }
     }
     return $jobs
@@ -222,13 +213,17 @@ proc command_playback {arguments} {
 
     # points of every corner before the first run, so a refusal comes first
     set byCorner [dict create]
+    set drivers [dict create]
     foreach job $selected {
         set corner [dict get $job corner]
         set kit [dict get $kits $corner]
         set net [dict get $job net]
         set cell [dict get $net pins [dict get $net driver] cell]
-        set library [ab::shield driver $root $corner $cell]
-        set states [ab::states read [file join $root liberty $corner $cell.states.csv]]
+        if {![dict exists $drivers $corner $cell]} {
+            dict set drivers $corner $cell [list [ab::shield driver $root $corner $cell] \
+                [ab::states read [file join $root liberty $corner $cell.states.csv]]]
+        }
+        lassign [dict get $drivers $corner $cell] library states
         set points [ab::verdict points $kit $net $library $states $pins [dict get $job edge] \
             -source [dict get $job source]]
         if {$sample} {

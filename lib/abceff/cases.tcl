@@ -181,16 +181,10 @@ proc ab::cases::setup {kit cells fanoutPath receiverPath args} {
                 continue
             }
             dict for {output record} $library {
-                set slews {}
-                dict for {arc edges} [ab::shield slews $library $output] {
-                    dict for {edge values} $edges {
-                        lappend slews {*}$values
-                    }
-                }
                 dict set setup drivers [list $full $output] $corner [dict create \
                     library $library \
                     maxcap  [dict get $record max_capacitance] \
-                    slews   [lsort -real -unique $slews]]
+                    slews   [ab::shield every $library $output]]
             }
         }
     }
@@ -217,17 +211,9 @@ proc ab::cases::Build {candidate scale} {
 # total capacitance and rho of a candidate at one corner and edge
 proc ab::cases::Figure {setup candidate scale corner edge} {
     set net [Build $candidate $scale]
-    set loads [dict create]
-    dict for {pin record} [ab::pins loads [dict get $setup pins] $net $corner $edge] {
-        dict set loads $pin [dict get $record capacitance]
-    }
-    set reduction [ab::pi reduce $net $loads]
-    set y1 [dict get $reduction y1]
     set drive [DriverAt $setup $candidate $corner]
-    set rdrv [ab::shield rdrv [dict get $drive library] [dict get $candidate output] $edge $y1 [dict get $drive slews]]
-    set ohm [dict get $rdrv ohm]
-    return [dict create y1 $y1 rpi [dict get $reduction rpi] rdrv $ohm \
-        rho [expr {[dict get $reduction rpi] / $ohm}] arc [dict get $rdrv arc]]
+    return [ab::shield ratio [dict get $drive library] [dict get $candidate output] $edge $net \
+        [ab::pins capacitances [ab::pins loads [dict get $setup pins] $net $corner $edge]] [dict get $drive slews]]
 }
 
 proc ab::cases::DriverAt {setup candidate corner} {

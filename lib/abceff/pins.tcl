@@ -8,6 +8,7 @@ namespace eval ab::pins {
         text    ::ab::pins::text
         read    ::ab::pins::read
         loads   ::ab::pins::loads
+        capacitances ::ab::pins::capacitances
     }
 
     variable columns {corner cell pin edge capacitance state load slew}
@@ -265,4 +266,13 @@ proc ab::pins::loads {pins net corner edge} {
         dict set loads $pin [dict remove [dict get $pins $key] slew]
     }
     return $loads
+}
+
+# load pin -> capacitance (fF) of the result of loads, as ab::pi reduce takes it
+proc ab::pins::capacitances {loads} {
+    set capacitances [dict create]
+    dict for {pin record} $loads {
+        dict set capacitances $pin [dict get $record capacitance]
+    }
+    return $capacitances
 }

@@ -11,6 +11,8 @@ namespace eval ab::shield {
         class   ::ab::shield::class
         band    ::ab::shield::band
         drawn   ::ab::shield::drawn
+        every   ::ab::shield::every
+        ratio   ::ab::shield::ratio
     }
 
     # class              lower  upper  drawn up to
@@ -222,4 +224,36 @@ proc ab::shield::drawn {name rho} {
         return [expr {$rho >= $lower && $rho <= $upper}]
     }
     return [expr {$rho >= $lower && $rho < $upper}]
+}
+
+# ==============================================================================
+# Shielding ratio of a net
+# ==============================================================================
+# The class of a net takes the smallest R_drv over every arc of the output
+# and the playback slews of both edges of each, so every point of the net
+# has a rho at or below its class's.
+
+proc ab::shield::every {driver output} {
+    set slews {}
+    dict for {arc edges} [slews $driver $output] {
+        dict for {edge values} $edges {
+            lappend slews {*}$values
+        }
+    }
+    return [lsort -real -unique $slews]
+}
+
+# ratio DRIVER OUTPUT EDGE NET CAPACITANCES ?SLEWS?
+# y1 (fF), R_pi and R_drv (ohm), the arc of R_drv and rho of NET with the
+# receivers at CAPACITANCES (load pin -> fF), at the slews of every, or SLEWS.
+proc ab::shield::ratio {driver output edge net capacitances {slews ""}} {
+    if {$slews eq ""} {
+        set slews [every $driver $output]
+    }
+    set reduction [ab::pi reduce $net $capacitances]
+    set y1 [dict get $reduction y1]
+    set rdrv [rdrv $driver $output $edge $y1 $slews]
+    set ohm [dict get $rdrv ohm]
+    return [dict create y1 $y1 rpi [dict get $reduction rpi] rdrv $ohm \
+        rho [expr {[dict get $reduction rpi] / $ohm}] arc [dict get $rdrv arc]]
 }

@@ -67,11 +67,7 @@ proc ab::verdict::points {kit net library states pins edge args} {
     }
 
     set receivers [ab::pins loads $pins $net $corner $edge]
-    set loads [dict create]
-    dict for {pin record} $receivers {
-        dict set loads $pin [dict get $record capacitance]
-    }
-    set reduction [ab::pi reduce $net $loads]
+    set reduction [ab::pi reduce $net [ab::pins capacitances $receivers]]
     set total [dict get $reduction y1]
     set pi [dict create cnear [dict get $reduction cnear] rpi [dict get $reduction rpi] cfar [dict get $reduction cfar]]
 
