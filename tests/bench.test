@@ -99,18 +99,18 @@ proc Collect {variable record} {
 test bench-stats-1 {peak resident size is the larger, smaller one second} -setup {
     ab::bench reset
 } -body {
-    ab::bench::Account 2 1.5 6.0 150000
-    ab::bench::Account 1 0.5 5.0 90000
+    ab::bench::Account 2 1.5 9.0 6.0 150000
+    ab::bench::Account 1 0.5 7.0 5.0 90000
     ab::bench stats
 } -cleanup {
     ab::bench reset
-} -result {batches 0 runs 3 hits 0 cpu 2.0 load 11.0 peak_rss_kb 150000}
+} -result {batches 0 runs 3 hits 0 cpu 2.0 wall 16.0 load 11.0 peak_rss_kb 150000}
 
 test bench-stats-2 {peak resident size is the larger, larger one second} -setup {
     ab::bench reset
 } -body {
-    ab::bench::Account 1 0.5 5.0 90000
-    ab::bench::Account 2 1.5 6.0 150000
+    ab::bench::Account 1 0.5 7.0 5.0 90000
+    ab::bench::Account 2 1.5 9.0 6.0 150000
     dict get [ab::bench stats] peak_rss_kb
 } -cleanup {
     ab::bench reset
@@ -318,8 +318,9 @@ test bench-run-1 {two batches of three nand3_1 points run side by side and retur
         [lsort -unique [lmap record $progress {dict get $record total}]] \
         $workers [llength [Entries $build]] \
         [dict get $stats runs] [dict get $stats hits] [dict get $stats batches] \
-        [expr {[dict get $stats load] > 0.0}] [expr {[dict get $stats cpu] > 0.0}]
-} -result {2 ok ok 1 {3 6} 6 {w1 w2} 2 6 0 2 1 1}
+        [expr {[dict get $stats load] > 0.0}] [expr {[dict get $stats cpu] > 0.0}] \
+        [expr {[dict get $stats wall] >= [dict get $stats load]}]
+} -result {2 ok ok 1 {3 6} 6 {w1 w2} 2 6 0 2 1 1 1}
 
 test bench-run-2 {a second run is served from the cache and starts no ngspice} -setup {
     ab::bench reset

@@ -78,9 +78,9 @@ proc characterise {specs out jobs} {
 # the bench totals of the run, one line
 proc runStats {} {
     set stats [ab::bench stats]
-    puts [format "runs %d, from cache %d, batches %d, cpu %.1f s, model loading %.1f s" \
+    puts [format "runs %d, from cache %d, batches %d, cpu %.1f s, ngspice wall %.1f s of which model loading %.1f s" \
         [dict get $stats runs] [dict get $stats hits] [dict get $stats batches] \
-        [dict get $stats cpu] [dict get $stats load]]
+        [dict get $stats cpu] [dict get $stats wall] [dict get $stats load]]
 }
 
 # ==============================================================================

@@ -3,8 +3,15 @@
 # ------------------------------------------------------------------------------
 
 package ifneeded abceff 0.1 [list apply {{dir} {
-    foreach file {common function kit liberty cache bench grid deck side states arc plan report kitdiff kitreport tree spef spefnet spefwrite net cases pi sta spefcheck statecheck verilog netlist mac maccheck proof pins shield verdict play} {
-        source [file join $dir $file.tcl]
+    foreach {folder files} {
+        core {common function kit liberty cache bench sta report}
+        char {grid deck side states arc plan statecheck kitdiff kitreport}
+        net  {tree spef spefnet spefwrite net pi spefcheck pins shield cases verdict play}
+        mac  {verilog netlist mac maccheck proof}
+    } {
+        foreach file $files {
+            source [file join $dir $folder $file.tcl]
+        }
     }
     package provide abceff 0.1
 }} $dir]

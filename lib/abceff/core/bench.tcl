@@ -7,7 +7,7 @@ namespace eval ab::bench {
         run stats reset render slots
     }
 
-    variable totals [dict create batches 0 runs 0 hits 0 cpu 0.0 load 0.0 peak_rss_kb 0]
+    variable totals [dict create batches 0 runs 0 hits 0 cpu 0.0 wall 0.0 load 0.0 peak_rss_kb 0]
 
     # retry       stop-time factor of the one retry of a failed point
     # reasons     ngspice lines quoted when a point fails for good
@@ -32,14 +32,18 @@ proc ab::bench::stats {} {
 
 proc ab::bench::reset {} {
     variable totals
-    set totals [dict create batches 0 runs 0 hits 0 cpu 0.0 load 0.0 peak_rss_kb 0]
+    set totals [dict create batches 0 runs 0 hits 0 cpu 0.0 wall 0.0 load 0.0 peak_rss_kb 0]
     return
 }
 
-proc ab::bench::Account {runs cpu load rss} {
+# Model loading is the wall time from the start of ngspice to its @loaded
+# line, so it is summed beside the wall time of the batches and never
+# compared with their CPU time.
+proc ab::bench::Account {runs cpu wall load rss} {
     variable totals
     dict incr totals runs $runs
     dict set totals cpu  [expr {[dict get $totals cpu] + $cpu}]
+    dict set totals wall [expr {[dict get $totals wall] + $wall}]
     dict set totals load [expr {[dict get $totals load] + $load}]
     if {$rss > [dict get $totals peak_rss_kb]} {
         dict set totals peak_rss_kb $rss
@@ -488,8 +492,8 @@ proc ab::bench::Finish {channel} {
     set deckFile [dict get $job deckFile]
     ab::spit [file rootname $deckFile].log $log
 
-    lassign [Usage $job $name $code] signal cpu rss
-    Account [llength [dict get $job points]] $cpu [Load $job] $rss
+    lassign [Usage $job $name $code] signal cpu wall rss
+    Account [llength [dict get $job points]] $cpu $wall [Load $job] $rss
     set pool(cpu) [expr {$pool(cpu) + $cpu}]
 
     set parsed [Harvest $index [dict get $job points] $log]
@@ -532,7 +536,7 @@ proc ab::bench::Reap {channel} {
     return [list $job $log $code]
 }
 
-# signal, cpu (s) and peak resident size (kB) from /usr/bin/time
+# signal, cpu (s), wall (s) and peak resident size (kB) from /usr/bin/time
 proc ab::bench::Usage {job name code} {
     set signal ""
     set figures ""
@@ -541,7 +545,7 @@ proc ab::bench::Usage {job name code} {
         foreach line [split [ab::slurp $timeFile] \n] {
             regexp {terminated by signal (\d+)} $line -> signal
             if {[regexp {^([0-9.]+) ([0-9.]+) ([0-9.]+) ([0-9]+)$} $line -> wall user system rss]} {
-                set figures [list [expr {$user + $system}] $rss]
+                set figures [list [expr {$user + $system}] $wall $rss]
             }
         }
     }

@@ -51,7 +51,10 @@ namespace eval ab::kit {
     variable supplies {VPWR vpwr VPB vpwr VGND 0 VNB 0}
 
     # characteriser sources, whose digests go into the stamp
-    variable sources {common function kit liberty cache bench grid deck side plan states arc}
+    variable sources {
+        core/common core/function core/kit core/liberty core/cache core/bench
+        char/grid char/deck char/side char/plan char/states char/arc
+    }
 
     variable library sky130_fd_sc_hd
     variable known   {sky130A}
@@ -499,7 +502,7 @@ proc ab::kit::stamp {kit cellName {root ""}} {
     variable sources
     set parts {}
     foreach file $sources {
-        set path [file join $root lib abceff $file.tcl]
+        set path [file join $root lib abceff {*}[file split $file].tcl]
         lappend parts "$file.tcl [ab::cache digest file $path]"
     }
     set template [ab::deck template $root]

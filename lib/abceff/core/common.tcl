@@ -5,7 +5,7 @@
 package require cmdline
 
 namespace eval ab {
-    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
 }
 
 # ==============================================================================
