@@ -173,6 +173,48 @@ The table below holds findings R22 to R26, from the review of the side-state rul
      - The lumped replay takes the delay state's own transition, and the gap is booked as table error.
      - The delay state's own transition is written in the states file (R22). The verdict is not built (``own:usecase:net-verdict``).
 
+The table below holds findings R27 to R32, from the reviews of the path plan, the slew rule and the extracted netlists. R33 to R36 belong to the extracted netlists, which are not built yet (``own:later:extracted``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R27
+     - Most chosen paths end at a dfxtp_1 D pin that ``pins.csv`` does not hold, and the ss reset net has no class.
+     - high
+     - dfxtp_1 D measured with CLK low and held so; only segments whose three nets the generator can draw are eligible.
+     - Not built (``own:usecase:timed-paths``).
+   * - R28
+     - A stage on the path held in the state of ``pins.csv`` can block its arc (fa_1 CIN) or time the other sense (xnor2_1 A).
+     - high
+     - A stage on the path takes its stage's delay state from ``CELL.states.csv``; only receivers off the path take the state of ``pins.csv``.
+     - Not built (``own:usecase:timed-paths``).
+   * - R29
+     - The SDF wire delay from a step runs 18% to 29% short of a ramp's.
+     - medium
+     - INTERCONNECT is the lag of the sink's 50% point for a ramp of the predicted driver slew into a one-pole response of D2M / ln 2.
+     - Not built (``own:check:opensta-spef-sdf``).
+   * - R30
+     - Nets counted against the own max_capacitance alone lie above the kit's, so the kit tables would be judged at loads that the kit's limits forbid.
+     - medium
+     - A net counts at a corner only at or below the smaller of the own and the kit max_capacitance of its driving pin.
+     - ``shield-drive-2`` and ``shield-bounded-1`` in ``tests/shield.test`` (nand3_1 takes the own limit at tt and the kit's at ss, and synthetic limits in both orders), ``cases-limit-1`` and ``-2`` in ``tests/cases.test`` (a net between the limits is not counted, and the generator fills its classes below the smaller), ``cases-committed-1`` on the committed set.
+   * - R31
+     - Path rows keyed on instance names of a map that is remade name stale instances.
+     - high
+     - Each row carries the digest of its map, and only the present map's rows are timed.
+     - Not built (``own:usecase:timed-paths``).
+   * - R32
+     - A left-out driver draws no case net, so its kit tables are never judged on a resistive net.
+     - high
+     - Every driver draws its nets at every corner, a left-out one with the kit's max_capacitance and slope, its rows marked kit-only and skipped by the class counts.
+     - ``shield-drive-1`` and ``shield-kit-1`` in ``tests/shield.test``, ``cases-committed-5`` in ``tests/cases.test`` (mux2i_4 at both corners, fa_1 and clkbuf_8 at ss hold kit-only nets), and ``cases-left-1`` for a copy without xnor2_1 at ss.
+
 2. Cases of the second review
 =============================
 

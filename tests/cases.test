@@ -31,8 +31,9 @@ proc Linear {ohm maxcap} {
         related_pin A timing_sense negative_unate cell_rise $table cell_fall $table]]]]
 }
 
-# one nand2_1 A receiver of 2 fF, one tt corner
-proc Setup {ohm maxcap {fanouts {{1 10}}}} {
+# one nand2_1 A receiver of 2 fF, one tt corner; OWN is the max_capacitance
+# of the own library where the kit's MAXCAP is the smaller
+proc Setup {ohm maxcap {fanouts {{1 10}}} {own ""}} {
     global kit nand2 nand3
     set pins [dict create]
     foreach edge {rise fall} {
@@ -43,9 +44,20 @@ proc Setup {ohm maxcap {fanouts {{1 10}}}} {
     foreach layer {li1 met1 met2} {
         dict set setup wires $layer [ab::net wire $kit $layer]
     }
+    if {$own eq ""} {
+        set own $maxcap
+    }
     dict set setup drivers [list $nand3 Y] tt [dict create \
-        library [Linear $ohm $maxcap] maxcap $maxcap slews {0.1}]
+        library [Linear $ohm $own] tables own maxcap $maxcap slews {0.1}]
     return $setup
+}
+
+proc Kits {} {
+    set kits [dict create]
+    foreach corner [ab::kit corners] {
+        dict set kits $corner [ab::kit open -corner $corner]
+    }
+    return $kits
 }
 
 proc Bins {result} {
@@ -177,6 +189,43 @@ test cases-layer-5 {a reachable class short of four nets fails the run} -setup {
     set ab::cases::attempts $saved
 } -returnCodes error -match glob -result {nand3_1 Y at tt, rise, near-lumped: 2 nets of 4 * after 20 draws}
 
+# ==============================================================================
+# Own and kit limits
+# ==============================================================================
+# The own library allows 50 fF and the kit 40 fF, so the net counts only up
+# to 40 fF (design review R30).
+
+test cases-limit-1 {a net between the kit's and the own max_capacitance is not counted} -body {
+    set setup [Setup 10000.0 40.0 {{1 10}} 50.0]
+    set probe [ab::cases::Probe $setup $nand3 Y li1 chain 1]
+    set lines {}
+    foreach total {39.9 45.0} {
+        dict set probe scale [ab::cases::ScaleOf $setup $probe tt rise $total]
+        set figure [dict get [ab::cases evaluate $setup $probe] tt rise]
+        lappend lines [list [format %.1f [dict get $figure y1]] [dict get $figure within] \
+            [dict get $figure counted] [ab::cases::Counted $figure] [dict get $figure tables]]
+    }
+    set lines
+} -match glob -result {{39.9 1 1 * own} {45.0 0 0 {not counted} own}}
+
+test cases-limit-2 {the generator fills every reachable class below the smaller limit} -body {
+    set result [ab::cases generate [Setup 10000.0 40.0 {{1 10}} 50.0] -seed 3]
+    set problems {}
+    foreach bin [dict get $result bins] {
+        if {[dict get $bin layer] ne "unreachable" && [dict get $bin nets] < 4} {
+            lappend problems $bin
+        }
+    }
+    set largest 0.0
+    foreach net [dict get $result nets] {
+        set figure [dict get $net figures tt rise]
+        if {[dict get $figure counted]} {
+            set largest [expr {max($largest, [dict get $figure y1])}]
+        }
+    }
+    list $problems [expr {$largest <= 40.0}] [expr {$largest > 0.8 * 40.0}]
+} -result {{} 1 1}
+
 test cases-seed-1 {a seed that is not a whole number is refused} -body {
     ab::cases generate [Setup 10000.0 50.0] -seed 1.5
 } -returnCodes error -result {ab::cases generate: -seed must be a whole number, not '1.5'}
@@ -198,22 +247,27 @@ test cases-mac-2 {receivers outside the own and supporting cells are not drawn} 
 # Committed set
 # ==============================================================================
 
-test cases-committed-1 {no committed net counted at a corner exceeds that corner's max_capacitance (design review R16)} -body {
+test cases-committed-1 {no committed net counted at a corner exceeds the smaller of its driver's own and kit max_capacitance (design review R16, R30)} -body {
     set problems {}
+    set count 0
     foreach row [Index] {
         foreach corner [ab::kit corners] {
-            set library [ab::shield driver $root $corner [dict get $row cell]]
+            set drive [ab::shield drive $root [ab::kit open -corner $corner] [dict get $row cell]]
+            if {[dict get $row tables_$corner] ne [dict get $drive tables]} {
+                lappend problems "[dict get $row name] $corner tables"
+            }
             foreach edge {rise fall} {
                 if {[dict get $row class_${corner}_$edge] ni [ab::shield classes]} continue
-                set limit [dict get $library [dict get $row pin] max_capacitance]
+                incr count
+                set limit [dict get $drive library [dict get $row pin] max_capacitance]
                 if {[dict get $row total_ff_${corner}_$edge] > $limit} {
                     lappend problems "[dict get $row name] $corner $edge"
                 }
             }
         }
     }
-    set problems
-} -result {}
+    list [expr {$count > 0}] $problems
+} -result {1 {}}
 
 test cases-committed-2 {every strongly shielded clkbuf_8 net has rho at most 4 and fewer than 2,000 nodes (design review R15)} -body {
     set problems {}
@@ -235,11 +289,12 @@ test cases-committed-2 {every strongly shielded clkbuf_8 net has rho at most 4 a
     list [expr {$count >= 4}] $problems
 } -result {1 {}}
 
-test cases-committed-3 {every written driver, corner, edge and reachable class holds four counted nets} -body {
+test cases-committed-3 {every written driver, corner, edge and reachable class holds four counted nets, kit-only ones aside} -body {
     set text [Slurp [file join $root tests cases nets index.csv]]
     set counts [dict create]
     foreach row [Index] {
         foreach corner [ab::kit corners] {
+            if {[dict get $row tables_$corner] ne "own"} continue
             foreach edge {rise fall} {
                 set class [dict get $row class_${corner}_$edge]
                 if {$class ni [ab::shield classes]} continue
@@ -280,7 +335,7 @@ test cases-committed-4 {removing a receiver cell's Liberty leaves another driver
     set mac [file join $root tests cases mac]
     set texts {}
     foreach folder [list $root $copy] {
-        set setup [ab::cases setup $kit nand3_1 [file join $mac fanout.csv] \
+        set setup [ab::cases setup [Kits] nand3_1 [file join $mac fanout.csv] \
             [file join $mac receivers.csv] -root $folder]
         dict set setup pins $pins
         set result [ab::cases generate $setup -seed [ab::cases seed]]
@@ -288,6 +343,63 @@ test cases-committed-4 {removing a receiver cell's Liberty leaves another driver
     }
     list [expr {[dict size [lindex $texts 0]] > 16}] [expr {[lindex $texts 0] eq [lindex $texts 1]}]
 } -result {1 1}
+
+# Every driver draws at every corner, a left-out one with the kit's tables
+# (design review R32): mux2i_4 at both corners, fa_1 and clkbuf_8 at ss.
+test cases-committed-5 {every driver output holds counted nets at both corners, kit-only where its cell is left out} -body {
+    set found [dict create]
+    foreach row [Index] {
+        foreach corner [ab::kit corners] {
+            foreach edge {rise fall} {
+                if {[dict get $row class_${corner}_$edge] ni [ab::shield classes]} continue
+                dict set found [list [ab::kit short [dict get $row cell]] [dict get $row pin] $corner] \
+                    [dict get $row tables_$corner]
+            }
+        }
+    }
+    set problems {}
+    foreach cell [ab::kit cells] {
+        foreach corner [ab::kit corners] {
+            set drive [ab::shield drive $root [ab::kit open -corner $corner] $cell]
+            foreach output [dict keys [dict get $drive library]] {
+                set key [list $cell $output $corner]
+                if {![dict exists $found $key] || [dict get $found $key] ne [dict get $drive tables]} {
+                    lappend problems $key
+                }
+            }
+        }
+    }
+    list [lsort -unique [dict values $found]] $problems
+} -result {{kit-only own} {}}
+
+# A cell left out at ss draws its ss nets with the kit's slope in place of
+# the own one, so the nets drawn for ss move wherever the two slopes class a
+# candidate apart. Listed in signoff/pending as own:check:r32-left-out-nets.
+test cases-left-1 {xnor2_1 removed from the ss library in a copy keeps its nets and classes} -constraints listedMiss -setup {
+    set copy [file join $scratch leftout]
+    file delete -force $copy
+    file mkdir $copy
+    file copy [file join $root liberty] $copy
+    file delete [file join $copy liberty ss sky130_fd_sc_hd__xnor2_1.lib]
+} -body {
+    set pins [ab::pins read [file join $root tests cases nets pins.csv]]
+    set mac [file join $root tests cases mac]
+    set texts {}
+    foreach folder [list $root $copy] {
+        set setup [ab::cases setup [Kits] xnor2_1 [file join $mac fanout.csv] \
+            [file join $mac receivers.csv] -root $folder]
+        dict set setup pins $pins
+        set result [ab::cases generate $setup -seed [ab::cases seed]]
+        set files [ab::cases files $kit $result [ab::kit corners] {}]
+        dict set files index.csv [regsub -all {,(own|kit-only)(\n|$)} [dict get $files index.csv] {\2}]
+        lappend texts $files
+    }
+    set differ [lmap name [dict keys [lindex $texts 0]] {
+        if {[dict exists [lindex $texts 1] $name] && [dict get [lindex $texts 0] $name] eq [dict get [lindex $texts 1] $name]} continue
+        set name
+    }]
+    list [dict size [lindex $texts 0]] [dict size [lindex $texts 1]] $differ
+} -match glob -result {* * {}}
 
 cleanupTests
 file delete -force $scratch

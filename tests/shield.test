@@ -26,7 +26,7 @@ proc Arc {related slope} {
 }
 
 proc Driver {arcs} {
-    return [dict create Y [dict create max_capacitance 30.0 arcs $arcs]]
+    return [dict create Y [dict create max_capacitance 30.0 max_transition 1.5 arcs $arcs]]
 }
 
 set ln2 [expr {log(2.0)}]
@@ -149,7 +149,7 @@ test shield-rdrv-6 {a slew between grid points is interpolated linearly} -body {
 
 test shield-rdrv-7 {an off-grid load past the end takes the last interval} -body {
     set driver [Driver [list [Arc A 0.004]]]
-    set driver [dict replace $driver Y [dict create max_capacitance 30.0 arcs [list [dict create \
+    set driver [dict replace $driver Y [dict create max_capacitance 30.0 max_transition 1.5 arcs [list [dict create \
         related_pin A timing_sense negative_unate \
         cell_rise [dict create index_1 {0.1 0.5} index_2 {1.0 5.0 25.0} \
             values {{0.02 0.036 0.136} {0.05 0.082 0.262}}] \
@@ -190,15 +190,81 @@ test shield-slews-1 {second and second-to-last of seven slews} -body {
     ab::shield slews [Driver [list [SlewArc {0.01 0.02 0.05 0.1 0.3 0.6 1.5}]]] Y
 } -result {A/positive_unate {rise {0.02 0.6} fall {0.02 0.6}}}
 
-test shield-slews-2 {three slews give their middle one, two and one give all} -body {
-    lmap slews {{0.01 0.05 1.5} {0.01 1.5} {0.05}} {
+test shield-slews-2 {three slews below the limit give their middle one, two and one give the first} -body {
+    lmap slews {{0.01 0.05 0.3} {0.01 1.5} {0.05}} {
         dict get [ab::shield slews [Driver [list [SlewArc $slews]]] Y] A/positive_unate rise
     }
-} -result {0.05 {0.01 1.5} 0.05}
+} -result {{0.05 0.3} 0.01 0.05}
 
-test shield-slews-3 {nand3_1 at tt, A to Y} -body {
+test shield-slews-3 {nand3_1 at tt, A to Y: the second slew and the last below the 1.5 ns limit} -body {
     dict get [ab::shield slews [ab::shield driver $ab::root tt nand3_1] Y] A/negative_unate
 } -match near -result {rise {0.0230506 1.0753715} fall {0.0230506 1.0753715}}
+
+test shield-slews-4 {an index_1 that runs past the limit gives the point below it} -body {
+    dict get [ab::shield slews [Driver [list [SlewArc {0.01 0.0281727 0.0794 0.63 1.2 3.39 5.0}]]] Y] \
+        A/positive_unate fall
+} -result {0.0281727 1.2}
+
+test shield-slews-5 {a point exactly at the limit is not taken} -body {
+    dict get [ab::shield slews [Driver [list [SlewArc {0.01 0.05 0.6 1.5 3.0}]]] Y] A/positive_unate rise
+} -result {0.05 0.6}
+
+test shield-slews-6 {a table whose only point below the limit is the first gives that one slew} -body {
+    dict get [ab::shield slews [Driver [list [SlewArc {0.01 1.5 3.0}]]] Y] A/positive_unate rise
+} -result 0.01
+
+test shield-slews-7 {a table with no point below the limit fails} -body {
+    ab::shield slews [Driver [list [SlewArc {1.5 3.0}]]] Y
+} -returnCodes error -result {Y A/positive_unate cell_rise: no input slew of index_1 lies below default_max_transition 1.5 ns}
+
+# The ss grid of nand3_1 runs to 5 ns, and the limit of the header is 1.5 ns.
+test shield-slews-8 {nand3_1 at ss stays at or below 1.5 ns} -body {
+    set driver [ab::shield driver $ab::root ss nand3_1]
+    set index [dict get [lindex [dict get $driver Y arcs] 0] cell_rise index_1]
+    list [expr {[lindex $index end] > 1.5}] [dict get $driver Y max_transition] \
+        [dict get [ab::shield slews $driver Y] A/negative_unate rise]
+} -match near -result {1 1.5 {0.0281727 1.2023655}}
+
+# ==============================================================================
+# Kit tables and the smaller limit
+# ==============================================================================
+
+# Hand figures from the kit Liberty sky130_fd_sc_hd__ss_100C_1v60.lib:
+# clkbuf_8 X max_capacitance 0.585947 pF, default_max_transition 1.5 ns.
+test shield-kit-1 {clkbuf_8 at ss from the kit Liberty in ns and fF} -body {
+    set driver [ab::shield kit [ab::kit open -corner ss] clkbuf_8]
+    set arc [lindex [dict get $driver X arcs] 0]
+    list [dict keys $driver] [dict get $driver X max_capacitance] [dict get $driver X max_transition] \
+        [dict get $arc related_pin] [llength [dict get $arc cell_rise index_1]]
+} -match near -result {X 585.947 1.5 A 7}
+
+test shield-drive-1 {the own tables where the cell is written, the kit's where it is left out} -body {
+    set ss [ab::kit open -corner ss]
+    list [dict get [ab::shield drive $ab::root $ss nand3_1] tables] \
+        [dict get [ab::shield drive $ab::root $ss clkbuf_8] tables] \
+        [dict get [ab::shield drive $ab::root $ss clkbuf_8] library X max_capacitance]
+} -match near -result {own kit-only 585.947}
+
+# nand3_1 Y: own 138.740 fF and kit 146.494 fF at tt, own 84.39 fF and kit
+# 63.181 fF at ss
+test shield-drive-2 {the smaller of the own and the kit max_capacitance, each the smaller at one corner} -body {
+    lmap corner {tt ss} {
+        set drive [ab::shield drive $ab::root [ab::kit open -corner $corner] nand3_1]
+        set own [ab::shield driver $ab::root $corner nand3_1]
+        list [format %.3f [dict get $drive library Y max_capacitance]] [format %.3f [dict get $own Y max_capacitance]]
+    }
+} -result {{138.740 138.740} {63.181 84.392}}
+
+test shield-bounded-1 {unequal own and kit limits in both orders take the smaller} -body {
+    set small [dict create Y [dict create max_capacitance 40.0 max_transition 1.5 arcs {}]]
+    set large [dict create Y [dict create max_capacitance 50.0 max_transition 1.5 arcs {}]]
+    list [dict get [ab::shield bounded $small $large] Y max_capacitance] \
+        [dict get [ab::shield bounded $large $small] Y max_capacitance]
+} -result {40.0 40.0}
+
+test shield-bounded-2 {a kit driver without the own output fails} -body {
+    ab::shield bounded [dict create Y {max_capacitance 40.0}] [dict create X {max_capacitance 50.0}]
+} -returnCodes error -result {the kit Liberty has no output Y}
 
 file delete -force $scratch
 # ==============================================================================
@@ -206,10 +272,11 @@ file delete -force $scratch
 # ==============================================================================
 
 test shield-every-1 {the class slews are those of every arc and both edges, once each} -body {
-    set second [Arc B 0.003]
-    dict set second cell_fall index_1 {0.2 0.5}
-    ab::shield every [Driver [list [Arc A 0.004] $second]] Y
-} -result {0.1 0.2 0.5}
+    set second [SlewArc {0.01 0.1 0.6 1.5}]
+    dict set second related_pin B
+    dict set second cell_fall [dict get [SlewArc {0.01 0.2 0.6 1.5}] cell_fall]
+    ab::shield every [Driver [list [SlewArc {0.01 0.1 0.6 1.5}] $second]] Y
+} -result {0.1 0.2 0.6}
 
 # One 20 kohm resistor to a 10 fF pin is its own pi (R_pi 20 kohm, C_far
 # 10 fF), and the driver's rise slope at 0.1 ns is 0.004 ns/fF, so rho is
@@ -217,7 +284,7 @@ test shield-every-1 {the class slews are those of every arc and both edges, once
 test shield-ratio-1 {rho of a one-resistor net against a hand calculation, the smaller slope taken} -body {
     set net [ab::net create one u0:Y sky130_fd_sc_hd__nand3_1]
     ab::net load net [ab::net segment net u0:Y 20000.0 0.0] u1:A sky130_fd_sc_hd__nand2_1
-    set figure [ab::shield ratio [Driver [list [Arc A 0.004]]] Y rise $net {u1:A 10.0}]
+    set figure [ab::shield ratio [Driver [list [Arc A 0.004]]] Y rise $net {u1:A 10.0} {0.5 0.1}]
     list [format %.6f [dict get $figure y1]] [format %.3f [dict get $figure rpi]] \
         [format %.6f [dict get $figure rho]] [format %.6f [expr {20000.0 / (4000.0 / $ln2)}]]
 } -result {10.000000 20000.000 3.465736 3.465736}

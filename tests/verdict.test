@@ -18,8 +18,8 @@ proc Figures {real tree pi sinksReal sinksTree} {
         sinks_real $sinksReal sinks_tree $sinksTree]
 }
 
-proc Row {cell corner class receiver pi} {
-    return [dict create cell $cell corner $corner class $class errors [dict create \
+proc Row {cell corner class receiver pi {tables own}} {
+    return [dict create cell $cell corner $corner class $class tables $tables errors [dict create \
         receiver [dict create pct $receiver ps [expr {$receiver * 2.0}]] \
         sink     [dict create pct 0.0 ps 0.0] \
         pi       [dict create pct $pi ps [expr {$pi * 2.0}]] \
@@ -86,6 +86,14 @@ test verdict-summary-1 {median and worst of each cell, corner and class, the wor
             [dict get $line pi median_pct] [dict get $line pi worst_pct]
     }
 } -result {{tt 3 1.0 -3.0 1.0 -4.0} {ss 1 7.0 7.0 0.5 0.5}}
+
+test verdict-summary-2 {kit-only points of a cell, corner and class are summed apart from the own ones} -body {
+    set rows [list [Row fa_1 ss moderate 1.0 -4.0 kit-only] [Row fa_1 ss moderate -3.0 2.0] \
+        [Row fa_1 ss moderate 2.0 1.0 kit-only]]
+    lmap line [ab::verdict summary $rows] {
+        list [dict get $line tables] [dict get $line points] [dict get $line pi worst_pct]
+    }
+} -result {{kit-only 2 -4.0} {own 1 2.0}}
 
 test verdict-median-1 {the median of an even count is the mean of the middle two} -body {
     list [ab::verdict median {4.0 1.0 3.0 2.0}] [ab::verdict median {3.0 1.0 2.0}]

@@ -18,9 +18,10 @@ proc caseNets {command cells seed jobs} {
     # every input read before the first simulation
     set mac [file join $root tests cases mac]
     set kit [dict get $kits [lindex [ab::kit corners] 0]]
-    set setup [ab::cases setup $kit $cells [file join $mac fanout.csv] [file join $mac receivers.csv]]
+    set setup [ab::cases setup $kits $cells [file join $mac fanout.csv] [file join $mac receivers.csv]]
     foreach pair [dict get $setup left] {
-        puts "[ab::kit short [lindex $pair 0]] is left out of the written library at [lindex $pair 1], so it drives no net there"
+        puts "[ab::kit short [lindex $pair 0]] is left out of the written library at [lindex $pair 1],\
+            so its nets there are drawn with the kit's tables and marked kit-only"
     }
 
     set rows {}

@@ -56,8 +56,9 @@ proc caseNet {folder name} {
 # ==============================================================================
 # A job is a net, its source name, a corner, an edge and the class. Case
 # nets play where index.csv counts them; a net from another SPEF file plays
-# at each corner and edge where its driver's written library holds it and
-# its total capacitance is within that library's max_capacitance.
+# at each corner and edge where its total capacitance is within the limit of
+# ab::shield drive, with the kit's tables where the own library leaves its
+# driver out.
 
 proc playJobs {command options folder pins} {
     set cells [lmap cell [dict get $options -cells] {ab::kit full $cell}]
@@ -120,11 +121,8 @@ proc ForeignJobs {command net path corners pins} {
     set output [lindex [split $driver :] end]
     set jobs {}
     foreach corner $corners {
-        set library [ab::shield driver $root $corner $cell]
-        if {$library eq ""} {
-            puts "$path: net [dict get $net name] is not played at $corner, where [ab::kit short $cell] is left out of the written library"
-            continue
-        }
+        set drive [ab::shield drive $root [ab::kit open -corner $corner] $cell]
+        set library [dict get $drive library]
         foreach edge {rise fall} {
             set figure [ab::shield ratio $library $output $edge $net [ab::pins capacitances [ab::pins loads $pins $net $corner $edge]]]
             set total [dict get $figure y1]
@@ -220,17 +218,18 @@ proc command_playback {arguments} {
         set net [dict get $job net]
         set cell [dict get $net pins [dict get $net driver] cell]
         if {![dict exists $drivers $corner $cell]} {
-            dict set drivers $corner $cell [list [ab::shield driver $root $corner $cell] \
+            dict set drivers $corner $cell [list [ab::shield drive $root $kit $cell] \
                 [ab::states read [file join $root liberty $corner $cell.states.csv]]]
         }
-        lassign [dict get $drivers $corner $cell] library states
-        set points [ab::verdict points $kit $net $library $states $pins [dict get $job edge] \
+        lassign [dict get $drivers $corner $cell] drive states
+        set points [ab::verdict points $kit $net [dict get $drive library] $states $pins [dict get $job edge] \
             -source [dict get $job source]]
         if {$sample} {
             set points [FirstSlew $points]
         }
         foreach point $points {
             dict set point class [dict get $job class]
+            dict set point tables [dict get $drive tables]
             dict lappend byCorner $corner $point
         }
     }
@@ -262,16 +261,16 @@ proc PlayReport {corner rows} {
     puts ""
     puts "median / worst of each cell and class: receiver is d_tree against d_real, pi d_pi against d_tree,"
     puts "pi slew s_pi against s_tree, sink the sink of the largest difference between the tree and real copies"
-    puts [format "%-9s %-3s %-18s %6s  %-17s %-17s %-17s %-17s %-17s %-17s %-17s" cell corner class points \
+    puts [format "%-9s %-3s %-18s %-8s %6s  %-17s %-17s %-17s %-17s %-17s %-17s %-17s" cell corner class tables points \
         "receiver %" "receiver ps" "pi %" "pi ps" "pi slew %" "pi slew ps" "sink ps"]
     foreach line [ab::verdict summary $rows] {
         set fields {}
         foreach {kind unit} $columns {
             lappend fields [format "%7.2f / %7.2f" [dict get $line $kind median_$unit] [dict get $line $kind worst_$unit]]
         }
-        puts [format "%-9s %-3s %-18s %6d  %-17s %-17s %-17s %-17s %-17s %-17s %-17s" \
+        puts [format "%-9s %-3s %-18s %-8s %6d  %-17s %-17s %-17s %-17s %-17s %-17s %-17s" \
             [ab::kit short [dict get $line cell]] [dict get $line corner] [dict get $line class] \
-            [dict get $line points] {*}$fields]
+            [dict get $line tables] [dict get $line points] {*}$fields]
     }
     set findings 0
     foreach row $rows {
@@ -312,10 +311,11 @@ proc check_playback {arguments} {
     set net [caseNet $folder $name]
     set kit [ab::kit open -corner $corner]
     set cell [dict get $net pins [dict get $net driver] cell]
-    set library [ab::shield driver $root $corner $cell]
-    if {$library eq ""} {
+    set drive [ab::shield drive $root $kit $cell]
+    if {[dict get $drive tables] ne "own"} {
         ab::refuse "$command: [ab::kit short $cell] is left out at $corner, so the chain $name cannot be played"
     }
+    set library [dict get $drive library]
     set states [ab::states read [file join $root liberty $corner $cell.states.csv]]
     set points [ab::verdict points $kit $net $library $states $pins $edge]
     set figures [ab::play run $kit $points -jobs $jobs -progress [list playProgress $corner]]

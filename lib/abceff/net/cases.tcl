@@ -146,18 +146,20 @@ proc ab::cases::receivers {path cells} {
 # ==============================================================================
 # Set-up
 # ==============================================================================
-# setup KIT CELLS FANOUTS RECEIVERS ?-root DIR?
-# The drivers are the outputs of CELLS at every corner whose written library
-# holds the cell; receivers are the pins of the own and supporting cells in
-# the MAC mix. The largest load of a class is searched at fanouts 1, 2, 4
-# and on up to the largest of the histogram, and at the largest itself. The
-# caller adds pins (ab::pins read) before drawing.
+# setup KITS CELLS FANOUTS RECEIVERS ?-root DIR?
+# KITS maps each corner to its kit. The drivers are the outputs of CELLS at
+# every corner, with the tables of ab::shield drive: the own library bounded
+# by the kit's max_capacitance, or the kit's alone where the own library
+# leaves the cell out. Receivers are the pins of the own and supporting
+# cells in the MAC mix. The largest load of a class is searched at fanouts
+# 1, 2, 4 and on up to the largest of the histogram, and at the largest
+# itself. The caller adds pins (ab::pins read) before drawing.
 
-proc ab::cases::setup {kit cells fanoutPath receiverPath args} {
+proc ab::cases::setup {kits cells fanoutPath receiverPath args} {
     set options [ab::options "ab::cases setup" $args [dict create -root $::ab::root]]
     set setup [dict create pins {}]
     foreach layer {li1 met1 met2} {
-        dict set setup wires $layer [ab::net wire $kit $layer]
+        dict set setup wires $layer [ab::net wire [lindex [dict values $kits] 0] $layer]
     }
     dict set setup fanouts [fanouts $fanoutPath]
     dict set setup receivers [receivers $receiverPath [lmap cell [ab::kit cells] {ab::kit full $cell}]]
@@ -174,15 +176,16 @@ proc ab::cases::setup {kit cells fanoutPath receiverPath args} {
     dict set setup drivers {}
     foreach cell $cells {
         set full [ab::kit full $cell]
-        foreach corner [ab::kit corners] {
-            set library [ab::shield driver [dict get $options -root] $corner $full]
-            if {$library eq ""} {
+        dict for {corner kit} $kits {
+            set drive [ab::shield drive [dict get $options -root] $kit $full]
+            set library [dict get $drive library]
+            if {[dict get $drive tables] ne "own"} {
                 lappend left [list $full $corner]
-                continue
             }
             dict for {output record} $library {
                 dict set setup drivers [list $full $output] $corner [dict create \
                     library $library \
+                    tables  [dict get $drive tables] \
                     maxcap  [dict get $record max_capacitance] \
                     slews   [ab::shield every $library $output]]
             }
@@ -247,8 +250,8 @@ proc ab::cases::ScaleFor {setup candidate corner edge target low high} {
     return $low
 }
 
-# the figures of a net at every corner where its driver is written, each
-# edge, with its class and whether it counts
+# the figures of a net at every corner and edge, with its class, whether it
+# counts and the tables it was classed with
 proc ab::cases::evaluate {setup candidate} {
     set figures [dict create]
     dict for {corner drive} [dict get $setup drivers [list [dict get $candidate cell] [dict get $candidate output]]] {
@@ -261,6 +264,7 @@ proc ab::cases::evaluate {setup candidate} {
             dict set figure within $within
             dict set figure class $class
             dict set figure counted $counted
+            dict set figure tables [dict get $drive tables]
             dict set figures $corner $edge $figure
         }
     }
@@ -566,7 +570,8 @@ proc ab::cases::Counted {figure} {
 proc ab::cases::index {result corners comments} {
     set lines [lmap line $comments {string cat "# " $line}]
     lappend lines "# seed [dict get $result seed]" \
-        "# A class of \"not counted\" marks a net above the max_capacitance of its driver at that corner."
+        "# A class of \"not counted\" marks a net above the smaller of the own and the kit max_capacitance of its driver at that corner." \
+        "# tables_CORNER is own, or kit-only where the own library leaves the driver out, so rho and the limit are the kit's."
     foreach bin [dict get $result unreachable] {
         dict with bin {
             lappend lines "# unreachable: [ab::kit short $cell] $output $corner $edge $class,\
@@ -578,6 +583,7 @@ proc ab::cases::index {result corners comments} {
         foreach edge {rise fall} {
             lappend header total_ff_${corner}_$edge rho_${corner}_$edge class_${corner}_$edge
         }
+        lappend header tables_$corner
     }
     lappend lines [join $header ,]
     foreach net [dict get $result nets] {
@@ -596,14 +602,11 @@ proc ab::cases::index {result corners comments} {
             [join [lmap sink [dict get $net sinks] {join [list [ab::kit short [lindex $sink 0]] [lindex $sink 1]] /}] " "]]
         foreach corner $corners {
             foreach edge {rise fall} {
-                if {![dict exists $net figures $corner $edge]} {
-                    lappend row "" "" "not written"
-                    continue
-                }
                 set figure [dict get $net figures $corner $edge]
                 lappend row [Number [dict get $figure y1]] [Number [dict get $figure rho]] \
                     [Counted $figure]
             }
+            lappend row [dict get $net figures $corner rise tables]
         }
         lappend lines [join $row ,]
     }

@@ -5,6 +5,9 @@
 namespace eval ab::shield {
     namespace ensemble create -map {
         driver  ::ab::shield::driver
+        kit     ::ab::shield::kit
+        drive   ::ab::shield::drive
+        bounded ::ab::shield::bounded
         rdrv    ::ab::shield::rdrv
         slews   ::ab::shield::slews
         classes ::ab::shield::classes
@@ -28,9 +31,10 @@ namespace eval ab::shield {
 # Driver tables
 # ==============================================================================
 # driver ROOT CORNER CELL
-# Output pin -> {max_capacitance arcs}, each arc a dict of related_pin,
-# timing_sense, cell_rise and cell_fall, with slews and delays in ns and
-# loads in fF. Empty when the corner's library leaves the cell out.
+# Output pin -> {max_capacitance max_transition arcs}, each arc a dict of
+# related_pin, timing_sense, cell_rise and cell_fall, with slews, delays and
+# max_transition (the library's default_max_transition) in ns and loads in
+# fF. Empty when the corner's library leaves the cell out.
 
 proc ab::shield::driver {root corner cell} {
     if {$corner ni [ab::kit corners]} {
@@ -41,8 +45,37 @@ proc ab::shield::driver {root corner cell} {
     if {![file exists $path]} {
         return ""
     }
+    return [Refused $path {
+        set tree [ab::liberty parse [ab::slurp $path] $path]
+        set library [ab::liberty group $tree library]
+        set femto [expr {[ab::liberty farads [ab::liberty attr $library capacitive_load_unit] $path] * 1e15}]
+        set nano [expr {[ab::liberty unit [ab::liberty attr $library time_unit] s $path] * 1e9}]
+        set limit [ab::number [ab::liberty attr $library default_max_transition]]
+        if {$limit eq ""} {
+            error "default_max_transition '[ab::liberty attr $library default_max_transition]' is not a number"
+        }
+        Cell [ab::liberty group $library cell $fullName] $fullName $femto $nano [expr {$limit * $nano}]
+    }]
+}
+
+# kit KIT CELL
+# The same from the kit Liberty of KIT's corner, for a driver that the own
+# library leaves out.
+proc ab::shield::kit {kit cell} {
+    set fullName [ab::kit full $cell]
+    set path [dict get $kit lib]
+    return [Refused $path {
+        set header [ab::kit header $kit]
+        set nano [expr {[dict get $header time_scale] * 1e9}]
+        Cell [ab::kit group $kit $fullName] $fullName [expr {[dict get $header capacitance_scale] * 1e15}] \
+            $nano [expr {[dict get $header default_max_transition] * $nano}]
+    }]
+}
+
+# runs SCRIPT in the caller, a failure refused with PATH in front
+proc ab::shield::Refused {path script} {
     try {
-        return [Driver [ab::slurp $path] $path $fullName]
+        return [uplevel 1 $script]
     } trap {ABCEFF USAGE} {message} {
         return -code error -errorcode {ABCEFF USAGE} $message
     } on error {message} {
@@ -53,13 +86,7 @@ proc ab::shield::driver {root corner cell} {
     }
 }
 
-proc ab::shield::Driver {text path fullName} {
-    set tree [ab::liberty parse $text $path]
-    set library [ab::liberty group $tree library]
-    set femto [expr {[ab::liberty farads [ab::liberty attr $library capacitive_load_unit] $path] * 1e15}]
-    set nano [expr {[ab::liberty unit [ab::liberty attr $library time_unit] s $path] * 1e9}]
-    set cell [ab::liberty group $library cell $fullName]
-
+proc ab::shield::Cell {cell fullName femto nano maxTransition} {
     set driver [dict create]
     foreach pin [ab::liberty groups $cell pin] {
         if {[ab::liberty attr $pin direction] ne "output"} continue
@@ -81,12 +108,44 @@ proc ab::shield::Driver {text path fullName} {
         if {![llength $arcs]} {
             error "pin $name: no timing group"
         }
-        dict set driver $name [dict create max_capacitance [expr {$limit * $femto}] arcs $arcs]
+        dict set driver $name [dict create max_capacitance [expr {$limit * $femto}] \
+            max_transition $maxTransition arcs $arcs]
     }
     if {![dict size $driver]} {
         error "cell $fullName: no output pin"
     }
     return $driver
+}
+
+# ==============================================================================
+# Tables of a driver at a corner
+# ==============================================================================
+# drive ROOT KIT CELL
+# The tables that class the nets of CELL at KIT's corner: {tables own
+# library DRIVER} from the own library, each output's max_capacitance the
+# smaller of the own and the kit's, because the verdict judges both tables
+# and a design within the kit's limits never loads the pin more. A cell the
+# own library leaves out gives {tables kit-only library DRIVER} from the kit.
+
+proc ab::shield::drive {root kit cell} {
+    set kitDriver [kit $kit $cell]
+    set own [driver $root [dict get $kit corner] $cell]
+    if {$own eq ""} {
+        return [dict create tables kit-only library $kitDriver]
+    }
+    return [dict create tables own library [bounded $own $kitDriver]]
+}
+
+# OWN with each output's max_capacitance the smaller of its own and KIT's
+proc ab::shield::bounded {own kit} {
+    dict for {output record} $own {
+        if {![dict exists $kit $output max_capacitance]} {
+            error "the kit Liberty has no output $output"
+        }
+        set limit [expr {min([dict get $record max_capacitance], [dict get $kit $output max_capacitance])}]
+        dict set own $output max_capacitance $limit
+    }
+    return $own
 }
 
 # slews and delays in ns, loads in fF
@@ -149,28 +208,39 @@ proc ab::shield::Ohm {table slew load what} {
 }
 
 # slews DRIVER OUTPUT
-# Arc (RELATED/SENSE) -> edge -> playback slews (ns): the second and the
-# second-to-last index_1 value of the arc's delay table of that edge, one
-# value where they coincide (three slews), and the whole index_1 of a table
-# with fewer than three slews.
+# Arc (RELATED/SENSE) -> edge -> playback slews (ns): the second point of
+# the arc's delay table index_1 and its largest point below the output's
+# max_transition, one value where they coincide. A slew at or above that
+# limit never reaches a pin of a design within the library's limits, and the
+# ss grid runs to 5 ns against 1.5 ns. Where only the first point lies below
+# the limit it is the one slew.
 proc ab::shield::slews {driver output} {
     if {![dict exists $driver $output]} {
         ab::refuse "no output $output (accepted: [join [dict keys $driver] ", "])"
     }
+    set limit [dict get $driver $output max_transition]
     set slews [dict create]
     foreach arc [dict get $driver $output arcs] {
         set name [dict get $arc related_pin]/[dict get $arc timing_sense]
         foreach edge {rise fall} {
-            set index [dict get $arc cell_$edge index_1]
-            if {[llength $index] < 3} {
-                set chosen $index
-            } else {
-                set chosen [lsort -real -unique [list [lindex $index 1] [lindex $index end-1]]]
-            }
-            dict set slews $name $edge $chosen
+            dict set slews $name $edge [Playback [dict get $arc cell_$edge index_1] $limit "$output $name cell_$edge"]
         }
     }
     return $slews
+}
+
+proc ab::shield::Playback {index limit what} {
+    set below [lmap slew $index {
+        if {$slew >= $limit} continue
+        set slew
+    }]
+    if {![llength $below]} {
+        error "$what: no input slew of index_1 lies below default_max_transition $limit ns"
+    }
+    if {[llength $below] == 1} {
+        return $below
+    }
+    return [lsort -real -unique [list [lindex $below 1] [lindex $below end]]]
 }
 
 # ==============================================================================

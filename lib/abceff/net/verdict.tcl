@@ -27,7 +27,7 @@ namespace eval ab::verdict {
     variable share 0.05
     variable ps    2.0
 
-    variable columns {corner cell output related_pin timing_sense edge net class rho slew state
+    variable columns {corner cell output related_pin timing_sense edge net class tables rho slew state
         d_real s_real d_tree s_tree d_pi s_pi worst_sink
         receiver_pct receiver_ps sink_pct sink_ps pi_pct pi_ps pi_slew_pct pi_slew_ps}
 }
@@ -51,8 +51,8 @@ proc ab::verdict::columns {} {
 # Points
 # ==============================================================================
 # points KIT NET LIBRARY STATES PINS EDGE ?-source NAME?
-# One playback point for every arc of the net's driver output in the own
-# library LIBRARY (ab::shield driver) and each of its two playback slews, the
+# One playback point for every arc of the net's driver output in LIBRARY
+# (ab::shield drive, own or kit-only) and each of its two playback slews, the
 # driver's side inputs at the delay state of the nearest entry of STATES
 # (ab::states read), receivers and pi from PINS (ab::pins read).
 
@@ -78,8 +78,7 @@ proc ab::verdict::points {kit net library states pins edge args} {
         set related [dict get $timing related_pin]
         set sense [dict get $timing timing_sense]
         set arc [Arc $arcs $output $related $sense $cell]
-        set alone [dict create $output [dict create \
-            max_capacitance [dict get $library $output max_capacitance] arcs [list $timing]]]
+        set alone [dict create $output [dict replace [dict get $library $output] arcs [list $timing]]]
         foreach slew [dict get $slews $related/$sense $edge] {
             set rdrv [dict get [ab::shield rdrv $alone $output $edge $total [list $slew]] ohm]
             lappend points [dict create \
@@ -172,19 +171,20 @@ proc ab::verdict::outside {error} {
 # Tables
 # ==============================================================================
 
-# summary ROWS -> one dict for each cell, corner and class in order of first
-# appearance, with the count of points and the median and worst (largest in
-# magnitude) of each error in percent and ps. A row holds cell, corner,
-# class and errors.
+# summary ROWS -> one dict for each cell, corner, class and tables (own or
+# kit-only) in order of first appearance, with the count of points and the
+# median and worst (largest in magnitude) of each error in percent and ps.
+# A row holds cell, corner, class, tables and errors.
 proc ab::verdict::summary {rows} {
     set groups [dict create]
     foreach row $rows {
-        dict lappend groups [list [dict get $row cell] [dict get $row corner] [dict get $row class]] $row
+        dict lappend groups [list [dict get $row cell] [dict get $row corner] [dict get $row class] \
+            [dict get $row tables]] $row
     }
     set lines {}
     dict for {key members} $groups {
-        lassign $key cell corner class
-        set line [dict create cell $cell corner $corner class $class points [llength $members]]
+        lassign $key cell corner class tables
+        set line [dict create cell $cell corner $corner class $class tables $tables points [llength $members]]
         foreach kind {receiver sink pi pi_slew} {
             foreach unit {pct ps} {
                 set values [lmap row $members {dict get $row errors $kind $unit}]
@@ -213,7 +213,7 @@ proc ab::verdict::Number {value} {
 }
 
 # playback.csv of ROWS, each a point (ab::verdict points) with class,
-# figures and errors
+# tables, figures and errors
 proc ab::verdict::csv {rows comments} {
     variable columns
     set lines [lmap line $comments {string cat "# " $line}]
@@ -224,7 +224,7 @@ proc ab::verdict::csv {rows comments} {
         set errors [dict get $row errors]
         set fields [list [dict get $row corner] [dict get $row cell] [dict get $arc output] \
             [dict get $arc related_pin] [dict get $arc timing_sense] [dict get $row edge] \
-            [dict get $row source] [dict get $row class] [Number [dict get $row rho]] \
+            [dict get $row source] [dict get $row class] [dict get $row tables] [Number [dict get $row rho]] \
             [Number [dict get $row slew]] [ab::states format [dict get $row state]]]
         foreach name {d_real s_real d_tree s_tree d_pi s_pi} {
             lappend fields [Number [dict get $figures $name]]

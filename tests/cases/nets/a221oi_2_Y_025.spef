@@ -1,5 +1,5 @@
 // Written by abceff nets -seed 1
-// Case net a221oi_2_Y_025: a221oi_2 Y driving a htree of fanout 8 in li1
+// Case net a221oi_2_Y_025: a221oi_2 Y driving a htree of fanout 1 in met2
 *SPEF "IEEE 1481-1998"
 *DESIGN "a221oi_2_Y_025"
 *DATE ""
@@ -15,107 +15,151 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET a221oi_2_Y_025 28.9938353
+*D_NET a221oi_2_Y_025 53.313827
 *CONN
 *I u0:Y O *D sky130_fd_sc_hd__a221oi_2
 *I u1:B I *D sky130_fd_sc_hd__xnor2_1
-*I u2:B I *D sky130_fd_sc_hd__nand2_1
-*I u3:B I *D sky130_fd_sc_hd__xnor2_1
-*I u4:A I *D sky130_fd_sc_hd__nand2_1
-*I u5:C I *D sky130_fd_sc_hd__nand3_1
-*I u6:B I *D sky130_fd_sc_hd__xnor2_1
-*I u7:A I *D sky130_fd_sc_hd__nand2_1
-*I u8:A I *D sky130_fd_sc_hd__nand2_1
 *CAP
-1 a221oi_2_Y_025:1 0.402692157
-2 a221oi_2_Y_025:2 0.805384314
-3 a221oi_2_Y_025:3 0.805384314
-4 a221oi_2_Y_025:4 0.805384314
-5 a221oi_2_Y_025:5 0.805384314
-6 a221oi_2_Y_025:6 0.805384314
-7 a221oi_2_Y_025:7 1.20807647
-8 a221oi_2_Y_025:8 0.805384314
-9 a221oi_2_Y_025:9 0.805384314
-10 a221oi_2_Y_025:10 1.20807647
-11 a221oi_2_Y_025:11 0.805384314
-12 a221oi_2_Y_025:12 0.805384314
-13 a221oi_2_Y_025:13 1.00673039
-14 a221oi_2_Y_025:14 0.604038235
-15 a221oi_2_Y_025:15 0.302019118
-16 a221oi_2_Y_025:16 0.604038235
-17 a221oi_2_Y_025:17 0.302019118
-18 a221oi_2_Y_025:18 0.805384314
-19 a221oi_2_Y_025:19 0.805384314
-20 a221oi_2_Y_025:20 1.00673039
-21 a221oi_2_Y_025:21 0.604038235
-22 a221oi_2_Y_025:22 0.302019118
-23 a221oi_2_Y_025:23 0.604038235
-24 a221oi_2_Y_025:24 0.302019118
-25 a221oi_2_Y_025:25 0.805384314
-26 a221oi_2_Y_025:26 0.805384314
-27 a221oi_2_Y_025:27 1.20807647
-28 a221oi_2_Y_025:28 0.805384314
-29 a221oi_2_Y_025:29 0.805384314
-30 a221oi_2_Y_025:30 1.00673039
-31 a221oi_2_Y_025:31 0.604038235
-32 a221oi_2_Y_025:32 0.302019118
-33 a221oi_2_Y_025:33 0.604038235
-34 a221oi_2_Y_025:34 0.302019118
-35 a221oi_2_Y_025:35 0.805384314
-36 a221oi_2_Y_025:36 0.805384314
-37 a221oi_2_Y_025:37 1.00673039
-38 a221oi_2_Y_025:38 0.604038235
-39 a221oi_2_Y_025:39 0.302019118
-40 a221oi_2_Y_025:40 0.604038235
-41 a221oi_2_Y_025:41 0.302019118
+1 a221oi_2_Y_025:1 0.386332079
+2 a221oi_2_Y_025:2 0.772664159
+3 a221oi_2_Y_025:3 0.772664159
+4 a221oi_2_Y_025:4 0.772664159
+5 a221oi_2_Y_025:5 0.772664159
+6 a221oi_2_Y_025:6 0.772664159
+7 a221oi_2_Y_025:7 0.772664159
+8 a221oi_2_Y_025:8 0.772664159
+9 a221oi_2_Y_025:9 0.772664159
+10 a221oi_2_Y_025:10 0.772664159
+11 a221oi_2_Y_025:11 0.772664159
+12 a221oi_2_Y_025:12 0.772664159
+13 a221oi_2_Y_025:13 0.772664159
+14 a221oi_2_Y_025:14 0.772664159
+15 a221oi_2_Y_025:15 0.772664159
+16 a221oi_2_Y_025:16 0.772664159
+17 a221oi_2_Y_025:17 0.772664159
+18 a221oi_2_Y_025:18 0.772664159
+19 a221oi_2_Y_025:19 0.772664159
+20 a221oi_2_Y_025:20 0.772664159
+21 a221oi_2_Y_025:21 0.772664159
+22 a221oi_2_Y_025:22 0.772664159
+23 a221oi_2_Y_025:23 0.772664159
+24 a221oi_2_Y_025:24 0.772664159
+25 a221oi_2_Y_025:25 0.772664159
+26 a221oi_2_Y_025:26 0.772664159
+27 a221oi_2_Y_025:27 0.772664159
+28 a221oi_2_Y_025:28 0.772664159
+29 a221oi_2_Y_025:29 0.772664159
+30 a221oi_2_Y_025:30 0.772664159
+31 a221oi_2_Y_025:31 0.772664159
+32 a221oi_2_Y_025:32 0.772664159
+33 a221oi_2_Y_025:33 0.772664159
+34 a221oi_2_Y_025:34 0.772664159
+35 a221oi_2_Y_025:35 0.772664159
+36 a221oi_2_Y_025:36 0.772664159
+37 a221oi_2_Y_025:37 0.772664159
+38 a221oi_2_Y_025:38 0.772664159
+39 a221oi_2_Y_025:39 0.772664159
+40 a221oi_2_Y_025:40 0.772664159
+41 a221oi_2_Y_025:41 0.772664159
+42 a221oi_2_Y_025:42 0.772664159
+43 a221oi_2_Y_025:43 0.772664159
+44 a221oi_2_Y_025:44 0.772664159
+45 a221oi_2_Y_025:45 0.772664159
+46 a221oi_2_Y_025:46 0.772664159
+47 a221oi_2_Y_025:47 0.772664159
+48 a221oi_2_Y_025:48 0.772664159
+49 a221oi_2_Y_025:49 0.772664159
+50 a221oi_2_Y_025:50 0.772664159
+51 a221oi_2_Y_025:51 0.772664159
+52 a221oi_2_Y_025:52 0.772664159
+53 a221oi_2_Y_025:53 0.772664159
+54 a221oi_2_Y_025:54 0.772664159
+55 a221oi_2_Y_025:55 0.772664159
+56 a221oi_2_Y_025:56 0.772664159
+57 a221oi_2_Y_025:57 0.772664159
+58 a221oi_2_Y_025:58 0.772664159
+59 a221oi_2_Y_025:59 0.772664159
+60 a221oi_2_Y_025:60 0.772664159
+61 a221oi_2_Y_025:61 0.772664159
+62 a221oi_2_Y_025:62 0.772664159
+63 a221oi_2_Y_025:63 0.772664159
+64 a221oi_2_Y_025:64 0.772664159
+65 a221oi_2_Y_025:65 0.772664159
+66 a221oi_2_Y_025:66 0.772664159
+67 a221oi_2_Y_025:67 0.772664159
+68 a221oi_2_Y_025:68 0.772664159
+69 a221oi_2_Y_025:69 0.772664159
+70 a221oi_2_Y_025:70 0.386332079
 *RES
 1 u0:Y a221oi_2_Y_025:1 0
-2 a221oi_2_Y_025:1 a221oi_2_Y_025:2 691.600255
-3 a221oi_2_Y_025:2 a221oi_2_Y_025:3 691.600255
-4 a221oi_2_Y_025:3 a221oi_2_Y_025:4 691.600255
-5 a221oi_2_Y_025:4 a221oi_2_Y_025:5 691.600255
-6 a221oi_2_Y_025:5 a221oi_2_Y_025:6 691.600255
-7 a221oi_2_Y_025:6 a221oi_2_Y_025:7 691.600255
-8 a221oi_2_Y_025:7 a221oi_2_Y_025:8 691.600255
-9 a221oi_2_Y_025:8 a221oi_2_Y_025:9 691.600255
-10 a221oi_2_Y_025:9 a221oi_2_Y_025:10 691.600255
-11 a221oi_2_Y_025:10 a221oi_2_Y_025:11 691.600255
-12 a221oi_2_Y_025:11 a221oi_2_Y_025:12 691.600255
-13 a221oi_2_Y_025:12 a221oi_2_Y_025:13 691.600255
-14 a221oi_2_Y_025:13 a221oi_2_Y_025:14 518.700191
-15 a221oi_2_Y_025:14 a221oi_2_Y_025:15 518.700191
-16 a221oi_2_Y_025:15 u1:B 0
-17 a221oi_2_Y_025:13 a221oi_2_Y_025:16 518.700191
-18 a221oi_2_Y_025:16 a221oi_2_Y_025:17 518.700191
-19 a221oi_2_Y_025:17 u2:B 0
-20 a221oi_2_Y_025:10 a221oi_2_Y_025:18 691.600255
-21 a221oi_2_Y_025:18 a221oi_2_Y_025:19 691.600255
-22 a221oi_2_Y_025:19 a221oi_2_Y_025:20 691.600255
-23 a221oi_2_Y_025:20 a221oi_2_Y_025:21 518.700191
-24 a221oi_2_Y_025:21 a221oi_2_Y_025:22 518.700191
-25 a221oi_2_Y_025:22 u3:B 0
-26 a221oi_2_Y_025:20 a221oi_2_Y_025:23 518.700191
-27 a221oi_2_Y_025:23 a221oi_2_Y_025:24 518.700191
-28 a221oi_2_Y_025:24 u4:A 0
-29 a221oi_2_Y_025:7 a221oi_2_Y_025:25 691.600255
-30 a221oi_2_Y_025:25 a221oi_2_Y_025:26 691.600255
-31 a221oi_2_Y_025:26 a221oi_2_Y_025:27 691.600255
-32 a221oi_2_Y_025:27 a221oi_2_Y_025:28 691.600255
-33 a221oi_2_Y_025:28 a221oi_2_Y_025:29 691.600255
-34 a221oi_2_Y_025:29 a221oi_2_Y_025:30 691.600255
-35 a221oi_2_Y_025:30 a221oi_2_Y_025:31 518.700191
-36 a221oi_2_Y_025:31 a221oi_2_Y_025:32 518.700191
-37 a221oi_2_Y_025:32 u5:C 0
-38 a221oi_2_Y_025:30 a221oi_2_Y_025:33 518.700191
-39 a221oi_2_Y_025:33 a221oi_2_Y_025:34 518.700191
-40 a221oi_2_Y_025:34 u6:B 0
-41 a221oi_2_Y_025:27 a221oi_2_Y_025:35 691.600255
-42 a221oi_2_Y_025:35 a221oi_2_Y_025:36 691.600255
-43 a221oi_2_Y_025:36 a221oi_2_Y_025:37 691.600255
-44 a221oi_2_Y_025:37 a221oi_2_Y_025:38 518.700191
-45 a221oi_2_Y_025:38 a221oi_2_Y_025:39 518.700191
-46 a221oi_2_Y_025:39 u7:A 0
-47 a221oi_2_Y_025:37 a221oi_2_Y_025:40 518.700191
-48 a221oi_2_Y_025:40 a221oi_2_Y_025:41 518.700191
-49 a221oi_2_Y_025:41 u8:A 0
+2 a221oi_2_Y_025:1 a221oi_2_Y_025:2 8.85709853
+3 a221oi_2_Y_025:2 a221oi_2_Y_025:3 8.85709853
+4 a221oi_2_Y_025:3 a221oi_2_Y_025:4 8.85709853
+5 a221oi_2_Y_025:4 a221oi_2_Y_025:5 8.85709853
+6 a221oi_2_Y_025:5 a221oi_2_Y_025:6 8.85709853
+7 a221oi_2_Y_025:6 a221oi_2_Y_025:7 8.85709853
+8 a221oi_2_Y_025:7 a221oi_2_Y_025:8 8.85709853
+9 a221oi_2_Y_025:8 a221oi_2_Y_025:9 8.85709853
+10 a221oi_2_Y_025:9 a221oi_2_Y_025:10 8.85709853
+11 a221oi_2_Y_025:10 a221oi_2_Y_025:11 8.85709853
+12 a221oi_2_Y_025:11 a221oi_2_Y_025:12 8.85709853
+13 a221oi_2_Y_025:12 a221oi_2_Y_025:13 8.85709853
+14 a221oi_2_Y_025:13 a221oi_2_Y_025:14 8.85709853
+15 a221oi_2_Y_025:14 a221oi_2_Y_025:15 8.85709853
+16 a221oi_2_Y_025:15 a221oi_2_Y_025:16 8.85709853
+17 a221oi_2_Y_025:16 a221oi_2_Y_025:17 8.85709853
+18 a221oi_2_Y_025:17 a221oi_2_Y_025:18 8.85709853
+19 a221oi_2_Y_025:18 a221oi_2_Y_025:19 8.85709853
+20 a221oi_2_Y_025:19 a221oi_2_Y_025:20 8.85709853
+21 a221oi_2_Y_025:20 a221oi_2_Y_025:21 8.85709853
+22 a221oi_2_Y_025:21 a221oi_2_Y_025:22 8.85709853
+23 a221oi_2_Y_025:22 a221oi_2_Y_025:23 8.85709853
+24 a221oi_2_Y_025:23 a221oi_2_Y_025:24 8.85709853
+25 a221oi_2_Y_025:24 a221oi_2_Y_025:25 8.85709853
+26 a221oi_2_Y_025:25 a221oi_2_Y_025:26 8.85709853
+27 a221oi_2_Y_025:26 a221oi_2_Y_025:27 8.85709853
+28 a221oi_2_Y_025:27 a221oi_2_Y_025:28 8.85709853
+29 a221oi_2_Y_025:28 a221oi_2_Y_025:29 8.85709853
+30 a221oi_2_Y_025:29 a221oi_2_Y_025:30 8.85709853
+31 a221oi_2_Y_025:30 a221oi_2_Y_025:31 8.85709853
+32 a221oi_2_Y_025:31 a221oi_2_Y_025:32 8.85709853
+33 a221oi_2_Y_025:32 a221oi_2_Y_025:33 8.85709853
+34 a221oi_2_Y_025:33 a221oi_2_Y_025:34 8.85709853
+35 a221oi_2_Y_025:34 a221oi_2_Y_025:35 8.85709853
+36 a221oi_2_Y_025:35 a221oi_2_Y_025:36 8.85709853
+37 a221oi_2_Y_025:36 a221oi_2_Y_025:37 8.85709853
+38 a221oi_2_Y_025:37 a221oi_2_Y_025:38 8.85709853
+39 a221oi_2_Y_025:38 a221oi_2_Y_025:39 8.85709853
+40 a221oi_2_Y_025:39 a221oi_2_Y_025:40 8.85709853
+41 a221oi_2_Y_025:40 a221oi_2_Y_025:41 8.85709853
+42 a221oi_2_Y_025:41 a221oi_2_Y_025:42 8.85709853
+43 a221oi_2_Y_025:42 a221oi_2_Y_025:43 8.85709853
+44 a221oi_2_Y_025:43 a221oi_2_Y_025:44 8.85709853
+45 a221oi_2_Y_025:44 a221oi_2_Y_025:45 8.85709853
+46 a221oi_2_Y_025:45 a221oi_2_Y_025:46 8.85709853
+47 a221oi_2_Y_025:46 a221oi_2_Y_025:47 8.85709853
+48 a221oi_2_Y_025:47 a221oi_2_Y_025:48 8.85709853
+49 a221oi_2_Y_025:48 a221oi_2_Y_025:49 8.85709853
+50 a221oi_2_Y_025:49 a221oi_2_Y_025:50 8.85709853
+51 a221oi_2_Y_025:50 a221oi_2_Y_025:51 8.85709853
+52 a221oi_2_Y_025:51 a221oi_2_Y_025:52 8.85709853
+53 a221oi_2_Y_025:52 a221oi_2_Y_025:53 8.85709853
+54 a221oi_2_Y_025:53 a221oi_2_Y_025:54 8.85709853
+55 a221oi_2_Y_025:54 a221oi_2_Y_025:55 8.85709853
+56 a221oi_2_Y_025:55 a221oi_2_Y_025:56 8.85709853
+57 a221oi_2_Y_025:56 a221oi_2_Y_025:57 8.85709853
+58 a221oi_2_Y_025:57 a221oi_2_Y_025:58 8.85709853
+59 a221oi_2_Y_025:58 a221oi_2_Y_025:59 8.85709853
+60 a221oi_2_Y_025:59 a221oi_2_Y_025:60 8.85709853
+61 a221oi_2_Y_025:60 a221oi_2_Y_025:61 8.85709853
+62 a221oi_2_Y_025:61 a221oi_2_Y_025:62 8.85709853
+63 a221oi_2_Y_025:62 a221oi_2_Y_025:63 8.85709853
+64 a221oi_2_Y_025:63 a221oi_2_Y_025:64 8.85709853
+65 a221oi_2_Y_025:64 a221oi_2_Y_025:65 8.85709853
+66 a221oi_2_Y_025:65 a221oi_2_Y_025:66 8.85709853
+67 a221oi_2_Y_025:66 a221oi_2_Y_025:67 8.85709853
+68 a221oi_2_Y_025:67 a221oi_2_Y_025:68 8.85709853
+69 a221oi_2_Y_025:68 a221oi_2_Y_025:69 8.85709853
+70 a221oi_2_Y_025:69 a221oi_2_Y_025:70 8.85709853
+71 a221oi_2_Y_025:70 u1:B 0
 *END

@@ -15,19 +15,23 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET a221oi_2_Y_033 0.783765632
+*D_NET a221oi_2_Y_033 2.59190556
 *CONN
 *I u0:Y O *D sky130_fd_sc_hd__a221oi_2
-*I u1:B I *D sky130_fd_sc_hd__xnor2_1
-*I u2:C I *D sky130_fd_sc_hd__nand3_1
+*I u1:A I *D sky130_fd_sc_hd__xnor2_1
+*I u2:A I *D sky130_fd_sc_hd__xnor2_1
 *CAP
-1 a221oi_2_Y_033:1 0.195941408
-2 a221oi_2_Y_033:2 0.391882816
-3 a221oi_2_Y_033:3 0.195941408
+1 a221oi_2_Y_033:1 0.323988195
+2 a221oi_2_Y_033:2 0.64797639
+3 a221oi_2_Y_033:3 0.64797639
+4 a221oi_2_Y_033:4 0.64797639
+5 a221oi_2_Y_033:5 0.323988195
 *RES
 1 u0:Y a221oi_2_Y_033:1 0
-2 a221oi_2_Y_033:1 a221oi_2_Y_033:2 336.517922
-3 a221oi_2_Y_033:2 u1:B 0
-4 a221oi_2_Y_033:2 a221oi_2_Y_033:3 336.517922
-5 a221oi_2_Y_033:3 u2:C 0
+2 a221oi_2_Y_033:1 a221oi_2_Y_033:2 556.430798
+3 a221oi_2_Y_033:2 a221oi_2_Y_033:3 556.430798
+4 a221oi_2_Y_033:3 u1:A 0
+5 a221oi_2_Y_033:3 a221oi_2_Y_033:4 556.430798
+6 a221oi_2_Y_033:4 a221oi_2_Y_033:5 556.430798
+7 a221oi_2_Y_033:5 u2:A 0
 *END

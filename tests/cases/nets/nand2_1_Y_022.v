@@ -1,5 +1,5 @@
 // Written by abceff nets -seed 1
-// Case net nand2_1_Y_022: nand2_1 Y driving a htree of fanout 16 in met2
+// Case net nand2_1_Y_022: nand2_1 Y driving a htree of fanout 16 in li1
 module nand2_1_Y_022 (u0_A, u0_B, u1_Y, u2_Y, u3_Y, u4_Y, u5_Y, u6_Y, u7_Y, u8_Y, u9_Y, u10_Y, u11_Y, u12_Y, u13_Y, u14_Y, u15_Y, u16_Y);
   input u0_A;
   input u0_B;

@@ -1,5 +1,5 @@
 // Written by abceff nets -seed 1
-// Case net nand3_1_Y_021: nand3_1 Y driving a comb of fanout 2 in li1
+// Case net nand3_1_Y_021: nand3_1 Y driving a chain of fanout 4 in li1
 *SPEF "IEEE 1481-1998"
 *DESIGN "nand3_1_Y_021"
 *DATE ""
@@ -15,35 +15,43 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET nand3_1_Y_021 6.5025229
+*D_NET nand3_1_Y_021 10.3745711
 *CONN
 *I u0:Y O *D sky130_fd_sc_hd__nand3_1
-*I u1:A I *D sky130_fd_sc_hd__nand2_1
-*I u2:A I *D sky130_fd_sc_hd__nand2_1
+*I u1:A I *D sky130_fd_sc_hd__xnor2_1
+*I u2:B I *D sky130_fd_sc_hd__xnor2_1
+*I u3:A I *D sky130_fd_sc_hd__nand2_1
+*I u4:B I *D sky130_fd_sc_hd__nand2_1
 *CAP
-1 nand3_1_Y_021:1 0.361251272
-2 nand3_1_Y_021:2 0.722502544
-3 nand3_1_Y_021:3 0.722502544
-4 nand3_1_Y_021:4 0.993440998
-5 nand3_1_Y_021:5 0.541876908
-6 nand3_1_Y_021:6 0.270938454
-7 nand3_1_Y_021:7 0.722502544
-8 nand3_1_Y_021:8 0.722502544
-9 nand3_1_Y_021:9 0.632189726
-10 nand3_1_Y_021:10 0.541876908
-11 nand3_1_Y_021:11 0.270938454
+1 nand3_1_Y_021:1 0.432273796
+2 nand3_1_Y_021:2 0.864547592
+3 nand3_1_Y_021:3 0.864547592
+4 nand3_1_Y_021:4 0.864547592
+5 nand3_1_Y_021:5 0.864547592
+6 nand3_1_Y_021:6 0.864547592
+7 nand3_1_Y_021:7 0.864547592
+8 nand3_1_Y_021:8 0.864547592
+9 nand3_1_Y_021:9 0.864547592
+10 nand3_1_Y_021:10 0.864547592
+11 nand3_1_Y_021:11 0.864547592
+12 nand3_1_Y_021:12 0.864547592
+13 nand3_1_Y_021:13 0.432273796
 *RES
 1 u0:Y nand3_1_Y_021:1 0
-2 nand3_1_Y_021:1 nand3_1_Y_021:2 620.427956
-3 nand3_1_Y_021:2 nand3_1_Y_021:3 620.427956
-4 nand3_1_Y_021:3 nand3_1_Y_021:4 620.427956
-5 nand3_1_Y_021:4 nand3_1_Y_021:5 465.320967
-6 nand3_1_Y_021:5 nand3_1_Y_021:6 465.320967
-7 nand3_1_Y_021:6 u1:A 0
-8 nand3_1_Y_021:4 nand3_1_Y_021:7 620.427956
-9 nand3_1_Y_021:7 nand3_1_Y_021:8 620.427956
-10 nand3_1_Y_021:8 nand3_1_Y_021:9 620.427956
-11 nand3_1_Y_021:9 nand3_1_Y_021:10 465.320967
-12 nand3_1_Y_021:10 nand3_1_Y_021:11 465.320967
-13 nand3_1_Y_021:11 u2:A 0
+2 nand3_1_Y_021:1 nand3_1_Y_021:2 742.404992
+3 nand3_1_Y_021:2 nand3_1_Y_021:3 742.404992
+4 nand3_1_Y_021:3 nand3_1_Y_021:4 742.404992
+5 nand3_1_Y_021:4 u1:A 0
+6 nand3_1_Y_021:4 nand3_1_Y_021:5 742.404992
+7 nand3_1_Y_021:5 nand3_1_Y_021:6 742.404992
+8 nand3_1_Y_021:6 nand3_1_Y_021:7 742.404992
+9 nand3_1_Y_021:7 u2:B 0
+10 nand3_1_Y_021:7 nand3_1_Y_021:8 742.404992
+11 nand3_1_Y_021:8 nand3_1_Y_021:9 742.404992
+12 nand3_1_Y_021:9 nand3_1_Y_021:10 742.404992
+13 nand3_1_Y_021:10 u3:A 0
+14 nand3_1_Y_021:10 nand3_1_Y_021:11 742.404992
+15 nand3_1_Y_021:11 nand3_1_Y_021:12 742.404992
+16 nand3_1_Y_021:12 nand3_1_Y_021:13 742.404992
+17 nand3_1_Y_021:13 u4:B 0
 *END

@@ -60,9 +60,9 @@ The subcommands are listed below. A mistake in a command (an unknown cell, corne
 | `bin/abceff check states ?-corner C? ?-lib DIR? ?-out DIR? ?-jobs N?` | every sensitizing state of the a221oi_2 groups from A2 and C1, both edges, run at each tile centre of the file in `DIR/CORNER` (by default `liberty` at the corner where the CI sample holds a221oi_2), with each delay table required within the arc bound of the slowest state's delay and each transition table within it of the largest transition. It writes `build/statecheck/CORNER.csv` and exits 1 on a miss, a missing file or group, or a failed run |
 | `bin/abceff nets mac ?-out DIR?` | maps the MAC with the kit library at tt and with the own library of each corner, and writes into `DIR` (default `tests/cases/mac`) the three netlists `mac_q88_kit_tt.v`, `mac_q88_own_tt.v` and `mac_q88_own_ss.v`, and from the kit map `fanout.csv` (the nets of each fanout from 1 to 40, the nets above 40 in comment lines) and `receivers.csv` (the count and share of each receiver cell and pin over the nets of fanout 1 to 40). `make mac` runs it |
 | `bin/abceff check mac ?-corner LIST?` | runs the testbench `tests/bench/mac_q88_tb.v` on `rtl/mac_q88.v`; at each corner remakes the own map into `build/mac/CORNER/` and requires it to equal the committed netlist below its header lines, runs the mapping check on the committed netlist, runs the testbench on it with the kit's Verilog cell models and proves it equal to the source; remakes the kit map and recounts `fanout.csv` and `receivers.csv` against the committed files. It prints one line a step and exits 1 on any failure |
-| `bin/abceff nets ?-seed N? ?-cells LIST? ?-out DIR? ?-jobs N?` | measures the pin capacitance of every input of the nine cells at both corners, draws the case nets of every output of CELLS (default all) at each corner whose written library holds the cell, and writes into `DIR` (default `tests/cases/nets`) `NAME.spef` and `NAME.v` of each net, `index.csv` and `pins.csv`. It prints one line for each driver, corner, edge and shielding class, and fails when a reachable class holds fewer than four nets |
+| `bin/abceff nets ?-seed N? ?-cells LIST? ?-out DIR? ?-jobs N?` | measures the pin capacitance of every input of the nine cells at both corners, draws the case nets of every output of CELLS (default all) at both corners, from the kit's tables and marked kit-only in `index.csv` where the written library leaves the cell out, and writes into `DIR` (default `tests/cases/nets`) `NAME.spef` and `NAME.v` of each net, `index.csv` and `pins.csv`. It prints one line for each driver, corner, edge and shielding class, and fails when a reachable class holds fewer than four nets |
 | `bin/abceff check nets ?-jobs N?` | draws the case nets afresh from the seed in `tests/cases/nets/index.csv` and exits 1 unless every file equals the committed one |
-| `bin/abceff playback ?-corner LIST? ?-cells LIST? ?-nets LIST? ?-sample 1? ?-out DIR? ?-jobs N?` | runs each counted case net (or the case nets and SPEF files of `-nets`) in ngspice three ways, for every arc of its driver, edge and playback slew: into the tree with transistor receivers (d_real), into the tree with the receivers as their measured capacitance (d_tree) and into its pi (d_pi). A net of another SPEF file must have a `*D` cell type of the nine cells on its driver and receivers, and is named in the CSV as FILE:NET. It writes `DIR/CORNER/playback.csv` (default `build/verdict`), prints the median and worst receiver and pi errors of each cell, corner and class, and a finding line for every point beyond 5% or 2 ps. Findings never fail the run; a failed simulation does. `-sample 1` plays the CI sample |
+| `bin/abceff playback ?-corner LIST? ?-cells LIST? ?-nets LIST? ?-sample 1? ?-out DIR? ?-jobs N?` | runs each counted case net (or the case nets and SPEF files of `-nets`) in ngspice three ways, for every arc of its driver, edge and playback slew: into the tree with transistor receivers (d_real), into the tree with the receivers as their measured capacitance (d_tree) and into its pi (d_pi). A net of a driver that the written library leaves out plays with the arcs and slews of the kit's tables, marked kit-only in the column `tables`. A net of another SPEF file must have a `*D` cell type of the nine cells on its driver and receivers, and is named in the CSV as FILE:NET. It writes `DIR/CORNER/playback.csv` (default `build/verdict`), prints the median and worst receiver and pi errors of each cell, corner and class, and a finding line for every point beyond 5% or 2 ps. Findings never fail the run; a failed simulation does. `-sample 1` plays the CI sample |
 | `bin/abceff check playback ?-jobs N?` | plays the fanout-1 li1 chain `nand3_1_Y_012` at ss, falling, whose rho is near 1, and exits 1 when its pi misses the tree's delay or transition at the driver by more than 5% or 2 ps |
 
 The SPEF reader takes any unit that IEEE 1481 allows, a name map, ports and the files that OpenRCX writes, and refuses, with file and line, anything it cannot read exactly: a coupling capacitor, a resistor loop, a node that no resistor joins to the driver, a net with no driver or two, a negative value, a `*DESIGN_FLOW` of any `PIN_CAP` but `NONE` or a garbled line. A SPEF holds wire capacitance only. `pi` and `reduce` add each receiver's pin capacitance once, from the corner's own library where it holds the cell and from the kit Liberty otherwise (`-lib kit` takes the kit's for every cell), with rise_capacitance for a rising edge at the receivers and fall_capacitance for a falling one, as OpenSTA does. An R_NET holds one pi, and OpenSTA 3.1.0 keeps it for the rising output only, so `reduce` writes the rise pi by default.
@@ -73,7 +73,7 @@ Each table entry holds the slowest side state of its group, taken for each table
 
 The MAC is mapped twice by Yosys from the templates in `synth/`. The kit map takes the whole kit Liberty of the corner less the probe and lpflow cells that the sky130hd platform of the OpenROAD flow scripts keeps out of synthesis. The own map hands the logic to abc with the own library of the corner, which is every `liberty/CORNER/*.lib` found at run time, merged into one file in the map's folder because abc refuses a library of one cell. abc also needs an inverter, so the own map refuses a library without one. Full adders go to fa_1 through `synth/fa_map.v` only where the corner's library holds fa_1, and `dfflibmap` maps the registers with the kit Liberty of the same corner. The own library holds no tie cell, so a constant stays a literal on the cell pin, which OpenSTA links with no warning. Yosys keeps the `signed` keyword of the source's ports, which OpenSTA 3.1 cannot read, so it is dropped from the written netlist. The mapping check refuses an internal Yosys cell, a cell outside the own library of the corner and the kit's flip-flops, and any OpenSTA warning. OpenSTA reads the kit Liberty first and the own files last and must time every flip-flop and every output bit. The proof takes the source through the coarse passes of Yosys `synth`, builds a miter with the gate netlist, whose cells take their function from the kit Liberty, and runs abc `dprove` with every limit a count; an undecided proof fails. Both designs start from the state that one reset cycle leaves, which is all zeros. The proof shares Yosys's coarse passes with the map, so the testbench also runs each committed netlist on the kit's cell models.
 
-A case net is an RC tree from the driver pin with one sink for each receiver pin, in one of four shapes (star, chain, comb, H-tree), of li1, met1 or met2 cut into sections of at most 10 um, with resistance and capacitance per micrometre from the kit's technology LEF. Fanouts come from the MAC histogram and receivers from its mix, among the own and supporting cells (xnor2_1, nand2_1 and nand3_1 receive in the kit map). The shielding ratio rho is R_pi of the net over R_drv, the slope of the own delay table against load at the net's total capacitance over ln 2, the smallest over the arcs of the output and their playback slews (the second and second-to-last index_1 of each table). The classes are near-lumped (below 0.1), moderate (to 0.5), shielded (to 2) and strongly shielded (2 and above, drawn at 2 to 4). A net counts at a corner and edge only within that corner's max_capacitance and, in the top class, at rho 4 or less. Each driver, corner and edge draws from a stream of its own, seeded from the seed, so a driver left out at one corner leaves every other driver's nets as they were. A class is drawn in metal where a fanout-1 met1 chain at max_capacitance reaches its lower bound, in li1 where an li1 chain does, and is unreachable otherwise; two of its four nets lie within 20% of the largest total capacitance the class allows. The receivers of a playback hold their other inputs in the state that `pins.csv` names, the one in which their capacitance was measured, and the driver's side inputs take the delay state of the nearest entry of its states file.
+A case net is an RC tree from the driver pin with one sink for each receiver pin, in one of four shapes (star, chain, comb, H-tree), of li1, met1 or met2 cut into sections of at most 10 um, with resistance and capacitance per micrometre from the kit's technology LEF. Fanouts come from the MAC histogram and receivers from its mix, among the own and supporting cells (xnor2_1, nand2_1 and nand3_1 receive in the kit map). The shielding ratio rho is R_pi of the net over R_drv, the slope of the own delay table against load at the net's total capacitance over ln 2, the smallest over the arcs of the output and their playback slews. The playback slews of an arc are the second point of its delay table's index_1 and the largest point below default_max_transition of the kit header (1.5 ns at both corners), because the ss grid runs to 5 ns and a slower slew never reaches a pin of a design within the library's limits. The classes are near-lumped (below 0.1), moderate (to 0.5), shielded (to 2) and strongly shielded (2 and above, drawn at 2 to 4). A net counts at a corner and edge only at or below the smaller of the own and the kit max_capacitance of its driving pin and, in the top class, at rho 4 or less, because the verdict judges both tables and a design within the kit's limits never loads the pin more. A driver that the written library leaves out at a corner still draws its nets there, with the kit's max_capacitance and the kit table's slope, and `index.csv` marks it kit-only in the column `tables_CORNER`: the kit-table verdict judges those nets, and the class count of four nets skips them. So a left-out cell's kit tables are still judged on resistive nets. Each driver, corner and edge draws from a stream of its own, seeded from the seed, so a driver left out at one corner leaves every other driver's nets as they were. A class is drawn in metal where a fanout-1 met1 chain at max_capacitance reaches its lower bound, in li1 where an li1 chain does, and is unreachable otherwise; two of its four nets lie within 20% of the largest total capacitance the class allows. The receivers of a playback hold their other inputs in the state that `pins.csv` names, the one in which their capacitance was measured, and the driver's side inputs take the delay state of the nearest entry of its states file.
 
 ## 4. Layout
 
@@ -82,7 +82,11 @@ The folders of the repository are given below.
 | path | contents |
 |---|---|
 | `bin/` | `abceff`, the command line (usage, option checks and main), and `commands/`, its subcommands: `library.tcl` (lib, sample), `report.tcl` (report signoff, report kitdiff), `nets.tcl` (pi, reduce, check spef), `check.tcl` (check, check states), `mac.tcl` (nets mac, check mac), `cases.tcl` (nets, check nets) and `playback.tcl` (playback, check playback) |
-| `lib/abceff/` | the Tcl package, one namespace a file: `common`, `function`, `kit`, `liberty`, `cache`, `bench`, `grid`, `deck`, `side` (slowest state, screening, pruning), `states` (the states file), `arc`, `plan` (screening, refinement and final tables of an arc), `statecheck`, `kitdiff`, `kitreport`, `report`, for nets `tree`, `spef`, `spefnet`, `spefwrite`, `net`, `pi`, `sta`, `spefcheck`, for the case nets and their playback `pins` (measured receiver capacitance), `shield` (R_drv and classes), `cases` (the generator), `play` (the tree bench) and `verdict` (points, errors, findings), and for the MAC `verilog` (structural Verilog reader), `netlist` (fanout and receivers), `mac` (Yosys maps), `maccheck` (mapping check) and `proof` (testbench and equivalence proof) |
+| `lib/abceff/core/` | what every line of work uses, one namespace a file: `common`, `function` (Liberty functions), `kit`, `liberty`, `cache`, `bench` (decks, batches, worker pool), `sta` (OpenSTA runs) and `report` (signoff summaries, medians) |
+| `lib/abceff/char/` | arc characterisation: `grid`, `deck`, `side` (slowest state, screening, pruning), `states` (the states file), `arc`, `plan` (screening, refinement and final tables of an arc), `statecheck`, `kitdiff` and `kitreport` |
+| `lib/abceff/net/` | nets and their playback: `tree`, `spef`, `spefnet`, `spefwrite`, `net`, `pi`, `spefcheck`, `pins` (measured receiver capacitance), `shield` (driver tables, R_drv and classes), `cases` (the generator), `verdict` (points, errors, findings) and `play` (the tree bench) |
+| `lib/abceff/mac/` | the MAC: `verilog` (structural Verilog reader), `netlist` (fanout and receivers), `mac` (Yosys maps), `maccheck` (mapping check) and `proof` (testbench and equivalence proof) |
+| `lib/abceff/pkgIndex.tcl` | sources the four folders in this order |
 | `decks/` | the ngspice deck templates of an arc run (`arc.sp`) and of a playback (`tree.sp`) |
 | `sta/` | the OpenSTA scripts of the pi check (`pi.tcl`) and of the mapping check (`link.tcl`) |
 | `synth/` | the Yosys script templates of the kit map (`mac_kit.ys`) and the own map (`mac_own.ys`), and the full-adder map `fa_map.v` |
