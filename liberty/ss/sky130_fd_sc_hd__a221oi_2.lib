@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells a221oi_2 */
-/* stamp 3b30fa77f01b68963d278e5b24ba9272659fb4dd2dd162df1022da3772d0aa7e */
+/* stamp fc4f4e31a3587fdecaa33a5196db09728edcb704453e54687f581da1c8b43b45 */
 library ("abceff_a221oi_2_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells buf_1 */
-/* stamp 4b81c03ff80fa6fc912229bf0000ef993d436f4b4fe87ea5bba2795f598070ff */
+/* stamp 9cb3a21d1855de7af0a354d402639ad118ff170a5573ef7e58965d72d041d4da */
 library ("abceff_buf_1_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

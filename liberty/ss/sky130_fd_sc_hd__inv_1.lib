@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells inv_1 */
-/* stamp 74a7ca84a74f4f76e95fce8ccbf45faabe9bbf04c704ebc2d9be14618409e5cd */
+/* stamp 36328fe31262769bd27ee45edcb69b24050e0482c1dfae2f4ec53d1dcd254225 */
 library ("abceff_inv_1_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells nand2_1 */
-/* stamp 57d019bc89a84d3c6ffb43b7a82d1623ba113c97134bc7a8231f97463dfb5b3c */
+/* stamp 62fb39d4b43bf56a3347ebceb019f06c0c23447ba424db50efa9738cfc1c7369 */
 library ("abceff_nand2_1_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

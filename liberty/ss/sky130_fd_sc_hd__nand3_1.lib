@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells nand3_1 */
-/* stamp 9dd73c2348eeadf0b4fe54a7e76f0ecb2b2ffaceb891c8e4502ca8eac054c9f2 */
+/* stamp 2ec98e5871a3c17987f30fee5bffce52b61a7e8c1db0997f46db57e596981f70 */
 library ("abceff_nand3_1_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

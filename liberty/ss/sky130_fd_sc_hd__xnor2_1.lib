@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells xnor2_1 */
-/* stamp 74f10dcd01f1d5194675d278f173dad86a53112259f3f0e9fdf4738e884d532b */
+/* stamp b496e2ccba143d4b5d0d34edc96a5ded33e4573f0961d8f5ae84b57d48998ce1 */
 library ("abceff_xnor2_1_ss") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells a221oi_2 */
-/* stamp 0c34af026032f21216f8e67ed843dec536b7cf339db665f217b35956aa6d3b09 */
+/* stamp 3bc73c26b92029c9682cbd8de3e9e656306f194ba073e7705a37eb69d6317a78 */
 library ("abceff_a221oi_2_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells buf_1 */
-/* stamp ca177ed157b1fdea10e9207460ba1fd901499ac924b11f57e234d6f8b48cb032 */
+/* stamp c5c9bf3339311d99313fb082483401020fa45d6a50302c7cab5ed003ee32e401 */
 library ("abceff_buf_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

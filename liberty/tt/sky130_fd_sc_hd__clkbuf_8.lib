@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells clkbuf_8 */
-/* stamp 6ab27628fbda81cb0a14419b84395b052d174b8862d6d05d77cdfc651a5ffbc5 */
+/* stamp 00e6435f8f105e1dc96671ba365bfbe2fefc458d10d38766dea4decceed06c32 */
 library ("abceff_clkbuf_8_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells inv_1 */
-/* stamp f871cfa3c2d57536a1b6134d2bdd8adaa177bd7093cb6d74ec3f9056ee9e33a2 */
+/* stamp d49bdf01a797e11c1d9ad960d0ea41b7cacd12d2b1a37f0801a005c759e60e4f */
 library ("abceff_inv_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells nand2_1 */
-/* stamp 5dafe3c550041dde924ac7919d6a44a74c18a134a602aa8b377e0d43a9e4d6e5 */
+/* stamp 9dfb007d45f93fd0808f79caf8130af1f5eac53fbba8e4138a8b92804b411e38 */
 library ("abceff_nand2_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells nand3_1 */
-/* stamp 8fc774dedf0962116fc030c007b485a95e0e09d3088d43cc8b7c0915415eaf2b */
+/* stamp c1cbb68865113140910b8bef43110e41ba3fbca7a7ce9cff904ff3ce3f132781 */
 library ("abceff_nand3_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

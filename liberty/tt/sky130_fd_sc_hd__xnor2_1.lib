@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells xnor2_1 */
-/* stamp 51c479de9458f7fc2024394e0fe70a172cefc014df3ab2284d505f1a943aefae */
+/* stamp 711e7bb1a705af938240ca172abe55d740d13aa3c1eb1c6e5e5102e791b57086 */
 library ("abceff_xnor2_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";
