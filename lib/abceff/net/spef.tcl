@@ -44,92 +44,32 @@ proc ab::spef::read {path} {
 }
 
 proc ab::spef::parse {text {origin "SPEF text"}} {
-    variable stages
-    set file [dict create design "" nets {} reduced {}]
+    set file   [dict create design "" nets {} reduced {}]
     set header [dict create]
     set scales [dict create]
-    set map [dict create]
-    set names [dict create]
-    set stage header
-    set open {}
+    set map    [dict create]
+    set names  [dict create]
+    set stage  header
+    set open   {}
 
     lassign [Lines $text $origin] lines last
     foreach {line tokens} $lines {
         set where $origin:$line
-        set keyword [lindex $tokens 0]
-        set kind [KeywordKind $keyword]
-
-        # inside a net
+        set kind [Kind [lindex $tokens 0] $where]
         if {$open ne ""} {
-            if {$kind eq "unread"} {
-                ab::refuse "$where: [Unread $keyword]"
-            }
-            if {$kind eq "unknown"} {
-                ab::refuse "$where: unknown keyword $keyword"
-            }
-            if {$kind eq "net"} {
-                ab::refuse "$where: net [dict get $open net name] (line [dict get $open line]) has no *END before $keyword"
-            }
-            if {$keyword eq "*END"} {
-                Length $tokens 1 $where
-                if {[dict get $open kind] eq "net"} {
-                    dict lappend file nets [FinishNet $open $origin]
-                } else {
-                    dict lappend file reduced [FinishReduced $open $origin $line]
-                }
-                set open {}
-            } elseif {[dict get $open kind] eq "net"} {
-                NetLine open $tokens $kind $line $where $map $scales
-            } else {
-                ReducedLine open $tokens $kind $line $where $map $scales
-            }
+            InsideNet open file $tokens $kind $line $origin $map $scales
             continue
         }
-
         switch -- $kind {
             header {
-                if {$stage ne "header"} {
-                    ab::refuse "$where: header keyword $keyword is in the wrong place, [Stage $stage]"
-                }
-                if {[dict exists $header $keyword]} {
-                    ab::refuse "$where: $keyword given twice (first on line [dict get $header $keyword])"
-                }
-                dict set header $keyword $line
-                HeaderLine $tokens $where file scales
+                HeaderKeyword header file scales $stage $tokens $line $where
             }
             section {
-                if {[lsearch $stages $keyword] <= [lsearch $stages $stage]} {
-                    ab::refuse "$where: section $keyword is in the wrong place, [Stage $stage]"
-                }
-                if {$stage eq "header"} {
-                    Complete $header $where
-                }
-                set stage $keyword
-                if {$keyword in {*POWER_NETS *GROUND_NETS}} {
-                    foreach token [lrange $tokens 1 end] {
-                        Name $token $map $where
-                    }
-                } else {
-                    Length $tokens 1 $where
-                }
+                set stage [SectionKeyword $header $stage $tokens $map $where]
             }
             net {
-                if {$stage eq "header"} {
-                    Complete $header $where
-                }
+                set open [NetKeyword names $header $stage $tokens $line $where $map]
                 set stage nets
-                set open [OpenNet $tokens $line $where $map]
-                set name "$keyword [dict get $open net name]"
-                if {[dict exists $names $name]} {
-                    ab::refuse "$where: $name given twice (first on line [dict get $names $name])"
-                }
-                dict set names $name $line
-            }
-            unread {
-                ab::refuse "$where: [Unread $keyword]"
-            }
-            unknown {
-                ab::refuse "$where: unknown keyword $keyword"
             }
             default {
                 OuterLine map $stage $tokens $kind $where
@@ -137,13 +77,101 @@ proc ab::spef::parse {text {origin "SPEF text"}} {
         }
     }
 
+    EndOfFile $open $stage $header $origin $last
+    return $file
+}
+
+# kind of a keyword that is read
+proc ab::spef::Kind {keyword where} {
+    set kind [KeywordKind $keyword]
+    if {$kind eq "unread"} {
+        ab::refuse "$where: [Unread $keyword]"
+    }
+    if {$kind eq "unknown"} {
+        ab::refuse "$where: unknown keyword $keyword"
+    }
+    return $kind
+}
+
+# a line of an open net, up to its *END
+proc ab::spef::InsideNet {openVar fileVar tokens kind line origin map scales} {
+    upvar 1 $openVar open $fileVar file
+    set where $origin:$line
+    set keyword [lindex $tokens 0]
+    if {$kind eq "net"} {
+        ab::refuse "$where: net [dict get $open net name] (line [dict get $open line]) has no *END before $keyword"
+    }
+    if {$keyword eq "*END"} {
+        Length $tokens 1 $where
+        if {[dict get $open kind] eq "net"} {
+            dict lappend file nets [FinishNet $open $origin]
+        } else {
+            dict lappend file reduced [FinishReduced $open $origin $line]
+        }
+        set open {}
+    } elseif {[dict get $open kind] eq "net"} {
+        NetLine open $tokens $kind $line $where $map $scales
+    } else {
+        ReducedLine open $tokens $kind $line $where $map $scales
+    }
+}
+
+# a header line, once each and before any section
+proc ab::spef::HeaderKeyword {headerVar fileVar scalesVar stage tokens line where} {
+    upvar 1 $headerVar header $fileVar file $scalesVar scales
+    set keyword [lindex $tokens 0]
+    if {$stage ne "header"} {
+        ab::refuse "$where: header keyword $keyword is in the wrong place, [Stage $stage]"
+    }
+    if {[dict exists $header $keyword]} {
+        ab::refuse "$where: $keyword given twice (first on line [dict get $header $keyword])"
+    }
+    dict set header $keyword $line
+    HeaderLine $tokens $where file scales
+}
+
+# the start of a section; returns the new stage
+proc ab::spef::SectionKeyword {header stage tokens map where} {
+    variable stages
+    set keyword [lindex $tokens 0]
+    if {[lsearch $stages $keyword] <= [lsearch $stages $stage]} {
+        ab::refuse "$where: section $keyword is in the wrong place, [Stage $stage]"
+    }
+    if {$stage eq "header"} {
+        Complete $header $where
+    }
+    if {$keyword in {*POWER_NETS *GROUND_NETS}} {
+        foreach token [lrange $tokens 1 end] {
+            Name $token $map $where
+        }
+    } else {
+        Length $tokens 1 $where
+    }
+    return $keyword
+}
+
+# the *D_NET or *R_NET line of a net; returns the open net
+proc ab::spef::NetKeyword {namesVar header stage tokens line where map} {
+    upvar 1 $namesVar names
+    if {$stage eq "header"} {
+        Complete $header $where
+    }
+    set open [OpenNet $tokens $line $where $map]
+    set name "[lindex $tokens 0] [dict get $open net name]"
+    if {[dict exists $names $name]} {
+        ab::refuse "$where: $name given twice (first on line [dict get $names $name])"
+    }
+    dict set names $name $line
+    return $open
+}
+
+proc ab::spef::EndOfFile {open stage header origin last} {
     if {$open ne ""} {
         ab::refuse "$origin:$last: net [dict get $open net name] (line [dict get $open line]) has no *END"
     }
     if {$stage eq "header"} {
         Complete $header $origin:$last
     }
-    return $file
 }
 
 # ==============================================================================
