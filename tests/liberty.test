@@ -214,6 +214,15 @@ test liberty-unit-1 {kohm, pf and ns in SI, and a unit of the wrong base fails} 
         [catch {ab::liberty farads {08 pf} test} value] $value
 } -match near -result {1000.0 1e-12 1e-9 1 0 8e-12}
 
+test liberty-unit-2 {time units with a zero or a fraction in the number read in seconds} -body {
+    lmap unit {1ns 10ps 100ps 0.1ns} {ab::liberty unit $unit s test}
+} -match near -result {1e-9 1e-11 1e-10 1e-10}
+
+test liberty-unit-3 {ohm and farad units with a zero in the number} -body {
+    list [ab::liberty unit 10kohm ohm test] [ab::liberty unit 100ff f test] \
+        [ab::liberty unit 0.5pf f test]
+} -match near -result {10000.0 1e-13 5e-13}
+
 test liberty-table-5 {a table without values fails} -body {
     ab::liberty table [TableGroup {index_1 ("0.1, 0.2"); index_2 ("1, 2");}]
 } -returnCodes error -match glob -result {attribute values missing*}
