@@ -243,6 +243,18 @@ test cases-mac-2 {receivers outside the own and supporting cells are not drawn} 
     lmap pair [ab::cases receivers [file join $root tests cases mac receivers.csv] [list $nand2]] {lindex $pair 0}
 } -result {{sky130_fd_sc_hd__nand2_1 A} {sky130_fd_sc_hd__nand2_1 B}}
 
+test cases-mac-3 {a receiver of no sinks is not drawn} -body {
+    Spit [file join $scratch receivers.csv] [join [list cell,pin,count,share \
+        $nand2,A,12,0.6 $nand3,C,0,0.0 $nand2,B,8,0.4] \n]\n
+    ab::cases receivers [file join $scratch receivers.csv] [list $nand2 $nand3]
+} -result {{{sky130_fd_sc_hd__nand2_1 A} 12} {{sky130_fd_sc_hd__nand2_1 B} 8}}
+
+test cases-mac-4 {receivers of no sinks first and last are not drawn} -body {
+    Spit [file join $scratch receivers.csv] [join [list cell,pin,count,share \
+        $nand3,A,0,0.0 $nand2,A,12,0.6 $nand2,B,8,0.4 $nand3,C,0,0.0] \n]\n
+    ab::cases receivers [file join $scratch receivers.csv] [list $nand2 $nand3]
+} -result {{{sky130_fd_sc_hd__nand2_1 A} 12} {{sky130_fd_sc_hd__nand2_1 B} 8}}
+
 # ==============================================================================
 # Committed set
 # ==============================================================================
