@@ -36,4 +36,14 @@ if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/sky130A" ]; then
     echo "missing kit: PDK_ROOT must hold sky130A"
     status=1
 fi
+
+# flow platform that tests/mac.test compares its left-out cells with
+platform="${FLOW_HOME:-}/platforms/sky130hd/config.mk"
+if [ -z "${FLOW_HOME:-}" ]; then
+    echo "missing flow: FLOW_HOME is not set; tests/mac.test needs \$FLOW_HOME/platforms/sky130hd/config.mk"
+    status=1
+elif [ ! -f "$platform" ]; then
+    echo "missing flow: $platform not found; tests/mac.test needs the sky130hd platform of the OpenROAD flow"
+    status=1
+fi
 exit $status
