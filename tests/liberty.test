@@ -227,7 +227,7 @@ test liberty-table-5 {a table without values fails} -body {
     ab::liberty table [TableGroup {index_1 ("0.1, 0.2"); index_2 ("1, 2");}]
 } -returnCodes error -match glob -result {attribute values missing*}
 
-test liberty-table-6 {a table of one point} -body {
+test liberty-table-7 {a table of one point} -body {
     ab::liberty table [TableGroup {index_1 ("0.1"); index_2 ("1"); values ("7");}]
 } -match near -result {index_1 0.1 index_2 1 values 7}
 

@@ -42,6 +42,8 @@ The tools below must be on PATH. `tests/deps.sh` checks them and stops with a pl
 | Tcl 8.6 with tcllib | the package and its command line (`cmdline`, `json`, `tcltest`) |
 | `signoff` | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 
+The MAC tests compare the cells left out of the kit map with the sky130hd platform of the OpenROAD flow scripts, so `FLOW_HOME` must name the flow folder that holds `platforms/sky130hd/config.mk`, and `tests/deps.sh` stops with a plain message when it does not.
+
 The kit is sky130A under `$PDK_ROOT`. Device models come from `libs.tech/combined/sky130.lib.spice` and cell netlists from `libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`, the plain netlist without parasitics.
 
 ## 3. Command line
