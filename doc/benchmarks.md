@@ -72,7 +72,9 @@ The table below gives the steps of `.ci/run` on clean clones of commit a026253 f
 
 ## 2. The main job, before and after pruning
 
-`make run` on a fresh clone of commit 406fb89, on six cores (`taskset -c 2-7`) beside the two-core CI of section 1 and with an empty HOME and cache, took 40,798 runs, 10,010 s of CPU (2,226 s of model loading) and 2,197 s (36 min 37 s) of wall time. It ended in SIGNOFF OPEN with the five lines that the README gives, and the clone held no changed file afterwards. The figures below are from earlier runs.
+`make run` on a fresh clone of commit 152d842, on six cores (`taskset -c 2-7`) with an empty HOME and cache, beside the unit suites and `abceff nets` on the other two cores, took 40,798 runs, 9,540 s of CPU and 36 min 28 s of wall time. The ngspice processes took 9,792 s of wall time in all, of which 2,191 s (22%) was model loading, the time from the start of each process to its `@loaded` line. Both are wall times, so the share no longer divides a wall time by a CPU time. It ended in SIGNOFF OPEN with the five lines that the README gives, faults 6 of 6. That commit moved the package into its folders and so changed the stamp, and the run rewrote the 32 committed Liberty and states files with only their stamp line changed, which commit c5924eb took into the tree.
+
+`make run` on a fresh clone of commit 406fb89, on six cores beside the two-core CI of section 1, took 40,798 runs, 10,010 s of CPU and 2,197 s (36 min 37 s) of wall time, and left the clone without a changed file. The figures below are from earlier runs.
 
 `make run` on a fresh clone of commit 1dd07a2, pinned to six cores with `taskset -c 2-7` and an empty HOME on the EPYC, characterised the six cells and the three supporting cells at both corners from an empty cache in 40,798 runs and 9,062 s of CPU, of which 2,032 s were model loading, rebuilt the sample from the cache and ended in SIGNOFF OPEN (`doc/results.md` section 1) in 34 min 34 s of wall time, beside the CI run of section 1. The committed Liberty and states files were written again byte for byte. The supporting cells took 5,113 of the runs: inv_1 763 at tt and 1,070 at ss, buf_1 233 and 367, nand2_1 1,130 and 1,550. The runs of the six cells equal those of commit 17f7478 below, which ran on the Xeon.
 
@@ -116,7 +118,7 @@ The run of c34df2c took 67 batches and 1,149 s of CPU with six processes, agains
 
 ## 4. Against the budget
 
-Architecture section 12 plans about 760 runs for nand3_1 at one corner, 1,800 for a221oi_2 and 3,200 for fa_1, and 19,000 runs for the library. nand3_1 takes 1,482 runs at tt and 1,988 at ss, a221oi_2 6,403 and 9,196, and fa_1 3,530 and 4,237, 35,685 in all for the six cells and 40,798 with the supporting cells (section 2). Refinement is the cause: most intervals of the kit grid miss the 2.5% split bound on one axis or both, and every added slew or load adds a whole row or column of runs for every state kept. The miss stands in `signoff/pending` as `own:budget:refinement-runs`.
+Architecture section 12 plans about 760 runs for nand3_1 at one corner, 1,800 for a221oi_2 and 3,200 for fa_1, and 19,000 runs for the library. nand3_1 takes 1,482 runs at tt and 1,988 at ss, a221oi_2 6,403 and 9,196, and fa_1 3,530 and 4,237, 35,685 in all for the six cells (section 2) and 40,798 with the supporting cells in the make run of 152d842. Refinement is the cause: most intervals of the kit grid miss the 2.5% split bound on one axis or both, and every added slew or load adds a whole row or column of runs for every state kept. The miss stands in `signoff/pending` as `own:budget:refinement-runs`.
 
 ## 5. Playback of the case nets
 
