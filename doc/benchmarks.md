@@ -7,12 +7,14 @@ The machine changed on 2026-12-23 from a 2.0 GHz Xeon to an AMD EPYC, which take
 | step | runs | batches | CPU (s) | model loading (s) | wall (s) |
 |---|---|---|---|---|---|
 | test suites (`tests/all.tcl`, 731 tests) | not counted | not counted | not counted | not counted | 287 |
-| CI sample, `bin/abceff sample` (nand3_1 at tt and ss, a221oi_2 at ss) | 12,666 | 122 | 2,348 | 548 (23%) | 1,232 |
+| CI sample, `bin/abceff sample` (nand3_1 at tt and ss, a221oi_2 at ss) | 12,666 | 122 | 2,348 | 548 | 1,232 |
 | all-state check, `bin/abceff check states` | not counted | | | | 261 |
 | OpenSTA pi check, `bin/abceff check spef` | none | | | | 11 |
 | MAC check, `bin/abceff check mac` (testbench, three maps, mapping check, gate-level testbench and proof at both corners) | none | | | | 27 |
 | `signoff run signoff/abceff.toml` with its five faults, and `bin/abceff report signoff` | signoff's own, and 3,530 of the fa_1 fault build | | | | 744, of which 726 for the faults |
 | whole of `.ci/run` | | | | | 2,562 (42 min 42 s) |
+
+The model loading of this run is a wall time, summed over the ngspice processes, and is not a share of the CPU beside it. From commit 152d842 the bench totals set it against the wall time of the same processes (section 2 and section 5).
 
 The MAC step holds the synthesis and proof times below, from the same run. Each map is one Yosys process, and each proof one Yosys process that builds the miter and one yosys-abc process that runs `dprove`, of which abc took about 0.1 s.
 
@@ -122,13 +124,14 @@ Architecture section 12 plans about 760 runs for nand3_1 at one corner, 1,800 fo
 
 ## 5. Playback of the case nets
 
-A playback point is one ngspice run of the driver into the real, tree and pi copies of one net, so every point counts as one run. The full playback below is `bin/abceff playback -jobs 5` in a clone of commit bbf6c54 with an empty playback cache, while the other three cores ran the test suites. The peak resident size is the largest of any ngspice process, from `build/run/manifest.tsv`.
+A playback point is one ngspice run of the driver into the real, tree and pi copies of one net, so every point counts as one run. The full playback below is `bin/abceff playback -jobs 6` in a clone of commit be3318c with an empty cache and HOME, beside the make run of commit 152d842 for its first minutes and the unit suites. The peak resident size is the largest of any ngspice process, from `build/run/manifest.tsv`. Model loading is the wall time from the start of each ngspice process to its `@loaded` line, summed over processes and set against the wall time of the same processes.
 
-| run | points | batches | CPU (s) | CPU a point (s) | peak RSS (MB) | wall |
-|---|---:|---:|---:|---:|---:|---|
-| full playback, tt | 2,440 | | 4,134 | 1.69 | | |
-| full playback, ss | 1,074 | | 1,117 | 1.04 | | |
-| full playback, both corners | 3,514 | 342 | 5,252 | 1.49 | 255 | 19 min 11 s |
+| run | points | batches | CPU (s) | CPU a point (s) | ngspice wall (s) | model loading (s) | peak RSS (kB) | wall |
+|---|---:|---:|---:|---:|---:|---:|---:|---|
+| full playback, tt | 3,286 | | 6,649 | 2.02 | | | | |
+| full playback, ss | 2,094 | | 3,293 | 1.57 | | | | |
+| full playback, both corners | 5,380 | 481 | 9,942 | 1.85 | 10,681 | 2,730 (26%) | 283,360 | 30 min 44 s |
 
-Architecture section 12 plans about 430 runs and 9 minutes on two cores for the case nets and the playback sample of CI. The sample plays 109 points (three cells, the first net of each class, both edges and corners, the first playback slew) in 21 batches. In the two-core CI of commit 406fb89 of section 1 it took 198.7 s of CPU, of which 94.3 s (47%) was model loading, because each batch holds one net. The pins of `abceff check nets` take the arc bench's capacitance points of nine cells at two corners, and the step took 158 s of wall time there.
+The redrawn set plays 5,380 points against 3,514 before (commit bbf6c54, 5,252 s of CPU), mostly because the kit-only nets of mux2i_4, fa_1 and clkbuf_8 add 1,570 points.
 
+Architecture section 12 plans about 430 runs and 9 minutes on two cores for the case nets and the playback sample of CI. The sample plays 114 points (three cells, the first net of each class, both edges and corners, the first playback slew, and now clkbuf_8's kit-only nets at ss) in 25 batches. Run with `taskset -c 0,1` in the tree of commit be3318c, beside the full playback, it took 214.8 s of CPU, and its ngspice processes 232.5 s of wall time, of which 113.2 s (49%) was model loading, because each batch holds one net. The earlier figure of 47% divided a wall time by a CPU time. The pins of `abceff check nets` take the arc bench's capacitance points of nine cells at two corners.

@@ -189,83 +189,103 @@ The mapping check passed at both corners: no internal Yosys cell, no cell outsid
 
 ## 7. Case nets and their playback
 
-`tests/cases/nets/` holds 236 case nets of seed 1, written by `bin/abceff nets` from the library of this landing. The nets are drawn for the outputs of the cells that the written library holds at each corner, so mux2i_4 drives none, and fa_1 and clkbuf_8 drive nets at tt only. Every driver, corner, edge and reachable class holds at least four counted nets, two of them within 20% of the largest total capacitance the class allows. The near-lumped class is drawn in metal for every driver. clkbuf_8 at tt draws all four classes in metal. The falling moderate class of a221oi_2, fa_1 (both outputs) and inv_1 at tt is drawn in metal too, and every other class above near-lumped in li1. Five classes are unreachable, because an li1 chain of fanout 1 at max_capacitance stays below rho 2. They are given below with that largest rho.
+`tests/cases/nets/` holds 307 case nets of seed 1, written by `bin/abceff nets` at commit be3318c. Every driver output of the nine cells draws its nets at both corners. A driver that the written library leaves out (mux2i_4 at both corners, fa_1 and clkbuf_8 at ss) draws them with the kit's max_capacitance and the kit table's slope for R_drv, and `index.csv` marks it kit-only in `tables_CORNER`. A net counts at a corner only at or below the smaller of the own and the kit max_capacitance of its driving pin. At ss this bounds nand3_1 Y at the kit's 63.2 fF in place of the own 84.4 fF, and xnor2_1 Y at 40.3 fF in place of 48.4 fF. Every written driver, corner, edge and reachable class holds at least four counted nets, two of them within 20% of the largest total capacitance the class allows, and so does every kit-only one. Six classes are unreachable, because an li1 chain of fanout 1 at the limit stays below rho 2. They are given below with that largest rho.
 
 | driver | corner | edge | class | largest rho |
 |---|---|---|---|---:|
-| nand3_1 Y | ss | fall | strongly shielded | 1.85 |
-| a221oi_2 Y | ss | rise | strongly shielded | 1.00 |
-| xnor2_1 Y | ss | rise | strongly shielded | 1.36 |
-| xnor2_1 Y | ss | fall | strongly shielded | 1.57 |
+| nand3_1 Y | ss | rise | strongly shielded | 1.77 |
+| nand3_1 Y | ss | fall | strongly shielded | 1.39 |
+| a221oi_2 Y | ss | rise | strongly shielded | 0.98 |
+| xnor2_1 Y | ss | rise | strongly shielded | 1.13 |
+| xnor2_1 Y | ss | fall | strongly shielded | 1.30 |
 | buf_1 X | ss | rise | strongly shielded | 1.78 |
 
-`tests/cases/nets/pins.csv` holds the measured capacitance of every input pin of the nine cells at both corners, with the state of the other inputs that drew the largest charge. The receivers of the case nets are xnor2_1, nand2_1 and nand3_1, the own and supporting cells that receive in the MAC's kit map.
+The redraw took the ss counts from 205 counted net and edge pairs to 346, of which 141 are kit-only, and the tt counts from 427 to 536, because the nets that fa_1 and clkbuf_8 draw for ss count at tt too. Under the smaller limit nand3_1 at ss lost its strongly shielded rising class (four nets before) and keeps four nets in each other class. The fixture chain of the pi fault, `nand3_1_Y_012`, is drawn as before (fanout 1, li1, rho 0.94 at ss falling).
 
-The tables below come from `bin/abceff playback -jobs 5` in a clone of commit bbf6c54, which played every counted net, arc of its driver, edge and both playback slews: 3,514 points, each one ngspice run of the real, tree and pi copies. The receiver error is d_tree against d_real at the driver pin, and the pi errors are d_pi against d_tree and s_pi against s_tree. The worst sink is the largest difference in ps between the tree copy and the real copy at any one sink. A finding is a point with any of these beyond 5% or 2 ps, whichever is larger. Worst values are the largest in magnitude, with their sign.
+`tests/cases/nets/pins.csv` holds the measured capacitance of every input pin of the nine cells at both corners, with the state of the other inputs that drew the largest charge. It is unchanged by the redraw. The receivers of the case nets are xnor2_1, nand2_1 and nand3_1, the own and supporting cells that receive in the MAC's kit map.
 
-The table below gives the tt corner, 2,440 points and 1,056 findings.
+The tables below come from `bin/abceff playback -jobs 6` in a clone of commit be3318c, which played every counted net, kit-only ones included, for every arc of its driver, edge and both playback slews: 5,380 points, each one ngspice run of the real, tree and pi copies. The playback slews are the second point of each delay table's index_1 and its largest point below the 1.5 ns default_max_transition, so the slow slew at ss is 1.20 ns for the own tables (1.49 ns for inv_1) and 0.63 ns for the kit's, where it was 3.39 to 4.19 ns before. A kit-only net plays with the arcs and slews of the kit's tables. The receiver error is d_tree against d_real at the driver pin, and the pi errors are d_pi against d_tree and s_pi against s_tree. The worst sink is the largest difference in ps between the tree copy and the real copy at any one sink. A finding is a point with any of these beyond 5% or 2 ps, whichever is larger. Worst values are the largest in magnitude, with their sign.
 
-| cell | class | points | receiver % median / worst | pi delay % median / worst | pi transition % median / worst | worst sink ps | findings |
-|---|---|---:|---:|---:|---:|---:|---:|
-| nand3_1 | near-lumped | 72 | 0.17 / 12.15 | 0.00 / 0.00 | 0.00 / -0.00 | 110.4 | 12 |
-| nand3_1 | moderate | 84 | 1.32 / 18.51 | 0.00 / -0.16 | 0.00 / 0.19 | 133.4 | 44 |
-| nand3_1 | shielded | 48 | 0.00 / 16.24 | 0.12 / 16.29 | -2.80 / -16.93 | -217.8 | 21 |
-| nand3_1 | strongly-shielded | 108 | 0.00 / 0.75 | 24.50 / 111.07 | -11.37 / -27.31 | -194.0 | 108 |
-| a221oi_2 | near-lumped | 180 | -0.37 / 10.62 | 0.00 / 0.04 | 0.00 / 0.03 | -68.7 | 30 |
-| a221oi_2 | moderate | 120 | 0.73 / 19.32 | 0.00 / 0.11 | 0.00 / 0.20 | -82.3 | 19 |
-| a221oi_2 | shielded | 170 | 0.13 / 13.43 | -0.04 / 17.64 | -0.30 / -18.35 | -55.2 | 57 |
-| a221oi_2 | strongly-shielded | 100 | 0.00 / 4.82 | 2.97 / 21.45 | -5.62 / -19.20 | -77.8 | 67 |
-| xnor2_1 | near-lumped | 128 | 0.30 / 4.71 | 0.00 / 0.01 | 0.00 / -0.01 | -24.6 | 0 |
-| xnor2_1 | moderate | 96 | 1.22 / 16.55 | 0.00 / -0.20 | -0.00 / -0.17 | -85.1 | 44 |
-| xnor2_1 | shielded | 112 | 0.37 / 4.34 | -0.09 / 14.07 | -0.62 / -17.96 | -65.5 | 27 |
-| xnor2_1 | strongly-shielded | 80 | 0.00 / 0.15 | 10.99 / 64.63 | -11.97 / -25.43 | -39.1 | 68 |
-| fa_1 | near-lumped | 168 | -0.17 / 8.05 | 0.00 / 0.01 | 0.00 / 0.01 | -73.3 | 21 |
-| fa_1 | moderate | 162 | 0.45 / 7.67 | -0.00 / -0.09 | 0.01 / 0.46 | -106.2 | 39 |
-| fa_1 | shielded | 180 | 0.06 / 4.56 | 0.51 / 29.86 | -3.30 / -23.25 | -173.8 | 104 |
-| fa_1 | strongly-shielded | 144 | -0.00 / 0.15 | 9.12 / 56.37 | -12.86 / -26.99 | -185.6 | 144 |
-| clkbuf_8 | near-lumped | 16 | 0.41 / 1.88 | 0.00 / -0.00 | 0.00 / -0.00 | 11.5 | 0 |
-| clkbuf_8 | moderate | 16 | 0.09 / 1.58 | -0.01 / -0.80 | 0.00 / -0.65 | -15.9 | 0 |
-| clkbuf_8 | shielded | 18 | 0.00 / 0.10 | 0.00 / 34.70 | -1.65 / -31.22 | -15.8 | 7 |
-| clkbuf_8 | strongly-shielded | 18 | 0.00 / -0.04 | 18.96 / 46.27 | -19.74 / -25.91 | -33.7 | 18 |
-| inv_1 | near-lumped | 32 | -0.47 / 17.25 | 0.00 / 0.01 | 0.00 / -0.01 | -95.3 | 8 |
-| inv_1 | moderate | 26 | 0.80 / 22.85 | 0.00 / -0.47 | -0.00 / 0.53 | -123.1 | 10 |
-| inv_1 | shielded | 30 | 0.05 / 7.86 | -0.01 / 63.60 | -2.19 / -32.20 | -73.5 | 14 |
-| inv_1 | strongly-shielded | 24 | 0.00 / 1.03 | 16.09 / 154.36 | -10.38 / -27.98 | -192.5 | 20 |
-| buf_1 | near-lumped | 26 | 0.38 / 5.09 | 0.00 / 0.00 | 0.00 / 0.01 | -13.8 | 1 |
-| buf_1 | moderate | 26 | 0.45 / 9.29 | -0.01 / -0.78 | 0.03 / -0.73 | -204.2 | 10 |
-| buf_1 | shielded | 30 | 0.01 / 13.74 | -0.44 / 22.27 | -2.68 / -23.23 | -80.2 | 17 |
-| buf_1 | strongly-shielded | 22 | 0.00 / 0.02 | 26.35 / 76.09 | -19.47 / -26.45 | -104.4 | 22 |
-| nand2_1 | near-lumped | 48 | 0.38 / 14.37 | 0.00 / 0.00 | 0.00 / -0.00 | 88.2 | 17 |
-| nand2_1 | moderate | 40 | -0.06 / 18.90 | -0.00 / -0.36 | 0.00 / 0.42 | -97.9 | 20 |
-| nand2_1 | shielded | 64 | 0.10 / 15.98 | -0.00 / 46.61 | -0.96 / -23.14 | -323.3 | 36 |
-| nand2_1 | strongly-shielded | 52 | 0.00 / 12.90 | 22.15 / 112.96 | -10.24 / -28.25 | -192.9 | 51 |
+The table below gives the tt corner, 3,286 points (488 kit-only) and 1,368 findings (196 kit-only).
 
-The table below gives the ss corner, 1,074 points and 247 findings.
+| cell | tables | class | points | receiver % median / worst | pi delay % median / worst | pi transition % median / worst | worst sink ps | findings |
+|---|---|---|---:|---:|---:|---:|---:|---:|
+| nand3_1 | own | near-lumped | 72 | 0.23 / 14.98 | 0.00 / 0.00 | 0.00 / -0.00 | 110.4 | 27 |
+| nand3_1 | own | moderate | 72 | 0.94 / 18.51 | -0.00 / -0.16 | 0.00 / 0.13 | 133.4 | 48 |
+| nand3_1 | own | shielded | 72 | 0.00 / 16.24 | 0.12 / 19.99 | -2.80 / -19.94 | -217.8 | 38 |
+| nand3_1 | own | strongly-shielded | 60 | 0.00 / 0.70 | 24.11 / 111.07 | -9.77 / -26.62 | -194.0 | 60 |
+| a221oi_2 | own | near-lumped | 190 | -0.36 / 10.62 | 0.00 / 0.04 | -0.00 / 0.03 | -68.7 | 31 |
+| a221oi_2 | own | moderate | 140 | 0.62 / 14.91 | 0.00 / 0.19 | 0.00 / 0.41 | -82.3 | 29 |
+| a221oi_2 | own | shielded | 190 | 0.23 / 10.18 | -0.03 / 18.08 | -0.34 / -18.35 | -66.6 | 67 |
+| a221oi_2 | own | strongly-shielded | 90 | 0.00 / 4.82 | 4.27 / 21.45 | -6.35 / -19.20 | -77.8 | 57 |
+| mux2i_4 | kit-only | near-lumped | 120 | -0.01 / 10.88 | 0.00 / 0.05 | 0.00 / -0.03 | -42.2 | 18 |
+| mux2i_4 | kit-only | moderate | 152 | 0.08 / 4.18 | -0.00 / -2.78 | 0.00 / -1.12 | -80.6 | 16 |
+| mux2i_4 | kit-only | shielded | 144 | 0.05 / 10.00 | 0.67 / 35.58 | -3.32 / -23.39 | -134.9 | 107 |
+| mux2i_4 | kit-only | strongly-shielded | 72 | 0.00 / 4.84 | 5.31 / 40.77 | -2.89 / -20.84 | -131.3 | 55 |
+| xnor2_1 | own | near-lumped | 128 | 0.17 / 5.63 | 0.00 / 0.01 | 0.00 / -0.01 | -23.7 | 2 |
+| xnor2_1 | own | moderate | 88 | 1.75 / 16.55 | 0.00 / -0.20 | 0.00 / -0.17 | -85.1 | 40 |
+| xnor2_1 | own | shielded | 136 | 0.15 / 4.34 | -0.01 / 18.62 | -1.00 / -21.70 | -65.5 | 38 |
+| xnor2_1 | own | strongly-shielded | 64 | 0.00 / 0.01 | 10.99 / 64.63 | -10.38 / -25.43 | -39.1 | 52 |
+| fa_1 | own | near-lumped | 264 | -0.08 / 8.05 | 0.00 / 0.01 | 0.00 / 0.01 | -73.3 | 21 |
+| fa_1 | own | moderate | 234 | 0.35 / 7.67 | -0.00 / -0.30 | 0.01 / 0.46 | -106.2 | 45 |
+| fa_1 | own | shielded | 258 | 0.14 / 4.56 | -0.01 / 29.86 | -1.83 / -23.25 | -173.8 | 125 |
+| fa_1 | own | strongly-shielded | 228 | 0.00 / 0.15 | 13.45 / 56.37 | -16.62 / -26.99 | -185.6 | 228 |
+| clkbuf_8 | own | near-lumped | 24 | 0.41 / 2.37 | 0.00 / -0.00 | 0.00 / -0.00 | 11.5 | 0 |
+| clkbuf_8 | own | moderate | 24 | 0.10 / 2.39 | -0.01 / -0.80 | 0.00 / -0.65 | -15.9 | 0 |
+| clkbuf_8 | own | shielded | 24 | 0.00 / 0.10 | 1.18 / 34.70 | -4.11 / -31.22 | -15.8 | 13 |
+| clkbuf_8 | own | strongly-shielded | 28 | 0.00 / -0.04 | 17.42 / 46.27 | -16.49 / -25.91 | -42.7 | 28 |
+| inv_1 | own | near-lumped | 32 | -0.47 / 17.25 | 0.00 / 0.01 | 0.00 / -0.01 | -95.3 | 8 |
+| inv_1 | own | moderate | 26 | 0.80 / 22.85 | 0.00 / -0.47 | -0.00 / 0.53 | -123.1 | 10 |
+| inv_1 | own | shielded | 30 | 0.05 / 7.86 | -0.01 / 63.60 | -2.19 / -32.20 | -73.5 | 14 |
+| inv_1 | own | strongly-shielded | 24 | 0.00 / 1.03 | 16.09 / 154.36 | -10.38 / -27.98 | -192.5 | 20 |
+| buf_1 | own | near-lumped | 26 | 0.38 / 5.09 | 0.00 / 0.00 | 0.00 / 0.01 | -13.8 | 1 |
+| buf_1 | own | moderate | 26 | 0.45 / 9.29 | -0.01 / -0.78 | 0.03 / -0.73 | -204.2 | 10 |
+| buf_1 | own | shielded | 30 | 0.01 / 13.74 | -0.44 / 22.27 | -2.68 / -23.23 | -80.2 | 17 |
+| buf_1 | own | strongly-shielded | 22 | 0.00 / 0.02 | 26.35 / 76.09 | -19.47 / -26.45 | -104.4 | 22 |
+| nand2_1 | own | near-lumped | 40 | 0.38 / 14.37 | 0.00 / 0.00 | 0.00 / -0.00 | 88.2 | 12 |
+| nand2_1 | own | moderate | 52 | 0.54 / 18.90 | -0.00 / -0.36 | 0.00 / 0.42 | -97.9 | 30 |
+| nand2_1 | own | shielded | 60 | 0.00 / 15.98 | 0.28 / 30.57 | -3.29 / -25.76 | -323.3 | 36 |
+| nand2_1 | own | strongly-shielded | 44 | 0.00 / 12.90 | 22.15 / 112.96 | -11.10 / -28.25 | -192.9 | 43 |
 
-| cell | class | points | receiver % median / worst | pi delay % median / worst | pi transition % median / worst | worst sink ps | findings |
-|---|---|---:|---:|---:|---:|---:|---:|
-| nand3_1 | near-lumped | 48 | 0.32 / 8.61 | 0.00 / 0.00 | 0.00 / 0.00 | 76.7 | 9 |
-| nand3_1 | moderate | 48 | 1.41 / 11.42 | 0.00 / 0.04 | -0.00 / 0.35 | 127.1 | 9 |
-| nand3_1 | shielded | 72 | 0.00 / 1.39 | 0.29 / 26.84 | -2.94 / -22.52 | 36.1 | 27 |
-| nand3_1 | strongly-shielded | 24 | 0.00 / 0.02 | 11.61 / 38.21 | -13.38 / -25.67 | -29.9 | 12 |
-| a221oi_2 | near-lumped | 120 | -0.12 / 3.46 | 0.00 / 0.03 | 0.00 / -0.02 | -39.6 | 0 |
-| a221oi_2 | moderate | 120 | 0.52 / 17.80 | 0.00 / -0.38 | 0.00 / -0.25 | 74.1 | 24 |
-| a221oi_2 | shielded | 90 | 0.17 / 5.01 | -0.03 / 4.47 | -0.09 / -5.26 | 43.8 | 17 |
-| a221oi_2 | strongly-shielded | 40 | 0.45 / 1.60 | 2.27 / 36.58 | -3.23 / -13.88 | 25.8 | 20 |
-| xnor2_1 | near-lumped | 64 | 0.29 / 4.35 | 0.00 / -0.00 | 0.00 / 0.00 | 35.3 | 0 |
-| xnor2_1 | moderate | 88 | 1.22 / 9.94 | 0.00 / -0.36 | -0.00 / -0.55 | 69.3 | 14 |
-| xnor2_1 | shielded | 72 | 0.08 / 2.88 | -0.00 / 8.31 | -0.73 / -12.01 | 28.3 | 12 |
-| inv_1 | near-lumped | 20 | -0.43 / 16.10 | 0.00 / 0.01 | 0.00 / 0.01 | 140.3 | 5 |
-| inv_1 | moderate | 18 | 0.62 / 20.67 | 0.00 / -0.40 | 0.00 / 0.66 | 156.3 | 8 |
-| inv_1 | shielded | 24 | 0.04 / 8.05 | -0.00 / 27.31 | -1.27 / -22.91 | 70.5 | 8 |
-| inv_1 | strongly-shielded | 18 | 0.00 / 0.42 | 19.95 / 97.09 | -4.81 / -29.02 | -114.6 | 11 |
-| buf_1 | near-lumped | 18 | 0.57 / 6.41 | 0.00 / 0.01 | 0.00 / 0.01 | 13.2 | 2 |
-| buf_1 | moderate | 18 | 0.48 / 12.71 | -0.00 / -0.43 | 0.04 / 0.49 | -71.9 | 4 |
-| buf_1 | shielded | 20 | 0.01 / 0.18 | -0.23 / 14.01 | -2.13 / -20.22 | -23.3 | 9 |
-| buf_1 | strongly-shielded | 8 | 0.00 / 0.00 | 9.87 / 31.18 | -13.40 / -21.51 | 20.9 | 8 |
-| nand2_1 | near-lumped | 40 | 0.59 / 14.08 | 0.00 / 0.02 | 0.00 / 0.01 | 133.5 | 10 |
-| nand2_1 | moderate | 36 | 0.93 / 8.92 | 0.00 / -0.13 | 0.00 / 0.67 | 96.3 | 8 |
-| nand2_1 | shielded | 36 | 0.06 / 1.85 | 0.03 / 38.35 | -2.16 / -24.46 | -31.0 | 10 |
-| nand2_1 | strongly-shielded | 32 | 0.00 / 0.04 | 14.97 / 66.71 | -12.10 / -26.64 | -42.0 | 20 |
+The table below gives the ss corner, 2,094 points (1,082 kit-only) and 627 findings (387 kit-only).
 
-A transistor receiver draws less charge before the driver's 50% point than its measured capacitance over a full swing, so d_tree lies above d_real. The median receiver error stays below 1.5% in every class, and the worst reaches 23% (inv_1 at tt, moderate), on high-fanout nets driven by a slow edge. It falls to nearly nothing in the shielded classes, where the wire hides the receivers from the driver. The pi of three moments holds the driver's delay within 1% in the near-lumped and moderate classes. From the shielded class up it gives the driver pin a slower delay (worst 154%, inv_1 at tt) and a faster transition (worst -32%) than the tree, most at the fast playback slew. The sinks move by up to 323 ps between the two receiver models on the long li1 nets.
+| cell | tables | class | points | receiver % median / worst | pi delay % median / worst | pi transition % median / worst | worst sink ps | findings |
+|---|---|---|---:|---:|---:|---:|---:|---:|
+| nand3_1 | own | near-lumped | 48 | 0.72 / 14.01 | 0.00 / 0.00 | 0.00 / 0.00 | 94.3 | 16 |
+| nand3_1 | own | moderate | 48 | 0.94 / 15.79 | 0.01 / -0.10 | 0.01 / 0.62 | 95.7 | 16 |
+| nand3_1 | own | shielded | 48 | 0.00 / 0.81 | 0.05 / 16.44 | -2.70 / -17.79 | -22.7 | 12 |
+| a221oi_2 | own | near-lumped | 120 | 0.20 / -3.04 | 0.00 / 0.02 | 0.00 / 0.02 | -44.8 | 0 |
+| a221oi_2 | own | moderate | 130 | 0.42 / 14.13 | 0.00 / -0.27 | 0.01 / 0.33 | -69.9 | 26 |
+| a221oi_2 | own | shielded | 90 | 0.71 / 10.65 | -0.29 / 4.47 | -0.32 / -5.45 | 50.9 | 21 |
+| a221oi_2 | own | strongly-shielded | 40 | 0.37 / 0.97 | 0.44 / 36.58 | -2.09 / -13.88 | 20.5 | 12 |
+| mux2i_4 | kit-only | near-lumped | 88 | 0.15 / 2.39 | -0.00 / 0.02 | 0.00 / 0.03 | 5.0 | 0 |
+| mux2i_4 | kit-only | moderate | 64 | 0.21 / 3.85 | 0.00 / 0.16 | 0.01 / 0.35 | -51.1 | 7 |
+| mux2i_4 | kit-only | shielded | 104 | 0.01 / 11.49 | 0.59 / 26.48 | -2.55 / -17.00 | -110.7 | 54 |
+| mux2i_4 | kit-only | strongly-shielded | 64 | 0.00 / 0.51 | 13.38 / 48.03 | -0.76 / 10.27 | -92.6 | 57 |
+| xnor2_1 | own | near-lumped | 64 | 0.24 / 5.22 | 0.00 / 0.00 | 0.00 / 0.00 | -22.9 | 2 |
+| xnor2_1 | own | moderate | 80 | 1.66 / 8.04 | -0.00 / -0.24 | 0.00 / -0.25 | 34.3 | 7 |
+| xnor2_1 | own | shielded | 64 | 0.05 / 1.22 | -0.25 / -3.48 | -0.77 / -5.28 | -18.9 | 1 |
+| fa_1 | kit-only | near-lumped | 144 | 0.17 / 3.80 | 0.00 / 0.00 | 0.00 / 0.00 | 33.0 | 0 |
+| fa_1 | kit-only | moderate | 210 | 0.41 / 1.78 | -0.00 / -0.07 | 0.04 / 0.39 | -50.4 | 0 |
+| fa_1 | kit-only | shielded | 174 | 0.00 / 2.19 | -0.01 / 16.90 | -1.72 / -26.32 | 49.0 | 78 |
+| fa_1 | kit-only | strongly-shielded | 162 | 0.00 / 0.04 | 8.30 / 31.41 | -7.10 / -27.08 | -66.3 | 160 |
+| clkbuf_8 | kit-only | near-lumped | 20 | 0.29 / 2.26 | -0.00 / -0.00 | 0.00 / 0.00 | 16.9 | 0 |
+| clkbuf_8 | kit-only | moderate | 16 | 0.03 / 2.73 | -0.00 / -0.78 | 0.01 / -0.49 | 18.5 | 0 |
+| clkbuf_8 | kit-only | shielded | 20 | 0.00 / 0.01 | 4.71 / 15.50 | -15.99 / -24.08 | -26.1 | 18 |
+| clkbuf_8 | kit-only | strongly-shielded | 16 | 0.00 / 0.12 | 5.96 / 38.78 | -5.84 / -19.02 | -118.8 | 13 |
+| inv_1 | own | near-lumped | 20 | -0.23 / 16.10 | 0.00 / 0.01 | 0.00 / 0.01 | 80.5 | 5 |
+| inv_1 | own | moderate | 18 | 0.62 / 20.67 | 0.00 / -0.40 | 0.00 / 0.66 | 91.4 | 8 |
+| inv_1 | own | shielded | 24 | 0.04 / 8.05 | 0.05 / 27.31 | -3.50 / -22.91 | 43.6 | 11 |
+| inv_1 | own | strongly-shielded | 18 | 0.00 / -0.38 | 22.59 / 97.09 | -13.57 / -29.02 | -112.7 | 15 |
+| buf_1 | own | near-lumped | 18 | 0.66 / 6.41 | 0.00 / 0.01 | 0.00 / 0.01 | 13.3 | 2 |
+| buf_1 | own | moderate | 18 | 0.58 / 12.71 | -0.00 / -0.43 | 0.06 / 0.49 | -71.8 | 5 |
+| buf_1 | own | shielded | 20 | 0.01 / 0.18 | -0.53 / 14.01 | -2.27 / -20.22 | -23.3 | 9 |
+| buf_1 | own | strongly-shielded | 8 | 0.00 / 0.00 | 11.63 / 31.18 | -17.24 / -21.51 | 20.9 | 8 |
+| nand2_1 | own | near-lumped | 32 | 0.56 / 14.08 | 0.00 / 0.02 | 0.00 / 0.01 | 82.1 | 8 |
+| nand2_1 | own | moderate | 36 | 0.54 / 13.12 | -0.00 / -0.13 | 0.00 / 0.38 | 73.7 | 12 |
+| nand2_1 | own | shielded | 36 | 0.08 / 8.74 | 0.12 / 13.63 | -3.01 / -12.85 | -118.4 | 12 |
+| nand2_1 | own | strongly-shielded | 32 | 0.00 / 0.01 | 19.63 / 70.14 | -15.43 / -26.27 | -37.9 | 32 |
+
+A transistor receiver draws less charge before the driver's 50% point than its measured capacitance over a full swing, so d_tree lies above d_real. The median receiver error stays below 2% in every class, and the worst reaches 23% (inv_1 at tt, moderate), on high-fanout nets driven by a slow edge. It falls to nearly nothing in the shielded classes, where the wire hides the receivers from the driver. The pi of three moments holds the driver's delay within 3% in the near-lumped and moderate classes. From the shielded class up it gives the driver pin a slower delay (worst 154%, inv_1 at tt) and a faster transition (worst -32%) than the tree, most at the fast playback slew. The sinks move by up to 323 ps between the two receiver models on the long li1 nets.
+
+At ss the own-table points moved with the slow slew, which now lies within the library's limit. Their receiver error rose where a faster edge meets many receivers (nand3_1 near-lumped worst 8.6% to 14.0%, moderate 11.4% to 15.8%), and the worst sink difference fell on the long li1 nets (inv_1 near-lumped 140 ps to 81 ps). The own-table ss points hold 240 findings against 247 before.
