@@ -17,7 +17,7 @@ Two commands are needed. Each installs the Debian packages it uses (tcl8.6, tcll
 
 The tcltest suites run as separate tclsh processes, as many at once as there are processors by the same count, or `ABCEFF_SUITES` when it is set. The output of each file is held and printed whole, in file-name order.
 
-`make run` on a fresh clone ends with the lines below. In the run of commit 406fb89 given in `doc/benchmarks.md` it took 40,798 ngspice runs and 36 min 37 s of wall time on six cores of an AMD EPYC machine, beside a CI run on the other two, and left the clone without a changed file. The lock check is not applicable in a clone that has no `../shared` beside it. Only SIGNOFF PASS is signed off. This job ends in SIGNOFF OPEN, which is not signed off: signoff's liberty check fails on the four cell-corners that `abceff lib` left out, and each stands in `signoff/pending` with its measured error. The job exits 0 on PASS, and on OPEN when `signoff/pending` holds no accuracy gate, and 1 on any other verdict.
+`make run` on a fresh clone ends with the lines below. In the run of commit 5bd2a7c given in `doc/benchmarks.md` it took 40,798 ngspice runs and 35 min 44 s of wall time on six cores of an AMD EPYC machine, beside a CI run on the other two, and left the clone without a changed file. The lock check is not applicable in a clone that has no `../shared` beside it. Only SIGNOFF PASS is signed off. This job ends in SIGNOFF OPEN, which is not signed off: signoff's liberty check fails on the four cell-corners that `abceff lib` left out, and each stands in `signoff/pending` with its measured error. The job exits 0 on PASS, and on OPEN when `signoff/pending` holds no accuracy gate, and 1 on any other verdict.
 
 ```
 SIGNOFF OPEN abceff (not signed off): 6 passed; open: liberty; not applicable: spec, goals

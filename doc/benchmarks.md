@@ -2,6 +2,22 @@
 
 ## 1. CI on two cores
 
+On two cores (`taskset -c 0,1`), `.ci/run` on a clean clone of commit 5bd2a7c, with an empty HOME and cache, took 2,924 s (48 min 44 s), within the 60 minutes, and was green with 875 tests passed, SIGNOFF OPEN on the four listed cell-corners only and faults 6 of 6. The make run of section 2 and the full playback of section 5 used the other cores for most of it. The steps are given below.
+
+| step | runs | CPU (s) | ngspice wall (s) | model loading (s) | wall (s) |
+|---|---|---|---|---|---|
+| test suites (`tests/all.tcl`, 875 tests) | not counted | | | | 245 |
+| CI sample, `bin/abceff sample` | 12,666 | 2,495 | 2,536 | 615 (24%) | 1,303 |
+| all-state check, `bin/abceff check states` | not counted | | | | 267 |
+| OpenSTA pi check, `bin/abceff check spef` | none | | | | 11 |
+| MAC check, `bin/abceff check mac` | none | | | | 24 |
+| case nets drawn afresh, `bin/abceff check nets` (pins of nine cells at two corners, 307 nets) | not counted | | | | 197 |
+| playback sample (114 points) and the fixture chain (6 points) | 114 and 6 | 254 | 255 | 124 (49%) | 146 |
+| `signoff run signoff/abceff.toml` with its six faults, and `bin/abceff report signoff` | signoff's own | | | | 731, of which 717 for the faults |
+| whole of `.ci/run` | | | | | 2,924 (48 min 44 s) |
+
+The earlier runs below are kept for comparison.
+
 The machine changed on 2026-12-23 from a 2.0 GHz Xeon to an AMD EPYC, which takes about half the CPU a run. The figures below come from one run of `.ci/run` on a clean clone of commit 1dd07a2 on the EPYC, pinned to two cores with `taskset -c 0,1` and an empty HOME and cache, while the `make run` of section 2 used the other six cores for its first 35 minutes. It was green, with 731 tests passed and SIGNOFF OPEN on the four listed rows only.
 
 | step | runs | batches | CPU (s) | model loading (s) | wall (s) |
@@ -73,6 +89,8 @@ The table below gives the steps of `.ci/run` on clean clones of commit a026253 f
 | whole of `.ci/run` | 2,143 (35 min 43 s) | 770 (12 min 50 s) |
 
 ## 2. The main job, before and after pruning
+
+`make run` on a fresh clone of commit 5bd2a7c, on six cores (`taskset -c 2-7`) with an empty HOME and cache, beside the two-core CI below, took 40,798 runs, 9,862 s of CPU and 35 min 44 s of wall time. Its ngspice processes took 9,963 s of wall time, of which 2,207 s (22%) was model loading. It ended in SIGNOFF OPEN with the five lines that the README gives, faults 6 of 6, and left the clone without a changed file.
 
 `make run` on a fresh clone of commit 152d842, on six cores (`taskset -c 2-7`) with an empty HOME and cache, beside the unit suites and `abceff nets` on the other two cores, took 40,798 runs, 9,540 s of CPU and 36 min 28 s of wall time. The ngspice processes took 9,792 s of wall time in all, of which 2,191 s (22%) was model loading, the time from the start of each process to its `@loaded` line. Both are wall times, so the share no longer divides a wall time by a CPU time. It ended in SIGNOFF OPEN with the five lines that the README gives, faults 6 of 6. That commit moved the package into its folders and so changed the stamp, and the run rewrote the 32 committed Liberty and states files with only their stamp line changed, which commit c5924eb took into the tree.
 
