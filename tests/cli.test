@@ -290,6 +290,28 @@ test cli-kitdiff-3 {a PDK_ROOT without the kit is refused} -body {
 } -result "abceff report kitdiff: PDK_ROOT $scratch holds no sky130A (accepted: a folder that holds sky130A)"
 
 # ==============================================================================
+# A user's net of a left-out driver
+# ==============================================================================
+
+# clkbuf_8 is left out at ss, so a net it drives plays there with the kit's
+# tables, classed by the kit table's slope as its committed row gives.
+test cli-foreign-1 {a user's SPEF net of a driver left out at ss plays there from the kit's tables} -body {
+    set nets [list [file join $root tests cases nets]]
+    lassign [Driver [string map [list @NETS@ $nets] {
+        set kits [kits test {tt ss}]
+        set pins [ab::pins read [file join @NETS@ pins.csv]]
+        set net [lindex [dict get [ab::spef read [file join @NETS@ clkbuf_8_X_003.spef]] nets] 0]
+        foreach job [ForeignJobs test $net user.spef $kits $pins] {
+            puts [list [dict get $job corner] [dict get $job edge] [dict get $job class]]
+        }
+        foreach corner {tt ss} {
+            puts [dict get [lindex [playDriver [dict get $kits $corner] sky130_fd_sc_hd__clkbuf_8] 0] tables]
+        }
+    }]] status out err
+    list $status $err [split [string trimright $out \n] \n]
+} -result {0 {} {{tt rise near-lumped} {tt fall near-lumped} {ss rise near-lumped} {ss fall near-lumped} own kit-only}}
+
+# ==============================================================================
 # Progress line
 # ==============================================================================
 

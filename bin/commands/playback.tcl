@@ -60,7 +60,19 @@ proc caseNet {folder name} {
 # ab::shield drive, with the kit's tables where the own library leaves its
 # driver out.
 
-proc playJobs {command options folder pins} {
+# The tables (ab::shield drive) and states file of a driver at a corner,
+# read once a run and shared by the job selection and the points.
+proc playDriver {kit cell} {
+    global root playDrivers
+    set key [list [dict get $kit corner] $cell]
+    if {![info exists playDrivers($key)]} {
+        set playDrivers($key) [list [ab::shield drive $root $kit $cell] \
+            [ab::states read [file join $root liberty [dict get $kit corner] $cell.states.csv]]]
+    }
+    return $playDrivers($key)
+}
+
+proc playJobs {command options folder pins kits} {
     set cells [lmap cell [dict get $options -cells] {ab::kit full $cell}]
     set corners [dict get $options -corner]
     set named [dict get $options -nets]
@@ -102,7 +114,7 @@ proc playJobs {command options folder pins} {
     # nets the user brings
     foreach path $files {
         foreach net [dict get [ab::spef read $path] nets] {
-            lappend jobs {*}[ForeignJobs $command $net $path $corners $pins]
+            lappend jobs {*}[ForeignJobs $command $net $path $kits $pins]
         }
     }
     if {![llength $jobs]} {
@@ -111,7 +123,7 @@ proc playJobs {command options folder pins} {
     return $jobs
 }
 
-proc ForeignJobs {command net path corners pins} {
+proc ForeignJobs {command net path kits pins} {
     global root
     set driver [dict get $net driver]
     set cell [dict get $net pins $driver cell]
@@ -120,9 +132,8 @@ proc ForeignJobs {command net path corners pins} {
     }
     set output [lindex [split $driver :] end]
     set jobs {}
-    foreach corner $corners {
-        set drive [ab::shield drive $root [ab::kit open -corner $corner] $cell]
-        set library [dict get $drive library]
+    dict for {corner kit} $kits {
+        set library [dict get [lindex [playDriver $kit $cell] 0] library]
         foreach edge {rise fall} {
             set figure [ab::shield ratio $library $output $edge $net [ab::pins capacitances [ab::pins loads $pins $net $corner $edge]]]
             set total [dict get $figure y1]
@@ -204,24 +215,19 @@ proc command_playback {arguments} {
     }
     outFolder $command $out
     set pins [ab::pins read [file join $folder pins.csv]]
-    set selected [playJobs $command $options $folder $pins]
+    set selected [playJobs $command $options $folder $pins $kits]
     if {$sample} {
         set selected [sampleJobs $selected]
     }
 
     # points of every corner before the first run, so a refusal comes first
     set byCorner [dict create]
-    set drivers [dict create]
     foreach job $selected {
         set corner [dict get $job corner]
         set kit [dict get $kits $corner]
         set net [dict get $job net]
         set cell [dict get $net pins [dict get $net driver] cell]
-        if {![dict exists $drivers $corner $cell]} {
-            dict set drivers $corner $cell [list [ab::shield drive $root $kit $cell] \
-                [ab::states read [file join $root liberty $corner $cell.states.csv]]]
-        }
-        lassign [dict get $drivers $corner $cell] drive states
+        lassign [playDriver $kit $cell] drive states
         set points [ab::verdict points $kit $net [dict get $drive library] $states $pins [dict get $job edge] \
             -source [dict get $job source]]
         if {$sample} {
