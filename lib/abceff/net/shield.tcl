@@ -32,9 +32,10 @@ namespace eval ab::shield {
 # ==============================================================================
 # driver ROOT CORNER CELL
 # Output pin -> {max_capacitance max_transition arcs}, each arc a dict of
-# related_pin, timing_sense, cell_rise and cell_fall, with slews, delays and
-# max_transition (the library's default_max_transition) in ns and loads in
-# fF. Empty when the corner's library leaves the cell out.
+# related_pin, timing_sense, cell_rise, cell_fall, rise_transition and
+# fall_transition, with slews, delays, transitions and max_transition (the
+# library's default_max_transition) in ns and loads in fF. Empty when the
+# corner's library leaves the cell out.
 
 proc ab::shield::driver {root corner cell} {
     if {$corner ni [ab::kit corners]} {
@@ -100,7 +101,7 @@ proc ab::shield::Cell {cell fullName femto nano maxTransition} {
             set arc [dict create \
                 related_pin  [ab::liberty attr $timing related_pin] \
                 timing_sense [ab::liberty attr $timing timing_sense]]
-            foreach kind {cell_rise cell_fall} {
+            foreach kind {cell_rise cell_fall rise_transition fall_transition} {
                 dict set arc $kind [Scale [ab::liberty table [ab::liberty group $timing $kind]] $nano $femto]
             }
             lappend arcs $arc

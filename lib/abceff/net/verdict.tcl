@@ -6,8 +6,11 @@ namespace eval ab::verdict {
     namespace ensemble create -map {
         points   ::ab::verdict::points
         state    ::ab::verdict::state
+        entry    ::ab::verdict::entry
         errors   ::ab::verdict::errors
         outside  ::ab::verdict::outside
+        error    ::ab::verdict::Error
+        worst    ::ab::verdict::Worst
         median   ::ab::report::median
         summary  ::ab::verdict::summary
         csv      ::ab::verdict::csv
@@ -50,14 +53,15 @@ proc ab::verdict::columns {} {
 # ==============================================================================
 # Points
 # ==============================================================================
-# points KIT NET LIBRARY STATES PINS EDGE ?-source NAME?
+# points KIT NET LIBRARY STATES PINS EDGE ?-source NAME? ?-slews LIST?
 # One playback point for every arc of the net's driver output in LIBRARY
-# (ab::shield drive, own or kit-only) and each of its two playback slews, the
-# driver's side inputs at the delay state of the nearest entry of STATES
-# (ab::states read), receivers and pi from PINS (ab::pins read).
+# (ab::shield drive, own or kit-only) and each of its two playback slews (or
+# each slew of LIST, in ns), the driver's side inputs at the delay state of
+# the nearest entry of STATES (ab::states read, kept as entry), receivers
+# and pi from PINS (ab::pins read).
 
 proc ab::verdict::points {kit net library states pins edge args} {
-    set options [ab::options "ab::verdict points" $args [dict create -source [dict get $net name]]]
+    set options [ab::options "ab::verdict points" $args [dict create -source [dict get $net name] -slews {}]]
     set corner [dict get $kit corner]
     set driver [dict get $net driver]
     set cell [dict get $net pins $driver cell]
@@ -79,11 +83,16 @@ proc ab::verdict::points {kit net library states pins edge args} {
         set sense [dict get $timing timing_sense]
         set arc [Arc $arcs $output $related $sense $cell]
         set alone [dict create $output [dict replace [dict get $library $output] arcs [list $timing]]]
-        foreach slew [dict get $slews $related/$sense $edge] {
+        set given [dict get $options -slews]
+        if {![llength $given]} {
+            set given [dict get $slews $related/$sense $edge]
+        }
+        foreach slew $given {
             set rdrv [dict get [ab::shield rdrv $alone $output $edge $total [list $slew]] ohm]
+            set entry [entry $states $output $related $sense $edge $slew [expr {$total / 1000.0}]]
             lappend points [dict create \
                 cell $cell arc $arc edge $edge slew $slew net $net pins $receivers pi $pi \
-                state [state $states $output $related $sense $edge $slew [expr {$total / 1000.0}]] \
+                state [dict get $entry delay_state] entry $entry \
                 corner $corner source [dict get $options -source] total $total \
                 rho [expr {[dict get $pi rpi] / $rdrv}]]
         }
@@ -104,7 +113,12 @@ proc ab::verdict::Arc {arcs output related sense cell} {
 # state STATES OUTPUT RELATED SENSE EDGE SLEW LOAD
 # The delay state of the entry at the nearest slew and, among those, the
 # nearest load (both in library units), from the rows of a states file.
+# entry gives that row whole.
 proc ab::verdict::state {states output related sense edge slew load} {
+    return [dict get [entry $states $output $related $sense $edge $slew $load] delay_state]
+}
+
+proc ab::verdict::entry {states output related sense edge slew load} {
     set best ""
     foreach row $states {
         if {[dict get $row output] ne $output || [dict get $row related_pin] ne $related
@@ -113,7 +127,7 @@ proc ab::verdict::state {states output related sense edge slew load} {
             [expr {abs([dict get $row total_output_net_capacitance] - $load)}]]
         if {$best eq "" || [lindex $distance 0] < [lindex $best 0]
             || ([lindex $distance 0] == [lindex $best 0] && [lindex $distance 1] < [lindex $best 1])} {
-            set best [concat $distance [list [dict get $row delay_state]]]
+            set best [concat $distance [list $row]]
         }
     }
     if {$best eq ""} {
