@@ -50,6 +50,11 @@ bin/abceff playback -sample 1 ${1:+-jobs "$1"} || status=1
 bin/abceff check playback ${1:+-jobs "$1"} || status=1
 echo "playback took $(( $(date +%s) - start )) s"
 
+step "verdict sample, own and kit tables: bin/abceff verdict -sample 1"
+start=$(date +%s)
+bin/abceff verdict -sample 1 ${1:+-jobs "$1"} || status=1
+echo "verdict took $(( $(date +%s) - start )) s"
+
 step "signoff run signoff/abceff.toml"
 start=$(date +%s)
 signoff run signoff/abceff.toml || status=1

@@ -143,7 +143,7 @@ test cli-usage-2 {help prints the usage and exits 2} -body {
 
 test cli-usage-3 {an unknown subcommand names the subcommands} -body {
     Refused {} frob
-} -result {1 1 1 1 1 {abceff: unknown subcommand frob (accepted: lib, sample, report, pi, reduce, check, nets, playback, help)}}
+} -result {1 1 1 1 1 {abceff: unknown subcommand frob (accepted: lib, sample, report, pi, reduce, check, nets, playback, verdict, help)}}
 
 # ==============================================================================
 # lib and sample refusals
@@ -912,6 +912,36 @@ test cli-playback-3 {the kit name nokit fails the playback} -body {
         lindex [Refused {PDK nokit} playback -sample 1] end
     }
 } -result {abceff playback: kit nokit is not supported (accepted: sky130A)}
+
+test cli-verdict-1 {a bad table source, slew, cell, corner or sample flag is refused in one line} -body {
+    WithCases {
+        list [Refused {} verdict -lib spice] \
+            [lindex [Refused {} verdict -slews {0.1 -0.2}] end] \
+            [lindex [Refused {} verdict -slews "\{0.1"] end] \
+            [lindex [Refused {} verdict -cells nand9_1] end] \
+            [lindex [Refused {} verdict -corner ff] end] \
+            [lindex [Refused {} verdict -sample 2] end]
+    }
+} -result [list [list 1 1 1 1 1 "abceff verdict: -lib 'spice' is not a table source (accepted: own, kit, both)"] \
+    "abceff verdict: -slews holds '-0.2', which is not a positive input slew in ns" \
+    "abceff verdict: -slews '\{0.1' is not a list of input slews in ns" \
+    "abceff verdict: unknown cell nand9_1 (accepted: $cellList)" \
+    "abceff verdict: unknown corner ff (accepted: $cornerList)" \
+    "abceff verdict: -sample must be 0 or 1, not '2'"]
+
+test cli-verdict-2 {an unknown net or a missing SPEF file is refused and writes nothing} -body {
+    WithCases {
+        list [Refused {} verdict -nets nosuchnet] \
+            [lindex [Refused {} verdict -nets [file join $scratch missing.spef]] end]
+    }
+} -result [list [list 1 1 1 1 1 "abceff verdict: -nets nosuchnet is neither a case net of [file join $copy tests cases nets] nor a SPEF file"] \
+    "abceff verdict: -nets [file join $scratch missing.spef] is neither a case net of [file join $copy tests cases nets] nor a SPEF file"]
+
+test cli-verdict-3 {the kit name nokit fails the verdict} -body {
+    WithCases {
+        lindex [Refused {PDK nokit} verdict -sample 1] end
+    }
+} -result {abceff verdict: kit nokit is not supported (accepted: sky130A)}
 
 cleanupTests
 file delete -force $scratch

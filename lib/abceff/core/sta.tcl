@@ -7,6 +7,7 @@ namespace eval ab::sta {
         need  ::ab::sta::need
         run   ::ab::sta::run
         dcalc ::ab::sta::dcalc
+        table ::ab::sta::table
         units ::ab::sta::units
     }
 }
@@ -99,6 +100,50 @@ proc ab::sta::dcalc {text} {
         }
         lappend arcs [dict create from "$from $fromEdge" to "$to $toEdge" \
             edge [expr {$toEdge eq "^" ? "rise" : "fall"}] pi $pi load $load]
+    }
+    return $arcs
+}
+
+# table TEXT
+# The table values that report_dcalc gives for each arc in order: a dict of
+# from, to, edge (as dcalc), slew and load (the input_net_transition and
+# total_output_net_capacitance it looked up at), delay and transition (its
+# two table values), in library units. An arc without exactly two table
+# values, or with a value that is not a number, fails.
+proc ab::sta::table {text} {
+    set arcs {}
+    set header {^(\S+) ([\^v]) -> (\S+) ([\^v])$}
+    set lines [split $text \n]
+    for {set index 0} {$index < [llength $lines]} {incr index} {
+        set line [string trim [lindex $lines $index]]
+        if {![regexp $header $line -> from fromEdge to toEdge]} continue
+        set found [dict create slew {} load {} values {}]
+        for {set ahead [expr {$index + 1}]} {$ahead < [llength $lines]} {incr ahead} {
+            set text [string trim [lindex $lines $ahead]]
+            if {[regexp $header $text]} break
+            if {[regexp {input_net_transition = (\S+)$} $text -> value]} {
+                dict set found slew $value
+            } elseif {[regexp {total_output_net_capacitance = (\S+)$} $text -> value]} {
+                dict set found load $value
+            } elseif {[regexp {^Table value = (\S+)$} $text -> value]} {
+                dict lappend found values $value
+            }
+        }
+        set values [dict get $found values]
+        if {[llength $values] != 2} {
+            error "report_dcalc: arc '$line' gives [llength $values] table values, not a delay and a slew"
+        }
+        set arc [dict create from "$from $fromEdge" to "$to $toEdge" \
+            edge [expr {$toEdge eq "^" ? "rise" : "fall"}]]
+        foreach key {slew load delay transition} text [list [dict get $found slew] \
+                [dict get $found load] {*}$values] {
+            set value [ab::number $text]
+            if {$value eq ""} {
+                error "report_dcalc: arc '$line' gives '$text' for its $key"
+            }
+            dict set arc $key $value
+        }
+        lappend arcs $arc
     }
     return $arcs
 }
