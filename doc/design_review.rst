@@ -37,7 +37,7 @@ The table below holds findings R1 to R12.
      - Classing by largest path resistance calls a lumped fanout-8 star strongly shielded.
      - medium
      - rho = R_pi / R_drv, path ratio as a second column, li1 for moderate and above.
-     - Not built (``own:usecase:net-verdict``).
+     - rho of a one-resistor net by hand (``shield-ratio-1`` in ``tests/shield.test``) and the class bounds (``shield-class-1``); a class no li1 chain reaches is unreachable (``cases-layer-3`` in ``tests/cases.test``). The verdict writes the path ratio, the largest resistance from the driver to a load pin over R_drv, beside rho in ``verdict.csv`` (``pi-star-4`` in ``tests/pi.test`` by hand, ``verdict-points-1`` in ``tests/verdict.test``, ``judge-csv-2`` in ``tests/judge.test``). The C1 and C2 swap is the pi fault of signoff's fault list, caught by ``abceff check playback`` on the fanout-1 li1 chain ``nand3_1_Y_012``. The trust ratio's "at least" is not built (``own:case:trust-ratio``).
    * - R5
      - ngspice keeps every transient of a batch in memory.
      - medium
@@ -94,12 +94,12 @@ The table below holds findings R13 to R21, from the reviews of the verdict chang
      - The held state of a receiver's other inputs moves d_real by about 64 ps on a fanout-8 nand3_1 net at ss.
      - high
      - Every transistor receiver holds the state that sensitizes the driven pin.
-     - The tree bench holds every other input of each receiver through its own source and writes the state into the deck (``play-deck-1`` and ``play-r13-1`` in ``tests/play.test``). In ``play-r13-1`` at ss a nand3_1 receiver draws 1.610 fF a volt up to its 50% point on a falling input (0.65 ns edge) with B = C = 1 and 1.147 with B at 0. On a rising input (0.53 ns edge) it draws 1.881 and 1.740, which misses the test's 10% and is listed (``own:check:r13-rise``, case ``play-r13-2`` under the listedMiss constraint). The playback holds each receiver in the state of ``pins.csv``, the one its capacitance was measured in. The Ceff part of the verdict is not built (``own:usecase:net-verdict``).
+     - The tree bench holds every other input of each receiver through its own source and writes the state into the deck (``play-deck-1`` and ``play-r13-1`` in ``tests/play.test``). In ``play-r13-1`` at ss a nand3_1 receiver draws 1.610 fF a volt up to its 50% point on a falling input (0.65 ns edge) with B = C = 1 and 1.147 with B at 0. On a rising input (0.53 ns edge) it draws 1.881 and 1.740, which misses the test's 10% and is listed (``own:check:r13-rise``, case ``play-r13-2`` under the listedMiss constraint). The playback holds each receiver in the state of ``pins.csv``, the one its capacitance was measured in. The verdict takes d_real from the playback of the same point, so its receivers hold the same states.
    * - R14
      - Kit pin capacitances in the pi and own ones in d_tree make a near-lumped net fail by bookkeeping.
      - high
      - The pi, d_tree and Ceff take the same measured pin capacitances for both table sources.
-     - ``tests/cases/nets/pins.csv`` holds every input pin of the nine cells at both corners, measured by the arc bench whether or not the cell is written (``pins-measure-*`` in ``tests/pins.test``, nand2_1 against its written capacitances within 0.1%). The case nets, the tree copy and the pi of the playback read only that file, and ``cases-committed-4`` shows that removing nand2_1's Liberty leaves the nand3_1 nets unchanged. The kit-table source of the verdict is not built (``own:usecase:net-verdict``).
+     - ``tests/cases/nets/pins.csv`` holds every input pin of the nine cells at both corners, measured by the arc bench whether or not the cell is written (``pins-measure-*`` in ``tests/pins.test``, nand2_1 against its written capacitances within 0.1%). The case nets, the tree copy and the pi of the playback read only that file, and ``cases-committed-4`` shows that removing nand2_1's Liberty leaves the nand3_1 nets unchanged. The verdict's two table sources share the point, its pi and d_tree, and their Ceff differs only through the transition table read (``judge-predict-6`` in ``tests/judge.test``: with the same tables the kit source gives the own source's Ceff, and another transition table alone moves it).
    * - R15
      - The open top class sends clkbuf_8 to 6 mm of li1.
      - high
@@ -129,7 +129,7 @@ The table below holds findings R13 to R21, from the reviews of the verdict chang
      - A left-out cell still feeds the verdict and the class counts.
      - high
      - A left-out cell leaves its own-table figures; CI rebuilds only the sample cells and corners that the committed library holds.
-     - The sample part: ``cli-sample-3`` to ``-5`` in ``tests/cli.test`` and ``sample-list-*`` in ``tests/sample.test``; the CI sample rebuilds only cell-corners that the committed library holds. The verdict part is not built (``own:usecase:net-verdict``).
+     - The sample part: ``cli-sample-3`` to ``-5`` in ``tests/cli.test`` and ``sample-list-*`` in ``tests/sample.test``; the CI sample rebuilds only cell-corners that the committed library holds. The verdict part: ``cli-verdict-4`` in ``tests/cli.test`` (clkbuf_8 at ss, left out, gets kit-table predictions only and is named with its pending row); the CI sample's verdict prints that row for clkbuf_8's kit-only nets at ss.
    * - R21
      - One own-library MAC map for two libraries, and paths swapped away.
      - medium
@@ -151,7 +151,7 @@ The table below holds findings R22 to R26, from the review of the side-state rul
      - The state behind each entry lived in build records, so a timed stage or a verdict point of a multi-state cell outside the CI sample had no state to hold.
      - high
      - ``liberty/CORNER/CELL.states.csv`` beside each Liberty, under the same stamp, written for a left-out cell too.
-     - ``arc-plan-8`` and ``-9`` in ``tests/arc.test`` (the state of each entry, and the file's rows by hand), ``states-format-*`` and ``states-read-*`` in ``tests/states.test``, ``stamp-3`` and ``-4`` in ``tests/stamp.test`` (a states file with the tree's stamp for every cell and corner), and signoff's rebuilt check, whose ``[[rebuilt]]`` entries name the sample's states files (``sample-signoff-1`` in ``tests/sample.test``). The stage and verdict that read the file are not built (``own:usecase:timed-paths``, ``own:usecase:net-verdict``).
+     - ``arc-plan-8`` and ``-9`` in ``tests/arc.test`` (the state of each entry, and the file's rows by hand), ``states-format-*`` and ``states-read-*`` in ``tests/states.test``, ``stamp-3`` and ``-4`` in ``tests/stamp.test`` (a states file with the tree's stamp for every cell and corner), and signoff's rebuilt check, whose ``[[rebuilt]]`` entries name the sample's states files (``sample-signoff-1`` in ``tests/sample.test``). The verdict reads the file for the driver's held state and the paired transition (``verdict-state-*`` in ``tests/verdict.test``, ``judge-predict-2`` in ``tests/judge.test``); the timed stage that reads it is not built (``own:usecase:timed-paths``).
    * - R23
      - The falling pi set in the wrong unit, or its Elmore delays lost.
      - medium to high
@@ -171,7 +171,7 @@ The table below holds findings R22 to R26, from the review of the side-state rul
      - Delay and transition from two states mix in the verdict's Ceff error.
      - medium
      - The lumped replay takes the delay state's own transition, and the gap is booked as table error.
-     - The delay state's own transition is written in the states file (R22). The verdict is not built (``own:usecase:net-verdict``).
+     - The delay state's own transition is written in the states file (R22). ``judge-predict-2`` in ``tests/judge.test``: a two-state own entry whose transitions differ iterates the replay's Ceff on the paired transition, the prediction reads the written tables and the row is marked paired, so the table error carries the gap; ``judge-predict-3`` and ``-4`` (a kit prediction is never paired, a missing paired table fails). ``lookup-paired-*`` in ``tests/lookup.test`` build the paired table from a states file.
 
 The table below holds findings R27 to R32, from the reviews of the path plan, the slew rule and the extracted netlists. R33 to R36 belong to the extracted netlists, which are not built yet (``own:later:extracted``).
 

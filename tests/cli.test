@@ -943,5 +943,25 @@ test cli-verdict-3 {the kit name nokit fails the verdict} -body {
     }
 } -result {abceff verdict: kit nokit is not supported (accepted: sky130A)}
 
+test cli-verdict-4 {a left-out driver gets kit-table predictions only and is named with its pending row} -body {
+    WithCases {
+        lassign [Driver {
+            set kit [ab::kit open -corner ss]
+            set net [lindex [dict get [ab::spef read [file join $root tests cases nets clkbuf_8_X_003.spef]] nets] 0]
+            set pins [ab::pins read [file join $root tests cases nets pins.csv]]
+            lassign [playDriver $kit sky130_fd_sc_hd__clkbuf_8] drive states
+            set points [ab::verdict points $kit $net [dict get $drive library] $states $pins rise]
+            lassign [verdictPredictions $kit [ab::kit header $kit] $points {own kit}] predictions lumped
+            set pending [ab::report pending [file join $root signoff pending]]
+            puts [dict get $drive tables]
+            puts [lsort -unique [lmap entry $predictions {lindex $entry 1}]]
+            puts [expr {[llength $predictions] == [llength $points] && [llength $lumped] == [llength $points]}]
+            puts [dict keys [verdictLeftOut $kit $points $pending]]
+            puts [lindex [dict values [verdictLeftOut $kit $points $pending]] 0 0]
+        }] status out err
+        list $status $err {*}[split [string trimright $out \n] \n]
+    }
+} -result {0 {} kit-only kit 1 sky130_fd_sc_hd__clkbuf_8 abceff:liberty:sky130_fd_sc_hd__clkbuf_8/ss/present}
+
 cleanupTests
 file delete -force $scratch

@@ -120,6 +120,30 @@ test dcalc-kit-1 {kit tables off the grid on both axes, both edges, within 0.1%}
     expr {[Worst $kitDriver 0.1 12.3 $arcs] < 0.1}
 } -result 1
 
+test dcalc-pred-1 {d_pred and s_pred of a solved Ceff against OpenSTA at a set_load of that Ceff} -constraints sta -body {
+    # a pi of 3 fF near, 800 ohm, 15 fF far at an input slew of 0.1 ns
+    set pi [dict create cnear 3.0 rpi 800.0 cfar 15.0]
+    set header [ab::kit header $kit]
+    set misses {}
+    foreach edge {rise fall} {
+        set tables [ab::lookup pair $driver Y A negative_unate $edge]
+        set solved [ab::ceff solve $pi $tables 0.1 $edge $header]
+        set arcs [Opensta [list $ownLib] 0.1 [dict get $solved ceff] pred-$edge]
+        set arc [lsearch -inline -index 5 $arcs $edge]
+        foreach key {delay transition} figure {d_pred s_pred} {
+            set error [expr {abs([dict get $arc $key] / [dict get $solved $figure] - 1.0) * 100.0}]
+            if {$error >= 0.1} {
+                lappend misses "$edge $figure $error%"
+            }
+        }
+        # the Ceff lies between the near capacitance and the total
+        if {[dict get $solved ceff] <= 3.0 || [dict get $solved ceff] >= 18.0} {
+            lappend misses "$edge Ceff [dict get $solved ceff] fF"
+        }
+    }
+    set misses
+} -result {}
+
 test dcalc-swap-1 {the other edge's tables miss by far more than 0.1%} -constraints sta -body {
     set arcs [Opensta [list $ownLib] 0.1 12.3 own-1]
     set swapped [lmap arc $arcs {dict set arc edge [expr {[dict get $arc edge] eq "rise" ? "fall" : "rise"}]}]

@@ -30,7 +30,7 @@ proc Point {delayState transitionState} {
     global pi
     set arc [dict create output Y related_pin A timing_sense negative_unate]
     return [dict create cell sky130_fd_sc_hd__nand2_1 arc $arc edge fall slew 0.01 net n1 pins {} pi $pi \
-        state $delayState corner tt source nand2_1_Y_001 total 50.0 rho 0.3 tables own class moderate \
+        state $delayState corner tt source nand2_1_Y_001 total 50.0 rho 0.3 path_ratio 0.45 tables own class moderate \
         entry [dict create delay_state $delayState transition_state $transitionState delay_state_transition 0.5]]
 }
 
@@ -188,9 +188,9 @@ test judge-csv-1 {a written row reads back with its figures, errors and finding}
     file delete -force $folder
 } -match near -result {2 nand2_1 A->Y B=1 own 49.0 5.96 0 kit 1}
 
-test judge-csv-2 {the header names the figures of the issue's list} -body {
+test judge-csv-2 {the header names the figures of the issue's list and the path ratio of design review R4} -body {
     set missing {}
-    foreach column {net cell arc edge corner slew_ns source rho class ceff_ff steps d_real_ns s_real_ns
+    foreach column {net cell arc edge corner slew_ns source rho path_ratio class ceff_ff steps d_real_ns s_real_ns
             d_tree_ns s_tree_ns d_pi_ns s_pi_ns d_lump_ns s_lump_ns d_pred_ns s_pred_ns
             receiver_pct receiver_ps pi_pct pi_ps ceff_pct ceff_ps table_pct table_ps
             resistive_pct resistive_ps total_pct total_ps} {
@@ -211,7 +211,7 @@ proc Written {name edit} {
 test judge-read-1 {a row of too few fields fails with its line} -body {
     set path [Written judge-read-1 {regsub {,[^,]*\n$} $text \n}]
     Refused {ab::judge read $path}
-} -match glob -result {1 ABCEFF 1 {*/verdict.csv:2: 43 fields, expected 44}}
+} -match glob -result {1 ABCEFF 1 {*/verdict.csv:2: 44 fields, expected 45}}
 
 test judge-read-2 {a figure that is not a number fails with its line and column} -body {
     set path [Written judge-read-2 {regsub {,49\.000,} $text {,4g.000,}}]

@@ -105,6 +105,17 @@ test pi-star-2 {Elmore delay of the star's far load by hand} -body {
     list [Near $hand [dict get $reduction elmore u3:A]] [format %.4f [expr {$hand * 1000}]]
 } -result {1 9.6242}
 
+test pi-star-4 {the path resistance is the largest from the driver to a load, not the sum of all} -body {
+    # u3:A lies 60 um of met1 and 400 um of met2 from the driver
+    set hand [expr {0.125 / 0.14 * (60.0 + 400.0)}]
+    set total 0.0
+    foreach resistor [dict get $fixture(star) resistors] {
+        set total [expr {$total + [lindex $resistor 2]}]
+    }
+    set reduction [ab::pi reduce $fixture(star) {u1:C 1.0 u2:A 2.0 u3:A 3.0}]
+    list [Near $hand [dict get $reduction rpath]] [format %.3f $hand] [expr {$total > $hand}]
+} -result {1 410.714 1}
+
 test pi-star-3 {routed wires are cut into sections of at most 10 um} -body {
     set lengths {}
     foreach resistor [dict get $fixture(star) resistors] {

@@ -120,7 +120,7 @@ test verdict-state-2 {an arc or edge the states file lacks fails} -body {
 # Points of a committed case net
 # ==============================================================================
 
-test verdict-points-1 {a nand3_1 net gives three arcs at two slews, pins and pi from pins.csv, rho from that arc} -body {
+test verdict-points-1 {a nand3_1 net gives three arcs at two slews, pins and pi from pins.csv, rho and the path ratio of design review R4 from that arc} -body {
     set kit [ab::kit open -corner tt]
     set cell sky130_fd_sc_hd__nand3_1
     set net [lindex [dict get [ab::spef read [file join $root tests cases nets nand3_1_Y_012.spef]] nets] 0]
@@ -137,7 +137,10 @@ test verdict-points-1 {a nand3_1 net gives three arcs at two slews, pins and pi 
     set rdrv [dict get [ab::shield rdrv $library Y fall [dict get $reduction y1] [list [dict get $first slew]]] ohm]
     list [llength $points] [lsort -unique [lmap point $points {dict get $point arc related_pin}]] \
         [Near [dict get $first pi rpi] [dict get $reduction rpi]] \
-        [expr {abs([dict get $first rho] - [dict get $reduction rpi] / $rdrv) <= 0.05 * [dict get $first rho]}]
-} -result {6 {A B C} 1 1}
+        [expr {abs([dict get $first rho] - [dict get $reduction rpi] / $rdrv) <= 0.05 * [dict get $first rho]}] \
+        [Near [expr {[dict get $first path_ratio] / [dict get $first rho]}] \
+            [expr {[dict get $reduction rpath] / [dict get $reduction rpi]}]] \
+        [expr {[dict get $first path_ratio] > [dict get $first rho]}]
+} -result {6 {A B C} 1 1 1 1}
 
 cleanupTests

@@ -33,7 +33,7 @@ namespace eval ab::judge {
     variable figures {d_real s_real d_tree s_tree d_pi s_pi d_lump s_lump d_pred s_pred}
 
     variable columns {
-        net cell arc output related_pin timing_sense edge corner slew_ns source tables rho class
+        net cell arc output related_pin timing_sense edge corner slew_ns source tables rho path_ratio class
         state paired y1_ff ceff_ff ceff_lump_ff steps
         d_real_ns s_real_ns d_tree_ns s_tree_ns d_pi_ns s_pi_ns d_lump_ns s_lump_ns d_pred_ns s_pred_ns
         receiver_pct receiver_ps pi_pct pi_ps ceff_pct ceff_ps table_pct table_ps
@@ -155,7 +155,7 @@ proc ab::judge::Fields {row} {
         [dict get $arc related_pin]->[dict get $arc output] [dict get $arc output] [dict get $arc related_pin] \
         [dict get $arc timing_sense] [dict get $point edge] [dict get $point corner] \
         [Number [dict get $point slew]] [dict get $row source] [dict get $point tables] \
-        [Number [dict get $point rho]] [dict get $point class] [ab::states format [dict get $point state]] \
+        [Number [dict get $point rho]] [Number [dict get $point path_ratio]] [dict get $point class] [ab::states format [dict get $point state]] \
         [dict get $prediction paired] [Number [dict get $point total]] [Number [dict get $prediction ceff]] \
         [Number [dict get $prediction ceff_lump]] [dict get $prediction steps]]
     foreach name $figures {

@@ -72,7 +72,8 @@ proc ab::pi::Order {net} {
 #   NET    a tree as ab::spef reads it (wire capacitance only)
 #   LOADS  dict load pin -> pin capacitance (fF), one entry for every load
 # Returns y1 (fF), y2 (fF ohm), y3 (fF ohm^2), cnear and cfar (fF), rpi (ohm),
-# wire and pins (fF) and elmore (dict load pin -> ns).
+# wire and pins (fF), elmore (dict load pin -> ns) and rpath (ohm), the
+# largest resistance from the driver to a load pin.
 
 proc ab::pi::reduce {net loads} {
     lassign [Order $net] order parent
@@ -90,20 +91,24 @@ proc ab::pi::reduce {net loads} {
     }
     set cnear [expr {$y1 - $cfar}]
 
-    # Elmore delay, ohm fF = 1e-6 ns
+    # Elmore delay, ohm fF = 1e-6 ns, and the resistance from the driver
     set delay [dict create [dict get $net driver] 0.0]
+    set path [dict create [dict get $net driver] 0.0]
     foreach node [lrange $order 1 end] {
         lassign [dict get $parent $node] up ohm
         set below [lindex [dict get $moments $node] 0]
         dict set delay $node [expr {[dict get $delay $up] + $ohm * $below * 1e-6}]
+        dict set path $node [expr {[dict get $path $up] + $ohm}]
     }
     set elmore [dict create]
+    set rpath 0.0
     foreach pin [ab::net loads $net] {
         dict set elmore $pin [dict get $delay $pin]
+        set rpath [expr {max($rpath, [dict get $path $pin])}]
     }
 
     return [dict create y1 $y1 y2 $y2 y3 $y3 cnear $cnear rpi $rpi cfar $cfar \
-        wire $wire pins $pins elmore $elmore]
+        wire $wire pins $pins elmore $elmore rpath $rpath]
 }
 
 # capacitance of each node with the receivers added once, and the wire and

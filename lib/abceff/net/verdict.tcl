@@ -94,7 +94,8 @@ proc ab::verdict::points {kit net library states pins edge args} {
                 cell $cell arc $arc edge $edge slew $slew net $net pins $receivers pi $pi \
                 state [dict get $entry delay_state] entry $entry \
                 corner $corner source [dict get $options -source] total $total \
-                rho [expr {[dict get $pi rpi] / $rdrv}]]
+                rho [expr {[dict get $pi rpi] / $rdrv}] \
+                path_ratio [expr {[dict get $reduction rpath] / $rdrv}]]
         }
     }
     return $points

@@ -1,6 +1,6 @@
 # abceff
 
-abceff asks whether the shipped sky130_fd_sc_hd timing tables still give the right delay when a cell drives a resistive net instead of a lumped load. It characterises its own Liberty for the cells it studies with ngspice, on the kit's grids refined where bilinear interpolation misses, and has every file it writes judged by the `signoff` command. It reads and writes nets as SPEF and reduces them to the pi of their first three moments, which OpenSTA must reproduce. It maps a Q8.8 multiply-accumulate (`rtl/mac_q88.v`) with Yosys to the kit library and to its own library of each corner, proves each own map equal to the source, and counts the fanout and receivers of the kit map, from which the case nets will be drawn. The Ceff verdict and the timed paths, which use these tables and nets, are later parts of the design and are listed in `signoff/pending` until they exist.
+abceff asks whether the shipped sky130_fd_sc_hd timing tables still give the right delay when a cell drives a resistive net instead of a lumped load. It characterises its own Liberty for the cells it studies with ngspice, on the kit's grids refined where bilinear interpolation misses, and has every file it writes judged by the `signoff` command. It reads and writes nets as SPEF and reduces them to the pi of their first three moments, which OpenSTA must reproduce. It maps a Q8.8 multiply-accumulate (`rtl/mac_q88.v`) with Yosys to the kit library and to its own library of each corner, proves each own map equal to the source, and counts the fanout and receivers of the kit map, from which the case nets will be drawn. For each counted case net it predicts the driver's delay and output slew from the own and from the kit's tables through the pi and the effective capacitance, and gives against ngspice how far off that prediction is, split into receiver, pi, Ceff and table errors (`abceff verdict`). The trust ratio, the histograms and the report of that verdict, and the timed paths, are later parts of the design and are listed in `signoff/pending` until they exist.
 
 The specification names six cells of sky130_fd_sc_hd, nand3_1, a221oi_2, mux2i_4, xnor2_1, fa_1 and clkbuf_8, at the corners tt (1.80 V, 25 C) and ss (1.60 V, 100 C). All six, and the supporting cells inv_1, buf_1 and nand2_1 that a mapped design needs, are characterised at both corners. The committed library holds nand3_1, a221oi_2, xnor2_1, fa_1 and clkbuf_8 at tt, nand3_1, a221oi_2 and xnor2_1 at ss, and the three supporting cells at both. The other four cell-corners, mux2i_4 at both corners and fa_1 and clkbuf_8 at ss, lie above the 25% kit median bound and are left out, each with its measured error in `signoff/pending`. `doc/kit_differences.md` compares every kit table entry with the own value, for the left-out cells too.
 
@@ -11,7 +11,7 @@ Two commands are needed. Each installs the Debian packages it uses (tcl8.6, tcll
 | command | what it does |
 |---|---|
 | `make run` | characterises the six cells and the supporting cells at both corners into `liberty/`, rebuilds the CI sample into `build/liberty/` from the cache, runs `signoff run signoff/abceff.toml` and prints each corner's kit median and worst arc error |
-| `make test` | runs the tcltest suites, rebuilds the CI sample (nand3_1 at tt and ss, a221oi_2 at ss, or at tt where the committed library leaves it out at ss) into `build/liberty/`, runs the all-state check of the a221oi_2 sample, runs the OpenSTA pi check of the SPEF fixtures at both corners, runs `abceff check mac` (maps, mapping check, testbench and proof of the MAC), draws the case nets afresh against the committed set (`abceff check nets`), plays the CI sample of the case nets and the fixture chain of the pi (`abceff playback -sample 1`, `abceff check playback`), runs `signoff run signoff/abceff.toml` whole, prints `signoff/pending` and ends with a line `N passed, N failed` |
+| `make test` | runs the tcltest suites, rebuilds the CI sample (nand3_1 at tt and ss, a221oi_2 at ss, or at tt where the committed library leaves it out at ss) into `build/liberty/`, runs the all-state check of the a221oi_2 sample, runs the OpenSTA pi check of the SPEF fixtures at both corners, runs `abceff check mac` (maps, mapping check, testbench and proof of the MAC), draws the case nets afresh against the committed set (`abceff check nets`), plays the CI sample of the case nets and the fixture chain of the pi (`abceff playback -sample 1`, `abceff check playback`), runs the verdict of the same sample with both table sources (`abceff verdict -sample 1`), runs `signoff run signoff/abceff.toml` whole, prints `signoff/pending` and ends with a line `N passed, N failed` |
 
 `.ci/run` calls `make test`. Both take `JOBS=N` to set the number of ngspice processes. Without it `abceff` takes the processors the job may use (`nproc` with `OMP_NUM_THREADS` unset, because that variable bounds the threads of one program and each ngspice process here runs one thread).
 
@@ -66,6 +66,7 @@ The subcommands are listed below. A mistake in a command (an unknown cell, corne
 | `bin/abceff check nets ?-jobs N?` | draws the case nets afresh from the seed in `tests/cases/nets/index.csv` and exits 1 unless every file equals the committed one |
 | `bin/abceff playback ?-corner LIST? ?-cells LIST? ?-nets LIST? ?-sample 1? ?-out DIR? ?-jobs N?` | runs each counted case net (or the case nets and SPEF files of `-nets`) in ngspice three ways, for every arc of its driver, edge and playback slew: into the tree with transistor receivers (d_real), into the tree with the receivers as their measured capacitance (d_tree) and into its pi (d_pi). A net of a driver that the written library leaves out plays with the arcs and slews of the kit's tables, marked kit-only in the column `tables`. A net of another SPEF file must have a `*D` cell type of the nine cells on its driver and receivers, and is named in the CSV as FILE:NET. It writes `DIR/CORNER/playback.csv` (default `build/verdict`), prints the median and worst receiver and pi errors of each cell, corner and class, and a finding line for every point beyond 5% or 2 ps. Findings never fail the run; a failed simulation does. `-sample 1` plays the CI sample |
 | `bin/abceff check playback ?-jobs N?` | plays the fanout-1 li1 chain `nand3_1_Y_012` at ss, falling, whose rho is near 1, and exits 1 when its pi misses the tree's delay or transition at the driver by more than 5% or 2 ps |
+| `bin/abceff verdict ?-corner LIST? ?-cells LIST? ?-nets LIST? ?-lib own\|kit\|both? ?-slews LIST? ?-sample 1? ?-out DIR? ?-jobs N?` | for every playback point (as `playback` takes them; `-slews` sets the input slews in ns in place of the two playback slews) and each table source, iterates the effective capacitance of the net's pi on that source's tables, predicts delay and slew from the tables at it (d_pred, s_pred), replays the driver on the arc bench into a capacitor of that Ceff (d_lump, s_lump), and writes `DIR/CORNER/verdict.csv` (default `build/verdict`), one row a point with every figure in ns and the receiver, pi, Ceff, table, resistive and total errors in % and ps, and `DIR/CORNER/findings.csv`, the points beyond 5% or 2 ps, whichever is larger, in their resistive or total error. It prints the median and worst total and resistive error of each cell, class and source, and a line for each finding. Findings never fail the run; a failed simulation, a missing figure or a Ceff that has not converged in 30 steps does. A cell left out at a corner gets no own-table verdict there and is named with its pending row; its kit-table verdict goes on. `-sample 1` judges the playback's CI sample |
 
 The SPEF reader takes any unit that IEEE 1481 allows, a name map, ports and the files that OpenRCX writes, and refuses, with file and line, anything it cannot read exactly: a coupling capacitor, a resistor loop, a node that no resistor joins to the driver, a net with no driver or two, a negative value, a `*DESIGN_FLOW` of any `PIN_CAP` but `NONE` or a garbled line. A SPEF holds wire capacitance only. `pi` and `reduce` add each receiver's pin capacitance once, from the corner's own library where it holds the cell and from the kit Liberty otherwise (`-lib kit` takes the kit's for every cell), with rise_capacitance for a rising edge at the receivers and fall_capacitance for a falling one, as OpenSTA does. An R_NET holds one pi, and OpenSTA 3.1.0 keeps it for the rising output only, so `reduce` writes the rise pi by default.
 
@@ -77,20 +78,22 @@ The MAC is mapped twice by Yosys from the templates in `synth/`. The kit map tak
 
 A case net is an RC tree from the driver pin with one sink for each receiver pin, in one of four shapes (star, chain, comb, H-tree), of li1, met1 or met2 cut into sections of at most 10 um, with resistance and capacitance per micrometre from the kit's technology LEF. Fanouts come from the MAC histogram and receivers from its mix, among the own and supporting cells (xnor2_1, nand2_1 and nand3_1 receive in the kit map). The shielding ratio rho is R_pi of the net over R_drv, the slope of the own delay table against load at the net's total capacitance over ln 2, the smallest over the arcs of the output and their playback slews. The playback slews of an arc are the second point of its delay table's index_1 and the largest point below default_max_transition of the kit header (1.5 ns at both corners), because the ss grid runs to 5 ns and a slower slew never reaches a pin of a design within the library's limits. The classes are near-lumped (below 0.1), moderate (to 0.5), shielded (to 2) and strongly shielded (2 and above, drawn at 2 to 4). A net counts at a corner and edge only at or below the smaller of the own and the kit max_capacitance of its driving pin and, in the top class, at rho 4 or less, because the verdict judges both tables and a design within the kit's limits never loads the pin more. A driver that the written library leaves out at a corner still draws its nets there, with the kit's max_capacitance and the kit table's slope, and `index.csv` marks it kit-only in the column `tables_CORNER`: the kit-table verdict judges those nets, and the class count of four nets skips them. So a left-out cell's kit tables are still judged on resistive nets. Each driver, corner and edge draws from a stream of its own, seeded from the seed, so a driver left out at one corner leaves every other driver's nets as they were. A class is drawn in metal where a fanout-1 met1 chain at max_capacitance reaches its lower bound, in li1 where an li1 chain does, and is unreachable otherwise; two of its four nets lie within 20% of the largest total capacitance the class allows. The receivers of a playback hold their other inputs in the state that `pins.csv` names, the one in which their capacitance was measured, and the driver's side inputs take the delay state of the nearest entry of its states file.
 
+The verdict's figures follow architecture section 9.4: d_real into the tree with transistor receivers, d_tree into the tree with the receivers as their measured capacitance, d_pi into the pi, d_lump into a capacitor of Ceff, and d_pred from the table. The receiver error is d_tree against d_real, the pi error d_pi against d_tree, the Ceff error d_lump against d_pi, the table error d_pred against d_lump, the resistive error d_lump against d_tree (pi and Ceff together) and the total error d_pred against d_real; each is signed, in % of its reference and in ps. Ceff starts at the net's total capacitance y1 and becomes at each step the capacitance that draws the same charge as the pi up to the delay threshold of a rail-to-rail ramp, whose length comes from the table's transition at the present Ceff and the header's slew thresholds (architecture section 9.3), until two steps differ by less than 0.01% or 0.001 fF. The tables are read by bilinear lookup on input slew and load, extrapolated from the nearest two points outside the grid. Where the own table entry nearest the point takes its transition from another side state than its delay, the prediction reads the written tables, as an STA tool would, the lumped replay iterates its Ceff on the delay state's own transition, and the gap falls in the table error; the row is marked `paired`.
+
 ## 4. Layout
 
 The folders of the repository are given below.
 
 | path | contents |
 |---|---|
-| `bin/` | `abceff`, the command line (usage, option checks and main), and `commands/`, its subcommands: `library.tcl` (lib, sample), `report.tcl` (report signoff, report kitdiff), `nets.tcl` (pi, reduce, check spef), `check.tcl` (check, check states), `mac.tcl` (nets mac, check mac), `cases.tcl` (nets, check nets) and `playback.tcl` (playback, check playback) |
+| `bin/` | `abceff`, the command line (usage, option checks and main), and `commands/`, its subcommands: `library.tcl` (lib, sample), `report.tcl` (report signoff, report kitdiff), `nets.tcl` (pi, reduce, check spef), `check.tcl` (check, check states), `mac.tcl` (nets mac, check mac), `cases.tcl` (nets, check nets), `playback.tcl` (playback, check playback) and `verdict.tcl` (verdict) |
 | `lib/abceff/core/` | what every line of work uses, one namespace a file: `common`, `function` (Liberty functions), `kit`, `liberty`, `cache`, `bench` (decks, batches, worker pool), `sta` (OpenSTA runs) and `report` (signoff summaries, medians) |
 | `lib/abceff/char/` | arc characterisation: `grid`, `deck`, `side` (slowest state, screening, pruning), `states` (the states file), `arc`, `plan` (screening, refinement and final tables of an arc), `statecheck`, `kitdiff` and `kitreport` |
-| `lib/abceff/net/` | nets and their playback: `tree`, `spef`, `spefnet`, `spefwrite`, `net`, `pi`, `spefcheck`, `pins` (measured receiver capacitance), `shield` (driver tables, R_drv and classes), `cases` (the generator), `verdict` (points, errors, findings) and `play` (the tree bench) |
+| `lib/abceff/net/` | nets and their playback: `tree`, `spef`, `spefnet`, `spefwrite`, `net`, `pi`, `spefcheck`, `pins` (measured receiver capacitance), `shield` (driver tables, R_drv and classes), `cases` (the generator), `verdict` (points, errors, findings), `play` (the tree bench), `lookup` (table lookup), `ceff` (effective capacitance), `lump` (the lumped replay) and `judge` (the verdict's errors, findings and CSV) |
 | `lib/abceff/mac/` | the MAC: `verilog` (structural Verilog reader), `netlist` (fanout and receivers), `mac` (Yosys maps), `maccheck` (mapping check) and `proof` (testbench and equivalence proof) |
 | `lib/abceff/pkgIndex.tcl` | sources the four folders in this order |
 | `decks/` | the ngspice deck templates of an arc run (`arc.sp`) and of a playback (`tree.sp`) |
-| `sta/` | the OpenSTA scripts of the pi check (`pi.tcl`) and of the mapping check (`link.tcl`) |
+| `sta/` | the OpenSTA scripts of the pi check (`pi.tcl`), of the mapping check (`link.tcl`) and of one cell's table values at a set slew and load (`dcalc.tcl`, which the tests compare with the verdict's lookup) |
 | `synth/` | the Yosys script templates of the kit map (`mac_kit.ys`) and the own map (`mac_own.ys`), and the full-adder map `fa_map.v` |
 | `tests/cases/spef/` | the SPEF fixtures and their Verilog, written by `generate.tcl` in the same folder (`make fixtures`) |
 | `rtl/` | the MAC source `mac_q88.v` |
