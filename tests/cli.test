@@ -920,14 +920,16 @@ test cli-verdict-1 {a bad table source, slew, cell, corner or sample flag is ref
             [lindex [Refused {} verdict -slews "\{0.1"] end] \
             [lindex [Refused {} verdict -cells nand9_1] end] \
             [lindex [Refused {} verdict -corner ff] end] \
-            [lindex [Refused {} verdict -sample 2] end]
+            [lindex [Refused {} verdict -sample 2] end] \
+            [lindex [Refused {} verdict -markdown yes] end]
     }
 } -result [list [list 1 1 1 1 1 "abceff verdict: -lib 'spice' is not a table source (accepted: own, kit, both)"] \
     "abceff verdict: -slews holds '-0.2', which is not a positive input slew in ns" \
     "abceff verdict: -slews '\{0.1' is not a list of input slews in ns" \
     "abceff verdict: unknown cell nand9_1 (accepted: $cellList)" \
     "abceff verdict: unknown corner ff (accepted: $cornerList)" \
-    "abceff verdict: -sample must be 0 or 1, not '2'"]
+    "abceff verdict: -sample must be 0 or 1, not '2'" \
+    "abceff verdict: -markdown must be 0 or 1, not 'yes'"]
 
 test cli-verdict-2 {an unknown net or a missing SPEF file is refused and writes nothing} -body {
     WithCases {

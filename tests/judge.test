@@ -265,4 +265,18 @@ test judge-summary-2 {the median is signed and each cell, class and source is it
     }
 } -match near -result {{moderate own 3 -1.0 -20.0} {shielded own 1 9.0 90.0} {moderate kit 1 2.0 20.0}}
 
+test judge-markdown-1 {the table runs by class order and own before kit, whatever the order of the rows} -body {
+    set rows [list [Read nand2_1 shielded kit 9.0 9.0 1] [Read nand2_1 moderate kit 2.0 2.0 0] \
+        [Read nand2_1 shielded own 1.0 -1.0 0] [Read nand2_1 moderate own -7.0 1.0 1]]
+    lrange [split [ab::judge markdown [ab::judge summary $rows]] \n] 2 end
+} -result [list \
+    "| tt | nand2_1 | moderate | own | 1 | 1 | -7.00 | -7.00 | -70.00 | 1.00 | 1.00 | 10.00 |" \
+    "| tt | nand2_1 | moderate | kit | 1 | 0 | 2.00 | 2.00 | 20.00 | 2.00 | 2.00 | 20.00 |" \
+    "| tt | nand2_1 | shielded | own | 1 | 0 | 1.00 | 1.00 | 10.00 | -1.00 | -1.00 | -10.00 |" \
+    "| tt | nand2_1 | shielded | kit | 1 | 1 | 9.00 | 9.00 | 90.00 | 9.00 | 9.00 | 90.00 |"]
+
+test judge-markdown-2 {an unknown class fails} -body {
+    ab::judge markdown [ab::judge summary [list [Read nand2_1 lumpy own 1.0 1.0 0]]]
+} -returnCodes error -match glob -result {verdict summary: unknown class 'lumpy' (accepted: near-lumped, *)}
+
 cleanupTests

@@ -104,7 +104,8 @@ proc command_verdict {arguments} {
     global root
     set command "abceff verdict"
     set options [parse $command $arguments [dict create \
-        -corner [ab::kit corners] -cells [ab::kit cells] -nets {} -lib both -slews {} -jobs "" -sample 0 -out ""]]
+        -corner [ab::kit corners] -cells [ab::kit cells] -nets {} -lib both -slews {} -jobs "" -sample 0 -out "" \
+        -markdown 0]]
     set kits [kits $command [dict get $options -corner]]
     dict set options -cells [cellNames $command [dict get $options -cells]]
     set jobs [jobs $command [dict get $options -jobs]]
@@ -114,6 +115,10 @@ proc command_verdict {arguments} {
         ab::refuse "$command: -sample must be 0 or 1, not '[dict get $options -sample]'"
     }
     set sample [dict get $options -sample]
+    set markdown [dict get $options -markdown]
+    if {$markdown ni {0 1}} {
+        ab::refuse "$command: -markdown must be 0 or 1, not '$markdown'"
+    }
     if {$sample} {
         dict set options -cells [ab::verdict sample]
     }
@@ -179,7 +184,7 @@ proc command_verdict {arguments} {
         file mkdir [file dirname $path]
         ab::replace $path $verdict
         ab::replace [file join $out $corner findings.csv] $findings
-        verdictReport $corner [ab::judge read $path] $leftOut
+        verdictReport $corner [ab::judge read $path] $leftOut $markdown
         puts "wrote $path and [file join $out $corner findings.csv]"
     }
     runStats
@@ -215,10 +220,19 @@ proc verdictRows {kit points played predictions replayed} {
 # Report
 # ==============================================================================
 
-proc verdictReport {corner rows leftOut} {
+proc verdictReport {corner rows leftOut markdown} {
     puts ""
     puts "median / worst of each cell and class at $corner: total is d_pred against d_real,"
     puts "resistive d_lump against d_tree (the pi and Ceff errors together)"
+    if {$markdown} {
+        puts [ab::judge markdown [ab::judge summary $rows]]
+    } else {
+        verdictTable $rows
+    }
+    verdictFindings $corner $rows $leftOut
+}
+
+proc verdictTable {rows} {
     puts [format "%-9s %-18s %-4s %6s %8s  %-17s %-17s %-17s %-17s" cell class source points findings \
         "total %" "total ps" "resistive %" "resistive ps"]
     foreach line [ab::judge summary $rows] {
@@ -231,6 +245,9 @@ proc verdictReport {corner rows leftOut} {
         puts [format "%-9s %-18s %-4s %6d %8d  %-17s %-17s %-17s %-17s" [dict get $line cell] [dict get $line class] \
             [dict get $line source] [dict get $line points] [dict get $line findings] {*}$fields]
     }
+}
+
+proc verdictFindings {corner rows leftOut} {
     set findings 0
     foreach row $rows {
         if {![dict get $row finding]} continue
@@ -239,9 +256,9 @@ proc verdictReport {corner rows leftOut} {
         foreach kind {receiver pi ceff table resistive total} {
             lappend errors [format "%s %+.2f%% (%+.2f ps)" $kind [dict get $row ${kind}_pct] [dict get $row ${kind}_ps]]
         }
-        puts [format "finding: %s %s (%s) %s at %s, net %s, slew %s ns, rho %.3g, %s, %s tables: %s" \
+        puts [format "finding: %s %s (%s) %s at %s, net %s, slew %s ns, rho %.3g, path ratio %.3g, %s, %s tables: %s" \
             [dict get $row cell] [dict get $row arc] [dict get $row timing_sense] [dict get $row edge] $corner \
-            [dict get $row net] [dict get $row slew_ns] [dict get $row rho] [dict get $row class] \
+            [dict get $row net] [dict get $row slew_ns] [dict get $row rho] [dict get $row path_ratio] [dict get $row class] \
             [dict get $row source] [join $errors ", "]]
     }
     dict for {cell row} $leftOut {

@@ -12,6 +12,7 @@ namespace eval ab::judge {
         csv      ::ab::judge::csv
         read     ::ab::judge::read
         summary  ::ab::judge::summary
+        markdown ::ab::judge::markdown
     }
 
     variable sources {own kit}
@@ -303,4 +304,46 @@ proc ab::judge::summary {rows} {
         lappend lines $line
     }
     return $lines
+}
+
+# markdown LINES -> the lines of summary as one Markdown table, by corner and
+# cell in order of first appearance, then class in the order of the
+# shielding classes and the own source before the kit's
+proc ab::judge::markdown {lines} {
+    variable sources
+    set classes [ab::shield classes]
+    set corners {}
+    set cells {}
+    foreach line $lines {
+        foreach {name listName} {corner corners cell cells} {
+            if {[dict get $line $name] ni [set $listName]} {
+                lappend $listName [dict get $line $name]
+            }
+        }
+    }
+    set keyed {}
+    foreach line $lines {
+        set class [lsearch -exact $classes [dict get $line class]]
+        if {$class < 0} {
+            error "verdict summary: unknown class '[dict get $line class]' (accepted: [join $classes ", "])"
+        }
+        lappend keyed [list [lsearch -exact $corners [dict get $line corner]] \
+            [lsearch -exact $cells [dict get $line cell]] $class \
+            [lsearch -exact $sources [dict get $line source]] $line]
+    }
+    set text [list "| corner | cell | class | tables | points | findings |\
+        total median % | total worst % | total worst ps | resistive median % | resistive worst % | resistive worst ps |" \
+        "|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|"]
+    foreach entry [lsort -integer -index 0 [lsort -integer -index 1 [lsort -integer -index 2 \
+            [lsort -integer -index 3 $keyed]]]] {
+        set line [lindex $entry 4]
+        set fields [list [dict get $line corner] [dict get $line cell] [dict get $line class] \
+            [dict get $line source] [dict get $line points] [dict get $line findings]]
+        foreach kind {total resistive} {
+            lappend fields [format %.2f [dict get $line $kind median_pct]] \
+                [format %.2f [dict get $line $kind worst_pct]] [format %.2f [dict get $line $kind worst_ps]]
+        }
+        lappend text "| [join $fields " | "] |"
+    }
+    return [join $text \n]
 }
