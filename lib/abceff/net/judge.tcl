@@ -331,7 +331,7 @@ proc ab::judge::markdown {lines} {
             [lsearch -exact $cells [dict get $line cell]] $class \
             [lsearch -exact $sources [dict get $line source]] $line]
     }
-    set text [list "| corner | cell | class | tables | points | findings |\
+    set text [list "| corner | cell | class | table source | points | findings |\
         total median % | total worst % | total worst ps | resistive median % | resistive worst % | resistive worst ps |" \
         "|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|"]
     foreach entry [lsort -integer -index 0 [lsort -integer -index 1 [lsort -integer -index 2 \

@@ -66,7 +66,7 @@ The subcommands are listed below. A mistake in a command (an unknown cell, corne
 | `bin/abceff check nets ?-jobs N?` | draws the case nets afresh from the seed in `tests/cases/nets/index.csv` and exits 1 unless every file equals the committed one |
 | `bin/abceff playback ?-corner LIST? ?-cells LIST? ?-nets LIST? ?-sample 1? ?-out DIR? ?-jobs N?` | runs each counted case net (or the case nets and SPEF files of `-nets`) in ngspice three ways, for every arc of its driver, edge and playback slew: into the tree with transistor receivers (d_real), into the tree with the receivers as their measured capacitance (d_tree) and into its pi (d_pi). A net of a driver that the written library leaves out plays with the arcs and slews of the kit's tables, marked kit-only in the column `tables`. A net of another SPEF file must have a `*D` cell type of the nine cells on its driver and receivers, and is named in the CSV as FILE:NET. It writes `DIR/CORNER/playback.csv` (default `build/verdict`), prints the median and worst receiver and pi errors of each cell, corner and class, and a finding line for every point beyond 5% or 2 ps. Findings never fail the run; a failed simulation does. `-sample 1` plays the CI sample |
 | `bin/abceff check playback ?-jobs N?` | plays the fanout-1 li1 chain `nand3_1_Y_012` at ss, falling, whose rho is near 1, and exits 1 when its pi misses the tree's delay or transition at the driver by more than 5% or 2 ps |
-| `bin/abceff verdict ?-corner LIST? ?-cells LIST? ?-nets LIST? ?-lib own\|kit\|both? ?-slews LIST? ?-sample 1? ?-out DIR? ?-jobs N?` | for every playback point (as `playback` takes them; `-slews` sets the input slews in ns in place of the two playback slews) and each table source, iterates the effective capacitance of the net's pi on that source's tables, predicts delay and slew from the tables at it (d_pred, s_pred), replays the driver on the arc bench into a capacitor of that Ceff (d_lump, s_lump), and writes `DIR/CORNER/verdict.csv` (default `build/verdict`), one row a point with every figure in ns and the receiver, pi, Ceff, table, resistive and total errors in % and ps, and `DIR/CORNER/findings.csv`, the points beyond 5% or 2 ps, whichever is larger, in their resistive or total error. It prints the median and worst total and resistive error of each cell, class and source, and a line for each finding. Findings never fail the run; a failed simulation, a missing figure or a Ceff that has not converged in 30 steps does. A cell left out at a corner gets no own-table verdict there and is named with its pending row; its kit-table verdict goes on. `-sample 1` judges the playback's CI sample |
+| `bin/abceff verdict ?-corner LIST? ?-cells LIST? ?-nets LIST? ?-lib own\|kit\|both? ?-slews LIST? ?-sample 1? ?-out DIR? ?-jobs N? ?-markdown 1?` | for every playback point (as `playback` takes them; `-slews` sets the input slews in ns in place of the two playback slews) and each table source, iterates the effective capacitance of the net's pi on that source's tables, predicts delay and slew from the tables at it (d_pred, s_pred), replays the driver on the arc bench into a capacitor of that Ceff (d_lump, s_lump), and writes `DIR/CORNER/verdict.csv` (default `build/verdict`), one row a point with rho, the path ratio (the largest resistance from the driver to a load pin over R_drv, design review R4), Ceff, every figure in ns and the receiver, pi, Ceff, table, resistive and total errors in % and ps, and `DIR/CORNER/findings.csv`, the points beyond 5% or 2 ps, whichever is larger, in their resistive or total error. It prints the median and worst total and resistive error of each cell, class and source (as a Markdown table with `-markdown 1`), and a line for each finding. Findings never fail the run; a failed simulation, a missing figure or a Ceff that has not converged in 30 steps does. A cell left out at a corner gets no own-table verdict there and is named with its pending row; its kit-table verdict goes on. `-sample 1` judges the playback's CI sample |
 
 The SPEF reader takes any unit that IEEE 1481 allows, a name map, ports and the files that OpenRCX writes, and refuses, with file and line, anything it cannot read exactly: a coupling capacitor, a resistor loop, a node that no resistor joins to the driver, a net with no driver or two, a negative value, a `*DESIGN_FLOW` of any `PIN_CAP` but `NONE` or a garbled line. A SPEF holds wire capacitance only. `pi` and `reduce` add each receiver's pin capacitance once, from the corner's own library where it holds the cell and from the kit Liberty otherwise (`-lib kit` takes the kit's for every cell), with rise_capacitance for a rising edge at the receivers and fall_capacitance for a falling one, as OpenSTA does. An R_NET holds one pi, and OpenSTA 3.1.0 keeps it for the rising output only, so `reduce` writes the rise pi by default.
 
