@@ -193,34 +193,41 @@ proc playProgress {corner info} {
     flush stdout
 }
 
-proc command_playback {arguments} {
-    global root
-    set command "abceff playback"
-    set options [parse $command $arguments [dict create \
-        -corner [ab::kit corners] -cells [ab::kit cells] -nets {} -jobs "" -sample 0 -out ""]]
-    set kits [kits $command [dict get $options -corner]]
-    dict set options -cells [cellNames $command [dict get $options -cells]]
-    set jobs [jobs $command [dict get $options -jobs]]
-    if {[dict get $options -sample] ni {0 1}} {
-        ab::refuse "$command: -sample must be 0 or 1, not '[dict get $options -sample]'"
-    }
+# the -sample flag of playback and verdict, 0 or 1; the sample sets -cells
+# in the options held in OPTIONSVAR
+proc playSample {command optionsVar} {
+    upvar 1 $optionsVar options
     set sample [dict get $options -sample]
+    if {$sample ni {0 1}} {
+        ab::refuse "$command: -sample must be 0 or 1, not '$sample'"
+    }
     if {$sample} {
         dict set options -cells [ab::verdict sample]
     }
-    set folder [file join $root tests cases nets]
+    return $sample
+}
+
+# the -out folder of playback and verdict, build/verdict by default
+proc playOut {command options} {
+    global root
     set out [dict get $options -out]
     if {$out eq ""} {
         set out [file join $root build verdict]
     }
-    outFolder $command $out
+    return [outFolder $command $out]
+}
+
+# The points of every selected net, by corner, each with its class and
+# tables, before the first run, so that a refusal comes first. SLEWS (ns)
+# replace the playback slews where given; the sample takes the first.
+proc playPoints {command options kits sample slews} {
+    global root
+    set folder [file join $root tests cases nets]
     set pins [ab::pins read [file join $folder pins.csv]]
     set selected [playJobs $command $options $folder $pins $kits]
     if {$sample} {
         set selected [sampleJobs $selected]
     }
-
-    # points of every corner before the first run, so a refusal comes first
     set byCorner [dict create]
     foreach job $selected {
         set corner [dict get $job corner]
@@ -229,8 +236,8 @@ proc command_playback {arguments} {
         set cell [dict get $net pins [dict get $net driver] cell]
         lassign [playDriver $kit $cell] drive states
         set points [ab::verdict points $kit $net [dict get $drive library] $states $pins [dict get $job edge] \
-            -source [dict get $job source]]
-        if {$sample} {
+            -source [dict get $job source] -slews $slews]
+        if {$sample && ![llength $slews]} {
             set points [FirstSlew $points]
         }
         foreach point $points {
@@ -239,6 +246,20 @@ proc command_playback {arguments} {
             dict lappend byCorner $corner $point
         }
     }
+    return $byCorner
+}
+
+proc command_playback {arguments} {
+    global root
+    set command "abceff playback"
+    set options [parse $command $arguments [dict create \
+        -corner [ab::kit corners] -cells [ab::kit cells] -nets {} -jobs "" -sample 0 -out ""]]
+    set kits [kits $command [dict get $options -corner]]
+    dict set options -cells [cellNames $command [dict get $options -cells]]
+    set jobs [jobs $command [dict get $options -jobs]]
+    set sample [playSample $command options]
+    set out [playOut $command $options]
+    set byCorner [playPoints $command $options $kits $sample {}]
 
     set status 0
     ab::bench reset

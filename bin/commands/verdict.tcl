@@ -111,49 +111,14 @@ proc command_verdict {arguments} {
     set jobs [jobs $command [dict get $options -jobs]]
     set sources [verdictSources $command [dict get $options -lib]]
     set slews [verdictSlews $command [dict get $options -slews]]
-    if {[dict get $options -sample] ni {0 1}} {
-        ab::refuse "$command: -sample must be 0 or 1, not '[dict get $options -sample]'"
-    }
-    set sample [dict get $options -sample]
+    set sample [playSample $command options]
     set markdown [dict get $options -markdown]
     if {$markdown ni {0 1}} {
         ab::refuse "$command: -markdown must be 0 or 1, not '$markdown'"
     }
-    if {$sample} {
-        dict set options -cells [ab::verdict sample]
-    }
-    set folder [file join $root tests cases nets]
-    set out [dict get $options -out]
-    if {$out eq ""} {
-        set out [file join $root build verdict]
-    }
-    outFolder $command $out
-    set pins [ab::pins read [file join $folder pins.csv]]
+    set out [playOut $command $options]
     set pending [ab::report pending [file join $root signoff pending]]
-    set selected [playJobs $command $options $folder $pins $kits]
-    if {$sample} {
-        set selected [sampleJobs $selected]
-    }
-
-    # points and predictions of every corner before the first run
-    set byCorner [dict create]
-    foreach job $selected {
-        set corner [dict get $job corner]
-        set kit [dict get $kits $corner]
-        set net [dict get $job net]
-        set cell [dict get $net pins [dict get $net driver] cell]
-        lassign [playDriver $kit $cell] drive states
-        set points [ab::verdict points $kit $net [dict get $drive library] $states $pins [dict get $job edge] \
-            -source [dict get $job source] -slews $slews]
-        if {$sample && ![llength $slews]} {
-            set points [FirstSlew $points]
-        }
-        foreach point $points {
-            dict set point class [dict get $job class]
-            dict set point tables [dict get $drive tables]
-            dict lappend byCorner $corner $point
-        }
-    }
+    set byCorner [playPoints $command $options $kits $sample $slews]
     set plans [dict create]
     dict for {corner points} $byCorner {
         set kit [dict get $kits $corner]

@@ -280,13 +280,8 @@ proc ab::judge::Field {column field where} {
 # percent and ps. ROWS are rows of a verdict.csv (read).
 
 proc ab::judge::summary {rows} {
-    set groups [dict create]
-    foreach row $rows {
-        dict lappend groups [list [dict get $row cell] [dict get $row corner] [dict get $row class] \
-            [dict get $row source]] $row
-    }
     set lines {}
-    dict for {key members} $groups {
+    dict for {key members} [ab::verdict groups $rows {cell corner class source}] {
         lassign $key cell corner class source
         set findings 0
         foreach row $members {

@@ -13,6 +13,7 @@ namespace eval ab::verdict {
         worst    ::ab::verdict::Worst
         median   ::ab::report::median
         summary  ::ab::verdict::summary
+        groups   ::ab::verdict::groups
         csv      ::ab::verdict::csv
         columns  ::ab::verdict::columns
         sample   ::ab::verdict::sample
@@ -186,18 +187,23 @@ proc ab::verdict::outside {error} {
 # Tables
 # ==============================================================================
 
+# groups ROWS FIELDS -> the rows of each list of FIELDS values, in order of
+# first appearance
+proc ab::verdict::groups {rows fields} {
+    set groups [dict create]
+    foreach row $rows {
+        dict lappend groups [lmap field $fields {dict get $row $field}] $row
+    }
+    return $groups
+}
+
 # summary ROWS -> one dict for each cell, corner, class and tables (own or
 # kit-only) in order of first appearance, with the count of points and the
 # median and worst (largest in magnitude) of each error in percent and ps.
 # A row holds cell, corner, class, tables and errors.
 proc ab::verdict::summary {rows} {
-    set groups [dict create]
-    foreach row $rows {
-        dict lappend groups [list [dict get $row cell] [dict get $row corner] [dict get $row class] \
-            [dict get $row tables]] $row
-    }
     set lines {}
-    dict for {key members} $groups {
+    dict for {key members} [groups $rows {cell corner class tables}] {
         lassign $key cell corner class tables
         set line [dict create cell $cell corner $corner class $class tables $tables points [llength $members]]
         foreach kind {receiver sink pi pi_slew} {
