@@ -153,3 +153,17 @@ A playback point is one ngspice run of the driver into the real, tree and pi cop
 The redrawn set plays 5,380 points against 3,514 before (commit bbf6c54, 5,252 s of CPU), mostly because the kit-only nets of mux2i_4, fa_1 and clkbuf_8 add 1,570 points.
 
 Architecture section 12 plans about 430 runs and 9 minutes on two cores for the case nets and the playback sample of CI. The sample plays 114 points (three cells, the first net of each class, both edges and corners, the first playback slew, and now clkbuf_8's kit-only nets at ss) in 25 batches. Run with `taskset -c 0,1` in the tree of commit be3318c, beside the full playback, it took 214.8 s of CPU, and its ngspice processes 232.5 s of wall time, of which 113.2 s (49%) was model loading, because each batch holds one net. The earlier figure of 47% divided a wall time by a CPU time. The pins of `abceff check nets` take the arc bench's capacitance points of nine cells at two corners.
+
+## 6. The Ceff verdict
+
+A verdict point is one playback point with the predictions of both table sources; its tree, real and pi copies are the playback's runs, and each table source adds one lumped replay into its Ceff on the arc bench. The full verdict below is `bin/abceff verdict -jobs 6` in the tree of commit 257a072 with an empty cache, on cores 2 to 7 beside the unit suites on the other two (doc/results.md section 8 gives its figures). The CPU and peak resident size come from `build/run/manifest.tsv`.
+
+| run | points or replays | batches | CPU (s) | CPU a run (s) | peak RSS (kB) | wall |
+|---|---:|---:|---:|---:|---:|---|
+| playback copies of every counted case net, both corners | 5,380 | 481 | 9,828 | 1.83 | 284,236 | |
+| lumped replays, own and kit tables, both corners | 9,167 | 94 | 2,087 | 0.23 | 80,388 | |
+| whole run | 14,547 | 575 | 11,916 | | | 35 min 28 s |
+
+The lumped replays run on the arc bench, many points a deck, so a replay costs an eighth of a playback point. Run again from its cache at commit 4fefde8, the whole verdict took 1 min 30 s, all of it Tcl.
+
+The CI step `bin/abceff verdict -sample 1` judges the points of the playback sample (section 5) with both table sources, after `bin/abceff playback -sample 1` in the same tree, so its 114 playback runs come from the cache. Run with `taskset -c 0,1` in a clean clone of commit 57de02d with an empty cache and HOME, after the playback sample, it took 35.4 s of wall time for 220 lumped replays in 31 batches: 50.2 s of CPU, of which 32.3 s was model loading, and 134 MB peak resident size for the command.

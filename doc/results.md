@@ -289,3 +289,143 @@ The table below gives the ss corner, 2,094 points (1,082 kit-only) and 627 findi
 A transistor receiver draws less charge before the driver's 50% point than its measured capacitance over a full swing, so d_tree lies above d_real. The median receiver error stays below 2% in every class, and the worst reaches 23% (inv_1 at tt, moderate), on high-fanout nets driven by a slow edge. It falls to nearly nothing in the shielded classes, where the wire hides the receivers from the driver. The pi of three moments holds the driver's delay within 3% in the near-lumped and moderate classes. From the shielded class up it gives the driver pin a slower delay (worst 154%, inv_1 at tt) and a faster transition (worst -32%) than the tree, most at the fast playback slew. The sinks move by up to 323 ps between the two receiver models on the long li1 nets.
 
 At ss the own-table points moved with the slow slew, which now lies within the library's limit. Their receiver error rose where a faster edge meets many receivers (nand3_1 near-lumped worst 8.6% to 14.0%, moderate 11.4% to 15.8%), and the worst sink difference fell on the long li1 nets (inv_1 near-lumped 140 ps to 81 ps). The own-table ss points hold 240 findings against 247 before.
+
+## 8. The Ceff verdict of every case net
+
+The figures below come from `bin/abceff verdict -jobs 6` in the tree of commit 257a072 with an empty cache, on six cores of an AMD EPYC machine: every counted case net of the nine cells at both corners, every arc of its driver, both edges and both playback slews, each with the own and the kit tables. It took 35 min 28 s of wall time, 14,547 ngspice runs (the 5,380 playback points and 9,167 lumped replays) and 11,916 s of CPU. The table was then printed by `bin/abceff verdict -jobs 6 -markdown 1` at commit 4fefde8 from that run's cache: every run came from the cache, and every figure of both `verdict.csv` files equalled the first run's, which lacked only the path ratio column. tt holds 6,084 points (2,798 own-table, 2,798 kit-table and 488 kit-table points of the kit-only drivers) and 4,137 findings; ss holds 3,106 points (1,012, 1,012 and 1,082) and 2,456 findings. The run wrote no own-table verdict for mux2i_4 at either corner, nor for fa_1 and clkbuf_8 at ss, and named each with its row of `signoff/pending`. The CSV files stay in `build/verdict/` and are not committed.
+
+Each figure follows architecture section 9.4. The total error is d_pred against d_real: the table's prediction at Ceff against the driver into the full tree with transistor receivers. The resistive error is d_lump against d_tree, the pi and Ceff errors together, which is what the net adds to the table's own error at a lumped load. Medians are signed. The worst values are the largest in magnitude with their sign, taken in % and in ps separately, so the worst % and the worst ps of a row may come from two points. A finding is a point whose resistive or total error lies beyond 5% or 2 ps, whichever is larger.
+
+What the run shows:
+
+- On near-lumped nets the own tables predict the driver within a median of 0.63% at tt and 0.42% at ss for every cell, and the resistive error stays within a median of 0.17%. The worst total errors of up to 17% there are receiver errors, d_tree against d_real, which the playback of section 7 gives.
+- The kit tables differ from the own ones by their kit difference (section 2), which the table error carries: the kit-table total median on near-lumped nets runs from -18.3% (inv_1) to +29.6% (mux2i_4) at tt and from -12.5% to +50.5% at ss. The plain netlist's missing parasitics make most of that difference.
+- The resistive error grows with the shielding class. On moderate and shielded nets its own-table median lies between -7.5% and -0.5%, because the Ceff of architecture section 9.3 falls short: the single ramp of the table's transition reaches its 50% point before the far capacitance has charged. The worst is nand2_1_Y_022 at tt, a moderate li1 H-tree of 16 receivers (rho 0.44) with a fast input: Ceff converges to 11.4 fF of 76.5 fF in 29 of the 30 steps, and d_lump lies 60% below d_pi. On strongly shielded nets the pi error of section 7 dominates, with resistive medians of +4.9% to +26.5% at tt.
+- 584 points at tt (a221oi_2 and fa_1) and 68 at ss (a221oi_2) are paired: their entry takes its transition from another state than its delay, so the lumped replay iterates on the delay state's own transition and the table error carries the gap (design review R26).
+
+| corner | cell | class | table source | points | findings | total median % | total worst % | total worst ps | resistive median % | resistive worst % | resistive worst ps |
+|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt | nand3_1 | near-lumped | own | 72 | 25 | -0.01 | 14.99 | 110.12 | 0.01 | -0.53 | -4.86 |
+| tt | nand3_1 | near-lumped | kit | 72 | 48 | -5.82 | -18.41 | -216.54 | -0.03 | -1.46 | -13.32 |
+| tt | nand3_1 | moderate | own | 72 | 47 | -1.81 | -19.11 | -137.25 | -3.25 | -19.40 | -139.74 |
+| tt | nand3_1 | moderate | kit | 72 | 58 | -4.67 | -37.00 | -272.87 | -3.49 | -29.08 | -215.04 |
+| tt | nand3_1 | shielded | own | 72 | 61 | -7.20 | -45.13 | -84.25 | -7.18 | -44.80 | -92.59 |
+| tt | nand3_1 | shielded | kit | 72 | 67 | -10.29 | -44.28 | -139.10 | -7.18 | -44.42 | -99.64 |
+| tt | nand3_1 | strongly-shielded | own | 60 | 46 | 21.89 | 113.32 | 94.47 | 21.75 | 112.67 | 94.21 |
+| tt | nand3_1 | strongly-shielded | kit | 60 | 56 | 21.81 | 109.82 | 93.14 | 21.79 | 111.90 | 93.59 |
+| tt | a221oi_2 | near-lumped | own | 190 | 22 | -0.41 | 10.61 | -68.72 | 0.01 | 0.69 | -2.24 |
+| tt | a221oi_2 | near-lumped | kit | 190 | 99 | 4.12 | 27.17 | 127.15 | 0.04 | 1.74 | 6.33 |
+| tt | a221oi_2 | moderate | own | 140 | 33 | -1.02 | -16.61 | -128.92 | -1.08 | -16.40 | -127.14 |
+| tt | a221oi_2 | moderate | kit | 140 | 89 | 0.19 | 32.74 | 116.00 | -0.65 | -12.88 | -100.77 |
+| tt | a221oi_2 | shielded | own | 190 | 117 | -4.43 | -28.41 | -131.19 | -4.91 | -28.20 | -129.89 |
+| tt | a221oi_2 | shielded | kit | 190 | 172 | 5.59 | 47.34 | 124.81 | -2.30 | 27.33 | -98.56 |
+| tt | a221oi_2 | strongly-shielded | own | 90 | 70 | 4.77 | -23.68 | 59.23 | 4.89 | -23.93 | 59.32 |
+| tt | a221oi_2 | strongly-shielded | kit | 90 | 83 | 14.45 | 51.24 | 135.10 | 6.74 | 26.52 | 69.91 |
+| tt | mux2i_4 | near-lumped | kit | 120 | 120 | 29.64 | 53.12 | 298.52 | 0.89 | 2.88 | 19.56 |
+| tt | mux2i_4 | moderate | kit | 152 | 148 | 25.27 | 67.28 | 283.80 | 1.99 | 9.61 | 31.96 |
+| tt | mux2i_4 | shielded | kit | 144 | 143 | 42.23 | 128.00 | 183.05 | 6.56 | 50.02 | 52.89 |
+| tt | mux2i_4 | strongly-shielded | kit | 72 | 72 | 38.78 | 116.96 | 169.60 | 8.46 | 50.06 | 60.17 |
+| tt | xnor2_1 | near-lumped | own | 128 | 2 | -0.11 | 5.62 | -23.78 | -0.00 | -0.12 | 0.70 |
+| tt | xnor2_1 | near-lumped | kit | 128 | 69 | 5.48 | 18.74 | 64.73 | 0.00 | 0.17 | 1.07 |
+| tt | xnor2_1 | moderate | own | 88 | 46 | -1.18 | -35.05 | -56.78 | -2.93 | -38.92 | -61.05 |
+| tt | xnor2_1 | moderate | kit | 88 | 70 | 7.57 | 42.63 | 61.69 | -2.35 | -34.51 | -48.10 |
+| tt | xnor2_1 | shielded | own | 136 | 94 | -7.21 | -42.71 | -107.13 | -7.36 | -42.83 | -107.05 |
+| tt | xnor2_1 | shielded | kit | 136 | 131 | 8.75 | 41.64 | -89.87 | -5.93 | -36.59 | -104.22 |
+| tt | xnor2_1 | strongly-shielded | own | 64 | 44 | 10.71 | 65.81 | -66.68 | 10.80 | 65.82 | -57.45 |
+| tt | xnor2_1 | strongly-shielded | kit | 64 | 53 | 31.61 | 77.08 | 98.20 | 11.52 | 66.44 | -52.24 |
+| tt | fa_1 | near-lumped | own | 264 | 21 | -0.24 | 7.98 | -73.83 | -0.09 | -0.58 | -3.86 |
+| tt | fa_1 | near-lumped | kit | 264 | 177 | 7.18 | 39.58 | 232.59 | -0.07 | -0.80 | -7.63 |
+| tt | fa_1 | moderate | own | 234 | 90 | -3.27 | -45.61 | -191.95 | -3.31 | -46.51 | -203.25 |
+| tt | fa_1 | moderate | kit | 234 | 221 | 15.88 | 46.09 | -242.40 | -3.25 | -47.98 | -269.31 |
+| tt | fa_1 | shielded | own | 258 | 125 | -2.55 | -48.48 | -148.53 | -3.03 | -48.66 | -149.72 |
+| tt | fa_1 | shielded | kit | 258 | 258 | 23.67 | 51.55 | 188.58 | -1.21 | -48.96 | -150.64 |
+| tt | fa_1 | strongly-shielded | own | 228 | 170 | 13.44 | 57.01 | 93.88 | 13.46 | 57.13 | 93.97 |
+| tt | fa_1 | strongly-shielded | kit | 228 | 228 | 40.15 | 76.00 | 250.91 | 13.43 | 56.44 | 92.92 |
+| tt | clkbuf_8 | near-lumped | own | 24 | 0 | 0.17 | 2.32 | 11.43 | -0.01 | -0.16 | -0.24 |
+| tt | clkbuf_8 | near-lumped | kit | 24 | 22 | 19.28 | 30.97 | 238.82 | 0.02 | 0.24 | 0.27 |
+| tt | clkbuf_8 | moderate | own | 24 | 13 | -6.43 | -30.91 | -85.98 | -6.11 | -32.23 | -87.17 |
+| tt | clkbuf_8 | moderate | kit | 24 | 20 | 17.31 | 30.05 | 170.66 | -0.84 | -21.64 | -58.53 |
+| tt | clkbuf_8 | shielded | own | 24 | 14 | -0.73 | -52.84 | -199.91 | -0.53 | -52.78 | -199.65 |
+| tt | clkbuf_8 | shielded | kit | 24 | 23 | 21.02 | 80.58 | 132.08 | 1.23 | 41.94 | -114.30 |
+| tt | clkbuf_8 | strongly-shielded | own | 28 | 25 | 17.22 | 46.94 | 72.71 | 17.43 | 47.11 | 72.97 |
+| tt | clkbuf_8 | strongly-shielded | kit | 28 | 28 | 39.89 | 92.10 | 153.47 | 19.19 | 51.17 | 79.25 |
+| tt | inv_1 | near-lumped | own | 32 | 7 | -0.63 | 17.20 | -71.20 | -0.06 | -1.18 | -7.78 |
+| tt | inv_1 | near-lumped | kit | 32 | 28 | -18.32 | -30.74 | -298.75 | -0.16 | -4.53 | -29.76 |
+| tt | inv_1 | moderate | own | 26 | 13 | -0.85 | -22.73 | -105.66 | -2.06 | -22.38 | -103.59 |
+| tt | inv_1 | moderate | kit | 26 | 21 | 0.55 | 52.03 | -287.88 | -3.38 | -38.39 | -177.69 |
+| tt | inv_1 | shielded | own | 30 | 25 | -7.02 | 65.22 | -101.25 | -6.81 | 65.28 | -97.79 |
+| tt | inv_1 | shielded | kit | 30 | 30 | -13.58 | -42.51 | -224.12 | -7.67 | 58.38 | -109.89 |
+| tt | inv_1 | strongly-shielded | own | 24 | 21 | 15.24 | 155.11 | 104.11 | 15.37 | 155.16 | 104.08 |
+| tt | inv_1 | strongly-shielded | kit | 24 | 24 | 7.10 | 179.93 | -146.58 | 16.48 | 158.01 | 100.22 |
+| tt | buf_1 | near-lumped | own | 26 | 1 | -0.08 | 5.08 | -14.06 | -0.17 | -0.72 | -3.47 |
+| tt | buf_1 | near-lumped | kit | 26 | 17 | 2.01 | 35.97 | -147.32 | -0.31 | -0.70 | -6.57 |
+| tt | buf_1 | moderate | own | 26 | 15 | -6.55 | -19.35 | -140.86 | -6.35 | -21.91 | -120.20 |
+| tt | buf_1 | moderate | kit | 26 | 23 | -11.81 | -36.07 | -261.56 | -8.50 | -26.54 | -179.96 |
+| tt | buf_1 | shielded | own | 30 | 23 | -2.76 | 23.13 | 29.52 | -4.52 | 23.23 | 29.65 |
+| tt | buf_1 | shielded | kit | 30 | 25 | 5.22 | 31.60 | 56.38 | -4.94 | -21.77 | -31.25 |
+| tt | buf_1 | strongly-shielded | own | 22 | 16 | 26.34 | 77.56 | 99.04 | 26.45 | 77.56 | 99.04 |
+| tt | buf_1 | strongly-shielded | kit | 22 | 20 | 44.19 | 64.42 | 114.98 | 27.20 | 75.32 | 96.18 |
+| tt | nand2_1 | near-lumped | own | 40 | 11 | 0.10 | 14.37 | 87.25 | -0.00 | -0.43 | -3.74 |
+| tt | nand2_1 | near-lumped | kit | 40 | 25 | -8.33 | -22.37 | -255.36 | -0.03 | -1.41 | -12.96 |
+| tt | nand2_1 | moderate | own | 52 | 43 | -6.96 | -54.56 | -127.82 | -7.50 | -59.87 | -168.90 |
+| tt | nand2_1 | moderate | kit | 52 | 51 | -17.87 | -55.93 | -281.99 | -10.14 | -60.58 | -208.38 |
+| tt | nand2_1 | shielded | own | 60 | 47 | -4.87 | 41.71 | -135.91 | -4.51 | 31.11 | -133.99 |
+| tt | nand2_1 | shielded | kit | 60 | 57 | -11.69 | 40.33 | -221.18 | -4.72 | 30.44 | -144.46 |
+| tt | nand2_1 | strongly-shielded | own | 44 | 34 | 20.96 | 114.87 | 96.39 | 21.17 | 114.87 | 96.41 |
+| tt | nand2_1 | strongly-shielded | kit | 44 | 40 | 18.57 | 91.86 | -77.69 | 21.10 | 111.80 | 93.83 |
+| ss | nand3_1 | near-lumped | own | 48 | 16 | 0.26 | 14.02 | 94.24 | 0.01 | -0.54 | -0.80 |
+| ss | nand3_1 | near-lumped | kit | 48 | 31 | 24.84 | 63.08 | 433.96 | 0.03 | 2.49 | 4.00 |
+| ss | nand3_1 | moderate | own | 48 | 25 | -1.74 | -39.94 | -140.64 | -4.58 | -39.26 | -136.76 |
+| ss | nand3_1 | moderate | kit | 48 | 39 | 27.84 | 60.65 | 396.34 | 0.02 | -29.74 | -103.60 |
+| ss | nand3_1 | shielded | own | 48 | 33 | -6.75 | 17.53 | -85.23 | -6.03 | 17.58 | -80.22 |
+| ss | nand3_1 | shielded | kit | 48 | 44 | 23.24 | 72.58 | 208.50 | -1.01 | 23.30 | 48.54 |
+| ss | a221oi_2 | near-lumped | own | 120 | 0 | 0.25 | -2.87 | -31.93 | 0.03 | 0.63 | 2.36 |
+| ss | a221oi_2 | near-lumped | kit | 120 | 116 | 23.66 | 48.42 | 315.50 | 0.20 | 1.53 | 12.19 |
+| ss | a221oi_2 | moderate | own | 130 | 40 | -1.34 | -13.68 | -105.45 | -1.58 | -13.65 | -105.23 |
+| ss | a221oi_2 | moderate | kit | 130 | 126 | 26.66 | 53.34 | 287.39 | 0.97 | 9.83 | -27.18 |
+| ss | a221oi_2 | shielded | own | 90 | 61 | -4.11 | 19.12 | -76.81 | -6.22 | -13.92 | -75.24 |
+| ss | a221oi_2 | shielded | kit | 90 | 86 | 29.89 | 61.26 | 217.79 | 0.43 | 21.12 | 32.93 |
+| ss | a221oi_2 | strongly-shielded | own | 40 | 27 | -3.63 | 43.28 | -40.45 | -4.66 | 43.36 | -42.99 |
+| ss | a221oi_2 | strongly-shielded | kit | 40 | 40 | 40.84 | 90.11 | 130.65 | 2.71 | 49.19 | -35.32 |
+| ss | mux2i_4 | near-lumped | kit | 88 | 88 | 50.51 | 69.49 | 476.54 | 1.09 | 4.22 | 15.34 |
+| ss | mux2i_4 | moderate | kit | 64 | 64 | 55.07 | 91.45 | 438.86 | 3.31 | 9.13 | 46.77 |
+| ss | mux2i_4 | shielded | kit | 104 | 104 | 65.35 | 139.04 | 339.81 | 8.35 | 38.77 | 64.30 |
+| ss | mux2i_4 | strongly-shielded | kit | 64 | 64 | 73.07 | 162.98 | 316.66 | 14.83 | 57.85 | 70.94 |
+| ss | xnor2_1 | near-lumped | own | 64 | 2 | 0.14 | 5.22 | -23.36 | 0.00 | 0.05 | 0.37 |
+| ss | xnor2_1 | near-lumped | kit | 64 | 64 | 26.36 | 44.26 | 226.34 | 0.05 | 0.32 | 1.39 |
+| ss | xnor2_1 | moderate | own | 80 | 29 | -0.96 | -16.45 | -43.92 | -1.60 | -20.62 | -54.78 |
+| ss | xnor2_1 | moderate | kit | 80 | 80 | 34.41 | 70.80 | 211.40 | 0.30 | -9.82 | -35.15 |
+| ss | xnor2_1 | shielded | own | 64 | 36 | -5.64 | -13.56 | -86.19 | -5.53 | -13.64 | -83.62 |
+| ss | xnor2_1 | shielded | kit | 64 | 64 | 26.84 | 59.48 | 211.19 | -0.68 | 13.88 | -32.76 |
+| ss | fa_1 | near-lumped | kit | 144 | 144 | 47.76 | 84.41 | 703.06 | 0.05 | 0.68 | 7.39 |
+| ss | fa_1 | moderate | kit | 210 | 210 | 48.28 | 104.09 | 663.71 | 0.18 | -39.06 | -254.13 |
+| ss | fa_1 | shielded | kit | 174 | 174 | 57.96 | 106.57 | 627.21 | 0.99 | 18.81 | 53.97 |
+| ss | fa_1 | strongly-shielded | kit | 162 | 162 | 69.16 | 115.53 | 615.32 | 9.12 | 33.07 | 89.33 |
+| ss | clkbuf_8 | near-lumped | kit | 20 | 20 | 32.44 | 44.41 | 395.28 | 0.04 | 0.41 | 0.66 |
+| ss | clkbuf_8 | moderate | kit | 16 | 16 | 33.02 | 47.99 | 323.19 | 0.70 | -5.53 | -30.97 |
+| ss | clkbuf_8 | shielded | kit | 20 | 20 | 44.82 | 75.74 | 220.07 | 8.50 | 23.09 | 56.52 |
+| ss | clkbuf_8 | strongly-shielded | kit | 16 | 16 | 47.99 | 101.74 | 181.76 | 7.36 | 41.43 | 60.29 |
+| ss | inv_1 | near-lumped | own | 20 | 4 | -0.42 | 16.08 | 75.82 | -0.01 | -0.58 | -5.29 |
+| ss | inv_1 | near-lumped | kit | 20 | 19 | -12.49 | 48.98 | 296.24 | -0.01 | -1.94 | -17.67 |
+| ss | inv_1 | moderate | own | 18 | 10 | -0.34 | -17.06 | -104.85 | -2.39 | -17.16 | -105.18 |
+| ss | inv_1 | moderate | kit | 18 | 18 | -13.75 | 74.99 | 283.44 | -0.72 | -25.54 | -176.60 |
+| ss | inv_1 | shielded | own | 24 | 21 | -5.92 | 28.09 | -124.25 | -5.85 | 28.05 | -120.43 |
+| ss | inv_1 | shielded | kit | 24 | 24 | 6.21 | 73.57 | -251.31 | -4.34 | 27.20 | -116.52 |
+| ss | inv_1 | strongly-shielded | own | 18 | 14 | 21.50 | 98.24 | 83.23 | 21.64 | 98.25 | 83.26 |
+| ss | inv_1 | strongly-shielded | kit | 18 | 18 | 30.60 | 176.93 | 166.63 | 20.96 | 107.51 | 79.47 |
+| ss | buf_1 | near-lumped | own | 18 | 2 | 0.31 | 6.05 | 12.45 | -0.05 | -0.39 | -2.13 |
+| ss | buf_1 | near-lumped | kit | 18 | 16 | 20.48 | 63.98 | 181.85 | 0.10 | 0.67 | 3.61 |
+| ss | buf_1 | moderate | own | 18 | 11 | -4.51 | -18.35 | -60.60 | -6.86 | -18.69 | -62.53 |
+| ss | buf_1 | moderate | kit | 18 | 17 | 20.93 | 43.66 | 170.03 | -2.20 | -15.69 | -51.23 |
+| ss | buf_1 | shielded | own | 20 | 11 | -2.93 | -25.46 | -102.53 | -2.91 | -25.56 | -103.09 |
+| ss | buf_1 | shielded | kit | 20 | 20 | 25.17 | 69.12 | 193.61 | 0.75 | -23.73 | -95.65 |
+| ss | buf_1 | strongly-shielded | own | 8 | 6 | 11.38 | 31.35 | 38.45 | 11.51 | 31.38 | 38.49 |
+| ss | buf_1 | strongly-shielded | kit | 8 | 8 | 47.74 | 88.14 | 118.66 | 14.19 | 34.99 | 42.91 |
+| ss | nand2_1 | near-lumped | own | 32 | 8 | 0.11 | 13.26 | 75.79 | 0.01 | -0.77 | -5.83 |
+| ss | nand2_1 | near-lumped | kit | 32 | 21 | 11.88 | 53.96 | 385.64 | 0.06 | 1.95 | 15.52 |
+| ss | nand2_1 | moderate | own | 36 | 23 | -3.49 | -16.03 | -96.05 | -5.17 | -23.42 | -110.96 |
+| ss | nand2_1 | moderate | kit | 36 | 34 | 3.96 | 57.83 | 295.57 | -0.25 | -16.09 | -97.71 |
+| ss | nand2_1 | shielded | own | 36 | 27 | -5.28 | 22.46 | -62.89 | -6.05 | 13.32 | -72.28 |
+| ss | nand2_1 | shielded | kit | 36 | 33 | 17.90 | 84.07 | 177.70 | -3.37 | 26.28 | -49.64 |
+| ss | nand2_1 | strongly-shielded | own | 32 | 18 | 17.73 | 71.31 | 76.86 | 18.37 | 71.35 | 76.91 |
+| ss | nand2_1 | strongly-shielded | kit | 32 | 32 | 38.17 | 143.19 | 206.09 | 19.54 | 79.37 | 85.56 |
