@@ -156,7 +156,7 @@ Architecture section 12 plans about 430 runs and 9 minutes on two cores for the 
 
 ## 6. The Ceff verdict
 
-A verdict point is one playback point with the predictions of both table sources; its tree, real and pi copies are the playback's runs, and each table source adds one lumped replay into its Ceff on the arc bench. The full verdict below is `bin/abceff verdict -jobs 6` in the tree of commit 257a072 with an empty cache, on cores 2 to 7 beside the unit suites on the other two (doc/results.md section 8 gives its figures). The CPU and peak resident size come from `build/run/manifest.tsv`.
+A verdict point is one playback point with the predictions of both table sources; its tree, real and pi copies are the playback's runs, and each table source adds one lumped replay into its Ceff on the arc bench. The full verdict below is `bin/abceff verdict -jobs 6` in the tree of commit 257a072 with an empty cache, on cores 2 to 7, beside the unit suites and the sample runs below on the other two (`doc/results.md` section 8 gives its figures). The CPU and peak resident size come from `build/run/manifest.tsv`.
 
 | run | points or replays | batches | CPU (s) | CPU a run (s) | peak RSS (kB) | wall |
 |---|---:|---:|---:|---:|---:|---|
@@ -166,4 +166,4 @@ A verdict point is one playback point with the predictions of both table sources
 
 The lumped replays run on the arc bench, many points a deck, so a replay costs an eighth of a playback point. Run again from its cache at commit 4fefde8, the whole verdict took 1 min 30 s, all of it Tcl.
 
-The CI step `bin/abceff verdict -sample 1` judges the points of the playback sample (section 5) with both table sources, after `bin/abceff playback -sample 1` in the same tree, so its 114 playback runs come from the cache. Run with `taskset -c 0,1` in a clean clone of commit 57de02d with an empty cache and HOME, after the playback sample, it took 35.4 s of wall time for 220 lumped replays in 31 batches: 50.2 s of CPU, of which 32.3 s was model loading, and 134 MB peak resident size for the command.
+The CI step `bin/abceff verdict -sample 1` judges the points of the playback sample (section 5) with both table sources, after `bin/abceff playback -sample 1` in the same tree, so its 114 playback runs come from the cache. Run with `taskset -c 0,1` in a clean clone of commit 57de02d with an empty cache and HOME, after the playback sample, it took 35.4 s of wall time for 220 lumped replays in 31 batches: 50.2 s of CPU and 50.9 s of ngspice wall time, of which 32.3 s was model loading, and 134 MB peak resident size for the command itself.
