@@ -37,7 +37,7 @@ The table below holds findings R1 to R12.
      - Classing by largest path resistance calls a lumped fanout-8 star strongly shielded.
      - medium
      - rho = R_pi / R_drv, path ratio as a second column, li1 for moderate and above.
-     - rho of a one-resistor net by hand (``shield-ratio-1`` in ``tests/shield.test``) and the class bounds (``shield-class-1``); a class no li1 chain reaches is unreachable (``cases-layer-3`` in ``tests/cases.test``). The verdict writes the path ratio, the largest resistance from the driver to a load pin over R_drv, beside rho in ``verdict.csv`` (``pi-star-4`` in ``tests/pi.test`` by hand, ``verdict-points-1`` in ``tests/verdict.test``, ``judge-csv-2`` in ``tests/judge.test``). The C1 and C2 swap is the pi fault of signoff's fault list, caught by ``abceff check playback`` on the fanout-1 li1 chain ``nand3_1_Y_012``. The trust ratio's "at least" is not built (``own:case:trust-ratio``).
+     - rho of a one-resistor net by hand (``shield-ratio-1`` in ``tests/shield.test``) and the class bounds (``shield-class-1``); a class no li1 chain reaches is unreachable (``cases-layer-3`` in ``tests/cases.test``). The verdict writes the path ratio, the largest resistance from the driver to a load pin over R_drv, beside rho in ``verdict.csv`` (``pi-star-4`` in ``tests/pi.test`` by hand, ``verdict-points-1`` in ``tests/verdict.test``, ``judge-csv-2`` in ``tests/judge.test``). The C1 and C2 swap is the pi fault of signoff's fault list, caught by ``abceff check playback`` on the fanout-1 li1 chain ``nand3_1_Y_012``. A set with no failing net gives "at least" the largest rho covered (``trust-ratio-5`` in ``tests/trust.test``), and the hand-built three-net set gives its trust ratio and failing rho (``trust-table-1`` to ``-3``).
    * - R5
      - ngspice keeps every transient of a batch in memory.
      - medium
@@ -218,7 +218,7 @@ The table below holds findings R27 to R32, from the reviews of the path plan, th
 2. Cases of the second review
 =============================
 
-The second review read the plan and the specification without simulating. Both cases below hold for the plan. The rule of case 1 is built with the case nets, and the rule of case 2 stands in the pending list until the trust ratio lands.
+The second review read the plan and the specification without simulating. Both cases below hold for the plan. The rule of case 1 is built with the case nets, and the rule of case 2 with the trust ratio of the verdict report.
 
 .. list-table::
    :header-rows: 1
@@ -235,4 +235,4 @@ The second review read the plan and the specification without simulating. Both c
    * - 2
      - "The largest rho below which every net passes" returns the rho of the first failing net, a ratio at which a failure was just measured, and a value even when the lowest net fails.
      - Report the largest passing rho below the lowest failing rho, print that failing rho beside it, and report "none" when the lowest net fails.
-     - Not built (``own:case:trust-ratio``).
+     - ``ab::trust ratio`` in ``tests/trust.test``: passing and failing nets in rising and falling rho (``trust-ratio-1`` and ``-2``), a pass above the lowest failure that does not count (``-3``), "none" when the lowest net fails (``-4``), "at least" when none fails (``-5``), a pass at the rho of the lowest failure (``-6``), and the three-net set worked beside the test (``trust-table-1`` to ``-4``). ``abceff report verdict`` prints each ratio with its lowest failing rho and point (``doc/verdict.md`` section 2).

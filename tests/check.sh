@@ -55,6 +55,11 @@ start=$(date +%s)
 bin/abceff verdict -sample 1 ${1:+-jobs "$1"} || status=1
 echo "verdict took $(( $(date +%s) - start )) s"
 
+step "trust ratios and histograms of the verdict sample: bin/abceff report verdict -sample 1"
+start=$(date +%s)
+bin/abceff report verdict -sample 1 -out build/verdict/verdict.md || status=1
+echo "verdict report took $(( $(date +%s) - start )) s"
+
 step "signoff run signoff/abceff.toml"
 start=$(date +%s)
 signoff run signoff/abceff.toml || status=1

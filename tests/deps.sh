@@ -11,6 +11,7 @@ echo 'package require json; package require tcltest' | tclsh8.6 >/dev/null 2>&1 
 command -v patch >/dev/null 2>&1 || missing="$missing patch"
 command -v sha256sum >/dev/null 2>&1 || missing="$missing coreutils"
 command -v iverilog >/dev/null 2>&1 || missing="$missing iverilog"
+command -v gnuplot >/dev/null 2>&1 || missing="$missing gnuplot-nox"
 if [ -n "$missing" ]; then
     echo "installing:$missing"
     if [ "$(id -u)" = 0 ]; then

@@ -64,7 +64,8 @@ proc Row {point source figures} {
 proc Read {cell class source total resistive finding} {
     return [dict create cell $cell corner tt class $class source $source \
         total_pct $total total_ps [expr {10.0 * $total}] \
-        resistive_pct $resistive resistive_ps [expr {10.0 * $resistive}] finding $finding]
+        resistive_pct $resistive resistive_ps [expr {10.0 * $resistive}] \
+        receiver_pct [expr {$total - $resistive}] receiver_ps [expr {10.0 * ($total - $resistive)}] finding $finding]
 }
 
 # ==============================================================================
@@ -201,8 +202,10 @@ test judge-csv-2 {the header names the figures of the issue's list and the path 
     set missing
 } -result {}
 
+set written {}
 proc Written {name edit} {
     set folder [Scratch $name]
+    lappend ::written $folder
     set text [ab::judge csv [list [Row [Point {B 1} {B 1}] own [Figures 1.000 1.010 1.030 0.990 1.049]]] {}]
     Spit $folder/verdict.csv [apply [list text $edit] $text]
     return $folder/verdict.csv
@@ -265,6 +268,12 @@ test judge-summary-2 {the median is signed and each cell, class and source is it
     }
 } -match near -result {{moderate own 3 -1.0 -20.0} {shielded own 1 9.0 90.0} {moderate kit 1 2.0 20.0}}
 
+test judge-summary-3 {the receiver error has its own median and worst, never folded into the resistive one} -body {
+    set line [lindex [ab::judge summary [list [Read nand2_1 moderate own -7.0 1.0 1] [Read nand2_1 moderate own 3.0 -4.0 0] \
+        [Read nand2_1 moderate own 4.0 4.0 0]]] 0]
+    list [dict get $line receiver median_pct] [dict get $line receiver worst_pct] [dict get $line resistive worst_pct]
+} -match near -result {0.0 -8.0 -4.0}
+
 test judge-markdown-1 {the table runs by class order and own before kit, whatever the order of the rows} -body {
     set rows [list [Read nand2_1 shielded kit 9.0 9.0 1] [Read nand2_1 moderate kit 2.0 2.0 0] \
         [Read nand2_1 shielded own 1.0 -1.0 0] [Read nand2_1 moderate own -7.0 1.0 1]]
@@ -279,4 +288,7 @@ test judge-markdown-2 {an unknown class fails} -body {
     ab::judge markdown [ab::judge summary [list [Read nand2_1 lumpy own 1.0 1.0 0]]]
 } -returnCodes error -match glob -result {verdict summary: unknown class 'lumpy' (accepted: near-lumped, *)}
 
+foreach folder $written {
+    file delete -force $folder
+}
 cleanupTests

@@ -192,8 +192,11 @@ test pi-loads-5 {a cell the kit does not hold is refused with its name} -body {
 
 # An own library of its own root: pin A has capacitance alone, in fF, and
 # pin B nothing at all.
+set ownRoots {}
 proc OwnRoot {} {
-    set folder [file join [Scratch pi] liberty tt]
+    set scratch [Scratch pi]
+    lappend ::ownRoots $scratch
+    set folder [file join $scratch liberty tt]
     file mkdir $folder
     Spit [file join $folder sky130_fd_sc_hd__nand3_1.lib] {library ("demo") {
     capacitive_load_unit (1, ff);
@@ -241,4 +244,7 @@ test pi-bad-4 {a node no resistor joins to the driver fails} -body {
     ab::pi reduce $net {u1:A 2.0}
 } -returnCodes error -result {net ladder: node ladder:9 is not joined to the driver u0:Y}
 
+foreach folder $ownRoots {
+    file delete -force $folder
+}
 cleanupTests

@@ -3,7 +3,13 @@
 # ------------------------------------------------------------------------------
 
 # tclsh8.6 suite.tcl SUITE REPORT
-lassign $argv path report
+# The runner's own state lives in ::suite, because a suite sets globals of
+# any name at its top level.
+namespace eval ::suite {
+    variable report [lindex $::argv 1]
+    variable reported 0
+}
+set path [lindex $argv 0]
 set argv0 $path
 set argv  {}
 set argc  0
@@ -17,26 +23,25 @@ package require tcltest 2
 # Every record is appended as one list element, so a process killed while
 # writing leaves a report that all.tcl cannot read and counts as broken.
 proc Record {args} {
-    set channel [open $::report a]
+    set channel [open $::suite::report a]
     puts $channel [list $args]
     close $channel
 }
 
 proc tcltest::ReportToParent {total passed skipped failed because created} {
     ::Record counts $total $passed $skipped $failed $because
-    set ::reported 1
+    set ::suite::reported 1
 }
 
-set reported 0
 set failure [catch {source $path} message]
-if {!$failure && !$reported} {
+if {!$failure && !$::suite::reported} {
     set failure 1
     set message "cleanupTests was never called"
 }
 
 # tests that ran before a file broke off still count
 if {$failure} {
-    if {!$reported && ![catch {array get ::tcltest::numTests} counts]} {
+    if {!$::suite::reported && ![catch {array get ::tcltest::numTests} counts]} {
         Record partial [dict get $counts Passed] [dict get $counts Failed]
     }
     Record broken $message

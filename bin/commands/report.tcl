@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# report.tcl    abceff report signoff and abceff report kitdiff
+# report.tcl    abceff report signoff, kitdiff and verdict
 # ------------------------------------------------------------------------------
 # Sourced by bin/abceff, whose option checks it uses.
 
@@ -8,7 +8,7 @@
 # ==============================================================================
 
 proc command_report {arguments} {
-    return [dispatch report {signoff kitdiff} $arguments]
+    return [dispatch report {signoff kitdiff verdict} $arguments]
 }
 
 proc report_signoff {arguments} {
@@ -103,5 +103,98 @@ proc report_kitdiff {arguments} {
             $::ab::kitdiff::bound [dict get $cell status]]
     }
     puts "wrote [dict get $options -out] ([llength $findings] findings) and [dict get $options -csv] ([llength $rows] entries)"
+    return 0
+}
+
+# the sentence naming the run of a corner from the comments of its file
+proc verdictRun {command path corner} {
+    lassign [ab::judge comments $path] written tree
+    if {![regexp {^Written by (abceff verdict.*)$} $written -> line] || ![regexp {^Tree (.+)$} $tree -> place]} {
+        ab::refuse "$command: $path does not name its run in its first two lines (Written by abceff verdict ..., Tree ...)"
+    }
+    return "the points of $corner were written by `$line` in the tree $place"
+}
+
+# The report of a whole verdict run: doc/verdict.md with its histogram CSV
+# and one SVG sheet of each corner and table source beside it. Everything is
+# built in a temporary folder first, so a refusal writes nothing.
+proc report_verdict {arguments} {
+    global root
+    set command "abceff report verdict"
+    set options [parse $command $arguments [dict create \
+        -from [file join $root build verdict] -out [file join $root doc verdict.md] -sample 0]]
+    set from [dict get $options -from]
+    set out [dict get $options -out]
+    if {[file isdirectory $out]} {
+        ab::refuse "$command: -out $out is a folder, not a file"
+    }
+    if {![file isdirectory $from]} {
+        ab::refuse "$command: -from $from is not a folder (abceff verdict writes build/verdict)"
+    }
+    set sample [dict get $options -sample]
+    if {$sample ni {0 1}} {
+        ab::refuse "$command: -sample must be 0 or 1, not '$sample'"
+    }
+    set cells [expr {$sample ? [ab::verdict sample] : [ab::kit cells]}]
+
+    # rows of every corner
+    set rows {}
+    set run {}
+    foreach corner [ab::kit corners] {
+        set path [file join $from $corner verdict.csv]
+        set read [ab::judge read $path]
+        foreach row $read {
+            if {[dict get $row corner] ne $corner} {
+                ab::refuse "$command: $path holds a row of corner [dict get $row corner]"
+            }
+        }
+        lappend rows {*}$read
+        lappend run [verdictRun $command $path $corner]
+    }
+    set pending [ab::report pending [file join $root signoff pending]]
+    set leftOut [ab::verdictdoc leftout $rows $cells [ab::kit corners] $pending]
+    set report [ab::report verdict $rows]
+
+    # files, written beside -out
+    set stem [file rootname [file tail $out]]
+    set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] abceff-report-[pid]]
+    file delete -force $scratch
+    file mkdir $scratch
+    try {
+        set sheets [dict create]
+        foreach corner [ab::kit corners] {
+            foreach source [ab::judge sources] {
+                set counts [lmap h [dict get $report histograms] {
+                    if {[dict get $h corner] ne $corner || [dict get $h source] ne $source} continue
+                    set h
+                }]
+                if {![llength $counts]} continue
+                set name ${stem}_${corner}_$source.svg
+                ab::histogram svg $counts $corner $source [file join $scratch $name] \
+                    "Written by abceff report verdict from [file normalize $from] with gnuplot"
+                dict set sheets $corner $source $name
+            }
+        }
+        ab::spit [file join $scratch ${stem}_histograms.csv] [ab::histogram csv [dict get $report histograms] \
+            [list "Written by abceff report verdict from [file normalize $from]"]]
+        ab::spit [file join $scratch $stem.md] [ab::verdictdoc markdown $report $leftOut $run $sheets]
+
+        # the gnuplot scripts and logs stay in the scratch folder
+        file mkdir [file dirname $out]
+        set written [list $stem.md ${stem}_histograms.csv {*}[concat {*}[lmap {corner bySource} $sheets {dict values $bySource}]]]
+        foreach name $written {
+            file rename -force [file join $scratch $name] [file join [file dirname $out] $name]
+        }
+    } finally {
+        file delete -force $scratch
+    }
+
+    foreach line [dict get $report trust] {
+        puts [format "trust ratio %-9s %-8s %-4s %-3s %-3s %s" [dict get $line cell] [dict get $line arc] \
+            [dict get $line edge] [dict get $line corner] [dict get $line source] [ab::trust text $line]]
+    }
+    puts "histograms: [llength [dict get $report histograms]], each counting the verdict rows of its cell and class"
+    set count [llength [concat {*}[lmap {corner bySource} $sheets {dict values $bySource}]]]
+    puts "wrote $out, [file join [file dirname $out] ${stem}_histograms.csv] and $count SVG sheets beside them"
     return 0
 }

@@ -28,6 +28,18 @@ proc verdictSlews {command value} {
     return $value
 }
 
+# the commit of the tree that ran, with or without local changes
+proc verdictTree {} {
+    global root
+    if {[catch {exec git -C $root rev-parse --short HEAD 2>/dev/null} commit]} {
+        return "outside a git checkout"
+    }
+    if {[catch {exec git -C $root status --porcelain --untracked-files=no 2>/dev/null} changes]} {
+        return "at commit $commit"
+    }
+    return "at commit $commit[expr {$changes eq "" ? "" : " with local changes"}]"
+}
+
 # the kit Liberty record of a driver at a corner, read once a run
 proc verdictKit {kit cell} {
     global verdictKits
@@ -135,7 +147,7 @@ proc command_verdict {arguments} {
         set played [ab::play run $kit $points -jobs $jobs -progress [list verdictProgress $corner tree]]
         set replayed [ab::lump run $kit $lumped -jobs $jobs -progress [list verdictProgress $corner lump]]
         set rows [verdictRows $kit $points $played $predictions $replayed]
-        set comments [list "Written by abceff verdict [join $arguments]"]
+        set comments [list "Written by abceff verdict [join $arguments]" "Tree [verdictTree]"]
         dict set texts $corner [list [ab::judge csv $rows $comments] \
             [ab::judge csv [lmap row $rows {if {![ab::judge finding [dict get $row errors]]} continue; set row}] \
                 [concat $comments [list "the points beyond 5% or 2 ps in their resistive or total error"]]] \

@@ -5,7 +5,7 @@
 package require json
 
 namespace eval ab::report {
-    namespace export signoff median markdown pending agree
+    namespace export signoff median markdown pending agree verdict
     namespace ensemble create
 
     # per-file kit median against signoff's six-digit rows (points)
@@ -239,4 +239,13 @@ proc ab::report::pending {path} {
         lappend rows [list $key $reason]
     }
     return $rows
+}
+
+# ==============================================================================
+# Verdict
+# ==============================================================================
+# verdict ROWS -> summary, trust ratios, histograms and findings of verdict
+# rows (ab::verdictdoc build)
+proc ab::report::verdict {rows} {
+    return [ab::verdictdoc build $rows]
 }

@@ -11,6 +11,7 @@ namespace eval ab::judge {
         columns  ::ab::judge::columns
         csv      ::ab::judge::csv
         read     ::ab::judge::read
+        comments ::ab::judge::comments
         summary  ::ab::judge::summary
         markdown ::ab::judge::markdown
     }
@@ -187,6 +188,19 @@ proc ab::judge::csv {rows comments} {
     return "[join $lines \n]\n"
 }
 
+# comments PATH: the comment lines of a verdict.csv, without their "# "
+proc ab::judge::comments {path} {
+    if {![file readable $path]} {
+        ab::refuse "$path: no verdict file (abceff verdict writes build/verdict/CORNER/verdict.csv)"
+    }
+    set lines {}
+    foreach line [split [ab::slurp $path] \n] {
+        if {![string match "#*" $line]} break
+        lappend lines [string trim [string range $line 1 end]]
+    }
+    return $lines
+}
+
 # read PATH
 # The rows of a verdict.csv as dicts of its columns, numbers as numbers.
 # Anything it cannot read exactly is refused with the file and line.
@@ -276,8 +290,8 @@ proc ab::judge::Field {column field where} {
 # ==============================================================================
 # summary ROWS -> one dict for each cell, corner, class and source in order
 # of first appearance, with the count of points and findings and the median
-# and worst (largest in magnitude) of the signed total and resistive error in
-# percent and ps. ROWS are rows of a verdict.csv (read).
+# and worst (largest in magnitude) of the signed total, resistive and
+# receiver error in percent and ps. ROWS are rows of a verdict.csv (read).
 
 proc ab::judge::summary {rows} {
     set lines {}
@@ -289,7 +303,7 @@ proc ab::judge::summary {rows} {
         }
         set line [dict create cell $cell corner $corner class $class source $source \
             points [llength $members] findings $findings]
-        foreach kind {total resistive} {
+        foreach kind {total resistive receiver} {
             foreach unit {pct ps} {
                 set values [lmap row $members {dict get $row ${kind}_$unit}]
                 dict set line $kind median_$unit [ab::report::median $values]

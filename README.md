@@ -1,17 +1,17 @@
 # abceff
 
-abceff asks whether the shipped sky130_fd_sc_hd timing tables still give the right delay when a cell drives a resistive net instead of a lumped load. It characterises its own Liberty for the cells it studies with ngspice, on the kit's grids refined where bilinear interpolation misses, and has every file it writes judged by the `signoff` command. It reads and writes nets as SPEF and reduces them to the pi of their first three moments, which OpenSTA must reproduce. It maps a Q8.8 multiply-accumulate (`rtl/mac_q88.v`) with Yosys to the kit library and to its own library of each corner, proves each own map equal to the source, and counts the fanout and receivers of the kit map, from which the case nets will be drawn. For each counted case net it predicts the driver's delay and output slew from the own and from the kit's tables through the pi and the effective capacitance, and gives against ngspice how far off that prediction is, split into receiver, pi, Ceff and table errors (`abceff verdict`). The trust ratio, the histograms and the report of that verdict, and the timed paths, are later parts of the design and are listed in `signoff/pending` until they exist.
+abceff asks whether the shipped sky130_fd_sc_hd timing tables still give the right delay when a cell drives a resistive net instead of a lumped load. It characterises its own Liberty for the cells it studies with ngspice, on the kit's grids refined where bilinear interpolation misses, and has every file it writes judged by the `signoff` command. It reads and writes nets as SPEF and reduces them to the pi of their first three moments, which OpenSTA must reproduce. It maps a Q8.8 multiply-accumulate (`rtl/mac_q88.v`) with Yosys to the kit library and to its own library of each corner, proves each own map equal to the source, and counts the fanout and receivers of the kit map, from which the case nets will be drawn. For each counted case net it predicts the driver's delay and output slew from the own and from the kit's tables through the pi and the effective capacitance, and gives against ngspice how far off that prediction is, split into receiver, pi, Ceff and table errors (`abceff verdict`), and gives each cell, arc, edge, corner and table source the largest wire-to-driver resistance ratio at which its tables can be trusted, with error histograms of each cell and class (`abceff report verdict`, `doc/verdict.md`). The timed paths are a later part of the design and are listed in `signoff/pending` until they exist.
 
 The specification names six cells of sky130_fd_sc_hd, nand3_1, a221oi_2, mux2i_4, xnor2_1, fa_1 and clkbuf_8, at the corners tt (1.80 V, 25 C) and ss (1.60 V, 100 C). All six, and the supporting cells inv_1, buf_1 and nand2_1 that a mapped design needs, are characterised at both corners. The committed library holds nand3_1, a221oi_2, xnor2_1, fa_1 and clkbuf_8 at tt, nand3_1, a221oi_2 and xnor2_1 at ss, and the three supporting cells at both. The other four cell-corners, mux2i_4 at both corners and fa_1 and clkbuf_8 at ss, lie above the 25% kit median bound and are left out, each with its measured error in `signoff/pending`. `doc/kit_differences.md` compares every kit table entry with the own value, for the left-out cells too.
 
 ## 1. Set-up on a fresh machine
 
-Two commands are needed. Each installs the Debian packages it uses (tcl8.6, tcllib, time, patch, iverilog) when they are missing.
+Two commands are needed. Each installs the Debian packages it uses (tcl8.6, tcllib, time, patch, iverilog, gnuplot-nox) when they are missing.
 
 | command | what it does |
 |---|---|
 | `make run` | characterises the six cells and the supporting cells at both corners into `liberty/`, rebuilds the CI sample into `build/liberty/` from the cache, runs `signoff run signoff/abceff.toml` and prints each corner's kit median and worst arc error |
-| `make test` | runs the tcltest suites, rebuilds the CI sample (nand3_1 at tt and ss, a221oi_2 at ss, or at tt where the committed library leaves it out at ss) into `build/liberty/`, runs the all-state check of the a221oi_2 sample, runs the OpenSTA pi check of the SPEF fixtures at both corners, runs `abceff check mac` (maps, mapping check, testbench and proof of the MAC), draws the case nets afresh against the committed set (`abceff check nets`), plays the CI sample of the case nets and the fixture chain of the pi (`abceff playback -sample 1`, `abceff check playback`), runs the verdict of the same sample with both table sources (`abceff verdict -sample 1`), runs `signoff run signoff/abceff.toml` whole, prints `signoff/pending` and ends with a line `N passed, N failed` |
+| `make test` | runs the tcltest suites, rebuilds the CI sample (nand3_1 at tt and ss, a221oi_2 at ss, or at tt where the committed library leaves it out at ss) into `build/liberty/`, runs the all-state check of the a221oi_2 sample, runs the OpenSTA pi check of the SPEF fixtures at both corners, runs `abceff check mac` (maps, mapping check, testbench and proof of the MAC), draws the case nets afresh against the committed set (`abceff check nets`), plays the CI sample of the case nets and the fixture chain of the pi (`abceff playback -sample 1`, `abceff check playback`), runs the verdict of the same sample with both table sources (`abceff verdict -sample 1`) and writes its trust ratios and histograms, checking their counts against the verdict (`abceff report verdict -sample 1`), runs `signoff run signoff/abceff.toml` whole, prints `signoff/pending` and ends with a line `N passed, N failed` |
 
 `.ci/run` calls `make test`. Both take `JOBS=N` to set the number of ngspice processes. Without it `abceff` takes the processors the job may use (`nproc` with `OMP_NUM_THREADS` unset, because that variable bounds the threads of one program and each ngspice process here runs one thread).
 
@@ -39,6 +39,7 @@ The tools below must be on PATH. `tests/deps.sh` checks them and stops with a pl
 | OpenSTA (`sta`) | reading every Liberty file written, through signoff, and the pi of every SPEF fixture (`abceff check spef`) |
 | Yosys with `yosys-abc` | reading the Liberty files, through signoff, the MAC maps and the equivalence proof of each own map (`abceff nets mac`, `abceff check mac`) |
 | Icarus Verilog (`iverilog`, `vvp`) | the MAC testbench (`abceff check mac`) |
+| gnuplot (Debian's `gnuplot-nox`) | the SVG sheets of the verdict's error histograms (`abceff report verdict`) |
 | Tcl 8.6 with tcllib | the package and its command line (`cmdline`, `json`, `tcltest`) |
 | `signoff` | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 
@@ -56,6 +57,7 @@ The subcommands are listed below. A mistake in a command (an unknown cell, corne
 | `bin/abceff sample ?-out DIR? ?-jobs N?` | rebuilds the CI sample into `DIR` (default `build/liberty`): nand3_1 at tt and ss and a221oi_2 at ss, with a221oi_2 at tt standing in where `liberty/` leaves it out at ss. A cell-corner that `liberty/` does not hold is skipped, and the command fails when what is left holds no group of one, three or nine side states |
 | `bin/abceff report signoff ?-from DIR? ?-lib DIR? ?-markdown 1?` | kit median and worst arc errors of the last signoff run, and whether each file's kit median equals the one from signoff's reference rows; exits 1 unless both hold and the verdict is PASS, or OPEN with a `signoff/pending` that holds no accuracy gate |
 | `bin/abceff report kitdiff ?-corner LIST? ?-cells LIST? ?-out FILE? ?-csv FILE? ?-jobs N?` | every entry of every kit table against the own value at the same point, for every cell, arc, edge and corner, left-out cells included: writes `doc/kit_differences.md` (per cell and corner the median, and the entries beyond 25% as findings, largest first) and `build/kit_differences.csv` (every entry). It characterises the cells as `lib` does, from the cache after `make run` |
+| `bin/abceff report verdict ?-from DIR? ?-out FILE? ?-sample 1?` | from the `verdict.csv` of every corner in `DIR` (default `build/verdict`), writes `FILE` (default `doc/verdict.md`): per cell, corner, class and table source the points, findings and the median and worst receiver, total and resistive errors, the trust ratio of every cell, arc, edge, corner and table source with its lowest failing rho, the error histograms and the findings, largest first. Beside it, it writes `NAME_histograms.csv` and one SVG sheet of each corner and table source (`NAME_CORNER_SOURCE.svg`, drawn by gnuplot). It fails when a cell of the specification has no row at a corner, when a left-out cell has no pending row, or when a histogram does not count the rows of its cell and class. `-sample 1` takes the cells of the CI sample |
 | `bin/abceff pi FILE... ?-corner C? ?-lib own\|kit? ?-edge rise\|fall?` | one line for each D_NET of the SPEF files: net, driver cell and pin, fanout, y1 (fF), y2 (fF ohm), y3 (fF ohm^2), C_near (fF), R_pi (ohm) and C_far (fF) |
 | `bin/abceff reduce FILE ?-corner C? ?-lib own\|kit? ?-edge rise\|fall? ?-out FILE?` | writes the R_NET form of every D_NET of FILE (default `build/reduced/NAME.rnet.spef`) |
 | `bin/abceff check spef ?-corner LIST? ?-out DIR? ?-markdown 1?` | OpenSTA's pi of every SPEF fixture in `tests/cases/spef` against ab::pi, with each net's worst difference; exits 1 on a failure that `signoff/pending` does not list |
@@ -66,7 +68,7 @@ The subcommands are listed below. A mistake in a command (an unknown cell, corne
 | `bin/abceff check nets ?-jobs N?` | draws the case nets afresh from the seed in `tests/cases/nets/index.csv` and exits 1 unless every file equals the committed one |
 | `bin/abceff playback ?-corner LIST? ?-cells LIST? ?-nets LIST? ?-sample 1? ?-out DIR? ?-jobs N?` | runs each counted case net (or the case nets and SPEF files of `-nets`) in ngspice three ways, for every arc of its driver, edge and playback slew: into the tree with transistor receivers (d_real), into the tree with the receivers as their measured capacitance (d_tree) and into its pi (d_pi). A net of a driver that the written library leaves out plays with the arcs and slews of the kit's tables, marked kit-only in the column `tables`. A net of another SPEF file must have a `*D` cell type of the nine cells on its driver and receivers, and is named in the CSV as FILE:NET. It writes `DIR/CORNER/playback.csv` (default `build/verdict`), prints the median and worst receiver and pi errors of each cell, corner and class, and a finding line for every point beyond 5% or 2 ps. Findings never fail the run; a failed simulation does. `-sample 1` plays the CI sample |
 | `bin/abceff check playback ?-jobs N?` | plays the fanout-1 li1 chain `nand3_1_Y_012` at ss, falling, whose rho is near 1, and exits 1 when its pi misses the tree's delay or transition at the driver by more than 5% or 2 ps |
-| `bin/abceff verdict ?-corner LIST? ?-cells LIST? ?-nets LIST? ?-lib own\|kit\|both? ?-slews LIST? ?-sample 1? ?-out DIR? ?-jobs N? ?-markdown 1?` | for every playback point (as `playback` takes them; `-slews` sets the input slews in ns in place of the two playback slews) and each table source, iterates the effective capacitance of the net's pi on that source's tables, predicts delay and slew from the tables at it (d_pred, s_pred), replays the driver on the arc bench into a capacitor of that Ceff (d_lump, s_lump), and writes `DIR/CORNER/verdict.csv` (default `build/verdict`), one row a point with rho, the path ratio (the largest resistance from the driver to a load pin over R_drv, design review R4), Ceff, every figure in ns and the receiver, pi, Ceff, table, resistive and total errors in % and ps, and `DIR/CORNER/findings.csv`, the points beyond 5% or 2 ps, whichever is larger, in their resistive or total error. It prints the median and worst total and resistive error of each cell, class and source (as a Markdown table with `-markdown 1`), and a line for each finding. Findings never fail the run; a failed simulation, a missing figure or a Ceff that has not converged in 30 steps does. A cell left out at a corner gets no own-table verdict there and is named with its pending row; its kit-table verdict goes on. `-sample 1` judges the playback's CI sample |
+| `bin/abceff verdict ?-corner LIST? ?-cells LIST? ?-nets LIST? ?-lib own\|kit\|both? ?-slews LIST? ?-sample 1? ?-out DIR? ?-jobs N? ?-markdown 1?` | for every playback point (as `playback` takes them; `-slews` sets the input slews in ns in place of the two playback slews) and each table source, iterates the effective capacitance of the net's pi on that source's tables, predicts delay and slew from the tables at it (d_pred, s_pred), replays the driver on the arc bench into a capacitor of that Ceff (d_lump, s_lump), and writes `DIR/CORNER/verdict.csv` (default `build/verdict`), one row a point with rho, the path ratio (the largest resistance from the driver to a load pin over R_drv, design review R4), Ceff, every figure in ns and the receiver, pi, Ceff, table, resistive and total errors in % and ps, and `DIR/CORNER/findings.csv`, the points beyond 5% or 2 ps, whichever is larger, in their resistive or total error. It prints the median and worst total and resistive error of each cell, class and source (as a Markdown table with `-markdown 1`), and a line for each finding. The first two lines of each CSV name the command and the commit of the tree that ran. Findings never fail the run; a failed simulation, a missing figure or a Ceff that has not converged in 30 steps does. A cell left out at a corner gets no own-table verdict there and is named with its pending row; its kit-table verdict goes on. `-sample 1` judges the playback's CI sample |
 
 The SPEF reader takes any unit that IEEE 1481 allows, a name map, ports and the files that OpenRCX writes, and refuses, with file and line, anything it cannot read exactly: a coupling capacitor, a resistor loop, a node that no resistor joins to the driver, a net with no driver or two, a negative value, a `*DESIGN_FLOW` of any `PIN_CAP` but `NONE` or a garbled line. A SPEF holds wire capacitance only. `pi` and `reduce` add each receiver's pin capacitance once, from the corner's own library where it holds the cell and from the kit Liberty otherwise (`-lib kit` takes the kit's for every cell), with rise_capacitance for a rising edge at the receivers and fall_capacitance for a falling one, as OpenSTA does. An R_NET holds one pi, and OpenSTA 3.1.0 keeps it for the rising output only, so `reduce` writes the rise pi by default.
 
@@ -86,10 +88,10 @@ The folders of the repository are given below.
 
 | path | contents |
 |---|---|
-| `bin/` | `abceff`, the command line (usage, option checks and main), and `commands/`, its subcommands: `library.tcl` (lib, sample), `report.tcl` (report signoff, report kitdiff), `nets.tcl` (pi, reduce, check spef), `check.tcl` (check, check states), `mac.tcl` (nets mac, check mac), `cases.tcl` (nets, check nets), `playback.tcl` (playback, check playback) and `verdict.tcl` (verdict) |
+| `bin/` | `abceff`, the command line (usage, option checks and main), and `commands/`, its subcommands: `library.tcl` (lib, sample), `report.tcl` (report signoff, report kitdiff, report verdict), `nets.tcl` (pi, reduce, check spef), `check.tcl` (check, check states), `mac.tcl` (nets mac, check mac), `cases.tcl` (nets, check nets), `playback.tcl` (playback, check playback) and `verdict.tcl` (verdict) |
 | `lib/abceff/core/` | what every line of work uses, one namespace a file: `common`, `function` (Liberty functions), `kit`, `liberty`, `cache`, `bench` (decks, batches, worker pool), `sta` (OpenSTA runs) and `report` (signoff summaries, medians) |
 | `lib/abceff/char/` | arc characterisation: `grid`, `deck`, `side` (slowest state, screening, pruning), `states` (the states file), `arc`, `plan` (screening, refinement and final tables of an arc), `statecheck`, `kitdiff` and `kitreport` |
-| `lib/abceff/net/` | nets and their playback: `tree`, `spef`, `spefnet`, `spefwrite`, `net`, `pi`, `spefcheck`, `pins` (measured receiver capacitance), `shield` (driver tables, R_drv and classes), `cases` (the generator), `verdict` (points, errors, findings), `play` (the tree bench), `lookup` (table lookup), `ceff` (effective capacitance), `lump` (the lumped replay) and `judge` (the verdict's errors, findings and CSV) |
+| `lib/abceff/net/` | nets and their playback: `tree`, `spef`, `spefnet`, `spefwrite`, `net`, `pi`, `spefcheck`, `pins` (measured receiver capacitance), `shield` (driver tables, R_drv and classes), `cases` (the generator), `verdict` (points, errors, findings), `play` (the tree bench), `lookup` (table lookup), `ceff` (effective capacitance), `lump` (the lumped replay), `judge` (the verdict's errors, findings and CSV), `histogram`, `trust` (trust ratios) and `verdictdoc` (the verdict report) |
 | `lib/abceff/mac/` | the MAC: `verilog` (structural Verilog reader), `netlist` (fanout and receivers), `mac` (Yosys maps), `maccheck` (mapping check) and `proof` (testbench and equivalence proof) |
 | `lib/abceff/pkgIndex.tcl` | sources the four folders in this order |
 | `decks/` | the ngspice deck templates of an arc run (`arc.sp`) and of a playback (`tree.sp`) |
