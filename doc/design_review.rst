@@ -99,7 +99,7 @@ The table below holds findings R13 to R21, from the reviews of the verdict chang
      - Kit pin capacitances in the pi and own ones in d_tree make a near-lumped net fail by bookkeeping.
      - high
      - The pi, d_tree and Ceff take the same measured pin capacitances for both table sources.
-     - ``tests/cases/nets/pins.csv`` holds every input pin of the nine cells at both corners, measured by the arc bench whether or not the cell is written (``pins-measure-*`` in ``tests/pins.test``, nand2_1 against its written capacitances within 0.1%). The case nets, the tree copy and the pi of the playback read only that file, and ``cases-committed-4`` shows that removing nand2_1's Liberty leaves the nand3_1 nets unchanged. The verdict's two table sources share the point, its pi and d_tree, and their Ceff differs only through the transition table read (``judge-predict-6`` in ``tests/judge.test``: with the same tables the kit source gives the own source's Ceff, and another transition table alone moves it).
+     - ``tests/cases/nets/pins.csv`` holds every input pin of the nine cells at both corners, measured by the arc bench whether or not the cell is written (``pins-measure-*`` in ``tests/pins.test``, nand2_1 against its written capacitances within 0.1%). The case nets, the tree copy and the pi of the playback read only that file, and ``cases-committed-4`` shows that removing nand2_1's Liberty leaves the nand3_1 nets unchanged. The verdict's two table sources share the point, its pi and d_tree, and their Ceff differs only through the transition table read (``judge-predict-6`` in ``tests/judge.test``: with the same tables the kit source gives the own source's Ceff, and another transition table alone moves it). In the full verdict of ``doc/verdict.md`` no trust ratio of either source is "none": every lowest-rho point passes its resistive bound.
    * - R15
      - The open top class sends clkbuf_8 to 6 mm of li1.
      - high

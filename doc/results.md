@@ -301,6 +301,7 @@ What the run shows:
 - On near-lumped nets the own tables predict the driver within a median of 0.63% at tt and 0.42% at ss for every cell, and the resistive error stays within a median of 0.17%. The worst total errors of up to 17% there are receiver errors, d_tree against d_real, which the playback of section 7 gives.
 - The kit tables differ from the own ones by their kit difference (section 2), which the table error carries: the kit-table total median on near-lumped nets runs from -18.3% (inv_1) to +29.6% (mux2i_4) at tt and from -12.5% to +50.5% at ss. The plain netlist's missing parasitics make most of that difference.
 - The resistive error grows with the shielding class. On moderate and shielded nets its own-table median lies between -7.5% and -0.5%, because the Ceff of architecture section 9.3 falls short: the single ramp of the table's transition reaches its 50% point before the far capacitance has charged. The worst is nand2_1_Y_022 at tt, a moderate li1 H-tree of 16 receivers (rho 0.44) with a fast input: Ceff converges to 11.4 fF of 76.5 fF in 29 of the 30 steps, and d_lump lies 60% below d_pi. On strongly shielded nets the pi error of section 7 dominates, with resistive medians of +4.9% to +26.5% at tt.
+- The trust ratios, the error histograms of each cell and class and every group of findings are in `doc/verdict.md`, written by `bin/abceff report verdict` from the same points run again from the cache at commit cc43960. The own-table trust ratios run from 0.10 (clkbuf_8 rising at tt) to 0.58 (a221oi_2 from A2, falling at ss). Three kit-table ratios have no failing point and are "at least 0.83" (a221oi_2 rising at ss), and no trust ratio of either source is "none".
 - 584 points at tt (a221oi_2 and fa_1) and 68 at ss (a221oi_2) are paired: their entry takes its transition from another state than its delay, so the lumped replay iterates on the delay state's own transition and the table error carries the gap (design review R26).
 
 | corner | cell | class | table source | points | findings | total median % | total worst % | total worst ps | resistive median % | resistive worst % | resistive worst ps |
