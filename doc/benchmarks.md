@@ -167,3 +167,5 @@ A verdict point is one playback point with the predictions of both table sources
 The lumped replays run on the arc bench, many points a deck, so a replay costs an eighth of a playback point. Run again from its cache at commit 4fefde8, the whole verdict took 1 min 30 s, all of it Tcl.
 
 The CI step `bin/abceff verdict -sample 1` judges the points of the playback sample (section 5) with both table sources, after `bin/abceff playback -sample 1` in the same tree, so its 114 playback runs come from the cache. Run with `taskset -c 0,1` in a clean clone of commit 57de02d with an empty cache and HOME, after the playback sample, it took 35.4 s of wall time for 220 lumped replays in 31 batches: 50.2 s of CPU and 50.9 s of ngspice wall time, of which 32.3 s was model loading, and 134 MB peak resident size for the command itself.
+
+`bin/abceff report verdict` reads the CSV files, takes the trust ratios and histograms and writes the report and its four SVG sheets in 1.8 s for the full run (143 MB peak resident size) and in 0.3 s for the CI sample, one core of the same machine at commit 83705f9, so its CI step adds nothing to the budget.
