@@ -14,6 +14,7 @@ namespace eval ab::judge {
         comments ::ab::judge::comments
         summary  ::ab::judge::summary
         markdown ::ab::judge::markdown
+        ordered  ::ab::judge::ordered
     }
 
     variable sources {own kit}
@@ -315,10 +316,10 @@ proc ab::judge::summary {rows} {
     return $lines
 }
 
-# markdown LINES -> the lines of summary as one Markdown table, by corner and
-# cell in order of first appearance, then class in the order of the
-# shielding classes and the own source before the kit's
-proc ab::judge::markdown {lines} {
+# ordered LINES -> the lines of summary by corner and cell in order of first
+# appearance, then class in the order of the shielding classes and the own
+# source before the kit's
+proc ab::judge::ordered {lines} {
     variable sources
     set classes [ab::shield classes]
     set corners {}
@@ -340,12 +341,18 @@ proc ab::judge::markdown {lines} {
             [lsearch -exact $cells [dict get $line cell]] $class \
             [lsearch -exact $sources [dict get $line source]] $line]
     }
+    foreach index {3 2 1 0} {
+        set keyed [lsort -integer -index $index $keyed]
+    }
+    return [lmap entry $keyed {lindex $entry 4}]
+}
+
+# markdown LINES -> the lines of summary as one Markdown table, in order
+proc ab::judge::markdown {lines} {
     set text [list "| corner | cell | class | table source | points | findings |\
         total median % | total worst % | total worst ps | resistive median % | resistive worst % | resistive worst ps |" \
         "|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|"]
-    foreach entry [lsort -integer -index 0 [lsort -integer -index 1 [lsort -integer -index 2 \
-            [lsort -integer -index 3 $keyed]]]] {
-        set line [lindex $entry 4]
+    foreach line [ordered $lines] {
         set fields [list [dict get $line corner] [dict get $line cell] [dict get $line class] \
             [dict get $line source] [dict get $line points] [dict get $line findings]]
         foreach kind {total resistive} {

@@ -155,7 +155,7 @@ proc ab::verdictdoc::Classes {summary leftOut} {
         [Row {corner cell class "table source" points findings "receiver % median / worst" \
             "total % median / worst" "total ps worst" "resistive % median / worst" "resistive ps worst"}] \
         "|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|"]
-    foreach line [Ordered $summary] {
+    foreach line [ab::judge ordered $summary] {
         set fields [lmap key {corner cell class source points findings} {dict get $line $key}]
         foreach kind {receiver total resistive} {
             lappend fields [format "%.2f / %.2f" [dict get $line $kind median_pct] [dict get $line $kind worst_pct]]
@@ -174,26 +174,6 @@ proc ab::verdictdoc::Classes {summary leftOut} {
         }
     }
     return [join $lines \n]
-}
-
-# summary lines by corner and cell as they came, then class and source
-proc ab::verdictdoc::Ordered {summary} {
-    set classes [ab::shield classes]
-    set sources [ab::judge sources]
-    set corners {}
-    set cells {}
-    foreach line $summary {
-        if {[dict get $line corner] ni $corners} { lappend corners [dict get $line corner] }
-        if {[dict get $line cell] ni $cells} { lappend cells [dict get $line cell] }
-    }
-    set keyed [lmap line $summary {
-        list [lsearch -exact $corners [dict get $line corner]] [lsearch -exact $cells [dict get $line cell]] \
-            [lsearch -exact $classes [dict get $line class]] [lsearch -exact $sources [dict get $line source]] $line
-    }]
-    foreach index {3 2 1 0} {
-        set keyed [lsort -integer -index $index $keyed]
-    }
-    return [lmap entry $keyed {lindex $entry 4}]
 }
 
 # one line of each cell, arc, edge, corner and table source
