@@ -114,7 +114,7 @@ The table below holds findings R13 to R21, from the reviews of the verdict chang
      - Transistor receivers grow the verdict budget.
      - low
      - The budget carries the new row.
-     - Tree batches count the receivers' transistor nodes and the net nodes of all three copies against a cap of 60,000 node-points (``play-cap-1`` to ``-3`` in ``tests/play.test``). CI prints the wall time of the playback sample; its runs and CPU are in ``doc/benchmarks.md`` section 5 and are not printed by CI (``own:check:budget-steps``).
+     - Tree batches count the receivers' transistor nodes and the net nodes of all three copies against a cap of 60,000 node-points (``play-cap-1`` to ``-3`` in ``tests/play.test``). In CI, ``abceff playback -sample 1`` and ``abceff verdict -sample 1`` each print their runs, cache hits and CPU, and ``tests/check.sh`` the wall time of each step; ``doc/benchmarks.md`` sections 5 and 6 give the playback and verdict samples on two cores (220 lumped replays, 50 s of CPU, 35 s of wall time for the verdict step). The timed-path steps do not exist yet (``own:check:budget-steps``).
    * - R18
      - A cell above the kit median bound ships whenever its corner passes.
      - high
