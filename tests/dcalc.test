@@ -11,7 +11,6 @@ package require tcltest 2
 namespace import tcltest::*
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-testConstraint sta [expr {[auto_execok sta] ne ""}]
 
 # ==============================================================================
 # The parser
@@ -100,12 +99,12 @@ set driver [ab::shield driver $ab::root tt nand3_1]
 set kitDriver [ab::shield kit $kit nand3_1]
 set ownLib [file join $ab::root liberty tt sky130_fd_sc_hd__nand3_1.lib]
 
-test dcalc-own-1 {own tables off the grid on both axes, both edges, within 0.1%} -constraints sta -body {
+test dcalc-own-1 {own tables off the grid on both axes, both edges, within 0.1%} -body {
     set arcs [Opensta [list $ownLib] 0.1 12.3 own-1]
     list [lsort [lmap arc $arcs {dict get $arc edge}]] [expr {[Worst $driver 0.1 12.3 $arcs] < 0.1}]
 } -result {{fall rise} 1}
 
-test dcalc-own-2 {own tables in the last interval of both axes, within 0.1%} -constraints sta -body {
+test dcalc-own-2 {own tables in the last interval of both axes, within 0.1%} -body {
     set table [dict get [ab::lookup pair $driver Y A negative_unate rise] delay]
     set slews [dict get $table index_1]
     set loads [dict get $table index_2]
@@ -115,12 +114,12 @@ test dcalc-own-2 {own tables in the last interval of both axes, within 0.1%} -co
     expr {[Worst $driver $slew $load $arcs] < 0.1}
 } -result 1
 
-test dcalc-kit-1 {kit tables off the grid on both axes, both edges, within 0.1%} -constraints sta -body {
+test dcalc-kit-1 {kit tables off the grid on both axes, both edges, within 0.1%} -body {
     set arcs [Opensta [list [dict get $kit lib]] 0.1 12.3 kit-1]
     expr {[Worst $kitDriver 0.1 12.3 $arcs] < 0.1}
 } -result 1
 
-test dcalc-pred-1 {d_pred and s_pred of a solved Ceff against OpenSTA at a set_load of that Ceff} -constraints sta -body {
+test dcalc-pred-1 {d_pred and s_pred of a solved Ceff against OpenSTA at a set_load of that Ceff} -body {
     # a pi of 3 fF near, 800 ohm, 15 fF far at an input slew of 0.1 ns
     set pi [dict create cnear 3.0 rpi 800.0 cfar 15.0]
     set header [ab::kit header $kit]
@@ -144,13 +143,13 @@ test dcalc-pred-1 {d_pred and s_pred of a solved Ceff against OpenSTA at a set_l
     set misses
 } -result {}
 
-test dcalc-swap-1 {the other edge's tables miss by far more than 0.1%} -constraints sta -body {
+test dcalc-swap-1 {the other edge's tables miss by far more than 0.1%} -body {
     set arcs [Opensta [list $ownLib] 0.1 12.3 own-1]
     set swapped [lmap arc $arcs {dict set arc edge [expr {[dict get $arc edge] eq "rise" ? "fall" : "rise"}]}]
     expr {[Worst $driver 0.1 12.3 $swapped] > 1.0}
 } -result 1
 
-test dcalc-swap-2 {slew and load given in the other order miss by far more than 0.1%} -constraints sta -body {
+test dcalc-swap-2 {slew and load given in the other order miss by far more than 0.1%} -body {
     set arcs [Opensta [list $ownLib] 0.1 12.3 own-1]
     set worst 0.0
     foreach arc $arcs {

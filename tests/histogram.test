@@ -6,7 +6,6 @@ package require tcltest 2
 namespace import tcltest::*
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-testConstraint gnuplot [expr {[auto_execok gnuplot] ne ""}]
 
 # ==============================================================================
 # Helpers
@@ -182,7 +181,7 @@ test histogram-markdown-1 {a sentence, then the header and a row worked by hand}
 # SVG sheet
 # ==============================================================================
 
-test histogram-svg-1 {gnuplot writes the sheet, stamped with the comment on its second line} -constraints gnuplot -setup {
+test histogram-svg-1 {gnuplot writes the sheet, stamped with the comment on its second line} -setup {
     set folder [Scratch histogram-svg-1]
 } -body {
     set path [ab::histogram svg [ab::histogram count $rows] tt own $folder/tt_own.svg \
@@ -194,7 +193,7 @@ test histogram-svg-1 {gnuplot writes the sheet, stamped with the comment on its 
     file delete -force $folder
 } -result {1 1 {<!-- Written by histogram.test with gnuplot -->} 1}
 
-test histogram-svg-2 {a double hyphen of the comment is broken up, as XML requires} -constraints gnuplot -setup {
+test histogram-svg-2 {a double hyphen of the comment is broken up, as XML requires} -setup {
     set folder [Scratch histogram-svg-2]
 } -body {
     ab::histogram svg [ab::histogram count $rows] tt own $folder/sheet.svg "Written by abceff --jobs 2 -"
@@ -228,7 +227,7 @@ test histogram-svg-4 {without gnuplot on PATH the sheet fails in one line} -setu
     file delete -force $folder
 } -result {{1 ABCEFF 1 {gnuplot is not on PATH (tests/deps.sh installs gnuplot-nox)}} 0}
 
-test histogram-svg-5 {gnuplot gone from PATH after it was looked up fails the same way} -constraints gnuplot -setup {
+test histogram-svg-5 {gnuplot gone from PATH after it was looked up fails the same way} -setup {
     set folder [Scratch histogram-svg-5]
     file mkdir $folder/empty
     set path $env(PATH)

@@ -11,7 +11,6 @@ package require tcltest 2
 namespace import tcltest::*
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
 
 set kit [ab::kit open -corner tt]
 set arcs [ab::arc list [ab::kit cell $kit nand3_1]]
@@ -60,7 +59,7 @@ test lump-refuse-5 {a state that does not sensitize the arc} -body {
 # A second simulation: the replay at a grid point against the own table
 # ==============================================================================
 
-test lump-grid-1 {at a grid slew and load both edges give the own table within 0.5%} -constraints ngspice -body {
+test lump-grid-1 {at a grid slew and load both edges give the own table within 0.5%} -body {
     set driver [ab::shield driver $ab::root tt nand3_1]
     set points {}
     set expected {}
