@@ -51,4 +51,14 @@ test report-arc-9 {an unknown kind fails} -body {
     ab::report::ArcError energy 1.0 {1.0} item
 } -returnCodes error -result {item: unknown kind energy}
 
+test report-present-1 {the pending row of a left-out cell, from its short or full name} -body {
+    list [ab::report present clkbuf_8 ss] [ab::report present sky130_fd_sc_hd__clkbuf_8 ss] \
+        [lindex [ab::report leftout {{abceff:liberty:sky130_fd_sc_hd__clkbuf_8/ss/present why}} clkbuf_8 ss] 1]
+} -result {abceff:liberty:sky130_fd_sc_hd__clkbuf_8/ss/present abceff:liberty:sky130_fd_sc_hd__clkbuf_8/ss/present why}
+
+test report-present-2 {a left-out cell without its row is refused in one line, in either corner} -body {
+    set pending {{abceff:liberty:sky130_fd_sc_hd__clkbuf_8/ss/present why}}
+    list [catch {ab::report leftout $pending clkbuf_8 tt} message options] [lindex [dict get $options -errorcode] 0] $message
+} -result {1 ABCEFF {clkbuf_8 is left out at tt, but signoff/pending has no row abceff:liberty:sky130_fd_sc_hd__clkbuf_8/tt/present}}
+
 cleanupTests

@@ -91,7 +91,7 @@ test verdictdoc-leftout-2 {a cell without any row at a corner fails in one line}
 test verdictdoc-leftout-3 {a cell without own rows and without its pending row fails in one line} -body {
     set fewer [lmap row $pending {if {[string match *clkbuf_8/ss* [lindex $row 0]]} continue; set row}]
     Refused {ab::verdictdoc leftout $rows [ab::verdict sample] [ab::kit corners] $fewer}
-} -result {1 ABCEFF 1 {verdict report: clkbuf_8 has no own-table row at ss, and signoff/pending has no row abceff:liberty:sky130_fd_sc_hd__clkbuf_8/ss/present}}
+} -result {1 ABCEFF 1 {clkbuf_8 is left out at ss, but signoff/pending has no row abceff:liberty:sky130_fd_sc_hd__clkbuf_8/ss/present}}
 
 # ==============================================================================
 # The document

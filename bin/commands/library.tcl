@@ -40,7 +40,7 @@ proc characterise {specs out jobs} {
         set full [ab::kit full $cell]
         set folder [file join $out $corner]
         set path [file join $folder $full.lib]
-        set pending "list it in signoff/pending as abceff:liberty:$full/$corner/present"
+        set pending "list it in signoff/pending as [ab::report present $full $corner]"
 
         # the states file is written for a cell that is left out too
         file mkdir $folder

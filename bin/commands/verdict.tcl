@@ -98,12 +98,7 @@ proc verdictLeftOut {kit points pending} {
     foreach point $points {
         set cell [dict get $point cell]
         if {[dict get [lindex [playDriver $kit $cell] 0] tables] eq "own" || [dict exists $named $cell]} continue
-        set key "abceff:liberty:[ab::kit full $cell]/[dict get $kit corner]/present"
-        set row [lsearch -inline -index 0 -exact $pending $key]
-        if {$row eq ""} {
-            error "[ab::kit short $cell] is left out at [dict get $kit corner], but signoff/pending has no row $key"
-        }
-        dict set named $cell $row
+        dict set named $cell [ab::report leftout $pending $cell [dict get $kit corner]]
     }
     return $named
 }

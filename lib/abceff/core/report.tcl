@@ -5,7 +5,7 @@
 package require json
 
 namespace eval ab::report {
-    namespace export signoff median markdown pending agree verdict
+    namespace export signoff median markdown pending agree verdict present leftout
     namespace ensemble create
 
     # per-file kit median against signoff's six-digit rows (points)
@@ -239,6 +239,22 @@ proc ab::report::pending {path} {
         lappend rows [list $key $reason]
     }
     return $rows
+}
+
+# present CELL CORNER: the pending row that a cell left out at a corner needs
+proc ab::report::present {cell corner} {
+    return "abceff:liberty:[ab::kit full $cell]/$corner/present"
+}
+
+# leftout PENDING CELL CORNER: the row of PENDING (pending) that names CELL
+# left out at CORNER; its absence is refused
+proc ab::report::leftout {pending cell corner} {
+    set key [present $cell $corner]
+    set row [lsearch -inline -index 0 -exact $pending $key]
+    if {$row eq ""} {
+        ab::refuse "[ab::kit short $cell] is left out at $corner, but signoff/pending has no row $key"
+    }
+    return $row
 }
 
 # ==============================================================================

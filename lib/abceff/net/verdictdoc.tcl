@@ -94,12 +94,7 @@ proc ab::verdictdoc::leftout {rows cells corners pending} {
                 ab::refuse "verdict report: $short has no verdict row at $corner (a full abceff verdict run holds every cell at every corner)"
             }
             if {[dict exists $present [list $corner $short own]]} continue
-            set key "abceff:liberty:[ab::kit full $short]/$corner/present"
-            set row [lsearch -inline -index 0 -exact $pending $key]
-            if {$row eq ""} {
-                ab::refuse "verdict report: $short has no own-table row at $corner, and signoff/pending has no row $key"
-            }
-            dict set named $short $corner $row
+            dict set named $short $corner [ab::report leftout $pending $short $corner]
         }
     }
     return $named
