@@ -173,7 +173,7 @@ The table below holds findings R22 to R26, from the review of the side-state rul
      - The lumped replay takes the delay state's own transition, and the gap is booked as table error.
      - The delay state's own transition is written in the states file (R22). ``judge-predict-2`` in ``tests/judge.test``: a two-state own entry whose transitions differ iterates the replay's Ceff on the paired transition, the prediction reads the written tables and the row is marked paired, so the table error carries the gap; ``judge-predict-3`` and ``-4`` (a kit prediction is never paired, a missing paired table fails). ``lookup-paired-*`` in ``tests/lookup.test`` build the paired table from a states file.
 
-The table below holds findings R27 to R32, from the reviews of the path plan, the slew rule and the extracted netlists. R33 to R36 belong to the extracted netlists, which are not built yet (``own:later:extracted``).
+The table below holds findings R27 to R36, from the reviews of the path plan, the slew rule and the extracted netlists.
 
 .. list-table::
    :header-rows: 1
@@ -214,6 +214,26 @@ The table below holds findings R27 to R32, from the reviews of the path plan, th
      - high
      - Every driver draws its nets at every corner, a left-out one with the kit's max_capacitance and slope, its rows marked kit-only and skipped by the class counts.
      - ``shield-drive-1`` and ``shield-kit-1`` in ``tests/shield.test``, ``cases-committed-5`` in ``tests/cases.test`` (mux2i_4 at both corners, fa_1 and clkbuf_8 at ss hold kit-only nets), and ``cases-left-1`` for a copy without xnor2_1 at ss.
+   * - R33
+     - The fa_1 fault patch rewrites a line of the plain netlist that the extracted fa_1 lacks, and a strong fault would push fa_1 out of the library.
+     - high
+     - The patch finds the SUM pull-down of whichever netlist fa_1 is built from by its nets and changes exactly one line; the fault's build runs ``abceff lib -require 1``, which fails when fa_1 is left out.
+     - The ``fa_1_pulldown`` fault of ``signoff/abceff.toml``, run by signoff in every CI, whose arcs check must fail; ``cli-left-3`` in ``tests/cli.test`` for ``-require 1``.
+   * - R34
+     - The sense fault stays at ss after a221oi_2 leaves ss, so its rebuild writes nothing and CI runs long.
+     - medium to high
+     - The fault builds a221oi_2 at the corner where the sample holds it and expects the senses item of that corner.
+     - ``sample-signoff-2`` and ``-2b`` in ``tests/sample.test``: the committed fault's build and expected item name the sample's corner, and a fault at the other corner fails the check.
+   * - R35
+     - Extraction made on demand collides with the parallel suites and is never renewed.
+     - medium to high
+     - The extractions are committed fixtures with the command that wrote them, and an own check extracts afresh into a folder of its own and requires them equal.
+     - ``abceff check extracted`` in CI; ``extraction-compare-1`` to ``-4`` and ``extraction-command-2`` in ``tests/extraction.test`` (a fixture changed by one character, a missing fixture and a missing written file fail); ``kit-netlist-3`` to ``-8`` in ``tests/kit.test`` (a missing, garbled or misported extraction fails in one line and no plain netlist stands in).
+   * - R36
+     - Cells on the bound flip with the median's convention.
+     - medium
+     - The kit-grid median is the bounded figure; the median over every own entry is printed beside it, and a cell within half a point of the bound is flagged.
+     - ``kitdiff-judge-1`` in ``tests/kitdiff.test`` (exactly 10.0% is written and 10.01% left out), ``kitdiff-near-1`` (the flag at 9.5% and 10.5% and not at 9.49% or 10.51%), ``cli-left-1`` in ``tests/cli.test`` (both medians printed).
 
 2. Cases of the second review
 =============================

@@ -19,6 +19,11 @@ line=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' build/tests.log | tail -n 1)
 rm -f build/tests.log
 echo "test suites took $(( $(date +%s) - start )) s"
 
+step "extracted netlists against a fresh signoff extract: bin/abceff check extracted"
+start=$(date +%s)
+bin/abceff check extracted || status=1
+echo "extraction check took $(( $(date +%s) - start )) s"
+
 step "CI sample: bin/abceff sample into build/liberty"
 start=$(date +%s)
 bin/abceff sample ${1:+-jobs "$1"} || status=1

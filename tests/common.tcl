@@ -63,3 +63,14 @@ proc Scratch {name} {
     file mkdir $folder
     return $folder
 }
+
+# A copy of the tree under TREE needs the committed extractions, which every
+# deck takes.
+set extractedFolder [file join [file dirname [file normalize [info script]]] fixtures extracted]
+
+proc CopyExtracted {tree} {
+    set from $::extractedFolder
+    set to [file join $tree tests fixtures]
+    file mkdir $to
+    file copy $from $to
+}

@@ -244,8 +244,10 @@ proc pinRun {corner pin slew load} {
     global pinCorners scratch
     set setting [dict get $pinCorners $corner]
     set vdd [dict get $setting vdd]
-    set reference [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-    regexp {\.subckt sky130_fd_sc_hd__nand3_1 .*?\.ends} [Slurp $reference] subckt
+    set extracted [file join [ab::kit extracted] sky130_fd_sc_hd__nand3_1.spice]
+    if {![regexp {\.subckt sky130_fd_sc_hd__nand3_1 .*?\.ends} [Slurp $extracted] subckt]} {
+        error "$extracted holds no subcircuit of nand3_1"
+    }
 
     set node [string tolower $pin]
     set inputs [lmap input {A B C} {expr {$input eq $pin ? $node : "vpwr"}}]

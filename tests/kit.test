@@ -514,9 +514,77 @@ test kit-cell-13 {a name without its drive strength fails} -body {
     ab::kit cell $tt nand3
 } -returnCodes error -match glob -result {*no cell sky130_fd_sc_hd__nand3}
 
-test kit-cell-14 {an unknown subcircuit fails} -body {
+test kit-cell-14 {a cell with no extraction fails} -body {
     ab::kit netlist $tt sky130_fd_sc_hd__nand9_1
-} -returnCodes error -match glob -result {*no subcircuit sky130_fd_sc_hd__nand9_1}
+} -returnCodes error -match glob -result {no extracted netlist of sky130_fd_sc_hd__nand9_1: *sky130_fd_sc_hd__nand9_1.spice is missing*}
+
+# ==============================================================================
+# Extracted netlists
+# ==============================================================================
+# Each case copies the committed nand3_1 extraction into a folder of its own,
+# changed as it names, and opens the kit with that folder.
+
+proc Extracted {name {map {}}} {
+    set folder [file join $::scratch extracted $name]
+    file mkdir $folder
+    set file sky130_fd_sc_hd__nand3_1.spice
+    set text [Slurp [file join [ab::kit extracted] $file]]
+    set changed [string map $map $text]
+    if {[llength $map] && $changed eq $text} {
+        error "Extracted $name: the map {$map} changes nothing"
+    }
+    if {$name ne "missing"} {
+        Spit [file join $folder $file] $changed
+    }
+    return [dict replace $::tt extracted $folder]
+}
+
+proc NetlistError {kit} {
+    catch {ab::kit netlist $kit sky130_fd_sc_hd__nand3_1} message options
+    return [list [lindex [dict get $options -errorcode] 0] \
+        [llength [split $message \n]] [regsub -all {(^| )/\S*/} $message {\1}]]
+}
+
+test kit-netlist-1 {every deck takes the committed extraction, wiring capacitors included} -body {
+    set text [Slurp [file join [ab::kit extracted] sky130_fd_sc_hd__nand3_1.spice]]
+    set subckt [dict get $nand3 subckt]
+    list [string match "*[string range $subckt 0 end-6]*" $text] \
+        [regexp -all -line {^Cw\d+ } $subckt] [regexp -all -line {^X\d+ } $subckt]
+} -result {1 32 6}
+
+test kit-netlist-2 {every cell of the specification and dfxtp_1 has a committed extraction} -body {
+    lmap name [ab::kit netlists] {
+        expr {[file readable [file join [ab::kit extracted] $name.spice]] ? [ab::kit short $name] : "missing $name"}
+    }
+} -result {nand3_1 a221oi_2 mux2i_4 xnor2_1 fa_1 clkbuf_8 inv_1 buf_1 nand2_1 dfxtp_1}
+
+test kit-netlist-3 {a missing extraction fails in one line and never falls back to the plain netlist} -body {
+    NetlistError [Extracted missing]
+} -result {ABCEFF 1 {no extracted netlist of sky130_fd_sc_hd__nand3_1: sky130_fd_sc_hd__nand3_1.spice is missing (write it with signoff extract signoff/abceff.toml sky130_fd_sc_hd__nand3_1 --to tests/fixtures/extracted)}}
+
+test kit-netlist-4 {ports in another order than the kit subcircuit's fail in one line} -body {
+    NetlistError [Extracted order {"nand3_1 A B C" "nand3_1 B A C"}]
+} -result {ABCEFF 1 {sky130_fd_sc_hd__nand3_1.spice: ports B A C VGND VNB VPB VPWR Y of sky130_fd_sc_hd__nand3_1 differ from the kit subcircuit's A B C VGND VNB VPB VPWR Y}}
+
+test kit-netlist-5 {a port missing from the extraction fails in one line} -body {
+    NetlistError [Extracted short {" VPWR Y\n" " VPWR\n"}]
+} -result {ABCEFF 1 {sky130_fd_sc_hd__nand3_1.spice: ports A B C VGND VNB VPB VPWR of sky130_fd_sc_hd__nand3_1 differ from the kit subcircuit's A B C VGND VNB VPB VPWR Y}}
+
+test kit-netlist-6 {an extraction cut short before .ends fails in one line} -body {
+    NetlistError [Extracted cut {".ends sky130_fd_sc_hd__nand3_1" ""}]
+} -result {ABCEFF 1 {sky130_fd_sc_hd__nand3_1.spice: subcircuit sky130_fd_sc_hd__nand3_1 has no .ends}}
+
+test kit-netlist-7 {a garbled line in the extraction fails in one line} -body {
+    NetlistError [Extracted garbled {"Cw0 A B 8.228e-17" "Cw0 A"}]
+} -result {ABCEFF 1 {sky130_fd_sc_hd__nand3_1.spice: subcircuit sky130_fd_sc_hd__nand3_1 holds a line that is no device or wiring capacitor: Cw0 A}}
+
+test kit-netlist-8 {an extraction of another cell fails in one line} -body {
+    NetlistError [Extracted other {".subckt sky130_fd_sc_hd__nand3_1 " ".subckt sky130_fd_sc_hd__nand3_2 "}]
+} -result {ABCEFF 1 {sky130_fd_sc_hd__nand3_1.spice: no subcircuit sky130_fd_sc_hd__nand3_1}}
+
+test kit-netlist-9 {the extracted kind has the 10% kit median bound, the plain one 25%} -body {
+    list [ab::kit kind] [ab::kit bound] [dict get $::ab::kit::bounds plain]
+} -result {extracted 10.0 25.0}
 
 # ==============================================================================
 # Unit prefixes

@@ -89,26 +89,34 @@ proc Written {verdicts} {
     return $result
 }
 
-test kitdiff-judge-1 {a cell at 25.0% is written, one just above is left out} -body {
-    Written [ab::kitdiff judge {a {10.0 25.0 30.0} b {10.0 25.0001 30.0}}]
-} -result {a 1 25.0000 b 0 25.0001}
+test kitdiff-judge-1 {a cell at exactly 10.0% is written, one at 10.01% left out} -body {
+    Written [ab::kitdiff judge {a {5.0 10.0 30.0} b {5.0 10.01 30.0}}]
+} -result {a 1 10.0000 b 0 10.0100}
 
 test kitdiff-judge-2 {two cells above the bound are left out in both orders} -body {
-    list [Written [ab::kitdiff judge {low {5 7 9} high {20 27 40} higher {30 32 34}}]] \
-        [Written [ab::kitdiff judge {higher {30 32 34} high {20 27 40} low {5 7 9}}]]
-} -result {{low 1 7.0000 high 0 27.0000 higher 0 32.0000} {higher 0 32.0000 high 0 27.0000 low 1 7.0000}}
+    list [Written [ab::kitdiff judge {low {5 7 9} high {8 12 40} higher {30 32 34}}]] \
+        [Written [ab::kitdiff judge {higher {30 32 34} high {8 12 40} low {5 7 9}}]]
+} -result {{low 1 7.0000 high 0 12.0000 higher 0 32.0000} {higher 0 32.0000 high 0 12.0000 low 1 7.0000}}
 
 test kitdiff-judge-3 {a median of an even count averages the middle two} -body {
-    Written [ab::kitdiff judge {a {20 24 26 40}}]
-} -result {a 1 25.0000}
+    Written [ab::kitdiff judge {a {2 8 12 40}}]
+} -result {a 1 10.0000}
 
 test kitdiff-judge-4 {a cell with no entry fails} -body {
     ab::kitdiff judge {a {}}
 } -returnCodes error -result {a has no table entry to compare with the kit}
 
 test kitdiff-judge-5 {written cells pooling above the bound fail with the figures} -body {
-    ab::kitdiff::Corner 26.5 {a {median 24.0 written 1} b {median 30.0 written 0}}
-} -returnCodes error -result {the cells within the 25% bound pool to a kit median of 26.500% (a 24.000%), so the per-cell median is in error}
+    ab::kitdiff::Corner 10.5 {a {median 9.0 written 1} b {median 30.0 written 0}}
+} -returnCodes error -result {the cells within the 10% bound pool to a kit median of 10.500% (a 9.000%), so the per-cell median is in error}
+
+test kitdiff-judge-6 {the bound is that of the extracted netlists} -body {
+    list [ab::kitdiff bound] [ab::kit kind]
+} -result {10.0 extracted}
+
+test kitdiff-near-1 {a median within half a point of the bound is flagged on either side} -body {
+    lmap median {9.49 9.5 10.0 10.5 10.51} {ab::kitdiff near $median}
+} -result {0 1 1 1 0}
 
 # ==============================================================================
 # The kit grid
@@ -162,16 +170,16 @@ proc Entry {name error {table cell_rise}} {
     dict create cell $name arc A-Y sense negative_unate table $table error $error
 }
 
-test kitdiff-findings-1 {of 26% and 24% off only the first is a finding} -body {
+test kitdiff-findings-1 {26% and 24% off are both findings, 0% is none} -body {
     lmap entry [ab::kitdiff findings [ab::kitdiff grid [FakeKit plain] [OwnCell $onGrid]]] {Row $entry}
-} -result {{{0 0} 0.1 0.01 1.26 1.0 26.0000}}
+} -result {{{0 0} 0.1 0.01 1.26 1.0 26.0000} {{1 1} 0.5 0.05 3.8 5.0 24.0000}}
 
-test kitdiff-findings-2 {25.0% is no finding, just above it is} -body {
-    lmap entry [ab::kitdiff findings [list [Entry a 25.0] [Entry b 25.0001]]] {dict get $entry cell}
+test kitdiff-findings-2 {10.0% is no finding, just above it is} -body {
+    lmap entry [ab::kitdiff findings [list [Entry a 10.0] [Entry b 10.0001]]] {dict get $entry cell}
 } -result b
 
 test kitdiff-findings-3 {findings come largest first whatever the order given} -body {
-    set rows [list [Entry a 30.0] [Entry b 60.0] [Entry c 24.0] [Entry d 45.0]]
+    set rows [list [Entry a 30.0] [Entry b 60.0] [Entry c 9.0] [Entry d 45.0]]
     list [lmap entry [ab::kitdiff findings $rows] {dict get $entry cell}] \
         [lmap entry [ab::kitdiff findings [lreverse $rows]] {dict get $entry cell}]
 } -result {{b d a} {b d a}}
@@ -183,7 +191,7 @@ test kitdiff-medians-1 {median, worst and count beyond the bound, rows in both o
         list [dict get $figures entries] [dict get $figures median] \
             [dict get $figures worst table] [dict get $figures beyond]
     }
-} -result {{4 23.0 cell_fall 2} {4 23.0 cell_fall 2}}
+} -result {{4 23.0 cell_fall 3} {4 23.0 cell_fall 3}}
 
 test kitdiff-medians-2 {cells are kept apart} -body {
     set figures [ab::kitdiff medians [list [Entry x 10.0] [Entry y 30.0] [Entry x 12.0]]]
@@ -300,7 +308,7 @@ test kitdiff-report-1 {written, left out by its median and left out by a missed 
             [dict get $cell own_median] [dict get $cell beyond]]
     }
     set result
-} -result {{16 written 12.000000000000002 25.0 4} {16 {left out: kit median 40.0% above 25%} 100.0 100.0 16} {16 {left out: missed the arc bound between grid points (Y/A/negative_unate rise 7.2%)} 12.000000000000002 25.0 4}}
+} -result {{16 written 12.000000000000002 25.0 8} {16 {left out: kit median 40.0% above 10%} 100.0 100.0 16} {16 {left out: missed the arc bound between grid points (Y/A/negative_unate rise 7.2%)} 12.000000000000002 25.0 8}}
 
 test kitdiff-report-2 {CSV and Markdown of one table's findings} -body {
     set kit [dict merge [FakeKit plain] {corner tt}]
@@ -312,8 +320,8 @@ test kitdiff-report-2 {CSV and Markdown of one table's findings} -body {
         [llength [ab::kitdiff findings $rows]] {time 1ns capacitance 1pf}]
     list [lindex $csv 0] [lindex $csv 1] [lindex $csv end-1] [llength $csv] \
         [lsearch -inline -all [split $text \n] "| 26.0%*"] [lsearch -inline -all [split $text \n] "| inv_1 *"] \
-        [lsearch -inline -all [split $text \n] "4 entries lie*"]
-} -result {cell,corner,arc,sense,table,index,slew,load,own,kit,difference,error_pct,finding {sky130_fd_sc_hd__inv_1,tt,A-Y,negative_unate,cell_rise,0 0,0.1,0.01,1.26,1,0.26,26.0000,yes} {sky130_fd_sc_hd__inv_1,tt,A-Y,negative_unate,fall_transition,1 0,0.5,0.01,3,3,0,0.0000,no} 18 {{| 26.0% | inv_1 | tt | A-Y | negative | cell_rise | 1 of 4 | 0.1 | 0.01 | 1.2600 | 1.0000 | +0.2600 |} {| 26.0% | inv_1 | tt | A-Y | negative | rise_transition | 1 of 4 | 0.1 | 0.01 | 1.2600 | 1.0000 | +0.2600 |} {| 26.0% | inv_1 | tt | A-Y | negative | cell_fall | 1 of 4 | 0.1 | 0.01 | 1.2600 | 1.0000 | +0.2600 |} {| 26.0% | inv_1 | tt | A-Y | negative | fall_transition | 1 of 4 | 0.1 | 0.01 | 1.2600 | 1.0000 | +0.2600 |}} {{| inv_1 | tt | written | 16 | 12.0% | 25.0% | 26.0% | A-Y negative cell_rise at 0.1, 0.01 | 4 | 2.50% (0.0010 1ns, Y/A/neg/rise delay) |}} {{4 entries lie beyond 25%, in the 4 tables below, largest error first. Each row gives the table's count of findings and its worst entry. Slew is in 1ns, load in 1pf, own, kit and own - kit in 1ns.}}}
+        [lsearch -inline -all [split $text \n] "8 entries lie*"]
+} -result {cell,corner,arc,sense,table,index,slew,load,own,kit,difference,error_pct,finding {sky130_fd_sc_hd__inv_1,tt,A-Y,negative_unate,cell_rise,0 0,0.1,0.01,1.26,1,0.26,26.0000,yes} {sky130_fd_sc_hd__inv_1,tt,A-Y,negative_unate,fall_transition,1 0,0.5,0.01,3,3,0,0.0000,no} 18 {{| 26.0% | inv_1 | tt | A-Y | negative | cell_rise | 2 of 4 | 0.1 | 0.01 | 1.2600 | 1.0000 | +0.2600 |} {| 26.0% | inv_1 | tt | A-Y | negative | rise_transition | 2 of 4 | 0.1 | 0.01 | 1.2600 | 1.0000 | +0.2600 |} {| 26.0% | inv_1 | tt | A-Y | negative | cell_fall | 2 of 4 | 0.1 | 0.01 | 1.2600 | 1.0000 | +0.2600 |} {| 26.0% | inv_1 | tt | A-Y | negative | fall_transition | 2 of 4 | 0.1 | 0.01 | 1.2600 | 1.0000 | +0.2600 |}} {{| inv_1 | tt | written | 16 | 12.0% | 25.0% | 26.0% | A-Y negative cell_rise at 0.1, 0.01 | 8 | 2.50% (0.0010 1ns, Y/A/neg/rise delay) |}} {{8 entries lie beyond 10%, in the 4 tables below, largest error first. Each row gives the table's count of findings and its worst entry. Slew is in 1ns, load in 1pf, own, kit and own - kit in 1ns.}}}
 
 test kitdiff-report-3 {tables with findings come largest worst first in both orders} -body {
     set rows [list [Entry a 30.0] [Entry a 60.0 cell_fall] [Entry a 10.0 rise_transition] \

@@ -92,6 +92,20 @@ test sample-list-5 {an unknown stand-in corner fails} -setup {
 } -returnCodes error -result {CI sample: unknown corner ff of a221oi_2 (accepted: tt, ss)}
 
 # ==============================================================================
+# Playback sample
+# ==============================================================================
+
+test sample-play-1 {each corner plays xnor2_1 where its library holds it, else fa_1, else mux2i_4} -body {
+    list [ab::verdict sample [LibraryRoot play-all {xnor2_1 tt xnor2_1 ss fa_1 ss}]] \
+        [ab::verdict sample [LibraryRoot play-fa {xnor2_1 tt fa_1 ss mux2i_4 ss}]] \
+        [ab::verdict sample [LibraryRoot play-mux {fa_1 tt mux2i_4 ss}]]
+} -result {{tt {nand3_1 clkbuf_8 xnor2_1} ss {nand3_1 clkbuf_8 xnor2_1}} {tt {nand3_1 clkbuf_8 xnor2_1} ss {nand3_1 clkbuf_8 fa_1}} {tt {nand3_1 clkbuf_8 fa_1} ss {nand3_1 clkbuf_8 mux2i_4}}}
+
+test sample-play-2 {a corner that holds no non-unate driver plays xnor2_1 on the kit tables} -body {
+    dict get [ab::verdict sample [LibraryRoot play-none {nand3_1 tt}]] ss
+} -result {nand3_1 clkbuf_8 xnor2_1}
+
+# ==============================================================================
 # The committed library and signoff's entries
 # ==============================================================================
 
@@ -101,19 +115,55 @@ test sample-signoff-1 {the [[rebuilt]] entries name the files of the sample, one
     list [expr {[llength $expected] > 0}] [expr {$entries eq $expected}] $entries
 } -result [list 1 1 [ab::kit rebuilt $root]]
 
-test sample-signoff-2 {the sense fault rebuilds a cell-corner of the sample} -body {
-    set builds [lmap table [Tables $toml fault] {
-        if {![string match *a221oi_2_sense* [dict get $table patch]]} continue
-        dict get $table build
+# The sense fault of a221oi_2 must rebuild it at the corner where the sample
+# holds it, and expect the senses item of that corner; an empty result is a
+# match, else the mismatch.
+proc SenseCheck {toml root} {
+    set sampled [lmap pair [ab::kit sample $root] {
+        if {[lindex $pair 0] ne "a221oi_2"} continue
+        lindex $pair 1
     }]
-    set found {}
-    foreach build $builds {
-        if {[regexp -- {-corner (\S+) -cells (\S+)} $build -> corner cell]} {
-            lappend found [expr {[list $cell $corner] in [ab::kit sample $root]}]
-        }
+    set faults [lmap table [Tables $toml fault] {
+        if {![string match *a221oi_2_sense* [dict get $table patch]]} continue
+        set table
+    }]
+    if {[llength $faults] != 1 || [llength $sampled] != 1} {
+        return "[llength $faults] sense faults, a221oi_2 at [llength $sampled] corners of the sample"
     }
-    set found
-} -result 1
+    set fault [lindex $faults 0]
+    if {![regexp -- {-corner (\S+) -cells a221oi_2\M} [dict get $fault build] -> built]} {
+        return "the sense fault's build does not name one corner and a221oi_2: [dict get $fault build]"
+    }
+    if {![regexp {^liberty:sky130_fd_sc_hd__a221oi_2/(\w+)/senses$} [dict get $fault fails] -> expected]} {
+        return "the sense fault expects no senses item of a221oi_2: [dict get $fault fails]"
+    }
+    if {$built ne $sampled || $expected ne $sampled} {
+        return "the sense fault builds at $built and expects $expected, the sample holds a221oi_2 at $sampled"
+    }
+    return ""
+}
+
+test sample-signoff-2 {the sense fault builds and expects a221oi_2 at the sample's corner} -body {
+    SenseCheck $toml $root
+} -result {}
+
+test sample-signoff-2b {a sense fault at another corner than the sample's fails} -body {
+    set folder [LibraryRoot sense-tt {nand3_1 tt nand3_1 ss a221oi_2 tt}]
+    set path [file join $::scratch sense.toml]
+    Spit $path [join {
+        {[[fault]]}
+        {patch = "tests/faults/a221oi_2_sense.patch"}
+        {build = "bin/abceff lib -corner ss -cells a221oi_2 -out liberty"}
+        {fails = "liberty:sky130_fd_sc_hd__a221oi_2/ss/senses"}
+        {[[fault]]}
+        {patch = "tests/faults/a221oi_2_sense.patch"}
+        {build = "bin/abceff lib -corner tt -cells a221oi_2 -out liberty"}
+        {fails = "liberty:sky130_fd_sc_hd__a221oi_2/ss/senses"}
+    } \n]\n
+    set both [SenseCheck $path $folder]
+    Spit $path [join [lrange [split [Slurp $path] \n] 4 end] \n]
+    list $both [SenseCheck $path $folder]
+} -result {{2 sense faults, a221oi_2 at 1 corners of the sample} {the sense fault builds at tt and expects ss, the sample holds a221oi_2 at tt}}
 
 test sample-signoff-3 {the committed sample holds groups of one, three and nine side states} -body {
     set sizes {}
@@ -126,6 +176,16 @@ test sample-signoff-3 {the committed sample holds groups of one, three and nine 
     }
     lmap size [ab::kit groups] {expr {$size in $sizes}}
 } -result {1 1 1}
+
+# signoff must simulate the netlist kind that every deck takes
+test sample-signoff-kind {signoff's parasitics follow ab::kit's netlist kind} -body {
+    set text [Slurp $toml]
+    set start [string first "\n\[library\]\n" $text]
+    set end [string first "\n\[" $text [expr {$start + 1}]]
+    set library [string range $text $start [expr {$end < 0 ? "end" : $end}]]
+    set parasitics [regexp -inline -line {^parasitics\s*=\s*"([^"]*)"$} $library]
+    list [ab::kit kind] [lindex $parasitics 1]
+} -result {extracted c}
 
 test sample-signoff-4 {a garbled line of a table fails the reader} -body {
     set path [file join $::scratch garbled.toml]

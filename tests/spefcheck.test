@@ -216,6 +216,7 @@ proc CheckCopy {patch} {
     }
     file copy [file join $::root tests cases] [file join $copy tests cases]
     file copy [file join $::root signoff pending] [file join $copy signoff pending]
+    CopyExtracted $copy
     exec patch -p1 -s -d $copy -i $patch
     set failed [catch {exec tclsh8.6 [file join $copy bin abceff] check spef -corner tt \
         -out [file join $copy build spefcheck] 2>@1} output]

@@ -79,18 +79,18 @@ test verdictdoc-findings-2 {the findings of the sample equal its finding rows} -
 # ==============================================================================
 
 test verdictdoc-leftout-1 {clkbuf_8 at ss has kit rows only and is named with its pending row} -body {
-    set named [ab::verdictdoc leftout $rows [ab::verdict sample] [ab::kit corners] $pending]
+    set named [ab::verdictdoc leftout $rows [ab::verdict sample] $pending]
     list [dict keys $named] [dict keys [dict get $named clkbuf_8]] [lindex [dict get $named clkbuf_8 ss] 0]
 } -result {clkbuf_8 ss abceff:liberty:sky130_fd_sc_hd__clkbuf_8/ss/present}
 
 test verdictdoc-leftout-2 {a cell without any row at a corner fails in one line} -body {
     set less [lmap row $rows {if {[dict get $row cell] eq "xnor2_1" && [dict get $row corner] eq "ss"} continue; set row}]
-    Refused {ab::verdictdoc leftout $less [ab::verdict sample] [ab::kit corners] $pending}
+    Refused {ab::verdictdoc leftout $less [ab::verdict sample] $pending}
 } -result {1 ABCEFF 1 {verdict report: xnor2_1 has no verdict row at ss (a full abceff verdict run holds every cell at every corner)}}
 
 test verdictdoc-leftout-3 {a cell without own rows and without its pending row fails in one line} -body {
     set fewer [lmap row $pending {if {[string match *clkbuf_8/ss* [lindex $row 0]]} continue; set row}]
-    Refused {ab::verdictdoc leftout $rows [ab::verdict sample] [ab::kit corners] $fewer}
+    Refused {ab::verdictdoc leftout $rows [ab::verdict sample] $fewer}
 } -result {1 ABCEFF 1 {clkbuf_8 is left out at ss, but signoff/pending has no row abceff:liberty:sky130_fd_sc_hd__clkbuf_8/ss/present}}
 
 # ==============================================================================
@@ -99,7 +99,7 @@ test verdictdoc-leftout-3 {a cell without own rows and without its pending row f
 
 test verdictdoc-markdown-1 {sections, the run, the left-out row and a trust line} -body {
     set built [ab::report verdict $rows]
-    set named [ab::verdictdoc leftout $rows [ab::verdict sample] [ab::kit corners] $pending]
+    set named [ab::verdictdoc leftout $rows [ab::verdict sample] $pending]
     set text [ab::verdictdoc markdown $built $named {{the points of tt were written by X}} {tt {own a.svg}}]
     list [regexp -all -line {^## \d\. } $text] [string match "*\nThe points of tt were written by X.\n*" $text] \
         [string match "*- clkbuf_8 at ss: `abceff:liberty:sky130_fd_sc_hd__clkbuf_8/ss/present`*" $text] \

@@ -1,11 +1,11 @@
 # ------------------------------------------------------------------------------
-# check.tcl    abceff check, check states and check mac
+# check.tcl    abceff check, check states, check mac and check extracted
 # ------------------------------------------------------------------------------
 # Sourced by bin/abceff, whose option checks it uses. check spef is in
 # nets.tcl.
 
 proc command_check {arguments} {
-    return [dispatch check {spef states mac nets playback} $arguments]
+    return [dispatch check {spef states mac nets playback extracted} $arguments]
 }
 
 # ==============================================================================
@@ -100,4 +100,47 @@ proc Headline {message} {
         append line " (log $log)"
     }
     return $line
+}
+
+# ==============================================================================
+# check extracted
+# ==============================================================================
+# The temporary folder is removed whatever the outcome. A failed or missing
+# signoff extract is raised as one line by ab::extraction.
+
+proc check_extracted {arguments} {
+    global context
+    set command "abceff check extracted"
+    set context $command
+    if {[llength $arguments]} {
+        ab::refuse "$command: takes no options or arguments, not '[lindex $arguments 0]'"
+    }
+    set cells [ab::kit netlists]
+    set committed [ab::kit extracted]
+    ab::extraction need
+
+    set folder [ab::extraction scratch]
+    try {
+        set written [ab::extraction run $folder $cells]
+        set rows [ab::extraction compare $committed $written $cells]
+    } finally {
+        file delete -force $folder
+    }
+
+    set width [tcl::mathfunc::max {*}[lmap cell $cells {string length $cell}]]
+    set failed 0
+    foreach row $rows {
+        if {[dict get $row pass]} {
+            puts [format "%-*s  equal" $width [dict get $row cell]]
+        } else {
+            puts [format "%-*s  %s" $width [dict get $row cell] [dict get $row why]]
+            incr failed
+        }
+    }
+    if {$failed} {
+        puts "FAIL: $failed of [llength $rows] extracted netlists differ from $committed"
+        return 1
+    }
+    puts "[llength $rows] extracted netlists equal to $committed"
+    return 0
 }

@@ -24,8 +24,9 @@ proc progress {info} {
 # Shared by lib and sample. SPECS is a list of {kit cell} pairs. A cell that
 # misses its arc bound between grid points or the kit median bound is left
 # out, and its old file in OUT is deleted, so that no stale library stands in
-# for it.
+# for it. Returns the cell-corners left out, as {cell corner} pairs.
 proc characterise {specs out jobs} {
+    set leftOut {}
     ab::bench reset
     set outcomes [ab::arc build $specs -jobs $jobs -progress progress]
 
@@ -33,7 +34,7 @@ proc characterise {specs out jobs} {
     set verdicts [ab::kitdiff verdicts $specs $outcomes]
 
     # write or leave out
-    set bound [format %g $::ab::kitdiff::bound]
+    set bound [format %g [ab::kitdiff bound]]
     foreach spec $specs outcome $outcomes {
         lassign $spec kit cell
         set corner [dict get $kit corner]
@@ -58,21 +59,26 @@ proc characterise {specs out jobs} {
         if {[dict get $outcome cell] eq ""} {
             file delete $path
             puts "left out: $cell at $corner, an arc misses its bound between grid points; $pending"
+            lappend leftOut [list $cell $corner]
             continue
         }
 
         set verdict [dict get $verdicts $corner $full]
-        set median [format %.1f [dict get $verdict median]]
+        set median [format "kit median %.2f%% on the kit grid, %.2f%% over every own entry%s" \
+            [dict get $verdict median] [dict get $verdict pooled] \
+            [expr {[dict get $verdict near] ? ", within half a point of the $bound% bound" : ""}]]
         if {![dict get $verdict written]} {
             file delete $path
-            puts "left out: $cell at $corner, kit median $median% above the $bound% bound; $pending"
+            puts "left out: $cell at $corner, $median, above the $bound% bound; $pending"
+            lappend leftOut [list $cell $corner]
             continue
         }
         ab::replace $path [ab::arc library $kit $cell $outcome]
-        puts "wrote $path and [file tail $states] ([dict get $outcome points] points, kit median $median%)"
+        puts "wrote $path and [file tail $states] ([dict get $outcome points] points, $median)"
     }
 
     runStats
+    return $leftOut
 }
 
 # the bench totals of the run, one line
@@ -91,14 +97,22 @@ proc command_lib {arguments} {
     global root
     set command "abceff lib"
     set options [parse $command $arguments [dict create \
-        -corner [ab::kit corners] -cells [ab::kit cells] -out [file join $root liberty] -jobs ""]]
+        -corner [ab::kit corners] -cells [ab::kit cells] -out [file join $root liberty] -jobs "" -require 0]]
     set jobs [jobs $command [dict get $options -jobs]]
     set out [outFolder $command [dict get $options -out]]
     set cells [cellNames $command [dict get $options -cells]]
     set kits [kits $command [dict get $options -corner]]
+    set require [dict get $options -require]
+    if {$require ni {0 1}} {
+        ab::refuse "$command: -require must be 0 or 1, not '$require'"
+    }
 
-    set specs [specs $kits $cells]
-    characterise $specs $out $jobs
+    # A fault's build must write its cell, or its check would judge nothing.
+    set leftOut [characterise [specs $kits $cells] $out $jobs]
+    if {$require && [llength $leftOut]} {
+        puts "FAIL: -require 1, and [join [lmap pair $leftOut {join $pair " at "}] ", "] left out"
+        return 1
+    }
     return 0
 }
 

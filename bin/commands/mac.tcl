@@ -173,14 +173,15 @@ proc MacRemade {corner kit committed folder} {
 # the mapping check of the committed netlist
 proc MacMapping {corner kit committed folder} {
     set result [ab::mac check $committed $corner -out [file join $folder check]]
-    set kinds [dict create own 0 "kit flip-flop" 0]
+    set kinds [dict create own 0 "kit flip-flop" 0 "kit inverter" 0]
     dict for {type count} [dict get $result cells] {
         dict incr kinds [dict get $result kinds $type] $count
     }
+    set inverters [expr {[dict get $kinds "kit inverter"] ? ", kit inverters [dict get $kinds {kit inverter}]" : ""}]
     return [dict create \
-        cells [format "%d (own %d, kit flip-flops %d)" \
+        cells [format "%d (own %d, kit flip-flops %d%s)" \
             [tcl::mathop::+ {*}[dict values [dict get $result cells]]] \
-            [dict get $kinds own] [dict get $kinds "kit flip-flop"]] \
+            [dict get $kinds own] [dict get $kinds "kit flip-flop"] $inverters] \
         link [format "no warning, %d endpoints timed, longest path %s ns" \
             [dict get $result endpoints] [dict get $result path arrival]]]
 }

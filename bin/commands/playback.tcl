@@ -150,14 +150,17 @@ proc ForeignJobs {command net path kits pins} {
     return $jobs
 }
 
-# The CI sample keeps the first job of each cell, corner, edge and class, and
-# the first playback slew.
-proc sampleJobs {jobs} {
+# The CI sample keeps the jobs of each corner's sample cells (CELLS, corner ->
+# cells), the first of each cell, corner, edge and class, and the first
+# playback slew.
+proc sampleJobs {jobs cells} {
     set seen [dict create]
     set kept {}
     foreach job $jobs {
         set net [dict get $job net]
-        set key [list [dict get $net pins [dict get $net driver] cell] [dict get $net driver] \
+        set cell [dict get $net pins [dict get $net driver] cell]
+        if {[ab::kit short $cell] ni [dict get $cells [dict get $job corner]]} continue
+        set key [list $cell [dict get $net driver] \
             [dict get $job corner] [dict get $job edge] [dict get $job class]]
         if {[dict exists $seen $key]} continue
         dict set seen $key 1
@@ -202,7 +205,7 @@ proc playSample {command optionsVar} {
         ab::refuse "$command: -sample must be 0 or 1, not '$sample'"
     }
     if {$sample} {
-        dict set options -cells [ab::verdict sample]
+        dict set options -cells [lsort -unique [concat {*}[dict values [ab::verdict sample]]]]
     }
     return $sample
 }
@@ -226,7 +229,7 @@ proc playPoints {command options kits sample slews} {
     set pins [ab::pins read [file join $folder pins.csv]]
     set selected [playJobs $command $options $folder $pins $kits]
     if {$sample} {
-        set selected [sampleJobs $selected]
+        set selected [sampleJobs $selected [ab::verdict sample]]
     }
     set byCorner [dict create]
     foreach job $selected {

@@ -100,7 +100,7 @@ proc report_kitdiff {arguments} {
         puts [format "%-9s %-3s median %5.1f%%, worst %6.1f%%, %4d of %4d entries beyond %g%%, %s" \
             [ab::kit short [dict get $cell cell]] [dict get $cell corner] [dict get $cell median] \
             [dict get $cell worst error] [dict get $cell beyond] [dict get $cell entries] \
-            $::ab::kitdiff::bound [dict get $cell status]]
+            [ab::kitdiff bound] [dict get $cell status]]
     }
     puts "wrote [dict get $options -out] ([llength $findings] findings) and [dict get $options -csv] ([llength $rows] entries)"
     return 0
@@ -135,7 +135,10 @@ proc report_verdict {arguments} {
     if {$sample ni {0 1}} {
         ab::refuse "$command: -sample must be 0 or 1, not '$sample'"
     }
-    set cells [expr {$sample ? [ab::verdict sample] : [ab::kit cells]}]
+    set cells [ab::verdict sample $root]
+    if {!$sample} {
+        set cells [dict map {corner list} $cells {ab::kit cells}]
+    }
 
     # rows of every corner
     set rows {}
@@ -152,7 +155,7 @@ proc report_verdict {arguments} {
         lappend run [verdictRun $command $path $corner]
     }
     set pending [ab::report pending [file join $root signoff pending]]
-    set leftOut [ab::verdictdoc leftout $rows $cells [ab::kit corners] $pending]
+    set leftOut [ab::verdictdoc leftout $rows $cells $pending]
     set report [ab::report verdict $rows]
 
     # files, written beside -out

@@ -4,7 +4,7 @@
 
 package ifneeded abceff 0.1 [list apply {{dir} {
     foreach {folder files} {
-        core {common function kit liberty cache bench sta report}
+        core {common function kit extraction liberty cache bench sta report}
         char {grid deck side states arc plan statecheck kitdiff kitreport}
         net  {tree spef spefnet spefwrite net pi spefcheck pins shield cases verdict play lookup ceff lump judge histogram trust verdictdoc}
         mac  {verilog netlist mac maccheck proof}

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells buf_1 */
-/* stamp 9cb3a21d1855de7af0a354d402639ad118ff170a5573ef7e58965d72d041d4da */
+/* stamp 4af53ab7a626bdd2aae0eddd96b7f87d099bf0db110a9d69f1886f6a26f55871 */
 library ("abceff_buf_1_ss") {
     technology ("cmos");
     delay_model : "table_lookup";
@@ -39,12 +39,6 @@ library ("abceff_buf_1_ss") {
         index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.426784, 0.629961, 1.2023655, 1.77477, 3.387385, 5");
         index_2 ("0.0005, 0.0014309, 0.00409496, 0.011719, 0.0335374, 0.0959773, 0.274668");
     }
-    lu_table_template ("grid_12x8_3e0dd2ed") {
-        variable_1 : "input_net_transition";
-        variable_2 : "total_output_net_capacitance";
-        index_1 ("0.01, 0.0281727, 0.0793701, 0.15148855, 0.223607, 0.426784, 0.629961, 1.2023655, 1.77477, 2.5810775, 3.387385, 5");
-        index_2 ("0.0005, 0.0014309, 0.00409496, 0.00790698, 0.011719, 0.0335374, 0.0959773, 0.274668");
-    }
     cell ("sky130_fd_sc_hd__buf_1") {
         area : 3.7536;
         pg_pin ("VGND") {
@@ -67,79 +61,75 @@ library ("abceff_buf_1_ss") {
             direction          : "input";
             related_power_pin  : "VPWR";
             related_ground_pin : "VGND";
-            capacitance        : 0.001593607812;
-            rise_capacitance   : 0.0015943625;
-            fall_capacitance   : 0.001592853125;
+            capacitance        : 0.002187795937;
+            rise_capacitance   : 0.002188575;
+            fall_capacitance   : 0.002187016875;
         }
         pin ("X") {
             direction          : "output";
             related_power_pin  : "VPWR";
             related_ground_pin : "VGND";
             function           : "(A)";
-            max_capacitance    : 0.08110769197;
+            max_capacitance    : 0.08027974548;
             timing () {
                 related_pin  : "A";
                 timing_sense : "positive_unate";
                 timing_type  : "combinational";
-                cell_rise ("grid_12x8_3e0dd2ed") {
-                    index_1 ("0.01, 0.0281727, 0.0793701, 0.15148855, 0.223607, 0.426784, 0.629961, 1.2023655, 1.77477, 2.5810775, 3.387385, 5");
-                    index_2 ("0.0005, 0.0014309, 0.00409496, 0.00790698, 0.011719, 0.0335374, 0.0959773, 0.274668");
-                    values ("0.05211574667, 0.06638743667, 0.1029143667, 0.1530440667, 0.2027654667, 0.4878410667, 1.301889667, 3.631130667", \
-                            "0.0593036, 0.07341535, 0.10997875, 0.16032765, 0.21021955, 0.49428725, 1.30771075, 3.63703175", \
-                            "0.07931245, 0.09314485, 0.12967365, 0.18031275, 0.23042345, 0.51558485, 1.32414925, 3.65421325", \
-                            "0.1001990417, 0.1143331417, 0.1510960417, 0.2017718417, 0.2519716417, 0.5373166417, 1.349529542, 3.685282542", \
-                            "0.1161969333, 0.1304939333, 0.1673601333, 0.2183251333, 0.2685271333, 0.5540001333, 1.370473833, 3.679074833", \
-                            "0.1489714667, 0.1639940667, 0.2009452667, 0.2518998667, 0.3024114667, 0.5882978667, 1.403505667, 3.734485667", \
-                            "0.1719694, 0.1879673, 0.2253024, 0.2761368, 0.3265667, 0.6129605, 1.4282465, 3.7625195", \
-                            "0.21139475, 0.23100675, 0.27045875, 0.32125075, 0.37150175, 0.65774875, 1.47356775, 3.81228075", \
-                            "0.231452, 0.254687, 0.297463, 0.34866, 0.398812, 0.68477, 1.500829, 3.836556", \
-                            "0.2428330833, 0.2704870833, 0.3188750833, 0.3714030833, 0.4215730833, 0.7073670833, 1.523068083, 3.852440083", \
-                            "0.2424301667, 0.2739101667, 0.3280151667, 0.3826961667, 0.4331301667, 0.7189531667, 1.534664167, 3.868640167", \
-                            "0.2210933333, 0.2589543333, 0.3235083333, 0.3842303333, 0.4360073333, 0.7224673333, 1.538628333, 3.871335333");
+                cell_rise ("grid_10x7_c432a696") {
+                    index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.426784, 0.629961, 1.2023655, 1.77477, 3.387385, 5");
+                    index_2 ("0.0005, 0.0014309, 0.00409496, 0.011719, 0.0335374, 0.0959773, 0.274668");
+                    values ("0.08242106667, 0.09612436667, 0.1326880667, 0.2330159667, 0.5175914667, 1.332908667, 3.662100667", \
+                            "0.08966505, 0.10333365, 0.13995225, 0.24052985, 0.52453765, 1.33868375, 3.66788475", \
+                            "0.11058185, 0.12405735, 0.16057685, 0.26157225, 0.54630015, 1.35882725, 3.68643825", \
+                            "0.1586891333, 0.1724193333, 0.2092109333, 0.3103553333, 0.5961332333, 1.410445833, 3.738958833", \
+                            "0.2034579667, 0.2176059667, 0.2545845667, 0.3564541667, 0.6424326667, 1.457027667, 3.777573667", \
+                            "0.2366881, 0.2513925, 0.2887179, 0.3903644, 0.6769925, 1.4924135, 3.8303945", \
+                            "0.30059875, 0.31736675, 0.35644475, 0.45799675, 0.74466575, 1.56040175, 3.88732175", \
+                            "0.340971, 0.360233, 0.401934, 0.503966, 0.790231, 1.606649, 3.936238", \
+                            "0.3965641667, 0.4221701667, 0.4735311667, 0.5798631667, 0.8655461667, 1.681397167, 4.014868167", \
+                            "0.4094453333, 0.4401663333, 0.5009833333, 0.6151353333, 0.9011523333, 1.716845333, 4.049934333");
                 }
-                rise_transition ("grid_12x8_3e0dd2ed") {
-                    index_1 ("0.01, 0.0281727, 0.0793701, 0.15148855, 0.223607, 0.426784, 0.629961, 1.2023655, 1.77477, 2.5810775, 3.387385, 5");
-                    index_2 ("0.0005, 0.0014309, 0.00409496, 0.00790698, 0.011719, 0.0335374, 0.0959773, 0.274668");
-                    values ("0.01961381, 0.0363231, 0.08504542, 0.1550275, 0.2250206, 0.6255693, 1.7718622, 5.052002", \
-                            "0.01962157, 0.03633309, 0.0850505, 0.155033, 0.2250104, 0.6255438, 1.7719196, 5.052053", \
-                            "0.0199101, 0.0364475, 0.0850553, 0.1550384, 0.225024, 0.6255814, 1.771843, 5.051976", \
-                            "0.0212047, 0.0375928, 0.0855213, 0.1550923, 0.2250309, 0.6255709, 1.7718565, 5.051848", \
-                            "0.0222676, 0.0382168, 0.0861614, 0.1556269, 0.2253449, 0.6256178, 1.7719184, 5.052415", \
-                            "0.0255541, 0.0404827, 0.0870169, 0.1564822, 0.2262895, 0.6258986, 1.7719242, 5.052118", \
-                            "0.0292124, 0.0431629, 0.0880979, 0.1568545, 0.2266617, 0.626547, 1.771927, 5.052083", \
-                            "0.039323, 0.052068, 0.092408, 0.15861, 0.227545, 0.627566, 1.772707, 5.051975", \
-                            "0.048139, 0.061342, 0.098218, 0.161304, 0.229003, 0.62793, 1.773379, 5.052285", \
-                            "0.058903, 0.073485, 0.107923, 0.166522, 0.232009, 0.628784, 1.774061, 5.052736", \
-                            "0.068357, 0.084389, 0.118349, 0.173107, 0.236084, 0.629988, 1.774701, 5.053319", \
-                            "0.084702, 0.103556, 0.139317, 0.188756, 0.246861, 0.633359, 1.776139, 5.054375");
+                rise_transition ("grid_10x7_c432a696") {
+                    index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.426784, 0.629961, 1.2023655, 1.77477, 3.387385, 5");
+                    index_2 ("0.0005, 0.0014309, 0.00409496, 0.011719, 0.0335374, 0.0959773, 0.274668");
+                    values ("0.03524578, 0.05187593, 0.100316, 0.2401499, 0.6406907, 1.7870546, 5.0672", \
+                            "0.0352507, 0.051882, 0.1003237, 0.2401507, 0.6406829, 1.7869909, 5.067203", \
+                            "0.0353289, 0.0519368, 0.100336, 0.240172, 0.6406672, 1.7868803, 5.067135", \
+                            "0.0375151, 0.0537658, 0.1011927, 0.24021, 0.6406945, 1.7870043, 5.066832", \
+                            "0.0407069, 0.0561377, 0.102785, 0.2413937, 0.6407921, 1.786977, 5.066936", \
+                            "0.0441965, 0.0588821, 0.1041316, 0.2421763, 0.641645, 1.78701, 5.067192", \
+                            "0.054877, 0.067929, 0.10924, 0.243437, 0.64299, 1.787811, 5.067324", \
+                            "0.065361, 0.077817, 0.115805, 0.245367, 0.643523, 1.788695, 5.067333", \
+                            "0.090608, 0.104329, 0.138208, 0.254339, 0.64533, 1.790327, 5.068837", \
+                            "0.111391, 0.127012, 0.161659, 0.267421, 0.648447, 1.791437, 5.069467");
                 }
                 cell_fall ("grid_10x7_c432a696") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.426784, 0.629961, 1.2023655, 1.77477, 3.387385, 5");
                     index_2 ("0.0005, 0.0014309, 0.00409496, 0.011719, 0.0335374, 0.0959773, 0.274668");
-                    values ("0.06545601667, 0.07508417667, 0.09578656667, 0.1464296667, 0.2871843667, 0.6902040667, 1.844578667", \
-                            "0.07317295, 0.08275465, 0.10346265, 0.15416935, 0.29500085, 0.69574315, 1.84991775", \
-                            "0.09753715, 0.10700275, 0.12773765, 0.17859615, 0.31970945, 0.72253365, 1.87395225", \
-                            "0.1605503333, 0.1707622333, 0.1927097333, 0.2442204333, 0.3855139333, 0.7886460333, 1.944170833", \
-                            "0.2255790667, 0.2372942667, 0.2608546667, 0.3143073667, 0.4565217667, 0.8595516667, 2.014539667", \
-                            "0.2775135, 0.2908622, 0.3161114, 0.3706983, 0.5138805, 0.9169955, 2.0706855", \
-                            "0.39180775, 0.40897675, 0.43941075, 0.49745675, 0.64100775, 1.04591075, 2.19891875", \
-                            "0.483065, 0.50314, 0.538225, 0.600233, 0.744698, 1.149136, 2.303204", \
-                            "0.6895071667, 0.7154771667, 0.7604591667, 0.8344121667, 0.9832441667, 1.386987167, 2.541938167", \
-                            "0.8619573333, 0.8922823333, 0.9447273333, 1.029529333, 1.184801333, 1.589171333, 2.743369333");
+                    values ("0.1032749667, 0.1126604667, 0.1344224667, 0.1867073667, 0.3277776667, 0.7307131667, 1.885557667", \
+                            "0.11059895, 0.11998025, 0.14176365, 0.19411475, 0.33542135, 0.73604535, 1.89038875", \
+                            "0.13424265, 0.14356595, 0.16534405, 0.21778645, 0.35929535, 0.76188235, 1.91386925", \
+                            "0.2036740333, 0.2130654333, 0.2350362333, 0.2877924333, 0.4295812333, 0.8324528333, 1.982378833", \
+                            "0.2838062667, 0.2943935667, 0.3182867667, 0.3731145667, 0.5152526667, 0.9184456667, 2.071242667", \
+                            "0.348586, 0.360308, 0.3858449, 0.442304, 0.5860815, 0.9891145, 2.1425335", \
+                            "0.49183575, 0.50661075, 0.53699275, 0.59802175, 0.74359175, 1.14834875, 2.30120775", \
+                            "0.60555, 0.622802, 0.657712, 0.723634, 0.871239, 1.276173, 2.429703", \
+                            "0.8579651667, 0.8802881667, 0.9250261667, 1.004845167, 1.160130167, 1.564577167, 2.719652167", \
+                            "1.063458333, 1.089500333, 1.141581333, 1.233278333, 1.398213333, 1.803546333, 2.957619333");
                 }
                 fall_transition ("grid_10x7_c432a696") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.426784, 0.629961, 1.2023655, 1.77477, 3.387385, 5");
                     index_2 ("0.0005, 0.0014309, 0.00409496, 0.011719, 0.0335374, 0.0959773, 0.274668");
-                    values ("0.01390728, 0.02193039, 0.04376891, 0.1073357, 0.2940421, 0.8305756, 2.3661444", \
-                            "0.01391216, 0.021942, 0.0437759, 0.1073346, 0.2940422, 0.8306291, 2.3661168", \
-                            "0.0139788, 0.0220397, 0.0438326, 0.1073354, 0.2940702, 0.8306298, 2.3661323", \
-                            "0.0167257, 0.0246172, 0.0458147, 0.1078749, 0.2940728, 0.8305966, 2.366196", \
-                            "0.0216707, 0.029099, 0.0496221, 0.1111142, 0.2950665, 0.8306439, 2.366149", \
-                            "0.0262546, 0.0337218, 0.0532279, 0.1129984, 0.2965994, 0.830688, 2.366206", \
-                            "0.036854, 0.045389, 0.063765, 0.11895, 0.298766, 0.833149, 2.366255", \
-                            "0.045311, 0.054915, 0.073874, 0.125567, 0.300693, 0.834737, 2.367196", \
-                            "0.063703, 0.075605, 0.097621, 0.145426, 0.308054, 0.836084, 2.370184", \
-                            "0.07823, 0.0919, 0.116598, 0.165008, 0.317759, 0.838631, 2.371854");
+                    values ("0.02498, 0.0329816, 0.054775, 0.11716, 0.3022436, 0.8385314, 2.3736845", \
+                            "0.0249876, 0.0329895, 0.0547799, 0.1171447, 0.3022437, 0.8384889, 2.3738402", \
+                            "0.0250463, 0.0330575, 0.0548307, 0.1171689, 0.3022288, 0.8385352, 2.3740139", \
+                            "0.0261376, 0.0339452, 0.0553643, 0.1173308, 0.3022593, 0.8384961, 2.374071", \
+                            "0.0318411, 0.0394574, 0.0603038, 0.1203115, 0.3026325, 0.8384956, 2.373944", \
+                            "0.0372281, 0.0446736, 0.0647933, 0.1238823, 0.3045536, 0.838542, 2.374156", \
+                            "0.050659, 0.058544, 0.077631, 0.132521, 0.308868, 0.840807, 2.373959", \
+                            "0.061756, 0.070408, 0.089914, 0.141769, 0.312249, 0.842936, 2.374876", \
+                            "0.086062, 0.096567, 0.118972, 0.16822, 0.324403, 0.845431, 2.378463", \
+                            "0.105021, 0.116965, 0.141968, 0.192906, 0.338942, 0.848433, 2.38058");
                 }
             }
         }

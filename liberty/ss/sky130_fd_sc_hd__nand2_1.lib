@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner ss -cells nand2_1 */
-/* stamp 62fb39d4b43bf56a3347ebceb019f06c0c23447ba424db50efa9738cfc1c7369 */
+/* stamp fe66f321f7750fbf4b140a829175bf9896bb29c56c8765d637c8a2d81be2b6e1 */
 library ("abceff_nand2_1_ss") {
     technology ("cmos");
     delay_model : "table_lookup";
@@ -33,29 +33,29 @@ library ("abceff_nand2_1_ss") {
         tree_type    : "balanced_tree";
     }
     default_operating_conditions : "ss_100C_1v60";
-    lu_table_template ("grid_12x12_2a93373a") {
+    lu_table_template ("grid_12x11_24a2cf80") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
         index_1 ("0.01, 0.0281727, 0.0793701, 0.115429325, 0.15148855, 0.223607, 0.426784, 0.629961, 1.2023655, 1.77477, 3.387385, 5");
-        index_2 ("0.0005, 0.00146756, 0.0028875, 0.00430744, 0.00847512, 0.0126428, 0.02487545, 0.0371081, 0.07301205, 0.108916, 0.214299, 0.319682");
+        index_2 ("0.0005, 0.00146756, 0.00430744, 0.00847512, 0.0126428, 0.02487545, 0.0371081, 0.07301205, 0.108916, 0.214299, 0.319682");
     }
-    lu_table_template ("grid_13x12_aaedba1b") {
+    lu_table_template ("grid_12x11_4eb03d04") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1 ("0.01, 0.0281727, 0.0537714, 0.0793701, 0.115429325, 0.15148855, 0.223607, 0.426784, 0.629961, 1.2023655, 1.77477, 3.387385, 5");
-        index_2 ("0.0005, 0.00146756, 0.0028875, 0.00430744, 0.00847512, 0.0126428, 0.02487545, 0.0371081, 0.07301205, 0.108916, 0.214299, 0.319682");
+        index_1 ("0.01, 0.0281727, 0.0793701, 0.15148855, 0.223607, 0.3251955, 0.426784, 0.629961, 1.2023655, 1.77477, 3.387385, 5");
+        index_2 ("0.0005, 0.00146756, 0.00430744, 0.00847512, 0.0126428, 0.02487545, 0.0371081, 0.07301205, 0.108916, 0.214299, 0.319682");
     }
-    lu_table_template ("grid_14x14_f6b5b69b") {
+    lu_table_template ("grid_12x11_77a66162") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1 ("0.01, 0.0281727, 0.0793701, 0.15148855, 0.223607, 0.426784, 0.629961, 0.91616325, 1.2023655, 1.77477, 2.5810775, 3.387385, 4.1936925, 5");
-        index_2 ("0.0005, 0.00098378, 0.00146756, 0.00217753, 0.0028875, 0.00430744, 0.00639128, 0.00847512, 0.0126428, 0.02487545, 0.0371081, 0.07301205, 0.108916, 0.319682");
+        index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.426784, 0.629961, 0.91616325, 1.2023655, 1.77477, 2.5810775, 3.387385, 5");
+        index_2 ("0.0005, 0.00146756, 0.0028875, 0.00430744, 0.00847512, 0.0126428, 0.02487545, 0.0371081, 0.07301205, 0.108916, 0.319682");
     }
-    lu_table_template ("grid_16x14_1b8f9862") {
+    lu_table_template ("grid_16x12_b31c47cc") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
         index_1 ("0.01, 0.0281727, 0.0537714, 0.0793701, 0.15148855, 0.223607, 0.3251955, 0.426784, 0.629961, 0.91616325, 1.2023655, 1.77477, 2.5810775, 3.387385, 4.1936925, 5");
-        index_2 ("0.0005, 0.00098378, 0.00146756, 0.0028875, 0.00430744, 0.00639128, 0.00847512, 0.0126428, 0.02487545, 0.0371081, 0.07301205, 0.108916, 0.214299, 0.319682");
+        index_2 ("0.0005, 0.00146756, 0.0028875, 0.00430744, 0.00847512, 0.0126428, 0.02487545, 0.0371081, 0.07301205, 0.108916, 0.214299, 0.319682");
     }
     cell ("sky130_fd_sc_hd__nand2_1") {
         area : 3.7536;
@@ -79,174 +79,168 @@ library ("abceff_nand2_1_ss") {
             direction          : "input";
             related_power_pin  : "VPWR";
             related_ground_pin : "VGND";
-            capacitance        : 0.002005033437;
-            rise_capacitance   : 0.00200498125;
-            fall_capacitance   : 0.002005085625;
+            capacitance        : 0.002432430625;
+            rise_capacitance   : 0.00243245;
+            fall_capacitance   : 0.00243241125;
         }
         pin ("B") {
             direction          : "input";
             related_power_pin  : "VPWR";
             related_ground_pin : "VGND";
-            capacitance        : 0.001954775938;
-            rise_capacitance   : 0.00197446875;
-            fall_capacitance   : 0.001935083125;
+            capacitance        : 0.00235923;
+            rise_capacitance   : 0.00237821875;
+            fall_capacitance   : 0.00234024125;
         }
         pin ("Y") {
             direction          : "output";
             related_power_pin  : "VPWR";
             related_ground_pin : "VGND";
             function           : "(!A) | (!B)";
-            max_capacitance    : 0.1030515871;
+            max_capacitance    : 0.1019099346;
             timing () {
                 related_pin  : "A";
                 timing_sense : "negative_unate";
                 timing_type  : "combinational";
-                cell_rise ("grid_13x12_aaedba1b") {
-                    index_1 ("0.01, 0.0281727, 0.0537714, 0.0793701, 0.115429325, 0.15148855, 0.223607, 0.426784, 0.629961, 1.2023655, 1.77477, 3.387385, 5");
-                    index_2 ("0.0005, 0.00146756, 0.0028875, 0.00430744, 0.00847512, 0.0126428, 0.02487545, 0.0371081, 0.07301205, 0.108916, 0.214299, 0.319682");
-                    values ("0.02721205667, 0.03855059667, 0.05387860667, 0.06871768667, 0.1115533667, 0.1540333667, 0.2783475667, 0.4031120667, 0.7687988667, 1.134336667, 2.207431667, 3.280543667", \
-                            "0.03493173, 0.04614679, 0.06177154, 0.07689145, 0.12021485, 0.16298385, 0.28767715, 0.41188465, 0.77663085, 1.14230275, 2.21553575, 3.28875275", \
-                            "0.0472269, 0.0580341, 0.0735423, 0.0887266, 0.1323426, 0.1753247, 0.300427, 0.4250015, 0.7896335, 1.1531195, 2.2259665, 3.2991025", \
-                            "0.05860155, 0.07048675, 0.08579195, 0.10092195, 0.14460365, 0.18770815, 0.31305395, 0.43780235, 0.80293465, 1.16728525, 2.23905825, 3.31225225", \
-                            "0.07208499583, 0.08716459583, 0.1034684958, 0.1184735958, 0.1620985958, 0.2052589958, 0.3308211958, 0.4557346958, 0.8212544958, 1.186042896, 2.254342896, 3.326298896", \
-                            "0.08391304167, 0.1017344417, 0.1209448417, 0.1362862417, 0.1797804417, 0.2229484417, 0.3486318417, 0.4736443417, 0.8394219417, 1.204491542, 2.273867542, 3.345422542", \
-                            "0.1044302333, 0.1271941333, 0.1515775333, 0.1707750333, 0.2155128333, 0.2585957333, 0.3843394333, 0.5095030333, 0.8756368333, 1.241052833, 2.311774833, 3.380768833", \
-                            "0.1502499667, 0.1846012667, 0.2212450667, 0.2498832667, 0.3127377667, 0.3601511667, 0.4856474667, 0.6108549667, 0.9773506667, 1.343214667, 2.415449667, 3.486479667", \
-                            "0.1871416, 0.2309923, 0.2778962, 0.3145348, 0.39458, 0.4545419, 0.5875635, 0.7126595, 1.0792215, 1.4451925, 2.5181165, 3.5898705", \
-                            "0.27079475, 0.33521475, 0.40521375, 0.46022675, 0.58051175, 0.67013375, 0.86025975, 1.00065475, 1.36683975, 1.73281575, 2.80623475, 3.87882475", \
-                            "0.340589, 0.420468, 0.508503, 0.578286, 0.731738, 0.846282, 1.088445, 1.265953, 1.655227, 2.020996, 3.094396, 4.167236", \
-                            "0.5075761667, 0.6188231667, 0.7442811667, 0.8455971667, 1.072375167, 1.243618167, 1.606935167, 1.872192167, 2.427428167, 2.834388167, 3.907009167, 4.979719167", \
-                            "0.6546783333, 0.7886883333, 0.9416743333, 1.066549333, 1.349759333, 1.566179333, 2.028927333, 2.367616333, 3.074646333, 3.588868333, 4.720746333, 5.792983333");
+                cell_rise ("grid_12x11_24a2cf80") {
+                    index_1 ("0.01, 0.0281727, 0.0793701, 0.115429325, 0.15148855, 0.223607, 0.426784, 0.629961, 1.2023655, 1.77477, 3.387385, 5");
+                    index_2 ("0.0005, 0.00146756, 0.00430744, 0.00847512, 0.0126428, 0.02487545, 0.0371081, 0.07301205, 0.108916, 0.214299, 0.319682");
+                    values ("0.04038560667, 0.05097522667, 0.08070680667, 0.1234458667, 0.1659492667, 0.2903498667, 0.4150385667, 0.7807128667, 1.146295667, 2.219392667, 3.292519667", \
+                            "0.04788881, 0.05868675, 0.08899685, 0.13219795, 0.17494735, 0.29964225, 0.42387495, 0.78863315, 1.15428575, 2.22748275, 3.30074975", \
+                            "0.07208015, 0.08259915, 0.11295175, 0.15656265, 0.19965105, 0.32501925, 0.44976785, 0.81492115, 1.17925425, 2.25107325, 3.32422825", \
+                            "0.08900379583, 0.1002840958, 0.1303919958, 0.1740017958, 0.2171699958, 0.3427628958, 0.4676911958, 0.8332309958, 1.198046896, 2.266259896, 3.338292896", \
+                            "0.1037548417, 0.1172134417, 0.1481008417, 0.1916233417, 0.2348125417, 0.3605297417, 0.4855906417, 0.8514152417, 1.216456542, 2.285794542, 3.357411542", \
+                            "0.1295363333, 0.1466272333, 0.1838275333, 0.2272493333, 0.2703772333, 0.3961963333, 0.5213966333, 0.8875818333, 1.253010833, 2.323757833, 3.392703833", \
+                            "0.1876656667, 0.2133732667, 0.2688002667, 0.3265223667, 0.3717692667, 0.4973549667, 0.6226341667, 0.9892486667, 1.355124667, 2.427381667, 3.498390667", \
+                            "0.2346172, 0.2675436, 0.3384231, 0.4118153, 0.4686225, 0.5991825, 0.7243445, 1.0910265, 1.4570405, 2.5300195, 3.6017855", \
+                            "0.33999975, 0.38913875, 0.49564675, 0.60587575, 0.69065975, 0.87449975, 1.01221975, 1.37851275, 1.74457575, 2.81805775, 3.89083275", \
+                            "0.426097, 0.487867, 0.623089, 0.76387, 0.872221, 1.106283, 1.280272, 1.666798, 2.032661, 3.106183, 4.179063", \
+                            "0.6260421667, 0.7139821667, 0.9107211667, 1.119717167, 1.281999167, 1.633216167, 1.893060167, 2.441689167, 2.845923167, 3.918640167, 4.991454167", \
+                            "0.7970123333, 0.9041513333, 1.147034333, 1.409116333, 1.614563333, 2.062158333, 2.394003333, 3.092446333, 3.603097333, 4.732306333, 5.804567333");
                 }
-                rise_transition ("grid_13x12_aaedba1b") {
-                    index_1 ("0.01, 0.0281727, 0.0537714, 0.0793701, 0.115429325, 0.15148855, 0.223607, 0.426784, 0.629961, 1.2023655, 1.77477, 3.387385, 5");
-                    index_2 ("0.0005, 0.00146756, 0.0028875, 0.00430744, 0.00847512, 0.0126428, 0.02487545, 0.0371081, 0.07301205, 0.108916, 0.214299, 0.319682");
-                    values ("0.01965553, 0.0335252, 0.05387015, 0.07421777, 0.13392853, 0.19363444, 0.3688717, 0.5441316, 1.058392, 1.5726902, 3.0820177, 4.591135", \
-                            "0.01965571, 0.03352522, 0.05387327, 0.0742101, 0.13392337, 0.1936393, 0.368893, 0.5441404, 1.0584994, 1.5728594, 3.0824919, 4.592297", \
-                            "0.02163527, 0.03371526, 0.0538734, 0.0742135, 0.1339286, 0.1936435, 0.3688895, 0.5441158, 1.0584218, 1.5727677, 3.0826428, 4.592365", \
-                            "0.0265125, 0.0365177, 0.0544294, 0.0742124, 0.1339301, 0.19363, 0.3688853, 0.5441282, 1.0584875, 1.5727913, 3.0824347, 4.59244", \
-                            "0.0339696, 0.0429618, 0.058275, 0.0759662, 0.1339308, 0.1936398, 0.3688897, 0.5441379, 1.0584979, 1.572875, 3.082493, 4.592429", \
-                            "0.0403129, 0.0510287, 0.0641512, 0.0800851, 0.1343448, 0.1936237, 0.3688622, 0.5441415, 1.0584797, 1.5728647, 3.082606, 4.592125", \
-                            "0.0520831, 0.0649594, 0.079444, 0.0923705, 0.1399942, 0.1948352, 0.3688894, 0.5441345, 1.058435, 1.5728628, 3.082662, 4.592377", \
-                            "0.0806057, 0.0991117, 0.1191369, 0.1353258, 0.1740965, 0.2177046, 0.3720923, 0.5441373, 1.0585071, 1.572729, 3.082638, 4.592223", \
-                            "0.104675, 0.1284803, 0.1535435, 0.1733851, 0.2186202, 0.2560494, 0.3908912, 0.54935, 1.058466, 1.572856, 3.082578, 4.592399", \
-                            "0.15969, 0.196655, 0.234955, 0.264305, 0.328323, 0.37747, 0.491489, 0.617499, 1.068432, 1.572894, 3.082587, 4.592363", \
-                            "0.204782, 0.25259, 0.302686, 0.340874, 0.42253, 0.483329, 0.617577, 0.727065, 1.121866, 1.587453, 3.082489, 4.592306", \
-                            "0.3098, 0.380071, 0.456596, 0.516027, 0.642553, 0.734307, 0.926629, 1.070599, 1.40424, 1.776339, 3.106974, 4.592346", \
-                            "0.400487, 0.486484, 0.58296, 0.659335, 0.824422, 0.944076, 1.190592, 1.369852, 1.760028, 2.081444, 3.251273, 4.626339");
+                rise_transition ("grid_12x11_24a2cf80") {
+                    index_1 ("0.01, 0.0281727, 0.0793701, 0.115429325, 0.15148855, 0.223607, 0.426784, 0.629961, 1.2023655, 1.77477, 3.387385, 5");
+                    index_2 ("0.0005, 0.00146756, 0.00430744, 0.00847512, 0.0126428, 0.02487545, 0.0371081, 0.07301205, 0.108916, 0.214299, 0.319682");
+                    values ("0.03418811, 0.04805248, 0.08874246, 0.14843647, 0.2081566, 0.383404, 0.5586434, 1.0728657, 1.5872667, 3.0966169, 4.605869", \
+                            "0.03418893, 0.04805431, 0.08874318, 0.1484494, 0.2081462, 0.3834005, 0.5586576, 1.0730215, 1.5873666, 3.0969564, 4.606717", \
+                            "0.0366983, 0.0488383, 0.0887409, 0.1484506, 0.2081599, 0.38338, 0.5586572, 1.0729913, 1.5872848, 3.0969455, 4.60686", \
+                            "0.0428754, 0.0531671, 0.0892819, 0.1484367, 0.2081545, 0.3834069, 0.5586567, 1.0730232, 1.5873861, 3.096949, 4.606892", \
+                            "0.0508311, 0.0595208, 0.0922039, 0.1484555, 0.2081426, 0.3834081, 0.5586547, 1.0729492, 1.5873877, 3.097062, 4.606559", \
+                            "0.0648871, 0.0751495, 0.102437, 0.1526087, 0.2086799, 0.3833936, 0.5586223, 1.0729367, 1.5873479, 3.097156, 4.606806", \
+                            "0.0990992, 0.1132061, 0.144928, 0.1834467, 0.2288734, 0.3857597, 0.558611, 1.0729354, 1.587278, 3.097106, 4.606685", \
+                            "0.1285629, 0.1463005, 0.1850072, 0.2273863, 0.2651349, 0.4030682, 0.562965, 1.072925, 1.587382, 3.097037, 4.606852", \
+                            "0.197149, 0.224292, 0.281356, 0.340473, 0.387457, 0.500525, 0.628358, 1.08199, 1.587396, 3.097095, 4.60649", \
+                            "0.253504, 0.288945, 0.362991, 0.437753, 0.495695, 0.626432, 0.735933, 1.134028, 1.600889, 3.096944, 4.606821", \
+                            "0.381798, 0.435875, 0.551052, 0.666213, 0.752644, 0.938962, 1.080704, 1.413011, 1.786968, 3.120682, 4.606807", \
+                            "0.488743, 0.556764, 0.705033, 0.855573, 0.96826, 1.206276, 1.382251, 1.768717, 2.090224, 3.263353, 4.640156");
                 }
-                cell_fall ("grid_16x14_1b8f9862") {
+                cell_fall ("grid_16x12_b31c47cc") {
                     index_1 ("0.01, 0.0281727, 0.0537714, 0.0793701, 0.15148855, 0.223607, 0.3251955, 0.426784, 0.629961, 0.91616325, 1.2023655, 1.77477, 2.5810775, 3.387385, 4.1936925, 5");
-                    index_2 ("0.0005, 0.00098378, 0.00146756, 0.0028875, 0.00430744, 0.00639128, 0.00847512, 0.0126428, 0.02487545, 0.0371081, 0.07301205, 0.108916, 0.214299, 0.319682");
-                    values ("0.02510162667, 0.02991787667, 0.03453847667, 0.04760923667, 0.06040137667, 0.07900651667, 0.09752876667, 0.1344645667, 0.2427707667, 0.3512406667, 0.6694373667, 0.9875946667, 1.921430667, 2.855276667", \
-                            "0.03074788, 0.03566462, 0.04041506, 0.05380912, 0.06680775, 0.08560155, 0.10424835, 0.14135905, 0.24982235, 0.35805365, 0.67543105, 0.99362175, 1.92747775, 2.86135075", \
-                            "0.03949724, 0.04494559, 0.0496404, 0.0630995, 0.0762131, 0.0951461, 0.1138919, 0.1511368, 0.2598313, 0.3682391, 0.6859472, 1.0034205, 1.9366755, 2.8705565", \
-                            "0.04617455, 0.05282895, 0.05862375, 0.07273415, 0.08585625, 0.10484245, 0.12364215, 0.16097065, 0.26980135, 0.37830425, 0.69623095, 1.01371525, 1.94664125, 2.88052625", \
-                            "0.05951814167, 0.06889584167, 0.07703484167, 0.09673314167, 0.1127921417, 0.1327242417, 0.1515303417, 0.1889283417, 0.2979575417, 0.4065959417, 0.7248437417, 1.042748542, 1.974601542, 2.906500542", \
-                            "0.06868833333, 0.08030603333, 0.09036813333, 0.1146444333, 0.1343586333, 0.1586873333, 0.1796383333, 0.2171942333, 0.3262381333, 0.4349295333, 0.7533246333, 1.071387833, 2.004009833, 2.936229833", \
-                            "0.07782895, 0.09217895, 0.10457865, 0.13439855, 0.15852405, 0.18819675, 0.21362325, 0.25687635, 0.36627725, 0.47495695, 0.79342275, 1.11158375, 2.04473275, 2.97721975", \
-                            "0.08423616667, 0.1009974667, 0.1154615667, 0.1501782667, 0.1781966667, 0.2125560667, 0.2419365667, 0.2917253667, 0.4065297667, 0.5151241667, 0.8335606667, 1.151750667, 2.085144667, 3.017936667", \
-                            "0.0920738, 0.1130389, 0.131114, 0.1743983, 0.2092183, 0.2517983, 0.2880865, 0.3493194, 0.4858775, 0.5958425, 0.9140085, 1.2321745, 2.1657135, 3.0988865", \
-                            "0.096412225, 0.122387825, 0.144782825, 0.198378125, 0.241421625, 0.293937625, 0.338574625, 0.413665625, 0.579916625, 0.708015625, 1.027723625, 1.345675625, 2.279138625, 3.212472625", \
-                            "0.09610175, 0.12637775, 0.15250875, 0.21507775, 0.26532275, 0.32655875, 0.37855075, 0.46581675, 0.65824175, 0.80566675, 1.14187075, 1.45946375, 2.39263575, 3.32594275", \
-                            "0.087386, 0.124911, 0.157367, 0.235272, 0.297927, 0.374299, 0.439097, 0.547638, 0.785831, 0.967129, 1.366799, 1.687876, 2.619995, 3.553083", \
-                            "0.06459508333, 0.1104300833, 0.1501900833, 0.2459680833, 0.3232450833, 0.4175970833, 0.4976790833, 0.6318190833, 0.9252900833, 1.147576083, 1.633888083, 2.006130083, 2.941194083, 3.873512083", \
-                            "0.03465516667, 0.08742516667, 0.1333171667, 0.2442441667, 0.3339981667, 0.4438091667, 0.5371481667, 0.6935441667, 1.035474167, 1.293851167, 1.856604167, 2.284801167, 3.263431167, 4.194610167", \
-                            "0.00015325, 0.05895625, 0.11021125, 0.23441625, 0.33521025, 0.45877025, 0.56390825, 0.74028525, 1.12601525, 1.41709925, 2.04927725, 2.52834125, 3.58654325, 4.51640725", \
-                            "-0.03756966667, 0.02662633333, 0.08267433333, 0.2188293333, 0.3295803333, 0.4655583333, 0.5814803333, 0.7761153333, 1.202026333, 1.523297333, 2.219676333, 2.745966333, 3.901883333, 4.838944333");
+                    index_2 ("0.0005, 0.00146756, 0.0028875, 0.00430744, 0.00847512, 0.0126428, 0.02487545, 0.0371081, 0.07301205, 0.108916, 0.214299, 0.319682");
+                    values ("0.03612387667, 0.04507246667, 0.05793035667, 0.07065286667, 0.1077286667, 0.1446542667, 0.2528139667, 0.3614510667, 0.6796478667, 0.9978106667, 1.931642667, 2.865523667", \
+                            "0.04193815, 0.0511265, 0.06422873, 0.07711245, 0.11445965, 0.15154935, 0.26001385, 0.36822905, 0.68561895, 1.00381175, 1.93766775, 2.87154475", \
+                            "0.0510777, 0.0603111, 0.073538, 0.0865353, 0.1241021, 0.1613246, 0.2700098, 0.3784238, 0.6961252, 1.0135815, 1.9468575, 2.8807395", \
+                            "0.06021225, 0.06990835, 0.08312275, 0.09615765, 0.13384305, 0.17114855, 0.27997655, 0.38848165, 0.70641475, 1.02387625, 1.95682625, 2.89071925", \
+                            "0.07890844167, 0.09265874167, 0.1094905417, 0.1238985417, 0.1616627417, 0.1990580417, 0.3081011417, 0.4167516417, 0.7350163417, 1.052927542, 1.984763542, 2.916686542", \
+                            "0.09245093333, 0.1094218333, 0.1301226333, 0.1477659333, 0.1899176333, 0.2272641333, 0.3363453333, 0.4450566333, 0.7634894333, 1.081562833, 2.014184833, 2.946411833", \
+                            "0.10690595, 0.12777745, 0.15314775, 0.17470725, 0.22594505, 0.26730875, 0.37633455, 0.48504405, 0.80356575, 1.12174975, 2.05491675, 2.98739175", \
+                            "0.1179997667, 0.1423176667, 0.1718053667, 0.1968003667, 0.2560173667, 0.3035875667, 0.4165349667, 0.5251725667, 0.8436846667, 1.161891667, 2.095314667, 3.028114667", \
+                            "0.1340141, 0.1643602, 0.2010565, 0.2320756, 0.305241, 0.3636827, 0.4965055, 0.6058215, 0.9240905, 1.2422955, 2.1758825, 3.1090625", \
+                            "0.148118925, 0.185716725, 0.231108625, 0.269408625, 0.359428625, 0.431021625, 0.592606625, 0.718603625, 1.037743625, 1.355753625, 2.289280625, 3.222639625", \
+                            "0.15622075, 0.20011175, 0.25310475, 0.29779375, 0.40265075, 0.48581775, 0.67275375, 0.81770475, 1.15182575, 1.46949875, 2.40275575, 3.33608675", \
+                            "0.161722, 0.216364, 0.282443, 0.338194, 0.468864, 0.572246, 0.803542, 0.981702, 1.377382, 1.697826, 2.630076, 3.563202", \
+                            "0.1552560833, 0.2224210833, 0.3038850833, 0.3727370833, 0.5342700833, 0.6619970833, 0.9468050833, 1.165205083, 1.646591083, 2.016672083, 2.951198083, 3.883583083", \
+                            "0.1389661667, 0.2167351667, 0.3113071667, 0.3913841667, 0.5796241667, 0.7285721667, 1.060391167, 1.314155167, 1.871063167, 2.296704167, 3.273373167, 4.204633167", \
+                            "0.11636225, 0.20343325, 0.30957925, 0.39960825, 0.61167525, 0.77965625, 1.15391925, 1.43983725, 2.06533925, 2.54156325, 3.59643725, 4.52641425", \
+                            "0.08928433333, 0.1846923333, 0.3012513333, 0.4003243333, 0.6340253333, 0.8194623333, 1.232760333, 1.548290333, 2.237337333, 2.760468333, 3.912387333, 4.848909333");
                 }
-                fall_transition ("grid_16x14_1b8f9862") {
+                fall_transition ("grid_16x12_b31c47cc") {
                     index_1 ("0.01, 0.0281727, 0.0537714, 0.0793701, 0.15148855, 0.223607, 0.3251955, 0.426784, 0.629961, 0.91616325, 1.2023655, 1.77477, 2.5810775, 3.387385, 4.1936925, 5");
-                    index_2 ("0.0005, 0.00098378, 0.00146756, 0.0028875, 0.00430744, 0.00639128, 0.00847512, 0.0126428, 0.02487545, 0.0371081, 0.07301205, 0.108916, 0.214299, 0.319682");
-                    values ("0.01753418, 0.02330467, 0.02906587, 0.04595234, 0.0628172, 0.08756129, 0.11230483, 0.16177595, 0.3069395, 0.4521245, 0.8782557, 1.3042918, 2.554988, 3.805644", \
-                            "0.01748211, 0.02328581, 0.02905901, 0.04595123, 0.06282111, 0.08755792, 0.11230498, 0.1617769, 0.3069455, 0.4521062, 0.8781599, 1.3042475, 2.5550281, 3.805649", \
-                            "0.02112086, 0.02559507, 0.0304735, 0.04609169, 0.0628147, 0.0875667, 0.1123006, 0.1617733, 0.3069628, 0.4521039, 0.8782559, 1.3043416, 2.5548628, 3.805574", \
-                            "0.0257156, 0.0306752, 0.0347746, 0.0485215, 0.0637723, 0.0875749, 0.1122947, 0.1617658, 0.3069411, 0.4521033, 0.8781606, 1.3043538, 2.5549893, 3.805425", \
-                            "0.0362393, 0.0425316, 0.0481552, 0.0624954, 0.0746355, 0.0945333, 0.1161622, 0.1624439, 0.3069556, 0.4521201, 0.8782538, 1.3043603, 2.5549642, 3.805731", \
-                            "0.0460242, 0.0533804, 0.0598554, 0.0760502, 0.0899999, 0.1079574, 0.1269286, 0.1688167, 0.3069605, 0.45214, 0.8782037, 1.3043633, 2.55498, 3.805567", \
-                            "0.0585875, 0.0674004, 0.0750088, 0.093701, 0.1094656, 0.1298187, 0.1479867, 0.1848351, 0.3116676, 0.4521601, 0.8781949, 1.3042607, 2.554825, 3.805642", \
-                            "0.0701121, 0.0802624, 0.0889631, 0.1100085, 0.1275037, 0.149799, 0.1698074, 0.2056992, 0.3226514, 0.4558521, 0.8781857, 1.3043379, 2.555029, 3.805641", \
-                            "0.0910003, 0.1036001, 0.1142888, 0.1397324, 0.1604455, 0.1864503, 0.2093672, 0.2499323, 0.3563116, 0.4765076, 0.878419, 1.30423, 2.554797, 3.805688", \
-                            "0.1172417, 0.132891, 0.1460938, 0.1771662, 0.2020414, 0.2327734, 0.2594972, 0.30607, 0.418114, 0.524307, 0.893102, 1.304473, 2.554781, 3.805347", \
-                            "0.141033, 0.159426, 0.174885, 0.211066, 0.239792, 0.274921, 0.305134, 0.357311, 0.480457, 0.584575, 0.925054, 1.315139, 2.554828, 3.805656", \
-                            "0.183903, 0.207091, 0.226604, 0.272052, 0.307766, 0.350928, 0.387639, 0.450039, 0.59361, 0.711024, 1.020851, 1.373569, 2.555551, 3.805438", \
-                            "0.237683, 0.266602, 0.291022, 0.347904, 0.392376, 0.445811, 0.490738, 0.566174, 0.735869, 0.871321, 1.195363, 1.507544, 2.593943, 3.805867", \
-                            "0.286747, 0.320565, 0.349247, 0.41622, 0.468631, 0.531299, 0.583841, 0.671298, 0.865052, 1.017144, 1.373784, 1.676472, 2.681186, 3.832089", \
-                            "0.332796, 0.370897, 0.403335, 0.479401, 0.539028, 0.610284, 0.669793, 0.768554, 0.98478, 1.152405, 1.539903, 1.859894, 2.801255, 3.896086", \
-                            "0.376719, 0.41859, 0.454433, 0.538747, 0.605075, 0.684339, 0.750485, 0.85986, 1.097467, 1.280105, 1.696402, 2.036362, 2.945694, 3.988484");
+                    index_2 ("0.0005, 0.00146756, 0.0028875, 0.00430744, 0.00847512, 0.0126428, 0.02487545, 0.0371081, 0.07301205, 0.108916, 0.214299, 0.319682");
+                    values ("0.02973043, 0.04124826, 0.05812455, 0.07499227, 0.12448616, 0.17395128, 0.319117, 0.4642907, 0.8904428, 1.316458, 2.5671643, 3.817887", \
+                            "0.02971444, 0.04124232, 0.058126, 0.07499796, 0.12448194, 0.173946, 0.3191165, 0.4642884, 0.8903661, 1.3164528, 2.5672077, 3.817849", \
+                            "0.03077091, 0.04143167, 0.0581066, 0.0749892, 0.1244729, 0.1739549, 0.3191472, 0.4642937, 0.8904415, 1.3165196, 2.5670334, 3.81778", \
+                            "0.0348258, 0.0441676, 0.0592201, 0.0752054, 0.1244828, 0.1739585, 0.3191344, 0.4643007, 0.890372, 1.3165473, 2.5671673, 3.817638", \
+                            "0.0482126, 0.0582826, 0.0706864, 0.0837938, 0.1270556, 0.1742094, 0.3191337, 0.4643305, 0.8904329, 1.3165521, 2.5671646, 3.817919", \
+                            "0.0598894, 0.0712475, 0.0857807, 0.0985075, 0.136495, 0.1794761, 0.3191335, 0.4643274, 0.8904163, 1.3165526, 2.567154, 3.817772", \
+                            "0.0750744, 0.0881676, 0.1046652, 0.1192312, 0.1562157, 0.1942135, 0.3229153, 0.4643131, 0.8904163, 1.3164811, 2.567041, 3.817818", \
+                            "0.0890793, 0.1038562, 0.1221817, 0.138208, 0.1785906, 0.214097, 0.3331162, 0.4673837, 0.8904154, 1.3165012, 2.567225, 3.817843", \
+                            "0.1145438, 0.1324254, 0.1541978, 0.1730066, 0.2192828, 0.2586708, 0.3654366, 0.4868789, 0.89049, 1.316457, 2.566964, 3.817887", \
+                            "0.1465405, 0.1683937, 0.1946583, 0.2169617, 0.2709534, 0.315947, 0.426128, 0.533411, 0.9043, 1.316614, 2.567019, 3.817576", \
+                            "0.175509, 0.201012, 0.231405, 0.256996, 0.318065, 0.368256, 0.489081, 0.592796, 0.935426, 1.326637, 2.567067, 3.817823", \
+                            "0.227527, 0.259587, 0.297475, 0.329088, 0.403266, 0.463098, 0.603514, 0.719747, 1.030065, 1.384016, 2.567498, 3.817677", \
+                            "0.292321, 0.332474, 0.379771, 0.418965, 0.509849, 0.581918, 0.747409, 0.881084, 1.203385, 1.516408, 2.605306, 3.818001", \
+                            "0.350915, 0.398154, 0.453865, 0.499967, 0.606103, 0.689519, 0.877989, 1.028128, 1.382343, 1.684709, 2.691275, 3.843502", \
+                            "0.405317, 0.458951, 0.522321, 0.574759, 0.695128, 0.789114, 0.999402, 1.164495, 1.54884, 1.86797, 2.81097, 3.907241", \
+                            "0.45667, 0.51615, 0.586566, 0.644876, 0.77867, 0.882553, 1.113525, 1.2932, 1.706471, 2.045047, 2.954776, 3.99907");
                 }
             }
             timing () {
                 related_pin  : "B";
                 timing_sense : "negative_unate";
                 timing_type  : "combinational";
-                cell_rise ("grid_12x12_2a93373a") {
-                    index_1 ("0.01, 0.0281727, 0.0793701, 0.115429325, 0.15148855, 0.223607, 0.426784, 0.629961, 1.2023655, 1.77477, 3.387385, 5");
-                    index_2 ("0.0005, 0.00146756, 0.0028875, 0.00430744, 0.00847512, 0.0126428, 0.02487545, 0.0371081, 0.07301205, 0.108916, 0.214299, 0.319682");
-                    values ("0.03819819667, 0.04874888667, 0.06372562667, 0.07846413667, 0.1212261667, 0.1636636667, 0.2881362667, 0.4130114667, 0.7787938667, 1.144454667, 2.217668667, 3.290902667", \
-                            "0.04619067, 0.05692526, 0.07210055, 0.08697995, 0.13002125, 0.17270455, 0.29734815, 0.42146515, 0.78598805, 1.15168175, 2.22493575, 3.29815075", \
-                            "0.07092425, 0.08158395, 0.09680755, 0.11177455, 0.15506665, 0.19794265, 0.32300715, 0.44766195, 0.81267105, 1.17696825, 2.24876025, 3.32193625", \
-                            "0.08809809583, 0.09949529583, 0.1146272958, 0.1295658958, 0.1728763958, 0.2157999958, 0.3410014958, 0.4657613958, 0.8310981958, 1.195819896, 2.263686896, 3.335643896", \
-                            "0.1032136417, 0.1166545417, 0.1326146417, 0.1475136417, 0.1907843417, 0.2337224417, 0.3589930417, 0.4838286417, 0.8493891417, 1.214326542, 2.283494542, 3.355048542", \
-                            "0.1296492333, 0.1466474333, 0.1667460333, 0.1835005333, 0.2268092333, 0.2697120333, 0.3950370333, 0.5199476333, 0.8857528333, 1.251044833, 2.321580833, 3.390346833", \
-                            "0.1894084667, 0.2147976667, 0.2447358667, 0.2695391667, 0.3267203667, 0.3717307667, 0.4969407667, 0.6218675667, 0.9879126667, 1.353531667, 2.425494667, 3.496371667", \
-                            "0.2378047, 0.2702095, 0.3084295, 0.3400657, 0.4127189, 0.4691055, 0.5991755, 0.7240475, 1.0900865, 1.4557805, 2.5283405, 3.5999525", \
-                            "0.34662575, 0.39477275, 0.45195475, 0.49946275, 0.60838875, 0.69248775, 0.87531675, 1.01255075, 1.37837775, 1.74404575, 2.81687475, 3.88938275", \
-                            "0.435542, 0.495999, 0.568374, 0.628777, 0.767789, 0.875198, 1.107924, 1.281248, 1.667071, 2.032602, 3.105386, 4.177929", \
-                            "0.6417391667, 0.7278651667, 0.8325551667, 0.9209581667, 1.127165167, 1.287796167, 1.636760167, 1.895550167, 2.442831167, 2.846508167, 3.918718167, 4.991071167", \
-                            "0.8178453333, 0.9228763333, 1.051555333, 1.161275333, 1.419632333, 1.622960333, 2.067504333, 2.397861333, 3.094550333, 3.604323333, 4.732737333, 5.804716333");
+                cell_rise ("grid_12x11_4eb03d04") {
+                    index_1 ("0.01, 0.0281727, 0.0793701, 0.15148855, 0.223607, 0.3251955, 0.426784, 0.629961, 1.2023655, 1.77477, 3.387385, 5");
+                    index_2 ("0.0005, 0.00146756, 0.00430744, 0.00847512, 0.0126428, 0.02487545, 0.0371081, 0.07301205, 0.108916, 0.214299, 0.319682");
+                    values ("0.05214566667, 0.06246853667, 0.09206476667, 0.1348685667, 0.1773241667, 0.3020520667, 0.4268572667, 0.7927001667, 1.158409667, 2.231644667, 3.304910667", \
+                            "0.06021461, 0.07068815, 0.10056015, 0.14359495, 0.18630095, 0.31100205, 0.43517335, 0.79983305, 1.16554875, 2.23883175, 3.31207875", \
+                            "0.08467735, 0.09519855, 0.12528435, 0.16858145, 0.21148535, 0.33662685, 0.46133975, 0.82640355, 1.19069925, 2.26260725, 3.33581825", \
+                            "0.1201316417, 0.1309426417, 0.1608957417, 0.2042199417, 0.2472035417, 0.3725705417, 0.4974580417, 0.8631201417, 1.228084542, 2.297256542, 3.368911542", \
+                            "0.1510106333, 0.1646939333, 0.1969293333, 0.2401782333, 0.2831357333, 0.4085675333, 0.5335415333, 0.8994418333, 1.264792833, 2.335377833, 3.404160833", \
+                            "0.18842505, 0.20560005, 0.24571345, 0.29109985, 0.33401905, 0.45941565, 0.58443395, 0.95052875, 1.31607875, 2.38758075, 3.45761775", \
+                            "0.2213069667, 0.2416212667, 0.2889795667, 0.3415262667, 0.3850572667, 0.5103880667, 0.6353936667, 1.001572667, 1.367235667, 2.439281667, 3.510172667", \
+                            "0.2784902, 0.3044418, 0.3647574, 0.4313451, 0.4845965, 0.6125695, 0.7375355, 1.1036875, 1.4694745, 2.5421105, 3.6137625", \
+                            "0.40718275, 0.44595375, 0.53642975, 0.63612275, 0.71534675, 0.89149475, 1.02595675, 1.39190975, 1.75766275, 2.83059875, 3.90315175", \
+                            "0.511641, 0.560724, 0.67586, 0.80314, 0.904281, 1.128324, 1.297713, 1.680573, 2.046175, 3.119013, 4.191651", \
+                            "0.7502261667, 0.8212681667, 0.9903541667, 1.179767167, 1.331260167, 1.667132167, 1.919858167, 2.459481167, 2.860006167, 3.932309167, 5.004803167", \
+                            "0.9501173333, 1.037526333, 1.247716333, 1.485989333, 1.678031333, 2.106113333, 2.428732333, 3.115421333, 3.621008333, 4.746300333, 5.818370333");
                 }
-                rise_transition ("grid_12x12_2a93373a") {
-                    index_1 ("0.01, 0.0281727, 0.0793701, 0.115429325, 0.15148855, 0.223607, 0.426784, 0.629961, 1.2023655, 1.77477, 3.387385, 5");
-                    index_2 ("0.0005, 0.00146756, 0.0028875, 0.00430744, 0.00847512, 0.0126428, 0.02487545, 0.0371081, 0.07301205, 0.108916, 0.214299, 0.319682");
-                    values ("0.02796375, 0.04194687, 0.06239159, 0.082822, 0.14269686, 0.20251909, 0.378003, 0.5534078, 1.0679638, 1.5825667, 3.0925089, 4.602355", \
-                            "0.02796597, 0.04194497, 0.06239792, 0.08282258, 0.14269173, 0.2025239, 0.3779882, 0.5534152, 1.0680341, 1.5825554, 3.092461, 4.602424", \
-                            "0.0302388, 0.0427467, 0.0623907, 0.0828193, 0.1426953, 0.2025346, 0.3779926, 0.553403, 1.0680212, 1.5824802, 3.0923707, 4.60249", \
-                            "0.0359387, 0.0467991, 0.064483, 0.0834482, 0.1427021, 0.2025135, 0.3780176, 0.5534134, 1.0680288, 1.5825663, 3.09242, 4.60248", \
-                            "0.0425851, 0.0527826, 0.0687467, 0.0862888, 0.1427634, 0.2025341, 0.3780068, 0.5534152, 1.0679894, 1.5825512, 3.092517, 4.602197", \
-                            "0.0542254, 0.0667059, 0.0811474, 0.0961978, 0.1469302, 0.2031459, 0.3780122, 0.5533955, 1.067952, 1.5825415, 3.092588, 4.602431", \
-                            "0.0830283, 0.1006011, 0.1203936, 0.1366163, 0.1771975, 0.2231229, 0.3804719, 0.5533748, 1.0680447, 1.582435, 3.092574, 4.602283", \
-                            "0.10793, 0.1301159, 0.1546538, 0.1743962, 0.2198974, 0.2588819, 0.3976878, 0.557813, 1.067963, 1.582557, 3.092512, 4.602492", \
-                            "0.166006, 0.199866, 0.236563, 0.265405, 0.32928, 0.378518, 0.494395, 0.62298, 1.077002, 1.582579, 3.09255, 4.602147", \
-                            "0.213445, 0.257567, 0.305316, 0.342473, 0.423432, 0.48436, 0.618927, 0.729925, 1.12901, 1.5962, 3.092419, 4.60244", \
-                            "0.319709, 0.387393, 0.461608, 0.51963, 0.64428, 0.735409, 0.927753, 1.072024, 1.407497, 1.782136, 3.116187, 4.602457", \
-                            "0.40635, 0.492329, 0.587886, 0.663447, 0.826834, 0.945811, 1.191743, 1.371056, 1.761853, 2.084802, 3.258879, 4.635786");
+                rise_transition ("grid_12x11_4eb03d04") {
+                    index_1 ("0.01, 0.0281727, 0.0793701, 0.15148855, 0.223607, 0.3251955, 0.426784, 0.629961, 1.2023655, 1.77477, 3.387385, 5");
+                    index_2 ("0.0005, 0.00146756, 0.00430744, 0.00847512, 0.0126428, 0.02487545, 0.0371081, 0.07301205, 0.108916, 0.214299, 0.319682");
+                    values ("0.04416721, 0.05810448, 0.09894727, 0.1588059, 0.21865672, 0.3941744, 0.5696047, 1.0842014, 1.5988669, 3.108897, 4.618785", \
+                            "0.04416788, 0.0581049, 0.09893988, 0.1588237, 0.2186479, 0.3941681, 0.5696041, 1.0842944, 1.5988575, 3.1088552, 4.618826", \
+                            "0.0445216, 0.0580685, 0.0989466, 0.1588109, 0.2186468, 0.3941373, 0.5696033, 1.0842581, 1.5987527, 3.1087625, 4.618901", \
+                            "0.0534594, 0.0645088, 0.1005857, 0.1588219, 0.2186626, 0.3941771, 0.5695938, 1.084215, 1.598856, 3.108875, 4.618591", \
+                            "0.0671875, 0.0770502, 0.1083747, 0.161378, 0.2187795, 0.3941531, 0.5695556, 1.0842158, 1.5988194, 3.108961, 4.618836", \
+                            "0.084791, 0.0968561, 0.1255369, 0.1721029, 0.2244551, 0.3941677, 0.5695992, 1.0842526, 1.5987463, 3.108733, 4.618916", \
+                            "0.1010475, 0.1148993, 0.1466376, 0.18802, 0.2358278, 0.3957957, 0.5695956, 1.0842946, 1.598769, 3.108935, 4.618721", \
+                            "0.1306896, 0.1478548, 0.1863488, 0.2289518, 0.2691685, 0.4113413, 0.573077, 1.084232, 1.598865, 3.108861, 4.618902", \
+                            "0.200963, 0.226608, 0.282489, 0.341639, 0.388837, 0.504213, 0.635084, 1.092278, 1.598849, 3.108939, 4.618522", \
+                            "0.259324, 0.29269, 0.364513, 0.438838, 0.496766, 0.628013, 0.739647, 1.142569, 1.611527, 3.108957, 4.618876", \
+                            "0.390986, 0.442768, 0.55444, 0.667941, 0.754034, 0.940225, 1.082163, 1.41693, 1.794245, 3.131521, 4.618831", \
+                            "0.497343, 0.564001, 0.709498, 0.858159, 0.970175, 1.20751, 1.383768, 1.770638, 2.094177, 3.272272, 4.651308");
                 }
-                cell_fall ("grid_14x14_f6b5b69b") {
-                    index_1 ("0.01, 0.0281727, 0.0793701, 0.15148855, 0.223607, 0.426784, 0.629961, 0.91616325, 1.2023655, 1.77477, 2.5810775, 3.387385, 4.1936925, 5");
-                    index_2 ("0.0005, 0.00098378, 0.00146756, 0.00217753, 0.0028875, 0.00430744, 0.00639128, 0.00847512, 0.0126428, 0.02487545, 0.0371081, 0.07301205, 0.108916, 0.319682");
-                    values ("0.03052814667, 0.03518953667, 0.03970712667, 0.04620914667, 0.05263290667, 0.06536623667, 0.08393766667, 0.1024462667, 0.1393715667, 0.2476969667, 0.3562246667, 0.6743965667, 0.9925696667, 2.860242667", \
-                            "0.03687438, 0.04166852, 0.04631186, 0.05296338, 0.05949918, 0.07238755, 0.09110415, 0.10971115, 0.14679855, 0.25517055, 0.36323845, 0.68068375, 0.99886775, 2.86658575", \
-                            "0.05203185, 0.05761865, 0.06281205, 0.06987915, 0.07651955, 0.08957165, 0.10846995, 0.12720865, 0.16446665, 0.27324455, 0.38179055, 0.70002365, 1.01766725, 2.88848825", \
-                            "0.06738304167, 0.07451534167, 0.08095694167, 0.08961234167, 0.09763404167, 0.1124590417, 0.1323345417, 0.1511972417, 0.1886269417, 0.2976636417, 0.4063124417, 0.7247234417, 1.042759542, 2.912882542", \
-                            "0.07887563333, 0.08765923333, 0.09545563333, 0.1057177333, 0.1150366333, 0.1319132333, 0.1541637333, 0.1746444333, 0.2126947333, 0.3219872333, 0.4307574333, 0.7493109333, 1.067532833, 2.935538833", \
-                            "0.1002252667, 0.1132674667, 0.1246766667, 0.1394233667, 0.1525079667, 0.1754044667, 0.2041826667, 0.2296384667, 0.2751314667, 0.3902214667, 0.4993871667, 0.8184226667, 1.136875667, 3.004381667", \
-                            "0.1127205, 0.129548, 0.1441807, 0.1629699, 0.1795203, 0.2081836, 0.24355, 0.2740973, 0.3270761, 0.4555929, 0.5676975, 0.8873335, 1.2060535, 3.0742105", \
-                            "0.122095625, 0.143757325, 0.162498125, 0.186439025, 0.207415625, 0.243486625, 0.287520625, 0.325046625, 0.388715625, 0.536171625, 0.659920625, 0.984113625, 1.303229625, 3.172067625", \
-                            "0.12552875, 0.15159875, 0.17408375, 0.20271875, 0.22773275, 0.27057575, 0.32258775, 0.36662275, 0.44061975, 0.60714175, 0.74250375, 1.08048875, 1.40018675, 3.26983775", \
-                            "0.122049, 0.155915, 0.185053, 0.222066, 0.254305, 0.309316, 0.375713, 0.431599, 0.524644, 0.728537, 0.887166, 1.265255, 1.593266, 3.465068", \
-                            "0.1047730833, 0.1477380833, 0.1847340833, 0.2317550833, 0.2727200833, 0.3425920833, 0.4267370833, 0.4973400833, 0.6142640833, 0.8669550833, 1.058265083, 1.492913083, 1.854641083, 3.739389083", \
-                            "0.08045916667, 0.1308121667, 0.1743121667, 0.2297551667, 0.2781611667, 0.3608721667, 0.4606041667, 0.5442441667, 0.6825671667, 0.9796991667, 1.202105167, 1.693331167, 2.088928167, 4.012953167", \
-                            "0.05216125, 0.10881025, 0.15787425, 0.22059025, 0.27548825, 0.36952625, 0.48315025, 0.57856625, 0.73642225, 1.07455325, 1.32608925, 1.87314925, 2.30248825, 4.28583125", \
-                            "0.02103433333, 0.08323633333, 0.1372473333, 0.2064353333, 0.2671233333, 0.3713343333, 0.4976153333, 0.6038073333, 0.7796213333, 1.155952333, 1.435027333, 2.036254333, 2.499540333, 4.557851333");
+                cell_fall ("grid_12x11_77a66162") {
+                    index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.426784, 0.629961, 0.91616325, 1.2023655, 1.77477, 2.5810775, 3.387385, 5");
+                    index_2 ("0.0005, 0.00146756, 0.0028875, 0.00430744, 0.00847512, 0.0126428, 0.02487545, 0.0371081, 0.07301205, 0.108916, 0.319682");
+                    values ("0.04240212667, 0.05122666667, 0.06399779667, 0.07667707667, 0.1137232667, 0.1506379667, 0.2588787667, 0.3674886667, 0.6856576667, 1.003845667, 2.871526667", \
+                            "0.0492017, 0.05822106, 0.07117445, 0.08397145, 0.12121045, 0.15826575, 0.26688545, 0.37467085, 0.69225335, 1.01043875, 2.87815775", \
+                            "0.06623225, 0.07551155, 0.08864065, 0.10158835, 0.13911205, 0.17633805, 0.28509815, 0.39364875, 0.71188275, 1.02955025, 2.89980825", \
+                            "0.09988443333, 0.1132549333, 0.1305069333, 0.1461321333, 0.1871079333, 0.2246867333, 0.3339257333, 0.4426975333, 0.7612572333, 1.079466833, 2.948032833", \
+                            "0.1303892667, 0.1494303667, 0.1730429667, 0.1935357667, 0.2444631667, 0.2885360667, 0.4021955667, 0.5113341667, 0.8303576667, 1.148822667, 3.016172667", \
+                            "0.1509551, 0.1751672, 0.2048356, 0.2301938, 0.2912972, 0.3421696, 0.4682745, 0.5796595, 0.8992815, 1.2179885, 3.0862055", \
+                            "0.170490725, 0.201330525, 0.238779625, 0.270499625, 0.345581625, 0.406213625, 0.550161625, 0.672588625, 0.996047625, 1.315179625, 3.183976625", \
+                            "0.18304075, 0.21996375, 0.26455175, 0.30212175, 0.39028375, 0.46049375, 0.62242475, 0.75607575, 1.09244875, 1.41210975, 3.28177975", \
+                            "0.195308, 0.243197, 0.300698, 0.34887, 0.460864, 0.548927, 0.746441, 0.902515, 1.277931, 1.605212, 3.477012", \
+                            "0.1957360833, 0.2569850833, 0.3303640833, 0.3916500833, 0.5334230833, 0.6440060833, 0.8883920833, 1.076115083, 1.506919083, 1.867262083, 3.751327083", \
+                            "0.1853091667, 0.2579661667, 0.3451081667, 0.4179311667, 0.5861941667, 0.7170831667, 1.004321167, 1.222370167, 1.708606167, 2.102437167, 4.024864167", \
+                            "0.1477673333, 0.2389823333, 0.3490633333, 0.4414733333, 0.6555983333, 0.8222353333, 1.186146333, 1.459660333, 2.054097333, 2.514745333, 4.569819333");
                 }
-                fall_transition ("grid_14x14_f6b5b69b") {
-                    index_1 ("0.01, 0.0281727, 0.0793701, 0.15148855, 0.223607, 0.426784, 0.629961, 0.91616325, 1.2023655, 1.77477, 2.5810775, 3.387385, 4.1936925, 5");
-                    index_2 ("0.0005, 0.00098378, 0.00146756, 0.00217753, 0.0028875, 0.00430744, 0.00639128, 0.00847512, 0.0126428, 0.02487545, 0.0371081, 0.07301205, 0.108916, 0.319682");
-                    values ("0.01754204, 0.02330721, 0.02906721, 0.03751276, 0.0459499, 0.06281649, 0.08756274, 0.11229705, 0.1617682, 0.3069637, 0.4521341, 0.8782384, 1.3042342, 3.804698", \
-                            "0.0175659, 0.02331563, 0.02907021, 0.0375137, 0.04595169, 0.06281764, 0.08756731, 0.1123038, 0.1617627, 0.3069636, 0.4521434, 0.87823, 1.3043162, 3.805688", \
-                            "0.0217532, 0.0267024, 0.0317205, 0.0393863, 0.0472508, 0.0633594, 0.0875938, 0.1123053, 0.1617724, 0.3069617, 0.4521347, 0.8782159, 1.3043642, 3.805534", \
-                            "0.0292473, 0.0347927, 0.0401162, 0.0476779, 0.0550344, 0.0693426, 0.0916465, 0.1147725, 0.1624252, 0.306958, 0.4521164, 0.8782533, 1.3043602, 3.805722", \
-                            "0.0368468, 0.0428582, 0.0485117, 0.056428, 0.0640306, 0.0787234, 0.0994751, 0.1210346, 0.1664013, 0.3070877, 0.4521023, 0.8781767, 1.3043471, 3.805563", \
-                            "0.0571221, 0.0645571, 0.0713557, 0.0805467, 0.0891073, 0.105095, 0.1270629, 0.1481703, 0.1891155, 0.3175607, 0.4555361, 0.8782512, 1.304331, 3.805492", \
-                            "0.0760424, 0.0847793, 0.0926549, 0.1031516, 0.112786, 0.130392, 0.153931, 0.1760068, 0.2181143, 0.3385256, 0.4688841, 0.879132, 1.304308, 3.805432", \
-                            "0.1012663, 0.1115921, 0.1208285, 0.1330301, 0.1440913, 0.1639741, 0.1899565, 0.213758, 0.258027, 0.378822, 0.498971, 0.890281, 1.305453, 3.805714", \
-                            "0.125347, 0.136997, 0.147444, 0.16116, 0.173538, 0.19565, 0.224069, 0.249719, 0.296475, 0.42054, 0.538577, 0.910899, 1.314669, 3.805488", \
-                            "0.170817, 0.184717, 0.197222, 0.213701, 0.228482, 0.254625, 0.287787, 0.317126, 0.36939, 0.50176, 0.62324, 0.972226, 1.353011, 3.805536", \
-                            "0.229381, 0.246049, 0.261166, 0.281152, 0.299092, 0.3306, 0.370012, 0.404378, 0.464426, 0.610087, 0.738271, 1.088174, 1.438929, 3.807775", \
-                            "0.281824, 0.301295, 0.319027, 0.342425, 0.363421, 0.400156, 0.445666, 0.484975, 0.552647, 0.712425, 0.848481, 1.208012, 1.551056, 3.832203", \
-                            "0.329206, 0.351472, 0.37178, 0.398633, 0.422667, 0.464591, 0.516205, 0.560407, 0.635617, 0.809405, 0.953914, 1.325282, 1.67311, 3.875907", \
-                            "0.372706, 0.397673, 0.420559, 0.450763, 0.477779, 0.524771, 0.582375, 0.631463, 0.714257, 0.901965, 1.055191, 1.43985, 1.793121, 3.936452");
+                fall_transition ("grid_12x11_77a66162") {
+                    index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.426784, 0.629961, 0.91616325, 1.2023655, 1.77477, 2.5810775, 3.387385, 5");
+                    index_2 ("0.0005, 0.00146756, 0.0028875, 0.00430744, 0.00847512, 0.0126428, 0.02487545, 0.0371081, 0.07301205, 0.108916, 0.319682");
+                    values ("0.02973329, 0.04124945, 0.05812656, 0.07499521, 0.1244858, 0.17395195, 0.3191381, 0.4643308, 0.8904039, 1.3165102, 3.816999", \
+                            "0.02973636, 0.04124834, 0.05812968, 0.07499175, 0.12447523, 0.1739593, 0.3191275, 0.4643291, 0.8904349, 1.3165266, 3.817892", \
+                            "0.0318668, 0.0425237, 0.058615, 0.0750843, 0.1244789, 0.1739524, 0.3191341, 0.4643305, 0.8904306, 1.3165494, 3.817753", \
+                            "0.0480404, 0.0588157, 0.0738244, 0.0882365, 0.1315233, 0.1775937, 0.3191525, 0.4643303, 0.890392, 1.3165509, 3.817791", \
+                            "0.0704577, 0.0828515, 0.0993582, 0.1147768, 0.1574205, 0.1983831, 0.328605, 0.4672288, 0.8904351, 1.316547, 3.817724", \
+                            "0.0915112, 0.1056291, 0.1239386, 0.140606, 0.185267, 0.2272012, 0.3484631, 0.4798009, 0.891074, 1.316541, 3.817676", \
+                            "0.1194276, 0.1358036, 0.1566257, 0.1752201, 0.2233667, 0.267118, 0.387698, 0.508853, 0.901781, 1.317422, 3.817884", \
+                            "0.145932, 0.164327, 0.187503, 0.207954, 0.259857, 0.305864, 0.429462, 0.54743, 0.921863, 1.32631, 3.817737", \
+                            "0.195927, 0.217841, 0.245304, 0.269234, 0.328579, 0.379532, 0.510603, 0.632013, 0.982004, 1.363928, 3.817787", \
+                            "0.261073, 0.287286, 0.320127, 0.348613, 0.417948, 0.476002, 0.619682, 0.747187, 1.096917, 1.448698, 3.819823", \
+                            "0.320885, 0.351158, 0.389122, 0.421864, 0.500877, 0.565841, 0.722494, 0.857738, 1.216923, 1.560047, 3.843783", \
+                            "0.42681, 0.465218, 0.513245, 0.554487, 0.652358, 0.731027, 0.914148, 1.065552, 1.448894, 1.801771, 3.947591");
                 }
             }
         }

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells buf_1 */
-/* stamp c5c9bf3339311d99313fb082483401020fa45d6a50302c7cab5ed003ee32e401 */
+/* stamp 6f8e07ce2d02f06f11e9cf63e52d38f1bf4a555a5221df8153e0a972d7ba5a45 */
 library ("abceff_buf_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";
@@ -33,10 +33,10 @@ library ("abceff_buf_1_tt") {
         tree_type    : "balanced_tree";
     }
     default_operating_conditions : "tt_025C_1v80";
-    lu_table_template ("grid_8x7_06ae1c77") {
+    lu_table_template ("grid_7x7_cec4d18a") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.0753715, 1.5");
+        index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
         index_2 ("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
     }
     lu_table_template ("grid_9x7_f3b739ff") {
@@ -67,16 +67,16 @@ library ("abceff_buf_1_tt") {
             direction          : "input";
             related_power_pin  : "VPWR";
             related_ground_pin : "VGND";
-            capacitance        : 0.001639744167;
-            rise_capacitance   : 0.00164065;
-            fall_capacitance   : 0.001638838333;
+            capacitance        : 0.002233788611;
+            rise_capacitance   : 0.002235033333;
+            fall_capacitance   : 0.002232543889;
         }
         pin ("X") {
             direction          : "output";
             related_power_pin  : "VPWR";
             related_ground_pin : "VGND";
             function           : "(A)";
-            max_capacitance    : 0.113029254;
+            max_capacitance    : 0.1122524005;
             timing () {
                 related_pin  : "A";
                 timing_sense : "positive_unate";
@@ -84,52 +84,50 @@ library ("abceff_buf_1_tt") {
                 cell_rise ("grid_9x7_f3b739ff") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
                     index_2 ("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
-                    values ("0.03484845667, 0.04319847667, 0.06239860667, 0.1082558667, 0.2222667667, 0.5107629667, 1.238048667", \
-                            "0.03940759667, 0.04761439667, 0.06673461667, 0.1128119667, 0.2271841667, 0.5150202667, 1.242184167", \
-                            "0.04892958333, 0.05699838333, 0.07600338333, 0.1222125833, 0.2368244833, 0.5261139833, 1.246777583", \
-                            "0.06197653333, 0.07016603333, 0.08924363333, 0.1356094333, 0.2504586333, 0.5391301333, 1.266031333", \
-                            "0.07678963333, 0.08545923333, 0.1045237333, 0.1507824333, 0.2660586333, 0.5548150333, 1.282917833", \
-                            "0.0835241, 0.0931276, 0.112573, 0.1586403, 0.2738048, 0.5627959, 1.2897885", \
-                            "0.08493536667, 0.09562856667, 0.1157595667, 0.1617537667, 0.2767626667, 0.5660041667, 1.294158167", \
-                            "0.07791888333, 0.09089548333, 0.1133720833, 0.1596850833, 0.2744460833, 0.5634770833, 1.291695083", \
-                            "0.063076, 0.077977, 0.10313, 0.150451, 0.265122, 0.554022, 1.282814");
+                    values ("0.05366889667, 0.06168012667, 0.08079996667, 0.1269183667, 0.2411216667, 0.5302472667, 1.257514667", \
+                            "0.05824286667, 0.06620438667, 0.08527626667, 0.1314852667, 0.2460221667, 0.5342138667, 1.261540167", \
+                            "0.06891028333, 0.07674898333, 0.09570238333, 0.1420125833, 0.2567361833, 0.5437949833, 1.270836583", \
+                            "0.08730503333, 0.09522543333, 0.1142657333, 0.1605458333, 0.2755985333, 0.5644700333, 1.288142333", \
+                            "0.1106993333, 0.1188505333, 0.1378820333, 0.1842988333, 0.2997088333, 0.5885659333, 1.317348833", \
+                            "0.1252497, 0.1338931, 0.1532248, 0.1994607, 0.3148663, 0.6040335, 1.3325685", \
+                            "0.1332828667, 0.1425704667, 0.1624239667, 0.2086219667, 0.3238215667, 0.6132671667, 1.342000167", \
+                            "0.1385830833, 0.1495290833, 0.1711970833, 0.2177990833, 0.3326210833, 0.6218660833, 1.350467083", \
+                            "0.133607, 0.146047, 0.169951, 0.217596, 0.332211, 0.621222, 1.350371");
                 }
                 rise_transition ("grid_9x7_f3b739ff") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
                     index_2 ("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
-                    values ("0.01358167, 0.02344294, 0.04880574, 0.11312979, 0.275634, 0.6861484, 1.7233805", \
-                            "0.01359209, 0.02345491, 0.04880778, 0.1131322, 0.2756467, 0.6861211, 1.7231209", \
-                            "0.01398808, 0.0236141, 0.048828, 0.1131345, 0.2756226, 0.6861412, 1.7231643", \
-                            "0.0150766, 0.0244832, 0.0494704, 0.1133883, 0.2756454, 0.686175, 1.7231965", \
-                            "0.0179845, 0.0264372, 0.0501945, 0.1139344, 0.2761671, 0.6861913, 1.7232395", \
-                            "0.0215424, 0.0292834, 0.0514894, 0.1141875, 0.2765672, 0.686573, 1.7231627", \
-                            "0.024802, 0.0323499, 0.05319, 0.1146079, 0.2766798, 0.6868846, 1.723353", \
-                            "0.0311862, 0.0392558, 0.0581342, 0.116182, 0.277015, 0.687335, 1.723779", \
-                            "0.036642, 0.045482, 0.063777, 0.118569, 0.277669, 0.687573, 1.724141");
+                    values ("0.02386546, 0.03368871, 0.05891037, 0.12314715, 0.2856395, 0.6961851, 1.7333061", \
+                            "0.02387339, 0.03369042, 0.05890818, 0.1231528, 0.2856296, 0.6961749, 1.7332737", \
+                            "0.023943, 0.0337403, 0.0589227, 0.1231502, 0.2856466, 0.6961538, 1.7333082", \
+                            "0.0251405, 0.0347563, 0.0594616, 0.1232257, 0.2856581, 0.6961773, 1.7332911", \
+                            "0.0278538, 0.0367263, 0.0606375, 0.1241961, 0.2861358, 0.6962084, 1.7331588", \
+                            "0.0314784, 0.0396153, 0.0622065, 0.1245587, 0.2866954, 0.6966133, 1.7332363", \
+                            "0.0351571, 0.042825, 0.0641677, 0.1251432, 0.2868943, 0.696961, 1.733388", \
+                            "0.042995, 0.050407, 0.069694, 0.127183, 0.287244, 0.697559, 1.73399", \
+                            "0.049791, 0.057571, 0.075893, 0.130122, 0.28785, 0.697825, 1.734392");
                 }
-                cell_fall ("grid_8x7_06ae1c77") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.0753715, 1.5");
+                cell_fall ("grid_7x7_cec4d18a") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
-                    values ("0.04461169667, 0.04998311667, 0.06040944667, 0.08214186667, 0.1335179667, 0.2623317667, 0.5879275667", \
-                            "0.04990558667, 0.05524085667, 0.06565041667, 0.08739726667, 0.1388258667, 0.2676776667, 0.5924658667", \
-                            "0.06339448333, 0.06867718333, 0.07908288333, 0.1008928833, 0.1524017833, 0.2814668833, 0.6070790833", \
-                            "0.09229103333, 0.09790743333, 0.1087997333, 0.1309286333, 0.1825476333, 0.3116318333, 0.6373405333", \
-                            "0.1396294333, 0.1465153333, 0.1586875333, 0.1822110333, 0.2349368333, 0.3641129333, 0.6899156333", \
-                            "0.2154057667, 0.2245866667, 0.2400458667, 0.2661769667, 0.3197738667, 0.4496831667, 0.7759241667", \
-                            "0.2838290833, 0.2947250833, 0.3130280833, 0.3424610833, 0.3975630833, 0.5272580833, 0.8540780833", \
-                            "0.34411, 0.356297, 0.376809, 0.409323, 0.466305, 0.596093, 0.922533");
+                    values ("0.06835688667, 0.07362595667, 0.08459356667, 0.1074619667, 0.1595535667, 0.2884817667, 0.6140570667", \
+                            "0.07325966667, 0.07851476667, 0.08947676667, 0.1123576667, 0.1644951667, 0.2934234667, 0.6175337667", \
+                            "0.08628418333, 0.09150858333, 0.1024556833, 0.1253670833, 0.1775577833, 0.3066236833, 0.6322715833", \
+                            "0.1177377333, 0.1229645333, 0.1339644333, 0.1570011333, 0.2093133333, 0.3384673333, 0.6638289333", \
+                            "0.1757014333, 0.1818356333, 0.1941357333, 0.2186665333, 0.2719739333, 0.4011803333, 0.7270368333", \
+                            "0.2682727667, 0.2762990667, 0.2916333667, 0.3193641667, 0.3747484667, 0.5051631667, 0.8311221667", \
+                            "0.419263, 0.429915, 0.450188, 0.485096, 0.545917, 0.677026, 1.003535");
                 }
-                fall_transition ("grid_8x7_06ae1c77") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.0753715, 1.5");
+                fall_transition ("grid_7x7_cec4d18a") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
-                    values ("0.00933347, 0.01360819, 0.02375666, 0.04921671, 0.11560499, 0.2858715, 0.7164602", \
-                            "0.0093407, 0.01362145, 0.02376382, 0.04921371, 0.1156072, 0.285866, 0.7165427", \
-                            "0.0093916, 0.0136879, 0.0238167, 0.0492337, 0.1156086, 0.2858542, 0.7165506", \
-                            "0.0110084, 0.0151635, 0.0249209, 0.0496779, 0.1156705, 0.2858655, 0.7165294", \
-                            "0.0154466, 0.0194105, 0.0285172, 0.0525694, 0.1173374, 0.2861236, 0.7165484", \
-                            "0.022828, 0.0276651, 0.0365826, 0.0580504, 0.1198102, 0.2880721, 0.7172882", \
-                            "0.028799, 0.034488, 0.044344, 0.064617, 0.122823, 0.288709, 0.718532", \
-                            "0.033615, 0.039967, 0.050762, 0.070957, 0.126291, 0.289522, 0.719303");
+                    values ("0.01643437, 0.0206923, 0.03087005, 0.05594763, 0.121149, 0.2906556, 0.721249", \
+                            "0.01644397, 0.02070257, 0.0308785, 0.0559567, 0.121148, 0.2906518, 0.721263", \
+                            "0.0164879, 0.0207519, 0.0309214, 0.0559683, 0.121149, 0.2906272, 0.7212723", \
+                            "0.0169798, 0.0211749, 0.0312179, 0.0561101, 0.1211762, 0.2906569, 0.7212272", \
+                            "0.0221529, 0.0261193, 0.0355828, 0.0595178, 0.1226716, 0.2907514, 0.7212534", \
+                            "0.0317716, 0.0361943, 0.0454063, 0.0671577, 0.1272545, 0.2932007, 0.721856", \
+                            "0.046245, 0.051884, 0.06285, 0.084137, 0.137765, 0.29641, 0.724361");
                 }
             }
         }

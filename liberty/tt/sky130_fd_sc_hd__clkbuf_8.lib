@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells clkbuf_8 */
-/* stamp 00e6435f8f105e1dc96671ba365bfbe2fefc458d10d38766dea4decceed06c32 */
+/* stamp 02effc103ee272488de974d4480c2b2234a1aa192980e011466defc87d46f8d6 */
 library ("abceff_clkbuf_8_tt") {
     technology ("cmos");
     delay_model : "table_lookup";
@@ -33,10 +33,10 @@ library ("abceff_clkbuf_8_tt") {
         tree_type    : "balanced_tree";
     }
     default_operating_conditions : "tt_025C_1v80";
-    lu_table_template ("grid_8x7_30239715") {
+    lu_table_template ("grid_9x7_615785e8") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.0753715, 1.5");
+        index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.650743, 1.0753715, 1.5");
         index_2 ("0.0005, 0.00174681, 0.0061027, 0.0213205, 0.0744858, 0.260225, 0.909128");
     }
     lu_table_template ("grid_9x7_f1c2a68d") {
@@ -67,9 +67,9 @@ library ("abceff_clkbuf_8_tt") {
             direction          : "input";
             related_power_pin  : "VPWR";
             related_ground_pin : "VGND";
-            capacitance        : 0.003393521944;
-            rise_capacitance   : 0.003412455556;
-            fall_capacitance   : 0.003374588333;
+            capacitance        : 0.004231960556;
+            rise_capacitance   : 0.004245683333;
+            fall_capacitance   : 0.004218237778;
         }
         pin ("X") {
             direction          : "output";
@@ -84,52 +84,54 @@ library ("abceff_clkbuf_8_tt") {
                 cell_rise ("grid_9x7_f1c2a68d") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
                     index_2 ("0.0005, 0.00174681, 0.0061027, 0.0213205, 0.0744858, 0.260225, 0.909128");
-                    values ("0.06361725667, 0.06627259667, 0.07362304667, 0.09226166667, 0.1441003667, 0.3156011667, 0.9128963667", \
-                            "0.06825238667, 0.07090676667, 0.07825646667, 0.09689166667, 0.1487661667, 0.3202607667, 0.9173905667", \
-                            "0.07924368333, 0.08189468333, 0.08924508333, 0.1078330833, 0.1596734833, 0.3314110833, 0.9283210833", \
-                            "0.1047975333, 0.1074953333, 0.1148730333, 0.1334065333, 0.1851855333, 0.3570285333, 0.9531173333", \
-                            "0.1442824333, 0.1478040333, 0.1569682333, 0.1776307333, 0.2304085333, 0.4022970333, 1.000095833", \
-                            "0.1722281, 0.1764191, 0.1873437, 0.210776, 0.265087, 0.4371264, 1.0345265", \
-                            "0.1914505667, 0.1961378667, 0.2084556667, 0.2345423667, 0.2907154667, 0.4627091667, 1.060157167", \
-                            "0.2187430833, 0.2242190833, 0.2389150833, 0.2701790833, 0.3313970833, 0.5035370833, 1.100917083", \
-                            "0.232917, 0.23891, 0.255315, 0.290713, 0.357358, 0.530148, 1.127178");
+                    values ("0.08248046667, 0.08468626667, 0.09141756667, 0.1100302667, 0.1626310667, 0.3345658667, 0.9323559667", \
+                            "0.08713216667, 0.08933746667, 0.09606996667, 0.1146823667, 0.1673182667, 0.3392299667, 0.9365635667", \
+                            "0.09809448333, 0.1002989833, 0.1070338833, 0.1256188833, 0.1782226833, 0.3503249833, 0.9472615833", \
+                            "0.1240809333, 0.1262708333, 0.1329516333, 0.1514340333, 0.2039374333, 0.3762104333, 0.9731083333", \
+                            "0.1709789333, 0.1735848333, 0.1812381333, 0.2010365333, 0.2542339333, 0.4264434333, 1.024140833", \
+                            "0.205553, 0.2086407, 0.2176109, 0.2396006, 0.2942261, 0.4665875, 1.0642915", \
+                            "0.2301991667, 0.2336686667, 0.2437521667, 0.2679909667, 0.3243210667, 0.4967121667, 1.094212167", \
+                            "0.2674730833, 0.2715910833, 0.2836600833, 0.3124870833, 0.3735490833, 0.5460820833, 1.143381083", \
+                            "0.289598, 0.294179, 0.307729, 0.340284, 0.406555, 0.579788, 1.176659");
                 }
                 rise_transition ("grid_9x7_f1c2a68d") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
                     index_2 ("0.0005, 0.00174681, 0.0061027, 0.0213205, 0.0744858, 0.260225, 0.909128");
-                    values ("0.01375352, 0.0155492, 0.02125585, 0.03973729, 0.1064146, 0.3489635, 1.1998346", \
-                            "0.01375336, 0.01554926, 0.02125272, 0.0397362, 0.1064301, 0.3489756, 1.199804", \
-                            "0.013753, 0.0155488, 0.0212597, 0.0397595, 0.1064327, 0.3489623, 1.1997562", \
-                            "0.0146852, 0.0163721, 0.0218388, 0.0400639, 0.1064938, 0.3489801, 1.1998496", \
-                            "0.0206946, 0.0225398, 0.0278298, 0.044395, 0.1080296, 0.349033, 1.1998396", \
-                            "0.0259856, 0.0281407, 0.0339742, 0.0498045, 0.1103678, 0.3495518, 1.1998433", \
-                            "0.0303338, 0.0327571, 0.0392318, 0.0551245, 0.1129579, 0.350037, 1.199887", \
-                            "0.038514, 0.041379, 0.049151, 0.066446, 0.119727, 0.35117, 1.200365", \
-                            "0.045318, 0.048439, 0.057241, 0.07631, 0.127213, 0.352511, 1.200755");
+                    values ("0.02094849, 0.02259074, 0.02809439, 0.0465081, 0.1127162, 0.3545888, 1.2053165", \
+                            "0.0209498, 0.0225914, 0.0280967, 0.0465129, 0.1127178, 0.3545911, 1.2053695", \
+                            "0.0209508, 0.0225918, 0.0280976, 0.0465285, 0.1127255, 0.3546151, 1.2053723", \
+                            "0.0211412, 0.0227792, 0.0282836, 0.0466739, 0.1127706, 0.3546092, 1.2053397", \
+                            "0.0275239, 0.0290019, 0.0339009, 0.0506467, 0.1141935, 0.3546747, 1.2053594", \
+                            "0.034191, 0.0357985, 0.0407596, 0.0564244, 0.1170206, 0.3552249, 1.2054436", \
+                            "0.0397929, 0.0415603, 0.0468748, 0.0621875, 0.1200232, 0.3559038, 1.20546", \
+                            "0.050353, 0.052456, 0.058678, 0.074717, 0.127734, 0.357511, 1.20606", \
+                            "0.059042, 0.061405, 0.068423, 0.085826, 0.136177, 0.359341, 1.206584");
                 }
-                cell_fall ("grid_8x7_30239715") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.0753715, 1.5");
+                cell_fall ("grid_9x7_615785e8") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.650743, 1.0753715, 1.5");
                     index_2 ("0.0005, 0.00174681, 0.0061027, 0.0213205, 0.0744858, 0.260225, 0.909128");
-                    values ("0.08361316667, 0.08628156667, 0.09354946667, 0.1106785667, 0.1516997667, 0.2726986667, 0.6891666667", \
-                            "0.08932756667, 0.09199306667, 0.09925816667, 0.1163856667, 0.1574354667, 0.2786255667, 0.6938484667", \
-                            "0.1028698833, 0.1055346833, 0.1127907833, 0.1298909833, 0.1709366833, 0.2922370833, 0.7081023833", \
-                            "0.1349144333, 0.1375734333, 0.1448058333, 0.1618208333, 0.2028345333, 0.3242681333, 0.7409326333", \
-                            "0.2041825333, 0.2071741333, 0.2151732333, 0.2331704333, 0.2747353333, 0.3963317333, 0.8129838333", \
-                            "0.3188674667, 0.3227936667, 0.3333620667, 0.3563575667, 0.4029126667, 0.5264271667, 0.9429031667", \
-                            "0.4187950833, 0.4233870833, 0.4359050833, 0.4633900833, 0.5160490833, 0.6418600833, 1.058536083", \
-                            "0.502642, 0.507692, 0.521617, 0.552571, 0.61099, 0.739722, 1.156216");
+                    values ("0.1048676667, 0.1070976667, 0.1137735667, 0.1311022667, 0.1737517667, 0.2960988667, 0.7127392667", \
+                            "0.1105375667, 0.1127650667, 0.1194397667, 0.1367719667, 0.1794542667, 0.3019875667, 0.7173942667", \
+                            "0.1239767833, 0.1262016833, 0.1328703833, 0.1501799833, 0.1928638833, 0.3155017833, 0.7314527833", \
+                            "0.1558430333, 0.1580643333, 0.1647135333, 0.1819571333, 0.2245975333, 0.3473456333, 0.7640369333", \
+                            "0.1930340833, 0.1952437833, 0.2018527833, 0.2190418833, 0.2616741833, 0.3845299833, 0.8012671833", \
+                            "0.2284000333, 0.2307248333, 0.2376242333, 0.2551273333, 0.2979225333, 0.4208483333, 0.8376358333", \
+                            "0.3543714667, 0.3573905667, 0.3663110667, 0.3881887667, 0.4357791667, 0.5607381667, 0.9772351667", \
+                            "0.4641550833, 0.4676970833, 0.4782470833, 0.5041840833, 0.5579110833, 0.6857730833, 1.102373083", \
+                            "0.55599, 0.559909, 0.571657, 0.600765, 0.660289, 0.791708, 1.208269");
                 }
-                fall_transition ("grid_8x7_30239715") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.0753715, 1.5");
+                fall_transition ("grid_9x7_615785e8") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.650743, 1.0753715, 1.5");
                     index_2 ("0.0005, 0.00174681, 0.0061027, 0.0213205, 0.0744858, 0.260225, 0.909128");
-                    values ("0.01454524, 0.01620045, 0.0207505, 0.0334049, 0.0748957, 0.2275067, 0.7756809", \
-                            "0.0145441, 0.0161997, 0.020751, 0.0334105, 0.0748994, 0.2275214, 0.7756942", \
-                            "0.0145455, 0.0162005, 0.0207496, 0.0334219, 0.074907, 0.2275269, 0.775638", \
-                            "0.0145494, 0.016208, 0.0207802, 0.0335005, 0.074956, 0.2275243, 0.7756721", \
-                            "0.0179643, 0.0196734, 0.0241762, 0.036048, 0.0759579, 0.2276027, 0.775694", \
-                            "0.0272295, 0.0293996, 0.0350878, 0.0475489, 0.0839757, 0.2301135, 0.775725", \
-                            "0.035666, 0.038114, 0.044798, 0.059083, 0.093699, 0.233512, 0.776621", \
-                            "0.042805, 0.045403, 0.052771, 0.068768, 0.103369, 0.237227, 0.777522");
+                    values ("0.0222064, 0.0235794, 0.0278323, 0.0405482, 0.0819366, 0.2329467, 0.7802933", \
+                            "0.0222064, 0.023578, 0.0278317, 0.0405483, 0.081941, 0.2329563, 0.7803148", \
+                            "0.0222061, 0.0235796, 0.027835, 0.0405567, 0.0819387, 0.2329513, 0.7802491", \
+                            "0.0222131, 0.02359, 0.0278582, 0.0406225, 0.0819958, 0.2329708, 0.7803072", \
+                            "0.022441, 0.0238193, 0.0280955, 0.0408425, 0.0821097, 0.2329833, 0.7802857", \
+                            "0.0248136, 0.0261087, 0.0300927, 0.0421256, 0.0826092, 0.2330584, 0.7802795", \
+                            "0.0366782, 0.0382609, 0.042933, 0.0549698, 0.0916007, 0.235822, 0.78027", \
+                            "0.047518, 0.049328, 0.054747, 0.068182, 0.103044, 0.240576, 0.781292", \
+                            "0.056674, 0.058629, 0.064593, 0.079439, 0.114359, 0.245621, 0.782435");
                 }
             }
         }

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells inv_1 */
-/* stamp d49bdf01a797e11c1d9ad960d0ea41b7cacd12d2b1a37f0801a005c759e60e4f */
+/* stamp 7fea4951546ba693b1f3fb24aeb69527a0b5a777b011c0495770399e0fa44420 */
 library ("abceff_inv_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";
@@ -33,17 +33,17 @@ library ("abceff_inv_1_tt") {
         tree_type    : "balanced_tree";
     }
     default_operating_conditions : "tt_025C_1v80";
-    lu_table_template ("grid_11x11_04126738") {
+    lu_table_template ("grid_11x9_90b4ccce") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
         index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
-        index_2 ("0.0005, 0.00133517, 0.00245025, 0.00356533, 0.006542975, 0.00952062, 0.01747191, 0.0254232, 0.04665575, 0.0678883, 0.181284");
+        index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.01747191, 0.0254232, 0.04665575, 0.0678883, 0.181284");
     }
-    lu_table_template ("grid_15x16_12907182") {
+    lu_table_template ("grid_12x15_bd3ddd06") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.28768575, 1.5");
-        index_2 ("0.0005, 0.000917585, 0.00133517, 0.00189271, 0.00245025, 0.00356533, 0.0050541525, 0.006542975, 0.00952062, 0.013496265, 0.01747191, 0.0254232, 0.04665575, 0.0678883, 0.12458615, 0.181284");
+        index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.5");
+        index_2 ("0.0005, 0.000917585, 0.00133517, 0.00245025, 0.00356533, 0.0050541525, 0.006542975, 0.00952062, 0.013496265, 0.01747191, 0.0254232, 0.04665575, 0.0678883, 0.12458615, 0.181284");
     }
     cell ("sky130_fd_sc_hd__inv_1") {
         area : 3.7536;
@@ -67,87 +67,81 @@ library ("abceff_inv_1_tt") {
             direction          : "input";
             related_power_pin  : "VPWR";
             related_ground_pin : "VGND";
-            capacitance        : 0.002056281944;
-            rise_capacitance   : 0.002056261111;
-            fall_capacitance   : 0.002056302778;
+            capacitance        : 0.002423050833;
+            rise_capacitance   : 0.0024232;
+            fall_capacitance   : 0.002422901667;
         }
         pin ("Y") {
             direction          : "output";
             related_power_pin  : "VPWR";
             related_ground_pin : "VGND";
             function           : "(!A)";
-            max_capacitance    : 0.1387269088;
+            max_capacitance    : 0.1378822961;
             timing () {
                 related_pin  : "A";
                 timing_sense : "negative_unate";
                 timing_type  : "combinational";
-                cell_rise ("grid_11x11_04126738") {
+                cell_rise ("grid_11x9_90b4ccce") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
-                    index_2 ("0.0005, 0.00133517, 0.00245025, 0.00356533, 0.006542975, 0.00952062, 0.01747191, 0.0254232, 0.04665575, 0.0678883, 0.181284");
-                    values ("0.01722675667, 0.02427138667, 0.03316967667, 0.04178460667, 0.06423177667, 0.08635926667, 0.1449648667, 0.2034948667, 0.3597922667, 0.5160812667, 1.350539667", \
-                            "0.02295894667, 0.02965708667, 0.03841469667, 0.04702702667, 0.06961972667, 0.09190026667, 0.1508373667, 0.2094527667, 0.3654702667, 0.5211354667, 1.355636167", \
-                            "0.03495919333, 0.04336894333, 0.05194098333, 0.06039048333, 0.08284458333, 0.1051558833, 0.1642908833, 0.2231077833, 0.3795616833, 0.5355986833, 1.367240583", \
-                            "0.04534825833, 0.05642035833, 0.06752425833, 0.07647205833, 0.09870505833, 0.1209245583, 0.1800323583, 0.2389125583, 0.3955843583, 0.5518748583, 1.384425458", \
-                            "0.05410233333, 0.06749343333, 0.08083443333, 0.09163433333, 0.1148417333, 0.1369582333, 0.1959652333, 0.2548317333, 0.4115936333, 0.5679964333, 1.400973333", \
-                            "0.07099608333, 0.08887888333, 0.1066452833, 0.1209343833, 0.1507817833, 0.1743792833, 0.2331014833, 0.2918663833, 0.4486009833, 0.6051100833, 1.439120583", \
-                            "0.08542663333, 0.1069607333, 0.1284628333, 0.1457464333, 0.1816798333, 0.2098885333, 0.2705616333, 0.3291807333, 0.4857955333, 0.6423000333, 1.476763833", \
-                            "0.1143224, 0.1423197, 0.1707519, 0.1937578, 0.2415891, 0.278903, 0.3552785, 0.4157873, 0.5719828, 0.7283495, 1.5629945", \
-                            "0.1401619667, 0.1730242667, 0.2068829667, 0.2345127667, 0.2922774667, 0.3373773667, 0.4292267667, 0.5004491667, 0.6585921667, 0.8147341667, 1.649204167", \
-                            "0.1944010833, 0.2355550833, 0.2787830833, 0.3146300833, 0.3906930833, 0.4506200833, 0.5727160833, 0.6667230833, 0.8578240833, 1.014673083, 1.848277083", \
-                            "0.244828, 0.292204, 0.342471, 0.38454, 0.474894, 0.546804, 0.694187, 0.807703, 1.037106, 1.21449, 2.047701");
+                    index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.01747191, 0.0254232, 0.04665575, 0.0678883, 0.181284");
+                    values ("0.02490372667, 0.03164707667, 0.04887641667, 0.09333676667, 0.1519234667, 0.2104785667, 0.3667875667, 0.5230749667, 1.357532667", \
+                            "0.03022101667, 0.03683541667, 0.05408083667, 0.09886656667, 0.1577882667, 0.2164029667, 0.3724229667, 0.5281081667, 1.362626167", \
+                            "0.04396370333, 0.05036978333, 0.06730548333, 0.1120652833, 0.1712064833, 0.2300296833, 0.3864982833, 0.5425381833, 1.374228583", \
+                            "0.05707505833, 0.06559795833, 0.08327705833, 0.1277814583, 0.1869128583, 0.2458024583, 0.4024940583, 0.5588020583, 1.391387458", \
+                            "0.06820463333, 0.07845053333, 0.09932953333, 0.1437681333, 0.2028101333, 0.2617005333, 0.4184885333, 0.5749096333, 1.407908333", \
+                            "0.08969808333, 0.1033505833, 0.1309168833, 0.1811220833, 0.2398896833, 0.2986742833, 0.4554657833, 0.6119863833, 1.446047583", \
+                            "0.1078665333, 0.1243903333, 0.1577078333, 0.2175727333, 0.2773120333, 0.3359629333, 0.4926150333, 0.6491595333, 1.483665833", \
+                            "0.1433711, 0.165213, 0.2095638, 0.2888919, 0.3627291, 0.4225094, 0.5787641, 0.7351565, 1.5698845", \
+                            "0.1741723667, 0.2001584667, 0.2534911667, 0.3493419667, 0.4380638667, 0.5078111667, 0.6653201667, 0.8214971667, 1.656090167", \
+                            "0.2368610833, 0.2699870833, 0.3393420833, 0.4664040833, 0.5842910833, 0.6762620833, 0.8648740833, 1.021385083, 1.855098083", \
+                            "0.293613, 0.332093, 0.413639, 0.565732, 0.708094, 0.819119, 1.045441, 1.221412, 2.054481");
                 }
-                rise_transition ("grid_11x11_04126738") {
+                rise_transition ("grid_11x9_90b4ccce") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
-                    index_2 ("0.0005, 0.00133517, 0.00245025, 0.00356533, 0.006542975, 0.00952062, 0.01747191, 0.0254232, 0.04665575, 0.0678883, 0.181284");
-                    values ("0.01128918, 0.02006495, 0.03177151, 0.04347196, 0.07471149, 0.10595231, 0.18934959, 0.272762, 0.495466, 0.7181179, 1.907432", \
-                            "0.01161418, 0.02006495, 0.03177191, 0.04347127, 0.07471302, 0.10595011, 0.18934959, 0.2727447, 0.4954383, 0.7181895, 1.9075018", \
-                            "0.01790212, 0.02362748, 0.03323716, 0.04388737, 0.0747121, 0.1059482, 0.1893615, 0.2727647, 0.4954604, 0.7182024, 1.9074639", \
-                            "0.0235251, 0.0311568, 0.038945, 0.0479925, 0.0756707, 0.1059507, 0.1893595, 0.272767, 0.4954559, 0.7181772, 1.9076549", \
-                            "0.0287217, 0.037471, 0.0465862, 0.0542842, 0.0792278, 0.1074153, 0.1893486, 0.2727679, 0.4954497, 0.7181425, 1.9076258", \
-                            "0.0391151, 0.0504722, 0.0618208, 0.0712583, 0.0927073, 0.1168696, 0.1913083, 0.2727581, 0.4954829, 0.7182018, 1.907645", \
-                            "0.0479054, 0.061743, 0.0752732, 0.0862439, 0.1100367, 0.1311307, 0.1987726, 0.2752234, 0.4954772, 0.7181931, 1.9075374", \
-                            "0.0647288, 0.0835119, 0.1017653, 0.1162014, 0.1462379, 0.170456, 0.2280727, 0.2945777, 0.4978443, 0.7181511, 1.907647", \
-                            "0.0790217, 0.101683, 0.1240844, 0.1417687, 0.1778788, 0.2061855, 0.2666088, 0.3251538, 0.5117716, 0.720715, 1.907665", \
-                            "0.107843, 0.136808, 0.166683, 0.190716, 0.239751, 0.277249, 0.353629, 0.414841, 0.572391, 0.757046, 1.907494", \
-                            "0.134032, 0.167264, 0.202613, 0.23166, 0.291755, 0.337707, 0.429543, 0.500951, 0.655598, 0.820066, 1.908478");
+                    index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.01747191, 0.0254232, 0.04665575, 0.0678883, 0.181284");
+                    values ("0.02019599, 0.02896116, 0.0523628, 0.11483722, 0.1982336, 0.2816449, 0.5043507, 0.7270253, 1.9163757", \
+                            "0.020196, 0.02896022, 0.05236014, 0.11483391, 0.1982352, 0.2816369, 0.5043388, 0.7270504, 1.9164132", \
+                            "0.02357082, 0.03069206, 0.05236466, 0.1148377, 0.1982476, 0.2816564, 0.5043582, 0.7270928, 1.9163566", \
+                            "0.0311468, 0.0368027, 0.0553712, 0.1148359, 0.198246, 0.2816552, 0.5043694, 0.7270755, 1.9165433", \
+                            "0.0374578, 0.0444848, 0.0607495, 0.1157475, 0.1982503, 0.2816492, 0.5043513, 0.7270394, 1.916521", \
+                            "0.0504877, 0.0592052, 0.0775883, 0.1241545, 0.1997027, 0.2816585, 0.5043576, 0.7270924, 1.9165246", \
+                            "0.061809, 0.0722134, 0.0934825, 0.1375363, 0.2065518, 0.2836466, 0.5043741, 0.7270658, 1.9164261", \
+                            "0.0836587, 0.0977219, 0.1255638, 0.1766161, 0.2346113, 0.3019891, 0.5063858, 0.7270502, 1.916527", \
+                            "0.1019073, 0.1191791, 0.1531612, 0.2133544, 0.2722757, 0.3317184, 0.5197131, 0.729325, 1.916511", \
+                            "0.137144, 0.160132, 0.206391, 0.286553, 0.360558, 0.420773, 0.579115, 0.764759, 1.916397", \
+                            "0.167682, 0.19479, 0.250816, 0.349073, 0.437713, 0.507736, 0.661578, 0.826939, 1.91735");
                 }
-                cell_fall ("grid_15x16_12907182") {
-                    index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.28768575, 1.5");
-                    index_2 ("0.0005, 0.000917585, 0.00133517, 0.00189271, 0.00245025, 0.00356533, 0.0050541525, 0.006542975, 0.00952062, 0.013496265, 0.01747191, 0.0254232, 0.04665575, 0.0678883, 0.12458615, 0.181284");
-                    values ("0.01026689667, 0.01183684667, 0.01333802667, 0.01527478667, 0.01716460667, 0.02086909667, 0.02574016667, 0.03057297667, 0.04018979667, 0.05298701667, 0.06576258667, 0.09128486667, 0.1593888667, 0.2273745667, 0.4095144667, 0.5915858667", \
-                            "0.01387464667, 0.01603405667, 0.01787247667, 0.01996285667, 0.02186745667, 0.02560952667, 0.03052428667, 0.03538886667, 0.04504856667, 0.05788168667, 0.07068277667, 0.09624456667, 0.1644017667, 0.2324889667, 0.4142851667, 0.5962441667", \
-                            "0.016342765, 0.019182475, 0.021607925, 0.024421455, 0.026898835, 0.031189745, 0.036137005, 0.041010485, 0.050689315, 0.063541975, 0.076357675, 0.101940875, 0.170144375, 0.238280975, 0.420041175, 0.601511475", \
-                            "0.01803314333, 0.02143774333, 0.02434908333, 0.02772958333, 0.03070720333, 0.03585981333, 0.04167187333, 0.04669998333, 0.05637388333, 0.06923088333, 0.08205278333, 0.1076467833, 0.1758707833, 0.2440338833, 0.4259128833, 0.6077023833", \
-                            "0.02038165833, 0.02487175833, 0.02870885833, 0.03316665833, 0.03709675833, 0.04389435833, 0.05154715833, 0.05816085833, 0.06945315833, 0.08244675833, 0.09525405833, 0.1208412583, 0.1890787583, 0.2572606583, 0.4392325583, 0.6210997583", \
-                            "0.02149493333, 0.02690083333, 0.03151623333, 0.03687673333, 0.04160013333, 0.04977173333, 0.05896573333, 0.06690103333, 0.08041833333, 0.09548003333, 0.1085574333, 0.1341025333, 0.2023125333, 0.2704950333, 0.4524904333, 0.6344250333", \
-                            "0.02160198333, 0.02876798333, 0.03488228333, 0.04197858333, 0.04822648333, 0.05902878333, 0.07117068333, 0.08163898333, 0.09942938333, 0.1191749833, 0.1361007833, 0.1648313833, 0.2329405833, 0.3010673833, 0.4830479833, 0.6650164833", \
-                            "0.01978303333, 0.02841943333, 0.03578973333, 0.04433913333, 0.05186583333, 0.06487333333, 0.07948553333, 0.09207573333, 0.1134515333, 0.1371314333, 0.1573872333, 0.1916808333, 0.2637432333, 0.3317556333, 0.5136347333, 0.6955879333", \
-                            "0.01631016667, 0.02641466667, 0.03504196667, 0.04505336667, 0.05387026667, 0.06910126667, 0.08620866667, 0.1009418667, 0.1259380667, 0.1535991667, 0.1772287667, 0.2171533667, 0.2991089667, 0.3672677667, 0.5489574667, 0.7308511667", \
-                            "0.0118673, 0.0232777, 0.0330179, 0.044332, 0.0542992, 0.0715215, 0.0908681, 0.1075263, 0.1357754, 0.1670156, 0.1936741, 0.2386654, 0.3307777, 0.40293, 0.5843575, 0.7661595", \
-                            "0.001121566667, 0.01479096667, 0.02647776667, 0.04006096667, 0.05204146667, 0.07276436667, 0.09606076667, 0.1161127667, 0.1501277667, 0.1877100667, 0.2197527667, 0.2737327667, 0.3838853667, 0.4695651667, 0.6554101667, 0.8369471667", \
-                            "-0.013226475, 0.002651125, 0.016253325, 0.032084925, 0.046058225, 0.070264225, 0.097504325, 0.120978125, 0.160792425, 0.204784225, 0.242265225, 0.305354625, 0.433779625, 0.533356625, 0.737692625, 0.918810625", \
-                            "-0.02891771667, -0.01112421667, 0.004149283333, 0.02195598333, 0.03768748333, 0.06497188333, 0.09571308333, 0.1222290833, 0.1672250833, 0.2169550833, 0.2593220833, 0.3305980833, 0.4754580833, 0.5875350833, 0.8166870833, 1.000962083", \
-                            "-0.04554645833, -0.02605045833, -0.009279458333, 0.01030054167, 0.02761854167, 0.05768554167, 0.09159554167, 0.1208705417, 0.1705945417, 0.2255745417, 0.2724125417, 0.3512005417, 0.5111745417, 0.6347715417, 0.8869075417, 1.083373542", \
-                            "-0.062855, -0.041822, -0.023689, -0.002497, 0.016276, 0.048892, 0.085725, 0.117543, 0.171634, 0.231474, 0.282476, 0.368249, 0.54231, 0.676624, 0.950215, 1.162899");
+                cell_fall ("grid_12x15_bd3ddd06") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.5");
+                    index_2 ("0.0005, 0.000917585, 0.00133517, 0.00245025, 0.00356533, 0.0050541525, 0.006542975, 0.00952062, 0.013496265, 0.01747191, 0.0254232, 0.04665575, 0.0678883, 0.12458615, 0.181284");
+                    values ("0.01371048667, 0.01516854667, 0.01659664667, 0.02032638667, 0.02399276667, 0.02884224667, 0.03366523667, 0.04327370667, 0.05606712667, 0.06884127667, 0.09436246667, 0.1624679667, 0.2304506667, 0.4125986667, 0.5946690667", \
+                            "0.01826930667, 0.01983395667, 0.02127306667, 0.02504367667, 0.02874731667, 0.03363543667, 0.03848720667, 0.04813530667, 0.06096222667, 0.07376176667, 0.09932256667, 0.1674788667, 0.2355645667, 0.4173661667, 0.5993270667", \
+                            "0.02483055333, 0.02738338333, 0.02969600333, 0.03505595333, 0.03962501333, 0.04492728333, 0.04978388333, 0.05945228333, 0.07230648333, 0.08512638333, 0.1107203833, 0.1789464833, 0.2471119833, 0.4289905833, 0.6107784833", \
+                            "0.02924885833, 0.03261885833, 0.03567245833, 0.04275045833, 0.04877605833, 0.05576985833, 0.06194085833, 0.07266525833, 0.08550765833, 0.09831815833, 0.1239101583, 0.1921500583, 0.2603365583, 0.4423109583, 0.6241784583", \
+                            "0.03210183333, 0.03615683333, 0.03982913333, 0.04833983333, 0.05558403333, 0.06398103333, 0.07138003333, 0.08420963333, 0.09872073333, 0.1116065333, 0.1371631333, 0.2053798333, 0.2735657333, 0.4555681333, 0.6375029333", \
+                            "0.03555228333, 0.04092308333, 0.04578448333, 0.05703938333, 0.06661068333, 0.07769598333, 0.08745328333, 0.1043244833, 0.1233333833, 0.1397870833, 0.1679368833, 0.2359989833, 0.3041296833, 0.4861201833, 0.6680923833", \
+                            "0.03652573333, 0.04299683333, 0.04885613333, 0.06241583333, 0.07393873333, 0.08727553333, 0.09900603333, 0.1192694333, 0.1420653333, 0.1617483333, 0.1953313333, 0.2667881333, 0.3348091333, 0.5167026333, 0.6986608333", \
+                            "0.0338854, 0.0424489, 0.0502055, 0.0681624, 0.0834232, 0.1010779, 0.1165915, 0.1433633, 0.1734209, 0.1993203, 0.2433603, 0.3342816, 0.4059642, 0.5874174, 0.7692275", \
+                            "0.02744566667, 0.03773316667, 0.04705316667, 0.06865816667, 0.08702516667, 0.1082886667, 0.1269718667, 0.1592019667, 0.1953483667, 0.2264706667, 0.2793064667, 0.3880260667, 0.4729991667, 0.6584511667, 0.8400021667", \
+                            "0.017327525, 0.029313525, 0.040185825, 0.065413625, 0.086889325, 0.111761225, 0.133638725, 0.171359425, 0.213666425, 0.250066725, 0.311812625, 0.438533625, 0.537302625, 0.740717625, 0.921856625", \
+                            "0.005309383333, 0.01879128333, 0.03103038333, 0.05946188333, 0.08368628333, 0.1117740833, 0.1364840833, 0.1791300833, 0.2269570833, 0.2681070833, 0.3378400833, 0.4807820833, 0.5919660833, 0.8199890833, 1.003997083", \
+                            "-0.022394, -0.006342, 0.00825, 0.042223, 0.07124, 0.104934, 0.134605, 0.185895, 0.243458, 0.292985, 0.376923, 0.548637, 0.681856, 0.954071, 1.166116");
                 }
-                fall_transition ("grid_15x16_12907182") {
-                    index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.28768575, 1.5");
-                    index_2 ("0.0005, 0.000917585, 0.00133517, 0.00189271, 0.00245025, 0.00356533, 0.0050541525, 0.006542975, 0.00952062, 0.013496265, 0.01747191, 0.0254232, 0.04665575, 0.0678883, 0.12458615, 0.181284");
-                    values ("0.00448664, 0.00623086, 0.00799494, 0.0103496, 0.01270555, 0.01741711, 0.02370802, 0.02999832, 0.04257653, 0.05936949, 0.07616478, 0.1097569, 0.19945758, 0.2891566, 0.5287077, 0.7681823", \
-                            "0.00687417, 0.00825274, 0.00949358, 0.0113544, 0.01336086, 0.01764313, 0.02370642, 0.0299985, 0.04257714, 0.05937029, 0.07616618, 0.10975525, 0.1994489, 0.289169, 0.5286951, 0.7681963", \
-                            "0.00929903, 0.01111297, 0.01269545, 0.01458339, 0.01619112, 0.01973981, 0.02501607, 0.03066682, 0.04263368, 0.05937475, 0.07617077, 0.10976449, 0.1994667, 0.2891708, 0.5286919, 0.7682462", \
-                            "0.01151288, 0.01363552, 0.01546807, 0.01763799, 0.01959484, 0.02300558, 0.02759248, 0.0326708, 0.04371674, 0.05955482, 0.0761695, 0.1097546, 0.1994625, 0.2891715, 0.5286968, 0.7682133", \
-                            "0.01606219, 0.01880951, 0.0211487, 0.0238879, 0.0263252, 0.0306297, 0.0356199, 0.0400041, 0.049176, 0.0630397, 0.0780042, 0.1099271, 0.1994544, 0.2891677, 0.5287075, 0.7682415", \
-                            "0.0200923, 0.0233934, 0.0261821, 0.0294144, 0.0322793, 0.0372895, 0.0430535, 0.0481517, 0.0570463, 0.0691835, 0.0827138, 0.1122972, 0.1994496, 0.2891565, 0.5287039, 0.7682447", \
-                            "0.0282689, 0.0326489, 0.0363267, 0.0405555, 0.044264, 0.0507025, 0.0580071, 0.0643962, 0.0754874, 0.0881648, 0.0994861, 0.1244246, 0.2026777, 0.2892179, 0.5286685, 0.7682332", \
-                            "0.0355444, 0.040832, 0.0452574, 0.0503329, 0.0547788, 0.0624391, 0.0710738, 0.0785938, 0.0915411, 0.1062259, 0.1190909, 0.1419633, 0.2124043, 0.2931246, 0.5286703, 0.7682123", \
-                            "0.0432718, 0.0494562, 0.0546358, 0.0605739, 0.065763, 0.074678, 0.0846978, 0.093364, 0.1082351, 0.1249808, 0.1395862, 0.1649367, 0.228629, 0.3033784, 0.528903, 0.7682383", \
-                            "0.0505236, 0.0575011, 0.0633539, 0.0700604, 0.0759195, 0.0859738, 0.0972444, 0.1069732, 0.1235869, 0.1422167, 0.1583895, 0.1863517, 0.2485417, 0.3178389, 0.532729, 0.7682491", \
-                            "0.0640711, 0.0724234, 0.0794501, 0.0875109, 0.0945587, 0.1066449, 0.1201453, 0.1317631, 0.1515202, 0.1735322, 0.1925507, 0.2251878, 0.2943201, 0.3553187, 0.5509426, 0.772572", \
-                            "0.078628, 0.088324, 0.0965197, 0.1059462, 0.1141726, 0.1283019, 0.1440821, 0.1576106, 0.1805971, 0.206088, 0.2280366, 0.2654545, 0.3441153, 0.407597, 0.584017, 0.791021", \
-                            "0.0924313, 0.1033013, 0.1125096, 0.1231379, 0.1324398, 0.1484017, 0.1662224, 0.1814965, 0.2073809, 0.2360561, 0.260605, 0.302418, 0.389665, 0.459605, 0.625933, 0.819512", \
-                            "0.1056935, 0.1176029, 0.127737, 0.139459, 0.149718, 0.16735, 0.18705, 0.203929, 0.232509, 0.264093, 0.291115, 0.336955, 0.432153, 0.508118, 0.674135, 0.855342", \
-                            "0.118582, 0.131403, 0.142384, 0.155096, 0.166253, 0.185433, 0.206861, 0.22526, 0.256337, 0.290651, 0.31995, 0.369595, 0.472326, 0.553793, 0.727009, 0.896988");
+                fall_transition ("grid_12x15_bd3ddd06") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.5");
+                    index_2 ("0.0005, 0.000917585, 0.00133517, 0.00245025, 0.00356533, 0.0050541525, 0.006542975, 0.00952062, 0.013496265, 0.01747191, 0.0254232, 0.04665575, 0.0678883, 0.12458615, 0.181284");
+                    values ("0.00807911, 0.00983839, 0.01160059, 0.01630747, 0.0210156, 0.02730203, 0.0335917, 0.04617102, 0.06296673, 0.07976208, 0.11335317, 0.20305289, 0.292752, 0.5322979, 0.7717807", \
+                            "0.00944669, 0.01084532, 0.01233016, 0.0165624, 0.02103684, 0.02730297, 0.03359193, 0.04616878, 0.06296867, 0.07976239, 0.11335067, 0.2030432, 0.2927622, 0.5322823, 0.7717819", \
+                            "0.01539825, 0.01704773, 0.01856509, 0.02213577, 0.02544417, 0.03036232, 0.03565734, 0.04697883, 0.06304041, 0.079764, 0.1133555, 0.2030585, 0.2927623, 0.5322841, 0.7718091", \
+                            "0.0210653, 0.0231469, 0.0250466, 0.0295257, 0.033432, 0.0380815, 0.0423561, 0.051926, 0.0660997, 0.0812624, 0.1134431, 0.2030561, 0.2927624, 0.5322975, 0.7718339", \
+                            "0.0260919, 0.0285547, 0.030791, 0.0360152, 0.0405397, 0.045888, 0.050708, 0.0593702, 0.0718847, 0.0856649, 0.1155628, 0.2030524, 0.2927575, 0.5322979, 0.7718339", \
+                            "0.036243, 0.0394619, 0.042365, 0.0490835, 0.0548412, 0.0615748, 0.0676012, 0.0782199, 0.0905258, 0.1018355, 0.1272045, 0.2059909, 0.2927858, 0.5322897, 0.7718196", \
+                            "0.0451786, 0.0490422, 0.0525238, 0.0605423, 0.0673626, 0.0753033, 0.0823563, 0.0947275, 0.108965, 0.1215428, 0.1443419, 0.2154323, 0.2964529, 0.5322449, 0.7717947", \
+                            "0.0632837, 0.0683907, 0.072985, 0.0835263, 0.0924384, 0.1027555, 0.1118495, 0.1276703, 0.1456837, 0.1614828, 0.1889341, 0.2510259, 0.3206963, 0.5361453, 0.7718389", \
+                            "0.0793775, 0.0855259, 0.0910467, 0.1037178, 0.1144054, 0.1267391, 0.1375923, 0.1563701, 0.1776342, 0.1961864, 0.2282059, 0.296657, 0.3578262, 0.5541262, 0.776013", \
+                            "0.0964539, 0.1036284, 0.1100818, 0.1248921, 0.1373966, 0.1517953, 0.1644209, 0.1862271, 0.2108491, 0.2322051, 0.2689238, 0.3466577, 0.409759, 0.58692, 0.794229", \
+                            "0.1124519, 0.1205417, 0.1278203, 0.1445626, 0.158681, 0.1749294, 0.1891762, 0.2137401, 0.2413837, 0.265306, 0.3063, 0.392582, 0.462077, 0.628463, 0.822492", \
+                            "0.1423, 0.151992, 0.160719, 0.180848, 0.197819, 0.217371, 0.234506, 0.263986, 0.297033, 0.325542, 0.374186, 0.475699, 0.556705, 0.7292, 0.899665");
                 }
             }
         }

@@ -1,5 +1,5 @@
 /* Written by abceff lib -corner tt -cells nand2_1 */
-/* stamp 9dfb007d45f93fd0808f79caf8130af1f5eac53fbba8e4138a8b92804b411e38 */
+/* stamp 69f62096424d74cef3a7faa887d332c99a2a3cb81c5df4306423771a5bdd534b */
 library ("abceff_nand2_1_tt") {
     technology ("cmos");
     delay_model : "table_lookup";
@@ -33,23 +33,29 @@ library ("abceff_nand2_1_tt") {
         tree_type    : "balanced_tree";
     }
     default_operating_conditions : "tt_025C_1v80";
-    lu_table_template ("grid_11x10_e67b72bb") {
-        variable_1 : "input_net_transition";
-        variable_2 : "total_output_net_capacitance";
-        index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
-        index_2 ("0.0005, 0.00131655, 0.00346659, 0.00629723, 0.00912787, 0.016581185, 0.0240345, 0.04365985, 0.0632852, 0.166636");
-    }
-    lu_table_template ("grid_11x12_37604b1e") {
+    lu_table_template ("grid_11x11_ed220d1f") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
         index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.5");
-        index_2 ("0.0005, 0.000908275, 0.00131655, 0.00239157, 0.00346659, 0.00629723, 0.00912787, 0.016581185, 0.0240345, 0.04365985, 0.0632852, 0.166636");
+        index_2 ("0.0005, 0.00131655, 0.00239157, 0.00346659, 0.00629723, 0.00912787, 0.016581185, 0.0240345, 0.04365985, 0.0632852, 0.166636");
     }
-    lu_table_template ("grid_13x14_d699c718") {
+    lu_table_template ("grid_11x8_363d444f") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.5");
-        index_2 ("0.0005, 0.000908275, 0.00131655, 0.00185406, 0.00239157, 0.00346659, 0.00629723, 0.00912787, 0.016581185, 0.0240345, 0.04365985, 0.0632852, 0.1149606, 0.166636");
+        index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+        index_2 ("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.04365985, 0.0632852, 0.166636");
+    }
+    lu_table_template ("grid_11x9_132bf128") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+        index_2 ("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.016581185, 0.0240345, 0.04365985, 0.0632852, 0.166636");
+    }
+    lu_table_template ("grid_13x11_8bbd196f") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.28768575, 1.5");
+        index_2 ("0.0005, 0.00131655, 0.00239157, 0.00346659, 0.00629723, 0.00912787, 0.016581185, 0.0240345, 0.04365985, 0.0632852, 0.166636");
     }
     cell ("sky130_fd_sc_hd__nand2_1") {
         area : 3.7536;
@@ -73,156 +79,156 @@ library ("abceff_nand2_1_tt") {
             direction          : "input";
             related_power_pin  : "VPWR";
             related_ground_pin : "VGND";
-            capacitance        : 0.002056325833;
-            rise_capacitance   : 0.002056355556;
-            fall_capacitance   : 0.002056296111;
+            capacitance        : 0.002483653889;
+            rise_capacitance   : 0.0024836;
+            fall_capacitance   : 0.002483707778;
         }
         pin ("B") {
             direction          : "input";
             related_power_pin  : "VPWR";
             related_ground_pin : "VGND";
-            capacitance        : 0.002005864722;
-            rise_capacitance   : 0.002021872222;
-            fall_capacitance   : 0.001989857222;
+            capacitance        : 0.002410885;
+            rise_capacitance   : 0.002426622222;
+            fall_capacitance   : 0.002395147778;
         }
         pin ("Y") {
             direction          : "output";
             related_power_pin  : "VPWR";
             related_ground_pin : "VGND";
             function           : "(!A) | (!B)";
-            max_capacitance    : 0.1384077299;
+            max_capacitance    : 0.1373381771;
             timing () {
                 related_pin  : "A";
                 timing_sense : "negative_unate";
                 timing_type  : "combinational";
-                cell_rise ("grid_11x10_e67b72bb") {
+                cell_rise ("grid_11x9_132bf128") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
-                    index_2 ("0.0005, 0.00131655, 0.00346659, 0.00629723, 0.00912787, 0.016581185, 0.0240345, 0.04365985, 0.0632852, 0.166636");
-                    values ("0.01976626667, 0.02683834667, 0.04389641667, 0.06528575667, 0.08634926667, 0.1413340667, 0.1961616667, 0.3406544667, 0.4851147667, 1.245713667", \
-                            "0.02515440667, 0.03193368667, 0.04903433667, 0.07068094667, 0.09193106667, 0.1472393667, 0.2022043667, 0.3464905667, 0.4904737667, 1.251028167", \
-                            "0.03779307333, 0.04539805333, 0.06203468333, 0.08366698333, 0.1050333833, 0.1606428833, 0.2158472833, 0.3605366833, 0.5048021833, 1.262691583", \
-                            "0.04899105833, 0.05903235833, 0.07787375833, 0.09927725833, 0.1205909583, 0.1762700583, 0.2315846583, 0.3765231583, 0.5210215583, 1.279993458", \
-                            "0.05844983333, 0.07054953333, 0.09315623333, 0.1152464333, 0.1364507333, 0.1920728333, 0.2474191333, 0.3924916333, 0.5371301333, 1.296628333", \
-                            "0.07668528333, 0.09281408333, 0.1227399833, 0.1510172833, 0.1736254833, 0.2289624833, 0.2842436833, 0.4293894833, 0.5741758833, 1.334545583", \
-                            "0.09215323333, 0.1116165333, 0.1478031333, 0.1818133333, 0.2088427333, 0.2662478333, 0.3213960333, 0.4664657333, 0.6112713333, 1.372102833", \
-                            "0.1227299, 0.148208, 0.1962651, 0.2415188, 0.2772671, 0.3501003, 0.4077471, 0.5524181, 0.6971255, 1.4582425", \
-                            "0.1496710667, 0.1797591667, 0.2373358667, 0.2920071667, 0.3352101667, 0.4228402667, 0.4912221667, 0.6388551667, 0.7833531667, 1.544396167", \
-                            "0.2053180833, 0.2433780833, 0.3178050833, 0.3898990833, 0.4473380833, 0.5638700833, 0.6542300833, 0.8363040833, 0.9830610833, 1.743210083", \
-                            "0.25627, 0.300411, 0.387706, 0.473477, 0.542452, 0.683161, 0.79233, 1.01114, 1.180894, 1.942515");
+                    index_2 ("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.016581185, 0.0240345, 0.04365985, 0.0632852, 0.166636");
+                    values ("0.02879106667, 0.03546161667, 0.05215727667, 0.09447906667, 0.1494670667, 0.2042996667, 0.3488257667, 0.4932876667, 1.253886667", \
+                            "0.03379548667, 0.04043536667, 0.05731384667, 0.1000796667, 0.1553699667, 0.2103425667, 0.3546424667, 0.4986248667, 1.259143167", \
+                            "0.04713878333, 0.05351228333, 0.07017138333, 0.1131393833, 0.1687569833, 0.2239629833, 0.3686741833, 0.5129632833, 1.270850583", \
+                            "0.06125495833, 0.06907135833, 0.08584525833, 0.1286206583, 0.1843334583, 0.2396655583, 0.3846376583, 0.5291589583, 1.288133458", \
+                            "0.07308713333, 0.08243573333, 0.1019001333, 0.1444138333, 0.2000843333, 0.2554615333, 0.4005807333, 0.5452418333, 1.304753333", \
+                            "0.09597438333, 0.1083822833, 0.1339662833, 0.1814695833, 0.2368810833, 0.2922067833, 0.4374170833, 0.5822377833, 1.342674583", \
+                            "0.1152957333, 0.1303095333, 0.1611986333, 0.2177597333, 0.2740962333, 0.3292952333, 0.4744478333, 0.6192895333, 1.380196833", \
+                            "0.1528248, 0.1727436, 0.2138806, 0.288777, 0.3588417, 0.4155516, 0.5603011, 0.7050645, 1.4662865", \
+                            "0.1850915667, 0.2088908667, 0.2584521667, 0.3489680667, 0.4331740667, 0.4999051667, 0.6466721667, 0.7912221667, 1.552410167", \
+                            "0.2499350833, 0.2805420833, 0.3452810833, 0.4654060833, 0.5773450833, 0.6654230833, 0.8446820833, 0.9908500833, 1.751143083", \
+                            "0.307883, 0.343677, 0.4201, 0.564075, 0.699307, 0.805706, 1.021012, 1.18914, 1.950411");
                 }
-                rise_transition ("grid_11x10_e67b72bb") {
+                rise_transition ("grid_11x9_132bf128") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
-                    index_2 ("0.0005, 0.00131655, 0.00346659, 0.00629723, 0.00912787, 0.016581185, 0.0240345, 0.04365985, 0.0632852, 0.166636");
-                    values ("0.01396383, 0.0225383, 0.04509927, 0.07479976, 0.10448866, 0.1826773, 0.2608492, 0.4666989, 0.6724893, 1.7565372", \
-                            "0.01397249, 0.02253819, 0.04510047, 0.0747969, 0.10448756, 0.18267415, 0.2608543, 0.4666926, 0.6725272, 1.7565827", \
-                            "0.01935198, 0.0253726, 0.04531777, 0.0747987, 0.104494, 0.1826766, 0.2608611, 0.4667034, 0.6725794, 1.7566064", \
-                            "0.0260463, 0.0326909, 0.049134, 0.0756128, 0.1044948, 0.1826747, 0.2608591, 0.4666903, 0.6725726, 1.7567011", \
-                            "0.0317012, 0.039491, 0.0552447, 0.0790835, 0.1058991, 0.1826692, 0.2608582, 0.4666882, 0.6725381, 1.7566567", \
-                            "0.0431581, 0.0531491, 0.0723398, 0.092531, 0.1154482, 0.1848542, 0.2608532, 0.4667201, 0.6725559, 1.7566861", \
-                            "0.0529736, 0.0650858, 0.0876167, 0.1099235, 0.1298643, 0.1927189, 0.2638205, 0.4666973, 0.6725783, 1.7565756", \
-                            "0.0718609, 0.0883099, 0.118226, 0.1463472, 0.1692971, 0.2229149, 0.284384, 0.4701723, 0.6725845, 1.756678", \
-                            "0.0878489, 0.1078114, 0.1444463, 0.178236, 0.2051198, 0.2621824, 0.3160394, 0.4858196, 0.676677, 1.756604", \
-                            "0.119664, 0.145553, 0.194972, 0.24069, 0.276258, 0.348587, 0.406773, 0.550101, 0.717452, 1.756658", \
-                            "0.148095, 0.178164, 0.237385, 0.293397, 0.336964, 0.423909, 0.491919, 0.636298, 0.784488, 1.760049");
+                    index_2 ("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.016581185, 0.0240345, 0.04365985, 0.0632852, 0.166636");
+                    values ("0.02393657, 0.03250301, 0.05506064, 0.11444788, 0.19263307, 0.270792, 0.4766457, 0.6824723, 1.7665299", \
+                            "0.0239365, 0.0325051, 0.05505778, 0.11445074, 0.1926333, 0.2708131, 0.476662, 0.6824992, 1.7664734", \
+                            "0.02626711, 0.03356837, 0.05506, 0.1144482, 0.1926183, 0.270814, 0.4766672, 0.682527, 1.7665159", \
+                            "0.033244, 0.0390416, 0.057467, 0.1144508, 0.1926261, 0.2708124, 0.47666, 0.6825125, 1.7666258", \
+                            "0.0404163, 0.046589, 0.0625397, 0.1152285, 0.1926333, 0.2708086, 0.476649, 0.6824752, 1.7665962", \
+                            "0.0543004, 0.0621604, 0.079066, 0.1235116, 0.1941891, 0.2708149, 0.4766728, 0.6825208, 1.7666205", \
+                            "0.066507, 0.0758171, 0.0954005, 0.136901, 0.2013041, 0.2731787, 0.4766505, 0.6825323, 1.766484", \
+                            "0.0903241, 0.102809, 0.1282701, 0.1761451, 0.2300784, 0.2925328, 0.4795977, 0.6825356, 1.766617", \
+                            "0.1103315, 0.1256795, 0.1566727, 0.2129708, 0.2683807, 0.3232558, 0.4945777, 0.686124, 1.766512", \
+                            "0.148958, 0.169533, 0.2117, 0.286544, 0.35628, 0.413368, 0.557445, 0.725748, 1.766612", \
+                            "0.182203, 0.20669, 0.257885, 0.349541, 0.433008, 0.4995, 0.642736, 0.791833, 1.769546");
                 }
-                cell_fall ("grid_13x14_d699c718") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.5");
-                    index_2 ("0.0005, 0.000908275, 0.00131655, 0.00185406, 0.00239157, 0.00346659, 0.00629723, 0.00912787, 0.016581185, 0.0240345, 0.04365985, 0.0632852, 0.1149606, 0.166636");
-                    values ("0.01596486667, 0.01847041667, 0.02088148667, 0.02396498667, 0.02698476667, 0.03291932667, 0.04827652667, 0.06350109667, 0.1034199667, 0.1432523667, 0.2481660667, 0.3531921667, 0.6296539667, 0.9060899667", \
-                            "0.01992787667, 0.02241517667, 0.02484603667, 0.02797515667, 0.03104514667, 0.03706815667, 0.05257553667, 0.06788466667, 0.1079244667, 0.1478395667, 0.2527587667, 0.3575667667, 0.6340220667, 0.9104764667", \
-                            "0.02625294333, 0.03004445333, 0.03340112333, 0.03735290333, 0.04091719333, 0.04719608333, 0.06278398333, 0.07817568333, 0.1183546833, 0.1583514833, 0.2634248833, 0.3683702833, 0.6444546833, 0.9206786833", \
-                            "0.03038005833, 0.03528115833, 0.03961845833, 0.04472135833, 0.04932105833, 0.05745945833, 0.07488195833, 0.09025885833, 0.1304755583, 0.1705139583, 0.2756641583, 0.3806783583, 0.6569389583, 0.9329064583", \
-                            "0.03292833333, 0.03876213333, 0.04391903333, 0.04998403333, 0.05544553333, 0.06510313333, 0.08573593333, 0.1025266333, 0.1426948333, 0.1827352333, 0.2879150333, 0.3929550333, 0.6693069333, 0.9454493333", \
-                            "0.03564978333, 0.04326598333, 0.04999278333, 0.05789708333, 0.06500558333, 0.07755948333, 0.1042950833, 0.1259273833, 0.1711835833, 0.2111265833, 0.3162470833, 0.4213015833, 0.6977257833, 0.9740375833", \
-                            "0.03592943333, 0.04501363333, 0.05303923333, 0.06246903333, 0.07095103333, 0.08592073333, 0.1177497333, 0.1434380333, 0.1969180333, 0.2397898333, 0.3447300333, 0.4497269333, 0.7261478333, 1.002480833", \
-                            "0.03453306667, 0.04506216667, 0.05437316667, 0.06532146667, 0.07517076667, 0.09255736667, 0.1295040667, 0.1592780667, 0.2210816667, 0.2703675667, 0.3777361667, 0.4826115667, 0.7589351667, 1.035279167", \
-                            "0.0319453, 0.0437429, 0.05418, 0.0664652, 0.0775249, 0.0970556, 0.1385645, 0.1719942, 0.2412645, 0.296332, 0.4109066, 0.5156186, 0.7917845, 1.0680835", \
-                            "0.02449416667, 0.03846626667, 0.05084806667, 0.06543316667, 0.07858126667, 0.1018307667, 0.1513172667, 0.1911793667, 0.2736325667, 0.3389722667, 0.4735751667, 0.5819801667, 0.8576841667, 1.133817167", \
-                            "0.013523825, 0.029610225, 0.043881025, 0.060707125, 0.075895625, 0.102791325, 0.160165625, 0.206436525, 0.302124625, 0.377822625, 0.533175625, 0.656341625, 0.933946625, 1.209780625", \
-                            "0.0009151833333, 0.01883818333, 0.03475128333, 0.05352848333, 0.07049578333, 0.1005730833, 0.1648660833, 0.2168070833, 0.3242790833, 0.4092510833, 0.5832420833, 0.7207230833, 1.010532083, 1.285985083", \
-                            "-0.027419, -0.006384, 0.012323, 0.034442, 0.054451, 0.089977, 0.166151, 0.227894, 0.355944, 0.457207, 0.664195, 0.827064, 1.161609, 1.439046");
+                cell_fall ("grid_13x11_8bbd196f") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.28768575, 1.5");
+                    index_2 ("0.0005, 0.00131655, 0.00239157, 0.00346659, 0.00629723, 0.00912787, 0.016581185, 0.0240345, 0.04365985, 0.0632852, 0.166636");
+                    values ("0.02236394667, 0.02700292667, 0.03296108667, 0.03883618667, 0.05414438667, 0.06935751667, 0.1092619667, 0.1491094667, 0.2540315667, 0.3590477667, 0.9119471667", \
+                            "0.02629064667, 0.03100965667, 0.03706395667, 0.04301449667, 0.05845092667, 0.07374016667, 0.1137704667, 0.1536843667, 0.2586011667, 0.3634158667, 0.9163252667", \
+                            "0.03512857333, 0.04079382333, 0.04713088333, 0.05310658333, 0.06864308333, 0.08401748333, 0.1241890833, 0.1641892833, 0.2692678833, 0.3742099833, 0.9265249833", \
+                            "0.04165515833, 0.04898275833, 0.05724825833, 0.06448505833, 0.08069215833, 0.09606715833, 0.1362893583, 0.1763342583, 0.2814968583, 0.3865160583, 0.9387484583", \
+                            "0.04620953333, 0.05492163333, 0.06473523333, 0.07331713333, 0.09234233333, 0.1082954333, 0.1484851333, 0.1885366333, 0.2937348333, 0.3987847333, 0.9512923333", \
+                            "0.05275898333, 0.06411478333, 0.07688508333, 0.08802718333, 0.1126487833, 0.1331272833, 0.1769157833, 0.2168873833, 0.3220484833, 0.4271149833, 0.9798775833", \
+                            "0.05619853333, 0.06975333333, 0.08498423333, 0.09826303333, 0.1275562333, 0.1518592333, 0.2034774333, 0.2455084333, 0.3505046333, 0.4555251333, 1.008317833", \
+                            "0.0580799, 0.0757483, 0.0956248, 0.1129553, 0.1511382, 0.1827443, 0.2495415, 0.3033709, 0.4166213, 0.5213709, 1.0739025", \
+                            "0.05534056667, 0.07633646667, 0.09999706667, 0.1206505667, 0.1661879667, 0.2038600667, 0.2833457667, 0.3471978667, 0.4799031667, 0.5876871667, 1.139617167", \
+                            "0.048959525, 0.073197525, 0.100566525, 0.124486225, 0.177318325, 0.221052725, 0.313284625, 0.387242625, 0.540374625, 0.662462625, 1.215552625", \
+                            "0.04033108333, 0.06739868333, 0.09800208333, 0.1247840833, 0.1840280833, 0.2331480833, 0.3367350833, 0.4197220833, 0.5912050833, 0.7274370833, 1.291744083", \
+                            "0.03013754167, 0.05973654167, 0.09322454167, 0.1225835417, 0.1875985417, 0.2415615417, 0.3554865417, 0.4467395417, 0.6350455417, 0.7843015417, 1.368122542", \
+                            "0.01877, 0.050674, 0.086804, 0.118499, 0.188795, 0.247217, 0.370662, 0.469576, 0.6735, 0.8349, 1.444761");
                 }
-                fall_transition ("grid_13x14_d699c718") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.5");
-                    index_2 ("0.0005, 0.000908275, 0.00131655, 0.00185406, 0.00239157, 0.00346659, 0.00629723, 0.00912787, 0.016581185, 0.0240345, 0.04365985, 0.0632852, 0.1149606, 0.166636");
-                    values ("0.010366, 0.01329792, 0.01622887, 0.02008334, 0.0239347, 0.03163366, 0.05189781, 0.07214772, 0.12547836, 0.17880245, 0.3191982, 0.4595989, 0.8292428, 1.1989477", \
-                            "0.01120966, 0.01373385, 0.01640747, 0.02007447, 0.02393084, 0.03163496, 0.05189715, 0.07215379, 0.12547887, 0.1787897, 0.319202, 0.4595906, 0.8292182, 1.1989546", \
-                            "0.01651526, 0.01940886, 0.02206304, 0.02476155, 0.02767329, 0.03397626, 0.05237207, 0.07215089, 0.1254671, 0.1787929, 0.319194, 0.4595995, 0.829245, 1.1989566", \
-                            "0.0215817, 0.0249537, 0.0279976, 0.0316639, 0.0350708, 0.0410947, 0.0567866, 0.0744653, 0.1254784, 0.1787895, 0.3191989, 0.459577, 0.8292775, 1.1988638", \
-                            "0.0262921, 0.0301508, 0.0335944, 0.0377016, 0.0414807, 0.0483586, 0.0637856, 0.0796761, 0.1271534, 0.178814, 0.3192017, 0.4595719, 0.8292778, 1.1989476", \
-                            "0.0358757, 0.040819, 0.0451451, 0.0502314, 0.0548225, 0.0630731, 0.0813898, 0.0971302, 0.1379548, 0.1843723, 0.3191935, 0.4595863, 0.8292561, 1.1988703", \
-                            "0.0442555, 0.0501608, 0.0552982, 0.0612847, 0.0666597, 0.0761886, 0.096959, 0.1145242, 0.1542995, 0.196275, 0.3223341, 0.4595635, 0.8292162, 1.1988978", \
-                            "0.0530013, 0.059865, 0.0658345, 0.072771, 0.0789623, 0.0898777, 0.1133443, 0.1328376, 0.1759145, 0.2146762, 0.3317019, 0.4622445, 0.8292489, 1.1989464", \
-                            "0.0610858, 0.0687959, 0.0755024, 0.0833042, 0.0902614, 0.1024687, 0.1284548, 0.149837, 0.1963171, 0.2359085, 0.3453271, 0.4697396, 0.8292714, 1.1988731", \
-                            "0.0759724, 0.0851319, 0.0931196, 0.102418, 0.110713, 0.1252542, 0.1559421, 0.1807888, 0.2337946, 0.2780193, 0.3811605, 0.4944917, 0.833075, 1.198841", \
-                            "0.0917506, 0.1023134, 0.1115545, 0.1223244, 0.1319522, 0.1488271, 0.1843694, 0.2129312, 0.2729357, 0.3221619, 0.430467, 0.534142, 0.850532, 1.201338", \
-                            "0.1065605, 0.1183275, 0.1286567, 0.1407206, 0.1515052, 0.1704576, 0.2103659, 0.2423375, 0.308908, 0.362884, 0.479794, 0.58117, 0.878172, 1.213667", \
-                            "0.1343, 0.148126, 0.160292, 0.174549, 0.18735, 0.209855, 0.257419, 0.295486, 0.374054, 0.436886, 0.569996, 0.681239, 0.95377, 1.262255");
+                fall_transition ("grid_13x11_8bbd196f") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.28768575, 1.5");
+                    index_2 ("0.0005, 0.00131655, 0.00239157, 0.00346659, 0.00629723, 0.00912787, 0.016581185, 0.0240345, 0.04365985, 0.0632852, 0.166636");
+                    values ("0.01723132, 0.02308976, 0.03079188, 0.03849243, 0.05875323, 0.07901052, 0.13233056, 0.18565976, 0.3260614, 0.46646, 1.205804", \
+                            "0.01723149, 0.02307621, 0.03078759, 0.03849176, 0.05875348, 0.07900458, 0.13232681, 0.18565837, 0.3260591, 0.4664438, 1.2058175", \
+                            "0.02247783, 0.0267931, 0.03309016, 0.03984421, 0.05888069, 0.0790093, 0.1323386, 0.1856519, 0.3260412, 0.4664595, 1.2058172", \
+                            "0.0287046, 0.0341164, 0.0402566, 0.0458848, 0.0624542, 0.0806324, 0.1323373, 0.1856496, 0.3260459, 0.4664313, 1.2057099", \
+                            "0.0343781, 0.0403832, 0.0473917, 0.0537766, 0.0687547, 0.0852466, 0.1335544, 0.1856422, 0.3260497, 0.4664512, 1.2058132", \
+                            "0.0461635, 0.0535098, 0.0618918, 0.0693959, 0.0867042, 0.1017502, 0.1435088, 0.1905152, 0.3260385, 0.4664589, 1.2057488", \
+                            "0.0565516, 0.0651618, 0.0748587, 0.0834098, 0.1028793, 0.1197829, 0.159216, 0.2018316, 0.3287443, 0.4664356, 1.2057413", \
+                            "0.0772368, 0.088399, 0.1008372, 0.1116744, 0.1357197, 0.1561403, 0.2014303, 0.2406027, 0.3509531, 0.4759047, 1.2057041", \
+                            "0.0952349, 0.108564, 0.1233688, 0.1362177, 0.1644617, 0.1880948, 0.239505, 0.2830728, 0.3861961, 0.5001951, 1.205706", \
+                            "0.1140361, 0.1294952, 0.1466969, 0.16159, 0.1942352, 0.2212762, 0.2793717, 0.3277627, 0.435064, 0.539246, 1.208009", \
+                            "0.131462, 0.1487776, 0.1680947, 0.1848233, 0.2214434, 0.2516737, 0.316027, 0.368938, 0.484635, 0.585984, 1.22002", \
+                            "0.147912, 0.166904, 0.188115, 0.206511, 0.246775, 0.279983, 0.350226, 0.407532, 0.531277, 0.636451, 1.240826", \
+                            "0.163631, 0.184149, 0.207084, 0.227012, 0.270687, 0.306609, 0.382457, 0.44396, 0.575445, 0.686062, 1.268192");
                 }
             }
             timing () {
                 related_pin  : "B";
                 timing_sense : "negative_unate";
                 timing_type  : "combinational";
-                cell_rise ("grid_11x10_e67b72bb") {
+                cell_rise ("grid_11x8_363d444f") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
-                    index_2 ("0.0005, 0.00131655, 0.00346659, 0.00629723, 0.00912787, 0.016581185, 0.0240345, 0.04365985, 0.0632852, 0.166636");
-                    values ("0.02832637667, 0.03483275667, 0.05125678667, 0.07239553667, 0.09335366667, 0.1482245667, 0.2030819667, 0.3475625667, 0.4920364667, 1.252652667", \
-                            "0.03367685667, 0.04023653667, 0.05681690667, 0.07810366667, 0.09916896667, 0.1542596667, 0.2091487667, 0.3532876667, 0.4971339667, 1.257608167", \
-                            "0.04727348333, 0.05372118333, 0.07025548333, 0.09161008333, 0.1127575833, 0.1680352833, 0.2230614833, 0.3675545833, 0.5117528833, 1.269157583", \
-                            "0.06193415833, 0.06956835833, 0.08622795833, 0.1075124583, 0.1286539583, 0.1839829583, 0.2390779583, 0.3837299583, 0.5281083583, 1.286833458", \
-                            "0.07431023333, 0.08341203333, 0.1024281333, 0.1236166333, 0.1447125333, 0.2000213333, 0.2551384333, 0.3998642333, 0.5443415333, 1.303519333", \
-                            "0.09827308333, 0.1102926833, 0.1352379833, 0.1606750833, 0.1820973833, 0.2372450833, 0.2923204833, 0.4370891833, 0.5816487833, 1.341601583", \
-                            "0.1185139333, 0.1330155333, 0.1630832333, 0.1935767333, 0.2187037333, 0.2747146333, 0.3296984333, 0.4743961333, 0.6189682333, 1.379280833", \
-                            "0.1578583, 0.1770382, 0.2169837, 0.2574317, 0.2905627, 0.3599001, 0.4163212, 0.5607106, 0.7051915, 1.4656695", \
-                            "0.1915955667, 0.2145045667, 0.2625960667, 0.3114537667, 0.3514469667, 0.4347655667, 0.5010111667, 0.6473511667, 0.7916541667, 1.552048167", \
-                            "0.2592100833, 0.2886840833, 0.3514810833, 0.4161250833, 0.4692930833, 0.5799770833, 0.6674190833, 0.8458050833, 0.9916670833, 1.751230083", \
-                            "0.319466, 0.353945, 0.428077, 0.50528, 0.569223, 0.702856, 0.808434, 1.022704, 1.190272, 1.9508");
+                    index_2 ("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.04365985, 0.0632852, 0.166636");
+                    values ("0.03776310667, 0.04410251667, 0.06039981667, 0.1024829667, 0.2122860667, 0.3567940667, 0.5012787667, 1.261929667", \
+                            "0.04307996667, 0.04949078667, 0.06594351667, 0.1082642667, 0.2182891667, 0.3624383667, 0.5062985667, 1.266853167", \
+                            "0.05643198333, 0.06281768333, 0.07930208333, 0.1218058833, 0.2321634833, 0.3766739833, 0.5209064833, 1.278371583", \
+                            "0.07247605833, 0.07880015833, 0.09517415833, 0.1376515583, 0.2481495583, 0.3928342583, 0.5372581583, 1.296021458", \
+                            "0.08683673333, 0.09438693333, 0.1112995333, 0.1536634333, 0.2641817333, 0.4089593333, 0.5534625333, 1.312682333", \
+                            "0.1147562833, 0.1246755833, 0.1465383833, 0.1909652833, 0.3013186833, 0.4461552833, 0.5907341833, 1.350771583", \
+                            "0.1383883333, 0.1503360333, 0.1766051333, 0.2282683333, 0.3386490333, 0.4834251333, 0.6280483333, 1.388432833", \
+                            "0.184106, 0.1999737, 0.234873, 0.3030038, 0.4252073, 0.5696923, 0.7142215, 1.4747855", \
+                            "0.2229675667, 0.2420479667, 0.2841673667, 0.3663965667, 0.5107051667, 0.6562961667, 0.8006531667, 1.561149167", \
+                            "0.2996000833, 0.3244490833, 0.3798680833, 0.4890930833, 0.6800280833, 0.8552960833, 1.000591083, 1.760268083", \
+                            "0.366695, 0.395991, 0.461843, 0.593031, 0.823565, 1.03395, 1.199694, 1.959829");
                 }
-                rise_transition ("grid_11x10_e67b72bb") {
+                rise_transition ("grid_11x8_363d444f") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
-                    index_2 ("0.0005, 0.00131655, 0.00346659, 0.00629723, 0.00912787, 0.016581185, 0.0240345, 0.04365985, 0.0632852, 0.166636");
-                    values ("0.02058088, 0.02922008, 0.0518818, 0.0816657, 0.11141565, 0.18971907, 0.2679719, 0.473964, 0.6798461, 1.7641743", \
-                            "0.02058222, 0.02922251, 0.05188298, 0.08165664, 0.11141474, 0.18971051, 0.267966, 0.473938, 0.6798562, 1.7641264", \
-                            "0.0226013, 0.03019551, 0.0518836, 0.0816648, 0.1114131, 0.1897178, 0.2679809, 0.4739489, 0.679907, 1.7641322", \
-                            "0.0289284, 0.0352142, 0.0541983, 0.0819686, 0.1114227, 0.1897026, 0.2679812, 0.4739399, 0.6799026, 1.7642196", \
-                            "0.0347121, 0.0421212, 0.0590099, 0.0845572, 0.1122357, 0.1897187, 0.2679801, 0.4739254, 0.6798622, 1.7641706", \
-                            "0.0467122, 0.0559593, 0.0747177, 0.0961399, 0.1203152, 0.1913184, 0.2679757, 0.4739708, 0.6798903, 1.7642153", \
-                            "0.0572836, 0.0682969, 0.0900444, 0.112083, 0.1333992, 0.1983215, 0.2703631, 0.4739693, 0.6799115, 1.7641019", \
-                            "0.0779527, 0.0927375, 0.1210772, 0.1487546, 0.1716258, 0.2267034, 0.28953, 0.4769395, 0.6799167, 1.764214", \
-                            "0.0952584, 0.1133905, 0.1479414, 0.1808854, 0.2074866, 0.2644727, 0.3199646, 0.4918264, 0.68358, 1.764125", \
-                            "0.128246, 0.152754, 0.199841, 0.244185, 0.279142, 0.350997, 0.409122, 0.554375, 0.72307, 1.764209", \
-                            "0.156109, 0.18567, 0.243165, 0.297662, 0.340429, 0.426594, 0.494395, 0.639179, 0.788863, 1.767219");
+                    index_2 ("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.04365985, 0.0632852, 0.166636");
+                    values ("0.0316437, 0.04025684, 0.06289198, 0.12241834, 0.2789868, 0.4850051, 0.6909326, 1.7753", \
+                            "0.03164404, 0.04025515, 0.06289545, 0.12242685, 0.2790057, 0.4849991, 0.6909346, 1.7752573", \
+                            "0.0322108, 0.0403657, 0.0628877, 0.1224258, 0.2790017, 0.4850089, 0.6909774, 1.7752334", \
+                            "0.0366455, 0.0437706, 0.0640192, 0.1224266, 0.2789943, 0.4850017, 0.6909568, 1.775334", \
+                            "0.0432387, 0.0494778, 0.0677826, 0.1227483, 0.2789814, 0.4849949, 0.6909189, 1.7752948", \
+                            "0.0574751, 0.0650574, 0.0817004, 0.1294669, 0.2789993, 0.4850074, 0.6909679, 1.7753259", \
+                            "0.0700505, 0.0788844, 0.098102, 0.1414352, 0.2807823, 0.4850108, 0.6909701, 1.7751955", \
+                            "0.0951026, 0.1067095, 0.1312318, 0.1787005, 0.2985879, 0.4874889, 0.6909629, 1.775334", \
+                            "0.1163756, 0.1305691, 0.1601426, 0.2156544, 0.327879, 0.5015081, 0.69417, 1.77521", \
+                            "0.156999, 0.176326, 0.2165, 0.289654, 0.416051, 0.562449, 0.732373, 1.775334", \
+                            "0.190901, 0.214467, 0.263773, 0.353241, 0.50226, 0.64608, 0.797137, 1.778076");
                 }
-                cell_fall ("grid_11x12_37604b1e") {
+                cell_fall ("grid_11x11_ed220d1f") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.5");
-                    index_2 ("0.0005, 0.000908275, 0.00131655, 0.00239157, 0.00346659, 0.00629723, 0.00912787, 0.016581185, 0.0240345, 0.04365985, 0.0632852, 0.166636");
-                    values ("0.01949960667, 0.02193420667, 0.02428762667, 0.03029394667, 0.03617644667, 0.05147215667, 0.06666839667, 0.1065778667, 0.1463419667, 0.2512775667, 0.3561329667, 0.9090255667", \
-                            "0.02331244667, 0.02578591667, 0.02818280667, 0.03429476667, 0.04025537667, 0.05567329667, 0.07094516667, 0.1109602667, 0.1508896667, 0.2558940667, 0.3607088667, 0.9134282667", \
-                            "0.02997821333, 0.03307152333, 0.03592896333, 0.04278586333, 0.04898798333, 0.06456648333, 0.07993578333, 0.1200830833, 0.1600722833, 0.2651797833, 0.3702203833, 0.9226403833", \
-                            "0.03868253333, 0.04329803333, 0.04743813333, 0.05689183333, 0.06506193333, 0.08363353333, 0.1001770333, 0.1407202333, 0.1808675333, 0.2861645333, 0.3912720333, 0.9441623333", \
-                            "0.04336588333, 0.04951928333, 0.05500578333, 0.06739078333, 0.07787848333, 0.1007114833, 0.1199967833, 0.1641344833, 0.2046184833, 0.3101935833, 0.4154205833, 0.9685905833", \
-                            "0.04520403333, 0.05270213333, 0.05937083333, 0.07435503333, 0.08696093333, 0.1140237333, 0.1362736333, 0.1851344333, 0.2280383333, 0.3340916333, 0.4394786333, 0.9929058333", \
-                            "0.0437368, 0.0538926, 0.0628982, 0.0830356, 0.0998676, 0.1356132, 0.1644454, 0.2249245, 0.2749139, 0.3886835, 0.4945763, 1.0487555", \
-                            "0.03788426667, 0.05029936667, 0.06129236667, 0.08581886667, 0.1062687667, 0.1495219667, 0.1841940667, 0.2559354667, 0.3135218667, 0.4389288667, 0.5491821667, 1.104398167", \
-                            "0.028169825, 0.042844425, 0.055829725, 0.084780625, 0.108891225, 0.159796525, 0.200477325, 0.284115625, 0.350341625, 0.489875625, 0.608438625, 1.168293625", \
-                            "0.01654488333, 0.03319968333, 0.04792808333, 0.08078868333, 0.1081570833, 0.1659240833, 0.2120380833, 0.3065410833, 0.3809340833, 0.5348840833, 0.6620350833, 1.231929083", \
-                            "-0.009971, 0.009985, 0.027675, 0.06722, 0.100224, 0.169988, 0.225698, 0.339648, 0.428849, 0.610723, 0.755962, 1.358405");
+                    index_2 ("0.0005, 0.00131655, 0.00239157, 0.00346659, 0.00629723, 0.00912787, 0.016581185, 0.0240345, 0.04365985, 0.0632852, 0.166636");
+                    values ("0.02630656667, 0.03086469667, 0.03675921667, 0.04259483667, 0.05785210667, 0.07303966667, 0.1129299667, 0.1527141667, 0.2576717667, 0.3625591667, 0.9154542667", \
+                            "0.03034437667, 0.03498591667, 0.04096442667, 0.04686263667, 0.06222114667, 0.07747486667, 0.1174844667, 0.1573947667, 0.2623431667, 0.3672219667, 0.9197116667", \
+                            "0.03840848333, 0.04357250333, 0.04976248333, 0.05573258333, 0.07122618333, 0.08656468333, 0.1266915833, 0.1666754833, 0.2717886833, 0.3768129833, 0.9292975833", \
+                            "0.05058473333, 0.05763783333, 0.06583523333, 0.07327113333, 0.09089603333, 0.1069571333, 0.1473641333, 0.1874970333, 0.2927873333, 0.3978987333, 0.9507203333", \
+                            "0.05885018333, 0.06807848333, 0.07861028333, 0.08793348333, 0.1091111833, 0.1276217833, 0.1709115833, 0.2112690833, 0.3168249833, 0.4220543833, 0.9752075833", \
+                            "0.06380583333, 0.07497253333, 0.08763953333, 0.09876943333, 0.1236445333, 0.1447741333, 0.1923916333, 0.2348101333, 0.3407293333, 0.4461099333, 0.9995258333", \
+                            "0.068425, 0.0834504, 0.1003902, 0.1151816, 0.14785, 0.1750093, 0.2333668, 0.2824698, 0.3953585, 0.5012096, 1.0553895", \
+                            "0.06764826667, 0.08598556667, 0.1066005667, 0.1245529667, 0.1640214667, 0.1966209667, 0.2656223667, 0.3219323667, 0.4460577667, 0.5558441667, 1.111033167", \
+                            "0.062916925, 0.084612825, 0.108965725, 0.130140425, 0.176584325, 0.214817625, 0.295157625, 0.359789625, 0.497532625, 0.615448625, 1.174924625", \
+                            "0.05556308333, 0.08024898333, 0.1079450833, 0.1320100833, 0.1847450833, 0.2280750833, 0.3188320833, 0.3913500833, 0.5430980833, 0.6694090833, 1.238559083", \
+                            "0.036048, 0.065887, 0.099382, 0.128502, 0.192313, 0.244713, 0.354132, 0.441065, 0.620094, 0.764111, 1.365068");
                 }
-                fall_transition ("grid_11x12_37604b1e") {
+                fall_transition ("grid_11x11_ed220d1f") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.5");
-                    index_2 ("0.0005, 0.000908275, 0.00131655, 0.00239157, 0.00346659, 0.00629723, 0.00912787, 0.016581185, 0.0240345, 0.04365985, 0.0632852, 0.166636");
-                    values ("0.01037738, 0.0133047, 0.01623187, 0.0239361, 0.0316325, 0.05189561, 0.07215045, 0.12547802, 0.17879532, 0.3191955, 0.4595922, 1.1989299", \
-                            "0.01064144, 0.01341814, 0.01628542, 0.02394404, 0.03163745, 0.05189736, 0.07215008, 0.12547931, 0.17879606, 0.319175, 0.4595527, 1.1989558", \
-                            "0.01411894, 0.01670536, 0.01919806, 0.02581199, 0.03285472, 0.05219567, 0.0721614, 0.1254801, 0.1787965, 0.3191722, 0.4595964, 1.1989562", \
-                            "0.0224747, 0.0254225, 0.028217, 0.0351482, 0.0417818, 0.0586954, 0.0764767, 0.1266617, 0.1788977, 0.319199, 0.4595908, 1.19894", \
-                            "0.0312547, 0.0347696, 0.0380378, 0.0458604, 0.0530112, 0.0704811, 0.0872842, 0.1329236, 0.1823726, 0.3192655, 0.4595884, 1.1988631", \
-                            "0.0392894, 0.0433218, 0.0470387, 0.0558188, 0.0636686, 0.0821664, 0.099322, 0.1430158, 0.1893823, 0.3216013, 0.4596563, 1.198957", \
-                            "0.056141, 0.0611493, 0.0657499, 0.076518, 0.0859689, 0.1073911, 0.1262482, 0.1714648, 0.2147952, 0.3353433, 0.4664193, 1.198923", \
-                            "0.071641, 0.0773766, 0.0826913, 0.0951457, 0.1060238, 0.130344, 0.1512386, 0.1993066, 0.2435976, 0.3577642, 0.4813118, 1.19883", \
-                            "0.088428, 0.0948293, 0.1008114, 0.1149024, 0.1272378, 0.1546753, 0.1778617, 0.229862, 0.2761176, 0.390424, 0.50604, 1.201685", \
-                            "0.1043155, 0.1112671, 0.1178198, 0.1333591, 0.146999, 0.1772983, 0.202746, 0.258731, 0.307408, 0.42404, 0.53682, 1.209901", \
-                            "0.133778, 0.141716, 0.149278, 0.167371, 0.183372, 0.218871, 0.248473, 0.312387, 0.36623, 0.489867, 0.604438, 1.239082");
+                    index_2 ("0.0005, 0.00131655, 0.00239157, 0.00346659, 0.00629723, 0.00912787, 0.016581185, 0.0240345, 0.04365985, 0.0632852, 0.166636");
+                    values ("0.0172365, 0.02308988, 0.0307929, 0.03849216, 0.05875337, 0.07900853, 0.13232479, 0.18566127, 0.3260431, 0.4664389, 1.2057763", \
+                            "0.01726678, 0.02310116, 0.03079412, 0.03849317, 0.05875183, 0.07900327, 0.13232777, 0.1856481, 0.3260396, 0.4664271, 1.2058133", \
+                            "0.01971936, 0.02484119, 0.03191025, 0.03917908, 0.05882769, 0.0790079, 0.1323358, 0.1856584, 0.3260483, 0.466444, 1.2058126", \
+                            "0.0286667, 0.0339582, 0.0406601, 0.0472218, 0.0643012, 0.0825425, 0.1332272, 0.1856833, 0.3260577, 0.4664565, 1.2058111", \
+                            "0.0385344, 0.0444724, 0.0516991, 0.0585442, 0.0757752, 0.0925152, 0.1389281, 0.1887722, 0.3260978, 0.4664106, 1.2056888", \
+                            "0.0476309, 0.0542919, 0.0622296, 0.0695967, 0.087537, 0.1045404, 0.1484271, 0.1953779, 0.3281501, 0.4665067, 1.2058132", \
+                            "0.0665816, 0.0747535, 0.0843232, 0.0930021, 0.1133465, 0.1317191, 0.1765951, 0.2199096, 0.3413626, 0.4729144, 1.2058048", \
+                            "0.083789, 0.0932156, 0.1042277, 0.1141582, 0.1370496, 0.157222, 0.2045659, 0.2487031, 0.3632268, 0.4874183, 1.205732", \
+                            "0.10225, 0.112897, 0.1253704, 0.1365863, 0.1622374, 0.1845227, 0.2354282, 0.2812854, 0.395553, 0.511637, 1.208432", \
+                            "0.1196616, 0.1313402, 0.1451055, 0.1574846, 0.1857111, 0.21004, 0.26469, 0.312794, 0.429099, 0.542004, 1.216509", \
+                            "0.152089, 0.165574, 0.181571, 0.196009, 0.228949, 0.257115, 0.319149, 0.372171, 0.495013, 0.609503, 1.245472");
                 }
             }
         }

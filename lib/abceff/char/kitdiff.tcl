@@ -3,12 +3,23 @@
 # ------------------------------------------------------------------------------
 
 namespace eval ab::kitdiff {
-    namespace export entries errors judge verdicts read parse cell grid finding findings medians
+    namespace export entries errors judge verdicts read parse cell grid finding findings medians bound near
     namespace ensemble create
 
-    # kit median bound of the plain netlist (%), and the error beyond which
-    # an entry on the kit grid is a finding
-    variable bound 25.0
+    # a median this close to the bound (points of %) is flagged
+    variable margin 0.5
+}
+
+# The kit median bound of the netlist kind (%), also the error beyond which
+# an entry on the kit grid is a finding.
+proc ab::kitdiff::bound {} {
+    return [ab::kit bound]
+}
+
+# whether a median lies within the margin of the bound, on either side
+proc ab::kitdiff::near {median} {
+    variable margin
+    return [expr {abs($median - [bound]) <= $margin}]
 }
 
 # ==============================================================================
@@ -126,7 +137,7 @@ proc ab::kitdiff::parse {text {origin "Liberty text"}} {
 # median lies above the bound is not written, whatever the corner does.
 
 proc ab::kitdiff::judge {errorsByCell} {
-    variable bound
+    set bound [bound]
     set verdicts [dict create]
     set pool {}
     dict for {cell errors} $errorsByCell {
@@ -148,8 +159,9 @@ proc ab::kitdiff::judge {errorsByCell} {
 
 # verdicts SPECS OUTCOMES
 #   SPECS and OUTCOMES as taken and returned by ab::arc build.
-# Returns a dict corner -> cell -> verdict (see judge) for every outcome
-# with a Liberty cell. A cell is judged by the entries of the kit grid
+# Returns a dict corner -> cell -> verdict (see judge, with pooled, the
+# median over every own entry, and near) for every outcome with a Liberty
+# cell. A cell is judged by the entries of the kit grid
 # (architecture section 7), each kit entry against the own value at its
 # point, in the tables handed to the writer. signoff's reference check
 # judges the written file over every own entry, and ab::report agree
@@ -157,16 +169,26 @@ proc ab::kitdiff::judge {errorsByCell} {
 
 proc ab::kitdiff::verdicts {specs outcomes} {
     set errors [dict create]
+    set pooled [dict create]
     foreach spec $specs outcome $outcomes {
         set cell [dict get $outcome cell]
         if {$cell eq ""} continue
         set kit [lindex $spec 0]
-        dict set errors [dict get $kit corner] [dict get $cell name] \
+        set corner [dict get $kit corner]
+        dict set errors $corner [dict get $cell name] \
             [lmap row [grid $kit $cell] {dict get $row error}]
+        dict set pooled $corner [dict get $cell name] \
+            [ab::report median [lmap row [entries $kit $cell] {dict get $row error}]]
     }
+
+    # the pooled median and the flag near the bound go beside the bounded one
     set verdicts [dict create]
     dict for {corner errorsByCell} $errors {
-        dict set verdicts $corner [judge $errorsByCell]
+        dict for {name verdict} [judge $errorsByCell] {
+            dict set verdict pooled [dict get $pooled $corner $name]
+            dict set verdict near [near [dict get $verdict median]]
+            dict set verdicts $corner $name $verdict
+        }
     }
     return $verdicts
 }
@@ -175,7 +197,7 @@ proc ab::kitdiff::verdicts {specs outcomes} {
 # still misses points at an error in the median itself. No cell within the
 # bound is dropped for it.
 proc ab::kitdiff::Corner {median verdicts} {
-    variable bound
+    set bound [bound]
     if {$median <= $bound} {
         return
     }
@@ -282,8 +304,7 @@ proc ab::kitdiff::findings {rows} {
 
 # whether a row's error lies beyond the bound
 proc ab::kitdiff::finding {row} {
-    variable bound
-    return [expr {[dict get $row error] > $bound}]
+    return [expr {[dict get $row error] > [bound]}]
 }
 
 proc ab::kitdiff::ByError {a b} {

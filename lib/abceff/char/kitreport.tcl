@@ -46,7 +46,7 @@ proc ab::kitreport::cells {specs outcomes verdicts rows} {
     dict for {corner cornerRows} $byCorner {
         dict set medians $corner [ab::kitdiff medians $cornerRows]
     }
-    set bound [format %g $::ab::kitdiff::bound]
+    set bound [format %g [ab::kitdiff bound]]
 
     set result {}
     foreach spec $specs outcome $outcomes {
@@ -140,7 +140,7 @@ proc ab::kitreport::csv {rows} {
 #   TABLES as returned by tables, COUNT the number of findings, UNITS a dict
 #   of time and capacitance, the kit's units.
 proc ab::kitreport::markdown {cells tables count units} {
-    set bound [format %g $::ab::kitdiff::bound]
+    set bound [format %g [ab::kitdiff bound]]
     set time [dict get $units time]
     set load [dict get $units capacitance]
     set lines [list \

@@ -22,6 +22,11 @@ namespace eval ab::kit {
         stamp      ::ab::kit::stamp
         stamped    ::ab::kit::stamped
         netlist    ::ab::kit::netlist
+        plain      ::ab::kit::plain
+        kind       ::ab::kit::kind
+        bound      ::ab::kit::bound
+        netlists   ::ab::kit::netlists
+        extracted  ::ab::kit::extracted
     }
 
     # corner   kit Liberty                          section  vdd   temp
@@ -55,6 +60,16 @@ namespace eval ab::kit {
         core/common core/function core/kit core/liberty core/cache core/bench
         char/grid char/deck char/side char/plan char/states char/arc
     }
+
+    # Every deck takes the kit layout extracted with capacitance only, as
+    # signoff extract writes it, committed under this folder of the tree.
+    # The kind sets the kit median bound (%) of abceff lib.
+    variable kind      extracted
+    variable extracted {tests fixtures extracted}
+    variable bounds    {extracted 10.0 plain 25.0}
+
+    # kit cells that only receive, whose extracted netlists are committed too
+    variable receiving {dfxtp_1}
 
     variable library sky130_fd_sc_hd
     variable known   {sky130A}
@@ -212,6 +227,7 @@ proc ab::kit::Open {args} {
         temp     $temp \
         lib      [file join $reference lib $file] \
         netlist  [file join $reference spice $library.spice] \
+        extracted [extracted] \
         lef      [file join $reference lef $library.lef] \
         models   [file join $kitRoot libs.tech combined sky130.lib.spice]]
     if {![file isdirectory $kitRoot]} {
@@ -382,7 +398,7 @@ proc ab::kit::cell {kit cellName} {
 
     # pins in the order of the subcircuit ports
     set subckt [netlist $kit $fullName]
-    set ports [lrange [regexp -all -inline {\S+} [lindex [split $subckt \n] 0]] 2 end]
+    set ports [Ports $subckt]
     set pins {}
     set grids {}
     foreach port $ports {
@@ -453,22 +469,86 @@ proc ab::kit::Timings {kit fullName pinGroup} {
     return $entries
 }
 
-# a cell's subcircuit, cut from the kit netlist
+# ==============================================================================
+# Netlists
+# ==============================================================================
+
+proc ab::kit::kind {} {
+    variable kind
+    return $kind
+}
+
+# the folder of the committed extractions under ROOT
+proc ab::kit::extracted {{root ""}} {
+    variable extracted
+    if {$root eq ""} {
+        set root $::ab::root
+    }
+    return [file join $root {*}$extracted]
+}
+
+# full names of every cell whose extraction is committed
+proc ab::kit::netlists {} {
+    variable cells
+    variable receiving
+    return [lmap cell [concat $cells $receiving] {Name $cell}]
+}
+
+proc ab::kit::bound {} {
+    variable kind
+    variable bounds
+    return [dict get $bounds $kind]
+}
+
+# A cell's subcircuit as every deck takes it: the committed extraction,
+# whose ports must be those of the kit's plain subcircuit in order. No cell
+# falls back to its plain netlist, whose bound is wider.
 proc ab::kit::netlist {kit fullName} {
+    set path [file join [dict get $kit extracted] $fullName.spice]
+    if {![file readable $path]} {
+        Fail "no extracted netlist of $fullName: $path is missing (write it with signoff extract signoff/abceff.toml $fullName --to [file join {*}$::ab::kit::extracted])"
+    }
+    set subckt [Cut [Text $path] $path $fullName]
+    foreach line [lrange [split $subckt \n] 1 end-1] {
+        if {![regexp {^(?:[XC]\S*\s+\S+\s+\S+\s|\*|\s*$)} $line]} {
+            Fail "$path: subcircuit $fullName holds a line that is no device or wiring capacitor: $line"
+        }
+    }
+    set ports [Ports $subckt]
+    set kitPorts [Ports [plain $kit $fullName]]
+    if {$ports ne $kitPorts} {
+        Fail "$path: ports $ports of $fullName differ from the kit subcircuit's $kitPorts"
+    }
+    return [Prepare $subckt]
+}
+
+# a cell's subcircuit in the kit's plain netlist
+proc ab::kit::plain {kit fullName} {
     set path [dict get $kit netlist]
-    set text [Text $path]
+    return [Cut [Text $path] $path $fullName]
+}
+
+proc ab::kit::Cut {text path fullName} {
     if {![regexp -indices -line "^\\.subckt $fullName\\s.*\$" $text range]} {
-        error "$path: no subcircuit $fullName"
+        Fail "$path: no subcircuit $fullName"
     }
     set start [lindex $range 0]
     set end [string first "\n.ends" $text $start]
     if {$end < 0} {
-        error "$path: subcircuit $fullName has no .ends"
+        Fail "$path: subcircuit $fullName has no .ends"
     }
-    return [Prepare [string range $text $start [expr {$end + 5}]]]
+    return [string range $text $start [expr {$end + 5}]]
 }
 
-# netlist preparation: the kit text is used as it is
+proc ab::kit::Ports {subckt} {
+    return [lrange [regexp -all -inline {\S+} [lindex [split $subckt \n] 0]] 2 end]
+}
+
+proc ab::kit::Fail {message} {
+    return -code error -errorcode {ABCEFF NETLIST} $message
+}
+
+# netlist preparation: the extracted text is used as it is
 proc ab::kit::Prepare {subckt} {
     return $subckt
 }

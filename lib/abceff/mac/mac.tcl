@@ -12,6 +12,7 @@ namespace eval ab::mac {
         kinds   ::ab::mac::kinds
         shown   ::ab::mac::shown
         need    ::ab::mac::need
+        taken   ::ab::mac::taken
     }
 
     # design, its clock and reset ports, and scripts
@@ -30,6 +31,8 @@ namespace eval ab::mac {
     #   @DONT_USE@     -dont_use for each cell of dontUse
     #   @NETLIST@      the netlist written
     #   @OWN_LIBERTY@  own map: the corner's own files merged into one library
+    #   @ABC_LIBERTY@  own map: -liberty of the merged library, and of the
+    #                  kit's inv_1 where the own library holds no inverter
     #   @FA_MAP@       own map: faMap where the corner holds fa_1, else +/techmap.v
     #   @INSBUF@       own map: insbuf with the own buf_1, or a comment without it
 
@@ -77,6 +80,9 @@ namespace eval ab::mac {
     # own cells that the script needs by name
     variable adder  fa_1
     variable buffer {buf_1 A X}
+
+    # kit cell that stands in for an own inverter
+    variable inverter inv_1
 }
 
 # ==============================================================================
@@ -219,6 +225,62 @@ proc ab::mac::Inverter {text} {
     return [regexp {function\s*:\s*"\(?\s*!\s*\w+\s*\)?"} $text]
 }
 
+# taken OWN
+# The kit cells other than flip-flops that the own map of the library OWN
+# takes: the kit's inv_1 where OWN holds no inverter, else none.
+
+proc ab::mac::taken {own} {
+    variable inverter
+    foreach file [dict get $own files] {
+        if {[Inverter [ab::slurp $file]]} {
+            return {}
+        }
+    }
+    return [list [ab::kit full $inverter]]
+}
+
+# The kit's inv_1 for abc, cut with the header of the kit Liberty of KIT
+# into FOLDER, or empty where the kit Liberty lacks it. abc is not given the
+# whole kit Liberty with -dont_use, because abc applies -dont_use to the own
+# file as well, where the same names stand, and it aborted on the merge of
+# the two. The cut file holds kit tables, so it is written to the map's
+# build folder only, for abc.
+proc ab::mac::KitInverter {kit folder} {
+    variable inverter
+    set cell [ab::kit full $inverter]
+    set path [dict get $kit lib]
+    set text [ab::slurp $path]
+    if {![regexp -indices [format {\n\s*cell\s*\(\s*"?%s"?\s*\)} $cell] $text start]} {
+        return ""
+    }
+    regexp -indices {\n\s*cell\s*\(} $text first
+    set end [Closing $text [lindex $start 0]]
+    if {$end < 0} {
+        error "kit Liberty [file tail $path]: cell $cell is not closed"
+    }
+
+    set header [string range $text 0 [lindex $first 0]]
+    set group [string range $text [expr {[lindex $start 0] + 1}] $end]
+    set file [file join $folder kit_$inverter.lib]
+    ab::spit $file "/* $cell cut from [file tail $path] for abc */\n$header$group\n\}\n"
+    return $file
+}
+
+# the index of the brace that closes the group opened after START, or -1
+proc ab::mac::Closing {text start} {
+    set depth 0
+    while {[regexp -indices -start $start {[{}]} $text brace]} {
+        set at [lindex $brace 0]
+        if {[string index $text $at] eq "\{"} {
+            incr depth
+        } elseif {[incr depth -1] == 0} {
+            return $at
+        }
+        set start [expr {$at + 1}]
+    }
+    return -1
+}
+
 # ==============================================================================
 # Maps
 # ==============================================================================
@@ -248,9 +310,10 @@ proc ab::mac::map {kind corner folder args} {
     set netlist [file join $folder [netlist $kind $corner]]
     set fields [Fields $kit $netlist]
     if {$kind eq "own"} {
-        lassign [Own $corner $libdir $folder] own ownFields note
+        lassign [Own $kit $libdir $folder] own ownFields note taken
         set fields [dict merge $fields $ownFields]
-        set source "own library [shown [dict get $own folder]] ([join [dict get $own shorts] ", "]), $note, kit flip-flops from [file tail [dict get $kit lib]]"
+        set kitCells [join [list "kit flip-flops" {*}[lmap cell $taken {ab::kit short $cell}]] " and "]
+        set source "own library [shown [dict get $own folder]] ([join [dict get $own shorts] ", "]), $note, $kitCells from [file tail [dict get $kit lib]]"
     } else {
         set source "kit library [file tail [dict get $kit lib]] less [llength $::ab::mac::dontUse] probe and lpflow cells"
     }
@@ -287,22 +350,32 @@ proc ab::mac::Fields {kit netlist} {
         @NETLIST@     [file normalize $netlist]]
 }
 
-# The own library of CORNER merged into FOLDER. Returns the library dict,
-# the fields of the own map and a note on the full adders.
-proc ab::mac::Own {corner libdir folder} {
+# The own library of the corner of KIT merged into FOLDER. Returns the
+# library dict, the fields of the own map, a note on the full adders and
+# the kit cells taken besides the flip-flops.
+proc ab::mac::Own {kit libdir folder} {
     variable adder
     variable buffer
     variable faMap
+    set corner [dict get $kit corner]
     set own [library $corner $libdir]
     set name abceff_own_$corner
     set text [Merge [dict get $own files] $name]
-    if {![Inverter $text]} {
-        error "own map at $corner: the own library holds no inverter, which abc needs ([join [dict get $own shorts] ", "])"
+    set merged [file normalize [file join $folder $name.lib]]
+    set liberties [list -liberty $merged]
+
+    # kit inverter
+    set taken [taken $own]
+    if {[llength $taken]} {
+        set cut [KitInverter $kit $folder]
+        if {$cut eq ""} {
+            error "own map at $corner: the own library holds no inverter and the kit Liberty [file tail [dict get $kit lib]] holds no [join $taken], which abc needs ([join [dict get $own shorts] ", "])"
+        }
+        lappend liberties -liberty [file normalize $cut]
     }
-    set merged [file join $folder $name.lib]
     ab::spit $merged $text
 
-    set fields [dict create @OWN_LIBERTY@ [file normalize $merged]]
+    set fields [dict create @OWN_LIBERTY@ $merged @ABC_LIBERTY@ [join $liberties]]
     if {$adder in [dict get $own shorts]} {
         dict set fields @FA_MAP@ [file join $ab::root $faMap]
         set note "full adders to $adder by $faMap"
@@ -316,7 +389,7 @@ proc ab::mac::Own {corner libdir folder} {
     } else {
         dict set fields @INSBUF@ "# no $cell at $corner, so no insbuf"
     }
-    return [list $own $fields $note]
+    return [list $own $fields $note $taken]
 }
 
 # Runs SCRIPT with its log in LOG and returns the seconds taken. Any error

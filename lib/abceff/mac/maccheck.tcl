@@ -22,12 +22,13 @@ namespace eval ab::maccheck {
 # ==============================================================================
 # check NETLIST CORNER ?LIBDIR? ?-out FOLDER?
 # The netlist must hold no internal Yosys cell, no cell outside the own
-# library at CORNER and the kit's flip-flops, and link in OpenSTA with the
-# kit Liberty first and the own files last, with no warning and with every
-# flip-flop and output timed. The OpenSTA run stays in FOLDER (by default
-# build/mac/CORNER/check). Returns a dict of cells (count by type), kinds
-# (own or kit flip-flop by type), path (the longest: from, to, arrival in
-# ns), endpoints and seconds.
+# library at CORNER, the kit's flip-flops and the kit cells that the own map
+# takes (inv_1 where the own library holds no inverter), and link in OpenSTA
+# with the kit Liberty first and the own files last, with no warning and
+# with every flip-flop and output timed. The OpenSTA run stays in FOLDER (by
+# default build/mac/CORNER/check). Returns a dict of cells (count by type),
+# kinds (own, kit flip-flop or kit inverter by type), path (the longest:
+# from, to, arrival in ns), endpoints and seconds.
 
 proc ab::maccheck::check {netlist corner args} {
     set kit [ab::kit open -corner $corner]
@@ -66,8 +67,9 @@ proc ab::maccheck::check {netlist corner args} {
 }
 
 # The count and kind of each cell type of DESIGN. An internal Yosys cell
-# fails first, then a cell outside the own library and the kit's
-# flip-flops, each with its type and first instance.
+# fails first, then a cell outside the own library, the kit's flip-flops
+# and the kit cells that the own map takes, each with its type and first
+# instance.
 proc ab::maccheck::Kinds {design own kit where} {
     set counts [dict create]
     set first [dict create]
@@ -89,6 +91,7 @@ proc ab::maccheck::Kinds {design own kit where} {
     }
 
     lassign [kit $kit] cells flops
+    set taken [ab::mac taken $own]
     set kinds [dict create]
     set problems {}
     foreach type [lsort [dict keys $counts]] text $named {
@@ -96,6 +99,8 @@ proc ab::maccheck::Kinds {design own kit where} {
             dict set kinds $type own
         } elseif {[dict exists $flops $type]} {
             dict set kinds $type "kit flip-flop"
+        } elseif {$type in $taken && [dict exists $cells $type]} {
+            dict set kinds $type "kit inverter"
         } elseif {[dict exists $cells $type]} {
             lappend problems "kit cell $text is no flip-flop and not in the own library"
         } else {

@@ -24,8 +24,12 @@ namespace eval ab::verdict {
     # case net, corner and edge
     variable fixture {nand3_1_Y_012 ss fall}
 
-    # cells of the playback sample of CI
-    variable sample {nand3_1 clkbuf_8 xnor2_1}
+    # Cells of the playback sample of CI at every corner, and the non-unate
+    # drivers in order of preference: each corner plays the first of them
+    # that its committed library holds, so that a non-unate arc is judged on
+    # its own tables wherever the library holds one.
+    variable sample   {nand3_1 clkbuf_8}
+    variable nonUnate {xnor2_1 fa_1 mux2i_4}
 
     # a point is within bound at this share or this many ps, whichever is larger
     variable share 0.05
@@ -36,9 +40,28 @@ namespace eval ab::verdict {
         receiver_pct receiver_ps sink_pct sink_ps pi_pct pi_ps pi_slew_pct pi_slew_ps}
 }
 
-proc ab::verdict::sample {} {
+# sample ?ROOT?
+# A dict corner -> cells of the playback sample, from the committed library
+# under ROOT. A corner that holds no non-unate driver plays the first, on
+# the kit's tables.
+proc ab::verdict::sample {{root ""}} {
     variable sample
-    return $sample
+    variable nonUnate
+    if {$root eq ""} {
+        set root $::ab::root
+    }
+    set cells [dict create]
+    foreach corner [ab::kit corners] {
+        set chosen [lindex $nonUnate 0]
+        foreach cell $nonUnate {
+            if {[file exists [file join $root liberty $corner [ab::kit full $cell].lib]]} {
+                set chosen $cell
+                break
+            }
+        }
+        dict set cells $corner [concat $sample [list $chosen]]
+    }
+    return $cells
 }
 
 proc ab::verdict::fixture {} {

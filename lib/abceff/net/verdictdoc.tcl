@@ -80,15 +80,15 @@ proc ab::verdictdoc::Size {row} {
     return [expr {max(abs([dict get $row total_pct]), abs([dict get $row resistive_pct]))}]
 }
 
-# leftout ROWS CELLS CORNERS PENDING
-# The cell-corners of CELLS and CORNERS without own-table rows, each with its
-# pending row (ab::report pending) as cell -> corner -> {key reason}. A
+# leftout ROWS CELLS PENDING
+# The cell-corners of CELLS (corner -> cells) without own-table rows, each
+# with its pending row (ab::report pending) as cell -> corner -> {key reason}. A
 # cell-corner without any row, or left out without its pending row, fails.
-proc ab::verdictdoc::leftout {rows cells corners pending} {
+proc ab::verdictdoc::leftout {rows cells pending} {
     set present [ab::verdict groups $rows {corner cell source}]
     set named [dict create]
-    foreach corner $corners {
-        foreach cell $cells {
+    dict for {corner list} $cells {
+        foreach cell $list {
             set short [ab::kit short $cell]
             if {![dict exists $present [list $corner $short kit]] && ![dict exists $present [list $corner $short own]]} {
                 ab::refuse "verdict report: $short has no verdict row at $corner (a full abceff verdict run holds every cell at every corner)"

@@ -9,5 +9,5 @@ module a221oi_2_Y_013 (u0_A1, u0_A2, u0_B1, u0_B2, u0_C1, u1_Y);
   output u1_Y;
   wire a221oi_2_Y_013;
   sky130_fd_sc_hd__a221oi_2 u0 (.A1(u0_A1), .A2(u0_A2), .B1(u0_B1), .B2(u0_B2), .C1(u0_C1), .Y(a221oi_2_Y_013));
-  sky130_fd_sc_hd__xnor2_1 u1 (.B(a221oi_2_Y_013), .Y(u1_Y));
+  sky130_fd_sc_hd__xnor2_1 u1 (.A(a221oi_2_Y_013), .Y(u1_Y));
 endmodule

@@ -1,5 +1,5 @@
 // Written by abceff nets -seed 1
-// Case net a221oi_2_Y_025: a221oi_2 Y driving a htree of fanout 1 in met2
+// Case net a221oi_2_Y_025: a221oi_2 Y driving a star of fanout 1 in met1
 *SPEF "IEEE 1481-1998"
 *DESIGN "a221oi_2_Y_025"
 *DATE ""
@@ -15,151 +15,141 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET a221oi_2_Y_025 53.313827
+*D_NET a221oi_2_Y_025 54.0002129
 *CONN
 *I u0:Y O *D sky130_fd_sc_hd__a221oi_2
 *I u1:B I *D sky130_fd_sc_hd__xnor2_1
 *CAP
-1 a221oi_2_Y_025:1 0.386332079
-2 a221oi_2_Y_025:2 0.772664159
-3 a221oi_2_Y_025:3 0.772664159
-4 a221oi_2_Y_025:4 0.772664159
-5 a221oi_2_Y_025:5 0.772664159
-6 a221oi_2_Y_025:6 0.772664159
-7 a221oi_2_Y_025:7 0.772664159
-8 a221oi_2_Y_025:8 0.772664159
-9 a221oi_2_Y_025:9 0.772664159
-10 a221oi_2_Y_025:10 0.772664159
-11 a221oi_2_Y_025:11 0.772664159
-12 a221oi_2_Y_025:12 0.772664159
-13 a221oi_2_Y_025:13 0.772664159
-14 a221oi_2_Y_025:14 0.772664159
-15 a221oi_2_Y_025:15 0.772664159
-16 a221oi_2_Y_025:16 0.772664159
-17 a221oi_2_Y_025:17 0.772664159
-18 a221oi_2_Y_025:18 0.772664159
-19 a221oi_2_Y_025:19 0.772664159
-20 a221oi_2_Y_025:20 0.772664159
-21 a221oi_2_Y_025:21 0.772664159
-22 a221oi_2_Y_025:22 0.772664159
-23 a221oi_2_Y_025:23 0.772664159
-24 a221oi_2_Y_025:24 0.772664159
-25 a221oi_2_Y_025:25 0.772664159
-26 a221oi_2_Y_025:26 0.772664159
-27 a221oi_2_Y_025:27 0.772664159
-28 a221oi_2_Y_025:28 0.772664159
-29 a221oi_2_Y_025:29 0.772664159
-30 a221oi_2_Y_025:30 0.772664159
-31 a221oi_2_Y_025:31 0.772664159
-32 a221oi_2_Y_025:32 0.772664159
-33 a221oi_2_Y_025:33 0.772664159
-34 a221oi_2_Y_025:34 0.772664159
-35 a221oi_2_Y_025:35 0.772664159
-36 a221oi_2_Y_025:36 0.772664159
-37 a221oi_2_Y_025:37 0.772664159
-38 a221oi_2_Y_025:38 0.772664159
-39 a221oi_2_Y_025:39 0.772664159
-40 a221oi_2_Y_025:40 0.772664159
-41 a221oi_2_Y_025:41 0.772664159
-42 a221oi_2_Y_025:42 0.772664159
-43 a221oi_2_Y_025:43 0.772664159
-44 a221oi_2_Y_025:44 0.772664159
-45 a221oi_2_Y_025:45 0.772664159
-46 a221oi_2_Y_025:46 0.772664159
-47 a221oi_2_Y_025:47 0.772664159
-48 a221oi_2_Y_025:48 0.772664159
-49 a221oi_2_Y_025:49 0.772664159
-50 a221oi_2_Y_025:50 0.772664159
-51 a221oi_2_Y_025:51 0.772664159
-52 a221oi_2_Y_025:52 0.772664159
-53 a221oi_2_Y_025:53 0.772664159
-54 a221oi_2_Y_025:54 0.772664159
-55 a221oi_2_Y_025:55 0.772664159
-56 a221oi_2_Y_025:56 0.772664159
-57 a221oi_2_Y_025:57 0.772664159
-58 a221oi_2_Y_025:58 0.772664159
-59 a221oi_2_Y_025:59 0.772664159
-60 a221oi_2_Y_025:60 0.772664159
-61 a221oi_2_Y_025:61 0.772664159
-62 a221oi_2_Y_025:62 0.772664159
-63 a221oi_2_Y_025:63 0.772664159
-64 a221oi_2_Y_025:64 0.772664159
-65 a221oi_2_Y_025:65 0.772664159
-66 a221oi_2_Y_025:66 0.772664159
-67 a221oi_2_Y_025:67 0.772664159
-68 a221oi_2_Y_025:68 0.772664159
-69 a221oi_2_Y_025:69 0.772664159
-70 a221oi_2_Y_025:70 0.386332079
+1 a221oi_2_Y_025:1 0.421876663
+2 a221oi_2_Y_025:2 0.843753327
+3 a221oi_2_Y_025:3 0.843753327
+4 a221oi_2_Y_025:4 0.843753327
+5 a221oi_2_Y_025:5 0.843753327
+6 a221oi_2_Y_025:6 0.843753327
+7 a221oi_2_Y_025:7 0.843753327
+8 a221oi_2_Y_025:8 0.843753327
+9 a221oi_2_Y_025:9 0.843753327
+10 a221oi_2_Y_025:10 0.843753327
+11 a221oi_2_Y_025:11 0.843753327
+12 a221oi_2_Y_025:12 0.843753327
+13 a221oi_2_Y_025:13 0.843753327
+14 a221oi_2_Y_025:14 0.843753327
+15 a221oi_2_Y_025:15 0.843753327
+16 a221oi_2_Y_025:16 0.843753327
+17 a221oi_2_Y_025:17 0.843753327
+18 a221oi_2_Y_025:18 0.843753327
+19 a221oi_2_Y_025:19 0.843753327
+20 a221oi_2_Y_025:20 0.843753327
+21 a221oi_2_Y_025:21 0.843753327
+22 a221oi_2_Y_025:22 0.843753327
+23 a221oi_2_Y_025:23 0.843753327
+24 a221oi_2_Y_025:24 0.843753327
+25 a221oi_2_Y_025:25 0.843753327
+26 a221oi_2_Y_025:26 0.843753327
+27 a221oi_2_Y_025:27 0.843753327
+28 a221oi_2_Y_025:28 0.843753327
+29 a221oi_2_Y_025:29 0.843753327
+30 a221oi_2_Y_025:30 0.843753327
+31 a221oi_2_Y_025:31 0.843753327
+32 a221oi_2_Y_025:32 0.843753327
+33 a221oi_2_Y_025:33 0.843753327
+34 a221oi_2_Y_025:34 0.843753327
+35 a221oi_2_Y_025:35 0.843753327
+36 a221oi_2_Y_025:36 0.843753327
+37 a221oi_2_Y_025:37 0.843753327
+38 a221oi_2_Y_025:38 0.843753327
+39 a221oi_2_Y_025:39 0.843753327
+40 a221oi_2_Y_025:40 0.843753327
+41 a221oi_2_Y_025:41 0.843753327
+42 a221oi_2_Y_025:42 0.843753327
+43 a221oi_2_Y_025:43 0.843753327
+44 a221oi_2_Y_025:44 0.843753327
+45 a221oi_2_Y_025:45 0.843753327
+46 a221oi_2_Y_025:46 0.843753327
+47 a221oi_2_Y_025:47 0.843753327
+48 a221oi_2_Y_025:48 0.843753327
+49 a221oi_2_Y_025:49 0.843753327
+50 a221oi_2_Y_025:50 0.843753327
+51 a221oi_2_Y_025:51 0.843753327
+52 a221oi_2_Y_025:52 0.843753327
+53 a221oi_2_Y_025:53 0.843753327
+54 a221oi_2_Y_025:54 0.843753327
+55 a221oi_2_Y_025:55 0.843753327
+56 a221oi_2_Y_025:56 0.843753327
+57 a221oi_2_Y_025:57 0.843753327
+58 a221oi_2_Y_025:58 0.843753327
+59 a221oi_2_Y_025:59 0.843753327
+60 a221oi_2_Y_025:60 0.843753327
+61 a221oi_2_Y_025:61 0.843753327
+62 a221oi_2_Y_025:62 0.843753327
+63 a221oi_2_Y_025:63 0.843753327
+64 a221oi_2_Y_025:64 0.843753327
+65 a221oi_2_Y_025:65 0.421876663
 *RES
 1 u0:Y a221oi_2_Y_025:1 0
-2 a221oi_2_Y_025:1 a221oi_2_Y_025:2 8.85709853
-3 a221oi_2_Y_025:2 a221oi_2_Y_025:3 8.85709853
-4 a221oi_2_Y_025:3 a221oi_2_Y_025:4 8.85709853
-5 a221oi_2_Y_025:4 a221oi_2_Y_025:5 8.85709853
-6 a221oi_2_Y_025:5 a221oi_2_Y_025:6 8.85709853
-7 a221oi_2_Y_025:6 a221oi_2_Y_025:7 8.85709853
-8 a221oi_2_Y_025:7 a221oi_2_Y_025:8 8.85709853
-9 a221oi_2_Y_025:8 a221oi_2_Y_025:9 8.85709853
-10 a221oi_2_Y_025:9 a221oi_2_Y_025:10 8.85709853
-11 a221oi_2_Y_025:10 a221oi_2_Y_025:11 8.85709853
-12 a221oi_2_Y_025:11 a221oi_2_Y_025:12 8.85709853
-13 a221oi_2_Y_025:12 a221oi_2_Y_025:13 8.85709853
-14 a221oi_2_Y_025:13 a221oi_2_Y_025:14 8.85709853
-15 a221oi_2_Y_025:14 a221oi_2_Y_025:15 8.85709853
-16 a221oi_2_Y_025:15 a221oi_2_Y_025:16 8.85709853
-17 a221oi_2_Y_025:16 a221oi_2_Y_025:17 8.85709853
-18 a221oi_2_Y_025:17 a221oi_2_Y_025:18 8.85709853
-19 a221oi_2_Y_025:18 a221oi_2_Y_025:19 8.85709853
-20 a221oi_2_Y_025:19 a221oi_2_Y_025:20 8.85709853
-21 a221oi_2_Y_025:20 a221oi_2_Y_025:21 8.85709853
-22 a221oi_2_Y_025:21 a221oi_2_Y_025:22 8.85709853
-23 a221oi_2_Y_025:22 a221oi_2_Y_025:23 8.85709853
-24 a221oi_2_Y_025:23 a221oi_2_Y_025:24 8.85709853
-25 a221oi_2_Y_025:24 a221oi_2_Y_025:25 8.85709853
-26 a221oi_2_Y_025:25 a221oi_2_Y_025:26 8.85709853
-27 a221oi_2_Y_025:26 a221oi_2_Y_025:27 8.85709853
-28 a221oi_2_Y_025:27 a221oi_2_Y_025:28 8.85709853
-29 a221oi_2_Y_025:28 a221oi_2_Y_025:29 8.85709853
-30 a221oi_2_Y_025:29 a221oi_2_Y_025:30 8.85709853
-31 a221oi_2_Y_025:30 a221oi_2_Y_025:31 8.85709853
-32 a221oi_2_Y_025:31 a221oi_2_Y_025:32 8.85709853
-33 a221oi_2_Y_025:32 a221oi_2_Y_025:33 8.85709853
-34 a221oi_2_Y_025:33 a221oi_2_Y_025:34 8.85709853
-35 a221oi_2_Y_025:34 a221oi_2_Y_025:35 8.85709853
-36 a221oi_2_Y_025:35 a221oi_2_Y_025:36 8.85709853
-37 a221oi_2_Y_025:36 a221oi_2_Y_025:37 8.85709853
-38 a221oi_2_Y_025:37 a221oi_2_Y_025:38 8.85709853
-39 a221oi_2_Y_025:38 a221oi_2_Y_025:39 8.85709853
-40 a221oi_2_Y_025:39 a221oi_2_Y_025:40 8.85709853
-41 a221oi_2_Y_025:40 a221oi_2_Y_025:41 8.85709853
-42 a221oi_2_Y_025:41 a221oi_2_Y_025:42 8.85709853
-43 a221oi_2_Y_025:42 a221oi_2_Y_025:43 8.85709853
-44 a221oi_2_Y_025:43 a221oi_2_Y_025:44 8.85709853
-45 a221oi_2_Y_025:44 a221oi_2_Y_025:45 8.85709853
-46 a221oi_2_Y_025:45 a221oi_2_Y_025:46 8.85709853
-47 a221oi_2_Y_025:46 a221oi_2_Y_025:47 8.85709853
-48 a221oi_2_Y_025:47 a221oi_2_Y_025:48 8.85709853
-49 a221oi_2_Y_025:48 a221oi_2_Y_025:49 8.85709853
-50 a221oi_2_Y_025:49 a221oi_2_Y_025:50 8.85709853
-51 a221oi_2_Y_025:50 a221oi_2_Y_025:51 8.85709853
-52 a221oi_2_Y_025:51 a221oi_2_Y_025:52 8.85709853
-53 a221oi_2_Y_025:52 a221oi_2_Y_025:53 8.85709853
-54 a221oi_2_Y_025:53 a221oi_2_Y_025:54 8.85709853
-55 a221oi_2_Y_025:54 a221oi_2_Y_025:55 8.85709853
-56 a221oi_2_Y_025:55 a221oi_2_Y_025:56 8.85709853
-57 a221oi_2_Y_025:56 a221oi_2_Y_025:57 8.85709853
-58 a221oi_2_Y_025:57 a221oi_2_Y_025:58 8.85709853
-59 a221oi_2_Y_025:58 a221oi_2_Y_025:59 8.85709853
-60 a221oi_2_Y_025:59 a221oi_2_Y_025:60 8.85709853
-61 a221oi_2_Y_025:60 a221oi_2_Y_025:61 8.85709853
-62 a221oi_2_Y_025:61 a221oi_2_Y_025:62 8.85709853
-63 a221oi_2_Y_025:62 a221oi_2_Y_025:63 8.85709853
-64 a221oi_2_Y_025:63 a221oi_2_Y_025:64 8.85709853
-65 a221oi_2_Y_025:64 a221oi_2_Y_025:65 8.85709853
-66 a221oi_2_Y_025:65 a221oi_2_Y_025:66 8.85709853
-67 a221oi_2_Y_025:66 a221oi_2_Y_025:67 8.85709853
-68 a221oi_2_Y_025:67 a221oi_2_Y_025:68 8.85709853
-69 a221oi_2_Y_025:68 a221oi_2_Y_025:69 8.85709853
-70 a221oi_2_Y_025:69 a221oi_2_Y_025:70 8.85709853
-71 a221oi_2_Y_025:70 u1:B 0
+2 a221oi_2_Y_025:1 a221oi_2_Y_025:2 8.88983631
+3 a221oi_2_Y_025:2 a221oi_2_Y_025:3 8.88983631
+4 a221oi_2_Y_025:3 a221oi_2_Y_025:4 8.88983631
+5 a221oi_2_Y_025:4 a221oi_2_Y_025:5 8.88983631
+6 a221oi_2_Y_025:5 a221oi_2_Y_025:6 8.88983631
+7 a221oi_2_Y_025:6 a221oi_2_Y_025:7 8.88983631
+8 a221oi_2_Y_025:7 a221oi_2_Y_025:8 8.88983631
+9 a221oi_2_Y_025:8 a221oi_2_Y_025:9 8.88983631
+10 a221oi_2_Y_025:9 a221oi_2_Y_025:10 8.88983631
+11 a221oi_2_Y_025:10 a221oi_2_Y_025:11 8.88983631
+12 a221oi_2_Y_025:11 a221oi_2_Y_025:12 8.88983631
+13 a221oi_2_Y_025:12 a221oi_2_Y_025:13 8.88983631
+14 a221oi_2_Y_025:13 a221oi_2_Y_025:14 8.88983631
+15 a221oi_2_Y_025:14 a221oi_2_Y_025:15 8.88983631
+16 a221oi_2_Y_025:15 a221oi_2_Y_025:16 8.88983631
+17 a221oi_2_Y_025:16 a221oi_2_Y_025:17 8.88983631
+18 a221oi_2_Y_025:17 a221oi_2_Y_025:18 8.88983631
+19 a221oi_2_Y_025:18 a221oi_2_Y_025:19 8.88983631
+20 a221oi_2_Y_025:19 a221oi_2_Y_025:20 8.88983631
+21 a221oi_2_Y_025:20 a221oi_2_Y_025:21 8.88983631
+22 a221oi_2_Y_025:21 a221oi_2_Y_025:22 8.88983631
+23 a221oi_2_Y_025:22 a221oi_2_Y_025:23 8.88983631
+24 a221oi_2_Y_025:23 a221oi_2_Y_025:24 8.88983631
+25 a221oi_2_Y_025:24 a221oi_2_Y_025:25 8.88983631
+26 a221oi_2_Y_025:25 a221oi_2_Y_025:26 8.88983631
+27 a221oi_2_Y_025:26 a221oi_2_Y_025:27 8.88983631
+28 a221oi_2_Y_025:27 a221oi_2_Y_025:28 8.88983631
+29 a221oi_2_Y_025:28 a221oi_2_Y_025:29 8.88983631
+30 a221oi_2_Y_025:29 a221oi_2_Y_025:30 8.88983631
+31 a221oi_2_Y_025:30 a221oi_2_Y_025:31 8.88983631
+32 a221oi_2_Y_025:31 a221oi_2_Y_025:32 8.88983631
+33 a221oi_2_Y_025:32 a221oi_2_Y_025:33 8.88983631
+34 a221oi_2_Y_025:33 a221oi_2_Y_025:34 8.88983631
+35 a221oi_2_Y_025:34 a221oi_2_Y_025:35 8.88983631
+36 a221oi_2_Y_025:35 a221oi_2_Y_025:36 8.88983631
+37 a221oi_2_Y_025:36 a221oi_2_Y_025:37 8.88983631
+38 a221oi_2_Y_025:37 a221oi_2_Y_025:38 8.88983631
+39 a221oi_2_Y_025:38 a221oi_2_Y_025:39 8.88983631
+40 a221oi_2_Y_025:39 a221oi_2_Y_025:40 8.88983631
+41 a221oi_2_Y_025:40 a221oi_2_Y_025:41 8.88983631
+42 a221oi_2_Y_025:41 a221oi_2_Y_025:42 8.88983631
+43 a221oi_2_Y_025:42 a221oi_2_Y_025:43 8.88983631
+44 a221oi_2_Y_025:43 a221oi_2_Y_025:44 8.88983631
+45 a221oi_2_Y_025:44 a221oi_2_Y_025:45 8.88983631
+46 a221oi_2_Y_025:45 a221oi_2_Y_025:46 8.88983631
+47 a221oi_2_Y_025:46 a221oi_2_Y_025:47 8.88983631
+48 a221oi_2_Y_025:47 a221oi_2_Y_025:48 8.88983631
+49 a221oi_2_Y_025:48 a221oi_2_Y_025:49 8.88983631
+50 a221oi_2_Y_025:49 a221oi_2_Y_025:50 8.88983631
+51 a221oi_2_Y_025:50 a221oi_2_Y_025:51 8.88983631
+52 a221oi_2_Y_025:51 a221oi_2_Y_025:52 8.88983631
+53 a221oi_2_Y_025:52 a221oi_2_Y_025:53 8.88983631
+54 a221oi_2_Y_025:53 a221oi_2_Y_025:54 8.88983631
+55 a221oi_2_Y_025:54 a221oi_2_Y_025:55 8.88983631
+56 a221oi_2_Y_025:55 a221oi_2_Y_025:56 8.88983631
+57 a221oi_2_Y_025:56 a221oi_2_Y_025:57 8.88983631
+58 a221oi_2_Y_025:57 a221oi_2_Y_025:58 8.88983631
+59 a221oi_2_Y_025:58 a221oi_2_Y_025:59 8.88983631
+60 a221oi_2_Y_025:59 a221oi_2_Y_025:60 8.88983631
+61 a221oi_2_Y_025:60 a221oi_2_Y_025:61 8.88983631
+62 a221oi_2_Y_025:61 a221oi_2_Y_025:62 8.88983631
+63 a221oi_2_Y_025:62 a221oi_2_Y_025:63 8.88983631
+64 a221oi_2_Y_025:63 a221oi_2_Y_025:64 8.88983631
+65 a221oi_2_Y_025:64 a221oi_2_Y_025:65 8.88983631
+66 a221oi_2_Y_025:65 u1:B 0
 *END

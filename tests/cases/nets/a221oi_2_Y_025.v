@@ -1,5 +1,5 @@
 // Written by abceff nets -seed 1
-// Case net a221oi_2_Y_025: a221oi_2 Y driving a htree of fanout 1 in met2
+// Case net a221oi_2_Y_025: a221oi_2 Y driving a star of fanout 1 in met1
 module a221oi_2_Y_025 (u0_A1, u0_A2, u0_B1, u0_B2, u0_C1, u1_Y);
   input u0_A1;
   input u0_A2;

@@ -1,6 +1,6 @@
 // Written by abceff nets -seed 1
-// Case net a221oi_2_Y_032: a221oi_2 Y driving a comb of fanout 16 in li1
-module a221oi_2_Y_032 (u0_A1, u0_A2, u0_B1, u0_B2, u0_C1, u1_Y, u2_Y, u3_Y, u4_Y, u5_Y, u6_Y, u7_Y, u8_Y, u9_Y, u10_Y, u11_Y, u12_Y, u13_Y, u14_Y, u15_Y, u16_Y);
+// Case net a221oi_2_Y_032: a221oi_2 Y driving a star of fanout 4 in li1
+module a221oi_2_Y_032 (u0_A1, u0_A2, u0_B1, u0_B2, u0_C1, u1_Y, u2_Y, u3_Y, u4_Y);
   input u0_A1;
   input u0_A2;
   input u0_B1;
@@ -10,34 +10,10 @@ module a221oi_2_Y_032 (u0_A1, u0_A2, u0_B1, u0_B2, u0_C1, u1_Y, u2_Y, u3_Y, u4_Y
   output u2_Y;
   output u3_Y;
   output u4_Y;
-  output u5_Y;
-  output u6_Y;
-  output u7_Y;
-  output u8_Y;
-  output u9_Y;
-  output u10_Y;
-  output u11_Y;
-  output u12_Y;
-  output u13_Y;
-  output u14_Y;
-  output u15_Y;
-  output u16_Y;
   wire a221oi_2_Y_032;
   sky130_fd_sc_hd__a221oi_2 u0 (.A1(u0_A1), .A2(u0_A2), .B1(u0_B1), .B2(u0_B2), .C1(u0_C1), .Y(a221oi_2_Y_032));
   sky130_fd_sc_hd__xnor2_1 u1 (.A(a221oi_2_Y_032), .Y(u1_Y));
-  sky130_fd_sc_hd__xnor2_1 u2 (.B(a221oi_2_Y_032), .Y(u2_Y));
-  sky130_fd_sc_hd__nand2_1 u3 (.B(a221oi_2_Y_032), .Y(u3_Y));
-  sky130_fd_sc_hd__nand2_1 u4 (.B(a221oi_2_Y_032), .Y(u4_Y));
-  sky130_fd_sc_hd__xnor2_1 u5 (.A(a221oi_2_Y_032), .Y(u5_Y));
-  sky130_fd_sc_hd__nand2_1 u6 (.B(a221oi_2_Y_032), .Y(u6_Y));
-  sky130_fd_sc_hd__xnor2_1 u7 (.B(a221oi_2_Y_032), .Y(u7_Y));
-  sky130_fd_sc_hd__nand2_1 u8 (.A(a221oi_2_Y_032), .Y(u8_Y));
-  sky130_fd_sc_hd__xnor2_1 u9 (.A(a221oi_2_Y_032), .Y(u9_Y));
-  sky130_fd_sc_hd__nand2_1 u10 (.B(a221oi_2_Y_032), .Y(u10_Y));
-  sky130_fd_sc_hd__nand2_1 u11 (.B(a221oi_2_Y_032), .Y(u11_Y));
-  sky130_fd_sc_hd__nand3_1 u12 (.C(a221oi_2_Y_032), .Y(u12_Y));
-  sky130_fd_sc_hd__nand2_1 u13 (.A(a221oi_2_Y_032), .Y(u13_Y));
-  sky130_fd_sc_hd__nand2_1 u14 (.B(a221oi_2_Y_032), .Y(u14_Y));
-  sky130_fd_sc_hd__xnor2_1 u15 (.B(a221oi_2_Y_032), .Y(u15_Y));
-  sky130_fd_sc_hd__xnor2_1 u16 (.B(a221oi_2_Y_032), .Y(u16_Y));
+  sky130_fd_sc_hd__xnor2_1 u2 (.A(a221oi_2_Y_032), .Y(u2_Y));
+  sky130_fd_sc_hd__xnor2_1 u3 (.A(a221oi_2_Y_032), .Y(u3_Y));
+  sky130_fd_sc_hd__xnor2_1 u4 (.A(a221oi_2_Y_032), .Y(u4_Y));
 endmodule

@@ -15,109 +15,109 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET buf_1_X_004 35.3640754
+*D_NET buf_1_X_004 34.8546259
 *CONN
 *I u0:X O *D sky130_fd_sc_hd__buf_1
 *I u1:A I *D sky130_fd_sc_hd__xnor2_1
 *I u2:A I *D sky130_fd_sc_hd__nand2_1
 *CAP
-1 buf_1_X_004:1 0.384392124
-2 buf_1_X_004:2 0.768784247
-3 buf_1_X_004:3 0.768784247
-4 buf_1_X_004:4 0.768784247
-5 buf_1_X_004:5 0.768784247
-6 buf_1_X_004:6 0.768784247
-7 buf_1_X_004:7 0.768784247
-8 buf_1_X_004:8 0.768784247
-9 buf_1_X_004:9 0.768784247
-10 buf_1_X_004:10 0.768784247
-11 buf_1_X_004:11 0.768784247
-12 buf_1_X_004:12 0.768784247
-13 buf_1_X_004:13 0.768784247
-14 buf_1_X_004:14 0.768784247
-15 buf_1_X_004:15 0.768784247
-16 buf_1_X_004:16 0.768784247
-17 buf_1_X_004:17 0.768784247
-18 buf_1_X_004:18 0.768784247
-19 buf_1_X_004:19 0.768784247
-20 buf_1_X_004:20 0.768784247
-21 buf_1_X_004:21 0.768784247
-22 buf_1_X_004:22 0.768784247
-23 buf_1_X_004:23 0.768784247
-24 buf_1_X_004:24 1.12114369
-25 buf_1_X_004:25 0.73675157
-26 buf_1_X_004:26 0.73675157
-27 buf_1_X_004:27 0.73675157
-28 buf_1_X_004:28 0.73675157
-29 buf_1_X_004:29 0.73675157
-30 buf_1_X_004:30 0.73675157
-31 buf_1_X_004:31 0.73675157
-32 buf_1_X_004:32 0.73675157
-33 buf_1_X_004:33 0.73675157
-34 buf_1_X_004:34 0.73675157
-35 buf_1_X_004:35 0.73675157
-36 buf_1_X_004:36 0.368375785
-37 buf_1_X_004:37 0.73675157
-38 buf_1_X_004:38 0.73675157
-39 buf_1_X_004:39 0.73675157
-40 buf_1_X_004:40 0.73675157
-41 buf_1_X_004:41 0.73675157
-42 buf_1_X_004:42 0.73675157
-43 buf_1_X_004:43 0.73675157
-44 buf_1_X_004:44 0.73675157
-45 buf_1_X_004:45 0.73675157
-46 buf_1_X_004:46 0.73675157
-47 buf_1_X_004:47 0.73675157
-48 buf_1_X_004:48 0.368375785
+1 buf_1_X_004:1 0.378854629
+2 buf_1_X_004:2 0.757709258
+3 buf_1_X_004:3 0.757709258
+4 buf_1_X_004:4 0.757709258
+5 buf_1_X_004:5 0.757709258
+6 buf_1_X_004:6 0.757709258
+7 buf_1_X_004:7 0.757709258
+8 buf_1_X_004:8 0.757709258
+9 buf_1_X_004:9 0.757709258
+10 buf_1_X_004:10 0.757709258
+11 buf_1_X_004:11 0.757709258
+12 buf_1_X_004:12 0.757709258
+13 buf_1_X_004:13 0.757709258
+14 buf_1_X_004:14 0.757709258
+15 buf_1_X_004:15 0.757709258
+16 buf_1_X_004:16 0.757709258
+17 buf_1_X_004:17 0.757709258
+18 buf_1_X_004:18 0.757709258
+19 buf_1_X_004:19 0.757709258
+20 buf_1_X_004:20 0.757709258
+21 buf_1_X_004:21 0.757709258
+22 buf_1_X_004:22 0.757709258
+23 buf_1_X_004:23 0.757709258
+24 buf_1_X_004:24 1.10499267
+25 buf_1_X_004:25 0.726138039
+26 buf_1_X_004:26 0.726138039
+27 buf_1_X_004:27 0.726138039
+28 buf_1_X_004:28 0.726138039
+29 buf_1_X_004:29 0.726138039
+30 buf_1_X_004:30 0.726138039
+31 buf_1_X_004:31 0.726138039
+32 buf_1_X_004:32 0.726138039
+33 buf_1_X_004:33 0.726138039
+34 buf_1_X_004:34 0.726138039
+35 buf_1_X_004:35 0.726138039
+36 buf_1_X_004:36 0.36306902
+37 buf_1_X_004:37 0.726138039
+38 buf_1_X_004:38 0.726138039
+39 buf_1_X_004:39 0.726138039
+40 buf_1_X_004:40 0.726138039
+41 buf_1_X_004:41 0.726138039
+42 buf_1_X_004:42 0.726138039
+43 buf_1_X_004:43 0.726138039
+44 buf_1_X_004:44 0.726138039
+45 buf_1_X_004:45 0.726138039
+46 buf_1_X_004:46 0.726138039
+47 buf_1_X_004:47 0.726138039
+48 buf_1_X_004:48 0.36306902
 *RES
 1 u0:X buf_1_X_004:1 0
-2 buf_1_X_004:1 buf_1_X_004:2 8.81262285
-3 buf_1_X_004:2 buf_1_X_004:3 8.81262285
-4 buf_1_X_004:3 buf_1_X_004:4 8.81262285
-5 buf_1_X_004:4 buf_1_X_004:5 8.81262285
-6 buf_1_X_004:5 buf_1_X_004:6 8.81262285
-7 buf_1_X_004:6 buf_1_X_004:7 8.81262285
-8 buf_1_X_004:7 buf_1_X_004:8 8.81262285
-9 buf_1_X_004:8 buf_1_X_004:9 8.81262285
-10 buf_1_X_004:9 buf_1_X_004:10 8.81262285
-11 buf_1_X_004:10 buf_1_X_004:11 8.81262285
-12 buf_1_X_004:11 buf_1_X_004:12 8.81262285
-13 buf_1_X_004:12 buf_1_X_004:13 8.81262285
-14 buf_1_X_004:13 buf_1_X_004:14 8.81262285
-15 buf_1_X_004:14 buf_1_X_004:15 8.81262285
-16 buf_1_X_004:15 buf_1_X_004:16 8.81262285
-17 buf_1_X_004:16 buf_1_X_004:17 8.81262285
-18 buf_1_X_004:17 buf_1_X_004:18 8.81262285
-19 buf_1_X_004:18 buf_1_X_004:19 8.81262285
-20 buf_1_X_004:19 buf_1_X_004:20 8.81262285
-21 buf_1_X_004:20 buf_1_X_004:21 8.81262285
-22 buf_1_X_004:21 buf_1_X_004:22 8.81262285
-23 buf_1_X_004:22 buf_1_X_004:23 8.81262285
-24 buf_1_X_004:23 buf_1_X_004:24 8.81262285
-25 buf_1_X_004:24 buf_1_X_004:25 8.44543023
-26 buf_1_X_004:25 buf_1_X_004:26 8.44543023
-27 buf_1_X_004:26 buf_1_X_004:27 8.44543023
-28 buf_1_X_004:27 buf_1_X_004:28 8.44543023
-29 buf_1_X_004:28 buf_1_X_004:29 8.44543023
-30 buf_1_X_004:29 buf_1_X_004:30 8.44543023
-31 buf_1_X_004:30 buf_1_X_004:31 8.44543023
-32 buf_1_X_004:31 buf_1_X_004:32 8.44543023
-33 buf_1_X_004:32 buf_1_X_004:33 8.44543023
-34 buf_1_X_004:33 buf_1_X_004:34 8.44543023
-35 buf_1_X_004:34 buf_1_X_004:35 8.44543023
-36 buf_1_X_004:35 buf_1_X_004:36 8.44543023
+2 buf_1_X_004:1 buf_1_X_004:2 8.68566955
+3 buf_1_X_004:2 buf_1_X_004:3 8.68566955
+4 buf_1_X_004:3 buf_1_X_004:4 8.68566955
+5 buf_1_X_004:4 buf_1_X_004:5 8.68566955
+6 buf_1_X_004:5 buf_1_X_004:6 8.68566955
+7 buf_1_X_004:6 buf_1_X_004:7 8.68566955
+8 buf_1_X_004:7 buf_1_X_004:8 8.68566955
+9 buf_1_X_004:8 buf_1_X_004:9 8.68566955
+10 buf_1_X_004:9 buf_1_X_004:10 8.68566955
+11 buf_1_X_004:10 buf_1_X_004:11 8.68566955
+12 buf_1_X_004:11 buf_1_X_004:12 8.68566955
+13 buf_1_X_004:12 buf_1_X_004:13 8.68566955
+14 buf_1_X_004:13 buf_1_X_004:14 8.68566955
+15 buf_1_X_004:14 buf_1_X_004:15 8.68566955
+16 buf_1_X_004:15 buf_1_X_004:16 8.68566955
+17 buf_1_X_004:16 buf_1_X_004:17 8.68566955
+18 buf_1_X_004:17 buf_1_X_004:18 8.68566955
+19 buf_1_X_004:18 buf_1_X_004:19 8.68566955
+20 buf_1_X_004:19 buf_1_X_004:20 8.68566955
+21 buf_1_X_004:20 buf_1_X_004:21 8.68566955
+22 buf_1_X_004:21 buf_1_X_004:22 8.68566955
+23 buf_1_X_004:22 buf_1_X_004:23 8.68566955
+24 buf_1_X_004:23 buf_1_X_004:24 8.68566955
+25 buf_1_X_004:24 buf_1_X_004:25 8.32376665
+26 buf_1_X_004:25 buf_1_X_004:26 8.32376665
+27 buf_1_X_004:26 buf_1_X_004:27 8.32376665
+28 buf_1_X_004:27 buf_1_X_004:28 8.32376665
+29 buf_1_X_004:28 buf_1_X_004:29 8.32376665
+30 buf_1_X_004:29 buf_1_X_004:30 8.32376665
+31 buf_1_X_004:30 buf_1_X_004:31 8.32376665
+32 buf_1_X_004:31 buf_1_X_004:32 8.32376665
+33 buf_1_X_004:32 buf_1_X_004:33 8.32376665
+34 buf_1_X_004:33 buf_1_X_004:34 8.32376665
+35 buf_1_X_004:34 buf_1_X_004:35 8.32376665
+36 buf_1_X_004:35 buf_1_X_004:36 8.32376665
 37 buf_1_X_004:36 u1:A 0
-38 buf_1_X_004:24 buf_1_X_004:37 8.44543023
-39 buf_1_X_004:37 buf_1_X_004:38 8.44543023
-40 buf_1_X_004:38 buf_1_X_004:39 8.44543023
-41 buf_1_X_004:39 buf_1_X_004:40 8.44543023
-42 buf_1_X_004:40 buf_1_X_004:41 8.44543023
-43 buf_1_X_004:41 buf_1_X_004:42 8.44543023
-44 buf_1_X_004:42 buf_1_X_004:43 8.44543023
-45 buf_1_X_004:43 buf_1_X_004:44 8.44543023
-46 buf_1_X_004:44 buf_1_X_004:45 8.44543023
-47 buf_1_X_004:45 buf_1_X_004:46 8.44543023
-48 buf_1_X_004:46 buf_1_X_004:47 8.44543023
-49 buf_1_X_004:47 buf_1_X_004:48 8.44543023
+38 buf_1_X_004:24 buf_1_X_004:37 8.32376665
+39 buf_1_X_004:37 buf_1_X_004:38 8.32376665
+40 buf_1_X_004:38 buf_1_X_004:39 8.32376665
+41 buf_1_X_004:39 buf_1_X_004:40 8.32376665
+42 buf_1_X_004:40 buf_1_X_004:41 8.32376665
+43 buf_1_X_004:41 buf_1_X_004:42 8.32376665
+44 buf_1_X_004:42 buf_1_X_004:43 8.32376665
+45 buf_1_X_004:43 buf_1_X_004:44 8.32376665
+46 buf_1_X_004:44 buf_1_X_004:45 8.32376665
+47 buf_1_X_004:45 buf_1_X_004:46 8.32376665
+48 buf_1_X_004:46 buf_1_X_004:47 8.32376665
+49 buf_1_X_004:47 buf_1_X_004:48 8.32376665
 50 buf_1_X_004:48 u2:A 0
 *END

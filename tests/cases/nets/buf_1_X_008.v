@@ -1,47 +1,9 @@
 // Written by abceff nets -seed 1
-// Case net buf_1_X_008: buf_1 X driving a chain of fanout 20 in li1
-module buf_1_X_008 (u0_A, u1_Y, u2_Y, u3_Y, u4_Y, u5_Y, u6_Y, u7_Y, u8_Y, u9_Y, u10_Y, u11_Y, u12_Y, u13_Y, u14_Y, u15_Y, u16_Y, u17_Y, u18_Y, u19_Y, u20_Y);
+// Case net buf_1_X_008: buf_1 X driving a comb of fanout 1 in li1
+module buf_1_X_008 (u0_A, u1_Y);
   input u0_A;
   output u1_Y;
-  output u2_Y;
-  output u3_Y;
-  output u4_Y;
-  output u5_Y;
-  output u6_Y;
-  output u7_Y;
-  output u8_Y;
-  output u9_Y;
-  output u10_Y;
-  output u11_Y;
-  output u12_Y;
-  output u13_Y;
-  output u14_Y;
-  output u15_Y;
-  output u16_Y;
-  output u17_Y;
-  output u18_Y;
-  output u19_Y;
-  output u20_Y;
   wire buf_1_X_008;
   sky130_fd_sc_hd__buf_1 u0 (.A(u0_A), .X(buf_1_X_008));
-  sky130_fd_sc_hd__nand2_1 u1 (.B(buf_1_X_008), .Y(u1_Y));
-  sky130_fd_sc_hd__xnor2_1 u2 (.A(buf_1_X_008), .Y(u2_Y));
-  sky130_fd_sc_hd__xnor2_1 u3 (.B(buf_1_X_008), .Y(u3_Y));
-  sky130_fd_sc_hd__xnor2_1 u4 (.A(buf_1_X_008), .Y(u4_Y));
-  sky130_fd_sc_hd__xnor2_1 u5 (.A(buf_1_X_008), .Y(u5_Y));
-  sky130_fd_sc_hd__nand2_1 u6 (.A(buf_1_X_008), .Y(u6_Y));
-  sky130_fd_sc_hd__xnor2_1 u7 (.A(buf_1_X_008), .Y(u7_Y));
-  sky130_fd_sc_hd__xnor2_1 u8 (.A(buf_1_X_008), .Y(u8_Y));
-  sky130_fd_sc_hd__xnor2_1 u9 (.B(buf_1_X_008), .Y(u9_Y));
-  sky130_fd_sc_hd__nand2_1 u10 (.B(buf_1_X_008), .Y(u10_Y));
-  sky130_fd_sc_hd__xnor2_1 u11 (.A(buf_1_X_008), .Y(u11_Y));
-  sky130_fd_sc_hd__nand2_1 u12 (.A(buf_1_X_008), .Y(u12_Y));
-  sky130_fd_sc_hd__xnor2_1 u13 (.A(buf_1_X_008), .Y(u13_Y));
-  sky130_fd_sc_hd__xnor2_1 u14 (.B(buf_1_X_008), .Y(u14_Y));
-  sky130_fd_sc_hd__xnor2_1 u15 (.A(buf_1_X_008), .Y(u15_Y));
-  sky130_fd_sc_hd__nand2_1 u16 (.B(buf_1_X_008), .Y(u16_Y));
-  sky130_fd_sc_hd__xnor2_1 u17 (.A(buf_1_X_008), .Y(u17_Y));
-  sky130_fd_sc_hd__xnor2_1 u18 (.A(buf_1_X_008), .Y(u18_Y));
-  sky130_fd_sc_hd__nand3_1 u19 (.A(buf_1_X_008), .Y(u19_Y));
-  sky130_fd_sc_hd__nand2_1 u20 (.B(buf_1_X_008), .Y(u20_Y));
+  sky130_fd_sc_hd__xnor2_1 u1 (.A(buf_1_X_008), .Y(u1_Y));
 endmodule

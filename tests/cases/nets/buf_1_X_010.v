@@ -12,12 +12,12 @@ module buf_1_X_010 (u0_A, u1_Y, u2_Y, u3_Y, u4_Y, u5_Y, u6_Y, u7_Y, u8_Y);
   output u8_Y;
   wire buf_1_X_010;
   sky130_fd_sc_hd__buf_1 u0 (.A(u0_A), .X(buf_1_X_010));
-  sky130_fd_sc_hd__xnor2_1 u1 (.B(buf_1_X_010), .Y(u1_Y));
+  sky130_fd_sc_hd__nand2_1 u1 (.A(buf_1_X_010), .Y(u1_Y));
   sky130_fd_sc_hd__nand2_1 u2 (.A(buf_1_X_010), .Y(u2_Y));
-  sky130_fd_sc_hd__xnor2_1 u3 (.A(buf_1_X_010), .Y(u3_Y));
+  sky130_fd_sc_hd__xnor2_1 u3 (.B(buf_1_X_010), .Y(u3_Y));
   sky130_fd_sc_hd__xnor2_1 u4 (.A(buf_1_X_010), .Y(u4_Y));
-  sky130_fd_sc_hd__xnor2_1 u5 (.B(buf_1_X_010), .Y(u5_Y));
-  sky130_fd_sc_hd__xnor2_1 u6 (.A(buf_1_X_010), .Y(u6_Y));
-  sky130_fd_sc_hd__xnor2_1 u7 (.A(buf_1_X_010), .Y(u7_Y));
-  sky130_fd_sc_hd__xnor2_1 u8 (.B(buf_1_X_010), .Y(u8_Y));
+  sky130_fd_sc_hd__nand2_1 u5 (.B(buf_1_X_010), .Y(u5_Y));
+  sky130_fd_sc_hd__nand2_1 u6 (.A(buf_1_X_010), .Y(u6_Y));
+  sky130_fd_sc_hd__xnor2_1 u7 (.B(buf_1_X_010), .Y(u7_Y));
+  sky130_fd_sc_hd__nand2_1 u8 (.B(buf_1_X_010), .Y(u8_Y));
 endmodule

@@ -1,11 +1,9 @@
 // Written by abceff nets -seed 1
-// Case net buf_1_X_011: buf_1 X driving a htree of fanout 2 in li1
-module buf_1_X_011 (u0_A, u1_Y, u2_Y);
+// Case net buf_1_X_011: buf_1 X driving a star of fanout 1 in li1
+module buf_1_X_011 (u0_A, u1_Y);
   input u0_A;
   output u1_Y;
-  output u2_Y;
   wire buf_1_X_011;
   sky130_fd_sc_hd__buf_1 u0 (.A(u0_A), .X(buf_1_X_011));
-  sky130_fd_sc_hd__nand2_1 u1 (.B(buf_1_X_011), .Y(u1_Y));
-  sky130_fd_sc_hd__xnor2_1 u2 (.B(buf_1_X_011), .Y(u2_Y));
+  sky130_fd_sc_hd__xnor2_1 u1 (.B(buf_1_X_011), .Y(u1_Y));
 endmodule

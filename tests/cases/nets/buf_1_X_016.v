@@ -1,11 +1,13 @@
 // Written by abceff nets -seed 1
-// Case net buf_1_X_016: buf_1 X driving a chain of fanout 2 in li1
-module buf_1_X_016 (u0_A, u1_Y, u2_Y);
+// Case net buf_1_X_016: buf_1 X driving a comb of fanout 3 in li1
+module buf_1_X_016 (u0_A, u1_Y, u2_Y, u3_Y);
   input u0_A;
   output u1_Y;
   output u2_Y;
+  output u3_Y;
   wire buf_1_X_016;
   sky130_fd_sc_hd__buf_1 u0 (.A(u0_A), .X(buf_1_X_016));
-  sky130_fd_sc_hd__nand3_1 u1 (.B(buf_1_X_016), .Y(u1_Y));
-  sky130_fd_sc_hd__xnor2_1 u2 (.B(buf_1_X_016), .Y(u2_Y));
+  sky130_fd_sc_hd__nand2_1 u1 (.B(buf_1_X_016), .Y(u1_Y));
+  sky130_fd_sc_hd__xnor2_1 u2 (.A(buf_1_X_016), .Y(u2_Y));
+  sky130_fd_sc_hd__nand2_1 u3 (.B(buf_1_X_016), .Y(u3_Y));
 endmodule

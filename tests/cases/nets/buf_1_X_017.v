@@ -8,8 +8,8 @@ module buf_1_X_017 (u0_A, u1_Y, u2_Y, u3_Y, u4_Y);
   output u4_Y;
   wire buf_1_X_017;
   sky130_fd_sc_hd__buf_1 u0 (.A(u0_A), .X(buf_1_X_017));
-  sky130_fd_sc_hd__nand2_1 u1 (.A(buf_1_X_017), .Y(u1_Y));
+  sky130_fd_sc_hd__xnor2_1 u1 (.B(buf_1_X_017), .Y(u1_Y));
   sky130_fd_sc_hd__xnor2_1 u2 (.A(buf_1_X_017), .Y(u2_Y));
-  sky130_fd_sc_hd__xnor2_1 u3 (.A(buf_1_X_017), .Y(u3_Y));
-  sky130_fd_sc_hd__nand2_1 u4 (.B(buf_1_X_017), .Y(u4_Y));
+  sky130_fd_sc_hd__nand3_1 u3 (.A(buf_1_X_017), .Y(u3_Y));
+  sky130_fd_sc_hd__nand2_1 u4 (.A(buf_1_X_017), .Y(u4_Y));
 endmodule

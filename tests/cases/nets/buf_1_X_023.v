@@ -1,9 +1,9 @@
 // Written by abceff nets -seed 1
-// Case net buf_1_X_023: buf_1 X driving a chain of fanout 1 in met2
+// Case net buf_1_X_023: buf_1 X driving a star of fanout 1 in met1
 module buf_1_X_023 (u0_A, u1_Y);
   input u0_A;
   output u1_Y;
   wire buf_1_X_023;
   sky130_fd_sc_hd__buf_1 u0 (.A(u0_A), .X(buf_1_X_023));
-  sky130_fd_sc_hd__xnor2_1 u1 (.A(buf_1_X_023), .Y(u1_Y));
+  sky130_fd_sc_hd__nand3_1 u1 (.A(buf_1_X_023), .Y(u1_Y));
 endmodule

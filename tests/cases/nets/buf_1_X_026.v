@@ -6,6 +6,6 @@ module buf_1_X_026 (u0_A, u1_Y, u2_Y);
   output u2_Y;
   wire buf_1_X_026;
   sky130_fd_sc_hd__buf_1 u0 (.A(u0_A), .X(buf_1_X_026));
-  sky130_fd_sc_hd__nand2_1 u1 (.A(buf_1_X_026), .Y(u1_Y));
-  sky130_fd_sc_hd__xnor2_1 u2 (.A(buf_1_X_026), .Y(u2_Y));
+  sky130_fd_sc_hd__xnor2_1 u1 (.A(buf_1_X_026), .Y(u1_Y));
+  sky130_fd_sc_hd__xnor2_1 u2 (.B(buf_1_X_026), .Y(u2_Y));
 endmodule

@@ -15,51 +15,51 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET clkbuf_8_X_004 13.796505
+*D_NET clkbuf_8_X_004 13.6331414
 *CONN
 *I u0:X O *D sky130_fd_sc_hd__clkbuf_8
 *I u1:A I *D sky130_fd_sc_hd__xnor2_1
 *I u2:A I *D sky130_fd_sc_hd__nand2_1
 *CAP
-1 clkbuf_8_X_004:1 0.38323625
-2 clkbuf_8_X_004:2 0.7664725
-3 clkbuf_8_X_004:3 0.7664725
-4 clkbuf_8_X_004:4 0.7664725
-5 clkbuf_8_X_004:5 0.7664725
-6 clkbuf_8_X_004:6 0.7664725
-7 clkbuf_8_X_004:7 0.7664725
-8 clkbuf_8_X_004:8 0.7664725
-9 clkbuf_8_X_004:9 0.7664725
-10 clkbuf_8_X_004:10 0.7664725
-11 clkbuf_8_X_004:11 0.7664725
-12 clkbuf_8_X_004:12 0.7664725
-13 clkbuf_8_X_004:13 0.7664725
-14 clkbuf_8_X_004:14 0.7664725
-15 clkbuf_8_X_004:15 0.7664725
-16 clkbuf_8_X_004:16 0.7664725
-17 clkbuf_8_X_004:17 0.7664725
-18 clkbuf_8_X_004:18 0.7664725
-19 clkbuf_8_X_004:19 0.38323625
+1 clkbuf_8_X_004:1 0.378698373
+2 clkbuf_8_X_004:2 0.757396746
+3 clkbuf_8_X_004:3 0.757396746
+4 clkbuf_8_X_004:4 0.757396746
+5 clkbuf_8_X_004:5 0.757396746
+6 clkbuf_8_X_004:6 0.757396746
+7 clkbuf_8_X_004:7 0.757396746
+8 clkbuf_8_X_004:8 0.757396746
+9 clkbuf_8_X_004:9 0.757396746
+10 clkbuf_8_X_004:10 0.757396746
+11 clkbuf_8_X_004:11 0.757396746
+12 clkbuf_8_X_004:12 0.757396746
+13 clkbuf_8_X_004:13 0.757396746
+14 clkbuf_8_X_004:14 0.757396746
+15 clkbuf_8_X_004:15 0.757396746
+16 clkbuf_8_X_004:16 0.757396746
+17 clkbuf_8_X_004:17 0.757396746
+18 clkbuf_8_X_004:18 0.757396746
+19 clkbuf_8_X_004:19 0.378698373
 *RES
 1 u0:X clkbuf_8_X_004:1 0
-2 clkbuf_8_X_004:1 clkbuf_8_X_004:2 8.78612314
-3 clkbuf_8_X_004:2 clkbuf_8_X_004:3 8.78612314
-4 clkbuf_8_X_004:3 clkbuf_8_X_004:4 8.78612314
-5 clkbuf_8_X_004:4 clkbuf_8_X_004:5 8.78612314
-6 clkbuf_8_X_004:5 clkbuf_8_X_004:6 8.78612314
-7 clkbuf_8_X_004:6 clkbuf_8_X_004:7 8.78612314
-8 clkbuf_8_X_004:7 clkbuf_8_X_004:8 8.78612314
-9 clkbuf_8_X_004:8 clkbuf_8_X_004:9 8.78612314
-10 clkbuf_8_X_004:9 clkbuf_8_X_004:10 8.78612314
+2 clkbuf_8_X_004:1 clkbuf_8_X_004:2 8.6820872
+3 clkbuf_8_X_004:2 clkbuf_8_X_004:3 8.6820872
+4 clkbuf_8_X_004:3 clkbuf_8_X_004:4 8.6820872
+5 clkbuf_8_X_004:4 clkbuf_8_X_004:5 8.6820872
+6 clkbuf_8_X_004:5 clkbuf_8_X_004:6 8.6820872
+7 clkbuf_8_X_004:6 clkbuf_8_X_004:7 8.6820872
+8 clkbuf_8_X_004:7 clkbuf_8_X_004:8 8.6820872
+9 clkbuf_8_X_004:8 clkbuf_8_X_004:9 8.6820872
+10 clkbuf_8_X_004:9 clkbuf_8_X_004:10 8.6820872
 11 clkbuf_8_X_004:10 u1:A 0
-12 clkbuf_8_X_004:10 clkbuf_8_X_004:11 8.78612314
-13 clkbuf_8_X_004:11 clkbuf_8_X_004:12 8.78612314
-14 clkbuf_8_X_004:12 clkbuf_8_X_004:13 8.78612314
-15 clkbuf_8_X_004:13 clkbuf_8_X_004:14 8.78612314
-16 clkbuf_8_X_004:14 clkbuf_8_X_004:15 8.78612314
-17 clkbuf_8_X_004:15 clkbuf_8_X_004:16 8.78612314
-18 clkbuf_8_X_004:16 clkbuf_8_X_004:17 8.78612314
-19 clkbuf_8_X_004:17 clkbuf_8_X_004:18 8.78612314
-20 clkbuf_8_X_004:18 clkbuf_8_X_004:19 8.78612314
+12 clkbuf_8_X_004:10 clkbuf_8_X_004:11 8.6820872
+13 clkbuf_8_X_004:11 clkbuf_8_X_004:12 8.6820872
+14 clkbuf_8_X_004:12 clkbuf_8_X_004:13 8.6820872
+15 clkbuf_8_X_004:13 clkbuf_8_X_004:14 8.6820872
+16 clkbuf_8_X_004:14 clkbuf_8_X_004:15 8.6820872
+17 clkbuf_8_X_004:15 clkbuf_8_X_004:16 8.6820872
+18 clkbuf_8_X_004:16 clkbuf_8_X_004:17 8.6820872
+19 clkbuf_8_X_004:17 clkbuf_8_X_004:18 8.6820872
+20 clkbuf_8_X_004:18 clkbuf_8_X_004:19 8.6820872
 21 clkbuf_8_X_004:19 u2:A 0
 *END

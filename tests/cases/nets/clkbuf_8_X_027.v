@@ -1,9 +1,11 @@
 // Written by abceff nets -seed 1
-// Case net clkbuf_8_X_027: clkbuf_8 X driving a chain of fanout 1 in li1
-module clkbuf_8_X_027 (u0_A, u1_Y);
+// Case net clkbuf_8_X_027: clkbuf_8 X driving a htree of fanout 2 in li1
+module clkbuf_8_X_027 (u0_A, u1_Y, u2_Y);
   input u0_A;
   output u1_Y;
+  output u2_Y;
   wire clkbuf_8_X_027;
   sky130_fd_sc_hd__clkbuf_8 u0 (.A(u0_A), .X(clkbuf_8_X_027));
-  sky130_fd_sc_hd__nand2_1 u1 (.B(clkbuf_8_X_027), .Y(u1_Y));
+  sky130_fd_sc_hd__xnor2_1 u1 (.B(clkbuf_8_X_027), .Y(u1_Y));
+  sky130_fd_sc_hd__xnor2_1 u2 (.B(clkbuf_8_X_027), .Y(u2_Y));
 endmodule

@@ -13,11 +13,11 @@ module clkbuf_8_X_030 (u0_A, u1_Y, u2_Y, u3_Y, u4_Y, u5_Y, u6_Y, u7_Y, u8_Y);
   wire clkbuf_8_X_030;
   sky130_fd_sc_hd__clkbuf_8 u0 (.A(u0_A), .X(clkbuf_8_X_030));
   sky130_fd_sc_hd__xnor2_1 u1 (.A(clkbuf_8_X_030), .Y(u1_Y));
-  sky130_fd_sc_hd__nand3_1 u2 (.B(clkbuf_8_X_030), .Y(u2_Y));
-  sky130_fd_sc_hd__xnor2_1 u3 (.A(clkbuf_8_X_030), .Y(u3_Y));
-  sky130_fd_sc_hd__xnor2_1 u4 (.A(clkbuf_8_X_030), .Y(u4_Y));
-  sky130_fd_sc_hd__xnor2_1 u5 (.B(clkbuf_8_X_030), .Y(u5_Y));
-  sky130_fd_sc_hd__xnor2_1 u6 (.B(clkbuf_8_X_030), .Y(u6_Y));
+  sky130_fd_sc_hd__xnor2_1 u2 (.A(clkbuf_8_X_030), .Y(u2_Y));
+  sky130_fd_sc_hd__xnor2_1 u3 (.B(clkbuf_8_X_030), .Y(u3_Y));
+  sky130_fd_sc_hd__nand2_1 u4 (.A(clkbuf_8_X_030), .Y(u4_Y));
+  sky130_fd_sc_hd__xnor2_1 u5 (.A(clkbuf_8_X_030), .Y(u5_Y));
+  sky130_fd_sc_hd__nand2_1 u6 (.B(clkbuf_8_X_030), .Y(u6_Y));
   sky130_fd_sc_hd__nand2_1 u7 (.A(clkbuf_8_X_030), .Y(u7_Y));
-  sky130_fd_sc_hd__nand2_1 u8 (.B(clkbuf_8_X_030), .Y(u8_Y));
+  sky130_fd_sc_hd__xnor2_1 u8 (.A(clkbuf_8_X_030), .Y(u8_Y));
 endmodule

@@ -15,201 +15,143 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET fa_1_COUT_015 82.0022781
+*D_NET fa_1_COUT_015 56.5292511
 *CONN
 *I u0:COUT O *D sky130_fd_sc_hd__fa_1
-*I u1:B I *D sky130_fd_sc_hd__nand2_1
+*I u1:A I *D sky130_fd_sc_hd__xnor2_1
 *CAP
-1 fa_1_COUT_015:1 0.436182331
-2 fa_1_COUT_015:2 0.872364661
-3 fa_1_COUT_015:3 0.872364661
-4 fa_1_COUT_015:4 0.872364661
-5 fa_1_COUT_015:5 0.872364661
-6 fa_1_COUT_015:6 0.872364661
-7 fa_1_COUT_015:7 0.872364661
-8 fa_1_COUT_015:8 0.872364661
-9 fa_1_COUT_015:9 0.872364661
-10 fa_1_COUT_015:10 0.872364661
-11 fa_1_COUT_015:11 0.872364661
-12 fa_1_COUT_015:12 0.872364661
-13 fa_1_COUT_015:13 0.872364661
-14 fa_1_COUT_015:14 0.872364661
-15 fa_1_COUT_015:15 0.872364661
-16 fa_1_COUT_015:16 0.872364661
-17 fa_1_COUT_015:17 0.872364661
-18 fa_1_COUT_015:18 0.872364661
-19 fa_1_COUT_015:19 0.872364661
-20 fa_1_COUT_015:20 0.872364661
-21 fa_1_COUT_015:21 0.872364661
-22 fa_1_COUT_015:22 0.872364661
-23 fa_1_COUT_015:23 0.872364661
-24 fa_1_COUT_015:24 0.872364661
-25 fa_1_COUT_015:25 0.872364661
-26 fa_1_COUT_015:26 0.872364661
-27 fa_1_COUT_015:27 0.872364661
-28 fa_1_COUT_015:28 0.872364661
-29 fa_1_COUT_015:29 0.872364661
-30 fa_1_COUT_015:30 0.872364661
-31 fa_1_COUT_015:31 0.872364661
-32 fa_1_COUT_015:32 0.872364661
-33 fa_1_COUT_015:33 0.872364661
-34 fa_1_COUT_015:34 0.872364661
-35 fa_1_COUT_015:35 0.872364661
-36 fa_1_COUT_015:36 0.872364661
-37 fa_1_COUT_015:37 0.872364661
-38 fa_1_COUT_015:38 0.872364661
-39 fa_1_COUT_015:39 0.872364661
-40 fa_1_COUT_015:40 0.872364661
-41 fa_1_COUT_015:41 0.872364661
-42 fa_1_COUT_015:42 0.872364661
-43 fa_1_COUT_015:43 0.872364661
-44 fa_1_COUT_015:44 0.872364661
-45 fa_1_COUT_015:45 0.872364661
-46 fa_1_COUT_015:46 0.872364661
-47 fa_1_COUT_015:47 0.872364661
-48 fa_1_COUT_015:48 0.872364661
-49 fa_1_COUT_015:49 0.872364661
-50 fa_1_COUT_015:50 0.872364661
-51 fa_1_COUT_015:51 0.872364661
-52 fa_1_COUT_015:52 0.872364661
-53 fa_1_COUT_015:53 0.872364661
-54 fa_1_COUT_015:54 0.872364661
-55 fa_1_COUT_015:55 0.872364661
-56 fa_1_COUT_015:56 0.872364661
-57 fa_1_COUT_015:57 0.872364661
-58 fa_1_COUT_015:58 0.872364661
-59 fa_1_COUT_015:59 0.872364661
-60 fa_1_COUT_015:60 0.872364661
-61 fa_1_COUT_015:61 0.872364661
-62 fa_1_COUT_015:62 0.872364661
-63 fa_1_COUT_015:63 0.872364661
-64 fa_1_COUT_015:64 0.872364661
-65 fa_1_COUT_015:65 0.872364661
-66 fa_1_COUT_015:66 0.872364661
-67 fa_1_COUT_015:67 0.872364661
-68 fa_1_COUT_015:68 0.872364661
-69 fa_1_COUT_015:69 0.872364661
-70 fa_1_COUT_015:70 0.872364661
-71 fa_1_COUT_015:71 0.872364661
-72 fa_1_COUT_015:72 0.872364661
-73 fa_1_COUT_015:73 0.872364661
-74 fa_1_COUT_015:74 0.872364661
-75 fa_1_COUT_015:75 0.872364661
-76 fa_1_COUT_015:76 0.872364661
-77 fa_1_COUT_015:77 0.872364661
-78 fa_1_COUT_015:78 0.872364661
-79 fa_1_COUT_015:79 0.872364661
-80 fa_1_COUT_015:80 0.872364661
-81 fa_1_COUT_015:81 0.872364661
-82 fa_1_COUT_015:82 0.872364661
-83 fa_1_COUT_015:83 0.872364661
-84 fa_1_COUT_015:84 0.872364661
-85 fa_1_COUT_015:85 0.872364661
-86 fa_1_COUT_015:86 0.872364661
-87 fa_1_COUT_015:87 0.872364661
-88 fa_1_COUT_015:88 0.872364661
-89 fa_1_COUT_015:89 0.872364661
-90 fa_1_COUT_015:90 0.872364661
-91 fa_1_COUT_015:91 0.872364661
-92 fa_1_COUT_015:92 0.872364661
-93 fa_1_COUT_015:93 0.872364661
-94 fa_1_COUT_015:94 0.872364661
-95 fa_1_COUT_015:95 0.436182331
+1 fa_1_COUT_015:1 0.434840393
+2 fa_1_COUT_015:2 0.869680787
+3 fa_1_COUT_015:3 0.869680787
+4 fa_1_COUT_015:4 0.869680787
+5 fa_1_COUT_015:5 0.869680787
+6 fa_1_COUT_015:6 0.869680787
+7 fa_1_COUT_015:7 0.869680787
+8 fa_1_COUT_015:8 0.869680787
+9 fa_1_COUT_015:9 0.869680787
+10 fa_1_COUT_015:10 0.869680787
+11 fa_1_COUT_015:11 0.869680787
+12 fa_1_COUT_015:12 0.869680787
+13 fa_1_COUT_015:13 0.869680787
+14 fa_1_COUT_015:14 0.869680787
+15 fa_1_COUT_015:15 0.869680787
+16 fa_1_COUT_015:16 0.869680787
+17 fa_1_COUT_015:17 0.869680787
+18 fa_1_COUT_015:18 0.869680787
+19 fa_1_COUT_015:19 0.869680787
+20 fa_1_COUT_015:20 0.869680787
+21 fa_1_COUT_015:21 0.869680787
+22 fa_1_COUT_015:22 0.869680787
+23 fa_1_COUT_015:23 0.869680787
+24 fa_1_COUT_015:24 0.869680787
+25 fa_1_COUT_015:25 0.869680787
+26 fa_1_COUT_015:26 0.869680787
+27 fa_1_COUT_015:27 0.869680787
+28 fa_1_COUT_015:28 0.869680787
+29 fa_1_COUT_015:29 0.869680787
+30 fa_1_COUT_015:30 0.869680787
+31 fa_1_COUT_015:31 0.869680787
+32 fa_1_COUT_015:32 0.869680787
+33 fa_1_COUT_015:33 0.869680787
+34 fa_1_COUT_015:34 0.869680787
+35 fa_1_COUT_015:35 0.869680787
+36 fa_1_COUT_015:36 0.869680787
+37 fa_1_COUT_015:37 0.869680787
+38 fa_1_COUT_015:38 0.869680787
+39 fa_1_COUT_015:39 0.869680787
+40 fa_1_COUT_015:40 0.869680787
+41 fa_1_COUT_015:41 0.869680787
+42 fa_1_COUT_015:42 0.869680787
+43 fa_1_COUT_015:43 0.869680787
+44 fa_1_COUT_015:44 0.869680787
+45 fa_1_COUT_015:45 0.869680787
+46 fa_1_COUT_015:46 0.869680787
+47 fa_1_COUT_015:47 0.869680787
+48 fa_1_COUT_015:48 0.869680787
+49 fa_1_COUT_015:49 0.869680787
+50 fa_1_COUT_015:50 0.869680787
+51 fa_1_COUT_015:51 0.869680787
+52 fa_1_COUT_015:52 0.869680787
+53 fa_1_COUT_015:53 0.869680787
+54 fa_1_COUT_015:54 0.869680787
+55 fa_1_COUT_015:55 0.869680787
+56 fa_1_COUT_015:56 0.869680787
+57 fa_1_COUT_015:57 0.869680787
+58 fa_1_COUT_015:58 0.869680787
+59 fa_1_COUT_015:59 0.869680787
+60 fa_1_COUT_015:60 0.869680787
+61 fa_1_COUT_015:61 0.869680787
+62 fa_1_COUT_015:62 0.869680787
+63 fa_1_COUT_015:63 0.869680787
+64 fa_1_COUT_015:64 0.869680787
+65 fa_1_COUT_015:65 0.869680787
+66 fa_1_COUT_015:66 0.434840393
 *RES
 1 u0:COUT fa_1_COUT_015:1 0
-2 fa_1_COUT_015:1 fa_1_COUT_015:2 749.117672
-3 fa_1_COUT_015:2 fa_1_COUT_015:3 749.117672
-4 fa_1_COUT_015:3 fa_1_COUT_015:4 749.117672
-5 fa_1_COUT_015:4 fa_1_COUT_015:5 749.117672
-6 fa_1_COUT_015:5 fa_1_COUT_015:6 749.117672
-7 fa_1_COUT_015:6 fa_1_COUT_015:7 749.117672
-8 fa_1_COUT_015:7 fa_1_COUT_015:8 749.117672
-9 fa_1_COUT_015:8 fa_1_COUT_015:9 749.117672
-10 fa_1_COUT_015:9 fa_1_COUT_015:10 749.117672
-11 fa_1_COUT_015:10 fa_1_COUT_015:11 749.117672
-12 fa_1_COUT_015:11 fa_1_COUT_015:12 749.117672
-13 fa_1_COUT_015:12 fa_1_COUT_015:13 749.117672
-14 fa_1_COUT_015:13 fa_1_COUT_015:14 749.117672
-15 fa_1_COUT_015:14 fa_1_COUT_015:15 749.117672
-16 fa_1_COUT_015:15 fa_1_COUT_015:16 749.117672
-17 fa_1_COUT_015:16 fa_1_COUT_015:17 749.117672
-18 fa_1_COUT_015:17 fa_1_COUT_015:18 749.117672
-19 fa_1_COUT_015:18 fa_1_COUT_015:19 749.117672
-20 fa_1_COUT_015:19 fa_1_COUT_015:20 749.117672
-21 fa_1_COUT_015:20 fa_1_COUT_015:21 749.117672
-22 fa_1_COUT_015:21 fa_1_COUT_015:22 749.117672
-23 fa_1_COUT_015:22 fa_1_COUT_015:23 749.117672
-24 fa_1_COUT_015:23 fa_1_COUT_015:24 749.117672
-25 fa_1_COUT_015:24 fa_1_COUT_015:25 749.117672
-26 fa_1_COUT_015:25 fa_1_COUT_015:26 749.117672
-27 fa_1_COUT_015:26 fa_1_COUT_015:27 749.117672
-28 fa_1_COUT_015:27 fa_1_COUT_015:28 749.117672
-29 fa_1_COUT_015:28 fa_1_COUT_015:29 749.117672
-30 fa_1_COUT_015:29 fa_1_COUT_015:30 749.117672
-31 fa_1_COUT_015:30 fa_1_COUT_015:31 749.117672
-32 fa_1_COUT_015:31 fa_1_COUT_015:32 749.117672
-33 fa_1_COUT_015:32 fa_1_COUT_015:33 749.117672
-34 fa_1_COUT_015:33 fa_1_COUT_015:34 749.117672
-35 fa_1_COUT_015:34 fa_1_COUT_015:35 749.117672
-36 fa_1_COUT_015:35 fa_1_COUT_015:36 749.117672
-37 fa_1_COUT_015:36 fa_1_COUT_015:37 749.117672
-38 fa_1_COUT_015:37 fa_1_COUT_015:38 749.117672
-39 fa_1_COUT_015:38 fa_1_COUT_015:39 749.117672
-40 fa_1_COUT_015:39 fa_1_COUT_015:40 749.117672
-41 fa_1_COUT_015:40 fa_1_COUT_015:41 749.117672
-42 fa_1_COUT_015:41 fa_1_COUT_015:42 749.117672
-43 fa_1_COUT_015:42 fa_1_COUT_015:43 749.117672
-44 fa_1_COUT_015:43 fa_1_COUT_015:44 749.117672
-45 fa_1_COUT_015:44 fa_1_COUT_015:45 749.117672
-46 fa_1_COUT_015:45 fa_1_COUT_015:46 749.117672
-47 fa_1_COUT_015:46 fa_1_COUT_015:47 749.117672
-48 fa_1_COUT_015:47 fa_1_COUT_015:48 749.117672
-49 fa_1_COUT_015:48 fa_1_COUT_015:49 749.117672
-50 fa_1_COUT_015:49 fa_1_COUT_015:50 749.117672
-51 fa_1_COUT_015:50 fa_1_COUT_015:51 749.117672
-52 fa_1_COUT_015:51 fa_1_COUT_015:52 749.117672
-53 fa_1_COUT_015:52 fa_1_COUT_015:53 749.117672
-54 fa_1_COUT_015:53 fa_1_COUT_015:54 749.117672
-55 fa_1_COUT_015:54 fa_1_COUT_015:55 749.117672
-56 fa_1_COUT_015:55 fa_1_COUT_015:56 749.117672
-57 fa_1_COUT_015:56 fa_1_COUT_015:57 749.117672
-58 fa_1_COUT_015:57 fa_1_COUT_015:58 749.117672
-59 fa_1_COUT_015:58 fa_1_COUT_015:59 749.117672
-60 fa_1_COUT_015:59 fa_1_COUT_015:60 749.117672
-61 fa_1_COUT_015:60 fa_1_COUT_015:61 749.117672
-62 fa_1_COUT_015:61 fa_1_COUT_015:62 749.117672
-63 fa_1_COUT_015:62 fa_1_COUT_015:63 749.117672
-64 fa_1_COUT_015:63 fa_1_COUT_015:64 749.117672
-65 fa_1_COUT_015:64 fa_1_COUT_015:65 749.117672
-66 fa_1_COUT_015:65 fa_1_COUT_015:66 749.117672
-67 fa_1_COUT_015:66 fa_1_COUT_015:67 749.117672
-68 fa_1_COUT_015:67 fa_1_COUT_015:68 749.117672
-69 fa_1_COUT_015:68 fa_1_COUT_015:69 749.117672
-70 fa_1_COUT_015:69 fa_1_COUT_015:70 749.117672
-71 fa_1_COUT_015:70 fa_1_COUT_015:71 749.117672
-72 fa_1_COUT_015:71 fa_1_COUT_015:72 749.117672
-73 fa_1_COUT_015:72 fa_1_COUT_015:73 749.117672
-74 fa_1_COUT_015:73 fa_1_COUT_015:74 749.117672
-75 fa_1_COUT_015:74 fa_1_COUT_015:75 749.117672
-76 fa_1_COUT_015:75 fa_1_COUT_015:76 749.117672
-77 fa_1_COUT_015:76 fa_1_COUT_015:77 749.117672
-78 fa_1_COUT_015:77 fa_1_COUT_015:78 749.117672
-79 fa_1_COUT_015:78 fa_1_COUT_015:79 749.117672
-80 fa_1_COUT_015:79 fa_1_COUT_015:80 749.117672
-81 fa_1_COUT_015:80 fa_1_COUT_015:81 749.117672
-82 fa_1_COUT_015:81 fa_1_COUT_015:82 749.117672
-83 fa_1_COUT_015:82 fa_1_COUT_015:83 749.117672
-84 fa_1_COUT_015:83 fa_1_COUT_015:84 749.117672
-85 fa_1_COUT_015:84 fa_1_COUT_015:85 749.117672
-86 fa_1_COUT_015:85 fa_1_COUT_015:86 749.117672
-87 fa_1_COUT_015:86 fa_1_COUT_015:87 749.117672
-88 fa_1_COUT_015:87 fa_1_COUT_015:88 749.117672
-89 fa_1_COUT_015:88 fa_1_COUT_015:89 749.117672
-90 fa_1_COUT_015:89 fa_1_COUT_015:90 749.117672
-91 fa_1_COUT_015:90 fa_1_COUT_015:91 749.117672
-92 fa_1_COUT_015:91 fa_1_COUT_015:92 749.117672
-93 fa_1_COUT_015:92 fa_1_COUT_015:93 749.117672
-94 fa_1_COUT_015:93 fa_1_COUT_015:94 749.117672
-95 fa_1_COUT_015:94 fa_1_COUT_015:95 749.117672
-96 fa_1_COUT_015:95 u1:B 0
+2 fa_1_COUT_015:1 fa_1_COUT_015:2 746.812973
+3 fa_1_COUT_015:2 fa_1_COUT_015:3 746.812973
+4 fa_1_COUT_015:3 fa_1_COUT_015:4 746.812973
+5 fa_1_COUT_015:4 fa_1_COUT_015:5 746.812973
+6 fa_1_COUT_015:5 fa_1_COUT_015:6 746.812973
+7 fa_1_COUT_015:6 fa_1_COUT_015:7 746.812973
+8 fa_1_COUT_015:7 fa_1_COUT_015:8 746.812973
+9 fa_1_COUT_015:8 fa_1_COUT_015:9 746.812973
+10 fa_1_COUT_015:9 fa_1_COUT_015:10 746.812973
+11 fa_1_COUT_015:10 fa_1_COUT_015:11 746.812973
+12 fa_1_COUT_015:11 fa_1_COUT_015:12 746.812973
+13 fa_1_COUT_015:12 fa_1_COUT_015:13 746.812973
+14 fa_1_COUT_015:13 fa_1_COUT_015:14 746.812973
+15 fa_1_COUT_015:14 fa_1_COUT_015:15 746.812973
+16 fa_1_COUT_015:15 fa_1_COUT_015:16 746.812973
+17 fa_1_COUT_015:16 fa_1_COUT_015:17 746.812973
+18 fa_1_COUT_015:17 fa_1_COUT_015:18 746.812973
+19 fa_1_COUT_015:18 fa_1_COUT_015:19 746.812973
+20 fa_1_COUT_015:19 fa_1_COUT_015:20 746.812973
+21 fa_1_COUT_015:20 fa_1_COUT_015:21 746.812973
+22 fa_1_COUT_015:21 fa_1_COUT_015:22 746.812973
+23 fa_1_COUT_015:22 fa_1_COUT_015:23 746.812973
+24 fa_1_COUT_015:23 fa_1_COUT_015:24 746.812973
+25 fa_1_COUT_015:24 fa_1_COUT_015:25 746.812973
+26 fa_1_COUT_015:25 fa_1_COUT_015:26 746.812973
+27 fa_1_COUT_015:26 fa_1_COUT_015:27 746.812973
+28 fa_1_COUT_015:27 fa_1_COUT_015:28 746.812973
+29 fa_1_COUT_015:28 fa_1_COUT_015:29 746.812973
+30 fa_1_COUT_015:29 fa_1_COUT_015:30 746.812973
+31 fa_1_COUT_015:30 fa_1_COUT_015:31 746.812973
+32 fa_1_COUT_015:31 fa_1_COUT_015:32 746.812973
+33 fa_1_COUT_015:32 fa_1_COUT_015:33 746.812973
+34 fa_1_COUT_015:33 fa_1_COUT_015:34 746.812973
+35 fa_1_COUT_015:34 fa_1_COUT_015:35 746.812973
+36 fa_1_COUT_015:35 fa_1_COUT_015:36 746.812973
+37 fa_1_COUT_015:36 fa_1_COUT_015:37 746.812973
+38 fa_1_COUT_015:37 fa_1_COUT_015:38 746.812973
+39 fa_1_COUT_015:38 fa_1_COUT_015:39 746.812973
+40 fa_1_COUT_015:39 fa_1_COUT_015:40 746.812973
+41 fa_1_COUT_015:40 fa_1_COUT_015:41 746.812973
+42 fa_1_COUT_015:41 fa_1_COUT_015:42 746.812973
+43 fa_1_COUT_015:42 fa_1_COUT_015:43 746.812973
+44 fa_1_COUT_015:43 fa_1_COUT_015:44 746.812973
+45 fa_1_COUT_015:44 fa_1_COUT_015:45 746.812973
+46 fa_1_COUT_015:45 fa_1_COUT_015:46 746.812973
+47 fa_1_COUT_015:46 fa_1_COUT_015:47 746.812973
+48 fa_1_COUT_015:47 fa_1_COUT_015:48 746.812973
+49 fa_1_COUT_015:48 fa_1_COUT_015:49 746.812973
+50 fa_1_COUT_015:49 fa_1_COUT_015:50 746.812973
+51 fa_1_COUT_015:50 fa_1_COUT_015:51 746.812973
+52 fa_1_COUT_015:51 fa_1_COUT_015:52 746.812973
+53 fa_1_COUT_015:52 fa_1_COUT_015:53 746.812973
+54 fa_1_COUT_015:53 fa_1_COUT_015:54 746.812973
+55 fa_1_COUT_015:54 fa_1_COUT_015:55 746.812973
+56 fa_1_COUT_015:55 fa_1_COUT_015:56 746.812973
+57 fa_1_COUT_015:56 fa_1_COUT_015:57 746.812973
+58 fa_1_COUT_015:57 fa_1_COUT_015:58 746.812973
+59 fa_1_COUT_015:58 fa_1_COUT_015:59 746.812973
+60 fa_1_COUT_015:59 fa_1_COUT_015:60 746.812973
+61 fa_1_COUT_015:60 fa_1_COUT_015:61 746.812973
+62 fa_1_COUT_015:61 fa_1_COUT_015:62 746.812973
+63 fa_1_COUT_015:62 fa_1_COUT_015:63 746.812973
+64 fa_1_COUT_015:63 fa_1_COUT_015:64 746.812973
+65 fa_1_COUT_015:64 fa_1_COUT_015:65 746.812973
+66 fa_1_COUT_015:65 fa_1_COUT_015:66 746.812973
+67 fa_1_COUT_015:66 u1:A 0
 *END

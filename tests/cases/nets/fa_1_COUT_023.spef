@@ -1,5 +1,5 @@
 // Written by abceff nets -seed 1
-// Case net fa_1_COUT_023: fa_1 COUT driving a htree of fanout 8 in met2
+// Case net fa_1_COUT_023: fa_1 COUT driving a chain of fanout 8 in met2
 *SPEF "IEEE 1481-1998"
 *DESIGN "fa_1_COUT_023"
 *DATE ""
@@ -15,217 +15,203 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET fa_1_COUT_023 67.6881745
+*D_NET fa_1_COUT_023 67.688201
 *CONN
 *I u0:COUT O *D sky130_fd_sc_hd__fa_1
-*I u1:A I *D sky130_fd_sc_hd__xnor2_1
+*I u1:A I *D sky130_fd_sc_hd__nand3_1
 *I u2:B I *D sky130_fd_sc_hd__xnor2_1
-*I u3:B I *D sky130_fd_sc_hd__nand2_1
-*I u4:B I *D sky130_fd_sc_hd__xnor2_1
-*I u5:A I *D sky130_fd_sc_hd__xnor2_1
-*I u6:B I *D sky130_fd_sc_hd__nand2_1
-*I u7:A I *D sky130_fd_sc_hd__xnor2_1
-*I u8:B I *D sky130_fd_sc_hd__xnor2_1
+*I u3:A I *D sky130_fd_sc_hd__xnor2_1
+*I u4:A I *D sky130_fd_sc_hd__xnor2_1
+*I u5:B I *D sky130_fd_sc_hd__xnor2_1
+*I u6:A I *D sky130_fd_sc_hd__nand2_1
+*I u7:B I *D sky130_fd_sc_hd__nand2_1
+*I u8:B I *D sky130_fd_sc_hd__nand2_1
 *CAP
-1 fa_1_COUT_023:1 0.376045414
-2 fa_1_COUT_023:2 0.752090828
-3 fa_1_COUT_023:3 0.752090828
-4 fa_1_COUT_023:4 0.752090828
-5 fa_1_COUT_023:5 0.752090828
-6 fa_1_COUT_023:6 0.752090828
-7 fa_1_COUT_023:7 0.752090828
-8 fa_1_COUT_023:8 0.752090828
-9 fa_1_COUT_023:9 0.752090828
-10 fa_1_COUT_023:10 0.752090828
-11 fa_1_COUT_023:11 0.752090828
-12 fa_1_COUT_023:12 0.752090828
-13 fa_1_COUT_023:13 0.752090828
-14 fa_1_COUT_023:14 0.752090828
-15 fa_1_COUT_023:15 0.752090828
-16 fa_1_COUT_023:16 1.08113057
-17 fa_1_COUT_023:17 0.705085151
-18 fa_1_COUT_023:18 0.705085151
-19 fa_1_COUT_023:19 0.705085151
-20 fa_1_COUT_023:20 0.705085151
-21 fa_1_COUT_023:21 0.705085151
-22 fa_1_COUT_023:22 0.705085151
-23 fa_1_COUT_023:23 0.705085151
-24 fa_1_COUT_023:24 1.05762773
-25 fa_1_COUT_023:25 0.705085151
-26 fa_1_COUT_023:26 0.705085151
-27 fa_1_COUT_023:27 0.705085151
-28 fa_1_COUT_023:28 0.705085151
-29 fa_1_COUT_023:29 0.705085151
-30 fa_1_COUT_023:30 0.705085151
-31 fa_1_COUT_023:31 0.705085151
-32 fa_1_COUT_023:32 1.05762773
-33 fa_1_COUT_023:33 0.705085151
-34 fa_1_COUT_023:34 0.705085151
-35 fa_1_COUT_023:35 0.705085151
-36 fa_1_COUT_023:36 0.352542576
-37 fa_1_COUT_023:37 0.705085151
-38 fa_1_COUT_023:38 0.705085151
-39 fa_1_COUT_023:39 0.705085151
-40 fa_1_COUT_023:40 0.352542576
-41 fa_1_COUT_023:41 0.705085151
-42 fa_1_COUT_023:42 0.705085151
-43 fa_1_COUT_023:43 0.705085151
-44 fa_1_COUT_023:44 0.705085151
-45 fa_1_COUT_023:45 0.705085151
-46 fa_1_COUT_023:46 0.705085151
-47 fa_1_COUT_023:47 0.705085151
-48 fa_1_COUT_023:48 1.05762773
-49 fa_1_COUT_023:49 0.705085151
-50 fa_1_COUT_023:50 0.705085151
-51 fa_1_COUT_023:51 0.705085151
-52 fa_1_COUT_023:52 0.352542576
-53 fa_1_COUT_023:53 0.705085151
-54 fa_1_COUT_023:54 0.705085151
-55 fa_1_COUT_023:55 0.705085151
-56 fa_1_COUT_023:56 0.352542576
-57 fa_1_COUT_023:57 0.705085151
-58 fa_1_COUT_023:58 0.705085151
-59 fa_1_COUT_023:59 0.705085151
-60 fa_1_COUT_023:60 0.705085151
-61 fa_1_COUT_023:61 0.705085151
-62 fa_1_COUT_023:62 0.705085151
-63 fa_1_COUT_023:63 0.705085151
-64 fa_1_COUT_023:64 1.05762773
-65 fa_1_COUT_023:65 0.705085151
-66 fa_1_COUT_023:66 0.705085151
-67 fa_1_COUT_023:67 0.705085151
-68 fa_1_COUT_023:68 0.705085151
-69 fa_1_COUT_023:69 0.705085151
-70 fa_1_COUT_023:70 0.705085151
-71 fa_1_COUT_023:71 0.705085151
-72 fa_1_COUT_023:72 1.05762773
-73 fa_1_COUT_023:73 0.705085151
-74 fa_1_COUT_023:74 0.705085151
-75 fa_1_COUT_023:75 0.705085151
-76 fa_1_COUT_023:76 0.352542576
-77 fa_1_COUT_023:77 0.705085151
-78 fa_1_COUT_023:78 0.705085151
-79 fa_1_COUT_023:79 0.705085151
-80 fa_1_COUT_023:80 0.352542576
-81 fa_1_COUT_023:81 0.705085151
-82 fa_1_COUT_023:82 0.705085151
-83 fa_1_COUT_023:83 0.705085151
-84 fa_1_COUT_023:84 0.705085151
-85 fa_1_COUT_023:85 0.705085151
-86 fa_1_COUT_023:86 0.705085151
-87 fa_1_COUT_023:87 0.705085151
-88 fa_1_COUT_023:88 1.05762773
-89 fa_1_COUT_023:89 0.705085151
-90 fa_1_COUT_023:90 0.705085151
-91 fa_1_COUT_023:91 0.705085151
-92 fa_1_COUT_023:92 0.352542576
-93 fa_1_COUT_023:93 0.705085151
-94 fa_1_COUT_023:94 0.705085151
-95 fa_1_COUT_023:95 0.705085151
-96 fa_1_COUT_023:96 0.352542576
+1 fa_1_COUT_023:1 0.384592051
+2 fa_1_COUT_023:2 0.769184103
+3 fa_1_COUT_023:3 0.769184103
+4 fa_1_COUT_023:4 0.769184103
+5 fa_1_COUT_023:5 0.769184103
+6 fa_1_COUT_023:6 0.769184103
+7 fa_1_COUT_023:7 0.769184103
+8 fa_1_COUT_023:8 0.769184103
+9 fa_1_COUT_023:9 0.769184103
+10 fa_1_COUT_023:10 0.769184103
+11 fa_1_COUT_023:11 0.769184103
+12 fa_1_COUT_023:12 0.769184103
+13 fa_1_COUT_023:13 0.769184103
+14 fa_1_COUT_023:14 0.769184103
+15 fa_1_COUT_023:15 0.769184103
+16 fa_1_COUT_023:16 0.769184103
+17 fa_1_COUT_023:17 0.769184103
+18 fa_1_COUT_023:18 0.769184103
+19 fa_1_COUT_023:19 0.769184103
+20 fa_1_COUT_023:20 0.769184103
+21 fa_1_COUT_023:21 0.769184103
+22 fa_1_COUT_023:22 0.769184103
+23 fa_1_COUT_023:23 0.769184103
+24 fa_1_COUT_023:24 0.769184103
+25 fa_1_COUT_023:25 0.769184103
+26 fa_1_COUT_023:26 0.769184103
+27 fa_1_COUT_023:27 0.769184103
+28 fa_1_COUT_023:28 0.769184103
+29 fa_1_COUT_023:29 0.769184103
+30 fa_1_COUT_023:30 0.769184103
+31 fa_1_COUT_023:31 0.769184103
+32 fa_1_COUT_023:32 0.769184103
+33 fa_1_COUT_023:33 0.769184103
+34 fa_1_COUT_023:34 0.769184103
+35 fa_1_COUT_023:35 0.769184103
+36 fa_1_COUT_023:36 0.769184103
+37 fa_1_COUT_023:37 0.769184103
+38 fa_1_COUT_023:38 0.769184103
+39 fa_1_COUT_023:39 0.769184103
+40 fa_1_COUT_023:40 0.769184103
+41 fa_1_COUT_023:41 0.769184103
+42 fa_1_COUT_023:42 0.769184103
+43 fa_1_COUT_023:43 0.769184103
+44 fa_1_COUT_023:44 0.769184103
+45 fa_1_COUT_023:45 0.769184103
+46 fa_1_COUT_023:46 0.769184103
+47 fa_1_COUT_023:47 0.769184103
+48 fa_1_COUT_023:48 0.769184103
+49 fa_1_COUT_023:49 0.769184103
+50 fa_1_COUT_023:50 0.769184103
+51 fa_1_COUT_023:51 0.769184103
+52 fa_1_COUT_023:52 0.769184103
+53 fa_1_COUT_023:53 0.769184103
+54 fa_1_COUT_023:54 0.769184103
+55 fa_1_COUT_023:55 0.769184103
+56 fa_1_COUT_023:56 0.769184103
+57 fa_1_COUT_023:57 0.769184103
+58 fa_1_COUT_023:58 0.769184103
+59 fa_1_COUT_023:59 0.769184103
+60 fa_1_COUT_023:60 0.769184103
+61 fa_1_COUT_023:61 0.769184103
+62 fa_1_COUT_023:62 0.769184103
+63 fa_1_COUT_023:63 0.769184103
+64 fa_1_COUT_023:64 0.769184103
+65 fa_1_COUT_023:65 0.769184103
+66 fa_1_COUT_023:66 0.769184103
+67 fa_1_COUT_023:67 0.769184103
+68 fa_1_COUT_023:68 0.769184103
+69 fa_1_COUT_023:69 0.769184103
+70 fa_1_COUT_023:70 0.769184103
+71 fa_1_COUT_023:71 0.769184103
+72 fa_1_COUT_023:72 0.769184103
+73 fa_1_COUT_023:73 0.769184103
+74 fa_1_COUT_023:74 0.769184103
+75 fa_1_COUT_023:75 0.769184103
+76 fa_1_COUT_023:76 0.769184103
+77 fa_1_COUT_023:77 0.769184103
+78 fa_1_COUT_023:78 0.769184103
+79 fa_1_COUT_023:79 0.769184103
+80 fa_1_COUT_023:80 0.769184103
+81 fa_1_COUT_023:81 0.769184103
+82 fa_1_COUT_023:82 0.769184103
+83 fa_1_COUT_023:83 0.769184103
+84 fa_1_COUT_023:84 0.769184103
+85 fa_1_COUT_023:85 0.769184103
+86 fa_1_COUT_023:86 0.769184103
+87 fa_1_COUT_023:87 0.769184103
+88 fa_1_COUT_023:88 0.769184103
+89 fa_1_COUT_023:89 0.384592051
 *RES
 1 u0:COUT fa_1_COUT_023:1 0
-2 fa_1_COUT_023:1 fa_1_COUT_023:2 8.62126512
-3 fa_1_COUT_023:2 fa_1_COUT_023:3 8.62126512
-4 fa_1_COUT_023:3 fa_1_COUT_023:4 8.62126512
-5 fa_1_COUT_023:4 fa_1_COUT_023:5 8.62126512
-6 fa_1_COUT_023:5 fa_1_COUT_023:6 8.62126512
-7 fa_1_COUT_023:6 fa_1_COUT_023:7 8.62126512
-8 fa_1_COUT_023:7 fa_1_COUT_023:8 8.62126512
-9 fa_1_COUT_023:8 fa_1_COUT_023:9 8.62126512
-10 fa_1_COUT_023:9 fa_1_COUT_023:10 8.62126512
-11 fa_1_COUT_023:10 fa_1_COUT_023:11 8.62126512
-12 fa_1_COUT_023:11 fa_1_COUT_023:12 8.62126512
-13 fa_1_COUT_023:12 fa_1_COUT_023:13 8.62126512
-14 fa_1_COUT_023:13 fa_1_COUT_023:14 8.62126512
-15 fa_1_COUT_023:14 fa_1_COUT_023:15 8.62126512
-16 fa_1_COUT_023:15 fa_1_COUT_023:16 8.62126512
-17 fa_1_COUT_023:16 fa_1_COUT_023:17 8.08243605
-18 fa_1_COUT_023:17 fa_1_COUT_023:18 8.08243605
-19 fa_1_COUT_023:18 fa_1_COUT_023:19 8.08243605
-20 fa_1_COUT_023:19 fa_1_COUT_023:20 8.08243605
-21 fa_1_COUT_023:20 fa_1_COUT_023:21 8.08243605
-22 fa_1_COUT_023:21 fa_1_COUT_023:22 8.08243605
-23 fa_1_COUT_023:22 fa_1_COUT_023:23 8.08243605
-24 fa_1_COUT_023:23 fa_1_COUT_023:24 8.08243605
-25 fa_1_COUT_023:24 fa_1_COUT_023:25 8.08243605
-26 fa_1_COUT_023:25 fa_1_COUT_023:26 8.08243605
-27 fa_1_COUT_023:26 fa_1_COUT_023:27 8.08243605
-28 fa_1_COUT_023:27 fa_1_COUT_023:28 8.08243605
-29 fa_1_COUT_023:28 fa_1_COUT_023:29 8.08243605
-30 fa_1_COUT_023:29 fa_1_COUT_023:30 8.08243605
-31 fa_1_COUT_023:30 fa_1_COUT_023:31 8.08243605
-32 fa_1_COUT_023:31 fa_1_COUT_023:32 8.08243605
-33 fa_1_COUT_023:32 fa_1_COUT_023:33 8.08243605
-34 fa_1_COUT_023:33 fa_1_COUT_023:34 8.08243605
-35 fa_1_COUT_023:34 fa_1_COUT_023:35 8.08243605
-36 fa_1_COUT_023:35 fa_1_COUT_023:36 8.08243605
-37 fa_1_COUT_023:36 u1:A 0
-38 fa_1_COUT_023:32 fa_1_COUT_023:37 8.08243605
-39 fa_1_COUT_023:37 fa_1_COUT_023:38 8.08243605
-40 fa_1_COUT_023:38 fa_1_COUT_023:39 8.08243605
-41 fa_1_COUT_023:39 fa_1_COUT_023:40 8.08243605
-42 fa_1_COUT_023:40 u2:B 0
-43 fa_1_COUT_023:24 fa_1_COUT_023:41 8.08243605
-44 fa_1_COUT_023:41 fa_1_COUT_023:42 8.08243605
-45 fa_1_COUT_023:42 fa_1_COUT_023:43 8.08243605
-46 fa_1_COUT_023:43 fa_1_COUT_023:44 8.08243605
-47 fa_1_COUT_023:44 fa_1_COUT_023:45 8.08243605
-48 fa_1_COUT_023:45 fa_1_COUT_023:46 8.08243605
-49 fa_1_COUT_023:46 fa_1_COUT_023:47 8.08243605
-50 fa_1_COUT_023:47 fa_1_COUT_023:48 8.08243605
-51 fa_1_COUT_023:48 fa_1_COUT_023:49 8.08243605
-52 fa_1_COUT_023:49 fa_1_COUT_023:50 8.08243605
-53 fa_1_COUT_023:50 fa_1_COUT_023:51 8.08243605
-54 fa_1_COUT_023:51 fa_1_COUT_023:52 8.08243605
-55 fa_1_COUT_023:52 u3:B 0
-56 fa_1_COUT_023:48 fa_1_COUT_023:53 8.08243605
-57 fa_1_COUT_023:53 fa_1_COUT_023:54 8.08243605
-58 fa_1_COUT_023:54 fa_1_COUT_023:55 8.08243605
-59 fa_1_COUT_023:55 fa_1_COUT_023:56 8.08243605
-60 fa_1_COUT_023:56 u4:B 0
-61 fa_1_COUT_023:16 fa_1_COUT_023:57 8.08243605
-62 fa_1_COUT_023:57 fa_1_COUT_023:58 8.08243605
-63 fa_1_COUT_023:58 fa_1_COUT_023:59 8.08243605
-64 fa_1_COUT_023:59 fa_1_COUT_023:60 8.08243605
-65 fa_1_COUT_023:60 fa_1_COUT_023:61 8.08243605
-66 fa_1_COUT_023:61 fa_1_COUT_023:62 8.08243605
-67 fa_1_COUT_023:62 fa_1_COUT_023:63 8.08243605
-68 fa_1_COUT_023:63 fa_1_COUT_023:64 8.08243605
-69 fa_1_COUT_023:64 fa_1_COUT_023:65 8.08243605
-70 fa_1_COUT_023:65 fa_1_COUT_023:66 8.08243605
-71 fa_1_COUT_023:66 fa_1_COUT_023:67 8.08243605
-72 fa_1_COUT_023:67 fa_1_COUT_023:68 8.08243605
-73 fa_1_COUT_023:68 fa_1_COUT_023:69 8.08243605
-74 fa_1_COUT_023:69 fa_1_COUT_023:70 8.08243605
-75 fa_1_COUT_023:70 fa_1_COUT_023:71 8.08243605
-76 fa_1_COUT_023:71 fa_1_COUT_023:72 8.08243605
-77 fa_1_COUT_023:72 fa_1_COUT_023:73 8.08243605
-78 fa_1_COUT_023:73 fa_1_COUT_023:74 8.08243605
-79 fa_1_COUT_023:74 fa_1_COUT_023:75 8.08243605
-80 fa_1_COUT_023:75 fa_1_COUT_023:76 8.08243605
-81 fa_1_COUT_023:76 u5:A 0
-82 fa_1_COUT_023:72 fa_1_COUT_023:77 8.08243605
-83 fa_1_COUT_023:77 fa_1_COUT_023:78 8.08243605
-84 fa_1_COUT_023:78 fa_1_COUT_023:79 8.08243605
-85 fa_1_COUT_023:79 fa_1_COUT_023:80 8.08243605
-86 fa_1_COUT_023:80 u6:B 0
-87 fa_1_COUT_023:64 fa_1_COUT_023:81 8.08243605
-88 fa_1_COUT_023:81 fa_1_COUT_023:82 8.08243605
-89 fa_1_COUT_023:82 fa_1_COUT_023:83 8.08243605
-90 fa_1_COUT_023:83 fa_1_COUT_023:84 8.08243605
-91 fa_1_COUT_023:84 fa_1_COUT_023:85 8.08243605
-92 fa_1_COUT_023:85 fa_1_COUT_023:86 8.08243605
-93 fa_1_COUT_023:86 fa_1_COUT_023:87 8.08243605
-94 fa_1_COUT_023:87 fa_1_COUT_023:88 8.08243605
-95 fa_1_COUT_023:88 fa_1_COUT_023:89 8.08243605
-96 fa_1_COUT_023:89 fa_1_COUT_023:90 8.08243605
-97 fa_1_COUT_023:90 fa_1_COUT_023:91 8.08243605
-98 fa_1_COUT_023:91 fa_1_COUT_023:92 8.08243605
-99 fa_1_COUT_023:92 u7:A 0
-100 fa_1_COUT_023:88 fa_1_COUT_023:93 8.08243605
-101 fa_1_COUT_023:93 fa_1_COUT_023:94 8.08243605
-102 fa_1_COUT_023:94 fa_1_COUT_023:95 8.08243605
-103 fa_1_COUT_023:95 fa_1_COUT_023:96 8.08243605
-104 fa_1_COUT_023:96 u8:B 0
+2 fa_1_COUT_023:1 fa_1_COUT_023:2 8.81720642
+3 fa_1_COUT_023:2 fa_1_COUT_023:3 8.81720642
+4 fa_1_COUT_023:3 fa_1_COUT_023:4 8.81720642
+5 fa_1_COUT_023:4 fa_1_COUT_023:5 8.81720642
+6 fa_1_COUT_023:5 fa_1_COUT_023:6 8.81720642
+7 fa_1_COUT_023:6 fa_1_COUT_023:7 8.81720642
+8 fa_1_COUT_023:7 fa_1_COUT_023:8 8.81720642
+9 fa_1_COUT_023:8 fa_1_COUT_023:9 8.81720642
+10 fa_1_COUT_023:9 fa_1_COUT_023:10 8.81720642
+11 fa_1_COUT_023:10 fa_1_COUT_023:11 8.81720642
+12 fa_1_COUT_023:11 fa_1_COUT_023:12 8.81720642
+13 fa_1_COUT_023:12 u1:A 0
+14 fa_1_COUT_023:12 fa_1_COUT_023:13 8.81720642
+15 fa_1_COUT_023:13 fa_1_COUT_023:14 8.81720642
+16 fa_1_COUT_023:14 fa_1_COUT_023:15 8.81720642
+17 fa_1_COUT_023:15 fa_1_COUT_023:16 8.81720642
+18 fa_1_COUT_023:16 fa_1_COUT_023:17 8.81720642
+19 fa_1_COUT_023:17 fa_1_COUT_023:18 8.81720642
+20 fa_1_COUT_023:18 fa_1_COUT_023:19 8.81720642
+21 fa_1_COUT_023:19 fa_1_COUT_023:20 8.81720642
+22 fa_1_COUT_023:20 fa_1_COUT_023:21 8.81720642
+23 fa_1_COUT_023:21 fa_1_COUT_023:22 8.81720642
+24 fa_1_COUT_023:22 fa_1_COUT_023:23 8.81720642
+25 fa_1_COUT_023:23 u2:B 0
+26 fa_1_COUT_023:23 fa_1_COUT_023:24 8.81720642
+27 fa_1_COUT_023:24 fa_1_COUT_023:25 8.81720642
+28 fa_1_COUT_023:25 fa_1_COUT_023:26 8.81720642
+29 fa_1_COUT_023:26 fa_1_COUT_023:27 8.81720642
+30 fa_1_COUT_023:27 fa_1_COUT_023:28 8.81720642
+31 fa_1_COUT_023:28 fa_1_COUT_023:29 8.81720642
+32 fa_1_COUT_023:29 fa_1_COUT_023:30 8.81720642
+33 fa_1_COUT_023:30 fa_1_COUT_023:31 8.81720642
+34 fa_1_COUT_023:31 fa_1_COUT_023:32 8.81720642
+35 fa_1_COUT_023:32 fa_1_COUT_023:33 8.81720642
+36 fa_1_COUT_023:33 fa_1_COUT_023:34 8.81720642
+37 fa_1_COUT_023:34 u3:A 0
+38 fa_1_COUT_023:34 fa_1_COUT_023:35 8.81720642
+39 fa_1_COUT_023:35 fa_1_COUT_023:36 8.81720642
+40 fa_1_COUT_023:36 fa_1_COUT_023:37 8.81720642
+41 fa_1_COUT_023:37 fa_1_COUT_023:38 8.81720642
+42 fa_1_COUT_023:38 fa_1_COUT_023:39 8.81720642
+43 fa_1_COUT_023:39 fa_1_COUT_023:40 8.81720642
+44 fa_1_COUT_023:40 fa_1_COUT_023:41 8.81720642
+45 fa_1_COUT_023:41 fa_1_COUT_023:42 8.81720642
+46 fa_1_COUT_023:42 fa_1_COUT_023:43 8.81720642
+47 fa_1_COUT_023:43 fa_1_COUT_023:44 8.81720642
+48 fa_1_COUT_023:44 fa_1_COUT_023:45 8.81720642
+49 fa_1_COUT_023:45 u4:A 0
+50 fa_1_COUT_023:45 fa_1_COUT_023:46 8.81720642
+51 fa_1_COUT_023:46 fa_1_COUT_023:47 8.81720642
+52 fa_1_COUT_023:47 fa_1_COUT_023:48 8.81720642
+53 fa_1_COUT_023:48 fa_1_COUT_023:49 8.81720642
+54 fa_1_COUT_023:49 fa_1_COUT_023:50 8.81720642
+55 fa_1_COUT_023:50 fa_1_COUT_023:51 8.81720642
+56 fa_1_COUT_023:51 fa_1_COUT_023:52 8.81720642
+57 fa_1_COUT_023:52 fa_1_COUT_023:53 8.81720642
+58 fa_1_COUT_023:53 fa_1_COUT_023:54 8.81720642
+59 fa_1_COUT_023:54 fa_1_COUT_023:55 8.81720642
+60 fa_1_COUT_023:55 fa_1_COUT_023:56 8.81720642
+61 fa_1_COUT_023:56 u5:B 0
+62 fa_1_COUT_023:56 fa_1_COUT_023:57 8.81720642
+63 fa_1_COUT_023:57 fa_1_COUT_023:58 8.81720642
+64 fa_1_COUT_023:58 fa_1_COUT_023:59 8.81720642
+65 fa_1_COUT_023:59 fa_1_COUT_023:60 8.81720642
+66 fa_1_COUT_023:60 fa_1_COUT_023:61 8.81720642
+67 fa_1_COUT_023:61 fa_1_COUT_023:62 8.81720642
+68 fa_1_COUT_023:62 fa_1_COUT_023:63 8.81720642
+69 fa_1_COUT_023:63 fa_1_COUT_023:64 8.81720642
+70 fa_1_COUT_023:64 fa_1_COUT_023:65 8.81720642
+71 fa_1_COUT_023:65 fa_1_COUT_023:66 8.81720642
+72 fa_1_COUT_023:66 fa_1_COUT_023:67 8.81720642
+73 fa_1_COUT_023:67 u6:A 0
+74 fa_1_COUT_023:67 fa_1_COUT_023:68 8.81720642
+75 fa_1_COUT_023:68 fa_1_COUT_023:69 8.81720642
+76 fa_1_COUT_023:69 fa_1_COUT_023:70 8.81720642
+77 fa_1_COUT_023:70 fa_1_COUT_023:71 8.81720642
+78 fa_1_COUT_023:71 fa_1_COUT_023:72 8.81720642
+79 fa_1_COUT_023:72 fa_1_COUT_023:73 8.81720642
+80 fa_1_COUT_023:73 fa_1_COUT_023:74 8.81720642
+81 fa_1_COUT_023:74 fa_1_COUT_023:75 8.81720642
+82 fa_1_COUT_023:75 fa_1_COUT_023:76 8.81720642
+83 fa_1_COUT_023:76 fa_1_COUT_023:77 8.81720642
+84 fa_1_COUT_023:77 fa_1_COUT_023:78 8.81720642
+85 fa_1_COUT_023:78 u7:B 0
+86 fa_1_COUT_023:78 fa_1_COUT_023:79 8.81720642
+87 fa_1_COUT_023:79 fa_1_COUT_023:80 8.81720642
+88 fa_1_COUT_023:80 fa_1_COUT_023:81 8.81720642
+89 fa_1_COUT_023:81 fa_1_COUT_023:82 8.81720642
+90 fa_1_COUT_023:82 fa_1_COUT_023:83 8.81720642
+91 fa_1_COUT_023:83 fa_1_COUT_023:84 8.81720642
+92 fa_1_COUT_023:84 fa_1_COUT_023:85 8.81720642
+93 fa_1_COUT_023:85 fa_1_COUT_023:86 8.81720642
+94 fa_1_COUT_023:86 fa_1_COUT_023:87 8.81720642
+95 fa_1_COUT_023:87 fa_1_COUT_023:88 8.81720642
+96 fa_1_COUT_023:88 fa_1_COUT_023:89 8.81720642
+97 fa_1_COUT_023:89 u8:B 0
 *END

@@ -1,6 +1,6 @@
 // Written by abceff nets -seed 1
-// Case net fa_1_COUT_025: fa_1 COUT driving a star of fanout 4 in li1
-module fa_1_COUT_025 (u0_A, u0_B, u0_CIN, u1_Y, u2_Y, u3_Y, u4_Y);
+// Case net fa_1_COUT_025: fa_1 COUT driving a comb of fanout 16 in li1
+module fa_1_COUT_025 (u0_A, u0_B, u0_CIN, u1_Y, u2_Y, u3_Y, u4_Y, u5_Y, u6_Y, u7_Y, u8_Y, u9_Y, u10_Y, u11_Y, u12_Y, u13_Y, u14_Y, u15_Y, u16_Y);
   input u0_A;
   input u0_B;
   input u0_CIN;
@@ -8,10 +8,34 @@ module fa_1_COUT_025 (u0_A, u0_B, u0_CIN, u1_Y, u2_Y, u3_Y, u4_Y);
   output u2_Y;
   output u3_Y;
   output u4_Y;
+  output u5_Y;
+  output u6_Y;
+  output u7_Y;
+  output u8_Y;
+  output u9_Y;
+  output u10_Y;
+  output u11_Y;
+  output u12_Y;
+  output u13_Y;
+  output u14_Y;
+  output u15_Y;
+  output u16_Y;
   wire fa_1_COUT_025;
   sky130_fd_sc_hd__fa_1 u0 (.A(u0_A), .B(u0_B), .CIN(u0_CIN), .COUT(fa_1_COUT_025));
-  sky130_fd_sc_hd__nand2_1 u1 (.B(fa_1_COUT_025), .Y(u1_Y));
+  sky130_fd_sc_hd__nand3_1 u1 (.B(fa_1_COUT_025), .Y(u1_Y));
   sky130_fd_sc_hd__xnor2_1 u2 (.B(fa_1_COUT_025), .Y(u2_Y));
-  sky130_fd_sc_hd__xnor2_1 u3 (.A(fa_1_COUT_025), .Y(u3_Y));
-  sky130_fd_sc_hd__nand2_1 u4 (.A(fa_1_COUT_025), .Y(u4_Y));
+  sky130_fd_sc_hd__nand2_1 u3 (.B(fa_1_COUT_025), .Y(u3_Y));
+  sky130_fd_sc_hd__xnor2_1 u4 (.A(fa_1_COUT_025), .Y(u4_Y));
+  sky130_fd_sc_hd__nand2_1 u5 (.B(fa_1_COUT_025), .Y(u5_Y));
+  sky130_fd_sc_hd__nand2_1 u6 (.B(fa_1_COUT_025), .Y(u6_Y));
+  sky130_fd_sc_hd__nand2_1 u7 (.A(fa_1_COUT_025), .Y(u7_Y));
+  sky130_fd_sc_hd__xnor2_1 u8 (.B(fa_1_COUT_025), .Y(u8_Y));
+  sky130_fd_sc_hd__nand2_1 u9 (.A(fa_1_COUT_025), .Y(u9_Y));
+  sky130_fd_sc_hd__nand3_1 u10 (.A(fa_1_COUT_025), .Y(u10_Y));
+  sky130_fd_sc_hd__xnor2_1 u11 (.A(fa_1_COUT_025), .Y(u11_Y));
+  sky130_fd_sc_hd__xnor2_1 u12 (.A(fa_1_COUT_025), .Y(u12_Y));
+  sky130_fd_sc_hd__nand3_1 u13 (.B(fa_1_COUT_025), .Y(u13_Y));
+  sky130_fd_sc_hd__nand2_1 u14 (.B(fa_1_COUT_025), .Y(u14_Y));
+  sky130_fd_sc_hd__nand2_1 u15 (.B(fa_1_COUT_025), .Y(u15_Y));
+  sky130_fd_sc_hd__xnor2_1 u16 (.A(fa_1_COUT_025), .Y(u16_Y));
 endmodule

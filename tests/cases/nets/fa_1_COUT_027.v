@@ -8,6 +8,6 @@ module fa_1_COUT_027 (u0_A, u0_B, u0_CIN, u1_Y, u2_Y);
   output u2_Y;
   wire fa_1_COUT_027;
   sky130_fd_sc_hd__fa_1 u0 (.A(u0_A), .B(u0_B), .CIN(u0_CIN), .COUT(fa_1_COUT_027));
-  sky130_fd_sc_hd__nand2_1 u1 (.B(fa_1_COUT_027), .Y(u1_Y));
-  sky130_fd_sc_hd__xnor2_1 u2 (.A(fa_1_COUT_027), .Y(u2_Y));
+  sky130_fd_sc_hd__xnor2_1 u1 (.A(fa_1_COUT_027), .Y(u1_Y));
+  sky130_fd_sc_hd__xnor2_1 u2 (.B(fa_1_COUT_027), .Y(u2_Y));
 endmodule

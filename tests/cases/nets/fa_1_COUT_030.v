@@ -1,5 +1,5 @@
 // Written by abceff nets -seed 1
-// Case net fa_1_COUT_030: fa_1 COUT driving a comb of fanout 1 in li1
+// Case net fa_1_COUT_030: fa_1 COUT driving a htree of fanout 1 in li1
 module fa_1_COUT_030 (u0_A, u0_B, u0_CIN, u1_Y);
   input u0_A;
   input u0_B;

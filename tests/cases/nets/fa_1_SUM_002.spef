@@ -15,7 +15,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET fa_1_SUM_002 89.0327994
+*D_NET fa_1_SUM_002 76.4687953
 *CONN
 *I u0:SUM O *D sky130_fd_sc_hd__fa_1
 *I u1:A I *D sky130_fd_sc_hd__xnor2_1
@@ -35,247 +35,215 @@
 *I u15:B I *D sky130_fd_sc_hd__xnor2_1
 *I u16:A I *D sky130_fd_sc_hd__xnor2_1
 *CAP
-1 fa_1_SUM_002:1 0.397467854
-2 fa_1_SUM_002:2 0.794935709
-3 fa_1_SUM_002:3 0.794935709
-4 fa_1_SUM_002:4 0.794935709
-5 fa_1_SUM_002:5 0.794935709
-6 fa_1_SUM_002:6 0.794935709
-7 fa_1_SUM_002:7 0.794935709
-8 fa_1_SUM_002:8 0.794935709
-9 fa_1_SUM_002:9 0.794935709
-10 fa_1_SUM_002:10 0.794935709
-11 fa_1_SUM_002:11 0.794935709
-12 fa_1_SUM_002:12 0.794935709
-13 fa_1_SUM_002:13 0.794935709
-14 fa_1_SUM_002:14 0.794935709
-15 fa_1_SUM_002:15 0.794935709
-16 fa_1_SUM_002:16 0.794935709
-17 fa_1_SUM_002:17 0.794935709
-18 fa_1_SUM_002:18 0.794935709
-19 fa_1_SUM_002:19 0.794935709
-20 fa_1_SUM_002:20 0.794935709
-21 fa_1_SUM_002:21 0.794935709
-22 fa_1_SUM_002:22 0.794935709
-23 fa_1_SUM_002:23 0.794935709
-24 fa_1_SUM_002:24 0.794935709
-25 fa_1_SUM_002:25 0.794935709
-26 fa_1_SUM_002:26 0.794935709
-27 fa_1_SUM_002:27 0.794935709
-28 fa_1_SUM_002:28 0.794935709
-29 fa_1_SUM_002:29 0.794935709
-30 fa_1_SUM_002:30 0.794935709
-31 fa_1_SUM_002:31 0.794935709
-32 fa_1_SUM_002:32 0.794935709
-33 fa_1_SUM_002:33 0.794935709
-34 fa_1_SUM_002:34 0.794935709
-35 fa_1_SUM_002:35 0.794935709
-36 fa_1_SUM_002:36 0.794935709
-37 fa_1_SUM_002:37 0.794935709
-38 fa_1_SUM_002:38 0.794935709
-39 fa_1_SUM_002:39 0.794935709
-40 fa_1_SUM_002:40 0.794935709
-41 fa_1_SUM_002:41 0.794935709
-42 fa_1_SUM_002:42 0.794935709
-43 fa_1_SUM_002:43 0.794935709
-44 fa_1_SUM_002:44 0.794935709
-45 fa_1_SUM_002:45 0.794935709
-46 fa_1_SUM_002:46 0.794935709
-47 fa_1_SUM_002:47 0.794935709
-48 fa_1_SUM_002:48 0.794935709
-49 fa_1_SUM_002:49 0.794935709
-50 fa_1_SUM_002:50 0.794935709
-51 fa_1_SUM_002:51 0.794935709
-52 fa_1_SUM_002:52 0.794935709
-53 fa_1_SUM_002:53 0.794935709
-54 fa_1_SUM_002:54 0.794935709
-55 fa_1_SUM_002:55 0.794935709
-56 fa_1_SUM_002:56 0.794935709
-57 fa_1_SUM_002:57 0.794935709
-58 fa_1_SUM_002:58 0.794935709
-59 fa_1_SUM_002:59 0.794935709
-60 fa_1_SUM_002:60 0.794935709
-61 fa_1_SUM_002:61 0.794935709
-62 fa_1_SUM_002:62 0.794935709
-63 fa_1_SUM_002:63 0.794935709
-64 fa_1_SUM_002:64 0.794935709
-65 fa_1_SUM_002:65 0.794935709
-66 fa_1_SUM_002:66 0.794935709
-67 fa_1_SUM_002:67 0.794935709
-68 fa_1_SUM_002:68 0.794935709
-69 fa_1_SUM_002:69 0.794935709
-70 fa_1_SUM_002:70 0.794935709
-71 fa_1_SUM_002:71 0.794935709
-72 fa_1_SUM_002:72 0.794935709
-73 fa_1_SUM_002:73 0.794935709
-74 fa_1_SUM_002:74 0.794935709
-75 fa_1_SUM_002:75 0.794935709
-76 fa_1_SUM_002:76 0.794935709
-77 fa_1_SUM_002:77 0.794935709
-78 fa_1_SUM_002:78 0.794935709
-79 fa_1_SUM_002:79 0.794935709
-80 fa_1_SUM_002:80 0.794935709
-81 fa_1_SUM_002:81 0.794935709
-82 fa_1_SUM_002:82 0.794935709
-83 fa_1_SUM_002:83 0.794935709
-84 fa_1_SUM_002:84 0.794935709
-85 fa_1_SUM_002:85 0.794935709
-86 fa_1_SUM_002:86 0.794935709
-87 fa_1_SUM_002:87 0.794935709
-88 fa_1_SUM_002:88 0.794935709
-89 fa_1_SUM_002:89 0.794935709
-90 fa_1_SUM_002:90 0.794935709
-91 fa_1_SUM_002:91 0.794935709
-92 fa_1_SUM_002:92 0.794935709
-93 fa_1_SUM_002:93 0.794935709
-94 fa_1_SUM_002:94 0.794935709
-95 fa_1_SUM_002:95 0.794935709
-96 fa_1_SUM_002:96 0.794935709
-97 fa_1_SUM_002:97 0.794935709
-98 fa_1_SUM_002:98 0.794935709
-99 fa_1_SUM_002:99 0.794935709
-100 fa_1_SUM_002:100 0.794935709
-101 fa_1_SUM_002:101 0.794935709
-102 fa_1_SUM_002:102 0.794935709
-103 fa_1_SUM_002:103 0.794935709
-104 fa_1_SUM_002:104 0.794935709
-105 fa_1_SUM_002:105 0.794935709
-106 fa_1_SUM_002:106 0.794935709
-107 fa_1_SUM_002:107 0.794935709
-108 fa_1_SUM_002:108 0.794935709
-109 fa_1_SUM_002:109 0.794935709
-110 fa_1_SUM_002:110 0.794935709
-111 fa_1_SUM_002:111 0.794935709
-112 fa_1_SUM_002:112 0.794935709
-113 fa_1_SUM_002:113 0.397467854
+1 fa_1_SUM_002:1 0.398274975
+2 fa_1_SUM_002:2 0.796549951
+3 fa_1_SUM_002:3 0.796549951
+4 fa_1_SUM_002:4 0.796549951
+5 fa_1_SUM_002:5 0.796549951
+6 fa_1_SUM_002:6 0.796549951
+7 fa_1_SUM_002:7 0.796549951
+8 fa_1_SUM_002:8 0.796549951
+9 fa_1_SUM_002:9 0.796549951
+10 fa_1_SUM_002:10 0.796549951
+11 fa_1_SUM_002:11 0.796549951
+12 fa_1_SUM_002:12 0.796549951
+13 fa_1_SUM_002:13 0.796549951
+14 fa_1_SUM_002:14 0.796549951
+15 fa_1_SUM_002:15 0.796549951
+16 fa_1_SUM_002:16 0.796549951
+17 fa_1_SUM_002:17 0.796549951
+18 fa_1_SUM_002:18 0.796549951
+19 fa_1_SUM_002:19 0.796549951
+20 fa_1_SUM_002:20 0.796549951
+21 fa_1_SUM_002:21 0.796549951
+22 fa_1_SUM_002:22 0.796549951
+23 fa_1_SUM_002:23 0.796549951
+24 fa_1_SUM_002:24 0.796549951
+25 fa_1_SUM_002:25 0.796549951
+26 fa_1_SUM_002:26 0.796549951
+27 fa_1_SUM_002:27 0.796549951
+28 fa_1_SUM_002:28 0.796549951
+29 fa_1_SUM_002:29 0.796549951
+30 fa_1_SUM_002:30 0.796549951
+31 fa_1_SUM_002:31 0.796549951
+32 fa_1_SUM_002:32 0.796549951
+33 fa_1_SUM_002:33 0.796549951
+34 fa_1_SUM_002:34 0.796549951
+35 fa_1_SUM_002:35 0.796549951
+36 fa_1_SUM_002:36 0.796549951
+37 fa_1_SUM_002:37 0.796549951
+38 fa_1_SUM_002:38 0.796549951
+39 fa_1_SUM_002:39 0.796549951
+40 fa_1_SUM_002:40 0.796549951
+41 fa_1_SUM_002:41 0.796549951
+42 fa_1_SUM_002:42 0.796549951
+43 fa_1_SUM_002:43 0.796549951
+44 fa_1_SUM_002:44 0.796549951
+45 fa_1_SUM_002:45 0.796549951
+46 fa_1_SUM_002:46 0.796549951
+47 fa_1_SUM_002:47 0.796549951
+48 fa_1_SUM_002:48 0.796549951
+49 fa_1_SUM_002:49 0.796549951
+50 fa_1_SUM_002:50 0.796549951
+51 fa_1_SUM_002:51 0.796549951
+52 fa_1_SUM_002:52 0.796549951
+53 fa_1_SUM_002:53 0.796549951
+54 fa_1_SUM_002:54 0.796549951
+55 fa_1_SUM_002:55 0.796549951
+56 fa_1_SUM_002:56 0.796549951
+57 fa_1_SUM_002:57 0.796549951
+58 fa_1_SUM_002:58 0.796549951
+59 fa_1_SUM_002:59 0.796549951
+60 fa_1_SUM_002:60 0.796549951
+61 fa_1_SUM_002:61 0.796549951
+62 fa_1_SUM_002:62 0.796549951
+63 fa_1_SUM_002:63 0.796549951
+64 fa_1_SUM_002:64 0.796549951
+65 fa_1_SUM_002:65 0.796549951
+66 fa_1_SUM_002:66 0.796549951
+67 fa_1_SUM_002:67 0.796549951
+68 fa_1_SUM_002:68 0.796549951
+69 fa_1_SUM_002:69 0.796549951
+70 fa_1_SUM_002:70 0.796549951
+71 fa_1_SUM_002:71 0.796549951
+72 fa_1_SUM_002:72 0.796549951
+73 fa_1_SUM_002:73 0.796549951
+74 fa_1_SUM_002:74 0.796549951
+75 fa_1_SUM_002:75 0.796549951
+76 fa_1_SUM_002:76 0.796549951
+77 fa_1_SUM_002:77 0.796549951
+78 fa_1_SUM_002:78 0.796549951
+79 fa_1_SUM_002:79 0.796549951
+80 fa_1_SUM_002:80 0.796549951
+81 fa_1_SUM_002:81 0.796549951
+82 fa_1_SUM_002:82 0.796549951
+83 fa_1_SUM_002:83 0.796549951
+84 fa_1_SUM_002:84 0.796549951
+85 fa_1_SUM_002:85 0.796549951
+86 fa_1_SUM_002:86 0.796549951
+87 fa_1_SUM_002:87 0.796549951
+88 fa_1_SUM_002:88 0.796549951
+89 fa_1_SUM_002:89 0.796549951
+90 fa_1_SUM_002:90 0.796549951
+91 fa_1_SUM_002:91 0.796549951
+92 fa_1_SUM_002:92 0.796549951
+93 fa_1_SUM_002:93 0.796549951
+94 fa_1_SUM_002:94 0.796549951
+95 fa_1_SUM_002:95 0.796549951
+96 fa_1_SUM_002:96 0.796549951
+97 fa_1_SUM_002:97 0.398274975
 *RES
 1 u0:SUM fa_1_SUM_002:1 0
-2 fa_1_SUM_002:1 fa_1_SUM_002:2 8.37549092
-3 fa_1_SUM_002:2 fa_1_SUM_002:3 8.37549092
-4 fa_1_SUM_002:3 fa_1_SUM_002:4 8.37549092
-5 fa_1_SUM_002:4 fa_1_SUM_002:5 8.37549092
-6 fa_1_SUM_002:5 fa_1_SUM_002:6 8.37549092
-7 fa_1_SUM_002:6 fa_1_SUM_002:7 8.37549092
-8 fa_1_SUM_002:7 fa_1_SUM_002:8 8.37549092
-9 fa_1_SUM_002:8 u1:A 0
-10 fa_1_SUM_002:8 fa_1_SUM_002:9 8.37549092
-11 fa_1_SUM_002:9 fa_1_SUM_002:10 8.37549092
-12 fa_1_SUM_002:10 fa_1_SUM_002:11 8.37549092
-13 fa_1_SUM_002:11 fa_1_SUM_002:12 8.37549092
-14 fa_1_SUM_002:12 fa_1_SUM_002:13 8.37549092
-15 fa_1_SUM_002:13 fa_1_SUM_002:14 8.37549092
-16 fa_1_SUM_002:14 fa_1_SUM_002:15 8.37549092
-17 fa_1_SUM_002:15 u2:A 0
-18 fa_1_SUM_002:15 fa_1_SUM_002:16 8.37549092
-19 fa_1_SUM_002:16 fa_1_SUM_002:17 8.37549092
-20 fa_1_SUM_002:17 fa_1_SUM_002:18 8.37549092
-21 fa_1_SUM_002:18 fa_1_SUM_002:19 8.37549092
-22 fa_1_SUM_002:19 fa_1_SUM_002:20 8.37549092
-23 fa_1_SUM_002:20 fa_1_SUM_002:21 8.37549092
-24 fa_1_SUM_002:21 fa_1_SUM_002:22 8.37549092
-25 fa_1_SUM_002:22 u3:B 0
-26 fa_1_SUM_002:22 fa_1_SUM_002:23 8.37549092
-27 fa_1_SUM_002:23 fa_1_SUM_002:24 8.37549092
-28 fa_1_SUM_002:24 fa_1_SUM_002:25 8.37549092
-29 fa_1_SUM_002:25 fa_1_SUM_002:26 8.37549092
-30 fa_1_SUM_002:26 fa_1_SUM_002:27 8.37549092
-31 fa_1_SUM_002:27 fa_1_SUM_002:28 8.37549092
-32 fa_1_SUM_002:28 fa_1_SUM_002:29 8.37549092
-33 fa_1_SUM_002:29 u4:A 0
-34 fa_1_SUM_002:29 fa_1_SUM_002:30 8.37549092
-35 fa_1_SUM_002:30 fa_1_SUM_002:31 8.37549092
-36 fa_1_SUM_002:31 fa_1_SUM_002:32 8.37549092
-37 fa_1_SUM_002:32 fa_1_SUM_002:33 8.37549092
-38 fa_1_SUM_002:33 fa_1_SUM_002:34 8.37549092
-39 fa_1_SUM_002:34 fa_1_SUM_002:35 8.37549092
-40 fa_1_SUM_002:35 fa_1_SUM_002:36 8.37549092
-41 fa_1_SUM_002:36 u5:B 0
-42 fa_1_SUM_002:36 fa_1_SUM_002:37 8.37549092
-43 fa_1_SUM_002:37 fa_1_SUM_002:38 8.37549092
-44 fa_1_SUM_002:38 fa_1_SUM_002:39 8.37549092
-45 fa_1_SUM_002:39 fa_1_SUM_002:40 8.37549092
-46 fa_1_SUM_002:40 fa_1_SUM_002:41 8.37549092
-47 fa_1_SUM_002:41 fa_1_SUM_002:42 8.37549092
-48 fa_1_SUM_002:42 fa_1_SUM_002:43 8.37549092
-49 fa_1_SUM_002:43 u6:B 0
-50 fa_1_SUM_002:43 fa_1_SUM_002:44 8.37549092
-51 fa_1_SUM_002:44 fa_1_SUM_002:45 8.37549092
-52 fa_1_SUM_002:45 fa_1_SUM_002:46 8.37549092
-53 fa_1_SUM_002:46 fa_1_SUM_002:47 8.37549092
-54 fa_1_SUM_002:47 fa_1_SUM_002:48 8.37549092
-55 fa_1_SUM_002:48 fa_1_SUM_002:49 8.37549092
-56 fa_1_SUM_002:49 fa_1_SUM_002:50 8.37549092
-57 fa_1_SUM_002:50 u7:B 0
-58 fa_1_SUM_002:50 fa_1_SUM_002:51 8.37549092
-59 fa_1_SUM_002:51 fa_1_SUM_002:52 8.37549092
-60 fa_1_SUM_002:52 fa_1_SUM_002:53 8.37549092
-61 fa_1_SUM_002:53 fa_1_SUM_002:54 8.37549092
-62 fa_1_SUM_002:54 fa_1_SUM_002:55 8.37549092
-63 fa_1_SUM_002:55 fa_1_SUM_002:56 8.37549092
-64 fa_1_SUM_002:56 fa_1_SUM_002:57 8.37549092
-65 fa_1_SUM_002:57 u8:B 0
-66 fa_1_SUM_002:57 fa_1_SUM_002:58 8.37549092
-67 fa_1_SUM_002:58 fa_1_SUM_002:59 8.37549092
-68 fa_1_SUM_002:59 fa_1_SUM_002:60 8.37549092
-69 fa_1_SUM_002:60 fa_1_SUM_002:61 8.37549092
-70 fa_1_SUM_002:61 fa_1_SUM_002:62 8.37549092
-71 fa_1_SUM_002:62 fa_1_SUM_002:63 8.37549092
-72 fa_1_SUM_002:63 fa_1_SUM_002:64 8.37549092
-73 fa_1_SUM_002:64 u9:B 0
-74 fa_1_SUM_002:64 fa_1_SUM_002:65 8.37549092
-75 fa_1_SUM_002:65 fa_1_SUM_002:66 8.37549092
-76 fa_1_SUM_002:66 fa_1_SUM_002:67 8.37549092
-77 fa_1_SUM_002:67 fa_1_SUM_002:68 8.37549092
-78 fa_1_SUM_002:68 fa_1_SUM_002:69 8.37549092
-79 fa_1_SUM_002:69 fa_1_SUM_002:70 8.37549092
-80 fa_1_SUM_002:70 fa_1_SUM_002:71 8.37549092
-81 fa_1_SUM_002:71 u10:A 0
-82 fa_1_SUM_002:71 fa_1_SUM_002:72 8.37549092
-83 fa_1_SUM_002:72 fa_1_SUM_002:73 8.37549092
-84 fa_1_SUM_002:73 fa_1_SUM_002:74 8.37549092
-85 fa_1_SUM_002:74 fa_1_SUM_002:75 8.37549092
-86 fa_1_SUM_002:75 fa_1_SUM_002:76 8.37549092
-87 fa_1_SUM_002:76 fa_1_SUM_002:77 8.37549092
-88 fa_1_SUM_002:77 fa_1_SUM_002:78 8.37549092
-89 fa_1_SUM_002:78 u11:B 0
-90 fa_1_SUM_002:78 fa_1_SUM_002:79 8.37549092
-91 fa_1_SUM_002:79 fa_1_SUM_002:80 8.37549092
-92 fa_1_SUM_002:80 fa_1_SUM_002:81 8.37549092
-93 fa_1_SUM_002:81 fa_1_SUM_002:82 8.37549092
-94 fa_1_SUM_002:82 fa_1_SUM_002:83 8.37549092
-95 fa_1_SUM_002:83 fa_1_SUM_002:84 8.37549092
-96 fa_1_SUM_002:84 fa_1_SUM_002:85 8.37549092
-97 fa_1_SUM_002:85 u12:A 0
-98 fa_1_SUM_002:85 fa_1_SUM_002:86 8.37549092
-99 fa_1_SUM_002:86 fa_1_SUM_002:87 8.37549092
-100 fa_1_SUM_002:87 fa_1_SUM_002:88 8.37549092
-101 fa_1_SUM_002:88 fa_1_SUM_002:89 8.37549092
-102 fa_1_SUM_002:89 fa_1_SUM_002:90 8.37549092
-103 fa_1_SUM_002:90 fa_1_SUM_002:91 8.37549092
-104 fa_1_SUM_002:91 fa_1_SUM_002:92 8.37549092
-105 fa_1_SUM_002:92 u13:A 0
-106 fa_1_SUM_002:92 fa_1_SUM_002:93 8.37549092
-107 fa_1_SUM_002:93 fa_1_SUM_002:94 8.37549092
-108 fa_1_SUM_002:94 fa_1_SUM_002:95 8.37549092
-109 fa_1_SUM_002:95 fa_1_SUM_002:96 8.37549092
-110 fa_1_SUM_002:96 fa_1_SUM_002:97 8.37549092
-111 fa_1_SUM_002:97 fa_1_SUM_002:98 8.37549092
-112 fa_1_SUM_002:98 fa_1_SUM_002:99 8.37549092
-113 fa_1_SUM_002:99 u14:A 0
-114 fa_1_SUM_002:99 fa_1_SUM_002:100 8.37549092
-115 fa_1_SUM_002:100 fa_1_SUM_002:101 8.37549092
-116 fa_1_SUM_002:101 fa_1_SUM_002:102 8.37549092
-117 fa_1_SUM_002:102 fa_1_SUM_002:103 8.37549092
-118 fa_1_SUM_002:103 fa_1_SUM_002:104 8.37549092
-119 fa_1_SUM_002:104 fa_1_SUM_002:105 8.37549092
-120 fa_1_SUM_002:105 fa_1_SUM_002:106 8.37549092
-121 fa_1_SUM_002:106 u15:B 0
-122 fa_1_SUM_002:106 fa_1_SUM_002:107 8.37549092
-123 fa_1_SUM_002:107 fa_1_SUM_002:108 8.37549092
-124 fa_1_SUM_002:108 fa_1_SUM_002:109 8.37549092
-125 fa_1_SUM_002:109 fa_1_SUM_002:110 8.37549092
-126 fa_1_SUM_002:110 fa_1_SUM_002:111 8.37549092
-127 fa_1_SUM_002:111 fa_1_SUM_002:112 8.37549092
-128 fa_1_SUM_002:112 fa_1_SUM_002:113 8.37549092
-129 fa_1_SUM_002:113 u16:A 0
+2 fa_1_SUM_002:1 fa_1_SUM_002:2 8.39249867
+3 fa_1_SUM_002:2 fa_1_SUM_002:3 8.39249867
+4 fa_1_SUM_002:3 fa_1_SUM_002:4 8.39249867
+5 fa_1_SUM_002:4 fa_1_SUM_002:5 8.39249867
+6 fa_1_SUM_002:5 fa_1_SUM_002:6 8.39249867
+7 fa_1_SUM_002:6 fa_1_SUM_002:7 8.39249867
+8 fa_1_SUM_002:7 u1:A 0
+9 fa_1_SUM_002:7 fa_1_SUM_002:8 8.39249867
+10 fa_1_SUM_002:8 fa_1_SUM_002:9 8.39249867
+11 fa_1_SUM_002:9 fa_1_SUM_002:10 8.39249867
+12 fa_1_SUM_002:10 fa_1_SUM_002:11 8.39249867
+13 fa_1_SUM_002:11 fa_1_SUM_002:12 8.39249867
+14 fa_1_SUM_002:12 fa_1_SUM_002:13 8.39249867
+15 fa_1_SUM_002:13 u2:A 0
+16 fa_1_SUM_002:13 fa_1_SUM_002:14 8.39249867
+17 fa_1_SUM_002:14 fa_1_SUM_002:15 8.39249867
+18 fa_1_SUM_002:15 fa_1_SUM_002:16 8.39249867
+19 fa_1_SUM_002:16 fa_1_SUM_002:17 8.39249867
+20 fa_1_SUM_002:17 fa_1_SUM_002:18 8.39249867
+21 fa_1_SUM_002:18 fa_1_SUM_002:19 8.39249867
+22 fa_1_SUM_002:19 u3:B 0
+23 fa_1_SUM_002:19 fa_1_SUM_002:20 8.39249867
+24 fa_1_SUM_002:20 fa_1_SUM_002:21 8.39249867
+25 fa_1_SUM_002:21 fa_1_SUM_002:22 8.39249867
+26 fa_1_SUM_002:22 fa_1_SUM_002:23 8.39249867
+27 fa_1_SUM_002:23 fa_1_SUM_002:24 8.39249867
+28 fa_1_SUM_002:24 fa_1_SUM_002:25 8.39249867
+29 fa_1_SUM_002:25 u4:A 0
+30 fa_1_SUM_002:25 fa_1_SUM_002:26 8.39249867
+31 fa_1_SUM_002:26 fa_1_SUM_002:27 8.39249867
+32 fa_1_SUM_002:27 fa_1_SUM_002:28 8.39249867
+33 fa_1_SUM_002:28 fa_1_SUM_002:29 8.39249867
+34 fa_1_SUM_002:29 fa_1_SUM_002:30 8.39249867
+35 fa_1_SUM_002:30 fa_1_SUM_002:31 8.39249867
+36 fa_1_SUM_002:31 u5:B 0
+37 fa_1_SUM_002:31 fa_1_SUM_002:32 8.39249867
+38 fa_1_SUM_002:32 fa_1_SUM_002:33 8.39249867
+39 fa_1_SUM_002:33 fa_1_SUM_002:34 8.39249867
+40 fa_1_SUM_002:34 fa_1_SUM_002:35 8.39249867
+41 fa_1_SUM_002:35 fa_1_SUM_002:36 8.39249867
+42 fa_1_SUM_002:36 fa_1_SUM_002:37 8.39249867
+43 fa_1_SUM_002:37 u6:B 0
+44 fa_1_SUM_002:37 fa_1_SUM_002:38 8.39249867
+45 fa_1_SUM_002:38 fa_1_SUM_002:39 8.39249867
+46 fa_1_SUM_002:39 fa_1_SUM_002:40 8.39249867
+47 fa_1_SUM_002:40 fa_1_SUM_002:41 8.39249867
+48 fa_1_SUM_002:41 fa_1_SUM_002:42 8.39249867
+49 fa_1_SUM_002:42 fa_1_SUM_002:43 8.39249867
+50 fa_1_SUM_002:43 u7:B 0
+51 fa_1_SUM_002:43 fa_1_SUM_002:44 8.39249867
+52 fa_1_SUM_002:44 fa_1_SUM_002:45 8.39249867
+53 fa_1_SUM_002:45 fa_1_SUM_002:46 8.39249867
+54 fa_1_SUM_002:46 fa_1_SUM_002:47 8.39249867
+55 fa_1_SUM_002:47 fa_1_SUM_002:48 8.39249867
+56 fa_1_SUM_002:48 fa_1_SUM_002:49 8.39249867
+57 fa_1_SUM_002:49 u8:B 0
+58 fa_1_SUM_002:49 fa_1_SUM_002:50 8.39249867
+59 fa_1_SUM_002:50 fa_1_SUM_002:51 8.39249867
+60 fa_1_SUM_002:51 fa_1_SUM_002:52 8.39249867
+61 fa_1_SUM_002:52 fa_1_SUM_002:53 8.39249867
+62 fa_1_SUM_002:53 fa_1_SUM_002:54 8.39249867
+63 fa_1_SUM_002:54 fa_1_SUM_002:55 8.39249867
+64 fa_1_SUM_002:55 u9:B 0
+65 fa_1_SUM_002:55 fa_1_SUM_002:56 8.39249867
+66 fa_1_SUM_002:56 fa_1_SUM_002:57 8.39249867
+67 fa_1_SUM_002:57 fa_1_SUM_002:58 8.39249867
+68 fa_1_SUM_002:58 fa_1_SUM_002:59 8.39249867
+69 fa_1_SUM_002:59 fa_1_SUM_002:60 8.39249867
+70 fa_1_SUM_002:60 fa_1_SUM_002:61 8.39249867
+71 fa_1_SUM_002:61 u10:A 0
+72 fa_1_SUM_002:61 fa_1_SUM_002:62 8.39249867
+73 fa_1_SUM_002:62 fa_1_SUM_002:63 8.39249867
+74 fa_1_SUM_002:63 fa_1_SUM_002:64 8.39249867
+75 fa_1_SUM_002:64 fa_1_SUM_002:65 8.39249867
+76 fa_1_SUM_002:65 fa_1_SUM_002:66 8.39249867
+77 fa_1_SUM_002:66 fa_1_SUM_002:67 8.39249867
+78 fa_1_SUM_002:67 u11:B 0
+79 fa_1_SUM_002:67 fa_1_SUM_002:68 8.39249867
+80 fa_1_SUM_002:68 fa_1_SUM_002:69 8.39249867
+81 fa_1_SUM_002:69 fa_1_SUM_002:70 8.39249867
+82 fa_1_SUM_002:70 fa_1_SUM_002:71 8.39249867
+83 fa_1_SUM_002:71 fa_1_SUM_002:72 8.39249867
+84 fa_1_SUM_002:72 fa_1_SUM_002:73 8.39249867
+85 fa_1_SUM_002:73 u12:A 0
+86 fa_1_SUM_002:73 fa_1_SUM_002:74 8.39249867
+87 fa_1_SUM_002:74 fa_1_SUM_002:75 8.39249867
+88 fa_1_SUM_002:75 fa_1_SUM_002:76 8.39249867
+89 fa_1_SUM_002:76 fa_1_SUM_002:77 8.39249867
+90 fa_1_SUM_002:77 fa_1_SUM_002:78 8.39249867
+91 fa_1_SUM_002:78 fa_1_SUM_002:79 8.39249867
+92 fa_1_SUM_002:79 u13:A 0
+93 fa_1_SUM_002:79 fa_1_SUM_002:80 8.39249867
+94 fa_1_SUM_002:80 fa_1_SUM_002:81 8.39249867
+95 fa_1_SUM_002:81 fa_1_SUM_002:82 8.39249867
+96 fa_1_SUM_002:82 fa_1_SUM_002:83 8.39249867
+97 fa_1_SUM_002:83 fa_1_SUM_002:84 8.39249867
+98 fa_1_SUM_002:84 fa_1_SUM_002:85 8.39249867
+99 fa_1_SUM_002:85 u14:A 0
+100 fa_1_SUM_002:85 fa_1_SUM_002:86 8.39249867
+101 fa_1_SUM_002:86 fa_1_SUM_002:87 8.39249867
+102 fa_1_SUM_002:87 fa_1_SUM_002:88 8.39249867
+103 fa_1_SUM_002:88 fa_1_SUM_002:89 8.39249867
+104 fa_1_SUM_002:89 fa_1_SUM_002:90 8.39249867
+105 fa_1_SUM_002:90 fa_1_SUM_002:91 8.39249867
+106 fa_1_SUM_002:91 u15:B 0
+107 fa_1_SUM_002:91 fa_1_SUM_002:92 8.39249867
+108 fa_1_SUM_002:92 fa_1_SUM_002:93 8.39249867
+109 fa_1_SUM_002:93 fa_1_SUM_002:94 8.39249867
+110 fa_1_SUM_002:94 fa_1_SUM_002:95 8.39249867
+111 fa_1_SUM_002:95 fa_1_SUM_002:96 8.39249867
+112 fa_1_SUM_002:96 fa_1_SUM_002:97 8.39249867
+113 fa_1_SUM_002:97 u16:A 0
 *END

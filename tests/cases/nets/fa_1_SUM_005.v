@@ -1,6 +1,6 @@
 // Written by abceff nets -seed 1
-// Case net fa_1_SUM_005: fa_1 SUM driving a comb of fanout 32 in li1
-module fa_1_SUM_005 (u0_A, u0_B, u0_CIN, u1_Y, u2_Y, u3_Y, u4_Y, u5_Y, u6_Y, u7_Y, u8_Y, u9_Y, u10_Y, u11_Y, u12_Y, u13_Y, u14_Y, u15_Y, u16_Y, u17_Y, u18_Y, u19_Y, u20_Y, u21_Y, u22_Y, u23_Y, u24_Y, u25_Y, u26_Y, u27_Y, u28_Y, u29_Y, u30_Y, u31_Y, u32_Y);
+// Case net fa_1_SUM_005: fa_1 SUM driving a chain of fanout 35 in li1
+module fa_1_SUM_005 (u0_A, u0_B, u0_CIN, u1_Y, u2_Y, u3_Y, u4_Y, u5_Y, u6_Y, u7_Y, u8_Y, u9_Y, u10_Y, u11_Y, u12_Y, u13_Y, u14_Y, u15_Y, u16_Y, u17_Y, u18_Y, u19_Y, u20_Y, u21_Y, u22_Y, u23_Y, u24_Y, u25_Y, u26_Y, u27_Y, u28_Y, u29_Y, u30_Y, u31_Y, u32_Y, u33_Y, u34_Y, u35_Y);
   input u0_A;
   input u0_B;
   input u0_CIN;
@@ -36,6 +36,9 @@ module fa_1_SUM_005 (u0_A, u0_B, u0_CIN, u1_Y, u2_Y, u3_Y, u4_Y, u5_Y, u6_Y, u7_
   output u30_Y;
   output u31_Y;
   output u32_Y;
+  output u33_Y;
+  output u34_Y;
+  output u35_Y;
   wire fa_1_SUM_005;
   sky130_fd_sc_hd__fa_1 u0 (.A(u0_A), .B(u0_B), .CIN(u0_CIN), .SUM(fa_1_SUM_005));
   sky130_fd_sc_hd__nand2_1 u1 (.A(fa_1_SUM_005), .Y(u1_Y));
@@ -70,4 +73,7 @@ module fa_1_SUM_005 (u0_A, u0_B, u0_CIN, u1_Y, u2_Y, u3_Y, u4_Y, u5_Y, u6_Y, u7_
   sky130_fd_sc_hd__nand2_1 u30 (.A(fa_1_SUM_005), .Y(u30_Y));
   sky130_fd_sc_hd__nand2_1 u31 (.A(fa_1_SUM_005), .Y(u31_Y));
   sky130_fd_sc_hd__nand2_1 u32 (.A(fa_1_SUM_005), .Y(u32_Y));
+  sky130_fd_sc_hd__xnor2_1 u33 (.A(fa_1_SUM_005), .Y(u33_Y));
+  sky130_fd_sc_hd__nand2_1 u34 (.A(fa_1_SUM_005), .Y(u34_Y));
+  sky130_fd_sc_hd__xnor2_1 u35 (.A(fa_1_SUM_005), .Y(u35_Y));
 endmodule

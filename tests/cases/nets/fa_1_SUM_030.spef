@@ -1,5 +1,5 @@
 // Written by abceff nets -seed 1
-// Case net fa_1_SUM_030: fa_1 SUM driving a star of fanout 1 in li1
+// Case net fa_1_SUM_030: fa_1 SUM driving a comb of fanout 16 in li1
 *SPEF "IEEE 1481-1998"
 *DESIGN "fa_1_SUM_030"
 *DATE ""
@@ -15,235 +15,139 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET fa_1_SUM_030 97.2238033
+*D_NET fa_1_SUM_030 25.7041167
 *CONN
 *I u0:SUM O *D sky130_fd_sc_hd__fa_1
-*I u1:C I *D sky130_fd_sc_hd__nand3_1
+*I u1:B I *D sky130_fd_sc_hd__xnor2_1
+*I u2:B I *D sky130_fd_sc_hd__xnor2_1
+*I u3:B I *D sky130_fd_sc_hd__nand2_1
+*I u4:B I *D sky130_fd_sc_hd__xnor2_1
+*I u5:A I *D sky130_fd_sc_hd__xnor2_1
+*I u6:A I *D sky130_fd_sc_hd__xnor2_1
+*I u7:A I *D sky130_fd_sc_hd__nand2_1
+*I u8:A I *D sky130_fd_sc_hd__xnor2_1
+*I u9:B I *D sky130_fd_sc_hd__nand2_1
+*I u10:B I *D sky130_fd_sc_hd__nand2_1
+*I u11:A I *D sky130_fd_sc_hd__xnor2_1
+*I u12:C I *D sky130_fd_sc_hd__nand3_1
+*I u13:A I *D sky130_fd_sc_hd__xnor2_1
+*I u14:B I *D sky130_fd_sc_hd__xnor2_1
+*I u15:B I *D sky130_fd_sc_hd__xnor2_1
+*I u16:A I *D sky130_fd_sc_hd__xnor2_1
 *CAP
-1 fa_1_SUM_030:1 0.43794506
-2 fa_1_SUM_030:2 0.87589012
-3 fa_1_SUM_030:3 0.87589012
-4 fa_1_SUM_030:4 0.87589012
-5 fa_1_SUM_030:5 0.87589012
-6 fa_1_SUM_030:6 0.87589012
-7 fa_1_SUM_030:7 0.87589012
-8 fa_1_SUM_030:8 0.87589012
-9 fa_1_SUM_030:9 0.87589012
-10 fa_1_SUM_030:10 0.87589012
-11 fa_1_SUM_030:11 0.87589012
-12 fa_1_SUM_030:12 0.87589012
-13 fa_1_SUM_030:13 0.87589012
-14 fa_1_SUM_030:14 0.87589012
-15 fa_1_SUM_030:15 0.87589012
-16 fa_1_SUM_030:16 0.87589012
-17 fa_1_SUM_030:17 0.87589012
-18 fa_1_SUM_030:18 0.87589012
-19 fa_1_SUM_030:19 0.87589012
-20 fa_1_SUM_030:20 0.87589012
-21 fa_1_SUM_030:21 0.87589012
-22 fa_1_SUM_030:22 0.87589012
-23 fa_1_SUM_030:23 0.87589012
-24 fa_1_SUM_030:24 0.87589012
-25 fa_1_SUM_030:25 0.87589012
-26 fa_1_SUM_030:26 0.87589012
-27 fa_1_SUM_030:27 0.87589012
-28 fa_1_SUM_030:28 0.87589012
-29 fa_1_SUM_030:29 0.87589012
-30 fa_1_SUM_030:30 0.87589012
-31 fa_1_SUM_030:31 0.87589012
-32 fa_1_SUM_030:32 0.87589012
-33 fa_1_SUM_030:33 0.87589012
-34 fa_1_SUM_030:34 0.87589012
-35 fa_1_SUM_030:35 0.87589012
-36 fa_1_SUM_030:36 0.87589012
-37 fa_1_SUM_030:37 0.87589012
-38 fa_1_SUM_030:38 0.87589012
-39 fa_1_SUM_030:39 0.87589012
-40 fa_1_SUM_030:40 0.87589012
-41 fa_1_SUM_030:41 0.87589012
-42 fa_1_SUM_030:42 0.87589012
-43 fa_1_SUM_030:43 0.87589012
-44 fa_1_SUM_030:44 0.87589012
-45 fa_1_SUM_030:45 0.87589012
-46 fa_1_SUM_030:46 0.87589012
-47 fa_1_SUM_030:47 0.87589012
-48 fa_1_SUM_030:48 0.87589012
-49 fa_1_SUM_030:49 0.87589012
-50 fa_1_SUM_030:50 0.87589012
-51 fa_1_SUM_030:51 0.87589012
-52 fa_1_SUM_030:52 0.87589012
-53 fa_1_SUM_030:53 0.87589012
-54 fa_1_SUM_030:54 0.87589012
-55 fa_1_SUM_030:55 0.87589012
-56 fa_1_SUM_030:56 0.87589012
-57 fa_1_SUM_030:57 0.87589012
-58 fa_1_SUM_030:58 0.87589012
-59 fa_1_SUM_030:59 0.87589012
-60 fa_1_SUM_030:60 0.87589012
-61 fa_1_SUM_030:61 0.87589012
-62 fa_1_SUM_030:62 0.87589012
-63 fa_1_SUM_030:63 0.87589012
-64 fa_1_SUM_030:64 0.87589012
-65 fa_1_SUM_030:65 0.87589012
-66 fa_1_SUM_030:66 0.87589012
-67 fa_1_SUM_030:67 0.87589012
-68 fa_1_SUM_030:68 0.87589012
-69 fa_1_SUM_030:69 0.87589012
-70 fa_1_SUM_030:70 0.87589012
-71 fa_1_SUM_030:71 0.87589012
-72 fa_1_SUM_030:72 0.87589012
-73 fa_1_SUM_030:73 0.87589012
-74 fa_1_SUM_030:74 0.87589012
-75 fa_1_SUM_030:75 0.87589012
-76 fa_1_SUM_030:76 0.87589012
-77 fa_1_SUM_030:77 0.87589012
-78 fa_1_SUM_030:78 0.87589012
-79 fa_1_SUM_030:79 0.87589012
-80 fa_1_SUM_030:80 0.87589012
-81 fa_1_SUM_030:81 0.87589012
-82 fa_1_SUM_030:82 0.87589012
-83 fa_1_SUM_030:83 0.87589012
-84 fa_1_SUM_030:84 0.87589012
-85 fa_1_SUM_030:85 0.87589012
-86 fa_1_SUM_030:86 0.87589012
-87 fa_1_SUM_030:87 0.87589012
-88 fa_1_SUM_030:88 0.87589012
-89 fa_1_SUM_030:89 0.87589012
-90 fa_1_SUM_030:90 0.87589012
-91 fa_1_SUM_030:91 0.87589012
-92 fa_1_SUM_030:92 0.87589012
-93 fa_1_SUM_030:93 0.87589012
-94 fa_1_SUM_030:94 0.87589012
-95 fa_1_SUM_030:95 0.87589012
-96 fa_1_SUM_030:96 0.87589012
-97 fa_1_SUM_030:97 0.87589012
-98 fa_1_SUM_030:98 0.87589012
-99 fa_1_SUM_030:99 0.87589012
-100 fa_1_SUM_030:100 0.87589012
-101 fa_1_SUM_030:101 0.87589012
-102 fa_1_SUM_030:102 0.87589012
-103 fa_1_SUM_030:103 0.87589012
-104 fa_1_SUM_030:104 0.87589012
-105 fa_1_SUM_030:105 0.87589012
-106 fa_1_SUM_030:106 0.87589012
-107 fa_1_SUM_030:107 0.87589012
-108 fa_1_SUM_030:108 0.87589012
-109 fa_1_SUM_030:109 0.87589012
-110 fa_1_SUM_030:110 0.87589012
-111 fa_1_SUM_030:111 0.87589012
-112 fa_1_SUM_030:112 0.43794506
+1 fa_1_SUM_030:1 0.160650729
+2 fa_1_SUM_030:2 0.642602917
+3 fa_1_SUM_030:3 0.642602917
+4 fa_1_SUM_030:4 0.321301459
+5 fa_1_SUM_030:5 0.642602917
+6 fa_1_SUM_030:6 0.642602917
+7 fa_1_SUM_030:7 0.321301459
+8 fa_1_SUM_030:8 0.642602917
+9 fa_1_SUM_030:9 0.642602917
+10 fa_1_SUM_030:10 0.321301459
+11 fa_1_SUM_030:11 0.642602917
+12 fa_1_SUM_030:12 0.642602917
+13 fa_1_SUM_030:13 0.321301459
+14 fa_1_SUM_030:14 0.642602917
+15 fa_1_SUM_030:15 0.642602917
+16 fa_1_SUM_030:16 0.321301459
+17 fa_1_SUM_030:17 0.642602917
+18 fa_1_SUM_030:18 0.642602917
+19 fa_1_SUM_030:19 0.321301459
+20 fa_1_SUM_030:20 0.642602917
+21 fa_1_SUM_030:21 0.642602917
+22 fa_1_SUM_030:22 0.321301459
+23 fa_1_SUM_030:23 0.642602917
+24 fa_1_SUM_030:24 0.642602917
+25 fa_1_SUM_030:25 0.321301459
+26 fa_1_SUM_030:26 0.642602917
+27 fa_1_SUM_030:27 0.642602917
+28 fa_1_SUM_030:28 0.321301459
+29 fa_1_SUM_030:29 0.642602917
+30 fa_1_SUM_030:30 0.642602917
+31 fa_1_SUM_030:31 0.321301459
+32 fa_1_SUM_030:32 0.642602917
+33 fa_1_SUM_030:33 0.642602917
+34 fa_1_SUM_030:34 0.321301459
+35 fa_1_SUM_030:35 0.642602917
+36 fa_1_SUM_030:36 0.642602917
+37 fa_1_SUM_030:37 0.321301459
+38 fa_1_SUM_030:38 0.642602917
+39 fa_1_SUM_030:39 0.642602917
+40 fa_1_SUM_030:40 0.321301459
+41 fa_1_SUM_030:41 0.642602917
+42 fa_1_SUM_030:42 0.642602917
+43 fa_1_SUM_030:43 0.321301459
+44 fa_1_SUM_030:44 0.642602917
+45 fa_1_SUM_030:45 0.642602917
+46 fa_1_SUM_030:46 0.321301459
+47 fa_1_SUM_030:47 0.481952188
+48 fa_1_SUM_030:48 0.642602917
+49 fa_1_SUM_030:49 0.321301459
 *RES
 1 u0:SUM fa_1_SUM_030:1 0
-2 fa_1_SUM_030:1 fa_1_SUM_030:2 752.145056
-3 fa_1_SUM_030:2 fa_1_SUM_030:3 752.145056
-4 fa_1_SUM_030:3 fa_1_SUM_030:4 752.145056
-5 fa_1_SUM_030:4 fa_1_SUM_030:5 752.145056
-6 fa_1_SUM_030:5 fa_1_SUM_030:6 752.145056
-7 fa_1_SUM_030:6 fa_1_SUM_030:7 752.145056
-8 fa_1_SUM_030:7 fa_1_SUM_030:8 752.145056
-9 fa_1_SUM_030:8 fa_1_SUM_030:9 752.145056
-10 fa_1_SUM_030:9 fa_1_SUM_030:10 752.145056
-11 fa_1_SUM_030:10 fa_1_SUM_030:11 752.145056
-12 fa_1_SUM_030:11 fa_1_SUM_030:12 752.145056
-13 fa_1_SUM_030:12 fa_1_SUM_030:13 752.145056
-14 fa_1_SUM_030:13 fa_1_SUM_030:14 752.145056
-15 fa_1_SUM_030:14 fa_1_SUM_030:15 752.145056
-16 fa_1_SUM_030:15 fa_1_SUM_030:16 752.145056
-17 fa_1_SUM_030:16 fa_1_SUM_030:17 752.145056
-18 fa_1_SUM_030:17 fa_1_SUM_030:18 752.145056
-19 fa_1_SUM_030:18 fa_1_SUM_030:19 752.145056
-20 fa_1_SUM_030:19 fa_1_SUM_030:20 752.145056
-21 fa_1_SUM_030:20 fa_1_SUM_030:21 752.145056
-22 fa_1_SUM_030:21 fa_1_SUM_030:22 752.145056
-23 fa_1_SUM_030:22 fa_1_SUM_030:23 752.145056
-24 fa_1_SUM_030:23 fa_1_SUM_030:24 752.145056
-25 fa_1_SUM_030:24 fa_1_SUM_030:25 752.145056
-26 fa_1_SUM_030:25 fa_1_SUM_030:26 752.145056
-27 fa_1_SUM_030:26 fa_1_SUM_030:27 752.145056
-28 fa_1_SUM_030:27 fa_1_SUM_030:28 752.145056
-29 fa_1_SUM_030:28 fa_1_SUM_030:29 752.145056
-30 fa_1_SUM_030:29 fa_1_SUM_030:30 752.145056
-31 fa_1_SUM_030:30 fa_1_SUM_030:31 752.145056
-32 fa_1_SUM_030:31 fa_1_SUM_030:32 752.145056
-33 fa_1_SUM_030:32 fa_1_SUM_030:33 752.145056
-34 fa_1_SUM_030:33 fa_1_SUM_030:34 752.145056
-35 fa_1_SUM_030:34 fa_1_SUM_030:35 752.145056
-36 fa_1_SUM_030:35 fa_1_SUM_030:36 752.145056
-37 fa_1_SUM_030:36 fa_1_SUM_030:37 752.145056
-38 fa_1_SUM_030:37 fa_1_SUM_030:38 752.145056
-39 fa_1_SUM_030:38 fa_1_SUM_030:39 752.145056
-40 fa_1_SUM_030:39 fa_1_SUM_030:40 752.145056
-41 fa_1_SUM_030:40 fa_1_SUM_030:41 752.145056
-42 fa_1_SUM_030:41 fa_1_SUM_030:42 752.145056
-43 fa_1_SUM_030:42 fa_1_SUM_030:43 752.145056
-44 fa_1_SUM_030:43 fa_1_SUM_030:44 752.145056
-45 fa_1_SUM_030:44 fa_1_SUM_030:45 752.145056
-46 fa_1_SUM_030:45 fa_1_SUM_030:46 752.145056
-47 fa_1_SUM_030:46 fa_1_SUM_030:47 752.145056
-48 fa_1_SUM_030:47 fa_1_SUM_030:48 752.145056
-49 fa_1_SUM_030:48 fa_1_SUM_030:49 752.145056
-50 fa_1_SUM_030:49 fa_1_SUM_030:50 752.145056
-51 fa_1_SUM_030:50 fa_1_SUM_030:51 752.145056
-52 fa_1_SUM_030:51 fa_1_SUM_030:52 752.145056
-53 fa_1_SUM_030:52 fa_1_SUM_030:53 752.145056
-54 fa_1_SUM_030:53 fa_1_SUM_030:54 752.145056
-55 fa_1_SUM_030:54 fa_1_SUM_030:55 752.145056
-56 fa_1_SUM_030:55 fa_1_SUM_030:56 752.145056
-57 fa_1_SUM_030:56 fa_1_SUM_030:57 752.145056
-58 fa_1_SUM_030:57 fa_1_SUM_030:58 752.145056
-59 fa_1_SUM_030:58 fa_1_SUM_030:59 752.145056
-60 fa_1_SUM_030:59 fa_1_SUM_030:60 752.145056
-61 fa_1_SUM_030:60 fa_1_SUM_030:61 752.145056
-62 fa_1_SUM_030:61 fa_1_SUM_030:62 752.145056
-63 fa_1_SUM_030:62 fa_1_SUM_030:63 752.145056
-64 fa_1_SUM_030:63 fa_1_SUM_030:64 752.145056
-65 fa_1_SUM_030:64 fa_1_SUM_030:65 752.145056
-66 fa_1_SUM_030:65 fa_1_SUM_030:66 752.145056
-67 fa_1_SUM_030:66 fa_1_SUM_030:67 752.145056
-68 fa_1_SUM_030:67 fa_1_SUM_030:68 752.145056
-69 fa_1_SUM_030:68 fa_1_SUM_030:69 752.145056
-70 fa_1_SUM_030:69 fa_1_SUM_030:70 752.145056
-71 fa_1_SUM_030:70 fa_1_SUM_030:71 752.145056
-72 fa_1_SUM_030:71 fa_1_SUM_030:72 752.145056
-73 fa_1_SUM_030:72 fa_1_SUM_030:73 752.145056
-74 fa_1_SUM_030:73 fa_1_SUM_030:74 752.145056
-75 fa_1_SUM_030:74 fa_1_SUM_030:75 752.145056
-76 fa_1_SUM_030:75 fa_1_SUM_030:76 752.145056
-77 fa_1_SUM_030:76 fa_1_SUM_030:77 752.145056
-78 fa_1_SUM_030:77 fa_1_SUM_030:78 752.145056
-79 fa_1_SUM_030:78 fa_1_SUM_030:79 752.145056
-80 fa_1_SUM_030:79 fa_1_SUM_030:80 752.145056
-81 fa_1_SUM_030:80 fa_1_SUM_030:81 752.145056
-82 fa_1_SUM_030:81 fa_1_SUM_030:82 752.145056
-83 fa_1_SUM_030:82 fa_1_SUM_030:83 752.145056
-84 fa_1_SUM_030:83 fa_1_SUM_030:84 752.145056
-85 fa_1_SUM_030:84 fa_1_SUM_030:85 752.145056
-86 fa_1_SUM_030:85 fa_1_SUM_030:86 752.145056
-87 fa_1_SUM_030:86 fa_1_SUM_030:87 752.145056
-88 fa_1_SUM_030:87 fa_1_SUM_030:88 752.145056
-89 fa_1_SUM_030:88 fa_1_SUM_030:89 752.145056
-90 fa_1_SUM_030:89 fa_1_SUM_030:90 752.145056
-91 fa_1_SUM_030:90 fa_1_SUM_030:91 752.145056
-92 fa_1_SUM_030:91 fa_1_SUM_030:92 752.145056
-93 fa_1_SUM_030:92 fa_1_SUM_030:93 752.145056
-94 fa_1_SUM_030:93 fa_1_SUM_030:94 752.145056
-95 fa_1_SUM_030:94 fa_1_SUM_030:95 752.145056
-96 fa_1_SUM_030:95 fa_1_SUM_030:96 752.145056
-97 fa_1_SUM_030:96 fa_1_SUM_030:97 752.145056
-98 fa_1_SUM_030:97 fa_1_SUM_030:98 752.145056
-99 fa_1_SUM_030:98 fa_1_SUM_030:99 752.145056
-100 fa_1_SUM_030:99 fa_1_SUM_030:100 752.145056
-101 fa_1_SUM_030:100 fa_1_SUM_030:101 752.145056
-102 fa_1_SUM_030:101 fa_1_SUM_030:102 752.145056
-103 fa_1_SUM_030:102 fa_1_SUM_030:103 752.145056
-104 fa_1_SUM_030:103 fa_1_SUM_030:104 752.145056
-105 fa_1_SUM_030:104 fa_1_SUM_030:105 752.145056
-106 fa_1_SUM_030:105 fa_1_SUM_030:106 752.145056
-107 fa_1_SUM_030:106 fa_1_SUM_030:107 752.145056
-108 fa_1_SUM_030:107 fa_1_SUM_030:108 752.145056
-109 fa_1_SUM_030:108 fa_1_SUM_030:109 752.145056
-110 fa_1_SUM_030:109 fa_1_SUM_030:110 752.145056
-111 fa_1_SUM_030:110 fa_1_SUM_030:111 752.145056
-112 fa_1_SUM_030:111 fa_1_SUM_030:112 752.145056
-113 fa_1_SUM_030:112 u1:C 0
+2 fa_1_SUM_030:1 fa_1_SUM_030:2 275.908243
+3 fa_1_SUM_030:2 fa_1_SUM_030:3 551.816485
+4 fa_1_SUM_030:3 fa_1_SUM_030:4 551.816485
+5 fa_1_SUM_030:4 u1:B 0
+6 fa_1_SUM_030:2 fa_1_SUM_030:5 275.908243
+7 fa_1_SUM_030:5 fa_1_SUM_030:6 551.816485
+8 fa_1_SUM_030:6 fa_1_SUM_030:7 551.816485
+9 fa_1_SUM_030:7 u2:B 0
+10 fa_1_SUM_030:5 fa_1_SUM_030:8 275.908243
+11 fa_1_SUM_030:8 fa_1_SUM_030:9 551.816485
+12 fa_1_SUM_030:9 fa_1_SUM_030:10 551.816485
+13 fa_1_SUM_030:10 u3:B 0
+14 fa_1_SUM_030:8 fa_1_SUM_030:11 275.908243
+15 fa_1_SUM_030:11 fa_1_SUM_030:12 551.816485
+16 fa_1_SUM_030:12 fa_1_SUM_030:13 551.816485
+17 fa_1_SUM_030:13 u4:B 0
+18 fa_1_SUM_030:11 fa_1_SUM_030:14 275.908243
+19 fa_1_SUM_030:14 fa_1_SUM_030:15 551.816485
+20 fa_1_SUM_030:15 fa_1_SUM_030:16 551.816485
+21 fa_1_SUM_030:16 u5:A 0
+22 fa_1_SUM_030:14 fa_1_SUM_030:17 275.908243
+23 fa_1_SUM_030:17 fa_1_SUM_030:18 551.816485
+24 fa_1_SUM_030:18 fa_1_SUM_030:19 551.816485
+25 fa_1_SUM_030:19 u6:A 0
+26 fa_1_SUM_030:17 fa_1_SUM_030:20 275.908243
+27 fa_1_SUM_030:20 fa_1_SUM_030:21 551.816485
+28 fa_1_SUM_030:21 fa_1_SUM_030:22 551.816485
+29 fa_1_SUM_030:22 u7:A 0
+30 fa_1_SUM_030:20 fa_1_SUM_030:23 275.908243
+31 fa_1_SUM_030:23 fa_1_SUM_030:24 551.816485
+32 fa_1_SUM_030:24 fa_1_SUM_030:25 551.816485
+33 fa_1_SUM_030:25 u8:A 0
+34 fa_1_SUM_030:23 fa_1_SUM_030:26 275.908243
+35 fa_1_SUM_030:26 fa_1_SUM_030:27 551.816485
+36 fa_1_SUM_030:27 fa_1_SUM_030:28 551.816485
+37 fa_1_SUM_030:28 u9:B 0
+38 fa_1_SUM_030:26 fa_1_SUM_030:29 275.908243
+39 fa_1_SUM_030:29 fa_1_SUM_030:30 551.816485
+40 fa_1_SUM_030:30 fa_1_SUM_030:31 551.816485
+41 fa_1_SUM_030:31 u10:B 0
+42 fa_1_SUM_030:29 fa_1_SUM_030:32 275.908243
+43 fa_1_SUM_030:32 fa_1_SUM_030:33 551.816485
+44 fa_1_SUM_030:33 fa_1_SUM_030:34 551.816485
+45 fa_1_SUM_030:34 u11:A 0
+46 fa_1_SUM_030:32 fa_1_SUM_030:35 275.908243
+47 fa_1_SUM_030:35 fa_1_SUM_030:36 551.816485
+48 fa_1_SUM_030:36 fa_1_SUM_030:37 551.816485
+49 fa_1_SUM_030:37 u12:C 0
+50 fa_1_SUM_030:35 fa_1_SUM_030:38 275.908243
+51 fa_1_SUM_030:38 fa_1_SUM_030:39 551.816485
+52 fa_1_SUM_030:39 fa_1_SUM_030:40 551.816485
+53 fa_1_SUM_030:40 u13:A 0
+54 fa_1_SUM_030:38 fa_1_SUM_030:41 275.908243
+55 fa_1_SUM_030:41 fa_1_SUM_030:42 551.816485
+56 fa_1_SUM_030:42 fa_1_SUM_030:43 551.816485
+57 fa_1_SUM_030:43 u14:B 0
+58 fa_1_SUM_030:41 fa_1_SUM_030:44 275.908243
+59 fa_1_SUM_030:44 fa_1_SUM_030:45 551.816485
+60 fa_1_SUM_030:45 fa_1_SUM_030:46 551.816485
+61 fa_1_SUM_030:46 u15:B 0
+62 fa_1_SUM_030:44 fa_1_SUM_030:47 275.908243
+63 fa_1_SUM_030:47 fa_1_SUM_030:48 551.816485
+64 fa_1_SUM_030:48 fa_1_SUM_030:49 551.816485
+65 fa_1_SUM_030:49 u16:A 0
 *END

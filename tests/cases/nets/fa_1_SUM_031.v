@@ -1,5 +1,5 @@
 // Written by abceff nets -seed 1
-// Case net fa_1_SUM_031: fa_1 SUM driving a star of fanout 4 in li1
+// Case net fa_1_SUM_031: fa_1 SUM driving a htree of fanout 4 in li1
 module fa_1_SUM_031 (u0_A, u0_B, u0_CIN, u1_Y, u2_Y, u3_Y, u4_Y);
   input u0_A;
   input u0_B;
@@ -11,7 +11,7 @@ module fa_1_SUM_031 (u0_A, u0_B, u0_CIN, u1_Y, u2_Y, u3_Y, u4_Y);
   wire fa_1_SUM_031;
   sky130_fd_sc_hd__fa_1 u0 (.A(u0_A), .B(u0_B), .CIN(u0_CIN), .SUM(fa_1_SUM_031));
   sky130_fd_sc_hd__xnor2_1 u1 (.A(fa_1_SUM_031), .Y(u1_Y));
-  sky130_fd_sc_hd__nand3_1 u2 (.B(fa_1_SUM_031), .Y(u2_Y));
+  sky130_fd_sc_hd__xnor2_1 u2 (.B(fa_1_SUM_031), .Y(u2_Y));
   sky130_fd_sc_hd__nand2_1 u3 (.A(fa_1_SUM_031), .Y(u3_Y));
-  sky130_fd_sc_hd__xnor2_1 u4 (.A(fa_1_SUM_031), .Y(u4_Y));
+  sky130_fd_sc_hd__nand2_1 u4 (.B(fa_1_SUM_031), .Y(u4_Y));
 endmodule

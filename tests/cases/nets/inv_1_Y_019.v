@@ -5,5 +5,5 @@ module inv_1_Y_019 (u0_A, u1_Y);
   output u1_Y;
   wire inv_1_Y_019;
   sky130_fd_sc_hd__inv_1 u0 (.A(u0_A), .Y(inv_1_Y_019));
-  sky130_fd_sc_hd__xnor2_1 u1 (.B(inv_1_Y_019), .Y(u1_Y));
+  sky130_fd_sc_hd__xnor2_1 u1 (.A(inv_1_Y_019), .Y(u1_Y));
 endmodule

@@ -1,5 +1,5 @@
 // Written by abceff nets -seed 1
-// Case net inv_1_Y_020: inv_1 Y driving a star of fanout 2 in li1
+// Case net inv_1_Y_020: inv_1 Y driving a chain of fanout 2 in li1
 module inv_1_Y_020 (u0_A, u1_Y, u2_Y);
   input u0_A;
   output u1_Y;

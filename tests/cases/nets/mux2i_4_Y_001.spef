@@ -15,7 +15,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET mux2i_4_Y_001 137.334519
+*D_NET mux2i_4_Y_001 133.967484
 *CONN
 *I u0:Y O *D sky130_fd_sc_hd__mux2i_4
 *I u1:A I *D sky130_fd_sc_hd__nand3_1
@@ -35,375 +35,343 @@
 *I u15:A I *D sky130_fd_sc_hd__xnor2_1
 *I u16:A I *D sky130_fd_sc_hd__xnor2_1
 *CAP
-1 mux2i_4_Y_001:1 0.390154883
-2 mux2i_4_Y_001:2 0.780309765
-3 mux2i_4_Y_001:3 0.780309765
-4 mux2i_4_Y_001:4 0.780309765
-5 mux2i_4_Y_001:5 0.780309765
-6 mux2i_4_Y_001:6 0.780309765
-7 mux2i_4_Y_001:7 0.780309765
-8 mux2i_4_Y_001:8 0.780309765
-9 mux2i_4_Y_001:9 0.780309765
-10 mux2i_4_Y_001:10 0.780309765
-11 mux2i_4_Y_001:11 0.780309765
-12 mux2i_4_Y_001:12 0.780309765
-13 mux2i_4_Y_001:13 0.780309765
-14 mux2i_4_Y_001:14 0.780309765
-15 mux2i_4_Y_001:15 0.780309765
-16 mux2i_4_Y_001:16 0.780309765
-17 mux2i_4_Y_001:17 0.780309765
-18 mux2i_4_Y_001:18 0.780309765
-19 mux2i_4_Y_001:19 0.780309765
-20 mux2i_4_Y_001:20 0.780309765
-21 mux2i_4_Y_001:21 0.780309765
-22 mux2i_4_Y_001:22 0.780309765
-23 mux2i_4_Y_001:23 0.780309765
-24 mux2i_4_Y_001:24 0.780309765
-25 mux2i_4_Y_001:25 0.780309765
-26 mux2i_4_Y_001:26 0.780309765
-27 mux2i_4_Y_001:27 0.780309765
-28 mux2i_4_Y_001:28 0.780309765
-29 mux2i_4_Y_001:29 0.780309765
-30 mux2i_4_Y_001:30 0.780309765
-31 mux2i_4_Y_001:31 0.780309765
-32 mux2i_4_Y_001:32 0.780309765
-33 mux2i_4_Y_001:33 0.780309765
-34 mux2i_4_Y_001:34 0.780309765
-35 mux2i_4_Y_001:35 0.780309765
-36 mux2i_4_Y_001:36 0.780309765
-37 mux2i_4_Y_001:37 0.780309765
-38 mux2i_4_Y_001:38 0.780309765
-39 mux2i_4_Y_001:39 0.780309765
-40 mux2i_4_Y_001:40 0.780309765
-41 mux2i_4_Y_001:41 0.780309765
-42 mux2i_4_Y_001:42 0.780309765
-43 mux2i_4_Y_001:43 0.780309765
-44 mux2i_4_Y_001:44 0.780309765
-45 mux2i_4_Y_001:45 0.780309765
-46 mux2i_4_Y_001:46 0.780309765
-47 mux2i_4_Y_001:47 0.780309765
-48 mux2i_4_Y_001:48 0.780309765
-49 mux2i_4_Y_001:49 0.780309765
-50 mux2i_4_Y_001:50 0.780309765
-51 mux2i_4_Y_001:51 0.780309765
-52 mux2i_4_Y_001:52 0.780309765
-53 mux2i_4_Y_001:53 0.780309765
-54 mux2i_4_Y_001:54 0.780309765
-55 mux2i_4_Y_001:55 0.780309765
-56 mux2i_4_Y_001:56 0.780309765
-57 mux2i_4_Y_001:57 0.780309765
-58 mux2i_4_Y_001:58 0.780309765
-59 mux2i_4_Y_001:59 0.780309765
-60 mux2i_4_Y_001:60 0.780309765
-61 mux2i_4_Y_001:61 0.780309765
-62 mux2i_4_Y_001:62 0.780309765
-63 mux2i_4_Y_001:63 0.780309765
-64 mux2i_4_Y_001:64 0.780309765
-65 mux2i_4_Y_001:65 0.780309765
-66 mux2i_4_Y_001:66 0.780309765
-67 mux2i_4_Y_001:67 0.780309765
-68 mux2i_4_Y_001:68 0.780309765
-69 mux2i_4_Y_001:69 0.780309765
-70 mux2i_4_Y_001:70 0.780309765
-71 mux2i_4_Y_001:71 0.780309765
-72 mux2i_4_Y_001:72 0.780309765
-73 mux2i_4_Y_001:73 0.780309765
-74 mux2i_4_Y_001:74 0.780309765
-75 mux2i_4_Y_001:75 0.780309765
-76 mux2i_4_Y_001:76 0.780309765
-77 mux2i_4_Y_001:77 0.780309765
-78 mux2i_4_Y_001:78 0.780309765
-79 mux2i_4_Y_001:79 0.780309765
-80 mux2i_4_Y_001:80 0.780309765
-81 mux2i_4_Y_001:81 0.780309765
-82 mux2i_4_Y_001:82 0.780309765
-83 mux2i_4_Y_001:83 0.780309765
-84 mux2i_4_Y_001:84 0.780309765
-85 mux2i_4_Y_001:85 0.780309765
-86 mux2i_4_Y_001:86 0.780309765
-87 mux2i_4_Y_001:87 0.780309765
-88 mux2i_4_Y_001:88 0.780309765
-89 mux2i_4_Y_001:89 0.780309765
-90 mux2i_4_Y_001:90 0.780309765
-91 mux2i_4_Y_001:91 0.780309765
-92 mux2i_4_Y_001:92 0.780309765
-93 mux2i_4_Y_001:93 0.780309765
-94 mux2i_4_Y_001:94 0.780309765
-95 mux2i_4_Y_001:95 0.780309765
-96 mux2i_4_Y_001:96 0.780309765
-97 mux2i_4_Y_001:97 0.780309765
-98 mux2i_4_Y_001:98 0.780309765
-99 mux2i_4_Y_001:99 0.780309765
-100 mux2i_4_Y_001:100 0.780309765
-101 mux2i_4_Y_001:101 0.780309765
-102 mux2i_4_Y_001:102 0.780309765
-103 mux2i_4_Y_001:103 0.780309765
-104 mux2i_4_Y_001:104 0.780309765
-105 mux2i_4_Y_001:105 0.780309765
-106 mux2i_4_Y_001:106 0.780309765
-107 mux2i_4_Y_001:107 0.780309765
-108 mux2i_4_Y_001:108 0.780309765
-109 mux2i_4_Y_001:109 0.780309765
-110 mux2i_4_Y_001:110 0.780309765
-111 mux2i_4_Y_001:111 0.780309765
-112 mux2i_4_Y_001:112 0.780309765
-113 mux2i_4_Y_001:113 0.780309765
-114 mux2i_4_Y_001:114 0.780309765
-115 mux2i_4_Y_001:115 0.780309765
-116 mux2i_4_Y_001:116 0.780309765
-117 mux2i_4_Y_001:117 0.780309765
-118 mux2i_4_Y_001:118 0.780309765
-119 mux2i_4_Y_001:119 0.780309765
-120 mux2i_4_Y_001:120 0.780309765
-121 mux2i_4_Y_001:121 0.780309765
-122 mux2i_4_Y_001:122 0.780309765
-123 mux2i_4_Y_001:123 0.780309765
-124 mux2i_4_Y_001:124 0.780309765
-125 mux2i_4_Y_001:125 0.780309765
-126 mux2i_4_Y_001:126 0.780309765
-127 mux2i_4_Y_001:127 0.780309765
-128 mux2i_4_Y_001:128 0.780309765
-129 mux2i_4_Y_001:129 0.780309765
-130 mux2i_4_Y_001:130 0.780309765
-131 mux2i_4_Y_001:131 0.780309765
-132 mux2i_4_Y_001:132 0.780309765
-133 mux2i_4_Y_001:133 0.780309765
-134 mux2i_4_Y_001:134 0.780309765
-135 mux2i_4_Y_001:135 0.780309765
-136 mux2i_4_Y_001:136 0.780309765
-137 mux2i_4_Y_001:137 0.780309765
-138 mux2i_4_Y_001:138 0.780309765
-139 mux2i_4_Y_001:139 0.780309765
-140 mux2i_4_Y_001:140 0.780309765
-141 mux2i_4_Y_001:141 0.780309765
-142 mux2i_4_Y_001:142 0.780309765
-143 mux2i_4_Y_001:143 0.780309765
-144 mux2i_4_Y_001:144 0.780309765
-145 mux2i_4_Y_001:145 0.780309765
-146 mux2i_4_Y_001:146 0.780309765
-147 mux2i_4_Y_001:147 0.780309765
-148 mux2i_4_Y_001:148 0.780309765
-149 mux2i_4_Y_001:149 0.780309765
-150 mux2i_4_Y_001:150 0.780309765
-151 mux2i_4_Y_001:151 0.780309765
-152 mux2i_4_Y_001:152 0.780309765
-153 mux2i_4_Y_001:153 0.780309765
-154 mux2i_4_Y_001:154 0.780309765
-155 mux2i_4_Y_001:155 0.780309765
-156 mux2i_4_Y_001:156 0.780309765
-157 mux2i_4_Y_001:157 0.780309765
-158 mux2i_4_Y_001:158 0.780309765
-159 mux2i_4_Y_001:159 0.780309765
-160 mux2i_4_Y_001:160 0.780309765
-161 mux2i_4_Y_001:161 0.780309765
-162 mux2i_4_Y_001:162 0.780309765
-163 mux2i_4_Y_001:163 0.780309765
-164 mux2i_4_Y_001:164 0.780309765
-165 mux2i_4_Y_001:165 0.780309765
-166 mux2i_4_Y_001:166 0.780309765
-167 mux2i_4_Y_001:167 0.780309765
-168 mux2i_4_Y_001:168 0.780309765
-169 mux2i_4_Y_001:169 0.780309765
-170 mux2i_4_Y_001:170 0.780309765
-171 mux2i_4_Y_001:171 0.780309765
-172 mux2i_4_Y_001:172 0.780309765
-173 mux2i_4_Y_001:173 0.780309765
-174 mux2i_4_Y_001:174 0.780309765
-175 mux2i_4_Y_001:175 0.780309765
-176 mux2i_4_Y_001:176 0.780309765
-177 mux2i_4_Y_001:177 0.390154883
+1 mux2i_4_Y_001:1 0.418648388
+2 mux2i_4_Y_001:2 0.837296776
+3 mux2i_4_Y_001:3 0.837296776
+4 mux2i_4_Y_001:4 0.837296776
+5 mux2i_4_Y_001:5 0.837296776
+6 mux2i_4_Y_001:6 0.837296776
+7 mux2i_4_Y_001:7 0.837296776
+8 mux2i_4_Y_001:8 0.837296776
+9 mux2i_4_Y_001:9 0.837296776
+10 mux2i_4_Y_001:10 0.837296776
+11 mux2i_4_Y_001:11 0.837296776
+12 mux2i_4_Y_001:12 0.837296776
+13 mux2i_4_Y_001:13 0.837296776
+14 mux2i_4_Y_001:14 0.837296776
+15 mux2i_4_Y_001:15 0.837296776
+16 mux2i_4_Y_001:16 0.837296776
+17 mux2i_4_Y_001:17 0.837296776
+18 mux2i_4_Y_001:18 0.837296776
+19 mux2i_4_Y_001:19 0.837296776
+20 mux2i_4_Y_001:20 0.837296776
+21 mux2i_4_Y_001:21 0.837296776
+22 mux2i_4_Y_001:22 0.837296776
+23 mux2i_4_Y_001:23 0.837296776
+24 mux2i_4_Y_001:24 0.837296776
+25 mux2i_4_Y_001:25 0.837296776
+26 mux2i_4_Y_001:26 0.837296776
+27 mux2i_4_Y_001:27 0.837296776
+28 mux2i_4_Y_001:28 0.837296776
+29 mux2i_4_Y_001:29 0.837296776
+30 mux2i_4_Y_001:30 0.837296776
+31 mux2i_4_Y_001:31 0.837296776
+32 mux2i_4_Y_001:32 0.837296776
+33 mux2i_4_Y_001:33 0.837296776
+34 mux2i_4_Y_001:34 0.837296776
+35 mux2i_4_Y_001:35 0.837296776
+36 mux2i_4_Y_001:36 0.837296776
+37 mux2i_4_Y_001:37 0.837296776
+38 mux2i_4_Y_001:38 0.837296776
+39 mux2i_4_Y_001:39 0.837296776
+40 mux2i_4_Y_001:40 0.837296776
+41 mux2i_4_Y_001:41 0.837296776
+42 mux2i_4_Y_001:42 0.837296776
+43 mux2i_4_Y_001:43 0.837296776
+44 mux2i_4_Y_001:44 0.837296776
+45 mux2i_4_Y_001:45 0.837296776
+46 mux2i_4_Y_001:46 0.837296776
+47 mux2i_4_Y_001:47 0.837296776
+48 mux2i_4_Y_001:48 0.837296776
+49 mux2i_4_Y_001:49 0.837296776
+50 mux2i_4_Y_001:50 0.837296776
+51 mux2i_4_Y_001:51 0.837296776
+52 mux2i_4_Y_001:52 0.837296776
+53 mux2i_4_Y_001:53 0.837296776
+54 mux2i_4_Y_001:54 0.837296776
+55 mux2i_4_Y_001:55 0.837296776
+56 mux2i_4_Y_001:56 0.837296776
+57 mux2i_4_Y_001:57 0.837296776
+58 mux2i_4_Y_001:58 0.837296776
+59 mux2i_4_Y_001:59 0.837296776
+60 mux2i_4_Y_001:60 0.837296776
+61 mux2i_4_Y_001:61 0.837296776
+62 mux2i_4_Y_001:62 0.837296776
+63 mux2i_4_Y_001:63 0.837296776
+64 mux2i_4_Y_001:64 0.837296776
+65 mux2i_4_Y_001:65 0.837296776
+66 mux2i_4_Y_001:66 0.837296776
+67 mux2i_4_Y_001:67 0.837296776
+68 mux2i_4_Y_001:68 0.837296776
+69 mux2i_4_Y_001:69 0.837296776
+70 mux2i_4_Y_001:70 0.837296776
+71 mux2i_4_Y_001:71 0.837296776
+72 mux2i_4_Y_001:72 0.837296776
+73 mux2i_4_Y_001:73 0.837296776
+74 mux2i_4_Y_001:74 0.837296776
+75 mux2i_4_Y_001:75 0.837296776
+76 mux2i_4_Y_001:76 0.837296776
+77 mux2i_4_Y_001:77 0.837296776
+78 mux2i_4_Y_001:78 0.837296776
+79 mux2i_4_Y_001:79 0.837296776
+80 mux2i_4_Y_001:80 0.837296776
+81 mux2i_4_Y_001:81 0.837296776
+82 mux2i_4_Y_001:82 0.837296776
+83 mux2i_4_Y_001:83 0.837296776
+84 mux2i_4_Y_001:84 0.837296776
+85 mux2i_4_Y_001:85 0.837296776
+86 mux2i_4_Y_001:86 0.837296776
+87 mux2i_4_Y_001:87 0.837296776
+88 mux2i_4_Y_001:88 0.837296776
+89 mux2i_4_Y_001:89 0.837296776
+90 mux2i_4_Y_001:90 0.837296776
+91 mux2i_4_Y_001:91 0.837296776
+92 mux2i_4_Y_001:92 0.837296776
+93 mux2i_4_Y_001:93 0.837296776
+94 mux2i_4_Y_001:94 0.837296776
+95 mux2i_4_Y_001:95 0.837296776
+96 mux2i_4_Y_001:96 0.837296776
+97 mux2i_4_Y_001:97 0.837296776
+98 mux2i_4_Y_001:98 0.837296776
+99 mux2i_4_Y_001:99 0.837296776
+100 mux2i_4_Y_001:100 0.837296776
+101 mux2i_4_Y_001:101 0.837296776
+102 mux2i_4_Y_001:102 0.837296776
+103 mux2i_4_Y_001:103 0.837296776
+104 mux2i_4_Y_001:104 0.837296776
+105 mux2i_4_Y_001:105 0.837296776
+106 mux2i_4_Y_001:106 0.837296776
+107 mux2i_4_Y_001:107 0.837296776
+108 mux2i_4_Y_001:108 0.837296776
+109 mux2i_4_Y_001:109 0.837296776
+110 mux2i_4_Y_001:110 0.837296776
+111 mux2i_4_Y_001:111 0.837296776
+112 mux2i_4_Y_001:112 0.837296776
+113 mux2i_4_Y_001:113 0.837296776
+114 mux2i_4_Y_001:114 0.837296776
+115 mux2i_4_Y_001:115 0.837296776
+116 mux2i_4_Y_001:116 0.837296776
+117 mux2i_4_Y_001:117 0.837296776
+118 mux2i_4_Y_001:118 0.837296776
+119 mux2i_4_Y_001:119 0.837296776
+120 mux2i_4_Y_001:120 0.837296776
+121 mux2i_4_Y_001:121 0.837296776
+122 mux2i_4_Y_001:122 0.837296776
+123 mux2i_4_Y_001:123 0.837296776
+124 mux2i_4_Y_001:124 0.837296776
+125 mux2i_4_Y_001:125 0.837296776
+126 mux2i_4_Y_001:126 0.837296776
+127 mux2i_4_Y_001:127 0.837296776
+128 mux2i_4_Y_001:128 0.837296776
+129 mux2i_4_Y_001:129 0.837296776
+130 mux2i_4_Y_001:130 0.837296776
+131 mux2i_4_Y_001:131 0.837296776
+132 mux2i_4_Y_001:132 0.837296776
+133 mux2i_4_Y_001:133 0.837296776
+134 mux2i_4_Y_001:134 0.837296776
+135 mux2i_4_Y_001:135 0.837296776
+136 mux2i_4_Y_001:136 0.837296776
+137 mux2i_4_Y_001:137 0.837296776
+138 mux2i_4_Y_001:138 0.837296776
+139 mux2i_4_Y_001:139 0.837296776
+140 mux2i_4_Y_001:140 0.837296776
+141 mux2i_4_Y_001:141 0.837296776
+142 mux2i_4_Y_001:142 0.837296776
+143 mux2i_4_Y_001:143 0.837296776
+144 mux2i_4_Y_001:144 0.837296776
+145 mux2i_4_Y_001:145 0.837296776
+146 mux2i_4_Y_001:146 0.837296776
+147 mux2i_4_Y_001:147 0.837296776
+148 mux2i_4_Y_001:148 0.837296776
+149 mux2i_4_Y_001:149 0.837296776
+150 mux2i_4_Y_001:150 0.837296776
+151 mux2i_4_Y_001:151 0.837296776
+152 mux2i_4_Y_001:152 0.837296776
+153 mux2i_4_Y_001:153 0.837296776
+154 mux2i_4_Y_001:154 0.837296776
+155 mux2i_4_Y_001:155 0.837296776
+156 mux2i_4_Y_001:156 0.837296776
+157 mux2i_4_Y_001:157 0.837296776
+158 mux2i_4_Y_001:158 0.837296776
+159 mux2i_4_Y_001:159 0.837296776
+160 mux2i_4_Y_001:160 0.837296776
+161 mux2i_4_Y_001:161 0.418648388
 *RES
 1 u0:Y mux2i_4_Y_001:1 0
-2 mux2i_4_Y_001:1 mux2i_4_Y_001:2 8.22139108
-3 mux2i_4_Y_001:2 mux2i_4_Y_001:3 8.22139108
-4 mux2i_4_Y_001:3 mux2i_4_Y_001:4 8.22139108
-5 mux2i_4_Y_001:4 mux2i_4_Y_001:5 8.22139108
-6 mux2i_4_Y_001:5 mux2i_4_Y_001:6 8.22139108
-7 mux2i_4_Y_001:6 mux2i_4_Y_001:7 8.22139108
-8 mux2i_4_Y_001:7 mux2i_4_Y_001:8 8.22139108
-9 mux2i_4_Y_001:8 mux2i_4_Y_001:9 8.22139108
-10 mux2i_4_Y_001:9 mux2i_4_Y_001:10 8.22139108
-11 mux2i_4_Y_001:10 mux2i_4_Y_001:11 8.22139108
-12 mux2i_4_Y_001:11 mux2i_4_Y_001:12 8.22139108
-13 mux2i_4_Y_001:12 u1:A 0
-14 mux2i_4_Y_001:12 mux2i_4_Y_001:13 8.22139108
-15 mux2i_4_Y_001:13 mux2i_4_Y_001:14 8.22139108
-16 mux2i_4_Y_001:14 mux2i_4_Y_001:15 8.22139108
-17 mux2i_4_Y_001:15 mux2i_4_Y_001:16 8.22139108
-18 mux2i_4_Y_001:16 mux2i_4_Y_001:17 8.22139108
-19 mux2i_4_Y_001:17 mux2i_4_Y_001:18 8.22139108
-20 mux2i_4_Y_001:18 mux2i_4_Y_001:19 8.22139108
-21 mux2i_4_Y_001:19 mux2i_4_Y_001:20 8.22139108
-22 mux2i_4_Y_001:20 mux2i_4_Y_001:21 8.22139108
-23 mux2i_4_Y_001:21 mux2i_4_Y_001:22 8.22139108
-24 mux2i_4_Y_001:22 mux2i_4_Y_001:23 8.22139108
-25 mux2i_4_Y_001:23 u2:A 0
-26 mux2i_4_Y_001:23 mux2i_4_Y_001:24 8.22139108
-27 mux2i_4_Y_001:24 mux2i_4_Y_001:25 8.22139108
-28 mux2i_4_Y_001:25 mux2i_4_Y_001:26 8.22139108
-29 mux2i_4_Y_001:26 mux2i_4_Y_001:27 8.22139108
-30 mux2i_4_Y_001:27 mux2i_4_Y_001:28 8.22139108
-31 mux2i_4_Y_001:28 mux2i_4_Y_001:29 8.22139108
-32 mux2i_4_Y_001:29 mux2i_4_Y_001:30 8.22139108
-33 mux2i_4_Y_001:30 mux2i_4_Y_001:31 8.22139108
-34 mux2i_4_Y_001:31 mux2i_4_Y_001:32 8.22139108
-35 mux2i_4_Y_001:32 mux2i_4_Y_001:33 8.22139108
-36 mux2i_4_Y_001:33 mux2i_4_Y_001:34 8.22139108
-37 mux2i_4_Y_001:34 u3:A 0
-38 mux2i_4_Y_001:34 mux2i_4_Y_001:35 8.22139108
-39 mux2i_4_Y_001:35 mux2i_4_Y_001:36 8.22139108
-40 mux2i_4_Y_001:36 mux2i_4_Y_001:37 8.22139108
-41 mux2i_4_Y_001:37 mux2i_4_Y_001:38 8.22139108
-42 mux2i_4_Y_001:38 mux2i_4_Y_001:39 8.22139108
-43 mux2i_4_Y_001:39 mux2i_4_Y_001:40 8.22139108
-44 mux2i_4_Y_001:40 mux2i_4_Y_001:41 8.22139108
-45 mux2i_4_Y_001:41 mux2i_4_Y_001:42 8.22139108
-46 mux2i_4_Y_001:42 mux2i_4_Y_001:43 8.22139108
-47 mux2i_4_Y_001:43 mux2i_4_Y_001:44 8.22139108
-48 mux2i_4_Y_001:44 mux2i_4_Y_001:45 8.22139108
-49 mux2i_4_Y_001:45 u4:A 0
-50 mux2i_4_Y_001:45 mux2i_4_Y_001:46 8.22139108
-51 mux2i_4_Y_001:46 mux2i_4_Y_001:47 8.22139108
-52 mux2i_4_Y_001:47 mux2i_4_Y_001:48 8.22139108
-53 mux2i_4_Y_001:48 mux2i_4_Y_001:49 8.22139108
-54 mux2i_4_Y_001:49 mux2i_4_Y_001:50 8.22139108
-55 mux2i_4_Y_001:50 mux2i_4_Y_001:51 8.22139108
-56 mux2i_4_Y_001:51 mux2i_4_Y_001:52 8.22139108
-57 mux2i_4_Y_001:52 mux2i_4_Y_001:53 8.22139108
-58 mux2i_4_Y_001:53 mux2i_4_Y_001:54 8.22139108
-59 mux2i_4_Y_001:54 mux2i_4_Y_001:55 8.22139108
-60 mux2i_4_Y_001:55 mux2i_4_Y_001:56 8.22139108
-61 mux2i_4_Y_001:56 u5:B 0
-62 mux2i_4_Y_001:56 mux2i_4_Y_001:57 8.22139108
-63 mux2i_4_Y_001:57 mux2i_4_Y_001:58 8.22139108
-64 mux2i_4_Y_001:58 mux2i_4_Y_001:59 8.22139108
-65 mux2i_4_Y_001:59 mux2i_4_Y_001:60 8.22139108
-66 mux2i_4_Y_001:60 mux2i_4_Y_001:61 8.22139108
-67 mux2i_4_Y_001:61 mux2i_4_Y_001:62 8.22139108
-68 mux2i_4_Y_001:62 mux2i_4_Y_001:63 8.22139108
-69 mux2i_4_Y_001:63 mux2i_4_Y_001:64 8.22139108
-70 mux2i_4_Y_001:64 mux2i_4_Y_001:65 8.22139108
-71 mux2i_4_Y_001:65 mux2i_4_Y_001:66 8.22139108
-72 mux2i_4_Y_001:66 mux2i_4_Y_001:67 8.22139108
-73 mux2i_4_Y_001:67 u6:A 0
-74 mux2i_4_Y_001:67 mux2i_4_Y_001:68 8.22139108
-75 mux2i_4_Y_001:68 mux2i_4_Y_001:69 8.22139108
-76 mux2i_4_Y_001:69 mux2i_4_Y_001:70 8.22139108
-77 mux2i_4_Y_001:70 mux2i_4_Y_001:71 8.22139108
-78 mux2i_4_Y_001:71 mux2i_4_Y_001:72 8.22139108
-79 mux2i_4_Y_001:72 mux2i_4_Y_001:73 8.22139108
-80 mux2i_4_Y_001:73 mux2i_4_Y_001:74 8.22139108
-81 mux2i_4_Y_001:74 mux2i_4_Y_001:75 8.22139108
-82 mux2i_4_Y_001:75 mux2i_4_Y_001:76 8.22139108
-83 mux2i_4_Y_001:76 mux2i_4_Y_001:77 8.22139108
-84 mux2i_4_Y_001:77 mux2i_4_Y_001:78 8.22139108
-85 mux2i_4_Y_001:78 u7:A 0
-86 mux2i_4_Y_001:78 mux2i_4_Y_001:79 8.22139108
-87 mux2i_4_Y_001:79 mux2i_4_Y_001:80 8.22139108
-88 mux2i_4_Y_001:80 mux2i_4_Y_001:81 8.22139108
-89 mux2i_4_Y_001:81 mux2i_4_Y_001:82 8.22139108
-90 mux2i_4_Y_001:82 mux2i_4_Y_001:83 8.22139108
-91 mux2i_4_Y_001:83 mux2i_4_Y_001:84 8.22139108
-92 mux2i_4_Y_001:84 mux2i_4_Y_001:85 8.22139108
-93 mux2i_4_Y_001:85 mux2i_4_Y_001:86 8.22139108
-94 mux2i_4_Y_001:86 mux2i_4_Y_001:87 8.22139108
-95 mux2i_4_Y_001:87 mux2i_4_Y_001:88 8.22139108
-96 mux2i_4_Y_001:88 mux2i_4_Y_001:89 8.22139108
-97 mux2i_4_Y_001:89 u8:B 0
-98 mux2i_4_Y_001:89 mux2i_4_Y_001:90 8.22139108
-99 mux2i_4_Y_001:90 mux2i_4_Y_001:91 8.22139108
-100 mux2i_4_Y_001:91 mux2i_4_Y_001:92 8.22139108
-101 mux2i_4_Y_001:92 mux2i_4_Y_001:93 8.22139108
-102 mux2i_4_Y_001:93 mux2i_4_Y_001:94 8.22139108
-103 mux2i_4_Y_001:94 mux2i_4_Y_001:95 8.22139108
-104 mux2i_4_Y_001:95 mux2i_4_Y_001:96 8.22139108
-105 mux2i_4_Y_001:96 mux2i_4_Y_001:97 8.22139108
-106 mux2i_4_Y_001:97 mux2i_4_Y_001:98 8.22139108
-107 mux2i_4_Y_001:98 mux2i_4_Y_001:99 8.22139108
-108 mux2i_4_Y_001:99 mux2i_4_Y_001:100 8.22139108
-109 mux2i_4_Y_001:100 u9:A 0
-110 mux2i_4_Y_001:100 mux2i_4_Y_001:101 8.22139108
-111 mux2i_4_Y_001:101 mux2i_4_Y_001:102 8.22139108
-112 mux2i_4_Y_001:102 mux2i_4_Y_001:103 8.22139108
-113 mux2i_4_Y_001:103 mux2i_4_Y_001:104 8.22139108
-114 mux2i_4_Y_001:104 mux2i_4_Y_001:105 8.22139108
-115 mux2i_4_Y_001:105 mux2i_4_Y_001:106 8.22139108
-116 mux2i_4_Y_001:106 mux2i_4_Y_001:107 8.22139108
-117 mux2i_4_Y_001:107 mux2i_4_Y_001:108 8.22139108
-118 mux2i_4_Y_001:108 mux2i_4_Y_001:109 8.22139108
-119 mux2i_4_Y_001:109 mux2i_4_Y_001:110 8.22139108
-120 mux2i_4_Y_001:110 mux2i_4_Y_001:111 8.22139108
-121 mux2i_4_Y_001:111 u10:B 0
-122 mux2i_4_Y_001:111 mux2i_4_Y_001:112 8.22139108
-123 mux2i_4_Y_001:112 mux2i_4_Y_001:113 8.22139108
-124 mux2i_4_Y_001:113 mux2i_4_Y_001:114 8.22139108
-125 mux2i_4_Y_001:114 mux2i_4_Y_001:115 8.22139108
-126 mux2i_4_Y_001:115 mux2i_4_Y_001:116 8.22139108
-127 mux2i_4_Y_001:116 mux2i_4_Y_001:117 8.22139108
-128 mux2i_4_Y_001:117 mux2i_4_Y_001:118 8.22139108
-129 mux2i_4_Y_001:118 mux2i_4_Y_001:119 8.22139108
-130 mux2i_4_Y_001:119 mux2i_4_Y_001:120 8.22139108
-131 mux2i_4_Y_001:120 mux2i_4_Y_001:121 8.22139108
-132 mux2i_4_Y_001:121 mux2i_4_Y_001:122 8.22139108
-133 mux2i_4_Y_001:122 u11:A 0
-134 mux2i_4_Y_001:122 mux2i_4_Y_001:123 8.22139108
-135 mux2i_4_Y_001:123 mux2i_4_Y_001:124 8.22139108
-136 mux2i_4_Y_001:124 mux2i_4_Y_001:125 8.22139108
-137 mux2i_4_Y_001:125 mux2i_4_Y_001:126 8.22139108
-138 mux2i_4_Y_001:126 mux2i_4_Y_001:127 8.22139108
-139 mux2i_4_Y_001:127 mux2i_4_Y_001:128 8.22139108
-140 mux2i_4_Y_001:128 mux2i_4_Y_001:129 8.22139108
-141 mux2i_4_Y_001:129 mux2i_4_Y_001:130 8.22139108
-142 mux2i_4_Y_001:130 mux2i_4_Y_001:131 8.22139108
-143 mux2i_4_Y_001:131 mux2i_4_Y_001:132 8.22139108
-144 mux2i_4_Y_001:132 mux2i_4_Y_001:133 8.22139108
-145 mux2i_4_Y_001:133 u12:B 0
-146 mux2i_4_Y_001:133 mux2i_4_Y_001:134 8.22139108
-147 mux2i_4_Y_001:134 mux2i_4_Y_001:135 8.22139108
-148 mux2i_4_Y_001:135 mux2i_4_Y_001:136 8.22139108
-149 mux2i_4_Y_001:136 mux2i_4_Y_001:137 8.22139108
-150 mux2i_4_Y_001:137 mux2i_4_Y_001:138 8.22139108
-151 mux2i_4_Y_001:138 mux2i_4_Y_001:139 8.22139108
-152 mux2i_4_Y_001:139 mux2i_4_Y_001:140 8.22139108
-153 mux2i_4_Y_001:140 mux2i_4_Y_001:141 8.22139108
-154 mux2i_4_Y_001:141 mux2i_4_Y_001:142 8.22139108
-155 mux2i_4_Y_001:142 mux2i_4_Y_001:143 8.22139108
-156 mux2i_4_Y_001:143 mux2i_4_Y_001:144 8.22139108
-157 mux2i_4_Y_001:144 u13:A 0
-158 mux2i_4_Y_001:144 mux2i_4_Y_001:145 8.22139108
-159 mux2i_4_Y_001:145 mux2i_4_Y_001:146 8.22139108
-160 mux2i_4_Y_001:146 mux2i_4_Y_001:147 8.22139108
-161 mux2i_4_Y_001:147 mux2i_4_Y_001:148 8.22139108
-162 mux2i_4_Y_001:148 mux2i_4_Y_001:149 8.22139108
-163 mux2i_4_Y_001:149 mux2i_4_Y_001:150 8.22139108
-164 mux2i_4_Y_001:150 mux2i_4_Y_001:151 8.22139108
-165 mux2i_4_Y_001:151 mux2i_4_Y_001:152 8.22139108
-166 mux2i_4_Y_001:152 mux2i_4_Y_001:153 8.22139108
-167 mux2i_4_Y_001:153 mux2i_4_Y_001:154 8.22139108
-168 mux2i_4_Y_001:154 mux2i_4_Y_001:155 8.22139108
-169 mux2i_4_Y_001:155 u14:A 0
-170 mux2i_4_Y_001:155 mux2i_4_Y_001:156 8.22139108
-171 mux2i_4_Y_001:156 mux2i_4_Y_001:157 8.22139108
-172 mux2i_4_Y_001:157 mux2i_4_Y_001:158 8.22139108
-173 mux2i_4_Y_001:158 mux2i_4_Y_001:159 8.22139108
-174 mux2i_4_Y_001:159 mux2i_4_Y_001:160 8.22139108
-175 mux2i_4_Y_001:160 mux2i_4_Y_001:161 8.22139108
-176 mux2i_4_Y_001:161 mux2i_4_Y_001:162 8.22139108
-177 mux2i_4_Y_001:162 mux2i_4_Y_001:163 8.22139108
-178 mux2i_4_Y_001:163 mux2i_4_Y_001:164 8.22139108
-179 mux2i_4_Y_001:164 mux2i_4_Y_001:165 8.22139108
-180 mux2i_4_Y_001:165 mux2i_4_Y_001:166 8.22139108
-181 mux2i_4_Y_001:166 u15:A 0
-182 mux2i_4_Y_001:166 mux2i_4_Y_001:167 8.22139108
-183 mux2i_4_Y_001:167 mux2i_4_Y_001:168 8.22139108
-184 mux2i_4_Y_001:168 mux2i_4_Y_001:169 8.22139108
-185 mux2i_4_Y_001:169 mux2i_4_Y_001:170 8.22139108
-186 mux2i_4_Y_001:170 mux2i_4_Y_001:171 8.22139108
-187 mux2i_4_Y_001:171 mux2i_4_Y_001:172 8.22139108
-188 mux2i_4_Y_001:172 mux2i_4_Y_001:173 8.22139108
-189 mux2i_4_Y_001:173 mux2i_4_Y_001:174 8.22139108
-190 mux2i_4_Y_001:174 mux2i_4_Y_001:175 8.22139108
-191 mux2i_4_Y_001:175 mux2i_4_Y_001:176 8.22139108
-192 mux2i_4_Y_001:176 mux2i_4_Y_001:177 8.22139108
-193 mux2i_4_Y_001:177 u16:A 0
+2 mux2i_4_Y_001:1 mux2i_4_Y_001:2 8.8218097
+3 mux2i_4_Y_001:2 mux2i_4_Y_001:3 8.8218097
+4 mux2i_4_Y_001:3 mux2i_4_Y_001:4 8.8218097
+5 mux2i_4_Y_001:4 mux2i_4_Y_001:5 8.8218097
+6 mux2i_4_Y_001:5 mux2i_4_Y_001:6 8.8218097
+7 mux2i_4_Y_001:6 mux2i_4_Y_001:7 8.8218097
+8 mux2i_4_Y_001:7 mux2i_4_Y_001:8 8.8218097
+9 mux2i_4_Y_001:8 mux2i_4_Y_001:9 8.8218097
+10 mux2i_4_Y_001:9 mux2i_4_Y_001:10 8.8218097
+11 mux2i_4_Y_001:10 mux2i_4_Y_001:11 8.8218097
+12 mux2i_4_Y_001:11 u1:A 0
+13 mux2i_4_Y_001:11 mux2i_4_Y_001:12 8.8218097
+14 mux2i_4_Y_001:12 mux2i_4_Y_001:13 8.8218097
+15 mux2i_4_Y_001:13 mux2i_4_Y_001:14 8.8218097
+16 mux2i_4_Y_001:14 mux2i_4_Y_001:15 8.8218097
+17 mux2i_4_Y_001:15 mux2i_4_Y_001:16 8.8218097
+18 mux2i_4_Y_001:16 mux2i_4_Y_001:17 8.8218097
+19 mux2i_4_Y_001:17 mux2i_4_Y_001:18 8.8218097
+20 mux2i_4_Y_001:18 mux2i_4_Y_001:19 8.8218097
+21 mux2i_4_Y_001:19 mux2i_4_Y_001:20 8.8218097
+22 mux2i_4_Y_001:20 mux2i_4_Y_001:21 8.8218097
+23 mux2i_4_Y_001:21 u2:A 0
+24 mux2i_4_Y_001:21 mux2i_4_Y_001:22 8.8218097
+25 mux2i_4_Y_001:22 mux2i_4_Y_001:23 8.8218097
+26 mux2i_4_Y_001:23 mux2i_4_Y_001:24 8.8218097
+27 mux2i_4_Y_001:24 mux2i_4_Y_001:25 8.8218097
+28 mux2i_4_Y_001:25 mux2i_4_Y_001:26 8.8218097
+29 mux2i_4_Y_001:26 mux2i_4_Y_001:27 8.8218097
+30 mux2i_4_Y_001:27 mux2i_4_Y_001:28 8.8218097
+31 mux2i_4_Y_001:28 mux2i_4_Y_001:29 8.8218097
+32 mux2i_4_Y_001:29 mux2i_4_Y_001:30 8.8218097
+33 mux2i_4_Y_001:30 mux2i_4_Y_001:31 8.8218097
+34 mux2i_4_Y_001:31 u3:A 0
+35 mux2i_4_Y_001:31 mux2i_4_Y_001:32 8.8218097
+36 mux2i_4_Y_001:32 mux2i_4_Y_001:33 8.8218097
+37 mux2i_4_Y_001:33 mux2i_4_Y_001:34 8.8218097
+38 mux2i_4_Y_001:34 mux2i_4_Y_001:35 8.8218097
+39 mux2i_4_Y_001:35 mux2i_4_Y_001:36 8.8218097
+40 mux2i_4_Y_001:36 mux2i_4_Y_001:37 8.8218097
+41 mux2i_4_Y_001:37 mux2i_4_Y_001:38 8.8218097
+42 mux2i_4_Y_001:38 mux2i_4_Y_001:39 8.8218097
+43 mux2i_4_Y_001:39 mux2i_4_Y_001:40 8.8218097
+44 mux2i_4_Y_001:40 mux2i_4_Y_001:41 8.8218097
+45 mux2i_4_Y_001:41 u4:A 0
+46 mux2i_4_Y_001:41 mux2i_4_Y_001:42 8.8218097
+47 mux2i_4_Y_001:42 mux2i_4_Y_001:43 8.8218097
+48 mux2i_4_Y_001:43 mux2i_4_Y_001:44 8.8218097
+49 mux2i_4_Y_001:44 mux2i_4_Y_001:45 8.8218097
+50 mux2i_4_Y_001:45 mux2i_4_Y_001:46 8.8218097
+51 mux2i_4_Y_001:46 mux2i_4_Y_001:47 8.8218097
+52 mux2i_4_Y_001:47 mux2i_4_Y_001:48 8.8218097
+53 mux2i_4_Y_001:48 mux2i_4_Y_001:49 8.8218097
+54 mux2i_4_Y_001:49 mux2i_4_Y_001:50 8.8218097
+55 mux2i_4_Y_001:50 mux2i_4_Y_001:51 8.8218097
+56 mux2i_4_Y_001:51 u5:B 0
+57 mux2i_4_Y_001:51 mux2i_4_Y_001:52 8.8218097
+58 mux2i_4_Y_001:52 mux2i_4_Y_001:53 8.8218097
+59 mux2i_4_Y_001:53 mux2i_4_Y_001:54 8.8218097
+60 mux2i_4_Y_001:54 mux2i_4_Y_001:55 8.8218097
+61 mux2i_4_Y_001:55 mux2i_4_Y_001:56 8.8218097
+62 mux2i_4_Y_001:56 mux2i_4_Y_001:57 8.8218097
+63 mux2i_4_Y_001:57 mux2i_4_Y_001:58 8.8218097
+64 mux2i_4_Y_001:58 mux2i_4_Y_001:59 8.8218097
+65 mux2i_4_Y_001:59 mux2i_4_Y_001:60 8.8218097
+66 mux2i_4_Y_001:60 mux2i_4_Y_001:61 8.8218097
+67 mux2i_4_Y_001:61 u6:A 0
+68 mux2i_4_Y_001:61 mux2i_4_Y_001:62 8.8218097
+69 mux2i_4_Y_001:62 mux2i_4_Y_001:63 8.8218097
+70 mux2i_4_Y_001:63 mux2i_4_Y_001:64 8.8218097
+71 mux2i_4_Y_001:64 mux2i_4_Y_001:65 8.8218097
+72 mux2i_4_Y_001:65 mux2i_4_Y_001:66 8.8218097
+73 mux2i_4_Y_001:66 mux2i_4_Y_001:67 8.8218097
+74 mux2i_4_Y_001:67 mux2i_4_Y_001:68 8.8218097
+75 mux2i_4_Y_001:68 mux2i_4_Y_001:69 8.8218097
+76 mux2i_4_Y_001:69 mux2i_4_Y_001:70 8.8218097
+77 mux2i_4_Y_001:70 mux2i_4_Y_001:71 8.8218097
+78 mux2i_4_Y_001:71 u7:A 0
+79 mux2i_4_Y_001:71 mux2i_4_Y_001:72 8.8218097
+80 mux2i_4_Y_001:72 mux2i_4_Y_001:73 8.8218097
+81 mux2i_4_Y_001:73 mux2i_4_Y_001:74 8.8218097
+82 mux2i_4_Y_001:74 mux2i_4_Y_001:75 8.8218097
+83 mux2i_4_Y_001:75 mux2i_4_Y_001:76 8.8218097
+84 mux2i_4_Y_001:76 mux2i_4_Y_001:77 8.8218097
+85 mux2i_4_Y_001:77 mux2i_4_Y_001:78 8.8218097
+86 mux2i_4_Y_001:78 mux2i_4_Y_001:79 8.8218097
+87 mux2i_4_Y_001:79 mux2i_4_Y_001:80 8.8218097
+88 mux2i_4_Y_001:80 mux2i_4_Y_001:81 8.8218097
+89 mux2i_4_Y_001:81 u8:B 0
+90 mux2i_4_Y_001:81 mux2i_4_Y_001:82 8.8218097
+91 mux2i_4_Y_001:82 mux2i_4_Y_001:83 8.8218097
+92 mux2i_4_Y_001:83 mux2i_4_Y_001:84 8.8218097
+93 mux2i_4_Y_001:84 mux2i_4_Y_001:85 8.8218097
+94 mux2i_4_Y_001:85 mux2i_4_Y_001:86 8.8218097
+95 mux2i_4_Y_001:86 mux2i_4_Y_001:87 8.8218097
+96 mux2i_4_Y_001:87 mux2i_4_Y_001:88 8.8218097
+97 mux2i_4_Y_001:88 mux2i_4_Y_001:89 8.8218097
+98 mux2i_4_Y_001:89 mux2i_4_Y_001:90 8.8218097
+99 mux2i_4_Y_001:90 mux2i_4_Y_001:91 8.8218097
+100 mux2i_4_Y_001:91 u9:A 0
+101 mux2i_4_Y_001:91 mux2i_4_Y_001:92 8.8218097
+102 mux2i_4_Y_001:92 mux2i_4_Y_001:93 8.8218097
+103 mux2i_4_Y_001:93 mux2i_4_Y_001:94 8.8218097
+104 mux2i_4_Y_001:94 mux2i_4_Y_001:95 8.8218097
+105 mux2i_4_Y_001:95 mux2i_4_Y_001:96 8.8218097
+106 mux2i_4_Y_001:96 mux2i_4_Y_001:97 8.8218097
+107 mux2i_4_Y_001:97 mux2i_4_Y_001:98 8.8218097
+108 mux2i_4_Y_001:98 mux2i_4_Y_001:99 8.8218097
+109 mux2i_4_Y_001:99 mux2i_4_Y_001:100 8.8218097
+110 mux2i_4_Y_001:100 mux2i_4_Y_001:101 8.8218097
+111 mux2i_4_Y_001:101 u10:B 0
+112 mux2i_4_Y_001:101 mux2i_4_Y_001:102 8.8218097
+113 mux2i_4_Y_001:102 mux2i_4_Y_001:103 8.8218097
+114 mux2i_4_Y_001:103 mux2i_4_Y_001:104 8.8218097
+115 mux2i_4_Y_001:104 mux2i_4_Y_001:105 8.8218097
+116 mux2i_4_Y_001:105 mux2i_4_Y_001:106 8.8218097
+117 mux2i_4_Y_001:106 mux2i_4_Y_001:107 8.8218097
+118 mux2i_4_Y_001:107 mux2i_4_Y_001:108 8.8218097
+119 mux2i_4_Y_001:108 mux2i_4_Y_001:109 8.8218097
+120 mux2i_4_Y_001:109 mux2i_4_Y_001:110 8.8218097
+121 mux2i_4_Y_001:110 mux2i_4_Y_001:111 8.8218097
+122 mux2i_4_Y_001:111 u11:A 0
+123 mux2i_4_Y_001:111 mux2i_4_Y_001:112 8.8218097
+124 mux2i_4_Y_001:112 mux2i_4_Y_001:113 8.8218097
+125 mux2i_4_Y_001:113 mux2i_4_Y_001:114 8.8218097
+126 mux2i_4_Y_001:114 mux2i_4_Y_001:115 8.8218097
+127 mux2i_4_Y_001:115 mux2i_4_Y_001:116 8.8218097
+128 mux2i_4_Y_001:116 mux2i_4_Y_001:117 8.8218097
+129 mux2i_4_Y_001:117 mux2i_4_Y_001:118 8.8218097
+130 mux2i_4_Y_001:118 mux2i_4_Y_001:119 8.8218097
+131 mux2i_4_Y_001:119 mux2i_4_Y_001:120 8.8218097
+132 mux2i_4_Y_001:120 mux2i_4_Y_001:121 8.8218097
+133 mux2i_4_Y_001:121 u12:B 0
+134 mux2i_4_Y_001:121 mux2i_4_Y_001:122 8.8218097
+135 mux2i_4_Y_001:122 mux2i_4_Y_001:123 8.8218097
+136 mux2i_4_Y_001:123 mux2i_4_Y_001:124 8.8218097
+137 mux2i_4_Y_001:124 mux2i_4_Y_001:125 8.8218097
+138 mux2i_4_Y_001:125 mux2i_4_Y_001:126 8.8218097
+139 mux2i_4_Y_001:126 mux2i_4_Y_001:127 8.8218097
+140 mux2i_4_Y_001:127 mux2i_4_Y_001:128 8.8218097
+141 mux2i_4_Y_001:128 mux2i_4_Y_001:129 8.8218097
+142 mux2i_4_Y_001:129 mux2i_4_Y_001:130 8.8218097
+143 mux2i_4_Y_001:130 mux2i_4_Y_001:131 8.8218097
+144 mux2i_4_Y_001:131 u13:A 0
+145 mux2i_4_Y_001:131 mux2i_4_Y_001:132 8.8218097
+146 mux2i_4_Y_001:132 mux2i_4_Y_001:133 8.8218097
+147 mux2i_4_Y_001:133 mux2i_4_Y_001:134 8.8218097
+148 mux2i_4_Y_001:134 mux2i_4_Y_001:135 8.8218097
+149 mux2i_4_Y_001:135 mux2i_4_Y_001:136 8.8218097
+150 mux2i_4_Y_001:136 mux2i_4_Y_001:137 8.8218097
+151 mux2i_4_Y_001:137 mux2i_4_Y_001:138 8.8218097
+152 mux2i_4_Y_001:138 mux2i_4_Y_001:139 8.8218097
+153 mux2i_4_Y_001:139 mux2i_4_Y_001:140 8.8218097
+154 mux2i_4_Y_001:140 mux2i_4_Y_001:141 8.8218097
+155 mux2i_4_Y_001:141 u14:A 0
+156 mux2i_4_Y_001:141 mux2i_4_Y_001:142 8.8218097
+157 mux2i_4_Y_001:142 mux2i_4_Y_001:143 8.8218097
+158 mux2i_4_Y_001:143 mux2i_4_Y_001:144 8.8218097
+159 mux2i_4_Y_001:144 mux2i_4_Y_001:145 8.8218097
+160 mux2i_4_Y_001:145 mux2i_4_Y_001:146 8.8218097
+161 mux2i_4_Y_001:146 mux2i_4_Y_001:147 8.8218097
+162 mux2i_4_Y_001:147 mux2i_4_Y_001:148 8.8218097
+163 mux2i_4_Y_001:148 mux2i_4_Y_001:149 8.8218097
+164 mux2i_4_Y_001:149 mux2i_4_Y_001:150 8.8218097
+165 mux2i_4_Y_001:150 mux2i_4_Y_001:151 8.8218097
+166 mux2i_4_Y_001:151 u15:A 0
+167 mux2i_4_Y_001:151 mux2i_4_Y_001:152 8.8218097
+168 mux2i_4_Y_001:152 mux2i_4_Y_001:153 8.8218097
+169 mux2i_4_Y_001:153 mux2i_4_Y_001:154 8.8218097
+170 mux2i_4_Y_001:154 mux2i_4_Y_001:155 8.8218097
+171 mux2i_4_Y_001:155 mux2i_4_Y_001:156 8.8218097
+172 mux2i_4_Y_001:156 mux2i_4_Y_001:157 8.8218097
+173 mux2i_4_Y_001:157 mux2i_4_Y_001:158 8.8218097
+174 mux2i_4_Y_001:158 mux2i_4_Y_001:159 8.8218097
+175 mux2i_4_Y_001:159 mux2i_4_Y_001:160 8.8218097
+176 mux2i_4_Y_001:160 mux2i_4_Y_001:161 8.8218097
+177 mux2i_4_Y_001:161 u16:A 0
 *END

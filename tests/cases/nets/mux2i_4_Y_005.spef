@@ -15,417 +15,415 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET mux2i_4_Y_005 156.965661
+*D_NET mux2i_4_Y_005 155.829651
 *CONN
 *I u0:Y O *D sky130_fd_sc_hd__mux2i_4
 *I u1:B I *D sky130_fd_sc_hd__xnor2_1
 *CAP
-1 mux2i_4_Y_005:1 0.388528865
-2 mux2i_4_Y_005:2 0.77705773
-3 mux2i_4_Y_005:3 0.77705773
-4 mux2i_4_Y_005:4 0.77705773
-5 mux2i_4_Y_005:5 0.77705773
-6 mux2i_4_Y_005:6 0.77705773
-7 mux2i_4_Y_005:7 0.77705773
-8 mux2i_4_Y_005:8 0.77705773
-9 mux2i_4_Y_005:9 0.77705773
-10 mux2i_4_Y_005:10 0.77705773
-11 mux2i_4_Y_005:11 0.77705773
-12 mux2i_4_Y_005:12 0.77705773
-13 mux2i_4_Y_005:13 0.77705773
-14 mux2i_4_Y_005:14 0.77705773
-15 mux2i_4_Y_005:15 0.77705773
-16 mux2i_4_Y_005:16 0.77705773
-17 mux2i_4_Y_005:17 0.77705773
-18 mux2i_4_Y_005:18 0.77705773
-19 mux2i_4_Y_005:19 0.77705773
-20 mux2i_4_Y_005:20 0.77705773
-21 mux2i_4_Y_005:21 0.77705773
-22 mux2i_4_Y_005:22 0.77705773
-23 mux2i_4_Y_005:23 0.77705773
-24 mux2i_4_Y_005:24 0.77705773
-25 mux2i_4_Y_005:25 0.77705773
-26 mux2i_4_Y_005:26 0.77705773
-27 mux2i_4_Y_005:27 0.77705773
-28 mux2i_4_Y_005:28 0.77705773
-29 mux2i_4_Y_005:29 0.77705773
-30 mux2i_4_Y_005:30 0.77705773
-31 mux2i_4_Y_005:31 0.77705773
-32 mux2i_4_Y_005:32 0.77705773
-33 mux2i_4_Y_005:33 0.77705773
-34 mux2i_4_Y_005:34 0.77705773
-35 mux2i_4_Y_005:35 0.77705773
-36 mux2i_4_Y_005:36 0.77705773
-37 mux2i_4_Y_005:37 0.77705773
-38 mux2i_4_Y_005:38 0.77705773
-39 mux2i_4_Y_005:39 0.77705773
-40 mux2i_4_Y_005:40 0.77705773
-41 mux2i_4_Y_005:41 0.77705773
-42 mux2i_4_Y_005:42 0.77705773
-43 mux2i_4_Y_005:43 0.77705773
-44 mux2i_4_Y_005:44 0.77705773
-45 mux2i_4_Y_005:45 0.77705773
-46 mux2i_4_Y_005:46 0.77705773
-47 mux2i_4_Y_005:47 0.77705773
-48 mux2i_4_Y_005:48 0.77705773
-49 mux2i_4_Y_005:49 0.77705773
-50 mux2i_4_Y_005:50 0.77705773
-51 mux2i_4_Y_005:51 0.77705773
-52 mux2i_4_Y_005:52 0.77705773
-53 mux2i_4_Y_005:53 0.77705773
-54 mux2i_4_Y_005:54 0.77705773
-55 mux2i_4_Y_005:55 0.77705773
-56 mux2i_4_Y_005:56 0.77705773
-57 mux2i_4_Y_005:57 0.77705773
-58 mux2i_4_Y_005:58 0.77705773
-59 mux2i_4_Y_005:59 0.77705773
-60 mux2i_4_Y_005:60 0.77705773
-61 mux2i_4_Y_005:61 0.77705773
-62 mux2i_4_Y_005:62 0.77705773
-63 mux2i_4_Y_005:63 0.77705773
-64 mux2i_4_Y_005:64 0.77705773
-65 mux2i_4_Y_005:65 0.77705773
-66 mux2i_4_Y_005:66 0.77705773
-67 mux2i_4_Y_005:67 0.77705773
-68 mux2i_4_Y_005:68 0.77705773
-69 mux2i_4_Y_005:69 0.77705773
-70 mux2i_4_Y_005:70 0.77705773
-71 mux2i_4_Y_005:71 0.77705773
-72 mux2i_4_Y_005:72 0.77705773
-73 mux2i_4_Y_005:73 0.77705773
-74 mux2i_4_Y_005:74 0.77705773
-75 mux2i_4_Y_005:75 0.77705773
-76 mux2i_4_Y_005:76 0.77705773
-77 mux2i_4_Y_005:77 0.77705773
-78 mux2i_4_Y_005:78 0.77705773
-79 mux2i_4_Y_005:79 0.77705773
-80 mux2i_4_Y_005:80 0.77705773
-81 mux2i_4_Y_005:81 0.77705773
-82 mux2i_4_Y_005:82 0.77705773
-83 mux2i_4_Y_005:83 0.77705773
-84 mux2i_4_Y_005:84 0.77705773
-85 mux2i_4_Y_005:85 0.77705773
-86 mux2i_4_Y_005:86 0.77705773
-87 mux2i_4_Y_005:87 0.77705773
-88 mux2i_4_Y_005:88 0.77705773
-89 mux2i_4_Y_005:89 0.77705773
-90 mux2i_4_Y_005:90 0.77705773
-91 mux2i_4_Y_005:91 0.77705773
-92 mux2i_4_Y_005:92 0.77705773
-93 mux2i_4_Y_005:93 0.77705773
-94 mux2i_4_Y_005:94 0.77705773
-95 mux2i_4_Y_005:95 0.77705773
-96 mux2i_4_Y_005:96 0.77705773
-97 mux2i_4_Y_005:97 0.77705773
-98 mux2i_4_Y_005:98 0.77705773
-99 mux2i_4_Y_005:99 0.77705773
-100 mux2i_4_Y_005:100 0.77705773
-101 mux2i_4_Y_005:101 0.77705773
-102 mux2i_4_Y_005:102 0.77705773
-103 mux2i_4_Y_005:103 0.77705773
-104 mux2i_4_Y_005:104 0.77705773
-105 mux2i_4_Y_005:105 0.77705773
-106 mux2i_4_Y_005:106 0.77705773
-107 mux2i_4_Y_005:107 0.77705773
-108 mux2i_4_Y_005:108 0.77705773
-109 mux2i_4_Y_005:109 0.77705773
-110 mux2i_4_Y_005:110 0.77705773
-111 mux2i_4_Y_005:111 0.77705773
-112 mux2i_4_Y_005:112 0.77705773
-113 mux2i_4_Y_005:113 0.77705773
-114 mux2i_4_Y_005:114 0.77705773
-115 mux2i_4_Y_005:115 0.77705773
-116 mux2i_4_Y_005:116 0.77705773
-117 mux2i_4_Y_005:117 0.77705773
-118 mux2i_4_Y_005:118 0.77705773
-119 mux2i_4_Y_005:119 0.77705773
-120 mux2i_4_Y_005:120 0.77705773
-121 mux2i_4_Y_005:121 0.77705773
-122 mux2i_4_Y_005:122 0.77705773
-123 mux2i_4_Y_005:123 0.77705773
-124 mux2i_4_Y_005:124 0.77705773
-125 mux2i_4_Y_005:125 0.77705773
-126 mux2i_4_Y_005:126 0.77705773
-127 mux2i_4_Y_005:127 0.77705773
-128 mux2i_4_Y_005:128 0.77705773
-129 mux2i_4_Y_005:129 0.77705773
-130 mux2i_4_Y_005:130 0.77705773
-131 mux2i_4_Y_005:131 0.77705773
-132 mux2i_4_Y_005:132 0.77705773
-133 mux2i_4_Y_005:133 0.77705773
-134 mux2i_4_Y_005:134 0.77705773
-135 mux2i_4_Y_005:135 0.77705773
-136 mux2i_4_Y_005:136 0.77705773
-137 mux2i_4_Y_005:137 0.77705773
-138 mux2i_4_Y_005:138 0.77705773
-139 mux2i_4_Y_005:139 0.77705773
-140 mux2i_4_Y_005:140 0.77705773
-141 mux2i_4_Y_005:141 0.77705773
-142 mux2i_4_Y_005:142 0.77705773
-143 mux2i_4_Y_005:143 0.77705773
-144 mux2i_4_Y_005:144 0.77705773
-145 mux2i_4_Y_005:145 0.77705773
-146 mux2i_4_Y_005:146 0.77705773
-147 mux2i_4_Y_005:147 0.77705773
-148 mux2i_4_Y_005:148 0.77705773
-149 mux2i_4_Y_005:149 0.77705773
-150 mux2i_4_Y_005:150 0.77705773
-151 mux2i_4_Y_005:151 0.77705773
-152 mux2i_4_Y_005:152 0.77705773
-153 mux2i_4_Y_005:153 0.77705773
-154 mux2i_4_Y_005:154 0.77705773
-155 mux2i_4_Y_005:155 0.77705773
-156 mux2i_4_Y_005:156 0.77705773
-157 mux2i_4_Y_005:157 0.77705773
-158 mux2i_4_Y_005:158 0.77705773
-159 mux2i_4_Y_005:159 0.77705773
-160 mux2i_4_Y_005:160 0.77705773
-161 mux2i_4_Y_005:161 0.77705773
-162 mux2i_4_Y_005:162 0.77705773
-163 mux2i_4_Y_005:163 0.77705773
-164 mux2i_4_Y_005:164 0.77705773
-165 mux2i_4_Y_005:165 0.77705773
-166 mux2i_4_Y_005:166 0.77705773
-167 mux2i_4_Y_005:167 0.77705773
-168 mux2i_4_Y_005:168 0.77705773
-169 mux2i_4_Y_005:169 0.77705773
-170 mux2i_4_Y_005:170 0.77705773
-171 mux2i_4_Y_005:171 0.77705773
-172 mux2i_4_Y_005:172 0.77705773
-173 mux2i_4_Y_005:173 0.77705773
-174 mux2i_4_Y_005:174 0.77705773
-175 mux2i_4_Y_005:175 0.77705773
-176 mux2i_4_Y_005:176 0.77705773
-177 mux2i_4_Y_005:177 0.77705773
-178 mux2i_4_Y_005:178 0.77705773
-179 mux2i_4_Y_005:179 0.77705773
-180 mux2i_4_Y_005:180 0.77705773
-181 mux2i_4_Y_005:181 0.77705773
-182 mux2i_4_Y_005:182 0.77705773
-183 mux2i_4_Y_005:183 0.77705773
-184 mux2i_4_Y_005:184 0.77705773
-185 mux2i_4_Y_005:185 0.77705773
-186 mux2i_4_Y_005:186 0.77705773
-187 mux2i_4_Y_005:187 0.77705773
-188 mux2i_4_Y_005:188 0.77705773
-189 mux2i_4_Y_005:189 0.77705773
-190 mux2i_4_Y_005:190 0.77705773
-191 mux2i_4_Y_005:191 0.77705773
-192 mux2i_4_Y_005:192 0.77705773
-193 mux2i_4_Y_005:193 0.77705773
-194 mux2i_4_Y_005:194 0.77705773
-195 mux2i_4_Y_005:195 0.77705773
-196 mux2i_4_Y_005:196 0.77705773
-197 mux2i_4_Y_005:197 0.77705773
-198 mux2i_4_Y_005:198 0.77705773
-199 mux2i_4_Y_005:199 0.77705773
-200 mux2i_4_Y_005:200 0.77705773
-201 mux2i_4_Y_005:201 0.77705773
-202 mux2i_4_Y_005:202 0.77705773
-203 mux2i_4_Y_005:203 0.388528865
+1 mux2i_4_Y_005:1 0.387635949
+2 mux2i_4_Y_005:2 0.775271897
+3 mux2i_4_Y_005:3 0.775271897
+4 mux2i_4_Y_005:4 0.775271897
+5 mux2i_4_Y_005:5 0.775271897
+6 mux2i_4_Y_005:6 0.775271897
+7 mux2i_4_Y_005:7 0.775271897
+8 mux2i_4_Y_005:8 0.775271897
+9 mux2i_4_Y_005:9 0.775271897
+10 mux2i_4_Y_005:10 0.775271897
+11 mux2i_4_Y_005:11 0.775271897
+12 mux2i_4_Y_005:12 0.775271897
+13 mux2i_4_Y_005:13 0.775271897
+14 mux2i_4_Y_005:14 0.775271897
+15 mux2i_4_Y_005:15 0.775271897
+16 mux2i_4_Y_005:16 0.775271897
+17 mux2i_4_Y_005:17 0.775271897
+18 mux2i_4_Y_005:18 0.775271897
+19 mux2i_4_Y_005:19 0.775271897
+20 mux2i_4_Y_005:20 0.775271897
+21 mux2i_4_Y_005:21 0.775271897
+22 mux2i_4_Y_005:22 0.775271897
+23 mux2i_4_Y_005:23 0.775271897
+24 mux2i_4_Y_005:24 0.775271897
+25 mux2i_4_Y_005:25 0.775271897
+26 mux2i_4_Y_005:26 0.775271897
+27 mux2i_4_Y_005:27 0.775271897
+28 mux2i_4_Y_005:28 0.775271897
+29 mux2i_4_Y_005:29 0.775271897
+30 mux2i_4_Y_005:30 0.775271897
+31 mux2i_4_Y_005:31 0.775271897
+32 mux2i_4_Y_005:32 0.775271897
+33 mux2i_4_Y_005:33 0.775271897
+34 mux2i_4_Y_005:34 0.775271897
+35 mux2i_4_Y_005:35 0.775271897
+36 mux2i_4_Y_005:36 0.775271897
+37 mux2i_4_Y_005:37 0.775271897
+38 mux2i_4_Y_005:38 0.775271897
+39 mux2i_4_Y_005:39 0.775271897
+40 mux2i_4_Y_005:40 0.775271897
+41 mux2i_4_Y_005:41 0.775271897
+42 mux2i_4_Y_005:42 0.775271897
+43 mux2i_4_Y_005:43 0.775271897
+44 mux2i_4_Y_005:44 0.775271897
+45 mux2i_4_Y_005:45 0.775271897
+46 mux2i_4_Y_005:46 0.775271897
+47 mux2i_4_Y_005:47 0.775271897
+48 mux2i_4_Y_005:48 0.775271897
+49 mux2i_4_Y_005:49 0.775271897
+50 mux2i_4_Y_005:50 0.775271897
+51 mux2i_4_Y_005:51 0.775271897
+52 mux2i_4_Y_005:52 0.775271897
+53 mux2i_4_Y_005:53 0.775271897
+54 mux2i_4_Y_005:54 0.775271897
+55 mux2i_4_Y_005:55 0.775271897
+56 mux2i_4_Y_005:56 0.775271897
+57 mux2i_4_Y_005:57 0.775271897
+58 mux2i_4_Y_005:58 0.775271897
+59 mux2i_4_Y_005:59 0.775271897
+60 mux2i_4_Y_005:60 0.775271897
+61 mux2i_4_Y_005:61 0.775271897
+62 mux2i_4_Y_005:62 0.775271897
+63 mux2i_4_Y_005:63 0.775271897
+64 mux2i_4_Y_005:64 0.775271897
+65 mux2i_4_Y_005:65 0.775271897
+66 mux2i_4_Y_005:66 0.775271897
+67 mux2i_4_Y_005:67 0.775271897
+68 mux2i_4_Y_005:68 0.775271897
+69 mux2i_4_Y_005:69 0.775271897
+70 mux2i_4_Y_005:70 0.775271897
+71 mux2i_4_Y_005:71 0.775271897
+72 mux2i_4_Y_005:72 0.775271897
+73 mux2i_4_Y_005:73 0.775271897
+74 mux2i_4_Y_005:74 0.775271897
+75 mux2i_4_Y_005:75 0.775271897
+76 mux2i_4_Y_005:76 0.775271897
+77 mux2i_4_Y_005:77 0.775271897
+78 mux2i_4_Y_005:78 0.775271897
+79 mux2i_4_Y_005:79 0.775271897
+80 mux2i_4_Y_005:80 0.775271897
+81 mux2i_4_Y_005:81 0.775271897
+82 mux2i_4_Y_005:82 0.775271897
+83 mux2i_4_Y_005:83 0.775271897
+84 mux2i_4_Y_005:84 0.775271897
+85 mux2i_4_Y_005:85 0.775271897
+86 mux2i_4_Y_005:86 0.775271897
+87 mux2i_4_Y_005:87 0.775271897
+88 mux2i_4_Y_005:88 0.775271897
+89 mux2i_4_Y_005:89 0.775271897
+90 mux2i_4_Y_005:90 0.775271897
+91 mux2i_4_Y_005:91 0.775271897
+92 mux2i_4_Y_005:92 0.775271897
+93 mux2i_4_Y_005:93 0.775271897
+94 mux2i_4_Y_005:94 0.775271897
+95 mux2i_4_Y_005:95 0.775271897
+96 mux2i_4_Y_005:96 0.775271897
+97 mux2i_4_Y_005:97 0.775271897
+98 mux2i_4_Y_005:98 0.775271897
+99 mux2i_4_Y_005:99 0.775271897
+100 mux2i_4_Y_005:100 0.775271897
+101 mux2i_4_Y_005:101 0.775271897
+102 mux2i_4_Y_005:102 0.775271897
+103 mux2i_4_Y_005:103 0.775271897
+104 mux2i_4_Y_005:104 0.775271897
+105 mux2i_4_Y_005:105 0.775271897
+106 mux2i_4_Y_005:106 0.775271897
+107 mux2i_4_Y_005:107 0.775271897
+108 mux2i_4_Y_005:108 0.775271897
+109 mux2i_4_Y_005:109 0.775271897
+110 mux2i_4_Y_005:110 0.775271897
+111 mux2i_4_Y_005:111 0.775271897
+112 mux2i_4_Y_005:112 0.775271897
+113 mux2i_4_Y_005:113 0.775271897
+114 mux2i_4_Y_005:114 0.775271897
+115 mux2i_4_Y_005:115 0.775271897
+116 mux2i_4_Y_005:116 0.775271897
+117 mux2i_4_Y_005:117 0.775271897
+118 mux2i_4_Y_005:118 0.775271897
+119 mux2i_4_Y_005:119 0.775271897
+120 mux2i_4_Y_005:120 0.775271897
+121 mux2i_4_Y_005:121 0.775271897
+122 mux2i_4_Y_005:122 0.775271897
+123 mux2i_4_Y_005:123 0.775271897
+124 mux2i_4_Y_005:124 0.775271897
+125 mux2i_4_Y_005:125 0.775271897
+126 mux2i_4_Y_005:126 0.775271897
+127 mux2i_4_Y_005:127 0.775271897
+128 mux2i_4_Y_005:128 0.775271897
+129 mux2i_4_Y_005:129 0.775271897
+130 mux2i_4_Y_005:130 0.775271897
+131 mux2i_4_Y_005:131 0.775271897
+132 mux2i_4_Y_005:132 0.775271897
+133 mux2i_4_Y_005:133 0.775271897
+134 mux2i_4_Y_005:134 0.775271897
+135 mux2i_4_Y_005:135 0.775271897
+136 mux2i_4_Y_005:136 0.775271897
+137 mux2i_4_Y_005:137 0.775271897
+138 mux2i_4_Y_005:138 0.775271897
+139 mux2i_4_Y_005:139 0.775271897
+140 mux2i_4_Y_005:140 0.775271897
+141 mux2i_4_Y_005:141 0.775271897
+142 mux2i_4_Y_005:142 0.775271897
+143 mux2i_4_Y_005:143 0.775271897
+144 mux2i_4_Y_005:144 0.775271897
+145 mux2i_4_Y_005:145 0.775271897
+146 mux2i_4_Y_005:146 0.775271897
+147 mux2i_4_Y_005:147 0.775271897
+148 mux2i_4_Y_005:148 0.775271897
+149 mux2i_4_Y_005:149 0.775271897
+150 mux2i_4_Y_005:150 0.775271897
+151 mux2i_4_Y_005:151 0.775271897
+152 mux2i_4_Y_005:152 0.775271897
+153 mux2i_4_Y_005:153 0.775271897
+154 mux2i_4_Y_005:154 0.775271897
+155 mux2i_4_Y_005:155 0.775271897
+156 mux2i_4_Y_005:156 0.775271897
+157 mux2i_4_Y_005:157 0.775271897
+158 mux2i_4_Y_005:158 0.775271897
+159 mux2i_4_Y_005:159 0.775271897
+160 mux2i_4_Y_005:160 0.775271897
+161 mux2i_4_Y_005:161 0.775271897
+162 mux2i_4_Y_005:162 0.775271897
+163 mux2i_4_Y_005:163 0.775271897
+164 mux2i_4_Y_005:164 0.775271897
+165 mux2i_4_Y_005:165 0.775271897
+166 mux2i_4_Y_005:166 0.775271897
+167 mux2i_4_Y_005:167 0.775271897
+168 mux2i_4_Y_005:168 0.775271897
+169 mux2i_4_Y_005:169 0.775271897
+170 mux2i_4_Y_005:170 0.775271897
+171 mux2i_4_Y_005:171 0.775271897
+172 mux2i_4_Y_005:172 0.775271897
+173 mux2i_4_Y_005:173 0.775271897
+174 mux2i_4_Y_005:174 0.775271897
+175 mux2i_4_Y_005:175 0.775271897
+176 mux2i_4_Y_005:176 0.775271897
+177 mux2i_4_Y_005:177 0.775271897
+178 mux2i_4_Y_005:178 0.775271897
+179 mux2i_4_Y_005:179 0.775271897
+180 mux2i_4_Y_005:180 0.775271897
+181 mux2i_4_Y_005:181 0.775271897
+182 mux2i_4_Y_005:182 0.775271897
+183 mux2i_4_Y_005:183 0.775271897
+184 mux2i_4_Y_005:184 0.775271897
+185 mux2i_4_Y_005:185 0.775271897
+186 mux2i_4_Y_005:186 0.775271897
+187 mux2i_4_Y_005:187 0.775271897
+188 mux2i_4_Y_005:188 0.775271897
+189 mux2i_4_Y_005:189 0.775271897
+190 mux2i_4_Y_005:190 0.775271897
+191 mux2i_4_Y_005:191 0.775271897
+192 mux2i_4_Y_005:192 0.775271897
+193 mux2i_4_Y_005:193 0.775271897
+194 mux2i_4_Y_005:194 0.775271897
+195 mux2i_4_Y_005:195 0.775271897
+196 mux2i_4_Y_005:196 0.775271897
+197 mux2i_4_Y_005:197 0.775271897
+198 mux2i_4_Y_005:198 0.775271897
+199 mux2i_4_Y_005:199 0.775271897
+200 mux2i_4_Y_005:200 0.775271897
+201 mux2i_4_Y_005:201 0.775271897
+202 mux2i_4_Y_005:202 0.387635949
 *RES
 1 u0:Y mux2i_4_Y_005:1 0
-2 mux2i_4_Y_005:1 mux2i_4_Y_005:2 8.90746231
-3 mux2i_4_Y_005:2 mux2i_4_Y_005:3 8.90746231
-4 mux2i_4_Y_005:3 mux2i_4_Y_005:4 8.90746231
-5 mux2i_4_Y_005:4 mux2i_4_Y_005:5 8.90746231
-6 mux2i_4_Y_005:5 mux2i_4_Y_005:6 8.90746231
-7 mux2i_4_Y_005:6 mux2i_4_Y_005:7 8.90746231
-8 mux2i_4_Y_005:7 mux2i_4_Y_005:8 8.90746231
-9 mux2i_4_Y_005:8 mux2i_4_Y_005:9 8.90746231
-10 mux2i_4_Y_005:9 mux2i_4_Y_005:10 8.90746231
-11 mux2i_4_Y_005:10 mux2i_4_Y_005:11 8.90746231
-12 mux2i_4_Y_005:11 mux2i_4_Y_005:12 8.90746231
-13 mux2i_4_Y_005:12 mux2i_4_Y_005:13 8.90746231
-14 mux2i_4_Y_005:13 mux2i_4_Y_005:14 8.90746231
-15 mux2i_4_Y_005:14 mux2i_4_Y_005:15 8.90746231
-16 mux2i_4_Y_005:15 mux2i_4_Y_005:16 8.90746231
-17 mux2i_4_Y_005:16 mux2i_4_Y_005:17 8.90746231
-18 mux2i_4_Y_005:17 mux2i_4_Y_005:18 8.90746231
-19 mux2i_4_Y_005:18 mux2i_4_Y_005:19 8.90746231
-20 mux2i_4_Y_005:19 mux2i_4_Y_005:20 8.90746231
-21 mux2i_4_Y_005:20 mux2i_4_Y_005:21 8.90746231
-22 mux2i_4_Y_005:21 mux2i_4_Y_005:22 8.90746231
-23 mux2i_4_Y_005:22 mux2i_4_Y_005:23 8.90746231
-24 mux2i_4_Y_005:23 mux2i_4_Y_005:24 8.90746231
-25 mux2i_4_Y_005:24 mux2i_4_Y_005:25 8.90746231
-26 mux2i_4_Y_005:25 mux2i_4_Y_005:26 8.90746231
-27 mux2i_4_Y_005:26 mux2i_4_Y_005:27 8.90746231
-28 mux2i_4_Y_005:27 mux2i_4_Y_005:28 8.90746231
-29 mux2i_4_Y_005:28 mux2i_4_Y_005:29 8.90746231
-30 mux2i_4_Y_005:29 mux2i_4_Y_005:30 8.90746231
-31 mux2i_4_Y_005:30 mux2i_4_Y_005:31 8.90746231
-32 mux2i_4_Y_005:31 mux2i_4_Y_005:32 8.90746231
-33 mux2i_4_Y_005:32 mux2i_4_Y_005:33 8.90746231
-34 mux2i_4_Y_005:33 mux2i_4_Y_005:34 8.90746231
-35 mux2i_4_Y_005:34 mux2i_4_Y_005:35 8.90746231
-36 mux2i_4_Y_005:35 mux2i_4_Y_005:36 8.90746231
-37 mux2i_4_Y_005:36 mux2i_4_Y_005:37 8.90746231
-38 mux2i_4_Y_005:37 mux2i_4_Y_005:38 8.90746231
-39 mux2i_4_Y_005:38 mux2i_4_Y_005:39 8.90746231
-40 mux2i_4_Y_005:39 mux2i_4_Y_005:40 8.90746231
-41 mux2i_4_Y_005:40 mux2i_4_Y_005:41 8.90746231
-42 mux2i_4_Y_005:41 mux2i_4_Y_005:42 8.90746231
-43 mux2i_4_Y_005:42 mux2i_4_Y_005:43 8.90746231
-44 mux2i_4_Y_005:43 mux2i_4_Y_005:44 8.90746231
-45 mux2i_4_Y_005:44 mux2i_4_Y_005:45 8.90746231
-46 mux2i_4_Y_005:45 mux2i_4_Y_005:46 8.90746231
-47 mux2i_4_Y_005:46 mux2i_4_Y_005:47 8.90746231
-48 mux2i_4_Y_005:47 mux2i_4_Y_005:48 8.90746231
-49 mux2i_4_Y_005:48 mux2i_4_Y_005:49 8.90746231
-50 mux2i_4_Y_005:49 mux2i_4_Y_005:50 8.90746231
-51 mux2i_4_Y_005:50 mux2i_4_Y_005:51 8.90746231
-52 mux2i_4_Y_005:51 mux2i_4_Y_005:52 8.90746231
-53 mux2i_4_Y_005:52 mux2i_4_Y_005:53 8.90746231
-54 mux2i_4_Y_005:53 mux2i_4_Y_005:54 8.90746231
-55 mux2i_4_Y_005:54 mux2i_4_Y_005:55 8.90746231
-56 mux2i_4_Y_005:55 mux2i_4_Y_005:56 8.90746231
-57 mux2i_4_Y_005:56 mux2i_4_Y_005:57 8.90746231
-58 mux2i_4_Y_005:57 mux2i_4_Y_005:58 8.90746231
-59 mux2i_4_Y_005:58 mux2i_4_Y_005:59 8.90746231
-60 mux2i_4_Y_005:59 mux2i_4_Y_005:60 8.90746231
-61 mux2i_4_Y_005:60 mux2i_4_Y_005:61 8.90746231
-62 mux2i_4_Y_005:61 mux2i_4_Y_005:62 8.90746231
-63 mux2i_4_Y_005:62 mux2i_4_Y_005:63 8.90746231
-64 mux2i_4_Y_005:63 mux2i_4_Y_005:64 8.90746231
-65 mux2i_4_Y_005:64 mux2i_4_Y_005:65 8.90746231
-66 mux2i_4_Y_005:65 mux2i_4_Y_005:66 8.90746231
-67 mux2i_4_Y_005:66 mux2i_4_Y_005:67 8.90746231
-68 mux2i_4_Y_005:67 mux2i_4_Y_005:68 8.90746231
-69 mux2i_4_Y_005:68 mux2i_4_Y_005:69 8.90746231
-70 mux2i_4_Y_005:69 mux2i_4_Y_005:70 8.90746231
-71 mux2i_4_Y_005:70 mux2i_4_Y_005:71 8.90746231
-72 mux2i_4_Y_005:71 mux2i_4_Y_005:72 8.90746231
-73 mux2i_4_Y_005:72 mux2i_4_Y_005:73 8.90746231
-74 mux2i_4_Y_005:73 mux2i_4_Y_005:74 8.90746231
-75 mux2i_4_Y_005:74 mux2i_4_Y_005:75 8.90746231
-76 mux2i_4_Y_005:75 mux2i_4_Y_005:76 8.90746231
-77 mux2i_4_Y_005:76 mux2i_4_Y_005:77 8.90746231
-78 mux2i_4_Y_005:77 mux2i_4_Y_005:78 8.90746231
-79 mux2i_4_Y_005:78 mux2i_4_Y_005:79 8.90746231
-80 mux2i_4_Y_005:79 mux2i_4_Y_005:80 8.90746231
-81 mux2i_4_Y_005:80 mux2i_4_Y_005:81 8.90746231
-82 mux2i_4_Y_005:81 mux2i_4_Y_005:82 8.90746231
-83 mux2i_4_Y_005:82 mux2i_4_Y_005:83 8.90746231
-84 mux2i_4_Y_005:83 mux2i_4_Y_005:84 8.90746231
-85 mux2i_4_Y_005:84 mux2i_4_Y_005:85 8.90746231
-86 mux2i_4_Y_005:85 mux2i_4_Y_005:86 8.90746231
-87 mux2i_4_Y_005:86 mux2i_4_Y_005:87 8.90746231
-88 mux2i_4_Y_005:87 mux2i_4_Y_005:88 8.90746231
-89 mux2i_4_Y_005:88 mux2i_4_Y_005:89 8.90746231
-90 mux2i_4_Y_005:89 mux2i_4_Y_005:90 8.90746231
-91 mux2i_4_Y_005:90 mux2i_4_Y_005:91 8.90746231
-92 mux2i_4_Y_005:91 mux2i_4_Y_005:92 8.90746231
-93 mux2i_4_Y_005:92 mux2i_4_Y_005:93 8.90746231
-94 mux2i_4_Y_005:93 mux2i_4_Y_005:94 8.90746231
-95 mux2i_4_Y_005:94 mux2i_4_Y_005:95 8.90746231
-96 mux2i_4_Y_005:95 mux2i_4_Y_005:96 8.90746231
-97 mux2i_4_Y_005:96 mux2i_4_Y_005:97 8.90746231
-98 mux2i_4_Y_005:97 mux2i_4_Y_005:98 8.90746231
-99 mux2i_4_Y_005:98 mux2i_4_Y_005:99 8.90746231
-100 mux2i_4_Y_005:99 mux2i_4_Y_005:100 8.90746231
-101 mux2i_4_Y_005:100 mux2i_4_Y_005:101 8.90746231
-102 mux2i_4_Y_005:101 mux2i_4_Y_005:102 8.90746231
-103 mux2i_4_Y_005:102 mux2i_4_Y_005:103 8.90746231
-104 mux2i_4_Y_005:103 mux2i_4_Y_005:104 8.90746231
-105 mux2i_4_Y_005:104 mux2i_4_Y_005:105 8.90746231
-106 mux2i_4_Y_005:105 mux2i_4_Y_005:106 8.90746231
-107 mux2i_4_Y_005:106 mux2i_4_Y_005:107 8.90746231
-108 mux2i_4_Y_005:107 mux2i_4_Y_005:108 8.90746231
-109 mux2i_4_Y_005:108 mux2i_4_Y_005:109 8.90746231
-110 mux2i_4_Y_005:109 mux2i_4_Y_005:110 8.90746231
-111 mux2i_4_Y_005:110 mux2i_4_Y_005:111 8.90746231
-112 mux2i_4_Y_005:111 mux2i_4_Y_005:112 8.90746231
-113 mux2i_4_Y_005:112 mux2i_4_Y_005:113 8.90746231
-114 mux2i_4_Y_005:113 mux2i_4_Y_005:114 8.90746231
-115 mux2i_4_Y_005:114 mux2i_4_Y_005:115 8.90746231
-116 mux2i_4_Y_005:115 mux2i_4_Y_005:116 8.90746231
-117 mux2i_4_Y_005:116 mux2i_4_Y_005:117 8.90746231
-118 mux2i_4_Y_005:117 mux2i_4_Y_005:118 8.90746231
-119 mux2i_4_Y_005:118 mux2i_4_Y_005:119 8.90746231
-120 mux2i_4_Y_005:119 mux2i_4_Y_005:120 8.90746231
-121 mux2i_4_Y_005:120 mux2i_4_Y_005:121 8.90746231
-122 mux2i_4_Y_005:121 mux2i_4_Y_005:122 8.90746231
-123 mux2i_4_Y_005:122 mux2i_4_Y_005:123 8.90746231
-124 mux2i_4_Y_005:123 mux2i_4_Y_005:124 8.90746231
-125 mux2i_4_Y_005:124 mux2i_4_Y_005:125 8.90746231
-126 mux2i_4_Y_005:125 mux2i_4_Y_005:126 8.90746231
-127 mux2i_4_Y_005:126 mux2i_4_Y_005:127 8.90746231
-128 mux2i_4_Y_005:127 mux2i_4_Y_005:128 8.90746231
-129 mux2i_4_Y_005:128 mux2i_4_Y_005:129 8.90746231
-130 mux2i_4_Y_005:129 mux2i_4_Y_005:130 8.90746231
-131 mux2i_4_Y_005:130 mux2i_4_Y_005:131 8.90746231
-132 mux2i_4_Y_005:131 mux2i_4_Y_005:132 8.90746231
-133 mux2i_4_Y_005:132 mux2i_4_Y_005:133 8.90746231
-134 mux2i_4_Y_005:133 mux2i_4_Y_005:134 8.90746231
-135 mux2i_4_Y_005:134 mux2i_4_Y_005:135 8.90746231
-136 mux2i_4_Y_005:135 mux2i_4_Y_005:136 8.90746231
-137 mux2i_4_Y_005:136 mux2i_4_Y_005:137 8.90746231
-138 mux2i_4_Y_005:137 mux2i_4_Y_005:138 8.90746231
-139 mux2i_4_Y_005:138 mux2i_4_Y_005:139 8.90746231
-140 mux2i_4_Y_005:139 mux2i_4_Y_005:140 8.90746231
-141 mux2i_4_Y_005:140 mux2i_4_Y_005:141 8.90746231
-142 mux2i_4_Y_005:141 mux2i_4_Y_005:142 8.90746231
-143 mux2i_4_Y_005:142 mux2i_4_Y_005:143 8.90746231
-144 mux2i_4_Y_005:143 mux2i_4_Y_005:144 8.90746231
-145 mux2i_4_Y_005:144 mux2i_4_Y_005:145 8.90746231
-146 mux2i_4_Y_005:145 mux2i_4_Y_005:146 8.90746231
-147 mux2i_4_Y_005:146 mux2i_4_Y_005:147 8.90746231
-148 mux2i_4_Y_005:147 mux2i_4_Y_005:148 8.90746231
-149 mux2i_4_Y_005:148 mux2i_4_Y_005:149 8.90746231
-150 mux2i_4_Y_005:149 mux2i_4_Y_005:150 8.90746231
-151 mux2i_4_Y_005:150 mux2i_4_Y_005:151 8.90746231
-152 mux2i_4_Y_005:151 mux2i_4_Y_005:152 8.90746231
-153 mux2i_4_Y_005:152 mux2i_4_Y_005:153 8.90746231
-154 mux2i_4_Y_005:153 mux2i_4_Y_005:154 8.90746231
-155 mux2i_4_Y_005:154 mux2i_4_Y_005:155 8.90746231
-156 mux2i_4_Y_005:155 mux2i_4_Y_005:156 8.90746231
-157 mux2i_4_Y_005:156 mux2i_4_Y_005:157 8.90746231
-158 mux2i_4_Y_005:157 mux2i_4_Y_005:158 8.90746231
-159 mux2i_4_Y_005:158 mux2i_4_Y_005:159 8.90746231
-160 mux2i_4_Y_005:159 mux2i_4_Y_005:160 8.90746231
-161 mux2i_4_Y_005:160 mux2i_4_Y_005:161 8.90746231
-162 mux2i_4_Y_005:161 mux2i_4_Y_005:162 8.90746231
-163 mux2i_4_Y_005:162 mux2i_4_Y_005:163 8.90746231
-164 mux2i_4_Y_005:163 mux2i_4_Y_005:164 8.90746231
-165 mux2i_4_Y_005:164 mux2i_4_Y_005:165 8.90746231
-166 mux2i_4_Y_005:165 mux2i_4_Y_005:166 8.90746231
-167 mux2i_4_Y_005:166 mux2i_4_Y_005:167 8.90746231
-168 mux2i_4_Y_005:167 mux2i_4_Y_005:168 8.90746231
-169 mux2i_4_Y_005:168 mux2i_4_Y_005:169 8.90746231
-170 mux2i_4_Y_005:169 mux2i_4_Y_005:170 8.90746231
-171 mux2i_4_Y_005:170 mux2i_4_Y_005:171 8.90746231
-172 mux2i_4_Y_005:171 mux2i_4_Y_005:172 8.90746231
-173 mux2i_4_Y_005:172 mux2i_4_Y_005:173 8.90746231
-174 mux2i_4_Y_005:173 mux2i_4_Y_005:174 8.90746231
-175 mux2i_4_Y_005:174 mux2i_4_Y_005:175 8.90746231
-176 mux2i_4_Y_005:175 mux2i_4_Y_005:176 8.90746231
-177 mux2i_4_Y_005:176 mux2i_4_Y_005:177 8.90746231
-178 mux2i_4_Y_005:177 mux2i_4_Y_005:178 8.90746231
-179 mux2i_4_Y_005:178 mux2i_4_Y_005:179 8.90746231
-180 mux2i_4_Y_005:179 mux2i_4_Y_005:180 8.90746231
-181 mux2i_4_Y_005:180 mux2i_4_Y_005:181 8.90746231
-182 mux2i_4_Y_005:181 mux2i_4_Y_005:182 8.90746231
-183 mux2i_4_Y_005:182 mux2i_4_Y_005:183 8.90746231
-184 mux2i_4_Y_005:183 mux2i_4_Y_005:184 8.90746231
-185 mux2i_4_Y_005:184 mux2i_4_Y_005:185 8.90746231
-186 mux2i_4_Y_005:185 mux2i_4_Y_005:186 8.90746231
-187 mux2i_4_Y_005:186 mux2i_4_Y_005:187 8.90746231
-188 mux2i_4_Y_005:187 mux2i_4_Y_005:188 8.90746231
-189 mux2i_4_Y_005:188 mux2i_4_Y_005:189 8.90746231
-190 mux2i_4_Y_005:189 mux2i_4_Y_005:190 8.90746231
-191 mux2i_4_Y_005:190 mux2i_4_Y_005:191 8.90746231
-192 mux2i_4_Y_005:191 mux2i_4_Y_005:192 8.90746231
-193 mux2i_4_Y_005:192 mux2i_4_Y_005:193 8.90746231
-194 mux2i_4_Y_005:193 mux2i_4_Y_005:194 8.90746231
-195 mux2i_4_Y_005:194 mux2i_4_Y_005:195 8.90746231
-196 mux2i_4_Y_005:195 mux2i_4_Y_005:196 8.90746231
-197 mux2i_4_Y_005:196 mux2i_4_Y_005:197 8.90746231
-198 mux2i_4_Y_005:197 mux2i_4_Y_005:198 8.90746231
-199 mux2i_4_Y_005:198 mux2i_4_Y_005:199 8.90746231
-200 mux2i_4_Y_005:199 mux2i_4_Y_005:200 8.90746231
-201 mux2i_4_Y_005:200 mux2i_4_Y_005:201 8.90746231
-202 mux2i_4_Y_005:201 mux2i_4_Y_005:202 8.90746231
-203 mux2i_4_Y_005:202 mux2i_4_Y_005:203 8.90746231
-204 mux2i_4_Y_005:203 u1:B 0
+2 mux2i_4_Y_005:1 mux2i_4_Y_005:2 8.8869912
+3 mux2i_4_Y_005:2 mux2i_4_Y_005:3 8.8869912
+4 mux2i_4_Y_005:3 mux2i_4_Y_005:4 8.8869912
+5 mux2i_4_Y_005:4 mux2i_4_Y_005:5 8.8869912
+6 mux2i_4_Y_005:5 mux2i_4_Y_005:6 8.8869912
+7 mux2i_4_Y_005:6 mux2i_4_Y_005:7 8.8869912
+8 mux2i_4_Y_005:7 mux2i_4_Y_005:8 8.8869912
+9 mux2i_4_Y_005:8 mux2i_4_Y_005:9 8.8869912
+10 mux2i_4_Y_005:9 mux2i_4_Y_005:10 8.8869912
+11 mux2i_4_Y_005:10 mux2i_4_Y_005:11 8.8869912
+12 mux2i_4_Y_005:11 mux2i_4_Y_005:12 8.8869912
+13 mux2i_4_Y_005:12 mux2i_4_Y_005:13 8.8869912
+14 mux2i_4_Y_005:13 mux2i_4_Y_005:14 8.8869912
+15 mux2i_4_Y_005:14 mux2i_4_Y_005:15 8.8869912
+16 mux2i_4_Y_005:15 mux2i_4_Y_005:16 8.8869912
+17 mux2i_4_Y_005:16 mux2i_4_Y_005:17 8.8869912
+18 mux2i_4_Y_005:17 mux2i_4_Y_005:18 8.8869912
+19 mux2i_4_Y_005:18 mux2i_4_Y_005:19 8.8869912
+20 mux2i_4_Y_005:19 mux2i_4_Y_005:20 8.8869912
+21 mux2i_4_Y_005:20 mux2i_4_Y_005:21 8.8869912
+22 mux2i_4_Y_005:21 mux2i_4_Y_005:22 8.8869912
+23 mux2i_4_Y_005:22 mux2i_4_Y_005:23 8.8869912
+24 mux2i_4_Y_005:23 mux2i_4_Y_005:24 8.8869912
+25 mux2i_4_Y_005:24 mux2i_4_Y_005:25 8.8869912
+26 mux2i_4_Y_005:25 mux2i_4_Y_005:26 8.8869912
+27 mux2i_4_Y_005:26 mux2i_4_Y_005:27 8.8869912
+28 mux2i_4_Y_005:27 mux2i_4_Y_005:28 8.8869912
+29 mux2i_4_Y_005:28 mux2i_4_Y_005:29 8.8869912
+30 mux2i_4_Y_005:29 mux2i_4_Y_005:30 8.8869912
+31 mux2i_4_Y_005:30 mux2i_4_Y_005:31 8.8869912
+32 mux2i_4_Y_005:31 mux2i_4_Y_005:32 8.8869912
+33 mux2i_4_Y_005:32 mux2i_4_Y_005:33 8.8869912
+34 mux2i_4_Y_005:33 mux2i_4_Y_005:34 8.8869912
+35 mux2i_4_Y_005:34 mux2i_4_Y_005:35 8.8869912
+36 mux2i_4_Y_005:35 mux2i_4_Y_005:36 8.8869912
+37 mux2i_4_Y_005:36 mux2i_4_Y_005:37 8.8869912
+38 mux2i_4_Y_005:37 mux2i_4_Y_005:38 8.8869912
+39 mux2i_4_Y_005:38 mux2i_4_Y_005:39 8.8869912
+40 mux2i_4_Y_005:39 mux2i_4_Y_005:40 8.8869912
+41 mux2i_4_Y_005:40 mux2i_4_Y_005:41 8.8869912
+42 mux2i_4_Y_005:41 mux2i_4_Y_005:42 8.8869912
+43 mux2i_4_Y_005:42 mux2i_4_Y_005:43 8.8869912
+44 mux2i_4_Y_005:43 mux2i_4_Y_005:44 8.8869912
+45 mux2i_4_Y_005:44 mux2i_4_Y_005:45 8.8869912
+46 mux2i_4_Y_005:45 mux2i_4_Y_005:46 8.8869912
+47 mux2i_4_Y_005:46 mux2i_4_Y_005:47 8.8869912
+48 mux2i_4_Y_005:47 mux2i_4_Y_005:48 8.8869912
+49 mux2i_4_Y_005:48 mux2i_4_Y_005:49 8.8869912
+50 mux2i_4_Y_005:49 mux2i_4_Y_005:50 8.8869912
+51 mux2i_4_Y_005:50 mux2i_4_Y_005:51 8.8869912
+52 mux2i_4_Y_005:51 mux2i_4_Y_005:52 8.8869912
+53 mux2i_4_Y_005:52 mux2i_4_Y_005:53 8.8869912
+54 mux2i_4_Y_005:53 mux2i_4_Y_005:54 8.8869912
+55 mux2i_4_Y_005:54 mux2i_4_Y_005:55 8.8869912
+56 mux2i_4_Y_005:55 mux2i_4_Y_005:56 8.8869912
+57 mux2i_4_Y_005:56 mux2i_4_Y_005:57 8.8869912
+58 mux2i_4_Y_005:57 mux2i_4_Y_005:58 8.8869912
+59 mux2i_4_Y_005:58 mux2i_4_Y_005:59 8.8869912
+60 mux2i_4_Y_005:59 mux2i_4_Y_005:60 8.8869912
+61 mux2i_4_Y_005:60 mux2i_4_Y_005:61 8.8869912
+62 mux2i_4_Y_005:61 mux2i_4_Y_005:62 8.8869912
+63 mux2i_4_Y_005:62 mux2i_4_Y_005:63 8.8869912
+64 mux2i_4_Y_005:63 mux2i_4_Y_005:64 8.8869912
+65 mux2i_4_Y_005:64 mux2i_4_Y_005:65 8.8869912
+66 mux2i_4_Y_005:65 mux2i_4_Y_005:66 8.8869912
+67 mux2i_4_Y_005:66 mux2i_4_Y_005:67 8.8869912
+68 mux2i_4_Y_005:67 mux2i_4_Y_005:68 8.8869912
+69 mux2i_4_Y_005:68 mux2i_4_Y_005:69 8.8869912
+70 mux2i_4_Y_005:69 mux2i_4_Y_005:70 8.8869912
+71 mux2i_4_Y_005:70 mux2i_4_Y_005:71 8.8869912
+72 mux2i_4_Y_005:71 mux2i_4_Y_005:72 8.8869912
+73 mux2i_4_Y_005:72 mux2i_4_Y_005:73 8.8869912
+74 mux2i_4_Y_005:73 mux2i_4_Y_005:74 8.8869912
+75 mux2i_4_Y_005:74 mux2i_4_Y_005:75 8.8869912
+76 mux2i_4_Y_005:75 mux2i_4_Y_005:76 8.8869912
+77 mux2i_4_Y_005:76 mux2i_4_Y_005:77 8.8869912
+78 mux2i_4_Y_005:77 mux2i_4_Y_005:78 8.8869912
+79 mux2i_4_Y_005:78 mux2i_4_Y_005:79 8.8869912
+80 mux2i_4_Y_005:79 mux2i_4_Y_005:80 8.8869912
+81 mux2i_4_Y_005:80 mux2i_4_Y_005:81 8.8869912
+82 mux2i_4_Y_005:81 mux2i_4_Y_005:82 8.8869912
+83 mux2i_4_Y_005:82 mux2i_4_Y_005:83 8.8869912
+84 mux2i_4_Y_005:83 mux2i_4_Y_005:84 8.8869912
+85 mux2i_4_Y_005:84 mux2i_4_Y_005:85 8.8869912
+86 mux2i_4_Y_005:85 mux2i_4_Y_005:86 8.8869912
+87 mux2i_4_Y_005:86 mux2i_4_Y_005:87 8.8869912
+88 mux2i_4_Y_005:87 mux2i_4_Y_005:88 8.8869912
+89 mux2i_4_Y_005:88 mux2i_4_Y_005:89 8.8869912
+90 mux2i_4_Y_005:89 mux2i_4_Y_005:90 8.8869912
+91 mux2i_4_Y_005:90 mux2i_4_Y_005:91 8.8869912
+92 mux2i_4_Y_005:91 mux2i_4_Y_005:92 8.8869912
+93 mux2i_4_Y_005:92 mux2i_4_Y_005:93 8.8869912
+94 mux2i_4_Y_005:93 mux2i_4_Y_005:94 8.8869912
+95 mux2i_4_Y_005:94 mux2i_4_Y_005:95 8.8869912
+96 mux2i_4_Y_005:95 mux2i_4_Y_005:96 8.8869912
+97 mux2i_4_Y_005:96 mux2i_4_Y_005:97 8.8869912
+98 mux2i_4_Y_005:97 mux2i_4_Y_005:98 8.8869912
+99 mux2i_4_Y_005:98 mux2i_4_Y_005:99 8.8869912
+100 mux2i_4_Y_005:99 mux2i_4_Y_005:100 8.8869912
+101 mux2i_4_Y_005:100 mux2i_4_Y_005:101 8.8869912
+102 mux2i_4_Y_005:101 mux2i_4_Y_005:102 8.8869912
+103 mux2i_4_Y_005:102 mux2i_4_Y_005:103 8.8869912
+104 mux2i_4_Y_005:103 mux2i_4_Y_005:104 8.8869912
+105 mux2i_4_Y_005:104 mux2i_4_Y_005:105 8.8869912
+106 mux2i_4_Y_005:105 mux2i_4_Y_005:106 8.8869912
+107 mux2i_4_Y_005:106 mux2i_4_Y_005:107 8.8869912
+108 mux2i_4_Y_005:107 mux2i_4_Y_005:108 8.8869912
+109 mux2i_4_Y_005:108 mux2i_4_Y_005:109 8.8869912
+110 mux2i_4_Y_005:109 mux2i_4_Y_005:110 8.8869912
+111 mux2i_4_Y_005:110 mux2i_4_Y_005:111 8.8869912
+112 mux2i_4_Y_005:111 mux2i_4_Y_005:112 8.8869912
+113 mux2i_4_Y_005:112 mux2i_4_Y_005:113 8.8869912
+114 mux2i_4_Y_005:113 mux2i_4_Y_005:114 8.8869912
+115 mux2i_4_Y_005:114 mux2i_4_Y_005:115 8.8869912
+116 mux2i_4_Y_005:115 mux2i_4_Y_005:116 8.8869912
+117 mux2i_4_Y_005:116 mux2i_4_Y_005:117 8.8869912
+118 mux2i_4_Y_005:117 mux2i_4_Y_005:118 8.8869912
+119 mux2i_4_Y_005:118 mux2i_4_Y_005:119 8.8869912
+120 mux2i_4_Y_005:119 mux2i_4_Y_005:120 8.8869912
+121 mux2i_4_Y_005:120 mux2i_4_Y_005:121 8.8869912
+122 mux2i_4_Y_005:121 mux2i_4_Y_005:122 8.8869912
+123 mux2i_4_Y_005:122 mux2i_4_Y_005:123 8.8869912
+124 mux2i_4_Y_005:123 mux2i_4_Y_005:124 8.8869912
+125 mux2i_4_Y_005:124 mux2i_4_Y_005:125 8.8869912
+126 mux2i_4_Y_005:125 mux2i_4_Y_005:126 8.8869912
+127 mux2i_4_Y_005:126 mux2i_4_Y_005:127 8.8869912
+128 mux2i_4_Y_005:127 mux2i_4_Y_005:128 8.8869912
+129 mux2i_4_Y_005:128 mux2i_4_Y_005:129 8.8869912
+130 mux2i_4_Y_005:129 mux2i_4_Y_005:130 8.8869912
+131 mux2i_4_Y_005:130 mux2i_4_Y_005:131 8.8869912
+132 mux2i_4_Y_005:131 mux2i_4_Y_005:132 8.8869912
+133 mux2i_4_Y_005:132 mux2i_4_Y_005:133 8.8869912
+134 mux2i_4_Y_005:133 mux2i_4_Y_005:134 8.8869912
+135 mux2i_4_Y_005:134 mux2i_4_Y_005:135 8.8869912
+136 mux2i_4_Y_005:135 mux2i_4_Y_005:136 8.8869912
+137 mux2i_4_Y_005:136 mux2i_4_Y_005:137 8.8869912
+138 mux2i_4_Y_005:137 mux2i_4_Y_005:138 8.8869912
+139 mux2i_4_Y_005:138 mux2i_4_Y_005:139 8.8869912
+140 mux2i_4_Y_005:139 mux2i_4_Y_005:140 8.8869912
+141 mux2i_4_Y_005:140 mux2i_4_Y_005:141 8.8869912
+142 mux2i_4_Y_005:141 mux2i_4_Y_005:142 8.8869912
+143 mux2i_4_Y_005:142 mux2i_4_Y_005:143 8.8869912
+144 mux2i_4_Y_005:143 mux2i_4_Y_005:144 8.8869912
+145 mux2i_4_Y_005:144 mux2i_4_Y_005:145 8.8869912
+146 mux2i_4_Y_005:145 mux2i_4_Y_005:146 8.8869912
+147 mux2i_4_Y_005:146 mux2i_4_Y_005:147 8.8869912
+148 mux2i_4_Y_005:147 mux2i_4_Y_005:148 8.8869912
+149 mux2i_4_Y_005:148 mux2i_4_Y_005:149 8.8869912
+150 mux2i_4_Y_005:149 mux2i_4_Y_005:150 8.8869912
+151 mux2i_4_Y_005:150 mux2i_4_Y_005:151 8.8869912
+152 mux2i_4_Y_005:151 mux2i_4_Y_005:152 8.8869912
+153 mux2i_4_Y_005:152 mux2i_4_Y_005:153 8.8869912
+154 mux2i_4_Y_005:153 mux2i_4_Y_005:154 8.8869912
+155 mux2i_4_Y_005:154 mux2i_4_Y_005:155 8.8869912
+156 mux2i_4_Y_005:155 mux2i_4_Y_005:156 8.8869912
+157 mux2i_4_Y_005:156 mux2i_4_Y_005:157 8.8869912
+158 mux2i_4_Y_005:157 mux2i_4_Y_005:158 8.8869912
+159 mux2i_4_Y_005:158 mux2i_4_Y_005:159 8.8869912
+160 mux2i_4_Y_005:159 mux2i_4_Y_005:160 8.8869912
+161 mux2i_4_Y_005:160 mux2i_4_Y_005:161 8.8869912
+162 mux2i_4_Y_005:161 mux2i_4_Y_005:162 8.8869912
+163 mux2i_4_Y_005:162 mux2i_4_Y_005:163 8.8869912
+164 mux2i_4_Y_005:163 mux2i_4_Y_005:164 8.8869912
+165 mux2i_4_Y_005:164 mux2i_4_Y_005:165 8.8869912
+166 mux2i_4_Y_005:165 mux2i_4_Y_005:166 8.8869912
+167 mux2i_4_Y_005:166 mux2i_4_Y_005:167 8.8869912
+168 mux2i_4_Y_005:167 mux2i_4_Y_005:168 8.8869912
+169 mux2i_4_Y_005:168 mux2i_4_Y_005:169 8.8869912
+170 mux2i_4_Y_005:169 mux2i_4_Y_005:170 8.8869912
+171 mux2i_4_Y_005:170 mux2i_4_Y_005:171 8.8869912
+172 mux2i_4_Y_005:171 mux2i_4_Y_005:172 8.8869912
+173 mux2i_4_Y_005:172 mux2i_4_Y_005:173 8.8869912
+174 mux2i_4_Y_005:173 mux2i_4_Y_005:174 8.8869912
+175 mux2i_4_Y_005:174 mux2i_4_Y_005:175 8.8869912
+176 mux2i_4_Y_005:175 mux2i_4_Y_005:176 8.8869912
+177 mux2i_4_Y_005:176 mux2i_4_Y_005:177 8.8869912
+178 mux2i_4_Y_005:177 mux2i_4_Y_005:178 8.8869912
+179 mux2i_4_Y_005:178 mux2i_4_Y_005:179 8.8869912
+180 mux2i_4_Y_005:179 mux2i_4_Y_005:180 8.8869912
+181 mux2i_4_Y_005:180 mux2i_4_Y_005:181 8.8869912
+182 mux2i_4_Y_005:181 mux2i_4_Y_005:182 8.8869912
+183 mux2i_4_Y_005:182 mux2i_4_Y_005:183 8.8869912
+184 mux2i_4_Y_005:183 mux2i_4_Y_005:184 8.8869912
+185 mux2i_4_Y_005:184 mux2i_4_Y_005:185 8.8869912
+186 mux2i_4_Y_005:185 mux2i_4_Y_005:186 8.8869912
+187 mux2i_4_Y_005:186 mux2i_4_Y_005:187 8.8869912
+188 mux2i_4_Y_005:187 mux2i_4_Y_005:188 8.8869912
+189 mux2i_4_Y_005:188 mux2i_4_Y_005:189 8.8869912
+190 mux2i_4_Y_005:189 mux2i_4_Y_005:190 8.8869912
+191 mux2i_4_Y_005:190 mux2i_4_Y_005:191 8.8869912
+192 mux2i_4_Y_005:191 mux2i_4_Y_005:192 8.8869912
+193 mux2i_4_Y_005:192 mux2i_4_Y_005:193 8.8869912
+194 mux2i_4_Y_005:193 mux2i_4_Y_005:194 8.8869912
+195 mux2i_4_Y_005:194 mux2i_4_Y_005:195 8.8869912
+196 mux2i_4_Y_005:195 mux2i_4_Y_005:196 8.8869912
+197 mux2i_4_Y_005:196 mux2i_4_Y_005:197 8.8869912
+198 mux2i_4_Y_005:197 mux2i_4_Y_005:198 8.8869912
+199 mux2i_4_Y_005:198 mux2i_4_Y_005:199 8.8869912
+200 mux2i_4_Y_005:199 mux2i_4_Y_005:200 8.8869912
+201 mux2i_4_Y_005:200 mux2i_4_Y_005:201 8.8869912
+202 mux2i_4_Y_005:201 mux2i_4_Y_005:202 8.8869912
+203 mux2i_4_Y_005:202 u1:B 0
 *END

@@ -15,7 +15,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET mux2i_4_Y_009 109.136411
+*D_NET mux2i_4_Y_009 97.1829209
 *CONN
 *I u0:Y O *D sky130_fd_sc_hd__mux2i_4
 *I u1:B I *D sky130_fd_sc_hd__nand3_1
@@ -35,311 +35,279 @@
 *I u15:A I *D sky130_fd_sc_hd__nand2_1
 *I u16:A I *D sky130_fd_sc_hd__nand3_1
 *CAP
-1 mux2i_4_Y_009:1 0.341051284
-2 mux2i_4_Y_009:2 0.682102568
-3 mux2i_4_Y_009:3 1.07187546
-4 mux2i_4_Y_009:4 0.779545792
-5 mux2i_4_Y_009:5 0.779545792
-6 mux2i_4_Y_009:6 0.779545792
-7 mux2i_4_Y_009:7 0.779545792
-8 mux2i_4_Y_009:8 0.779545792
-9 mux2i_4_Y_009:9 0.779545792
-10 mux2i_4_Y_009:10 0.389772896
-11 mux2i_4_Y_009:11 0.682102568
-12 mux2i_4_Y_009:12 1.07187546
-13 mux2i_4_Y_009:13 0.779545792
-14 mux2i_4_Y_009:14 0.779545792
-15 mux2i_4_Y_009:15 0.779545792
-16 mux2i_4_Y_009:16 0.779545792
-17 mux2i_4_Y_009:17 0.779545792
-18 mux2i_4_Y_009:18 0.779545792
-19 mux2i_4_Y_009:19 0.389772896
-20 mux2i_4_Y_009:20 0.682102568
-21 mux2i_4_Y_009:21 1.07187546
-22 mux2i_4_Y_009:22 0.779545792
-23 mux2i_4_Y_009:23 0.779545792
-24 mux2i_4_Y_009:24 0.779545792
-25 mux2i_4_Y_009:25 0.779545792
-26 mux2i_4_Y_009:26 0.779545792
-27 mux2i_4_Y_009:27 0.779545792
-28 mux2i_4_Y_009:28 0.389772896
-29 mux2i_4_Y_009:29 0.682102568
-30 mux2i_4_Y_009:30 1.07187546
-31 mux2i_4_Y_009:31 0.779545792
-32 mux2i_4_Y_009:32 0.779545792
-33 mux2i_4_Y_009:33 0.779545792
-34 mux2i_4_Y_009:34 0.779545792
-35 mux2i_4_Y_009:35 0.779545792
-36 mux2i_4_Y_009:36 0.779545792
-37 mux2i_4_Y_009:37 0.389772896
-38 mux2i_4_Y_009:38 0.682102568
-39 mux2i_4_Y_009:39 1.07187546
-40 mux2i_4_Y_009:40 0.779545792
-41 mux2i_4_Y_009:41 0.779545792
-42 mux2i_4_Y_009:42 0.779545792
-43 mux2i_4_Y_009:43 0.779545792
-44 mux2i_4_Y_009:44 0.779545792
-45 mux2i_4_Y_009:45 0.779545792
-46 mux2i_4_Y_009:46 0.389772896
-47 mux2i_4_Y_009:47 0.682102568
-48 mux2i_4_Y_009:48 1.07187546
-49 mux2i_4_Y_009:49 0.779545792
-50 mux2i_4_Y_009:50 0.779545792
-51 mux2i_4_Y_009:51 0.779545792
-52 mux2i_4_Y_009:52 0.779545792
-53 mux2i_4_Y_009:53 0.779545792
-54 mux2i_4_Y_009:54 0.779545792
-55 mux2i_4_Y_009:55 0.389772896
-56 mux2i_4_Y_009:56 0.682102568
-57 mux2i_4_Y_009:57 1.07187546
-58 mux2i_4_Y_009:58 0.779545792
-59 mux2i_4_Y_009:59 0.779545792
-60 mux2i_4_Y_009:60 0.779545792
-61 mux2i_4_Y_009:61 0.779545792
-62 mux2i_4_Y_009:62 0.779545792
-63 mux2i_4_Y_009:63 0.779545792
-64 mux2i_4_Y_009:64 0.389772896
-65 mux2i_4_Y_009:65 0.682102568
-66 mux2i_4_Y_009:66 1.07187546
-67 mux2i_4_Y_009:67 0.779545792
-68 mux2i_4_Y_009:68 0.779545792
-69 mux2i_4_Y_009:69 0.779545792
-70 mux2i_4_Y_009:70 0.779545792
-71 mux2i_4_Y_009:71 0.779545792
-72 mux2i_4_Y_009:72 0.779545792
-73 mux2i_4_Y_009:73 0.389772896
-74 mux2i_4_Y_009:74 0.682102568
-75 mux2i_4_Y_009:75 1.07187546
-76 mux2i_4_Y_009:76 0.779545792
-77 mux2i_4_Y_009:77 0.779545792
-78 mux2i_4_Y_009:78 0.779545792
-79 mux2i_4_Y_009:79 0.779545792
-80 mux2i_4_Y_009:80 0.779545792
-81 mux2i_4_Y_009:81 0.779545792
-82 mux2i_4_Y_009:82 0.389772896
-83 mux2i_4_Y_009:83 0.682102568
-84 mux2i_4_Y_009:84 1.07187546
-85 mux2i_4_Y_009:85 0.779545792
-86 mux2i_4_Y_009:86 0.779545792
-87 mux2i_4_Y_009:87 0.779545792
-88 mux2i_4_Y_009:88 0.779545792
-89 mux2i_4_Y_009:89 0.779545792
-90 mux2i_4_Y_009:90 0.779545792
-91 mux2i_4_Y_009:91 0.389772896
-92 mux2i_4_Y_009:92 0.682102568
-93 mux2i_4_Y_009:93 1.07187546
-94 mux2i_4_Y_009:94 0.779545792
-95 mux2i_4_Y_009:95 0.779545792
-96 mux2i_4_Y_009:96 0.779545792
-97 mux2i_4_Y_009:97 0.779545792
-98 mux2i_4_Y_009:98 0.779545792
-99 mux2i_4_Y_009:99 0.779545792
-100 mux2i_4_Y_009:100 0.389772896
-101 mux2i_4_Y_009:101 0.682102568
-102 mux2i_4_Y_009:102 1.07187546
-103 mux2i_4_Y_009:103 0.779545792
-104 mux2i_4_Y_009:104 0.779545792
-105 mux2i_4_Y_009:105 0.779545792
-106 mux2i_4_Y_009:106 0.779545792
-107 mux2i_4_Y_009:107 0.779545792
-108 mux2i_4_Y_009:108 0.779545792
-109 mux2i_4_Y_009:109 0.389772896
-110 mux2i_4_Y_009:110 0.682102568
-111 mux2i_4_Y_009:111 1.07187546
-112 mux2i_4_Y_009:112 0.779545792
-113 mux2i_4_Y_009:113 0.779545792
-114 mux2i_4_Y_009:114 0.779545792
-115 mux2i_4_Y_009:115 0.779545792
-116 mux2i_4_Y_009:116 0.779545792
-117 mux2i_4_Y_009:117 0.779545792
-118 mux2i_4_Y_009:118 0.389772896
-119 mux2i_4_Y_009:119 0.682102568
-120 mux2i_4_Y_009:120 1.07187546
-121 mux2i_4_Y_009:121 0.779545792
-122 mux2i_4_Y_009:122 0.779545792
-123 mux2i_4_Y_009:123 0.779545792
-124 mux2i_4_Y_009:124 0.779545792
-125 mux2i_4_Y_009:125 0.779545792
-126 mux2i_4_Y_009:126 0.779545792
-127 mux2i_4_Y_009:127 0.389772896
-128 mux2i_4_Y_009:128 0.682102568
-129 mux2i_4_Y_009:129 1.07187546
-130 mux2i_4_Y_009:130 0.779545792
-131 mux2i_4_Y_009:131 0.779545792
-132 mux2i_4_Y_009:132 0.779545792
-133 mux2i_4_Y_009:133 0.779545792
-134 mux2i_4_Y_009:134 0.779545792
-135 mux2i_4_Y_009:135 0.779545792
-136 mux2i_4_Y_009:136 0.389772896
-137 mux2i_4_Y_009:137 0.682102568
-138 mux2i_4_Y_009:138 0.73082418
-139 mux2i_4_Y_009:139 0.779545792
-140 mux2i_4_Y_009:140 0.779545792
-141 mux2i_4_Y_009:141 0.779545792
-142 mux2i_4_Y_009:142 0.779545792
-143 mux2i_4_Y_009:143 0.779545792
-144 mux2i_4_Y_009:144 0.779545792
-145 mux2i_4_Y_009:145 0.389772896
+1 mux2i_4_Y_009:1 0.303696628
+2 mux2i_4_Y_009:2 0.607393256
+3 mux2i_4_Y_009:3 1.01232209
+4 mux2i_4_Y_009:4 0.809857675
+5 mux2i_4_Y_009:5 0.809857675
+6 mux2i_4_Y_009:6 0.809857675
+7 mux2i_4_Y_009:7 0.809857675
+8 mux2i_4_Y_009:8 0.809857675
+9 mux2i_4_Y_009:9 0.404928837
+10 mux2i_4_Y_009:10 0.607393256
+11 mux2i_4_Y_009:11 1.01232209
+12 mux2i_4_Y_009:12 0.809857675
+13 mux2i_4_Y_009:13 0.809857675
+14 mux2i_4_Y_009:14 0.809857675
+15 mux2i_4_Y_009:15 0.809857675
+16 mux2i_4_Y_009:16 0.809857675
+17 mux2i_4_Y_009:17 0.404928837
+18 mux2i_4_Y_009:18 0.607393256
+19 mux2i_4_Y_009:19 1.01232209
+20 mux2i_4_Y_009:20 0.809857675
+21 mux2i_4_Y_009:21 0.809857675
+22 mux2i_4_Y_009:22 0.809857675
+23 mux2i_4_Y_009:23 0.809857675
+24 mux2i_4_Y_009:24 0.809857675
+25 mux2i_4_Y_009:25 0.404928837
+26 mux2i_4_Y_009:26 0.607393256
+27 mux2i_4_Y_009:27 1.01232209
+28 mux2i_4_Y_009:28 0.809857675
+29 mux2i_4_Y_009:29 0.809857675
+30 mux2i_4_Y_009:30 0.809857675
+31 mux2i_4_Y_009:31 0.809857675
+32 mux2i_4_Y_009:32 0.809857675
+33 mux2i_4_Y_009:33 0.404928837
+34 mux2i_4_Y_009:34 0.607393256
+35 mux2i_4_Y_009:35 1.01232209
+36 mux2i_4_Y_009:36 0.809857675
+37 mux2i_4_Y_009:37 0.809857675
+38 mux2i_4_Y_009:38 0.809857675
+39 mux2i_4_Y_009:39 0.809857675
+40 mux2i_4_Y_009:40 0.809857675
+41 mux2i_4_Y_009:41 0.404928837
+42 mux2i_4_Y_009:42 0.607393256
+43 mux2i_4_Y_009:43 1.01232209
+44 mux2i_4_Y_009:44 0.809857675
+45 mux2i_4_Y_009:45 0.809857675
+46 mux2i_4_Y_009:46 0.809857675
+47 mux2i_4_Y_009:47 0.809857675
+48 mux2i_4_Y_009:48 0.809857675
+49 mux2i_4_Y_009:49 0.404928837
+50 mux2i_4_Y_009:50 0.607393256
+51 mux2i_4_Y_009:51 1.01232209
+52 mux2i_4_Y_009:52 0.809857675
+53 mux2i_4_Y_009:53 0.809857675
+54 mux2i_4_Y_009:54 0.809857675
+55 mux2i_4_Y_009:55 0.809857675
+56 mux2i_4_Y_009:56 0.809857675
+57 mux2i_4_Y_009:57 0.404928837
+58 mux2i_4_Y_009:58 0.607393256
+59 mux2i_4_Y_009:59 1.01232209
+60 mux2i_4_Y_009:60 0.809857675
+61 mux2i_4_Y_009:61 0.809857675
+62 mux2i_4_Y_009:62 0.809857675
+63 mux2i_4_Y_009:63 0.809857675
+64 mux2i_4_Y_009:64 0.809857675
+65 mux2i_4_Y_009:65 0.404928837
+66 mux2i_4_Y_009:66 0.607393256
+67 mux2i_4_Y_009:67 1.01232209
+68 mux2i_4_Y_009:68 0.809857675
+69 mux2i_4_Y_009:69 0.809857675
+70 mux2i_4_Y_009:70 0.809857675
+71 mux2i_4_Y_009:71 0.809857675
+72 mux2i_4_Y_009:72 0.809857675
+73 mux2i_4_Y_009:73 0.404928837
+74 mux2i_4_Y_009:74 0.607393256
+75 mux2i_4_Y_009:75 1.01232209
+76 mux2i_4_Y_009:76 0.809857675
+77 mux2i_4_Y_009:77 0.809857675
+78 mux2i_4_Y_009:78 0.809857675
+79 mux2i_4_Y_009:79 0.809857675
+80 mux2i_4_Y_009:80 0.809857675
+81 mux2i_4_Y_009:81 0.404928837
+82 mux2i_4_Y_009:82 0.607393256
+83 mux2i_4_Y_009:83 1.01232209
+84 mux2i_4_Y_009:84 0.809857675
+85 mux2i_4_Y_009:85 0.809857675
+86 mux2i_4_Y_009:86 0.809857675
+87 mux2i_4_Y_009:87 0.809857675
+88 mux2i_4_Y_009:88 0.809857675
+89 mux2i_4_Y_009:89 0.404928837
+90 mux2i_4_Y_009:90 0.607393256
+91 mux2i_4_Y_009:91 1.01232209
+92 mux2i_4_Y_009:92 0.809857675
+93 mux2i_4_Y_009:93 0.809857675
+94 mux2i_4_Y_009:94 0.809857675
+95 mux2i_4_Y_009:95 0.809857675
+96 mux2i_4_Y_009:96 0.809857675
+97 mux2i_4_Y_009:97 0.404928837
+98 mux2i_4_Y_009:98 0.607393256
+99 mux2i_4_Y_009:99 1.01232209
+100 mux2i_4_Y_009:100 0.809857675
+101 mux2i_4_Y_009:101 0.809857675
+102 mux2i_4_Y_009:102 0.809857675
+103 mux2i_4_Y_009:103 0.809857675
+104 mux2i_4_Y_009:104 0.809857675
+105 mux2i_4_Y_009:105 0.404928837
+106 mux2i_4_Y_009:106 0.607393256
+107 mux2i_4_Y_009:107 1.01232209
+108 mux2i_4_Y_009:108 0.809857675
+109 mux2i_4_Y_009:109 0.809857675
+110 mux2i_4_Y_009:110 0.809857675
+111 mux2i_4_Y_009:111 0.809857675
+112 mux2i_4_Y_009:112 0.809857675
+113 mux2i_4_Y_009:113 0.404928837
+114 mux2i_4_Y_009:114 0.607393256
+115 mux2i_4_Y_009:115 1.01232209
+116 mux2i_4_Y_009:116 0.809857675
+117 mux2i_4_Y_009:117 0.809857675
+118 mux2i_4_Y_009:118 0.809857675
+119 mux2i_4_Y_009:119 0.809857675
+120 mux2i_4_Y_009:120 0.809857675
+121 mux2i_4_Y_009:121 0.404928837
+122 mux2i_4_Y_009:122 0.607393256
+123 mux2i_4_Y_009:123 0.708625465
+124 mux2i_4_Y_009:124 0.809857675
+125 mux2i_4_Y_009:125 0.809857675
+126 mux2i_4_Y_009:126 0.809857675
+127 mux2i_4_Y_009:127 0.809857675
+128 mux2i_4_Y_009:128 0.809857675
+129 mux2i_4_Y_009:129 0.404928837
 *RES
 1 u0:Y mux2i_4_Y_009:1 0
-2 mux2i_4_Y_009:1 mux2i_4_Y_009:2 585.735657
-3 mux2i_4_Y_009:2 mux2i_4_Y_009:3 585.735657
-4 mux2i_4_Y_009:3 mux2i_4_Y_009:4 669.412179
-5 mux2i_4_Y_009:4 mux2i_4_Y_009:5 669.412179
-6 mux2i_4_Y_009:5 mux2i_4_Y_009:6 669.412179
-7 mux2i_4_Y_009:6 mux2i_4_Y_009:7 669.412179
-8 mux2i_4_Y_009:7 mux2i_4_Y_009:8 669.412179
-9 mux2i_4_Y_009:8 mux2i_4_Y_009:9 669.412179
-10 mux2i_4_Y_009:9 mux2i_4_Y_009:10 669.412179
-11 mux2i_4_Y_009:10 u1:B 0
-12 mux2i_4_Y_009:3 mux2i_4_Y_009:11 585.735657
-13 mux2i_4_Y_009:11 mux2i_4_Y_009:12 585.735657
-14 mux2i_4_Y_009:12 mux2i_4_Y_009:13 669.412179
-15 mux2i_4_Y_009:13 mux2i_4_Y_009:14 669.412179
-16 mux2i_4_Y_009:14 mux2i_4_Y_009:15 669.412179
-17 mux2i_4_Y_009:15 mux2i_4_Y_009:16 669.412179
-18 mux2i_4_Y_009:16 mux2i_4_Y_009:17 669.412179
-19 mux2i_4_Y_009:17 mux2i_4_Y_009:18 669.412179
-20 mux2i_4_Y_009:18 mux2i_4_Y_009:19 669.412179
-21 mux2i_4_Y_009:19 u2:B 0
-22 mux2i_4_Y_009:12 mux2i_4_Y_009:20 585.735657
-23 mux2i_4_Y_009:20 mux2i_4_Y_009:21 585.735657
-24 mux2i_4_Y_009:21 mux2i_4_Y_009:22 669.412179
-25 mux2i_4_Y_009:22 mux2i_4_Y_009:23 669.412179
-26 mux2i_4_Y_009:23 mux2i_4_Y_009:24 669.412179
-27 mux2i_4_Y_009:24 mux2i_4_Y_009:25 669.412179
-28 mux2i_4_Y_009:25 mux2i_4_Y_009:26 669.412179
-29 mux2i_4_Y_009:26 mux2i_4_Y_009:27 669.412179
-30 mux2i_4_Y_009:27 mux2i_4_Y_009:28 669.412179
-31 mux2i_4_Y_009:28 u3:B 0
-32 mux2i_4_Y_009:21 mux2i_4_Y_009:29 585.735657
-33 mux2i_4_Y_009:29 mux2i_4_Y_009:30 585.735657
-34 mux2i_4_Y_009:30 mux2i_4_Y_009:31 669.412179
-35 mux2i_4_Y_009:31 mux2i_4_Y_009:32 669.412179
-36 mux2i_4_Y_009:32 mux2i_4_Y_009:33 669.412179
-37 mux2i_4_Y_009:33 mux2i_4_Y_009:34 669.412179
-38 mux2i_4_Y_009:34 mux2i_4_Y_009:35 669.412179
-39 mux2i_4_Y_009:35 mux2i_4_Y_009:36 669.412179
-40 mux2i_4_Y_009:36 mux2i_4_Y_009:37 669.412179
-41 mux2i_4_Y_009:37 u4:B 0
-42 mux2i_4_Y_009:30 mux2i_4_Y_009:38 585.735657
-43 mux2i_4_Y_009:38 mux2i_4_Y_009:39 585.735657
-44 mux2i_4_Y_009:39 mux2i_4_Y_009:40 669.412179
-45 mux2i_4_Y_009:40 mux2i_4_Y_009:41 669.412179
-46 mux2i_4_Y_009:41 mux2i_4_Y_009:42 669.412179
-47 mux2i_4_Y_009:42 mux2i_4_Y_009:43 669.412179
-48 mux2i_4_Y_009:43 mux2i_4_Y_009:44 669.412179
-49 mux2i_4_Y_009:44 mux2i_4_Y_009:45 669.412179
-50 mux2i_4_Y_009:45 mux2i_4_Y_009:46 669.412179
-51 mux2i_4_Y_009:46 u5:A 0
-52 mux2i_4_Y_009:39 mux2i_4_Y_009:47 585.735657
-53 mux2i_4_Y_009:47 mux2i_4_Y_009:48 585.735657
-54 mux2i_4_Y_009:48 mux2i_4_Y_009:49 669.412179
-55 mux2i_4_Y_009:49 mux2i_4_Y_009:50 669.412179
-56 mux2i_4_Y_009:50 mux2i_4_Y_009:51 669.412179
-57 mux2i_4_Y_009:51 mux2i_4_Y_009:52 669.412179
-58 mux2i_4_Y_009:52 mux2i_4_Y_009:53 669.412179
-59 mux2i_4_Y_009:53 mux2i_4_Y_009:54 669.412179
-60 mux2i_4_Y_009:54 mux2i_4_Y_009:55 669.412179
-61 mux2i_4_Y_009:55 u6:B 0
-62 mux2i_4_Y_009:48 mux2i_4_Y_009:56 585.735657
-63 mux2i_4_Y_009:56 mux2i_4_Y_009:57 585.735657
-64 mux2i_4_Y_009:57 mux2i_4_Y_009:58 669.412179
-65 mux2i_4_Y_009:58 mux2i_4_Y_009:59 669.412179
-66 mux2i_4_Y_009:59 mux2i_4_Y_009:60 669.412179
-67 mux2i_4_Y_009:60 mux2i_4_Y_009:61 669.412179
-68 mux2i_4_Y_009:61 mux2i_4_Y_009:62 669.412179
-69 mux2i_4_Y_009:62 mux2i_4_Y_009:63 669.412179
-70 mux2i_4_Y_009:63 mux2i_4_Y_009:64 669.412179
-71 mux2i_4_Y_009:64 u7:A 0
-72 mux2i_4_Y_009:57 mux2i_4_Y_009:65 585.735657
-73 mux2i_4_Y_009:65 mux2i_4_Y_009:66 585.735657
-74 mux2i_4_Y_009:66 mux2i_4_Y_009:67 669.412179
-75 mux2i_4_Y_009:67 mux2i_4_Y_009:68 669.412179
-76 mux2i_4_Y_009:68 mux2i_4_Y_009:69 669.412179
-77 mux2i_4_Y_009:69 mux2i_4_Y_009:70 669.412179
-78 mux2i_4_Y_009:70 mux2i_4_Y_009:71 669.412179
-79 mux2i_4_Y_009:71 mux2i_4_Y_009:72 669.412179
-80 mux2i_4_Y_009:72 mux2i_4_Y_009:73 669.412179
-81 mux2i_4_Y_009:73 u8:B 0
-82 mux2i_4_Y_009:66 mux2i_4_Y_009:74 585.735657
-83 mux2i_4_Y_009:74 mux2i_4_Y_009:75 585.735657
-84 mux2i_4_Y_009:75 mux2i_4_Y_009:76 669.412179
-85 mux2i_4_Y_009:76 mux2i_4_Y_009:77 669.412179
-86 mux2i_4_Y_009:77 mux2i_4_Y_009:78 669.412179
-87 mux2i_4_Y_009:78 mux2i_4_Y_009:79 669.412179
-88 mux2i_4_Y_009:79 mux2i_4_Y_009:80 669.412179
-89 mux2i_4_Y_009:80 mux2i_4_Y_009:81 669.412179
-90 mux2i_4_Y_009:81 mux2i_4_Y_009:82 669.412179
-91 mux2i_4_Y_009:82 u9:A 0
-92 mux2i_4_Y_009:75 mux2i_4_Y_009:83 585.735657
-93 mux2i_4_Y_009:83 mux2i_4_Y_009:84 585.735657
-94 mux2i_4_Y_009:84 mux2i_4_Y_009:85 669.412179
-95 mux2i_4_Y_009:85 mux2i_4_Y_009:86 669.412179
-96 mux2i_4_Y_009:86 mux2i_4_Y_009:87 669.412179
-97 mux2i_4_Y_009:87 mux2i_4_Y_009:88 669.412179
-98 mux2i_4_Y_009:88 mux2i_4_Y_009:89 669.412179
-99 mux2i_4_Y_009:89 mux2i_4_Y_009:90 669.412179
-100 mux2i_4_Y_009:90 mux2i_4_Y_009:91 669.412179
-101 mux2i_4_Y_009:91 u10:A 0
-102 mux2i_4_Y_009:84 mux2i_4_Y_009:92 585.735657
-103 mux2i_4_Y_009:92 mux2i_4_Y_009:93 585.735657
-104 mux2i_4_Y_009:93 mux2i_4_Y_009:94 669.412179
-105 mux2i_4_Y_009:94 mux2i_4_Y_009:95 669.412179
-106 mux2i_4_Y_009:95 mux2i_4_Y_009:96 669.412179
-107 mux2i_4_Y_009:96 mux2i_4_Y_009:97 669.412179
-108 mux2i_4_Y_009:97 mux2i_4_Y_009:98 669.412179
-109 mux2i_4_Y_009:98 mux2i_4_Y_009:99 669.412179
-110 mux2i_4_Y_009:99 mux2i_4_Y_009:100 669.412179
-111 mux2i_4_Y_009:100 u11:B 0
-112 mux2i_4_Y_009:93 mux2i_4_Y_009:101 585.735657
-113 mux2i_4_Y_009:101 mux2i_4_Y_009:102 585.735657
-114 mux2i_4_Y_009:102 mux2i_4_Y_009:103 669.412179
-115 mux2i_4_Y_009:103 mux2i_4_Y_009:104 669.412179
-116 mux2i_4_Y_009:104 mux2i_4_Y_009:105 669.412179
-117 mux2i_4_Y_009:105 mux2i_4_Y_009:106 669.412179
-118 mux2i_4_Y_009:106 mux2i_4_Y_009:107 669.412179
-119 mux2i_4_Y_009:107 mux2i_4_Y_009:108 669.412179
-120 mux2i_4_Y_009:108 mux2i_4_Y_009:109 669.412179
-121 mux2i_4_Y_009:109 u12:B 0
-122 mux2i_4_Y_009:102 mux2i_4_Y_009:110 585.735657
-123 mux2i_4_Y_009:110 mux2i_4_Y_009:111 585.735657
-124 mux2i_4_Y_009:111 mux2i_4_Y_009:112 669.412179
-125 mux2i_4_Y_009:112 mux2i_4_Y_009:113 669.412179
-126 mux2i_4_Y_009:113 mux2i_4_Y_009:114 669.412179
-127 mux2i_4_Y_009:114 mux2i_4_Y_009:115 669.412179
-128 mux2i_4_Y_009:115 mux2i_4_Y_009:116 669.412179
-129 mux2i_4_Y_009:116 mux2i_4_Y_009:117 669.412179
-130 mux2i_4_Y_009:117 mux2i_4_Y_009:118 669.412179
-131 mux2i_4_Y_009:118 u13:A 0
-132 mux2i_4_Y_009:111 mux2i_4_Y_009:119 585.735657
-133 mux2i_4_Y_009:119 mux2i_4_Y_009:120 585.735657
-134 mux2i_4_Y_009:120 mux2i_4_Y_009:121 669.412179
-135 mux2i_4_Y_009:121 mux2i_4_Y_009:122 669.412179
-136 mux2i_4_Y_009:122 mux2i_4_Y_009:123 669.412179
-137 mux2i_4_Y_009:123 mux2i_4_Y_009:124 669.412179
-138 mux2i_4_Y_009:124 mux2i_4_Y_009:125 669.412179
-139 mux2i_4_Y_009:125 mux2i_4_Y_009:126 669.412179
-140 mux2i_4_Y_009:126 mux2i_4_Y_009:127 669.412179
-141 mux2i_4_Y_009:127 u14:B 0
-142 mux2i_4_Y_009:120 mux2i_4_Y_009:128 585.735657
-143 mux2i_4_Y_009:128 mux2i_4_Y_009:129 585.735657
-144 mux2i_4_Y_009:129 mux2i_4_Y_009:130 669.412179
-145 mux2i_4_Y_009:130 mux2i_4_Y_009:131 669.412179
-146 mux2i_4_Y_009:131 mux2i_4_Y_009:132 669.412179
-147 mux2i_4_Y_009:132 mux2i_4_Y_009:133 669.412179
-148 mux2i_4_Y_009:133 mux2i_4_Y_009:134 669.412179
-149 mux2i_4_Y_009:134 mux2i_4_Y_009:135 669.412179
-150 mux2i_4_Y_009:135 mux2i_4_Y_009:136 669.412179
-151 mux2i_4_Y_009:136 u15:A 0
-152 mux2i_4_Y_009:129 mux2i_4_Y_009:137 585.735657
-153 mux2i_4_Y_009:137 mux2i_4_Y_009:138 585.735657
-154 mux2i_4_Y_009:138 mux2i_4_Y_009:139 669.412179
-155 mux2i_4_Y_009:139 mux2i_4_Y_009:140 669.412179
-156 mux2i_4_Y_009:140 mux2i_4_Y_009:141 669.412179
-157 mux2i_4_Y_009:141 mux2i_4_Y_009:142 669.412179
-158 mux2i_4_Y_009:142 mux2i_4_Y_009:143 669.412179
-159 mux2i_4_Y_009:143 mux2i_4_Y_009:144 669.412179
-160 mux2i_4_Y_009:144 mux2i_4_Y_009:145 669.412179
-161 mux2i_4_Y_009:145 u16:A 0
+2 mux2i_4_Y_009:1 mux2i_4_Y_009:2 521.581217
+3 mux2i_4_Y_009:2 mux2i_4_Y_009:3 521.581217
+4 mux2i_4_Y_009:3 mux2i_4_Y_009:4 695.441623
+5 mux2i_4_Y_009:4 mux2i_4_Y_009:5 695.441623
+6 mux2i_4_Y_009:5 mux2i_4_Y_009:6 695.441623
+7 mux2i_4_Y_009:6 mux2i_4_Y_009:7 695.441623
+8 mux2i_4_Y_009:7 mux2i_4_Y_009:8 695.441623
+9 mux2i_4_Y_009:8 mux2i_4_Y_009:9 695.441623
+10 mux2i_4_Y_009:9 u1:B 0
+11 mux2i_4_Y_009:3 mux2i_4_Y_009:10 521.581217
+12 mux2i_4_Y_009:10 mux2i_4_Y_009:11 521.581217
+13 mux2i_4_Y_009:11 mux2i_4_Y_009:12 695.441623
+14 mux2i_4_Y_009:12 mux2i_4_Y_009:13 695.441623
+15 mux2i_4_Y_009:13 mux2i_4_Y_009:14 695.441623
+16 mux2i_4_Y_009:14 mux2i_4_Y_009:15 695.441623
+17 mux2i_4_Y_009:15 mux2i_4_Y_009:16 695.441623
+18 mux2i_4_Y_009:16 mux2i_4_Y_009:17 695.441623
+19 mux2i_4_Y_009:17 u2:B 0
+20 mux2i_4_Y_009:11 mux2i_4_Y_009:18 521.581217
+21 mux2i_4_Y_009:18 mux2i_4_Y_009:19 521.581217
+22 mux2i_4_Y_009:19 mux2i_4_Y_009:20 695.441623
+23 mux2i_4_Y_009:20 mux2i_4_Y_009:21 695.441623
+24 mux2i_4_Y_009:21 mux2i_4_Y_009:22 695.441623
+25 mux2i_4_Y_009:22 mux2i_4_Y_009:23 695.441623
+26 mux2i_4_Y_009:23 mux2i_4_Y_009:24 695.441623
+27 mux2i_4_Y_009:24 mux2i_4_Y_009:25 695.441623
+28 mux2i_4_Y_009:25 u3:B 0
+29 mux2i_4_Y_009:19 mux2i_4_Y_009:26 521.581217
+30 mux2i_4_Y_009:26 mux2i_4_Y_009:27 521.581217
+31 mux2i_4_Y_009:27 mux2i_4_Y_009:28 695.441623
+32 mux2i_4_Y_009:28 mux2i_4_Y_009:29 695.441623
+33 mux2i_4_Y_009:29 mux2i_4_Y_009:30 695.441623
+34 mux2i_4_Y_009:30 mux2i_4_Y_009:31 695.441623
+35 mux2i_4_Y_009:31 mux2i_4_Y_009:32 695.441623
+36 mux2i_4_Y_009:32 mux2i_4_Y_009:33 695.441623
+37 mux2i_4_Y_009:33 u4:B 0
+38 mux2i_4_Y_009:27 mux2i_4_Y_009:34 521.581217
+39 mux2i_4_Y_009:34 mux2i_4_Y_009:35 521.581217
+40 mux2i_4_Y_009:35 mux2i_4_Y_009:36 695.441623
+41 mux2i_4_Y_009:36 mux2i_4_Y_009:37 695.441623
+42 mux2i_4_Y_009:37 mux2i_4_Y_009:38 695.441623
+43 mux2i_4_Y_009:38 mux2i_4_Y_009:39 695.441623
+44 mux2i_4_Y_009:39 mux2i_4_Y_009:40 695.441623
+45 mux2i_4_Y_009:40 mux2i_4_Y_009:41 695.441623
+46 mux2i_4_Y_009:41 u5:A 0
+47 mux2i_4_Y_009:35 mux2i_4_Y_009:42 521.581217
+48 mux2i_4_Y_009:42 mux2i_4_Y_009:43 521.581217
+49 mux2i_4_Y_009:43 mux2i_4_Y_009:44 695.441623
+50 mux2i_4_Y_009:44 mux2i_4_Y_009:45 695.441623
+51 mux2i_4_Y_009:45 mux2i_4_Y_009:46 695.441623
+52 mux2i_4_Y_009:46 mux2i_4_Y_009:47 695.441623
+53 mux2i_4_Y_009:47 mux2i_4_Y_009:48 695.441623
+54 mux2i_4_Y_009:48 mux2i_4_Y_009:49 695.441623
+55 mux2i_4_Y_009:49 u6:B 0
+56 mux2i_4_Y_009:43 mux2i_4_Y_009:50 521.581217
+57 mux2i_4_Y_009:50 mux2i_4_Y_009:51 521.581217
+58 mux2i_4_Y_009:51 mux2i_4_Y_009:52 695.441623
+59 mux2i_4_Y_009:52 mux2i_4_Y_009:53 695.441623
+60 mux2i_4_Y_009:53 mux2i_4_Y_009:54 695.441623
+61 mux2i_4_Y_009:54 mux2i_4_Y_009:55 695.441623
+62 mux2i_4_Y_009:55 mux2i_4_Y_009:56 695.441623
+63 mux2i_4_Y_009:56 mux2i_4_Y_009:57 695.441623
+64 mux2i_4_Y_009:57 u7:A 0
+65 mux2i_4_Y_009:51 mux2i_4_Y_009:58 521.581217
+66 mux2i_4_Y_009:58 mux2i_4_Y_009:59 521.581217
+67 mux2i_4_Y_009:59 mux2i_4_Y_009:60 695.441623
+68 mux2i_4_Y_009:60 mux2i_4_Y_009:61 695.441623
+69 mux2i_4_Y_009:61 mux2i_4_Y_009:62 695.441623
+70 mux2i_4_Y_009:62 mux2i_4_Y_009:63 695.441623
+71 mux2i_4_Y_009:63 mux2i_4_Y_009:64 695.441623
+72 mux2i_4_Y_009:64 mux2i_4_Y_009:65 695.441623
+73 mux2i_4_Y_009:65 u8:B 0
+74 mux2i_4_Y_009:59 mux2i_4_Y_009:66 521.581217
+75 mux2i_4_Y_009:66 mux2i_4_Y_009:67 521.581217
+76 mux2i_4_Y_009:67 mux2i_4_Y_009:68 695.441623
+77 mux2i_4_Y_009:68 mux2i_4_Y_009:69 695.441623
+78 mux2i_4_Y_009:69 mux2i_4_Y_009:70 695.441623
+79 mux2i_4_Y_009:70 mux2i_4_Y_009:71 695.441623
+80 mux2i_4_Y_009:71 mux2i_4_Y_009:72 695.441623
+81 mux2i_4_Y_009:72 mux2i_4_Y_009:73 695.441623
+82 mux2i_4_Y_009:73 u9:A 0
+83 mux2i_4_Y_009:67 mux2i_4_Y_009:74 521.581217
+84 mux2i_4_Y_009:74 mux2i_4_Y_009:75 521.581217
+85 mux2i_4_Y_009:75 mux2i_4_Y_009:76 695.441623
+86 mux2i_4_Y_009:76 mux2i_4_Y_009:77 695.441623
+87 mux2i_4_Y_009:77 mux2i_4_Y_009:78 695.441623
+88 mux2i_4_Y_009:78 mux2i_4_Y_009:79 695.441623
+89 mux2i_4_Y_009:79 mux2i_4_Y_009:80 695.441623
+90 mux2i_4_Y_009:80 mux2i_4_Y_009:81 695.441623
+91 mux2i_4_Y_009:81 u10:A 0
+92 mux2i_4_Y_009:75 mux2i_4_Y_009:82 521.581217
+93 mux2i_4_Y_009:82 mux2i_4_Y_009:83 521.581217
+94 mux2i_4_Y_009:83 mux2i_4_Y_009:84 695.441623
+95 mux2i_4_Y_009:84 mux2i_4_Y_009:85 695.441623
+96 mux2i_4_Y_009:85 mux2i_4_Y_009:86 695.441623
+97 mux2i_4_Y_009:86 mux2i_4_Y_009:87 695.441623
+98 mux2i_4_Y_009:87 mux2i_4_Y_009:88 695.441623
+99 mux2i_4_Y_009:88 mux2i_4_Y_009:89 695.441623
+100 mux2i_4_Y_009:89 u11:B 0
+101 mux2i_4_Y_009:83 mux2i_4_Y_009:90 521.581217
+102 mux2i_4_Y_009:90 mux2i_4_Y_009:91 521.581217
+103 mux2i_4_Y_009:91 mux2i_4_Y_009:92 695.441623
+104 mux2i_4_Y_009:92 mux2i_4_Y_009:93 695.441623
+105 mux2i_4_Y_009:93 mux2i_4_Y_009:94 695.441623
+106 mux2i_4_Y_009:94 mux2i_4_Y_009:95 695.441623
+107 mux2i_4_Y_009:95 mux2i_4_Y_009:96 695.441623
+108 mux2i_4_Y_009:96 mux2i_4_Y_009:97 695.441623
+109 mux2i_4_Y_009:97 u12:B 0
+110 mux2i_4_Y_009:91 mux2i_4_Y_009:98 521.581217
+111 mux2i_4_Y_009:98 mux2i_4_Y_009:99 521.581217
+112 mux2i_4_Y_009:99 mux2i_4_Y_009:100 695.441623
+113 mux2i_4_Y_009:100 mux2i_4_Y_009:101 695.441623
+114 mux2i_4_Y_009:101 mux2i_4_Y_009:102 695.441623
+115 mux2i_4_Y_009:102 mux2i_4_Y_009:103 695.441623
+116 mux2i_4_Y_009:103 mux2i_4_Y_009:104 695.441623
+117 mux2i_4_Y_009:104 mux2i_4_Y_009:105 695.441623
+118 mux2i_4_Y_009:105 u13:A 0
+119 mux2i_4_Y_009:99 mux2i_4_Y_009:106 521.581217
+120 mux2i_4_Y_009:106 mux2i_4_Y_009:107 521.581217
+121 mux2i_4_Y_009:107 mux2i_4_Y_009:108 695.441623
+122 mux2i_4_Y_009:108 mux2i_4_Y_009:109 695.441623
+123 mux2i_4_Y_009:109 mux2i_4_Y_009:110 695.441623
+124 mux2i_4_Y_009:110 mux2i_4_Y_009:111 695.441623
+125 mux2i_4_Y_009:111 mux2i_4_Y_009:112 695.441623
+126 mux2i_4_Y_009:112 mux2i_4_Y_009:113 695.441623
+127 mux2i_4_Y_009:113 u14:B 0
+128 mux2i_4_Y_009:107 mux2i_4_Y_009:114 521.581217
+129 mux2i_4_Y_009:114 mux2i_4_Y_009:115 521.581217
+130 mux2i_4_Y_009:115 mux2i_4_Y_009:116 695.441623
+131 mux2i_4_Y_009:116 mux2i_4_Y_009:117 695.441623
+132 mux2i_4_Y_009:117 mux2i_4_Y_009:118 695.441623
+133 mux2i_4_Y_009:118 mux2i_4_Y_009:119 695.441623
+134 mux2i_4_Y_009:119 mux2i_4_Y_009:120 695.441623
+135 mux2i_4_Y_009:120 mux2i_4_Y_009:121 695.441623
+136 mux2i_4_Y_009:121 u15:A 0
+137 mux2i_4_Y_009:115 mux2i_4_Y_009:122 521.581217
+138 mux2i_4_Y_009:122 mux2i_4_Y_009:123 521.581217
+139 mux2i_4_Y_009:123 mux2i_4_Y_009:124 695.441623
+140 mux2i_4_Y_009:124 mux2i_4_Y_009:125 695.441623
+141 mux2i_4_Y_009:125 mux2i_4_Y_009:126 695.441623
+142 mux2i_4_Y_009:126 mux2i_4_Y_009:127 695.441623
+143 mux2i_4_Y_009:127 mux2i_4_Y_009:128 695.441623
+144 mux2i_4_Y_009:128 mux2i_4_Y_009:129 695.441623
+145 mux2i_4_Y_009:129 u16:A 0
 *END

@@ -1,5 +1,5 @@
 // Written by abceff nets -seed 1
-// Case net mux2i_4_Y_014: mux2i_4 Y driving a htree of fanout 8 in li1
+// Case net mux2i_4_Y_014: mux2i_4 Y driving a comb of fanout 8 in li1
 module mux2i_4_Y_014 (u0_A0, u0_A1, u0_S, u1_Y, u2_Y, u3_Y, u4_Y, u5_Y, u6_Y, u7_Y, u8_Y);
   input u0_A0;
   input u0_A1;

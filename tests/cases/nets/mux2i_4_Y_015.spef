@@ -15,107 +15,107 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET mux2i_4_Y_015 40.4650246
+*D_NET mux2i_4_Y_015 40.0452714
 *CONN
 *I u0:Y O *D sky130_fd_sc_hd__mux2i_4
 *I u1:A I *D sky130_fd_sc_hd__nand2_1
 *CAP
-1 mux2i_4_Y_015:1 0.437459726
-2 mux2i_4_Y_015:2 0.874919451
-3 mux2i_4_Y_015:3 0.874919451
-4 mux2i_4_Y_015:4 0.874919451
-5 mux2i_4_Y_015:5 0.874919451
-6 mux2i_4_Y_015:6 0.874919451
-7 mux2i_4_Y_015:7 0.874919451
-8 mux2i_4_Y_015:8 0.874919451
-9 mux2i_4_Y_015:9 0.874919451
-10 mux2i_4_Y_015:10 0.874919451
-11 mux2i_4_Y_015:11 0.874919451
-12 mux2i_4_Y_015:12 0.874919451
-13 mux2i_4_Y_015:13 0.874919451
-14 mux2i_4_Y_015:14 0.874919451
-15 mux2i_4_Y_015:15 0.874919451
-16 mux2i_4_Y_015:16 0.874919451
-17 mux2i_4_Y_015:17 0.874919451
-18 mux2i_4_Y_015:18 0.874919451
-19 mux2i_4_Y_015:19 0.874919451
-20 mux2i_4_Y_015:20 0.874919451
-21 mux2i_4_Y_015:21 0.874919451
-22 mux2i_4_Y_015:22 0.874919451
-23 mux2i_4_Y_015:23 0.874919451
-24 mux2i_4_Y_015:24 0.874919451
-25 mux2i_4_Y_015:25 0.874919451
-26 mux2i_4_Y_015:26 0.874919451
-27 mux2i_4_Y_015:27 0.874919451
-28 mux2i_4_Y_015:28 0.874919451
-29 mux2i_4_Y_015:29 0.874919451
-30 mux2i_4_Y_015:30 0.874919451
-31 mux2i_4_Y_015:31 0.874919451
-32 mux2i_4_Y_015:32 0.874919451
-33 mux2i_4_Y_015:33 0.874919451
-34 mux2i_4_Y_015:34 0.874919451
-35 mux2i_4_Y_015:35 0.874919451
-36 mux2i_4_Y_015:36 0.874919451
-37 mux2i_4_Y_015:37 0.874919451
-38 mux2i_4_Y_015:38 0.842109972
-39 mux2i_4_Y_015:39 0.809300493
-40 mux2i_4_Y_015:40 0.809300493
-41 mux2i_4_Y_015:41 0.809300493
-42 mux2i_4_Y_015:42 0.809300493
-43 mux2i_4_Y_015:43 0.809300493
-44 mux2i_4_Y_015:44 0.809300493
-45 mux2i_4_Y_015:45 0.809300493
-46 mux2i_4_Y_015:46 0.809300493
-47 mux2i_4_Y_015:47 0.809300493
-48 mux2i_4_Y_015:48 0.404650246
+1 mux2i_4_Y_015:1 0.432921853
+2 mux2i_4_Y_015:2 0.865843706
+3 mux2i_4_Y_015:3 0.865843706
+4 mux2i_4_Y_015:4 0.865843706
+5 mux2i_4_Y_015:5 0.865843706
+6 mux2i_4_Y_015:6 0.865843706
+7 mux2i_4_Y_015:7 0.865843706
+8 mux2i_4_Y_015:8 0.865843706
+9 mux2i_4_Y_015:9 0.865843706
+10 mux2i_4_Y_015:10 0.865843706
+11 mux2i_4_Y_015:11 0.865843706
+12 mux2i_4_Y_015:12 0.865843706
+13 mux2i_4_Y_015:13 0.865843706
+14 mux2i_4_Y_015:14 0.865843706
+15 mux2i_4_Y_015:15 0.865843706
+16 mux2i_4_Y_015:16 0.865843706
+17 mux2i_4_Y_015:17 0.865843706
+18 mux2i_4_Y_015:18 0.865843706
+19 mux2i_4_Y_015:19 0.865843706
+20 mux2i_4_Y_015:20 0.865843706
+21 mux2i_4_Y_015:21 0.865843706
+22 mux2i_4_Y_015:22 0.865843706
+23 mux2i_4_Y_015:23 0.865843706
+24 mux2i_4_Y_015:24 0.865843706
+25 mux2i_4_Y_015:25 0.865843706
+26 mux2i_4_Y_015:26 0.865843706
+27 mux2i_4_Y_015:27 0.865843706
+28 mux2i_4_Y_015:28 0.865843706
+29 mux2i_4_Y_015:29 0.865843706
+30 mux2i_4_Y_015:30 0.865843706
+31 mux2i_4_Y_015:31 0.865843706
+32 mux2i_4_Y_015:32 0.865843706
+33 mux2i_4_Y_015:33 0.865843706
+34 mux2i_4_Y_015:34 0.865843706
+35 mux2i_4_Y_015:35 0.865843706
+36 mux2i_4_Y_015:36 0.865843706
+37 mux2i_4_Y_015:37 0.865843706
+38 mux2i_4_Y_015:38 0.833374567
+39 mux2i_4_Y_015:39 0.800905428
+40 mux2i_4_Y_015:40 0.800905428
+41 mux2i_4_Y_015:41 0.800905428
+42 mux2i_4_Y_015:42 0.800905428
+43 mux2i_4_Y_015:43 0.800905428
+44 mux2i_4_Y_015:44 0.800905428
+45 mux2i_4_Y_015:45 0.800905428
+46 mux2i_4_Y_015:46 0.800905428
+47 mux2i_4_Y_015:47 0.800905428
+48 mux2i_4_Y_015:48 0.400452714
 *RES
 1 u0:Y mux2i_4_Y_015:1 0
-2 mux2i_4_Y_015:1 mux2i_4_Y_015:2 751.311523
-3 mux2i_4_Y_015:2 mux2i_4_Y_015:3 751.311523
-4 mux2i_4_Y_015:3 mux2i_4_Y_015:4 751.311523
-5 mux2i_4_Y_015:4 mux2i_4_Y_015:5 751.311523
-6 mux2i_4_Y_015:5 mux2i_4_Y_015:6 751.311523
-7 mux2i_4_Y_015:6 mux2i_4_Y_015:7 751.311523
-8 mux2i_4_Y_015:7 mux2i_4_Y_015:8 751.311523
-9 mux2i_4_Y_015:8 mux2i_4_Y_015:9 751.311523
-10 mux2i_4_Y_015:9 mux2i_4_Y_015:10 751.311523
-11 mux2i_4_Y_015:10 mux2i_4_Y_015:11 751.311523
-12 mux2i_4_Y_015:11 mux2i_4_Y_015:12 751.311523
-13 mux2i_4_Y_015:12 mux2i_4_Y_015:13 751.311523
-14 mux2i_4_Y_015:13 mux2i_4_Y_015:14 751.311523
-15 mux2i_4_Y_015:14 mux2i_4_Y_015:15 751.311523
-16 mux2i_4_Y_015:15 mux2i_4_Y_015:16 751.311523
-17 mux2i_4_Y_015:16 mux2i_4_Y_015:17 751.311523
-18 mux2i_4_Y_015:17 mux2i_4_Y_015:18 751.311523
-19 mux2i_4_Y_015:18 mux2i_4_Y_015:19 751.311523
-20 mux2i_4_Y_015:19 mux2i_4_Y_015:20 751.311523
-21 mux2i_4_Y_015:20 mux2i_4_Y_015:21 751.311523
-22 mux2i_4_Y_015:21 mux2i_4_Y_015:22 751.311523
-23 mux2i_4_Y_015:22 mux2i_4_Y_015:23 751.311523
-24 mux2i_4_Y_015:23 mux2i_4_Y_015:24 751.311523
-25 mux2i_4_Y_015:24 mux2i_4_Y_015:25 751.311523
-26 mux2i_4_Y_015:25 mux2i_4_Y_015:26 751.311523
-27 mux2i_4_Y_015:26 mux2i_4_Y_015:27 751.311523
-28 mux2i_4_Y_015:27 mux2i_4_Y_015:28 751.311523
-29 mux2i_4_Y_015:28 mux2i_4_Y_015:29 751.311523
-30 mux2i_4_Y_015:29 mux2i_4_Y_015:30 751.311523
-31 mux2i_4_Y_015:30 mux2i_4_Y_015:31 751.311523
-32 mux2i_4_Y_015:31 mux2i_4_Y_015:32 751.311523
-33 mux2i_4_Y_015:32 mux2i_4_Y_015:33 751.311523
-34 mux2i_4_Y_015:33 mux2i_4_Y_015:34 751.311523
-35 mux2i_4_Y_015:34 mux2i_4_Y_015:35 751.311523
-36 mux2i_4_Y_015:35 mux2i_4_Y_015:36 751.311523
-37 mux2i_4_Y_015:36 mux2i_4_Y_015:37 751.311523
-38 mux2i_4_Y_015:37 mux2i_4_Y_015:38 751.311523
-39 mux2i_4_Y_015:38 mux2i_4_Y_015:39 694.963159
-40 mux2i_4_Y_015:39 mux2i_4_Y_015:40 694.963159
-41 mux2i_4_Y_015:40 mux2i_4_Y_015:41 694.963159
-42 mux2i_4_Y_015:41 mux2i_4_Y_015:42 694.963159
-43 mux2i_4_Y_015:42 mux2i_4_Y_015:43 694.963159
-44 mux2i_4_Y_015:43 mux2i_4_Y_015:44 694.963159
-45 mux2i_4_Y_015:44 mux2i_4_Y_015:45 694.963159
-46 mux2i_4_Y_015:45 mux2i_4_Y_015:46 694.963159
-47 mux2i_4_Y_015:46 mux2i_4_Y_015:47 694.963159
-48 mux2i_4_Y_015:47 mux2i_4_Y_015:48 694.963159
+2 mux2i_4_Y_015:1 mux2i_4_Y_015:2 743.517992
+3 mux2i_4_Y_015:2 mux2i_4_Y_015:3 743.517992
+4 mux2i_4_Y_015:3 mux2i_4_Y_015:4 743.517992
+5 mux2i_4_Y_015:4 mux2i_4_Y_015:5 743.517992
+6 mux2i_4_Y_015:5 mux2i_4_Y_015:6 743.517992
+7 mux2i_4_Y_015:6 mux2i_4_Y_015:7 743.517992
+8 mux2i_4_Y_015:7 mux2i_4_Y_015:8 743.517992
+9 mux2i_4_Y_015:8 mux2i_4_Y_015:9 743.517992
+10 mux2i_4_Y_015:9 mux2i_4_Y_015:10 743.517992
+11 mux2i_4_Y_015:10 mux2i_4_Y_015:11 743.517992
+12 mux2i_4_Y_015:11 mux2i_4_Y_015:12 743.517992
+13 mux2i_4_Y_015:12 mux2i_4_Y_015:13 743.517992
+14 mux2i_4_Y_015:13 mux2i_4_Y_015:14 743.517992
+15 mux2i_4_Y_015:14 mux2i_4_Y_015:15 743.517992
+16 mux2i_4_Y_015:15 mux2i_4_Y_015:16 743.517992
+17 mux2i_4_Y_015:16 mux2i_4_Y_015:17 743.517992
+18 mux2i_4_Y_015:17 mux2i_4_Y_015:18 743.517992
+19 mux2i_4_Y_015:18 mux2i_4_Y_015:19 743.517992
+20 mux2i_4_Y_015:19 mux2i_4_Y_015:20 743.517992
+21 mux2i_4_Y_015:20 mux2i_4_Y_015:21 743.517992
+22 mux2i_4_Y_015:21 mux2i_4_Y_015:22 743.517992
+23 mux2i_4_Y_015:22 mux2i_4_Y_015:23 743.517992
+24 mux2i_4_Y_015:23 mux2i_4_Y_015:24 743.517992
+25 mux2i_4_Y_015:24 mux2i_4_Y_015:25 743.517992
+26 mux2i_4_Y_015:25 mux2i_4_Y_015:26 743.517992
+27 mux2i_4_Y_015:26 mux2i_4_Y_015:27 743.517992
+28 mux2i_4_Y_015:27 mux2i_4_Y_015:28 743.517992
+29 mux2i_4_Y_015:28 mux2i_4_Y_015:29 743.517992
+30 mux2i_4_Y_015:29 mux2i_4_Y_015:30 743.517992
+31 mux2i_4_Y_015:30 mux2i_4_Y_015:31 743.517992
+32 mux2i_4_Y_015:31 mux2i_4_Y_015:32 743.517992
+33 mux2i_4_Y_015:32 mux2i_4_Y_015:33 743.517992
+34 mux2i_4_Y_015:33 mux2i_4_Y_015:34 743.517992
+35 mux2i_4_Y_015:34 mux2i_4_Y_015:35 743.517992
+36 mux2i_4_Y_015:35 mux2i_4_Y_015:36 743.517992
+37 mux2i_4_Y_015:36 mux2i_4_Y_015:37 743.517992
+38 mux2i_4_Y_015:37 mux2i_4_Y_015:38 743.517992
+39 mux2i_4_Y_015:38 mux2i_4_Y_015:39 687.754143
+40 mux2i_4_Y_015:39 mux2i_4_Y_015:40 687.754143
+41 mux2i_4_Y_015:40 mux2i_4_Y_015:41 687.754143
+42 mux2i_4_Y_015:41 mux2i_4_Y_015:42 687.754143
+43 mux2i_4_Y_015:42 mux2i_4_Y_015:43 687.754143
+44 mux2i_4_Y_015:43 mux2i_4_Y_015:44 687.754143
+45 mux2i_4_Y_015:44 mux2i_4_Y_015:45 687.754143
+46 mux2i_4_Y_015:45 mux2i_4_Y_015:46 687.754143
+47 mux2i_4_Y_015:46 mux2i_4_Y_015:47 687.754143
+48 mux2i_4_Y_015:47 mux2i_4_Y_015:48 687.754143
 49 mux2i_4_Y_015:48 u1:A 0
 *END

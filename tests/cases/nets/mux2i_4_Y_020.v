@@ -1,6 +1,6 @@
 // Written by abceff nets -seed 1
-// Case net mux2i_4_Y_020: mux2i_4 Y driving a comb of fanout 32 in li1
-module mux2i_4_Y_020 (u0_A0, u0_A1, u0_S, u1_Y, u2_Y, u3_Y, u4_Y, u5_Y, u6_Y, u7_Y, u8_Y, u9_Y, u10_Y, u11_Y, u12_Y, u13_Y, u14_Y, u15_Y, u16_Y, u17_Y, u18_Y, u19_Y, u20_Y, u21_Y, u22_Y, u23_Y, u24_Y, u25_Y, u26_Y, u27_Y, u28_Y, u29_Y, u30_Y, u31_Y, u32_Y);
+// Case net mux2i_4_Y_020: mux2i_4 Y driving a comb of fanout 35 in li1
+module mux2i_4_Y_020 (u0_A0, u0_A1, u0_S, u1_Y, u2_Y, u3_Y, u4_Y, u5_Y, u6_Y, u7_Y, u8_Y, u9_Y, u10_Y, u11_Y, u12_Y, u13_Y, u14_Y, u15_Y, u16_Y, u17_Y, u18_Y, u19_Y, u20_Y, u21_Y, u22_Y, u23_Y, u24_Y, u25_Y, u26_Y, u27_Y, u28_Y, u29_Y, u30_Y, u31_Y, u32_Y, u33_Y, u34_Y, u35_Y);
   input u0_A0;
   input u0_A1;
   input u0_S;
@@ -36,6 +36,9 @@ module mux2i_4_Y_020 (u0_A0, u0_A1, u0_S, u1_Y, u2_Y, u3_Y, u4_Y, u5_Y, u6_Y, u7
   output u30_Y;
   output u31_Y;
   output u32_Y;
+  output u33_Y;
+  output u34_Y;
+  output u35_Y;
   wire mux2i_4_Y_020;
   sky130_fd_sc_hd__mux2i_4 u0 (.A0(u0_A0), .A1(u0_A1), .S(u0_S), .Y(mux2i_4_Y_020));
   sky130_fd_sc_hd__xnor2_1 u1 (.B(mux2i_4_Y_020), .Y(u1_Y));
@@ -70,4 +73,7 @@ module mux2i_4_Y_020 (u0_A0, u0_A1, u0_S, u1_Y, u2_Y, u3_Y, u4_Y, u5_Y, u6_Y, u7
   sky130_fd_sc_hd__nand2_1 u30 (.A(mux2i_4_Y_020), .Y(u30_Y));
   sky130_fd_sc_hd__nand2_1 u31 (.B(mux2i_4_Y_020), .Y(u31_Y));
   sky130_fd_sc_hd__nand2_1 u32 (.B(mux2i_4_Y_020), .Y(u32_Y));
+  sky130_fd_sc_hd__nand3_1 u33 (.C(mux2i_4_Y_020), .Y(u33_Y));
+  sky130_fd_sc_hd__nand2_1 u34 (.A(mux2i_4_Y_020), .Y(u34_Y));
+  sky130_fd_sc_hd__xnor2_1 u35 (.B(mux2i_4_Y_020), .Y(u35_Y));
 endmodule

@@ -1,15 +1,11 @@
 // Written by abceff nets -seed 1
-// Case net mux2i_4_Y_025: mux2i_4 Y driving a htree of fanout 3 in li1
-module mux2i_4_Y_025 (u0_A0, u0_A1, u0_S, u1_Y, u2_Y, u3_Y);
+// Case net mux2i_4_Y_025: mux2i_4 Y driving a comb of fanout 1 in met2
+module mux2i_4_Y_025 (u0_A0, u0_A1, u0_S, u1_Y);
   input u0_A0;
   input u0_A1;
   input u0_S;
   output u1_Y;
-  output u2_Y;
-  output u3_Y;
   wire mux2i_4_Y_025;
   sky130_fd_sc_hd__mux2i_4 u0 (.A0(u0_A0), .A1(u0_A1), .S(u0_S), .Y(mux2i_4_Y_025));
-  sky130_fd_sc_hd__xnor2_1 u1 (.B(mux2i_4_Y_025), .Y(u1_Y));
-  sky130_fd_sc_hd__nand3_1 u2 (.C(mux2i_4_Y_025), .Y(u2_Y));
-  sky130_fd_sc_hd__xnor2_1 u3 (.A(mux2i_4_Y_025), .Y(u3_Y));
+  sky130_fd_sc_hd__xnor2_1 u1 (.A(mux2i_4_Y_025), .Y(u1_Y));
 endmodule

@@ -1,6 +1,6 @@
 // Written by abceff nets -seed 1
-// Case net mux2i_4_Y_027: mux2i_4 Y driving a star of fanout 4 in li1
-module mux2i_4_Y_027 (u0_A0, u0_A1, u0_S, u1_Y, u2_Y, u3_Y, u4_Y);
+// Case net mux2i_4_Y_027: mux2i_4 Y driving a htree of fanout 16 in li1
+module mux2i_4_Y_027 (u0_A0, u0_A1, u0_S, u1_Y, u2_Y, u3_Y, u4_Y, u5_Y, u6_Y, u7_Y, u8_Y, u9_Y, u10_Y, u11_Y, u12_Y, u13_Y, u14_Y, u15_Y, u16_Y);
   input u0_A0;
   input u0_A1;
   input u0_S;
@@ -8,10 +8,34 @@ module mux2i_4_Y_027 (u0_A0, u0_A1, u0_S, u1_Y, u2_Y, u3_Y, u4_Y);
   output u2_Y;
   output u3_Y;
   output u4_Y;
+  output u5_Y;
+  output u6_Y;
+  output u7_Y;
+  output u8_Y;
+  output u9_Y;
+  output u10_Y;
+  output u11_Y;
+  output u12_Y;
+  output u13_Y;
+  output u14_Y;
+  output u15_Y;
+  output u16_Y;
   wire mux2i_4_Y_027;
   sky130_fd_sc_hd__mux2i_4 u0 (.A0(u0_A0), .A1(u0_A1), .S(u0_S), .Y(mux2i_4_Y_027));
-  sky130_fd_sc_hd__nand2_1 u1 (.A(mux2i_4_Y_027), .Y(u1_Y));
-  sky130_fd_sc_hd__nand2_1 u2 (.A(mux2i_4_Y_027), .Y(u2_Y));
-  sky130_fd_sc_hd__xnor2_1 u3 (.B(mux2i_4_Y_027), .Y(u3_Y));
-  sky130_fd_sc_hd__xnor2_1 u4 (.A(mux2i_4_Y_027), .Y(u4_Y));
+  sky130_fd_sc_hd__nand2_1 u1 (.B(mux2i_4_Y_027), .Y(u1_Y));
+  sky130_fd_sc_hd__xnor2_1 u2 (.B(mux2i_4_Y_027), .Y(u2_Y));
+  sky130_fd_sc_hd__xnor2_1 u3 (.A(mux2i_4_Y_027), .Y(u3_Y));
+  sky130_fd_sc_hd__xnor2_1 u4 (.B(mux2i_4_Y_027), .Y(u4_Y));
+  sky130_fd_sc_hd__nand2_1 u5 (.A(mux2i_4_Y_027), .Y(u5_Y));
+  sky130_fd_sc_hd__xnor2_1 u6 (.B(mux2i_4_Y_027), .Y(u6_Y));
+  sky130_fd_sc_hd__nand2_1 u7 (.B(mux2i_4_Y_027), .Y(u7_Y));
+  sky130_fd_sc_hd__xnor2_1 u8 (.A(mux2i_4_Y_027), .Y(u8_Y));
+  sky130_fd_sc_hd__xnor2_1 u9 (.B(mux2i_4_Y_027), .Y(u9_Y));
+  sky130_fd_sc_hd__nand2_1 u10 (.A(mux2i_4_Y_027), .Y(u10_Y));
+  sky130_fd_sc_hd__nand2_1 u11 (.B(mux2i_4_Y_027), .Y(u11_Y));
+  sky130_fd_sc_hd__xnor2_1 u12 (.B(mux2i_4_Y_027), .Y(u12_Y));
+  sky130_fd_sc_hd__nand2_1 u13 (.A(mux2i_4_Y_027), .Y(u13_Y));
+  sky130_fd_sc_hd__xnor2_1 u14 (.A(mux2i_4_Y_027), .Y(u14_Y));
+  sky130_fd_sc_hd__xnor2_1 u15 (.B(mux2i_4_Y_027), .Y(u15_Y));
+  sky130_fd_sc_hd__nand3_1 u16 (.A(mux2i_4_Y_027), .Y(u16_Y));
 endmodule

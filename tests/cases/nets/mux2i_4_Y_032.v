@@ -1,17 +1,13 @@
 // Written by abceff nets -seed 1
-// Case net mux2i_4_Y_032: mux2i_4 Y driving a chain of fanout 4 in li1
-module mux2i_4_Y_032 (u0_A0, u0_A1, u0_S, u1_Y, u2_Y, u3_Y, u4_Y);
+// Case net mux2i_4_Y_032: mux2i_4 Y driving a comb of fanout 2 in li1
+module mux2i_4_Y_032 (u0_A0, u0_A1, u0_S, u1_Y, u2_Y);
   input u0_A0;
   input u0_A1;
   input u0_S;
   output u1_Y;
   output u2_Y;
-  output u3_Y;
-  output u4_Y;
   wire mux2i_4_Y_032;
   sky130_fd_sc_hd__mux2i_4 u0 (.A0(u0_A0), .A1(u0_A1), .S(u0_S), .Y(mux2i_4_Y_032));
   sky130_fd_sc_hd__xnor2_1 u1 (.A(mux2i_4_Y_032), .Y(u1_Y));
-  sky130_fd_sc_hd__xnor2_1 u2 (.B(mux2i_4_Y_032), .Y(u2_Y));
-  sky130_fd_sc_hd__xnor2_1 u3 (.B(mux2i_4_Y_032), .Y(u3_Y));
-  sky130_fd_sc_hd__xnor2_1 u4 (.B(mux2i_4_Y_032), .Y(u4_Y));
+  sky130_fd_sc_hd__nand2_1 u2 (.B(mux2i_4_Y_032), .Y(u2_Y));
 endmodule

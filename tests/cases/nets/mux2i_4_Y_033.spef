@@ -1,5 +1,5 @@
 // Written by abceff nets -seed 1
-// Case net mux2i_4_Y_033: mux2i_4 Y driving a comb of fanout 1 in li1
+// Case net mux2i_4_Y_033: mux2i_4 Y driving a star of fanout 8 in met1
 *SPEF "IEEE 1481-1998"
 *DESIGN "mux2i_4_Y_033"
 *DATE ""
@@ -15,201 +15,251 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET mux2i_4_Y_033 81.4025815
+*D_NET mux2i_4_Y_033 90.9013255
 *CONN
 *I u0:Y O *D sky130_fd_sc_hd__mux2i_4
 *I u1:A I *D sky130_fd_sc_hd__xnor2_1
+*I u2:B I *D sky130_fd_sc_hd__xnor2_1
+*I u3:B I *D sky130_fd_sc_hd__nand2_1
+*I u4:A I *D sky130_fd_sc_hd__xnor2_1
+*I u5:C I *D sky130_fd_sc_hd__nand3_1
+*I u6:B I *D sky130_fd_sc_hd__nand2_1
+*I u7:A I *D sky130_fd_sc_hd__nand2_1
+*I u8:B I *D sky130_fd_sc_hd__xnor2_1
 *CAP
-1 mux2i_4_Y_033:1 0.434147102
-2 mux2i_4_Y_033:2 0.868294203
-3 mux2i_4_Y_033:3 0.868294203
-4 mux2i_4_Y_033:4 0.868294203
-5 mux2i_4_Y_033:5 0.868294203
-6 mux2i_4_Y_033:6 0.868294203
-7 mux2i_4_Y_033:7 0.868294203
-8 mux2i_4_Y_033:8 0.868294203
-9 mux2i_4_Y_033:9 0.868294203
-10 mux2i_4_Y_033:10 0.868294203
-11 mux2i_4_Y_033:11 0.868294203
-12 mux2i_4_Y_033:12 0.868294203
-13 mux2i_4_Y_033:13 0.868294203
-14 mux2i_4_Y_033:14 0.868294203
-15 mux2i_4_Y_033:15 0.868294203
-16 mux2i_4_Y_033:16 0.868294203
-17 mux2i_4_Y_033:17 0.868294203
-18 mux2i_4_Y_033:18 0.868294203
-19 mux2i_4_Y_033:19 0.868294203
-20 mux2i_4_Y_033:20 0.868294203
-21 mux2i_4_Y_033:21 0.868294203
-22 mux2i_4_Y_033:22 0.868294203
-23 mux2i_4_Y_033:23 0.868294203
-24 mux2i_4_Y_033:24 0.868294203
-25 mux2i_4_Y_033:25 0.868294203
-26 mux2i_4_Y_033:26 0.868294203
-27 mux2i_4_Y_033:27 0.868294203
-28 mux2i_4_Y_033:28 0.868294203
-29 mux2i_4_Y_033:29 0.868294203
-30 mux2i_4_Y_033:30 0.868294203
-31 mux2i_4_Y_033:31 0.868294203
-32 mux2i_4_Y_033:32 0.868294203
-33 mux2i_4_Y_033:33 0.868294203
-34 mux2i_4_Y_033:34 0.868294203
-35 mux2i_4_Y_033:35 0.868294203
-36 mux2i_4_Y_033:36 0.868294203
-37 mux2i_4_Y_033:37 0.868294203
-38 mux2i_4_Y_033:38 0.868294203
-39 mux2i_4_Y_033:39 0.868294203
-40 mux2i_4_Y_033:40 0.868294203
-41 mux2i_4_Y_033:41 0.868294203
-42 mux2i_4_Y_033:42 0.868294203
-43 mux2i_4_Y_033:43 0.868294203
-44 mux2i_4_Y_033:44 0.868294203
-45 mux2i_4_Y_033:45 0.868294203
-46 mux2i_4_Y_033:46 0.868294203
-47 mux2i_4_Y_033:47 0.868294203
-48 mux2i_4_Y_033:48 0.868294203
-49 mux2i_4_Y_033:49 0.868294203
-50 mux2i_4_Y_033:50 0.868294203
-51 mux2i_4_Y_033:51 0.868294203
-52 mux2i_4_Y_033:52 0.868294203
-53 mux2i_4_Y_033:53 0.868294203
-54 mux2i_4_Y_033:54 0.868294203
-55 mux2i_4_Y_033:55 0.868294203
-56 mux2i_4_Y_033:56 0.868294203
-57 mux2i_4_Y_033:57 0.868294203
-58 mux2i_4_Y_033:58 0.868294203
-59 mux2i_4_Y_033:59 0.868294203
-60 mux2i_4_Y_033:60 0.868294203
-61 mux2i_4_Y_033:61 0.868294203
-62 mux2i_4_Y_033:62 0.868294203
-63 mux2i_4_Y_033:63 0.868294203
-64 mux2i_4_Y_033:64 0.868294203
-65 mux2i_4_Y_033:65 0.868294203
-66 mux2i_4_Y_033:66 0.868294203
-67 mux2i_4_Y_033:67 0.868294203
-68 mux2i_4_Y_033:68 0.868294203
-69 mux2i_4_Y_033:69 0.868294203
-70 mux2i_4_Y_033:70 0.868294203
-71 mux2i_4_Y_033:71 0.868294203
-72 mux2i_4_Y_033:72 0.868294203
-73 mux2i_4_Y_033:73 0.868294203
-74 mux2i_4_Y_033:74 0.868294203
-75 mux2i_4_Y_033:75 0.868294203
-76 mux2i_4_Y_033:76 0.862581741
-77 mux2i_4_Y_033:77 0.856869279
-78 mux2i_4_Y_033:78 0.856869279
-79 mux2i_4_Y_033:79 0.856869279
-80 mux2i_4_Y_033:80 0.856869279
-81 mux2i_4_Y_033:81 0.856869279
-82 mux2i_4_Y_033:82 0.856869279
-83 mux2i_4_Y_033:83 0.856869279
-84 mux2i_4_Y_033:84 0.856869279
-85 mux2i_4_Y_033:85 0.856869279
-86 mux2i_4_Y_033:86 0.856869279
-87 mux2i_4_Y_033:87 0.856869279
-88 mux2i_4_Y_033:88 0.856869279
-89 mux2i_4_Y_033:89 0.856869279
-90 mux2i_4_Y_033:90 0.856869279
-91 mux2i_4_Y_033:91 0.856869279
-92 mux2i_4_Y_033:92 0.856869279
-93 mux2i_4_Y_033:93 0.856869279
-94 mux2i_4_Y_033:94 0.856869279
-95 mux2i_4_Y_033:95 0.42843464
+1 mux2i_4_Y_033:1 3.24647591
+2 mux2i_4_Y_033:2 0.811618978
+3 mux2i_4_Y_033:3 0.811618978
+4 mux2i_4_Y_033:4 0.811618978
+5 mux2i_4_Y_033:5 0.811618978
+6 mux2i_4_Y_033:6 0.811618978
+7 mux2i_4_Y_033:7 0.811618978
+8 mux2i_4_Y_033:8 0.811618978
+9 mux2i_4_Y_033:9 0.811618978
+10 mux2i_4_Y_033:10 0.811618978
+11 mux2i_4_Y_033:11 0.811618978
+12 mux2i_4_Y_033:12 0.811618978
+13 mux2i_4_Y_033:13 0.811618978
+14 mux2i_4_Y_033:14 0.811618978
+15 mux2i_4_Y_033:15 0.405809489
+16 mux2i_4_Y_033:16 0.811618978
+17 mux2i_4_Y_033:17 0.811618978
+18 mux2i_4_Y_033:18 0.811618978
+19 mux2i_4_Y_033:19 0.811618978
+20 mux2i_4_Y_033:20 0.811618978
+21 mux2i_4_Y_033:21 0.811618978
+22 mux2i_4_Y_033:22 0.811618978
+23 mux2i_4_Y_033:23 0.811618978
+24 mux2i_4_Y_033:24 0.811618978
+25 mux2i_4_Y_033:25 0.811618978
+26 mux2i_4_Y_033:26 0.811618978
+27 mux2i_4_Y_033:27 0.811618978
+28 mux2i_4_Y_033:28 0.811618978
+29 mux2i_4_Y_033:29 0.405809489
+30 mux2i_4_Y_033:30 0.811618978
+31 mux2i_4_Y_033:31 0.811618978
+32 mux2i_4_Y_033:32 0.811618978
+33 mux2i_4_Y_033:33 0.811618978
+34 mux2i_4_Y_033:34 0.811618978
+35 mux2i_4_Y_033:35 0.811618978
+36 mux2i_4_Y_033:36 0.811618978
+37 mux2i_4_Y_033:37 0.811618978
+38 mux2i_4_Y_033:38 0.811618978
+39 mux2i_4_Y_033:39 0.811618978
+40 mux2i_4_Y_033:40 0.811618978
+41 mux2i_4_Y_033:41 0.811618978
+42 mux2i_4_Y_033:42 0.811618978
+43 mux2i_4_Y_033:43 0.405809489
+44 mux2i_4_Y_033:44 0.811618978
+45 mux2i_4_Y_033:45 0.811618978
+46 mux2i_4_Y_033:46 0.811618978
+47 mux2i_4_Y_033:47 0.811618978
+48 mux2i_4_Y_033:48 0.811618978
+49 mux2i_4_Y_033:49 0.811618978
+50 mux2i_4_Y_033:50 0.811618978
+51 mux2i_4_Y_033:51 0.811618978
+52 mux2i_4_Y_033:52 0.811618978
+53 mux2i_4_Y_033:53 0.811618978
+54 mux2i_4_Y_033:54 0.811618978
+55 mux2i_4_Y_033:55 0.811618978
+56 mux2i_4_Y_033:56 0.811618978
+57 mux2i_4_Y_033:57 0.405809489
+58 mux2i_4_Y_033:58 0.811618978
+59 mux2i_4_Y_033:59 0.811618978
+60 mux2i_4_Y_033:60 0.811618978
+61 mux2i_4_Y_033:61 0.811618978
+62 mux2i_4_Y_033:62 0.811618978
+63 mux2i_4_Y_033:63 0.811618978
+64 mux2i_4_Y_033:64 0.811618978
+65 mux2i_4_Y_033:65 0.811618978
+66 mux2i_4_Y_033:66 0.811618978
+67 mux2i_4_Y_033:67 0.811618978
+68 mux2i_4_Y_033:68 0.811618978
+69 mux2i_4_Y_033:69 0.811618978
+70 mux2i_4_Y_033:70 0.811618978
+71 mux2i_4_Y_033:71 0.405809489
+72 mux2i_4_Y_033:72 0.811618978
+73 mux2i_4_Y_033:73 0.811618978
+74 mux2i_4_Y_033:74 0.811618978
+75 mux2i_4_Y_033:75 0.811618978
+76 mux2i_4_Y_033:76 0.811618978
+77 mux2i_4_Y_033:77 0.811618978
+78 mux2i_4_Y_033:78 0.811618978
+79 mux2i_4_Y_033:79 0.811618978
+80 mux2i_4_Y_033:80 0.811618978
+81 mux2i_4_Y_033:81 0.811618978
+82 mux2i_4_Y_033:82 0.811618978
+83 mux2i_4_Y_033:83 0.811618978
+84 mux2i_4_Y_033:84 0.811618978
+85 mux2i_4_Y_033:85 0.405809489
+86 mux2i_4_Y_033:86 0.811618978
+87 mux2i_4_Y_033:87 0.811618978
+88 mux2i_4_Y_033:88 0.811618978
+89 mux2i_4_Y_033:89 0.811618978
+90 mux2i_4_Y_033:90 0.811618978
+91 mux2i_4_Y_033:91 0.811618978
+92 mux2i_4_Y_033:92 0.811618978
+93 mux2i_4_Y_033:93 0.811618978
+94 mux2i_4_Y_033:94 0.811618978
+95 mux2i_4_Y_033:95 0.811618978
+96 mux2i_4_Y_033:96 0.811618978
+97 mux2i_4_Y_033:97 0.811618978
+98 mux2i_4_Y_033:98 0.811618978
+99 mux2i_4_Y_033:99 0.405809489
+100 mux2i_4_Y_033:100 0.811618978
+101 mux2i_4_Y_033:101 0.811618978
+102 mux2i_4_Y_033:102 0.811618978
+103 mux2i_4_Y_033:103 0.811618978
+104 mux2i_4_Y_033:104 0.811618978
+105 mux2i_4_Y_033:105 0.811618978
+106 mux2i_4_Y_033:106 0.811618978
+107 mux2i_4_Y_033:107 0.811618978
+108 mux2i_4_Y_033:108 0.811618978
+109 mux2i_4_Y_033:109 0.811618978
+110 mux2i_4_Y_033:110 0.811618978
+111 mux2i_4_Y_033:111 0.811618978
+112 mux2i_4_Y_033:112 0.811618978
+113 mux2i_4_Y_033:113 0.405809489
 *RES
 1 u0:Y mux2i_4_Y_033:1 0
-2 mux2i_4_Y_033:1 mux2i_4_Y_033:2 745.622285
-3 mux2i_4_Y_033:2 mux2i_4_Y_033:3 745.622285
-4 mux2i_4_Y_033:3 mux2i_4_Y_033:4 745.622285
-5 mux2i_4_Y_033:4 mux2i_4_Y_033:5 745.622285
-6 mux2i_4_Y_033:5 mux2i_4_Y_033:6 745.622285
-7 mux2i_4_Y_033:6 mux2i_4_Y_033:7 745.622285
-8 mux2i_4_Y_033:7 mux2i_4_Y_033:8 745.622285
-9 mux2i_4_Y_033:8 mux2i_4_Y_033:9 745.622285
-10 mux2i_4_Y_033:9 mux2i_4_Y_033:10 745.622285
-11 mux2i_4_Y_033:10 mux2i_4_Y_033:11 745.622285
-12 mux2i_4_Y_033:11 mux2i_4_Y_033:12 745.622285
-13 mux2i_4_Y_033:12 mux2i_4_Y_033:13 745.622285
-14 mux2i_4_Y_033:13 mux2i_4_Y_033:14 745.622285
-15 mux2i_4_Y_033:14 mux2i_4_Y_033:15 745.622285
-16 mux2i_4_Y_033:15 mux2i_4_Y_033:16 745.622285
-17 mux2i_4_Y_033:16 mux2i_4_Y_033:17 745.622285
-18 mux2i_4_Y_033:17 mux2i_4_Y_033:18 745.622285
-19 mux2i_4_Y_033:18 mux2i_4_Y_033:19 745.622285
-20 mux2i_4_Y_033:19 mux2i_4_Y_033:20 745.622285
-21 mux2i_4_Y_033:20 mux2i_4_Y_033:21 745.622285
-22 mux2i_4_Y_033:21 mux2i_4_Y_033:22 745.622285
-23 mux2i_4_Y_033:22 mux2i_4_Y_033:23 745.622285
-24 mux2i_4_Y_033:23 mux2i_4_Y_033:24 745.622285
-25 mux2i_4_Y_033:24 mux2i_4_Y_033:25 745.622285
-26 mux2i_4_Y_033:25 mux2i_4_Y_033:26 745.622285
-27 mux2i_4_Y_033:26 mux2i_4_Y_033:27 745.622285
-28 mux2i_4_Y_033:27 mux2i_4_Y_033:28 745.622285
-29 mux2i_4_Y_033:28 mux2i_4_Y_033:29 745.622285
-30 mux2i_4_Y_033:29 mux2i_4_Y_033:30 745.622285
-31 mux2i_4_Y_033:30 mux2i_4_Y_033:31 745.622285
-32 mux2i_4_Y_033:31 mux2i_4_Y_033:32 745.622285
-33 mux2i_4_Y_033:32 mux2i_4_Y_033:33 745.622285
-34 mux2i_4_Y_033:33 mux2i_4_Y_033:34 745.622285
-35 mux2i_4_Y_033:34 mux2i_4_Y_033:35 745.622285
-36 mux2i_4_Y_033:35 mux2i_4_Y_033:36 745.622285
-37 mux2i_4_Y_033:36 mux2i_4_Y_033:37 745.622285
-38 mux2i_4_Y_033:37 mux2i_4_Y_033:38 745.622285
-39 mux2i_4_Y_033:38 mux2i_4_Y_033:39 745.622285
-40 mux2i_4_Y_033:39 mux2i_4_Y_033:40 745.622285
-41 mux2i_4_Y_033:40 mux2i_4_Y_033:41 745.622285
-42 mux2i_4_Y_033:41 mux2i_4_Y_033:42 745.622285
-43 mux2i_4_Y_033:42 mux2i_4_Y_033:43 745.622285
-44 mux2i_4_Y_033:43 mux2i_4_Y_033:44 745.622285
-45 mux2i_4_Y_033:44 mux2i_4_Y_033:45 745.622285
-46 mux2i_4_Y_033:45 mux2i_4_Y_033:46 745.622285
-47 mux2i_4_Y_033:46 mux2i_4_Y_033:47 745.622285
-48 mux2i_4_Y_033:47 mux2i_4_Y_033:48 745.622285
-49 mux2i_4_Y_033:48 mux2i_4_Y_033:49 745.622285
-50 mux2i_4_Y_033:49 mux2i_4_Y_033:50 745.622285
-51 mux2i_4_Y_033:50 mux2i_4_Y_033:51 745.622285
-52 mux2i_4_Y_033:51 mux2i_4_Y_033:52 745.622285
-53 mux2i_4_Y_033:52 mux2i_4_Y_033:53 745.622285
-54 mux2i_4_Y_033:53 mux2i_4_Y_033:54 745.622285
-55 mux2i_4_Y_033:54 mux2i_4_Y_033:55 745.622285
-56 mux2i_4_Y_033:55 mux2i_4_Y_033:56 745.622285
-57 mux2i_4_Y_033:56 mux2i_4_Y_033:57 745.622285
-58 mux2i_4_Y_033:57 mux2i_4_Y_033:58 745.622285
-59 mux2i_4_Y_033:58 mux2i_4_Y_033:59 745.622285
-60 mux2i_4_Y_033:59 mux2i_4_Y_033:60 745.622285
-61 mux2i_4_Y_033:60 mux2i_4_Y_033:61 745.622285
-62 mux2i_4_Y_033:61 mux2i_4_Y_033:62 745.622285
-63 mux2i_4_Y_033:62 mux2i_4_Y_033:63 745.622285
-64 mux2i_4_Y_033:63 mux2i_4_Y_033:64 745.622285
-65 mux2i_4_Y_033:64 mux2i_4_Y_033:65 745.622285
-66 mux2i_4_Y_033:65 mux2i_4_Y_033:66 745.622285
-67 mux2i_4_Y_033:66 mux2i_4_Y_033:67 745.622285
-68 mux2i_4_Y_033:67 mux2i_4_Y_033:68 745.622285
-69 mux2i_4_Y_033:68 mux2i_4_Y_033:69 745.622285
-70 mux2i_4_Y_033:69 mux2i_4_Y_033:70 745.622285
-71 mux2i_4_Y_033:70 mux2i_4_Y_033:71 745.622285
-72 mux2i_4_Y_033:71 mux2i_4_Y_033:72 745.622285
-73 mux2i_4_Y_033:72 mux2i_4_Y_033:73 745.622285
-74 mux2i_4_Y_033:73 mux2i_4_Y_033:74 745.622285
-75 mux2i_4_Y_033:74 mux2i_4_Y_033:75 745.622285
-76 mux2i_4_Y_033:75 mux2i_4_Y_033:76 745.622285
-77 mux2i_4_Y_033:76 mux2i_4_Y_033:77 735.811465
-78 mux2i_4_Y_033:77 mux2i_4_Y_033:78 735.811465
-79 mux2i_4_Y_033:78 mux2i_4_Y_033:79 735.811465
-80 mux2i_4_Y_033:79 mux2i_4_Y_033:80 735.811465
-81 mux2i_4_Y_033:80 mux2i_4_Y_033:81 735.811465
-82 mux2i_4_Y_033:81 mux2i_4_Y_033:82 735.811465
-83 mux2i_4_Y_033:82 mux2i_4_Y_033:83 735.811465
-84 mux2i_4_Y_033:83 mux2i_4_Y_033:84 735.811465
-85 mux2i_4_Y_033:84 mux2i_4_Y_033:85 735.811465
-86 mux2i_4_Y_033:85 mux2i_4_Y_033:86 735.811465
-87 mux2i_4_Y_033:86 mux2i_4_Y_033:87 735.811465
-88 mux2i_4_Y_033:87 mux2i_4_Y_033:88 735.811465
-89 mux2i_4_Y_033:88 mux2i_4_Y_033:89 735.811465
-90 mux2i_4_Y_033:89 mux2i_4_Y_033:90 735.811465
-91 mux2i_4_Y_033:90 mux2i_4_Y_033:91 735.811465
-92 mux2i_4_Y_033:91 mux2i_4_Y_033:92 735.811465
-93 mux2i_4_Y_033:92 mux2i_4_Y_033:93 735.811465
-94 mux2i_4_Y_033:93 mux2i_4_Y_033:94 735.811465
-95 mux2i_4_Y_033:94 mux2i_4_Y_033:95 735.811465
-96 mux2i_4_Y_033:95 u1:A 0
+2 mux2i_4_Y_033:1 mux2i_4_Y_033:2 8.55126685
+3 mux2i_4_Y_033:2 mux2i_4_Y_033:3 8.55126685
+4 mux2i_4_Y_033:3 mux2i_4_Y_033:4 8.55126685
+5 mux2i_4_Y_033:4 mux2i_4_Y_033:5 8.55126685
+6 mux2i_4_Y_033:5 mux2i_4_Y_033:6 8.55126685
+7 mux2i_4_Y_033:6 mux2i_4_Y_033:7 8.55126685
+8 mux2i_4_Y_033:7 mux2i_4_Y_033:8 8.55126685
+9 mux2i_4_Y_033:8 mux2i_4_Y_033:9 8.55126685
+10 mux2i_4_Y_033:9 mux2i_4_Y_033:10 8.55126685
+11 mux2i_4_Y_033:10 mux2i_4_Y_033:11 8.55126685
+12 mux2i_4_Y_033:11 mux2i_4_Y_033:12 8.55126685
+13 mux2i_4_Y_033:12 mux2i_4_Y_033:13 8.55126685
+14 mux2i_4_Y_033:13 mux2i_4_Y_033:14 8.55126685
+15 mux2i_4_Y_033:14 mux2i_4_Y_033:15 8.55126685
+16 mux2i_4_Y_033:15 u1:A 0
+17 mux2i_4_Y_033:1 mux2i_4_Y_033:16 8.55126685
+18 mux2i_4_Y_033:16 mux2i_4_Y_033:17 8.55126685
+19 mux2i_4_Y_033:17 mux2i_4_Y_033:18 8.55126685
+20 mux2i_4_Y_033:18 mux2i_4_Y_033:19 8.55126685
+21 mux2i_4_Y_033:19 mux2i_4_Y_033:20 8.55126685
+22 mux2i_4_Y_033:20 mux2i_4_Y_033:21 8.55126685
+23 mux2i_4_Y_033:21 mux2i_4_Y_033:22 8.55126685
+24 mux2i_4_Y_033:22 mux2i_4_Y_033:23 8.55126685
+25 mux2i_4_Y_033:23 mux2i_4_Y_033:24 8.55126685
+26 mux2i_4_Y_033:24 mux2i_4_Y_033:25 8.55126685
+27 mux2i_4_Y_033:25 mux2i_4_Y_033:26 8.55126685
+28 mux2i_4_Y_033:26 mux2i_4_Y_033:27 8.55126685
+29 mux2i_4_Y_033:27 mux2i_4_Y_033:28 8.55126685
+30 mux2i_4_Y_033:28 mux2i_4_Y_033:29 8.55126685
+31 mux2i_4_Y_033:29 u2:B 0
+32 mux2i_4_Y_033:1 mux2i_4_Y_033:30 8.55126685
+33 mux2i_4_Y_033:30 mux2i_4_Y_033:31 8.55126685
+34 mux2i_4_Y_033:31 mux2i_4_Y_033:32 8.55126685
+35 mux2i_4_Y_033:32 mux2i_4_Y_033:33 8.55126685
+36 mux2i_4_Y_033:33 mux2i_4_Y_033:34 8.55126685
+37 mux2i_4_Y_033:34 mux2i_4_Y_033:35 8.55126685
+38 mux2i_4_Y_033:35 mux2i_4_Y_033:36 8.55126685
+39 mux2i_4_Y_033:36 mux2i_4_Y_033:37 8.55126685
+40 mux2i_4_Y_033:37 mux2i_4_Y_033:38 8.55126685
+41 mux2i_4_Y_033:38 mux2i_4_Y_033:39 8.55126685
+42 mux2i_4_Y_033:39 mux2i_4_Y_033:40 8.55126685
+43 mux2i_4_Y_033:40 mux2i_4_Y_033:41 8.55126685
+44 mux2i_4_Y_033:41 mux2i_4_Y_033:42 8.55126685
+45 mux2i_4_Y_033:42 mux2i_4_Y_033:43 8.55126685
+46 mux2i_4_Y_033:43 u3:B 0
+47 mux2i_4_Y_033:1 mux2i_4_Y_033:44 8.55126685
+48 mux2i_4_Y_033:44 mux2i_4_Y_033:45 8.55126685
+49 mux2i_4_Y_033:45 mux2i_4_Y_033:46 8.55126685
+50 mux2i_4_Y_033:46 mux2i_4_Y_033:47 8.55126685
+51 mux2i_4_Y_033:47 mux2i_4_Y_033:48 8.55126685
+52 mux2i_4_Y_033:48 mux2i_4_Y_033:49 8.55126685
+53 mux2i_4_Y_033:49 mux2i_4_Y_033:50 8.55126685
+54 mux2i_4_Y_033:50 mux2i_4_Y_033:51 8.55126685
+55 mux2i_4_Y_033:51 mux2i_4_Y_033:52 8.55126685
+56 mux2i_4_Y_033:52 mux2i_4_Y_033:53 8.55126685
+57 mux2i_4_Y_033:53 mux2i_4_Y_033:54 8.55126685
+58 mux2i_4_Y_033:54 mux2i_4_Y_033:55 8.55126685
+59 mux2i_4_Y_033:55 mux2i_4_Y_033:56 8.55126685
+60 mux2i_4_Y_033:56 mux2i_4_Y_033:57 8.55126685
+61 mux2i_4_Y_033:57 u4:A 0
+62 mux2i_4_Y_033:1 mux2i_4_Y_033:58 8.55126685
+63 mux2i_4_Y_033:58 mux2i_4_Y_033:59 8.55126685
+64 mux2i_4_Y_033:59 mux2i_4_Y_033:60 8.55126685
+65 mux2i_4_Y_033:60 mux2i_4_Y_033:61 8.55126685
+66 mux2i_4_Y_033:61 mux2i_4_Y_033:62 8.55126685
+67 mux2i_4_Y_033:62 mux2i_4_Y_033:63 8.55126685
+68 mux2i_4_Y_033:63 mux2i_4_Y_033:64 8.55126685
+69 mux2i_4_Y_033:64 mux2i_4_Y_033:65 8.55126685
+70 mux2i_4_Y_033:65 mux2i_4_Y_033:66 8.55126685
+71 mux2i_4_Y_033:66 mux2i_4_Y_033:67 8.55126685
+72 mux2i_4_Y_033:67 mux2i_4_Y_033:68 8.55126685
+73 mux2i_4_Y_033:68 mux2i_4_Y_033:69 8.55126685
+74 mux2i_4_Y_033:69 mux2i_4_Y_033:70 8.55126685
+75 mux2i_4_Y_033:70 mux2i_4_Y_033:71 8.55126685
+76 mux2i_4_Y_033:71 u5:C 0
+77 mux2i_4_Y_033:1 mux2i_4_Y_033:72 8.55126685
+78 mux2i_4_Y_033:72 mux2i_4_Y_033:73 8.55126685
+79 mux2i_4_Y_033:73 mux2i_4_Y_033:74 8.55126685
+80 mux2i_4_Y_033:74 mux2i_4_Y_033:75 8.55126685
+81 mux2i_4_Y_033:75 mux2i_4_Y_033:76 8.55126685
+82 mux2i_4_Y_033:76 mux2i_4_Y_033:77 8.55126685
+83 mux2i_4_Y_033:77 mux2i_4_Y_033:78 8.55126685
+84 mux2i_4_Y_033:78 mux2i_4_Y_033:79 8.55126685
+85 mux2i_4_Y_033:79 mux2i_4_Y_033:80 8.55126685
+86 mux2i_4_Y_033:80 mux2i_4_Y_033:81 8.55126685
+87 mux2i_4_Y_033:81 mux2i_4_Y_033:82 8.55126685
+88 mux2i_4_Y_033:82 mux2i_4_Y_033:83 8.55126685
+89 mux2i_4_Y_033:83 mux2i_4_Y_033:84 8.55126685
+90 mux2i_4_Y_033:84 mux2i_4_Y_033:85 8.55126685
+91 mux2i_4_Y_033:85 u6:B 0
+92 mux2i_4_Y_033:1 mux2i_4_Y_033:86 8.55126685
+93 mux2i_4_Y_033:86 mux2i_4_Y_033:87 8.55126685
+94 mux2i_4_Y_033:87 mux2i_4_Y_033:88 8.55126685
+95 mux2i_4_Y_033:88 mux2i_4_Y_033:89 8.55126685
+96 mux2i_4_Y_033:89 mux2i_4_Y_033:90 8.55126685
+97 mux2i_4_Y_033:90 mux2i_4_Y_033:91 8.55126685
+98 mux2i_4_Y_033:91 mux2i_4_Y_033:92 8.55126685
+99 mux2i_4_Y_033:92 mux2i_4_Y_033:93 8.55126685
+100 mux2i_4_Y_033:93 mux2i_4_Y_033:94 8.55126685
+101 mux2i_4_Y_033:94 mux2i_4_Y_033:95 8.55126685
+102 mux2i_4_Y_033:95 mux2i_4_Y_033:96 8.55126685
+103 mux2i_4_Y_033:96 mux2i_4_Y_033:97 8.55126685
+104 mux2i_4_Y_033:97 mux2i_4_Y_033:98 8.55126685
+105 mux2i_4_Y_033:98 mux2i_4_Y_033:99 8.55126685
+106 mux2i_4_Y_033:99 u7:A 0
+107 mux2i_4_Y_033:1 mux2i_4_Y_033:100 8.55126685
+108 mux2i_4_Y_033:100 mux2i_4_Y_033:101 8.55126685
+109 mux2i_4_Y_033:101 mux2i_4_Y_033:102 8.55126685
+110 mux2i_4_Y_033:102 mux2i_4_Y_033:103 8.55126685
+111 mux2i_4_Y_033:103 mux2i_4_Y_033:104 8.55126685
+112 mux2i_4_Y_033:104 mux2i_4_Y_033:105 8.55126685
+113 mux2i_4_Y_033:105 mux2i_4_Y_033:106 8.55126685
+114 mux2i_4_Y_033:106 mux2i_4_Y_033:107 8.55126685
+115 mux2i_4_Y_033:107 mux2i_4_Y_033:108 8.55126685
+116 mux2i_4_Y_033:108 mux2i_4_Y_033:109 8.55126685
+117 mux2i_4_Y_033:109 mux2i_4_Y_033:110 8.55126685
+118 mux2i_4_Y_033:110 mux2i_4_Y_033:111 8.55126685
+119 mux2i_4_Y_033:111 mux2i_4_Y_033:112 8.55126685
+120 mux2i_4_Y_033:112 mux2i_4_Y_033:113 8.55126685
+121 mux2i_4_Y_033:113 u8:B 0
 *END

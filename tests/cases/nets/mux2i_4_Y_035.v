@@ -1,5 +1,5 @@
 // Written by abceff nets -seed 1
-// Case net mux2i_4_Y_035: mux2i_4 Y driving a comb of fanout 1 in met1
+// Case net mux2i_4_Y_035: mux2i_4 Y driving a comb of fanout 1 in met2
 module mux2i_4_Y_035 (u0_A0, u0_A1, u0_S, u1_Y);
   input u0_A0;
   input u0_A1;
@@ -7,5 +7,5 @@ module mux2i_4_Y_035 (u0_A0, u0_A1, u0_S, u1_Y);
   output u1_Y;
   wire mux2i_4_Y_035;
   sky130_fd_sc_hd__mux2i_4 u0 (.A0(u0_A0), .A1(u0_A1), .S(u0_S), .Y(mux2i_4_Y_035));
-  sky130_fd_sc_hd__xnor2_1 u1 (.A(mux2i_4_Y_035), .Y(u1_Y));
+  sky130_fd_sc_hd__nand2_1 u1 (.B(mux2i_4_Y_035), .Y(u1_Y));
 endmodule

@@ -1,5 +1,5 @@
 // Written by abceff nets -seed 1
-// Case net mux2i_4_Y_036: mux2i_4 Y driving a chain of fanout 2 in met1
+// Case net mux2i_4_Y_036: mux2i_4 Y driving a comb of fanout 2 in met2
 module mux2i_4_Y_036 (u0_A0, u0_A1, u0_S, u1_Y, u2_Y);
   input u0_A0;
   input u0_A1;
@@ -9,5 +9,5 @@ module mux2i_4_Y_036 (u0_A0, u0_A1, u0_S, u1_Y, u2_Y);
   wire mux2i_4_Y_036;
   sky130_fd_sc_hd__mux2i_4 u0 (.A0(u0_A0), .A1(u0_A1), .S(u0_S), .Y(mux2i_4_Y_036));
   sky130_fd_sc_hd__nand2_1 u1 (.A(mux2i_4_Y_036), .Y(u1_Y));
-  sky130_fd_sc_hd__nand2_1 u2 (.A(mux2i_4_Y_036), .Y(u2_Y));
+  sky130_fd_sc_hd__xnor2_1 u2 (.B(mux2i_4_Y_036), .Y(u2_Y));
 endmodule

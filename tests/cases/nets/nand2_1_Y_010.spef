@@ -1,5 +1,5 @@
 // Written by abceff nets -seed 1
-// Case net nand2_1_Y_010: nand2_1 Y driving a htree of fanout 16 in li1
+// Case net nand2_1_Y_010: nand2_1 Y driving a star of fanout 2 in li1
 *SPEF "IEEE 1481-1998"
 *DESIGN "nand2_1_Y_010"
 *DATE ""
@@ -15,267 +15,263 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET nand2_1_Y_010 83.6330258
+*D_NET nand2_1_Y_010 107.757807
 *CONN
 *I u0:Y O *D sky130_fd_sc_hd__nand2_1
-*I u1:B I *D sky130_fd_sc_hd__nand2_1
-*I u2:C I *D sky130_fd_sc_hd__nand3_1
-*I u3:B I *D sky130_fd_sc_hd__nand2_1
-*I u4:B I *D sky130_fd_sc_hd__xnor2_1
-*I u5:B I *D sky130_fd_sc_hd__xnor2_1
-*I u6:A I *D sky130_fd_sc_hd__xnor2_1
-*I u7:B I *D sky130_fd_sc_hd__xnor2_1
-*I u8:A I *D sky130_fd_sc_hd__xnor2_1
-*I u9:B I *D sky130_fd_sc_hd__nand2_1
-*I u10:B I *D sky130_fd_sc_hd__nand2_1
-*I u11:C I *D sky130_fd_sc_hd__nand3_1
-*I u12:B I *D sky130_fd_sc_hd__xnor2_1
-*I u13:B I *D sky130_fd_sc_hd__xnor2_1
-*I u14:B I *D sky130_fd_sc_hd__nand3_1
-*I u15:B I *D sky130_fd_sc_hd__xnor2_1
-*I u16:A I *D sky130_fd_sc_hd__xnor2_1
+*I u1:A I *D sky130_fd_sc_hd__xnor2_1
+*I u2:B I *D sky130_fd_sc_hd__xnor2_1
 *CAP
-1 nand2_1_Y_010:1 0.418165129
-2 nand2_1_Y_010:2 0.836330258
-3 nand2_1_Y_010:3 0.836330258
-4 nand2_1_Y_010:4 0.836330258
-5 nand2_1_Y_010:5 0.836330258
-6 nand2_1_Y_010:6 0.836330258
-7 nand2_1_Y_010:7 0.836330258
-8 nand2_1_Y_010:8 0.836330258
-9 nand2_1_Y_010:9 0.836330258
-10 nand2_1_Y_010:10 0.836330258
-11 nand2_1_Y_010:11 1.25449539
-12 nand2_1_Y_010:12 0.836330258
-13 nand2_1_Y_010:13 0.836330258
-14 nand2_1_Y_010:14 0.836330258
-15 nand2_1_Y_010:15 0.836330258
-16 nand2_1_Y_010:16 1.25449539
-17 nand2_1_Y_010:17 0.836330258
-18 nand2_1_Y_010:18 0.836330258
-19 nand2_1_Y_010:19 0.836330258
-20 nand2_1_Y_010:20 0.836330258
-21 nand2_1_Y_010:21 1.11510701
-22 nand2_1_Y_010:22 0.696941882
-23 nand2_1_Y_010:23 0.696941882
-24 nand2_1_Y_010:24 1.04541282
-25 nand2_1_Y_010:25 0.696941882
-26 nand2_1_Y_010:26 0.696941882
-27 nand2_1_Y_010:27 0.348470941
-28 nand2_1_Y_010:28 0.696941882
-29 nand2_1_Y_010:29 0.696941882
-30 nand2_1_Y_010:30 0.348470941
-31 nand2_1_Y_010:31 0.696941882
-32 nand2_1_Y_010:32 0.696941882
-33 nand2_1_Y_010:33 1.04541282
-34 nand2_1_Y_010:34 0.696941882
-35 nand2_1_Y_010:35 0.696941882
-36 nand2_1_Y_010:36 0.348470941
-37 nand2_1_Y_010:37 0.696941882
-38 nand2_1_Y_010:38 0.696941882
-39 nand2_1_Y_010:39 0.348470941
-40 nand2_1_Y_010:40 0.836330258
-41 nand2_1_Y_010:41 0.836330258
-42 nand2_1_Y_010:42 0.836330258
-43 nand2_1_Y_010:43 0.836330258
-44 nand2_1_Y_010:44 1.11510701
-45 nand2_1_Y_010:45 0.696941882
-46 nand2_1_Y_010:46 0.696941882
-47 nand2_1_Y_010:47 1.04541282
-48 nand2_1_Y_010:48 0.696941882
-49 nand2_1_Y_010:49 0.696941882
-50 nand2_1_Y_010:50 0.348470941
-51 nand2_1_Y_010:51 0.696941882
-52 nand2_1_Y_010:52 0.696941882
-53 nand2_1_Y_010:53 0.348470941
-54 nand2_1_Y_010:54 0.696941882
-55 nand2_1_Y_010:55 0.696941882
-56 nand2_1_Y_010:56 1.04541282
-57 nand2_1_Y_010:57 0.696941882
-58 nand2_1_Y_010:58 0.696941882
-59 nand2_1_Y_010:59 0.348470941
-60 nand2_1_Y_010:60 0.696941882
-61 nand2_1_Y_010:61 0.696941882
-62 nand2_1_Y_010:62 0.348470941
-63 nand2_1_Y_010:63 0.836330258
-64 nand2_1_Y_010:64 0.836330258
-65 nand2_1_Y_010:65 0.836330258
-66 nand2_1_Y_010:66 0.836330258
-67 nand2_1_Y_010:67 1.25449539
-68 nand2_1_Y_010:68 0.836330258
-69 nand2_1_Y_010:69 0.836330258
-70 nand2_1_Y_010:70 0.836330258
-71 nand2_1_Y_010:71 0.836330258
-72 nand2_1_Y_010:72 1.11510701
-73 nand2_1_Y_010:73 0.696941882
-74 nand2_1_Y_010:74 0.696941882
-75 nand2_1_Y_010:75 1.04541282
-76 nand2_1_Y_010:76 0.696941882
-77 nand2_1_Y_010:77 0.696941882
-78 nand2_1_Y_010:78 0.348470941
-79 nand2_1_Y_010:79 0.696941882
-80 nand2_1_Y_010:80 0.696941882
-81 nand2_1_Y_010:81 0.348470941
-82 nand2_1_Y_010:82 0.696941882
-83 nand2_1_Y_010:83 0.696941882
-84 nand2_1_Y_010:84 1.04541282
-85 nand2_1_Y_010:85 0.696941882
-86 nand2_1_Y_010:86 0.696941882
-87 nand2_1_Y_010:87 0.348470941
-88 nand2_1_Y_010:88 0.696941882
-89 nand2_1_Y_010:89 0.696941882
-90 nand2_1_Y_010:90 0.348470941
-91 nand2_1_Y_010:91 0.836330258
-92 nand2_1_Y_010:92 0.836330258
-93 nand2_1_Y_010:93 0.836330258
-94 nand2_1_Y_010:94 0.836330258
-95 nand2_1_Y_010:95 1.11510701
-96 nand2_1_Y_010:96 0.696941882
-97 nand2_1_Y_010:97 0.696941882
-98 nand2_1_Y_010:98 1.04541282
-99 nand2_1_Y_010:99 0.696941882
-100 nand2_1_Y_010:100 0.696941882
-101 nand2_1_Y_010:101 0.348470941
-102 nand2_1_Y_010:102 0.696941882
-103 nand2_1_Y_010:103 0.696941882
-104 nand2_1_Y_010:104 0.348470941
-105 nand2_1_Y_010:105 0.696941882
-106 nand2_1_Y_010:106 0.696941882
-107 nand2_1_Y_010:107 1.04541282
-108 nand2_1_Y_010:108 0.696941882
-109 nand2_1_Y_010:109 0.696941882
-110 nand2_1_Y_010:110 0.348470941
-111 nand2_1_Y_010:111 0.696941882
-112 nand2_1_Y_010:112 0.696941882
-113 nand2_1_Y_010:113 0.348470941
+1 nand2_1_Y_010:1 0.869014575
+2 nand2_1_Y_010:2 0.869014575
+3 nand2_1_Y_010:3 0.869014575
+4 nand2_1_Y_010:4 0.869014575
+5 nand2_1_Y_010:5 0.869014575
+6 nand2_1_Y_010:6 0.869014575
+7 nand2_1_Y_010:7 0.869014575
+8 nand2_1_Y_010:8 0.869014575
+9 nand2_1_Y_010:9 0.869014575
+10 nand2_1_Y_010:10 0.869014575
+11 nand2_1_Y_010:11 0.869014575
+12 nand2_1_Y_010:12 0.869014575
+13 nand2_1_Y_010:13 0.869014575
+14 nand2_1_Y_010:14 0.869014575
+15 nand2_1_Y_010:15 0.869014575
+16 nand2_1_Y_010:16 0.869014575
+17 nand2_1_Y_010:17 0.869014575
+18 nand2_1_Y_010:18 0.869014575
+19 nand2_1_Y_010:19 0.869014575
+20 nand2_1_Y_010:20 0.869014575
+21 nand2_1_Y_010:21 0.869014575
+22 nand2_1_Y_010:22 0.869014575
+23 nand2_1_Y_010:23 0.869014575
+24 nand2_1_Y_010:24 0.869014575
+25 nand2_1_Y_010:25 0.869014575
+26 nand2_1_Y_010:26 0.869014575
+27 nand2_1_Y_010:27 0.869014575
+28 nand2_1_Y_010:28 0.869014575
+29 nand2_1_Y_010:29 0.869014575
+30 nand2_1_Y_010:30 0.869014575
+31 nand2_1_Y_010:31 0.869014575
+32 nand2_1_Y_010:32 0.869014575
+33 nand2_1_Y_010:33 0.869014575
+34 nand2_1_Y_010:34 0.869014575
+35 nand2_1_Y_010:35 0.869014575
+36 nand2_1_Y_010:36 0.869014575
+37 nand2_1_Y_010:37 0.869014575
+38 nand2_1_Y_010:38 0.869014575
+39 nand2_1_Y_010:39 0.869014575
+40 nand2_1_Y_010:40 0.869014575
+41 nand2_1_Y_010:41 0.869014575
+42 nand2_1_Y_010:42 0.869014575
+43 nand2_1_Y_010:43 0.869014575
+44 nand2_1_Y_010:44 0.869014575
+45 nand2_1_Y_010:45 0.869014575
+46 nand2_1_Y_010:46 0.869014575
+47 nand2_1_Y_010:47 0.869014575
+48 nand2_1_Y_010:48 0.869014575
+49 nand2_1_Y_010:49 0.869014575
+50 nand2_1_Y_010:50 0.869014575
+51 nand2_1_Y_010:51 0.869014575
+52 nand2_1_Y_010:52 0.869014575
+53 nand2_1_Y_010:53 0.869014575
+54 nand2_1_Y_010:54 0.869014575
+55 nand2_1_Y_010:55 0.869014575
+56 nand2_1_Y_010:56 0.869014575
+57 nand2_1_Y_010:57 0.869014575
+58 nand2_1_Y_010:58 0.869014575
+59 nand2_1_Y_010:59 0.869014575
+60 nand2_1_Y_010:60 0.869014575
+61 nand2_1_Y_010:61 0.869014575
+62 nand2_1_Y_010:62 0.869014575
+63 nand2_1_Y_010:63 0.434507287
+64 nand2_1_Y_010:64 0.869014575
+65 nand2_1_Y_010:65 0.869014575
+66 nand2_1_Y_010:66 0.869014575
+67 nand2_1_Y_010:67 0.869014575
+68 nand2_1_Y_010:68 0.869014575
+69 nand2_1_Y_010:69 0.869014575
+70 nand2_1_Y_010:70 0.869014575
+71 nand2_1_Y_010:71 0.869014575
+72 nand2_1_Y_010:72 0.869014575
+73 nand2_1_Y_010:73 0.869014575
+74 nand2_1_Y_010:74 0.869014575
+75 nand2_1_Y_010:75 0.869014575
+76 nand2_1_Y_010:76 0.869014575
+77 nand2_1_Y_010:77 0.869014575
+78 nand2_1_Y_010:78 0.869014575
+79 nand2_1_Y_010:79 0.869014575
+80 nand2_1_Y_010:80 0.869014575
+81 nand2_1_Y_010:81 0.869014575
+82 nand2_1_Y_010:82 0.869014575
+83 nand2_1_Y_010:83 0.869014575
+84 nand2_1_Y_010:84 0.869014575
+85 nand2_1_Y_010:85 0.869014575
+86 nand2_1_Y_010:86 0.869014575
+87 nand2_1_Y_010:87 0.869014575
+88 nand2_1_Y_010:88 0.869014575
+89 nand2_1_Y_010:89 0.869014575
+90 nand2_1_Y_010:90 0.869014575
+91 nand2_1_Y_010:91 0.869014575
+92 nand2_1_Y_010:92 0.869014575
+93 nand2_1_Y_010:93 0.869014575
+94 nand2_1_Y_010:94 0.869014575
+95 nand2_1_Y_010:95 0.869014575
+96 nand2_1_Y_010:96 0.869014575
+97 nand2_1_Y_010:97 0.869014575
+98 nand2_1_Y_010:98 0.869014575
+99 nand2_1_Y_010:99 0.869014575
+100 nand2_1_Y_010:100 0.869014575
+101 nand2_1_Y_010:101 0.869014575
+102 nand2_1_Y_010:102 0.869014575
+103 nand2_1_Y_010:103 0.869014575
+104 nand2_1_Y_010:104 0.869014575
+105 nand2_1_Y_010:105 0.869014575
+106 nand2_1_Y_010:106 0.869014575
+107 nand2_1_Y_010:107 0.869014575
+108 nand2_1_Y_010:108 0.869014575
+109 nand2_1_Y_010:109 0.869014575
+110 nand2_1_Y_010:110 0.869014575
+111 nand2_1_Y_010:111 0.869014575
+112 nand2_1_Y_010:112 0.869014575
+113 nand2_1_Y_010:113 0.869014575
+114 nand2_1_Y_010:114 0.869014575
+115 nand2_1_Y_010:115 0.869014575
+116 nand2_1_Y_010:116 0.869014575
+117 nand2_1_Y_010:117 0.869014575
+118 nand2_1_Y_010:118 0.869014575
+119 nand2_1_Y_010:119 0.869014575
+120 nand2_1_Y_010:120 0.869014575
+121 nand2_1_Y_010:121 0.869014575
+122 nand2_1_Y_010:122 0.869014575
+123 nand2_1_Y_010:123 0.869014575
+124 nand2_1_Y_010:124 0.869014575
+125 nand2_1_Y_010:125 0.434507287
 *RES
 1 u0:Y nand2_1_Y_010:1 0
-2 nand2_1_Y_010:1 nand2_1_Y_010:2 718.17418
-3 nand2_1_Y_010:2 nand2_1_Y_010:3 718.17418
-4 nand2_1_Y_010:3 nand2_1_Y_010:4 718.17418
-5 nand2_1_Y_010:4 nand2_1_Y_010:5 718.17418
-6 nand2_1_Y_010:5 nand2_1_Y_010:6 718.17418
-7 nand2_1_Y_010:6 nand2_1_Y_010:7 718.17418
-8 nand2_1_Y_010:7 nand2_1_Y_010:8 718.17418
-9 nand2_1_Y_010:8 nand2_1_Y_010:9 718.17418
-10 nand2_1_Y_010:9 nand2_1_Y_010:10 718.17418
-11 nand2_1_Y_010:10 nand2_1_Y_010:11 718.17418
-12 nand2_1_Y_010:11 nand2_1_Y_010:12 718.17418
-13 nand2_1_Y_010:12 nand2_1_Y_010:13 718.17418
-14 nand2_1_Y_010:13 nand2_1_Y_010:14 718.17418
-15 nand2_1_Y_010:14 nand2_1_Y_010:15 718.17418
-16 nand2_1_Y_010:15 nand2_1_Y_010:16 718.17418
-17 nand2_1_Y_010:16 nand2_1_Y_010:17 718.17418
-18 nand2_1_Y_010:17 nand2_1_Y_010:18 718.17418
-19 nand2_1_Y_010:18 nand2_1_Y_010:19 718.17418
-20 nand2_1_Y_010:19 nand2_1_Y_010:20 718.17418
-21 nand2_1_Y_010:20 nand2_1_Y_010:21 718.17418
-22 nand2_1_Y_010:21 nand2_1_Y_010:22 598.478484
-23 nand2_1_Y_010:22 nand2_1_Y_010:23 598.478484
-24 nand2_1_Y_010:23 nand2_1_Y_010:24 598.478484
-25 nand2_1_Y_010:24 nand2_1_Y_010:25 598.478484
-26 nand2_1_Y_010:25 nand2_1_Y_010:26 598.478484
-27 nand2_1_Y_010:26 nand2_1_Y_010:27 598.478484
-28 nand2_1_Y_010:27 u1:B 0
-29 nand2_1_Y_010:24 nand2_1_Y_010:28 598.478484
-30 nand2_1_Y_010:28 nand2_1_Y_010:29 598.478484
-31 nand2_1_Y_010:29 nand2_1_Y_010:30 598.478484
-32 nand2_1_Y_010:30 u2:C 0
-33 nand2_1_Y_010:21 nand2_1_Y_010:31 598.478484
-34 nand2_1_Y_010:31 nand2_1_Y_010:32 598.478484
-35 nand2_1_Y_010:32 nand2_1_Y_010:33 598.478484
-36 nand2_1_Y_010:33 nand2_1_Y_010:34 598.478484
-37 nand2_1_Y_010:34 nand2_1_Y_010:35 598.478484
-38 nand2_1_Y_010:35 nand2_1_Y_010:36 598.478484
-39 nand2_1_Y_010:36 u3:B 0
-40 nand2_1_Y_010:33 nand2_1_Y_010:37 598.478484
-41 nand2_1_Y_010:37 nand2_1_Y_010:38 598.478484
-42 nand2_1_Y_010:38 nand2_1_Y_010:39 598.478484
-43 nand2_1_Y_010:39 u4:B 0
-44 nand2_1_Y_010:16 nand2_1_Y_010:40 718.17418
-45 nand2_1_Y_010:40 nand2_1_Y_010:41 718.17418
-46 nand2_1_Y_010:41 nand2_1_Y_010:42 718.17418
-47 nand2_1_Y_010:42 nand2_1_Y_010:43 718.17418
-48 nand2_1_Y_010:43 nand2_1_Y_010:44 718.17418
-49 nand2_1_Y_010:44 nand2_1_Y_010:45 598.478484
-50 nand2_1_Y_010:45 nand2_1_Y_010:46 598.478484
-51 nand2_1_Y_010:46 nand2_1_Y_010:47 598.478484
-52 nand2_1_Y_010:47 nand2_1_Y_010:48 598.478484
-53 nand2_1_Y_010:48 nand2_1_Y_010:49 598.478484
-54 nand2_1_Y_010:49 nand2_1_Y_010:50 598.478484
-55 nand2_1_Y_010:50 u5:B 0
-56 nand2_1_Y_010:47 nand2_1_Y_010:51 598.478484
-57 nand2_1_Y_010:51 nand2_1_Y_010:52 598.478484
-58 nand2_1_Y_010:52 nand2_1_Y_010:53 598.478484
-59 nand2_1_Y_010:53 u6:A 0
-60 nand2_1_Y_010:44 nand2_1_Y_010:54 598.478484
-61 nand2_1_Y_010:54 nand2_1_Y_010:55 598.478484
-62 nand2_1_Y_010:55 nand2_1_Y_010:56 598.478484
-63 nand2_1_Y_010:56 nand2_1_Y_010:57 598.478484
-64 nand2_1_Y_010:57 nand2_1_Y_010:58 598.478484
-65 nand2_1_Y_010:58 nand2_1_Y_010:59 598.478484
-66 nand2_1_Y_010:59 u7:B 0
-67 nand2_1_Y_010:56 nand2_1_Y_010:60 598.478484
-68 nand2_1_Y_010:60 nand2_1_Y_010:61 598.478484
-69 nand2_1_Y_010:61 nand2_1_Y_010:62 598.478484
-70 nand2_1_Y_010:62 u8:A 0
-71 nand2_1_Y_010:11 nand2_1_Y_010:63 718.17418
-72 nand2_1_Y_010:63 nand2_1_Y_010:64 718.17418
-73 nand2_1_Y_010:64 nand2_1_Y_010:65 718.17418
-74 nand2_1_Y_010:65 nand2_1_Y_010:66 718.17418
-75 nand2_1_Y_010:66 nand2_1_Y_010:67 718.17418
-76 nand2_1_Y_010:67 nand2_1_Y_010:68 718.17418
-77 nand2_1_Y_010:68 nand2_1_Y_010:69 718.17418
-78 nand2_1_Y_010:69 nand2_1_Y_010:70 718.17418
-79 nand2_1_Y_010:70 nand2_1_Y_010:71 718.17418
-80 nand2_1_Y_010:71 nand2_1_Y_010:72 718.17418
-81 nand2_1_Y_010:72 nand2_1_Y_010:73 598.478484
-82 nand2_1_Y_010:73 nand2_1_Y_010:74 598.478484
-83 nand2_1_Y_010:74 nand2_1_Y_010:75 598.478484
-84 nand2_1_Y_010:75 nand2_1_Y_010:76 598.478484
-85 nand2_1_Y_010:76 nand2_1_Y_010:77 598.478484
-86 nand2_1_Y_010:77 nand2_1_Y_010:78 598.478484
-87 nand2_1_Y_010:78 u9:B 0
-88 nand2_1_Y_010:75 nand2_1_Y_010:79 598.478484
-89 nand2_1_Y_010:79 nand2_1_Y_010:80 598.478484
-90 nand2_1_Y_010:80 nand2_1_Y_010:81 598.478484
-91 nand2_1_Y_010:81 u10:B 0
-92 nand2_1_Y_010:72 nand2_1_Y_010:82 598.478484
-93 nand2_1_Y_010:82 nand2_1_Y_010:83 598.478484
-94 nand2_1_Y_010:83 nand2_1_Y_010:84 598.478484
-95 nand2_1_Y_010:84 nand2_1_Y_010:85 598.478484
-96 nand2_1_Y_010:85 nand2_1_Y_010:86 598.478484
-97 nand2_1_Y_010:86 nand2_1_Y_010:87 598.478484
-98 nand2_1_Y_010:87 u11:C 0
-99 nand2_1_Y_010:84 nand2_1_Y_010:88 598.478484
-100 nand2_1_Y_010:88 nand2_1_Y_010:89 598.478484
-101 nand2_1_Y_010:89 nand2_1_Y_010:90 598.478484
-102 nand2_1_Y_010:90 u12:B 0
-103 nand2_1_Y_010:67 nand2_1_Y_010:91 718.17418
-104 nand2_1_Y_010:91 nand2_1_Y_010:92 718.17418
-105 nand2_1_Y_010:92 nand2_1_Y_010:93 718.17418
-106 nand2_1_Y_010:93 nand2_1_Y_010:94 718.17418
-107 nand2_1_Y_010:94 nand2_1_Y_010:95 718.17418
-108 nand2_1_Y_010:95 nand2_1_Y_010:96 598.478484
-109 nand2_1_Y_010:96 nand2_1_Y_010:97 598.478484
-110 nand2_1_Y_010:97 nand2_1_Y_010:98 598.478484
-111 nand2_1_Y_010:98 nand2_1_Y_010:99 598.478484
-112 nand2_1_Y_010:99 nand2_1_Y_010:100 598.478484
-113 nand2_1_Y_010:100 nand2_1_Y_010:101 598.478484
-114 nand2_1_Y_010:101 u13:B 0
-115 nand2_1_Y_010:98 nand2_1_Y_010:102 598.478484
-116 nand2_1_Y_010:102 nand2_1_Y_010:103 598.478484
-117 nand2_1_Y_010:103 nand2_1_Y_010:104 598.478484
-118 nand2_1_Y_010:104 u14:B 0
-119 nand2_1_Y_010:95 nand2_1_Y_010:105 598.478484
-120 nand2_1_Y_010:105 nand2_1_Y_010:106 598.478484
-121 nand2_1_Y_010:106 nand2_1_Y_010:107 598.478484
-122 nand2_1_Y_010:107 nand2_1_Y_010:108 598.478484
-123 nand2_1_Y_010:108 nand2_1_Y_010:109 598.478484
-124 nand2_1_Y_010:109 nand2_1_Y_010:110 598.478484
-125 nand2_1_Y_010:110 u15:B 0
-126 nand2_1_Y_010:107 nand2_1_Y_010:111 598.478484
-127 nand2_1_Y_010:111 nand2_1_Y_010:112 598.478484
-128 nand2_1_Y_010:112 nand2_1_Y_010:113 598.478484
-129 nand2_1_Y_010:113 u16:A 0
+2 nand2_1_Y_010:1 nand2_1_Y_010:2 746.240883
+3 nand2_1_Y_010:2 nand2_1_Y_010:3 746.240883
+4 nand2_1_Y_010:3 nand2_1_Y_010:4 746.240883
+5 nand2_1_Y_010:4 nand2_1_Y_010:5 746.240883
+6 nand2_1_Y_010:5 nand2_1_Y_010:6 746.240883
+7 nand2_1_Y_010:6 nand2_1_Y_010:7 746.240883
+8 nand2_1_Y_010:7 nand2_1_Y_010:8 746.240883
+9 nand2_1_Y_010:8 nand2_1_Y_010:9 746.240883
+10 nand2_1_Y_010:9 nand2_1_Y_010:10 746.240883
+11 nand2_1_Y_010:10 nand2_1_Y_010:11 746.240883
+12 nand2_1_Y_010:11 nand2_1_Y_010:12 746.240883
+13 nand2_1_Y_010:12 nand2_1_Y_010:13 746.240883
+14 nand2_1_Y_010:13 nand2_1_Y_010:14 746.240883
+15 nand2_1_Y_010:14 nand2_1_Y_010:15 746.240883
+16 nand2_1_Y_010:15 nand2_1_Y_010:16 746.240883
+17 nand2_1_Y_010:16 nand2_1_Y_010:17 746.240883
+18 nand2_1_Y_010:17 nand2_1_Y_010:18 746.240883
+19 nand2_1_Y_010:18 nand2_1_Y_010:19 746.240883
+20 nand2_1_Y_010:19 nand2_1_Y_010:20 746.240883
+21 nand2_1_Y_010:20 nand2_1_Y_010:21 746.240883
+22 nand2_1_Y_010:21 nand2_1_Y_010:22 746.240883
+23 nand2_1_Y_010:22 nand2_1_Y_010:23 746.240883
+24 nand2_1_Y_010:23 nand2_1_Y_010:24 746.240883
+25 nand2_1_Y_010:24 nand2_1_Y_010:25 746.240883
+26 nand2_1_Y_010:25 nand2_1_Y_010:26 746.240883
+27 nand2_1_Y_010:26 nand2_1_Y_010:27 746.240883
+28 nand2_1_Y_010:27 nand2_1_Y_010:28 746.240883
+29 nand2_1_Y_010:28 nand2_1_Y_010:29 746.240883
+30 nand2_1_Y_010:29 nand2_1_Y_010:30 746.240883
+31 nand2_1_Y_010:30 nand2_1_Y_010:31 746.240883
+32 nand2_1_Y_010:31 nand2_1_Y_010:32 746.240883
+33 nand2_1_Y_010:32 nand2_1_Y_010:33 746.240883
+34 nand2_1_Y_010:33 nand2_1_Y_010:34 746.240883
+35 nand2_1_Y_010:34 nand2_1_Y_010:35 746.240883
+36 nand2_1_Y_010:35 nand2_1_Y_010:36 746.240883
+37 nand2_1_Y_010:36 nand2_1_Y_010:37 746.240883
+38 nand2_1_Y_010:37 nand2_1_Y_010:38 746.240883
+39 nand2_1_Y_010:38 nand2_1_Y_010:39 746.240883
+40 nand2_1_Y_010:39 nand2_1_Y_010:40 746.240883
+41 nand2_1_Y_010:40 nand2_1_Y_010:41 746.240883
+42 nand2_1_Y_010:41 nand2_1_Y_010:42 746.240883
+43 nand2_1_Y_010:42 nand2_1_Y_010:43 746.240883
+44 nand2_1_Y_010:43 nand2_1_Y_010:44 746.240883
+45 nand2_1_Y_010:44 nand2_1_Y_010:45 746.240883
+46 nand2_1_Y_010:45 nand2_1_Y_010:46 746.240883
+47 nand2_1_Y_010:46 nand2_1_Y_010:47 746.240883
+48 nand2_1_Y_010:47 nand2_1_Y_010:48 746.240883
+49 nand2_1_Y_010:48 nand2_1_Y_010:49 746.240883
+50 nand2_1_Y_010:49 nand2_1_Y_010:50 746.240883
+51 nand2_1_Y_010:50 nand2_1_Y_010:51 746.240883
+52 nand2_1_Y_010:51 nand2_1_Y_010:52 746.240883
+53 nand2_1_Y_010:52 nand2_1_Y_010:53 746.240883
+54 nand2_1_Y_010:53 nand2_1_Y_010:54 746.240883
+55 nand2_1_Y_010:54 nand2_1_Y_010:55 746.240883
+56 nand2_1_Y_010:55 nand2_1_Y_010:56 746.240883
+57 nand2_1_Y_010:56 nand2_1_Y_010:57 746.240883
+58 nand2_1_Y_010:57 nand2_1_Y_010:58 746.240883
+59 nand2_1_Y_010:58 nand2_1_Y_010:59 746.240883
+60 nand2_1_Y_010:59 nand2_1_Y_010:60 746.240883
+61 nand2_1_Y_010:60 nand2_1_Y_010:61 746.240883
+62 nand2_1_Y_010:61 nand2_1_Y_010:62 746.240883
+63 nand2_1_Y_010:62 nand2_1_Y_010:63 746.240883
+64 nand2_1_Y_010:63 u1:A 0
+65 nand2_1_Y_010:1 nand2_1_Y_010:64 746.240883
+66 nand2_1_Y_010:64 nand2_1_Y_010:65 746.240883
+67 nand2_1_Y_010:65 nand2_1_Y_010:66 746.240883
+68 nand2_1_Y_010:66 nand2_1_Y_010:67 746.240883
+69 nand2_1_Y_010:67 nand2_1_Y_010:68 746.240883
+70 nand2_1_Y_010:68 nand2_1_Y_010:69 746.240883
+71 nand2_1_Y_010:69 nand2_1_Y_010:70 746.240883
+72 nand2_1_Y_010:70 nand2_1_Y_010:71 746.240883
+73 nand2_1_Y_010:71 nand2_1_Y_010:72 746.240883
+74 nand2_1_Y_010:72 nand2_1_Y_010:73 746.240883
+75 nand2_1_Y_010:73 nand2_1_Y_010:74 746.240883
+76 nand2_1_Y_010:74 nand2_1_Y_010:75 746.240883
+77 nand2_1_Y_010:75 nand2_1_Y_010:76 746.240883
+78 nand2_1_Y_010:76 nand2_1_Y_010:77 746.240883
+79 nand2_1_Y_010:77 nand2_1_Y_010:78 746.240883
+80 nand2_1_Y_010:78 nand2_1_Y_010:79 746.240883
+81 nand2_1_Y_010:79 nand2_1_Y_010:80 746.240883
+82 nand2_1_Y_010:80 nand2_1_Y_010:81 746.240883
+83 nand2_1_Y_010:81 nand2_1_Y_010:82 746.240883
+84 nand2_1_Y_010:82 nand2_1_Y_010:83 746.240883
+85 nand2_1_Y_010:83 nand2_1_Y_010:84 746.240883
+86 nand2_1_Y_010:84 nand2_1_Y_010:85 746.240883
+87 nand2_1_Y_010:85 nand2_1_Y_010:86 746.240883
+88 nand2_1_Y_010:86 nand2_1_Y_010:87 746.240883
+89 nand2_1_Y_010:87 nand2_1_Y_010:88 746.240883
+90 nand2_1_Y_010:88 nand2_1_Y_010:89 746.240883
+91 nand2_1_Y_010:89 nand2_1_Y_010:90 746.240883
+92 nand2_1_Y_010:90 nand2_1_Y_010:91 746.240883
+93 nand2_1_Y_010:91 nand2_1_Y_010:92 746.240883
+94 nand2_1_Y_010:92 nand2_1_Y_010:93 746.240883
+95 nand2_1_Y_010:93 nand2_1_Y_010:94 746.240883
+96 nand2_1_Y_010:94 nand2_1_Y_010:95 746.240883
+97 nand2_1_Y_010:95 nand2_1_Y_010:96 746.240883
+98 nand2_1_Y_010:96 nand2_1_Y_010:97 746.240883
+99 nand2_1_Y_010:97 nand2_1_Y_010:98 746.240883
+100 nand2_1_Y_010:98 nand2_1_Y_010:99 746.240883
+101 nand2_1_Y_010:99 nand2_1_Y_010:100 746.240883
+102 nand2_1_Y_010:100 nand2_1_Y_010:101 746.240883
+103 nand2_1_Y_010:101 nand2_1_Y_010:102 746.240883
+104 nand2_1_Y_010:102 nand2_1_Y_010:103 746.240883
+105 nand2_1_Y_010:103 nand2_1_Y_010:104 746.240883
+106 nand2_1_Y_010:104 nand2_1_Y_010:105 746.240883
+107 nand2_1_Y_010:105 nand2_1_Y_010:106 746.240883
+108 nand2_1_Y_010:106 nand2_1_Y_010:107 746.240883
+109 nand2_1_Y_010:107 nand2_1_Y_010:108 746.240883
+110 nand2_1_Y_010:108 nand2_1_Y_010:109 746.240883
+111 nand2_1_Y_010:109 nand2_1_Y_010:110 746.240883
+112 nand2_1_Y_010:110 nand2_1_Y_010:111 746.240883
+113 nand2_1_Y_010:111 nand2_1_Y_010:112 746.240883
+114 nand2_1_Y_010:112 nand2_1_Y_010:113 746.240883
+115 nand2_1_Y_010:113 nand2_1_Y_010:114 746.240883
+116 nand2_1_Y_010:114 nand2_1_Y_010:115 746.240883
+117 nand2_1_Y_010:115 nand2_1_Y_010:116 746.240883
+118 nand2_1_Y_010:116 nand2_1_Y_010:117 746.240883
+119 nand2_1_Y_010:117 nand2_1_Y_010:118 746.240883
+120 nand2_1_Y_010:118 nand2_1_Y_010:119 746.240883
+121 nand2_1_Y_010:119 nand2_1_Y_010:120 746.240883
+122 nand2_1_Y_010:120 nand2_1_Y_010:121 746.240883
+123 nand2_1_Y_010:121 nand2_1_Y_010:122 746.240883
+124 nand2_1_Y_010:122 nand2_1_Y_010:123 746.240883
+125 nand2_1_Y_010:123 nand2_1_Y_010:124 746.240883
+126 nand2_1_Y_010:124 nand2_1_Y_010:125 746.240883
+127 nand2_1_Y_010:125 u2:B 0
 *END

@@ -1,5 +1,5 @@
 // Written by abceff nets -seed 1
-// Case net nand2_1_Y_011: nand2_1 Y driving a star of fanout 1 in li1
+// Case net nand2_1_Y_011: nand2_1 Y driving a chain of fanout 2 in li1
 *SPEF "IEEE 1481-1998"
 *DESIGN "nand2_1_Y_011"
 *DATE ""
@@ -15,77 +15,59 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET nand2_1_Y_011 27.7414006
+*D_NET nand2_1_Y_011 18.8159942
 *CONN
 *I u0:Y O *D sky130_fd_sc_hd__nand2_1
-*I u1:B I *D sky130_fd_sc_hd__xnor2_1
+*I u1:B I *D sky130_fd_sc_hd__nand2_1
+*I u2:B I *D sky130_fd_sc_hd__nand2_1
 *CAP
-1 nand2_1_Y_011:1 0.433459384
-2 nand2_1_Y_011:2 0.866918769
-3 nand2_1_Y_011:3 0.866918769
-4 nand2_1_Y_011:4 0.866918769
-5 nand2_1_Y_011:5 0.866918769
-6 nand2_1_Y_011:6 0.866918769
-7 nand2_1_Y_011:7 0.866918769
-8 nand2_1_Y_011:8 0.866918769
-9 nand2_1_Y_011:9 0.866918769
-10 nand2_1_Y_011:10 0.866918769
-11 nand2_1_Y_011:11 0.866918769
-12 nand2_1_Y_011:12 0.866918769
-13 nand2_1_Y_011:13 0.866918769
-14 nand2_1_Y_011:14 0.866918769
-15 nand2_1_Y_011:15 0.866918769
-16 nand2_1_Y_011:16 0.866918769
-17 nand2_1_Y_011:17 0.866918769
-18 nand2_1_Y_011:18 0.866918769
-19 nand2_1_Y_011:19 0.866918769
-20 nand2_1_Y_011:20 0.866918769
-21 nand2_1_Y_011:21 0.866918769
-22 nand2_1_Y_011:22 0.866918769
-23 nand2_1_Y_011:23 0.866918769
-24 nand2_1_Y_011:24 0.866918769
-25 nand2_1_Y_011:25 0.866918769
-26 nand2_1_Y_011:26 0.866918769
-27 nand2_1_Y_011:27 0.866918769
-28 nand2_1_Y_011:28 0.866918769
-29 nand2_1_Y_011:29 0.866918769
-30 nand2_1_Y_011:30 0.866918769
-31 nand2_1_Y_011:31 0.866918769
-32 nand2_1_Y_011:32 0.866918769
-33 nand2_1_Y_011:33 0.433459384
+1 nand2_1_Y_011:1 0.427636232
+2 nand2_1_Y_011:2 0.855272463
+3 nand2_1_Y_011:3 0.855272463
+4 nand2_1_Y_011:4 0.855272463
+5 nand2_1_Y_011:5 0.855272463
+6 nand2_1_Y_011:6 0.855272463
+7 nand2_1_Y_011:7 0.855272463
+8 nand2_1_Y_011:8 0.855272463
+9 nand2_1_Y_011:9 0.855272463
+10 nand2_1_Y_011:10 0.855272463
+11 nand2_1_Y_011:11 0.855272463
+12 nand2_1_Y_011:12 0.855272463
+13 nand2_1_Y_011:13 0.855272463
+14 nand2_1_Y_011:14 0.855272463
+15 nand2_1_Y_011:15 0.855272463
+16 nand2_1_Y_011:16 0.855272463
+17 nand2_1_Y_011:17 0.855272463
+18 nand2_1_Y_011:18 0.855272463
+19 nand2_1_Y_011:19 0.855272463
+20 nand2_1_Y_011:20 0.855272463
+21 nand2_1_Y_011:21 0.855272463
+22 nand2_1_Y_011:22 0.855272463
+23 nand2_1_Y_011:23 0.427636232
 *RES
 1 u0:Y nand2_1_Y_011:1 0
-2 nand2_1_Y_011:1 nand2_1_Y_011:2 744.441171
-3 nand2_1_Y_011:2 nand2_1_Y_011:3 744.441171
-4 nand2_1_Y_011:3 nand2_1_Y_011:4 744.441171
-5 nand2_1_Y_011:4 nand2_1_Y_011:5 744.441171
-6 nand2_1_Y_011:5 nand2_1_Y_011:6 744.441171
-7 nand2_1_Y_011:6 nand2_1_Y_011:7 744.441171
-8 nand2_1_Y_011:7 nand2_1_Y_011:8 744.441171
-9 nand2_1_Y_011:8 nand2_1_Y_011:9 744.441171
-10 nand2_1_Y_011:9 nand2_1_Y_011:10 744.441171
-11 nand2_1_Y_011:10 nand2_1_Y_011:11 744.441171
-12 nand2_1_Y_011:11 nand2_1_Y_011:12 744.441171
-13 nand2_1_Y_011:12 nand2_1_Y_011:13 744.441171
-14 nand2_1_Y_011:13 nand2_1_Y_011:14 744.441171
-15 nand2_1_Y_011:14 nand2_1_Y_011:15 744.441171
-16 nand2_1_Y_011:15 nand2_1_Y_011:16 744.441171
-17 nand2_1_Y_011:16 nand2_1_Y_011:17 744.441171
-18 nand2_1_Y_011:17 nand2_1_Y_011:18 744.441171
-19 nand2_1_Y_011:18 nand2_1_Y_011:19 744.441171
-20 nand2_1_Y_011:19 nand2_1_Y_011:20 744.441171
-21 nand2_1_Y_011:20 nand2_1_Y_011:21 744.441171
-22 nand2_1_Y_011:21 nand2_1_Y_011:22 744.441171
-23 nand2_1_Y_011:22 nand2_1_Y_011:23 744.441171
-24 nand2_1_Y_011:23 nand2_1_Y_011:24 744.441171
-25 nand2_1_Y_011:24 nand2_1_Y_011:25 744.441171
-26 nand2_1_Y_011:25 nand2_1_Y_011:26 744.441171
-27 nand2_1_Y_011:26 nand2_1_Y_011:27 744.441171
-28 nand2_1_Y_011:27 nand2_1_Y_011:28 744.441171
-29 nand2_1_Y_011:28 nand2_1_Y_011:29 744.441171
-30 nand2_1_Y_011:29 nand2_1_Y_011:30 744.441171
-31 nand2_1_Y_011:30 nand2_1_Y_011:31 744.441171
-32 nand2_1_Y_011:31 nand2_1_Y_011:32 744.441171
-33 nand2_1_Y_011:32 nand2_1_Y_011:33 744.441171
-34 nand2_1_Y_011:33 u1:B 0
+2 nand2_1_Y_011:1 nand2_1_Y_011:2 734.440246
+3 nand2_1_Y_011:2 nand2_1_Y_011:3 734.440246
+4 nand2_1_Y_011:3 nand2_1_Y_011:4 734.440246
+5 nand2_1_Y_011:4 nand2_1_Y_011:5 734.440246
+6 nand2_1_Y_011:5 nand2_1_Y_011:6 734.440246
+7 nand2_1_Y_011:6 nand2_1_Y_011:7 734.440246
+8 nand2_1_Y_011:7 nand2_1_Y_011:8 734.440246
+9 nand2_1_Y_011:8 nand2_1_Y_011:9 734.440246
+10 nand2_1_Y_011:9 nand2_1_Y_011:10 734.440246
+11 nand2_1_Y_011:10 nand2_1_Y_011:11 734.440246
+12 nand2_1_Y_011:11 nand2_1_Y_011:12 734.440246
+13 nand2_1_Y_011:12 u1:B 0
+14 nand2_1_Y_011:12 nand2_1_Y_011:13 734.440246
+15 nand2_1_Y_011:13 nand2_1_Y_011:14 734.440246
+16 nand2_1_Y_011:14 nand2_1_Y_011:15 734.440246
+17 nand2_1_Y_011:15 nand2_1_Y_011:16 734.440246
+18 nand2_1_Y_011:16 nand2_1_Y_011:17 734.440246
+19 nand2_1_Y_011:17 nand2_1_Y_011:18 734.440246
+20 nand2_1_Y_011:18 nand2_1_Y_011:19 734.440246
+21 nand2_1_Y_011:19 nand2_1_Y_011:20 734.440246
+22 nand2_1_Y_011:20 nand2_1_Y_011:21 734.440246
+23 nand2_1_Y_011:21 nand2_1_Y_011:22 734.440246
+24 nand2_1_Y_011:22 nand2_1_Y_011:23 734.440246
+25 nand2_1_Y_011:23 u2:B 0
 *END

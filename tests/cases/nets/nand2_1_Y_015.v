@@ -6,5 +6,5 @@ module nand2_1_Y_015 (u0_A, u0_B, u1_Y);
   output u1_Y;
   wire nand2_1_Y_015;
   sky130_fd_sc_hd__nand2_1 u0 (.A(u0_A), .B(u0_B), .Y(nand2_1_Y_015));
-  sky130_fd_sc_hd__nand3_1 u1 (.B(nand2_1_Y_015), .Y(u1_Y));
+  sky130_fd_sc_hd__nand2_1 u1 (.B(nand2_1_Y_015), .Y(u1_Y));
 endmodule

@@ -1,6 +1,6 @@
 // Written by abceff nets -seed 1
-// Case net nand2_1_Y_021: nand2_1 Y driving a htree of fanout 16 in met1
-module nand2_1_Y_021 (u0_A, u0_B, u1_Y, u2_Y, u3_Y, u4_Y, u5_Y, u6_Y, u7_Y, u8_Y, u9_Y, u10_Y, u11_Y, u12_Y, u13_Y, u14_Y, u15_Y, u16_Y);
+// Case net nand2_1_Y_021: nand2_1 Y driving a star of fanout 8 in met1
+module nand2_1_Y_021 (u0_A, u0_B, u1_Y, u2_Y, u3_Y, u4_Y, u5_Y, u6_Y, u7_Y, u8_Y);
   input u0_A;
   input u0_B;
   output u1_Y;
@@ -11,30 +11,14 @@ module nand2_1_Y_021 (u0_A, u0_B, u1_Y, u2_Y, u3_Y, u4_Y, u5_Y, u6_Y, u7_Y, u8_Y
   output u6_Y;
   output u7_Y;
   output u8_Y;
-  output u9_Y;
-  output u10_Y;
-  output u11_Y;
-  output u12_Y;
-  output u13_Y;
-  output u14_Y;
-  output u15_Y;
-  output u16_Y;
   wire nand2_1_Y_021;
   sky130_fd_sc_hd__nand2_1 u0 (.A(u0_A), .B(u0_B), .Y(nand2_1_Y_021));
-  sky130_fd_sc_hd__nand2_1 u1 (.A(nand2_1_Y_021), .Y(u1_Y));
-  sky130_fd_sc_hd__xnor2_1 u2 (.A(nand2_1_Y_021), .Y(u2_Y));
-  sky130_fd_sc_hd__xnor2_1 u3 (.B(nand2_1_Y_021), .Y(u3_Y));
-  sky130_fd_sc_hd__xnor2_1 u4 (.B(nand2_1_Y_021), .Y(u4_Y));
+  sky130_fd_sc_hd__nand2_1 u1 (.B(nand2_1_Y_021), .Y(u1_Y));
+  sky130_fd_sc_hd__nand3_1 u2 (.C(nand2_1_Y_021), .Y(u2_Y));
+  sky130_fd_sc_hd__xnor2_1 u3 (.A(nand2_1_Y_021), .Y(u3_Y));
+  sky130_fd_sc_hd__nand2_1 u4 (.A(nand2_1_Y_021), .Y(u4_Y));
   sky130_fd_sc_hd__xnor2_1 u5 (.B(nand2_1_Y_021), .Y(u5_Y));
-  sky130_fd_sc_hd__nand2_1 u6 (.A(nand2_1_Y_021), .Y(u6_Y));
-  sky130_fd_sc_hd__nand2_1 u7 (.B(nand2_1_Y_021), .Y(u7_Y));
-  sky130_fd_sc_hd__nand2_1 u8 (.A(nand2_1_Y_021), .Y(u8_Y));
-  sky130_fd_sc_hd__nand2_1 u9 (.A(nand2_1_Y_021), .Y(u9_Y));
-  sky130_fd_sc_hd__xnor2_1 u10 (.A(nand2_1_Y_021), .Y(u10_Y));
-  sky130_fd_sc_hd__nand2_1 u11 (.B(nand2_1_Y_021), .Y(u11_Y));
-  sky130_fd_sc_hd__nand3_1 u12 (.C(nand2_1_Y_021), .Y(u12_Y));
-  sky130_fd_sc_hd__xnor2_1 u13 (.A(nand2_1_Y_021), .Y(u13_Y));
-  sky130_fd_sc_hd__nand2_1 u14 (.A(nand2_1_Y_021), .Y(u14_Y));
-  sky130_fd_sc_hd__xnor2_1 u15 (.B(nand2_1_Y_021), .Y(u15_Y));
-  sky130_fd_sc_hd__xnor2_1 u16 (.B(nand2_1_Y_021), .Y(u16_Y));
+  sky130_fd_sc_hd__xnor2_1 u6 (.B(nand2_1_Y_021), .Y(u6_Y));
+  sky130_fd_sc_hd__nand2_1 u7 (.A(nand2_1_Y_021), .Y(u7_Y));
+  sky130_fd_sc_hd__nand3_1 u8 (.B(nand2_1_Y_021), .Y(u8_Y));
 endmodule

@@ -1,5 +1,5 @@
 // Written by abceff nets -seed 1
-// Case net nand2_1_Y_022: nand2_1 Y driving a htree of fanout 16 in li1
+// Case net nand2_1_Y_022: nand2_1 Y driving a comb of fanout 16 in li1
 module nand2_1_Y_022 (u0_A, u0_B, u1_Y, u2_Y, u3_Y, u4_Y, u5_Y, u6_Y, u7_Y, u8_Y, u9_Y, u10_Y, u11_Y, u12_Y, u13_Y, u14_Y, u15_Y, u16_Y);
   input u0_A;
   input u0_B;
@@ -23,18 +23,18 @@ module nand2_1_Y_022 (u0_A, u0_B, u1_Y, u2_Y, u3_Y, u4_Y, u5_Y, u6_Y, u7_Y, u8_Y
   sky130_fd_sc_hd__nand2_1 u0 (.A(u0_A), .B(u0_B), .Y(nand2_1_Y_022));
   sky130_fd_sc_hd__xnor2_1 u1 (.B(nand2_1_Y_022), .Y(u1_Y));
   sky130_fd_sc_hd__nand2_1 u2 (.A(nand2_1_Y_022), .Y(u2_Y));
-  sky130_fd_sc_hd__xnor2_1 u3 (.B(nand2_1_Y_022), .Y(u3_Y));
-  sky130_fd_sc_hd__nand2_1 u4 (.A(nand2_1_Y_022), .Y(u4_Y));
-  sky130_fd_sc_hd__xnor2_1 u5 (.A(nand2_1_Y_022), .Y(u5_Y));
+  sky130_fd_sc_hd__xnor2_1 u3 (.A(nand2_1_Y_022), .Y(u3_Y));
+  sky130_fd_sc_hd__xnor2_1 u4 (.B(nand2_1_Y_022), .Y(u4_Y));
+  sky130_fd_sc_hd__xnor2_1 u5 (.B(nand2_1_Y_022), .Y(u5_Y));
   sky130_fd_sc_hd__xnor2_1 u6 (.B(nand2_1_Y_022), .Y(u6_Y));
-  sky130_fd_sc_hd__xnor2_1 u7 (.B(nand2_1_Y_022), .Y(u7_Y));
+  sky130_fd_sc_hd__nand2_1 u7 (.B(nand2_1_Y_022), .Y(u7_Y));
   sky130_fd_sc_hd__xnor2_1 u8 (.B(nand2_1_Y_022), .Y(u8_Y));
-  sky130_fd_sc_hd__nand2_1 u9 (.B(nand2_1_Y_022), .Y(u9_Y));
-  sky130_fd_sc_hd__xnor2_1 u10 (.B(nand2_1_Y_022), .Y(u10_Y));
-  sky130_fd_sc_hd__xnor2_1 u11 (.A(nand2_1_Y_022), .Y(u11_Y));
-  sky130_fd_sc_hd__xnor2_1 u12 (.A(nand2_1_Y_022), .Y(u12_Y));
-  sky130_fd_sc_hd__xnor2_1 u13 (.B(nand2_1_Y_022), .Y(u13_Y));
-  sky130_fd_sc_hd__nand2_1 u14 (.A(nand2_1_Y_022), .Y(u14_Y));
-  sky130_fd_sc_hd__nand2_1 u15 (.A(nand2_1_Y_022), .Y(u15_Y));
+  sky130_fd_sc_hd__xnor2_1 u9 (.A(nand2_1_Y_022), .Y(u9_Y));
+  sky130_fd_sc_hd__xnor2_1 u10 (.A(nand2_1_Y_022), .Y(u10_Y));
+  sky130_fd_sc_hd__xnor2_1 u11 (.B(nand2_1_Y_022), .Y(u11_Y));
+  sky130_fd_sc_hd__nand2_1 u12 (.A(nand2_1_Y_022), .Y(u12_Y));
+  sky130_fd_sc_hd__nand2_1 u13 (.A(nand2_1_Y_022), .Y(u13_Y));
+  sky130_fd_sc_hd__nand2_1 u14 (.B(nand2_1_Y_022), .Y(u14_Y));
+  sky130_fd_sc_hd__xnor2_1 u15 (.A(nand2_1_Y_022), .Y(u15_Y));
   sky130_fd_sc_hd__nand2_1 u16 (.B(nand2_1_Y_022), .Y(u16_Y));
 endmodule

@@ -1,5 +1,5 @@
 // Written by abceff nets -seed 1
-// Case net nand2_1_Y_026: nand2_1 Y driving a star of fanout 1 in li1
+// Case net nand2_1_Y_026: nand2_1 Y driving a chain of fanout 1 in li1
 module nand2_1_Y_026 (u0_A, u0_B, u1_Y);
   input u0_A;
   input u0_B;

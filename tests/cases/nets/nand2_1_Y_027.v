@@ -7,6 +7,6 @@ module nand2_1_Y_027 (u0_A, u0_B, u1_Y, u2_Y);
   output u2_Y;
   wire nand2_1_Y_027;
   sky130_fd_sc_hd__nand2_1 u0 (.A(u0_A), .B(u0_B), .Y(nand2_1_Y_027));
-  sky130_fd_sc_hd__nand2_1 u1 (.A(nand2_1_Y_027), .Y(u1_Y));
-  sky130_fd_sc_hd__nand2_1 u2 (.A(nand2_1_Y_027), .Y(u2_Y));
+  sky130_fd_sc_hd__nand2_1 u1 (.B(nand2_1_Y_027), .Y(u1_Y));
+  sky130_fd_sc_hd__nand2_1 u2 (.B(nand2_1_Y_027), .Y(u2_Y));
 endmodule

@@ -15,7 +15,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET nand3_1_Y_002 44.1276769
+*D_NET nand3_1_Y_002 22.4013645
 *CONN
 *I u0:Y O *D sky130_fd_sc_hd__nand3_1
 *I u1:B I *D sky130_fd_sc_hd__nand2_1
@@ -51,245 +51,181 @@
 *I u31:A I *D sky130_fd_sc_hd__xnor2_1
 *I u32:A I *D sky130_fd_sc_hd__nand3_1
 *CAP
-1 nand3_1_Y_002:1 0.315197692
-2 nand3_1_Y_002:2 0.630395384
-3 nand3_1_Y_002:3 0.630395384
-4 nand3_1_Y_002:4 0.630395384
-5 nand3_1_Y_002:5 0.630395384
-6 nand3_1_Y_002:6 0.840527179
-7 nand3_1_Y_002:7 0.525329487
-8 nand3_1_Y_002:8 0.525329487
-9 nand3_1_Y_002:9 0.787994231
-10 nand3_1_Y_002:10 0.525329487
-11 nand3_1_Y_002:11 0.525329487
-12 nand3_1_Y_002:12 0.656661859
-13 nand3_1_Y_002:13 0.393997115
-14 nand3_1_Y_002:14 0.590995673
-15 nand3_1_Y_002:15 0.393997115
-16 nand3_1_Y_002:16 0.590995673
-17 nand3_1_Y_002:17 0.196998558
-18 nand3_1_Y_002:18 0.196998558
-19 nand3_1_Y_002:19 0.393997115
-20 nand3_1_Y_002:20 0.590995673
-21 nand3_1_Y_002:21 0.196998558
-22 nand3_1_Y_002:22 0.196998558
-23 nand3_1_Y_002:23 0.393997115
-24 nand3_1_Y_002:24 0.590995673
-25 nand3_1_Y_002:25 0.393997115
-26 nand3_1_Y_002:26 0.590995673
-27 nand3_1_Y_002:27 0.196998558
-28 nand3_1_Y_002:28 0.196998558
-29 nand3_1_Y_002:29 0.393997115
-30 nand3_1_Y_002:30 0.590995673
-31 nand3_1_Y_002:31 0.196998558
-32 nand3_1_Y_002:32 0.196998558
-33 nand3_1_Y_002:33 0.525329487
-34 nand3_1_Y_002:34 0.525329487
-35 nand3_1_Y_002:35 0.656661859
-36 nand3_1_Y_002:36 0.393997115
-37 nand3_1_Y_002:37 0.590995673
-38 nand3_1_Y_002:38 0.393997115
-39 nand3_1_Y_002:39 0.590995673
-40 nand3_1_Y_002:40 0.196998558
-41 nand3_1_Y_002:41 0.196998558
-42 nand3_1_Y_002:42 0.393997115
-43 nand3_1_Y_002:43 0.590995673
-44 nand3_1_Y_002:44 0.196998558
-45 nand3_1_Y_002:45 0.196998558
-46 nand3_1_Y_002:46 0.393997115
-47 nand3_1_Y_002:47 0.590995673
-48 nand3_1_Y_002:48 0.393997115
-49 nand3_1_Y_002:49 0.590995673
-50 nand3_1_Y_002:50 0.196998558
-51 nand3_1_Y_002:51 0.196998558
-52 nand3_1_Y_002:52 0.393997115
-53 nand3_1_Y_002:53 0.590995673
-54 nand3_1_Y_002:54 0.196998558
-55 nand3_1_Y_002:55 0.196998558
-56 nand3_1_Y_002:56 0.525329487
-57 nand3_1_Y_002:57 0.525329487
-58 nand3_1_Y_002:58 0.787994231
-59 nand3_1_Y_002:59 0.525329487
-60 nand3_1_Y_002:60 0.525329487
-61 nand3_1_Y_002:61 0.656661859
-62 nand3_1_Y_002:62 0.393997115
-63 nand3_1_Y_002:63 0.590995673
-64 nand3_1_Y_002:64 0.393997115
-65 nand3_1_Y_002:65 0.590995673
-66 nand3_1_Y_002:66 0.196998558
-67 nand3_1_Y_002:67 0.196998558
-68 nand3_1_Y_002:68 0.393997115
-69 nand3_1_Y_002:69 0.590995673
-70 nand3_1_Y_002:70 0.196998558
-71 nand3_1_Y_002:71 0.196998558
-72 nand3_1_Y_002:72 0.393997115
-73 nand3_1_Y_002:73 0.590995673
-74 nand3_1_Y_002:74 0.393997115
-75 nand3_1_Y_002:75 0.590995673
-76 nand3_1_Y_002:76 0.196998558
-77 nand3_1_Y_002:77 0.196998558
-78 nand3_1_Y_002:78 0.393997115
-79 nand3_1_Y_002:79 0.590995673
-80 nand3_1_Y_002:80 0.196998558
-81 nand3_1_Y_002:81 0.196998558
-82 nand3_1_Y_002:82 0.525329487
-83 nand3_1_Y_002:83 0.525329487
-84 nand3_1_Y_002:84 0.656661859
-85 nand3_1_Y_002:85 0.393997115
-86 nand3_1_Y_002:86 0.590995673
-87 nand3_1_Y_002:87 0.393997115
-88 nand3_1_Y_002:88 0.590995673
-89 nand3_1_Y_002:89 0.196998558
-90 nand3_1_Y_002:90 0.196998558
-91 nand3_1_Y_002:91 0.393997115
-92 nand3_1_Y_002:92 0.590995673
-93 nand3_1_Y_002:93 0.196998558
-94 nand3_1_Y_002:94 0.196998558
-95 nand3_1_Y_002:95 0.393997115
-96 nand3_1_Y_002:96 0.590995673
-97 nand3_1_Y_002:97 0.393997115
-98 nand3_1_Y_002:98 0.590995673
-99 nand3_1_Y_002:99 0.196998558
-100 nand3_1_Y_002:100 0.196998558
-101 nand3_1_Y_002:101 0.393997115
-102 nand3_1_Y_002:102 0.590995673
-103 nand3_1_Y_002:103 0.196998558
-104 nand3_1_Y_002:104 0.196998558
+1 nand3_1_Y_002:1 0.266682911
+2 nand3_1_Y_002:2 0.533365822
+3 nand3_1_Y_002:3 0.533365822
+4 nand3_1_Y_002:4 0.666707278
+5 nand3_1_Y_002:5 0.400024367
+6 nand3_1_Y_002:6 0.60003655
+7 nand3_1_Y_002:7 0.400024367
+8 nand3_1_Y_002:8 0.60003655
+9 nand3_1_Y_002:9 0.60003655
+10 nand3_1_Y_002:10 0.400024367
+11 nand3_1_Y_002:11 0.100006092
+12 nand3_1_Y_002:12 0.100006092
+13 nand3_1_Y_002:13 0.400024367
+14 nand3_1_Y_002:14 0.100006092
+15 nand3_1_Y_002:15 0.100006092
+16 nand3_1_Y_002:16 0.60003655
+17 nand3_1_Y_002:17 0.400024367
+18 nand3_1_Y_002:18 0.100006092
+19 nand3_1_Y_002:19 0.100006092
+20 nand3_1_Y_002:20 0.400024367
+21 nand3_1_Y_002:21 0.100006092
+22 nand3_1_Y_002:22 0.100006092
+23 nand3_1_Y_002:23 0.400024367
+24 nand3_1_Y_002:24 0.60003655
+25 nand3_1_Y_002:25 0.60003655
+26 nand3_1_Y_002:26 0.400024367
+27 nand3_1_Y_002:27 0.100006092
+28 nand3_1_Y_002:28 0.100006092
+29 nand3_1_Y_002:29 0.400024367
+30 nand3_1_Y_002:30 0.100006092
+31 nand3_1_Y_002:31 0.100006092
+32 nand3_1_Y_002:32 0.60003655
+33 nand3_1_Y_002:33 0.400024367
+34 nand3_1_Y_002:34 0.100006092
+35 nand3_1_Y_002:35 0.100006092
+36 nand3_1_Y_002:36 0.400024367
+37 nand3_1_Y_002:37 0.100006092
+38 nand3_1_Y_002:38 0.100006092
+39 nand3_1_Y_002:39 0.400024367
+40 nand3_1_Y_002:40 0.60003655
+41 nand3_1_Y_002:41 0.400024367
+42 nand3_1_Y_002:42 0.60003655
+43 nand3_1_Y_002:43 0.60003655
+44 nand3_1_Y_002:44 0.400024367
+45 nand3_1_Y_002:45 0.100006092
+46 nand3_1_Y_002:46 0.100006092
+47 nand3_1_Y_002:47 0.400024367
+48 nand3_1_Y_002:48 0.100006092
+49 nand3_1_Y_002:49 0.100006092
+50 nand3_1_Y_002:50 0.60003655
+51 nand3_1_Y_002:51 0.400024367
+52 nand3_1_Y_002:52 0.100006092
+53 nand3_1_Y_002:53 0.100006092
+54 nand3_1_Y_002:54 0.400024367
+55 nand3_1_Y_002:55 0.100006092
+56 nand3_1_Y_002:56 0.100006092
+57 nand3_1_Y_002:57 0.400024367
+58 nand3_1_Y_002:58 0.60003655
+59 nand3_1_Y_002:59 0.60003655
+60 nand3_1_Y_002:60 0.400024367
+61 nand3_1_Y_002:61 0.100006092
+62 nand3_1_Y_002:62 0.100006092
+63 nand3_1_Y_002:63 0.400024367
+64 nand3_1_Y_002:64 0.100006092
+65 nand3_1_Y_002:65 0.100006092
+66 nand3_1_Y_002:66 0.60003655
+67 nand3_1_Y_002:67 0.400024367
+68 nand3_1_Y_002:68 0.100006092
+69 nand3_1_Y_002:69 0.100006092
+70 nand3_1_Y_002:70 0.400024367
+71 nand3_1_Y_002:71 0.100006092
+72 nand3_1_Y_002:72 0.100006092
 *RES
 1 u0:Y nand3_1_Y_002:1 0
-2 nand3_1_Y_002:1 nand3_1_Y_002:2 7.22626249
-3 nand3_1_Y_002:2 nand3_1_Y_002:3 7.22626249
-4 nand3_1_Y_002:3 nand3_1_Y_002:4 7.22626249
-5 nand3_1_Y_002:4 nand3_1_Y_002:5 7.22626249
-6 nand3_1_Y_002:5 nand3_1_Y_002:6 7.22626249
-7 nand3_1_Y_002:6 nand3_1_Y_002:7 6.02188541
-8 nand3_1_Y_002:7 nand3_1_Y_002:8 6.02188541
-9 nand3_1_Y_002:8 nand3_1_Y_002:9 6.02188541
-10 nand3_1_Y_002:9 nand3_1_Y_002:10 6.02188541
-11 nand3_1_Y_002:10 nand3_1_Y_002:11 6.02188541
-12 nand3_1_Y_002:11 nand3_1_Y_002:12 6.02188541
-13 nand3_1_Y_002:12 nand3_1_Y_002:13 4.51641406
-14 nand3_1_Y_002:13 nand3_1_Y_002:14 4.51641406
-15 nand3_1_Y_002:14 nand3_1_Y_002:15 4.51641406
-16 nand3_1_Y_002:15 nand3_1_Y_002:16 4.51641406
-17 nand3_1_Y_002:16 nand3_1_Y_002:17 4.51641406
-18 nand3_1_Y_002:17 u1:B 0
-19 nand3_1_Y_002:16 nand3_1_Y_002:18 4.51641406
-20 nand3_1_Y_002:18 u2:A 0
-21 nand3_1_Y_002:14 nand3_1_Y_002:19 4.51641406
-22 nand3_1_Y_002:19 nand3_1_Y_002:20 4.51641406
-23 nand3_1_Y_002:20 nand3_1_Y_002:21 4.51641406
-24 nand3_1_Y_002:21 u3:B 0
-25 nand3_1_Y_002:20 nand3_1_Y_002:22 4.51641406
-26 nand3_1_Y_002:22 u4:A 0
-27 nand3_1_Y_002:12 nand3_1_Y_002:23 4.51641406
-28 nand3_1_Y_002:23 nand3_1_Y_002:24 4.51641406
-29 nand3_1_Y_002:24 nand3_1_Y_002:25 4.51641406
-30 nand3_1_Y_002:25 nand3_1_Y_002:26 4.51641406
-31 nand3_1_Y_002:26 nand3_1_Y_002:27 4.51641406
-32 nand3_1_Y_002:27 u5:B 0
-33 nand3_1_Y_002:26 nand3_1_Y_002:28 4.51641406
-34 nand3_1_Y_002:28 u6:B 0
-35 nand3_1_Y_002:24 nand3_1_Y_002:29 4.51641406
-36 nand3_1_Y_002:29 nand3_1_Y_002:30 4.51641406
-37 nand3_1_Y_002:30 nand3_1_Y_002:31 4.51641406
-38 nand3_1_Y_002:31 u7:B 0
-39 nand3_1_Y_002:30 nand3_1_Y_002:32 4.51641406
-40 nand3_1_Y_002:32 u8:B 0
-41 nand3_1_Y_002:9 nand3_1_Y_002:33 6.02188541
-42 nand3_1_Y_002:33 nand3_1_Y_002:34 6.02188541
-43 nand3_1_Y_002:34 nand3_1_Y_002:35 6.02188541
-44 nand3_1_Y_002:35 nand3_1_Y_002:36 4.51641406
-45 nand3_1_Y_002:36 nand3_1_Y_002:37 4.51641406
-46 nand3_1_Y_002:37 nand3_1_Y_002:38 4.51641406
-47 nand3_1_Y_002:38 nand3_1_Y_002:39 4.51641406
-48 nand3_1_Y_002:39 nand3_1_Y_002:40 4.51641406
-49 nand3_1_Y_002:40 u9:B 0
-50 nand3_1_Y_002:39 nand3_1_Y_002:41 4.51641406
-51 nand3_1_Y_002:41 u10:A 0
-52 nand3_1_Y_002:37 nand3_1_Y_002:42 4.51641406
-53 nand3_1_Y_002:42 nand3_1_Y_002:43 4.51641406
-54 nand3_1_Y_002:43 nand3_1_Y_002:44 4.51641406
-55 nand3_1_Y_002:44 u11:B 0
-56 nand3_1_Y_002:43 nand3_1_Y_002:45 4.51641406
-57 nand3_1_Y_002:45 u12:B 0
-58 nand3_1_Y_002:35 nand3_1_Y_002:46 4.51641406
-59 nand3_1_Y_002:46 nand3_1_Y_002:47 4.51641406
-60 nand3_1_Y_002:47 nand3_1_Y_002:48 4.51641406
-61 nand3_1_Y_002:48 nand3_1_Y_002:49 4.51641406
-62 nand3_1_Y_002:49 nand3_1_Y_002:50 4.51641406
-63 nand3_1_Y_002:50 u13:A 0
-64 nand3_1_Y_002:49 nand3_1_Y_002:51 4.51641406
-65 nand3_1_Y_002:51 u14:A 0
-66 nand3_1_Y_002:47 nand3_1_Y_002:52 4.51641406
-67 nand3_1_Y_002:52 nand3_1_Y_002:53 4.51641406
-68 nand3_1_Y_002:53 nand3_1_Y_002:54 4.51641406
-69 nand3_1_Y_002:54 u15:A 0
-70 nand3_1_Y_002:53 nand3_1_Y_002:55 4.51641406
-71 nand3_1_Y_002:55 u16:A 0
-72 nand3_1_Y_002:6 nand3_1_Y_002:56 6.02188541
-73 nand3_1_Y_002:56 nand3_1_Y_002:57 6.02188541
-74 nand3_1_Y_002:57 nand3_1_Y_002:58 6.02188541
-75 nand3_1_Y_002:58 nand3_1_Y_002:59 6.02188541
-76 nand3_1_Y_002:59 nand3_1_Y_002:60 6.02188541
-77 nand3_1_Y_002:60 nand3_1_Y_002:61 6.02188541
-78 nand3_1_Y_002:61 nand3_1_Y_002:62 4.51641406
-79 nand3_1_Y_002:62 nand3_1_Y_002:63 4.51641406
-80 nand3_1_Y_002:63 nand3_1_Y_002:64 4.51641406
-81 nand3_1_Y_002:64 nand3_1_Y_002:65 4.51641406
-82 nand3_1_Y_002:65 nand3_1_Y_002:66 4.51641406
-83 nand3_1_Y_002:66 u17:B 0
-84 nand3_1_Y_002:65 nand3_1_Y_002:67 4.51641406
-85 nand3_1_Y_002:67 u18:B 0
-86 nand3_1_Y_002:63 nand3_1_Y_002:68 4.51641406
-87 nand3_1_Y_002:68 nand3_1_Y_002:69 4.51641406
-88 nand3_1_Y_002:69 nand3_1_Y_002:70 4.51641406
-89 nand3_1_Y_002:70 u19:B 0
-90 nand3_1_Y_002:69 nand3_1_Y_002:71 4.51641406
-91 nand3_1_Y_002:71 u20:B 0
-92 nand3_1_Y_002:61 nand3_1_Y_002:72 4.51641406
-93 nand3_1_Y_002:72 nand3_1_Y_002:73 4.51641406
-94 nand3_1_Y_002:73 nand3_1_Y_002:74 4.51641406
-95 nand3_1_Y_002:74 nand3_1_Y_002:75 4.51641406
-96 nand3_1_Y_002:75 nand3_1_Y_002:76 4.51641406
-97 nand3_1_Y_002:76 u21:A 0
-98 nand3_1_Y_002:75 nand3_1_Y_002:77 4.51641406
-99 nand3_1_Y_002:77 u22:B 0
-100 nand3_1_Y_002:73 nand3_1_Y_002:78 4.51641406
-101 nand3_1_Y_002:78 nand3_1_Y_002:79 4.51641406
-102 nand3_1_Y_002:79 nand3_1_Y_002:80 4.51641406
-103 nand3_1_Y_002:80 u23:B 0
-104 nand3_1_Y_002:79 nand3_1_Y_002:81 4.51641406
-105 nand3_1_Y_002:81 u24:B 0
-106 nand3_1_Y_002:58 nand3_1_Y_002:82 6.02188541
-107 nand3_1_Y_002:82 nand3_1_Y_002:83 6.02188541
-108 nand3_1_Y_002:83 nand3_1_Y_002:84 6.02188541
-109 nand3_1_Y_002:84 nand3_1_Y_002:85 4.51641406
-110 nand3_1_Y_002:85 nand3_1_Y_002:86 4.51641406
-111 nand3_1_Y_002:86 nand3_1_Y_002:87 4.51641406
-112 nand3_1_Y_002:87 nand3_1_Y_002:88 4.51641406
-113 nand3_1_Y_002:88 nand3_1_Y_002:89 4.51641406
-114 nand3_1_Y_002:89 u25:A 0
-115 nand3_1_Y_002:88 nand3_1_Y_002:90 4.51641406
-116 nand3_1_Y_002:90 u26:A 0
-117 nand3_1_Y_002:86 nand3_1_Y_002:91 4.51641406
-118 nand3_1_Y_002:91 nand3_1_Y_002:92 4.51641406
-119 nand3_1_Y_002:92 nand3_1_Y_002:93 4.51641406
-120 nand3_1_Y_002:93 u27:B 0
-121 nand3_1_Y_002:92 nand3_1_Y_002:94 4.51641406
-122 nand3_1_Y_002:94 u28:A 0
-123 nand3_1_Y_002:84 nand3_1_Y_002:95 4.51641406
-124 nand3_1_Y_002:95 nand3_1_Y_002:96 4.51641406
-125 nand3_1_Y_002:96 nand3_1_Y_002:97 4.51641406
-126 nand3_1_Y_002:97 nand3_1_Y_002:98 4.51641406
-127 nand3_1_Y_002:98 nand3_1_Y_002:99 4.51641406
-128 nand3_1_Y_002:99 u29:A 0
-129 nand3_1_Y_002:98 nand3_1_Y_002:100 4.51641406
-130 nand3_1_Y_002:100 u30:A 0
-131 nand3_1_Y_002:96 nand3_1_Y_002:101 4.51641406
-132 nand3_1_Y_002:101 nand3_1_Y_002:102 4.51641406
-133 nand3_1_Y_002:102 nand3_1_Y_002:103 4.51641406
-134 nand3_1_Y_002:103 u31:A 0
-135 nand3_1_Y_002:102 nand3_1_Y_002:104 4.51641406
-136 nand3_1_Y_002:104 u32:A 0
+2 nand3_1_Y_002:1 nand3_1_Y_002:2 6.11400643
+3 nand3_1_Y_002:2 nand3_1_Y_002:3 6.11400643
+4 nand3_1_Y_002:3 nand3_1_Y_002:4 6.11400643
+5 nand3_1_Y_002:4 nand3_1_Y_002:5 4.58550482
+6 nand3_1_Y_002:5 nand3_1_Y_002:6 4.58550482
+7 nand3_1_Y_002:6 nand3_1_Y_002:7 4.58550482
+8 nand3_1_Y_002:7 nand3_1_Y_002:8 4.58550482
+9 nand3_1_Y_002:8 nand3_1_Y_002:9 4.58550482
+10 nand3_1_Y_002:9 nand3_1_Y_002:10 4.58550482
+11 nand3_1_Y_002:10 nand3_1_Y_002:11 2.29275241
+12 nand3_1_Y_002:11 u1:B 0
+13 nand3_1_Y_002:10 nand3_1_Y_002:12 2.29275241
+14 nand3_1_Y_002:12 u2:A 0
+15 nand3_1_Y_002:9 nand3_1_Y_002:13 4.58550482
+16 nand3_1_Y_002:13 nand3_1_Y_002:14 2.29275241
+17 nand3_1_Y_002:14 u3:B 0
+18 nand3_1_Y_002:13 nand3_1_Y_002:15 2.29275241
+19 nand3_1_Y_002:15 u4:A 0
+20 nand3_1_Y_002:8 nand3_1_Y_002:16 4.58550482
+21 nand3_1_Y_002:16 nand3_1_Y_002:17 4.58550482
+22 nand3_1_Y_002:17 nand3_1_Y_002:18 2.29275241
+23 nand3_1_Y_002:18 u5:B 0
+24 nand3_1_Y_002:17 nand3_1_Y_002:19 2.29275241
+25 nand3_1_Y_002:19 u6:B 0
+26 nand3_1_Y_002:16 nand3_1_Y_002:20 4.58550482
+27 nand3_1_Y_002:20 nand3_1_Y_002:21 2.29275241
+28 nand3_1_Y_002:21 u7:B 0
+29 nand3_1_Y_002:20 nand3_1_Y_002:22 2.29275241
+30 nand3_1_Y_002:22 u8:B 0
+31 nand3_1_Y_002:6 nand3_1_Y_002:23 4.58550482
+32 nand3_1_Y_002:23 nand3_1_Y_002:24 4.58550482
+33 nand3_1_Y_002:24 nand3_1_Y_002:25 4.58550482
+34 nand3_1_Y_002:25 nand3_1_Y_002:26 4.58550482
+35 nand3_1_Y_002:26 nand3_1_Y_002:27 2.29275241
+36 nand3_1_Y_002:27 u9:B 0
+37 nand3_1_Y_002:26 nand3_1_Y_002:28 2.29275241
+38 nand3_1_Y_002:28 u10:A 0
+39 nand3_1_Y_002:25 nand3_1_Y_002:29 4.58550482
+40 nand3_1_Y_002:29 nand3_1_Y_002:30 2.29275241
+41 nand3_1_Y_002:30 u11:B 0
+42 nand3_1_Y_002:29 nand3_1_Y_002:31 2.29275241
+43 nand3_1_Y_002:31 u12:B 0
+44 nand3_1_Y_002:24 nand3_1_Y_002:32 4.58550482
+45 nand3_1_Y_002:32 nand3_1_Y_002:33 4.58550482
+46 nand3_1_Y_002:33 nand3_1_Y_002:34 2.29275241
+47 nand3_1_Y_002:34 u13:A 0
+48 nand3_1_Y_002:33 nand3_1_Y_002:35 2.29275241
+49 nand3_1_Y_002:35 u14:A 0
+50 nand3_1_Y_002:32 nand3_1_Y_002:36 4.58550482
+51 nand3_1_Y_002:36 nand3_1_Y_002:37 2.29275241
+52 nand3_1_Y_002:37 u15:A 0
+53 nand3_1_Y_002:36 nand3_1_Y_002:38 2.29275241
+54 nand3_1_Y_002:38 u16:A 0
+55 nand3_1_Y_002:4 nand3_1_Y_002:39 4.58550482
+56 nand3_1_Y_002:39 nand3_1_Y_002:40 4.58550482
+57 nand3_1_Y_002:40 nand3_1_Y_002:41 4.58550482
+58 nand3_1_Y_002:41 nand3_1_Y_002:42 4.58550482
+59 nand3_1_Y_002:42 nand3_1_Y_002:43 4.58550482
+60 nand3_1_Y_002:43 nand3_1_Y_002:44 4.58550482
+61 nand3_1_Y_002:44 nand3_1_Y_002:45 2.29275241
+62 nand3_1_Y_002:45 u17:B 0
+63 nand3_1_Y_002:44 nand3_1_Y_002:46 2.29275241
+64 nand3_1_Y_002:46 u18:B 0
+65 nand3_1_Y_002:43 nand3_1_Y_002:47 4.58550482
+66 nand3_1_Y_002:47 nand3_1_Y_002:48 2.29275241
+67 nand3_1_Y_002:48 u19:B 0
+68 nand3_1_Y_002:47 nand3_1_Y_002:49 2.29275241
+69 nand3_1_Y_002:49 u20:B 0
+70 nand3_1_Y_002:42 nand3_1_Y_002:50 4.58550482
+71 nand3_1_Y_002:50 nand3_1_Y_002:51 4.58550482
+72 nand3_1_Y_002:51 nand3_1_Y_002:52 2.29275241
+73 nand3_1_Y_002:52 u21:A 0
+74 nand3_1_Y_002:51 nand3_1_Y_002:53 2.29275241
+75 nand3_1_Y_002:53 u22:B 0
+76 nand3_1_Y_002:50 nand3_1_Y_002:54 4.58550482
+77 nand3_1_Y_002:54 nand3_1_Y_002:55 2.29275241
+78 nand3_1_Y_002:55 u23:B 0
+79 nand3_1_Y_002:54 nand3_1_Y_002:56 2.29275241
+80 nand3_1_Y_002:56 u24:B 0
+81 nand3_1_Y_002:40 nand3_1_Y_002:57 4.58550482
+82 nand3_1_Y_002:57 nand3_1_Y_002:58 4.58550482
+83 nand3_1_Y_002:58 nand3_1_Y_002:59 4.58550482
+84 nand3_1_Y_002:59 nand3_1_Y_002:60 4.58550482
+85 nand3_1_Y_002:60 nand3_1_Y_002:61 2.29275241
+86 nand3_1_Y_002:61 u25:A 0
+87 nand3_1_Y_002:60 nand3_1_Y_002:62 2.29275241
+88 nand3_1_Y_002:62 u26:A 0
+89 nand3_1_Y_002:59 nand3_1_Y_002:63 4.58550482
+90 nand3_1_Y_002:63 nand3_1_Y_002:64 2.29275241
+91 nand3_1_Y_002:64 u27:B 0
+92 nand3_1_Y_002:63 nand3_1_Y_002:65 2.29275241
+93 nand3_1_Y_002:65 u28:A 0
+94 nand3_1_Y_002:58 nand3_1_Y_002:66 4.58550482
+95 nand3_1_Y_002:66 nand3_1_Y_002:67 4.58550482
+96 nand3_1_Y_002:67 nand3_1_Y_002:68 2.29275241
+97 nand3_1_Y_002:68 u29:A 0
+98 nand3_1_Y_002:67 nand3_1_Y_002:69 2.29275241
+99 nand3_1_Y_002:69 u30:A 0
+100 nand3_1_Y_002:66 nand3_1_Y_002:70 4.58550482
+101 nand3_1_Y_002:70 nand3_1_Y_002:71 2.29275241
+102 nand3_1_Y_002:71 u31:A 0
+103 nand3_1_Y_002:70 nand3_1_Y_002:72 2.29275241
+104 nand3_1_Y_002:72 u32:A 0
 *END

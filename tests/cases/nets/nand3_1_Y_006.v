@@ -1,5 +1,5 @@
 // Written by abceff nets -seed 1
-// Case net nand3_1_Y_006: nand3_1 Y driving a comb of fanout 32 in li1
+// Case net nand3_1_Y_006: nand3_1 Y driving a htree of fanout 32 in li1
 module nand3_1_Y_006 (u0_A, u0_B, u0_C, u1_Y, u2_Y, u3_Y, u4_Y, u5_Y, u6_Y, u7_Y, u8_Y, u9_Y, u10_Y, u11_Y, u12_Y, u13_Y, u14_Y, u15_Y, u16_Y, u17_Y, u18_Y, u19_Y, u20_Y, u21_Y, u22_Y, u23_Y, u24_Y, u25_Y, u26_Y, u27_Y, u28_Y, u29_Y, u30_Y, u31_Y, u32_Y);
   input u0_A;
   input u0_B;
@@ -41,33 +41,33 @@ module nand3_1_Y_006 (u0_A, u0_B, u0_C, u1_Y, u2_Y, u3_Y, u4_Y, u5_Y, u6_Y, u7_Y
   sky130_fd_sc_hd__xnor2_1 u1 (.A(nand3_1_Y_006), .Y(u1_Y));
   sky130_fd_sc_hd__nand2_1 u2 (.B(nand3_1_Y_006), .Y(u2_Y));
   sky130_fd_sc_hd__nand2_1 u3 (.A(nand3_1_Y_006), .Y(u3_Y));
-  sky130_fd_sc_hd__nand2_1 u4 (.B(nand3_1_Y_006), .Y(u4_Y));
-  sky130_fd_sc_hd__nand2_1 u5 (.B(nand3_1_Y_006), .Y(u5_Y));
-  sky130_fd_sc_hd__nand3_1 u6 (.C(nand3_1_Y_006), .Y(u6_Y));
-  sky130_fd_sc_hd__nand2_1 u7 (.B(nand3_1_Y_006), .Y(u7_Y));
-  sky130_fd_sc_hd__xnor2_1 u8 (.A(nand3_1_Y_006), .Y(u8_Y));
-  sky130_fd_sc_hd__xnor2_1 u9 (.B(nand3_1_Y_006), .Y(u9_Y));
-  sky130_fd_sc_hd__nand3_1 u10 (.B(nand3_1_Y_006), .Y(u10_Y));
-  sky130_fd_sc_hd__xnor2_1 u11 (.A(nand3_1_Y_006), .Y(u11_Y));
+  sky130_fd_sc_hd__xnor2_1 u4 (.B(nand3_1_Y_006), .Y(u4_Y));
+  sky130_fd_sc_hd__xnor2_1 u5 (.A(nand3_1_Y_006), .Y(u5_Y));
+  sky130_fd_sc_hd__nand2_1 u6 (.A(nand3_1_Y_006), .Y(u6_Y));
+  sky130_fd_sc_hd__nand2_1 u7 (.A(nand3_1_Y_006), .Y(u7_Y));
+  sky130_fd_sc_hd__nand2_1 u8 (.B(nand3_1_Y_006), .Y(u8_Y));
+  sky130_fd_sc_hd__nand2_1 u9 (.A(nand3_1_Y_006), .Y(u9_Y));
+  sky130_fd_sc_hd__nand2_1 u10 (.A(nand3_1_Y_006), .Y(u10_Y));
+  sky130_fd_sc_hd__nand3_1 u11 (.A(nand3_1_Y_006), .Y(u11_Y));
   sky130_fd_sc_hd__nand2_1 u12 (.A(nand3_1_Y_006), .Y(u12_Y));
-  sky130_fd_sc_hd__xnor2_1 u13 (.A(nand3_1_Y_006), .Y(u13_Y));
+  sky130_fd_sc_hd__xnor2_1 u13 (.B(nand3_1_Y_006), .Y(u13_Y));
   sky130_fd_sc_hd__nand2_1 u14 (.B(nand3_1_Y_006), .Y(u14_Y));
-  sky130_fd_sc_hd__xnor2_1 u15 (.A(nand3_1_Y_006), .Y(u15_Y));
-  sky130_fd_sc_hd__nand2_1 u16 (.A(nand3_1_Y_006), .Y(u16_Y));
+  sky130_fd_sc_hd__nand2_1 u15 (.B(nand3_1_Y_006), .Y(u15_Y));
+  sky130_fd_sc_hd__xnor2_1 u16 (.A(nand3_1_Y_006), .Y(u16_Y));
   sky130_fd_sc_hd__xnor2_1 u17 (.B(nand3_1_Y_006), .Y(u17_Y));
-  sky130_fd_sc_hd__xnor2_1 u18 (.B(nand3_1_Y_006), .Y(u18_Y));
-  sky130_fd_sc_hd__nand2_1 u19 (.A(nand3_1_Y_006), .Y(u19_Y));
-  sky130_fd_sc_hd__nand2_1 u20 (.B(nand3_1_Y_006), .Y(u20_Y));
-  sky130_fd_sc_hd__nand2_1 u21 (.B(nand3_1_Y_006), .Y(u21_Y));
-  sky130_fd_sc_hd__nand2_1 u22 (.A(nand3_1_Y_006), .Y(u22_Y));
-  sky130_fd_sc_hd__nand3_1 u23 (.A(nand3_1_Y_006), .Y(u23_Y));
-  sky130_fd_sc_hd__xnor2_1 u24 (.B(nand3_1_Y_006), .Y(u24_Y));
+  sky130_fd_sc_hd__nand2_1 u18 (.B(nand3_1_Y_006), .Y(u18_Y));
+  sky130_fd_sc_hd__xnor2_1 u19 (.A(nand3_1_Y_006), .Y(u19_Y));
+  sky130_fd_sc_hd__nand2_1 u20 (.A(nand3_1_Y_006), .Y(u20_Y));
+  sky130_fd_sc_hd__nand2_1 u21 (.A(nand3_1_Y_006), .Y(u21_Y));
+  sky130_fd_sc_hd__xnor2_1 u22 (.B(nand3_1_Y_006), .Y(u22_Y));
+  sky130_fd_sc_hd__nand3_1 u23 (.B(nand3_1_Y_006), .Y(u23_Y));
+  sky130_fd_sc_hd__nand2_1 u24 (.A(nand3_1_Y_006), .Y(u24_Y));
   sky130_fd_sc_hd__nand3_1 u25 (.C(nand3_1_Y_006), .Y(u25_Y));
   sky130_fd_sc_hd__xnor2_1 u26 (.A(nand3_1_Y_006), .Y(u26_Y));
-  sky130_fd_sc_hd__xnor2_1 u27 (.A(nand3_1_Y_006), .Y(u27_Y));
-  sky130_fd_sc_hd__xnor2_1 u28 (.A(nand3_1_Y_006), .Y(u28_Y));
-  sky130_fd_sc_hd__nand2_1 u29 (.B(nand3_1_Y_006), .Y(u29_Y));
-  sky130_fd_sc_hd__xnor2_1 u30 (.B(nand3_1_Y_006), .Y(u30_Y));
-  sky130_fd_sc_hd__xnor2_1 u31 (.A(nand3_1_Y_006), .Y(u31_Y));
-  sky130_fd_sc_hd__xnor2_1 u32 (.B(nand3_1_Y_006), .Y(u32_Y));
+  sky130_fd_sc_hd__nand2_1 u27 (.A(nand3_1_Y_006), .Y(u27_Y));
+  sky130_fd_sc_hd__xnor2_1 u28 (.B(nand3_1_Y_006), .Y(u28_Y));
+  sky130_fd_sc_hd__xnor2_1 u29 (.A(nand3_1_Y_006), .Y(u29_Y));
+  sky130_fd_sc_hd__nand3_1 u30 (.C(nand3_1_Y_006), .Y(u30_Y));
+  sky130_fd_sc_hd__nand2_1 u31 (.B(nand3_1_Y_006), .Y(u31_Y));
+  sky130_fd_sc_hd__nand2_1 u32 (.A(nand3_1_Y_006), .Y(u32_Y));
 endmodule

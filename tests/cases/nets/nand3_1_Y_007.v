@@ -1,5 +1,5 @@
 // Written by abceff nets -seed 1
-// Case net nand3_1_Y_007: nand3_1 Y driving a star of fanout 1 in li1
+// Case net nand3_1_Y_007: nand3_1 Y driving a chain of fanout 1 in li1
 module nand3_1_Y_007 (u0_A, u0_B, u0_C, u1_Y);
   input u0_A;
   input u0_B;

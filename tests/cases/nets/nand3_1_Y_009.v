@@ -9,5 +9,5 @@ module nand3_1_Y_009 (u0_A, u0_B, u0_C, u1_Y, u2_Y);
   wire nand3_1_Y_009;
   sky130_fd_sc_hd__nand3_1 u0 (.A(u0_A), .B(u0_B), .C(u0_C), .Y(nand3_1_Y_009));
   sky130_fd_sc_hd__xnor2_1 u1 (.B(nand3_1_Y_009), .Y(u1_Y));
-  sky130_fd_sc_hd__nand2_1 u2 (.A(nand3_1_Y_009), .Y(u2_Y));
+  sky130_fd_sc_hd__xnor2_1 u2 (.B(nand3_1_Y_009), .Y(u2_Y));
 endmodule

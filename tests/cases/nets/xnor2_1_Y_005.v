@@ -1,5 +1,5 @@
 // Written by abceff nets -seed 1
-// Case net xnor2_1_Y_005: xnor2_1 Y driving a htree of fanout 16 in li1
+// Case net xnor2_1_Y_005: xnor2_1 Y driving a chain of fanout 16 in li1
 module xnor2_1_Y_005 (u0_A, u0_B, u1_Y, u2_Y, u3_Y, u4_Y, u5_Y, u6_Y, u7_Y, u8_Y, u9_Y, u10_Y, u11_Y, u12_Y, u13_Y, u14_Y, u15_Y, u16_Y);
   input u0_A;
   input u0_B;
@@ -21,20 +21,20 @@ module xnor2_1_Y_005 (u0_A, u0_B, u1_Y, u2_Y, u3_Y, u4_Y, u5_Y, u6_Y, u7_Y, u8_Y
   output u16_Y;
   wire xnor2_1_Y_005;
   sky130_fd_sc_hd__xnor2_1 u0 (.A(u0_A), .B(u0_B), .Y(xnor2_1_Y_005));
-  sky130_fd_sc_hd__nand2_1 u1 (.A(xnor2_1_Y_005), .Y(u1_Y));
+  sky130_fd_sc_hd__nand2_1 u1 (.B(xnor2_1_Y_005), .Y(u1_Y));
   sky130_fd_sc_hd__xnor2_1 u2 (.B(xnor2_1_Y_005), .Y(u2_Y));
   sky130_fd_sc_hd__nand2_1 u3 (.A(xnor2_1_Y_005), .Y(u3_Y));
-  sky130_fd_sc_hd__nand3_1 u4 (.C(xnor2_1_Y_005), .Y(u4_Y));
-  sky130_fd_sc_hd__nand2_1 u5 (.B(xnor2_1_Y_005), .Y(u5_Y));
-  sky130_fd_sc_hd__nand3_1 u6 (.B(xnor2_1_Y_005), .Y(u6_Y));
-  sky130_fd_sc_hd__xnor2_1 u7 (.A(xnor2_1_Y_005), .Y(u7_Y));
-  sky130_fd_sc_hd__xnor2_1 u8 (.A(xnor2_1_Y_005), .Y(u8_Y));
-  sky130_fd_sc_hd__xnor2_1 u9 (.A(xnor2_1_Y_005), .Y(u9_Y));
-  sky130_fd_sc_hd__nand2_1 u10 (.B(xnor2_1_Y_005), .Y(u10_Y));
-  sky130_fd_sc_hd__nand2_1 u11 (.A(xnor2_1_Y_005), .Y(u11_Y));
-  sky130_fd_sc_hd__xnor2_1 u12 (.B(xnor2_1_Y_005), .Y(u12_Y));
-  sky130_fd_sc_hd__xnor2_1 u13 (.B(xnor2_1_Y_005), .Y(u13_Y));
-  sky130_fd_sc_hd__xnor2_1 u14 (.B(xnor2_1_Y_005), .Y(u14_Y));
-  sky130_fd_sc_hd__nand2_1 u15 (.A(xnor2_1_Y_005), .Y(u15_Y));
-  sky130_fd_sc_hd__nand2_1 u16 (.B(xnor2_1_Y_005), .Y(u16_Y));
+  sky130_fd_sc_hd__nand2_1 u4 (.B(xnor2_1_Y_005), .Y(u4_Y));
+  sky130_fd_sc_hd__nand2_1 u5 (.A(xnor2_1_Y_005), .Y(u5_Y));
+  sky130_fd_sc_hd__nand2_1 u6 (.B(xnor2_1_Y_005), .Y(u6_Y));
+  sky130_fd_sc_hd__nand2_1 u7 (.B(xnor2_1_Y_005), .Y(u7_Y));
+  sky130_fd_sc_hd__xnor2_1 u8 (.B(xnor2_1_Y_005), .Y(u8_Y));
+  sky130_fd_sc_hd__nand2_1 u9 (.B(xnor2_1_Y_005), .Y(u9_Y));
+  sky130_fd_sc_hd__nand2_1 u10 (.A(xnor2_1_Y_005), .Y(u10_Y));
+  sky130_fd_sc_hd__xnor2_1 u11 (.B(xnor2_1_Y_005), .Y(u11_Y));
+  sky130_fd_sc_hd__nand2_1 u12 (.A(xnor2_1_Y_005), .Y(u12_Y));
+  sky130_fd_sc_hd__nand3_1 u13 (.C(xnor2_1_Y_005), .Y(u13_Y));
+  sky130_fd_sc_hd__nand2_1 u14 (.B(xnor2_1_Y_005), .Y(u14_Y));
+  sky130_fd_sc_hd__nand3_1 u15 (.B(xnor2_1_Y_005), .Y(u15_Y));
+  sky130_fd_sc_hd__xnor2_1 u16 (.A(xnor2_1_Y_005), .Y(u16_Y));
 endmodule

@@ -1,5 +1,5 @@
 // Written by abceff nets -seed 1
-// Case net xnor2_1_Y_006: xnor2_1 Y driving a htree of fanout 16 in li1
+// Case net xnor2_1_Y_006: xnor2_1 Y driving a star of fanout 4 in li1
 *SPEF "IEEE 1481-1998"
 *DESIGN "xnor2_1_Y_006"
 *DATE ""
@@ -15,107 +15,131 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET xnor2_1_Y_006 14.7830622
+*D_NET xnor2_1_Y_006 45.8393422
 *CONN
 *I u0:Y O *D sky130_fd_sc_hd__xnor2_1
 *I u1:B I *D sky130_fd_sc_hd__nand2_1
-*I u2:A I *D sky130_fd_sc_hd__xnor2_1
-*I u3:A I *D sky130_fd_sc_hd__xnor2_1
-*I u4:A I *D sky130_fd_sc_hd__nand2_1
-*I u5:B I *D sky130_fd_sc_hd__xnor2_1
-*I u6:A I *D sky130_fd_sc_hd__nand2_1
-*I u7:B I *D sky130_fd_sc_hd__xnor2_1
-*I u8:A I *D sky130_fd_sc_hd__nand2_1
-*I u9:A I *D sky130_fd_sc_hd__xnor2_1
-*I u10:B I *D sky130_fd_sc_hd__xnor2_1
-*I u11:A I *D sky130_fd_sc_hd__xnor2_1
-*I u12:B I *D sky130_fd_sc_hd__nand2_1
-*I u13:B I *D sky130_fd_sc_hd__nand2_1
-*I u14:A I *D sky130_fd_sc_hd__xnor2_1
-*I u15:B I *D sky130_fd_sc_hd__xnor2_1
-*I u16:C I *D sky130_fd_sc_hd__nand3_1
+*I u2:A I *D sky130_fd_sc_hd__nand2_1
+*I u3:B I *D sky130_fd_sc_hd__xnor2_1
+*I u4:B I *D sky130_fd_sc_hd__xnor2_1
 *CAP
-1 xnor2_1_Y_006:1 0.369576556
-2 xnor2_1_Y_006:2 0.739153112
-3 xnor2_1_Y_006:3 1.10872967
-4 xnor2_1_Y_006:4 1.10872967
-5 xnor2_1_Y_006:5 0.739153112
-6 xnor2_1_Y_006:6 0.554364834
-7 xnor2_1_Y_006:7 0.184788278
-8 xnor2_1_Y_006:8 0.184788278
-9 xnor2_1_Y_006:9 0.554364834
-10 xnor2_1_Y_006:10 0.184788278
-11 xnor2_1_Y_006:11 0.184788278
-12 xnor2_1_Y_006:12 0.739153112
-13 xnor2_1_Y_006:13 0.554364834
-14 xnor2_1_Y_006:14 0.184788278
-15 xnor2_1_Y_006:15 0.184788278
-16 xnor2_1_Y_006:16 0.554364834
-17 xnor2_1_Y_006:17 0.184788278
-18 xnor2_1_Y_006:18 0.184788278
-19 xnor2_1_Y_006:19 1.10872967
-20 xnor2_1_Y_006:20 0.739153112
-21 xnor2_1_Y_006:21 0.554364834
-22 xnor2_1_Y_006:22 0.184788278
-23 xnor2_1_Y_006:23 0.184788278
-24 xnor2_1_Y_006:24 0.554364834
-25 xnor2_1_Y_006:25 0.184788278
-26 xnor2_1_Y_006:26 0.184788278
-27 xnor2_1_Y_006:27 0.739153112
-28 xnor2_1_Y_006:28 0.554364834
-29 xnor2_1_Y_006:29 0.184788278
-30 xnor2_1_Y_006:30 0.184788278
-31 xnor2_1_Y_006:31 0.554364834
-32 xnor2_1_Y_006:32 0.184788278
-33 xnor2_1_Y_006:33 0.184788278
+1 xnor2_1_Y_006:1 1.63711936
+2 xnor2_1_Y_006:2 0.818559681
+3 xnor2_1_Y_006:3 0.818559681
+4 xnor2_1_Y_006:4 0.818559681
+5 xnor2_1_Y_006:5 0.818559681
+6 xnor2_1_Y_006:6 0.818559681
+7 xnor2_1_Y_006:7 0.818559681
+8 xnor2_1_Y_006:8 0.818559681
+9 xnor2_1_Y_006:9 0.818559681
+10 xnor2_1_Y_006:10 0.818559681
+11 xnor2_1_Y_006:11 0.818559681
+12 xnor2_1_Y_006:12 0.818559681
+13 xnor2_1_Y_006:13 0.818559681
+14 xnor2_1_Y_006:14 0.818559681
+15 xnor2_1_Y_006:15 0.409279841
+16 xnor2_1_Y_006:16 0.818559681
+17 xnor2_1_Y_006:17 0.818559681
+18 xnor2_1_Y_006:18 0.818559681
+19 xnor2_1_Y_006:19 0.818559681
+20 xnor2_1_Y_006:20 0.818559681
+21 xnor2_1_Y_006:21 0.818559681
+22 xnor2_1_Y_006:22 0.818559681
+23 xnor2_1_Y_006:23 0.818559681
+24 xnor2_1_Y_006:24 0.818559681
+25 xnor2_1_Y_006:25 0.818559681
+26 xnor2_1_Y_006:26 0.818559681
+27 xnor2_1_Y_006:27 0.818559681
+28 xnor2_1_Y_006:28 0.818559681
+29 xnor2_1_Y_006:29 0.409279841
+30 xnor2_1_Y_006:30 0.818559681
+31 xnor2_1_Y_006:31 0.818559681
+32 xnor2_1_Y_006:32 0.818559681
+33 xnor2_1_Y_006:33 0.818559681
+34 xnor2_1_Y_006:34 0.818559681
+35 xnor2_1_Y_006:35 0.818559681
+36 xnor2_1_Y_006:36 0.818559681
+37 xnor2_1_Y_006:37 0.818559681
+38 xnor2_1_Y_006:38 0.818559681
+39 xnor2_1_Y_006:39 0.818559681
+40 xnor2_1_Y_006:40 0.818559681
+41 xnor2_1_Y_006:41 0.818559681
+42 xnor2_1_Y_006:42 0.818559681
+43 xnor2_1_Y_006:43 0.409279841
+44 xnor2_1_Y_006:44 0.818559681
+45 xnor2_1_Y_006:45 0.818559681
+46 xnor2_1_Y_006:46 0.818559681
+47 xnor2_1_Y_006:47 0.818559681
+48 xnor2_1_Y_006:48 0.818559681
+49 xnor2_1_Y_006:49 0.818559681
+50 xnor2_1_Y_006:50 0.818559681
+51 xnor2_1_Y_006:51 0.818559681
+52 xnor2_1_Y_006:52 0.818559681
+53 xnor2_1_Y_006:53 0.818559681
+54 xnor2_1_Y_006:54 0.818559681
+55 xnor2_1_Y_006:55 0.818559681
+56 xnor2_1_Y_006:56 0.818559681
+57 xnor2_1_Y_006:57 0.409279841
 *RES
 1 u0:Y xnor2_1_Y_006:1 0
-2 xnor2_1_Y_006:1 xnor2_1_Y_006:2 634.726145
-3 xnor2_1_Y_006:2 xnor2_1_Y_006:3 634.726145
-4 xnor2_1_Y_006:3 xnor2_1_Y_006:4 634.726145
-5 xnor2_1_Y_006:4 xnor2_1_Y_006:5 634.726145
-6 xnor2_1_Y_006:5 xnor2_1_Y_006:6 317.363073
-7 xnor2_1_Y_006:6 xnor2_1_Y_006:7 317.363073
-8 xnor2_1_Y_006:7 u1:B 0
-9 xnor2_1_Y_006:6 xnor2_1_Y_006:8 317.363073
-10 xnor2_1_Y_006:8 u2:A 0
-11 xnor2_1_Y_006:5 xnor2_1_Y_006:9 317.363073
-12 xnor2_1_Y_006:9 xnor2_1_Y_006:10 317.363073
-13 xnor2_1_Y_006:10 u3:A 0
-14 xnor2_1_Y_006:9 xnor2_1_Y_006:11 317.363073
-15 xnor2_1_Y_006:11 u4:A 0
-16 xnor2_1_Y_006:4 xnor2_1_Y_006:12 634.726145
-17 xnor2_1_Y_006:12 xnor2_1_Y_006:13 317.363073
-18 xnor2_1_Y_006:13 xnor2_1_Y_006:14 317.363073
-19 xnor2_1_Y_006:14 u5:B 0
-20 xnor2_1_Y_006:13 xnor2_1_Y_006:15 317.363073
-21 xnor2_1_Y_006:15 u6:A 0
-22 xnor2_1_Y_006:12 xnor2_1_Y_006:16 317.363073
-23 xnor2_1_Y_006:16 xnor2_1_Y_006:17 317.363073
-24 xnor2_1_Y_006:17 u7:B 0
-25 xnor2_1_Y_006:16 xnor2_1_Y_006:18 317.363073
-26 xnor2_1_Y_006:18 u8:A 0
-27 xnor2_1_Y_006:3 xnor2_1_Y_006:19 634.726145
-28 xnor2_1_Y_006:19 xnor2_1_Y_006:20 634.726145
-29 xnor2_1_Y_006:20 xnor2_1_Y_006:21 317.363073
-30 xnor2_1_Y_006:21 xnor2_1_Y_006:22 317.363073
-31 xnor2_1_Y_006:22 u9:A 0
-32 xnor2_1_Y_006:21 xnor2_1_Y_006:23 317.363073
-33 xnor2_1_Y_006:23 u10:B 0
-34 xnor2_1_Y_006:20 xnor2_1_Y_006:24 317.363073
-35 xnor2_1_Y_006:24 xnor2_1_Y_006:25 317.363073
-36 xnor2_1_Y_006:25 u11:A 0
-37 xnor2_1_Y_006:24 xnor2_1_Y_006:26 317.363073
-38 xnor2_1_Y_006:26 u12:B 0
-39 xnor2_1_Y_006:19 xnor2_1_Y_006:27 634.726145
-40 xnor2_1_Y_006:27 xnor2_1_Y_006:28 317.363073
-41 xnor2_1_Y_006:28 xnor2_1_Y_006:29 317.363073
-42 xnor2_1_Y_006:29 u13:B 0
-43 xnor2_1_Y_006:28 xnor2_1_Y_006:30 317.363073
-44 xnor2_1_Y_006:30 u14:A 0
-45 xnor2_1_Y_006:27 xnor2_1_Y_006:31 317.363073
-46 xnor2_1_Y_006:31 xnor2_1_Y_006:32 317.363073
-47 xnor2_1_Y_006:32 u15:B 0
-48 xnor2_1_Y_006:31 xnor2_1_Y_006:33 317.363073
-49 xnor2_1_Y_006:33 u16:C 0
+2 xnor2_1_Y_006:1 xnor2_1_Y_006:2 702.914217
+3 xnor2_1_Y_006:2 xnor2_1_Y_006:3 702.914217
+4 xnor2_1_Y_006:3 xnor2_1_Y_006:4 702.914217
+5 xnor2_1_Y_006:4 xnor2_1_Y_006:5 702.914217
+6 xnor2_1_Y_006:5 xnor2_1_Y_006:6 702.914217
+7 xnor2_1_Y_006:6 xnor2_1_Y_006:7 702.914217
+8 xnor2_1_Y_006:7 xnor2_1_Y_006:8 702.914217
+9 xnor2_1_Y_006:8 xnor2_1_Y_006:9 702.914217
+10 xnor2_1_Y_006:9 xnor2_1_Y_006:10 702.914217
+11 xnor2_1_Y_006:10 xnor2_1_Y_006:11 702.914217
+12 xnor2_1_Y_006:11 xnor2_1_Y_006:12 702.914217
+13 xnor2_1_Y_006:12 xnor2_1_Y_006:13 702.914217
+14 xnor2_1_Y_006:13 xnor2_1_Y_006:14 702.914217
+15 xnor2_1_Y_006:14 xnor2_1_Y_006:15 702.914217
+16 xnor2_1_Y_006:15 u1:B 0
+17 xnor2_1_Y_006:1 xnor2_1_Y_006:16 702.914217
+18 xnor2_1_Y_006:16 xnor2_1_Y_006:17 702.914217
+19 xnor2_1_Y_006:17 xnor2_1_Y_006:18 702.914217
+20 xnor2_1_Y_006:18 xnor2_1_Y_006:19 702.914217
+21 xnor2_1_Y_006:19 xnor2_1_Y_006:20 702.914217
+22 xnor2_1_Y_006:20 xnor2_1_Y_006:21 702.914217
+23 xnor2_1_Y_006:21 xnor2_1_Y_006:22 702.914217
+24 xnor2_1_Y_006:22 xnor2_1_Y_006:23 702.914217
+25 xnor2_1_Y_006:23 xnor2_1_Y_006:24 702.914217
+26 xnor2_1_Y_006:24 xnor2_1_Y_006:25 702.914217
+27 xnor2_1_Y_006:25 xnor2_1_Y_006:26 702.914217
+28 xnor2_1_Y_006:26 xnor2_1_Y_006:27 702.914217
+29 xnor2_1_Y_006:27 xnor2_1_Y_006:28 702.914217
+30 xnor2_1_Y_006:28 xnor2_1_Y_006:29 702.914217
+31 xnor2_1_Y_006:29 u2:A 0
+32 xnor2_1_Y_006:1 xnor2_1_Y_006:30 702.914217
+33 xnor2_1_Y_006:30 xnor2_1_Y_006:31 702.914217
+34 xnor2_1_Y_006:31 xnor2_1_Y_006:32 702.914217
+35 xnor2_1_Y_006:32 xnor2_1_Y_006:33 702.914217
+36 xnor2_1_Y_006:33 xnor2_1_Y_006:34 702.914217
+37 xnor2_1_Y_006:34 xnor2_1_Y_006:35 702.914217
+38 xnor2_1_Y_006:35 xnor2_1_Y_006:36 702.914217
+39 xnor2_1_Y_006:36 xnor2_1_Y_006:37 702.914217
+40 xnor2_1_Y_006:37 xnor2_1_Y_006:38 702.914217
+41 xnor2_1_Y_006:38 xnor2_1_Y_006:39 702.914217
+42 xnor2_1_Y_006:39 xnor2_1_Y_006:40 702.914217
+43 xnor2_1_Y_006:40 xnor2_1_Y_006:41 702.914217
+44 xnor2_1_Y_006:41 xnor2_1_Y_006:42 702.914217
+45 xnor2_1_Y_006:42 xnor2_1_Y_006:43 702.914217
+46 xnor2_1_Y_006:43 u3:B 0
+47 xnor2_1_Y_006:1 xnor2_1_Y_006:44 702.914217
+48 xnor2_1_Y_006:44 xnor2_1_Y_006:45 702.914217
+49 xnor2_1_Y_006:45 xnor2_1_Y_006:46 702.914217
+50 xnor2_1_Y_006:46 xnor2_1_Y_006:47 702.914217
+51 xnor2_1_Y_006:47 xnor2_1_Y_006:48 702.914217
+52 xnor2_1_Y_006:48 xnor2_1_Y_006:49 702.914217
+53 xnor2_1_Y_006:49 xnor2_1_Y_006:50 702.914217
+54 xnor2_1_Y_006:50 xnor2_1_Y_006:51 702.914217
+55 xnor2_1_Y_006:51 xnor2_1_Y_006:52 702.914217
+56 xnor2_1_Y_006:52 xnor2_1_Y_006:53 702.914217
+57 xnor2_1_Y_006:53 xnor2_1_Y_006:54 702.914217
+58 xnor2_1_Y_006:54 xnor2_1_Y_006:55 702.914217
+59 xnor2_1_Y_006:55 xnor2_1_Y_006:56 702.914217
+60 xnor2_1_Y_006:56 xnor2_1_Y_006:57 702.914217
+61 xnor2_1_Y_006:57 u4:B 0
 *END

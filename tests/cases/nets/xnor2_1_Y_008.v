@@ -1,10 +1,12 @@
 // Written by abceff nets -seed 1
-// Case net xnor2_1_Y_008: xnor2_1 Y driving a htree of fanout 1 in li1
-module xnor2_1_Y_008 (u0_A, u0_B, u1_Y);
+// Case net xnor2_1_Y_008: xnor2_1 Y driving a star of fanout 2 in li1
+module xnor2_1_Y_008 (u0_A, u0_B, u1_Y, u2_Y);
   input u0_A;
   input u0_B;
   output u1_Y;
+  output u2_Y;
   wire xnor2_1_Y_008;
   sky130_fd_sc_hd__xnor2_1 u0 (.A(u0_A), .B(u0_B), .Y(xnor2_1_Y_008));
-  sky130_fd_sc_hd__nand2_1 u1 (.A(xnor2_1_Y_008), .Y(u1_Y));
+  sky130_fd_sc_hd__xnor2_1 u1 (.B(xnor2_1_Y_008), .Y(u1_Y));
+  sky130_fd_sc_hd__nand2_1 u2 (.A(xnor2_1_Y_008), .Y(u2_Y));
 endmodule

@@ -1,24 +1,16 @@
 // Written by abceff nets -seed 1
-// Case net xnor2_1_Y_009: xnor2_1 Y driving a comb of fanout 8 in li1
-module xnor2_1_Y_009 (u0_A, u0_B, u1_Y, u2_Y, u3_Y, u4_Y, u5_Y, u6_Y, u7_Y, u8_Y);
+// Case net xnor2_1_Y_009: xnor2_1 Y driving a comb of fanout 4 in li1
+module xnor2_1_Y_009 (u0_A, u0_B, u1_Y, u2_Y, u3_Y, u4_Y);
   input u0_A;
   input u0_B;
   output u1_Y;
   output u2_Y;
   output u3_Y;
   output u4_Y;
-  output u5_Y;
-  output u6_Y;
-  output u7_Y;
-  output u8_Y;
   wire xnor2_1_Y_009;
   sky130_fd_sc_hd__xnor2_1 u0 (.A(u0_A), .B(u0_B), .Y(xnor2_1_Y_009));
-  sky130_fd_sc_hd__nand3_1 u1 (.C(xnor2_1_Y_009), .Y(u1_Y));
-  sky130_fd_sc_hd__xnor2_1 u2 (.A(xnor2_1_Y_009), .Y(u2_Y));
-  sky130_fd_sc_hd__nand2_1 u3 (.A(xnor2_1_Y_009), .Y(u3_Y));
-  sky130_fd_sc_hd__nand2_1 u4 (.A(xnor2_1_Y_009), .Y(u4_Y));
-  sky130_fd_sc_hd__xnor2_1 u5 (.A(xnor2_1_Y_009), .Y(u5_Y));
-  sky130_fd_sc_hd__xnor2_1 u6 (.B(xnor2_1_Y_009), .Y(u6_Y));
-  sky130_fd_sc_hd__nand2_1 u7 (.B(xnor2_1_Y_009), .Y(u7_Y));
-  sky130_fd_sc_hd__nand2_1 u8 (.A(xnor2_1_Y_009), .Y(u8_Y));
+  sky130_fd_sc_hd__xnor2_1 u1 (.A(xnor2_1_Y_009), .Y(u1_Y));
+  sky130_fd_sc_hd__xnor2_1 u2 (.B(xnor2_1_Y_009), .Y(u2_Y));
+  sky130_fd_sc_hd__xnor2_1 u3 (.A(xnor2_1_Y_009), .Y(u3_Y));
+  sky130_fd_sc_hd__nand2_1 u4 (.B(xnor2_1_Y_009), .Y(u4_Y));
 endmodule

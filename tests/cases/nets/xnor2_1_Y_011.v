@@ -1,5 +1,5 @@
 // Written by abceff nets -seed 1
-// Case net xnor2_1_Y_011: xnor2_1 Y driving a chain of fanout 2 in li1
+// Case net xnor2_1_Y_011: xnor2_1 Y driving a comb of fanout 2 in li1
 module xnor2_1_Y_011 (u0_A, u0_B, u1_Y, u2_Y);
   input u0_A;
   input u0_B;
@@ -7,6 +7,6 @@ module xnor2_1_Y_011 (u0_A, u0_B, u1_Y, u2_Y);
   output u2_Y;
   wire xnor2_1_Y_011;
   sky130_fd_sc_hd__xnor2_1 u0 (.A(u0_A), .B(u0_B), .Y(xnor2_1_Y_011));
-  sky130_fd_sc_hd__nand2_1 u1 (.B(xnor2_1_Y_011), .Y(u1_Y));
-  sky130_fd_sc_hd__xnor2_1 u2 (.A(xnor2_1_Y_011), .Y(u2_Y));
+  sky130_fd_sc_hd__xnor2_1 u1 (.B(xnor2_1_Y_011), .Y(u1_Y));
+  sky130_fd_sc_hd__xnor2_1 u2 (.B(xnor2_1_Y_011), .Y(u2_Y));
 endmodule

@@ -1,16 +1,14 @@
 // Written by abceff nets -seed 1
-// Case net xnor2_1_Y_018: xnor2_1 Y driving a star of fanout 4 in met2
-module xnor2_1_Y_018 (u0_A, u0_B, u1_Y, u2_Y, u3_Y, u4_Y);
+// Case net xnor2_1_Y_018: xnor2_1 Y driving a chain of fanout 3 in li1
+module xnor2_1_Y_018 (u0_A, u0_B, u1_Y, u2_Y, u3_Y);
   input u0_A;
   input u0_B;
   output u1_Y;
   output u2_Y;
   output u3_Y;
-  output u4_Y;
   wire xnor2_1_Y_018;
   sky130_fd_sc_hd__xnor2_1 u0 (.A(u0_A), .B(u0_B), .Y(xnor2_1_Y_018));
   sky130_fd_sc_hd__nand2_1 u1 (.B(xnor2_1_Y_018), .Y(u1_Y));
-  sky130_fd_sc_hd__xnor2_1 u2 (.B(xnor2_1_Y_018), .Y(u2_Y));
-  sky130_fd_sc_hd__xnor2_1 u3 (.B(xnor2_1_Y_018), .Y(u3_Y));
-  sky130_fd_sc_hd__xnor2_1 u4 (.B(xnor2_1_Y_018), .Y(u4_Y));
+  sky130_fd_sc_hd__nand2_1 u2 (.A(xnor2_1_Y_018), .Y(u2_Y));
+  sky130_fd_sc_hd__xnor2_1 u3 (.A(xnor2_1_Y_018), .Y(u3_Y));
 endmodule

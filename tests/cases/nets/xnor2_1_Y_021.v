@@ -1,5 +1,5 @@
 // Written by abceff nets -seed 1
-// Case net xnor2_1_Y_021: xnor2_1 Y driving a chain of fanout 1 in met2
+// Case net xnor2_1_Y_021: xnor2_1 Y driving a htree of fanout 1 in met1
 module xnor2_1_Y_021 (u0_A, u0_B, u1_Y);
   input u0_A;
   input u0_B;

@@ -10,7 +10,7 @@ module xnor2_1_Y_023 (u0_A, u0_B, u1_Y, u2_Y, u3_Y, u4_Y);
   wire xnor2_1_Y_023;
   sky130_fd_sc_hd__xnor2_1 u0 (.A(u0_A), .B(u0_B), .Y(xnor2_1_Y_023));
   sky130_fd_sc_hd__nand2_1 u1 (.B(xnor2_1_Y_023), .Y(u1_Y));
-  sky130_fd_sc_hd__xnor2_1 u2 (.A(xnor2_1_Y_023), .Y(u2_Y));
-  sky130_fd_sc_hd__nand3_1 u3 (.A(xnor2_1_Y_023), .Y(u3_Y));
+  sky130_fd_sc_hd__nand2_1 u2 (.B(xnor2_1_Y_023), .Y(u2_Y));
+  sky130_fd_sc_hd__nand2_1 u3 (.A(xnor2_1_Y_023), .Y(u3_Y));
   sky130_fd_sc_hd__nand2_1 u4 (.B(xnor2_1_Y_023), .Y(u4_Y));
 endmodule

@@ -2,7 +2,7 @@
 
 abceff asks whether the shipped sky130_fd_sc_hd timing tables still give the right delay when a cell drives a resistive net instead of a lumped load. It characterises its own Liberty for the cells it studies with ngspice, on the kit's grids refined where bilinear interpolation misses, and has every file it writes judged by the `signoff` command. It reads and writes nets as SPEF and reduces them to the pi of their first three moments, which OpenSTA must reproduce. It maps a Q8.8 multiply-accumulate (`rtl/mac_q88.v`) with Yosys to the kit library and to its own library of each corner, proves each own map equal to the source, and counts the fanout and receivers of the kit map, from which the case nets will be drawn. For each counted case net it predicts the driver's delay and output slew from the own and from the kit's tables through the pi and the effective capacitance, and gives against ngspice how far off that prediction is, split into receiver, pi, Ceff and table errors (`abceff verdict`), and gives each cell, arc, edge, corner and table source the largest wire-to-driver resistance ratio at which its tables can be trusted, with error histograms of each cell and class (`abceff report verdict`, `doc/verdict.md`). The timed paths are a later part of the design and are listed in `signoff/pending` until they exist.
 
-The specification names six cells of sky130_fd_sc_hd, nand3_1, a221oi_2, mux2i_4, xnor2_1, fa_1 and clkbuf_8, at the corners tt (1.80 V, 25 C) and ss (1.60 V, 100 C). All six, and the supporting cells inv_1, buf_1 and nand2_1 that a mapped design needs, are characterised at both corners. The committed library holds nand3_1, a221oi_2, xnor2_1, fa_1 and clkbuf_8 at tt, nand3_1, a221oi_2 and xnor2_1 at ss, and the three supporting cells at both. The other four cell-corners, mux2i_4 at both corners and fa_1 and clkbuf_8 at ss, lie above the 25% kit median bound and are left out, each with its measured error in `signoff/pending`. `doc/kit_differences.md` compares every kit table entry with the own value, for the left-out cells too.
+The specification names six cells of sky130_fd_sc_hd, nand3_1, a221oi_2, mux2i_4, xnor2_1, fa_1 and clkbuf_8, at the corners tt (1.80 V, 25 C) and ss (1.60 V, 100 C). All six, and the supporting cells inv_1, buf_1 and nand2_1 that a mapped design needs, are characterised at both corners. Every cell is characterised from the kit layout extracted with capacitance only, the netlist that signoff simulates. The committed library holds every cell but mux2i_4 at tt, and nand3_1, fa_1, buf_1 and nand2_1 at ss. The other six cell-corners are left out, each with its measured error in `signoff/pending`: mux2i_4 at both corners and a221oi_2, xnor2_1 and clkbuf_8 at ss lie above the 10% kit median bound of an extracted netlist, and inv_1 at ss misses the arc bound between grid points at a slew of 4.6 ns. The own map of the MAC at ss therefore takes the kit's inv_1, as it takes the kit's flip-flops. `doc/kit_differences.md` compares every kit table entry with the own value, for the left-out cells too.
 
 ## 1. Set-up on a fresh machine
 
@@ -11,7 +11,7 @@ Two commands are needed. Each installs the Debian packages it uses (tcl8.6, tcll
 | command | what it does |
 |---|---|
 | `make run` | characterises the six cells and the supporting cells at both corners into `liberty/`, rebuilds the CI sample into `build/liberty/` from the cache, runs `signoff run signoff/abceff.toml` and prints each corner's kit median and worst arc error |
-| `make test` | runs the tcltest suites, rebuilds the CI sample (nand3_1 at tt and ss, a221oi_2 at ss, or at tt where the committed library leaves it out at ss) into `build/liberty/`, runs the all-state check of the a221oi_2 sample, runs the OpenSTA pi check of the SPEF fixtures at both corners, runs `abceff check mac` (maps, mapping check, testbench and proof of the MAC), draws the case nets afresh against the committed set (`abceff check nets`), plays the CI sample of the case nets and the fixture chain of the pi (`abceff playback -sample 1`, `abceff check playback`), runs the verdict of the same sample with both table sources (`abceff verdict -sample 1`) and writes its trust ratios and histograms, checking their counts against the verdict (`abceff report verdict -sample 1`), runs `signoff run signoff/abceff.toml` whole, prints `signoff/pending` and ends with a line `N passed, N failed` |
+| `make test` | runs the tcltest suites, checks the committed extractions against a fresh `signoff extract` (`abceff check extracted`), rebuilds the CI sample (nand3_1 at tt and ss, and a221oi_2 at ss or, where the committed library leaves it out there as it does now, at tt) into `build/liberty/`, runs the all-state check of the a221oi_2 sample, runs the OpenSTA pi check of the SPEF fixtures at both corners, runs `abceff check mac` (maps, mapping check, testbench and proof of the MAC), draws the case nets afresh against the committed set (`abceff check nets`), plays the CI sample of the case nets (nand3_1, clkbuf_8 and at each corner the first of xnor2_1, fa_1 and mux2i_4 that its library holds, so fa_1 at ss) and the fixture chain of the pi (`abceff playback -sample 1`, `abceff check playback`), runs the verdict of the same sample with both table sources (`abceff verdict -sample 1`) and writes its trust ratios and histograms, checking their counts against the verdict (`abceff report verdict -sample 1`), runs `signoff run signoff/abceff.toml` whole, prints `signoff/pending` and ends with a line `N passed, N failed` |
 
 `.ci/run` calls `make test`. Both take `JOBS=N` to set the number of ngspice processes. Without it `abceff` takes the processors the job may use (`nproc` with `OMP_NUM_THREADS` unset, because that variable bounds the threads of one program and each ngspice process here runs one thread).
 
@@ -27,7 +27,7 @@ ss: kit median 19.1%, worst arc error 3.92% (49.00 ps, sky130_fd_sc_hd__a221oi_2
 signoff verdict: OPEN (not signed off: every failure stands in signoff/pending)
 ```
 
-The kit median is a median of |own - kit| / |kit| over delay and transition entries. signoff takes it over every entry of the own tables, refined points included, with the kit table looked up at the same input slew and load, and bounds it at 25% for the kit's plain netlist at each corner. `abceff lib` applies the same bound to each cell, taken over the entries of the kit grid, each kit entry against the own value at its point, and leaves out a cell whose median lies above it.
+The kit median is a median of |own - kit| / |kit| over delay and transition entries. signoff takes it over every entry of the own tables, refined points included, with the kit table looked up at the same input slew and load, and bounds it at 10% at each corner for a library built from the kit's extracted netlists (`parasitics = "c"` in `signoff/abceff.toml`). `abceff lib` applies the same bound to each cell, taken over the entries of the kit grid, each kit entry against the own value at its point, and leaves out a cell whose median lies above it. It prints the median over every own entry beside it, and flags a cell whose kit-grid median lies within half a point of the bound.
 
 ## 2. Tools
 
@@ -45,7 +45,7 @@ The tools below must be on PATH. `tests/deps.sh` checks them and stops with a pl
 
 The MAC tests compare the cells left out of the kit map with the sky130hd platform of the OpenROAD flow scripts, so `FLOW_HOME` must name the flow folder that holds `platforms/sky130hd/config.mk`, and `tests/deps.sh` stops with a plain message when it does not.
 
-The kit is sky130A under `$PDK_ROOT`. Device models come from `libs.tech/combined/sky130.lib.spice` and cell netlists from `libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`, the plain netlist without parasitics.
+The kit is sky130A under `$PDK_ROOT`. Device models come from `libs.tech/combined/sky130.lib.spice`. Every deck (arc bench, pin capacitance, playback driver and receivers, lumped replay) takes each cell's netlist from `tests/fixtures/extracted/`: the kit layout extracted by `signoff extract` with capacitance only, which is the netlist that signoff's arcs check simulates. The files are committed with the command that wrote them, `abceff check extracted` requires a fresh extraction to equal them, and a cell without its file fails in one line and never falls back to the plain netlist `libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`, whose ports each extraction must match in order.
 
 ## 3. Command line
 
@@ -53,16 +53,17 @@ The subcommands are listed below. A mistake in a command (an unknown cell, corne
 
 | command | what it does |
 |---|---|
-| `bin/abceff lib ?-corner LIST? ?-cells LIST? ?-out DIR? ?-jobs N?` | writes `DIR/CORNER/sky130_fd_sc_hd__CELL.lib`, one library `abceff_CELL_CORNER` per cell and corner, and beside it `sky130_fd_sc_hd__CELL.states.csv`, and prints a progress line per batch |
+| `bin/abceff lib ?-corner LIST? ?-cells LIST? ?-out DIR? ?-jobs N? ?-require 1?` | writes `DIR/CORNER/sky130_fd_sc_hd__CELL.lib`, one library `abceff_CELL_CORNER` per cell and corner, and beside it `sky130_fd_sc_hd__CELL.states.csv`, and prints a progress line per batch |
 | `bin/abceff sample ?-out DIR? ?-jobs N?` | rebuilds the CI sample into `DIR` (default `build/liberty`): nand3_1 at tt and ss and a221oi_2 at ss, with a221oi_2 at tt standing in where `liberty/` leaves it out at ss. A cell-corner that `liberty/` does not hold is skipped, and the command fails when what is left holds no group of one, three or nine side states |
 | `bin/abceff report signoff ?-from DIR? ?-lib DIR? ?-markdown 1?` | kit median and worst arc errors of the last signoff run, and whether each file's kit median equals the one from signoff's reference rows; exits 1 unless both hold and the verdict is PASS, or OPEN with a `signoff/pending` that holds no accuracy gate |
-| `bin/abceff report kitdiff ?-corner LIST? ?-cells LIST? ?-out FILE? ?-csv FILE? ?-jobs N?` | every entry of every kit table against the own value at the same point, for every cell, arc, edge and corner, left-out cells included: writes `doc/kit_differences.md` (per cell and corner the median, and the entries beyond 25% as findings, largest first) and `build/kit_differences.csv` (every entry). It characterises the cells as `lib` does, from the cache after `make run` |
+| `bin/abceff report kitdiff ?-corner LIST? ?-cells LIST? ?-out FILE? ?-csv FILE? ?-jobs N?` | every entry of every kit table against the own value at the same point, for every cell, arc, edge and corner, left-out cells included: writes `doc/kit_differences.md` (per cell and corner the median, and the entries beyond 10% as findings, largest first) and `build/kit_differences.csv` (every entry). It characterises the cells as `lib` does, from the cache after `make run` |
 | `bin/abceff report verdict ?-from DIR? ?-out FILE? ?-sample 1?` | from the `verdict.csv` of every corner in `DIR` (default `build/verdict`), writes `FILE` (default `doc/verdict.md`): per cell, corner, class and table source the points, findings and the median and worst receiver, total and resistive errors, the trust ratio of every cell, arc, edge, corner and table source with its lowest failing rho, the error histograms and the findings, largest first. Beside it, it writes `NAME_histograms.csv` and one SVG sheet of each corner and table source (`NAME_CORNER_SOURCE.svg`, drawn by gnuplot). It fails when a cell of the specification has no row at a corner, when a left-out cell has no pending row, or when a histogram does not count the rows of its cell and class. `-sample 1` takes the cells of the CI sample |
 | `bin/abceff pi FILE... ?-corner C? ?-lib own\|kit? ?-edge rise\|fall?` | one line for each D_NET of the SPEF files: net, driver cell and pin, fanout, y1 (fF), y2 (fF ohm), y3 (fF ohm^2), C_near (fF), R_pi (ohm) and C_far (fF) |
 | `bin/abceff reduce FILE ?-corner C? ?-lib own\|kit? ?-edge rise\|fall? ?-out FILE?` | writes the R_NET form of every D_NET of FILE (default `build/reduced/NAME.rnet.spef`) |
 | `bin/abceff check spef ?-corner LIST? ?-out DIR? ?-markdown 1?` | OpenSTA's pi of every SPEF fixture in `tests/cases/spef` against ab::pi, with each net's worst difference; exits 1 on a failure that `signoff/pending` does not list |
 | `bin/abceff check states ?-corner C? ?-lib DIR? ?-out DIR? ?-jobs N?` | every sensitizing state of the a221oi_2 groups from A2 and C1, both edges, run at each tile centre of the file in `DIR/CORNER` (by default `liberty` at the corner where the CI sample holds a221oi_2), with each delay table required within the arc bound of the slowest state's delay and each transition table within it of the largest transition. It writes `build/statecheck/CORNER.csv` and exits 1 on a miss, a missing file or group, or a failed run |
 | `bin/abceff nets mac ?-out DIR?` | maps the MAC with the kit library at tt and with the own library of each corner, and writes into `DIR` (default `tests/cases/mac`) the three netlists `mac_q88_kit_tt.v`, `mac_q88_own_tt.v` and `mac_q88_own_ss.v`, and from the kit map `fanout.csv` (the nets of each fanout from 1 to 40, the nets above 40 in comment lines) and `receivers.csv` (the count and share of each receiver cell and pin over the nets of fanout 1 to 40). `make mac` runs it |
+| `bin/abceff check extracted` | runs `signoff extract signoff/abceff.toml` on every cell of `tests/fixtures/extracted` into a temporary folder of its own and requires each written netlist to equal the committed one byte for byte; it prints one line a cell and exits 1 on a difference, a missing file or a failed extraction |
 | `bin/abceff check mac ?-corner LIST?` | runs the testbench `tests/bench/mac_q88_tb.v` on `rtl/mac_q88.v`; at each corner remakes the own map into `build/mac/CORNER/` and requires it to equal the committed netlist below its header lines, runs the mapping check on the committed netlist, runs the testbench on it with the kit's Verilog cell models and proves it equal to the source; remakes the kit map and recounts `fanout.csv` and `receivers.csv` against the committed files. It prints one line a step and exits 1 on any failure |
 | `bin/abceff nets ?-seed N? ?-cells LIST? ?-out DIR? ?-jobs N?` | measures the pin capacitance of every input of the nine cells at both corners, draws the case nets of every output of CELLS (default all) at both corners, from the kit's tables and marked kit-only in `index.csv` where the written library leaves the cell out, and writes into `DIR` (default `tests/cases/nets`) `NAME.spef` and `NAME.v` of each net, `index.csv` and `pins.csv`. It prints one line for each driver, corner, edge and shielding class, and fails when a reachable class holds fewer than four nets |
 | `bin/abceff check nets ?-jobs N?` | draws the case nets afresh from the seed in `tests/cases/nets/index.csv` and exits 1 unless every file equals the committed one |
@@ -72,11 +73,11 @@ The subcommands are listed below. A mistake in a command (an unknown cell, corne
 
 The SPEF reader takes any unit that IEEE 1481 allows, a name map, ports and the files that OpenRCX writes, and refuses, with file and line, anything it cannot read exactly: a coupling capacitor, a resistor loop, a node that no resistor joins to the driver, a net with no driver or two, a negative value, a `*DESIGN_FLOW` of any `PIN_CAP` but `NONE` or a garbled line. A SPEF holds wire capacitance only. `pi` and `reduce` add each receiver's pin capacitance once, from the corner's own library where it holds the cell and from the kit Liberty otherwise (`-lib kit` takes the kit's for every cell), with rise_capacitance for a rising edge at the receivers and fall_capacitance for a falling one, as OpenSTA does. An R_NET holds one pi, and OpenSTA 3.1.0 keeps it for the rising output only, so `reduce` writes the rise pi by default.
 
-A cell is left out of the written library when one of its arcs misses the arc bound (5% or 2 ps) between grid points, or when its kit median on the kit grid lies above 25%. `abceff lib` prints the cell with its error and the row `abceff:liberty:CELL/CORNER/present` that must then stand in `signoff/pending`, removes any old file of the cell from the output folder and exits 0.
+A cell is left out of the written library when one of its arcs misses the arc bound (5% or 2 ps) between grid points, or when its kit median on the kit grid lies above 10%. `abceff lib` prints the cell with its error and the row `abceff:liberty:CELL/CORNER/present` that must then stand in `signoff/pending`, removes any old file of the cell from the output folder and exits 0, or 1 with `-require 1`, which a fault's build sets so that the fault never leaves its cell out unseen.
 
 Each table entry holds the slowest side state of its group, taken for each table on its own: a delay table the largest delay over the states run at that point, a transition table the largest transition. The states file names, for every group, output edge and entry (refined points included), the state that gave the delay, the state that gave the transition and the delay state's own transition, under the same stamp as the Liberty. It is written for a left-out cell too. Screening at the four corners and the centre of the kit grid keeps every state within 5% of the slowest in delay or in transition at one of them, and the kit grid runs those. A point added by refinement runs only the states within 5% of the slowest at one corner of its tile, and `abceff check states` runs every state of two a221oi_2 groups to judge that pruning.
 
-The MAC is mapped twice by Yosys from the templates in `synth/`. The kit map takes the whole kit Liberty of the corner less the probe and lpflow cells that the sky130hd platform of the OpenROAD flow scripts keeps out of synthesis. The own map hands the logic to abc with the own library of the corner, which is every `liberty/CORNER/*.lib` found at run time, merged into one file in the map's folder because abc refuses a library of one cell. abc also needs an inverter, so the own map refuses a library without one. Full adders go to fa_1 through `synth/fa_map.v` only where the corner's library holds fa_1, and `dfflibmap` maps the registers with the kit Liberty of the same corner. The own library holds no tie cell, so a constant stays a literal on the cell pin, which OpenSTA links with no warning. Yosys keeps the `signed` keyword of the source's ports, which OpenSTA 3.1 cannot read, so it is dropped from the written netlist. The mapping check refuses an internal Yosys cell, a cell outside the own library of the corner and the kit's flip-flops, and any OpenSTA warning. OpenSTA reads the kit Liberty first and the own files last and must time every flip-flop and every output bit. The proof takes the source through the coarse passes of Yosys `synth`, builds a miter with the gate netlist, whose cells take their function from the kit Liberty, and runs abc `dprove` with every limit a count; an undecided proof fails. Both designs start from the state that one reset cycle leaves, which is all zeros. The proof shares Yosys's coarse passes with the map, so the testbench also runs each committed netlist on the kit's cell models.
+The MAC is mapped twice by Yosys from the templates in `synth/`. The kit map takes the whole kit Liberty of the corner less the probe and lpflow cells that the sky130hd platform of the OpenROAD flow scripts keeps out of synthesis. The own map hands the logic to abc with the own library of the corner, which is every `liberty/CORNER/*.lib` found at run time, merged into one file in the map's folder because abc refuses a library of one cell. abc also needs an inverter. Where the corner's library holds none, abc is given the kit's inv_1 as well, in a file of that one cell cut from the kit Liberty into the map's build folder, and the netlist's first line names it beside the kit flip-flops. A library without an inverter fails only when the kit Liberty lacks inv_1 too. Full adders go to fa_1 through `synth/fa_map.v` only where the corner's library holds fa_1, and `dfflibmap` maps the registers with the kit Liberty of the same corner. The own library holds no tie cell, so a constant stays a literal on the cell pin, which OpenSTA links with no warning. Yosys keeps the `signed` keyword of the source's ports, which OpenSTA 3.1 cannot read, so it is dropped from the written netlist. The mapping check refuses an internal Yosys cell, a cell outside the own library of the corner and the kit's flip-flops, and any OpenSTA warning. The kit's inv_1 is accepted only where the own library holds no inverter. OpenSTA reads the kit Liberty first and the own files last and must time every flip-flop and every output bit. The proof takes the source through the coarse passes of Yosys `synth`, builds a miter with the gate netlist, whose cells take their function from the kit Liberty, and runs abc `dprove` with every limit a count; an undecided proof fails. Both designs start from the state that one reset cycle leaves, which is all zeros. The proof shares Yosys's coarse passes with the map, so the testbench also runs each committed netlist on the kit's cell models.
 
 A case net is an RC tree from the driver pin with one sink for each receiver pin, in one of four shapes (star, chain, comb, H-tree), of li1, met1 or met2 cut into sections of at most 10 um, with resistance and capacitance per micrometre from the kit's technology LEF. Fanouts come from the MAC histogram and receivers from its mix, among the own and supporting cells (xnor2_1, nand2_1 and nand3_1 receive in the kit map). The shielding ratio rho is R_pi of the net over R_drv, the slope of the own delay table against load at the net's total capacitance over ln 2, the smallest over the arcs of the output and their playback slews. The playback slews of an arc are the second point of its delay table's index_1 and the largest point below default_max_transition of the kit header (1.5 ns at both corners), because the ss grid runs to 5 ns and a slower slew never reaches a pin of a design within the library's limits. The classes are near-lumped (below 0.1), moderate (to 0.5), shielded (to 2) and strongly shielded (2 and above, drawn at 2 to 4). A net counts at a corner and edge only at or below the smaller of the own and the kit max_capacitance of its driving pin and, in the top class, at rho 4 or less, because the verdict judges both tables and a design within the kit's limits never loads the pin more. A driver that the written library leaves out at a corner still draws its nets there, with the kit's max_capacitance and the kit table's slope, and `index.csv` marks it kit-only in the column `tables_CORNER`: the kit-table verdict judges those nets, and the class count of four nets skips them. So a left-out cell's kit tables are still judged on resistive nets. Each driver, corner and edge draws from a stream of its own, seeded from the seed, so a driver left out at one corner leaves every other driver's nets as they were. A class is drawn in metal where a fanout-1 met1 chain at max_capacitance reaches its lower bound, in li1 where an li1 chain does, and is unreachable otherwise; two of its four nets lie within 20% of the largest total capacitance the class allows. The receivers of a playback hold their other inputs in the state that `pins.csv` names, the one in which their capacitance was measured, and the driver's side inputs take the delay state of the nearest entry of its states file.
 
