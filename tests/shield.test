@@ -82,8 +82,8 @@ test shield-driver-2 {nand3_1 at tt in ns and fF} -body {
     set arc [lindex [dict get $driver Y arcs] 0]
     list [dict keys $driver] [expr {[dict get $driver Y max_capacitance] > 1.0}] \
         [llength [dict get $driver Y arcs]] [dict get $arc related_pin] [dict get $arc timing_sense] \
-        [lindex [dict get $arc cell_fall index_2] 6] [lindex [dict get $arc cell_fall values] 2 6]
-} -match near -result {Y 1 3 A negative_unate 8.55846 0.09824308333}
+        [lindex [dict get $arc cell_fall index_2] 4] [lindex [dict get $arc cell_fall values] 2 4]
+} -match near -result {Y 1 3 A negative_unate 8.55846 0.1112762833}
 
 test shield-driver-3 {a garbled Liberty file is refused with its path} -body {
     set folder [file join $scratch garbled liberty tt]
@@ -97,9 +97,9 @@ test shield-driver-4 {a table value that is not a number is refused} -body {
     set folder [file join $scratch badvalue liberty tt]
     file mkdir $folder
     set text [Slurp [file join $ab::root liberty tt sky130_fd_sc_hd__nand3_1.lib]]
-    Spit [file join $folder sky130_fd_sc_hd__nand3_1.lib] [string map {0.09824308333 0.098x} $text]
+    Spit [file join $folder sky130_fd_sc_hd__nand3_1.lib] [string map {0.1112762833 0.111x} $text]
     ab::shield driver [file join $scratch badvalue] tt nand3_1
-} -returnCodes error -match glob -result {*badvalue/liberty/tt/sky130_fd_sc_hd__nand3_1.lib: *'0.098x' is not a number}
+} -returnCodes error -match glob -result {*badvalue/liberty/tt/sky130_fd_sc_hd__nand3_1.lib: *'0.111x' is not a number}
 
 test shield-driver-5 {an unknown corner is refused} -body {
     ab::shield driver $ab::root ff nand3_1
@@ -110,14 +110,14 @@ test shield-driver-5 {an unknown corner is refused} -body {
 # ==============================================================================
 
 # Hand slope from the committed liberty/tt/sky130_fd_sc_hd__nand3_1.lib, pin
-# Y, related_pin A, cell_fall: row 3 (index_1 0.0531329 ns), entries 7 and 8
-# (index_2 0.00855846 and 0.01530748 pF) hold 0.09824308333 and
-# 0.1498582833 ns. A load of 10 fF lies between them.
+# Y, related_pin A, cell_fall: row 3 (index_1 0.0531329 ns), entries 5 and 6
+# (index_2 0.00855846 and 0.01530748 pF) hold 0.1112762833 and
+# 0.1628294833 ns. A load of 10 fF lies between them.
 test shield-rdrv-1 {nand3_1 at tt, Y falling from A, against a hand slope} -body {
     set driver [ab::shield driver $ab::root tt nand3_1]
     set arcs [dict get $driver Y arcs]
     dict set driver Y arcs [list [lindex $arcs 0]]
-    set slope [expr {(0.1498582833 - 0.09824308333) / (15.30748 - 8.55846)}]
+    set slope [expr {(0.1628294833 - 0.1112762833) / (15.30748 - 8.55846)}]
     set result [ab::shield rdrv $driver Y fall 10.0 {0.0531329}]
     list [expr {abs([dict get $result ohm] / ($slope * 1e6 / $ln2) - 1.0) < 1e-9}] \
         [dict get $result arc] [dict get $result slew]
@@ -245,7 +245,7 @@ test shield-drive-1 {the own tables where the cell is written, the kit's where i
         [dict get [ab::shield drive $ab::root $ss clkbuf_8] library X max_capacitance]
 } -match near -result {own kit-only 585.947}
 
-# nand3_1 Y: own 138.740 fF and kit 146.494 fF at tt, own 84.39 fF and kit
+# nand3_1 Y: own 136.818 fF and kit 146.494 fF at tt, own 82.726 fF and kit
 # 63.181 fF at ss
 test shield-drive-2 {the smaller of the own and the kit max_capacitance, each the smaller at one corner} -body {
     lmap corner {tt ss} {
@@ -253,7 +253,7 @@ test shield-drive-2 {the smaller of the own and the kit max_capacitance, each th
         set own [ab::shield driver $ab::root $corner nand3_1]
         list [format %.3f [dict get $drive library Y max_capacitance]] [format %.3f [dict get $own Y max_capacitance]]
     }
-} -result {{138.740 138.740} {63.181 84.392}}
+} -result {{136.818 136.818} {63.181 82.726}}
 
 test shield-bounded-1 {unequal own and kit limits in both orders take the smaller} -body {
     set small [dict create Y [dict create max_capacitance 40.0 max_transition 1.5 arcs {}]]

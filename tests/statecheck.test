@@ -441,7 +441,7 @@ test statecheck-run-2 {the same group and edge always give the same batches} -se
     }]
     list [llength $alone] [expr {[lmap batch $alone {dict get $batch points}]
         eq [lmap batch $within {dict get $batch points}]}]
-} -cleanup Restore -result {3 1}
+} -cleanup Restore -result {2 1}
 
 test statecheck-run-3 {a missing file, a missing group or two grids in one edge fail before any run} -setup {
     StandIn

@@ -84,9 +84,9 @@ test verdictdoc-leftout-1 {clkbuf_8 at ss has kit rows only and is named with it
 } -result {clkbuf_8 ss abceff:liberty:sky130_fd_sc_hd__clkbuf_8/ss/present}
 
 test verdictdoc-leftout-2 {a cell without any row at a corner fails in one line} -body {
-    set less [lmap row $rows {if {[dict get $row cell] eq "xnor2_1" && [dict get $row corner] eq "ss"} continue; set row}]
+    set less [lmap row $rows {if {[dict get $row cell] eq "fa_1" && [dict get $row corner] eq "ss"} continue; set row}]
     Refused {ab::verdictdoc leftout $less [ab::verdict sample] $pending}
-} -result {1 ABCEFF 1 {verdict report: xnor2_1 has no verdict row at ss (a full abceff verdict run holds every cell at every corner)}}
+} -result {1 ABCEFF 1 {verdict report: fa_1 has no verdict row at ss (a full abceff verdict run holds every cell at every corner)}}
 
 test verdictdoc-leftout-3 {a cell without own rows and without its pending row fails in one line} -body {
     set fewer [lmap row $pending {if {[string match *clkbuf_8/ss* [lindex $row 0]]} continue; set row}]
