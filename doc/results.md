@@ -29,30 +29,43 @@ The own tables are faster than the kit's, most at small loads and fast input sle
 
 ## 2. Kit median of each cell, and the cells left out
 
-Each file is one cell at one corner, so `abceff lib` applies the 25% bound to each cell before it writes the file, with the median taken over the entries of the kit grid (architecture section 7): each kit table entry against the own value at its point, which refinement keeps, so no value is interpolated. Until this landing the rule took every own entry, refined points included, which is signoff's figure; on the kit grid the medians of the earlier cells rise by 0.6 to 3.6 points, and clkbuf_8 at ss moves from 23.1% to 26.5%, above the bound. `bin/abceff report signoff` still computes signoff's figure for every judged file and compares it with the median of that file's rows in signoff's reference table; in the run above the fourteen files agreed within 0.01 points. `kitdiff-signoff-2` in `tests/kitdiff.test` computes the kit-grid median of one file again from signoff's reference rows at the kit points.
+Every cell is now built from the kit layout extracted with capacitance only (`tests/fixtures/extracted/`, written by `signoff extract`), and `abceff lib` leaves out a cell whose median on the kit grid lies above the 10% bound of an extracted netlist (architecture section 7). The table below gives per cell and corner the median on the kit grid with the plain netlist, from `make run` of commit 1dd07a2 (the run of the earlier version of this section), and with the extracted netlist, from `bin/abceff lib -jobs 6` at commit 9da30ce's tree on 2026-12-24 (36,066 runs, 9,119 s of CPU, 28 minutes on six cores from an empty cache), with the median over every own entry that the same run printed beside it and the count of kit entries beyond 10% from `bin/abceff report kitdiff` served from its cache. A cell within half a point of the bound is flagged by `abceff lib` (design review R36).
 
-The table gives both medians of every cell and corner, from `bin/abceff report kitdiff` in the clone of that run after `make run` (its `doc/kit_differences.md` equalled the committed one), with the count of kit entries beyond 25%, the worst entry, the worst miss of the own tables between grid points against own runs, and the state of the cell in the library.
+| corner | cell | plain, kit grid | extracted, kit grid | extracted, every own entry | entries beyond 10% | library |
+|---|---|---:|---:|---:|---:|---|
+| tt | nand3_1 | 8.2% | 9.51% | 9.11% | 267 of 588 | written, flagged |
+| tt | a221oi_2 | 9.0% | 5.25% | 5.97% | 161 of 980 | written |
+| tt | mux2i_4 | 25.9% | 15.01% | 14.01% | 573 of 784 | left out |
+| tt | xnor2_1 | 12.9% | 1.81% | 1.72% | 2 of 784 | written |
+| tt | fa_1 | 18.1% | 8.93% | 9.04% | 748 of 1764 | written |
+| tt | clkbuf_8 | 19.3% | 5.47% | 5.16% | 61 of 196 | written |
+| tt | inv_1 | 12.9% | 8.66% | 4.96% | 94 of 196 | written |
+| tt | buf_1 | 12.2% | 9.98% | 10.22% | 98 of 196 | written, flagged |
+| tt | nand2_1 | 8.0% | 8.90% | 7.43% | 184 of 392 | written |
+| ss | nand3_1 | 22.2% | 8.83% | 8.85% | 270 of 588 | written |
+| ss | a221oi_2 | 20.1% | 11.45% | 12.13% | 597 of 980 | left out |
+| ss | mux2i_4 | 32.9% | 26.27% | 25.24% | 695 of 784 | left out |
+| ss | xnor2_1 | 23.9% | 10.17% | 10.40% | 412 of 784 | left out, flagged |
+| ss | fa_1 | 29.2% | 7.73% | 6.77% | 779 of 1764 | written |
+| ss | clkbuf_8 | 26.5% | 14.07% | 14.08% | 146 of 196 | left out |
+| ss | inv_1 | 19.2% | 18.9% | | 157 of 196 | left out: Y fall misses the arc bound between grid points (5.25%, 3.14 ps at 4.597 ns and 1.015 fF) |
+| ss | buf_1 | 21.2% | 6.87% | 6.93% | 78 of 196 | written |
+| ss | nand2_1 | 18.3% | 9.63% | 10.76% | 195 of 392 | written, flagged |
 
-| corner | cell | kit median on the kit grid | median over own entries | entries beyond 25% | worst entry | worst between grid points, own runs | library |
-|---|---|---:|---:|---:|---:|---:|---|
-| tt | nand3_1 | 8.2% | 7.3% | 54 of 588 | 91.4% | 2.48% | written |
-| tt | a221oi_2 | 9.0% | 6.2% | 88 of 980 | 1352.1% | 4.31% (1.3 ps) | written |
-| tt | mux2i_4 | 25.9% | 22.8% | 431 of 784 | 61.8% | 2.43% | left out: median above 25% |
-| tt | xnor2_1 | 12.9% | 10.7% | 138 of 784 | 114.6% | 2.61% | written |
-| tt | fa_1 | 18.1% | 17.5% | 511 of 1764 | 40.1% | 2.48% | written |
-| tt | clkbuf_8 | 19.3% | 18.7% | 32 of 196 | 37.7% | 2.45% | written |
-| tt | inv_1 | 12.9% | 9.5% | 46 of 196 | 298.0% | 2.12% (0.8 ps) | written |
-| tt | buf_1 | 12.2% | 12.1% | 23 of 196 | 51.2% | 2.30% (1.7 ps) | written |
-| tt | nand2_1 | 8.0% | 6.5% | 15 of 392 | 182.6% | 2.84% (1.6 ps) | written |
-| ss | nand3_1 | 22.2% | 18.6% | 204 of 588 | 92.5% | 2.77% | written |
-| ss | a221oi_2 | 20.1% | 17.8% | 337 of 980 | 125.6% | 9.41% (1.5 ps) | written |
-| ss | mux2i_4 | 32.9% | 30.9% | 598 of 784 | 79.8% | 2.48% | left out: median above 25% |
-| ss | xnor2_1 | 23.9% | 22.2% | 335 of 784 | 97.0% | 3.84% | written |
-| ss | fa_1 | 29.2% | 27.6% | 1117 of 1764 | 54.9% | 2.37% | left out: median above 25% |
-| ss | clkbuf_8 | 26.5% | 23.1% | 109 of 196 | 44.8% | 2.49% | left out: median above 25% |
-| ss | inv_1 | 19.2% | 19.1% | 46 of 196 | 129.4% | 5.19% (1.5 ps) | written |
-| ss | buf_1 | 21.2% | 20.7% | 74 of 196 | 70.1% | 2.30% (1.8 ps) | written |
-| ss | nand2_1 | 18.3% | 16.7% | 94 of 392 | 107.7% | 11.54% (1.6 ps) | written |
+The missing junction and wiring capacitance of the plain netlist made most of the earlier difference at both corners. What extraction leaves beyond 10% is the kit's own difference, and the findings for the kit maintainer are given below, each from `build/kit_differences.csv` of the same kitdiff run (slew in ns, load in pF, own - kit in ns).
+
+| corner | cell | where the largest differences lie | worst entry | table with the largest median error |
+|---|---|---|---|---|
+| tt | mux2i_4 | S to Y transitions at the fastest slews and smallest loads, own faster | S-Y fall_transition 29.1% at 0.023, 0.0005 (-0.0095) | S-Y rise_transition, 24.1% |
+| ss | mux2i_4 | A0 and A1 to Y falling delay at the 5 ns slew and smallest loads, own faster | A1-Y cell_fall 59.1% at 5.0, 0.0005 (-0.348) | A1-Y cell_fall, 31.6% |
+| ss | a221oi_2 | C1 to Y falling delay at the 5 ns slew and smallest loads, own faster | C1-Y cell_fall 95.0% at 5.0, 0.0005 (-0.323) | A2-Y cell_fall, 18.1% |
+| ss | xnor2_1 | A and B to Y falling delay at the 5 ns slew and smallest loads, own faster | B-Y cell_fall 71.5% at 5.0, 0.0005 (-0.414) | B-Y fall_transition, 20.4% |
+| ss | clkbuf_8 | A to X rising transition over the whole grid, own faster | A-X rise_transition 28.5% at 0.224, 1.991 (-1.429) | A-X rise_transition, 21.2% |
+| ss | inv_1 | A to Y delay at the 5 ns slew and smallest loads, own slower on rise and faster on fall | A-Y cell_rise 179.9% at 5.0, 0.0005 (+0.489) | A-Y cell_fall, 21.2% |
+
+Apart from clkbuf_8, the largest differences at ss lie at the 5 ns slew, above the kit header's 1.5 ns default_max_transition, where a design that meets the library's limits never drives a pin. The medians are taken over the whole grid, as signoff's reference check takes them.
+
+The remaining sections of this document, and `doc/benchmarks.md`, still give the runs of the plain netlist that they name, apart from section 8's verdict pointer below; their figures are to be renewed from the extracted runs.
 
 The largest differences lie at the slowest input slew and the smallest load, for every cell: nand3_1 at ss, A to Y falling at 5 ns and 0.5 fF, gives 47 ps where the kit gives 628 ps. The kit header declares its input waveform as a normalized_driver_waveform named ramp, which each of the nine cells names for both input edges, and which reaches half the swing at slew / 1.2 and the whole swing at slew / 0.6 at every index slew. That is the straight ramp from rail to rail that the bench drives (architecture section 6), and the bench refuses a kit whose waveform differs from that ramp by more than 1e-5 of the ramp time. Near zero a kit delay can be negative: a221oi_2 C1 to Y falling at tt and slew 1.5 ns gives -13.3 ps and -2.0 ps at the two smallest loads, against -44.0 ps and -29.0 ps here, so the error of 1352% stands for a difference of 27 ps. The error takes the magnitude of the kit value for this reason, and a kit value of zero fails the comparison.
 
@@ -291,6 +304,8 @@ A transistor receiver draws less charge before the driver's 50% point than its m
 At ss the own-table points moved with the slow slew, which now lies within the library's limit. Their receiver error rose where a faster edge meets many receivers (nand3_1 near-lumped worst 8.6% to 14.0%, moderate 11.4% to 15.8%), and the worst sink difference fell on the long li1 nets (inv_1 near-lumped 140 ps to 81 ps). The own-table ss points hold 240 findings against 247 before.
 
 ## 8. The Ceff verdict of every case net
+
+The verdict was run again on the library and case nets of the extracted netlists: `bin/abceff verdict -jobs 6 -markdown 1` at commit 9da30ce (with the test edits of the next commit in the tree) from an empty cache on 2026-12-24, 35 min 23 s on six cores, 14,915 ngspice runs and 11,904 s of CPU, 6,244 points at tt with 3,604 findings and 3,202 points at ss with 2,172 findings. `doc/verdict.md` is written from that run by `bin/abceff report verdict`. The figures in the rest of this section are those of the plain-netlist run that they name, until they are renewed from the new run.
 
 The figures below come from `bin/abceff verdict -jobs 6` in the tree of commit 257a072 with an empty cache, on six cores of an AMD EPYC machine: every counted case net of the nine cells at both corners, every arc of its driver, both edges and both playback slews, each with the own and the kit tables. It took 35 min 28 s of wall time, 14,547 ngspice runs (the 5,380 playback points and 9,167 lumped replays) and 11,916 s of CPU. The table was then printed by `bin/abceff verdict -jobs 6 -markdown 1` at commit 4fefde8 from that run's cache: every run came from the cache, and every figure of both `verdict.csv` files equalled the first run's, which lacked only the path ratio column. tt holds 6,084 points (2,798 own-table, 2,798 kit-table and 488 kit-table points of the kit-only drivers) and 4,137 findings; ss holds 3,106 points (1,012, 1,012 and 1,082) and 2,456 findings. The run wrote no own-table verdict for mux2i_4 at either corner, nor for fa_1 and clkbuf_8 at ss, and named each with its row of `signoff/pending`. The CSV files stay in `build/verdict/` and are not committed.
 
