@@ -47,7 +47,7 @@ proc ab::report::signoff {folder} {
 
     set summary [dict create verdict [dict get $report verdict] corners [dict create]]
     dict for {figure value} [dict get $report figures] {
-        if {[regexp {^kit_median_error_(\w+)_plain_pct$} $figure -> corner]} {
+        if {[regexp "^kit_median_error_(\\w+)_[ab::kit kind]_pct\$" $figure -> corner]} {
             dict set summary corners $corner median $value
             dict set summary corners $corner cells [dict create]
         }
