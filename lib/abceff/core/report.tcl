@@ -45,15 +45,17 @@ proc ab::report::signoff {folder} {
         error "$path: the reference or arcs check is missing"
     }
 
+    # signoff names the figure after the netlist kind that it simulated
+    set kind [ab::kit kind]
     set summary [dict create verdict [dict get $report verdict] corners [dict create]]
     dict for {figure value} [dict get $report figures] {
-        if {[regexp "^kit_median_error_(\\w+)_[ab::kit kind]_pct\$" $figure -> corner]} {
+        if {[regexp "^kit_median_error_(\\w+)_${kind}_pct\$" $figure -> corner]} {
             dict set summary corners $corner median $value
             dict set summary corners $corner cells [dict create]
         }
     }
     if {![dict size [dict get $summary corners]]} {
-        error "$path: no kit median figure"
+        ab::refuse "$path: no figure kit_median_error_CORNER_${kind}_pct, so signoff did not judge the $kind netlist that abceff lib builds from (figures: [join [dict keys [dict get $report figures]] ", "])"
     }
 
     # kit median of each cell
