@@ -213,7 +213,7 @@ The table below holds findings R27 to R36, from the reviews of the path plan, th
      - A left-out driver draws no case net, so its kit tables are never judged on a resistive net.
      - high
      - Every driver draws its nets at every corner, a left-out one with the kit's max_capacitance and slope, its rows marked kit-only and skipped by the class counts.
-     - ``shield-drive-1`` and ``shield-kit-1`` in ``tests/shield.test``, ``cases-committed-5`` in ``tests/cases.test`` (mux2i_4 at both corners, fa_1 and clkbuf_8 at ss hold kit-only nets), and ``cases-left-1`` for a copy without xnor2_1 at ss.
+     - ``shield-drive-1`` and ``shield-kit-1`` in ``tests/shield.test``, ``cases-committed-5`` in ``tests/cases.test`` (mux2i_4 at both corners and a221oi_2, xnor2_1, clkbuf_8 and inv_1 at ss hold kit-only nets), and ``cases-left-1`` for a copy without nand3_1 at ss, a listed miss (``own:check:r32-left-out-nets``).
    * - R33
      - The fa_1 fault patch rewrites a line of the plain netlist that the extracted fa_1 lacks, and a strong fault would push fa_1 out of the library.
      - high

@@ -387,18 +387,21 @@ test cases-committed-5 {every driver output holds counted nets at both corners, 
 # A cell left out at ss draws its ss nets with the kit's slope in place of
 # the own one, so the nets drawn for ss move wherever the two slopes class a
 # candidate apart. Listed in signoff/pending as own:check:r32-left-out-nets.
-test cases-left-1 {xnor2_1 removed from the ss library in a copy keeps its nets and classes} -constraints listedMiss -setup {
+test cases-left-1 {nand3_1 removed from the ss library in a copy keeps its nets and classes} -constraints listedMiss -setup {
     set copy [file join $scratch leftout]
     file delete -force $copy
     file mkdir $copy
     file copy [file join $root liberty] $copy
-    file delete [file join $copy liberty ss sky130_fd_sc_hd__xnor2_1.lib]
+    if {![file exists [file join $copy liberty ss sky130_fd_sc_hd__nand3_1.lib]]} {
+        error "the committed ss library holds no nand3_1 to remove"
+    }
+    file delete [file join $copy liberty ss sky130_fd_sc_hd__nand3_1.lib]
 } -body {
     set pins [ab::pins read [file join $root tests cases nets pins.csv]]
     set mac [file join $root tests cases mac]
     set texts {}
     foreach folder [list $root $copy] {
-        set setup [ab::cases setup [Kits] xnor2_1 [file join $mac fanout.csv] \
+        set setup [ab::cases setup [Kits] nand3_1 [file join $mac fanout.csv] \
             [file join $mac receivers.csv] -root $folder]
         dict set setup pins $pins
         set result [ab::cases generate $setup -seed [ab::cases seed]]

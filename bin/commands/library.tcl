@@ -64,17 +64,20 @@ proc characterise {specs out jobs} {
         }
 
         set verdict [dict get $verdicts $corner $full]
-        set median [format "kit median %.2f%% on the kit grid, %.2f%% over every own entry%s" \
-            [dict get $verdict median] [dict get $verdict pooled] \
-            [expr {[dict get $verdict near] ? ", within half a point of the $bound% bound" : ""}]]
+        set median [format "kit median %.2f%% on the kit grid, %.2f%% over every own entry" \
+            [dict get $verdict median] [dict get $verdict pooled]]
+        set near [expr {[dict get $verdict near] ? " (within half a point of it)" : ""}]
         if {![dict get $verdict written]} {
             file delete $path
-            puts "left out: $cell at $corner, $median, above the $bound% bound; $pending"
+            puts "left out: $cell at $corner, $median, above the $bound% bound$near; $pending"
             lappend leftOut [list $cell $corner]
             continue
         }
         ab::replace $path [ab::arc library $kit $cell $outcome]
-        puts "wrote $path and [file tail $states] ([dict get $outcome points] points, $median)"
+        if {$near ne ""} {
+            set near ", within half a point of the $bound% bound"
+        }
+        puts "wrote $path and [file tail $states] ([dict get $outcome points] points, $median$near)"
     }
 
     runStats
