@@ -17,13 +17,13 @@ Two commands are needed. Each installs the Debian packages it uses (tcl8.6, tcll
 
 The tcltest suites run as separate tclsh processes, as many at once as there are processors by the same count, or `ABCEFF_SUITES` when it is set. The output of each file is held and printed whole, in file-name order.
 
-`make run` on a fresh clone ends with the lines below. In the run of commit 5bd2a7c given in `doc/benchmarks.md` it took 40,798 ngspice runs and 35 min 44 s of wall time on six cores of an AMD EPYC machine, beside a CI run on the other two, and left the clone without a changed file. The lock check is not applicable in a clone that has no `../shared` beside it. Only SIGNOFF PASS is signed off. This job ends in SIGNOFF OPEN, which is not signed off: signoff's liberty check fails on the four cell-corners that `abceff lib` left out, and each stands in `signoff/pending` with its measured error. The job exits 0 on PASS, and on OPEN when `signoff/pending` holds no accuracy gate, and 1 on any other verdict.
+`make run` on a fresh clone ends with the lines below. In the run of commit 2c23d2d on 2026-12-24 it took 36,066 ngspice runs and 35 min 22 s of wall time on six cores of an AMD EPYC machine, beside a CI run on the other two, and left the clone without a changed file. The lock check is not applicable in a clone that has no `../shared` beside it. Only SIGNOFF PASS is signed off. This job ends in SIGNOFF OPEN, which is not signed off: signoff's liberty check fails on the six cell-corners that `abceff lib` left out, and each stands in `signoff/pending` with its measured error. The job exits 0 on PASS, and on OPEN when `signoff/pending` holds no accuracy gate, and 1 on any other verdict.
 
 ```
 SIGNOFF OPEN abceff (not signed off): 6 passed; open: liberty; not applicable: spec, goals
-per-file kit median agrees with signoff's reference rows within 0.01 points (14 files)
-tt: kit median 9.9%, worst arc error 3.14% (11.97 ps, sky130_fd_sc_hd__fa_1/tt/delay/CIN-SUM~neg/rise)
-ss: kit median 19.1%, worst arc error 3.92% (49.00 ps, sky130_fd_sc_hd__a221oi_2/ss/delay/C1-Y/rise/between)
+per-file kit median agrees with signoff's reference rows within 0.01 points (12 files)
+tt: kit median 6.7%, worst arc error 4.73% (12.28 ps, sky130_fd_sc_hd__a221oi_2/tt/slew/C1-Y/fall/between)
+ss: kit median 8.1%, worst arc error 2.65% (31.71 ps, sky130_fd_sc_hd__fa_1/ss/delay/B-SUM~neg/rise/between)
 signoff verdict: OPEN (not signed off: every failure stands in signoff/pending)
 ```
 
