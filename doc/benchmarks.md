@@ -90,7 +90,7 @@ The table below gives the steps of `.ci/run` on clean clones of commit a026253 f
 
 ## 2. The main job, before and after pruning
 
-`make run` on a fresh clone of commit 2c23d2d, the first run of the library from the kit's extracted netlists, on six cores (`taskset -c 2-7`) with an empty HOME and cache, beside a two-core CI, took 36,066 runs, 9,802 s of CPU and 35 min 22 s of wall time. Its ngspice processes took 9,994 s of wall time, of which 2,291 s (23%) was model loading. It ended in SIGNOFF OPEN with the five lines that the README gives, faults 6 of 6, and left the clone without a changed file. The same build by `bin/abceff lib -jobs 6` on the tree of commit 9da30ce, alone on six cores, took 36,066 runs and 9,119 s of CPU in 28 minutes. The extracted netlists take 4,732 fewer runs than the plain ones (40,798), mostly because refinement splits fewer tiles. The runs below are those of the plain netlist.
+`make run` on a fresh clone of commit 2c23d2d, the first run of the library from the kit's extracted netlists, on six cores (`taskset -c 2-7`) with an empty HOME and cache, beside a two-core CI, took 36,066 runs, 9,802 s of CPU and 35 min 22 s of wall time. Its ngspice processes took 9,994 s of wall time, of which 2,291 s (23%) was model loading. It ended in SIGNOFF OPEN with the five lines that the README gives, faults 6 of 6, and left the clone without a changed file. The same build by `bin/abceff lib -jobs 6` on the tree of commit 9da30ce, alone on six cores, took 36,066 runs and 9,119 s of CPU in 28 minutes. The extracted netlists take 4,732 fewer runs than the plain ones (40,798); the split of that difference by cell and round was not taken. The runs below are those of the plain netlist.
 
 `make run` on a fresh clone of commit 5bd2a7c, on six cores (`taskset -c 2-7`) with an empty HOME and cache, beside the two-core CI below, took 40,798 runs, 9,862 s of CPU and 35 min 44 s of wall time. Its ngspice processes took 9,963 s of wall time, of which 2,207 s (22%) was model loading. It ended in SIGNOFF OPEN with the five lines that the README gives, faults 6 of 6, and left the clone without a changed file.
 
