@@ -173,7 +173,7 @@ The table below holds findings R22 to R26, from the review of the side-state rul
      - The lumped replay takes the delay state's own transition, and the gap is booked as table error.
      - The delay state's own transition is written in the states file (R22). ``judge-predict-2`` in ``tests/judge.test``: a two-state own entry whose transitions differ iterates the replay's Ceff on the paired transition, the prediction reads the written tables and the row is marked paired, so the table error carries the gap; ``judge-predict-3`` and ``-4`` (a kit prediction is never paired, a missing paired table fails). ``lookup-paired-*`` in ``tests/lookup.test`` build the paired table from a states file.
 
-The table below holds findings R27 to R36, from the reviews of the path plan, the slew rule and the extracted netlists.
+The table below holds findings R27 to R37, from the reviews of the path plan, the slew rule, the extracted netlists and the documents.
 
 .. list-table::
    :header-rows: 1
@@ -234,6 +234,11 @@ The table below holds findings R27 to R36, from the reviews of the path plan, th
      - medium
      - The kit-grid median is the bounded figure; the median over every own entry is printed beside it, and a cell within half a point of the bound is flagged.
      - ``kitdiff-judge-1`` in ``tests/kitdiff.test`` (exactly 10.0% is written and 10.01% left out), ``kitdiff-near-1`` (the flag at 9.5% and 10.5% and not at 9.49% or 10.51%), ``cli-left-1`` in ``tests/cli.test`` (both medians printed).
+   * - R37
+     - The trust ratio read as a bound for any net, though nets below it missed; a point's rho was unnamed.
+     - medium
+     - README and verdict report confine it to the case nets; a point takes its arc's R_drv at its slew.
+     - words only
 
 2. Cases of the second review
 =============================

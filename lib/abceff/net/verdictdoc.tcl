@@ -133,9 +133,13 @@ proc ab::verdictdoc::Intro {} {
         "the own tables and for the kit's. The receiver error is d_tree against d_real, the resistive error d_lump"
         "against d_tree (the pi and Ceff errors together) and the total error d_pred against d_real, each signed."
         "A point is a finding when its resistive or total error lies beyond 5% or 2 ps, whichever is larger."
-        "The trust ratio of a cell, arc, edge, corner and table source is the largest rho of a passing point below"
-        "the lowest rho of a point whose resistive error is out of bound, and is given with that failing rho."
-        "It is \"none\" when the point of lowest rho fails, and \"at least\" the largest rho covered when none fails."
+        "A point's rho is R_pi over R_drv of its own arc at its own input slew, so one net has a rho at each"
+        "playback slew. The trust ratio of a cell, arc, edge, corner and table source is the largest rho of a"
+        "passing point below the lowest rho of a point whose resistive error is out of bound, and is given with"
+        "that failing rho. It is \"none\" when the point of lowest rho fails, and \"at least\" the largest rho"
+        "covered when none fails. The trust ratio is a property of the case nets. It is no bound for other nets,"
+        "because nets of the same shapes below it have been seen to miss the bound, with the kit's tables and"
+        "with the own tables."
     } " "]
 }
 

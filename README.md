@@ -1,6 +1,6 @@
 # abceff
 
-abceff asks whether the shipped sky130_fd_sc_hd timing tables still give the right delay when a cell drives a resistive net instead of a lumped load. It characterises its own Liberty for the cells it studies with ngspice, on the kit's grids refined where bilinear interpolation misses, and has every file it writes judged by the `signoff` command. It reads and writes nets as SPEF and reduces them to the pi of their first three moments, which OpenSTA must reproduce. It maps a Q8.8 multiply-accumulate (`rtl/mac_q88.v`) with Yosys to the kit library and to its own library of each corner, proves each own map equal to the source, and counts the fanout and receivers of the kit map, from which the case nets will be drawn. For each counted case net it predicts the driver's delay and output slew from the own and from the kit's tables through the pi and the effective capacitance, and gives against ngspice how far off that prediction is, split into receiver, pi, Ceff and table errors (`abceff verdict`), and gives each cell, arc, edge, corner and table source the largest wire-to-driver resistance ratio at which its tables can be trusted, with error histograms of each cell and class (`abceff report verdict`, `doc/verdict.md`). The timed paths are a later part of the design and are listed in `signoff/pending` until they exist.
+abceff asks whether the shipped sky130_fd_sc_hd timing tables still give the right delay when a cell drives a resistive net instead of a lumped load. It characterises its own Liberty for the cells it studies with ngspice, on the kit's grids refined where bilinear interpolation misses, and has every file it writes judged by the `signoff` command. It reads and writes nets as SPEF and reduces them to the pi of their first three moments, which OpenSTA must reproduce. It maps a Q8.8 multiply-accumulate (`rtl/mac_q88.v`) with Yosys to the kit library and to its own library of each corner, proves each own map equal to the source, and counts the fanout and receivers of the kit map, from which the case nets will be drawn. For each counted case net it predicts the driver's delay and output slew from the own and from the kit's tables through the pi and the effective capacitance, and gives against ngspice how far off that prediction is, split into receiver, pi, Ceff and table errors (`abceff verdict`), and gives each cell, arc, edge, corner and table source the largest rho (wire-to-driver resistance ratio) at which its tables held on every case net below the first one that failed, with error histograms of each cell and class (`abceff report verdict`, `doc/verdict.md`). The timed paths are a later part of the design and are listed in `signoff/pending` until they exist.
 
 The specification names six cells of sky130_fd_sc_hd, nand3_1, a221oi_2, mux2i_4, xnor2_1, fa_1 and clkbuf_8, at the corners tt (1.80 V, 25 C) and ss (1.60 V, 100 C). All six, and the supporting cells inv_1, buf_1 and nand2_1 that a mapped design needs, are characterised at both corners. Every cell is characterised from the kit layout extracted with capacitance only, the netlist that signoff simulates. The committed library holds every cell but mux2i_4 at tt, and nand3_1, fa_1, buf_1 and nand2_1 at ss. The other six cell-corners are left out, each with its measured error in `signoff/pending`: mux2i_4 at both corners and a221oi_2, xnor2_1 and clkbuf_8 at ss lie above the 10% kit median bound of an extracted netlist, and inv_1 at ss misses the arc bound between grid points at a slew of 4.6 ns. The own map of the MAC at ss therefore takes the kit's inv_1, as it takes the kit's flip-flops. `doc/kit_differences.md` compares every kit table entry with the own value, for the left-out cells too.
 
@@ -79,7 +79,7 @@ Each table entry holds the slowest side state of its group, taken for each table
 
 The MAC is mapped twice by Yosys from the templates in `synth/`. The kit map takes the whole kit Liberty of the corner less the probe and lpflow cells that the sky130hd platform of the OpenROAD flow scripts keeps out of synthesis. The own map hands the logic to abc with the own library of the corner, which is every `liberty/CORNER/*.lib` found at run time, merged into one file in the map's folder because abc refuses a library of one cell. abc also needs an inverter. Where the corner's library holds none, abc is given the kit's inv_1 as well, in a file of that one cell cut from the kit Liberty into the map's build folder, and the netlist's first line names it beside the kit flip-flops. A library without an inverter fails only when the kit Liberty lacks inv_1 too. Full adders go to fa_1 through `synth/fa_map.v` only where the corner's library holds fa_1, and `dfflibmap` maps the registers with the kit Liberty of the same corner. The own library holds no tie cell, so a constant stays a literal on the cell pin, which OpenSTA links with no warning. Yosys keeps the `signed` keyword of the source's ports, which OpenSTA 3.1 cannot read, so it is dropped from the written netlist. The mapping check refuses an internal Yosys cell, a cell outside the own library of the corner and the kit's flip-flops, and any OpenSTA warning. The kit's inv_1 is accepted only where the own library holds no inverter. OpenSTA reads the kit Liberty first and the own files last and must time every flip-flop and every output bit. The proof takes the source through the coarse passes of Yosys `synth`, builds a miter with the gate netlist, whose cells take their function from the kit Liberty, and runs abc `dprove` with every limit a count; an undecided proof fails. Both designs start from the state that one reset cycle leaves, which is all zeros. The proof shares Yosys's coarse passes with the map, so the testbench also runs each committed netlist on the kit's cell models.
 
-A case net is an RC tree from the driver pin with one sink for each receiver pin, in one of four shapes (star, chain, comb, H-tree), of li1, met1 or met2 cut into sections of at most 10 um, with resistance and capacitance per micrometre from the kit's technology LEF. Fanouts come from the MAC histogram and receivers from its mix, among the own and supporting cells (xnor2_1, nand2_1 and nand3_1 receive in the kit map). The shielding ratio rho is R_pi of the net over R_drv, the slope of the own delay table against load at the net's total capacitance over ln 2, the smallest over the arcs of the output and their playback slews. The playback slews of an arc are the second point of its delay table's index_1 and the largest point below default_max_transition of the kit header (1.5 ns at both corners), because the ss grid runs to 5 ns and a slower slew never reaches a pin of a design within the library's limits. The classes are near-lumped (below 0.1), moderate (to 0.5), shielded (to 2) and strongly shielded (2 and above, drawn at 2 to 4). A net counts at a corner and edge only at or below the smaller of the own and the kit max_capacitance of its driving pin and, in the top class, at rho 4 or less, because the verdict judges both tables and a design within the kit's limits never loads the pin more. A driver that the written library leaves out at a corner still draws its nets there, with the kit's max_capacitance and the kit table's slope, and `index.csv` marks it kit-only in the column `tables_CORNER`: the kit-table verdict judges those nets, and the class count of four nets skips them. So a left-out cell's kit tables are still judged on resistive nets. Each driver, corner and edge draws from a stream of its own, seeded from the seed, so a driver left out at one corner leaves every other driver's nets as they were. A class is drawn in metal where a fanout-1 met1 chain at max_capacitance reaches its lower bound, in li1 where an li1 chain does, and is unreachable otherwise; two of its four nets lie within 20% of the largest total capacitance the class allows. The receivers of a playback hold their other inputs in the state that `pins.csv` names, the one in which their capacitance was measured, and the driver's side inputs take the delay state of the nearest entry of its states file.
+A case net is an RC tree from the driver pin with one sink for each receiver pin, in one of four shapes (star, chain, comb, H-tree), of li1, met1 or met2 cut into sections of at most 10 um, with resistance and capacitance per micrometre from the kit's technology LEF. Fanouts come from the MAC histogram and receivers from its mix, among the own and supporting cells (xnor2_1, nand2_1 and nand3_1 receive in the kit map). The shielding ratio rho is R_pi of the net over R_drv, the slope of the own delay table against load at the net's total capacitance over ln 2. A net's class takes the smallest R_drv over the arcs of the output and their playback slews, which gives its largest rho. A verdict point takes the R_drv of its own arc at its own slew. The playback slews of an arc are the second point of its delay table's index_1 and the largest point below default_max_transition of the kit header (1.5 ns at both corners), because the ss grid runs to 5 ns and a slower slew never reaches a pin of a design within the library's limits. The classes are near-lumped (below 0.1), moderate (to 0.5), shielded (to 2) and strongly shielded (2 and above, drawn at 2 to 4). A net counts at a corner and edge only at or below the smaller of the own and the kit max_capacitance of its driving pin and, in the top class, at rho 4 or less, because the verdict judges both tables and a design within the kit's limits never loads the pin more. A driver that the written library leaves out at a corner still draws its nets there, with the kit's max_capacitance and the kit table's slope, and `index.csv` marks it kit-only in the column `tables_CORNER`: the kit-table verdict judges those nets, and the class count of four nets skips them. So a left-out cell's kit tables are still judged on resistive nets. Each driver, corner and edge draws from a stream of its own, seeded from the seed, so a driver left out at one corner leaves every other driver's nets as they were. A class is drawn in metal where a fanout-1 met1 chain at max_capacitance reaches its lower bound, in li1 where an li1 chain does, and is unreachable otherwise; two of its four nets lie within 20% of the largest total capacitance the class allows. The receivers of a playback hold their other inputs in the state that `pins.csv` names, the one in which their capacitance was measured, and the driver's side inputs take the delay state of the nearest entry of its states file.
 
 The verdict's figures follow architecture section 9.4: d_real into the tree with transistor receivers, d_tree into the tree with the receivers as their measured capacitance, d_pi into the pi, d_lump into a capacitor of Ceff, and d_pred from the table. The receiver error is d_tree against d_real, the pi error d_pi against d_tree, the Ceff error d_lump against d_pi, the table error d_pred against d_lump, the resistive error d_lump against d_tree (pi and Ceff together) and the total error d_pred against d_real; each is signed, in % of its reference and in ps. Ceff starts at the net's total capacitance y1 and becomes at each step the capacitance that draws the same charge as the pi up to the delay threshold of a rail-to-rail ramp, whose length comes from the table's transition at the present Ceff and the header's slew thresholds (architecture section 9.3), until two steps differ by less than 0.01% or 0.001 fF. The tables are read by bilinear lookup on input slew and load, extrapolated from the nearest two points outside the grid. Where the own table entry nearest the point takes its transition from another side state than its delay, the prediction reads the written tables, as an STA tool would, the lumped replay iterates its Ceff on the delay state's own transition, and the gap falls in the table error; the row is marked `paired`.
 

@@ -65,7 +65,7 @@ The missing junction and wiring capacitance of the plain netlist made most of th
 
 Apart from clkbuf_8, the largest differences at ss lie at the 5 ns slew, above the kit header's 1.5 ns default_max_transition, where a design that meets the library's limits never drives a pin. The medians are taken over the whole grid, as signoff's reference check takes them.
 
-The remaining sections of this document, and `doc/benchmarks.md`, still give the runs of the plain netlist that they name, apart from section 8's verdict pointer below; their figures are to be renewed from the extracted runs.
+Sections 1, 3, 5, 7 and 8 of this document, apart from section 8's verdict pointer, and `doc/benchmarks.md` section 1 still give the runs of the plain netlist that they name; their figures are to be renewed from the extracted runs. Sections 4 and 6 give the committed files.
 
 The largest differences lie at the slowest input slew and the smallest load, for every cell: nand3_1 at ss, A to Y falling at 5 ns and 0.5 fF, gives 47 ps where the kit gives 628 ps. The kit header declares its input waveform as a normalized_driver_waveform named ramp, which each of the nine cells names for both input edges, and which reaches half the swing at slew / 1.2 and the whole swing at slew / 0.6 at every index slew. That is the straight ramp from rail to rail that the bench drives (architecture section 6), and the bench refuses a kit whose waveform differs from that ramp by more than 1e-5 of the ramp time. Near zero a kit delay can be negative: a221oi_2 C1 to Y falling at tt and slew 1.5 ns gives -13.3 ps and -2.0 ps at the two smallest loads, against -44.0 ps and -29.0 ps here, so the error of 1352% stands for a difference of 27 ps. The error takes the magnitude of the kit value for this reason, and a kit value of zero fails the comparison.
 
@@ -81,63 +81,57 @@ Side states are screened at the four corners and the centre of the kit grid, and
 
 ## 4. Pin capacitance and max_capacitance
 
-The table below gives the input capacitances and max_capacitance of every pin of the committed files, whose tables were written by the `make run` of section 1, with the kit's figures beside them. Pin capacitance is the charge that the input source delivers over a full swing divided by the swing, at the sensitizing state with the largest charge, at the grid's third input slew and smallest load. max_capacitance is the least load, over every transition table of the output and every row whose input slew is at or below default_max_transition (1.5 ns at both corners), at which the row reaches 1.5 ns, found by linear interpolation between loads. Where no row reaches the limit within the grid, the value is held at the largest characterised load, which is the case of clkbuf_8 at tt.
+The table below gives the input capacitances and max_capacitance of every pin of the committed files in `liberty/tt` and `liberty/ss`, read from those files, with the figures of the kit Liberty of the same corner beside them. The files were written from the kit's extracted netlists by `bin/abceff lib -jobs 6` at the tree of commit 9da30ce (section 2), and the `make run` of commit 2c23d2d wrote them again unchanged. Pin capacitance is the charge that the input source delivers over a full swing divided by the swing, at the sensitizing state with the largest charge, at the grid's third input slew and smallest load. max_capacitance is the least load, over every transition table of the output and every row whose input slew is at or below default_max_transition (1.5 ns at both corners), at which the row reaches 1.5 ns, found by linear interpolation between loads. Where no row reaches the limit within the grid, the value is held at the largest characterised load, which is the case of clkbuf_8 at tt.
 
 | corner | cell | pin | rise / fall capacitance (fF) | kit capacitance (fF) | max_capacitance (pF) | kit max_capacitance (pF) |
 |---|---|---|---|---|---|---|
-| tt | nand3_1 | A | 2.056 / 2.057 | 2.301 | | |
-| tt | nand3_1 | B | 2.022 / 1.990 | 2.395 | | |
-| tt | nand3_1 | C | 2.017 / 1.983 | 2.355 | | |
-| tt | nand3_1 | Y | | | 0.1387 | 0.1465 |
-| tt | clkbuf_8 | A | 3.412 / 3.375 | 3.917 | | |
+| tt | nand3_1 | A | 2.496 / 2.495 | 2.301 | | |
+| tt | nand3_1 | B | 2.581 / 2.550 | 2.395 | | |
+| tt | nand3_1 | C | 2.461 / 2.428 | 2.355 | | |
+| tt | nand3_1 | Y | | | 0.1368 | 0.1465 |
+| tt | clkbuf_8 | A | 4.246 / 4.218 | 3.917 | | |
 | tt | clkbuf_8 | X | | | 0.9091 (largest load) | 0.9091 |
-| tt | xnor2_1 | A | 3.814 / 3.810 | 4.508 | | |
-| tt | xnor2_1 | B | 3.455 / 3.449 | 4.562 | | |
-| tt | xnor2_1 | Y | | | 0.06945 | 0.06959 |
-| tt | fa_1 | A | 3.916 / 3.890 | 6.729 | | |
-| tt | fa_1 | B | 3.833 / 3.682 | 6.026 | | |
-| tt | fa_1 | CIN | 2.831 / 2.760 | 4.523 | | |
-| tt | fa_1 | COUT | | | 0.1420 | 0.1566 |
-| tt | fa_1 | SUM | | | 0.1419 | 0.1557 |
-| tt | a221oi_2 | A1 | 4.022 / 4.068 | 4.306 | | |
-| tt | a221oi_2 | A2 | 3.955 / 3.946 | 4.766 | | |
-| tt | a221oi_2 | B1 | 4.036 / 4.071 | 4.276 | | |
-| tt | a221oi_2 | B2 | 3.968 / 3.949 | 4.758 | | |
-| tt | a221oi_2 | C1 | 4.113 / 4.111 | 4.293 | | |
-| tt | a221oi_2 | Y | | | 0.08857 | 0.09614 |
-| tt | inv_1 | A | 2.056 / 2.056 | 2.302 | | |
-| tt | inv_1 | Y | | | 0.1387 | 0.1813 |
-| tt | buf_1 | A | 1.641 / 1.639 | 2.103 | | |
-| tt | buf_1 | X | | | 0.113 | 0.13 |
-| tt | nand2_1 | A | 2.056 / 2.056 | 2.315 | | |
-| tt | nand2_1 | B | 2.022 / 1.990 | 2.324 | | |
-| tt | nand2_1 | Y | | | 0.1384 | 0.1666 |
-| ss | nand3_1 | A | 2.005 / 2.005 | 2.317 | | |
-| ss | nand3_1 | B | 1.974 / 1.936 | 2.401 | | |
-| ss | nand3_1 | C | 1.970 / 1.928 | 2.363 | | |
-| ss | nand3_1 | Y | | | 0.08439 | 0.06318 |
-| ss | xnor2_1 | A | 3.720 / 3.712 | 4.435 | | |
-| ss | xnor2_1 | B | 3.399 / 3.373 | 4.449 | | |
-| ss | xnor2_1 | Y | | | 0.04842 | 0.04029 |
-| ss | a221oi_2 | A1 | 3.917 / 3.972 | 4.336 | | |
-| ss | a221oi_2 | A2 | 3.861 / 3.846 | 4.793 | | |
-| ss | a221oi_2 | B1 | 3.933 / 3.976 | 4.307 | | |
-| ss | a221oi_2 | B2 | 3.872 / 3.849 | 4.785 | | |
-| ss | a221oi_2 | C1 | 4.010 / 4.008 | 4.320 | | |
-| ss | a221oi_2 | Y | | | 0.05993 | 0.05860 |
-| ss | inv_1 | A | 2.005 / 2.005 | 2.240 | | |
-| ss | inv_1 | Y | | | 0.104 | 0.1154 |
-| ss | buf_1 | A | 1.594 / 1.593 | 2.061 | | |
-| ss | buf_1 | X | | | 0.08111 | 0.08149 |
-| ss | nand2_1 | A | 2.005 / 2.005 | 2.316 | | |
-| ss | nand2_1 | B | 1.974 / 1.935 | 2.327 | | |
-| ss | nand2_1 | Y | | | 0.1031 | 0.09339 |
+| tt | xnor2_1 | A | 4.497 / 4.482 | 4.508 | | |
+| tt | xnor2_1 | B | 4.591 / 4.604 | 4.562 | | |
+| tt | xnor2_1 | Y | | | 0.06807 | 0.06959 |
+| tt | fa_1 | A | 7.678 / 7.496 | 6.729 | | |
+| tt | fa_1 | B | 6.589 / 6.406 | 6.026 | | |
+| tt | fa_1 | CIN | 5.070 / 5.017 | 4.523 | | |
+| tt | fa_1 | COUT | | | 0.141 | 0.1566 |
+| tt | fa_1 | SUM | | | 0.1408 | 0.1557 |
+| tt | a221oi_2 | A1 | 4.590 / 4.650 | 4.306 | | |
+| tt | a221oi_2 | A2 | 5.010 / 5.055 | 4.766 | | |
+| tt | a221oi_2 | B1 | 4.619 / 4.663 | 4.276 | | |
+| tt | a221oi_2 | B2 | 5.060 / 5.081 | 4.758 | | |
+| tt | a221oi_2 | C1 | 4.766 / 4.766 | 4.293 | | |
+| tt | a221oi_2 | Y | | | 0.08604 | 0.09614 |
+| tt | inv_1 | A | 2.423 / 2.423 | 2.302 | | |
+| tt | inv_1 | Y | | | 0.1379 | 0.1813 |
+| tt | buf_1 | A | 2.235 / 2.233 | 2.103 | | |
+| tt | buf_1 | X | | | 0.1123 | 0.13 |
+| tt | nand2_1 | A | 2.484 / 2.484 | 2.315 | | |
+| tt | nand2_1 | B | 2.427 / 2.395 | 2.324 | | |
+| tt | nand2_1 | Y | | | 0.1373 | 0.1666 |
+| ss | nand3_1 | A | 2.444 / 2.445 | 2.317 | | |
+| ss | nand3_1 | B | 2.533 / 2.496 | 2.401 | | |
+| ss | nand3_1 | C | 2.414 / 2.373 | 2.363 | | |
+| ss | nand3_1 | Y | | | 0.08273 | 0.06318 |
+| ss | fa_1 | A | 7.513 / 7.335 | 6.499 | | |
+| ss | fa_1 | B | 6.454 / 6.274 | 5.852 | | |
+| ss | fa_1 | CIN | 4.965 / 4.908 | 4.398 | | |
+| ss | fa_1 | COUT | | | 0.1024 | 0.1007 |
+| ss | fa_1 | SUM | | | 0.1023 | 0.0998 |
+| ss | buf_1 | A | 2.189 / 2.187 | 2.061 | | |
+| ss | buf_1 | X | | | 0.08028 | 0.08149 |
+| ss | nand2_1 | A | 2.432 / 2.432 | 2.316 | | |
+| ss | nand2_1 | B | 2.378 / 2.340 | 2.327 | | |
+| ss | nand2_1 | Y | | | 0.1019 | 0.09339 |
 
-At ss the own max_capacitance of nand3_1 and xnor2_1 lies 34% and 20% above the kit's, because the own tables are faster there, and that of a221oi_2 2% above it. At tt that of a221oi_2 lies 8% below the kit's. The input capacitances of fa_1 lie 36% to 42% below the kit's, more than those of any other cell, which fits a cell whose inputs each drive several gates over internal wiring that the plain netlist leaves out. The rows of the cells that `abceff lib` left out (section 2) are not given, because no file holds them. The tests `hand-maxcap-1` and `hand-maxcap-2` in `tests/hand.test` interpolate the committed transition rows of nand3_1 Y by hand at the written value. `maxcap-states-1` in `tests/maxcap.test` runs every state of every a221oi_2 group at the sample corner, on each row at or below 1.5 ns, at the two loads around the written max_capacitance, and requires the largest transition interpolated by hand there to reach 1.5 ns within 0.1% and no row to pass it, so a state lost to pruning cannot leave max_capacitance too high.
+At tt the own max_capacitance lies below the kit's on every output but clkbuf_8 X, where both equal the largest load of the grid: by 2.2% on xnor2_1 Y, 6.6% on nand3_1 Y, 9.6% and 10.0% on fa_1 SUM and COUT, 10.5% on a221oi_2 Y, 13.6% on buf_1 X, 17.6% on nand2_1 Y and 23.9% on inv_1 Y. At ss it lies 30.9% above the kit's on nand3_1 Y, 9.1% above on nand2_1 Y, 1.7% and 2.5% above on fa_1 COUT and SUM, and 1.5% below on buf_1 X. Every own input capacitance lies above the kit's but those of xnor2_1 at tt, which lie from 0.6% below to 0.9% above it. fa_1 lies furthest above, by 6.3% to 14.1% at tt and 7.2% to 15.6% at ss, and a221oi_2 at tt by 5.1% to 11.0%. The rows of the cells that `abceff lib` left out (section 2) are not given, because no file holds them. The tests `hand-maxcap-1` and `hand-maxcap-2` in `tests/hand.test` interpolate the committed transition rows of nand3_1 Y by hand at the written value. `maxcap-states-1` in `tests/maxcap.test` runs every state of every a221oi_2 group at the sample corner, on each row at or below 1.5 ns, at the two loads around the written max_capacitance, and requires the largest transition interpolated by hand there to reach 1.5 ns within 0.1% and no row to pass it, so a state lost to pruning cannot leave max_capacitance too high.
 
-A second deck in `tests/hand.test` measures pins A and B of nand3_1 with a 0 V ammeter in series and a trapezoid integral of its current (`hand-pincap-1` to `-6`). Pin A gives 2.0564 fF rise and fall at tt and 2.0051 fF at ss, within 0.025% of the committed figures. On pin B rise and fall differ by 1.6% at tt and 2.0% at ss, and the deck gives 2.0216 fF rise and 1.9902 fF fall at tt and 1.9745 and 1.9357 fF at ss, within 0.012% of the committed figures, while the same figures swapped miss by 1.6% and 2.0%, so a swap of rise_capacitance and fall_capacitance fails the test.
+A second deck in `tests/hand.test` measures pins A and B of nand3_1, on its extracted netlist, with a 0 V ammeter in series and a trapezoid integral of its current (`hand-pincap-1` to `-6`), and requires each committed figure to lie within 0.1% of the deck's. These tests passed in the `.ci/run` of commit 6d42a44. The committed figures of pin A are 2.496 fF rise and 2.495 fF fall at tt and 2.444 and 2.445 fF at ss. On pin B rise and fall differ by 1.2% at tt (2.581 and 2.550 fF) and by 1.5% at ss (2.533 and 2.496 fF), more than the tolerance, so a swap of rise_capacitance and fall_capacitance fails the test.
 
-With B falling, the node between the A and B transistors goes on charging below threshold through A for microseconds and draws charge through the gate of B all that time. Probe decks of the same kind at the grid's third input slew and 0.5 fF, run in a scratch folder and not committed, give the figures that follow. Integrated to 1 ns the fall of B gives 1.9978 fF at tt, to 100 ns 2.0115 fF and to 1 us 2.0174 fF, while the rise is 2.0216 fF at every one of these times. The figure therefore depends on where the integral ends. The arc bench ends it four 20% to 80% spans after the output's last threshold crossing, plus 20 ps, and the second deck ends each edge at the same point, found from its own waveform. An earlier probe that ended at 1 ns gave the 0.38% difference. The charge drawn after that window does not load the output edge that the tables describe.
+With B falling, the node between the A and B transistors goes on charging below threshold through A for microseconds and draws charge through the gate of B all that time. Probe decks of the same kind on the kit's plain netlist, at the grid's third input slew and 0.5 fF, run in a scratch folder and not committed, gave the figures that follow; they were not repeated on the extracted netlist. Integrated to 1 ns the fall of B gave 1.9978 fF at tt, to 100 ns 2.0115 fF and to 1 us 2.0174 fF, while the rise was 2.0216 fF at every one of these times. The figure therefore depends on where the integral ends. The arc bench ends it four 20% to 80% spans after the output's last threshold crossing, plus 20 ps, and the second deck ends each edge at the same point, found from its own waveform. The charge drawn after that window does not load the output edge that the tables describe.
 
 ## 5. Pi of the SPEF fixtures, ab::pi against OpenSTA
 
@@ -184,7 +178,7 @@ The table gives ab::pi's value and then OpenSTA's for each element of the pi, an
 
 ## 6. The MAC
 
-`rtl/mac_q88.v` is a signed Q8.8 by Q8.8 multiply-accumulate with registered operands and enable and a 32-bit Q16.16 accumulator that wraps, with a synchronous reset. Its maps in `tests/cases/mac/` were written by `bin/abceff nets mac` on 2026-12-23 from the library of commit 627f5fc. The cell counts below are read from those netlists, and `bin/abceff check mac` in the CI run named in `doc/benchmarks.md` section 1 remade each map line for line.
+`rtl/mac_q88.v` is a signed Q8.8 by Q8.8 multiply-accumulate with registered operands and enable and a 32-bit Q16.16 accumulator that wraps, with a synchronous reset. Its maps in `tests/cases/mac/` were written by `bin/abceff nets mac`: the kit map and the own tt map on 2026-12-23 from the library of commit 627f5fc, which the run of the same command on the library of the extracted netlists (commit 9da30ce) wrote again unchanged, and the own ss map in that run of commit 9da30ce. The cell counts below are read from the committed netlists. `bin/abceff check mac` remade each committed map line for line in the green `.ci/run` of commit 6d42a44.
 
 The table below gives the cells of each map by kind.
 
@@ -192,17 +186,17 @@ The table below gives the cells of each map by kind.
 |---|---:|---|---|
 | kit, tt | 1,776 | dfxtp_1 65 | 43 types: xnor2_1 388, nand2_1 268, nor2_1 163, xor2_1 161, maj3_1 151, a21oi_1 76, o21ai_0 68, nor2b_1 55, clkinv_1 50, nand3_1 36, and 33 others with 31 or fewer |
 | own, tt | 1,508 | dfxtp_1 65 | nand2_1 481, inv_1 459, fa_1 306, xnor2_1 116, nand3_1 81 |
-| own, ss | 2,808 | dfxtp_1 65 | nand2_1 1,235, xnor2_1 732, inv_1 553, nand3_1 222, a221oi_2 1 |
+| own, ss | 1,745 | dfxtp_1 65 | nand2_1 659, kit inv_1 577, fa_1 306, nand3_1 138 |
 
-Yosys merges the multiply and the accumulate into one `$macc` cell and builds its adders as gates, so the own map finds the full adders again with `extract_fa` and maps them to fa_1 only at tt, where the library holds fa_1. At ss the adders stay logic for abc. abc uses no a221oi_2, clkbuf_8 or buf_1 at tt and one a221oi_2 at ss, so the timed paths of architecture section 10 will find almost no a221oi_2 stage in these maps.
+Yosys merges the multiply and the accumulate into one `$macc` cell and builds its adders as gates, so the own map finds the full adders again with `extract_fa` and maps them to fa_1, which the library of each corner holds: 306 at each corner. The committed ss library holds buf_1, fa_1, nand2_1 and nand3_1 and no inverter, so abc is given the kit's inv_1 there, which takes 577 cells of the ss map. abc uses no a221oi_2, clkbuf_8 or buf_1 at tt and no buf_1 at ss, so the timed paths of architecture section 10 will find no a221oi_2 stage in these maps.
 
 The kit map holds 1,811 nets that a cell or input port drives. `tests/cases/mac/fanout.csv` counts 1,808 of them by fanout from 1 to 40: 579 nets of fanout 1, 1,028 of fanout 2, 88 of 3, 60 of 4 and 16 from 5 to 8, and 37 from 12 to 35, most of them the operand register bits that feed the partial products. The largest fanout within the range is 35. Three nets lie above 40 and are listed in comment lines: clk (65), rst (63) and en_q (59). An output port counts as one sink. `tests/cases/mac/receivers.csv` gives the share of each receiver pin over the 4,007 sinks of the nets of fanout 1 to 40. xnor2_1 A and B take 9.7% each and nand2_1 A and B 6.7% each. Of the own and supporting cells, only xnor2_1, nand2_1 and nand3_1 receive in the kit map.
 
-The mapping check passed at both corners: no internal Yosys cell, no cell outside the own library and the kit's flip-flops, and OpenSTA linked each own map, with the kit Liberty read first and the own files last, with no warning and timed all 97 endpoints (65 flip-flops and 32 output bits). The testbench passed 2,031 checks on the source and on each own map with the kit's Verilog cell models. abc `dprove` proved each own map equal to the source in about 2 s, of which abc took about 0.1 s. With the accumulator cut to 31 bits (`tests/faults/mac_acc31.patch`) the testbench fails at cycle 4, where -128.0 squared reads as -2^30, and the proof of each committed own map against the patched source fails on value.
+In the `.ci/run` of commit 6d42a44 the mapping check passed at both corners: no internal Yosys cell, no cell outside the own library, the kit's flip-flops and, at ss, the kit's inv_1, and OpenSTA linked each own map, with the kit Liberty read first and the own files last, with no warning and timed all 97 endpoints (65 flip-flops and 32 output bits). The testbench passed its 2,031 checks on the source and on each own map with the kit's Verilog cell models, and abc `dprove` proved each own map equal to the source. The times of the maps and proofs are in `doc/benchmarks.md` section 1. With the accumulator cut to 31 bits (`tests/faults/mac_acc31.patch`) the testbench fails at cycle 4, where -128.0 squared reads as -2^30, and the proof of each committed own map against the patched source fails on value.
 
 ## 7. Case nets and their playback
 
-`tests/cases/nets/` holds 307 case nets of seed 1, written by `bin/abceff nets` at commit be3318c. Every driver output of the nine cells draws its nets at both corners. A driver that the written library leaves out (mux2i_4 at both corners, fa_1 and clkbuf_8 at ss) draws them with the kit's max_capacitance and the kit table's slope for R_drv, and `index.csv` marks it kit-only in `tables_CORNER`. A net counts at a corner only at or below the smaller of the own and the kit max_capacitance of its driving pin. At ss this bounds nand3_1 Y at the kit's 63.2 fF in place of the own 84.4 fF, and xnor2_1 Y at 40.3 fF in place of 48.4 fF. Every written driver, corner, edge and reachable class holds at least four counted nets, two of them within 20% of the largest total capacitance the class allows, and so does every kit-only one. Six classes are unreachable, because an li1 chain of fanout 1 at the limit stays below rho 2. They are given below with that largest rho.
+At commit be3318c `tests/cases/nets/` held 307 case nets of seed 1, written by `bin/abceff nets` there. Every driver output of the nine cells draws its nets at both corners. A driver that the written library leaves out (mux2i_4 at both corners, fa_1 and clkbuf_8 at ss) draws them with the kit's max_capacitance and the kit table's slope for R_drv, and `index.csv` marks it kit-only in `tables_CORNER`. A net counts at a corner only at or below the smaller of the own and the kit max_capacitance of its driving pin. At ss this bounds nand3_1 Y at the kit's 63.2 fF in place of the own 84.4 fF, and xnor2_1 Y at 40.3 fF in place of 48.4 fF. Every written driver, corner, edge and reachable class holds at least four counted nets, two of them within 20% of the largest total capacitance the class allows, and so does every kit-only one. Six classes are unreachable, because an li1 chain of fanout 1 at the limit stays below rho 2. They are given below with that largest rho.
 
 | driver | corner | edge | class | largest rho |
 |---|---|---|---|---:|

@@ -2,7 +2,7 @@
 
 # Ceff verdict of the case nets
 
-Every counted case net is driven in ngspice by its cell, for every arc of the driver, both edges and the playback slews, into the full RC tree with transistor receivers (d_real), into the tree with the receivers as their measured pin capacitance (d_tree), into its pi (d_pi) and into a capacitor of the effective capacitance (d_lump). The prediction (d_pred) is the table value at the input slew and that Ceff, for the own tables and for the kit's. The receiver error is d_tree against d_real, the resistive error d_lump against d_tree (the pi and Ceff errors together) and the total error d_pred against d_real, each signed. A point is a finding when its resistive or total error lies beyond 5% or 2 ps, whichever is larger. The trust ratio of a cell, arc, edge, corner and table source is the largest rho of a passing point below the lowest rho of a point whose resistive error is out of bound, and is given with that failing rho. It is "none" when the point of lowest rho fails, and "at least" the largest rho covered when none fails.
+Every counted case net is driven in ngspice by its cell, for every arc of the driver, both edges and the playback slews, into the full RC tree with transistor receivers (d_real), into the tree with the receivers as their measured pin capacitance (d_tree), into its pi (d_pi) and into a capacitor of the effective capacitance (d_lump). The prediction (d_pred) is the table value at the input slew and that Ceff, for the own tables and for the kit's. The receiver error is d_tree against d_real, the resistive error d_lump against d_tree (the pi and Ceff errors together) and the total error d_pred against d_real, each signed. A point is a finding when its resistive or total error lies beyond 5% or 2 ps, whichever is larger. A point's rho is R_pi over R_drv of its own arc at its own input slew, so one net has a rho at each playback slew. The trust ratio of a cell, arc, edge, corner and table source is the largest rho of a passing point below the lowest rho of a point whose resistive error is out of bound, and is given with that failing rho. It is "none" when the point of lowest rho fails, and "at least" the largest rho covered when none fails. The trust ratio is a property of the case nets. It is no bound for other nets, because nets of the same shapes below it have been seen to miss the bound, with the kit's tables and with the own tables.
 
 The points of tt were written by `abceff verdict -jobs 6 -markdown 1` in the tree at commit 9da30ce with local changes, and the points of ss were written by `abceff verdict -jobs 6 -markdown 1` in the tree at commit 9da30ce with local changes.
 
